@@ -1,0 +1,39 @@
+# convclock make targets; CORNER names a corner of signoff/convclock.limits.toml
+
+PYTHON ?= python3
+CORNER ?= tt
+WORD ?= 20.0
+RATE ?= 5
+RUN = env PYTHONPATH=model $(PYTHON)
+
+.PHONY: setup test blocks pump loop model drift layout logic datasheet signoff clean
+
+setup: build/rtl/mash111.vvp
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test: build/rtl/mash111.vvp
+	$(RUN) -m pytest -q tests
+
+build/rtl/mash111.vvp: rtl/mash111.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+blocks: build/rtl/mash111.vvp
+	$(RUN) -m convclock.benches blocks --corner $(CORNER)
+
+pump:
+	$(RUN) -m convclock.benches pump --corner $(CORNER)
+
+loop: build/rtl/mash111.vvp
+	$(RUN) -m convclock.benches loop --corner $(CORNER)
+
+# parts listed in signoff/pending as not built yet
+model drift layout logic datasheet:
+	@echo "make $@: not built yet; signoff/pending lists it" >&2
+	@exit 2
+
+signoff:
+	signoff run signoff/convclock.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+convclock closed loop, all transistors
+.include header.spice
+.include params.spice
+.include cells.spice
+.include mmd.spice
+.include convclock.spice
+.include mash_dcosim.inc
+.include stimulus.spice
+
+* supplies ramp up with the package's resistance; the run starts from power-up (uic)
+* because the operating point of the detector does not converge
+vsup vdd_pin 0 pwl(0 0 2n {vdd})
+rsup vdd_pin vdd 0.1
+vsup_lv vdd_lv_pin 0 pwl(0 0 2n {vdd_lv})
+rsup_lv vdd_lv_pin vdd_lv 0.1
+
+* controls from the logic, held
+ven en_src 0 {vdd_lv}
+ren en_src en 1k
+vgate gate 0 0
+
+vpreset preset 0 0
+vslow slow 0 0
+vclear clear_src 0 {vdd_lv}
+rclear clear_src clear 1k
+vb0 b0_src 0 {vdd_lv*b0}
+vb1 b1_src 0 {vdd_lv*b1}
+vb2 b2_src 0 {vdd_lv*b2}
+vb3 b3_src 0 {vdd_lv*b3}
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+rb3 b3_src b3 1k
+
+* modulator in the loop, clocked by the divider
+vrst rst_src 0 pwl(0 {vdd_lv} 0.2n {vdd_lv} 0.25n 0 {t_on} 0 {t_on+0.05n} {vdd_lv})
+rrst rst_src rst_n 1k
+xmash div rst_n p0 p1 p2 p3 mash_dcosim word_int={word_int} word_frac={word_frac}
+
+xdut vdd vdd_lv 0 ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear div vtune lo hi
++ q0 q1 outp outn convclock
+
+* ADC clock input
+cadcp outp 0 150f
+cadcn outn 0 150f
+
+* the filter starts at the locked tuning voltage; the reference starts at t_on
+.ic v(xdut.xdet.xlf.n1)={vtune0} v(xdut.xdet.xlf.n3)={vtune0}
+
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+.control
+tran $&tstep $&tstop uic
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(ref) v(div) v(xdut.xdet.up) v(xdut.xdet.dn) v(vtune) v(xdut.tp) v(xdut.tn) v(p0) v(p1) v(p2) v(p3) i(vsup) i(vsup_lv)
+print length(time)
+.endc
+.end

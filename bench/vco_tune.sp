@@ -1,0 +1,86 @@
+VCO tuning curve of one band
+.include header.spice
+.include params.spice
+.include cells.spice
+
+* band code and timing
+.param bit0={band-2*floor(band/2)}
+.param bit1={floor(band/2)-2*floor(band/4)}
+.param bit2={floor(band/4)-2*floor(band/8)}
+.param bit3={floor(band/8)}
+.param tstop={tfirst+5*tseg}
+.csparam tstop={tstop}
+.csparam tfirst={tfirst}
+.csparam tseg={tseg}
+
+* supplies, split to measure each block
+Vcore vddcore 0 {vdd}
+Vbuf vddbuf 0 {vdd}
+
+* bias from the bias block: PMOS mirror currents and a resistor tap for vvar
+Iibvco vddcore ibvcosrc 100u
+Ribvco ibvcosrc ibvco 1k
+Iibbuf vddbuf ibbufsrc 100u
+Ribbuf ibbufsrc ibbuf 1k
+Vvar vvarsrc 0 {vdd*2.95/3.3}
+Rvar vvarsrc vvar 1k
+
+* band bits and slow on 3.3 V logic
+Vb0 b0src 0 {vdd*bit0}
+Vb1 b1src 0 {vdd*bit1}
+Vb2 b2src 0 {vdd*bit2}
+Vb3 b3src 0 {vdd*bit3}
+Rb0 b0src b0 1k
+Rb1 b1src b1 1k
+Rb2 b2src b2 1k
+Rb3 b3src b3 1k
+Vslow slowsrc 0 0
+Rslow slowsrc slow 1k
+
+* tuning staircase through the filter's output resistance
+Vtune tunesrc 0 PWL(0 0.6 {tfirst} 0.6 {tfirst+1n} 0.8 {tfirst+tseg} 0.8 {tfirst+tseg+1n} 1.2
++ {tfirst+2*tseg} 1.2 {tfirst+2*tseg+1n} 1.6 {tfirst+3*tseg} 1.6 {tfirst+3*tseg+1n} 2.0
++ {tfirst+4*tseg} 2.0 {tfirst+4*tseg+1n} 2.4)
+* 5 k instead of the filter's 20 k to settle each step in 20 ns
+Rtune tunesrc vtune 5k
+
+* oscillator, coil and buffer
+* The nodesets give the operating point a start near the answer; at 125 C the solver
+* otherwise lost the self-heating nodes of the pairs in gmin stepping.
+.nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xbuf.nmirror)=1.2
+.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)=2.7 v(xbuf.vbase)=2.6
+.nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
+Xcore vddcore 0 tp tn vtune vvar b0 b1 b2 b3 slow ibvco vco_core
+Xcoil tp tn vddcore 0 coil
+Xbuf vddbuf 0 tp tn outp outn ibbuf cml_buf
+
+* prescaler input until its cell exists, and tank wire load
+Cprep tp 0 40f
+Cpren tn 0 40f
+* ADC clock input and wire load
+Cadcp outp 0 170f
+Cadcn outn 0 170f
+
+* start-up kick
+Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
+
+.option method=trap
+.control
+save v(tp) v(tn) v(vtune) v(outp) v(outn) i(vcore) i(vbuf)
+tran 10p $&tstop 0 10p
+rusage time
+let tlast = tfirst + 4*tseg
+meas tran core_current avg i(vcore) from=$&tlast to=$&tstop
+meas tran buf_current avg i(vbuf) from=$&tlast to=$&tstop
+meas tran tank_pp pp v(tp) from=$&tlast to=$&tstop
+meas tran out_pp pp v(outp) from=$&tlast to=$&tstop
+let vco_ma = -1000*core_current
+let buf_ma = -1000*buf_current
+echo "vco_current_ma = $&vco_ma"
+echo "buf_current_ma = $&buf_ma"
+echo "tank_swing_v = $&tank_pp"
+echo "buf_swing_v = $&out_pp"
+let vdiff = v(tp) - v(tn)
+wrdata tank.txt vdiff v(vtune)
+.endc
+.end

@@ -1,0 +1,71 @@
+* Static sg13_hv 2/3 cell, cells 3 and 4 of the multi-modulus divider
+.subckt cmos_div23 vdd vss ck mi p mo o
+
+* Same logic as the CML cells: a+ = not(a or e and p), e+ = mi and a, both on the
+* rising edge of ck. o rises when a falls and clocks the next cell, mo = e.
+
+* local clock complement
+XMckp ckb ck vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMckn ckb ck vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* next a = not(a or e and p)
+XMaa na a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMae na e nae vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMap nae p vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpa nap a vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ two in series
+XMpe na e nap vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpp na p nap vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* next e = mi and a
+XMnmi nen mi nes vss sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ two in series
+XMna nes a vss vss sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMpmi nen mi vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpna nen a vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnep ne nen vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnen ne nen vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* a flip-flop
+XMfamn na ckb fax vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfamp na ck fax vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfaxp faxb fax vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfaxn faxb fax vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfafp faxf faxb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak keeper
+XMfafn faxf faxb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMfamfn faxf ck fax vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfamfp faxf ckb fax vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfasn faxb ck fay vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfasp faxb ckb fay vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfayp a fay vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfayn a fay vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfagp fayf a vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak keeper
+XMfagn fayf a vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMfasfn fayf ckb fay vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfasfp fayf ck fay vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* e flip-flop
+XMfemn ne ckb fex vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfemp ne ck fex vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfexp fexb fex vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfexn fexb fex vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfefp fexf fexb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak keeper
+XMfefn fexf fexb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMfemfn fexf ck fex vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfemfp fexf ckb fex vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfesn fexb ck fey vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfesp fexb ckb fey vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfeyp e fey vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfeyn e fey vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfegp feyf e vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak keeper
+XMfegn feyf e vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMfesfn feyf ckb fey vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfesfp feyf ck fey vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* outputs
+XMop o a vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the next cell's clock
+XMon o a vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMmbp mob e vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMmbn mob e vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMmop mo mob vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives mi of the cell before
+XMmon mo mob vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends cmos_div23

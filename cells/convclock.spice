@@ -1,0 +1,44 @@
+* convclock top level: detector side and oscillator side
+
+.subckt detector vdd vdd_lv vss ref div_hv en gate preset vtune div lo hi
++ ib_vco ib_buf ib_pre ib_c2c vvar
+xlsen vdd vdd_lv vss en en_hv en_hvb lvshift
+xbias vdd vss en_hv ib_cp ib_bleed ib_vco ib_buf ib_pre ib_c2c ib_cmp vmid vlo vhi vvar bias
+
+* phase detector and pump
+xpfd vdd_lv vss ref div up dn pfd
+xlsup vdd vdd_lv vss up up_hv upb_hv lvshift
+xlsdn vdd vdd_lv vss dn dn_hv dnb_hv lvshift
+xlsgate vdd vdd_lv vss gate gate_hv gateb_hv lvshift
+xlspre vdd vdd_lv vss preset preset_hv presetb_hv lvshift
+xcp vdd vss up_hv upb_hv dn_hv dnb_hv gate_hv ib_cp ib_bleed preset_hv vmid cpout cp
+xlf cpout vtune vss lf
+
+* divider return and window
+xlsdiv vdd vdd_lv vss div_hv div lvshift_down
+xcmp vdd vdd_lv vss vtune vlo vhi lo hi ib_cmp wincmp
+.ends detector
+
+.subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
++ div vtune lo hi q0 q1 outp outn
+xdet vdd vdd_lv vss ref div_hv en gate preset vtune div lo hi ib_vco ib_buf ib_pre ib_c2c vvar
++ detector
+
+* band code and modulus into the 3.3 V side
+xlsb0 vdd vdd_lv vss b0 b0_hv b0b_hv lvshift
+xlsb1 vdd vdd_lv vss b1 b1_hv b1b_hv lvshift
+xlsb2 vdd vdd_lv vss b2 b2_hv b2b_hv lvshift
+xlsb3 vdd vdd_lv vss b3 b3_hv b3b_hv lvshift
+xlsslow vdd vdd_lv vss slow slow_hv slowb_hv lvshift
+xlsp0 vdd vdd_lv vss p0 p0_hv p0b_hv lvshift
+xlsp1 vdd vdd_lv vss p1 p1_hv p1b_hv lvshift
+xlsp2 vdd vdd_lv vss p2 p2_hv p2b_hv lvshift
+xlsp3 vdd vdd_lv vss p3 p3_hv p3b_hv lvshift
+
+* oscillator, output buffer, divider, search counter
+xvco vdd vss tp tn vtune vvar b0_hv b1_hv b2_hv b3_hv slow_hv ib_vco vco_core
+xcoil tp tn vdd vss coil
+xbuf vdd vss tp tn outp outn ib_buf cml_buf
+xmmd vdd vss tp tn p0_hv p1_hv p2_hv p3_hv ib_pre ib_c2c div_hv cnt mmd
+xcnt vdd vdd_lv vss cnt clear q0 q1 searchcnt
+.ends convclock

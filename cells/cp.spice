@@ -1,0 +1,75 @@
+* charge pump: switched sources, bleed sink, gate and preset
+.subckt cp vdd vss up upb dn dnb gate ib ib_bleed preset vmid out
+
+* logic inverters, one per port so the shifters see equal loads
+* dnbl is a load only
+xn1 upd up vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the 24u up switch
+xp1 upd up vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn2 upbd upb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same load on upb as on up
+xp2 upbd upb vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn3 dnbl dnb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same load on dnb as on dn
+xp3 dnbl dnb vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn4 dnbd dn vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the dummy and the next stage
+xp4 dnbd dn vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* down switch driven from dn through two stages, so up and down see the same shifter edges
+xn24 dnd dnbd vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the 16u down switch
+xp17 dnd dnbd vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn5 gateb gate vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
+xp5 gateb gate vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn6 presetb preset vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
+xp6 presetb preset vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* 50 uA reference, 2 units of 10u/2u
+* its source sees a tenth of the down switch and gate switch so the mirror ratio holds
+xn7 ib ib rs1 vss sg13_hv_nmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2x Lmin and more for flicker
+xn21 rs1 vdd rs2 vss sg13_hv_nmos w=1.6u l=0.45u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 1/10 of xn9
+xn22 rs2 vdd vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/10 of xn11
+
+* down source, 20 units for 0.5 mA, switch at its source
+xn8 out ib sdn vss sg13_hv_nmos w=10u l=2u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ x10 of xn7, Vdsat 0.3 V leaves margin at 0.55 V
+xn9 sdn dnd sgn vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 60 ohm, 30 mV at 0.5 mA
+* half-size dummy on the opposite phase cancels the switch charge
+xn10 sdn dnbd sdn vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* static gate switch, wide so it costs little headroom
+xn11 sgn gateb vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ about 25 mV at 0.5 mA
+
+* up reference, 100 uA into the pmos diode, cut by gate
+xn12 pu ib pn1 vss sg13_hv_nmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ x2 of xn7
+xn23 pn1 vdd png vss sg13_hv_nmos w=3.2u l=0.45u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 1/5 of xn9
+xn13 png gateb vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1/5 of xn11
+* a fifth of the up switch, always on
+xp7 pu pu pp1 vdd sg13_hv_pmos w=8u l=0.8u m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2x Lmin, 100 uA
+xp16 pp1 vss vdd vdd sg13_hv_pmos w=4.8u l=0.4u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 1/5 of xp10
+xp8 pu gateb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static
+
+* up source, 40 units for 0.5 mA, switch at its source
+xp9 out pu sup vdd sg13_hv_pmos w=8u l=0.8u m=40 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ x5 of xp7, wide for low Vdsat, holds at 2.65 V out at ss
+xp10 sup upd vdd vdd sg13_hv_pmos w=24u l=0.4u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ about 200 ohm, 0.1 V at 0.5 mA
+xp11 sup upbd sup vdd sg13_hv_pmos w=12u l=0.4u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* bias lines held against the kick of the switched sources
+xc1 ib vss cap_cmim w=52u l=52u $ 4 pF
+xc2 vdd pu cap_cmim w=73u l=73u $ 8 pF
+
+* bleed, 4 x ib_bleed, never gated
+xn14 ib_bleed ib_bleed vss vss sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ long for output resistance, Vdsat 0.3 V
+xn15 out ib_bleed vss vss sg13_hv_nmos w=16u l=4u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ x4 of xn14
+
+* preset follower, on only with preset
+xn16 tail ib ten vss sg13_hv_nmos w=10u l=2u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 200 uA tail
+xn17 ten preset vss vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ static
+xn18 fd vmid tail vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide for gain at the small offset
+xn19 fo out tail vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xn18
+xp12 fd fd vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 100 uA a side
+xp13 fo fd vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches xp12
+xp14 fd preset vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
+xp18 fo preset vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
+* a copy of the bleed into fo, so the follower itself carries no load current
+xn25 bc ib_bleed bcn vss sg13_hv_nmos w=16u l=4u m=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ equal to the bleed sink
+xn26 bcn preset vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ static
+xp19 bc bc vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 80 uA
+xp20 fo bc vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xp19
+xp23 bc preset vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
+xn20 out preset fo vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ transmission gate, a few hundred ohm
+xp15 out presetb fo vdd sg13_hv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ transmission gate
+.ends cp

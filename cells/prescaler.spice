@@ -1,0 +1,205 @@
+* Two npn13G2 CML 2/3 cells, the first stages of the multi-modulus divider
+.subckt prescaler vdd vss ckp ckn p0 p1 mi op on mo ib
+
+* Each cell divides by 2, or by 3 once per cycle of mi when its p is high. Two
+* flip-flops on the cell clock's rising edge hold a+ = not(a or e and p) and
+* e+ = mi and a, so e (the cell's mo) is high for one clock cycle after a falls.
+* The next cell is clocked by the falling edge of a, which gives mi a whole output
+* cycle of setup.
+
+* Latches and gates use two-level series gating, data at the top level and the clock
+* or second input one base-emitter drop lower. Every tail is a 100 uA unit per emitter.
+
+* op and on are cell 2's a inverted, so op rises when a2 falls; mo is cell 1's e.
+
+* bias: 100 uA unit, tails scaled by emitter count and degeneration
+XQref ib nb teref vss npn13G2 Nx=1  $ diode side of the mirror, ib sits at 2 Vbe + 0.24 V
+XRref teref vss vss rppd w=0.5u l=4.5u  $ 2.4 k, 0.24 V degeneration for matching
+XQbeta vdd ib nb vss npn13G2 Nx=1  $ beta helper, the line feeds 20 tail bases
+XRbeta nb vss vss rppd w=0.5u l=38u  $ about 50 uA pull-down for the helper
+XCnb nb vss cap_cmim w=15u l=15u  $ quiets the bias line against tail kickback
+
+* clock input followers
+* 0.4 V shift below the tank so the clock pairs keep out of saturation at full swing
+XQinp vdd ckp eip vss npn13G2 Nx=2
+XRshp eip c1p vss rppd w=0.5u l=3.7u  $ 2 k level shift
+XCshp eip c1p cap_cmim w=8u l=8u  $ speed-up, about 100 fF
+XQtip c1p nb teip vss npn13G2 Nx=2
+XRtip teip vss vss rppd w=1.0u l=4.5u
+XQinn vdd ckn ein vss npn13G2 Nx=2
+XRshn ein c1n vss rppd w=0.5u l=3.7u  $ 2 k level shift
+XCshn ein c1n cap_cmim w=8u l=8u  $ speed-up, about 100 fF
+XQtin c1n nb tein vss npn13G2 Nx=2
+XRtin tein vss vss rppd w=1.0u l=4.5u
+
+* modulus bits and mi to CMOS complements, minimum hv inverters for slow signals
+XMip0ap p0b p0 vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMip0an p0b p0 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMip0bp p0t p0b vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMip0bn p0t p0b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMip1ap p1b p1 vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMip1an p1b p1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMip1bp p1t p1b vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMip1bn p1t p1b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMimiap mib mi vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMimian mib mi vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMimibp mit mib vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMimibn mit mib vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* cell 1: 200 uA tails, 1.5 k loads, 0.3 V swing at 2.3 GHz
+* a flip-flop
+XQma1c1 edma1 c1n tma1 vss npn13G2 Nx=2
+XQma1c2 ehma1 c1p tma1 vss npn13G2 Nx=2
+XQma1d1 ma1n na1p edma1 vss npn13G2 Nx=2
+XQma1d2 ma1p na1n edma1 vss npn13G2 Nx=2
+XQma1h1 ma1n ma1p ehma1 vss npn13G2 Nx=2
+XQma1h2 ma1p ma1n ehma1 vss npn13G2 Nx=2
+XRlma1p vdd ma1p vss rppd w=1u l=5.6u
+XRlma1n vdd ma1n vss rppd w=1u l=5.6u
+XQtma1 tma1 nb tema1 vss npn13G2 Nx=2
+XRtma1 tema1 vss vss rppd w=1.0u l=4.5u
+XQa1c1 eda1 c1p ta1 vss npn13G2 Nx=2
+XQa1c2 eha1 c1n ta1 vss npn13G2 Nx=2
+XQa1d1 a1n ma1p eda1 vss npn13G2 Nx=2
+XQa1d2 a1p ma1n eda1 vss npn13G2 Nx=2
+XQa1h1 a1n a1p eha1 vss npn13G2 Nx=2
+XQa1h2 a1p a1n eha1 vss npn13G2 Nx=2
+XRla1p vdd a1p vss rppd w=1u l=5.6u
+XRla1n vdd a1n vss rppd w=1u l=5.6u
+XQta1 ta1 nb tea1 vss npn13G2 Nx=2
+XRta1 tea1 vss vss rppd w=1.0u l=4.5u
+* e flip-flop
+XQme1c1 edme1 c1n tme1 vss npn13G2 Nx=2
+XQme1c2 ehme1 c1p tme1 vss npn13G2 Nx=2
+XQme1d1 me1n ne1p edme1 vss npn13G2 Nx=2
+XQme1d2 me1p ne1n edme1 vss npn13G2 Nx=2
+XQme1h1 me1n me1p ehme1 vss npn13G2 Nx=2
+XQme1h2 me1p me1n ehme1 vss npn13G2 Nx=2
+XRlme1p vdd me1p vss rppd w=1u l=5.6u
+XRlme1n vdd me1n vss rppd w=1u l=5.6u
+XQtme1 tme1 nb teme1 vss npn13G2 Nx=2
+XRtme1 teme1 vss vss rppd w=1.0u l=4.5u
+XQe1c1 ede1 c1p te1 vss npn13G2 Nx=2
+XQe1c2 ehe1 c1n te1 vss npn13G2 Nx=2
+XQe1d1 e1n me1p ede1 vss npn13G2 Nx=2
+XQe1d2 mo me1n ede1 vss npn13G2 Nx=2
+XQe1h1 e1n mo ehe1 vss npn13G2 Nx=2
+XQe1h2 mo e1n ehe1 vss npn13G2 Nx=2
+XRle1p vdd mo vss rppd w=1u l=5.6u
+XRle1n vdd e1n vss rppd w=1u l=5.6u
+XQte1 te1 nb tee1 vss npn13G2 Nx=2
+XRte1 tee1 vss vss rppd w=1.0u l=4.5u
+* a to the lower level
+XQfa1p vdd a1p al1p vss npn13G2 Nx=2
+XQtfa1p al1p nb tefa1p vss npn13G2 Nx=2
+XRtfa1p tefa1p vss vss rppd w=1.0u l=4.5u
+XQfa1n vdd a1n al1n vss npn13G2 Nx=2
+XQtfa1n al1n nb tefa1n vss npn13G2 Nx=2
+XRtfa1n tefa1n vss vss rppd w=1.0u l=4.5u
+* s = e and p0, NMOS switches steered by the static bit
+XMs1y1 exs1 p0t ts1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ wide, its source sits only about 1.3 V below the gate
+XMs1y2 s1p p0b ts1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XQs1x1 s1n mo exs1 vss npn13G2 Nx=2
+XQs1x2 s1p e1n exs1 vss npn13G2 Nx=2
+XRls1p vdd s1p vss rppd w=1u l=5.6u
+XRls1n vdd s1n vss rppd w=1u l=5.6u
+XQts1 ts1 nb tes1 vss npn13G2 Nx=2
+XRts1 tes1 vss vss rppd w=1.0u l=4.5u
+* next a = not(a or s)
+XQna1y1 exna1 al1n tna1 vss npn13G2 Nx=2
+XQna1y2 na1p al1p tna1 vss npn13G2 Nx=2
+XQna1x1 na1n s1n exna1 vss npn13G2 Nx=2
+XQna1x2 na1p s1p exna1 vss npn13G2 Nx=2
+XRlna1p vdd na1p vss rppd w=1u l=5.6u
+XRlna1n vdd na1n vss rppd w=1u l=5.6u
+XQtna1 tna1 nb tena1 vss npn13G2 Nx=2
+XRtna1 tena1 vss vss rppd w=1.0u l=4.5u
+* next e = mi and a
+XQne1y1 exne1 al1p tne1 vss npn13G2 Nx=2
+XQne1y2 ne1p al1n tne1 vss npn13G2 Nx=2
+XQne1x1 ne1n e2p exne1 vss npn13G2 Nx=2
+XQne1x2 ne1p e2n exne1 vss npn13G2 Nx=2
+XRlne1p vdd ne1p vss rppd w=1u l=5.6u
+XRlne1n vdd ne1n vss rppd w=1u l=5.6u
+XQtne1 tne1 nb tene1 vss npn13G2 Nx=2
+XRtne1 tene1 vss vss rppd w=1.0u l=4.5u
+
+* cell 2: half current at half the rate
+* a flip-flop
+XQma2c1 edma2 al1p tma2 vss npn13G2 Nx=1
+XQma2c2 ehma2 al1n tma2 vss npn13G2 Nx=1
+XQma2d1 ma2n na2p edma2 vss npn13G2 Nx=1
+XQma2d2 ma2p na2n edma2 vss npn13G2 Nx=1
+XQma2h1 ma2n ma2p ehma2 vss npn13G2 Nx=1
+XQma2h2 ma2p ma2n ehma2 vss npn13G2 Nx=1
+XRlma2p vdd ma2p vss rppd w=0.5u l=5.6u
+XRlma2n vdd ma2n vss rppd w=0.5u l=5.6u
+XQtma2 tma2 nb tema2 vss npn13G2 Nx=1
+XRtma2 tema2 vss vss rppd w=0.5u l=4.5u
+XQa2c1 eda2 al1n ta2 vss npn13G2 Nx=1
+XQa2c2 eha2 al1p ta2 vss npn13G2 Nx=1
+XQa2d1 op ma2p eda2 vss npn13G2 Nx=1
+XQa2d2 on ma2n eda2 vss npn13G2 Nx=1
+XQa2h1 op on eha2 vss npn13G2 Nx=1
+XQa2h2 on op eha2 vss npn13G2 Nx=1
+XRla2p vdd on vss rppd w=0.5u l=5.6u
+XRla2n vdd op vss rppd w=0.5u l=5.6u
+XQta2 ta2 nb tea2 vss npn13G2 Nx=1
+XRta2 tea2 vss vss rppd w=0.5u l=4.5u
+* e flip-flop
+XQme2c1 edme2 al1p tme2 vss npn13G2 Nx=1
+XQme2c2 ehme2 al1n tme2 vss npn13G2 Nx=1
+XQme2d1 me2n ne2p edme2 vss npn13G2 Nx=1
+XQme2d2 me2p ne2n edme2 vss npn13G2 Nx=1
+XQme2h1 me2n me2p ehme2 vss npn13G2 Nx=1
+XQme2h2 me2p me2n ehme2 vss npn13G2 Nx=1
+XRlme2p vdd me2p vss rppd w=0.5u l=5.6u
+XRlme2n vdd me2n vss rppd w=0.5u l=5.6u
+XQtme2 tme2 nb teme2 vss npn13G2 Nx=1
+XRtme2 teme2 vss vss rppd w=0.5u l=4.5u
+XQe2c1 ede2 al1n te2 vss npn13G2 Nx=1
+XQe2c2 ehe2 al1p te2 vss npn13G2 Nx=1
+XQe2d1 e2n me2p ede2 vss npn13G2 Nx=1
+XQe2d2 e2p me2n ede2 vss npn13G2 Nx=1
+XQe2h1 e2n e2p ehe2 vss npn13G2 Nx=1
+XQe2h2 e2p e2n ehe2 vss npn13G2 Nx=1
+XRle2p vdd e2p vss rppd w=0.5u l=5.6u
+XRle2n vdd e2n vss rppd w=0.5u l=5.6u
+XQte2 te2 nb tee2 vss npn13G2 Nx=1
+XRte2 tee2 vss vss rppd w=0.5u l=4.5u
+* a to the lower level
+XQfa2p vdd on al2p vss npn13G2 Nx=1
+XQtfa2p al2p nb tefa2p vss npn13G2 Nx=1
+XRtfa2p tefa2p vss vss rppd w=0.5u l=4.5u
+XQfa2n vdd op al2n vss npn13G2 Nx=1
+XQtfa2n al2n nb tefa2n vss npn13G2 Nx=1
+XRtfa2n tefa2n vss vss rppd w=0.5u l=4.5u
+* s = e and p1, NMOS switches steered by the static bit
+XMs2y1 exs2 p1t ts2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ wide, its source sits only about 1.3 V below the gate
+XMs2y2 s2p p1b ts2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQs2x1 s2n e2p exs2 vss npn13G2 Nx=1
+XQs2x2 s2p e2n exs2 vss npn13G2 Nx=1
+XRls2p vdd s2p vss rppd w=0.5u l=5.6u
+XRls2n vdd s2n vss rppd w=0.5u l=5.6u
+XQts2 ts2 nb tes2 vss npn13G2 Nx=1
+XRts2 tes2 vss vss rppd w=0.5u l=4.5u
+* next a = not(a or s)
+XQna2y1 exna2 al2n tna2 vss npn13G2 Nx=1
+XQna2y2 na2p al2p tna2 vss npn13G2 Nx=1
+XQna2x1 na2n s2n exna2 vss npn13G2 Nx=1
+XQna2x2 na2p s2p exna2 vss npn13G2 Nx=1
+XRlna2p vdd na2p vss rppd w=0.5u l=5.6u
+XRlna2n vdd na2n vss rppd w=0.5u l=5.6u
+XQtna2 tna2 nb tena2 vss npn13G2 Nx=1
+XRtna2 tena2 vss vss rppd w=0.5u l=4.5u
+* next e = mi and a
+XMne2y1 exne2 mit tne2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ wide, its source sits only about 1.3 V below the gate
+XMne2y2 ne2p mib tne2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQne2x1 ne2n on exne2 vss npn13G2 Nx=1
+XQne2x2 ne2p op exne2 vss npn13G2 Nx=1
+XRlne2p vdd ne2p vss rppd w=0.5u l=5.6u
+XRlne2n vdd ne2n vss rppd w=0.5u l=5.6u
+XQtne2 tne2 nb tene2 vss npn13G2 Nx=1
+XRtne2 tene2 vss vss rppd w=0.5u l=4.5u
+
+.ends prescaler

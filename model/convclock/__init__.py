@@ -1,0 +1,1 @@
+"""convclock: loop model, bench runner and measurements."""

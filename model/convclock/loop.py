@@ -1,0 +1,371 @@
+"""Sampled z-domain loop after Perrott, Trott and Sodini, with a time-step simulation.
+
+The pump delivers one charge a reference cycle, Icp*dt - Ibleed*T, and the divider counts
+n[k] VCO cycles. We take the loop gain from the impulse-invariant discretisation of the filter
+and the VCO's phase integration ("A Modeling Approach for Sigma-Delta Fractional-N Frequency
+Synthesizers Allowing Straightforward Noise Analysis", Sections III-A, III-D and V).
+"""
+
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq
+
+from convclock.filter import LoopFilter
+from convclock.measure import loop as measure
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Loop:
+    icp: float = 0.5e-3
+    ibleed: float = 80e-6
+    kvco: float = 30e6  # Hz/V
+    n: float = 20.0
+    t_ref: float = 10e-9
+    lf: LoopFilter = field(default_factory=LoopFilter)
+    # +1 when an up pulse raises vtune and a higher vtune speeds the VCO up
+    polarity: float = 1.0
+    vtune_lock: float = 1.6
+
+    def __post_init__(self):
+        for name in ("icp", "ibleed", "kvco", "n", "t_ref", "vtune_lock"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+                raise ValueError(f"loop: {name} = {value!r} is not a number")
+        for name in ("icp", "kvco", "n", "t_ref"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"loop: {name} = {getattr(self, name)!r} must be positive")
+        if self.ibleed < 0:
+            raise ValueError(f"loop: ibleed = {self.ibleed!r} must be zero or positive")
+        if not isinstance(self.lf, LoopFilter):
+            raise ValueError("loop: lf must be a LoopFilter")
+        if self.polarity not in (1.0, -1.0):
+            raise ValueError(f"loop: polarity {self.polarity!r} must be +1 or -1")
+        if self.offset >= self.t_ref / 2:
+            raise ValueError("loop: the bleed offset must stay below half a reference period")
+
+    @property
+    def f_vco(self):
+        return self.n / self.t_ref
+
+    @property
+    def offset(self):
+        """Static phase offset (s): the up pulse that returns the bleed's charge each cycle."""
+        return self.ibleed * self.t_ref / self.icp
+
+    def scaled(self, gain=1.0, resistance=1.0, capacitance=1.0):
+        """The loop at a gain factor and an RC spread. Pump and bleed currents follow 1/R of
+        rppd, so Icp*R1 stays put. `gain` carries the rest (Kvco, the +-8 % of Icp*R1) and is
+        applied to Kvco, which leaves the static offset alone."""
+        return replace(self, kvco=self.kvco * gain, icp=self.icp / resistance,
+                       ibleed=self.ibleed / resistance,
+                       lf=self.lf.spread(resistance, capacitance))
+
+
+# frequency domain
+
+def continuous_open_loop(loop, f):
+    """L(f) = Icp Kvco Z(f) / (N j2 pi f), divider phase error in to divider phase out."""
+    f = np.asarray(f, dtype=float)
+    return loop.polarity * loop.icp * loop.kvco * loop.lf.impedance(f) / (loop.n * 2j * np.pi * f)
+
+
+@lru_cache(maxsize=64)
+def sampled_system(loop):
+    """(phi, gamma, c) of the loop sampled at the reference edges.
+
+    State x = (filter voltages, X) with X the integral of vtune. A charge q at an edge adds
+    b*q to the filter, the state runs freely for one period, and the divider edge moves
+    earlier by Kvco*X / f_vco.
+    """
+    a_filter, b_filter, c_filter = loop.lf.state_space()
+    a = np.zeros((5, 5))
+    a[:4, :4] = a_filter
+    a[4, :4] = c_filter
+    phi = expm(a * loop.t_ref)
+    b = np.append(b_filter, 0.0)
+    c = np.zeros(5)
+    c[4] = loop.kvco / loop.f_vco
+    gamma = phi @ b
+    for array in (phi, gamma, c):
+        array.flags.writeable = False  # shared through the cache
+    return phi, gamma, c
+
+
+def sampled_open_loop(loop, f):
+    """L(z) at z = exp(j2 pi f T), from the error at edge k to the divider's shift at the
+    edges after it. Impulse-invariant, so it keeps the aliases that the continuous L(f) drops.
+    """
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    phi, gamma, c = sampled_system(loop)
+    z = np.exp(2j * np.pi * f * loop.t_ref)
+    systems = z[:, None, None] * np.eye(len(gamma)) - phi
+    right = np.broadcast_to(gamma[:, None], (len(z), len(gamma), 1))
+    values = np.linalg.solve(systems, right)[:, :, 0] @ c
+    return loop.polarity * loop.icp * values
+
+
+def open_loop(loop, f, sampled=True):
+    return sampled_open_loop(loop, f) if sampled else continuous_open_loop(loop, f)
+
+
+def closed_loop(loop, f, sampled=True):
+    """G(f) = L / (1 + L)."""
+    gain = open_loop(loop, f, sampled)
+    return gain / (1 + gain)
+
+
+def closed_loop_poles(loop):
+    phi, gamma, c = sampled_system(loop)
+    return np.linalg.eigvals(phi - loop.polarity * loop.icp * np.outer(gamma, c))
+
+
+def is_stable(loop):
+    return bool(np.max(np.abs(closed_loop_poles(loop))) < 1 - 1e-12)
+
+
+def margins(loop, sampled=True, f_low=1e3):
+    """(crossover Hz, phase margin deg). Raises LoopError for a loop that can't lock."""
+    if not is_stable(loop):
+        raise LoopError("closed loop is unstable: check the pump polarity and the loop gain")
+    f_high = 0.5 / loop.t_ref
+    grid = np.geomspace(f_low, f_high, 2000)
+    magnitude = np.abs(open_loop(loop, grid, sampled))
+    above = np.nonzero(magnitude >= 1)[0]
+    if len(above) == 0 or above[-1] == len(grid) - 1:
+        raise LoopError("open-loop gain has no unity crossing below half the reference")
+    i = above[-1]
+    crossover = brentq(lambda f: np.abs(open_loop(loop, [f], sampled))[0] - 1,
+                       grid[i], grid[i + 1], xtol=1e-6)
+
+    # unwrap from low frequency, where the two integrators hold the phase near -180 deg
+    sweep = np.geomspace(f_low, crossover, 400)
+    phase = np.unwrap(np.angle(open_loop(loop, sweep, sampled)))
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
+    return crossover, 180 + np.degrees(phase[-1])
+
+
+def bandwidth(loop, sampled=True, f_low=1e3):
+    """Closed-loop -3 dB frequency of G(f) (Hz): where |G| last falls through 1/sqrt(2)."""
+    if not is_stable(loop):
+        raise LoopError("closed loop is unstable: no bandwidth")
+    grid = np.geomspace(f_low, 0.5 / loop.t_ref, 2000)
+    magnitude = np.abs(closed_loop(loop, grid, sampled))
+    above = np.nonzero(magnitude >= 1 / np.sqrt(2))[0]
+    if len(above) == 0 or above[-1] == len(grid) - 1:
+        raise LoopError("|G| does not fall through -3 dB below half the reference")
+    i = above[-1]
+    return brentq(lambda f: np.abs(closed_loop(loop, [f], sampled))[0] - 1 / np.sqrt(2),
+                  grid[i], grid[i + 1], xtol=1e-6)
+
+
+# time domain
+
+class _Segments:
+    """Exact steps of the filter and X over an interval with a constant pump current.
+
+    We step in the filter's modes rather than call expm, because the edge search needs
+    several steps of odd length every cycle. The floating network has one zero mode (its
+    total charge), which integrates the current and is stepped on its own.
+    """
+
+    def __init__(self, loop):
+        a, b, c = loop.lf.state_space()
+        self.b = b
+        eigenvalues, modes = np.linalg.eig(a)
+        if np.max(np.abs(eigenvalues.imag)) > 1e-6 * np.max(np.abs(eigenvalues)):
+            raise LoopError("loop filter has complex modes")
+        eigenvalues, modes = eigenvalues.real, modes.real
+        order = np.argsort(-np.abs(eigenvalues))
+        eigenvalues, modes = eigenvalues[order], modes[:, order]
+        if abs(eigenvalues[3]) > 1e-6 * abs(eigenvalues[0]):
+            raise LoopError("loop filter has no floating mode")
+        self.rates = eigenvalues[:3]
+        self.modes = modes
+        self.inverse = np.linalg.inv(modes)
+        self.b_modal = self.inverse @ b
+        self.c_modal = c @ modes
+
+    def step(self, x, current, duration):
+        if duration < 0:
+            raise LoopError(f"negative segment {duration!r} s")
+        modal = self.inverse @ x[:4]
+        drive = self.b_modal * current
+        decay = np.exp(self.rates * duration)
+        held = (decay - 1) / self.rates
+        moved = np.empty(4)
+        integral = np.empty(4)
+
+        # decaying modes: y' = r y + d
+        y, d = modal[:3], drive[:3]
+        moved[:3] = decay * y + held * d
+        integral[:3] = held * y + (held - duration) / self.rates * d
+
+        # floating mode, the total charge: y' = d
+        moved[3] = modal[3] + drive[3] * duration
+        integral[3] = modal[3] * duration + drive[3] * duration * duration / 2
+
+        result = np.empty(5)
+        result[:4] = self.modes @ moved
+        result[4] = x[4] + self.c_modal @ integral
+        return result
+
+
+@dataclass
+class StepResponse:
+    t_ref: np.ndarray  # reference edge times (s)
+    t_div: np.ndarray  # divider edge times (s)
+    vtune: np.ndarray  # at each divider edge (V)
+    t_step: float
+    step: float
+    offset: float
+    slipped: bool
+
+    @property
+    def error(self):
+        """Divider phase error (s): divider edge minus reference edge, offset included."""
+        return self.t_div - self.t_ref
+
+
+def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
+    """Run the loop edge by edge from lock.
+
+    ref_shift[k] (s) is the reference edge k's shift from k*T; n_sequence[k] the modulus the
+    divider counts before its edge k+1 (default loop.n). Returns arrays of reference and
+    divider edge times and vtune, stopping early at a cycle slip.
+    """
+    ref_shift = np.asarray(ref_shift, dtype=float)
+    cycles = len(ref_shift)
+    if cycles < 2:
+        raise ValueError("simulate: need at least two reference cycles")
+    if n_sequence is None:
+        n_sequence = np.full(cycles, loop.n)
+    n_sequence = np.asarray(n_sequence, dtype=float)
+    if n_sequence.shape != ref_shift.shape:
+        raise ValueError("simulate: n_sequence and ref_shift differ in length")
+    if pulse not in ("rect", "impulse"):
+        raise ValueError(f"simulate: pulse '{pulse}' is neither 'rect' nor 'impulse'")
+    if slip_limit is None:
+        slip_limit = 0.9 * loop.t_ref
+
+    segments = _Segments(loop)
+    icp = loop.polarity * loop.icp
+    ibleed = loop.ibleed
+    kvco = loop.kvco
+    f_centre = loop.f_vco  # free-running frequency at vtune_lock
+    x = np.zeros(5)
+
+    # divider edge k where f_centre*t + kvco*X(t) reaches the count so far
+    t_ref = np.arange(cycles) * loop.t_ref + ref_shift
+    count_time = np.concatenate(([0.0], np.cumsum(n_sequence[:-1]))) / f_centre
+    count_time += t_ref[0] - ref_shift[0] + loop.offset
+
+    def lag(x_state, t):
+        return t + kvco * x_state[4] / f_centre
+
+    def solve_edge(x_start, t_start, current, target):
+        """Divider edge within a segment of constant current that starts at t_start."""
+        h = max(target - lag(x_start, t_start), 0.0)
+        for _ in range(30):
+            x_end = segments.step(x_start, current, h)
+            g = lag(x_end, t_start + h) - target
+            slope = 1 + kvco * x_end[3] / f_centre
+            h_next = h - g / slope
+            if abs(h_next - h) < 1e-17:
+                h = h_next
+                break
+            h = max(h_next, 0.0)
+        else:
+            raise LoopError("divider edge did not converge")
+        return h, segments.step(x_start, current, h)
+
+    t_div = np.full(cycles, np.nan)
+    vtune = np.full(cycles, np.nan)
+    t_now = min(t_ref[0], count_time[0]) - loop.t_ref / 2
+    slipped = False
+    for k in range(cycles):
+        target = count_time[k]
+        if t_ref[k] < t_now:
+            slipped = True
+            break
+
+        # bleed alone up to the reference edge
+        x_at_ref = segments.step(x, -ibleed, t_ref[k] - t_now)
+        if lag(x_at_ref, t_ref[k]) >= target:
+            # divider first: down pulse from its edge to the reference edge
+            h, x = solve_edge(x, t_now, -ibleed, target)
+            t_div[k] = t_now + h
+            vtune[k] = x[3]
+            width = t_ref[k] - t_div[k]
+            if pulse == "rect":
+                x = segments.step(x, -icp - ibleed, width)
+            else:
+                x = segments.step(x, -ibleed, width)
+                x[:4] += segments.b * (-icp * width)
+            t_now = t_ref[k]
+        else:
+            # reference first: up pulse until the divider edge
+            if pulse == "rect":
+                h, x = solve_edge(x_at_ref, t_ref[k], icp - ibleed, target)
+            else:
+                h, x = solve_edge(x_at_ref, t_ref[k], -ibleed, target)
+                x[:4] += segments.b * (icp * h)
+            t_div[k] = t_ref[k] + h
+            vtune[k] = x[3]
+            t_now = t_div[k]
+
+        if abs(t_div[k] - t_ref[k]) > slip_limit:
+            slipped = True
+            break
+
+    done = np.isfinite(t_div)
+    return t_ref[done], t_div[done], vtune[done] + loop.vtune_lock, slipped
+
+
+def step_response(loop, step=1e-9, cycles=1200, step_cycle=16, pulse="rect",
+                  warmup_cycles=1500):
+    """Response to a reference phase step of `step` seconds (positive: reference later).
+
+    The loop first runs `warmup_cycles` from its ideal locked state, so the bleed ripple has
+    settled; the step lands `step_cycle` cycles after that and time counts from there.
+    """
+    if step == 0 or not np.isfinite(step):
+        raise ValueError(f"step_response: step {step!r} must be finite and nonzero")
+    if not 0 < step_cycle < cycles - 64:
+        raise ValueError("step_response: the step must leave at least 64 cycles after it")
+    first = warmup_cycles
+    total = first + cycles
+    shift = np.where(np.arange(total) >= first + step_cycle, step, 0.0)
+    t_ref, t_div, vtune, slipped = simulate(loop, shift, pulse=pulse)
+    if len(t_ref) <= first:
+        first = 0
+    origin = first * loop.t_ref
+    return StepResponse(t_ref[first:] - origin, t_div[first:] - origin, vtune[first:],
+                        (step_cycle - 0.5) * loop.t_ref, step, loop.offset, slipped)
+
+
+def step_figures(response, band=None, window=0.25, tail=64):
+    """Settling time (ns), peak error (ns) and lock of a step response, measured as on the
+    ngspice run. `band` (ns) defaults to 1 % of the step, `window` (ns) is the lock window."""
+    if response.slipped:
+        return {"locked": False, "slipped": True}
+    step_ns = response.step * 1e9
+    if band is None:
+        band = 0.01 * abs(step_ns)
+    error_ns = response.error * 1e9
+    settled = measure.settled_value(error_ns, tail)
+    return {
+        "locked": measure.locked(error_ns, response.vtune, window, tail),
+        "slipped": False,
+        "settled_ns": settled,
+        "settling_time_ns": measure.settling_time(response.t_ref, error_ns, response.t_step,
+                                                  band, settled) * 1e9,
+        "peak_error_ns": measure.peak_error(response.t_ref, error_ns, response.t_step, settled),
+        "overshoot_ns": measure.overshoot(response.t_ref, error_ns, response.t_step, settled),
+    }

@@ -1,0 +1,241 @@
+"""Multi-modulus divider: cycle counts, input-to-div delay and current from bench/divider.sp."""
+
+import math
+
+import numpy as np
+
+from convclock import spice
+
+DECK = "bench/divider.sp"
+CHANGE_DECK = "bench/div_pchange.sp"
+CELLS = ["prescaler", "cml2cmos", "cmos_div23", "lvshift_down", "searchcnt"]
+COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
+MODULI = range(16, 25)
+SETTLE = 3e-9
+SPARE_PERIODS = 2
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, values, level, rising=True):
+    """Times where values cross level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasureError("time and values must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    below = values < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def latest_before(edges, moment, what):
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(edges, moment, side="right") - 1
+    if index < 0:
+        raise MeasureError(f"no {what} edge before {moment:.4g} s")
+    return index
+
+
+def causes(input_edges, op_edges, cnt_edges, div_edges):
+    """Index of the input edge that starts each div edge.
+
+    The chain is followed backwards: div is retimed by cnt, cnt is the converted op, and op
+    follows the input within one cycle. Each stage is shorter than its own clock period, so
+    the latest earlier edge is the cause, and the delay may span several input cycles.
+    """
+    found = []
+    for moment in np.asarray(div_edges, dtype=float):
+        cnt = cnt_edges[latest_before(cnt_edges, moment, "cnt")]
+        op = op_edges[latest_before(op_edges, cnt, "op")]
+        found.append(latest_before(input_edges, op, "input"))
+    return np.array(found, dtype=int)
+
+
+def edge_delays(input_edges, op_edges, cnt_edges, div_edges):
+    """Delay from the input edge that starts each div edge."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    index = causes(input_edges, op_edges, cnt_edges, div_edges)
+    return (np.asarray(div_edges, dtype=float) - input_edges[index]).tolist()
+
+
+def chain_counts(input_edges, op_edges, cnt_edges, div_edges):
+    """Input cycles between the edges that start consecutive div edges.
+
+    Counting between the div edges themselves miscounts by one whenever the delay puts div
+    within a few picoseconds of an input edge, as it does at ff at 2.3 GHz.
+    """
+    if len(div_edges) < 2:
+        raise MeasureError("fewer than two output edges")
+    return np.diff(causes(input_edges, op_edges, cnt_edges, div_edges)).tolist()
+
+
+def average(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("averaging window outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, values)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def analyse(rows, modulus, vdd, periods):
+    """Counts, delays and current over the last `periods` output periods of one run."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(COLUMNS):
+        raise MeasureError(f"expected {len(COLUMNS)} columns ({' '.join(COLUMNS)})")
+    time, vin, vop, cnt, div, idd = table.T
+    input_edges = crossings(time, vin, 0.0)
+    op_edges = crossings(time, vop, 0.0)
+    cnt_edges = crossings(time, cnt, vdd / 2)
+    div_edges = crossings(time, div, vdd / 2)
+    if div_edges.size < periods + 1:
+        raise MeasureError(f"{div_edges.size} div edges, {periods + 1} needed")
+    used = div_edges[-(periods + 1):]
+    counts = chain_counts(input_edges, op_edges, cnt_edges, used)
+    delays = edge_delays(input_edges, op_edges, cnt_edges, used)
+    return {
+        "modulus": modulus,
+        "counts": counts,
+        "count_ok": all(count == modulus for count in counts),
+        "delay": float(np.mean(delays)),
+        "delay_min": float(np.min(delays)),
+        "delay_max": float(np.max(delays)),
+        "current": average(time, idd, used[0], used[-1]),
+    }
+
+
+def figures(results):
+    """Block figures from per-modulus analyses."""
+    if not results:
+        raise MeasureError("no moduli analysed")
+    out = {"divider_count_ok": 1 if all(item["count_ok"] for item in results) else 0}
+    for item in sorted(results, key=lambda item: item["modulus"]):
+        out[f"divider_delay_ps_n{item['modulus']}"] = item["delay"] * 1e12
+    low = min(item["delay_min"] for item in results)
+    high = max(item["delay_max"] for item in results)
+    out["divider_delay_ps"] = float(np.mean([item["delay"] for item in results])) * 1e12
+    out["divider_delay_spread_ps"] = (high - low) * 1e12
+    out["divider_current_ma"] = max(item["current"] for item in results) * 1e3
+    return out
+
+
+def stop_time(modulus, fin, periods):
+    return SETTLE + (periods + SPARE_PERIODS + 1) * modulus / fin
+
+
+def divider(setup, folder, jobs, fin=2.3e9, amp=0.4, moduli=MODULI, periods=4, temp=None,
+            vcmdrop=0.3):
+    """Run the bench once a modulus and return the block figures and the per-modulus results."""
+    batch = []
+    for modulus in moduli:
+        params = {"p": modulus - 16, "fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+                  "tstop": f"{stop_time(modulus, fin, periods):.6g}"}
+        batch.append((modulus, {"deck": DECK, "folder": f"{folder}/n{modulus}", "setup": setup,
+                                "params": params, "temp": temp}))
+    runs = spice.run_many(batch, workers=jobs)
+    results = []
+    for modulus, run in sorted(runs.items()):
+        results.append(analyse(run.table("divider.txt"), modulus, setup.vdd, periods))
+    return figures(results), results
+
+
+def change_plan(edge, fin, sequence, early, late):
+    """Change times for moduli a, b, c, d around div edge `edge`, and the counts they must give.
+
+    b is written `early` after the edge, c `late` before the edge two periods on, d `early`
+    after that edge. The register loads at each div edge, so a value written in one period
+    sets the next: the periods from `edge` on are a, b, c, d, d.
+    """
+    if early <= 0 or late <= 0:
+        raise MeasureError("early and late must be positive")
+    a, b, c, d = sequence
+    second = edge + (a + b) / fin
+    times = (edge + early, second - late, second + early)
+    return times, [a, b, c, d, d]
+
+
+def p_window(setup, folder, fin=2.3e9, amp=0.4, sequence=(16, 23, 24, 17), early=0.1e-9,
+             late=0.3e-9, edge_index=2, temp=None, vcmdrop=0.3):
+    """Write the modulus at both ends of the stated window and check the periods that follow."""
+    first = sequence[0]
+    static = spice.run(DECK, f"{folder}/static", setup,
+                       {"p": first - 16, "fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+                        "tstop": f"{SETTLE + (edge_index + 1.5) * first / fin:.6g}"}, temp)
+    table = np.asarray(static.table("divider.txt"), dtype=float)
+    edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
+    if edges.size <= edge_index:
+        raise MeasureError(f"static run has {edges.size} div edges, edge {edge_index} wanted")
+    edge = edges[edge_index]
+    times, expected = change_plan(edge, fin, sequence, early, late)
+    params = {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+              "tstop": f"{edge + (sum(expected) + 1) / fin:.6g}"}
+    params.update({f"p{name}": value - 16 for name, value in zip("abcd", sequence)})
+    params.update({f"t{k + 1}": f"{value:.6g}" for k, value in enumerate(times)})
+    change = spice.run(CHANGE_DECK, f"{folder}/change", setup, params, temp)
+    table = np.asarray(change.table("divider.txt"), dtype=float)
+    time = table[:, 0]
+    div = crossings(time, table[:, 4], setup.vdd / 2)
+    start = int(np.argmin(np.abs(div - edge)))
+    if abs(div[start] - edge) > 0.5 / fin:
+        raise MeasureError("the change run lost the static run's edge")
+    used = div[start:start + len(expected) + 1]
+    counts = chain_counts(crossings(time, table[:, 1], 0.0), crossings(time, table[:, 2], 0.0),
+                          crossings(time, table[:, 3], setup.vdd / 2), used)
+    return {"divider_pchange_ok": 1 if counts == expected else 0}, counts, expected
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Divider counts and delay over moduli 16 to 24.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--fin", type=float, default=2.3e9)
+    parser.add_argument("--amp", type=float, default=0.4)
+    parser.add_argument("--vcmdrop", type=float, default=0.3)
+    parser.add_argument("--moduli", default="16-24", help="first-last or a comma list")
+    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--window", action="store_true",
+                        help="check the modulus write window instead of the sweep")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    if "-" in args.moduli:
+        first, last = (int(item) for item in args.moduli.split("-"))
+        moduli = range(first, last + 1)
+    else:
+        moduli = [int(item) for item in args.moduli.split(",")]
+    setup = spice.Setup.from_environment(args.corner, CELLS)
+    if args.window:
+        found, counts, expected = p_window(setup, args.out, args.fin, args.amp, temp=args.temp,
+                                            vcmdrop=args.vcmdrop)
+        print(f"counts {counts}, expected {expected}")
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        return
+    found, results = divider(setup, args.out, args.jobs, args.fin, args.amp, moduli,
+                             args.periods, args.temp, args.vcmdrop)
+    for item in results:
+        print(f"n{item['modulus']}: counts {item['counts']} delay {item['delay'] * 1e12:.1f} ps "
+              f"current {item['current'] * 1e3:.3f} mA")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    if not math.isfinite(found["divider_delay_ps"]):
+        raise SystemExit("delay is not finite")
+
+
+if __name__ == "__main__":
+    main()

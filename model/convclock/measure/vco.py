@@ -1,0 +1,404 @@
+"""VCO tuning: frequency per tuning step, band figures, and the all-band sweep."""
+
+import json
+import re
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from convclock import spice
+
+TUNE_DECK = "bench/vco_tune.sp"
+CIN_DECK = "bench/vco_cin.sp"
+SLEW_DECK = "bench/vco_slew.sp"
+SLEW_FILE = "slew.txt"
+CELLS = ["vco_core", "coil", "cml_buf"]
+WAVE_FILE = "tank.txt"
+
+LEVELS = (0.6, 0.8, 1.2, 1.6, 2.0, 2.4)
+WINDOW = (0.8, 2.4)
+CENTRE = 1.6
+TARGET_MHZ = (1950.0, 2050.0)
+BANDS = 16
+TEMPS = (-40.0, 125.0)
+
+FIRST_S = 50e-9
+SEGMENT_S = 42e-9
+COUNT_S = 24e-9
+MIN_CYCLES = 40
+VTUNE_TOLERANCE = 0.03
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def rising_crossings(time, signal):
+    """Times where the signal crosses zero upwards, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
+        raise MeasureError("time and signal must be equal 1-D arrays of 3 or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    below = signal < 0
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def segment_frequencies(time, signal, ends, count, min_cycles=MIN_CYCLES):
+    """Frequency in Hz over the last `count` seconds before each segment end."""
+    edges = rising_crossings(time, signal)
+    result = []
+    for end in ends:
+        inside = edges[(edges > end - count) & (edges <= end)]
+        cycles = len(inside) - 1
+        if cycles < min_cycles:
+            raise MeasureError(f"{cycles} cycles before {end * 1e9:.1f} ns, want {min_cycles}")
+        result.append(cycles / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def segment_ends(levels=LEVELS, first=FIRST_S, segment=SEGMENT_S):
+    return np.array([first + k * segment for k in range(len(levels))])
+
+
+def tuning_curve(rows, levels=LEVELS, first=FIRST_S, segment=SEGMENT_S, count=COUNT_S):
+    """Frequency (MHz) at each vtune level from the bench's wrdata rows.
+
+    The rows are time, differential tank voltage, time, vtune. The vtune held at the end
+    of each segment must sit at its level, which catches a wrong or unsettled staircase.
+    """
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise MeasureError(f"tank table must have 4 columns, got shape {table.shape}")
+    time, tank, vtune = table[:, 0], table[:, 1], table[:, 3]
+    ends = segment_ends(levels, first, segment)
+    if time[-1] < ends[-1] - 1e-12:
+        raise MeasureError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before the last segment")
+    freq = segment_frequencies(time, tank, ends, count) / 1e6
+    held = []
+    for end in ends:
+        window = (time > end - count) & (time <= end)
+        held.append(float(np.mean(vtune[window])))
+    held = np.array(held)
+    miss = np.abs(held - np.asarray(levels))
+    if np.max(miss) > VTUNE_TOLERANCE:
+        raise MeasureError(f"vtune {held.round(3).tolist()} does not hold the levels {list(levels)}")
+    return np.asarray(levels, dtype=float), freq
+
+
+def frequency_at(levels, freq, vtune):
+    levels = np.asarray(levels, dtype=float)
+    if vtune < levels[0] - 1e-9 or vtune > levels[-1] + 1e-9:
+        raise MeasureError(f"vtune {vtune} V lies outside the measured {levels[0]}..{levels[-1]} V")
+    return float(np.interp(vtune, levels, freq))
+
+
+def window_slopes(levels, freq, window=WINDOW):
+    """MHz/V of each measured step that lies inside the window."""
+    levels = np.asarray(levels, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    slopes = []
+    for k in range(len(levels) - 1):
+        if levels[k] >= window[0] - 1e-9 and levels[k + 1] <= window[1] + 1e-9:
+            slopes.append((freq[k + 1] - freq[k]) / (levels[k + 1] - levels[k]))
+    if not slopes:
+        raise MeasureError("no measured step inside the window")
+    return np.array(slopes)
+
+
+def centre_kvco(levels, freq, centre=CENTRE, half=0.4):
+    return (frequency_at(levels, freq, centre + half) - frequency_at(levels, freq, centre - half)) / (2 * half)
+
+
+def covered_margin(spans, target=TARGET_MHZ):
+    """Least margin (MHz) of the covered range beyond both target ends.
+
+    spans are (low, high) frequency intervals; a gap or a short range gives a negative margin.
+    """
+    if not spans:
+        raise MeasureError("no band spans")
+    intervals = sorted((min(a, b), max(a, b)) for a, b in spans)
+    merged = [list(intervals[0])]
+    for low, high in intervals[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    middle = 0.5 * (target[0] + target[1])
+    for low, high in merged:
+        if low <= middle <= high:
+            return min(target[0] - low, high - target[1])
+    return -0.5 * (target[1] - target[0])
+
+
+def band_figures(curves, window=WINDOW, target=TARGET_MHZ):
+    """Figures of one temperature from {band: (levels, freq_mhz)}, band 0 the fastest.
+
+    Overlap is the shared window range of each adjacent pair in units of their centre step,
+    least over pairs.
+    """
+    bands = sorted(curves)
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise MeasureError(f"bands must run 0..n-1 with n >= 2, got {bands}")
+    low = {b: frequency_at(*curves[b], window[0]) for b in bands}
+    high = {b: frequency_at(*curves[b], window[1]) for b in bands}
+    centre = {b: frequency_at(*curves[b], CENTRE) for b in bands}
+    steps, overlaps = [], []
+    for b in bands[:-1]:
+        step = centre[b] - centre[b + 1]
+        if step <= 0:
+            raise MeasureError(f"band {b + 1} is not below band {b} at the window centre")
+        steps.append(step)
+        overlaps.append((high[b + 1] - low[b]) / step)
+    kvco = {b: centre_kvco(*curves[b]) for b in bands}
+    slopes = {b: window_slopes(*curves[b], window) for b in bands}
+    return {
+        "range_margin_mhz": covered_margin([(low[b], high[b]) for b in bands], target),
+        "overlap_steps": float(min(overlaps)),
+        "overlap_pair": int(np.argmin(overlaps)),
+        "step_min_mhz": float(min(steps)),
+        "step_max_mhz": float(max(steps)),
+        "kvco_centre": {b: float(kvco[b]) for b in bands},
+        "kvco_window_min": float(min(np.min(s) for s in slopes.values())),
+        "kvco_window_max": float(max(np.max(s) for s in slopes.values())),
+        "low_mhz": float(min(low.values())),
+        "high_mhz": float(max(high.values())),
+    }
+
+
+def combine(per_temp):
+    """The least range margin and overlap over temperatures, with where each occurs."""
+    if not per_temp:
+        raise MeasureError("no temperatures")
+    margin_temp = min(per_temp, key=lambda t: per_temp[t]["range_margin_mhz"])
+    overlap_temp = min(per_temp, key=lambda t: per_temp[t]["overlap_steps"])
+    return {
+        "vco_range_margin_mhz": per_temp[margin_temp]["range_margin_mhz"],
+        "range_margin_temp": margin_temp,
+        "band_overlap_steps": per_temp[overlap_temp]["overlap_steps"],
+        "overlap_temp": overlap_temp,
+        "kvco_window_min": min(f["kvco_window_min"] for f in per_temp.values()),
+        "kvco_window_max": max(f["kvco_window_max"] for f in per_temp.values()),
+    }
+
+
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise MeasureError("no analysis time in the log")
+    return float(found[-1])
+
+
+def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
+    """All bands at both temperature ends and the corner's own temperature."""
+    folder = Path(folder)
+    temps = run_temps(setup, temps)
+    params = {"tfirst": f"{FIRST_S * 1e9:g}n", "tseg": f"{SEGMENT_S * 1e9:g}n"}
+    work = []
+    for temp in temps:
+        for band in bands:
+            work.append(((temp, band), dict(deck=TUNE_DECK, folder=run_folder(folder, temp, band),
+                                            setup=setup, params=dict(params, band=band), temp=temp)))
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    spice.run_many(work, workers=jobs)
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = collect(setup, folder, bands, temps)
+    figures["cpu_s"] = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
+    figures["wall_s"] = time.time() - start
+    return figures
+
+
+def run_temps(setup, temps=None):
+    return sorted(set(TEMPS) | {float(setup.temp)}) if temps is None else sorted(temps)
+
+
+def run_folder(folder, temp, band):
+    return Path(folder) / f"t{temp:g}-b{band}"
+
+
+def finished_run(folder):
+    """A run folder's result, checked as the runner checks a fresh one."""
+    log_path = Path(folder) / "ngspice.log"
+    if not log_path.is_file():
+        raise MeasureError(f"{folder}: no ngspice.log")
+    log = log_path.read_text()
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses:", "simulation(s) aborted",
+                "failed", "Could not find"):
+        if bad in log:
+            raise MeasureError(f"{folder}: '{bad}' in the log")
+    return spice.Result(Path(folder), spice.parse_figures(log), log)
+
+
+def collect(setup, folder, bands=range(BANDS), temps=None):
+    """Figures from the tuning runs of one corner, read from their folders."""
+    temps = run_temps(setup, temps)
+    results = {(temp, band): finished_run(run_folder(folder, temp, band)) for temp in temps for band in bands}
+    curves, per_temp, seconds = {}, {}, []
+    for temp in temps:
+        curves[temp] = {}
+        for band in bands:
+            result = results[(temp, band)]
+            curves[temp][band] = tuning_curve(result.table(WAVE_FILE))
+            seconds.append(analysis_seconds(result.log))
+        per_temp[temp] = band_figures(curves[temp])
+    own = float(setup.temp)
+    own_results = [results[(own, band)] for band in bands]
+    figures = combine(per_temp)
+    figures.update({
+        "corner": setup.corner,
+        "temps": temps,
+        "kvco_mhz_per_v": per_temp[own]["kvco_centre"],
+        "per_temp": per_temp,
+        "curves": {temp: {band: curves[temp][band][1].round(3).tolist() for band in bands} for temp in temps},
+        "levels": list(LEVELS),
+        "vco_current_ma": max(r["vco_current_ma"] for r in own_results),
+        "buf_current_ma": max(r["buf_current_ma"] for r in own_results),
+        "tank_swing_min_v": min(r["tank_swing_v"] for r in results.values()),
+        "buf_swing_min_v": min(r["buf_swing_v"] for r in results.values()),
+        "runs": len(results),
+        "analysis_s_mean": float(np.mean(seconds)),
+        "analysis_s_max": float(np.max(seconds)),
+        "analysis_s_total": float(np.sum(seconds)),
+    })
+    return figures
+
+
+def input_capacitance(setup, folder, temp=None):
+    """Small-signal vtune capacitance (fF) over the window and the ib port voltages, at the operating point."""
+    result = spice.run(CIN_DECK, folder, setup, {"band": 8}, temp)
+    values = {k: v for k, v in result.figures.items() if k.startswith(("vtune_cap_ff_", "ib_"))}
+    if len(values) != 7:
+        raise MeasureError(f"{folder}: want five vtune capacitances and two port voltages, got {sorted(values)}")
+    return values
+
+
+def frequency_track(time, signal, cycles=20):
+    """Mean frequency (Hz) over successive blocks of `cycles` periods, at each block's middle."""
+    edges = rising_crossings(time, signal)
+    if len(edges) < 2 * cycles + 1:
+        raise MeasureError(f"{len(edges)} edges, want {2 * cycles + 1} or more")
+    starts = edges[:-cycles:cycles]
+    stops = edges[cycles::cycles]
+    count = min(len(starts), len(stops))
+    starts, stops = starts[:count], stops[:count]
+    return 0.5 * (starts + stops), cycles / (stops - starts)
+
+
+def transition(times, freqs, switch, settle=200e-9):
+    """10 and 90 % crossings (s after the switch) of a frequency change and its overshoot.
+
+    The start is the mean over the last `settle` before the switch, the end over the last
+    `settle` of the record. Each crossing is the last one, so a step that first runs the
+    wrong way is timed to where it finally passes.
+    """
+    times = np.asarray(times, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    before = (times > switch - settle) & (times <= switch)
+    after = times > times[-1] - settle
+    if not before.any() or not after.any() or times[-1] - settle <= switch:
+        raise MeasureError("record too short around the switch")
+    start, end = float(np.mean(freqs[before])), float(np.mean(freqs[after]))
+    change = end - start
+    if abs(change) < 1e3:
+        raise MeasureError("no frequency change")
+    fraction = (freqs - start) / change
+    late = times > switch
+    crossings = {}
+    for level in (0.1, 0.9):
+        below = np.nonzero(late & (fraction < level))[0]
+        if below.size == 0 or below[-1] + 1 >= len(times):
+            raise MeasureError(f"no final {level:.0%} crossing")
+        k = below[-1]
+        t0, t1, f0, f1 = times[k], times[k + 1], fraction[k], fraction[k + 1]
+        crossings[level] = t0 + (level - f0) * (t1 - t0) / (f1 - f0) - switch
+    return {
+        "start_hz": start,
+        "end_hz": end,
+        "t10_s": crossings[0.1],
+        "t90_s": crossings[0.9],
+        "rise_s": crossings[0.9] - crossings[0.1],
+        "overshoot": float(max(np.max(fraction[late]) - 1, -np.min(fraction[late]))),
+    }
+
+
+def slew(setup, folder, jobs=2, codes=((7, 8), (8, 7)), switch=100e-9, stop=5.2e-6):
+    """Bank steps with slow high, both directions, at the centre of the window."""
+    folder = Path(folder)
+    work = [((a, b), dict(deck=SLEW_DECK, folder=folder / f"step{a}to{b}", setup=setup,
+                          params={"from": a, "to": b, "tswitch": f"{switch * 1e9:g}n",
+                                  "tstop": f"{stop * 1e9:g}n"}))
+            for a, b in codes]
+    results = spice.run_many(work, workers=jobs)
+    figures = {}
+    for (a, b), result in results.items():
+        table = np.asarray(result.table(SLEW_FILE), dtype=float)
+        mid, freq = frequency_track(table[:, 0], table[:, 1])
+        step = transition(mid, freq, switch)
+        np.savetxt(result.folder / "frequency.txt", np.column_stack([mid, freq]))
+        step["analysis_s"] = analysis_seconds(result.log)
+        figures[f"{a}to{b}"] = step
+    return figures
+
+
+def plot_tuning(figures, path, temp, title):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    curves = figures["curves"][temp]
+    levels = figures["levels"]
+    fig, axis = plt.subplots(figsize=(7.2, 4.4), dpi=90)
+    for band in sorted(curves):
+        axis.plot(levels, np.asarray(curves[band]) / 1e3, marker=".", linewidth=1, label=str(band))
+    axis.axvspan(*WINDOW, color="0.92", zorder=0)
+    axis.axhspan(TARGET_MHZ[0] / 1e3, TARGET_MHZ[1] / 1e3, color="0.85", zorder=0)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(title="band", fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Tune every VCO band at one corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--plot", help="PNG of the curves at the corner's own temperature")
+    parser.add_argument("--collect", action="store_true", help="read the finished runs in --out, run nothing")
+    args = parser.parse_args(argv)
+
+    setup = spice.Setup.from_environment(args.corner, CELLS)
+    figures = collect(setup, args.out) if args.collect else tune(setup, args.out, args.jobs)
+    record = Path(args.out, "figures.json")
+    record.write_text(json.dumps(figures, indent=1, default=str))
+    figures["vtune_cap_ff"] = input_capacitance(setup, Path(args.out) / "cin")
+    record.write_text(json.dumps(figures, indent=1, default=str))
+    if args.plot:
+        title = (f"VCO tuning, schematic, corner {args.corner} at {setup.temp:g} C, "
+                 f"run {Path(args.out).name} ({TUNE_DECK})")
+        plot_tuning(figures, args.plot, float(setup.temp), title)
+    for name in ("vco_range_margin_mhz", "band_overlap_steps", "kvco_window_min", "kvco_window_max",
+                 "vco_current_ma", "buf_current_ma", "analysis_s_total"):
+        print(f"{name} = {figures[name]:.4g}")
+    for band, kvco in figures["kvco_mhz_per_v"].items():
+        print(f"kvco_band{band}_mhz_per_v = {kvco:.4g}")
+
+
+if __name__ == "__main__":
+    main()

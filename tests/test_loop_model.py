@@ -1,0 +1,297 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from convclock import filter as loop_filter
+from convclock import loop
+from convclock.filter import LoopFilter
+from convclock.loop import Loop, LoopError
+
+# second-order case: R1 + 1/sC1, with C2, C3 and C4 far out of the way
+R = 8e3
+C = 140e-12
+ICP = 0.5e-3
+KVCO = 30e6
+N = 20
+
+
+def second_order(icp=ICP):
+    network = LoopFilter(r1=R, c1=C, c2=C * 1e-4, r3=1.0, c3=1e-15, r4=1.0, c4=1e-15, cvco=0.0)
+    return Loop(icp=icp, kvco=KVCO, n=N, lf=network)
+
+
+def second_order_closed_form():
+    a = ICP * KVCO / (N * C)  # L(jw) = -a (1 + jw tau) / w^2
+    tau = R * C
+    w_c = np.sqrt((a**2 * tau**2 + np.sqrt(a**4 * tau**4 + 4 * a**2)) / 2)
+    margin = np.degrees(np.arctan(w_c * tau))
+    w_n = np.sqrt(a)
+    zeta = tau * w_n / 2
+    w_3db = w_n * np.sqrt(1 + 2 * zeta**2 + np.sqrt((1 + 2 * zeta**2) ** 2 + 1))
+    return w_c / (2 * np.pi), margin, w_3db / (2 * np.pi), w_n, zeta
+
+
+# filter
+
+def test_impedance_matches_state_space():
+    network = LoopFilter()
+    a, b, c = network.state_space()
+    for f in (1e4, 3e5, 1e6, 1e7, 4e7):
+        s = 2j * np.pi * f
+        from_states = c @ np.linalg.solve(s * np.eye(4) - a, b)
+        assert network.impedance(f) == pytest.approx(from_states, rel=1e-9)
+
+
+def test_impedance_limits():
+    network = LoopFilter()
+    total = network.c1 + network.c2 + network.c3 + network.c4
+    low = 100.0
+    assert network.impedance(low) == pytest.approx(1 / (2j * np.pi * low * total), rel=1e-3)
+    # between the zero and the C2 pole the pump sees R1
+    assert abs(network.impedance(1e6)) == pytest.approx(network.r1, rel=0.1)
+
+
+def test_design_values_and_realism():
+    network = loop_filter.nominal()
+    assert network.c4 - network.cvco >= 0.2e-12 - 1e-18
+    assert network.cmim_area() <= 0.12e-6
+    network.check_realistic()
+    corners = network.corners()
+    assert corners["zero"] < corners["pole_c2"] < corners["pole_r3c3"] < corners["pole_r4c4"]
+
+
+def test_nominal_keeps_the_drawn_c4():
+    network = loop_filter.nominal(cvco=0.4e-12)
+    assert network.c4 == pytest.approx(loop_filter.C4_CMIM + 0.4e-12)
+    assert network.c4_cmim == pytest.approx(loop_filter.C4_CMIM)
+
+
+def test_unrealistic_filters_raise():
+    with pytest.raises(ValueError, match="exceeds"):
+        replace(LoopFilter(), c1=200e-12).check_realistic()
+    with pytest.raises(ValueError, match="C4 holds"):
+        replace(LoopFilter(), c4=0.4e-12).check_realistic()
+
+
+def test_spread_leaves_the_vco_capacitance():
+    network = LoopFilter()
+    spread = network.spread(resistance=1.1, capacitance=0.9)
+    assert spread.r1 == pytest.approx(1.1 * network.r1)
+    assert spread.r4 == pytest.approx(1.1 * network.r4)
+    assert spread.c1 == pytest.approx(0.9 * network.c1)
+    assert spread.c4 == pytest.approx(0.9 * (network.c4 - network.cvco) + network.cvco)
+
+
+@pytest.mark.parametrize("field,value", [("r1", 0.0), ("c1", -1e-12), ("c2", float("nan")),
+                                          ("r4", None), ("cvco", 1e-12)])
+def test_bad_filter_values_raise(field, value):
+    with pytest.raises(ValueError):
+        replace(LoopFilter(), **{field: value})
+
+
+# loop gain, margin, bandwidth
+
+def test_second_order_margin_and_bandwidth_continuous():
+    crossover, margin, bandwidth, _, _ = second_order_closed_form()
+    model = second_order()
+    got_crossover, got_margin = loop.margins(model, sampled=False)
+    assert got_crossover == pytest.approx(crossover, rel=2e-3)
+    assert got_margin == pytest.approx(margin, abs=0.1)
+    assert loop.bandwidth(model, sampled=False) == pytest.approx(bandwidth, rel=2e-3)
+
+
+def second_order_sampled(f):
+    # a charge q makes X = q (R + t / C), so
+    # L(z) = Icp Kvco T / N (R / (z - 1) + T z / (C (z - 1)^2))
+    t_ref = 10e-9
+    z = np.exp(2j * np.pi * f * t_ref)
+    return ICP * KVCO * t_ref / N * (R / (z - 1) + t_ref * z / (C * (z - 1) ** 2))
+
+
+def test_second_order_margin_sampled():
+    crossover = brentq(lambda f: abs(second_order_sampled(f)) - 1, 1e5, 1e7)
+    margin = 180 + np.degrees(np.angle(second_order_sampled(crossover)))
+    got_crossover, got_margin = loop.margins(second_order())
+    assert got_crossover == pytest.approx(crossover, rel=2e-3)
+    assert got_margin == pytest.approx(margin, abs=0.1)
+
+    # the sampled proportional path lags the continuous one by about half a period
+    _, continuous_margin, _, _, _ = second_order_closed_form()
+    lag = np.degrees(np.pi * crossover * 10e-9)
+    assert continuous_margin - got_margin == pytest.approx(lag, abs=0.3)
+
+
+def test_double_pump_current_moves_the_crossover():
+    crossover, _, _, _, _ = second_order_closed_form()
+    doubled, _ = loop.margins(second_order(icp=2 * ICP), sampled=False)
+    assert doubled > 1.5 * crossover
+
+
+def test_sampled_loop_matches_continuous_well_below_the_reference():
+    model = Loop()
+    f = np.array([1e5, 1e6, 3e6])
+    assert loop.sampled_open_loop(model, f) == pytest.approx(
+        loop.continuous_open_loop(model, f), rel=0.01)
+
+
+def test_nominal_loop_meets_its_rows():
+    model = Loop()
+    crossover, margin = loop.margins(model)
+    assert 0.8e6 < crossover < 0.95e6
+    assert margin >= 55
+    assert 1.275e6 <= loop.bandwidth(model) <= 1.725e6
+
+
+def test_margin_over_gain_and_rc_spread():
+    model = Loop()
+    worst = 180.0
+    for gain in (0.7, 1.0, 1.35):
+        for factor in (0.8, 1.23):
+            for resistance, capacitance in ((factor, 1.0), (1.0, factor)):
+                _, margin = loop.margins(model.scaled(gain, resistance, capacitance))
+                worst = min(worst, margin)
+    assert worst >= 51
+
+
+# pump sign
+
+def test_swapped_pump_sign_is_caught():
+    swapped = replace(Loop(), polarity=-1.0)
+    assert loop.is_stable(Loop())
+    assert not loop.is_stable(swapped)
+    with pytest.raises(LoopError):
+        loop.margins(swapped)
+    response = loop.step_response(swapped, cycles=200, warmup_cycles=100)
+    assert response.slipped
+    assert loop.step_figures(response)["locked"] is False
+
+
+def test_swapped_pump_sign_runs_away_from_lock():
+    swapped = replace(Loop(), polarity=-1.0)
+    t_ref, t_div, _, slipped = loop.simulate(swapped, np.zeros(400))
+    error = t_div - t_ref
+    assert slipped
+    assert abs(error[-1]) > 5 * swapped.offset
+
+
+# time-step simulation
+
+def test_static_offset_is_the_bleed_charge():
+    model = Loop()
+    t_ref, t_div, _, slipped = loop.simulate(model, np.zeros(300))
+    assert not slipped
+    assert np.mean((t_div - t_ref)[-50:]) == pytest.approx(80e-6 * 10e-9 / 0.5e-3, rel=1e-3)
+    model = replace(Loop(), ibleed=40e-6)
+    t_ref, t_div, _, _ = loop.simulate(model, np.zeros(300))
+    assert np.mean((t_div - t_ref)[-50:]) == pytest.approx(0.8e-9, rel=1e-3)
+
+
+def test_step_matches_the_sampled_recursion():
+    model = Loop()
+    cycles, step_cycle, step = 500, 16, 1e-9
+    response = loop.step_response(model, step=step, cycles=cycles, step_cycle=step_cycle,
+                                  pulse="impulse")
+    simulated = response.error - response.error[0]
+
+    phi, gamma, c = loop.sampled_system(model)
+    shift = np.where(np.arange(cycles) >= step_cycle, step, 0.0)
+    x = np.zeros(5)
+    expected = np.empty(cycles)
+    for k in range(cycles):
+        expected[k] = -c @ x - shift[k]
+        x = phi @ x + gamma * model.icp * expected[k]
+    assert np.max(np.abs(simulated - expected)) < 0.01 * step
+
+
+def test_step_of_second_order_loop_follows_closed_form():
+    _, _, _, w_n, zeta = second_order_closed_form()
+    step = 1e-9
+    response = loop.step_response(second_order(), step=step, cycles=600, pulse="impulse")
+    after = response.t_ref >= response.t_step
+    t = response.t_ref[after] - response.t_ref[after][0]
+    deviation = (response.error - response.offset)[after]
+
+    # e(t) = -step (p1 exp(p1 t) - p2 exp(p2 t)) / (p1 - p2), poles of s^2 + 2 zeta wn s + wn^2
+    root = np.sqrt(complex(zeta**2 - 1))
+    p1, p2 = w_n * (-zeta + root), w_n * (-zeta - root)
+    expected = (-step * (p1 * np.exp(p1 * t) - p2 * np.exp(p2 * t)) / (p1 - p2)).real
+    assert np.max(np.abs(deviation - expected)) < 0.03 * step
+
+    doubled = loop.step_response(second_order(icp=2 * ICP), step=step, cycles=600,
+                                 pulse="impulse")
+    doubled_deviation = (doubled.error - doubled.offset)[after]
+    assert np.max(np.abs(doubled_deviation - expected)) > 0.1 * step
+
+
+def test_step_figures_at_nominal():
+    figures = loop.step_figures(loop.step_response(Loop()))
+    assert figures["locked"]
+    assert figures["settled_ns"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["peak_error_ns"] == pytest.approx(-1.0, abs=1e-3)
+    assert 2000 < figures["settling_time_ns"] < 4500
+    assert 0.05 < figures["overshoot_ns"] < 0.3
+
+
+def test_step_sign_follows_the_step():
+    late = loop.step_figures(loop.step_response(Loop(), step=1e-9, cycles=600))
+    early = loop.step_figures(loop.step_response(Loop(), step=-0.5e-9, cycles=600))
+    assert late["peak_error_ns"] == pytest.approx(-1.0, abs=1e-3)
+    assert early["peak_error_ns"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_rectangular_and_impulse_pulses_agree():
+    rect = loop.step_response(Loop(), cycles=600, pulse="rect")
+    impulse = loop.step_response(Loop(), cycles=600, pulse="impulse")
+    assert np.max(np.abs(rect.error - impulse.error)) < 0.02e-9
+
+
+def test_divider_count_is_an_accumulator():
+    # one extra count delays every later divider edge by one VCO period, exactly as the
+    # reference arriving that much earlier would. Without the bleed, because the bleed
+    # takes charge by the second and the two runs last different times.
+    model = replace(Loop(), ibleed=0.0)
+    cycles = 300
+    counts = np.full(cycles, model.n)
+    counts[40] += 1
+    _, counted_div, _, _ = loop.simulate(model, np.zeros(cycles), n_sequence=counts)
+    counted_ref = np.arange(cycles) * model.t_ref
+    shift = np.where(np.arange(cycles) >= 41, -model.t_ref / model.n, 0.0)
+    shifted_ref, shifted_div, _, _ = loop.simulate(model, shift)
+    assert counted_div - counted_ref == pytest.approx(shifted_div - shifted_ref, abs=1e-18)
+
+
+def test_bad_loop_inputs_raise():
+    with pytest.raises(ValueError):
+        Loop(icp=float("nan"))
+    with pytest.raises(ValueError):
+        Loop(kvco=None)
+    with pytest.raises(ValueError):
+        Loop(polarity=0.5)
+    with pytest.raises(ValueError):
+        Loop(ibleed=0.3e-3)
+    with pytest.raises(ValueError):
+        loop.simulate(Loop(), np.zeros(10), n_sequence=np.full(9, 20.0))
+    with pytest.raises(ValueError):
+        loop.simulate(Loop(), np.zeros(10), pulse="triangle")
+    with pytest.raises(ValueError):
+        loop.step_response(Loop(), step=0.0)
+
+
+def test_mash_sequence_holds_lock_one_sided():
+    from convclock import mash
+
+    integer, fraction = mash.word_code(19.525)
+    n_mash, _ = mash.run(integer, fraction, 1500)
+    word = integer + (fraction | 1) / mash.MODULUS
+    model = replace(Loop(), n=word)
+    t_ref, t_div, vtune, slipped = loop.simulate(model, np.zeros(1500),
+                                                 n_sequence=(integer + n_mash).astype(float))
+    error = (t_div - t_ref)[500:]
+    assert not slipped
+    assert np.mean(error) == pytest.approx(model.offset, abs=5e-12)
+    # the modulator's phase swings about two VCO periods, inside the 1.6 ns offset
+    assert 0.3e-9 < np.min(error) < model.offset
+    assert np.max(error) - np.min(error) < 4 / model.f_vco
+    assert np.all((vtune > 0.8) & (vtune < 2.4))

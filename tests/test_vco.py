@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from convclock.measure import vco
+
+STEP = 10e-12
+
+
+def staircase(freqs_mhz, levels=vco.LEVELS, first=vco.FIRST_S, segment=vco.SEGMENT_S):
+    """Wrdata rows of a tone that holds each frequency over its vtune segment."""
+    ends = vco.segment_ends(levels, first, segment)
+    time = np.arange(0, ends[-1] + STEP, STEP)
+    segment_index = np.searchsorted(ends, time, side="left").clip(max=len(levels) - 1)
+    freq = np.asarray(freqs_mhz)[segment_index] * 1e6
+    phase = 2 * np.pi * np.cumsum(freq) * STEP
+    tank = 0.5 * np.sin(phase + 0.3)
+    vtune = np.asarray(levels)[segment_index]
+    return np.column_stack([time, tank, time, vtune])
+
+
+def linear_bands(count=16, top=2160.0, step=20.0, kvco=30.0):
+    levels = np.array(vco.LEVELS)
+    return {b: (levels, top - b * step + kvco * (levels - vco.CENTRE)) for b in range(count)}
+
+
+def test_tone_frequencies_come_back():
+    freqs = [1900.0, 1910.0, 1925.5, 1950.0, 1980.0, 2005.0]
+    levels, measured = vco.tuning_curve(staircase(freqs))
+    assert np.allclose(levels, vco.LEVELS)
+    assert np.allclose(measured, freqs, atol=0.05)
+
+
+def test_kvco_sign_and_size():
+    levels = np.array(vco.LEVELS)
+    rising = 2000 + 30 * (levels - 1.6)
+    assert vco.centre_kvco(levels, rising) == pytest.approx(30.0)
+    assert vco.centre_kvco(levels, rising[::-1]) < 0
+    assert np.allclose(vco.window_slopes(levels, rising), 30.0)
+
+
+def test_linear_bands_overlap_and_margin():
+    figures = vco.band_figures(linear_bands())
+    # window span 48 MHz against a 20 MHz step
+    assert figures["overlap_steps"] == pytest.approx(1.4)
+    assert figures["step_min_mhz"] == pytest.approx(20.0)
+    # bottom band at 0.8 V: 2160 - 300 - 24 = 1836; top band at 2.4 V: 2184
+    assert figures["range_margin_mhz"] == pytest.approx(min(1950 - 1836, 2184 - 2050))
+    assert figures["kvco_centre"][5] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("narrow", [3, 12])
+def test_overlap_takes_the_worst_pair(narrow):
+    curves = linear_bands()
+    levels = np.array(vco.LEVELS)
+    for b in range(narrow + 1, 16):
+        curves[b] = (levels, curves[b][1] - 20.0)
+    figures = vco.band_figures(dict(reversed(list(curves.items()))))
+    # pair (narrow, narrow+1) is 40 MHz apart: (48 - 40) / 40
+    assert figures["overlap_steps"] == pytest.approx(0.2)
+    assert figures["overlap_pair"] == narrow
+
+
+def test_gap_inside_target_gives_negative_margin():
+    assert vco.covered_margin([(1900, 1990), (2010, 2100)]) < 0
+    assert vco.covered_margin([(1900, 2000), (1995, 2100)]) == pytest.approx(50)
+    assert vco.covered_margin([(1940, 2030), (2020, 2060)]) == pytest.approx(10)
+    assert vco.covered_margin([(2020, 2060), (1940, 2030)]) == pytest.approx(10)
+
+
+@pytest.mark.parametrize("order", [(-40.0, 125.0), (125.0, -40.0)])
+def test_combine_takes_the_worst_temperature(order):
+    base = vco.band_figures(linear_bands())
+    worse = dict(base, range_margin_mhz=-3.0, overlap_steps=0.3)
+    per_temp = {order[0]: base, order[1]: worse}
+    figures = vco.combine(per_temp)
+    assert figures["vco_range_margin_mhz"] == -3.0
+    assert figures["band_overlap_steps"] == 0.3
+    assert figures["range_margin_temp"] == order[1]
+
+
+def test_bands_out_of_order_raise():
+    curves = linear_bands()
+    curves[0], curves[1] = curves[1], curves[0]
+    with pytest.raises(vco.MeasureError):
+        vco.band_figures(curves)
+
+
+def test_missing_band_raises():
+    curves = linear_bands()
+    del curves[7]
+    with pytest.raises(vco.MeasureError):
+        vco.band_figures(curves)
+
+
+def test_garbled_tables_raise():
+    rows = staircase([2000.0] * 6)
+    with pytest.raises(vco.MeasureError):
+        vco.tuning_curve(rows[:, :3])
+    short = rows[: len(rows) // 2]
+    with pytest.raises(vco.MeasureError):
+        vco.tuning_curve(short)
+    bad = rows.copy()
+    bad[100, 1] = np.nan
+    with pytest.raises(vco.MeasureError):
+        vco.tuning_curve(bad)
+    with pytest.raises(vco.MeasureError):
+        vco.tuning_curve(rows[::-1])
+
+
+def test_unsettled_vtune_raises():
+    rows = staircase([2000.0] * 6)
+    rows[:, 3] += 0.1
+    with pytest.raises(vco.MeasureError):
+        vco.tuning_curve(rows)
+
+
+def test_too_few_cycles_raise():
+    rows = staircase([200.0] * 6)
+    with pytest.raises(vco.MeasureError):
+        vco.tuning_curve(rows)
+
+
+def test_frequency_track_of_a_known_tone():
+    time = np.arange(0, 100e-9, STEP)
+    mid, freq = vco.frequency_track(time, np.sin(2 * np.pi * 2.0e9 * time + 0.1), cycles=20)
+    assert np.allclose(freq, 2.0e9, rtol=1e-4)
+    assert np.all(np.diff(mid) > 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_transition_of_a_ramp(sign):
+    times = np.linspace(0, 3e-6, 3001)
+    switch = 0.5e-6
+    ramp = np.clip((times - 1.0e-6) / 1.0e-6, 0, 1)
+    freqs = 2.0e9 + sign * 20e6 * ramp
+    step = vco.transition(times, freqs, switch)
+    assert step["t10_s"] == pytest.approx(0.6e-6, abs=2e-9)
+    assert step["t90_s"] == pytest.approx(1.4e-6, abs=2e-9)
+    assert step["rise_s"] == pytest.approx(0.8e-6, abs=4e-9)
+    assert step["overshoot"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_transition_times_the_final_pass_after_a_wrong_way_dip():
+    times = np.linspace(0, 3e-6, 3001)
+    switch = 0.5e-6
+    dip = np.where((times > 0.8e-6) & (times < 1.6e-6), -8.0, 0.0)
+    ramp = np.clip((times - 1.6e-6) / 0.2e-6, 0, 1)
+    freqs = 2.0e9 + 20e6 * (dip + ramp)
+    step = vco.transition(times, freqs, switch)
+    assert step["overshoot"] == pytest.approx(8.0)
+    assert step["t90_s"] > 1.6e-6 - switch
+
+
+def test_transition_without_change_raises():
+    times = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(vco.MeasureError):
+        vco.transition(times, np.full_like(times, 2.0e9), 0.5e-6)

@@ -1,0 +1,77 @@
+# convclock
+
+convclock is a fractional-N clock synthesizer IP for IHP SG13G2. It makes 1.95 to 2.05 GHz
+from a 100 MHz reference to clock the 8-bit 2 GS/s ADC of a BiCMOS receiver, so the sample
+rate can be set finely and converter spurs moved off the band of interest. A deliberate,
+untrimmed bleed current holds the loop at a static phase offset of about 1.6 ns, so the
+charge pump works one-sided and up/down mismatch cannot fold the modulator's shaped
+quantization noise into the band.
+
+```
+make setup loop CORNER=tt
+make test
+```
+
+The first command installs the Python packages, compiles the modulator for ngspice and runs
+the closed loop at the typical corner. The second runs the unit tests of the measurements,
+the model and the modulator.
+
+## Block diagram
+
+```
+ ref 100M ─►┌─────┐ up ┌────────┐   ┌──────────┐ vtune ┌──────────────┐ tp/tn ┌─────────┐
+            │ pfd ├───►│ cp +   ├──►│ lf, 4th  ├──┬───►│ vco_core +   ├──┬───►│ cml_buf ├─► ADC clock
+ div ──────►│ 1.2V├───►│ bleed  │   │ order RC │  │    │ coil (pi,Q11)│  │    └─────────┘
+   ▲        └─────┘ dn └───▲────┘   └──────────┘  │    └──────▲───────┘  │
+   │                 preset│vmid      wincmp ◄────┘     band[3:0]        │
+   │  ┌─ prescaler: CML 2/3, CML 2/3 ─┬─ cml2cmos ─ cmos_div23 ─ cmos_div23 ◄┘
+   │  │                               └─ searchcnt
+   └──┴──── div ────── MASH 1-1-1 (rtl/mash111.sv, clocked by div) ──► p[3:0], N = 16 + p
+```
+
+The word runs from 19.5 to 20.5. The modulator adds -3 to +4, so the divider counts 16 to 24
+and its output, 81 to 128 MHz, clocks the modulator.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The machine's `signoff` command is the project's sign-off, and the project needs it:
+`signoff run signoff/convclock.toml` runs every bench at the corners of the locked limits
+file and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists
+every row not met yet with its reason, and every part of the specification not built yet.
+CI prints that list at the end of every run.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| cells/ | one leaf block a file, hand-written SPICE; mmd.spice and convclock.spice are the levels above |
+| bench/ | plain ngspice decks, one or more a block, and the loop decks |
+| bench/models/ | what the settling run puts in place of the oscillator and divider |
+| rtl/ | synthesisable SystemVerilog (the modulator) |
+| model/convclock/ | the loop model, the bench runner and the measurements |
+| tests/ | unit tests; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
+| signoff/ | the locked limits (a copy), the configuration and the pending list |
+| doc/ | the design review, design notes with the failures met and fixed, plots |
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make setup` | Python packages and the modulator's compiled model for d_cosim |
+| `make test` | pytest over tests/ |
+| `make blocks CORNER=ss` | every block bench at the corner, then the model on the measured figures |
+| `make pump CORNER=tt` | the pump and bias benches alone |
+| `make loop CORNER=ff` | the settling run and the ten cycles on transistors at the corner |
+| `make signoff` | `signoff run signoff/convclock.toml` |
+| `make model`, `drift`, `layout`, `logic`, `datasheet` | not built yet; they stop with an error, and signoff/pending lists them |
+
+## Tools
+
+ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Python 3.11 with numpy,
+scipy, control, matplotlib and pytest (installed by `make setup`), and the kit under
+`$PDK_ROOT/ihp-sg13g2`.
