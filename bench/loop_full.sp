@@ -45,7 +45,10 @@ cadcp outp 0 150f
 cadcn outn 0 150f
 
 * the filter starts at the locked tuning voltage; the reference starts at t_on
-.ic v(xdut.xdet.xlf.n1)={vtune0} v(xdut.xdet.xlf.n3)={vtune0}
+* the kit's capacitors hold their charge on an inner node behind 55 mohm
+.ic v(xdut.xdet.xlf.n1)={vtune0} v(xdut.xdet.xlf.n3)={vtune0} v(xdut.xdet.cpout)={vtune0}
++ v(xdut.xdet.xlf.xc1.1)={vtune0} v(xdut.xdet.xlf.xc2.1)={vtune0} v(xdut.xdet.xlf.xc3.1)={vtune0}
++ v(xdut.xdet.xlf.xc4.1)={vtune0} v(vtune)={vtune0}
 
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
 .csparam tstep={tstep}
@@ -56,5 +59,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(div) v(xdut.xdet.up) v(xdut.xdet.dn) v(vtune) v(xdut.tp) v(xdut.tn) v(p0) v(p1) v(p2) v(p3) i(vsup) i(vsup_lv)
 print length(time)
+rusage time
 .endc
 .end

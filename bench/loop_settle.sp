@@ -58,7 +58,10 @@ rc2c ib_c2c 0 16k
 rvvar vvar 0 60k
 
 * the filter starts at the locked tuning voltage
-.ic v(xdet.xlf.n1)={vtune0} v(xdet.xlf.n3)={vtune0}
+* the kit's capacitors hold their charge on an inner node behind 55 mohm
+.ic v(xdet.xlf.n1)={vtune0} v(xdet.xlf.n3)={vtune0} v(xdet.cpout)={vtune0}
++ v(xdet.xlf.xc1.1)={vtune0} v(xdet.xlf.xc2.1)={vtune0} v(xdet.xlf.xc3.1)={vtune0}
++ v(xdet.xlf.xc4.1)={vtune0} v(vtune)={vtune0}
 
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
 .csparam tstep={tstep}
@@ -69,5 +72,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(div) v(xdet.up) v(xdet.dn) v(vtune) v(p0) v(p1) v(p2) v(p3) i(vsup) i(vsup_lv)
 print length(time)
+rusage time
 .endc
 .end

@@ -99,7 +99,10 @@ medium where it eats margin that another row needs.
      - high
      - Build the bank from 15 equal thermometer units so that a tracker step moves one
        switch. Simulate the 7 to 8 step both ways on transistors.
-     - Not fixed in the first-cut VCO, which keeps a binary bank. Listed in pending.
+     - bench/vco_slew.sp at tt (schematic) confirms it on transistors: through the carry
+       every bit is on at once and the VCO sits 120 to 140 MHz below both codes from 0.6 to
+       4 us after the step, in both directions. The first-cut bank is still binary. Listed in
+       pending.
    * - S2
      - The lock detector's window of the offset plus or minus 2 ns has no circuit to measure
        it. Sampling on the reference clock cannot tell 3 ns from 6 ns, and gate delays drift
@@ -115,4 +118,6 @@ medium where it eats margin that another row needs.
      - high
      - Specify the slew as VCO frequency against time, measure it on transistors at each
        corner in both directions, and drive the drift model and the tracker wait with it.
-     - Not built yet, listed in pending.
+     - bench/vco_slew.sp measures frequency against time. At tt the first 10 to 90 %
+       passage of the 0111 to 1000 step takes 0.16 us, against a 5.5 us gate RC. Other
+       corners and the drift model are not built yet, listed in pending.

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import loopbench, mash, spice
 from convclock.measure import divider as divider_measure
@@ -39,13 +40,14 @@ WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
 MODEL_CYCLES = 1500
 
 
-def model_loop(pump_figures, kvco_mhz_per_v, word):
+def model_loop(pump_figures, kvco_mhz_per_v, word, cvco=loop_filter.CVCO):
+    lf = loop_filter.LoopFilter(c4=loop_filter.C4_CMIM + cvco, cvco=cvco)
     return loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
-                           kvco=kvco_mhz_per_v * 1e6, n=word)
+                           kvco=kvco_mhz_per_v * 1e6, n=word, lf=lf)
 
 
-def one_sided_margin_ps(pump_figures, kvco_mhz_per_v, words=WORDS, cycles=MODEL_CYCLES):
+def one_sided_margin_ps(pump_figures, kvco_mhz_per_v, cvco, words=WORDS, cycles=MODEL_CYCLES):
     """Least divider-minus-reference phase over the modulator's sequence at each word (model).
 
     In lock the up pulse outlasts the down pulse by exactly this phase, so the pump stays
@@ -55,7 +57,7 @@ def one_sided_margin_ps(pump_figures, kvco_mhz_per_v, words=WORDS, cycles=MODEL_
     for word in words:
         integer, fraction = mash.word_code(word)
         n_mash, _ = mash.run(integer, fraction, cycles)
-        loop = model_loop(pump_figures, kvco_mhz_per_v, float(np.mean(integer + n_mash)))
+        loop = model_loop(pump_figures, kvco_mhz_per_v, float(np.mean(integer + n_mash)), cvco)
         t_ref, t_div, _, slipped = loop_model.simulate(loop, np.zeros(cycles), integer + n_mash)
         if slipped:
             raise spice.SimulationError(f"model slipped at word {word}")
@@ -64,14 +66,14 @@ def one_sided_margin_ps(pump_figures, kvco_mhz_per_v, words=WORDS, cycles=MODEL_
     return least * 1e12
 
 
-def loop_figures(pump_figures, vco_figures):
+def loop_figures(pump_figures, vco_figures, cvco):
     """Phase margin over bands and the window, and the bandwidth at word 20.0 (model)."""
     margins = []
     for band, slopes in vco_figures["per_temp_slopes"].items():
         for kvco in slopes:
-            loop = model_loop(pump_figures, kvco, 20.0)
+            loop = model_loop(pump_figures, kvco, 20.0, cvco)
             margins.append(loop_model.margins(loop)[1])
-    centre = model_loop(pump_figures, vco_figures["kvco_word20"], 20.0)
+    centre = model_loop(pump_figures, vco_figures["kvco_word20"], 20.0, cvco)
     crossover, _ = loop_model.margins(centre)
     return {
         "phase_margin_deg": float(min(margins)),
@@ -90,6 +92,8 @@ def blocks(setup, folder, jobs):
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
     pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
     divider_figures, _ = divider_measure.divider(setup, folder / "divider", jobs)
+    cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
+    cvco = max(value for name, value in cin.items() if name.startswith("vtune_cap_ff_")) * 1e-15
     wincmp_figures = run_deck("bench/wincmp.sp", setup, folder / "wincmp")
     searchcnt_figures = run_deck("bench/searchcnt.sp", setup, folder / "searchcnt")
 
@@ -120,10 +124,13 @@ def blocks(setup, folder, jobs):
         "divider_delay_ps": divider_figures["divider_delay_ps"],
         "divider_current_ma": divider_figures["divider_current_ma"],
     }
-    for name, value in list(wincmp_figures.items()) + list(searchcnt_figures.items()):
-        figures.setdefault(name, value)
-    figures.update(loop_figures(pump_figures, vco_figures))
-    figures["one_sided_margin_ps"] = one_sided_margin_ps(pump_figures, vco_figures["kvco_word20"])
+    for prefix, table in (("wincmp", wincmp_figures), ("searchcnt", searchcnt_figures)):
+        for name, value in table.items():
+            figures[f"{prefix}_{name}"] = value
+    figures["vtune_cap_max_ff"] = cvco * 1e15
+    figures.update(loop_figures(pump_figures, vco_figures, cvco))
+    figures["one_sided_margin_ps"] = one_sided_margin_ps(pump_figures, vco_figures["kvco_word20"],
+                                                         cvco)
     return figures
 
 
@@ -134,9 +141,9 @@ def pump(setup, folder, jobs):
                                              "offset_ns")}
 
 
-def loop(setup, folder, jobs):
+def loop(setup, folder, jobs, plot=None):
     """The settling run on the fitted oscillator and divider, then ten cycles on transistors."""
-    return loopbench.loop_bench(setup, folder, jobs)
+    return loopbench.loop_bench(setup, folder, jobs, plot)
 
 
 COMMANDS = {"blocks": blocks, "pump": pump, "loop": loop}
@@ -147,6 +154,7 @@ def main(argv=None):
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("--corner", help="corner of the limits file (default: signoff's)")
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--plot", help="loop: write the lock transient to this PNG")
     args = parser.parse_args(argv)
 
     if os.environ.get("SIGNOFF_DIR"):
@@ -159,7 +167,10 @@ def main(argv=None):
     jobs = args.jobs or workers()
 
     try:
-        figures = COMMANDS[args.command](setup, folder, jobs)
+        if args.command == "loop":
+            figures = loop(setup, folder, jobs, args.plot)
+        else:
+            figures = COMMANDS[args.command](setup, folder, jobs)
     except spice.SimulationError as error:
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1

@@ -105,6 +105,10 @@ def fitted_blocks(setup, folder, jobs):
     levels = np.array(vco_measure.LEVELS)
     freq = np.array(curves[band])
     kvco = float(np.interp(vtune_lock, levels[1:], np.diff(freq) / np.diff(levels)))
+    cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
+    cin_levels = np.array([0.8, 1.2, 1.6, 2.0, 2.4])
+    cin_ff = np.array([cin[f"vtune_cap_ff_{round(level * 10)}"] for level in cin_levels])
+    cvco = float(np.interp(vtune_lock, cin_levels, cin_ff)) * 1e-15
     return {
         "band": band,
         "vtune_lock": vtune_lock,
@@ -112,7 +116,7 @@ def fitted_blocks(setup, folder, jobs):
         "levels": levels.tolist(),
         "freq_mhz": freq.tolist(),
         "div_delay_s": divider["divider_delay_ps"] * 1e-12,
-        "cvco_f": vco.get("vtune_cap_f", loop_filter.CVCO),
+        "cvco_f": cvco,
         "target_mhz": target,
     }
 
@@ -132,6 +136,8 @@ def settling_run(setup, folder, fit):
                        generated=files, timeout=4 * 3600)
     names = ["ref", "div", "up", "dn", "vtune", "p0", "p1", "p2", "p3", "ivdd", "ivdd_lv"]
     time, waves = read_waves(result, names)
+    waves["reversals"] = result.figures.get("cosim_time_reversals", 0.0)
+    waves["cpu_s"] = vco_measure.analysis_seconds(result.log)
     return time, waves
 
 
@@ -174,11 +180,12 @@ def moving_average(values, length=MOVING):
     return np.concatenate((np.full(length - 1, averaged[0]), averaged))
 
 
-def model_step(fit, pump_figures, settled_error_ns):
+def model_step(fit, pump_figures):
     """The model's answer to the same reference step, measured as on the run."""
+    lf = loop_filter.LoopFilter(c4=loop_filter.C4_CMIM + fit["cvco_f"], cvco=fit["cvco_f"])
     loop = loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
-                           kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(),
+                           kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(), lf=lf,
                            vtune_lock=fit["vtune_lock"])
     response = loop_model.step_response(loop, step=STEP, cycles=400)
     error_ns = response.error * 1e9
@@ -206,7 +213,10 @@ def ten_cycles(setup, folder, band, vtune):
                        timeout=4 * 3600)
     names = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p3", "ivdd",
              "ivdd_lv"]
-    return read_waves(result, names)
+    time, waves = read_waves(result, names)
+    waves["reversals"] = result.figures.get("cosim_time_reversals", 0.0)
+    waves["cpu_s"] = vco_measure.analysis_seconds(result.log)
+    return time, waves
 
 
 def modulus_at(time, waves, edges, level):
@@ -251,7 +261,7 @@ def ten_cycle_figures(time, waves, vdd, vdd_lv):
     }
 
 
-def loop_bench(setup, folder, jobs):
+def loop_bench(setup, folder, jobs, plot=None):
     folder = Path(folder)
     fit = fitted_blocks(setup, folder, jobs)
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
@@ -264,7 +274,10 @@ def loop_bench(setup, folder, jobs):
         ten_time, ten_waves = ten_job.result()
 
     run = settling_figures(time, waves, vdd_lv)
-    model = model_step(fit, pump_figures, run["phase_error_ns"])
+    if plot:
+        plot_lock(time, waves, run, plot, f"settling run at {setup.corner}, band {fit['band']}, "
+                  f"word {word_value():.4f} (schematic, behavioural VCO and divider)")
+    model = model_step(fit, pump_figures)
     agreement = measure.agreement(model["settle_time_us"], model["peak_error_ns"],
                                   run["settle_time_us"], run["peak_error_ns"])
     ten = ten_cycle_figures(ten_time, ten_waves, setup.vdd, vdd_lv)
@@ -287,6 +300,10 @@ def loop_bench(setup, folder, jobs):
         "vtune_end": run["vtune_end"],
         "kvco_mhz_per_v": fit["kvco_mhz_per_v"],
         "divider_delay_ps": fit["div_delay_s"] * 1e12,
+        "settle_cosim_reversals": waves["reversals"],
+        "ten_cosim_reversals": ten_waves["reversals"],
+        "settle_cpu_s": waves["cpu_s"],
+        "ten_cpu_s": ten_waves["cpu_s"],
     }
     for name in ("ten_lead_ns", "ten_vtune_rise_mv", "ten_vco_speedup_fs", "ten_cycles_judged"):
         figures[name] = ten[name]
