@@ -13,8 +13,8 @@ make test
 ```
 
 The first command installs the Python packages, compiles the modulator for ngspice and runs
-the closed loop at the typical corner. The second runs the unit tests of the measurements,
-the model and the modulator.
+the closed loop at the typical corner (about 40 minutes on one machine with 8 cores). The
+second runs the unit tests of the measurements, the model and the modulator.
 
 ## Block diagram
 
@@ -34,7 +34,26 @@ and its output, 81 to 128 MHz, clocks the modulator.
 
 ## Results
 
-RESULTS_TABLE
+Block figures come from `make blocks CORNER=tt|ss|ff` run on this machine (schematic, all
+bands at -40 and 125 C and at the corner's own temperature), and the model rows from the
+model fed with those figures. Rows that are not met stand in `signoff/pending`.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| VCO range margin, both temperature ends (MHz) | 111 | 22.9 | 35.9 | >= 0 | schematic |
+| Band overlap, both temperature ends (step) | 0.932 | 0.789 | 1.12 | >= 0.5 | schematic |
+| Phase margin, worst band and window step (deg) | 48.2 | 52.3 | 41.5 | >= 50 | model on schematic figures |
+| Loop bandwidth, word 20.0 (MHz) | 1.43 | 1.26 | 1.54 | 1.275 to 1.725 (tt) | model on schematic figures |
+| One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model on schematic figures |
+| Pump up current (uA) | 511 | 454 | 578 |  | schematic |
+| PFD reset over shifter delay | 2.24 | 2.13 | 2.34 | >= 2 at ss (design) | schematic |
+| Divider counts exact, N = 16 to 24 (flag) | 1 | 1 | 1 | 1 | schematic |
+
+Icp R1 holds at 4.04 to 4.10 V over the three corners, and the static phase offset
+(T Ibleed / Icp) at 1.58 to 1.60 ns. The blocks draw 3.9 mA (vco_core), 3.9 mA (cml_buf)
+and 4.0 mA (divider) at tt.
+
+LOOP_TABLE
 
 ## Sign-off
 
