@@ -25,7 +25,8 @@ medium where it eats margin that another row needs.
      - Icp and the bleed come from one flat reference voltage over an rppd matched to R1.
        Kvco is held to 24 to 38 MHz/V by staggered varactor slices. The filter puts the
        crossover at 0.85 MHz with the zero at a sixth of it and poles at 6, 12 and 25 times.
-     - Row phase_margin at every corner; the pump bench prints Icp R1.
+     - Row phase_margin at every corner, not met yet (41.5 deg at ff, listed in pending);
+       the pump bench prints Icp R1, which holds at 4.04 to 4.10 V.
    * - R2
      - An unslewed 23.5 MHz bank step moves the divider phase by 2.2 to 2.9 ns, which with the
        modulator's 1.03 ns exceeds a quarter reference period and trips loss of lock.

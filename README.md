@@ -53,7 +53,32 @@ Icp R1 holds at 4.04 to 4.10 V over the three corners, and the static phase offs
 (T Ibleed / Icp) at 1.58 to 1.60 ns. The blocks draw 3.9 mA (vco_core), 3.9 mA (cml_buf)
 and 4.0 mA (divider) at tt.
 
-LOOP_TABLE
+The closed loop at tt comes from `make loop CORNER=tt` on this machine (band 8, word
+19.6 with the modulator running, a 1 ns reference step at 1.6 us). The settling run keeps
+every block on transistors but the VCO and divider, which are fitted to their benches at
+the corner (doc/notes/loop-split.md). Rows that are not met stand in `signoff/pending`.
+
+| figure | tt | limit | run |
+|---|---|---|---|
+| locked | 1 | 1 | settling run, schematic with fitted VCO and divider |
+| phase error in lock, div after ref (ns) | 1.68 | | settling run |
+| up / down pulse at lock (ns) | 2.45 / 0.76 | one-sided | settling run |
+| least up pulse beyond the reset over the run's last cycles (ns) | 0.76 | > 0 | settling run |
+| settling time after the step, 8-cycle mean within 0.1 ns (us) | 2.66 | | settling run |
+| peak error after the step, 8-cycle mean (ns) | 1.11 | | settling run |
+| model settling time / peak (us / ns) | 0.95 / 0.97 | within 20 % | model on the run's fitted figures |
+| model against run, settling / peak (%) | 64 / 12 | 20 | model against the settling run |
+| every divider period holds the modulus that the modulator set | 1 | 1 | ten cycles, all transistors |
+| correction of the right sign | 0 | 1 | ten cycles, all transistors |
+| power from both supplies (mW) | 39.0 | 90 | ten cycles, all transistors (the modulator's RTL draws nothing here) |
+
+The settling run took 1704 s and the ten cycles 2075 s of CPU time at tt. The up pulse exceeds the down pulse, which
+is the PFD's reset width, by the bleed offset, so the pump works one-sided in lock.
+
+![lock transient at tt](doc/lock_tt.png)
+
+![tuning curves at tt](doc/tuning_tt.png)
+
 
 ## Sign-off
 
