@@ -41,7 +41,7 @@ MODEL_CYCLES = 1500
 
 
 def model_loop(pump_figures, kvco_mhz_per_v, word, cvco=loop_filter.CVCO):
-    lf = loop_filter.LoopFilter(c4=loop_filter.C4_CMIM + cvco, cvco=cvco)
+    lf = loop_filter.nominal(cvco)
     return loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
                            kvco=kvco_mhz_per_v * 1e6, n=word, lf=lf)

@@ -182,7 +182,7 @@ def moving_average(values, length=MOVING):
 
 def model_step(fit, pump_figures):
     """The model's answer to the same reference step, measured as on the run."""
-    lf = loop_filter.LoopFilter(c4=loop_filter.C4_CMIM + fit["cvco_f"], cvco=fit["cvco_f"])
+    lf = loop_filter.nominal(fit["cvco_f"])
     loop = loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
                            kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(), lf=lf,
