@@ -18,7 +18,13 @@ N = 20
 
 
 def second_order(icp=ICP):
-    network = LoopFilter(r1=R, c1=C, c2=C * 1e-4, r3=1.0, c3=1e-15, r4=1.0, c4=1e-15, cvco=0.0)
+    # C2 and a far R3 C3 section keep the network a proper state space, out of the way
+    network = LoopFilter((
+        loop_filter.resistor("r1", "in", "n1", R), loop_filter.capacitor("c1", "n1", "vss", C),
+        loop_filter.capacitor("c2", "in", "vss", C * 1e-4),
+        loop_filter.resistor("r3", "in", "vtune", 1.0),
+        loop_filter.capacitor("c3", "vtune", "vss", 1e-15),
+    ))
     return Loop(icp=icp, kvco=KVCO, n=N, lf=network)
 
 
@@ -36,59 +42,87 @@ def second_order_closed_form():
 # filter
 
 def test_impedance_matches_state_space():
-    network = LoopFilter()
+    network = loop_filter.example()
     a, b, c = network.state_space()
     for f in (1e4, 3e5, 1e6, 1e7, 4e7):
         s = 2j * np.pi * f
-        from_states = c @ np.linalg.solve(s * np.eye(4) - a, b)
+        from_states = c @ np.linalg.solve(s * np.eye(len(b)) - a, b)
         assert network.impedance(f) == pytest.approx(from_states, rel=1e-9)
 
 
+def ladder_impedance(f, r1, c1, c2, r3, c3, r4, c4):
+    s = 2j * np.pi * f
+    z_c4_branch = r4 + 1 / (s * c4)
+    z_c3_node = 1 / (s * c3 + 1 / z_c4_branch)
+    z_r3_branch = r3 + z_c3_node
+    z_pump = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / z_r3_branch)
+    return z_pump * (z_c3_node / z_r3_branch) * (1 / (s * c4) / z_c4_branch)
+
+
+def test_nodal_analysis_matches_the_ladder_formula():
+    network = loop_filter.example(cvco=0.4e-12)
+    f = np.geomspace(1e4, 1e8, 9)
+    expected = ladder_impedance(f, 7.94e3, 141.5e-12, 3.45e-12, 10e3, 1.44e-12, 14.4e3, 0.6e-12)
+    assert network.impedance(f) == pytest.approx(expected, rel=1e-9)
+    # the VCO's capacitance must land on vtune, not on the pump node
+    wrong = ladder_impedance(f, 7.94e3, 141.5e-12, 3.85e-12, 10e3, 1.44e-12, 14.4e3, 0.2e-12)
+    assert np.max(np.abs(network.impedance(f) / wrong - 1)) > 0.05
+
+
 def test_impedance_limits():
-    network = LoopFilter()
-    total = network.c1 + network.c2 + network.c3 + network.c4
+    network = loop_filter.example()
     low = 100.0
+    total = network.total_capacitance()
+    assert total == pytest.approx((141.5 + 3.45 + 1.44 + 0.2 + 0.3) * 1e-12)
     assert network.impedance(low) == pytest.approx(1 / (2j * np.pi * low * total), rel=1e-3)
     # between the zero and the C2 pole the pump sees R1
-    assert abs(network.impedance(1e6)) == pytest.approx(network.r1, rel=0.1)
+    assert abs(network.impedance(1e6)) == pytest.approx(7.94e3, rel=0.1)
 
 
-def test_design_values_and_realism():
-    network = loop_filter.nominal()
-    assert network.c4 - network.cvco >= 0.2e-12 - 1e-18
-    assert network.cmim_area() <= 0.12e-6
-    network.check_realistic()
-    corners = network.corners()
-    assert corners["zero"] < corners["pole_c2"] < corners["pole_r3c3"] < corners["pole_r4c4"]
-
-
-def test_nominal_keeps_the_drawn_c4():
-    network = loop_filter.nominal(cvco=0.4e-12)
-    assert network.c4 == pytest.approx(loop_filter.C4_CMIM + 0.4e-12)
-    assert network.c4_cmim == pytest.approx(loop_filter.C4_CMIM)
-
-
-def test_unrealistic_filters_raise():
-    with pytest.raises(ValueError, match="exceeds"):
-        replace(LoopFilter(), c1=200e-12).check_realistic()
-    with pytest.raises(ValueError, match="C4 holds"):
-        replace(LoopFilter(), c4=0.4e-12).check_realistic()
+def test_with_vco_adds_at_vtune_only():
+    bare = loop_filter.example(cvco=0.0)
+    loaded = bare.with_vco(1e-12)
+    assert loaded.total_capacitance() - bare.total_capacitance() == pytest.approx(1e-12)
+    conductance, capacitance = loaded.matrices()
+    index = loaded.nodes.index("vtune")
+    assert capacitance[index, index] == pytest.approx(1.2e-12)
+    assert bare.cvco == 0.0
 
 
 def test_spread_leaves_the_vco_capacitance():
-    network = LoopFilter()
+    network = loop_filter.example(cvco=0.3e-12)
     spread = network.spread(resistance=1.1, capacitance=0.9)
-    assert spread.r1 == pytest.approx(1.1 * network.r1)
-    assert spread.r4 == pytest.approx(1.1 * network.r4)
-    assert spread.c1 == pytest.approx(0.9 * network.c1)
-    assert spread.c4 == pytest.approx(0.9 * (network.c4 - network.cvco) + network.cvco)
+    values = {element.name: element.value for element in spread.elements}
+    assert values["r1"] == pytest.approx(1.1 * 7.94e3)
+    assert values["r4"] == pytest.approx(1.1 * 14.4e3)
+    assert values["c1"] == pytest.approx(0.9 * 141.5e-12)
+    assert spread.total_capacitance() == pytest.approx(0.9 * 146.59e-12 + 0.3e-12)
 
 
-@pytest.mark.parametrize("field,value", [("r1", 0.0), ("c1", -1e-12), ("c2", float("nan")),
-                                          ("r4", None), ("cvco", 1e-12)])
-def test_bad_filter_values_raise(field, value):
-    with pytest.raises(ValueError):
-        replace(LoopFilter(), **{field: value})
+def test_record_round_trip():
+    network = loop_filter.example(cvco=0.0)
+    again = LoopFilter.from_record(network.record())
+    f = np.geomspace(1e4, 1e8, 5)
+    assert again.impedance(f) == pytest.approx(network.impedance(f), rel=1e-12)
+    assert again.source == "example"
+
+
+@pytest.mark.parametrize("value", [0.0, -1e3, float("nan"), None])
+def test_bad_element_values_raise(value):
+    with pytest.raises((ValueError, TypeError)):
+        LoopFilter((loop_filter.resistor("r1", "in", "vtune", value),
+                    loop_filter.capacitor("c1", "vtune", "vss", 1e-12),
+                    loop_filter.capacitor("c2", "in", "vss", 1e-12)))
+
+
+def test_filters_that_are_no_state_space_raise():
+    with pytest.raises(loop_filter.FilterError, match="no capacitance"):
+        LoopFilter((loop_filter.resistor("r1", "in", "vtune", 1e3),
+                    loop_filter.capacitor("c1", "vtune", "vss", 1e-12)))
+    with pytest.raises(loop_filter.FilterError, match="vtune"):
+        LoopFilter((loop_filter.capacitor("c1", "in", "vss", 1e-12),))
+    with pytest.raises(loop_filter.FilterError, match="cvco"):
+        loop_filter.example(cvco=float("nan"))
 
 
 # loop gain, margin, bandwidth

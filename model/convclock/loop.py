@@ -13,7 +13,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from convclock.filter import LoopFilter
+from convclock.filter import LoopFilter, example
 from convclock.measure import loop as measure
 
 
@@ -28,7 +28,8 @@ class Loop:
     kvco: float = 30e6  # Hz/V
     n: float = 20.0
     t_ref: float = 10e-9
-    lf: LoopFilter = field(default_factory=LoopFilter)
+    # benches always pass the corner's own filter
+    lf: LoopFilter = field(default_factory=example)
     # +1 when an up pulse raises vtune and a higher vtune speeds the VCO up
     polarity: float = 1.0
     vtune_lock: float = 1.6
@@ -85,13 +86,14 @@ def sampled_system(loop):
     earlier by Kvco*X / f_vco.
     """
     a_filter, b_filter, c_filter = loop.lf.state_space()
-    a = np.zeros((5, 5))
-    a[:4, :4] = a_filter
-    a[4, :4] = c_filter
+    size = len(b_filter)
+    a = np.zeros((size + 1, size + 1))
+    a[:size, :size] = a_filter
+    a[size, :size] = c_filter
     phi = expm(a * loop.t_ref)
     b = np.append(b_filter, 0.0)
-    c = np.zeros(5)
-    c[4] = loop.kvco / loop.f_vco
+    c = np.zeros(size + 1)
+    c[size] = loop.kvco / loop.f_vco
     gamma = phi @ b
     for array in (phi, gamma, c):
         array.flags.writeable = False  # shared through the cache
@@ -165,6 +167,28 @@ def bandwidth(loop, sampled=True, f_low=1e3):
                   grid[i], grid[i + 1], xtol=1e-6)
 
 
+def continuous_figures(loop):
+    """(crossover Hz, phase margin deg, -3 dB bandwidth of G Hz) of the continuous loop,
+    through python-control, as a cross-check on the sampled figures."""
+    import control
+
+    if not is_stable(loop):
+        raise LoopError("closed loop is unstable: no continuous margin")
+
+    # time in microseconds keeps the state matrices near unity for the transfer functions
+    scale = 1e-6
+    a, b, c = loop.lf.state_space()
+    impedance = control.ss(a * scale, b * scale, c, 0)
+    integrator = control.tf([loop.polarity * loop.icp * loop.kvco * scale / loop.n], [1, 0])
+    gain = control.series(control.ss2tf(impedance), integrator)
+    _, margin, _, crossover = control.margin(gain)
+    bandwidth = control.bandwidth(control.feedback(gain, 1))
+    figures = (crossover / (2 * np.pi * scale), float(margin), bandwidth / (2 * np.pi * scale))
+    if not all(np.isfinite(figures)):
+        raise LoopError(f"continuous loop: no margin or bandwidth ({figures})")
+    return figures
+
+
 # time domain
 
 class _Segments:
@@ -178,15 +202,19 @@ class _Segments:
     def __init__(self, loop):
         a, b, c = loop.lf.state_space()
         self.b = b
+        self.c = c
+        self.size = size = len(b)
         eigenvalues, modes = np.linalg.eig(a)
         if np.max(np.abs(eigenvalues.imag)) > 1e-6 * np.max(np.abs(eigenvalues)):
             raise LoopError("loop filter has complex modes")
         eigenvalues, modes = eigenvalues.real, modes.real
         order = np.argsort(-np.abs(eigenvalues))
         eigenvalues, modes = eigenvalues[order], modes[:, order]
-        if abs(eigenvalues[3]) > 1e-6 * abs(eigenvalues[0]):
+        if abs(eigenvalues[-1]) > 1e-6 * abs(eigenvalues[0]):
             raise LoopError("loop filter has no floating mode")
-        self.rates = eigenvalues[:3]
+        if size > 1 and abs(eigenvalues[-2]) <= 1e-6 * abs(eigenvalues[0]):
+            raise LoopError("loop filter has more than one floating mode")
+        self.rates = eigenvalues[:-1]
         self.modes = modes
         self.inverse = np.linalg.inv(modes)
         self.b_modal = self.inverse @ b
@@ -195,26 +223,30 @@ class _Segments:
     def step(self, x, current, duration):
         if duration < 0:
             raise LoopError(f"negative segment {duration!r} s")
-        modal = self.inverse @ x[:4]
+        size = self.size
+        modal = self.inverse @ x[:size]
         drive = self.b_modal * current
         decay = np.exp(self.rates * duration)
         held = (decay - 1) / self.rates
-        moved = np.empty(4)
-        integral = np.empty(4)
+        moved = np.empty(size)
+        integral = np.empty(size)
 
         # decaying modes: y' = r y + d
-        y, d = modal[:3], drive[:3]
-        moved[:3] = decay * y + held * d
-        integral[:3] = held * y + (held - duration) / self.rates * d
+        y, d = modal[:-1], drive[:-1]
+        moved[:-1] = decay * y + held * d
+        integral[:-1] = held * y + (held - duration) / self.rates * d
 
         # floating mode, the total charge: y' = d
-        moved[3] = modal[3] + drive[3] * duration
-        integral[3] = modal[3] * duration + drive[3] * duration * duration / 2
+        moved[-1] = modal[-1] + drive[-1] * duration
+        integral[-1] = modal[-1] * duration + drive[-1] * duration * duration / 2
 
-        result = np.empty(5)
-        result[:4] = self.modes @ moved
-        result[4] = x[4] + self.c_modal @ integral
+        result = np.empty(size + 1)
+        result[:size] = self.modes @ moved
+        result[size] = x[size] + self.c_modal @ integral
         return result
+
+    def vtune(self, x):
+        return float(self.c @ x[:self.size])
 
 
 @dataclass
@@ -255,11 +287,12 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
         slip_limit = 0.9 * loop.t_ref
 
     segments = _Segments(loop)
+    size = segments.size
     icp = loop.polarity * loop.icp
     ibleed = loop.ibleed
     kvco = loop.kvco
     f_centre = loop.f_vco  # free-running frequency at vtune_lock
-    x = np.zeros(5)
+    x = np.zeros(size + 1)
 
     # divider edge k where f_centre*t + kvco*X(t) reaches the count so far
     t_ref = np.arange(cycles) * loop.t_ref + ref_shift
@@ -267,7 +300,7 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
     count_time += t_ref[0] - ref_shift[0] + loop.offset
 
     def lag(x_state, t):
-        return t + kvco * x_state[4] / f_centre
+        return t + kvco * x_state[size] / f_centre
 
     def solve_edge(x_start, t_start, current, target):
         """Divider edge within a segment of constant current that starts at t_start."""
@@ -275,7 +308,7 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
         for _ in range(30):
             x_end = segments.step(x_start, current, h)
             g = lag(x_end, t_start + h) - target
-            slope = 1 + kvco * x_end[3] / f_centre
+            slope = 1 + kvco * segments.vtune(x_end) / f_centre
             h_next = h - g / slope
             if abs(h_next - h) < 1e-17:
                 h = h_next
@@ -301,13 +334,13 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
             # divider first: down pulse from its edge to the reference edge
             h, x = solve_edge(x, t_now, -ibleed, target)
             t_div[k] = t_now + h
-            vtune[k] = x[3]
+            vtune[k] = segments.vtune(x)
             width = t_ref[k] - t_div[k]
             if pulse == "rect":
                 x = segments.step(x, -icp - ibleed, width)
             else:
                 x = segments.step(x, -ibleed, width)
-                x[:4] += segments.b * (-icp * width)
+                x[:size] += segments.b * (-icp * width)
             t_now = t_ref[k]
         else:
             # reference first: up pulse until the divider edge
@@ -315,9 +348,9 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
                 h, x = solve_edge(x_at_ref, t_ref[k], icp - ibleed, target)
             else:
                 h, x = solve_edge(x_at_ref, t_ref[k], -ibleed, target)
-                x[:4] += segments.b * (icp * h)
+                x[:size] += segments.b * (icp * h)
             t_div[k] = t_ref[k] + h
-            vtune[k] = x[3]
+            vtune[k] = segments.vtune(x)
             t_now = t_div[k]
 
         if abs(t_div[k] - t_ref[k]) > slip_limit:

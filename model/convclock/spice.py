@@ -1,5 +1,6 @@
 """ngspice runs, each in a folder of its own, with the corner's models."""
 
+import math
 import os
 import re
 import shutil
@@ -24,7 +25,10 @@ KIT_LIBS = [
 ]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\b", re.M)
+# a figure is "name = value" on one line; the value may be followed by more text
+FIGURE = re.compile(r"^[ \t]*([A-Za-z_][A-Za-z0-9_.]*)[ \t]*=(.*)$")
+VALUE = re.compile(r"^[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)"
+                   r"(?:[ \t,]|$)", re.I)
 
 
 # a gmin or source stepping that fails before another method converges is no failure
@@ -177,9 +181,22 @@ class Result:
 
 
 def parse_figures(text):
+    """Every "name = value" line of a log. A name with no number after it on its own line,
+    or printed twice with two values, fails."""
     figures = {}
-    for name, value in FIGURE.findall(text):
-        figures[name.lower()] = float(value)
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if not found:
+            continue
+        name, rest = found.group(1).lower(), found.group(2)
+        number = VALUE.match(rest)
+        if not number:
+            raise SimulationError(f"figure line without a number: '{line.strip()}'")
+        value = float(number.group(1))
+        if name in figures and not (figures[name] == value
+                                    or (math.isnan(value) and math.isnan(figures[name]))):
+            raise SimulationError(f"figure {name} printed twice, {figures[name]:g} and {value:g}")
+        figures[name] = value
     return figures
 
 
@@ -220,6 +237,8 @@ def run(deck, folder, setup, params=None, temp=None, files=(), generated=None, t
         raise SimulationError(f"{deck.name} in {folder}: no end after {timeout} s") from error
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
+    if not done.stdout.strip():
+        raise SimulationError(f"{deck.name} in {folder}: ngspice wrote nothing")
     if done.returncode != 0:
         raise SimulationError(f"{deck.name} in {folder}: ngspice exit {done.returncode}\n{tail(log)}")
     reversals = 0
