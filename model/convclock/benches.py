@@ -19,6 +19,9 @@ from convclock.measure import pump as pump_measure
 from convclock.measure import vco as vco_measure
 
 
+FITTED = "fitted.json"
+
+
 def workers():
     count = os.environ.get("CONVCLOCK_JOBS")
     if count:
@@ -38,47 +41,181 @@ def print_figures(figures, stream=sys.stdout):
 
 WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
 MODEL_CYCLES = 1500
+WORD_TARGET_MHZ = 2000.0
 
 
-def model_loop(pump_figures, kvco_mhz_per_v, word, cvco=loop_filter.CVCO):
-    lf = loop_filter.nominal(cvco)
-    return loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
-                           ibleed=pump_figures["ibleed_ua"] * 1e-6,
-                           kvco=kvco_mhz_per_v * 1e6, n=word, lf=lf)
+# fitted parameters
+
+def temp_key(temp):
+    return f"{float(temp):g}"
 
 
-def one_sided_margin_ps(pump_figures, kvco_mhz_per_v, cvco, words=WORDS, cycles=MODEL_CYCLES):
+def need(table, *path):
+    """table[path[0]][path[1]]..., failing on a missing or unmeasured entry."""
+    value = table
+    for key in path:
+        if not isinstance(value, dict) or key not in value or value[key] is None:
+            raise spice.SimulationError(f"fitted parameters: no {'/'.join(map(str, path))}")
+        value = value[key]
+    return value
+
+
+def window_steps(levels, window=vco_measure.WINDOW):
+    return [[float(low), float(high)] for low, high in zip(levels[:-1], levels[1:])
+            if low >= window[0] - 1e-9 and high <= window[1] + 1e-9]
+
+
+def fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin, corner_filter):
+    """What the model takes from this corner's benches, in the form of fitted.json."""
+    levels = list(vco_measure.LEVELS)
+    curves = {temp_key(t): {str(b): list(map(float, f)) for b, f in bands.items()}
+              for t, bands in vco_figures["curves"].items()}
+    steps = window_steps(levels)
+    kvco, centre = {}, {}
+    for temp, bands in curves.items():
+        kvco[temp], centre[temp] = {}, {}
+        for band, freq in bands.items():
+            kvco[temp][band] = [float(s) for s in vco_measure.window_slopes(levels, freq)]
+            centre[temp][band] = float(vco_measure.centre_kvco(levels, freq))
+    drift = None
+    ends = [temp_key(t) for t in vco_measure.TEMPS]
+    if all(t in curves for t in ends):
+        span = vco_measure.TEMPS[1] - vco_measure.TEMPS[0]
+        cold, hot = curves[ends[0]], curves[ends[1]]
+        drift = {
+            "from_c": vco_measure.TEMPS[0],
+            "to_c": vco_measure.TEMPS[1],
+            "frequency_mhz_per_c": {
+                b: (vco_measure.frequency_at(levels, hot[b], vco_measure.CENTRE)
+                    - vco_measure.frequency_at(levels, cold[b], vco_measure.CENTRE)) / span
+                for b in cold},
+            "kvco_centre_mhz_per_v_per_c": {
+                b: (centre[ends[1]][b] - centre[ends[0]][b]) / span for b in cold},
+        }
+    cin_levels = sorted(float(name.rsplit("_", 1)[1]) / 10 for name in cin
+                        if name.startswith("vtune_cap_ff_"))
+    cin_farad = [cin[f"vtune_cap_ff_{round(level * 10)}"] * 1e-15 for level in cin_levels]
+    record = corner_filter.network.record()
+    record.update(bias_v=loop_filter.BIAS, model_error_pct=corner_filter.error * 100)
+    return {
+        "corner": {"name": setup.corner, "temp_c": float(setup.temp), "vdd": float(setup.vdd),
+                   "params": dict(setup.params)},
+        "vco": {
+            "levels_v": levels,
+            "window_v": list(vco_measure.WINDOW),
+            "centre_v": vco_measure.CENTRE,
+            "window_steps_v": steps,
+            "frequency_mhz": curves,
+            "kvco_mhz_per_v": kvco,
+            "kvco_centre_mhz_per_v": centre,
+            "drift": drift,
+            "input_capacitance": {"levels_v": cin_levels, "farad": cin_farad, "band": 8},
+        },
+        "pump": {
+            "icp_up_a": pump_figures["icp_up_ua"] * 1e-6,
+            "icp_dn_a": pump_figures["icp_dn_ua"] * 1e-6,
+            "mismatch_pct": pump_figures["icp_mismatch_pct"],
+            "ibleed_a": pump_figures["ibleed_ua"] * 1e-6,
+            "icp_r1_v": pump_figures["icp_r1_v"],
+            "offset_s": pump_figures["offset_ns"] * 1e-9,
+        },
+        "divider": {"delay_s": divider_figures["divider_delay_ps"] * 1e-12},
+        "filter": record,
+        # filled by the noise benches once they exist
+        "noise": {"pump": None, "vco_phase": None},
+    }
+
+
+def cvco_at(fitted, vtune):
+    table = need(fitted, "vco", "input_capacitance")
+    levels = np.asarray(need(table, "levels_v"), dtype=float)
+    farad = np.asarray(need(table, "farad"), dtype=float)
+    if levels.size < 2 or levels.shape != farad.shape or not np.all(np.isfinite(farad)):
+        raise spice.SimulationError("fitted parameters: garbled VCO input capacitance")
+    if not levels[0] - 1e-9 <= vtune <= levels[-1] + 1e-9:
+        raise spice.SimulationError(f"no VCO input capacitance at {vtune} V")
+    return float(np.interp(vtune, levels, farad))
+
+
+def model_loop(fitted, kvco_mhz_per_v, cvco, word):
+    network = loop_filter.LoopFilter.from_record(need(fitted, "filter")).with_vco(cvco)
+    return loop_model.Loop(icp=need(fitted, "pump", "icp_up_a"),
+                           ibleed=need(fitted, "pump", "ibleed_a"),
+                           kvco=kvco_mhz_per_v * 1e6, n=word, lf=network)
+
+
+def word_band(fitted, target_mhz=WORD_TARGET_MHZ):
+    """The band the search picks for the target, and its window-centre Kvco (MHz/V)."""
+    own = temp_key(need(fitted, "corner", "temp_c"))
+    curves = {int(b): f for b, f in need(fitted, "vco", "frequency_mhz", own).items()}
+    band, _ = loopbench.pick_band(curves, target_mhz)
+    return band, float(need(fitted, "vco", "kvco_centre_mhz_per_v", own, str(band)))
+
+
+def one_sided_margin_ps(fitted, words=WORDS, cycles=MODEL_CYCLES):
     """Least divider-minus-reference phase over the modulator's sequence at each word (model).
 
     In lock the up pulse outlasts the down pulse by exactly this phase, so the pump stays
     one-sided while it is positive.
     """
+    _, kvco = word_band(fitted)
+    cvco = cvco_at(fitted, vco_measure.CENTRE)
     least = np.inf
     for word in words:
         integer, fraction = mash.word_code(word)
         n_mash, _ = mash.run(integer, fraction, cycles)
-        loop = model_loop(pump_figures, kvco_mhz_per_v, float(np.mean(integer + n_mash)), cvco)
+        loop = model_loop(fitted, kvco, cvco, float(np.mean(integer + n_mash)))
         t_ref, t_div, _, slipped = loop_model.simulate(loop, np.zeros(cycles), integer + n_mash)
         if slipped:
             raise spice.SimulationError(f"model slipped at word {word}")
         settle = cycles // 3
         least = min(least, float(np.min(t_div[settle:] - t_ref[settle:])))
+    if not np.isfinite(least):
+        raise spice.SimulationError("no one-sided margin")
     return least * 1e12
 
 
-def loop_figures(pump_figures, vco_figures, cvco):
-    """Phase margin over bands and the window, and the bandwidth at word 20.0 (model)."""
-    margins = []
-    for band, slopes in vco_figures["per_temp_slopes"].items():
-        for kvco in slopes:
-            loop = model_loop(pump_figures, kvco, 20.0, cvco)
-            margins.append(loop_model.margins(loop)[1])
-    centre = model_loop(pump_figures, vco_figures["kvco_word20"], 20.0, cvco)
+def loop_figures(fitted, word=20.0):
+    """Phase margin at every band and window step of the corner's own temperature, each
+    with its step's Kvco and the VCO input capacitance at the step's middle, and the
+    bandwidth at the band that the word picks (model, sampled and continuous)."""
+    own = temp_key(need(fitted, "corner", "temp_c"))
+    steps = need(fitted, "vco", "window_steps_v")
+    slopes = need(fitted, "vco", "kvco_mhz_per_v", own)
+    if not slopes:
+        raise spice.SimulationError("fitted parameters: no bands")
+    worst, worst_continuous = None, None
+    for band, values in slopes.items():
+        if len(values) != len(steps):
+            raise spice.SimulationError(f"band {band}: {len(values)} window steps, want {len(steps)}")
+        for (low, high), kvco in zip(steps, values):
+            vtune = 0.5 * (low + high)
+            loop = model_loop(fitted, kvco, cvco_at(fitted, vtune), word)
+            _, margin = loop_model.margins(loop)
+            _, continuous, _ = loop_model.continuous_figures(loop)
+            if not (np.isfinite(margin) and np.isfinite(continuous)):
+                raise spice.SimulationError(f"band {band} at {vtune} V: no phase margin")
+            if worst is None or margin < worst[0]:
+                worst = (margin, int(band), vtune, float(kvco))
+            if worst_continuous is None or continuous < worst_continuous:
+                worst_continuous = continuous
+
+    band, kvco = word_band(fitted)
+    centre = model_loop(fitted, kvco, cvco_at(fitted, vco_measure.CENTRE), word)
     crossover, _ = loop_model.margins(centre)
+    continuous_crossover, _, continuous_bandwidth = loop_model.continuous_figures(centre)
     return {
-        "phase_margin_deg": float(min(margins)),
+        "phase_margin_deg": float(worst[0]),
+        "phase_margin_band": worst[1],
+        "phase_margin_vtune_v": worst[2],
+        "phase_margin_kvco_mhz_per_v": worst[3],
+        "phase_margin_continuous_deg": float(worst_continuous),
         "loop_bw_mhz": loop_model.bandwidth(centre) / 1e6,
+        "loop_bw_continuous_mhz": continuous_bandwidth / 1e6,
         "crossover_mhz": crossover / 1e6,
+        "crossover_continuous_mhz": continuous_crossover / 1e6,
+        "word_band": band,
+        "kvco_word_mhz_per_v": kvco,
     }
 
 
@@ -87,24 +224,22 @@ def run_deck(deck, setup, folder):
 
 
 def blocks(setup, folder, jobs):
-    """Every leaf block's bench at this corner, then the model on what they gave."""
+    """Every leaf block's bench at this corner, the fitted parameters, then the model."""
+    folder = Path(folder)
+    corner_filter = loop_filter.at_corner(setup, folder / "lf")
     vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
     pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
     divider_figures, _ = divider_measure.divider(setup, folder / "divider", jobs)
     cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
-    cvco = max(value for name, value in cin.items() if name.startswith("vtune_cap_ff_")) * 1e-15
     wincmp_figures = run_deck("bench/wincmp.sp", setup, folder / "wincmp")
     searchcnt_figures = run_deck("bench/searchcnt.sp", setup, folder / "searchcnt")
 
-    own = float(setup.temp)
-    curves = {int(b): f for b, f in vco_figures["curves"][own].items()}
-    band, _ = loopbench.pick_band(curves, 2000.0)
-    levels = np.array(vco_measure.LEVELS)
-    window = (levels >= vco_measure.WINDOW[0]) & (levels <= vco_measure.WINDOW[1])
-    slopes = {b: np.diff(np.array(f)[window]) / np.diff(levels[window]) for b, f in curves.items()}
-    vco_figures["per_temp_slopes"] = slopes
-    vco_figures["kvco_word20"] = float(vco_figures["kvco_mhz_per_v"][band])
+    fitted = fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin,
+                               corner_filter)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / FITTED).write_text(json.dumps(fitted, indent=1))
+    fitted = json.loads((folder / FITTED).read_text())
 
     figures = {
         "vco_range_margin_mhz": vco_figures["vco_range_margin_mhz"],
@@ -127,10 +262,10 @@ def blocks(setup, folder, jobs):
     for prefix, table in (("wincmp", wincmp_figures), ("searchcnt", searchcnt_figures)):
         for name, value in table.items():
             figures[f"{prefix}_{name}"] = value
-    figures["vtune_cap_max_ff"] = cvco * 1e15
-    figures.update(loop_figures(pump_figures, vco_figures, cvco))
-    figures["one_sided_margin_ps"] = one_sided_margin_ps(pump_figures, vco_figures["kvco_word20"],
-                                                         cvco)
+    figures["vtune_cap_max_ff"] = max(need(fitted, "vco", "input_capacitance", "farad")) * 1e15
+    figures.update(corner_filter.figures())
+    figures.update(loop_figures(fitted))
+    figures["one_sided_margin_ps"] = one_sided_margin_ps(fitted)
     return figures
 
 

@@ -180,7 +180,7 @@ def continuous_figures(loop):
     a, b, c = loop.lf.state_space()
     impedance = control.ss(a * scale, b * scale, c, 0)
     integrator = control.tf([loop.polarity * loop.icp * loop.kvco * scale / loop.n], [1, 0])
-    gain = control.series(control.ss2tf(impedance), integrator)
+    gain = control.series(impedance, control.tf2ss(integrator))
     _, margin, _, crossover = control.margin(gain)
     bandwidth = control.bandwidth(control.feedback(gain, 1))
     figures = (crossover / (2 * np.pi * scale), float(margin), bandwidth / (2 * np.pi * scale))

@@ -1,0 +1,206 @@
+import copy
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from convclock import benches, loop
+from convclock import filter as loop_filter
+from convclock import spice
+
+LEVELS = [0.6, 0.8, 1.2, 1.6, 2.0, 2.4]
+STEPS = [[0.8, 1.2], [1.2, 1.6], [1.6, 2.0], [2.0, 2.4]]
+ICP = 0.5e-3
+R, C, N, T = 8e3, 140e-12, 20.0, 10e-9
+
+
+def second_order_record():
+    network = loop_filter.LoopFilter((
+        loop_filter.resistor("r1", "in", "n1", R), loop_filter.capacitor("c1", "n1", "vss", C),
+        loop_filter.capacitor("c2", "in", "vss", C * 1e-4),
+        loop_filter.resistor("r3", "in", "vtune", 1.0),
+        loop_filter.capacitor("c3", "vtune", "vss", 1e-15),
+    ), source="test")
+    return network.record()
+
+
+def fitted(kvco, network=None, cvco=(0.0,) * 5, ibleed=0.0):
+    """kvco: {band: [MHz/V per window step]}; band curves pass 2000 MHz at 1.6 V in band 0."""
+    frequency, centre = {}, {}
+    for band, slopes in kvco.items():
+        base = 2000.0 - 60.0 * int(band)
+        points = [0.0]
+        for (low, high), slope in zip([[0.6, 0.8]] + STEPS, [slopes[0]] + list(slopes)):
+            points.append(points[-1] + slope * (high - low))
+        frequency[band] = [p - points[3] + base for p in points]
+        centre[band] = float(np.mean(slopes[1:3]))
+    return {
+        "corner": {"name": "tt", "temp_c": 27.0, "vdd": 3.3, "params": {}},
+        "vco": {"levels_v": LEVELS, "window_steps_v": STEPS,
+                "frequency_mhz": {"27": frequency},
+                "kvco_mhz_per_v": {"27": {b: list(s) for b, s in kvco.items()}},
+                "kvco_centre_mhz_per_v": {"27": centre},
+                "input_capacitance": {"levels_v": [0.8, 1.2, 1.6, 2.0, 2.4],
+                                      "farad": list(cvco), "band": 8}},
+        "pump": {"icp_up_a": ICP, "icp_dn_a": ICP, "ibleed_a": ibleed},
+        "filter": network or second_order_record(),
+        "noise": {"pump": None, "vco_phase": None},
+    }
+
+
+def sampled_margin(kvco_hz):
+    """Phase margin of L(z) = Icp Kvco T / N (R / (z - 1) + T z / (C (z - 1)^2))."""
+    def gain(f):
+        z = np.exp(2j * np.pi * f * T)
+        return ICP * kvco_hz * T / N * (R / (z - 1) + T * z / (C * (z - 1) ** 2))
+    crossover = brentq(lambda f: abs(gain(f)) - 1, 1e4, 1e7)
+    return 180 + np.degrees(np.angle(gain(crossover)))
+
+
+def sampled_bandwidth(kvco_hz):
+    def closed(f):
+        z = np.exp(2j * np.pi * f * T)
+        gain = ICP * kvco_hz * T / N * (R / (z - 1) + T * z / (C * (z - 1) ** 2))
+        return abs(gain / (1 + gain))
+    grid = np.geomspace(1e4, 5e7, 4000)
+    above = np.nonzero([closed(f) >= 1 / np.sqrt(2) for f in grid])[0][-1]
+    return brentq(lambda f: closed(f) - 1 / np.sqrt(2), grid[above], grid[above + 1])
+
+
+def continuous_margin(kvco_hz):
+    a, tau = ICP * kvco_hz / (N * C), R * C
+    w_c = np.sqrt((a**2 * tau**2 + np.sqrt(a**4 * tau**4 + 4 * a**2)) / 2)
+    w_n = np.sqrt(a)
+    zeta = tau * w_n / 2
+    w_3db = w_n * np.sqrt(1 + 2 * zeta**2 + np.sqrt((1 + 2 * zeta**2) ** 2 + 1))
+    return np.degrees(np.arctan(w_c * tau)), w_3db / (2 * np.pi)
+
+
+# phase margin and bandwidth
+
+def test_phase_margin_known_answer():
+    figures = benches.loop_figures(fitted({"0": [30.0] * 4}))
+    assert figures["phase_margin_deg"] == pytest.approx(sampled_margin(30e6), abs=0.1)
+    margin, bandwidth = continuous_margin(30e6)
+    assert figures["phase_margin_continuous_deg"] == pytest.approx(margin, abs=0.1)
+    assert figures["loop_bw_continuous_mhz"] == pytest.approx(bandwidth / 1e6, rel=3e-3)
+    assert figures["loop_bw_mhz"] == pytest.approx(sampled_bandwidth(30e6) / 1e6, rel=2e-3)
+    # without C2 the sampled loop peaks more than the continuous one
+    assert figures["loop_bw_mhz"] > 1.02 * figures["loop_bw_continuous_mhz"]
+    # a factor of 2 in Kvco moves every figure
+    doubled = benches.loop_figures(fitted({"0": [60.0] * 4}))
+    assert doubled["loop_bw_mhz"] > 1.5 * figures["loop_bw_mhz"]
+    assert doubled["phase_margin_deg"] == pytest.approx(sampled_margin(60e6), abs=0.1)
+
+
+def test_worst_band_either_order():
+    # this second-order loop loses margin at low gain
+    low, high = {"0": [40.0] * 4}, {"1": [12.0] * 4}
+    expected = sampled_margin(12e6)
+    assert expected < sampled_margin(40e6) - 5
+    for kvco in ({**low, **high}, {**high, **low}):
+        figures = benches.loop_figures(fitted(kvco))
+        assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.1)
+        assert figures["phase_margin_band"] == 1
+        assert figures["phase_margin_kvco_mhz_per_v"] == pytest.approx(12.0)
+        assert figures["word_band"] == 0
+
+
+def test_worst_window_step_either_order():
+    for slopes, vtune in (([12.0, 30.0, 30.0, 40.0], 1.0), ([40.0, 30.0, 30.0, 12.0], 2.2)):
+        figures = benches.loop_figures(fitted({"0": slopes}))
+        assert figures["phase_margin_vtune_v"] == pytest.approx(vtune)
+        assert figures["phase_margin_deg"] == pytest.approx(sampled_margin(12e6), abs=0.1)
+
+
+def test_vco_capacitance_at_the_step_either_order():
+    # the ladder loses margin with more capacitance at vtune, so the worst step is where
+    # the VCO's input capacitance peaks
+    network = loop_filter.example(cvco=0.0).record()
+    rising = (0.4e-12, 0.4e-12, 0.4e-12, 0.4e-12, 1.4e-12)
+    for cvco, vtune in ((rising, 2.2), (rising[::-1], 1.0)):
+        figures = benches.loop_figures(fitted({"0": [30.0] * 4}, network, cvco))
+        assert figures["phase_margin_vtune_v"] == pytest.approx(vtune)
+        heavy = loop.Loop(icp=ICP, ibleed=0.0, kvco=30e6, n=20.0,
+                          lf=loop_filter.example(cvco=0.9e-12))
+        assert figures["phase_margin_deg"] == pytest.approx(loop.margins(heavy)[1], abs=1e-6)
+
+
+@pytest.mark.parametrize("path", [("filter",), ("pump", "icp_up_a"), ("vco", "input_capacitance"),
+                                  ("vco", "kvco_mhz_per_v", "27"), ("corner", "temp_c")])
+def test_missing_parameter_fails(path):
+    table = fitted({"0": [30.0] * 4})
+    parent = table
+    for key in path[:-1]:
+        parent = parent[key]
+    del parent[path[-1]]
+    with pytest.raises(spice.SimulationError, match="no "):
+        benches.loop_figures(table)
+
+
+@pytest.mark.parametrize("change", ["nan_kvco", "nan_icp", "short_band", "nan_cvco", "no_bands"])
+def test_garbled_parameter_fails(change):
+    table = fitted({"0": [30.0] * 4, "1": [25.0] * 4})
+    if change == "nan_kvco":
+        table["vco"]["kvco_mhz_per_v"]["27"]["1"][2] = float("nan")
+    elif change == "nan_icp":
+        table["pump"]["icp_up_a"] = float("nan")
+    elif change == "short_band":
+        table["vco"]["kvco_mhz_per_v"]["27"]["1"].pop()
+    elif change == "nan_cvco":
+        table["vco"]["input_capacitance"]["farad"][2] = float("nan")
+    else:
+        table["vco"]["kvco_mhz_per_v"]["27"] = {}
+    with pytest.raises((spice.SimulationError, ValueError)):
+        benches.loop_figures(table)
+
+
+def test_swapped_pump_sign_gives_no_margin():
+    table = fitted({"0": [30.0] * 4})
+    table["pump"]["icp_up_a"] = -ICP
+    with pytest.raises((ValueError, loop.LoopError)):
+        benches.loop_figures(table)
+
+
+# one-sided margin
+
+def test_one_sided_margin_is_the_bleed_offset_without_the_modulator(monkeypatch):
+    network = loop_filter.example(cvco=0.0).record()
+    offset_ps = 80e-6 * T / ICP * 1e12
+
+    def steady(integer, fraction, cycles):
+        return np.zeros(cycles, dtype=int), None
+
+    with monkeypatch.context() as patch:
+        patch.setattr(benches.mash, "run", steady)
+        quiet = benches.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network, ibleed=80e-6),
+                                            words=(20.0,))
+        doubled = benches.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network,
+                                                     ibleed=160e-6), words=(20.0,))
+    assert quiet == pytest.approx(offset_ps, abs=2)
+    assert doubled == pytest.approx(2 * offset_ps, abs=4)
+
+    # the modulator swings the divider phase by one to two VCO periods of 500 ps
+    busy = benches.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network, ibleed=80e-6),
+                                       words=(19.6,))
+    assert offset_ps - 1100 < busy < offset_ps - 400
+
+
+def test_one_sided_margin_least_word_either_order():
+    network = loop_filter.example(cvco=0.0).record()
+    table = fitted({"0": [30.0] * 4}, network, ibleed=80e-6)
+    single = {word: benches.one_sided_margin_ps(table, words=(word,)) for word in (20.0, 19.6)}
+    assert single[19.6] < single[20.0]
+    for words in ((20.0, 19.6), (19.6, 20.0)):
+        assert benches.one_sided_margin_ps(table, words=words) == pytest.approx(single[19.6])
+
+
+def test_one_sided_margin_missing_pump_fails():
+    table = fitted({"0": [30.0] * 4})
+    del table["pump"]["ibleed_a"]
+    with pytest.raises(spice.SimulationError):
+        benches.one_sided_margin_ps(table, words=(20.0,))
+    table = copy.deepcopy(fitted({"0": [30.0] * 4}))
+    table["pump"]["ibleed_a"] = float("nan")
+    with pytest.raises(ValueError):
+        benches.one_sided_margin_ps(table, words=(20.0,))
