@@ -5,7 +5,7 @@ Loop filter transfer impedance, vtune over pump current
 
 * A voltage drive gives the same vtune / i_in as a current drive and holds every node at the
 * bias, which a pump current alone can't do in an .op of this floating network.
-Vin in 0 dc {bias} ac 1
+Vin in 0 dc {filter_bias} ac 1
 Xlf in vtune 0 lf
 .csparam fstart={fstart}
 .csparam fstop={fstop}

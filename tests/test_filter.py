@@ -112,7 +112,7 @@ def test_element_values_from_figures_and_a_missing_one():
 
 @pytest.fixture(scope="module", params=["tt", "ss", "ff"])
 def corner_run(request, tmp_path_factory):
-    setup = spice.Setup.from_environment(request.param, ["lf"])
+    setup = spice.Setup.from_environment(request.param)
     folder = tmp_path_factory.mktemp(f"lf_{request.param}")
     return setup, loop_filter.at_corner(setup, folder / "model"), folder
 

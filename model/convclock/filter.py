@@ -433,12 +433,12 @@ def element_text(cell, bias=BIAS, frequency=FREQUENCY):
             lines.append(device.line(nodes, name=copy))
             for t in range(count - 1):
                 ac = " ac 1" if t == drive else ""
-                lines.append(f"v{copy}_t{t} {copy}_t{t} 0 dc {{bias}}{ac}")
+                lines.append(f"v{copy}_t{t} {copy}_t{t} 0 dc {{filter_bias}}{ac}")
                 control.append(f"let lf_{copy}_t{t}_g = real(-i(v{copy}_t{t}))")
                 control.append(f"let lf_{copy}_t{t}_c = imag(-i(v{copy}_t{t}))/(2*pi*{frequency:g})")
                 control.append(f"print lf_{copy}_t{t}_g lf_{copy}_t{t}_c")
     control.append(".endc")
-    return "\n".join(lines + control) + "\n", {"bias": f"{bias:g}"}
+    return "\n".join(lines + control) + "\n", {"filter_bias": f"{bias:g}"}
 
 
 def element_values(cell, figures, frequency=FREQUENCY):
@@ -472,7 +472,7 @@ def element_values(cell, figures, frequency=FREQUENCY):
 
 def cell_impedance(setup, folder, bias=BIAS):
     """ngspice .ac of the whole filter cell: frequencies (Hz) and vtune / i_in (ohm)."""
-    result = spice.run(AC_DECK, folder, setup, {"bias": f"{bias:g}",
+    result = spice.run(AC_DECK, folder, setup, {"filter_bias": f"{bias:g}",
                                                 "fstart": f"{AC_BAND[0]:g}",
                                                 "fstop": f"{AC_BAND[1]:g}"})
     rows = np.asarray(result.table(AC_FILE), dtype=float)
