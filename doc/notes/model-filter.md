@@ -1,66 +1,71 @@
-# Loop filter values
+# Loop filter in the model
 
-The loop filter is a fourth-order passive network of rppd and cap_cmim. The pump drives a node
-with C2 to ground and R1 in series with C1 to ground. R3 leads from there to a node with C3,
-and R4 leads on to vtune, where C4 sits. C4 includes the VCO's vtune input capacitance, so
-the drawn capacitor is C4 less that capacitance.
+The model takes the loop filter from cells/lf.spice, simulated at the corner that it judges.
+No element value is typed into the model. A change of an element or an extra section in the
+cell reaches the model with no edit to the Python.
 
-| element | value | note |
-|---|---|---|
-| R1 | 7.94 kΩ | Icp·R1 = 3.97 V at Icp = 0.5 mA |
-| C1 | 141.5 pF | zero at 142 kHz |
-| C2 | 3.45 pF | pole at 5.95 MHz |
-| R3 | 10 kΩ | |
-| C3 | 1.44 pF | R3C3 pole at 11.1 MHz |
-| R4 | 14.4 kΩ | |
-| C4 | 0.50 pF | total at vtune, R4C4 pole at 22.1 MHz |
-| Cvco (assumed) | 0.30 pF | the VCO's share of C4 |
-| C4 drawn | 0.20 pF | cap_cmim |
+## How the values are found
 
-The drawn capacitance is 146.6 pF, which is 0.098 mm² of cap_cmim at 1.5 fF/µm².
+`filter.at_corner(setup, folder)` reads the `lf` subcircuit out of the run's netlist and
+accepts kit resistors (rppd, rhigh, rsil), cap_cmim and plain R and C lines, such as
+estimated wire loads. Any other device, a second `lf`, a missing `.ends`, a port other than
+`in`, `vtune` and `vss`, a node that only one element reaches, or a cell with no resistive
+path from `in` to `vtune` stops the run.
 
-## How the values were set
+Each device is then simulated alone in bench/lf_elements.sp with the corner's models and
+temperature. Every terminal but the last is driven in its own copy of the device, all of
+them held at 1.6 V (the window centre), and an .ac at 1 MHz gives the admittance matrix. Its
+real part is the conductance and its imaginary part over ω the capacitance. The last
+terminal's row follows from Kirchhoff's current law. An rppd therefore brings its body
+capacitance (about 7 fF at each end of R1) as well as its resistance, and a cap_cmim its
+capacitance. The kit puts 55 mΩ in series with every cap_cmim unit. We drop that real part
+because a capacitor must not conduct at DC, and we check that it is below 0.1 % of the
+susceptance.
 
-We placed the zero and the poles against the crossover as the architecture asks (zero at
-crossover/6, C2 pole at 6×, R3C3 and R4C4 poles near 12× and 25×), then raised the C2 pole to
-7× and the R3C3 and R4C4 poles to 13× and 26× of the 0.85 MHz placement frequency, and set R1
-so that the closed-loop bandwidth of G(f) comes out at 1.5 MHz. C4 was raised from the first
-cut's 0.37 pF to 0.5 pF, because at least 0.2 pF of it must be drawn beside the VCO's 0.3 pF,
-and R4 was lowered to keep the R4C4 pole in place.
+The elements are stamped into nodal G and C matrices with vss as ground. The state is the
+vector of node voltages, so `a = -C⁻¹G`, `b = C⁻¹e_in` and `vtune = e_vtune·x`. The VCO's
+input capacitance, measured by bench/vco_cin.sp at the same corner, is added at vtune by
+`.with_vco(cvco)`. The network floats at DC, so it has exactly one zero mode (its total
+charge), which the time-step simulation integrates on its own.
 
-The first cut (R1 7.65 kΩ, C1 147 pF, C2 4.2 pF, R3 10 kΩ, C3 1.56 pF, R4 20 kΩ, C4 0.37 pF)
-gives 59.1° and 1.45 MHz at nominal gain, but only 51.3° at the worst spread (gain 1.35× with
-every RC time constant 1.23× longer). With C4 at 0.5 pF and R4 at 15 kΩ that worst case falls
-to 50.6°, below the 51° we want. Moving the C2 pole out by 17 % and the R3C3 and R4C4 poles
-by 8 % and 4 % buys the margin back. It costs about 1.7 dB of loop attenuation at 20 MHz
-against the first placement at the same bandwidth.
+Before the model uses the network, bench/lf_ac.sp runs an .ac of the whole cell from 10 kHz
+to 100 MHz, and the model's vtune/i_pump must agree within 0.5 % at every point. The deck
+drives `in` from a voltage source and divides by the source current. That gives the same
+transfer impedance as a current drive and holds every node at the bias, which a current
+source into this floating network can't do.
 
-The crossover lands at 0.887 MHz rather than 0.85 MHz. That is the price of centring the
-bandwidth at 1.5 MHz with this pole placement.
+The two decks take about 1 s of CPU time together at each corner.
 
-## What the model gives
+## Values at the corners
 
-All figures below come from the model (convclock.loop, the sampled z-domain loop) with
-Icp = 0.5 mA, Ibleed = 80 µA, Kvco = 30 MHz/V, N = 20 and fref = 100 MHz. No circuit was
-simulated for them. The sampled and the continuous open-loop gain agree to 0.01°, because the
-pump's charge impulses make the discretisation impulse-invariant, with no half-period hold.
+From `filter.at_corner` on cells/lf.spice as committed (schematic, kit models, each corner's
+own temperature). The error is the largest deviation from the cell's own .ac over 10 kHz to
+100 MHz.
 
-| case | crossover | phase margin | bandwidth of G(f) |
+| element | tt, 27 °C | ss, 125 °C | ff, −40 °C |
 |---|---|---|---|
-| nominal | 0.887 MHz | 59.8° | 1.500 MHz |
-| gain 0.7× | 0.640 MHz | 62.1° | 1.016 MHz |
-| gain 1.35× | 1.158 MHz | 55.8° | 2.048 MHz |
-| Kvco 26 MHz/V | 0.779 MHz | 61.1° | 1.283 MHz |
-| Kvco 38 MHz/V | 1.095 MHz | 56.8° | 1.923 MHz |
-| worst of the grid below | 1.125 MHz | 52.1° | |
+| R1 (Ω) | 7938 | 8904 | 7082 |
+| C1 (pF) | 142.25 | 156.49 | 128.05 |
+| C2 (pF) | 3.476 | 3.823 | 3.130 |
+| R3 (Ω) | 10000 | 11210 | 8926 |
+| C3 (pF) | 1.446 | 1.590 | 1.302 |
+| R4 (Ω) | 14401 | 16151 | 12849 |
+| C4 drawn (pF) | 0.2002 | 0.2201 | 0.1803 |
+| total capacitance, body included (pF) | 147.40 | 162.15 | 132.69 |
+| model against the cell's .ac (%) | 0.005 | 0.006 | 0.005 |
 
-The grid runs the loop gain from 0.7× to 1.35× in 14 steps and the RC time constants from
-0.8× to 1.23× in 10 steps, each time-constant factor taken three ways (all in the resistors,
-all in the capacitors, split evenly). The pump current follows 1/R of rppd, so Icp·R1 stays
-put and the gain factor carries its ±8 % with the Kvco spread. The VCO's 0.3 pF does not move
-with the capacitor corner. The worst case is the highest gain with the longest time constants
-held in the resistors.
+The resistors come out 12.2 % above typical at ss and 10.8 % below at ff. The sheet
+resistance alone moves them by 10 %, and the rest is rppd's temperature coefficient at 125 °C
+and −40 °C. The capacitors follow the kit's ±10 % exactly.
 
-The bandwidth row holds from Kvco ≈ 25.9 MHz/V to ≈ 34.2 MHz/V at the nominal Icp·R1. A band
-whose centre gain falls below that range at typical would miss the row, so the VCO's measured
-gain at the band that word 20.0 picks decides it.
+## What went wrong on the way
+
+The first model paired the corner's pump current with the typical filter values at every
+corner. At ss it saw Icp·R1 = 3.60 V where the circuit has 4.04 V, and capacitors 10 % too
+small, so the phase margin it reported at ss and ff did not belong to either circuit. The
+values now come only from the cell at the corner, and tests/test_filter.py holds the model
+against the cell's .ac at tt, ss and ff.
+
+The cell .ac first failed in the full netlist with "Undefined parameter [bias]", though it ran
+with the filter cell alone. The bias block is a subcircuit named `bias`, and ngspice would not
+take a `.param` of the same name. The decks now use `filter_bias`.

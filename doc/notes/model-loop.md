@@ -9,7 +9,8 @@ G(f) = L/(1+L) as in its parameterization (Section V).
 
 ## Frequency domain
 
-We sample the loop at the reference edges. A charge q added to the pump node at an edge runs
+The filter is any passive RC network, given as nodal G and C matrices with the node voltages
+as its state. We sample the loop at the reference edges. A charge q added to the pump node at an edge runs
 through the filter's exact state-space solution for one period, and the divider edge moves
 earlier by Kvco·∫vtune dt / f_vco. That gives L(z) as an impulse-invariant transform, so it
 keeps the aliases that the continuous L(f) = Icp·Kvco·Z(f)/(N·j2πf) drops. With the filter's
@@ -56,9 +57,12 @@ figure that depends on the loop's damping and is reported beside it.
 
 ## Results
 
-All figures come from the model at the design values (Icp 0.5 mA, Ibleed 80 µA, Kvco
-30 MHz/V, N 20, fref 100 MHz, the filter in the loop filter note), with a 1 ns reference phase
-step and rectangular pump pulses. The gain factor scales Kvco. No ngspice run is behind them.
+All figures come from the model at the first cut's design values (Icp 0.5 mA, Ibleed 80 µA,
+Kvco 30 MHz/V, N 20, fref 100 MHz, and `filter.example()`, the first cut's placement as ideal
+elements with 0.3 pF of VCO input), with a 1 ns reference phase step and rectangular pump
+pulses. The gain factor scales Kvco. No ngspice run is behind them, and they are a worked
+example rather than a corner: at a corner the model takes the filter of the lf cell and every
+other figure from fitted.json (see the notes on the filter and the fitted parameters).
 
 | gain | crossover | phase margin | bandwidth | settling, 1 % (10 ps) | settling, 20 ps | peak | overshoot |
 |---|---|---|---|---|---|---|---|
