@@ -69,15 +69,6 @@ class Cell:
     ports: tuple
     devices: tuple
 
-    @property
-    def nodes(self):
-        seen = []
-        for device in self.devices:
-            for node in device.nodes:
-                if node not in seen:
-                    seen.append(node)
-        return seen
-
 
 def logical_lines(text):
     lines = []
@@ -231,7 +222,8 @@ class Element:
     def value(self):
         """Ohm between the first two terminals for a resistor, farad for a capacitor."""
         if self.kind == "resistor":
-            return -1.0 / self.conductance[0][1]
+            conductance = -self.conductance[0][1]
+            return 1.0 / conductance if conductance > 0 else float("nan")
         return -self.capacitance[0][1]
 
     def record(self):
