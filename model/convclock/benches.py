@@ -306,7 +306,7 @@ def main(argv=None):
             figures = loop(setup, folder, jobs, args.plot)
         else:
             figures = COMMANDS[args.command](setup, folder, jobs)
-    except spice.SimulationError as error:
+    except (spice.SimulationError, loop_filter.FilterError, loop_model.LoopError) as error:
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1
     folder.mkdir(parents=True, exist_ok=True)
