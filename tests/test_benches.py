@@ -204,3 +204,48 @@ def test_one_sided_margin_missing_pump_fails():
     table["pump"]["ibleed_a"] = float("nan")
     with pytest.raises(ValueError):
         benches.one_sided_margin_ps(table, words=(20.0,))
+
+
+# the blocks bench, with the block benches stood in for and the filter through ngspice
+
+def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypatch):
+    curves = {}
+    for temp, shift in ((-40.0, 30.0), (27.0, 0.0), (125.0, -40.0)):
+        curves[temp] = {band: [2050.0 - 22.0 * band + shift + 30.0 * (v - 1.6) for v in LEVELS]
+                        for band in range(4)}
+    vco = {"vco_range_margin_mhz": 50.0, "band_overlap_steps": 0.9, "kvco_window_min": 30.0,
+           "kvco_window_max": 30.0, "vco_current_ma": 3.9, "buf_current_ma": 3.9,
+           "curves": curves}
+    pump = {"icp_up_ua": 500.0, "icp_dn_ua": 505.0, "ibleed_ua": 80.0, "icp_r1_v": 4.0,
+            "offset_ns": 1.6, "icp_mismatch_pct": -1.0}
+    cin = {f"vtune_cap_ff_{tag}": value for tag, value in
+           zip((8, 12, 16, 20, 24), (1300.0, 1000.0, 800.0, 600.0, 580.0))}
+    cin.update(ib_vco_port_v=1.9, ib_buf_port_v=1.9)
+    monkeypatch.setattr(benches.vco_measure, "tune", lambda *args, **kwargs: dict(vco))
+    monkeypatch.setattr(benches.vco_measure, "input_capacitance", lambda *args, **kwargs: cin)
+    monkeypatch.setattr(benches.pump_measure, "measure", lambda *args, **kwargs: pump)
+    monkeypatch.setattr(benches.pfd_measure, "measure",
+                        lambda *args, **kwargs: {"reset_ps": 300.0, "reset_over_shift": 2.2})
+    monkeypatch.setattr(benches.divider_measure, "divider", lambda *args, **kwargs: (
+        {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0}, None))
+    monkeypatch.setattr(benches, "run_deck", lambda *args, **kwargs: {"ok": 1.0})
+
+    setup = spice.Setup.from_environment("tt")
+    figures = benches.blocks(setup, tmp_path, 1)
+
+    import json
+    table = json.loads((tmp_path / benches.FITTED).read_text())
+    assert table["noise"] == {"pump": None, "vco_phase": None}
+    assert table["divider"]["delay_s"] == pytest.approx(250e-12)
+    assert table["pump"]["mismatch_pct"] == pytest.approx(-1.0)
+    assert table["vco"]["input_capacitance"]["levels_v"] == [0.8, 1.2, 1.6, 2.0, 2.4]
+    assert table["vco"]["input_capacitance"]["farad"][0] == pytest.approx(1.3e-12)
+    assert table["vco"]["kvco_mhz_per_v"]["27"]["3"] == pytest.approx([30.0] * 4)
+    assert table["vco"]["drift"]["frequency_mhz_per_c"]["0"] == pytest.approx(-70.0 / 165)
+    assert table["filter"]["source"] == "lf at tt, 27 C (ngspice)"
+    assert figures["lf_xr1"] == pytest.approx(table["filter"]["elements"]["xr1"]["value"])
+    assert figures["phase_margin_deg"] == pytest.approx(
+        benches.loop_figures(table)["phase_margin_deg"])
+    # equal gain everywhere, so the worst step is where the VCO loads vtune most
+    assert figures["phase_margin_vtune_v"] == pytest.approx(1.0)
+    benches.print_figures(figures)
