@@ -70,6 +70,16 @@ def test_garbled_cells_fail(text, message):
         loop_filter.parse_cell(text)
 
 
+def test_a_netlist_without_the_filter_fails(tmp_path):
+    setup = spice.Setup("tt", "* no models\n", "* no cells\n", 27.0, 3.3)
+    with pytest.raises(FilterError, match="found 0 times"):
+        loop_filter.at_corner(setup, tmp_path)
+    garbled = spice.Setup("tt", "* no models\n", SMALL.replace("xr1 in n1", "xr1 in"), 27.0, 3.3)
+    with pytest.raises(FilterError):
+        loop_filter.at_corner(garbled, tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
 def test_an_element_missing_from_a_node_fails():
     # C1 gone leaves n1 hanging on R1
     without_c1 = "\n".join(line for line in SMALL.splitlines()
