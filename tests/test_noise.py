@@ -394,6 +394,16 @@ def test_isf_sign_follows_the_phase():
     assert shifts == pytest.approx(np.full(32, -2e11), rel=1e-6)
 
 
+def test_isf_of_a_drifting_oscillator_fails():
+    period = 0.5e-9
+    kicks = measure.kick_times(10e-9, 32, 17, period)
+    edges = kicked_edges(period, kicks, 100e-15, 0.0, 3e11)
+    index = np.arange(len(edges))
+    drifting = edges + 0.5e-3 * period * index ** 2 / len(edges)
+    with pytest.raises(measure.MeasureError):
+        measure.isf_from_crossings(drifting, kicks, 100e-15)
+
+
 def test_isf_with_a_gap_in_phase_fails():
     phases = np.linspace(0, np.pi, 20)
     with pytest.raises(measure.MeasureError):

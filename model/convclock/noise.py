@@ -397,6 +397,8 @@ def input_referred(names, values, devices, frequency, total):
     groups = measure.group({path: s * referred for path, s in devices.items()}, VCO_GROUPS, BENCH)
     if "vco" not in groups:
         raise NoiseError("no VCO device in the tank's noise")
+    if np.any(groups.get(BENCH, 0) > BENCH_SHARE_LIMIT * total * referred):
+        raise NoiseError(f"the VCO bench's own sources exceed {BENCH_SHARE_LIMIT:.0%} of the noise")
     return groups["vco"]
 
 

@@ -186,8 +186,12 @@ def isf_from_crossings(edges, kicks, charges, before=8, settle=8, after=8):
         shifts.append(-2 * np.pi * delay / slope / charge)
         periods.append(slope)
     periods = np.array(periods)
-    if np.ptp(periods) > 1e-3 * np.mean(periods):
-        raise MeasureError("the period moves by more than 0.1 % between kicks: not settled")
+    third = max(1, len(periods) // 3)
+    drift = abs(np.mean(periods[-third:]) - np.mean(periods[:third])) / np.mean(periods)
+    if drift > 2e-4 or np.ptp(periods) > 5e-3 * np.mean(periods):
+        raise MeasureError(f"the period moves by {drift:.2%} from the first kicks to the last, "
+                           f"or by {np.ptp(periods) / np.mean(periods):.2%} between kicks: "
+                           "not settled")
     order = np.argsort(phases)
     return np.array(phases)[order], np.array(shifts)[order], float(np.mean(periods))
 
