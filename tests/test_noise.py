@@ -1,5 +1,4 @@
 import math
-from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -8,8 +7,6 @@ from convclock import loop as loop_model
 from convclock import mash
 from convclock import noise
 from convclock.measure import noise as measure
-
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -446,3 +443,27 @@ def test_edge_sigma_adds_edges_in_power():
     assert sigma == pytest.approx(expected, rel=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.edge_sigma({"a": 1e-7}, {("c", "rise"): 1e10})
+
+
+class TableResult:
+    def __init__(self, rows):
+        self.rows = rows
+
+    def table(self, name):
+        return self.rows
+
+
+def test_spur_from_a_known_ripple():
+    time = np.linspace(0, 160e-9, 16001)
+    vtune = 1.6 - 1e5 * time + 0.5e-3 * np.cos(2 * np.pi * 100e6 * time)
+    rows = np.column_stack([time, vtune, time, vtune + 0.1]).tolist()
+    amplitude = noise.ripple_amplitude(TableResult(rows))
+    assert amplitude == pytest.approx(0.5e-3, rel=1e-3)
+    # 30 MHz/V times 0.5 mV over twice 100 MHz
+    assert noise.spur_dbc(30e6, amplitude, 100e6) == pytest.approx(20 * math.log10(7.5e-5), abs=0.01)
+
+
+def test_ripple_table_with_missing_columns_fails():
+    time = np.linspace(0, 160e-9, 1601)
+    with pytest.raises(noise.NoiseError):
+        noise.ripple_amplitude(TableResult(np.column_stack([time, time]).tolist()))

@@ -1,10 +1,4 @@
-"""Phase noise and jitter by source through Perrott's G(f), and the reference spur.
-
-ngspice's devices are silent in transient, so every figure here is an estimate: device noise
-from .noise at operating points, carried to the output by sensitivities that the benches
-simulate (the VCO's impulse sensitivity, the pump's duty in lock, the edge slopes) and by
-the loop's G(f) from loop.py.
-"""
+"""Phase noise and jitter by source through the loop's G(f), and the reference spur."""
 
 import math
 import resource
@@ -455,7 +449,9 @@ def operating_point(vco_figures, temp, target_mhz=2000.0):
 def figures(setup, folder, jobs, loop, vco_figures, pump_figures, pfd_figures):
     """Jitter by source (worst word) and the reference spur at this corner.
 
-    `loop` is the corner's loop at word 20; the words move only its N. The VCO figures
+    The jitter is an estimate from device noise at operating points and simulated
+    sensitivities, since ngspice's devices are silent in transient. `loop` is the corner's
+    loop at word 20; the words move only its N. The VCO figures
     give the tuning curves at the corner's own temperature and the largest window Kvco.
     """
     folder = Path(folder)
