@@ -294,6 +294,16 @@ def test_devices_that_do_not_add_up_fail(tmp_path):
         measure.device_spectra(names, values)
 
 
+def test_negative_device_noise_fails(tmp_path):
+    rows = raw_rows()
+    for row in rows:
+        row[8], row[9] = -1e-26, -1e-26
+        row[2] -= 2e-26
+    names, values = measure.read_raw(write_raw(tmp_path / "a.raw", NAMES, rows))
+    with pytest.raises(measure.MeasureError):
+        measure.device_spectra(names, values)
+
+
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_raw(tmp_path / "none.raw")

@@ -78,6 +78,10 @@ def device_spectra(names, values, output="onoise"):
         devices[path] = devices.get(path, 0) + values[index[name]]
     if not devices:
         raise MeasureError("noise plot lists no devices")
+    # A fully-on hv NMOS can come out with negative thermal noise; such a run is not used.
+    negative = sorted(path for path, s in devices.items() if np.any(s < 0))
+    if negative:
+        raise MeasureError(f"negative noise density from {', '.join(negative)}")
     added = np.sum(list(devices.values()), axis=0)
     if not np.allclose(added, total, rtol=1e-3, atol=0):
         worst = np.max(np.abs(added / total - 1))
