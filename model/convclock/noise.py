@@ -494,6 +494,7 @@ def figures(setup, folder, jobs, loop, vco_figures, pump_figures, pfd_figures):
     for name, value in per_word[worst].items():
         if name != "total":
             result[f"jitter_{name}_fs"] = value
+    result["jitter_mash_share_pct"] = 100 * (per_word[worst]["mash"] / per_word[worst]["total"]) ** 2
     result.update({
         "vco_pn_1mhz_dbc": 10 * math.log10(float(on_grid(f, free, [1e6])[0]) / 2),
         "vco_isf_rms": vco_details["isf_rms"],
