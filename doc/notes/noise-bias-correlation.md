@@ -23,5 +23,5 @@ gives the correlation of every bias device. The slow noise at the output is then
 |k A - l B|^2 with k = (d_up Iup - d_reset Idn) / I(ib_cp) and l = Ibleed / I(ib_bleed),
 all measured at the corner. The pump's own devices are windowed properly: d^2 sinc^2(k d)
 of their noise at f + k fref, summed over k, which is d^2 for slow noise and d for white.
-The same run at tt now gives 172 fs from the bias and 242 fs from the pump's own devices
-(model on schematic noise, filter at the typical values, word 19.5).
+Run build/noise/tt now gives 164 fs from the bias and 233 fs from the pump's own devices
+(model on schematic noise, filter at its design values, word 19.5).

@@ -64,6 +64,43 @@ measured input capacitance at vtune, from 1.6 V on every filter node. The 100 MH
 vtune over the last 5 of 16 periods, fitted with a straight line for the drift, gives the
 spur as 20 log10(Kvco A / (2 fref)) with the largest window Kvco that the VCO bench measured.
 
+## Results
+
+Runs build/noise/tt, build/noise/ss and build/noise/ff of `python3 -m convclock.noise`, model
+on schematic noise. The loop is the model's at word 20 with the VCO gain of the band that
+the search picks for 2.0 GHz, the corner's pump currents and the filter at its design
+values with the measured VCO capacitance in C4. The spur uses the filter cell at the corner.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| integrated jitter, worst word (fs) | 627 | 664 | 648 |
+| worst word | 19.5 | 19.5 | 19.5 |
+| VCO (fs) | 300 | 373 | 347 |
+| modulator (fs) | 432 | 383 | 461 |
+| pump switches and sources (fs) | 233 | 287 | 192 |
+| bleed (fs) | 170 | 182 | 151 |
+| bias (fs) | 164 | 175 | 149 |
+| filter resistors (fs) | 79 | 91 | 66 |
+| detector and shifter edges (fs) | 14 | 23 | 9 |
+| modulator's share of the jitter power (%) | 48 | 33 | 51 |
+| VCO phase noise, free-running, 1 MHz (dBc/Hz) | -116.8 | -115.2 | -115.3 |
+| VCO ISF rms (rad/C) | 4.09e11 | 5.12e11 | 4.95e11 |
+| band, vtune (V), f0 (MHz) | 6, 1.43, 2003 | 2, 1.38, 2003 | 11, 1.50, 2002 |
+| edge timing error a cycle (fs rms) | 69 | 123 | 42 |
+| vtune ripple at 100 MHz (uV) | 557 | 371 | 874 |
+| largest window Kvco of the tuned bands (MHz/V) | 32.5 | 32.2 | 33.6 |
+| reference spur (dBc) | -80.9 | -84.5 | -76.7 |
+| CPU of the noise and spur decks (s) | 332 | 393 | 346 |
+| CPU of the whole run, block benches included (s) | 894 | 1130 | 1041 |
+
+The jitter limit of the specification (1500 fs at tt) and its stretch (1200 fs) are both met
+at tt, and the worst spur (-76.7 dBc at ff, where the vtune ripple is largest) is 37 dB inside
+its limit. The modulator is the largest single source at tt and ff, the VCO at ss. At tt the
+jitter falls from 627 fs at word 19.5 to 590 fs at 20.5, because the loop gain falls with N.
+The CPU times were taken on a shared machine with about twice as many runs as cores.
+
+![phase noise by source at tt](../noise_tt.png)
+
 ## Not in the estimate
 
 - The reference input's own noise, which is outside the IP.
