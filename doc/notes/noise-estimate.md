@@ -9,8 +9,10 @@ which move only N (and with it G and the output frequency).
 
 model/convclock/noise.py holds the model and `figures(setup, folder, jobs, loop,
 vco_figures, pump_figures, pfd_figures)` runs the decks at the corner. `python3 -m
-convclock.noise --corner tt --plot doc/noise_tt.png` runs it alone, with the pump, detector
-and input-capacitance benches and the tuning runs of bands 6 to 10 that it needs.
+convclock.noise --corner tt --plot doc/noise_tt.png` runs it alone (from model/, with
+PYTHONPATH set as the Makefile sets it), with the pump, detector and input-capacitance
+benches and the tuning runs of the bands around 2.0 GHz that it needs (`--bands`, 6 to 10 at
+tt, 0 to 4 at ss and 9 to 13 at ff).
 
 ## Sources
 
