@@ -477,3 +477,12 @@ def test_ripple_table_with_missing_columns_fails():
     time = np.linspace(0, 160e-9, 1601)
     with pytest.raises(noise.NoiseError):
         noise.ripple_amplitude(TableResult(np.column_stack([time, time]).tolist()))
+
+
+def test_operating_point_from_tuning_curves():
+    # the blocks bench keys curves by temperature (float) and band (int), MHz at each level
+    levels = np.array([0.6, 0.8, 1.2, 1.6, 2.0, 2.4])
+    curves = {27.0: {5: (2010 + 30 * (levels - 1.6)).tolist(), 6: (1995 + 30 * (levels - 1.6)).tolist()}}
+    band, vtune = noise.operating_point({"curves": curves}, 27.0)
+    assert band == 6
+    assert vtune == pytest.approx(1.6 + 5 / 30, rel=1e-9)
