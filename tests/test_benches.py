@@ -44,7 +44,7 @@ def fitted(kvco, network=None, cvco=(0.0,) * 5, ibleed=0.0):
                                       "farad": list(cvco), "band": 8}},
         "pump": {"icp_up_a": ICP, "icp_dn_a": ICP, "ibleed_a": ibleed},
         "filter": network or second_order_record(),
-        "noise": {"pump": None, "vco_phase": None},
+        "noise": None,
     }
 
 
@@ -229,13 +229,16 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     monkeypatch.setattr(benches.divider_measure, "divider", lambda *args, **kwargs: (
         {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0}, None))
     monkeypatch.setattr(benches, "run_deck", lambda *args, **kwargs: {"ok": 1.0})
+    monkeypatch.setattr(benches.noise, "figures", lambda *args, **kwargs: (
+        {"jitter_fs": 700.0, "jitter_vco_fs": 300.0, "ref_spur_dbc": -70.0}, None))
 
     setup = spice.Setup.from_environment("tt")
     figures = benches.blocks(setup, tmp_path, 1)
 
     import json
     table = json.loads((tmp_path / benches.FITTED).read_text())
-    assert table["noise"] == {"pump": None, "vco_phase": None}
+    assert table["noise"] == {"jitter_fs": 700.0, "jitter_vco_fs": 300.0}
+    assert figures["ref_spur_dbc"] == -70.0
     assert table["divider"]["delay_s"] == pytest.approx(250e-12)
     assert table["pump"]["mismatch_pct"] == pytest.approx(-1.0)
     assert table["vco"]["input_capacitance"]["levels_v"] == [0.8, 1.2, 1.6, 2.0, 2.4]

@@ -12,7 +12,7 @@ import numpy as np
 
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
-from convclock import loopbench, mash, spice
+from convclock import loopbench, mash, noise, spice
 from convclock.measure import divider as divider_measure
 from convclock.measure import pfd as pfd_measure
 from convclock.measure import pump as pump_measure
@@ -121,8 +121,8 @@ def fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin, co
         },
         "divider": {"delay_s": divider_figures["divider_delay_ps"] * 1e-12},
         "filter": record,
-        # filled by the noise benches once they exist
-        "noise": {"pump": None, "vco_phase": None},
+        # filled once the noise benches have run
+        "noise": None,
     }
 
 
@@ -266,6 +266,16 @@ def blocks(setup, folder, jobs):
     figures.update(corner_filter.figures())
     figures.update(loop_figures(fitted))
     figures["one_sided_margin_ps"] = one_sided_margin_ps(fitted)
+
+    # jitter and spur on the loop at word 20.0
+    _, kvco = word_band(fitted)
+    centre = model_loop(fitted, kvco, cvco_at(fitted, vco_measure.CENTRE), 20.0)
+    noise_figures, _ = noise.figures(setup, folder / "noise", jobs, centre, vco_figures,
+                                     pump_figures, pfd_figures)
+    figures.update(noise_figures)
+    fitted["noise"] = {name: value for name, value in noise_figures.items()
+                       if name.startswith(("jitter_", "vco_", "edge_", "ripple_"))}
+    (folder / FITTED).write_text(json.dumps(fitted, indent=1))
     return figures
 
 

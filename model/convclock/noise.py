@@ -561,7 +561,7 @@ def main(argv=None):
     import json
     import sys
 
-    from convclock import benches
+    from convclock import filter as loop_filter
     from convclock.measure import pfd as pfd_measure
     from convclock.measure import pump as pump_measure
     from convclock.measure import vco as vco_measure
@@ -584,10 +584,15 @@ def main(argv=None):
         cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
         cvco = max(v for k, v in cin.items() if k.startswith("vtune_cap_ff_")) * 1e-15
         band, _ = operating_point(vco_figures, float(setup.temp))
-        loop = benches.model_loop(pump_figures, vco_figures["kvco"][band], 20.0, cvco)
+        corner_filter = loop_filter.at_corner(setup, folder / "lf")
+        loop = loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
+                               ibleed=pump_figures["ibleed_ua"] * 1e-6,
+                               kvco=vco_figures["kvco"][band] * 1e6, n=20.0,
+                               lf=corner_filter.with_vco(cvco))
         result, spectra = figures(setup, folder, args.jobs, loop, vco_figures, pump_figures,
                                   pfd_figures)
-    except (spice.SimulationError, NoiseError, measure.MeasureError) as error:
+    except (spice.SimulationError, NoiseError, measure.MeasureError,
+            loop_filter.FilterError, loop_model.LoopError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
