@@ -72,4 +72,29 @@ xp20 fo bc vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 xp23 bc preset vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 xn20 out preset fo vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ transmission gate, a few hundred ohm
 xp15 out presetb fo vdd sg13_hv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ transmission gate
+
+* wire loads
+cw1 upd vss 4f
+cw2 upbd vss 4f
+cw3 dnbl vss 3f
+cw4 dnbd vss 4f
+cw5 dnd vss 4f
+cw6 gateb vss 5f
+cw7 presetb vss 5f
+cw8 rs1 vss 3f
+cw9 rs2 vss 3f
+cw10 sdn vss 4f
+cw11 sgn vss 5f
+cw12 pu vss 5f
+cw13 pn1 vss 3f
+cw14 png vss 3f
+cw15 pp1 vss 3f
+cw16 sup vss 4f
+cw17 ib_bleed vss 5f
+cw18 tail vss 3f
+cw19 ten vss 3f
+cw20 fd vss 3f
+cw21 fo vss 4f
+cw22 bc vss 3f
+cw23 bcn vss 3f
 .ends cp

@@ -44,4 +44,19 @@ XPr2 r2 r1 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.7u as=0.1p ad=0.1p ps=1.28u pd=
 XNr2 r2 r1 vss vss sg13_lv_nmos w=0.15u l=0.7u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XPr3 rst r2 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNr3 rst r2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+cw1 xu vss 3f
+cw2 qbu vss 4f
+cw3 su vss 3f
+cw4 upi vss 3f
+cw5 xd vss 3f
+cw6 qbd vss 4f
+cw7 sd vss 3f
+cw8 dni vss 3f
+cw9 nand vss 3f
+cw10 sa vss 3f
+cw11 r1 vss 3f
+cw12 r2 vss 3f
+cw13 rst vss 5f
 .ends pfd

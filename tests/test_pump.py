@@ -136,3 +136,196 @@ def test_r1_geometry_mismatch_and_absence_raise():
         pump.r1_geometry("xr3 in n3 vss rppd w=1u l=38u\n")
     with pytest.raises(pump.MeasureError):
         pump.r1_geometry("xr1 a b c rppd w=1u l=2u\nxr1 d e f rppd w=1u l=2u\n")
+
+
+# charge against pulse width
+
+PERIOD = 10e-9
+TREF = 2e-9
+STEP = 2e-12
+
+
+def pulses(time, starts, widths, edge=20e-12, high=1.2):
+    signal = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        rise = np.clip((time - (start - edge / 2)) / edge, 0, 1)
+        fall = np.clip((time - (start + width - edge / 2)) / edge, 0, 1)
+        signal += high * (rise - fall)
+    return signal
+
+
+def lock_run(phases, up=500e-6, down=520e-6, bleed=80e-6, reset=0.8e-9):
+    """Detector outputs and pump current of a run whose div lag takes the given phases.
+
+    Up starts at each reference edge and dn at the div edge; both end a reset after the
+    later one. The current is up while up is high, less down while dn is high, less bleed.
+    """
+    count = len(phases)
+    time = np.arange(0, TREF + count * PERIOD, STEP)
+    edges = TREF + PERIOD * np.arange(count)
+    phases = np.asarray(phases)
+    ends = edges + np.maximum(phases, 0) + reset
+    up_wave = pulses(time, edges, ends - edges)
+    dn_wave = pulses(time, edges + phases, ends - edges - phases)
+    current = up * (up_wave > 0.6) - down * (dn_wave > 0.6) - bleed
+    return time, up_wave, dn_wave, current
+
+
+def test_cycle_charges_known_answer():
+    phases = [0.9e-9, 1.2e-9, 1.5e-9, 1.8e-9]
+    time, up, dn, current = lock_run(phases)
+    up_width, dn_width, charge = pump.cycle_charges(time, up, dn, current, 0.6, PERIOD)
+    assert up_width == pytest.approx(np.array(phases) + 0.8e-9, abs=1e-12)
+    assert dn_width == pytest.approx([0.8e-9] * 4, abs=1e-12)
+    expected = 500e-6 * (np.array(phases) + 0.8e-9) - 520e-6 * 0.8e-9 - 80e-6 * PERIOD
+    assert charge == pytest.approx(expected, abs=1.5e-15)
+
+
+def test_cycle_charges_missing_pulse_raises():
+    time, up, dn, current = lock_run([1e-9, 1.2e-9])
+    with pytest.raises(pump.MeasureError):
+        pump.cycle_charges(time, up, np.zeros_like(dn), current, 0.6, PERIOD)
+
+
+def test_lock_figures_known_answer_and_swapped_currents():
+    phases = 0.9e-9 + 0.15e-9 * np.arange(10)
+    time, up, dn, current = lock_run(phases)
+    figures = pump.lock_figures(time, up, dn, current, 0.6, PERIOD, tref=TREF)
+    # (bleed T + (down - up) reset) / up
+    assert figures["lock_phase_ns"] == pytest.approx(1.632, abs=3e-3)
+    assert figures["icp_up_ua"] == pytest.approx(500, rel=1e-3)
+    assert figures["ibleed_ua"] == pytest.approx(80, rel=1e-3)
+    assert figures["lock_dn_ns"] == pytest.approx(0.8, abs=1e-3)
+
+    swapped = pump.lock_figures(*lock_run(phases, up=520e-6, down=500e-6), 0.6, PERIOD, tref=TREF)
+    assert swapped["lock_phase_ns"] == pytest.approx((0.8e-12 - 0.016e-12) / 520e-6 * 1e9, abs=3e-3)
+
+
+def test_lock_width_needs_one_rising_crossing():
+    width = np.array([1.0, 2.0, 3.0, 4.0])
+    assert pump.lock_width(width, np.array([-3.0, -1.0, 1.0, 3.0])) == pytest.approx(2.5)
+    with pytest.raises(pump.MeasureError):
+        pump.lock_width(width, np.array([3.0, 1.0, -1.0, -3.0]))
+    with pytest.raises(pump.MeasureError):
+        pump.lock_width(width, np.array([1.0, 2.0, 3.0, 4.0]))
+
+
+def test_line_deviation_known_answer():
+    deviation, slope = pump.line_deviation(np.array([0.0, 1.0, 2.0]), np.array([0.0, 3.0, 4.0]), 0, 2)
+    assert slope == pytest.approx(2.0)
+    assert deviation == pytest.approx(1 / 3)
+    with pytest.raises(pump.MeasureError):
+        pump.line_deviation(np.array([0.0, 1.0, 2.0]), np.array([0.0, 3.0, 4.0]), 0, 2.5)
+    with pytest.raises(pump.MeasureError):
+        pump.line_deviation(np.array([0.0, 1.0, 2.0]), np.array([4.0, 3.0, 0.0]), 0, 2)
+
+
+def test_bend_width_known_answer():
+    width = np.arange(1.2e-9, 3.6e-9 + 1e-12, 50e-12)
+    bend = 60e-12 * np.maximum(2e-9 - width, 0) / 1e-9
+    charge = 500e-6 * (width - bend)
+    assert pump.bend_width(width, charge, 2.45e-9, 3.6e-9) == pytest.approx(1.8e-9, abs=1e-13)
+    assert pump.bend_width(width, 500e-6 * width, 2.45e-9, 3.6e-9) == pytest.approx(1.2e-9)
+
+
+def test_charge_figures_on_a_bent_curve():
+    width = np.arange(0.6e-9, 4.0e-9 + 1e-12, 50e-12)
+    bend = 60e-12 * np.maximum(2e-9 - width, 0) / 1e-9
+    charge = 500e-6 * (width - bend) - 500e-6 * 2.4e-9
+    figures = pump.charge_figures(width, charge)
+    assert figures["lock_up_ns"] == pytest.approx(2.4, abs=1e-6)
+    low, high = pump.lock_swing()
+    assert figures["lock_low_ns"] == pytest.approx(2.4 + low * 1e9, abs=1e-6)
+    assert figures["bend_ns"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["bend_clear_ps"] < 0
+    assert figures["charge_line_dev_lock_ps"] > 1
+
+
+def test_charge_curve_keeps_cycles_with_up_beyond_dn():
+    up = np.array([0.8, 0.8, 0.8, 0.8, 0.8, 0.9, 1.0, 1.1]) * 1e-9
+    dn = np.array([1.0, 0.9, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8]) * 1e-9
+    charge = np.arange(8.0)
+    width, net = pump.charge_curve(up, dn, charge, warmup=2)
+    assert width == pytest.approx([0.9e-9, 1.0e-9, 1.1e-9])
+    assert net == pytest.approx([5.0, 6.0, 7.0])
+    with pytest.raises(pump.MeasureError):
+        pump.charge_curve(up[::-1], dn, charge, warmup=0)
+
+
+def test_charge_columns_reject_garbled_tables():
+    with pytest.raises(pump.MeasureError):
+        pump.charge_columns([[0, 1, 2]] * 5)
+    with pytest.raises(pump.MeasureError):
+        pump.charge_columns([[0, 1, 2, float("nan")], [1, 1, 2, 3], [2, 1, 2, 3]])
+    with pytest.raises(pump.MeasureError):
+        pump.charge_columns([[1, 1, 2, 3], [0, 1, 2, 3], [2, 1, 2, 3]])
+
+
+# divider phase and margin
+
+def test_divider_phase_swing_known_sequence(monkeypatch):
+    # n alternates 20, 21 at word 20.5: the phase steps -0.5, 0 about -0.25 periods
+    monkeypatch.setattr(pump.mash, "run", lambda i, f, c: (np.tile([0, 1], c // 2), None))
+    low, high = pump.divider_phase_swing(20.5, cycles=400, settle=0)
+    period = 10e-9 / 20.5
+    assert low == pytest.approx(-0.25 * period, rel=1e-3)
+    assert high == pytest.approx(0.25 * period, rel=1e-3)
+    assert pump.one_sided_margin(1.6e-9, words=(20.5,), cycles=400) == pytest.approx(
+        1.6e-9 - 0.25 * period, rel=1e-3)
+
+
+def test_divider_phase_swing_of_the_modulator():
+    low, high = pump.lock_swing()
+    assert -1.03e-9 < low < -0.6e-9
+    assert 0.6e-9 < high < 1.03e-9
+    with pytest.raises(ValueError):
+        pump.divider_phase_swing(21.0)
+
+
+def test_lock_swing_takes_the_worst_word_in_either_order(monkeypatch):
+    table = {19.5: (-1e-9, 0.5e-9), 20.5: (-0.4e-9, 0.9e-9)}
+    monkeypatch.setattr(pump, "divider_phase_swing", lambda word, cycles: table[word])
+    assert pump.lock_swing((19.5, 20.5)) == (-1e-9, 0.9e-9)
+    assert pump.lock_swing((20.5, 19.5)) == (-1e-9, 0.9e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.lock_swing(())
+
+
+# mismatch samples
+
+def test_mismatch_header_switches_both_mos_libraries():
+    header = spice.header_text("ss")
+    text = pump.mismatch_header(header)
+    assert "cornerMOSlv.lib mos_ss_mismatch" in text
+    assert "cornerMOShv.lib mos_ss_mismatch" in text
+    assert "cornerRES.lib res_wcs_mismatch" in text
+    assert "cornerDIO.lib dio_ss\n" in text
+    assert pump.mismatch_header(text) == text
+
+
+def test_mismatch_header_without_mos_libraries_raises(tmp_path):
+    with pytest.raises(pump.MeasureError):
+        pump.mismatch_header("* tt\n.temp 27\n")
+    library = tmp_path / "cornerMOSlv.lib"
+    library.write_text(".LIB mos_tt\n.ENDL mos_tt\n")
+    with pytest.raises(pump.MeasureError):
+        pump.mismatch_header(f".lib {library} mos_tt\n")
+    with pytest.raises(pump.MeasureError):
+        pump.mismatch_header(f".lib {tmp_path / 'nokit.lib'} mos_tt\n")
+
+
+def test_seed_value():
+    assert pump.seed_value("0") == 1
+    assert pump.seed_value(" 17\n") == 18
+    for bad in ("", "x", "-3", "1.5"):
+        with pytest.raises(pump.MeasureError):
+            pump.seed_value(bad)
+
+
+def test_bleed_current_sign():
+    time = np.arange(0, 20e-9, 1e-11)
+    assert pump.bleed_current(time, np.full_like(time, -80e-6), [0.0]) == pytest.approx(80e-6)
+    with pytest.raises(pump.MeasureError):
+        pump.bleed_current(time, np.full_like(time, 80e-6), [0.0])
+    with pytest.raises(pump.MeasureError):
+        pump.bleed_current(time, np.full_like(time, -80e-6), [30e-9])

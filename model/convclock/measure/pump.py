@@ -4,7 +4,8 @@ import re
 
 import numpy as np
 
-from convclock import spice
+from convclock import mash, spice
+from convclock.measure import pfd as pfd_measure
 
 PUMP_DECK = "bench/pump.sp"
 BIAS_DECK = "bench/bias.sp"
@@ -21,6 +22,20 @@ PERIOD_NS = 10.0
 
 BIAS_FIGURES = ("ib_cp", "ib_bleed", "ib_vco", "ib_buf", "ib_pre", "ib_c2c", "ib_cmp")
 BIAS_VOLTAGES = ("vmid", "vlo", "vhi", "vvar")
+CHARGE_DECK = "bench/pump_charge.sp"
+CHARGE_CELLS = ["bias", "pfd", "lvshift", "cp"]
+CHARGE_FILE = "pump_charge.txt"
+# cycle windows of the charge deck: each starts 1 ns before its reference edge
+CHARGE_START = 1e-9
+CHARGE_WARMUP = 4
+CHARGE_TOP = 3.6e-9
+CHARGE_SPAN = (1.2e-9, 3.6e-9)
+BEND_TOLERANCE = 10e-12
+
+WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
+SWING_CYCLES = 4000
+SWING_SETTLE = 200
+
 DECK_FIGURES = ("pulse_up_2ns_ns", "pulse_dn_2ns_ns", "pulse_up_0p3ns_ns", "pulse_dn_0p3ns_ns",
                  "pulse_up_5ns_ns", "q_both_0p3ns_fc", "gated_up_ua", "gated_dn_ua")
 
@@ -140,3 +155,312 @@ def measure(corner, folder, temp=None, workers=2):
     figures = pump_figures(results["pump"])
     figures.update(bias_figures(results["bias"]))
     return figures
+
+
+# charge against pulse width
+
+def charge_columns(rows):
+    """Time, detector up and dn, and the pump output current from the charge deck's wrdata."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 3:
+        raise MeasureError(f"charge table must have 4 columns and 3 or more rows, got {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("non-finite values in the charge table")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError("charge table: time not increasing")
+    return table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+
+
+def cycle_charges(time, up, dn, current, level, period, start=CHARGE_START):
+    """Up width, dn width and net output charge of each whole cycle window.
+
+    Window k runs from start + k period for one period. The width is the first pulse that
+    rises inside the window, and the charge integrates the current over the whole window, so
+    it holds the bleed's share too.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    up_rise = pfd_measure.edges(time, up, level, rising=True)
+    up_fall = pfd_measure.edges(time, up, level, rising=False)
+    dn_rise = pfd_measure.edges(time, dn, level, rising=True)
+    dn_fall = pfd_measure.edges(time, dn, level, rising=False)
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("the run holds no whole cycle window")
+
+    up_width, dn_width, charge = [], [], []
+    for k in range(count):
+        low, high = start + k * period, start + (k + 1) * period
+        widths = []
+        for rises, falls in ((up_rise, up_fall), (dn_rise, dn_fall)):
+            inside = rises[(rises >= low) & (rises < high)]
+            if inside.size == 0:
+                raise MeasureError(f"cycle {k}: a detector output has no pulse")
+            widths.append(pfd_measure.widths(inside[:1], falls)[0])
+        up_width.append(widths[0])
+        dn_width.append(widths[1])
+        charge.append(float(np.interp(high, time, integral) - np.interp(low, time, integral)))
+    return np.array(up_width), np.array(dn_width), np.array(charge)
+
+
+def charge_curve(up_width, dn_width, charge, warmup=CHARGE_WARMUP):
+    """Net charge a cycle against up width, for the cycles where up outlasts dn.
+
+    The first cycles are left out while the switched nodes find their periodic state, and
+    the widths must rise through the sweep.
+    """
+    up_width, dn_width, charge = (np.asarray(a, dtype=float) for a in (up_width, dn_width, charge))
+    keep = np.arange(up_width.size) >= warmup
+    keep &= up_width > dn_width
+    width, net = up_width[keep], charge[keep]
+    if width.size < 3:
+        raise MeasureError("fewer than three cycles with up beyond dn")
+    if np.any(np.diff(width) <= 0):
+        raise MeasureError("up widths do not rise through the sweep")
+    return width, net
+
+
+def lock_width(width, charge):
+    """Up width at which the net charge a cycle, bleed included, crosses zero (lock)."""
+    width, charge = np.asarray(width, dtype=float), np.asarray(charge, dtype=float)
+    sign = np.sign(charge)
+    crossing = np.nonzero((sign[:-1] < 0) & (sign[1:] >= 0))[0]
+    if crossing.size != 1 or np.any(np.diff(charge) <= 0):
+        raise MeasureError("net charge must rise through zero once along the sweep")
+    i = crossing[0]
+    return float(width[i] + (0 - charge[i]) * (width[i + 1] - width[i]) / (charge[i + 1] - charge[i]))
+
+
+def line_deviation(width, charge, low, high):
+    """Worst distance from the straight line fitted over low..high, as width, and its slope."""
+    width, charge = np.asarray(width, dtype=float), np.asarray(charge, dtype=float)
+    if width[0] > low + 1e-15 or width[-1] < high - 1e-15:
+        raise MeasureError(f"sweep {width[0]:.3g}..{width[-1]:.3g} s does not cover {low:.3g}..{high:.3g} s")
+    inside = (width >= low) & (width <= high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("fewer than three points to fit")
+    slope, intercept = np.polyfit(width[inside], charge[inside], 1)
+    if not slope > 0:
+        raise MeasureError(f"charge falls with width (slope {slope:.3g} A): sign or wiring wrong")
+    deviation = (charge - (slope * width + intercept)) / slope
+    return float(np.max(np.abs(deviation[inside]))), float(slope)
+
+
+def bend_width(width, charge, fit_low, fit_high, tolerance=BEND_TOLERANCE):
+    """Widest up pulse below fit_low whose charge misses the line fitted over fit_low..fit_high.
+
+    The miss is counted as equivalent width. When no point below fit_low misses by more than
+    the tolerance, the sweep's narrowest pulse is returned: the bend then lies below the sweep.
+    """
+    width, charge = np.asarray(width, dtype=float), np.asarray(charge, dtype=float)
+    _, slope = line_deviation(width, charge, fit_low, fit_high)
+    inside = (width >= fit_low) & (width <= fit_high)
+    intercept = np.mean(charge[inside] - slope * width[inside])
+    deviation = np.abs(charge - (slope * width + intercept)) / slope
+    below = np.nonzero((width < fit_low) & (deviation > tolerance))[0]
+    return float(width[below[-1]]) if below.size else float(width[0])
+
+
+# divider phase and the one-sided margin
+
+def divider_phase_swing(word, cycles=SWING_CYCLES, settle=SWING_SETTLE):
+    """Lowest and highest divider phase about its mean, in seconds, at one word.
+
+    Each divider period runs n VCO periods against the word's mean, so the divider edge moves
+    by the running sum of (n - N) VCO periods of T/word.
+    """
+    integer, fraction = mash.word_code(word)
+    if cycles - settle < 2:
+        raise MeasureError("too few modulator cycles after settling")
+    n_mash, _ = mash.run(integer, fraction, cycles)
+
+    # The sum must run against the modulator's exact mean (its fraction with the odd
+    # dither bit), because a sample mean lets the sum drift by up to a period.
+    exact = integer + mash.Mash111(integer, fraction).effective_fraction / mash.MODULUS
+    phase = np.cumsum(integer + n_mash - exact)[settle:] * (PERIOD_NS * 1e-9 / exact)
+    phase -= phase.mean()
+    return float(phase.min()), float(phase.max())
+
+
+def lock_swing(words=WORDS, cycles=SWING_CYCLES):
+    """The widest divider phase swing over the words: (lowest, highest) in seconds."""
+    if not words:
+        raise MeasureError("no words")
+    swings = [divider_phase_swing(word, cycles) for word in words]
+    return min(low for low, _ in swings), max(high for _, high in swings)
+
+
+def one_sided_margin(lock_phase, words=WORDS, cycles=SWING_CYCLES):
+    """Least up-minus-dn width in lock over the modulator's divider phase swing, in seconds.
+
+    lock_phase is the up-minus-dn width at which the pump's net charge a cycle is zero, so it
+    carries the sample's own up, down and bleed currents and the detector's reset. We assume
+    that the loop holds that phase on average and passes the divider phase swing to the
+    detector whole: the swing lies far above the loop bandwidth, and the charge is close to
+    linear over it, so the mean phase stays at the zero-charge point.
+    """
+    low, _ = lock_swing(words, cycles)
+    return lock_phase + low
+
+
+# mismatch samples
+
+LOCK_DECK = "bench/pump_lock.sp"
+LOCK_FILE = "pump_lock.txt"
+LOCK_WARMUP = 1
+# quiet part of each cycle after its reference edge, where only the bleed flows
+QUIET = (6.5e-9, 9.0e-9)
+LIB_LINE = re.compile(r"^(\.lib\s+)(\S+)(\s+)(\S+)\s*$", re.I | re.M)
+MISMATCH_LIBRARIES = ("cornermoslv.lib", "cornermoshv.lib")
+
+
+def _has_section(path, section):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read model library {path}") from error
+    return re.search(rf"^\.lib\s+{re.escape(section)}\s*$", text, re.I | re.M) is not None
+
+
+def mismatch_header(header):
+    """The corner's header with each kit library switched to its mismatch section.
+
+    The kit's mismatch sections define the device subcircuits with agauss() terms that are
+    drawn once when the netlist is read, from ngspice's seed. Libraries without such a section
+    (the diodes) stay as they are. Both MOS libraries must be found and switched.
+    """
+    switched = set()
+
+    def replace(match):
+        lead, path, gap, section = match.groups()
+        name = path.rsplit("/", 1)[-1].lower()
+        if section.lower().endswith("_mismatch"):
+            switched.add(name)
+            return match.group(0)
+        if _has_section(path, f"{section}_mismatch"):
+            switched.add(name)
+            return f"{lead}{path}{gap}{section}_mismatch"
+        return match.group(0)
+
+    text = LIB_LINE.sub(replace, header)
+    missing = [name for name in MISMATCH_LIBRARIES if name not in switched]
+    if missing:
+        raise MeasureError(f"no mismatch section switched on for {missing} in the header")
+    return text
+
+
+def seed_value(text):
+    """The sample's seed as a positive integer."""
+    try:
+        seed = int(str(text).strip())
+    except ValueError as error:
+        raise MeasureError(f"seed '{text}' is not an integer") from error
+    if seed < 0:
+        raise MeasureError(f"seed {seed} is negative")
+    return seed + 1
+
+
+def bleed_current(time, current, edges, quiet=QUIET):
+    """Bleed current (positive) from the quiet part of the given cycles."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    mask = np.zeros(time.size, dtype=bool)
+    for edge in edges:
+        mask |= (time >= edge + quiet[0]) & (time <= edge + quiet[1])
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples in the quiet part of the cycles")
+    bleed = -float(np.mean(current[mask]))
+    if not bleed > 0:
+        raise MeasureError(f"bleed current {bleed:.3g} A: sign or wiring wrong")
+    return bleed
+
+
+def lock_figures(time, up, dn, current, level, period=PERIOD_NS * 1e-9, start=CHARGE_START,
+                 warmup=LOCK_WARMUP, tref=2e-9):
+    """Zero-charge phase, up current and bleed of one sample, and its one-sided margin.
+
+    The phase is the up-minus-dn width at which the net charge a cycle crosses zero, and the
+    up current is the slope of the charge against the up width there.
+    """
+    up_width, dn_width, charge = cycle_charges(time, up, dn, current, level, period, start)
+    keep = np.arange(up_width.size) >= warmup
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("fewer than three cycles after the warm-up")
+    difference = (up_width - dn_width)[keep]
+    lock_up = lock_width(up_width[keep], charge[keep])
+    lock_phase = float(np.interp(lock_up, up_width[keep], difference))
+    slope = np.polyfit(up_width[keep], charge[keep], 1)[0]
+    if not slope > 0:
+        raise MeasureError("charge falls with width: sign or wiring wrong")
+    edges = tref + period * np.nonzero(keep)[0]
+    return {
+        "lock_phase_ns": lock_phase * 1e9,
+        "lock_up_ns": lock_up * 1e9,
+        "lock_dn_ns": float(np.mean(dn_width[keep])) * 1e9,
+        "icp_up_ua": float(slope) * 1e6,
+        "ibleed_ua": bleed_current(time, current, edges) * 1e6,
+        "one_sided_margin_ps": one_sided_margin(lock_phase) * 1e12,
+    }
+
+
+def lock_sample(setup, folder, seed=None):
+    """One run of the pump in lock, with the kit's mismatch drawn from the seed when given.
+
+    The run holds the bias, detector, both level shifters and the pump (schematic), so the
+    sample's own up, down and bleed currents and reset all enter the zero-charge phase.
+    """
+    header = setup.header
+    generated = {}
+    if seed is not None:
+        header = mismatch_header(header)
+        generated[".spiceinit"] = spice.spiceinit_text() + f"set rndseed={seed_value(seed)}\n"
+    sample = spice.Setup(setup.corner, header, setup.netlist, setup.temp, setup.vdd,
+                         dict(setup.params))
+    result = spice.run(LOCK_DECK, folder, sample, generated=generated)
+    level = float(setup.params["vdd_lv"]) / 2
+    figures = lock_figures(*charge_columns(result.table(LOCK_FILE)), level)
+    figures["mismatch_seed"] = float(seed_value(seed)) if seed is not None else 0.0
+    return figures
+
+
+def charge_measure(setup, folder):
+    """Net pump charge a cycle against up width at one corner, and its figures (schematic).
+
+    Returns the figures and the curve itself (up width in s, net charge in C, bleed
+    included) for the model.
+    """
+    result = spice.run(CHARGE_DECK, folder, setup)
+    level = float(setup.params["vdd_lv"]) / 2
+    time, up, dn, current = charge_columns(result.table(CHARGE_FILE))
+    up_width, dn_width, charge = cycle_charges(time, up, dn, current, level, PERIOD_NS * 1e-9)
+    width, net = charge_curve(up_width, dn_width, charge)
+    figures = charge_figures(width, net)
+    figures["reset_ns"] = float(np.mean(dn_width[CHARGE_WARMUP:])) * 1e9
+    return figures, {"width_s": width, "charge_c": net}
+
+
+def charge_figures(width, charge, words=WORDS, span=CHARGE_SPAN, top=CHARGE_TOP):
+    """Lock range of the up pulse, the curve's straightness over it, and where it bends."""
+    lock = lock_width(width, charge)
+    low, high = lock_swing(words)
+    lock_low, lock_high = lock + low, lock + high
+    deviation, slope = line_deviation(width, charge, lock_low, lock_high)
+
+    # The detector never makes an up pulse shorter than its reset, so the span starts there
+    # when the reset is longer than the span's own start.
+    span_low = max(span[0], float(width[0]))
+    span_deviation, _ = line_deviation(width, charge, span_low, span[1])
+    bend = bend_width(width, charge, lock, top)
+    return {
+        "lock_up_ns": lock * 1e9,
+        "lock_low_ns": lock_low * 1e9,
+        "lock_high_ns": lock_high * 1e9,
+        "charge_slope_ua": slope * 1e6,
+        "charge_line_dev_lock_ps": deviation * 1e12,
+        "charge_line_dev_span_ps": span_deviation * 1e12,
+        "span_low_ns": span_low * 1e9,
+        "bend_ns": bend * 1e9,
+        "bend_clear_ps": (lock_low - bend) * 1e12,
+    }
