@@ -315,11 +315,21 @@ def test_mismatch_header_without_mos_libraries_raises(tmp_path):
 
 
 def test_seed_value():
-    assert pump.seed_value("0") == 1
-    assert pump.seed_value(" 17\n") == 18
-    for bad in ("", "x", "-3", "1.5"):
+    assert pump.seed_value("1") == 1
+    assert pump.seed_value(" 17\n") == 17
+    for bad in ("", "x", "0", "-3", "1.5"):
         with pytest.raises(pump.MeasureError):
             pump.seed_value(bad)
+
+
+def test_seeded_header_keeps_a_given_seed():
+    header = spice.header_text("tt")
+    text, seed = pump.seeded_header(header, "7")
+    assert seed == 7 and text.count(".option seed=7") == 1
+    again, seed = pump.seeded_header(text, "3")
+    assert seed == 7 and again == text
+    with pytest.raises(pump.MeasureError):
+        pump.seeded_header(text + ".option seed=8\n", "3")
 
 
 def test_bleed_current_sign():

@@ -135,10 +135,8 @@ def blocks(setup, folder, jobs):
 
 
 def pump(setup, folder, jobs):
-    """Pump and bias alone, short enough for mismatch samples."""
-    figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
-    return {name: figures[name] for name in ("icp_up_ua", "icp_dn_ua", "ibleed_ua", "icp_r1_v",
-                                             "offset_ns")}
+    """The pump in lock, one mismatch sample when signoff gives a seed, and its one-sided margin."""
+    return pump_measure.lock_sample(setup, folder / "pump_lock", os.environ.get("SIGNOFF_SEED"))
 
 
 def loop(setup, folder, jobs, plot=None):

@@ -296,11 +296,17 @@ def lock_swing(words=WORDS, cycles=SWING_CYCLES):
 def one_sided_margin(lock_phase, words=WORDS, cycles=SWING_CYCLES):
     """Least up-minus-dn width in lock over the modulator's divider phase swing, in seconds.
 
-    lock_phase is the up-minus-dn width at which the pump's net charge a cycle is zero, so it
-    carries the sample's own up, down and bleed currents and the detector's reset. We assume
-    that the loop holds that phase on average and passes the divider phase swing to the
-    detector whole: the swing lies far above the loop bandwidth, and the charge is close to
-    linear over it, so the mean phase stays at the zero-charge point.
+    lock_phase is the up-minus-dn width at which the pump's net charge a cycle, bleed
+    included, is zero in the sample's own run. It carries that sample's up, down and bleed
+    currents, the detector's reset and the switch charge, all untrimmed. The figure assumes:
+
+    - the loop holds the mean phase at that point, which is true while the charge is linear
+      in the width over the swing (within 3 ps at tt, ss and ff, schematic);
+    - the detector sees the divider phase swing whole, because the swing lies far above the
+      loop bandwidth, so the loop's own tracking is left out;
+    - the swing is the running sum of (n - N) VCO periods about its mean over the cycles of
+      each word after reset; bank steps, reference jitter and device noise are not in it;
+    - the pump output sits at the window centre, 1.6 V.
     """
     low, _ = lock_swing(words, cycles)
     return lock_phase + low
@@ -315,11 +321,12 @@ LOCK_WARMUP = 1
 QUIET = (6.5e-9, 9.0e-9)
 LIB_LINE = re.compile(r"^(\.lib\s+)(\S+)(\s+)(\S+)\s*$", re.I | re.M)
 MISMATCH_LIBRARIES = ("cornermoslv.lib", "cornermoshv.lib")
+SEED_OPTION = re.compile(r"^\.options?\s+.*\bseed\s*=\s*(\S+)", re.I | re.M)
 
 
 def _has_section(path, section):
     try:
-        text = open(path).read()
+        text = open(path.strip("\"'")).read()
     except OSError as error:
         raise MeasureError(f"cannot read model library {path}") from error
     return re.search(rf"^\.lib\s+{re.escape(section)}\s*$", text, re.I | re.M) is not None
@@ -329,7 +336,7 @@ def mismatch_header(header):
     """The corner's header with each kit library switched to its mismatch section.
 
     The kit's mismatch sections define the device subcircuits with agauss() terms that are
-    drawn once when the netlist is read, from ngspice's seed. Libraries without such a section
+    drawn once when the netlist is read, from the seed option. Libraries without such a section
     (the diodes) stay as they are. Both MOS libraries must be found and switched.
     """
     switched = set()
@@ -358,9 +365,25 @@ def seed_value(text):
         seed = int(str(text).strip())
     except ValueError as error:
         raise MeasureError(f"seed '{text}' is not an integer") from error
-    if seed < 0:
-        raise MeasureError(f"seed {seed} is negative")
-    return seed + 1
+    if seed < 1:
+        raise MeasureError(f"seed {seed} is not positive")
+    return seed
+
+
+def seeded_header(header, seed):
+    """The mismatch header with the seed that draws the sample.
+
+    A header that already sets its seed (signoff's does) keeps it, so a sample is the same
+    whether run here or by signoff.
+    """
+    text = mismatch_header(header)
+    found = SEED_OPTION.findall(text)
+    if len(found) > 1:
+        raise MeasureError(f"the header sets the seed {len(found)} times")
+    if not found:
+        text += f".option seed={seed_value(seed)}\n"
+        return text, seed_value(seed)
+    return text, seed_value(found[0])
 
 
 def bleed_current(time, current, edges, quiet=QUIET):
@@ -411,17 +434,15 @@ def lock_sample(setup, folder, seed=None):
     The run holds the bias, detector, both level shifters and the pump (schematic), so the
     sample's own up, down and bleed currents and reset all enter the zero-charge phase.
     """
-    header = setup.header
-    generated = {}
+    header, used = setup.header, 0
     if seed is not None:
-        header = mismatch_header(header)
-        generated[".spiceinit"] = spice.spiceinit_text() + f"set rndseed={seed_value(seed)}\n"
+        header, used = seeded_header(header, seed)
     sample = spice.Setup(setup.corner, header, setup.netlist, setup.temp, setup.vdd,
                          dict(setup.params))
-    result = spice.run(LOCK_DECK, folder, sample, generated=generated)
+    result = spice.run(LOCK_DECK, folder, sample)
     level = float(setup.params["vdd_lv"]) / 2
     figures = lock_figures(*charge_columns(result.table(LOCK_FILE)), level)
-    figures["mismatch_seed"] = float(seed_value(seed)) if seed is not None else 0.0
+    figures["mismatch_seed"] = float(used)
     return figures
 
 

@@ -28,6 +28,9 @@ the two must agree within 2 ps.
 | down shifter rise / fall (ps) | 107 / 129 | 148 / 174 | 81 / 93 | 115 / 205 | 106 / 99 |
 | CPU time (s) | 136 | 134 | 139 | 145 | 136 |
 
+These detector figures come from the cell before its wire loads were added. The reset and
+the pulse widths with the wire loads are in the note Detector reset with wire loads.
+
 The net error is the up width less the dn width less the input offset. It is below 0.1 ps
 from -2 to +3 ns, so there is no dead zone. Beyond half a period (7 ns) the reset arrives
 while ref is low and fights the precharge device, which stretches the up pulse by 44 to
