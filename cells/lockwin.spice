@@ -7,8 +7,9 @@ XNi1 upb up vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XPi2 dnb dn vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNi2 dnb dn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* high side: up-only, delayed by about 0.9 ns and sampled on the falling ref edge, so
-* the edge sits at 5 ns less the delay and the RC spread moves it only by a fraction
+* high side, up-only delayed about 0.9 ns and sampled on the falling ref edge
+* The edge sits at half a reference period less the delay. An RC alone spread it by 2 ns
+* over corners.
 * nand(up, dnb) is low while up is high and dn low
 XPh1 hob up vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well below R
 XPh2 hob dnb vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

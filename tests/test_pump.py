@@ -190,14 +190,14 @@ def test_cycle_charges_missing_pulse_raises():
 def test_lock_figures_known_answer_and_swapped_currents():
     phases = 0.9e-9 + 0.15e-9 * np.arange(10)
     time, up, dn, current = lock_run(phases)
-    figures = pump.lock_figures(time, up, dn, current, 0.6, PERIOD, tref=TREF)
+    figures = pump.lock_figures(time, up, dn, current, 0.6, PERIOD)
     # (bleed T + (down - up) reset) / up
     assert figures["lock_phase_ns"] == pytest.approx(1.632, abs=3e-3)
     assert figures["icp_up_ua"] == pytest.approx(500, rel=1e-3)
     assert figures["ibleed_ua"] == pytest.approx(80, rel=1e-3)
     assert figures["lock_dn_ns"] == pytest.approx(0.8, abs=1e-3)
 
-    swapped = pump.lock_figures(*lock_run(phases, up=520e-6, down=500e-6), 0.6, PERIOD, tref=TREF)
+    swapped = pump.lock_figures(*lock_run(phases, up=520e-6, down=500e-6), 0.6, PERIOD)
     assert swapped["lock_phase_ns"] == pytest.approx((0.8e-12 - 0.016e-12) / 520e-6 * 1e9, abs=3e-3)
 
 
@@ -332,10 +332,14 @@ def test_seeded_header_keeps_a_given_seed():
         pump.seeded_header(text + ".option seed=8\n", "3")
 
 
-def test_bleed_current_sign():
+def test_idle_bleed_from_the_operating_point():
     time = np.arange(0, 20e-9, 1e-11)
-    assert pump.bleed_current(time, np.full_like(time, -80e-6), [0.0]) == pytest.approx(80e-6)
+    low = np.zeros_like(time)
+    current = np.where(time < 1e-9, -80e-6, -95e-6)
+    assert pump.idle_bleed(time, low, low, current, 0.6) == pytest.approx(80e-6)
     with pytest.raises(pump.MeasureError):
-        pump.bleed_current(time, np.full_like(time, 80e-6), [0.0])
+        pump.idle_bleed(time, low, low, -current, 0.6)
     with pytest.raises(pump.MeasureError):
-        pump.bleed_current(time, np.full_like(time, -80e-6), [30e-9])
+        pump.idle_bleed(time[5:], low[5:], low[5:], current[5:], 0.6)
+    with pytest.raises(pump.MeasureError):
+        pump.idle_bleed(time, low + 1.2, low, current, 0.6)

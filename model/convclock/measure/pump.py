@@ -317,8 +317,6 @@ def one_sided_margin(lock_phase, words=WORDS, cycles=SWING_CYCLES):
 LOCK_DECK = "bench/pump_lock.sp"
 LOCK_FILE = "pump_lock.txt"
 LOCK_WARMUP = 1
-# quiet part of each cycle after its reference edge, where only the bleed flows
-QUIET = (6.5e-9, 9.0e-9)
 LIB_LINE = re.compile(r"^(\.lib\s+)(\S+)(\s+)(\S+)\s*$", re.I | re.M)
 MISMATCH_LIBRARIES = ("cornermoslv.lib", "cornermoshv.lib")
 SEED_OPTION = re.compile(r"^\.options?\s+.*\bseed\s*=\s*(\S+)", re.I | re.M)
@@ -386,22 +384,25 @@ def seeded_header(header, seed):
     return text, seed_value(found[0])
 
 
-def bleed_current(time, current, edges, quiet=QUIET):
-    """Bleed current (positive) from the quiet part of the given cycles."""
+def idle_bleed(time, up, dn, current, level):
+    """Bleed current (positive) at the run's operating point, where both switches are off.
+
+    Later in a cycle the output current still carries the tail of the last pulse, so the
+    operating point is the one clean reading of the bleed alone.
+    """
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    mask = np.zeros(time.size, dtype=bool)
-    for edge in edges:
-        mask |= (time >= edge + quiet[0]) & (time <= edge + quiet[1])
-    if np.count_nonzero(mask) < 2:
-        raise MeasureError("no samples in the quiet part of the cycles")
-    bleed = -float(np.mean(current[mask]))
+    if time.size == 0 or time[0] != 0:
+        raise MeasureError("the run does not start at its operating point")
+    if up[0] >= level or dn[0] >= level:
+        raise MeasureError("a detector output is high at the operating point")
+    bleed = -float(current[0])
     if not bleed > 0:
         raise MeasureError(f"bleed current {bleed:.3g} A: sign or wiring wrong")
     return bleed
 
 
 def lock_figures(time, up, dn, current, level, period=PERIOD_NS * 1e-9, start=CHARGE_START,
-                 warmup=LOCK_WARMUP, tref=2e-9):
+                 warmup=LOCK_WARMUP):
     """Zero-charge phase, up current and bleed of one sample, and its one-sided margin.
 
     The phase is the up-minus-dn width at which the net charge a cycle crosses zero, and the
@@ -417,13 +418,12 @@ def lock_figures(time, up, dn, current, level, period=PERIOD_NS * 1e-9, start=CH
     slope = np.polyfit(up_width[keep], charge[keep], 1)[0]
     if not slope > 0:
         raise MeasureError("charge falls with width: sign or wiring wrong")
-    edges = tref + period * np.nonzero(keep)[0]
     return {
         "lock_phase_ns": lock_phase * 1e9,
         "lock_up_ns": lock_up * 1e9,
         "lock_dn_ns": float(np.mean(dn_width[keep])) * 1e9,
         "icp_up_ua": float(slope) * 1e6,
-        "ibleed_ua": bleed_current(time, current, edges) * 1e6,
+        "ibleed_ua": idle_bleed(time, up, dn, current, level) * 1e6,
         "one_sided_margin_ps": one_sided_margin(lock_phase) * 1e12,
     }
 
