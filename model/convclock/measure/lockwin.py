@@ -6,7 +6,7 @@ from convclock import spice
 from convclock.measure import pfd as pfd_measure
 
 DECK = "bench/lockwin.sp"
-CELLS = ["pfd", "lvshift"]
+CELLS = ["pfd"]
 CELL_FILE = "cells/lockwin.spice"
 WAVES = "lockwin_waves.txt"
 SIGNALS = ("ref", "up_hi", "dn_hi", "out_hi", "up_lo", "dn_lo", "out_lo")

@@ -57,6 +57,10 @@ equivalent width at the measured current.
 | net charge, up and down 0.3 ns together | -52 fC | -49 fC | -50 fC |
 | CPU | 129 s | 274 s | 228 s |
 
+With the wire loads later added inside the pump (3 to 5 fF on each internal net), a rerun at
+tt gave the same currents within 0.1 µA, the same pulse figures within 5 ps and -53 fC for
+both 0.3 ns pulses together (127 s CPU for the pump and bias benches). ss and ff were not rerun.
+
 Icp·R1 spans 4.04 to 4.10 V, within ±0.8 % of its mean. It sits 2.3 % above the 3.97 V of
 the filter values because the mirrors give 511 µA rather than 500 µA at tt.
 
