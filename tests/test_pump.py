@@ -157,8 +157,9 @@ def pulses(time, starts, widths, edge=20e-12, high=1.2):
 def lock_run(phases, up=500e-6, down=520e-6, bleed=80e-6, reset=0.8e-9):
     """Detector outputs and pump current of a run whose div lag takes the given phases.
 
-    Up starts at each reference edge and dn at the div edge; both end a reset after the
-    later one. The current is up while up is high, less down while dn is high, less bleed.
+    Up starts at each reference edge and dn at the div edge, and both end a reset after the
+    later one. The current follows the outputs' linear edges, so a pulse's charge is its
+    width at half swing times its current.
     """
     count = len(phases)
     time = np.arange(0, TREF + count * PERIOD, STEP)
@@ -167,7 +168,7 @@ def lock_run(phases, up=500e-6, down=520e-6, bleed=80e-6, reset=0.8e-9):
     ends = edges + np.maximum(phases, 0) + reset
     up_wave = pulses(time, edges, ends - edges)
     dn_wave = pulses(time, edges + phases, ends - edges - phases)
-    current = up * (up_wave > 0.6) - down * (dn_wave > 0.6) - bleed
+    current = (up * up_wave - down * dn_wave) / 1.2 - bleed
     return time, up_wave, dn_wave, current
 
 
@@ -343,3 +344,41 @@ def test_idle_bleed_from_the_operating_point():
         pump.idle_bleed(time[5:], low[5:], low[5:], current[5:], 0.6)
     with pytest.raises(pump.MeasureError):
         pump.idle_bleed(time, low + 1.2, low, current, 0.6)
+
+
+class TableResult:
+    def __init__(self, rows):
+        self.rows = rows
+
+    def table(self, name):
+        if self.rows is None:
+            raise spice.SimulationError(f"no data file {name}")
+        return self.rows
+
+
+def fake_setup():
+    return spice.Setup("tt", spice.header_text("tt"), "* cells\n", 27.0, 3.3, {"vdd_lv": 1.2})
+
+
+def test_charge_measure_known_curve(monkeypatch):
+    phases = -0.2e-9 + 50e-12 * np.arange(72)
+    rows = np.column_stack(lock_run(phases))
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: TableResult(rows))
+    figures, curve = pump.charge_measure(fake_setup(), "unused")
+    # zero net charge at the reset plus (bleed T + (down - up) reset) / up
+    assert figures["lock_up_ns"] == pytest.approx(0.8 + 1.632, abs=3e-3)
+    assert figures["reset_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["charge_slope_ua"] == pytest.approx(500, rel=2e-3)
+    assert figures["charge_line_dev_lock_ps"] < 0.5
+    assert np.all(np.diff(curve["width_s"]) > 0)
+    assert curve["charge_c"].size == curve["width_s"].size
+
+
+def test_lock_sample_without_its_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: TableResult(None))
+    with pytest.raises(spice.SimulationError):
+        pump.lock_sample(fake_setup(), tmp_path, "3")
+    garbled = [[0.0, 0.0, 0.0]] * 10
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: TableResult(garbled))
+    with pytest.raises(pump.MeasureError):
+        pump.lock_sample(fake_setup(), tmp_path, "3")

@@ -15,7 +15,7 @@ bench/pump_charge.sp drives the pump the way the loop does: ref and div go throu
 sources into the detector, and its up and dn go through both level shifters to the pump,
 with the bias block running and the bleed on. The output is held at 1.6 V. div runs with a
 period of 10.05 ns, so its lag grows by 50 ps every cycle, and 72 cycles take the up pulse
-from the reset width to about 4.1 ns above it. Each cycle's net charge, bleed included, is
+from the reset width to 3.35 ns above it. Each cycle's net charge, bleed included, is
 integrated over its own 10 ns window (the first four cycles are left out).
 
 The up width at which the net charge crosses zero is the lock point. The lock range adds
@@ -55,7 +55,7 @@ below are schematic, from bench/pump_charge.sp.
 | widest pulse missing the upper line by 10 ps (ns) | 1.36 | 1.21 | 1.78 | 1.63 |
 | lock range clear of it (ps) | 180 | 707 | 731 | -58 |
 | charge slope over the lock range (uA) | 501 | 502 | 449 | 564 |
-| CPU time (s) | 393 | about 390 | 366 | 351 |
+| CPU time (s) | 393 | not recorded | 366 | 351 |
 
 At tt and ss the lock range stays clear of the bow. At ff the bottom 58 ps of the lock
 range lie where the bow has grown past 10 ps against the upper line. The line fitted over
