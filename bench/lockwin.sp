@@ -17,8 +17,8 @@ rref ref_src ref 100
 vdiv div_src 0 pulse(0 {vdd_lv} {tref+phase0} {edge} {edge} {period/2-edge} {period+slip})
 rdiv div_src div 100
 xpfd vdd_lv 0 ref div up dn pfd
-* wire to the pump's level shifters and their input, in place of the shifters to keep the
-* run short (lv inverter and hv pull-down gates, about 45 fF)
+* 15 fF of wire and about 45 fF of level shifter input (its lv inverter and hv pull-down
+* gates), in place of the shifters to keep the run short
 cupw up 0 60f
 cdnw dn 0 60f
 cref ref 0 15f
@@ -33,7 +33,7 @@ vwin vdd_win 0 {vdd_lv}
 xhi vdd_lv vdd_win out_hi sweep phase0=2.6n slip={step}
 xlo vdd_lv vdd_lv out_lo sweep phase0=1.0n slip={-step}
 
-* the detectors' dynamic nodes have no operating point of their own: start them idle
+* the detectors' dynamic nodes have no operating point of their own, so they start idle
 .ic v(xhi.xpfd.qbu)={vdd_lv} v(xhi.xpfd.qbd)={vdd_lv} v(xhi.xpfd.rst)=0
 .ic v(xlo.xpfd.qbu)={vdd_lv} v(xlo.xpfd.qbd)={vdd_lv} v(xlo.xpfd.rst)=0
 
