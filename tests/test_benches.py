@@ -229,6 +229,10 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     monkeypatch.setattr(benches.divider_measure, "divider", lambda *args, **kwargs: (
         {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0}, None))
     monkeypatch.setattr(benches, "run_deck", lambda *args, **kwargs: {"ok": 1.0})
+    monkeypatch.setattr(benches.pump_measure, "charge_measure", lambda *args, **kwargs: (
+        {"charge_line_dev_lock_ps": 2.0}, {"width_s": [1e-9, 2e-9], "charge_c": [-1e-13, 4e-13]}))
+    monkeypatch.setattr(benches.lockwin_measure, "measure", lambda *args, **kwargs: {
+        "window_lo_ns": -0.6, "window_hi_ns": 4.1, "lockwin_power_uw": 26.0})
     monkeypatch.setattr(benches.noise, "figures", lambda *args, **kwargs: (
         {"jitter_fs": 700.0, "jitter_vco_fs": 300.0, "ref_spur_dbc": -70.0}, None))
 
@@ -239,6 +243,9 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     table = json.loads((tmp_path / benches.FITTED).read_text())
     assert table["noise"] == {"jitter_fs": 700.0, "jitter_vco_fs": 300.0}
     assert figures["ref_spur_dbc"] == -70.0
+    assert figures["pump_charge_line_dev_lock_ps"] == 2.0
+    assert table["lockwin"]["window_hi_s"] == pytest.approx(4.1e-9)
+    assert table["pump"]["charge_curve"]["charge_c"] == pytest.approx([-1e-13, 4e-13])
     assert table["divider"]["delay_s"] == pytest.approx(250e-12)
     assert table["pump"]["mismatch_pct"] == pytest.approx(-1.0)
     assert table["vco"]["input_capacitance"]["levels_v"] == [0.8, 1.2, 1.6, 2.0, 2.4]

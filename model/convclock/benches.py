@@ -14,6 +14,7 @@ from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import loopbench, mash, noise, spice
 from convclock.measure import divider as divider_measure
+from convclock.measure import lockwin as lockwin_measure
 from convclock.measure import pfd as pfd_measure
 from convclock.measure import pump as pump_measure
 from convclock.measure import vco as vco_measure
@@ -232,11 +233,17 @@ def blocks(setup, folder, jobs):
     pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
     divider_figures, _ = divider_measure.divider(setup, folder / "divider", jobs)
     cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
+    charge_figures, charge_curve = pump_measure.charge_measure(setup, folder / "pump_charge")
+    lockwin_figures = lockwin_measure.measure(setup.corner, folder / "lockwin")
     wincmp_figures = run_deck("bench/wincmp.sp", setup, folder / "wincmp")
     searchcnt_figures = run_deck("bench/searchcnt.sp", setup, folder / "searchcnt")
 
     fitted = fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin,
                                corner_filter)
+    fitted["pump"]["charge_curve"] = {"width_s": [float(w) for w in charge_curve["width_s"]],
+                                      "charge_c": [float(q) for q in charge_curve["charge_c"]]}
+    fitted["lockwin"] = {"window_lo_s": lockwin_figures["window_lo_ns"] * 1e-9,
+                         "window_hi_s": lockwin_figures["window_hi_ns"] * 1e-9}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / FITTED).write_text(json.dumps(fitted, indent=1))
     fitted = json.loads((folder / FITTED).read_text())
@@ -259,9 +266,11 @@ def blocks(setup, folder, jobs):
         "divider_delay_ps": divider_figures["divider_delay_ps"],
         "divider_current_ma": divider_figures["divider_current_ma"],
     }
-    for prefix, table in (("wincmp", wincmp_figures), ("searchcnt", searchcnt_figures)):
+    for prefix, table in (("wincmp", wincmp_figures), ("searchcnt", searchcnt_figures),
+                          ("pump", charge_figures)):
         for name, value in table.items():
             figures[f"{prefix}_{name}"] = value
+    figures.update(lockwin_figures)
     figures["vtune_cap_max_ff"] = max(need(fitted, "vco", "input_capacitance", "farad")) * 1e15
     figures.update(corner_filter.figures())
     figures.update(loop_figures(fitted))
