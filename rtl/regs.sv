@@ -1,0 +1,81 @@
+`timescale 1ns / 1ps
+
+// Register block on clk_ref. A word write that moves the target by more than 0.05 (5 MHz)
+// asks the sequencer to search again and clears lock, since the loop would otherwise slew
+// vtune into the pump's limit and slip. Smaller writes go live through the word handshake.
+module regs (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+
+    input  logic        write,
+    input  logic [1:0]  address,
+    input  logic [31:0] write_data,
+    output logic [31:0] read_data,
+
+    output logic        enable,
+    output logic        override_en,
+    output logic [3:0]  override_band,
+    output logic [24:0] word,
+    output logic [11:0] bank_wait,
+    output logic        restart,
+    output logic        clear_loss,
+
+    input  logic [15:0] status
+);
+
+  localparam logic [24:0] WORD_RESET = {5'd20, 20'd0};
+  // 0.05 of the word in units of 2^-20, rounded up
+  localparam logic [24:0] LARGE_STEP = 25'd52429;
+
+  localparam logic [1:0] CONTROL   = 2'd0;
+  localparam logic [1:0] WORD      = 2'd1;
+  localparam logic [1:0] BANK_WAIT = 2'd2;
+  localparam logic [1:0] STATUS    = 2'd3;
+
+  logic [24:0] new_word, change;
+
+  assign new_word = write_data[24:0];
+  assign change   = (new_word > word) ? new_word - word : word - new_word;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      enable        <= 1'b1;
+      override_en   <= 1'b0;
+      override_band <= 4'd8;
+      word          <= WORD_RESET;
+      bank_wait     <= 12'd600;
+      restart       <= 1'b0;
+      clear_loss    <= 1'b0;
+      read_data     <= '0;
+    end else begin
+      restart    <= 1'b0;
+      clear_loss <= 1'b0;
+
+      if (write) begin
+        case (address)
+          CONTROL: begin
+            enable        <= write_data[0];
+            override_en   <= write_data[1];
+            override_band <= write_data[7:4];
+            restart       <= write_data[8];
+            clear_loss    <= write_data[9];
+          end
+          WORD: begin
+            word    <= new_word;
+            restart <= (change >= LARGE_STEP);
+          end
+          BANK_WAIT: bank_wait <= write_data[11:0];
+          default: ;
+        endcase
+      end
+
+      case (address)
+        CONTROL:   read_data <= {24'd0, override_band, 2'b00, override_en, enable};
+        WORD:      read_data <= {7'd0, word};
+        BANK_WAIT: read_data <= {20'd0, bank_wait};
+        default:   read_data <= {16'd0, status};
+      endcase
+    end
+  end
+
+endmodule
