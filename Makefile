@@ -27,8 +27,14 @@ pump:
 loop: build/rtl/mash111.vvp
 	$(RUN) -m convclock.benches loop --corner $(CORNER)
 
+# the benches run first; the flow's part stops the target until it exists
+logic:
+	$(RUN) -m convclock.logicbench $(if $(WINDOW_NS),--window-ns $(WINDOW_NS))
+	@echo "make logic: the OpenROAD flow on the logic is not built yet; signoff/pending lists it" >&2
+	@exit 2
+
 # parts listed in signoff/pending as not built yet
-model drift layout logic datasheet:
+model drift layout datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 2
 

@@ -1,0 +1,336 @@
+"""Self-checking cases of convclock_logic, run by cocotb with the plant closing the loop."""
+
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+import plant as plant_model
+
+CONTROL, WORD, BANK_WAIT, STATUS = 0, 1, 2, 3
+LOCK_LIMIT_US = 60.0
+HOLD_US = 5.0
+
+
+class CaseFailure(AssertionError):
+    pass
+
+
+def check(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+def load_config():
+    path = os.environ.get("CONVCLOCK_LOGIC_CONFIG")
+    if not path:
+        raise RuntimeError("CONVCLOCK_LOGIC_CONFIG is not set")
+    return json.loads(Path(path).read_text())
+
+
+def curve_source(config):
+    """Measured tuning curves: given in the configuration, or run band by band on demand."""
+    given = config.get("curves")
+    if given is not None:
+        levels = config["levels"]
+
+        def from_table(band):
+            if str(band) not in given:
+                raise plant_model.PlantError(f"no curve for band {band}")
+            return levels, given[str(band)]
+        return from_table
+
+    from convclock import spice
+    from convclock.measure import vco
+
+    setup = spice.Setup.from_environment(config["corner"], vco.CELLS)
+    folder = Path(config["tune_folder"])
+    record = Path(config["tune_record"])
+
+    def measured(band):
+        figures = vco.tune(setup, folder, jobs=1, bands=[band], temps=[setup.temp])
+        freq = figures["curves"][float(setup.temp)][band]
+        with record.open("a") as handle:
+            handle.write(json.dumps({"band": band, "freq_mhz": freq, "cpu_s": figures["cpu_s"]}) + "\n")
+        return vco.LEVELS, freq
+    return measured
+
+
+class Bench:
+    def __init__(self, dut, config):
+        self.dut = dut
+        self.config = config
+        self.curves = plant_model.Curves(curve_source(config))
+        self.thresholds = plant_model.Thresholds(**config["thresholds"])
+        self.plant = None
+        self.cycles = 0
+        self.running = False
+        self.error = None
+
+    def new_plant(self, word):
+        self.plant = plant_model.Plant(
+            curves=self.curves, thresholds=self.thresholds, window_ns=tuple(self.config["window_ns"]),
+            offset_ns=self.config["offset_ns"], tau_us=self.config["tau_us"],
+            bank_step_us=self.config["bank_step_us"])
+        self.plant.target_mhz = word * 100.0
+
+    async def loop(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_ref)
+            self.cycles += 1
+            if not self.running:
+                continue
+            try:
+                period, lo, hi, outside = self.plant.step(
+                    int(dut.band.value), bool(dut.slow.value), bool(dut.pump_en.value),
+                    bool(dut.preset.value))
+            except (ValueError, plant_model.PlantError) as error:
+                self.error = f"plant: {type(error).__name__}: {error}"
+                self.running = False
+                continue
+            dut.vco_period_fs.value = period
+            dut.lo.value = int(lo)
+            dut.hi.value = int(hi)
+            dut.lockwin.value = int(outside)
+
+    async def edge(self):
+        await RisingEdge(self.dut.clk_ref)
+        if self.error:
+            raise CaseFailure(self.error)
+
+    async def cycles_of(self, count):
+        for _ in range(count):
+            await self.edge()
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = data
+        dut.reg_write.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_address.value = address
+        await FallingEdge(dut.clk_ref)
+        await FallingEdge(dut.clk_ref)
+        return int(dut.reg_read_data.value)
+
+    async def start(self, word):
+        """Reset, then the word written while the bias settles, as firmware would."""
+        dut = self.dut
+        self.new_plant(word)
+        self.error = None
+        self.running = True
+        dut.rst_n.value = 0
+        await self.cycles_of(5)
+        dut.rst_n.value = 1
+        await self.write(WORD, plant_model.word_code(word))
+        self.start_cycle = self.cycles
+
+    async def wait_for(self, name, value, limit_us):
+        dut = self.dut
+        for _ in range(int(limit_us * 100)):
+            await self.edge()
+            if int(getattr(dut, name).value) == value:
+                return (self.cycles - self.start_cycle) / 100.0
+        return None
+
+    async def hold(self, us):
+        """Cycles with lock held; returns the first trouble seen."""
+        dut = self.dut
+        for _ in range(int(us * 100)):
+            await self.edge()
+            if not int(dut.locked.value):
+                return "lock dropped"
+            if int(dut.loss.value):
+                return "loss flagged"
+            if int(dut.range_error.value):
+                return "range error flagged"
+        return None
+
+    def window_ok(self):
+        t = self.thresholds
+        return t.lo_clear_v < self.plant.vtune < t.hi_clear_v
+
+
+# cases
+
+async def lock_at(bench, word):
+    await bench.start(word)
+    dut = bench.dut
+    time_us = await bench.wait_for("locked", 1, LOCK_LIMIT_US)
+    band = int(dut.band.value)
+    if time_us is None:
+        if int(dut.range_error.value):
+            justified = plant_model.range_error_justified(bench.curves, band, bench.plant.target_mhz,
+                                                          bench.thresholds)
+            check(justified, f"range error in band {band}, but the band reaches {bench.plant.target_mhz:.1f} MHz")
+            return {"band": band, "range_error": 1}
+        raise CaseFailure(f"no lock in {LOCK_LIMIT_US} us, band {band}, vtune {bench.plant.vtune:.3f} V")
+    trouble = await bench.hold(HOLD_US)
+    check(trouble is None, f"{trouble} after lock in band {band}")
+    check(bench.window_ok(), f"locked with vtune {bench.plant.vtune:.3f} V outside the window")
+    return {"band": band, "lock_us": time_us, "vtune_v": round(bench.plant.vtune, 4)}
+
+
+async def outside_every_band(bench, word):
+    await bench.start(word)
+    dut = bench.dut
+    flagged = await bench.wait_for("range_error", 1, LOCK_LIMIT_US)
+    band = int(dut.band.value)
+    check(flagged is not None, f"no range error for {word * 100:.0f} MHz, band {band}")
+    check(plant_model.range_error_justified(bench.curves, band, bench.plant.target_mhz, bench.thresholds),
+          f"range error in band {band}, which reaches {word * 100:.0f} MHz")
+    for _ in range(int(HOLD_US * 100)):
+        await bench.edge()
+        check(not int(dut.locked.value), "lock asserted with the target out of range")
+    return {"band": band, "range_error_us": flagged}
+
+
+async def end_band(bench, band):
+    """A target that the end band makes just inside its window edge, beyond it at vmid."""
+    t = bench.thresholds
+    if band == 0:
+        vtune = t.hi_clear_v - 0.08
+    else:
+        vtune = t.lo_clear_v + 0.08
+    target = float(bench.curves.frequency(band, vtune))
+    word = round(target / 100.0 * (1 << 20)) / (1 << 20)
+    result = await lock_at(bench, word)
+    check(result.get("band") == band, f"locked in band {result.get('band')}, not the end band {band}")
+    check("range_error" not in result, "range error at an end band that reaches the target")
+    result["word"] = word
+    return result
+
+
+async def word_step(bench, step, restarts):
+    base = 20.0
+    result = await lock_at(bench, base)
+    dut = bench.dut
+    band_before = int(dut.band.value)
+    new = base + step
+    bench.plant.target_mhz = new * 100.0
+    await bench.write(WORD, plant_model.word_code(new))
+    await bench.cycles_of(3)
+    searching = int(dut.preset.value) == 1
+    check(searching == restarts,
+          f"a step of {step} {'should' if restarts else 'should not'} restart the search")
+    if restarts:
+        check(not int(dut.locked.value), "lock still asserted after the restart")
+        time_us = await bench.wait_for("locked", 1, LOCK_LIMIT_US)
+        check(time_us is not None, "no relock after the restart")
+        check(not int(dut.loss.value), "a restart flagged loss of lock")
+    else:
+        await bench.cycles_of(20)
+        word_div = int(dut.dut.word_handshake.word_div.value)
+        check(word_div == plant_model.word_code(new), f"clk_div side holds {word_div:#x}")
+    trouble = await bench.hold(HOLD_US)
+    check(trouble is None, f"{trouble} after the word step")
+    result.update(band_before=band_before, band_after=int(dut.band.value))
+    return result
+
+
+async def drift(bench, total_mhz, over_us):
+    """The VCO slows as if warmed: vtune climbs to hi and the tracker must step a faster band."""
+    result = await lock_at(bench, 20.0)
+    dut = bench.dut
+    band_before = int(dut.band.value)
+    steps = int(over_us * 100)
+    for k in range(steps):
+        bench.plant.drift_mhz = -total_mhz * (k + 1) / steps
+        await bench.edge()
+        check(not int(dut.loss.value), f"loss of lock at {bench.plant.drift_mhz:.1f} MHz drift")
+        check(not int(dut.range_error.value), "range error during the drift")
+    trouble = await bench.hold(3 * HOLD_US)
+    check(trouble is None, f"{trouble} after the drift")
+    band_after = int(dut.band.value)
+    check(band_after < band_before, f"band {band_before} to {band_after}: no step toward faster bands")
+    check(bench.window_ok(), f"vtune {bench.plant.vtune:.3f} V outside the window after the drift")
+    result.update(band_before=band_before, band_after=band_after)
+    return result
+
+
+async def loss_and_relock(bench):
+    result = await lock_at(bench, 20.0)
+    dut = bench.dut
+    bench.plant.kick_ns = 8.0
+    lost = await bench.wait_for("locked", 0, 2.0)
+    check(lost is not None, "an 8 ns phase kick did not drop lock")
+    check(int(dut.loss.value) == 1, "loss flag not set")
+    relock = await bench.wait_for("locked", 1, LOCK_LIMIT_US)
+    check(relock is not None, "no relock after the kick")
+    check(int(dut.loss.value) == 1, "loss flag did not stay set")
+    await bench.write(CONTROL, 0x201)
+    await bench.cycles_of(2)
+    check(int(dut.loss.value) == 0, "loss flag not cleared by its control bit")
+    check(int(dut.locked.value) == 1, "clearing the loss flag dropped lock")
+    return result
+
+
+RESET_VALUES = {"bias_en": 0, "pump_en": 0, "preset": 1, "count_clear": 1, "band": 8, "slow": 0,
+                "p": 4, "locked": 0, "loss": 0, "range_error": 0}
+
+
+async def reset_in_search(bench):
+    await bench.start(20.0)
+    dut = bench.dut
+    await bench.cycles_of(200 + 40 + 64)
+    check(int(dut.count_clear.value) == 0, "not counting at the reset point")
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    for name, value in RESET_VALUES.items():
+        check(int(getattr(dut, name).value) == value, f"{name} is {getattr(dut, name).value} in reset")
+    await bench.cycles_of(10)
+    dut.rst_n.value = 1
+    bench.start_cycle = bench.cycles
+    time_us = await bench.wait_for("locked", 1, LOCK_LIMIT_US)
+    check(time_us is not None, "no lock after the reset")
+    return {"band": int(dut.band.value), "lock_us": time_us}
+
+
+def case_table(config):
+    corner = config["corner"]
+    cases = {f"lock_{w:g}_{corner}": (lock_at, (w,)) for w in config["words"]}
+    if config.get("full"):
+        cases.update({
+            f"outside_above_{corner}": (outside_every_band, (config["outside_above_word"],)),
+            f"end_band0_{corner}": (end_band, (0,)),
+            f"end_band15_{corner}": (end_band, (15,)),
+            f"word_step_small_{corner}": (word_step, (0.04, False)),
+            f"word_step_large_{corner}": (word_step, (0.06, True)),
+            f"drift_{corner}": (drift, (config["drift_mhz"], config["drift_us"])),
+            f"loss_relock_{corner}": (loss_and_relock, ()),
+            f"reset_in_search_{corner}": (reset_in_search, ()),
+        })
+    if config.get("outside_below_word"):
+        cases[f"outside_below_{corner}"] = (outside_every_band, (config["outside_below_word"],))
+    chosen = config.get("only")
+    return {name: entry for name, entry in cases.items() if not chosen or name in chosen}
+
+
+@cocotb.test()
+async def cases(dut):
+    config = load_config()
+    bench = Bench(dut, config)
+    cocotb.start_soon(bench.loop())
+    results = {}
+    for name, (function, args) in case_table(config).items():
+        try:
+            figures = await function(bench, *args)
+            results[name] = {"pass": True, **figures}
+        except CaseFailure as error:
+            results[name] = {"pass": False, "reason": str(error)}
+        except Exception as error:
+            results[name] = {"pass": False, "reason": f"{type(error).__name__}: {error}",
+                             "trace": traceback.format_exc(limit=4)}
+        bench.running = False
+        dut._log.info("%s: %s", name, results[name])
+        Path(config["results"]).write_text(json.dumps(results, indent=1))

@@ -1,0 +1,221 @@
+"""The loop around the logic: VCO bands from measured tuning curves, comparators, phase window."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+REFERENCE_HZ = 100e6
+T_REF_NS = 10.0
+VMID = 1.6
+
+
+class PlantError(ValueError):
+    pass
+
+
+@dataclass
+class Thresholds:
+    """Comparator trip points in volts, as the wincmp bench prints them."""
+
+    lo_set_v: float
+    lo_clear_v: float
+    hi_set_v: float
+    hi_clear_v: float
+
+    def __post_init__(self):
+        values = (self.lo_set_v, self.lo_clear_v, self.hi_set_v, self.hi_clear_v)
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise PlantError(f"comparator thresholds must be finite numbers, got {values}")
+        if not self.lo_set_v <= self.lo_clear_v < self.hi_clear_v <= self.hi_set_v:
+            raise PlantError(f"thresholds out of order: lo {self.lo_set_v}/{self.lo_clear_v}, "
+                             f"hi {self.hi_clear_v}/{self.hi_set_v}")
+
+
+class Curves:
+    """Frequency (MHz) against vtune for each band, band 0 the fastest.
+
+    `source` gives one band's (levels, freq_mhz); it is asked once a band, when the logic
+    first selects that band, so a slow measurement runs only for the bands in use.
+    """
+
+    def __init__(self, source):
+        self.source = source
+        self.table = {}
+
+    def curve(self, band):
+        if not 0 <= band <= 15:
+            raise PlantError(f"band {band} outside 0..15")
+        if band not in self.table:
+            levels, freq = self.source(band)
+            levels = np.asarray(levels, dtype=float)
+            freq = np.asarray(freq, dtype=float)
+            if levels.ndim != 1 or levels.shape != freq.shape or levels.size < 2:
+                raise PlantError(f"band {band}: levels and frequencies must be equal 1-D lists")
+            if not (np.all(np.isfinite(freq)) and np.all(np.diff(levels) > 0)):
+                raise PlantError(f"band {band}: levels must rise and frequencies be finite")
+            if np.any(np.diff(freq) <= 0):
+                raise PlantError(f"band {band}: frequency does not rise with vtune")
+            self.table[band] = (levels, freq)
+        return self.table[band]
+
+    def frequency(self, band, vtune):
+        """MHz at vtune, held at the end values beyond the measured levels."""
+        levels, freq = self.curve(band)
+        return np.interp(vtune, levels, freq)
+
+    def vtune_for(self, band, mhz, low, high):
+        """vtune where the band makes mhz, or None when that lies outside low..high."""
+        levels, freq = self.curve(band)
+        if not freq[0] <= mhz <= freq[-1]:
+            return None
+        vtune = float(np.interp(mhz, freq, levels))
+        return vtune if low <= vtune <= high else None
+
+
+def blend(curves, old, new, share, vtune):
+    if share >= 1.0 or old == new:
+        return curves.frequency(new, vtune)
+    return (1 - share) * curves.frequency(old, vtune) + share * curves.frequency(new, vtune)
+
+
+@dataclass
+class Plant:
+    """One reference cycle at a time: vtune, the comparators, the VCO and the phase window.
+
+    With the loop closed, vtune settles toward the point where the selected band makes the
+    target, with time constant tau_us. The phase between divider and reference then sits
+    at the bleed offset plus the frequency error times tau. A target that the band can't
+    reach drives vtune into the pump's limit beyond the comparators and the phase slips.
+    """
+
+    curves: Curves
+    thresholds: Thresholds
+    window_ns: tuple
+    offset_ns: float
+    tau_us: float = 0.5
+    bank_step_us: float = 5.5
+    preset_tau_us: float = 0.1
+    rail_margin_v: float = 0.2
+
+    target_mhz: float = 2000.0
+    drift_mhz: float = 0.0
+    vtune: float = VMID
+    lo: bool = False
+    hi: bool = False
+    phase_ns: float = 0.0
+    slipping: bool = False
+    band_from: int = 8
+    band_to: int = 8
+    share: float = 1.0
+    kick_ns: float = 0.0
+    history: list = field(default_factory=list)
+
+    def __post_init__(self):
+        low, high = self.window_ns
+        if not (math.isfinite(low) and math.isfinite(high) and low < high):
+            raise PlantError(f"phase window {self.window_ns} ns is not an interval")
+        if not low < self.offset_ns < high:
+            raise PlantError(f"bleed offset {self.offset_ns} ns lies outside the window {self.window_ns} ns")
+        if self.tau_us <= 0 or self.bank_step_us <= 0:
+            raise PlantError("settling and bank step times must be positive")
+        self.phase_ns = self.offset_ns
+
+    @property
+    def rails(self):
+        return (self.thresholds.lo_set_v - self.rail_margin_v, self.thresholds.hi_set_v + self.rail_margin_v)
+
+    def frequency(self, vtune=None):
+        vtune = self.vtune if vtune is None else vtune
+        return blend(self.curves, self.band_from, self.band_to, self.share, vtune) + self.drift_mhz
+
+    def locked_vtune(self):
+        """Where the loop settles: the blended curve's crossing of the target, or a rail."""
+        low, high = self.rails
+        levels = np.linspace(low, high, 201)
+        freq = self.frequency(levels)
+        if self.target_mhz < freq[0]:
+            return low, False
+        if self.target_mhz > freq[-1]:
+            return high, False
+        return float(np.interp(self.target_mhz, freq, levels)), True
+
+    def select(self, band, slow):
+        if band != self.band_to:
+            self.band_from, self.band_to = self.band_to, band
+            self.share = 0.0 if slow else 1.0
+        if self.share < 1.0:
+            self.share = min(1.0, self.share + T_REF_NS * 1e-3 / self.bank_step_us)
+
+    def step(self, band, slow, pump_en, preset):
+        """Advance one reference cycle; returns (vco period in fs, lo, hi, outside)."""
+        self.select(band, slow)
+        dt_us = T_REF_NS * 1e-3
+        if preset and not pump_en:
+            self.vtune += (VMID - self.vtune) * (1 - math.exp(-dt_us / self.preset_tau_us))
+            self.slipping = True
+            self.phase_ns = self.offset_ns + T_REF_NS / 2
+        elif pump_en and not preset:
+            goal, reachable = self.locked_vtune()
+            self.vtune += (goal - self.vtune) * (1 - math.exp(-dt_us / self.tau_us))
+            error = (self.target_mhz - float(self.frequency())) / self.target_mhz
+            if reachable and abs(goal - self.vtune) < 0.5:
+                self.slipping = False
+                self.phase_ns = self.offset_ns + error * self.tau_us * 1e3
+            else:
+                # open loop at a rail: the divider gains error times T every cycle
+                self.slipping = True
+                self.phase_ns += error * T_REF_NS
+                self.phase_ns = self.offset_ns + ((self.phase_ns - self.offset_ns + T_REF_NS / 2) % T_REF_NS
+                                                  - T_REF_NS / 2)
+        else:
+            raise PlantError(f"pump_en {pump_en} with preset {preset}: the pump fights the preset")
+
+        if self.kick_ns:
+            self.phase_ns += self.kick_ns
+            self.kick_ns *= math.exp(-dt_us / self.tau_us)
+            if abs(self.kick_ns) < 1e-3:
+                self.kick_ns = 0.0
+
+        self.compare()
+        low, high = self.window_ns
+        outside = not (low <= self.phase_ns <= high)
+        period_fs = int(round(1e9 / float(self.frequency())))
+        return period_fs, self.lo, self.hi, outside
+
+    def compare(self):
+        t = self.thresholds
+        if self.vtune < t.lo_set_v:
+            self.lo = True
+        elif self.vtune > t.lo_clear_v:
+            self.lo = False
+        if self.vtune > t.hi_set_v:
+            self.hi = True
+        elif self.vtune < t.hi_clear_v:
+            self.hi = False
+
+
+def range_error_justified(curves, band, target_mhz, thresholds):
+    """True when no band can make the target inside the window, judged on the end band alone.
+
+    Band 0 is the fastest and band 15 the slowest, so a target above band 0 at hi_clear or
+    below band 15 at lo_clear is out of every band's reach.
+    """
+    if band == 0:
+        return target_mhz > float(curves.frequency(0, thresholds.hi_clear_v))
+    if band == 15:
+        return target_mhz < float(curves.frequency(15, thresholds.lo_clear_v))
+    return False
+
+
+def word_code(word):
+    """Register value of a word: integer in bits 24..20, fraction in 19..0."""
+    if not 16 <= word < 32:
+        raise PlantError(f"word {word} outside 16..32")
+    code = int(round(word * (1 << 20)))
+    return code
+
+
+def search_count(mhz, cycles=128):
+    """VCO/4 edges in `cycles` reference periods, the count the band search compares."""
+    return int(math.floor(mhz * 1e6 / 4 * cycles / REFERENCE_HZ))
