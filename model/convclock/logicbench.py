@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from convclock import spice
@@ -140,7 +141,7 @@ def analog_figures(corner, folder, window_ns, jobs):
         figures["window_ns"] = window(lockwin.figures)
     else:
         figures["window_ns"] = window_ns
-    pump = pump_measure.measure(corner, folder / "pump", workers=min(jobs, 2))
+    pump = pump_measure.measure(corner, folder / "pump", workers=jobs)
     figures["offset_ns"] = finite(pump, "offset_ns", "pump bench")
     return figures
 
@@ -205,6 +206,19 @@ def bands_tuned(folder):
     return [json.loads(line) for line in path.read_text().splitlines() if line.strip()]
 
 
+def one_corner(corner, folder, window_ns, build):
+    analog = analog_figures(corner, folder / corner, window_ns, jobs=1)
+    return run_cases(corner, folder / corner, analog, build), bands_tuned(folder / corner)
+
+
+def run_corners(corners, folder, window_ns, jobs, build):
+    """Corners side by side, each with one ngspice run at a time."""
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(corners)))) as pool:
+        futures = {corner: pool.submit(one_corner, corner, folder, window_ns, build) for corner in corners}
+        done = {corner: future.result() for corner, future in futures.items()}
+    return ({corner: done[corner][0] for corner in corners}, {corner: done[corner][1] for corner in corners})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="convclock logic bench")
     parser.add_argument("--corners", default=",".join(CORNERS))
@@ -240,12 +254,8 @@ def main(argv=None):
         unknown = run_reset_test(folder / "reset")
         build = folder / "sim_build"
         build_bench(build)
-        results, expected, tuned = {}, {}, {}
-        for corner in corners:
-            analog = analog_figures(corner, folder / corner, window_ns, args.jobs)
-            expected[corner] = case_names(corner, corner == FULL_CORNER)
-            results[corner] = run_cases(corner, folder / corner, analog, build)
-            tuned[corner] = bands_tuned(folder / corner)
+        expected = {corner: case_names(corner, corner == FULL_CORNER) for corner in corners}
+        results, tuned = run_corners(corners, folder, window_ns, args.jobs, build)
     except (LogicBenchError, spice.SimulationError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
