@@ -277,3 +277,30 @@ def test_word_code_known_answer():
     with pytest.raises(plant.PlantError):
         plant.word_code(40.0)
     assert np.isclose(plant.word_code(20.25) / (1 << 20), 20.25)
+
+
+# search count extension
+
+def run_count(tmp_path, bench_text=None):
+    bench = ROOT / "tests" / "logic" / "count_tb.sv"
+    if bench_text is not None:
+        bench = tmp_path / "count_tb.sv"
+        bench.write_text(bench_text)
+    vvp = tmp_path / "count.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "search_count.sv"), str(bench)],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return int(figures["count_error_low"]), int(figures["count_error_high"])
+
+
+def test_search_count_reads_within_the_ripple(tmp_path):
+    # q0 falls 0.2 ns before q1 rises, so a sample in between reads up to two low
+    assert run_count(tmp_path) == (-2, 0)
+
+
+def test_search_count_check_catches_the_moving_half(tmp_path):
+    text = (ROOT / "tests" / "logic" / "count_tb.sv").read_text()
+    patched = text.replace("{q1 ? fall_count : rise_count, q1, q0}", "{rise_count, q1, q0}")
+    assert patched != text
+    assert run_count(tmp_path, patched)[1] == 4
