@@ -31,6 +31,8 @@ BANK_STEP_US = 5.5
 DRIFT_MHZ = 30.0
 DRIFT_US = 40.0
 OUTSIDE_ABOVE_WORD = 22.5
+# below every band at ff, whose covered range starts highest
+OUTSIDE_BELOW_WORD = {"ff": 19.0}
 
 # cases that fail today, each with its reason; they still count as failures
 LISTED_MISSES = {}
@@ -152,6 +154,8 @@ def case_names(corner, full, words=WORDS):
         names += [f"{name}_{corner}" for name in (
             "outside_above", "end_band0", "end_band15", "word_step_small", "word_step_large", "drift",
             "loss_relock", "reset_in_search")]
+    if corner in OUTSIDE_BELOW_WORD:
+        names.append(f"outside_below_{corner}")
     return names
 
 
@@ -165,6 +169,7 @@ def run_cases(corner, folder, analog, build):
         "words": list(WORDS),
         "full": corner == FULL_CORNER,
         "outside_above_word": OUTSIDE_ABOVE_WORD,
+        "outside_below_word": OUTSIDE_BELOW_WORD.get(corner),
         "drift_mhz": DRIFT_MHZ,
         "drift_us": DRIFT_US,
         "tau_us": TAU_US,
