@@ -49,13 +49,16 @@ def curve_source(config):
     setup = spice.Setup.from_environment(config["corner"], vco.CELLS)
     folder = Path(config["tune_folder"])
     record = Path(config["tune_record"])
+    params = {"tfirst": f"{vco.FIRST_S * 1e9:g}n", "tseg": f"{vco.SEGMENT_S * 1e9:g}n"}
 
     def measured(band):
-        figures = vco.tune(setup, folder, jobs=1, bands=[band], temps=[setup.temp])
-        freq = figures["curves"][float(setup.temp)][band]
+        result = spice.run(vco.TUNE_DECK, vco.run_folder(folder, setup.temp, band), setup,
+                           dict(params, band=band), setup.temp)
+        levels, freq = vco.tuning_curve(result.table(vco.WAVE_FILE))
         with record.open("a") as handle:
-            handle.write(json.dumps({"band": band, "freq_mhz": freq, "cpu_s": figures["cpu_s"]}) + "\n")
-        return vco.LEVELS, freq
+            handle.write(json.dumps({"band": band, "freq_mhz": freq.round(3).tolist(),
+                                     "analysis_s": vco.analysis_seconds(result.log)}) + "\n")
+        return levels, freq
     return measured
 
 
@@ -88,7 +91,7 @@ class Bench:
                 period, lo, hi, outside = self.plant.step(
                     int(dut.band.value), bool(dut.slow.value), bool(dut.pump_en.value),
                     bool(dut.preset.value))
-            except (ValueError, plant_model.PlantError) as error:
+            except Exception as error:
                 self.error = f"plant: {type(error).__name__}: {error}"
                 self.running = False
                 continue

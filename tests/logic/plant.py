@@ -42,12 +42,20 @@ class Curves:
     def __init__(self, source):
         self.source = source
         self.table = {}
+        self.failed = {}
 
     def curve(self, band):
         if not 0 <= band <= 15:
             raise PlantError(f"band {band} outside 0..15")
+        if band in self.failed:
+            raise PlantError(f"band {band}: {self.failed[band]}")
         if band not in self.table:
-            levels, freq = self.source(band)
+            try:
+                levels, freq = self.source(band)
+            except Exception as error:
+                # a failed measurement is not run again by the next case
+                self.failed[band] = f"{type(error).__name__}: {error}"
+                raise PlantError(f"band {band}: {self.failed[band]}") from error
             levels = np.asarray(levels, dtype=float)
             freq = np.asarray(freq, dtype=float)
             if levels.ndim != 1 or levels.shape != freq.shape or levels.size < 2:
