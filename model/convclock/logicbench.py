@@ -139,7 +139,8 @@ def analog_figures(corner, folder, window_ns, jobs):
     wincmp = spice.run(WINCMP_DECK, folder / "wincmp", corner_setup(corner, ["wincmp"]))
     figures = {"thresholds": thresholds(wincmp.figures)}
     if window_ns is None:
-        lockwin = spice.run(LOCKWIN_DECK, folder / "lockwin", corner_setup(corner, ["lockwin"]))
+        # every listed cell, since the deck drives the lockwin cell from the PFD
+        lockwin = spice.run(LOCKWIN_DECK, folder / "lockwin", corner_setup(corner, None))
         figures["window_ns"] = window(lockwin.figures)
     else:
         figures["window_ns"] = window_ns
