@@ -45,3 +45,39 @@ logic never selected has no curve, and the plant fails rather than guess one.
 The reset test (tests/logic/reset_tb.sv) runs the clocks and flags from an unknown start,
 asserts reset and counts every output bit that is not 0 or 1 from the first reference edge in
 reset until 40 cycles after its release.
+
+## Results
+
+Run build/logic of `python3 -m convclock.logicbench --window-ns=-0.4,3.6` (RTL in Icarus
+against the plant on schematic tuning curves, comparator thresholds and pump offset of each
+corner). The lockwin cell's bench was not there yet, so the window was given as the bleed
+offset ± 2 ns. With that, failures = 0, cases = 24 and reset_unknown_outputs = 0.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| word 19.5: band, vtune at lock | 9, 1.75 V | 4, 1.15 V | 14, 1.62 V |
+| word 19.6 | 8, 1.41 V | 4, 1.50 V | 13, 1.33 V |
+| word 20.0 | 6, 1.43 V | 2, 1.38 V | 11, 1.50 V |
+| word 20.25 | 5, 1.61 V | 1, 1.45 V | 10, 1.76 V |
+| word 20.5 | 4, 1.73 V | 0, 1.49 V | 9, 1.92 V |
+| reset to lock detect, plant's loop (µs) | 9.53 | 9.53 to 11.24 | 9.53 to 9.65 |
+| outside every band | 22.5: range error in band 0 at 16.6 µs | | 19.0: range error in band 15 at 14.9 µs |
+| end band 0 (word 21.618) | band 0, vtune 2.31 V, no range error | | |
+| end band 15 (word 18.273) | band 15, vtune 0.90 V, no range error | | |
+| word step 0.04 / 0.06 | no restart / restart and relock, band 6 | | |
+| drift 30 MHz over 40 µs | band 6 to 5, lock held | | |
+| 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
+| reset in the first count window | reset values at once, lock at 9.54 µs | | |
+
+Comparator trip points (bench/wincmp.sp): lo at 0.784 and 0.816 V, hi at 2.390 and 2.410 V
+at tt, within 2 mV of that at ss and ff. Pump offset (bench/pump.sp): 1.588, 1.595 and
+1.580 ns at tt, ss and ff.
+
+At ss, word 20.5 lies above band 1 at vmid, so no trial reached the target and band 0 was
+counted in a fifth window. It settled at 1.49 V, which is why its lock came later.
+
+The bench tuned 14 bands at tt, 8 at ss and 8 at ff (2335 s of ngspice analysis). The whole
+command took 2656 s of CPU and 2022 s of wall time with two corners side by side, on a
+machine that was running other simulations at the same time, so each tuning run took 64 to
+109 s against the 50 to 57 s of the VCO note. The other 320 s of CPU went to the pump and
+comparator benches, the reset test and the Icarus cases.
