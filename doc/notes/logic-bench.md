@@ -1,0 +1,83 @@
+# Logic bench
+
+The logic bench runs rtl/convclock_logic.sv in Icarus under cocotb and closes its loops
+around a plant in Python (tests/logic/plant.py). `python3 -m convclock.logicbench` runs it
+at tt, ss and ff, and `make logic` runs it and then stops, because the OpenROAD flow on the
+logic is not built yet. The command prints `failures`, `cases` and, from a separate Icarus
+reset test, `reset_unknown_outputs`.
+
+## Plant
+
+Every reference cycle the plant reads band, slow, pump_en and preset and sets the VCO period,
+lo, hi and lockwin.
+
+| part | what the plant does | where its numbers come from |
+|---|---|---|
+| VCO | frequency of the selected band at vtune, interpolated on the tuning curve | bench/vco_tune.sp at the corner's own temperature, run for each band when the logic first selects it |
+| searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
+| divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
+| preset | vtune settles to vmid (1.6 V) with 0.1 µs | given |
+| loop | vtune settles toward the point where the band makes the target, with 0.5 µs | given, near the settling run at tt |
+| rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
+| bank step | with slow high the frequency moves from the old curve to the new one over 5.5 µs | given, from the VCO note's gate slew |
+| comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
+| phase | up-minus-down width is the bleed offset plus the frequency error times 0.5 µs, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp at the corner |
+| lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
+
+The bands are tuned only when the logic selects them, so a search at one corner costs four
+or five tuning runs and the bench never uses a band that it did not simulate. A band that the
+logic never selected has no curve, and the plant fails rather than guess one.
+
+## Cases
+
+| case | corners | passes when |
+|---|---|---|
+| lock at 19.5, 19.6, 20.0, 20.25, 20.5 | tt, ss, ff | lock within 60 µs, held 5 µs with no loss or range error, vtune inside both comparators' clear points; or a range error that the end band's curve justifies |
+| outside above (22.5) | tt | range error at band 0 that the curve justifies, and no lock for 5 µs |
+| outside below (19.0) | ff | the same at band 15 |
+| end band 0, end band 15 | tt | a target that the end band makes 80 mV inside its window edge locks in that band with no range error |
+| word step 0.04 | tt | no restart, the clk_div side takes the new word, lock held 5 µs |
+| word step 0.06 | tt | restart, lock cleared at once, relock, no loss flag |
+| drift | tt | VCO slowed by 30 MHz over 40 µs: the tracker steps to a faster band, no loss or range error, vtune back inside the window |
+| loss and relock | tt | an 8 ns phase kick drops lock and sets loss, the loop relocks, loss stays until cleared |
+| reset in the search | tt | reset in the first count window gives the reset values at once and a cold start to lock |
+
+The reset test (tests/logic/reset_tb.sv) runs the clocks and flags from an unknown start,
+asserts reset and counts every output bit that is not 0 or 1 from the first reference edge in
+reset until 40 cycles after its release.
+
+## Results
+
+Run build/logic of `python3 -m convclock.logicbench --window-ns=-0.4,3.6` (RTL in Icarus
+against the plant on schematic tuning curves, comparator thresholds and pump offset of each
+corner). The lockwin cell's bench was not there yet, so the window was given as the bleed
+offset ± 2 ns. With that, failures = 0, cases = 24 and reset_unknown_outputs = 0.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| word 19.5: band, vtune at lock | 9, 1.75 V | 4, 1.15 V | 14, 1.62 V |
+| word 19.6 | 8, 1.41 V | 4, 1.50 V | 13, 1.33 V |
+| word 20.0 | 6, 1.43 V | 2, 1.38 V | 11, 1.50 V |
+| word 20.25 | 5, 1.61 V | 1, 1.45 V | 10, 1.76 V |
+| word 20.5 | 4, 1.73 V | 0, 1.49 V | 9, 1.92 V |
+| reset to lock detect, plant's loop (µs) | 9.53 | 9.53 to 11.24 | 9.53 to 9.65 |
+| outside every band | 22.5: range error in band 0 at 16.6 µs | | 19.0: range error in band 15 at 14.9 µs |
+| end band 0 (word 21.618) | band 0, vtune 2.31 V, no range error | | |
+| end band 15 (word 18.273) | band 15, vtune 0.90 V, no range error | | |
+| word step 0.04 / 0.06 | no restart / restart and relock, band 6 | | |
+| drift 30 MHz over 40 µs | band 6 to 5, lock held | | |
+| 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
+| reset in the first count window | reset values at once, lock at 9.54 µs | | |
+
+Comparator trip points (bench/wincmp.sp): lo at 0.784 and 0.816 V, hi at 2.390 and 2.410 V
+at tt, within 2 mV of that at ss and ff. Pump offset (bench/pump.sp): 1.588, 1.595 and
+1.580 ns at tt, ss and ff.
+
+At ss, word 20.5 lies above band 1 at vmid, so no trial reached the target and band 0 was
+counted in a fifth window. It settled at 1.49 V, which is why its lock came later.
+
+The bench tuned 14 bands at tt, 8 at ss and 8 at ff (2335 s of ngspice analysis). The whole
+command took 2656 s of CPU and 2022 s of wall time with two corners side by side, on a
+machine that was running other simulations at the same time, so each tuning run took 64 to
+109 s against the 50 to 57 s of the VCO note. The other 320 s of CPU went to the pump and
+comparator benches, the reset test and the Icarus cases.
