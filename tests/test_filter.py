@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -144,7 +146,9 @@ def test_corner_values_move_with_the_kit(corner_run):
     resistance = {"tt": (0.99, 1.01), "ss": (1.08, 1.15), "ff": (0.86, 0.92)}[setup.corner]
     capacitance = {"tt": 1.0, "ss": 1.1, "ff": 0.9}[setup.corner]
     assert resistance[0] < values["xr1"] / 7.94e3 < resistance[1]
-    assert values["xc1"] / (105 * 30 * 30 * 1.5e-15) == pytest.approx(capacitance, rel=0.02)
+    drawn = re.search(r"^xc1 .* w=([0-9.]+)u l=([0-9.]+)u m=(\d+)", CELL_TEXT, re.M)
+    width, length, count = float(drawn[1]), float(drawn[2]), int(drawn[3])
+    assert values["xc1"] / (count * width * length * 1.5e-15) == pytest.approx(capacitance, rel=0.02)
 
 
 def test_vco_capacitance_moves_the_impedance(corner_run):
