@@ -151,6 +151,33 @@ def test_overshoot_is_against_the_first_deviation():
     assert measure.overshoot(edges, error, 25 * T) == pytest.approx(0.0, abs=1e-12)
 
 
+def test_moving_average_known_and_short():
+    values = np.arange(12, dtype=float)
+    averaged = measure.moving_average(values, 4)
+    assert averaged[3:] == pytest.approx(values[3:] - 1.5)
+    assert averaged[:3] == pytest.approx([1.5, 1.5, 1.5])
+    with pytest.raises(MeasureError):
+        measure.moving_average(values[:3], 4)
+    with pytest.raises(MeasureError):
+        measure.moving_average([], 4)
+
+
+@pytest.mark.parametrize("step", [-1.0, 1.0])
+def test_averaged_step_of_an_exponential(step):
+    tau = 0.3e-6
+    edges, error, t_step = settling_trace(tau, step=-step)
+    figures = measure.averaged_step(edges, error, t_step, step, 8, 0.1)
+    # the 8-cycle mean lags by 3.5 cycles, so settling to 10 % takes tau ln 10 and that lag
+    assert abs(figures["settle_time_s"] - (tau * np.log(10) + 4 * T)) <= 1.5 * T
+    assert figures["peak"] == pytest.approx(step * np.mean(np.exp(-np.arange(8) * T / tau)),
+                                            abs=1e-3)
+    assert figures["settled"] == pytest.approx(1.6, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.averaged_step(edges, error, t_step, 0.0, 8, 0.1)
+    with pytest.raises(MeasureError):
+        measure.averaged_step(edges[:-1], error, t_step, step, 8, 0.1)
+
+
 # pulses
 
 def pump_pulses(cycles=100, up=1.9e-9, dn=0.3e-9):
@@ -175,6 +202,33 @@ def test_pulse_widths_need_enough_pulses():
         measure.mean_pulse_widths(time, up, dn, 0.6)
     with pytest.raises(MeasureError):
         measure.mean_pulse_widths(time, np.zeros(time.size), dn, 0.6, last=1)
+
+
+@pytest.mark.parametrize("narrow", [10, 90])
+def test_least_up_excess_finds_the_narrowest_either_place(narrow):
+    time = np.arange(0, 100 * T, 5e-12)
+    starts = np.arange(99) * T + 1e-9
+    up_widths = np.full(99, 1.9e-9)
+    up_widths[narrow] = 0.5e-9
+    up_widths[50] = 3.1e-9
+    up = logic(time, starts, starts + up_widths)
+    dn = logic(time, starts + up_widths - 0.3e-9, starts + up_widths)
+    least = measure.least_up_excess(time, up, dn, 0.6, last=95)
+    assert least == pytest.approx(0.2, abs=2e-3)
+    assert measure.least_up_excess(time, up, dn, 0.6, last=5) == pytest.approx(1.6, abs=2e-3)
+    # divider first: the down pulse outlasts the up pulse and the excess goes negative
+    assert measure.least_up_excess(time, dn, up, 0.6, last=95) == pytest.approx(-2.8, abs=2e-3)
+
+
+def test_least_up_excess_rejects_unpaired_or_few_pulses():
+    time, up, dn = pump_pulses()
+    with pytest.raises(MeasureError):
+        measure.least_up_excess(time, up, dn, 0.6, last=200)
+    shifted = np.interp(time - 1e-9, time, dn)
+    with pytest.raises(MeasureError):
+        measure.least_up_excess(time, up, shifted, 0.6, last=10)
+    with pytest.raises(MeasureError):
+        measure.least_up_excess(time, up, np.zeros(time.size), 0.6, last=10)
 
 
 # count
@@ -216,41 +270,127 @@ def test_count_check_rejects_short_or_bad_inputs():
 
 # sign
 
-def step_trace(vtune_slope, shrink, step_ns=-1.0, cycles=12, step_cycle=3):
+OFFSET = 1.6
+
+
+def step_trace(deviation, vtune_slope, period_slope, cycles=12, step_cycle=3):
+    """Edges, error, vtune and VCO periods around a step that moves the divider by
+    `deviation` from its offset at step_cycle."""
     edges = np.arange(cycles) * T
-    error = np.full(cycles, 1.6)
-    vtune = np.full(cycles, 1.6)
-    k = np.arange(cycles - step_cycle)
-    error[step_cycle:] += step_ns * (1 - shrink * k)
-    vtune[step_cycle:] += vtune_slope * (k + 1)
-    return edges, error, vtune, (step_cycle - 0.5) * T
+    error = np.full(cycles, OFFSET)
+    error[step_cycle:] += deviation * np.exp(-np.arange(cycles - step_cycle) / 8)
+    k = np.clip(np.arange(cycles) - step_cycle + 1, 0, None)
+    vtune = 1.6 + vtune_slope * k
+    periods = 510e-12 + period_slope * np.clip(np.arange(cycles - 1) - step_cycle + 1, 0, None)
+    return edges, error, vtune, periods, (step_cycle - 0.5) * T
 
 
-@pytest.mark.parametrize("step_ns", [-1.0, 1.0])
-def test_sign_check_passes_a_right_correction(step_ns):
-    edges, error, vtune, t_step = step_trace(np.sign(step_ns) * 1e-3, 0.01, step_ns)
-    result = measure.sign_check(edges, error, vtune, t_step)
+@pytest.mark.parametrize("deviation", [-1.0, 1.0])
+def test_sign_check_passes_a_right_correction(deviation):
+    edges, error, vtune, periods, t_step = step_trace(deviation, deviation * 2e-3,
+                                                      -deviation * 5e-15)
+    result = measure.sign_check(edges, error, vtune, periods, t_step, OFFSET)
     assert result["sign_ok"]
-    assert result["deviation_ns"] == pytest.approx(step_ns)
+    assert result["deviation_ns"] == pytest.approx(deviation)
+    assert result["vtune_move_v"] == pytest.approx(deviation * 12e-3)
+    assert result["period_move_s"] == pytest.approx(-deviation * 30e-15)
 
 
-@pytest.mark.parametrize("step_ns", [-1.0, 1.0])
-def test_sign_check_catches_a_wrong_correction(step_ns):
-    edges, error, vtune, t_step = step_trace(-np.sign(step_ns) * 1e-3, -0.01, step_ns)
-    result = measure.sign_check(edges, error, vtune, t_step)
-    assert not result["sign_ok"]
-    assert not result["vtune_ok"]
-    assert not result["shrinks"]
+@pytest.mark.parametrize("deviation", [-1.0, 1.0])
+def test_sign_check_catches_a_swapped_pump(deviation):
+    edges, error, vtune, periods, t_step = step_trace(deviation, -deviation * 2e-3,
+                                                      -deviation * 5e-15)
+    result = measure.sign_check(edges, error, vtune, periods, t_step, OFFSET)
+    assert not result["sign_ok"] and not result["vtune_ok"] and result["period_ok"]
 
 
-def test_sign_check_needs_edges_on_both_sides():
-    edges, error, vtune, _ = step_trace(-1e-3, 0.01)
+@pytest.mark.parametrize("deviation", [-1.0, 1.0])
+def test_sign_check_catches_a_swapped_vco(deviation):
+    edges, error, vtune, periods, t_step = step_trace(deviation, deviation * 2e-3,
+                                                      deviation * 5e-15)
+    result = measure.sign_check(edges, error, vtune, periods, t_step, OFFSET)
+    assert not result["sign_ok"] and result["vtune_ok"] and not result["period_ok"]
+
+
+def test_sign_check_judges_against_the_offset():
+    # In lock the divider trails by the offset. A reference 1 ns early leaves the divider
+    # 0.6 ns behind it, which is 1.0 ns early against the offset, so vtune must fall.
+    edges, error, vtune, periods, t_step = step_trace(-1.0, -2e-3, 5e-15)
+    error -= 0  # the error itself stays positive at the step
+    assert error[3] == pytest.approx(0.6)
+    assert measure.sign_check(edges, error, vtune, periods, t_step, OFFSET)["sign_ok"]
+    # judged against zero, as the first loop's check did, it would pass a rising vtune
+    wrong = measure.sign_check(edges, error, 1.6 + (1.6 - vtune), periods, t_step, OFFSET)
+    assert not wrong["sign_ok"]
+
+
+def test_sign_check_rejects_bad_inputs():
+    edges, error, vtune, periods, t_step = step_trace(1.0, 2e-3, -5e-15)
     with pytest.raises(MeasureError):
-        measure.sign_check(edges, error, vtune, -T)
+        measure.sign_check(edges, error, vtune, periods, -T, OFFSET)
     with pytest.raises(MeasureError):
-        measure.sign_check(edges, error, vtune, 8 * T)
+        measure.sign_check(edges, error, vtune, periods, 8 * T, OFFSET)
     with pytest.raises(MeasureError):
-        measure.sign_check(edges, error, vtune[:-1], 2.5 * T)
+        measure.sign_check(edges, error, vtune[:-1], periods, t_step, OFFSET)
+    with pytest.raises(MeasureError):
+        measure.sign_check(edges, error, vtune, periods[:-3], t_step, OFFSET)
+    for offset in (0.0, -1.6, float("nan")):
+        with pytest.raises(MeasureError):
+            measure.sign_check(edges, error, vtune, periods, t_step, offset)
+    flat = np.full(edges.size, OFFSET)
+    with pytest.raises(MeasureError):
+        measure.sign_check(edges, flat, vtune, periods, t_step, OFFSET)
+
+
+def test_cycle_periods_of_a_chirp():
+    edges = np.arange(4) * T
+    vco = np.concatenate([edges[k] + 0.1e-9 + np.arange(19) * period
+                          for k, period in enumerate([500e-12, 510e-12, 490e-12])])
+    vco = np.append(vco, edges[-1] + 0.2e-9)
+    assert measure.cycle_periods(vco, edges) == pytest.approx([500e-12, 510e-12, 490e-12])
+    with pytest.raises(MeasureError):
+        measure.cycle_periods(vco[vco < edges[2]], edges)
+    with pytest.raises(MeasureError):
+        measure.cycle_periods(np.array([0.0, 1e-9, 35e-9]), edges)
+
+
+# power
+
+def supply_trace(milliamps, volts_lv=1.2):
+    time = np.linspace(0, 100e-9, 1001)
+    ripple = 1e-3 * np.sin(2 * np.pi * time / T)
+    return time, -(milliamps[0] * 1e-3 + ripple), -(milliamps[1] * 1e-3 + 0 * time)
+
+
+def test_power_known_answer():
+    time, hv, lv = supply_trace((11.0, 2.5))
+    power = measure.supply_power_mw(time, {3.3: hv, 1.2: lv})
+    assert power == pytest.approx(11.0 * 3.3 + 2.5 * 1.2, rel=1e-3)
+    half = measure.supply_power_mw(time, {3.3: hv / 2, 1.2: lv})
+    assert half == pytest.approx(11.0 * 3.3 / 2 + 2.5 * 1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_power_fails_on_a_swapped_supply_sign(swap):
+    time, hv, lv = supply_trace((11.0, 2.5))
+    currents = [hv, lv]
+    currents[swap] = -currents[swap]
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(time, {3.3: currents[0], 1.2: currents[1]})
+
+
+def test_power_rejects_missing_or_garbled_input():
+    time, hv, lv = supply_trace((11.0, 2.5))
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(time, {})
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(time, {3.3: hv[:-1]})
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(time, {3.3: np.where(time > 50e-9, np.nan, hv)})
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(time, {3.3: hv}, start=time[-1])
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(time, {3.3: np.zeros(time.size)})
 
 
 # lock
@@ -280,6 +420,9 @@ def test_agreement():
     figures = measure.agreement(3.0, -1.0, 2.5, -0.8)
     assert figures["settle_error_pct"] == pytest.approx(20.0)
     assert figures["peak_error_pct"] == pytest.approx(25.0)
+    # a peak of the wrong sign is no agreement, whatever its size
+    assert measure.agreement(2.5, 0.8, 2.5, -0.8)["peak_error_pct"] == pytest.approx(200.0)
+    assert measure.agreement(2.5, -0.8, 2.5, 0.8)["peak_error_pct"] == pytest.approx(200.0)
     with pytest.raises(MeasureError):
         measure.agreement_pct(1.0, 0.0)
     with pytest.raises(MeasureError):
@@ -317,8 +460,14 @@ def test_run_figures_on_the_model_step():
 
     edges, error = measure.phase_error(measure.crossings(time, ref, 0.6),
                                        measure.crossings(time, div, 0.6))
-    sign = measure.sign_check(edges, error, measure.sample_at(time, vtune, edges),
-                              response.t_step)
-    assert sign["sign_ok"]
+    vco_edges = np.sort(np.concatenate([np.linspace(a, b, 21)[:-1] for a, b in
+                                        zip(response.t_div[:-1], response.t_div[1:])]))
+    periods = measure.cycle_periods(vco_edges, edges[(edges > vco_edges[0]) & (edges < vco_edges[-1])])
+    inside = (edges > vco_edges[0]) & (edges < vco_edges[-1])
+    sign = measure.sign_check(edges[inside], error[inside],
+                              measure.sample_at(time, vtune, edges[inside]), periods,
+                              response.t_step, 1.6)
+    # a later reference leaves the divider early against its offset
+    assert sign["sign_ok"] and sign["deviation_ns"] == pytest.approx(-1.0, abs=0.05)
     with pytest.raises(MeasureError):
         measure.run_figures(time, ref, div[:-1], up, dn, vtune, response.t_step, 1.0, 0.6, 0.6)

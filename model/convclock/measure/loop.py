@@ -109,6 +109,37 @@ def settling_time(edges, error, t_step, band, settled=None, hold=16):
     return float(edges[last + 1] - t_step)
 
 
+def moving_average(values, length):
+    """Mean over the last `length` samples, held at the first full mean for the earlier ones."""
+    values = _trace("values", values)
+    if length < 1 or values.size < length:
+        raise MeasureError(f"moving average: {values.size} samples, need {length}")
+    averaged = np.convolve(values, np.ones(length) / length, mode="valid")
+    return np.concatenate((np.full(length - 1, averaged[0]), averaged))
+
+
+def averaged_step(edges, error, t_step, step, average, band_fraction, tail=LOCK_CYCLES):
+    """Settling time (s) and signed peak (units of `error`) of a phase step's response.
+
+    The error is averaged over `average` cycles first, which takes out most of the modulator's
+    divider phase, and settling is judged within band_fraction of the step. The run and the
+    model go through this one function.
+    """
+    edges = _trace("edges", edges)
+    error = _trace("phase error", error, edges.size)
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError(f"averaged step: step {step!r}")
+    smooth = moving_average(error, average)
+    settled = settled_value(smooth, tail)
+    band = band_fraction * abs(step)
+    return {
+        "smooth": smooth,
+        "settled": settled,
+        "settle_time_s": settling_time(edges, smooth, t_step, band, settled),
+        "peak": peak_error(edges, smooth, t_step, settled),
+    }
+
+
 def peak_error(edges, error, t_step, settled=None):
     """Largest deviation from the settled value after the step, signed, units of `error`."""
     edges = _trace("edges", edges)
@@ -159,6 +190,27 @@ def mean_pulse_widths(time, up, dn, threshold, last=LOCK_CYCLES):
     return float(np.mean(up_widths[-last:]) * 1e9), float(np.mean(dn_widths[-last:]) * 1e9)
 
 
+def least_up_excess(time, up, dn, threshold, last=LOCK_CYCLES, pair_ns=0.3):
+    """Least up-minus-down pulse width (ns) over the last `last` cycles.
+
+    Up and down fall together at the PFD's reset, so each up pulse is paired with the down
+    pulse that falls within pair_ns of it. In a one-sided lock the least excess stays positive.
+    """
+    up_rises, up_widths = pulse_widths(time, up, threshold)
+    dn_rises, dn_widths = pulse_widths(time, dn, threshold)
+    up_falls, dn_falls = up_rises + up_widths, dn_rises + dn_widths
+    excess = []
+    for fall, width in zip(up_falls, up_widths):
+        nearest = np.argmin(np.abs(dn_falls - fall))
+        if abs(dn_falls[nearest] - fall) > pair_ns * 1e-9:
+            raise MeasureError(f"least up excess: no down pulse ends with the up pulse at "
+                               f"{fall * 1e9:.2f} ns")
+        excess.append(width - dn_widths[nearest])
+    if len(excess) < last:
+        raise MeasureError(f"least up excess: {len(excess)} cycles, need {last}")
+    return float(np.min(excess[-last:]) * 1e9)
+
+
 # count
 
 def count_check(vco_edges, div_edges, moduli):
@@ -187,36 +239,82 @@ def count_check(vco_edges, div_edges, moduli):
 
 # sign
 
-def sign_check(edges, error, vtune_at_edges, t_step, lock_error=None, cycles=6):
-    """Whether the loop's first response to a reference phase step reduces the error.
+def cycle_periods(vco_edges, edges):
+    """Mean VCO period (s) in each interval between successive `edges`."""
+    vco_edges = _trace("VCO edges", vco_edges)
+    edges = _trace("edges", edges)
+    periods = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = vco_edges[(vco_edges >= start) & (vco_edges < stop)]
+        if inside.size < 3:
+            raise MeasureError(f"cycle periods: {inside.size} VCO edges between "
+                               f"{start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return np.array(periods)
 
-    lock_error is the error (ns) held before the step, by default the mean over the edges
-    before it. The deviation right after the step sets the direction: a late divider
-    (positive) needs the VCO faster, so vtune must rise over the next `cycles` edges, and
-    the deviation must shrink.
+
+def sign_check(edges, error, vtune_at_edges, periods, t_step, offset_ns, cycles=6):
+    """Whether the loop corrects a phase step the right way, judged against the bleed offset.
+
+    error (ns) is divider minus reference at each reference edge, and periods[k] the mean VCO
+    period between edges k and k+1. The deviation at the first edge after t_step is the error
+    less offset_ns. A late divider (positive deviation) needs a faster VCO, so over the next
+    `cycles` edges vtune must rise and the VCO period must shrink. A negative deviation needs
+    both the other way.
     """
     edges = _trace("edges", edges)
     error = _trace("phase error", error, edges.size)
     vtune = _trace("vtune", vtune_at_edges, edges.size)
+    periods = _trace("VCO periods", periods)
+    if periods.size < edges.size - 1:
+        raise MeasureError(f"sign check: {periods.size} periods for {edges.size} edges")
+    if not (np.isfinite(offset_ns) and offset_ns > 0):
+        raise MeasureError(f"sign check: bleed offset {offset_ns!r} ns")
     after = np.nonzero(edges >= t_step)[0]
     if after.size < cycles + 1:
         raise MeasureError(f"sign check: {after.size} edges after the step, need {cycles + 1}")
     first = after[0]
-    if first < 2 and lock_error is None:
-        raise MeasureError("sign check: fewer than two edges before the step")
     if first == 0:
         raise MeasureError("sign check: no edge before the step")
-    if lock_error is None:
-        lock_error = float(np.mean(error[:first]))
-    deviation = error[first] - lock_error
+    deviation = float(error[first] - offset_ns)
     if deviation == 0:
-        raise MeasureError("sign check: the step left the error unchanged")
-    vtune_move = vtune[first + cycles] - vtune[first - 1]
-    shrinks = abs(error[first + cycles] - lock_error) < abs(deviation)
-    vtune_right = np.sign(vtune_move) == np.sign(deviation)
-    return {"deviation_ns": float(deviation), "vtune_move": float(vtune_move),
-            "vtune_ok": bool(vtune_right), "shrinks": bool(shrinks),
-            "sign_ok": bool(vtune_right and shrinks)}
+        raise MeasureError("sign check: the divider sits exactly at its offset")
+    vtune_move = float(vtune[first + cycles] - vtune[first])
+    period_move = float(periods[first + cycles - 1] - periods[first - 1])
+    vtune_ok = np.sign(vtune_move) == np.sign(deviation)
+    period_ok = np.sign(period_move) == -np.sign(deviation)
+    return {"deviation_ns": deviation, "vtune_move_v": vtune_move, "period_move_s": period_move,
+            "vtune_ok": bool(vtune_ok), "period_ok": bool(period_ok),
+            "sign_ok": bool(vtune_ok and period_ok)}
+
+
+# power
+
+def supply_power_mw(time, supply_currents, start=None):
+    """Mean power (mW) drawn from each supply after `start`, and their sum.
+
+    supply_currents maps a supply voltage (V) to its source's current as ngspice gives it,
+    negative while the source delivers. A supply that returns net power means a swapped sign
+    or a broken bench, and raises.
+    """
+    time = _time(time)
+    if not supply_currents:
+        raise MeasureError("power: no supply currents")
+    window = np.ones(time.size, bool) if start is None else time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("power: fewer than two samples after the start")
+    powers = []
+    for volts, current in supply_currents.items():
+        current = _trace(f"supply current at {volts} V", current, time.size)
+        if not (np.isfinite(volts) and volts > 0):
+            raise MeasureError(f"power: supply voltage {volts!r}")
+        mean = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+        power = -mean * volts * 1e3
+        if not power > 0:
+            raise MeasureError(f"power: the {volts} V supply gives {power:.3g} mW, so its "
+                               "current sign is swapped or it draws nothing")
+        powers.append(power)
+    return float(sum(powers))
 
 
 def sample_at(time, signal, edges):
@@ -288,8 +386,11 @@ def agreement_pct(model, run):
 
 
 def agreement(model_settle_us, model_peak_ns, run_settle_us, run_peak_ns):
-    """settle_error_pct and peak_error_pct of the model against the run."""
+    """settle_error_pct and peak_error_pct of the model against the run.
+
+    Peaks are compared with their signs, so a peak the wrong way is off by more than 100 %.
+    """
     return {
         "settle_error_pct": agreement_pct(model_settle_us, run_settle_us),
-        "peak_error_pct": agreement_pct(abs(model_peak_ns), abs(run_peak_ns)),
+        "peak_error_pct": agreement_pct(model_peak_ns, run_peak_ns),
     }
