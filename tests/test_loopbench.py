@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from convclock import loopbench, spice
+from convclock import loopbench, mash, spice
 
 
 def edges_of(pwl, level=0.6):
@@ -45,15 +45,6 @@ def test_pick_band_unreachable_raises():
         loopbench.pick_band({0: [1900 + 30 * v for v in levels]}, 2500.0)
 
 
-def test_moving_average_known_and_short():
-    values = np.arange(12, dtype=float)
-    averaged = loopbench.moving_average(values, 4)
-    assert averaged[3:] == pytest.approx(values[3:] - 1.5)
-    assert averaged[:3] == pytest.approx([1.5, 1.5, 1.5])
-    with pytest.raises(spice.SimulationError):
-        loopbench.moving_average(values[:3], 4)
-
-
 def test_word_value_odd_lsb():
     assert loopbench.word_value((19, 629146)) == pytest.approx(19 + 629147 / 2**20)
 
@@ -70,3 +61,252 @@ def test_modulus_from_bits():
              "p3": np.array([0, 0, 0, 1.2])}
     moduli = loopbench.modulus_at(time, waves, np.array([0.5, 2.0, 3.0]), 0.6)
     assert list(moduli) == [17, 20, 28]
+
+
+def fake_curves(top_mhz, step_mhz=22.0, slope=30.0):
+    levels = np.array(loopbench.vco_measure.LEVELS)
+    return {band: (top_mhz - step_mhz * band + slope * (levels - 1.6)).tolist()
+            for band in range(loopbench.vco_measure.BANDS)}
+
+
+@pytest.mark.parametrize("top,start", [(2150.0, 8), (2150.0, 0), (2150.0, 15), (2300.0, 8),
+                                       (2000.0, 8)])
+def test_nearby_bands_finds_the_full_search_band(monkeypatch, top, start):
+    every = fake_curves(top)
+    asked = []
+
+    def tune(setup, folder, jobs, bands):
+        asked.extend(bands)
+        return {band: every[band] for band in bands}
+
+    monkeypatch.setattr(loopbench, "tune_bands", tune)
+    target = 1960.0
+    curves, band, vtune = loopbench.nearby_bands(None, "unused", 2, target, start=start)
+    assert (band, vtune) == loopbench.pick_band(every, target)
+    assert len(asked) == len(set(asked)) < loopbench.vco_measure.BANDS
+
+
+def test_nearby_bands_out_of_range_raises(monkeypatch):
+    every = fake_curves(1700.0)
+    monkeypatch.setattr(loopbench, "tune_bands",
+                        lambda setup, folder, jobs, bands: {b: every[b] for b in bands})
+    with pytest.raises(spice.SimulationError):
+        loopbench.nearby_bands(None, "unused", 2, 1960.0)
+
+
+# model against the run
+
+def fit_record():
+    return {"cvco_f": 0.9e-12, "kvco_mhz_per_v": 30.0, "vtune_lock": 1.6}
+
+
+PUMP = {"icp_up_ua": 500.0, "ibleed_ua": 80.0}
+
+
+def run_axis(cycles=420):
+    return loopbench.T_ON + 1.5 * loopbench.T_REF + np.arange(cycles) * loopbench.T_REF
+
+
+def test_model_step_on_a_held_word_matches_the_plain_step_response():
+    edges = run_axis()
+    moduli = np.full(edges.size, loopbench.word_value())
+    got = loopbench.model_step(fit_record(), PUMP, edges, moduli)
+
+    loop = loopbench.loop_model.Loop(icp=500e-6, ibleed=80e-6, kvco=30e6,
+                                     n=loopbench.word_value(),
+                                     lf=loopbench.model_filter(fit_record()))
+    after = np.count_nonzero(edges >= loopbench.STEP_AT)
+    response = loopbench.loop_model.step_response(loop, step=loopbench.STEP, cycles=16 + after)
+    plain = loopbench.measure.averaged_step(response.t_ref, response.error * 1e9,
+                                            response.t_step, loopbench.STEP * 1e9,
+                                            loopbench.MOVING, loopbench.SETTLE_BAND)
+    assert got["settle_time_us"] == pytest.approx(plain["settle_time_s"] * 1e6, abs=0.011)
+    assert got["peak_error_ns"] == pytest.approx(plain["peak"], abs=0.01)
+    # the reference moves earlier, so the divider falls behind: a positive peak
+    assert got["peak_error_ns"] > 0.5
+    assert got["phase_error_ns"] == pytest.approx(loop.offset * 1e9, abs=0.02)
+
+
+def test_model_step_follows_the_modulus_sequence():
+    edges = run_axis()
+    steady = loopbench.model_step(fit_record(), PUMP, edges, np.full(edges.size, 19.6))
+    # a modulus one count high for one cycle puts the divider one VCO period (0.51 ns) later,
+    # which the 8-cycle mean shows in full, less what the loop takes back in 8 cycles
+    moduli = np.full(edges.size, 19.6)
+    moduli[50] += 1
+    bumped = loopbench.model_step(fit_record(), PUMP, edges, moduli)
+    jump = bumped["smooth_ns"] - steady["smooth_ns"]
+    assert np.max(jump) == pytest.approx(1e9 / 1.96e9, rel=0.1)
+    assert 50 < np.argmax(jump) <= 50 + loopbench.MOVING + 1
+    integer, fraction = mash.word_code(19.6)
+    n_mash, _ = mash.run(integer, fraction, edges.size)
+    shaped = loopbench.model_step(fit_record(), PUMP, edges, integer + n_mash)
+    assert np.std(shaped["smooth_ns"] - steady["smooth_ns"]) > 0.01
+
+
+def test_model_step_rejects_unequal_or_short_inputs():
+    edges = run_axis()
+    with pytest.raises(spice.SimulationError):
+        loopbench.model_step(fit_record(), PUMP, edges, np.full(edges.size - 1, 19.6))
+    with pytest.raises(spice.SimulationError):
+        loopbench.model_step(fit_record(), PUMP, edges[:10], np.full(10, 19.6))
+
+
+def test_settling_moduli_read_after_the_divider_edge():
+    time = np.arange(0, 40e-9, 10e-12)
+    level = 0.6
+    # p changes 0.3 ns before each delayed divider edge at 5, 15, 25 and 35 ns
+    codes = np.array([3, 4, 1, 0])
+    change = np.array([4.7e-9, 14.7e-9, 24.7e-9, 34.7e-9])
+    index = np.clip(np.searchsorted(change, time, side="right") - 1, 0, None)
+    waves = {f"p{bit}": ((codes[index] >> bit) & 1) * 1.2 for bit in range(4)}
+    edges = np.array([3.4e-9, 13.4e-9, 23.4e-9, 33.4e-9])
+    error_ns = np.full(4, 1.6)
+    moduli = loopbench.settling_moduli(time, waves, edges, error_ns, level)
+    assert list(moduli) == [19, 20, 17, 16]
+
+
+# missing or garbled runs
+
+class FakeResult:
+    def __init__(self, folder, rows):
+        self.folder = folder
+        self.rows = rows
+
+    def table(self, name):
+        return self.rows
+
+
+def test_read_waves_rejects_a_wrong_table(tmp_path):
+    rows = [[0.0, 1.0, 2.0], [1.0, 1.0, 2.0]]
+    with pytest.raises(spice.SimulationError):
+        loopbench.read_waves(FakeResult(tmp_path, rows), ["ref", "div", "up"])
+    time, waves = loopbench.read_waves(FakeResult(tmp_path, rows), ["ref", "div"])
+    assert list(waves["div"]) == [2.0, 2.0]
+
+
+@pytest.mark.parametrize("text", ["", "time v(ref)\n", "0 1\n1 x\n"])
+def test_empty_or_garbled_wave_file_fails(tmp_path, text):
+    (tmp_path / "loop.txt").write_text(text)
+    result = spice.Result(tmp_path, {}, "")
+    with pytest.raises(spice.SimulationError):
+        loopbench.read_waves(result, ["ref"])
+
+
+def test_collect_without_runs_fails(tmp_path):
+    setup = spice.Setup("tt", "", "", 27.0, 3.3, {"vdd_lv": 1.2})
+    with pytest.raises(spice.SimulationError):
+        loopbench.collect(setup, tmp_path)
+    (tmp_path / "fit.json").write_text('{"fit": {}, "pump": {}}')
+    with pytest.raises(spice.SimulationError):
+        loopbench.collect(setup, tmp_path)
+
+
+@pytest.mark.parametrize("line,fails", [
+    ("Error: time reversal (4.7e-06->4.6e-06) in Icarus Shim VPI!", False),
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("doAnalyses: TRAN:  Timestep too small", True),
+    ("Error: no such vector v(ref)", True),
+    ("tran simulation(s) aborted", True),
+])
+def test_finished_run_checks_the_log_as_a_fresh_run(tmp_path, line, fails):
+    (tmp_path / "ngspice.log").write_text(f"Circuit: x\n{line}\nlength = 5\n")
+    if fails:
+        with pytest.raises(spice.SimulationError):
+            loopbench.finished_run(tmp_path)
+    else:
+        result = loopbench.finished_run(tmp_path)
+        assert result.figures["length"] == 5
+        assert result.figures.get("cosim_time_reversals", 0) == ("reversal" in line)
+
+
+# ten cycles, on waves with a known answer
+
+def ten_cycle_waves(deviation_ns=1.0, vtune_slope=1e5, chirp=2e13, bad_count=None):
+    """Waves of a run whose divider sits deviation_ns beyond a 1.6 ns offset, with vtune
+    rising at vtune_slope (V/s) and the VCO frequency at chirp (Hz/s)."""
+    dt = 5e-12
+    time = np.arange(loopbench.TEN_ON - 20e-9, loopbench.TEN_ON + 18 * loopbench.T_REF, dt)
+    start = loopbench.TEN_ON - 15e-9
+    phase = 1.96e9 * (time - start) + chirp * (time - start) ** 2 / 2
+    tank = np.sin(2 * np.pi * phase)
+    cycles = np.arange(1, 400)
+    vco = start + 2 * cycles / (1.96e9 + np.sqrt(1.96e9 ** 2 + 2 * chirp * cycles))
+    vco = vco[vco < time[-1]]
+
+    moduli = np.array([20, 19, 21, 18, 22, 20, 19, 23, 17, 20, 21, 19, 20, 22, 18, 20])
+    counts = 8 + np.concatenate(([0], np.cumsum(moduli)))
+    div_edges = vco[counts] + 0.2e-9
+    if bad_count is not None:
+        moduli = moduli.copy()
+        moduli[bad_count] += 1
+    ref_edges = div_edges - (1.6 + deviation_ns) * 1e-9
+
+    def logic(rises, high=1.2):
+        level = np.zeros(time.size)
+        for rise in rises:
+            level += np.clip((time - rise) / 40e-12 + 0.5, 0, 1)
+            level -= np.clip((time - rise - 4e-9) / 40e-12 + 0.5, 0, 1)
+        return level * high
+
+    # p holds the modulus of period k from 0.2 ns after divider edge k-1
+    index = np.clip(np.searchsorted(div_edges + 0.2e-9, time, side="right"), 0, moduli.size - 1)
+    code = moduli[index] - 16
+    waves = {
+        "ref": logic(ref_edges[ref_edges > loopbench.TEN_ON - 1e-9]),
+        "div": logic(div_edges),
+        "vtune": 1.4 + vtune_slope * (time - time[0]),
+        "tp": 3.3 + 0.2 * tank,
+        "tn": 3.3 - 0.2 * tank,
+        "ivdd": np.full(time.size, -10e-3),
+        "ivdd_lv": np.full(time.size, -2e-3),
+    }
+    for bit in range(4):
+        waves[f"p{bit}"] = ((code >> bit) & 1) * 1.2
+    return time, waves
+
+
+def test_ten_cycle_figures_known_answer():
+    time, waves = ten_cycle_waves()
+    figures = loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+    assert figures["count_ok"] and figures["sign_ok"]
+    assert figures["power_mw"] == pytest.approx(10 * 3.3 + 2 * 1.2, rel=1e-6)
+    assert figures["ten_step0_deviation_ns"] == pytest.approx(1.0, abs=0.01)
+    # six divider periods of about 10.3 ns at 0.1 mV/ns
+    assert figures["ten_step0_vtune_move_mv"] == pytest.approx(6.2, rel=0.05)
+    assert figures["ten_step0_period_move_fs"] < 0
+
+
+@pytest.mark.parametrize("deviation", [-1.0, 1.0])
+def test_ten_cycle_sign_follows_the_offset(deviation):
+    time, waves = ten_cycle_waves(deviation_ns=deviation, vtune_slope=deviation * 1e5,
+                                  chirp=deviation * 2e13)
+    assert loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)["sign_ok"]
+    time, waves = ten_cycle_waves(deviation_ns=deviation, vtune_slope=-deviation * 1e5,
+                                  chirp=deviation * 2e13)
+    assert not loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)["sign_ok"]
+
+
+@pytest.mark.parametrize("bad", [4, 9])
+def test_ten_cycle_count_catches_a_wrong_period(bad):
+    time, waves = ten_cycle_waves(bad_count=bad)
+    assert not loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)["count_ok"]
+
+
+@pytest.mark.parametrize("supply", ["ivdd", "ivdd_lv"])
+def test_ten_cycle_power_fails_on_a_swapped_sign(supply):
+    time, waves = ten_cycle_waves()
+    waves[supply] = -waves[supply]
+    with pytest.raises(loopbench.measure.MeasureError):
+        loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+
+
+def test_ten_cycle_missing_wave_fails():
+    time, waves = ten_cycle_waves()
+    del waves["tp"]
+    with pytest.raises(KeyError):
+        loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+    time, waves = ten_cycle_waves()
+    waves["div"] = np.zeros(time.size)
+    with pytest.raises((spice.SimulationError, loopbench.measure.MeasureError)):
+        loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)

@@ -1,5 +1,8 @@
 """Closed-loop runs in ngspice: the settling run and the ten cycles on transistors alone."""
 
+import json
+import resource
+from time import perf_counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,10 +31,19 @@ SETTLE_BAND = 0.1  # of the step; the averaged modulator phase stays well inside
 LOCK_WINDOW_NS = 1.5  # the modulator swings the divider phase by about +-1 ns
 MOVING = 8  # cycles, averages the modulator's phase out of the step response
 
+SETTLE_NAMES = ["ref", "div", "up", "dn", "vtune", "p0", "p1", "p2", "p3", "ivdd", "ivdd_lv"]
+TEN_NAMES = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p3", "ivdd",
+             "ivdd_lv"]
+
 SETTLE_DECK = "bench/loop_settle.sp"
 FULL_DECK = "bench/loop_full.sp"
 DIGITAL = ["bench/mash_dcosim.inc", "build/rtl/mash111.vvp"]
 SETTLE_DIGITAL = ["bench/models/mash_direct.inc", "build/rtl/mash111.vvp"]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def word_value(word=WORD):
@@ -58,7 +70,8 @@ def reference_pwl(first, stop, step_at=None, step=0.0, low=0.0, high=1.2):
 
 def stimulus_text(first, stop, vdd_lv, step_at=None, step=0.0):
     pwl = reference_pwl(first, stop, step_at, step, high=vdd_lv)
-    return f"* reference through its source impedance\nvref ref_src 0 pwl({pwl})\nrref ref_src ref 50\n"
+    return ("* reference through its source impedance\n"
+            f"vref ref_src 0 pwl({pwl})\nrref ref_src ref 50\n")
 
 
 def pick_band(curves, target_mhz, centre=vco_measure.CENTRE):
@@ -94,12 +107,57 @@ def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
+def tune_bands(setup, folder, jobs, bands):
+    """Tuning curves (MHz at vco_measure.LEVELS) of the given bands at the corner's temperature."""
+    params = {"tfirst": f"{vco_measure.FIRST_S * 1e9:g}n",
+              "tseg": f"{vco_measure.SEGMENT_S * 1e9:g}n"}
+    temp = float(setup.temp)
+    work = [(band, dict(deck=vco_measure.TUNE_DECK, setup=setup, temp=temp,
+                        folder=vco_measure.run_folder(folder, temp, band),
+                        params=dict(params, band=band)))
+            for band in bands]
+    results = spice.run_many(work, workers=jobs)
+    curves = {}
+    for band, result in results.items():
+        _, freq = vco_measure.tuning_curve(result.table(vco_measure.WAVE_FILE))
+        curves[band] = freq.tolist()
+    return curves
+
+
+def nearby_bands(setup, folder, jobs, target_mhz, start=vco_measure.BANDS // 2):
+    """The band pick_band would choose from all bands, found by tuning only the bands around it.
+
+    Band 0 is the fastest. We tune a band and its two neighbours and move towards the target
+    until the best band is the middle one, or an end band.
+    """
+    curves = {}
+    band = start
+    for _ in range(vco_measure.BANDS):
+        wanted = [b for b in (band - 1, band, band + 1)
+                  if 0 <= b < vco_measure.BANDS and b not in curves]
+        curves.update(tune_bands(setup, folder, jobs, wanted))
+        try:
+            best, vtune = pick_band(curves, target_mhz)
+        except spice.SimulationError:
+            last = vco_measure.BANDS - 1
+            if min(max(curves[b]) for b in curves) > target_mhz and max(curves) < last:
+                band = max(curves) + 1
+            elif max(min(curves[b]) for b in curves) < target_mhz and min(curves) > 0:
+                band = min(curves) - 1
+            else:
+                raise
+            continue
+        if best == band or all(b in curves for b in (best - 1, best + 1)
+                               if 0 <= b < vco_measure.BANDS):
+            return curves, best, vtune
+        band = best
+    raise spice.SimulationError(f"band search for {target_mhz:.1f} MHz did not settle")
+
+
 def fitted_blocks(setup, folder, jobs):
     """What the behavioural oscillator and divider take from their benches at this corner."""
     target = word_value() * 100.0
-    vco = vco_measure.tune(setup, folder / "vco", jobs, temps=[setup.temp])
-    curves = {int(band): freq for band, freq in vco["curves"][float(setup.temp)].items()}
-    band, vtune_lock = pick_band(curves, target)
+    curves, band, vtune_lock = nearby_bands(setup, folder / "vco", jobs, target)
     divider, _ = divider_measure.divider(setup, folder / "divider", jobs, fin=target * 1e6,
                                          moduli=(20,))
     levels = np.array(vco_measure.LEVELS)
@@ -111,6 +169,7 @@ def fitted_blocks(setup, folder, jobs):
     cvco = float(np.interp(vtune_lock, cin_levels, cin_ff)) * 1e-15
     return {
         "band": band,
+        "bands_tuned": sorted(curves),
         "vtune_lock": vtune_lock,
         "kvco_mhz_per_v": kvco,
         "levels": levels.tolist(),
@@ -134,69 +193,91 @@ def settling_run(setup, folder, fit):
               "word_int": WORD[0], "word_frac": WORD[1], "vtune0": f"{fit['vtune_lock']:.4f}"}
     result = spice.run(SETTLE_DECK, folder / "settle", setup, params, files=SETTLE_DIGITAL,
                        generated=files, timeout=4 * 3600)
-    names = ["ref", "div", "up", "dn", "vtune", "p0", "p1", "p2", "p3", "ivdd", "ivdd_lv"]
+    return run_waves(result, SETTLE_NAMES)
+
+
+def run_waves(result, names):
     time, waves = read_waves(result, names)
     waves["reversals"] = result.figures.get("cosim_time_reversals", 0.0)
     waves["cpu_s"] = vco_measure.analysis_seconds(result.log)
     return time, waves
 
 
-def settling_figures(time, waves, vdd_lv):
-    """Lock, the step's settling time and peak, and the pulse widths at lock.
-
-    The phase error is averaged over MOVING cycles, which takes out most of the modulator's
-    divider phase, and settling is judged within SETTLE_BAND of the step.
-    """
-    level = vdd_lv / 2
+def run_edges(time, waves, level):
+    """Reference edges after the loop closes, with the divider's phase error (ns) at each."""
     edges, error = measure.phase_error(measure.crossings(time, waves["ref"], level),
                                        measure.crossings(time, waves["div"], level))
     keep = edges > T_ON + T_REF
-    edges, error = edges[keep], error[keep]
-    smooth = moving_average(error)
+    return edges[keep], error[keep]
+
+
+def settling_moduli(time, waves, edges, error_ns, level):
+    """The modulus of each divider period of the settling run, from p at its divider edge.
+
+    The behavioural divider takes p within 2 ps of its undelayed edge, so p read just after
+    the delayed divider edge k is the modulus from edge k to edge k+1.
+    """
+    return modulus_at(time, waves, edges + error_ns * 1e-9 + 0.1e-9, level)
+
+
+def settling_figures(time, waves, vdd_lv):
+    """Lock, the step's settling time and peak, the pulses at lock, and the modulus sequence."""
+    level = vdd_lv / 2
+    edges, error = run_edges(time, waves, level)
+    step = measure.averaged_step(edges, error, STEP_AT, STEP * 1e9, MOVING, SETTLE_BAND)
     vtune_at_edges = measure.sample_at(time, waves["vtune"], edges)
-    settled = measure.settled_value(smooth)
-    band = SETTLE_BAND * abs(STEP) * 1e9
     up_width, dn_width = measure.mean_pulse_widths(time, waves["up"], waves["dn"], level)
     return {
         "edges": edges,
         "error_ns": error,
-        "smooth_ns": smooth,
-        "phase_error_ns": settled,
-        "settle_time_us": measure.settling_time(edges, smooth, STEP_AT, band, settled) * 1e6,
-        "peak_error_ns": measure.peak_error(edges, smooth, STEP_AT, settled),
+        "smooth_ns": step["smooth"],
+        "moduli": settling_moduli(time, waves, edges, error, level),
+        "phase_error_ns": step["settled"],
+        "settle_time_us": step["settle_time_s"] * 1e6,
+        "peak_error_ns": step["peak"],
         "up_width_ns": up_width,
         "dn_width_ns": dn_width,
+        "least_up_excess_ns": measure.least_up_excess(time, waves["up"], waves["dn"], level),
         "locked": measure.locked(error, vtune_at_edges, LOCK_WINDOW_NS),
         "vtune_end": float(waves["vtune"][-1]),
     }
 
 
-def moving_average(values, length=MOVING):
-    values = np.asarray(values, dtype=float)
-    if values.size < length:
-        raise spice.SimulationError(f"{values.size} cycles are fewer than the average's {length}")
-    kernel = np.ones(length) / length
-    averaged = np.convolve(values, kernel, mode="valid")
-    return np.concatenate((np.full(length - 1, averaged[0]), averaged))
+def model_filter(fit):
+    """The loop filter that the model runs with, the VCO's measured input in C4."""
+    return loop_filter.nominal(fit["cvco_f"])
 
 
-def model_step(fit, pump_figures):
-    """The model's answer to the same reference step, measured as on the run."""
-    lf = loop_filter.nominal(fit["cvco_f"])
+def model_step(fit, pump_figures, edges, moduli, warmup=1500):
+    """The model's answer to the run's reference step, driven by the run's own moduli.
+
+    The model first holds the word for `warmup` cycles from its ideal lock, then counts the
+    run's modulus sequence edge for edge, with the step on the same reference edge. Its edges
+    are placed on the run's time axis and measured by the same function.
+    """
+    edges = np.asarray(edges, dtype=float)
+    moduli = np.asarray(moduli, dtype=float)
+    if edges.size != moduli.size or edges.size < 2 * MOVING:
+        raise spice.SimulationError(f"model step: {edges.size} edges and {moduli.size} moduli")
     loop = loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
-                           kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(), lf=lf,
+                           kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(), lf=model_filter(fit),
                            vtune_lock=fit["vtune_lock"])
-    response = loop_model.step_response(loop, step=STEP, cycles=400)
-    error_ns = response.error * 1e9
-    smooth = moving_average(error_ns)
-    settled = measure.settled_value(smooth)
-    band = SETTLE_BAND * abs(STEP) * 1e9
+    stepped = edges >= STEP_AT
+    shift = np.concatenate((np.zeros(warmup), np.where(stepped, STEP, 0.0)))
+    sequence = np.concatenate((np.full(warmup, word_value()), moduli))
+    t_ref, t_div, _, slipped = loop_model.simulate(loop, shift, sequence)
+    if slipped:
+        raise spice.SimulationError("model step: the model slipped a cycle")
+    model_edges = t_ref[warmup:] - t_ref[warmup] + edges[0] - shift[warmup]
+    error_ns = (t_div[warmup:] - t_ref[warmup:]) * 1e9
+    step = measure.averaged_step(model_edges, error_ns, STEP_AT, STEP * 1e9, MOVING, SETTLE_BAND)
     return {
-        "settle_time_us": measure.settling_time(response.t_ref, smooth, response.t_step, band,
-                                                settled) * 1e6,
-        "peak_error_ns": measure.peak_error(response.t_ref, smooth, response.t_step, settled),
-        "phase_error_ns": settled,
+        "edges": model_edges,
+        "smooth_ns": step["smooth"],
+        "settle_time_us": step["settle_time_s"] * 1e6,
+        "peak_error_ns": step["peak"],
+        "phase_error_ns": step["settled"],
         "offset_ns": loop.offset * 1e9,
     }
 
@@ -211,12 +292,7 @@ def ten_cycles(setup, folder, band, vtune):
                   word_int=WORD[0], word_frac=WORD[1], vtune0=f"{vtune:.4f}")
     result = spice.run(FULL_DECK, folder / "ten", setup, params, files=DIGITAL, generated=files,
                        timeout=4 * 3600)
-    names = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p3", "ivdd",
-             "ivdd_lv"]
-    time, waves = read_waves(result, names)
-    waves["reversals"] = result.figures.get("cosim_time_reversals", 0.0)
-    waves["cpu_s"] = vco_measure.analysis_seconds(result.log)
-    return time, waves
+    return run_waves(result, TEN_NAMES)
 
 
 def modulus_at(time, waves, edges, level):
@@ -224,8 +300,12 @@ def modulus_at(time, waves, edges, level):
     return 16 + sum(bit_values.astype(int) << i for i, bit_values in enumerate(bits))
 
 
-def ten_cycle_figures(time, waves, vdd, vdd_lv):
-    """Count, correction sign and power of the all-transistor run."""
+def ten_cycle_figures(time, waves, vdd, vdd_lv, offset_ns, steps=None, cycles=6):
+    """Count, correction sign and power of the all-transistor run.
+
+    Each time in `steps` is a reference step, and the loop's answer to it is judged against
+    the bleed offset; the reference start counts as one.
+    """
     level = vdd_lv / 2
     ref_edges = measure.crossings(time, waves["ref"], level)
     div_edges = measure.crossings(time, waves["div"], level)
@@ -236,51 +316,89 @@ def ten_cycle_figures(time, waves, vdd, vdd_lv):
 
     # the register loads p at each div edge, so the value before edge k sets period k
     moduli = modulus_at(time, waves, judged[:-1] - 0.5e-9, level)
-    counts_ok = measure.count_check(vco_edges, judged, moduli)
+    counts = measure.count_check(vco_edges, judged, moduli)
 
-    # a reference ahead of the divider must raise vtune, and a higher vtune a faster VCO
     edges, error = measure.phase_error(ref_edges[ref_edges > TEN_ON], div_edges)
     vtune_at = measure.sample_at(time, waves["vtune"], edges)
-    lead = float(np.mean(error))
-    rise = float(vtune_at[-1] - vtune_at[0])
-    periods = np.diff(vco_edges[vco_edges > TEN_ON])
-    half = periods.size // 2
-    speedup = float(np.mean(periods[:half]) - np.mean(periods[half:]))
-    sign_ok = (lead > 0) == (rise > 0) and (rise > 0) == (speedup > 0)
+    periods = measure.cycle_periods(vco_edges, edges)
+    checks = [measure.sign_check(edges, error, vtune_at, periods, at, offset_ns, cycles)
+              for at in (steps or [TEN_ON + 2 * T_REF])]
 
-    window = time > TEN_ON + 2 * T_REF
-    power = (-np.mean(waves["ivdd"][window]) * vdd - np.mean(waves["ivdd_lv"][window]) * vdd_lv)
-    return {
-        "count_ok": bool(counts_ok),
-        "sign_ok": bool(sign_ok),
-        "power_mw": power * 1e3,
-        "ten_lead_ns": lead,
-        "ten_vtune_rise_mv": rise * 1e3,
-        "ten_vco_speedup_fs": speedup * 1e15,
+    power = measure.supply_power_mw(time, {vdd: waves["ivdd"], vdd_lv: waves["ivdd_lv"]},
+                                    start=TEN_ON + 2 * T_REF)
+    figures = {
+        "count_ok": bool(counts["count_ok"]),
+        "sign_ok": all(check["sign_ok"] for check in checks),
+        "power_mw": power,
         "ten_cycles_judged": int(judged.size),
     }
+    for number, check in enumerate(checks):
+        figures[f"ten_step{number}_deviation_ns"] = check["deviation_ns"]
+        figures[f"ten_step{number}_vtune_move_mv"] = check["vtune_move_v"] * 1e3
+        figures[f"ten_step{number}_period_move_fs"] = check["period_move_s"] * 1e15
+    return figures
 
 
 def loop_bench(setup, folder, jobs, plot=None):
     folder = Path(folder)
+    start_wall, start_cpu = perf_counter(), children_cpu()
     fit = fitted_blocks(setup, folder, jobs)
+    fit_wall, fit_cpu = perf_counter() - start_wall, children_cpu() - start_cpu
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
-    vdd_lv = float(setup.params.get("vdd_lv", 1.2))
+    fit.update(fit_wall_s=fit_wall, fit_cpu_s=fit_cpu)
+    (folder / "fit.json").write_text(json.dumps({"fit": fit, "pump": pump_figures}, indent=1,
+                                                default=float))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, setup, folder, fit)
         ten_job = pool.submit(ten_cycles, setup, folder, fit["band"], fit["vtune_lock"])
-        time, waves = settle_job.result()
-        ten_time, ten_waves = ten_job.result()
+        settle = settle_job.result()
+        ten = ten_job.result()
+    return loop_figures(setup, fit, pump_figures, settle, ten, plot)
 
+
+def finished_run(folder):
+    """A finished run's result, its log checked as spice.run checks a fresh one."""
+    log_path = Path(folder) / "ngspice.log"
+    if not log_path.is_file():
+        raise spice.SimulationError(f"{folder}: no ngspice.log")
+    log = log_path.read_text()
+    reversals = 0
+    for line in log.splitlines():
+        if spice.REVERSAL in line and "time reversal" in line:
+            reversals += 1
+        elif any(bad in line for bad in spice.BAD) or (
+                spice.FAILED.search(line) and "stepping failed" not in line):
+            raise spice.SimulationError(f"{folder}: '{line.strip()}' in the log")
+    figures = spice.parse_figures(log)
+    if reversals:
+        figures["cosim_time_reversals"] = float(reversals)
+    return spice.Result(Path(folder), figures, log)
+
+
+def collect(setup, folder, plot=None):
+    """The loop bench's figures from the finished runs in `folder`, run nothing."""
+    folder = Path(folder)
+    record = folder / "fit.json"
+    if not record.is_file():
+        raise spice.SimulationError(f"{folder}: no fit.json")
+    stored = json.loads(record.read_text())
+    settle = run_waves(finished_run(folder / "settle"), SETTLE_NAMES)
+    ten = run_waves(finished_run(folder / "ten"), TEN_NAMES)
+    return loop_figures(setup, stored["fit"], stored["pump"], settle, ten, plot)
+
+
+def loop_figures(setup, fit, pump_figures, settle, ten_run, plot=None):
+    vdd_lv = float(setup.params.get("vdd_lv", 1.2))
+    time, waves = settle
+    ten_time, ten_waves = ten_run
     run = settling_figures(time, waves, vdd_lv)
+    model = model_step(fit, pump_figures, run["edges"], run["moduli"])
     if plot:
-        plot_lock(time, waves, run, plot, f"settling run at {setup.corner}, band {fit['band']}, "
-                  f"word {word_value():.4f} (schematic, behavioural VCO and divider)")
-    model = model_step(fit, pump_figures)
+        plot_lock(time, waves, run, plot, lock_title(setup.corner, fit["band"]), model)
     agreement = measure.agreement(model["settle_time_us"], model["peak_error_ns"],
                                   run["settle_time_us"], run["peak_error_ns"])
-    ten = ten_cycle_figures(ten_time, ten_waves, setup.vdd, vdd_lv)
+    ten = ten_cycle_figures(ten_time, ten_waves, setup.vdd, vdd_lv, pump_figures["offset_ns"])
     figures = {
         "locked": int(run["locked"]),
         "count_ok": int(ten["count_ok"]),
@@ -291,6 +409,8 @@ def loop_bench(setup, folder, jobs, plot=None):
         "phase_error_ns": run["phase_error_ns"],
         "up_width_ns": run["up_width_ns"],
         "dn_width_ns": run["dn_width_ns"],
+        "least_up_excess_ns": run["least_up_excess_ns"],
+        "offset_ns": pump_figures["offset_ns"],
         "model_settle_time_us": model["settle_time_us"],
         "model_peak_error_ns": model["peak_error_ns"],
         "settle_error_pct": agreement["settle_error_pct"],
@@ -302,15 +422,22 @@ def loop_bench(setup, folder, jobs, plot=None):
         "divider_delay_ps": fit["div_delay_s"] * 1e12,
         "settle_cosim_reversals": waves["reversals"],
         "ten_cosim_reversals": ten_waves["reversals"],
+        "fit_wall_s": fit["fit_wall_s"],
+        "fit_cpu_s": fit["fit_cpu_s"],
+        "fit_bands_tuned": len(fit["bands_tuned"]),
         "settle_cpu_s": waves["cpu_s"],
         "ten_cpu_s": ten_waves["cpu_s"],
     }
-    for name in ("ten_lead_ns", "ten_vtune_rise_mv", "ten_vco_speedup_fs", "ten_cycles_judged"):
-        figures[name] = ten[name]
+    figures.update({name: value for name, value in ten.items() if name.startswith("ten_")})
     return figures
 
 
-def plot_lock(time, waves, run, path, title):
+def lock_title(corner, band):
+    return (f"make loop CORNER={corner}: settling run, band {band}, word {word_value():.4f}\n"
+            "(schematic with behavioural VCO and divider; model driven by the run's moduli)")
+
+
+def plot_lock(time, waves, run, path, title, model=None):
     """vtune and the divider phase error against time, as a small PNG."""
     import matplotlib
 
@@ -324,6 +451,9 @@ def plot_lock(time, waves, run, path, title):
     top.grid(alpha=0.3)
     bottom.plot(run["edges"] * 1e6, run["error_ns"], ".", ms=1.5, label="each cycle")
     bottom.plot(run["edges"] * 1e6, run["smooth_ns"], lw=1.0, label=f"{MOVING}-cycle mean")
+    if model is not None:
+        bottom.plot(model["edges"] * 1e6, model["smooth_ns"], lw=1.0, ls="--",
+                    label=f"model, {MOVING}-cycle mean")
     bottom.axvline(STEP_AT * 1e6, color="grey", lw=0.6, ls="--")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("div - ref (ns)")
@@ -333,3 +463,20 @@ def plot_lock(time, waves, run, path, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Figures of a finished loop bench run.")
+    parser.add_argument("folder", help="run folder of the loop bench, with fit.json")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args(argv)
+    figures = collect(spice.Setup.from_environment(args.corner), args.folder, args.plot)
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    main()
