@@ -25,7 +25,7 @@ pump:
 	$(RUN) -m convclock.benches pump --corner $(CORNER)
 
 loop: build/rtl/mash111.vvp
-	$(RUN) -m convclock.benches loop --corner $(CORNER)
+	$(RUN) -m convclock.benches loop --corner $(CORNER) --plot doc/lock_$(CORNER).png
 
 # parts listed in signoff/pending as not built yet
 model drift layout logic datasheet:
