@@ -19,7 +19,13 @@ oscillator and divider are one d_osc running at f(vtune)/N, where f(vtune) is th
 tuning curve from bench/vco_tune.sp at the corner's own temperature, plus the divider delay
 from bench/divider.sp at N = 20, and the VCO's vtune capacitance from bench/vco_cin.sp.
 
+The fit tunes only the band whose curve meets the target nearest the window centre and the
+bands on either side of it (three runs at tt instead of sixteen), which gives the same band
+as a sweep of all sixteen.
+
 The ten-cycle run starts from power-up with the filter at the locked tuning voltage from the
-fit. The divider comes up wherever power-up leaves it, so the run starts with a phase error
-rather than exactly in lock. That error is what the sign check reads: the pump must move
-vtune the way that shrinks it, and the VCO must speed up when vtune rises.
+fit, because the whole loop has no operating point in ngspice yet (doc/notes/loop-ten-op.md).
+The divider comes up wherever power-up leaves it, so the run starts with a phase error
+rather than exactly in lock. The sign check reads that error against the bleed offset from
+the pump bench. A divider later than its offset needs vtune to rise and the VCO period to
+shrink, and the reverse, over the six cycles after the first judged edge.
