@@ -316,7 +316,6 @@ def test_sign_check_judges_against_the_offset():
     # In lock the divider trails by the offset. A reference 1 ns early leaves the divider
     # 0.6 ns behind it, which is 1.0 ns early against the offset, so vtune must fall.
     edges, error, vtune, periods, t_step = step_trace(-1.0, -2e-3, 5e-15)
-    error -= 0  # the error itself stays positive at the step
     assert error[3] == pytest.approx(0.6)
     assert measure.sign_check(edges, error, vtune, periods, t_step, OFFSET)["sign_ok"]
     # judged against zero, as the first loop's check did, it would pass a rising vtune
@@ -462,8 +461,8 @@ def test_run_figures_on_the_model_step():
                                        measure.crossings(time, div, 0.6))
     vco_edges = np.sort(np.concatenate([np.linspace(a, b, 21)[:-1] for a, b in
                                         zip(response.t_div[:-1], response.t_div[1:])]))
-    periods = measure.cycle_periods(vco_edges, edges[(edges > vco_edges[0]) & (edges < vco_edges[-1])])
     inside = (edges > vco_edges[0]) & (edges < vco_edges[-1])
+    periods = measure.cycle_periods(vco_edges, edges[inside])
     sign = measure.sign_check(edges[inside], error[inside],
                               measure.sample_at(time, vtune, edges[inside]), periods,
                               response.t_step, 1.6)
