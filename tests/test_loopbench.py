@@ -83,7 +83,7 @@ def test_nearby_bands_finds_the_full_search_band(monkeypatch, top, start):
     target = 1960.0
     curves, band, vtune = loopbench.nearby_bands(None, "unused", 2, target, start=start)
     assert (band, vtune) == loopbench.pick_band(every, target)
-    assert len(asked) == len(set(asked)) < loopbench.vco_measure.BANDS
+    assert len(asked) == len(set(asked)) <= 6
 
 
 def test_nearby_bands_out_of_range_raises(monkeypatch):

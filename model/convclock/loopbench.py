@@ -127,31 +127,40 @@ def tune_bands(setup, folder, jobs, bands):
 def nearby_bands(setup, folder, jobs, target_mhz, start=vco_measure.BANDS // 2):
     """The band pick_band would choose from all bands, found by tuning only the bands around it.
 
-    Band 0 is the fastest. We tune a band and its two neighbours and move towards the target
-    until the best band is the middle one, or an end band.
+    Band 0 is the fastest. We tune a band and its two neighbours, estimate from their centre
+    frequencies which band meets the target, and move there until the best band has both of
+    its neighbours tuned, or is an end band.
     """
+    last = vco_measure.BANDS - 1
     curves = {}
     band = start
     for _ in range(vco_measure.BANDS):
-        wanted = [b for b in (band - 1, band, band + 1)
-                  if 0 <= b < vco_measure.BANDS and b not in curves]
+        wanted = [b for b in (band - 1, band, band + 1) if 0 <= b <= last and b not in curves]
         curves.update(tune_bands(setup, folder, jobs, wanted))
         try:
             best, vtune = pick_band(curves, target_mhz)
         except spice.SimulationError:
-            last = vco_measure.BANDS - 1
-            if min(max(curves[b]) for b in curves) > target_mhz and max(curves) < last:
-                band = max(curves) + 1
-            elif max(min(curves[b]) for b in curves) < target_mhz and min(curves) > 0:
-                band = min(curves) - 1
-            else:
-                raise
-            continue
-        if best == band or all(b in curves for b in (best - 1, best + 1)
-                               if 0 <= b < vco_measure.BANDS):
+            best = None
+        if best is not None and all(b in curves for b in (best - 1, best + 1) if 0 <= b <= last):
             return curves, best, vtune
-        band = best
+        guess = nearest_band(curves, target_mhz) if best is None else best
+        if guess == band and best is None:
+            raise spice.SimulationError(f"no band reaches {target_mhz:.1f} MHz")
+        band = guess
     raise spice.SimulationError(f"band search for {target_mhz:.1f} MHz did not settle")
+
+
+def nearest_band(curves, target_mhz):
+    """The band whose window-centre frequency should be nearest the target, from a straight
+    line through the centre frequencies of the bands tuned so far."""
+    bands = np.array(sorted(curves), dtype=float)
+    levels = np.array(vco_measure.LEVELS)
+    centre = np.array([np.interp(vco_measure.CENTRE, levels, curves[b]) for b in sorted(curves)])
+    slope, offset = np.polyfit(bands, centre, 1)
+    if not slope < 0:
+        raise spice.SimulationError("band search: the bands do not fall in frequency")
+    guess = int(round((target_mhz - offset) / slope))
+    return min(max(guess, 0), vco_measure.BANDS - 1)
 
 
 def fitted_blocks(setup, folder, jobs):
