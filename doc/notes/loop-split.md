@@ -20,8 +20,9 @@ tuning curve from bench/vco_tune.sp at the corner's own temperature, plus the di
 from bench/divider.sp at N = 20, and the VCO's vtune capacitance from bench/vco_cin.sp.
 
 The fit tunes only the band whose curve meets the target nearest the window centre and the
-bands on either side of it (three runs at tt instead of sixteen), which gives the same band
-as a sweep of all sixteen.
+bands on either side of it, which gives the same band as a sweep of all sixteen. It starts at
+band 8 and jumps to the band that a line through the tuned centre frequencies points at. That
+took three runs at tt (band 8) and six at ss (band 4) instead of sixteen.
 
 The ten-cycle run starts from power-up with the filter at the locked tuning voltage from the
 fit, because the whole loop has no operating point in ngspice yet (doc/notes/loop-ten-op.md).
