@@ -400,8 +400,12 @@ def test_lock_decision():
     vtune = np.full(200, 1.5)
     assert measure.locked(error, vtune, window=0.25)
 
-    drifting = error + np.linspace(0, 3.0, 200)
-    assert not measure.locked(drifting, vtune, window=0.25)
+    for direction in (1, -1):
+        drifting = error + direction * np.linspace(0, 3.0, 200)
+        assert not measure.locked(drifting, vtune, window=0.25)
+        one_slip = error.copy()
+        one_slip[170] += direction * 0.3
+        assert not measure.locked(one_slip, vtune, window=0.25)
     assert not measure.locked(error, np.full(200, 2.5), window=0.25)
     assert not measure.locked(error, np.full(200, 0.7), window=0.25)
     with pytest.raises(MeasureError):
