@@ -25,7 +25,7 @@ pump:
 	$(RUN) -m convclock.benches pump --corner $(CORNER)
 
 loop: build/rtl/mash111.vvp
-	$(RUN) -m convclock.benches loop --corner $(CORNER)
+	$(RUN) -m convclock.benches loop --corner $(CORNER) --plot doc/lock_$(CORNER).png
 
 # the benches run first; the flow's part stops the target until it exists
 logic:
