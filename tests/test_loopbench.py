@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from convclock import filter as loop_filter
 from convclock import loopbench, mash, spice
 
 
@@ -97,7 +98,8 @@ def test_nearby_bands_out_of_range_raises(monkeypatch):
 # model against the run
 
 def fit_record():
-    return {"cvco_f": 0.9e-12, "kvco_mhz_per_v": 30.0, "vtune_lock": 1.6}
+    return {"cvco_f": 0.9e-12, "kvco_mhz_per_v": 30.0, "vtune_lock": 1.6,
+            "filter": loop_filter.example(cvco=0.0).record()}
 
 
 PUMP = {"icp_up_ua": 500.0, "ibleed_ua": 80.0}

@@ -176,7 +176,9 @@ def fitted_blocks(setup, folder, jobs):
     cin_levels = np.array([0.8, 1.2, 1.6, 2.0, 2.4])
     cin_ff = np.array([cin[f"vtune_cap_ff_{round(level * 10)}"] for level in cin_levels])
     cvco = float(np.interp(vtune_lock, cin_levels, cin_ff)) * 1e-15
+    corner_filter = loop_filter.at_corner(setup, folder / "lf")
     return {
+        "filter": corner_filter.network.record(),
         "band": band,
         "bands_tuned": sorted(curves),
         "vtune_lock": vtune_lock,
@@ -253,8 +255,8 @@ def settling_figures(time, waves, vdd_lv):
 
 
 def model_filter(fit):
-    """The loop filter that the model runs with, the VCO's measured input in C4."""
-    return loop_filter.nominal(fit["cvco_f"])
+    """The corner's loop filter, with the VCO's measured input capacitance at vtune."""
+    return loop_filter.LoopFilter.from_record(fit["filter"]).with_vco(fit["cvco_f"])
 
 
 def model_step(fit, pump_figures, edges, moduli, warmup=1500):
