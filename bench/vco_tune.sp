@@ -67,6 +67,7 @@ Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
 .option method=trap
 .control
 save v(tp) v(tn) v(vtune) v(outp) v(outn) i(vcore) i(vbuf)
+save v(xcore.tail) v(xcore.basea) v(xcore.baseb)
 tran 10p $&tstop 0 10p
 rusage time
 let tlast = tfirst + 4*tseg
@@ -80,6 +81,20 @@ echo "vco_current_ma = $&vco_ma"
 echo "buf_current_ma = $&buf_ma"
 echo "tank_swing_v = $&tank_pp"
 echo "buf_swing_v = $&out_pp"
+
+* pair stress over every level after start-up
+let vce_a = v(tp) - v(xcore.tail)
+let vce_b = v(tn) - v(xcore.tail)
+let vbc_a = v(xcore.basea) - v(tp)
+let vbc_b = v(xcore.baseb) - v(tn)
+meas tran vce_a_max max vce_a from=$&tfirst to=$&tstop
+meas tran vce_b_max max vce_b from=$&tfirst to=$&tstop
+meas tran vbc_a_max max vbc_a from=$&tfirst to=$&tstop
+meas tran vbc_b_max max vbc_b from=$&tfirst to=$&tstop
+echo "vce_peak_a_v = $&vce_a_max"
+echo "vce_peak_b_v = $&vce_b_max"
+echo "vbc_peak_a_v = $&vbc_a_max"
+echo "vbc_peak_b_v = $&vbc_b_max"
 let vdiff = v(tp) - v(tn)
 wrdata tank.txt vdiff v(vtune)
 .endc
