@@ -155,3 +155,36 @@ def test_transition_without_change_raises():
     times = np.linspace(0, 3e-6, 3001)
     with pytest.raises(vco.MeasureError):
         vco.transition(times, np.full_like(times, 2.0e9), 0.5e-6)
+
+
+def stress_figures(vce_a, vce_b, vbc_a, vbc_b):
+    return {"vce_peak_a_v": vce_a, "vce_peak_b_v": vce_b, "vbc_peak_a_v": vbc_a, "vbc_peak_b_v": vbc_b}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pair_stress_takes_the_worst_run_and_side(reverse):
+    runs = {(-40.0, 0): stress_figures(1.59, 1.61, -0.02, 0.01),
+            (125.0, 0): stress_figures(1.53, 1.52, -0.08, 0.12)}
+    if reverse:
+        runs = dict(reversed(list(runs.items())))
+    stress = vco.pair_stress(runs)
+    assert stress["vce_peak_max_v"] == pytest.approx(1.61)
+    assert stress["vce_peak_run"] == (-40.0, 0)
+    assert stress["vbc_peak_max_v"] == pytest.approx(0.12)
+    assert stress["vbc_peak_run"] == (125.0, 0)
+
+
+def test_pair_stress_keeps_a_negative_vbc():
+    stress = vco.pair_stress({(27.0, 8): stress_figures(1.5, 1.4, -0.3, -0.1)})
+    assert stress["vbc_peak_max_v"] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("figures", [
+    {"vce_peak_a_v": 1.5, "vbc_peak_a_v": 0.0, "vbc_peak_b_v": 0.0},
+    stress_figures(1.5, float("nan"), 0.0, 0.0),
+])
+def test_pair_stress_with_a_missing_or_garbled_figure_raises(figures):
+    with pytest.raises(vco.MeasureError):
+        vco.pair_stress({(27.0, 8): figures})
+    with pytest.raises(vco.MeasureError):
+        vco.pair_stress({})

@@ -190,6 +190,30 @@ def combine(per_temp):
     }
 
 
+STRESS = {"vce": ("vce_peak_a_v", "vce_peak_b_v"), "vbc": ("vbc_peak_a_v", "vbc_peak_b_v")}
+
+
+def pair_stress(runs):
+    """Highest peak Vce and Vbc of the cross-coupled pair over {run key: figures}, with the run of each."""
+    if not runs:
+        raise MeasureError("no runs for the pair's stress")
+    worst = {}
+    for kind, names in STRESS.items():
+        peaks = {}
+        for key, figures in runs.items():
+            values = []
+            for name in names:
+                value = figures.get(name)
+                if value is None or not np.isfinite(value):
+                    raise MeasureError(f"run {key}: no finite {name}")
+                values.append(float(value))
+            peaks[key] = max(values)
+        key = max(peaks, key=peaks.get)
+        worst[f"{kind}_peak_max_v"] = peaks[key]
+        worst[f"{kind}_peak_run"] = key
+    return worst
+
+
 def analysis_seconds(log):
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
     if not found:
@@ -253,6 +277,15 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
     own = float(setup.temp)
     own_results = [results[(own, band)] for band in bands]
     figures = combine(per_temp)
+    stress = pair_stress({key: result.figures for key, result in results.items()})
+    figures.update({
+        "vce_peak_max_v": stress["vce_peak_max_v"],
+        "vce_peak_temp": stress["vce_peak_run"][0],
+        "vce_peak_band": stress["vce_peak_run"][1],
+        "vbc_peak_max_v": stress["vbc_peak_max_v"],
+        "vbc_peak_temp": stress["vbc_peak_run"][0],
+        "vbc_peak_band": stress["vbc_peak_run"][1],
+    })
     figures.update({
         "corner": setup.corner,
         "temps": temps,
@@ -394,7 +427,7 @@ def main(argv=None):
                  f"run {Path(args.out).name} ({TUNE_DECK})")
         plot_tuning(figures, args.plot, float(setup.temp), title)
     for name in ("vco_range_margin_mhz", "band_overlap_steps", "kvco_window_min", "kvco_window_max",
-                 "vco_current_ma", "buf_current_ma", "analysis_s_total"):
+                 "vce_peak_max_v", "vbc_peak_max_v", "vco_current_ma", "buf_current_ma", "analysis_s_total"):
         print(f"{name} = {figures[name]:.4g}")
     for band, kvco in figures["kvco_mhz_per_v"].items():
         print(f"kvco_band{band}_mhz_per_v = {kvco:.4g}")
