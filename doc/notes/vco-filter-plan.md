@@ -232,7 +232,7 @@ at least 0.6 steps at every corner and temperature end.
 
 | bench | change | figures |
 |---|---|---|
-| bench/vco_tune.sp | prescaler cell on the tank, bias currents from the bias cell, wire capacitors | tuning curve, peak Vce and Vbc (printed since this plan), swings, currents |
+| bench/vco_tune.sp | prescaler cell on the tank, bias currents from the bias cell, wire capacitors | tuning curve, peak Vce and Vbc (already printed, and collected over the sweep as vce_peak_max_v and vbc_peak_max_v), swings, currents |
 | bench/vco_cin.sp | the same loads | Cvco at 0.8 to 2.4 V, each corner and temperature end |
 | bench/vco_slew.sp | one-unit steps 7 to 8 and 8 to 7, both temperature ends | frequency against time, 10 to 90 % time, least swing |
 | bench/vco_unit.sp (new) | one unit's gate as a staircase, frequency per level | width of the turn-on region, which sets the slew current |
