@@ -45,6 +45,8 @@ def test_linear_bands_overlap_and_margin():
     assert figures["step_min_mhz"] == pytest.approx(20.0)
     # bottom band at 0.8 V: 2160 - 300 - 24 = 1836; top band at 2.4 V: 2184
     assert figures["range_margin_mhz"] == pytest.approx(min(1950 - 1836, 2184 - 2050))
+    assert figures["range_margin_low_mhz"] == pytest.approx(1950 - 1836)
+    assert figures["range_margin_high_mhz"] == pytest.approx(2184 - 2050)
     assert figures["kvco_centre"][5] == pytest.approx(30.0)
 
 
@@ -67,6 +69,18 @@ def test_gap_inside_target_gives_negative_margin():
     assert vco.covered_margin([(2020, 2060), (1940, 2030)]) == pytest.approx(10)
 
 
+def test_each_end_keeps_its_own_margin():
+    assert vco.covered_ends([(1940, 2030), (2020, 2075)]) == pytest.approx((10, 25))
+    assert vco.covered_ends([(2020, 2075), (1925, 2030)]) == pytest.approx((25, 25))
+    assert vco.covered_ends([(1965, 2030), (2020, 2100)]) == pytest.approx((-15, 50))
+    low, high = vco.covered_ends([(1900, 1990), (2010, 2100)])
+    assert low < 0 and high < 0
+    # a gap above the middle cuts the top end short
+    assert vco.covered_ends([(1900, 2010), (2020, 2100)]) == pytest.approx((50, -40))
+    with pytest.raises(vco.MeasureError):
+        vco.covered_ends([])
+
+
 @pytest.mark.parametrize("order", [(-40.0, 125.0), (125.0, -40.0)])
 def test_combine_takes_the_worst_temperature(order):
     base = vco.band_figures(linear_bands())
@@ -76,6 +90,18 @@ def test_combine_takes_the_worst_temperature(order):
     assert figures["vco_range_margin_mhz"] == -3.0
     assert figures["band_overlap_steps"] == 0.3
     assert figures["range_margin_temp"] == order[1]
+
+
+@pytest.mark.parametrize("order", [(-40.0, 125.0), (125.0, -40.0)])
+def test_combine_takes_each_end_at_its_own_worst_temperature(order):
+    cold = dict(vco.band_figures(linear_bands()), range_margin_low_mhz=12.0, range_margin_high_mhz=40.0)
+    hot = dict(cold, range_margin_low_mhz=35.0, range_margin_high_mhz=21.0)
+    per_temp = dict(zip(order, (cold, hot)))
+    figures = vco.combine(per_temp)
+    assert figures["range_margin_low_mhz"] == 12.0
+    assert figures["range_margin_low_temp"] == order[0]
+    assert figures["range_margin_high_mhz"] == 21.0
+    assert figures["range_margin_high_temp"] == order[1]
 
 
 def test_bands_out_of_order_raise():

@@ -14,7 +14,7 @@ TUNE_DECK = "bench/vco_tune.sp"
 CIN_DECK = "bench/vco_cin.sp"
 SLEW_DECK = "bench/vco_slew.sp"
 SLEW_FILE = "slew.txt"
-CELLS = ["vco_core", "coil", "cml_buf"]
+CELLS = ["vco_core", "coil", "cml_buf", "prescaler"]
 WAVE_FILE = "tank.txt"
 
 LEVELS = (0.6, 0.8, 1.2, 1.6, 2.0, 2.4)
@@ -118,10 +118,11 @@ def centre_kvco(levels, freq, centre=CENTRE, half=0.4):
     return (frequency_at(levels, freq, centre + half) - frequency_at(levels, freq, centre - half)) / (2 * half)
 
 
-def covered_margin(spans, target=TARGET_MHZ):
-    """Least margin (MHz) of the covered range beyond both target ends.
+def covered_ends(spans, target=TARGET_MHZ):
+    """Margins (MHz) of the covered range below the target's low end and above its high end.
 
-    spans are (low, high) frequency intervals; a gap or a short range gives a negative margin.
+    spans are (low, high) frequency intervals. The covered range is the merged interval that
+    holds the target's middle, so a gap or a short range gives a negative margin.
     """
     if not spans:
         raise MeasureError("no band spans")
@@ -135,8 +136,14 @@ def covered_margin(spans, target=TARGET_MHZ):
     middle = 0.5 * (target[0] + target[1])
     for low, high in merged:
         if low <= middle <= high:
-            return min(target[0] - low, high - target[1])
-    return -0.5 * (target[1] - target[0])
+            return target[0] - low, high - target[1]
+    half = -0.5 * (target[1] - target[0])
+    return half, half
+
+
+def covered_margin(spans, target=TARGET_MHZ):
+    """Least margin (MHz) of the covered range beyond both target ends."""
+    return min(covered_ends(spans, target))
 
 
 def band_figures(curves, window=WINDOW, target=TARGET_MHZ):
@@ -160,8 +167,11 @@ def band_figures(curves, window=WINDOW, target=TARGET_MHZ):
         overlaps.append((high[b + 1] - low[b]) / step)
     kvco = {b: centre_kvco(*curves[b]) for b in bands}
     slopes = {b: window_slopes(*curves[b], window) for b in bands}
+    margin_low, margin_high = covered_ends([(low[b], high[b]) for b in bands], target)
     return {
-        "range_margin_mhz": covered_margin([(low[b], high[b]) for b in bands], target),
+        "range_margin_mhz": min(margin_low, margin_high),
+        "range_margin_low_mhz": margin_low,
+        "range_margin_high_mhz": margin_high,
         "overlap_steps": float(min(overlaps)),
         "overlap_pair": int(np.argmin(overlaps)),
         "step_min_mhz": float(min(steps)),
@@ -179,10 +189,16 @@ def combine(per_temp):
     if not per_temp:
         raise MeasureError("no temperatures")
     margin_temp = min(per_temp, key=lambda t: per_temp[t]["range_margin_mhz"])
+    low_temp = min(per_temp, key=lambda t: per_temp[t]["range_margin_low_mhz"])
+    high_temp = min(per_temp, key=lambda t: per_temp[t]["range_margin_high_mhz"])
     overlap_temp = min(per_temp, key=lambda t: per_temp[t]["overlap_steps"])
     return {
         "vco_range_margin_mhz": per_temp[margin_temp]["range_margin_mhz"],
         "range_margin_temp": margin_temp,
+        "range_margin_low_mhz": per_temp[low_temp]["range_margin_low_mhz"],
+        "range_margin_low_temp": low_temp,
+        "range_margin_high_mhz": per_temp[high_temp]["range_margin_high_mhz"],
+        "range_margin_high_temp": high_temp,
         "band_overlap_steps": per_temp[overlap_temp]["overlap_steps"],
         "overlap_temp": overlap_temp,
         "kvco_window_min": min(f["kvco_window_min"] for f in per_temp.values()),
@@ -426,7 +442,7 @@ def main(argv=None):
         title = (f"VCO tuning, schematic, corner {args.corner} at {setup.temp:g} C, "
                  f"run {Path(args.out).name} ({TUNE_DECK})")
         plot_tuning(figures, args.plot, float(setup.temp), title)
-    for name in ("vco_range_margin_mhz", "band_overlap_steps", "kvco_window_min", "kvco_window_max",
+    for name in ("vco_range_margin_mhz", "range_margin_low_mhz", "range_margin_high_mhz", "band_overlap_steps", "kvco_window_min", "kvco_window_max",
                  "vce_peak_max_v", "vbc_peak_max_v", "vco_current_ma", "buf_current_ma", "analysis_s_total"):
         print(f"{name} = {figures[name]:.4g}")
     for band, kvco in figures["kvco_mhz_per_v"].items():
