@@ -69,6 +69,20 @@ def test_gap_inside_target_gives_negative_margin():
     assert vco.covered_margin([(2020, 2060), (1940, 2030)]) == pytest.approx(10)
 
 
+def test_end_margins_of_one_band():
+    levels = np.array(vco.LEVELS)
+    freq = 2020 + 25 * (levels - 0.8)
+    # 2020 at 0.8 V and 2060 at 2.4 V
+    below, above = vco.end_margins(levels, freq)
+    assert below == pytest.approx(-70)
+    assert above == pytest.approx(10)
+    below, above = vco.end_margins(levels, freq - 100)
+    assert below == pytest.approx(30)
+    assert above == pytest.approx(-90)
+    with pytest.raises(vco.MeasureError):
+        vco.end_margins(levels, freq[::-1])
+
+
 def test_each_end_keeps_its_own_margin():
     assert vco.covered_ends([(1940, 2030), (2020, 2075)]) == pytest.approx((10, 25))
     assert vco.covered_ends([(2020, 2075), (1925, 2030)]) == pytest.approx((25, 25))

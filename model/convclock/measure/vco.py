@@ -118,6 +118,15 @@ def centre_kvco(levels, freq, centre=CENTRE, half=0.4):
     return (frequency_at(levels, freq, centre + half) - frequency_at(levels, freq, centre - half)) / (2 * half)
 
 
+def end_margins(levels, freq, window=WINDOW, target=TARGET_MHZ):
+    """One band's reach (MHz) below the target's low end and above its high end over the window."""
+    low = frequency_at(levels, freq, window[0])
+    high = frequency_at(levels, freq, window[1])
+    if high <= low:
+        raise MeasureError(f"frequency falls over the window, {low:.1f} to {high:.1f} MHz")
+    return target[0] - low, high - target[1]
+
+
 def covered_ends(spans, target=TARGET_MHZ):
     """Margins (MHz) of the covered range below the target's low end and above its high end.
 
@@ -254,6 +263,31 @@ def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
     figures = collect(setup, folder, bands, temps)
     figures["cpu_s"] = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
     figures["wall_s"] = time.time() - start
+    return figures
+
+
+def band_run(setup, folder, band, temp):
+    """One band at one temperature: its curve, the reach at each end of the window and the pair's stress."""
+    params = {"tfirst": f"{FIRST_S * 1e9:g}n", "tseg": f"{SEGMENT_S * 1e9:g}n", "band": band}
+    result = spice.run(TUNE_DECK, folder, setup, params, temp)
+    levels, freq = tuning_curve(result.table(WAVE_FILE))
+    below, above = end_margins(levels, freq)
+    stress = pair_stress({(temp, band): result.figures})
+    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "pre_current_ma",
+                                               "tank_swing_v", "buf_swing_v")}
+    figures.update({
+        "corner": setup.corner,
+        "temp": temp,
+        "band": band,
+        "levels": list(levels),
+        "freq_mhz": freq.round(3).tolist(),
+        "reach_below_low_mhz": below,
+        "reach_above_high_mhz": above,
+        "kvco_window_mhz_per_v": window_slopes(levels, freq).round(2).tolist(),
+        "vce_peak_max_v": stress["vce_peak_max_v"],
+        "vbc_peak_max_v": stress["vbc_peak_max_v"],
+        "analysis_s": analysis_seconds(result.log),
+    })
     return figures
 
 
@@ -430,9 +464,21 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--plot", help="PNG of the curves at the corner's own temperature")
     parser.add_argument("--collect", action="store_true", help="read the finished runs in --out, run nothing")
+    parser.add_argument("--band", type=int, help="run this band alone, at --temp")
+    parser.add_argument("--temp", type=float, help="temperature of the --band run")
     args = parser.parse_args(argv)
 
     setup = spice.Setup.from_environment(args.corner, CELLS)
+    if args.band is not None:
+        if args.temp is None:
+            parser.error("--band wants --temp")
+        figures = band_run(setup, args.out, args.band, args.temp)
+        Path(args.out, "band.json").write_text(json.dumps(figures, indent=1))
+        for name in ("reach_below_low_mhz", "reach_above_high_mhz", "vce_peak_max_v", "vbc_peak_max_v",
+                     "tank_swing_v", "vco_current_ma", "pre_current_ma", "analysis_s"):
+            print(f"{name} = {figures[name]:.4g}")
+        print("freq_mhz = " + " ".join(f"{value:.2f}" for value in figures["freq_mhz"]))
+        return
     figures = collect(setup, args.out) if args.collect else tune(setup, args.out, args.jobs)
     record = Path(args.out, "figures.json")
     record.write_text(json.dumps(figures, indent=1, default=str))
