@@ -163,9 +163,17 @@ case S3 (slew-tt, step 0111 to 1000, schematic) went from 10 to 90 % in 0.16 µs
 gate rose at about 1 V/µs, so that region is roughly 0.2 V wide. For an 8 µs frequency ramp
 the slope must be about 0.025 V/µs, which is 0.1 µA into 4 pF. The full swing then takes about
 130 µs, and a falling gate spends most of that before its frequency starts to move. The
-tracker waits out the full swing (about 14000 reference cycles on this estimate), which at
-5 °C/ms is 0.7 °C and moves vtune by a few millivolts. The slew bench's measured time sets
-the wait.
+tracker waits out the full swing, which at 5 °C/ms is under 1 °C and moves vtune by a few
+millivolts. The slew bench's measured time sets the wait.
+
+That single tt figure does not hold over corners. The current goes as 1/R of rppd and the
+gate capacitor follows cap_cmim, so the slope is 1.25 times the tt value at ff -40 °C and
+0.81 times at ss 125 °C. Small-signal runs put the unit's 10 to 90 % capacitance change over
+0.309 V at tt, 0.225 V at ff -40 °C and 0.445 V at ss 125 °C. The slope current is therefore
+sized at ff -40 °C, where the step is fastest, with the slew limit of each corner taken from
+the drift model on that corner's measured frequency against time. The full gate swing is
+longest at ss 125 °C (about 154 µs at 0.1 µA into 4 pF), so the tracker waits at least 15500
+reference cycles, and we use 16384.
 
 A unit at the middle of its turn-on region adds loss. Its two 0.137 pF halves in series with
 the switch at 1/ωC look like about 2.3 kΩ across the tank, against the coil's 276 Ω, so the
@@ -222,10 +230,12 @@ and 1.12 steps at tt, ss and ff (runs tune2-tt, tune2-ss and tune2-ff, schematic
 -40 and 125 °C). The thermometer bank keeps the tank, but the benches and the cell add
 capacitance: the prescaler's input followers instead of 40 fF, estimated wires of 10 to 20 fF
 between the tank and each block and 3 to 5 fF on each net inside the cell, and the longer bank
-wiring. We expect 60 to 100 fF a side more, which moves every band down by 9 to 16 MHz. Left
-alone, that would cut the ss margin at the top of the range to between 7 and 14 MHz. We take
-about 40 fF out of the fixed differential capacitor (40.1 µm to 39.75 µm square) to centre the
-range again, so the ss top and the ff bottom each keep near 29 MHz. The overlap targets are
+wiring. We expected 60 to 100 fF a side more, but band 0 with the binary bank moved down by only
+26 to 31 fF a side once the loads were in (see the note on the prescaler load and the pair's
+breakdown). A capacitor between tp and tn counts twice on each side, so the fixed capacitor
+was cut by the measured load and 37 fF more, taken as half of that between the nodes
+(40.1 µm to 39.82 µm square, 33.6 fF). The ss top and the ff bottom then keep 30.0 and
+29.2 MHz. The overlap targets are
 at least 0.6 steps at every corner and temperature end.
 
 ## Benches
@@ -243,5 +253,5 @@ cells/lf.spice takes the values above, and the model's filter is taken from it a
 cells/vco_core.spice gets the thermometer bank with its decoder and slew drivers, the varactor
 bias, the base bias and the estimated wire capacitors. The VCO benches and
 model/convclock/measure/vco.py gain the loads and figures in the table above, with tests.
-The tracker's wait after a step must cover the measured full gate swing, which is about
-14000 reference cycles on this estimate.
+The tracker's wait after a step must cover the measured full gate swing at ss 125 °C, at
+least 15500 reference cycles on this estimate.
