@@ -231,8 +231,8 @@ and 1.12 steps at tt, ss and ff (runs tune2-tt, tune2-ss and tune2-ff, schematic
 capacitance: the prescaler's input followers instead of 40 fF, estimated wires of 10 to 20 fF
 between the tank and each block and 3 to 5 fF on each net inside the cell, and the longer bank
 wiring. We expected 60 to 100 fF a side more, but band 0 with the binary bank moved down by only
-26 to 31 fF a side once the loads were in (see the note on the prescaler load and the pair's
-breakdown). A capacitor between tp and tn counts twice on each side, so the fixed capacitor
+26 to 31 fF a side once the loads were in, on a trial copy of the cell run on the bounding
+bands only. A capacitor between tp and tn counts twice on each side, so the fixed capacitor
 was cut by the measured load and 37 fF more, taken as half of that between the nodes
 (40.1 µm to 39.82 µm square, 33.6 fF). The ss top and the ff bottom then keep 30.0 and
 29.2 MHz. The overlap targets are
@@ -255,3 +255,12 @@ bias, the base bias and the estimated wire capacitors. The VCO benches and
 model/convclock/measure/vco.py gain the loads and figures in the table above, with tests.
 The tracker's wait after a step must cover the measured full gate swing at ss 125 °C, at
 least 15500 reference cycles on this estimate.
+
+## Where this stands
+
+The filter is in cells/lf.spice and the model reads it at every corner. The VCO's loads, base
+bias and recentred cut were run on a trial copy of the cell at the bands and temperatures that
+bound the rows (ss top 30.0 MHz of margin, ff bottom 29.2 MHz, overlap 0.84 steps or more on
+bands 0/1 and 7/8 at ss 125 °C, peak Vce 1.441 V at ff -40 °C). They are not in
+cells/vco_core.spice yet. The prescaler on the tank makes each tuning run 1.7 to 2.8 times
+longer, and the whole sweep has not been run with it. The thermometer bank is not built.
