@@ -214,6 +214,8 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
         curves[temp] = {band: [2050.0 - 22.0 * band + shift + 30.0 * (v - 1.6) for v in LEVELS]
                         for band in range(4)}
     vco = {"vco_range_margin_mhz": 50.0, "band_overlap_steps": 0.9, "kvco_window_min": 30.0,
+           "range_margin_low_mhz": 50.0, "range_margin_high_mhz": 60.0, "vce_peak_max_v": 1.4,
+           "vbc_peak_max_v": 0.1,
            "kvco_window_max": 30.0, "vco_current_ma": 3.9, "buf_current_ma": 3.9,
            "curves": curves}
     pump = {"icp_up_ua": 500.0, "icp_dn_ua": 505.0, "ibleed_ua": 80.0, "icp_r1_v": 4.0,

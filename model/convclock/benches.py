@@ -251,6 +251,10 @@ def blocks(setup, folder, jobs):
     figures = {
         "vco_range_margin_mhz": vco_figures["vco_range_margin_mhz"],
         "band_overlap_steps": vco_figures["band_overlap_steps"],
+        "range_margin_low_mhz": vco_figures["range_margin_low_mhz"],
+        "range_margin_high_mhz": vco_figures["range_margin_high_mhz"],
+        "vce_peak_max_v": vco_figures["vce_peak_max_v"],
+        "vbc_peak_max_v": vco_figures["vbc_peak_max_v"],
         "kvco_window_min_mhz_per_v": vco_figures["kvco_window_min"],
         "kvco_window_max_mhz_per_v": vco_figures["kvco_window_max"],
         "vco_current_ma": vco_figures["vco_current_ma"],
