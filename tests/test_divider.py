@@ -68,14 +68,12 @@ def test_wrong_modulus_is_caught():
     assert not divider.analyse(table, 19, VDD, periods=4)["count_ok"]
 
 
-def fake(modulus, delay, ok=True, current=4e-3, vbc_pre=-0.1, vbc_c2c=-0.2, vbc_tail=-0.3,
-         seconds=100.0):
+def fake(modulus, delay, ok=True, current=4e-3, vbc_pre=-0.1, vbc_c2c=-0.2, vbc_tail=-0.3):
     return {"modulus": modulus, "counts": [modulus] * 4, "count_ok": ok, "delay": delay,
             "delay_min": delay - 1e-12, "delay_max": delay + 1e-12, "current": current,
             "vbc": {"prescaler": (vbc_pre, f"prescaler_xq{modulus}"),
                     "cml2cmos": (vbc_c2c, f"cml2cmos_xq{modulus}"),
-                    "tail": (vbc_tail, f"prescaler_xqt{modulus}")},
-            "seconds": seconds}
+                    "tail": (vbc_tail, f"prescaler_xqt{modulus}")}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -88,7 +86,6 @@ def test_figures_pick_worst_in_either_order(order):
     assert found["divider_vbc_tail_v"] == pytest.approx(0.8)
     # the tails are listed but the judged figure is the pairs'
     assert found["divider_vbc_max_v"] == pytest.approx(0.05)
-    assert found["divider_analysis_s"] == pytest.approx(200.0)
     assert divider.worst_devices(results) == {"prescaler": "prescaler_xq16",
                                               "cml2cmos": "cml2cmos_xq17",
                                               "tail": "prescaler_xqt16"}
@@ -218,12 +215,6 @@ def test_worst_vbc_missing_or_not_finite_fails():
                            "vbc_cml2cmos_xqp": 0.0, "vbc_prescaler_xqt": 0.1}, DEVICES)
     with pytest.raises(divider.MeasureError):
         divider.worst_vbc({"vbc_prescaler_xqa": 0.1, "vbc_prescaler_xqb": 0.1}, DEVICES[:2])
-
-
-def test_analysis_seconds_read_and_missing():
-    assert divider.analysis_seconds("x\nTotal analysis time (seconds) = 158.559\n") == 158.559
-    with pytest.raises(divider.MeasureError):
-        divider.analysis_seconds("Total elapsed time (seconds) = 3\n")
 
 
 def test_tank_params_amplitude_is_half_the_swing():

@@ -1,7 +1,6 @@
 """Multi-modulus divider: cycle counts, input-to-div delay and current from bench/divider.sp."""
 
 import math
-import re
 
 import numpy as np
 
@@ -208,13 +207,6 @@ def worst_vbc(figures, devices):
     return worst
 
 
-def analysis_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    if not found:
-        raise MeasureError("no analysis time in the log")
-    return float(found[-1])
-
-
 def analyse(rows, modulus, vdd, periods):
     """Counts, delays and current over the last `periods` output periods of one run."""
     table = np.asarray(rows, dtype=float)
@@ -256,7 +248,6 @@ def figures(results):
     for group in GROUPS:
         out[f"divider_vbc_{group}_v"] = max(item["vbc"][group][0] for item in results)
     out["divider_vbc_max_v"] = max(out[f"divider_vbc_{cell}_v"] for cell in CML_CELLS)
-    out["divider_analysis_s"] = float(sum(item["seconds"] for item in results))
     return out
 
 
@@ -309,7 +300,6 @@ def divider(setup, folder, jobs, fin=2.3e9, swing=LEAST_SWING, moduli=MODULI, pe
     for modulus, run in sorted(runs.items()):
         item = analyse(run.table("divider.txt"), modulus, setup.vdd, periods)
         item["vbc"] = worst_vbc(run.figures, devices)
-        item["seconds"] = analysis_seconds(run.log)
         results.append(item)
     return figures(results), results
 
