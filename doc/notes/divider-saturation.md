@@ -34,6 +34,7 @@ through 140 ohm, moduli 16 to 24). The largest Vbc over the second half of every
 |---|---|---|---|---|
 | tt, 27 C | -0.35 V | +0.41 V | +0.86 V | build/final/tt |
 | ss, 125 C | -0.24 V | +0.37 V | +0.80 V | build/final/ss |
+| ff, -40 C | -0.44 V | +0.44 V | +0.88 V | build/final/ff |
 
 The cml2cmos pair now stays out of saturation. The prescaler's pairs do not, and the flat
 current does not help them. Every upper-level pair of a latch or gate takes its base from a

@@ -7,7 +7,8 @@ With the estimated wire loads, the tank drive (0.39 V peak to peak on each side 
 divider bench at ss (build/final/ss, 2.3 GHz) counted every modulus exactly except N = 21,
 where the periods alternated 25, 17, 25, 17. The div edges themselves alternate between 17.4
 and 24.6 input cycles apart, so this is the divider and not the measurement. The same version
-counted every modulus exactly at tt (build/final/tt).
+counted every modulus exactly at tt (build/final/tt, delay 1219 ps) and at ff (build/final/ff,
+delay 964 ps).
 
 ## Cause
 
