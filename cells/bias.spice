@@ -1,4 +1,4 @@
-* bias: hv beta multiplier, npn bandgap current for the pump and the CML tails, reference taps
+* bias: hv beta multiplier, npn bandgap current for the pump, reference taps
 .subckt bias vdd vss en ib_cp ib_bleed ib_vco ib_buf ib_pre ib_c2c ib_cmp vmid vlo vhi vvar
 
 * enable
@@ -58,13 +58,12 @@ xn12 vg st2 vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $
 xp13 ib_cp vg vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 units, 50 uA
 xp14 ib_bleed vg vdd vdd sg13_hv_pmos w=6u l=2u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 units, 20 uA
 xp15 vhi vg vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 unit, 10 uA
-* The CML tails take the flat current, which goes as 1/R of rppd, so their I R swings hold over corners.
-xp18 ib_pre vg vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
-xp19 ib_c2c vg vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 units, 50 uA
 
 * beta outputs
 xp16 ib_vco vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
 xp17 ib_buf vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units
+xp18 ib_pre vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units
+xp19 ib_c2c vbp vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 units
 xp20 ib_cmp vbp vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 unit
 
 * tap string, 10 uA of the flat current
@@ -75,13 +74,4 @@ xs3 vhi vmid vss rppd w=0.5u l=158.3u $ 80 k
 * vvar = vdd * Rl / (Rl + xs4), with Rl the vco's 60 k slice ladder, so it tracks vdd
 xp24 vv1 enb vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ about 100 ohm in series with xs4
 xs4 vvar vv1 vss rppd w=0.5u l=13.36u $ about 7 k, 2.95 V at 3.3 V
-* wire estimates
-Cwvbp vbp vss 5f
-Cwvbn vbn vss 4f
-Cwvg vg vss 5f
-Cwa a vss 3f
-Cwb b vss 3f
-Cwaf af vss 3f
-Cwbf bf vss 3f
-
 .ends bias

@@ -2,24 +2,24 @@
 .subckt cml2cmos vdd vss inp inn out ib
 
 * bias mirror
-XMref ib ib vss vss sg13_hv_nmos w=4.0u l=1.0u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2x Lmin and more for matching, wide for a low tail Vdsat
+XMref ib ib vss vss sg13_hv_nmos w=2.0u l=1.0u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2x Lmin and more for matching
 
-* followers with a 0.9 V shift so the pair below stays out of saturation hot
+* followers with a 0.5 V shift so the pair below stays out of saturation
 XQfp vdd inp efp vss npn13G2 Nx=1
-XRsp efp esp vss rppd w=0.5u l=34u  $ 18 k at 50 uA
+XRsp efp esp vss rppd w=0.5u l=19u  $ 10 k at 50 uA
 XCsp efp esp cap_cmim w=7u l=7u  $ speed-up
-XMtp esp ib vss vss sg13_hv_nmos w=4.0u l=1.0u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtp esp ib vss vss sg13_hv_nmos w=2.0u l=1.0u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQfn vdd inn efn vss npn13G2 Nx=1
-XRsn efn esn vss rppd w=0.5u l=34u  $ 18 k at 50 uA
+XRsn efn esn vss rppd w=0.5u l=19u  $ 10 k at 50 uA
 XCsn efn esn cap_cmim w=7u l=7u  $ speed-up
-XMtn esn ib vss vss sg13_hv_nmos w=4.0u l=1.0u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtn esn ib vss vss sg13_hv_nmos w=2.0u l=1.0u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pair with 1.4 V swing, enough to turn the PMOS stage fully on and off
+* pair with 1.5 V swing, enough to turn the PMOS stage fully on and off
 XQp c2n esp tail vss npn13G2 Nx=2
 XQn c2p esn tail vss npn13G2 Nx=2
-XRp vdd c2p vss rppd w=0.5u l=13.3u  $ 7 k
-XRn vdd c2n vss rppd w=0.5u l=13.3u  $ 7 k
-XMtail tail ib vss vss sg13_hv_nmos w=16.0u l=1.0u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 4x the reference, 200 uA
+XRp vdd c2p vss rppd w=0.5u l=14.3u  $ 7.5 k
+XRn vdd c2n vss rppd w=0.5u l=14.3u  $ 7.5 k
+XMtail tail ib vss vss sg13_hv_nmos w=8.0u l=1.0u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 4x the reference, 200 uA
 
 * PMOS pair into an NMOS mirror, rail-to-rail at mid
 XMp1 d1 c2n vdd vdd sg13_hv_pmos w=6.0u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide, only 1.5 V of gate drive
@@ -30,14 +30,5 @@ XMn2 mid d1 vss vss sg13_hv_nmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 * output driver
 XMoutp out mid vdd vdd sg13_hv_pmos w=3.0u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ drives two cells, the retiming flop and the counter
 XMoutn out mid vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
-* wire estimates
-Cwesp esp vss 3f
-Cwesn esn vss 3f
-Cwc2p c2p vss 4f
-Cwc2n c2n vss 4f
-Cwd1 d1 vss 3f
-Cwmid mid vss 3f
-Cwout out vss 4f
 
 .ends cml2cmos

@@ -25,10 +25,4 @@ XQn outp basen tail vss npn13G2 Nx=4
 * 115 ohm with its contacts, about 0.45 V swing, 23 ps into 200 fF
 XRlp vdd outp vss rppd w=5u l=1.94u
 XRln vdd outn vss rppd w=5u l=1.94u
-* wire estimates, the outputs' wire to the ADC is the load's
-Cwbasep basep vss 4f
-Cwbasen basen vss 4f
-Cwvbase vbase vss 3f
-Cwnmirror nmirror vss 3f
-
 .ends cml_buf

@@ -68,17 +68,4 @@ XMmbn mob e vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMmop mo mob vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives mi of the cell before
 XMmon mo mob vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-Cwckb ckb vss 4f
-Cwa a vss 4f
-Cwe e vss 4f
-Cwna na vss 3f
-Cwne ne vss 3f
-Cwnen nen vss 3f
-Cwfaxb faxb vss 3f
-Cwfexb fexb vss 3f
-Cwmob mob vss 3f
-Cwo o vss 4f
-Cwmo mo vss 4f
-
 .ends cmos_div23

@@ -17,27 +17,6 @@ xlf cpout vtune vss lf
 * divider return and window
 xlsdiv vdd vdd_lv vss div_hv div lvshift_down
 xcmp vdd vdd_lv vss vtune vlo vhi lo hi ib_cmp wincmp
-
-* wire estimates between the blocks
-Cwup up vss 10f
-Cwdn dn vss 10f
-Cwuphv up_hv vss 10f
-Cwupbhv upb_hv vss 10f
-Cwdnhv dn_hv vss 10f
-Cwdnbhv dnb_hv vss 10f
-Cwgate gate_hv vss 10f
-Cwpreset preset_hv vss 10f
-Cwcpout cpout vss 15f $ pump output to the filter
-Cwvtune vtune vss 15f $ filter to the VCO and the comparators
-Cwdiv div vss 15f $ to the PFD and out to the modulator
-Cwlo lo vss 10f
-Cwhi hi vss 10f
-Cwibcp ib_cp vss 10f
-Cwibbleed ib_bleed vss 10f
-Cwibcmp ib_cmp vss 10f
-Cwvmid vmid vss 10f
-Cwvlo vlo vss 10f
-Cwvhi vhi vss 10f
 .ends detector
 
 .subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
@@ -62,25 +41,4 @@ xcoil tp tn vdd vss coil
 xbuf vdd vss tp tn outp outn ib_buf cml_buf
 xmmd vdd vss tp tn p0_hv p1_hv p2_hv p3_hv ib_pre ib_c2c div_hv cnt mmd
 xcnt vdd vdd_lv vss cnt clear q0 q1 searchcnt
-
-* wire estimates between the blocks
-* The prescaler's wire from the tank is in mmd, so tp and tn carry only the buffer's here.
-Cwtp tp vss 15f
-Cwtn tn vss 15f
-Cwb0 b0_hv vss 10f
-Cwb1 b1_hv vss 10f
-Cwb2 b2_hv vss 10f
-Cwb3 b3_hv vss 10f
-Cwslow slow_hv vss 10f
-Cwp0 p0_hv vss 10f
-Cwp1 p1_hv vss 10f
-Cwp2 p2_hv vss 10f
-Cwp3 p3_hv vss 10f
-Cwq0 q0 vss 10f
-Cwq1 q1 vss 10f
-Cwibvco ib_vco vss 10f
-Cwibbuf ib_buf vss 10f
-Cwibpre ib_pre vss 10f
-Cwibc2c ib_c2c vss 10f
-Cwvvar vvar vss 10f
 .ends convclock

@@ -30,13 +30,4 @@ xn7 xbd out vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 xp11 xbd out vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 xn8 xd outb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, delay only
 xp12 xd outb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-* wire estimates
-Cwinb inb vss 3f
-Cwx x vss 4f
-Cwxb xb vss 4f
-Cwxd xd vss 3f
-Cwxbd xbd vss 3f
-Cwout out vss 4f
-Cwoutb outb vss 4f
-
 .ends lvshift

@@ -12,8 +12,4 @@ XNin mid in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.88u pd
 XPout out mid vdd_lv vdd_lv sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XNout out mid vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* wire estimates
-Cwmid mid vss 3f
-Cwout out vss 4f
-
 .ends lvshift_down

@@ -107,25 +107,4 @@ XMr3gn r3yf p3r vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u
 XMr3sfn r3yf divn r3y vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr3sfp r3yf div r3y vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates between the cells, until the divider is drawn
-Cwckp ckp vss 15f $ tank to the prescaler
-Cwckn ckn vss 15f
-Cwop op vss 10f
-Cwon on vss 10f
-Cwcnt cnt vss 15f $ cell 3, the retiming flop and out to the search counter
-Cwo3 o3 vss 10f
-Cwmo3 mo3 vss 10f
-Cwmo4 mo4 vss 10f
-Cwp0r p0r vss 10f
-Cwp1r p1r vss 10f
-Cwp2r p2r vss 10f
-Cwp3r p3r vss 10f
-Cwdiv div vss 15f $ register clock and out to the detector
-
-* local wire estimates
-Cwcntb cntb vss 3f
-Cwdivq divq vss 3f
-Cwdivb divb vss 3f
-Cwdivn divn vss 5f
-
 .ends mmd

@@ -1,6 +1,17 @@
 * Two npn13G2 CML 2/3 cells, the first stages of the multi-modulus divider
 .subckt prescaler vdd vss ckp ckn p0 p1 mi op on mo ib
 
+* Each cell divides by 2, or by 3 once per cycle of mi when its p is high. Two
+* flip-flops on the cell clock's rising edge hold a+ = not(a or e and p) and
+* e+ = mi and a, so e (the cell's mo) is high for one clock cycle after a falls.
+* The next cell is clocked by the falling edge of a, which gives mi a whole output
+* cycle of setup.
+
+* Latches and gates use two-level series gating, data at the top level and the clock
+* or second input one base-emitter drop lower. Every tail is a 100 uA unit per emitter.
+
+* op and on are cell 2's a inverted, so op rises when a2 falls; mo is cell 1's e.
+
 * bias: 100 uA unit, tails scaled by emitter count and degeneration
 XQref ib nb teref vss npn13G2 Nx=1  $ diode side of the mirror, ib sits at 2 Vbe + 0.24 V
 XRref teref vss vss rppd w=0.5u l=4.5u  $ 2.4 k, 0.24 V degeneration for matching
@@ -190,50 +201,5 @@ XRlne2p vdd ne2p vss rppd w=0.5u l=5.6u
 XRlne2n vdd ne2n vss rppd w=0.5u l=5.6u
 XQtne2 tne2 nb tene2 vss npn13G2 Nx=1
 XRtne2 tene2 vss vss rppd w=0.5u l=4.5u
-
-* wire estimates, the whole group goes once the extracted netlist replaces this cell
-* 4 fF on cell 1's nets, 3 fF on cell 2's and the static lines, 5 fF on the clock and bias lines
-* that run the length of the cell
-Cwc1p c1p vss 5f
-Cwc1n c1n vss 5f
-Cwnb nb vss 5f
-Cwma1p ma1p vss 4f
-Cwma1n ma1n vss 4f
-Cwa1p a1p vss 4f
-Cwa1n a1n vss 4f
-Cwme1p me1p vss 4f
-Cwme1n me1n vss 4f
-Cwmo mo vss 4f
-Cwe1n e1n vss 4f
-Cwal1p al1p vss 5f
-Cwal1n al1n vss 5f
-Cws1p s1p vss 4f
-Cws1n s1n vss 4f
-Cwna1p na1p vss 4f
-Cwna1n na1n vss 4f
-Cwne1p ne1p vss 4f
-Cwne1n ne1n vss 4f
-Cwma2p ma2p vss 3f
-Cwma2n ma2n vss 3f
-Cwop op vss 3f
-Cwon on vss 3f
-Cwme2p me2p vss 3f
-Cwme2n me2n vss 3f
-Cwe2p e2p vss 3f
-Cwe2n e2n vss 3f
-Cwal2p al2p vss 3f
-Cwal2n al2n vss 3f
-Cws2p s2p vss 3f
-Cws2n s2n vss 3f
-Cwna2p na2p vss 3f
-Cwna2n na2n vss 3f
-Cwne2p ne2p vss 3f
-Cwne2n ne2n vss 3f
-Cwp0t p0t vss 3f
-Cwp0b p0b vss 3f
-Cwp1t p1t vss 3f
-Cwp1b p1b vss 3f
-Cwmit mit vss 3f
-Cwmib mib vss 3f
 
 .ends prescaler

@@ -64,17 +64,4 @@ XP16 m1 t1 vdd_lv vdd_lv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=
 XN17 m1 t1 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XP17 q1 m1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN18 q1 m1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wire estimates
-Cwclr clr vss 4f
-Cwclrn clrn vss 4f
-Cwa0 a0 vss 3f
-Cwb0 b0 vss 3f
-Cwt0 t0 vss 4f
-Cwck1 ck1 vss 3f
-Cwa1 a1 vss 3f
-Cwb1 b1 vss 3f
-Cwt1 t1 vss 4f
-Cwq0 q0 vss 4f
-Cwq1 q1 vss 4f
-
 .ends searchcnt

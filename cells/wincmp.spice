@@ -50,19 +50,4 @@ XPl12 lm ld vdd_lv vdd_lv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd
 XNl12 lm ld vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XPl13 lo lm vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNl13 lo lm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* wire estimates
-Cwpb pb vss 3f
-Cwha ha vss 3f
-Cwhb hb vss 3f
-Cwhc hc vss 3f
-Cwla la vss 3f
-Cwlb lb vss 3f
-Cwlc lc vss 3f
-Cwhd hd vss 3f
-Cwld ld vss 3f
-Cwhm hm vss 3f
-Cwlm lm vss 3f
-Cwhi hi vss 4f
-Cwlo lo vss 4f
-
 .ends wincmp

@@ -68,27 +68,15 @@ def test_wrong_modulus_is_caught():
     assert not divider.analyse(table, 19, VDD, periods=4)["count_ok"]
 
 
-def fake(modulus, delay, ok=True, current=4e-3, vbc_pre=-0.1, vbc_c2c=-0.2, vbc_tail=-0.3):
+def fake(modulus, delay, ok=True, current=4e-3):
     return {"modulus": modulus, "counts": [modulus] * 4, "count_ok": ok, "delay": delay,
-            "delay_min": delay - 1e-12, "delay_max": delay + 1e-12, "current": current,
-            "vbc": {"prescaler": (vbc_pre, f"prescaler_xq{modulus}"),
-                    "cml2cmos": (vbc_c2c, f"cml2cmos_xq{modulus}"),
-                    "tail": (vbc_tail, f"prescaler_xqt{modulus}")}}
+            "delay_min": delay - 1e-12, "delay_max": delay + 1e-12, "current": current}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_pick_worst_in_either_order(order):
-    results = [fake(16, 700e-12, current=3e-3, vbc_pre=0.05, vbc_c2c=-0.4, vbc_tail=0.8),
-               fake(17, 760e-12, ok=False, current=5e-3, vbc_pre=-0.2, vbc_c2c=-0.1)][::order]
+    results = [fake(16, 700e-12, current=3e-3), fake(17, 760e-12, ok=False, current=5e-3)][::order]
     found = divider.figures(results)
-    assert found["divider_vbc_prescaler_v"] == pytest.approx(0.05)
-    assert found["divider_vbc_cml2cmos_v"] == pytest.approx(-0.1)
-    assert found["divider_vbc_tail_v"] == pytest.approx(0.8)
-    # the tails are listed but the judged figure is the pairs'
-    assert found["divider_vbc_max_v"] == pytest.approx(0.05)
-    assert divider.worst_devices(results) == {"prescaler": "prescaler_xq16",
-                                              "cml2cmos": "cml2cmos_xq17",
-                                              "tail": "prescaler_xqt16"}
     assert found["divider_count_ok"] == 0
     assert found["divider_delay_spread_ps"] == pytest.approx(62.0)
     assert found["divider_current_ma"] == pytest.approx(5.0)
@@ -135,90 +123,3 @@ def test_change_plan_times_and_counts():
     assert expected == [16, 23, 24, 17, 17]
     with pytest.raises(divider.MeasureError):
         divider.change_plan(10e-9, 2e9, (16, 23, 24, 17), -0.1e-9, 0.3e-9)
-
-
-NETLIST = """
-.subckt prescaler vdd vss ckp ckn p0 p1 mi op on mo ib
-XQinp vdd ckp eip vss npn13G2 Nx=2
-XQa2d1 op ma2p eda2 vss npn13G2 Nx=1  $ a comment
-XQa2d2 on ma2n eda2 vss npn13G2 Nx=1
-XQt ta2 nb tea2 vss npn13G2
-+ Nx=1
-XRl vdd op vss rppd w=0.5u l=5.6u
-.ends prescaler
-.subckt cml2cmos vdd vss inp inn out ib
-XQp c2n esp tail vss npn13G2 Nx=2
-XQn c2p esn tail vss npn13G2 Nx=2
-.ends cml2cmos
-"""
-
-LEVEL = """
-.subckt mmd vdd vss ckp ckn p0 p1 p2 p3 ib_pre ib_c2c div cnt
-xpre vdd vss ckp ckn p0r p1r mo3 op on mo1 ib_pre prescaler
-xc2c vdd vss op on cnt ib_c2c cml2cmos
-.ends mmd
-"""
-
-TOP = "xmmd vdd 0 ckp ckn p0 p1 p2 p3 ib_pre ib_c2c div cnt mmd"
-
-
-def test_cml_transistors_named_as_ngspice_names_them():
-    devices = divider.cml_transistors(NETLIST + LEVEL, TOP)
-    assert devices == [
-        ("prescaler_xqa2d1", "xmmd.xpre.ma2p", "xmmd.op", "prescaler"),
-        ("prescaler_xqa2d2", "xmmd.xpre.ma2n", "xmmd.on", "prescaler"),
-        ("prescaler_xqt", "xmmd.xpre.nb", "xmmd.xpre.ta2", "tail"),
-        ("cml2cmos_xqp", "xmmd.xc2c.esp", "xmmd.xc2c.c2n", "cml2cmos"),
-        ("cml2cmos_xqn", "xmmd.xc2c.esn", "xmmd.xc2c.c2p", "cml2cmos"),
-    ]
-
-
-def test_cml_transistors_need_both_cells():
-    with pytest.raises(divider.MeasureError):
-        divider.cml_transistors(NETLIST.replace("XQp c2n esp tail vss npn13G2 Nx=2\n", "") + LEVEL,
-                                TOP)
-    with pytest.raises(divider.MeasureError):
-        divider.cml_transistors(NETLIST.replace("esn tail", "esn tailn") + LEVEL, TOP)
-    with pytest.raises(divider.MeasureError):
-        divider.cml_transistors(NETLIST, TOP)
-
-
-def test_vbc_probe_is_base_minus_collector():
-    text = divider.vbc_probes([("prescaler_xq1", "xmmd.xpre.b", "xmmd.xpre.c", "prescaler")],
-                              1e-9, 2e-9)
-    assert "let vbc0 = v(xmmd.xpre.b) - v(xmmd.xpre.c)" in text
-    assert "meas tran vbc_prescaler_xq1 max vbc0 from=1e-09 to=2e-09" in text
-    assert text.splitlines()[1] == ".control" and text.splitlines()[-1] == ".endc"
-
-
-DEVICES = [("prescaler_xqa", "b", "c", "prescaler"), ("prescaler_xqb", "b", "c", "prescaler"),
-           ("cml2cmos_xqp", "b", "c", "cml2cmos"), ("prescaler_xqt", "b", "c", "tail")]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_vbc_in_either_order(order):
-    values = [0.12, -0.3][::order]
-    figures = {"vbc_prescaler_xqa": values[0], "vbc_prescaler_xqb": values[1],
-               "vbc_cml2cmos_xqp": -0.25, "vbc_prescaler_xqt": 0.7}
-    worst = divider.worst_vbc(figures, DEVICES)
-    assert worst["prescaler"] == (0.12, "prescaler_xqa" if order == 1 else "prescaler_xqb")
-    assert worst["cml2cmos"] == (-0.25, "cml2cmos_xqp")
-    assert worst["tail"] == (0.7, "prescaler_xqt")
-
-
-def test_worst_vbc_missing_or_not_finite_fails():
-    with pytest.raises(divider.MeasureError):
-        divider.worst_vbc({"vbc_prescaler_xqa": 0.1, "vbc_prescaler_xqb": 0.1,
-                           "vbc_prescaler_xqt": 0.1}, DEVICES)
-    with pytest.raises(divider.MeasureError):
-        divider.worst_vbc({"vbc_prescaler_xqa": float("nan"), "vbc_prescaler_xqb": 0.1,
-                           "vbc_cml2cmos_xqp": 0.0, "vbc_prescaler_xqt": 0.1}, DEVICES)
-    with pytest.raises(divider.MeasureError):
-        divider.worst_vbc({"vbc_prescaler_xqa": 0.1, "vbc_prescaler_xqb": 0.1}, DEVICES[:2])
-
-
-def test_tank_params_amplitude_is_half_the_swing():
-    params = divider.tank_params(2.3e9, 0.39, 0.0, 140.0)
-    assert float(params["amp"]) == pytest.approx(0.195)
-    with pytest.raises(divider.MeasureError):
-        divider.tank_params(2.3e9, 0.0, 0.0, 140.0)

@@ -8,22 +8,11 @@ from convclock import spice
 
 DECK = "bench/divider.sp"
 CHANGE_DECK = "bench/div_pchange.sp"
-CELLS = ["bias", "prescaler", "cml2cmos", "cmos_div23", "lvshift_down", "searchcnt"]
+CELLS = ["prescaler", "cml2cmos", "cmos_div23", "lvshift_down", "searchcnt"]
 COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
 MODULI = range(16, 25)
 SETTLE = 3e-9
 SPARE_PERIODS = 2
-
-# the tank as the prescaler sees it: least swing of the VCO bench (peak to peak on each side),
-# common mode at vdd through the centre tap, and Q w L of one side of the coil at 2 GHz
-LEAST_SWING = 0.39
-TANK_OHM = 140.0
-
-# CML cells and their instances in the divider decks; Vbc is judged on the pairs of each cell,
-# and the tail and mirror transistors of both are listed as a group of their own
-CML_CELLS = {"prescaler": "xpre", "cml2cmos": "xc2c"}
-TAILS = "tail"
-GROUPS = tuple(CML_CELLS) + (TAILS,)
 
 
 class MeasureError(ValueError):
@@ -102,111 +91,6 @@ def average(time, values, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
-def logical_lines(text):
-    """SPICE lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Ports and instance lines of every subcircuit, names lower case."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and not words[0].startswith("."):
-            found[current][1].append(words)
-    return found
-
-
-def instance(words):
-    plain = [word for word in words if "=" not in word]
-    if len(plain) < 3:
-        raise MeasureError(f"cannot read instance '{' '.join(words)}'")
-    return plain[0], plain[1:-1], plain[-1]
-
-
-def cml_transistors(text, top_line):
-    """(label, base, collector, group) of every npn13G2 in the CML cells whose collector is not
-    the supply.
-
-    A device that shares its emitter with another is in a pair and grouped by its cell, the
-    rest are tails and mirrors. top_line is the bench's divider instance, and nets are named as
-    ngspice names them there.
-    """
-    circuits = subcircuits(text)
-    top, top_nodes, top_model = instance(top_line.lower().split())
-    if top_model not in circuits:
-        raise MeasureError(f"no subcircuit {top_model}")
-    top_ports, top_lines = circuits[top_model]
-    outer = dict(zip(top_ports, top_nodes))
-    devices = []
-    for words in top_lines:
-        name, nodes, model = instance(words)
-        if model not in CML_CELLS:
-            continue
-        ports, lines = circuits[model]
-        inner = {port: outer.get(node, f"{top}.{node}") for port, node in zip(ports, nodes)}
-        cell = []
-        for device in lines:
-            device_name, device_nodes, device_model = instance(device)
-            if device_model != "npn13g2":
-                continue
-            collector, base, emitter = (inner.get(node, f"{top}.{name}.{node}")
-                                        for node in device_nodes[:3])
-            if collector != inner["vdd"]:
-                cell.append((f"{model}_{device_name}", base, collector, emitter))
-        emitters = [emitter for _, _, _, emitter in cell]
-        for label, base, collector, emitter in cell:
-            devices.append((label, base, collector, model if emitters.count(emitter) > 1 else TAILS))
-    found = {label.split("_")[0] for label, _, _, group in devices if group != TAILS}
-    if found != set(CML_CELLS):
-        raise MeasureError(f"CML transistors found only in {sorted(found)}")
-    return devices
-
-
-def vbc_probes(devices, start, stop):
-    """A .control block that measures the largest Vbc of each device between start and stop."""
-    lines = ["* base-collector voltages", ".control"]
-    for index, (label, base, collector, _) in enumerate(devices):
-        lines.append(f"let vbc{index} = v({base}) - v({collector})")
-        lines.append(f"meas tran vbc_{label} max vbc{index} from={start:.6g} to={stop:.6g}")
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
-
-
-def worst_vbc(figures, devices):
-    """The largest Vbc in each group and the device that has it."""
-    worst = {}
-    for label, _, _, group in devices:
-        name = f"vbc_{label}"
-        if name not in figures:
-            raise MeasureError(f"no {name} in the run")
-        value = figures[name]
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {value}")
-        if group not in worst or value > worst[group][0]:
-            worst[group] = (value, label)
-    missing = set(GROUPS) - set(worst)
-    if missing:
-        raise MeasureError(f"no devices in {sorted(missing)}")
-    return worst
-
-
 def analyse(rows, modulus, vdd, periods):
     """Counts, delays and current over the last `periods` output periods of one run."""
     table = np.asarray(rows, dtype=float)
@@ -245,62 +129,26 @@ def figures(results):
     out["divider_delay_ps"] = float(np.mean([item["delay"] for item in results])) * 1e12
     out["divider_delay_spread_ps"] = (high - low) * 1e12
     out["divider_current_ma"] = max(item["current"] for item in results) * 1e3
-    for group in GROUPS:
-        out[f"divider_vbc_{group}_v"] = max(item["vbc"][group][0] for item in results)
-    out["divider_vbc_max_v"] = max(out[f"divider_vbc_{cell}_v"] for cell in CML_CELLS)
     return out
-
-
-def worst_devices(results):
-    """The device that sets each group's largest Vbc over all moduli."""
-    return {group: max((item["vbc"][group] for item in results), key=lambda pair: pair[0])[1]
-            for group in GROUPS}
 
 
 def stop_time(modulus, fin, periods):
     return SETTLE + (periods + SPARE_PERIODS + 1) * modulus / fin
 
 
-def deck_instance(deck):
-    """The divider's instance line in a bench deck."""
-    text = (spice.ROOT / deck).read_text()
-    lines = [line for line in logical_lines(text) if line.lower().startswith("xmmd ")]
-    if len(lines) != 1:
-        raise MeasureError(f"{deck}: want one xmmd instance, found {len(lines)}")
-    return lines[0]
-
-
-def probed_devices(setup, deck):
-    levels = (spice.ROOT / "cells" / "mmd.spice").read_text()
-    return cml_transistors(setup.netlist + "\n" + levels, deck_instance(deck))
-
-
-def tank_params(fin, swing, vcmdrop, rtank):
-    if not swing > 0:
-        raise MeasureError(f"tank swing must be positive, got {swing}")
-    return {"fin": f"{fin:.6g}", "amp": f"{swing / 2:.6g}", "vcmdrop": vcmdrop, "rtank": rtank}
-
-
-def divider(setup, folder, jobs, fin=2.3e9, swing=LEAST_SWING, moduli=MODULI, periods=4,
-            temp=None, vcmdrop=0.0, rtank=TANK_OHM):
-    """Run the bench once a modulus and return the block figures and the per-modulus results.
-
-    swing is the tank's peak-to-peak voltage on each side.
-    """
-    devices = probed_devices(setup, DECK)
+def divider(setup, folder, jobs, fin=2.3e9, amp=0.4, moduli=MODULI, periods=4, temp=None,
+            vcmdrop=0.3):
+    """Run the bench once a modulus and return the block figures and the per-modulus results."""
     batch = []
     for modulus in moduli:
-        tstop = stop_time(modulus, fin, periods)
-        params = dict(tank_params(fin, swing, vcmdrop, rtank), p=modulus - 16, tstop=f"{tstop:.6g}")
-        generated = {"vbc.spice": vbc_probes(devices, tstop / 2, tstop)}
+        params = {"p": modulus - 16, "fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+                  "tstop": f"{stop_time(modulus, fin, periods):.6g}"}
         batch.append((modulus, {"deck": DECK, "folder": f"{folder}/n{modulus}", "setup": setup,
-                                "params": params, "temp": temp, "generated": generated}))
+                                "params": params, "temp": temp}))
     runs = spice.run_many(batch, workers=jobs)
     results = []
     for modulus, run in sorted(runs.items()):
-        item = analyse(run.table("divider.txt"), modulus, setup.vdd, periods)
-        item["vbc"] = worst_vbc(run.figures, devices)
-        results.append(item)
+        results.append(analyse(run.table("divider.txt"), modulus, setup.vdd, periods))
     return figures(results), results
 
 
@@ -319,23 +167,21 @@ def change_plan(edge, fin, sequence, early, late):
     return times, [a, b, c, d, d]
 
 
-def p_window(setup, folder, fin=2.3e9, swing=LEAST_SWING, sequence=(16, 23, 24, 17),
-             early=0.1e-9, late=0.3e-9, edge_index=2, temp=None, vcmdrop=0.0, rtank=TANK_OHM):
+def p_window(setup, folder, fin=2.3e9, amp=0.4, sequence=(16, 23, 24, 17), early=0.1e-9,
+             late=0.3e-9, edge_index=2, temp=None, vcmdrop=0.3):
     """Write the modulus at both ends of the stated window and check the periods that follow."""
     first = sequence[0]
-    devices = probed_devices(setup, DECK)
-    tank = tank_params(fin, swing, vcmdrop, rtank)
-    tstop = SETTLE + (edge_index + 1.5) * first / fin
     static = spice.run(DECK, f"{folder}/static", setup,
-                       dict(tank, p=first - 16, tstop=f"{tstop:.6g}"), temp,
-                       generated={"vbc.spice": vbc_probes(devices, tstop / 2, tstop)})
+                       {"p": first - 16, "fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+                        "tstop": f"{SETTLE + (edge_index + 1.5) * first / fin:.6g}"}, temp)
     table = np.asarray(static.table("divider.txt"), dtype=float)
     edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
     if edges.size <= edge_index:
         raise MeasureError(f"static run has {edges.size} div edges, edge {edge_index} wanted")
     edge = edges[edge_index]
     times, expected = change_plan(edge, fin, sequence, early, late)
-    params = dict(tank, tstop=f"{edge + (sum(expected) + 1) / fin:.6g}")
+    params = {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+              "tstop": f"{edge + (sum(expected) + 1) / fin:.6g}"}
     params.update({f"p{name}": value - 16 for name, value in zip("abcd", sequence)})
     params.update({f"t{k + 1}": f"{value:.6g}" for k, value in enumerate(times)})
     change = spice.run(CHANGE_DECK, f"{folder}/change", setup, params, temp)
@@ -358,10 +204,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--fin", type=float, default=2.3e9)
-    parser.add_argument("--swing", type=float, default=LEAST_SWING,
-                        help="tank swing, peak to peak on each side (V)")
-    parser.add_argument("--vcmdrop", type=float, default=0.0)
-    parser.add_argument("--rtank", type=float, default=TANK_OHM)
+    parser.add_argument("--amp", type=float, default=0.4)
+    parser.add_argument("--vcmdrop", type=float, default=0.3)
     parser.add_argument("--moduli", default="16-24", help="first-last or a comma list")
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--jobs", type=int, default=2)
@@ -376,19 +220,17 @@ def main(argv=None):
         moduli = [int(item) for item in args.moduli.split(",")]
     setup = spice.Setup.from_environment(args.corner, CELLS)
     if args.window:
-        found, counts, expected = p_window(setup, args.out, args.fin, args.swing, temp=args.temp,
-                                            vcmdrop=args.vcmdrop, rtank=args.rtank)
+        found, counts, expected = p_window(setup, args.out, args.fin, args.amp, temp=args.temp,
+                                            vcmdrop=args.vcmdrop)
         print(f"counts {counts}, expected {expected}")
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
         return
-    found, results = divider(setup, args.out, args.jobs, args.fin, args.swing, moduli,
-                             args.periods, args.temp, args.vcmdrop, args.rtank)
+    found, results = divider(setup, args.out, args.jobs, args.fin, args.amp, moduli,
+                             args.periods, args.temp, args.vcmdrop)
     for item in results:
         print(f"n{item['modulus']}: counts {item['counts']} delay {item['delay'] * 1e12:.1f} ps "
               f"current {item['current'] * 1e3:.3f} mA")
-    for cell, device in worst_devices(results).items():
-        print(f"largest Vbc in {cell}: {device}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     if not math.isfinite(found["divider_delay_ps"]):

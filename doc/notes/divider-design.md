@@ -15,11 +15,6 @@ Every cell holds two flip-flops on the rising edge of its clock.
 | a | not(a or (e and p)) | the divided output; a stays low one more cycle when e and p are both high |
 | e | mi and a | the modulus output mo, high for one clock cycle after a falls |
 
-For example, with p and mi both high and the cell in a = 1, e = 0, the next three rising
-clock edges give (a, e) = (0, 1), (0, 0) and (1, 0). a stays low for two clock cycles, and the
-cell has divided by 3. With p low, the state after (0, 1) is (1, 0) again and the cell divides
-by 2, and with mi low e never rises.
-
 The next cell is clocked by the falling edge of a, and it samples its own mi only at the clock
 edge where its a falls. So a cell's mo changes just after the cell before it has sampled, and
 it has a whole output cycle of that cell to settle. At 2.3 GHz this gives cell 2's mi, which
@@ -28,26 +23,11 @@ crosses from CMOS back into CML, at least 1.7 ns.
 | block | devices | current |
 |---|---|---|
 | prescaler | 8 CML latches and 6 two-level gates, 200 uA tails in cell 1 and 100 uA in cell 2, 1.5 k and 3 k rppd loads for 0.3 V swing; clock followers with a 0.4 V rppd shift bypassed by cap_cmim | ib_pre 100 uA, unit tail 100 uA per emitter |
-| cml2cmos | npn followers with a 0.9 V shift, an npn pair with 7 k loads and 1.4 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA, 200 uA pair tail |
+| cml2cmos | npn followers with a 0.5 V shift, an npn pair with 7.5 k loads and 1.5 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA, 200 uA pair tail |
 | cmos_div23 | two static transmission-gate flip-flops, an AOI21 and a NAND, output inverters | dynamic only |
-
-The prescaler's latches and gates use two-level series gating, with the data at the upper
-level and the clock or second input one Vbe lower. Its outputs op and on are cell 2's a
-inverted, so op rises when a2 falls, and its mo is cell 1's e.
 
 The prescaler's static bits p0 and p1 and the CMOS mi steer their gate's tail through an hv
 NMOS pair instead of a lower npn pair, so they need no level shift.
-
-ib_pre and ib_c2c come from the bias cell's flat current, a bandgap voltage over rppd. It goes
-as 1/R of rppd, so every I R swing on an rppd load holds over the corners, and so does the
-level shift of every follower. With the beta multiplier's current (0.73 to 1.55 times typical)
-the swings grew at ss and drove the pairs into saturation (doc/notes/divider-saturation.md).
-
-Until the divider is drawn, every cell carries estimated wire capacitors to vss, 3 to 5 fF on
-its local nets, and mmd adds 10 to 15 fF on the nets between the cells. The prescaler's
-estimates form one group at the end of its netlist, which goes when the extracted netlist
-takes its place. The nets inside a pair (shared emitters, tail collectors) are a few microns
-long and carry none.
 
 ## div and the modulus register
 
@@ -67,28 +47,13 @@ sets the period after the next div edge, one cycle later than a divider without 
 
 ## Bench
 
-bench/divider.sp drives the divider as the tank does, with a sine on each side at a common
-mode of vdd, through 140 ohm (Q w L of one side of the coil at 2 GHz). Its swing is the least
-that the VCO bench measures, 0.39 V peak to peak on each side unless the run passes another,
-and its frequency is 2.3 GHz, above the VCO's highest. The bias currents come from the bias
-cell. div is loaded by lvshift_down and its wire, cnt by the search counter, and the modulus
-bits arrive through 1 k and 10 fF. model/convclock/measure/divider.py counts the input
+bench/divider.sp drives the divider with a sine on each side through 50 ohm, at a common
+mode of vdd - 0.3 V and 0.4 V amplitude on each side (0.8 V differential peak). div is
+loaded by lvshift_down and cnt by 10 fF. model/convclock/measure/divider.py counts the input
 cycles between div edges over the last four periods and follows each div edge back through
-cnt and op to the input edge that started it. It also takes the largest base-collector
-voltage of every npn in the prescaler and cml2cmos over the second half of each run, and
-reports the worst of the pairs of each cell and the worst of the tails and mirrors.
-bench/div_pchange.sp writes the modulus at both ends of the window and checks the periods
-that follow. bench/div_cells.sp gives each block's supply current.
-
-| option of `python -m convclock.measure.divider` | default | meaning |
-|---|---|---|
-| --corner | tt | corner of the limits file |
-| --swing | 0.39 | tank swing on each side, peak to peak (V) |
-| --fin | 2.3e9 | input frequency (Hz) |
-| --vcmdrop | 0 | tank common mode below vdd (V) |
-| --rtank | 140 | source impedance on each side (ohm) |
-| --moduli | 16-24 | moduli to run |
-| --window | | run the modulus write window check instead |
+cnt and op to the input edge that started it. bench/div_pchange.sp writes the modulus at both
+ends of the window and checks the periods that follow. bench/div_cells.sp gives each block's
+supply current.
 
 ## Results
 
