@@ -1,17 +1,6 @@
 * Two npn13G2 CML 2/3 cells, the first stages of the multi-modulus divider
 .subckt prescaler vdd vss ckp ckn p0 p1 mi op on mo ib
 
-* Each cell divides by 2, or by 3 once per cycle of mi when its p is high. Two
-* flip-flops on the cell clock's rising edge hold a+ = not(a or e and p) and
-* e+ = mi and a, so e (the cell's mo) is high for one clock cycle after a falls.
-* The next cell is clocked by the falling edge of a, which gives mi a whole output
-* cycle of setup.
-
-* Latches and gates use two-level series gating, data at the top level and the clock
-* or second input one base-emitter drop lower. Every tail is a 100 uA unit per emitter.
-
-* op and on are cell 2's a inverted, so op rises when a2 falls; mo is cell 1's e.
-
 * bias: 100 uA unit, tails scaled by emitter count and degeneration
 XQref ib nb teref vss npn13G2 Nx=1  $ diode side of the mirror, ib sits at 2 Vbe + 0.24 V
 XRref teref vss vss rppd w=0.5u l=4.5u  $ 2.4 k, 0.24 V degeneration for matching

@@ -15,6 +15,11 @@ Every cell holds two flip-flops on the rising edge of its clock.
 | a | not(a or (e and p)) | the divided output; a stays low one more cycle when e and p are both high |
 | e | mi and a | the modulus output mo, high for one clock cycle after a falls |
 
+For example, with p and mi both high and the cell in a = 1, e = 0, the next three rising
+clock edges give (a, e) = (0, 1), (0, 0) and (1, 0). a stays low for two clock cycles, and the
+cell has divided by 3. With p low, the state after (0, 1) is (1, 0) again and the cell divides
+by 2, and with mi low e never rises.
+
 The next cell is clocked by the falling edge of a, and it samples its own mi only at the clock
 edge where its a falls. So a cell's mo changes just after the cell before it has sampled, and
 it has a whole output cycle of that cell to settle. At 2.3 GHz this gives cell 2's mi, which
@@ -25,6 +30,10 @@ crosses from CMOS back into CML, at least 1.7 ns.
 | prescaler | 8 CML latches and 6 two-level gates, 200 uA tails in cell 1 and 100 uA in cell 2, 1.5 k and 3 k rppd loads for 0.3 V swing; clock followers with a 0.4 V rppd shift bypassed by cap_cmim | ib_pre 100 uA, unit tail 100 uA per emitter |
 | cml2cmos | npn followers with a 0.5 V shift, an npn pair with 7.5 k loads and 1.5 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA, 200 uA pair tail |
 | cmos_div23 | two static transmission-gate flip-flops, an AOI21 and a NAND, output inverters | dynamic only |
+
+The prescaler's latches and gates use two-level series gating, with the data at the upper
+level and the clock or second input one Vbe lower. Its outputs op and on are cell 2's a
+inverted, so op rises when a2 falls, and its mo is cell 1's e.
 
 The prescaler's static bits p0 and p1 and the CMOS mi steer their gate's tail through an hv
 NMOS pair instead of a lower npn pair, so they need no level shift.
