@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before any circuit work by readers who had no part in it and worked
 only from the requirements and the plan. A second reading of the plan added cases S1 to S3.
-No circuit was simulated in either reading. Each fault below has a test or run in the project,
+No circuit was simulated in either reading. The first loop on transistors was then read as a
+design review (F1 to F11), and the second-cut VCO and filter plan that answers F2 was read by
+one reviewer with no part in it before its circuit work (V1 and V2, worked with the loop
+model and small-signal runs of one bank unit at tt, ss and ff). Cases L1 and N1 were found
+while building the logic and the noise estimate. Each fault below has a test or run in the project,
 or a row in ``signoff/pending`` until that part is built.
 
 Severity is high where the fault stops the loop from locking or breaks a binding row, and
@@ -25,16 +29,17 @@ medium where it eats margin that another row needs.
      - Icp and the bleed come from one flat reference voltage over an rppd matched to R1.
        Kvco is held to 24 to 38 MHz/V by staggered varactor slices. The filter puts the
        crossover at 0.85 MHz with the zero at a sixth of it and poles at 6, 12 and 25 times.
-     - Row phase_margin at every corner, not met yet (41.5 deg at ff, listed in pending);
-       the pump bench prints Icp R1, which holds at 4.04 to 4.10 V.
+     - Row phase_margin at every corner, band and window step (see F1 and F2); the pump
+       bench prints Icp R1, which holds at 4.04 to 4.10 V.
    * - R2
      - An unslewed 23.5 MHz bank step moves the divider phase by 2.2 to 2.9 ns, which with the
        modulator's 1.03 ns exceeds a quarter reference period and trips loss of lock.
      - high
      - Tracker bank changes are slewed by an RC on the switch gates and bypassed during the
        search. The lock detector window is the offset plus or minus 2 ns.
-     - Rows drift_phase_error and drift_cycle_slips; a VCO bench through the 0111 to 1000
-       carry; the logic bench's tracker case. Not built yet, listed in pending.
+     - Rows drift_phase_error and drift_cycle_slips, not built yet and listed in pending; a
+       VCO bench through the 0111 to 1000 carry; the logic bench's drift case, in which a
+       30 MHz drift over 40 us steps the band once and lock holds.
    * - R3
      - A MOS varactor with its gate on the tank and its channel on vtune has its knee near
        2.4 to 2.5 V, so Kvco is near zero at the window centre.
@@ -64,21 +69,22 @@ medium where it eats margin that another row needs.
      - high
      - The search counts VCO/4 edges on a 2-bit hv ripple counter (3.1 MHz a count) and
        compares the two nearest bands.
-     - Search counter bench; logic bench search cases; row cold_start. The logic is not
-       built yet.
+     - Search counter bench; logic bench search cases at tt, ss and ff; row cold_start, whose
+       model is not built yet.
    * - R7
      - At ss and word 20.5, band 0 reads one count short at vmid, a range error is flagged
        and the loop never locks although vhi would reach the target.
      - high
      - The loop closes in the end band too. A range error needs the end band's comparator
        to hold after the lock time.
-     - Logic bench end-band cases; model cold start at word 20.5 ss. Not built yet.
+     - Logic bench end-band and outside-every-band cases. The model's cold start is not built
+       yet.
    * - R8
      - A word write of 0.5 while locked drives vtune into the pump's limit and slips a cycle
        every 130 reference cycles.
      - medium
      - A write that moves the target by more than 0.05 restarts the search.
-     - Logic bench word-change cases; model word step. Not built yet.
+     - Logic bench word steps of 0.04 and 0.06. The model's word step is not built yet.
    * - R9
      - The first filter values give 1.40 MHz at 30 MHz/V and 1.19 MHz at 26 MHz/V, below the
        bandwidth limit.
@@ -111,7 +117,9 @@ medium where it eats margin that another row needs.
      - high
      - A transistor phase-window cell feeds the lock detector, measured at every corner and
        used by the model and the logic bench.
-     - Not built yet, listed in pending.
+     - cells/lockwin.spice with bench/lockwin.sp in the blocks bench at every corner (window
+       -0.59 to 4.08 ns at tt, -0.83 to 3.70 ns at ss, -0.47 to 4.30 ns at ff, schematic).
+       The logic bench runs the same deck at tt, ss and ff for its plant.
    * - S3
      - A 5 us gate RC does not give a 5 us frequency change. The switched capacitance moves
        from 10 % to 90 % over a few hundred millivolts of gate swing, so the step is nearly
@@ -122,3 +130,147 @@ medium where it eats margin that another row needs.
      - bench/vco_slew.sp measures frequency against time. At tt the first 10 to 90 %
        passage of the 0111 to 1000 step takes 0.16 us, against a 5.5 us gate RC. Other
        corners and the drift model are not built yet, listed in pending.
+   * - F1
+     - The model built its filter from fixed typical values at every corner but took the
+       corner's pump current, so at ss it saw Icp R1 = 3.60 V where the circuit has 4.04 V and
+       capacitors 10 % too small. With the corner's own values the worst phase margin is
+       about 47 deg at ss and ff.
+     - high
+     - The model's filter is cells/lf.spice itself, each element valued through ngspice at the
+       corner and joined by nodal analysis.
+     - Row phase_margin at every corner and the loop bandwidth at tt; tests/test_filter.py holds
+       the model against an .ac of the whole cell at tt, ss and ff within 0.5 %, and blocks
+       prints lf_model_error_pct at every corner.
+   * - F2
+     - C4 was sized for 0.3 pF of VCO input, but the VCO measures 0.5 to 1.4 pF at vtune, so
+       the last pole sits near 7 MHz. With each corner's own elements the worst phase margin
+       is 46.5 to 47.9 deg. Single window steps of Kvco span 13 to 42 MHz/V.
+     - high
+     - Redesign the filter's last sections around the measured Cvco(vtune) and narrow the
+       VCO's gain spread, for at least 53 deg at every corner, band and window step, with the
+       modulator's share of the jitter at or under 0.9 ps.
+     - Row phase_margin at every corner, band and window step, with the Cvco of each step.
+       The second-cut filter is in cells/lf.spice (doc/notes/vco-filter-plan.md). The VCO's
+       gain spread is not narrowed yet. Blocks prints jitter_mash_fs and
+       jitter_mash_share_pct.
+   * - F3
+     - The sign check compared the sign of the mean phase error with the vtune change, but in
+       lock the divider trails by the 1.6 ns offset, so a reference leading by 1 ns calls for
+       a falling vtune, which the check called wrong. The run also started 0.45 us after
+       power-up with vtune still sagging.
+     - high
+     - The sign check judges the correction against the pump bench's offset. A start from an
+       operating point was tried and did not converge, so the ten cycles still start from
+       power-up.
+     - Row transistor_sign at every corner, not met at tt (listed in pending);
+       tests/test_loop_measure.py covers the sign check, the review's case included.
+   * - F4
+     - The settling run's 8-cycle mean carried the modulator's divider phase while the model
+       ran without the modulator, so settling compared 2.66 us with 0.95 us.
+     - medium
+     - The model is driven with the run's own modulus sequence, and one function gives
+       settling and peak for both, the peak with its sign.
+     - Rows model_settling and model_peak at every corner; tests/test_loopbench.py drives the
+       model with a held word, a bumped word and the modulator's own sequence.
+   * - F5
+     - No test reached the code behind count_ok, sign_ok, power_mw, locked, settling, peak,
+       phase_margin, loop_bw or one_sided_margin. A swapped supply-current sign gave a
+       negative power that passed, and the figure parser could take a value from the next
+       line.
+     - high
+     - Known-answer, both-order and garbled-input tests for each judged figure. A negative
+       power fails, the parser reads one line a figure, and failed measures, aborted runs and
+       empty logs fail.
+     - pytest in CI: tests/test_loop_measure.py, tests/test_loopbench.py, tests/test_benches.py
+       and tests/test_spice.py.
+   * - F6
+     - The cells held only devices, with no wire load inside them or between blocks. 10 fF on
+       a prescaler latch node adds about 15 ps against a 227 ps half period at 2.2 GHz.
+     - medium
+     - Estimated wire capacitors inside the cells (3 to 5 fF) and between blocks (10 to
+       20 fF), removed from a block only when it is drawn and extracted.
+     - Built for the divider side and held back (listed in pending as divider-wire-loads):
+       with it the divider miscounts N = 21 at ss. The pump, PFD and lock window carry
+       their wire estimates (PFD bench at every corner). vco_core has none yet.
+   * - F7
+     - The divider bench drove 0.4 V a side at vdd - 0.3 V while the tank gives 0.39 to 0.48 V
+       peak to peak a side at vdd. Bias currents were ideal sources, and the VCO was loaded
+       with 40 fF in place of the prescaler.
+     - medium
+     - Drive the divider at the tank's least measured swing and common mode, take bias
+       currents from the bias cell, and load the VCO with the prescaler cell.
+     - Listed in pending (divider-drive, vco-load-breakdown). A trial bench at the tank's
+       least swing through 140 ohm with the bias cell counts every modulus at tt and ff but
+       not N = 21 at ss.
+   * - F8
+     - The CML tails came from the beta multiplier (0.73 to 1.55 times over corners) into rppd
+       loads, so the CML-to-CMOS input pair reached Vbc of +0.7 V at ss 125 C.
+     - high
+     - Feed the CML tails from the flat current so their swings hold over corners, and keep
+       Vbc at or under 0 V at ss 125 C.
+     - Listed in pending (cml-saturation). The flat current brings the CML-to-CMOS pair to
+       -0.24 V at ss 125 C on a trial branch. The prescaler's upper-level pairs stay at the
+       swing, +0.37 to +0.44 V, by their topology.
+   * - F9
+     - The pump's charge bends by about 0.1 ns below 2 ns of up pulse, inside the 1.4 to
+       3.5 ns that the up pulse spans in lock, so the bend folds shaped noise.
+     - medium
+     - Measure charge against width in 50 ps steps from 1.2 to 3.6 ns at each corner, keep
+       the lock range clear of the bend and give the model the measured curve.
+     - bench/pump_charge.sp in the blocks bench at every corner, which hands the charge curve
+       to fitted.json. The lock range clears the bend at tt and ss, not at ff by 58 ps
+       (listed in pending as pump-charge-bend).
+   * - F10
+     - The VCO pair's peak Vce is 1.54 V at tt and about 1.65 to 1.7 V at ff cold, at the
+       npn13G2's open-base breakdown.
+     - high
+     - Lower the base bias or its feed resistance so peak Vce stays at or under 1.5 V at ff
+       -40 C.
+     - Row phase_margin at every corner and the loop bandwidth at tt; tests/test_filter.py holds
+       the model against an .ac of the whole cell at tt, ss and ff within 0.5 %, and blocks
+       prints lf_model_error_pct at every corner.0
+   * - F11
+     - CI took 53 minutes before the jitter, mismatch and fault runs were added, a failing run
+       dropped the pending list, a README figure was computed by no code, and the plots did
+       not name the command that made them.
+     - medium
+     - Cut the ten-cycle run and the loop bench's own fit, print the pending list and the
+       wall time whatever the outcome, compute or drop the figure, and name each plot's
+       make command.
+     - Row phase_margin at every corner and the loop bandwidth at tt; tests/test_filter.py holds
+       the model against an .ac of the whole cell at tt, ss and ff within 0.5 %, and blocks
+       prints lf_model_error_pct at every corner.1
+   * - V1
+     - Review of the second-cut VCO plan. A slew current of 0.1 uA into 4 pF follows 1/R of
+       rppd and the capacitor follows cap_cmim, and the unit's turn-on region moves, so the
+       10 to 90 % step takes about 3.7 us at ff -40 C against the plan's 6.4 us. At ss 125 C
+       the full gate swing takes 15400 reference cycles, more than the plan's 14000-cycle
+       wait.
+     - medium
+     - Size the slope current at ff -40 C, derive each corner's slew limit from the drift
+       model on the measured frequency against time, and make the tracker wait at least
+       15500 cycles (16384).
+     - The plan is updated. The thermometer bank and its slew are not built (pending rows
+       bank-thermometer and bank-slew-frequency).
+   * - V2
+     - Review of the second-cut VCO plan. A cut of 41.9 fF in the fixed capacitor between tp
+       and tn is 84 fF a side, not 40 fF, so the ss top margin would end at 20 to 27 MHz.
+     - medium
+     - Size the cut from the load measured on the tuning bench plus 37 fF a side, and print
+       the margin at each end of the range.
+     - Blocks prints range_margin_low_mhz and range_margin_high_mhz. The cut was sized this
+       way on a trial copy (33.6 fF between tp and tn) and is not in the cell yet.
+   * - L1
+     - The band search counted 129 reference cycles instead of 128, so every count came out
+       3 to 5 high at 2 GHz and a near tie picked the wrong band.
+     - medium
+     - The count is sampled on the window's last edge.
+     - Logic bench lock cases at tt, ss and ff, and the count test at 997 sampling phases.
+   * - N1
+     - Pump noise weighted by each state's duty counts the bias noise that the up and bleed
+       currents share twice, and gave 2.46 ps from the bias alone. In lock the up charge
+       equals the bleed charge, so the shared noise cancels at low frequency.
+     - medium
+     - The pump's noise is windowed by the lock pulses with the measured correlation of the
+       two references.
+     - Row jitter; tests/test_noise.py checks the cancellation and the window.
