@@ -33,4 +33,5 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | loop_settle.sp | the closed loop with a fitted oscillator and divider and a 1 ns reference step | lock, settling, peak, pulse widths |
 | loop_full.sp | the closed loop on transistors alone for ten reference cycles | count, correction sign, power |
 
-models/ holds what the settling run puts in place of the modulator's d_cosim shim.
+models/ holds the modulator as the settling run clocks it, from the digital edge of the fitted
+oscillator and divider.
