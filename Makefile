@@ -6,7 +6,7 @@ WORD ?= 20.0
 RATE ?= 5
 RUN = env PYTHONPATH=model $(PYTHON)
 
-.PHONY: setup test blocks pump loop model drift layout logic datasheet signoff clean
+.PHONY: setup test blocks pump loop tuning noise model drift layout logic datasheet signoff clean
 
 setup: build/rtl/mash111.vvp
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -26,6 +26,12 @@ pump:
 
 loop: build/rtl/mash111.vvp
 	$(RUN) -m convclock.benches loop --corner $(CORNER) --plot doc/lock_$(CORNER).png
+
+tuning:
+	$(RUN) -m convclock.measure.vco --corner $(CORNER) --out build/tuning/$(CORNER) --plot doc/tuning_$(CORNER).png
+
+noise:
+	$(RUN) -m convclock.noise --corner $(CORNER) --plot doc/noise_$(CORNER).png
 
 # the benches run first; the flow's part stops the target until it exists
 logic:

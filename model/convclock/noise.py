@@ -606,7 +606,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if args.plot:
         title = (f"phase noise by source, corner {args.corner}, word {spectra['word']:g}, model on "
-                 f"schematic noise\n(python3 -m convclock.noise --corner {args.corner}, "
+                 f"schematic noise\n(make noise CORNER={args.corner}, "
                  f"run build/noise/{args.corner})")
         plot(spectra, args.plot, title)
     return 0
