@@ -34,6 +34,11 @@ def test_garbled_values_fail(line):
         spice.parse_figures(line + "\n")
 
 
+def test_a_measured_value_echoed_with_fewer_digits_is_one_figure():
+    log = "lo_clear_v          =  8.164721e-01 at=  1.000000e-06\nlo_clear_v = 0.816472\n"
+    assert spice.parse_figures(log)["lo_clear_v"] == pytest.approx(0.816472)
+
+
 def test_a_figure_printed_twice_with_two_values_fails():
     assert spice.parse_figures("a = 1\na = 1.0\n") == {"a": 1.0}
     with pytest.raises(spice.SimulationError, match="twice"):

@@ -182,7 +182,8 @@ class Result:
 
 def parse_figures(text):
     """Every "name = value" line of a log. A name with no number after it on its own line,
-    or printed twice with two values, fails."""
+    or printed twice with two values, fails. A deck that echoes a measured value prints it
+    with fewer digits than the measure line, so repeats that agree to 1e-5 are one value."""
     figures = {}
     for line in text.splitlines():
         found = FIGURE.match(line)
@@ -193,7 +194,7 @@ def parse_figures(text):
         if not number:
             raise SimulationError(f"figure line without a number: '{line.strip()}'")
         value = float(number.group(1))
-        if name in figures and not (figures[name] == value
+        if name in figures and not (math.isclose(figures[name], value, rel_tol=1e-5, abs_tol=1e-30)
                                     or (math.isnan(value) and math.isnan(figures[name]))):
             raise SimulationError(f"figure {name} printed twice, {figures[name]:g} and {value:g}")
         figures[name] = value
