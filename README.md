@@ -13,8 +13,9 @@ make test
 ```
 
 The first command installs the Python packages, compiles the modulator for ngspice and runs
-the closed loop at the typical corner (about 40 minutes on one machine with 8 cores). The
-second runs the unit tests of the measurements, the model and the modulator.
+the closed loop at the typical corner (about an hour on a machine with 8 cores). The second
+runs the unit tests of the measurements, the model, the modulator and the logic. Both need
+PDK_ROOT set to the folder that holds ihp-sg13g2 (/opt/pdk on our machines).
 
 ## Block diagram
 
@@ -22,63 +23,98 @@ second runs the unit tests of the measurements, the model and the modulator.
  ref 100M ─►┌─────┐ up ┌────────┐   ┌──────────┐ vtune ┌──────────────┐ tp/tn ┌─────────┐
             │ pfd ├───►│ cp +   ├──►│ lf, 4th  ├──┬───►│ vco_core +   ├──┬───►│ cml_buf ├─► ADC clock
  div ──────►│ 1.2V├───►│ bleed  │   │ order RC │  │    │ coil (pi,Q11)│  │    └─────────┘
-   ▲        └─────┘ dn └───▲────┘   └──────────┘  │    └──────▲───────┘  │
-   │                 preset│vmid      wincmp ◄────┘     band[3:0]        │
+   ▲        └──┬──┘ dn └───▲────┘   └──────────┘  │    └──────▲───────┘  │
+   │     lockwin◄┘     preset│vmid      wincmp ◄────┘     band[3:0]        │
    │  ┌─ prescaler: CML 2/3, CML 2/3 ─┬─ cml2cmos ─ cmos_div23 ─ cmos_div23 ◄┘
    │  │                               └─ searchcnt
-   └──┴──── div ────── MASH 1-1-1 (rtl/mash111.sv, clocked by div) ──► p[3:0], N = 16 + p
+   └──┴──── div ──── convclock_logic: MASH 1-1-1, sequencer, lock detector, tracker, registers
 ```
 
 The word runs from 19.5 to 20.5. The modulator adds -3 to +4, so the divider counts 16 to 24
-and its output, 81 to 128 MHz, clocks the modulator.
+and its output, 81 to 128 MHz, clocks the modulator. The logic (rtl/, top convclock_logic)
+searches the band at start-up with the pump gated, closes the loop, flags lock from the
+lockwin cell and steps the bank when a window comparator trips. Its ports and registers are in
+doc/notes/logic-design.md.
 
 ## Results
 
-Block figures come from `make blocks CORNER=tt|ss|ff` run on this machine (schematic, all
-bands at -40 and 125 C and at the corner's own temperature), and the model rows from the
-model fed with those figures. Rows that are not met stand in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/convclock.toml` in a clean clone on
+this machine (all benches at once on 8 cores). Block figures are schematic, from the corner's
+own benches (all bands at -40 and 125 C and at the corner's own temperature). The model rows
+come from the model fed with the fitted parameters that the same corner's benches wrote to
+fitted.json, with the loop filter valued from cells/lf.spice at that corner. Rows that are not
+met stand in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | VCO range margin, both temperature ends (MHz) | 111 | 22.9 | 35.9 | >= 0 | schematic |
 | Band overlap, both temperature ends (step) | 0.932 | 0.789 | 1.12 | >= 0.5 | schematic |
-| Phase margin, worst band and window step (deg) | 48.2 | 52.3 | 41.5 | >= 50 | model on schematic figures |
-| Loop bandwidth, word 20.0 (MHz) | 1.43 | 1.26 | 1.54 | 1.275 to 1.725 (tt) | model on schematic figures |
-| One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model on schematic figures |
-| Pump up current (uA) | 511 | 454 | 578 |  | schematic |
-| PFD reset over shifter delay | 2.24 | 2.13 | 2.34 | >= 2 at ss (design) | schematic |
+| VCO pair's peak Vce over the sweep (V) | 1.58 | 1.58 | 1.59 | 1.5 (design) | schematic |
+| Phase margin, worst band and window step (deg) | 57.3 | 56.1 | 58.3 | >= 50 | model |
+| Loop bandwidth, word 20.0 (MHz) | 1.36 | 1.35 | 1.30 | 1.275 to 1.725 (tt) | model |
+| One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model |
+| One-sided margin, 20 mismatch samples, least (ps) | 800 | | | >= 0 | schematic, pump bench |
+| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 846 | 792 | 951 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
+| of which the modulator (fs) | 722 | 569 | 851 | 900 (design) | model |
+| Reference spur (dBc) | -64.0 | -67.4 | -59.4 | <= -40 | schematic ripple with measured Kvco |
+| Pump up current (uA) | 511 | 454 | 578 | | schematic |
+| PFD reset over shifter delay | 3.49 | 3.37 | 3.57 | >= 2 at ss (design) | schematic |
+| Pump charge against up width, deviation from a line over the lock range (ps) | 2.1 | 0.8 | 2.9 | | schematic |
+| Lock window, up minus down width (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 | offset +- 2 ns (design) | schematic |
 | Divider counts exact, N = 16 to 24 (flag) | 1 | 1 | 1 | 1 | schematic |
+| Divider delay (ps) | 988 | 1232 | 877 | | schematic |
 
-Icp R1 holds at 4.04 to 4.10 V over the three corners, and the static phase offset
-(T Ibleed / Icp) at 1.58 to 1.60 ns. The blocks draw 3.9 mA (vco_core), 3.9 mA (cml_buf)
-and 4.0 mA (divider) at tt.
+The jitter is an estimate: ngspice's devices are silent in transient, so the VCO's share comes
+from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from
+.noise, and the pump, bleed, bias, filter and detector shares from .noise at their lock
+states (doc/notes/noise-estimate.md). The static phase offset (T Ibleed / Icp) is 1.58 to
+1.59 ns at every corner, and Icp R1 is 4.06 V at tt.
 
-The closed loop at tt comes from `make loop CORNER=tt` on this machine (band 8, word
-19.6 with the modulator running, a 1 ns reference step at 1.6 us). The settling run keeps
-every block on transistors but the VCO and divider, which are fitted to their benches at
-the corner (doc/notes/loop-split.md). Rows that are not met stand in `signoff/pending`.
+The phase-noise plot comes from `make noise CORNER=tt` (model on schematic noise, on a few
+bands around word 20.0), and the tuning curves from `make tuning CORNER=tt` read back from the
+blocks bench's tt runs of that signoff run (schematic).
 
-| figure | tt | limit | run |
-|---|---|---|---|
-| locked | 1 | 1 | settling run, schematic with fitted VCO and divider |
-| phase error in lock, div after ref (ns) | 1.68 | | settling run |
-| up / down pulse at lock (ns) | 2.45 / 0.76 | one-sided | settling run |
-| least up pulse beyond the reset over the run's last cycles (ns) | 0.76 | > 0 | settling run |
-| settling time after the step, 8-cycle mean within 0.1 ns (us) | 2.66 | | settling run |
-| peak error after the step, 8-cycle mean (ns) | 1.11 | | settling run |
-| model settling time / peak (us / ns) | 0.95 / 0.97 | within 20 % | model on the run's fitted figures |
-| model against run, settling / peak (%) | 64 / 12 | 20 | model against the settling run |
-| every divider period holds the modulus that the modulator set | 1 | 1 | ten cycles, all transistors |
-| correction of the right sign | 0 | 1 | ten cycles, all transistors |
-| power from both supplies (mW) | 39.0 | 90 | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-
-The settling run took 1704 s and the ten cycles 2075 s of CPU time at tt. The up pulse exceeds the down pulse, which
-is the PFD's reset width, by the bleed offset, so the pump works one-sided in lock.
-
-![lock transient at tt](doc/lock_tt.png)
+![phase noise by source at tt](doc/noise_tt.png)
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
+The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
+keeps every block on transistors but the VCO and divider, which are fitted to their benches at
+the corner, and takes a 1 ns reference step at 1.6 us with the modulator running at word
+19.6. The ten cycles run every block on transistors, with the modulator's RTL in d_cosim.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | settling run |
+| phase error in lock, div after ref (ns) | 1.63 | 1.63 | 1.64 | | settling run |
+| up / down pulse at lock (ns) | 2.83 / 1.18 | 3.43 / 1.77 | 2.48 / 0.83 | one-sided | settling run |
+| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.82 | 0.84 | 0.82 | > 0 | settling run |
+| settling time after the step, 8-cycle mean within 0.1 ns (us) | 2.66 | 2.66 | 2.66 | | settling run |
+| peak error after the step, 8-cycle mean (ns) | +1.10 | +1.07 | +1.07 | | settling run |
+| model settling time / peak (us / ns) | 2.66 / +0.98 | 2.66 / +0.98 | 2.66 / +0.97 | | model driven by the run's moduli |
+| model against run, settling / peak (%) | 0.0 / 10.9 | 0.0 / 8.1 | 0.0 / 9.0 | 20 | model against the settling run |
+| every divider period holds the modulus that the modulator set | 1 | 1 | 1 | 1 | ten cycles, all transistors |
+| correction of the right sign | 1 | 0 | 0 | 1 | ten cycles, all transistors |
+| power from both supplies (mW) | 39.5 | 36.0 | 42.1 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
+| CPU time, settling run / ten cycles (s) | 3485 / 3935 | 3143 / 3540 | 3342 / 4325 | | ngspice's analysis time, all benches running at once |
+
+The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
+the pump works one-sided in lock. The settling times of the run and of the model agree to the
+reference edge because both carry the same modulus sequence, and the last time the 8-cycle
+mean leaves its band is set by that sequence (doc/notes/loop-model-moduli.md).
+
+The lock plot was drawn by `python3 -m convclock.loopbench` from the tt loop run of that
+signoff run (schematic with the fitted VCO and divider, and the model beside it). `make loop
+CORNER=tt` draws the same plot from a run of its own.
+
+![lock transient at tt](doc/lock_tt.png)
+
+The logic bench (cocotb on Icarus, around the plant of each corner's tuning curves,
+comparators, pump offset and lock window) ran 24 cases at tt, ss and ff with no failure, and
+the Icarus reset test left no unknown output (3029 s of wall time in the same signoff run). Its cases and results are in
+doc/notes/logic-bench.md.
+
+That signoff run took 5662 s of wall time in CI, over the 75 minutes that CI should keep to; signoff/pending lists it.
 
 ## Sign-off
 
@@ -87,19 +123,19 @@ The machine's `signoff` command is the project's sign-off, and the project needs
 file and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists
 every row not met yet with its reason, and every part of the specification not built yet.
-CI prints that list at the end of every run.
+CI prints that list and its wall time at the end of every run, whatever the outcome.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, hand-written SPICE; mmd.spice and convclock.spice are the levels above |
-| bench/ | plain ngspice decks, one or more a block, and the loop decks |
-| bench/models/ | what the settling run puts in place of the oscillator and divider |
-| rtl/ | synthesisable SystemVerilog (the modulator) |
-| model/convclock/ | the loop model, the bench runner and the measurements |
-| tests/ | unit tests; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
-| signoff/ | the locked limits (a copy), the configuration and the pending list |
+| bench/ | plain ngspice decks, indexed in bench/README.md |
+| bench/models/ | the modulator as the settling run clocks it from the fitted oscillator and divider |
+| rtl/ | synthesisable SystemVerilog: the modulator, sequencer, lock detector, tracker, registers and the top convclock_logic |
+| model/convclock/ | the loop model, the noise model, the bench runners and the measurements |
+| tests/ | unit tests; tests/logic holds the cocotb bench and the Icarus reset test, tests/cases inputs we wrote |
+| signoff/ | the locked limits (copies), the configuration and the pending list |
 | doc/ | the design review, design notes with the failures met and fixed, plots |
 
 ## Make targets
@@ -108,14 +144,16 @@ CI prints that list at the end of every run.
 |---|---|
 | `make setup` | Python packages and the modulator's compiled model for d_cosim |
 | `make test` | pytest over tests/ |
-| `make blocks CORNER=ss` | every block bench at the corner, then the model on the measured figures |
-| `make pump CORNER=tt` | the pump and bias benches alone |
-| `make loop CORNER=ff` | the settling run and the ten cycles on transistors at the corner |
-| `make signoff` | `signoff run signoff/convclock.toml` |
-| `make model`, `drift`, `layout`, `logic`, `datasheet` | not built yet; they stop with an error, and signoff/pending lists them |
+| `make blocks CORNER=ss` | every block bench at the corner, fitted.json, then the model on it (phase margin, bandwidth, one-sided margin, jitter, reference spur) |
+| `make pump CORNER=tt` | the pump in lock, one mismatch sample when SIGNOFF_SEED is set, and its one-sided margin |
+| `make loop CORNER=ff` | the settling run and the ten cycles on transistors at the corner; writes doc/lock_CORNER.png |
+| `make tuning CORNER=tt` | every band's tuning curve at the corner; writes doc/tuning_CORNER.png |
+| `make noise CORNER=tt` | the jitter estimate by source on a few bands; writes doc/noise_CORNER.png |
+| `make logic` | the logic bench at tt, ss and ff and the reset test, then stops with an error because the flow is not built yet |
+| `make model`, `drift`, `layout`, `datasheet` | not built yet; they stop with an error, and signoff/pending lists them |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Python 3.11 with numpy,
-scipy, control, matplotlib and pytest (installed by `make setup`), and the kit under
-`$PDK_ROOT/ihp-sg13g2`.
+ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim and the logic bench,
+Python 3.11 with numpy, scipy, control, matplotlib, pytest and cocotb (installed by
+`make setup`), and the kit under `$PDK_ROOT/ihp-sg13g2`.
