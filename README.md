@@ -71,7 +71,9 @@ states (doc/notes/noise-estimate.md). The static phase offset (T Ibleed / Icp) i
 1.59 ns at every corner, and Icp R1 is 4.06 V at tt.
 
 The phase-noise plot comes from `make noise CORNER=tt` (model on schematic noise, on a few
-bands around word 20.0), and the tuning curves from `make tuning CORNER=tt` read back from the
+bands around word 20.0). That run loads the filter with the VCO's largest input capacitance,
+where the blocks bench takes the one at the window centre, so it integrates to 749 fs against
+the blocks bench's 846 fs. The tuning curves from `make tuning CORNER=tt` read back from the
 blocks bench's tt runs of that signoff run (schematic).
 
 ![phase noise by source at tt](doc/noise_tt.png)
