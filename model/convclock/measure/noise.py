@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from convclock.measure import vco as vco_measure
+
 
 class MeasureError(ValueError):
     pass
@@ -118,19 +120,10 @@ def group(devices, rules, default=None):
 # impulse sensitivity
 
 def rising_crossings(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise MeasureError("time and signal must be equal 1-D arrays of 3 or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise")
-    below = signal < 0
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
+    try:
+        return vco_measure.rising_crossings(time, signal)
+    except vco_measure.MeasureError as error:
+        raise MeasureError(str(error)) from error
 
 
 def kick_times(first, count, spacing_cycles, period):
