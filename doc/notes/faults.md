@@ -61,11 +61,12 @@ about 0.28 ns, leaves the net charge positive in every counted cycle, and the be
 charge was +324 fC in the first counted cycle (1.21 ns, sample 1). signoff reports that as not
 measured, so the two bleed faults are not yet entered in signoff/convclock.toml.
 
-The wider lock deck above is a trial copy of bench/pump_lock.sp with phase0 = -0.3 ns and
-step = 0.6 ns, the same 52 ns run. Its counted cycles span 0.3 to 2.1 ns, so margins from
-about -0.62 to +1.18 ns can be reported. The coarser step lowers the clean margins by 12 to
-14 ps. Over all 20 seeds of the row the trial deck gave 786.2 to 898.7 ps, least at sample 14,
-against 800.2 to 909.5 ps in the last CI run, with 23.7 to 29.1 s of CPU a sample. Once the deck covers the failing side, the entries are:
+The wider lock deck above is a trial copy of bench/pump_lock.sp with phase0 = -0.3 ns and step
+= 0.6 ns, the same 52 ns run. Its counted cycles span 0.3 to 2.1 ns, so margins from about
+-0.62 to +1.18 ns can be reported. The coarser step lowers the clean margins by 12 to 14 ps.
+Over all 20 seeds of the row the trial deck gave 786.2 to 898.7 ps, least at sample 14,
+against 800.2 to 909.5 ps in the last CI run, with 23.7 to 29.1 s of CPU a sample. Once the
+deck covers the failing side, the entries are:
 
     [[fault]]
     name = "bleed_ratio"
