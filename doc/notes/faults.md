@@ -29,8 +29,8 @@ an own test with the patch:
 On a clean copy the command passes (10 tests in 4 s). On the patched copy 7 fail: six of the
 eight words and the reset in mid-run. The two words with a zero fraction still pass, because
 their first carry never fires in the 3000 cycles of the test. `signoff run
-signoff/convclock.toml --only faults` passed the entry in 10 to 21 s (two runs). The logic bench was not run
-with the patch (about 50 minutes).
+signoff/convclock.toml --only faults` passed the entry in 10 to 21 s (two runs). The logic
+bench was not run with the patch (about 50 minutes).
 
 ## Bleed mirror
 
