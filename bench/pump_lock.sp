@@ -3,7 +3,7 @@ pump in lock: net charge a cycle around the zero-charge phase, for mismatch samp
 .include params.spice
 .include cells.spice
 
-.param period=10n edge=50p tref=2n step=300p phase0=0.9n vcentre=1.6
+.param period=10n edge=50p tref=2n step=600p phase0=-0.3n vcentre=1.6
 
 vdd vdd 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}

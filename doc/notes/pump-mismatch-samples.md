@@ -18,8 +18,14 @@ both times at tt).
 
 bench/pump_lock.sp holds the bias block, the detector, both level shifters and the pump,
 all on transistors, with the output held at 1.6 V. ref and div come from 100 ohm sources
-with 50 ps edges, and div's lag grows by 0.3 ns a cycle from 0.9 ns, so five cycles span
-the lock point. The first cycle is left out. The lock point is where the net charge a cycle,
+with 50 ps edges, and div's lag grows by 0.6 ns a cycle from -0.3 ns, so the four judged
+cycles span 0.3 to 2.1 ns of lag. A 0.3 ns step from 0.9 ns spanned only 1.2 to 2.1 ns, so a
+sample with less than about 0.28 ns of margin stopped the bench instead of failing the row.
+The wider span moved the least margin of the 20 seeds at tt from 800 to 786 ps and the
+nominal one from 845 to 832 ps (make pump CORNER=tt), at the same CPU time. The table below
+is from the narrower span. The up current fitted over the wider span reads 489 uA at tt
+nominal instead of 511 uA, because it now takes in the short pulses below the charge bend.
+The model takes its pump current from the pump's DC sweep, not from this slope. The first cycle is left out. The lock point is where the net charge a cycle,
 bleed included, crosses zero, and the up-minus-dn width there is the sample's lock phase.
 The up current is the slope of the charge against the up width, and the bleed is the
 output current at the operating point, where both switches are off. Later in a cycle the
