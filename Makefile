@@ -39,8 +39,16 @@ logic:
 	@echo "make logic: the OpenROAD flow on the logic is not built yet; signoff/pending lists it" >&2
 	@exit 2
 
+# FITTED names a fitted.json; by default the newest blocks run (make model) or the corner's
+model:
+	$(RUN) -m convclock.drift model --word $(WORD) $(if $(FITTED),--fitted $(FITTED))
+
+drift:
+	$(RUN) -m convclock.drift drift --corner $(CORNER) --rate $(RATE) $(if $(FITTED),--fitted $(FITTED)) \
+		--plot doc/drift_$(CORNER).png --start-plot doc/coldstart_$(CORNER).png
+
 # parts listed in signoff/pending as not built yet
-model drift layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 2
 

@@ -208,7 +208,10 @@ def test_one_sided_margin_missing_pump_fails():
 
 # the blocks bench, with the block benches stood in for and the filter through ngspice
 
-def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypatch):
+WINCMP = {"ok": 1.0, "lo_set_v": 0.784, "lo_clear_v": 0.816, "hi_set_v": 2.41, "hi_clear_v": 2.39}
+
+
+def stand_in_benches(monkeypatch):
     curves = {}
     for temp, shift in ((-40.0, 30.0), (27.0, 0.0), (125.0, -40.0)):
         curves[temp] = {band: [2050.0 - 22.0 * band + shift + 30.0 * (v - 1.6) for v in LEVELS]
@@ -219,7 +222,7 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
            "kvco_window_max": 30.0, "vco_current_ma": 3.9, "buf_current_ma": 3.9,
            "curves": curves}
     pump = {"icp_up_ua": 500.0, "icp_dn_ua": 505.0, "ibleed_ua": 80.0, "icp_r1_v": 4.0,
-            "offset_ns": 1.6, "icp_mismatch_pct": -1.0}
+            "offset_ns": 1.6, "icp_mismatch_pct": -1.0, "bias_settle_us": 0.3, "vmid": 1.6}
     cin = {f"vtune_cap_ff_{tag}": value for tag, value in
            zip((8, 12, 16, 20, 24), (1300.0, 1000.0, 800.0, 600.0, 580.0))}
     cin.update(ib_vco_port_v=1.9, ib_buf_port_v=1.9)
@@ -230,7 +233,7 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
                         lambda *args, **kwargs: {"reset_ps": 300.0, "reset_over_shift": 2.2})
     monkeypatch.setattr(benches.divider_measure, "divider", lambda *args, **kwargs: (
         {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0}, None))
-    monkeypatch.setattr(benches, "run_deck", lambda *args, **kwargs: {"ok": 1.0})
+    monkeypatch.setattr(benches, "run_deck", lambda *args, **kwargs: dict(WINCMP))
     monkeypatch.setattr(benches.pump_measure, "charge_measure", lambda *args, **kwargs: (
         {"charge_line_dev_lock_ps": 2.0}, {"width_s": [1e-9, 2e-9], "charge_c": [-1e-13, 4e-13]}))
     monkeypatch.setattr(benches.lockwin_measure, "measure", lambda *args, **kwargs: {
@@ -238,6 +241,14 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     monkeypatch.setattr(benches.noise, "figures", lambda *args, **kwargs: (
         {"jitter_fs": 700.0, "jitter_vco_fs": 300.0, "ref_spur_dbc": -70.0}, None))
 
+
+def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypatch):
+    from convclock import coldstart, drift
+
+    stand_in_benches(monkeypatch)
+    monkeypatch.setattr(drift, "figures", lambda fitted: ({"drift_phase_error_ns": 1.2,
+                                                           "drift_cycle_slips": 0}, [], ["# drift"]))
+    monkeypatch.setattr(coldstart, "figures", lambda fitted: ({"lock_time_us": 9.0}, [], ["# lock"]))
     setup = spice.Setup.from_environment("tt")
     figures = benches.blocks(setup, tmp_path, 1)
 
@@ -260,4 +271,14 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
         benches.loop_figures(table)["phase_margin_deg"])
     # equal gain everywhere, so the worst step is where the VCO loads vtune most
     assert figures["phase_margin_vtune_v"] == pytest.approx(1.0)
+    assert table["wincmp"]["hi_set_v"] == 2.41
+    assert table["bias"] == {"settle_s": pytest.approx(0.3e-6), "vmid_v": 1.6}
+    assert (figures["drift_phase_error_ns"], figures["lock_time_us"]) == (1.2, 9.0)
     benches.print_figures(figures)
+
+
+def test_blocks_fails_without_the_bank_step(tmp_path, monkeypatch):
+    stand_in_benches(monkeypatch)
+    setup = spice.Setup.from_environment("tt")
+    with pytest.raises(spice.SimulationError, match="bank_step"):
+        benches.blocks(setup, tmp_path, 1)

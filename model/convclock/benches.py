@@ -288,7 +288,20 @@ def blocks(setup, folder, jobs):
     figures.update(noise_figures)
     fitted["noise"] = {name: value for name, value in noise_figures.items()
                        if name.startswith(("jitter_", "vco_", "edge_", "ripple_"))}
+
+    # drift ramp and cold start on the model
+    from convclock import coldstart, drift
+
+    fitted["wincmp"] = {name: wincmp_figures[name]
+                        for name in ("lo_set_v", "lo_clear_v", "hi_set_v", "hi_clear_v")}
+    fitted["bias"] = {"settle_s": pump_figures["bias_settle_us"] * 1e-6,
+                      "vmid_v": pump_figures["vmid"]}
     (folder / FITTED).write_text(json.dumps(fitted, indent=1))
+    drift_figures, _, drift_lines = drift.figures(fitted)
+    start_figures, _, start_lines = coldstart.figures(fitted)
+    figures.update(drift_figures)
+    figures.update(start_figures)
+    print("\n".join(drift_lines + start_lines))
     return figures
 
 

@@ -1,0 +1,713 @@
+"""Temperature ramp through the model: the loop follows the drift, the tracker steps the bank."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from convclock import benches, loop as loop_model, mash, spice
+from convclock import filter as loop_filter
+from convclock.measure import vco as vco_measure
+
+RTL = spice.ROOT / "rtl"
+T_REF = 10e-9
+SYNC_CYCLES = 2  # sync2 on lo, hi and lockwin
+WORDS = (19.5, 20.5)
+RATE_C_PER_MS = 5.0
+TEMP_LOW, TEMP_HIGH = vco_measure.TEMPS
+GRID_S = 1e-6
+EXTRAPOLATE_V = 0.05
+
+# cycles of the time-domain runs around a bank step
+WARMUP_CYCLES = 1500
+LOCKED_CYCLES = 1000
+TAIL_S = 30e-6
+MOVING = 1e-3  # of the step, where the bank's frequency counts as moving
+
+
+class DriftError(spice.SimulationError):
+    pass
+
+
+# parameters from the RTL
+
+def rtl_parameters(module, folder=RTL):
+    """The integer parameters of an RTL module, as convclock_logic instantiates it."""
+    path = folder / f"{module}.sv"
+    if not path.is_file():
+        raise DriftError(f"no RTL source {path}")
+    text = path.read_text()
+    header = re.search(rf"\bmodule\s+{module}\s*#\s*\((.*?)\)\s*\(", text, re.S)
+    if not header:
+        raise DriftError(f"{path.name}: no parameter list in module {module}")
+    values = {name: int(value) for name, value in
+              re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", header.group(1))}
+    if not values:
+        raise DriftError(f"{path.name}: no integer parameters in module {module}")
+    top = folder / "convclock_logic.sv"
+    if not top.is_file():
+        raise DriftError(f"no RTL source {top}")
+    # the model reads the defaults, so an override in the top would go unseen
+    if re.search(rf"^\s*{module}\s*#", top.read_text(), re.M):
+        raise DriftError(f"convclock_logic overrides the parameters of {module}")
+    return values
+
+
+def rtl_width(module, signal, folder=RTL):
+    text = (folder / f"{module}.sv").read_text()
+    found = re.search(rf"logic\s*\[(\d+):0\]\s*{signal}\b", text)
+    if not found:
+        raise DriftError(f"{module}.sv: no declaration of {signal}")
+    return int(found.group(1)) + 1
+
+
+@dataclass(frozen=True)
+class Tracker:
+    hold_cycles: int
+    settle_cycles: int
+    wait_bits: int
+    hold_off_bits: int
+
+    @classmethod
+    def from_rtl(cls, folder=RTL):
+        values = rtl_parameters("tracker", folder)
+        for name in ("HOLD_CYCLES", "SETTLE_CYCLES"):
+            if name not in values:
+                raise DriftError(f"tracker.sv: no parameter {name}")
+        return cls(values["HOLD_CYCLES"], values["SETTLE_CYCLES"],
+                   rtl_width("tracker", "bank_wait", folder), rtl_width("tracker", "hold_off", folder))
+
+    def hold_off(self, wait_cycles):
+        """Reference cycles from a step to the tracker's next look, as the register holds them."""
+        if not 0 < wait_cycles < 2 ** self.wait_bits:
+            raise DriftError(f"a bank wait of {wait_cycles} cycles does not fit the tracker's "
+                             f"{self.wait_bits}-bit bank_wait")
+        total = wait_cycles + self.settle_cycles
+        if total >= 2 ** self.hold_off_bits:
+            raise DriftError(f"the tracker's {self.hold_off_bits}-bit hold-off counter can't hold "
+                             f"{total} cycles")
+        return total
+
+    @property
+    def fire_cycles(self):
+        """Cycles from a comparator's trip to the step: the synchroniser, then the hold."""
+        return SYNC_CYCLES + self.hold_cycles
+
+
+# measured parameters
+
+def number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DriftError(f"fitted parameters: {name} = {value!r} is not a finite number")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    lo_set_v: float
+    lo_clear_v: float
+    hi_set_v: float
+    hi_clear_v: float
+
+    @classmethod
+    def from_fitted(cls, fitted):
+        table = benches.need(fitted, "wincmp")
+        values = {name: number(benches.need(table, name), f"wincmp/{name}")
+                  for name in ("lo_set_v", "lo_clear_v", "hi_set_v", "hi_clear_v")}
+        if not values["lo_set_v"] <= values["lo_clear_v"] < values["hi_clear_v"] <= values["hi_set_v"]:
+            raise DriftError(f"window comparator thresholds out of order: {values}")
+        return cls(**values)
+
+
+class Curves:
+    """Tuning curves against band, temperature and vtune, linear between bench temperatures."""
+
+    def __init__(self, fitted):
+        self.levels = np.asarray(benches.need(fitted, "vco", "levels_v"), dtype=float)
+        table = benches.need(fitted, "vco", "frequency_mhz")
+        if self.levels.ndim != 1 or self.levels.size < 2 or np.any(np.diff(self.levels) <= 0):
+            raise DriftError("fitted parameters: VCO levels must rise")
+        try:
+            temps = sorted(table, key=float)
+            self.temps = np.array([float(t) for t in temps])
+        except (TypeError, ValueError) as error:
+            raise DriftError(f"fitted parameters: garbled temperature keys {list(table)}") from error
+        if len(temps) < 2 or self.temps[0] > TEMP_LOW or self.temps[-1] < TEMP_HIGH:
+            raise DriftError(f"tuning curves at {list(temps)} C do not span {TEMP_LOW:g} to {TEMP_HIGH:g} C")
+        bands = sorted(table[temps[0]], key=int)
+        self.bands = [int(b) for b in bands]
+        if self.bands != list(range(len(bands))):
+            raise DriftError(f"fitted parameters: bands {self.bands} are not 0 to {len(bands) - 1}")
+        rows = []
+        for temp in temps:
+            if sorted(table[temp], key=int) != bands:
+                raise DriftError(f"fitted parameters: the bands at {temp} C differ from those at {temps[0]} C")
+            rows.append([table[temp][b] for b in bands])
+        try:
+            self.freq = np.asarray(rows, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise DriftError("fitted parameters: garbled tuning curves") from error
+        if self.freq.shape != (len(temps), len(bands), self.levels.size):
+            raise DriftError(f"fitted parameters: tuning curves of shape {self.freq.shape}")
+        if not np.all(np.isfinite(self.freq)):
+            raise DriftError("fitted parameters: non-finite tuning curve")
+        if np.any(np.diff(self.freq, axis=2) <= 0):
+            raise DriftError("fitted parameters: a tuning curve does not rise with vtune")
+
+    @property
+    def top_band(self):
+        return self.bands[-1]
+
+    def rows(self, temp):
+        """Every band's curve (MHz at each level) at temp."""
+        if not self.temps[0] - 1e-9 <= temp <= self.temps[-1] + 1e-9:
+            raise DriftError(f"no tuning curve at {temp} C")
+        k = int(np.clip(np.searchsorted(self.temps, temp) - 1, 0, len(self.temps) - 2))
+        share = (temp - self.temps[k]) / (self.temps[k + 1] - self.temps[k])
+        return (1 - share) * self.freq[k] + share * self.freq[k + 1]
+
+    def frequency(self, row, vtune):
+        """MHz on one curve; straight on beyond the end levels for up to EXTRAPOLATE_V."""
+        levels = self.levels
+        if not levels[0] - EXTRAPOLATE_V <= vtune <= levels[-1] + EXTRAPOLATE_V:
+            raise DriftError(f"vtune {vtune:.3f} V lies beyond the measured levels")
+        k = int(np.clip(np.searchsorted(levels, vtune) - 1, 0, levels.size - 2))
+        slope = (row[k + 1] - row[k]) / (levels[k + 1] - levels[k])
+        return float(row[k] + slope * (vtune - levels[k]))
+
+    def slope(self, row, vtune):
+        """MHz/V of the curve's segment at vtune."""
+        levels = self.levels
+        k = int(np.clip(np.searchsorted(levels, vtune) - 1, 0, levels.size - 2))
+        return float((row[k + 1] - row[k]) / (levels[k + 1] - levels[k]))
+
+    def vtune_for(self, row, mhz):
+        """vtune where the curve makes mhz, or None beyond its reach."""
+        levels = self.levels
+        low = row[0] - (row[1] - row[0]) / (levels[1] - levels[0]) * EXTRAPOLATE_V
+        high = row[-1] + (row[-1] - row[-2]) / (levels[-1] - levels[-2]) * EXTRAPOLATE_V
+        if not low <= mhz <= high:
+            return None
+        k = int(np.clip(np.searchsorted(row, mhz) - 1, 0, levels.size - 2))
+        return float(levels[k] + (mhz - row[k]) * (levels[k + 1] - levels[k]) / (row[k + 1] - row[k]))
+
+
+class BankStep:
+    """The measured bank step: frequency against time for a unit switched in and out."""
+
+    DIRECTIONS = ("in", "out")
+    ENDS = (TEMP_LOW, TEMP_HIGH)
+
+    def __init__(self, fitted):
+        table = benches.need(fitted, "vco", "bank_step")
+        if not isinstance(table, dict):
+            raise DriftError("fitted parameters: garbled vco/bank_step")
+        self.waves, self.swing_us, self.step_mhz, self.rise_us = {}, {}, {}, {}
+        for temp in self.ENDS:
+            key = benches.temp_key(temp)
+            entry = benches.need(table, key)
+            for name, store in (("gate_swing_us", self.swing_us), ("step_mhz", self.step_mhz),
+                                ("rise_10_90_us", self.rise_us)):
+                store[temp] = number(benches.need(entry, name), f"vco/bank_step/{key}/{name}")
+                if name != "step_mhz" and not store[temp] > 0:
+                    raise DriftError(f"vco/bank_step/{key}/{name} must be positive")
+            for direction in self.DIRECTIONS:
+                wave = benches.need(entry, direction)
+                try:
+                    time = np.asarray(benches.need(wave, "time_us"), dtype=float) * 1e-6
+                    fraction = np.asarray(benches.need(wave, "fraction"), dtype=float)
+                except (TypeError, ValueError) as error:
+                    raise DriftError(f"vco/bank_step/{key}/{direction}: garbled wave") from error
+                where = f"vco/bank_step/{key}/{direction}"
+                if time.ndim != 1 or time.shape != fraction.shape or time.size < 2:
+                    raise DriftError(f"{where}: time and fraction must be equal lists of 2 or more")
+                if not (np.all(np.isfinite(time)) and np.all(np.isfinite(fraction))):
+                    raise DriftError(f"{where}: non-finite values")
+                if np.any(np.diff(time) <= 0) or time[0] < 0:
+                    raise DriftError(f"{where}: time must rise from zero or later")
+                if abs(fraction[0]) > 0.1 or abs(fraction[-1] - 1) > 0.1:
+                    raise DriftError(f"{where}: fraction runs {fraction[0]:.3g} to {fraction[-1]:.3g}, "
+                                     "not 0 to 1")
+                self.waves[(temp, direction)] = (time, fraction)
+
+    def wait_cycles(self):
+        """bank_wait as we would program it: the longest measured gate swing, rounded up."""
+        return math.ceil(max(self.swing_us.values()) * 1e-6 / T_REF - 1e-9)
+
+    def share(self, temp):
+        return float(np.clip((temp - self.ENDS[0]) / (self.ENDS[1] - self.ENDS[0]), 0.0, 1.0))
+
+    def duration(self, direction, temp):
+        return max(self.waves[(t, direction)][0][-1] for t in self.ENDS)
+
+    def fraction(self, direction, temp, time):
+        """Fraction of the step done at `time` (s) after the band changes, at temp."""
+        share = self.share(temp)
+        result = 0.0
+        for end, weight in zip(self.ENDS, (1 - share, share)):
+            t, f = self.waves[(end, direction)]
+            result = result + weight * np.interp(time, t, f, left=0.0, right=f[-1])
+        return result
+
+
+# quasi-static ramp with the tracker
+
+@dataclass
+class Event:
+    time_s: float
+    temp_c: float
+    band_from: int
+    band_to: int
+    vtune_v: float
+    direction: str  # "in": a unit switched in, the frequency falls
+    range_error: bool = False
+
+
+@dataclass
+class Ramp:
+    time_s: np.ndarray
+    temp_c: np.ndarray
+    band: np.ndarray
+    vtune_v: np.ndarray
+    stepping: np.ndarray
+    events: list
+    lost: tuple = None  # (time, temp, band) where the target left the band's reach
+    slips: int = 0
+
+
+def temperature(time, start, turn, rate):
+    """Ramp from start to turn and back at rate (C/s)."""
+    leg = abs(turn - start) / rate
+    sign = 1.0 if turn >= start else -1.0
+    if time <= leg:
+        return start + sign * rate * time
+    return turn - sign * rate * (time - leg)
+
+
+def ramp(curves, thresholds, tracker, bank, target_mhz, band, wait_cycles,
+         start=TEMP_LOW, turn=TEMP_HIGH, rate_c_per_ms=RATE_C_PER_MS, grid=GRID_S, back=True):
+    """Follow the target through the ramp quasi-statically: vtune from the curve of the band,
+    or of the two bands blended by the measured fraction while the bank moves."""
+    rate = rate_c_per_ms * 1e3
+    total = (2 if back else 1) * abs(turn - start) / rate
+    hold_off = tracker.hold_off(wait_cycles) * T_REF
+    lo = hi = False
+    since = None
+    quiet_until = 0.0
+    moving = None  # (direction, start time, old band, new band)
+    events, rows_out = [], []
+    lost, slips = None, 0
+    t = 0.0
+    while True:
+        temp = temperature(t, start, turn, rate)
+        rows = curves.rows(temp)
+        row = rows[band]
+        stepping = False
+        if moving is not None:
+            direction, t0, old, new = moving
+            if t - t0 <= bank.duration(direction, temp):
+                share = bank.fraction(direction, temp, t - t0)
+                row = (1 - share) * rows[old] + share * rows[new]
+                stepping = True
+            else:
+                moving = None
+        vtune = curves.vtune_for(row, target_mhz)
+        if vtune is None:
+            # the pump drives vtune to its limit and the divider slips every
+            # reference period that the frequency error adds up to
+            lost = (t, temp, band)
+            reach = row[-1] if target_mhz > row[-1] else row[0]
+            slips = max(1, int((total - t) * abs(target_mhz - reach) * 1e6 / (target_mhz * 1e6 * T_REF)))
+            break
+        rows_out.append((t, temp, band, vtune, stepping))
+
+        if vtune < thresholds.lo_set_v:
+            lo = True
+        elif vtune > thresholds.lo_clear_v:
+            lo = False
+        if vtune > thresholds.hi_set_v:
+            hi = True
+        elif vtune < thresholds.hi_clear_v:
+            hi = False
+
+        next_t = t + grid
+        if t >= quiet_until and lo != hi:
+            if since is None:
+                since = t
+            fire = since + tracker.fire_cycles * T_REF
+            if t >= fire - 1e-12:
+                since = None
+                quiet_until = t + hold_off
+                # hi asks for a faster band (one unit out), lo for a slower one
+                direction = "out" if hi else "in"
+                new = band - 1 if hi else band + 1
+                if not 0 <= new <= curves.top_band:
+                    events.append(Event(t, temp, band, band, vtune, direction, True))
+                else:
+                    events.append(Event(t, temp, band, new, vtune, direction))
+                    moving = (direction, t, band, new)
+                    band = new
+            else:
+                next_t = min(next_t, fire)
+        else:
+            since = None
+        if t >= total:
+            break
+        t = min(next_t, total)
+
+    table = np.array([r[:4] for r in rows_out], dtype=float).reshape(-1, 4)
+    return Ramp(table[:, 0], table[:, 1], table[:, 2].astype(int), table[:, 3],
+                np.array([r[4] for r in rows_out], dtype=bool), events, lost, slips)
+
+
+def ramp_error(ramp, total_capacitance, icp):
+    """Divider phase shift (s) that the pump's mean current needs to slew vtune with the ramp."""
+    quiet = ~ramp.stepping
+    if np.count_nonzero(quiet) < 3:
+        return 0.0
+    time, vtune = ramp.time_s[quiet], ramp.vtune_v[quiet]
+    same = ramp.band[quiet][1:] == ramp.band[quiet][:-1]
+    dt = np.diff(time)
+    ok = same & (dt > 0)
+    if not np.any(ok):
+        return 0.0
+    rate = np.abs(np.diff(vtune)[ok] / dt[ok])
+    return float(np.max(rate) * total_capacitance * T_REF / icp)
+
+
+# time-domain runs
+
+def modulator(word, cycles):
+    integer, fraction = mash.word_code(word)
+    n_mash, _ = mash.run(integer, fraction, cycles)
+    return (integer + n_mash).astype(float)
+
+
+def locked_run(loop, moduli, offset_hz):
+    """simulate() with a VCO frequency disturbance: offset_hz[k] (Hz) during cycle k takes
+    offset_hz[k]*T VCO cycles off the divider's count, so the reference edges stay put."""
+    n_sequence = moduli - np.asarray(offset_hz) * T_REF
+    t_ref, t_div, vtune, slipped = loop_model.simulate(loop, np.zeros(len(moduli)), n_sequence)
+    return t_div - t_ref, vtune, slipped
+
+
+@dataclass
+class StepResult:
+    event: Event
+    step_mhz: float
+    kvco_mhz_per_v: float
+    cvco_f: float
+    deviation_s: float
+    slipped: bool
+    time_s: np.ndarray = field(repr=False, default=None)
+    error_s: np.ndarray = field(repr=False, default=None)
+
+
+def loop_at(fitted, kvco_mhz_per_v, vtune, n):
+    cvco = benches.cvco_at(fitted, float(np.clip(vtune, *vco_measure.WINDOW)))
+    return benches.model_loop(fitted, kvco_mhz_per_v, cvco, n)
+
+
+def moving_span(bank, direction, temp):
+    """First and last time (s) at which the step's fraction moves."""
+    probe = np.arange(0.0, bank.duration(direction, temp) + T_REF, T_REF)
+    fraction = bank.fraction(direction, temp, probe)
+    final = fraction[-1]
+    started = np.nonzero(np.abs(fraction) > MOVING)[0]
+    unsettled = np.nonzero(np.abs(fraction - final) > MOVING * max(abs(final), MOVING))[0]
+    first = probe[max(started[0] - 1, 0)] if started.size else 0.0
+    last = probe[unsettled[-1]] if unsettled.size else first
+    return first, max(last, first)
+
+
+def step_run(fitted, curves, bank, event, word, target_mhz):
+    """The loop through one bank step, with the modulator at the word."""
+    rows = curves.rows(event.temp_c)
+    old, new = rows[event.band_from], rows[event.band_to]
+    size = curves.frequency(new, event.vtune_v) - curves.frequency(old, event.vtune_v)
+    landing = curves.vtune_for(new, target_mhz)
+    if landing is None:
+        raise DriftError(f"band {event.band_to} can't reach {target_mhz:.1f} MHz at {event.temp_c:.1f} C")
+    # the smaller of the two slopes follows the step least well
+    kvco = min(curves.slope(old, event.vtune_v), curves.slope(new, landing))
+
+    first, last = moving_span(bank, event.direction, event.temp_c)
+    lead = WARMUP_CYCLES + LOCKED_CYCLES
+    cycles = lead + int(math.ceil((last - first + TAIL_S) / T_REF))
+    moduli = modulator(word, cycles)
+    loop = loop_at(fitted, kvco, 0.5 * (event.vtune_v + landing), float(np.mean(moduli)))
+    since = (np.arange(cycles) - lead) * T_REF + first + loop.offset + T_REF / 2
+    fraction = bank.fraction(event.direction, event.temp_c, np.maximum(since, 0.0))
+    offset_hz = size * 1e6 * np.where(since >= 0, fraction, 0.0)
+    error, _, slipped = locked_run(loop, moduli, offset_hz)
+
+    locked = float(np.mean(error[WARMUP_CYCLES:lead]))
+    deviation = float(np.max(np.abs(error[WARMUP_CYCLES:] - locked)))
+    if slipped:
+        deviation = max(deviation, T_REF)
+    time = (np.arange(len(error)) - lead) * T_REF
+    return StepResult(event, size, kvco, loop.lf.cvco, deviation, slipped, time[WARMUP_CYCLES:],
+                      error[WARMUP_CYCLES:] - locked)
+
+
+def quiet_run(fitted, curves, temp, band, vtune, word):
+    """Deviation from the locked value with the modulator alone, at the ramp's start."""
+    row = curves.rows(temp)[band]
+    cycles = WARMUP_CYCLES + 2 * LOCKED_CYCLES
+    moduli = modulator(word, cycles)
+    loop = loop_at(fitted, curves.slope(row, vtune), vtune, float(np.mean(moduli)))
+    error, _, slipped = locked_run(loop, moduli, np.zeros(cycles))
+    tail = error[WARMUP_CYCLES:]
+    return float(np.max(np.abs(tail - np.mean(tail)))), slipped
+
+
+# figures
+
+@dataclass
+class WordResult:
+    word: float
+    ramp: Ramp
+    steps: list
+    quiet_s: float
+    ramp_error_s: float
+    phase_error_s: float
+    slips: int
+    range_errors: int
+
+
+def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c_per_ms):
+    target = word * 1e-6 / T_REF
+    wait = bank.wait_cycles()
+    path = ramp(curves, thresholds, tracker, bank, target, start_band, wait,
+                rate_c_per_ms=rate_c_per_ms)
+    if path.time_s.size == 0:
+        raise DriftError(f"word {word}: band {start_band} can't reach the target at {TEMP_LOW:g} C")
+    quiet, quiet_slip = quiet_run(fitted, curves, path.temp_c[0], start_band, path.vtune_v[0], word)
+    network = loop_filter.LoopFilter.from_record(benches.need(fitted, "filter"))
+    capacitance = network.with_vco(benches.cvco_at(fitted, vco_measure.WINDOW[0])).total_capacitance()
+    static = ramp_error(path, capacitance, benches.need(fitted, "pump", "icp_up_a"))
+    steps = [step_run(fitted, curves, bank, event, word, target)
+             for event in path.events if not event.range_error]
+    slips = path.slips + int(quiet_slip) + sum(int(s.slipped) for s in steps)
+    worst = max([quiet] + [s.deviation_s for s in steps]) + static
+    if slips:
+        worst = max(worst, T_REF)
+    return WordResult(word, path, steps, quiet, static, worst, slips,
+                      sum(int(e.range_error) for e in path.events))
+
+
+def start_band(fitted, curves, word, temp=TEMP_LOW):
+    from convclock import coldstart
+
+    band, _, _ = coldstart.search_at(fitted, curves, word, temp)
+    return band
+
+
+def drift(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
+    curves = Curves(fitted)
+    thresholds = Thresholds.from_fitted(fitted)
+    tracker = Tracker.from_rtl()
+    bank = BankStep(fitted)
+    results = [one_word(fitted, curves, thresholds, tracker, bank, word,
+                        start_band(fitted, curves, word), rate_c_per_ms) for word in words]
+    return results, bank
+
+
+def worst(results):
+    """The word with the most slips, then the largest phase error."""
+    if not results:
+        raise DriftError("no words")
+    return max(results, key=lambda r: (r.slips, r.phase_error_s))
+
+
+def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
+    """The drift figures, the runs behind them and '#' lines naming their sources."""
+    results, bank = drift(fitted, words, rate_c_per_ms)
+    top = worst(results)
+    result = {
+        "drift_phase_error_ns": max(r.phase_error_s for r in results) * 1e9,
+        "drift_cycle_slips": max(r.slips for r in results),
+        "drift_worst_word": top.word,
+        "drift_bank_steps": max(len(r.steps) for r in results),
+        "drift_range_errors": max(r.range_errors for r in results),
+        "drift_bank_wait_cycles": bank.wait_cycles(),
+        "drift_modulator_ns": max(r.quiet_s for r in results) * 1e9,
+    }
+    return result, results, comments(results, bank, rate_c_per_ms)
+
+
+def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
+    """'#' lines that name the source of the drift figures."""
+    lines = [f"# drift_*: model, ramp {TEMP_LOW:g} to {TEMP_HIGH:g} C and back at {rate_c_per_ms:g} C/ms, "
+             "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the VCO slew "
+             "bench (bank step), wincmp (comparator thresholds), pump, filter and VCO input "
+             "capacitance benches of this corner, tracker timing from rtl/tracker.sv",
+             f"# drift bank_wait {bank.wait_cycles()} cycles: the longest measured gate swing "
+             f"({max(bank.swing_us.values()):.3g} us) rounded up in reference cycles"]
+    for r in results:
+        steps = ", ".join(f"{s.event.band_from}->{s.event.band_to} at {s.event.temp_c:.1f} C "
+                          f"({s.step_mhz:+.1f} MHz, {s.deviation_s * 1e9:.2f} ns)" for s in r.steps)
+        lost = ""
+        if r.ramp.lost:
+            lost = f", target out of reach in band {r.ramp.lost[2]} at {r.ramp.lost[1]:.1f} C"
+        lines.append(f"# drift word {r.word:g}: start band {r.ramp.band[0]}, modulator alone "
+                     f"{r.quiet_s * 1e9:.2f} ns, ramp {r.ramp_error_s * 1e12:.2f} ps, steps: "
+                     f"{steps or 'none'}{lost}")
+    return lines
+
+
+def plot(results, path, title):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(3, 1, figsize=(7.2, 7.0), dpi=80)
+    for r in results:
+        ms = r.ramp.time_s * 1e3
+        axes[0].plot(ms, r.ramp.vtune_v, linewidth=1, label=f"word {r.word:g}")
+        axes[1].step(ms, r.ramp.band, where="post", linewidth=1, label=f"word {r.word:g}")
+    twin = axes[0].twinx()
+    twin.plot(results[0].ramp.time_s * 1e3, results[0].ramp.temp_c, color="0.6", linewidth=0.8)
+    twin.set_ylabel("temperature (C)")
+    axes[0].set_ylabel("vtune (V)")
+    axes[0].legend(fontsize=7, loc="upper left")
+    axes[1].set_ylabel("band")
+    axes[1].set_xlabel("time (ms)")
+    axes[1].invert_yaxis()
+    shown = False
+    for r in results:
+        for s in r.steps:
+            axes[2].plot(s.time_s * 1e6, s.error_s * 1e9, linewidth=0.6,
+                         label=f"word {r.word:g}, {s.event.band_from}->{s.event.band_to} "
+                               f"at {s.event.temp_c:.0f} C")
+            shown = True
+    if not shown:
+        axes[2].text(0.5, 0.5, "no bank step in the ramp", ha="center", transform=axes[2].transAxes)
+    else:
+        axes[2].legend(fontsize=6)
+    axes[2].set_xlabel("time from the step's first movement (us)")
+    axes[2].set_ylabel("phase error from lock (ns)")
+    axes[0].set_title(title, fontsize=8)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+# make model and make drift
+
+def newest_fitted(corner=None):
+    folder = spice.ROOT / "build" / "blocks"
+    found = sorted(folder.glob(f"{corner or '*'}/{benches.FITTED}"), key=lambda p: p.stat().st_mtime)
+    return found[-1] if found else None
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DriftError(f"no fitted parameters at {path}")
+    try:
+        fitted = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DriftError(f"{path}: not JSON ({error})") from error
+    if not isinstance(fitted, dict):
+        raise DriftError(f"{path}: not a table of fitted parameters")
+    return fitted
+
+
+def model_figures(fitted, word):
+    """Phase margin, bandwidth, jitter and reference spur at one word (model)."""
+    from convclock import noise
+
+    result = {name: value for name, value in benches.loop_figures(fitted, word).items()
+              if name in ("phase_margin_deg", "phase_margin_band", "loop_bw_mhz", "crossover_mhz")}
+    band, kvco = benches.word_band(fitted, word * 1e-6 / T_REF)
+    loop = benches.model_loop(fitted, kvco, benches.cvco_at(fitted, vco_measure.CENTRE), word)
+    f = noise.grid()
+    mash_fs = noise.integrated_jitter(f, noise.mash_phase_noise(loop, f), loop.f_vco) * 1e15
+    stored = benches.need(fitted, "noise")
+    devices = {name: number(benches.need(stored, name), f"noise/{name}")
+               for name in ("jitter_pump_fs", "jitter_bleed_fs", "jitter_bias_fs", "jitter_filter_fs",
+                            "jitter_vco_fs", "jitter_edges_fs")}
+    ripple = number(benches.need(stored, "ripple_uv"), "noise/ripple_uv") * 1e-6
+    slopes = benches.need(fitted, "vco", "kvco_mhz_per_v")
+    kvco_max = max(max(values) for bands in slopes.values() for values in bands.values())
+    result.update({
+        "word": word,
+        "word_band": band,
+        "jitter_fs": math.sqrt(mash_fs ** 2 + sum(v ** 2 for v in devices.values())),
+        "jitter_mash_fs": mash_fs,
+        **devices,
+        "ref_spur_dbc": noise.spur_dbc(kvco_max * 1e6, ripple, 1 / T_REF),
+    })
+    lines = [f"# model at word {word:g} on the fitted parameters of corner "
+             f"{benches.need(fitted, 'corner', 'name')}: phase margin and bandwidth from the pump, "
+             "filter, VCO tuning and input capacitance benches; jitter_mash_fs at this word; the "
+             f"device shares are the blocks bench's, at word {benches.need(stored, 'jitter_word'):g}, "
+             "from device noise (an estimate); the spur from the pump ripple bench with the largest "
+             "window Kvco"]
+    return result, lines
+
+
+def command(corner, rate, fitted=None):
+    text = f"make drift CORNER={corner} RATE={rate:g}"
+    return f"{text} FITTED={fitted}" if fitted else text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The drift ramp, cold start and loop figures from a fitted.json")
+    parser.add_argument("command", choices=("drift", "model"))
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--rate", type=float, default=RATE_C_PER_MS, help="C/ms")
+    parser.add_argument("--word", type=float, default=20.0)
+    parser.add_argument("--fitted", help="fitted.json (default: the newest blocks run)")
+    parser.add_argument("--plot", help="drift: PNG of the ramp")
+    parser.add_argument("--start-plot", help="drift: PNG of the cold start")
+    args = parser.parse_args(argv)
+
+    path = args.fitted or newest_fitted(args.corner)
+    if path is None:
+        where = f"build/blocks/{args.corner or '*'}/{benches.FITTED}"
+        print(f"{args.command}: no {where}; run make blocks or give FITTED=path", file=sys.stderr)
+        return 2
+    try:
+        fitted = load(path)
+        corner = benches.need(fitted, "corner", "name")
+        if args.corner and corner != args.corner:
+            raise DriftError(f"{path} holds corner {corner}, not {args.corner}")
+        print(f"# fitted parameters from {path}")
+        if args.command == "model":
+            result, lines = model_figures(fitted, args.word)
+        else:
+            from convclock import coldstart
+
+            if not (args.rate > 0 and math.isfinite(args.rate)):
+                raise DriftError(f"rate {args.rate} C/ms must be positive")
+            result, results, lines = figures(fitted, rate_c_per_ms=args.rate)
+            start, start_results, start_lines = coldstart.figures(fitted)
+            result.update(start)
+            lines += start_lines
+            if args.plot:
+                plot(results, args.plot, f"{command(corner, args.rate, args.fitted)} (model)")
+                lines.append(f"# plot in {args.plot}")
+            if args.start_plot:
+                coldstart.plot(start_results, args.start_plot,
+                               f"{command(corner, args.rate, args.fitted)}: cold start (model)")
+                lines.append(f"# plot in {args.start_plot}")
+    except (spice.SimulationError, loop_model.LoopError, loop_filter.FilterError, ValueError) as error:
+        print(f"{args.command}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    benches.print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

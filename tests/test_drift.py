@@ -1,0 +1,349 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from convclock import coldstart, drift, spice
+
+CASE = Path(__file__).parent / "cases" / "fitted_tt_madeup_bank_step.json"
+LEVELS = [0.6, 0.8, 1.2, 1.6, 2.0, 2.4]
+TRACKER = drift.Tracker(hold_cycles=16, settle_cycles=100, wait_bits=16, hold_off_bits=17)
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def curves_table(base, step=24.0, kvco=30.0, per_c=0.0, temps=(-40, 27, 125)):
+    """Band b makes base - step*b + kvco*(v - 1.6) + per_c*(T + 40) MHz."""
+    return {f"{t:g}": {str(b): [base - step * b + kvco * (v - 1.6) + per_c * (t + 40) for v in LEVELS]
+                       for b in range(16)} for t in temps}
+
+
+def ramp_wave(delay_us, rise_us, end_us):
+    rise_us = max(rise_us, 0.001)
+    return {"time_us": [0.0, delay_us, delay_us + rise_us, end_us], "fraction": [0.0, 0.0, 1.0, 1.0]}
+
+
+def bank_table(rise_us=8.0, swing_us=40.0):
+    entry = {"in": ramp_wave(5.0, rise_us, swing_us), "out": ramp_wave(5.0, rise_us, swing_us),
+             "step_mhz": 24.0, "gate_swing_us": swing_us, "rise_10_90_us": max(0.8 * rise_us, 0.001)}
+    return {"-40": copy.deepcopy(entry), "125": copy.deepcopy(entry)}
+
+
+def fitted(base=2100.0, per_c=0.0, step=24.0, rise_us=8.0):
+    table = case()
+    table["vco"]["frequency_mhz"] = curves_table(base, step, per_c=per_c)
+    table["vco"]["bank_step"] = bank_table(rise_us)
+    return table
+
+
+def run_ramp(table, word, band=None, back=True):
+    curves = drift.Curves(table)
+    bank = drift.BankStep(table)
+    if band is None:
+        band = drift.start_band(table, curves, word)
+    return drift.ramp(curves, drift.Thresholds.from_fitted(table), TRACKER, bank,
+                      word * 100.0, band, bank.wait_cycles(), back=back)
+
+
+# tracker on the quasi-static ramp
+
+def test_flat_curve_never_steps():
+    path = run_ramp(fitted(), 20.0)
+    assert path.events == [] and path.lost is None
+    assert np.ptp(path.vtune_v) < 1e-9
+
+
+def test_falling_curve_steps_once_to_a_faster_band():
+    # 30 MHz down over the ramp: vtune rises from 1.467 V and trips hi_set near 115 C
+    table = fitted(per_c=-30.0 / 165)
+    path = run_ramp(table, 20.0, back=False)
+    assert path.band[0] == 4
+    assert len(path.events) == 1
+    event = path.events[0]
+    assert (event.band_from, event.band_to, event.direction) == (4, 3, "out")
+    hi_set = table["wincmp"]["hi_set_v"]
+    expected = -40 + (hi_set - (1.6 - 4 / 30)) * 30 / (30 / 165)
+    assert event.temp_c == pytest.approx(expected, abs=0.5)
+    # the step takes 24 MHz off and the drift to 125 C adds its share back
+    assert path.vtune_v[-1] == pytest.approx(hi_set - 24 / 30 + (125 - event.temp_c) / 165, abs=0.01)
+
+
+def test_rising_curve_steps_once_to_a_slower_band():
+    table = fitted(base=2100.0 - 20.0, per_c=30.0 / 165)
+    path = run_ramp(table, 20.0, back=False)
+    assert path.band[0] == 3
+    assert [(e.band_from, e.band_to, e.direction) for e in path.events] == [(3, 4, "in")]
+
+
+def test_round_trip_steps_back():
+    path = run_ramp(fitted(per_c=-30.0 / 165), 20.0)
+    assert [(e.band_from, e.band_to) for e in path.events] == [(4, 3), (3, 4)]
+    assert path.band[-1] == 4
+
+
+def test_saturation_at_band_15():
+    # band 15 starts at 1.6 V and speeds up with heat until lo asks for a slower band
+    table = fitted(base=1951.0 + 24 * 15, per_c=30.0 / 165)
+    path = run_ramp(table, 19.5)
+    assert path.band[0] == 15
+    assert path.events and all(e.range_error for e in path.events)
+    assert all(e.direction == "in" for e in path.events)
+    assert set(path.band) == {15}
+
+
+def test_saturation_at_band_0():
+    table = fitted(base=2040.0, per_c=-40.0 / 165)
+    path = run_ramp(table, 20.5, band=0)
+    assert path.events and all(e.range_error and e.direction == "out" for e in path.events)
+    assert set(path.band) == {0}
+
+
+def test_out_of_reach_counts_slips():
+    table = fitted(base=1951.0 + 24 * 15, per_c=300.0 / 165)
+    path = run_ramp(table, 19.5)
+    assert path.lost is not None and path.slips >= 1
+
+
+def test_tracker_waits_out_the_hold_off():
+    # two units of drift: the second step comes only after the wait
+    table = fitted(per_c=-60.0 / 165)
+    path = run_ramp(table, 20.0, back=False)
+    assert [e.band_to for e in path.events] == [3, 2]
+    gap = path.events[1].time_s - path.events[0].time_s
+    assert gap >= TRACKER.hold_off(drift.BankStep(table).wait_cycles()) * drift.T_REF
+
+
+# the loop through a step
+
+def step_deviation(rise_us, direction="out"):
+    table = fitted(step=25.0, rise_us=rise_us)
+    curves = drift.Curves(table)
+    bank = drift.BankStep(table)
+    hi = table["wincmp"]["hi_set_v"]
+    if direction == "out":
+        event = drift.Event(0.0, 27.0, 4, 3, hi, "out")
+    else:
+        event = drift.Event(0.0, 27.0, 4, 5, table["wincmp"]["lo_set_v"], "in")
+    target = curves.frequency(curves.rows(27.0)[4], event.vtune_v)
+    return drift.step_run(table, curves, bank, event, target / 100.0, target)
+
+
+def test_unslewed_step_gives_more_phase_error_than_slewed():
+    unslewed = step_deviation(0.0)
+    slewed = step_deviation(8.0)
+    assert not unslewed.slipped and not slewed.slipped
+    assert unslewed.step_mhz == pytest.approx(25.0)
+    assert unslewed.deviation_s > 1.5 * slewed.deviation_s
+    assert 2.0e-9 < unslewed.deviation_s < 5.0e-9
+    assert 0.8e-9 < slewed.deviation_s < 2.0e-9
+
+
+def test_step_moves_the_divider_the_right_way():
+    # a faster VCO brings the divider edge earlier, a slower one later
+    out = step_deviation(0.0, "out")
+    into = step_deviation(0.0, "in")
+    assert out.step_mhz > 0 > into.step_mhz
+    after = slice(np.searchsorted(out.time_s, 0.2e-6), np.searchsorted(out.time_s, 1e-6))
+    assert np.mean(out.error_s[after]) < -1e-9
+    after = slice(np.searchsorted(into.time_s, 0.2e-6), np.searchsorted(into.time_s, 1e-6))
+    assert np.mean(into.error_s[after]) > 1e-9
+
+
+def test_frequency_offset_moves_vtune_by_its_size_over_kvco():
+    table = case()
+    loop = drift.loop_at(table, 30.0, 1.6, 20.0)
+    cycles = 6000
+    _, still, _ = drift.locked_run(loop, np.full(cycles, 20.0), np.zeros(cycles))
+    _, vtune, slipped = drift.locked_run(loop, np.full(cycles, 20.0), np.full(cycles, 3e6))
+    assert not slipped
+    assert vtune[-1] - still[-1] == pytest.approx(-0.1, rel=0.02)
+
+
+def result(word, slips, error):
+    return drift.WordResult(word, None, [], 0.0, 0.0, error, slips, 0)
+
+
+def test_worst_word_either_order():
+    a, b = result(19.5, 0, 2e-9), result(20.5, 0, 1e-9)
+    assert drift.worst([a, b]) is a and drift.worst([b, a]) is a
+    c = result(20.5, 1, 1e-9)
+    assert drift.worst([a, c]) is c and drift.worst([c, a]) is c
+
+
+def test_wait_rounds_up_to_reference_cycles():
+    table = fitted()
+    table["vco"]["bank_step"]["125"]["gate_swing_us"] = 154.0
+    assert drift.BankStep(table).wait_cycles() == 15400
+    table["vco"]["bank_step"]["125"]["gate_swing_us"] = 154.001
+    assert drift.BankStep(table).wait_cycles() == 15401
+
+
+def test_wait_must_fit_the_register():
+    narrow = drift.Tracker(16, 100, wait_bits=12, hold_off_bits=13)
+    assert narrow.hold_off(4000) == 4100
+    with pytest.raises(drift.DriftError, match="12-bit bank_wait"):
+        narrow.hold_off(15400)
+
+
+def test_bank_step_temperature_interpolation():
+    table = fitted()
+    table["vco"]["bank_step"]["125"]["out"] = ramp_wave(15.0, 8.0, 40.0)
+    bank = drift.BankStep(table)
+    assert bank.fraction("out", -40.0, 9e-6) == pytest.approx(0.5)
+    assert bank.fraction("out", 125.0, 9e-6) == pytest.approx(0.0)
+    assert bank.fraction("out", 42.5, 9e-6) == pytest.approx(0.25)
+
+
+def test_curves_interpolate_between_bench_temperatures():
+    table = fitted(per_c=1.0)
+    curves = drift.Curves(table)
+    assert curves.frequency(curves.rows(-40.0)[0], 1.6) == pytest.approx(2100.0)
+    assert curves.frequency(curves.rows(76.0)[0], 1.6) == pytest.approx(2216.0)
+
+
+# missing or garbled input
+
+def test_missing_bank_step_fails():
+    table = case()
+    del table["vco"]["bank_step"]
+    with pytest.raises(spice.SimulationError, match="bank_step"):
+        drift.figures(table)
+
+
+@pytest.mark.parametrize("change", [
+    lambda s: s["-40"].pop("in"),
+    lambda s: s.pop("125"),
+    lambda s: s["-40"]["in"].update(fraction=[0.0, 0.0, 0.5, 0.5]),
+    lambda s: s["-40"]["in"].update(time_us=[0.0, 5.0, 4.0, 40.0]),
+    lambda s: s["-40"]["in"].update(fraction=[0.0, float("nan"), 1.0, 1.0]),
+    lambda s: s["-40"]["in"].update(fraction=["0", "x", "1", "1"]),
+    lambda s: s["-40"]["in"].update(fraction=[0.0, 1.0]),
+    lambda s: s["125"].update(gate_swing_us=None),
+    lambda s: s["125"].update(gate_swing_us=-3.0),
+])
+def test_garbled_bank_step_fails(change):
+    table = fitted()
+    change(table["vco"]["bank_step"])
+    with pytest.raises(spice.SimulationError):
+        drift.BankStep(table)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.pop("wincmp"),
+    lambda t: t["wincmp"].update(hi_set_v=0.5),
+    lambda t: t["wincmp"].update(lo_set_v="low"),
+])
+def test_garbled_thresholds_fail(change):
+    table = fitted()
+    change(table)
+    with pytest.raises(spice.SimulationError):
+        drift.Thresholds.from_fitted(table)
+
+
+@pytest.mark.parametrize("change", [
+    lambda f: f.pop("125"),
+    lambda f: f["27"].pop("3"),
+    lambda f: f["27"]["3"].reverse(),
+    lambda f: f["27"]["3"].__setitem__(2, float("inf")),
+    lambda f: f.update({"hot": f["125"]}),
+])
+def test_garbled_curves_fail(change):
+    table = fitted()
+    change(table["vco"]["frequency_mhz"])
+    with pytest.raises(spice.SimulationError):
+        drift.Curves(table)
+
+
+# RTL parameters
+
+TRACKER_TEXT = """module tracker #(
+    parameter int HOLD_CYCLES   = 7,
+    parameter int SETTLE_CYCLES = 30
+) (
+    input  logic [13:0] bank_wait
+);
+  logic [14:0] hold_off;
+endmodule
+"""
+
+
+def test_tracker_timing_from_the_rtl(tmp_path):
+    (tmp_path / "tracker.sv").write_text(TRACKER_TEXT)
+    (tmp_path / "convclock_logic.sv").write_text("  tracker drift_tracker (.clk_ref);\n")
+    assert drift.Tracker.from_rtl(tmp_path) == drift.Tracker(7, 30, 14, 15)
+
+
+def test_tracker_timing_from_the_project_rtl():
+    tracker = drift.Tracker.from_rtl()
+    assert tracker.hold_cycles > 0 and tracker.settle_cycles > 0 and tracker.wait_bits >= 12
+
+
+def test_overridden_parameters_fail(tmp_path):
+    (tmp_path / "tracker.sv").write_text(TRACKER_TEXT)
+    (tmp_path / "convclock_logic.sv").write_text("  tracker #(.HOLD_CYCLES(4)) drift_tracker (.clk_ref);\n")
+    with pytest.raises(drift.DriftError, match="overrides"):
+        drift.Tracker.from_rtl(tmp_path)
+
+
+def test_missing_rtl_parameter_fails(tmp_path):
+    (tmp_path / "tracker.sv").write_text(TRACKER_TEXT.replace("HOLD_CYCLES", "HOLD"))
+    (tmp_path / "convclock_logic.sv").write_text("")
+    with pytest.raises(drift.DriftError, match="HOLD_CYCLES"):
+        drift.Tracker.from_rtl(tmp_path)
+
+
+# cold start
+
+def test_target_count():
+    assert [coldstart.target_count(w) for w in (19.5, 20.0, 20.5)] == [624, 640, 656]
+    assert coldstart.band_count(2000.0, 128) == 640
+    assert coldstart.band_count(1999.99, 128) == 639
+
+
+@pytest.mark.parametrize("target, band", [(672, 6), (674, 5)])
+def test_search_keeps_the_nearer_of_two(target, band):
+    # band 5 counts 675, band 6 counts 670
+    picked, trials = coldstart.search(lambda b: 700 - 5 * b, target)
+    assert picked == band
+    assert len(trials) == 4
+
+
+def test_search_ends_of_the_range():
+    picked, trials = coldstart.search(lambda b: 500 - 5 * b, 640)
+    assert picked == 0 and trials[-1][0] == 0 and len(trials) == 5
+    picked, _ = coldstart.search(lambda b: 800 - 5 * b, 640)
+    assert picked == 15
+
+
+def test_detect_needs_good_cycles_in_a_row():
+    thresholds = drift.Thresholds(0.78, 0.82, 2.41, 2.39)
+    window = (-0.5e-9, 4e-9)
+    error = np.full(200, 1.6e-9)
+    vtune = np.full(200, 1.6)
+    assert coldstart.detect(error, vtune, window, thresholds, 64) == 63
+    error[50] = 5e-9
+    assert coldstart.detect(error, vtune, window, thresholds, 64) == 114
+    vtune[100] = 0.7
+    assert coldstart.detect(error, vtune, window, thresholds, 64) is None or \
+        coldstart.detect(error, vtune, window, thresholds, 64) > 163
+
+
+def test_cold_start_timeline():
+    table = fitted()
+    results, sequencer = coldstart.cold_start(table, (20.0,))
+    (start,) = results
+    assert start.band == 4 and start.locked
+    assert start.closed_cycles == 1 + sequencer.bias_cycles + 4 * sequencer.trial_cycles
+    assert start.lock_cycles >= sequencer.good_cycles + drift.SYNC_CYCLES
+
+
+def test_cold_start_needs_the_bias_bench():
+    table = fitted()
+    del table["bias"]
+    with pytest.raises(spice.SimulationError, match="bias"):
+        coldstart.cold_start(table, (20.0,))
