@@ -1,12 +1,14 @@
 import copy
 import json
-import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from convclock import coldstart, drift, spice
+from convclock import coldstart, drift, mash, spice
 
 CASE = Path(__file__).parent / "cases" / "fitted_tt_madeup_bank_step.json"
 LEVELS = [0.6, 0.8, 1.2, 1.6, 2.0, 2.4]
@@ -325,12 +327,28 @@ def test_detect_needs_good_cycles_in_a_row():
     window = (-0.5e-9, 4e-9)
     error = np.full(200, 1.6e-9)
     vtune = np.full(200, 1.6)
-    assert coldstart.detect(error, vtune, window, thresholds, 64) == 63
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) == 63
     error[50] = 5e-9
-    assert coldstart.detect(error, vtune, window, thresholds, 64) == 114
-    vtune[100] = 0.7
-    assert coldstart.detect(error, vtune, window, thresholds, 64) is None or \
-        coldstart.detect(error, vtune, window, thresholds, 64) > 163
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) == 114
+    vtune[60] = 0.7
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) == 124
+
+
+def test_detect_drops_lock_after_bad_cycles_only():
+    thresholds = drift.Thresholds(0.78, 0.82, 2.41, 2.39)
+    window = (-0.5e-9, 4e-9)
+    error = np.full(300, 1.6e-9)
+    vtune = np.full(300, 1.6)
+    error[100:103] = 5e-9
+    vtune[150:160] = 2.5
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) == 63
+    # lost at 103; hi holds the count back until vtune falls below hi_clear at 160
+    error[100:104] = 5e-9
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) == 223
+    error[-3:] = 5e-9
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) == 223
+    error[-4:] = 5e-9
+    assert coldstart.detect(error, vtune, window, thresholds, 64, 4) is None
 
 
 def test_cold_start_timeline():
@@ -347,3 +365,54 @@ def test_cold_start_needs_the_bias_bench():
     del table["bias"]
     with pytest.raises(spice.SimulationError, match="bias"):
         coldstart.cold_start(table, (20.0,))
+
+
+# the search against the RTL
+
+RTL_BUILD = spice.ROOT / "build" / "rtl"
+
+
+@pytest.fixture(scope="module")
+def seq_bench():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the sequencer comparison")
+    RTL_BUILD.mkdir(parents=True, exist_ok=True)
+    target = RTL_BUILD / "tb_seq_search.vvp"
+    sources = [spice.ROOT / "tests" / "rtl" / "tb_seq_search.sv", drift.RTL / "seq.sv",
+               drift.RTL / "search_count.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in sources], check=True)
+    return target
+
+
+def rtl_search(bench, tmp_path, word, bands_mhz):
+    table = tmp_path / "bands.txt"
+    table.write_text("\n".join(f"{f:.6f}" for f in bands_mhz) + "\n")
+    integer, fraction = mash.word_code(word)
+    code = (integer << mash.FRACTION_BITS) | fraction
+    done = subprocess.run(["vvp", "-n", str(bench), f"+word={code}", f"+bands={table}"],
+                          capture_output=True, text=True, timeout=120, check=True)
+    trials = [tuple(map(int, m)) for m in re.findall(r"^trial (\d+) (\d+)$", done.stdout, re.M)]
+    picked = re.findall(r"^picked (\d+) after (\d+)$", done.stdout, re.M)
+    assert len(picked) == 1, done.stdout
+    return trials, int(picked[0][0]), int(picked[0][1])
+
+
+@pytest.mark.parametrize("word, base", [
+    (20.0, 2100.0),  # band 4 nearer than band 5
+    (20.0, 2112.0),  # band 5 nearer than band 4
+    (19.5, 2100.0),
+    (20.5, 2030.0),  # no band fast enough: band 0 last
+    (19.5, 2400.0),  # every band fast enough: band 15
+])
+def test_search_follows_the_rtl(seq_bench, tmp_path, word, base):
+    bands = [base - 24.0 * b for b in range(16)]
+    trials, picked, cycles = rtl_search(seq_bench, tmp_path, word, bands)
+    counts = dict(trials)
+    band, python_trials = coldstart.search(lambda b: counts[b], coldstart.target_count(word))
+    assert python_trials == trials
+    assert band == picked
+    sequencer = coldstart.Sequencer.from_rtl()
+    assert cycles == 1 + sequencer.bias_cycles + len(trials) * sequencer.trial_cycles
+    # the measured count is that of the model or one more, by the count window's phase
+    for b, count in trials:
+        assert count - coldstart.band_count(bands[b], sequencer.count_cycles) in (0, 1)

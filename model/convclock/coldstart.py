@@ -20,6 +20,7 @@ class Sequencer:
     settle_cycles: int
     count_cycles: int
     good_cycles: int
+    bad_cycles: int
 
     @classmethod
     def from_rtl(cls, folder=drift.RTL):
@@ -27,7 +28,7 @@ class Sequencer:
         lockdet = drift.rtl_parameters("lockdet", folder)
         try:
             return cls(seq["BIAS_CYCLES"], seq["SETTLE_CYCLES"], seq["COUNT_CYCLES"],
-                       lockdet["GOOD_CYCLES"])
+                       lockdet["GOOD_CYCLES"], lockdet["BAD_CYCLES"])
         except KeyError as error:
             raise DriftError(f"RTL: no parameter {error}") from error
 
@@ -108,10 +109,12 @@ class LockRun:
     slipped: bool
 
 
-def detect(error, vtune, window, thresholds, good_cycles):
-    """lockdet.sv on the model's cycles: the index of the cycle whose flag sets `locked`."""
-    lo = hi = False
-    run = 0
+def detect(error, vtune, window, thresholds, good_cycles, bad_cycles):
+    """lockdet.sv on the model's cycles: the index of the cycle whose flags set the `locked`
+    that holds to the end of the run, or None."""
+    lo = hi = locked = False
+    good = bad = 0
+    since = None
     for k, (e, v) in enumerate(zip(error, vtune)):
         if v < thresholds.lo_set_v:
             lo = True
@@ -121,16 +124,20 @@ def detect(error, vtune, window, thresholds, good_cycles):
             hi = True
         elif v < thresholds.hi_clear_v:
             hi = False
-        if window[0] <= e <= window[1] and not lo and not hi:
-            run += 1
-            if run == good_cycles:
-                return k
+        outside = not window[0] <= e <= window[1]
+        if not locked:
+            good = 0 if outside or lo or hi else good + 1
+            if good == good_cycles:
+                locked, since, bad = True, k, 0
         else:
-            run = 0
-    return None
+            # a comparator alone never drops lock
+            bad = bad + 1 if outside else 0
+            if bad == bad_cycles:
+                locked, since, good = False, None, 0
+    return since
 
 
-def lock_runs(fitted, curves, band, temp, word, window, thresholds, good_cycles, vmid,
+def lock_runs(fitted, curves, band, temp, word, window, thresholds, sequencer, vmid,
               phases=PHASES, cycles=RUN_CYCLES):
     """The loop closing at vmid with the divider at each starting phase."""
     target = word * 1e-6 / T_REF
@@ -151,7 +158,8 @@ def lock_runs(fitted, curves, band, temp, word, window, thresholds, good_cycles,
         shift = -(k - phases // 2) * T_REF / phases
         t_ref, t_div, vtune, slipped = loop_model.simulate(loop, np.full(cycles, shift), n_sequence)
         error = t_div - t_ref
-        found = detect(error, vtune, window, thresholds, good_cycles)
+        found = detect(error, vtune, window, thresholds, sequencer.good_cycles,
+                       sequencer.bad_cycles)
         runs.append(LockRun(-shift, None if found is None else found + 1 + SYNC_CYCLES,
                             error, vtune, slipped))
     return runs
@@ -199,8 +207,7 @@ def cold_start(fitted, words=WORDS):
     results = []
     for word in words:
         band, trials, search_cycles = search_at(fitted, curves, word, temp, sequencer)
-        runs = lock_runs(fitted, curves, band, temp, word, window, thresholds,
-                         sequencer.good_cycles, vmid)
+        runs = lock_runs(fitted, curves, band, temp, word, window, thresholds, sequencer, vmid)
         results.append(WordStart(word, band, trials, 1 + sequencer.bias_cycles + search_cycles, runs))
     return results, sequencer
 
@@ -219,6 +226,8 @@ def figures(fitted, words=WORDS):
         "lock_band": top.band,
         "bias_settle_us": settle * 1e6,
         "bias_wait_margin_us": (wait - settle) * 1e6,
+        "lock_vtune_min_v": min(float(np.min(run.vtune_v)) for r in results for run in r.runs),
+        "lock_vtune_max_v": max(float(np.max(run.vtune_v)) for r in results for run in r.runs),
     }
     return result, results, comments(results)
 
