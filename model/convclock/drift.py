@@ -462,8 +462,8 @@ def quiet_run(fitted, curves, temp, band, vtune, word):
     moduli = modulator(word, cycles)
     loop = loop_at(fitted, curves.slope(row, vtune), vtune, float(np.mean(moduli)))
     error, _, slipped = locked_run(loop, moduli, np.zeros(cycles))
-    tail = error[WARMUP_CYCLES:]
-    return float(np.max(np.abs(tail - np.mean(tail)))), slipped
+    tail = error[WARMUP_CYCLES:] - np.mean(error[WARMUP_CYCLES:])
+    return float(np.max(np.abs(tail))), slipped, tail
 
 
 # figures
@@ -478,6 +478,7 @@ class WordResult:
     phase_error_s: float
     slips: int
     range_errors: int
+    quiet_error_s: np.ndarray = field(repr=False, default=None)
 
 
 def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c_per_ms):
@@ -487,7 +488,8 @@ def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c
                 rate_c_per_ms=rate_c_per_ms)
     if path.time_s.size == 0:
         raise DriftError(f"word {word}: band {start_band} can't reach the target at {TEMP_LOW:g} C")
-    quiet, quiet_slip = quiet_run(fitted, curves, path.temp_c[0], start_band, path.vtune_v[0], word)
+    quiet, quiet_slip, trace = quiet_run(fitted, curves, path.temp_c[0], start_band,
+                                         path.vtune_v[0], word)
     network = loop_filter.LoopFilter.from_record(benches.need(fitted, "filter"))
     capacitance = network.with_vco(benches.cvco_at(fitted, vco_measure.WINDOW[0])).total_capacitance()
     static = ramp_error(path, capacitance, benches.need(fitted, "pump", "icp_up_a"))
@@ -498,7 +500,7 @@ def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c
     if slips:
         worst = max(worst, T_REF)
     return WordResult(word, path, steps, quiet, static, worst, slips,
-                      sum(int(e.range_error) for e in path.events))
+                      sum(int(e.range_error) for e in path.events), trace)
 
 
 def start_band(fitted, curves, word, temp=TEMP_LOW):
@@ -580,18 +582,21 @@ def plot(results, path, title):
     axes[1].set_ylabel("band")
     axes[1].set_xlabel("time (ms)")
     axes[1].invert_yaxis()
-    shown = False
-    for r in results:
-        for s in r.steps:
-            axes[2].plot(s.time_s * 1e6, s.error_s * 1e9, linewidth=0.6,
-                         label=f"word {r.word:g}, {s.event.band_from}->{s.event.band_to} "
-                               f"at {s.event.temp_c:.0f} C")
-            shown = True
-    if not shown:
-        axes[2].text(0.5, 0.5, "no bank step in the ramp", ha="center", transform=axes[2].transAxes)
+    stepped = [(r, s) for r in results for s in r.steps]
+    for r, s in stepped:
+        axes[2].plot(s.time_s * 1e6, s.error_s * 1e9, linewidth=0.6,
+                     label=f"word {r.word:g}, band {s.event.band_from} to {s.event.band_to} "
+                           f"at {s.event.temp_c:.0f} C")
+    if stepped:
+        axes[2].set_xlabel("time from the step's first movement (us)")
     else:
-        axes[2].legend(fontsize=6)
-    axes[2].set_xlabel("time from the step's first movement (us)")
+        # no step: the modulator's swing about the locked value at the ramp's start
+        for r in results:
+            time = np.arange(len(r.quiet_error_s)) * T_REF * 1e6
+            axes[2].plot(time, r.quiet_error_s * 1e9, linewidth=0.6,
+                         label=f"word {r.word:g}, no bank step, modulator alone")
+        axes[2].set_xlabel("time in lock (us)")
+    axes[2].legend(fontsize=6)
     axes[2].set_ylabel("phase error from lock (ns)")
     axes[0].set_title(title, fontsize=8)
     for axis in axes:
