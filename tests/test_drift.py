@@ -416,3 +416,18 @@ def test_search_follows_the_rtl(seq_bench, tmp_path, word, base):
     # the measured count is that of the model or one more, by the count window's phase
     for b, count in trials:
         assert count - coldstart.band_count(bands[b], sequencer.count_cycles) in (0, 1)
+
+
+def test_ramp_with_steps_end_to_end():
+    # a band set that loses 30 MHz over the ramp: one step out on the way up, one in on the way back
+    table = fitted(per_c=-30.0 / 165)
+    figures, results, lines = drift.figures(table, words=(20.0,))
+    (word,) = results
+    assert [(s.event.direction, s.event.band_from, s.event.band_to) for s in word.steps] == \
+        [("out", 4, 3), ("in", 3, 4)]
+    assert figures["drift_cycle_slips"] == 0
+    assert figures["drift_bank_steps"] == 2
+    assert max(s.deviation_s for s in word.steps) > word.quiet_s
+    assert figures["drift_phase_error_ns"] == pytest.approx(word.phase_error_s * 1e9)
+    assert 0.7 < figures["drift_phase_error_ns"] < 2.0
+    assert any("4->3" in line for line in lines)
