@@ -431,3 +431,12 @@ def test_ramp_with_steps_end_to_end():
     assert figures["drift_phase_error_ns"] == pytest.approx(word.phase_error_s * 1e9)
     assert 0.7 < figures["drift_phase_error_ns"] < 2.0
     assert any("4->3" in line for line in lines)
+
+
+def test_step_into_a_band_that_cannot_reach_slips():
+    table = fitted(step=24.0)
+    table["vco"]["frequency_mhz"]["27"]["3"] = [f + 200.0 for f in table["vco"]["frequency_mhz"]["27"]["3"]]
+    curves = drift.Curves(table)
+    event = drift.Event(0.0, 27.0, 4, 3, table["wincmp"]["hi_set_v"], "out")
+    step = drift.step_run(table, curves, drift.BankStep(table), event, 20.0, 2000.0)
+    assert step.slipped and step.deviation_s == drift.T_REF

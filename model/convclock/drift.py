@@ -432,7 +432,8 @@ def step_run(fitted, curves, bank, event, word, target_mhz):
     size = curves.frequency(new, event.vtune_v) - curves.frequency(old, event.vtune_v)
     landing = curves.vtune_for(new, target_mhz)
     if landing is None:
-        raise DriftError(f"band {event.band_to} can't reach {target_mhz:.1f} MHz at {event.temp_c:.1f} C")
+        # the new band can't make the target: the loop runs into the pump's limit and slips
+        return StepResult(event, size, float("nan"), float("nan"), T_REF, True)
     # the smaller of the two slopes follows the step least well
     kvco = min(curves.slope(old, event.vtune_v), curves.slope(new, landing))
 
