@@ -240,6 +240,7 @@ def stand_in_benches(monkeypatch):
         "window_lo_ns": -0.6, "window_hi_ns": 4.1, "lockwin_power_uw": 26.0})
     monkeypatch.setattr(benches.noise, "figures", lambda *args, **kwargs: (
         {"jitter_fs": 700.0, "jitter_vco_fs": 300.0, "ref_spur_dbc": -70.0}, None))
+    monkeypatch.setattr(benches.spur, "figures", lambda *args, **kwargs: {"frac_spur_dbc": -80.0})
 
 
 def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypatch):
@@ -256,6 +257,7 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     table = json.loads((tmp_path / benches.FITTED).read_text())
     assert table["noise"] == {"jitter_fs": 700.0, "jitter_vco_fs": 300.0}
     assert figures["ref_spur_dbc"] == -70.0
+    assert figures["frac_spur_dbc"] == -80.0
     assert figures["pump_charge_line_dev_lock_ps"] == 2.0
     assert table["lockwin"]["window_hi_s"] == pytest.approx(4.1e-9)
     assert table["pump"]["charge_curve"]["charge_c"] == pytest.approx([-1e-13, 4e-13])

@@ -12,7 +12,7 @@ import numpy as np
 
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
-from convclock import loopbench, mash, noise, spice
+from convclock import loopbench, mash, noise, spice, spur
 from convclock.measure import divider as divider_measure
 from convclock.measure import lockwin as lockwin_measure
 from convclock.measure import pfd as pfd_measure
@@ -302,6 +302,9 @@ def blocks(setup, folder, jobs):
     figures.update(drift_figures)
     figures.update(start_figures)
     print("\n".join(drift_lines + start_lines))
+
+    # fractional spurs on the model
+    figures.update(spur.figures(fitted))
     return figures
 
 
