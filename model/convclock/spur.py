@@ -3,6 +3,7 @@ measured charge against up width."""
 
 import math
 import time
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.signal.windows import blackmanharris
@@ -95,6 +96,7 @@ class PumpCharge:
 
     @classmethod
     def from_fitted(cls, fitted, t_ref):
+        # benches imports this module, so its helpers come in late
         from convclock.benches import need
 
         curve = need(fitted, "pump", "charge_curve")
@@ -127,10 +129,10 @@ class PumpCharge:
 
 # time-domain loop, several words at once
 
+@dataclass
 class Run:
-    def __init__(self, theta, lag):
-        self.theta = theta  # VCO excess phase at each reference edge (rad), word by row
-        self.lag = lag  # t_div - t_ref (s)
+    theta: np.ndarray  # VCO excess phase at each reference edge (rad), one row a word
+    lag: np.ndarray  # t_div - t_ref (s)
 
 
 def simulate(loops, pump, sequences, ref_shift=None):
@@ -169,7 +171,7 @@ def simulate(loops, pump, sequences, ref_shift=None):
     if ref_shift.shape != (cycles,) or not np.all(np.isfinite(ref_shift)):
         raise SpurError("ref_shift must be finite, one value a cycle")
 
-    # modal state, one column a word; the last mode is the filter's floating charge
+    # modal state, one column a word, the floating mode last
     segments = loop_model._Segments(first)
     rates = segments.rates[:, None]
     inverse_rates = 1 / rates
@@ -362,7 +364,7 @@ def figures(fitted, words=None, cycles=CYCLES, warmup=WARMUP):
     cvco = benches.cvco_at(fitted, vco_measure.CENTRE)
     loops = []
     for word in words:
-        _, kvco = benches.word_band(fitted, word * 100.0)
+        _, kvco = benches.word_band(fitted, word / loop_model.Loop.t_ref * 1e-6)
         loops.append(benches.model_loop(fitted, kvco, cvco, exact_word(word)))
     pump = PumpCharge.from_fitted(fitted, loops[0].t_ref)
     readings, least_lag = sweep(loops, pump, words, cycles, warmup)
