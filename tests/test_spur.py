@@ -39,7 +39,7 @@ def level_at(theta, offset):
 
 def test_linear_pump_reproduces_the_loop_model(base):
     pump = spur.PumpCharge.linear(base.icp, base.ibleed, T)
-    result, sequence = run(base, pump, cycles=600 - WARMUP + 600)
+    result, sequence = run(base, pump, cycles=400)
     t_ref, t_div, _, slipped = loop_model.simulate(base, np.zeros(sequence.size), sequence)
     assert not slipped
     assert np.max(np.abs(result.lag[0] - (t_div - t_ref))) < 1e-18
