@@ -226,9 +226,10 @@ medium where it eats margin that another row needs.
      - high
      - Lower the base bias or its feed resistance so peak Vce stays at or under 1.5 V at ff
        -40 C.
-     - Row phase_margin at every corner and the loop bandwidth at tt; tests/test_filter.py holds
-       the model against an .ac of the whole cell at tt, ss and ff within 0.5 %, and blocks
-       prints lf_model_error_pct at every corner.0
+     - The VCO bench prints the pair's peak Vce over the sweep at both temperature ends
+       (vce_peak_max_v in blocks): 1.58, 1.58 and 1.59 V at tt, ss and ff, listed in pending
+       as vco-load-breakdown. A trial copy with the bases at 0.861 vdd reached 1.441 V at ff
+       -40 C on the bounding bands.
    * - F11
      - CI took 53 minutes before the jitter, mismatch and fault runs were added, a failing run
        dropped the pending list, a README figure was computed by no code, and the plots did
@@ -237,9 +238,9 @@ medium where it eats margin that another row needs.
      - Cut the ten-cycle run and the loop bench's own fit, print the pending list and the
        wall time whatever the outcome, compute or drop the figure, and name each plot's
        make command.
-     - Row phase_margin at every corner and the loop bandwidth at tt; tests/test_filter.py holds
-       the model against an .ac of the whole cell at tt, ss and ff within 0.5 %, and blocks
-       prints lf_model_error_pct at every corner.1
+     - .ci/run prints the pending list and the wall time on every exit. The README's least
+       up pulse beyond the down pulse is computed by the loop bench from the settling run.
+       Each plot names its make command. CI time is listed in pending as ci-time.
    * - V1
      - Review of the second-cut VCO plan. A slew current of 0.1 uA into 4 pF follows 1/R of
        rppd and the capacitor follows cap_cmim, and the unit's turn-on region moves, so the
