@@ -1,17 +1,94 @@
-# Ten cycles: no operating point for the whole loop
+# Ten cycles: no start in lock yet
 
-## What failed
+The ten reference cycles on transistors alone (bench/loop_full.sp) still start from power-up
+at 10 ps steps and close the loop at 0.45 us (doc/notes/loop-start.md). This note gives the
+cause of the wrong sign at ss and ff, and the ways of starting in lock that we tried and that
+did not work.
 
-We tried to start the all-transistor run in lock from an operating point instead of from
-power-up: supplies at their full value, every filter node held at the locked vtune by `.ic`,
-and a small differential `.ic` on the tank to start the oscillator. At tt the operating point
-does not converge. Dynamic and true gmin stepping, source stepping and the transient
-operating point all fail, and ngspice stops with a time step too small at the bandgap npn
-(xq1 in the bias cell), after a warning that the VBIC self-heating function was handed a NaN.
-The same happens with `optran 0 0 0 1n 3u 1u` and `optran 0 0 0 10p 100n 20n`, where the
-transient operating point ramps the supplies.
+## Why the sign is wrong at ss and ff
 
-## What we found
+Two things happen before the loop closes at 0.45 us. The divider starts by itself once the
+bias is up, while the reference is still held low, so its first edge latches dn high until
+the first reference edge. And the pump's up side comes up well after its bleed and down side.
+
+In the last CI run at ff the divider's first edge came at 297 ns, so dn was high for 150 ns
+and vtune fell from 1.33 V to 0.05 V before the loop closed. The VCO then sat at the bottom of
+its tuning curve (its period stayed at 512.8 ps over the ten cycles) and the divider 4.07 ns
+ahead of its offset, and vtune crept up 42 mV instead of falling. At ss dn was high from 385
+to 452 ns, and the up side was not yet up, so vtune fell 404 mV although the divider was 0.40
+ns late. At tt the run happened to start 1.01 ns late with the up side just up, and passed.
+
+The bias starts late by design (its start-up pull-up is weak, bench/bias.sp), and ib_bleed
+follows it within a few nanoseconds because that node carries only its wire load. The down
+mirror follows ib, which xc1 (4 pF) holds and ib_cp charges. The up source needs ib and then
+pu. At power-up xc2 (8 pF from vdd) lifts pu to vdd with the supply, and xn12 then pulls it
+down with about twice ib, so pu only starts to move once ib is well up and takes
+0.9 V x 8 pF / 90 uA, about 80 ns, after that. The bench's own supply ramp (2 ns) and enable
+(static from zero) are not the cause.
+
+Power-up of the whole loop at 0.3 ns steps (reference held low, tank damped, divider left
+out, as described under attempts), read from ib_cp and pu:
+
+| corner | ib_cp 10 % | ib_cp 90 % | pu starts to fall | pu at 90 % of its swing | pu swing |
+|---|---|---|---|---|---|
+| ss | 380 ns | 511 ns | 467 ns | 625 ns | 3.02 to 2.03 V |
+| tt | 295 ns | 374 ns | 359 ns | 453 ns | 3.19 to 2.23 V |
+| ff | 221 ns | 276 ns | 269 ns | 333 ns | 3.34 to 2.44 V |
+
+With the reference held low, vtune falls by 0.6 V over that time at every corner, which is
+the bleed (72 to 89 uA) through R1 (8.9 kohm at ss) with no up current against it. In the
+settling run at tt the same shows up between 0.30 and 0.44 us as a fall of vtune from 1.41 to
+0.53 V, and it recovers once pu has settled.
+
+A short deck of the bias, the shifters and the pump with its output held at 1.5 V
+(supplies ramped, detector idle, 0.3 ns steps, 18 s of CPU at ss) gives the same: the net
+output current is the bleed alone (66 to 77 uA) from 0.43 us, and pu reaches 2.09 V only at
+0.65 us. The old ten-cycle run closes its loop at 0.45 us, inside this window at ss, and the
+settling run's dip at tt ends at about 0.5 us.
+
+The same lag follows a release of the gate, because xp8 holds pu at vdd while the pump is
+gated. The deck above with the gate high until 1.2 us, then released with up held high
+(about 25 s of CPU each):
+
+| corner | up current, 10 % | up current, 90 % | up current |
+|---|---|---|---|
+| ss | 67 ns | 178 ns | 457 uA |
+| tt | 60 ns | 130 ns | 518 uA |
+| ff | 51 ns | 98 ns | 556 uA |
+
+The down switch and the bleed respond at once, so for about 100 to 180 ns after the
+sequencer closes the loop the pump can only sink. That is a property of the cell (cells/cp.spice),
+not of the bench.
+
+## Attempts to start in lock
+
+| attempt | result | CPU |
+|---|---|---|
+| operating point of the whole loop, supplies at full value, filter by `.ic` (tt) | no convergence: gmin and source stepping and the transient operating point fail at the bandgap npn after the VBIC self-heating function is handed a NaN; the split of the detector is in the next section | |
+| the same with `optran` | fails the same way | |
+| the old start, loop closed at 0.45 us (last CI) | sign_ok 1 at tt, 0 at ss and ff; count_ok 1 everywhere | 3935 s tt, 3540 s ss, 4325 s ff |
+| operating point at ss with the detector held idle by `.ic` as bench/pump_lock.sp does, filter by `.ic` | NaN in the first iteration, then gmin and source stepping and the transient operating point fail | 520 s |
+| power-up at 1 ns steps, to hand its end to a 10 ps run | timestep too small at 74 ns (ss) at the npn pair of the divider's CML-to-CMOS stage | 105 s |
+| the same with the tank damped by 10 ohm so that nothing oscillates | the same at 74 ns | |
+| damped, gear, 1 ns steps | 42 ns in 87 s, slower than trap, stopped | |
+| damped, gear, 2 ns steps, loose tolerances | timestep too small at 2.2 ns, same npn | 55 s |
+| damped, trap, 0.3 ns steps | timestep too small at 267 ns (ss) as the bias starts, same npn | 318 s |
+| damped, 0.3 ns, `rshunt=1e9` | the same at 264 ns | |
+| damped, 0.3 ns, 1 Mohm on that pair's tail | the same at 382 ns (ss), 176 ns (tt) and 113 ns (ff) | 513 s at ss |
+| damped, 0.3 ns, the divider left out of the power-up run | runs through at every corner; ib_cp and pu settled by 0.7 us at ss | 0.6 us: 122 s ss, 146 s tt, 140 s ff; 1 us: 246 s ss, 286 s tt, 282 s ff |
+| a 10 ps run from every node of that power-up (`wrnodev`, `.ic`, `uic`), supplies held | timestep too small at the first time point, bandgap npn, at ss, tt and ff | 15 to 29 s |
+| the same without the VBIC thermal and substrate nodes, without the bandgap nodes, with the divider left out again, with only the detector's nodes, with only the oscillator's nodes, with only the top level's nodes, with the supplies ramped, without the npn collectors | the same failure every time | about 15 s each |
+| the same with the supplies alone set | the same failure; with only the filter and the detector set it passes the first time point and fails at 12.5 fs at the prescaler, which starts from zero under full supplies | |
+| that state held by `.ic` without `uic`, so that only the devices' inner nodes are solved | dynamic gmin stepping fails, true gmin stepping still running after 8 min, stopped | over 480 s |
+| the bias alone, restored from its nodes of the same state | ib_cp jumps to 8.3 V in the first step and the run stops | |
+
+`wrnodev` writes the circuit's nodes but not the inner nodes of the PSP and VBIC models or the
+coil's currents, and a restart from those nodes puts terminal voltages across inner nodes at
+zero. That is the likely cause of the NaN at the first time point. ngspice 45 has no `wric`,
+and a `stop` between runs prints "doAnalyses: pause requested", which the run checks take for
+a failure, so a state cannot be handed over inside one run either.
+
+## Splitting the detector
 
 We split the detector and ran `op` on each part at tt:
 
@@ -29,31 +106,21 @@ We split the detector and ran `op` on each part at tt:
 | the same with KLU, with `rshunt=1e9`, or with the shifters on a 1.2 V source of their own | fails |
 | bias, pump and filter, pump output free | fails |
 
-So the smallest failing case is the bias with a PFD output driving a shifter. Each part has an
-operating point that ngspice finds by a different method, and together neither method works.
-We have not found the node that stops Newton. Suspects are the node between the series nmos
-of the PFD's reset gate, which floats while both inputs are low, and the shifter's latch.
-The bleed draining a filter that has no DC path is a separate case. Two ways around the operating point were also
-tried and dropped. ngspice 45 has no `wric` to write a settled state as `.ic` lines, and an
-`alter` of a pulse source's delay between `stop` and `resume` did not move its edges.
+Held idle by `.ic` instead of `.nodeset`, the detector with bias, shifters and pump does
+converge (bench/pump_lock.sp). The whole loop does not.
 
 ## Where this leaves the run
 
-The ten cycles still start from power-up (doc/notes/loop-start.md) and cost as much CPU time
-as before. The correction's sign is now judged against the bleed offset that the pump bench
-measures at the corner, by `sign_check` in model/convclock/measure/loop.py: with the divider
-later than its offset at the first judged edge, vtune must rise and the VCO period must
-shrink over the next six cycles, and the reverse.
+The run and its sign check are unchanged: `sign_check` in model/convclock/measure/loop.py
+judges the correction against the bleed offset from the pump bench over six cycles after the
+first judged edge. Two changes would let the ten cycles start in lock at every corner:
 
-At tt (`make loop CORNER=tt` run with `--jobs 2`, all transistors) the divider sits 1.36 ns
-beyond the 1.59 ns offset at the first judged edge (0.47 us), so vtune should rise. It falls
-94 mV over six cycles and the VCO period grows by 63 fs, so sign_ok stays 0. The settling
-run shows why. Its detector is the same transistors from the same power-up, and between 0.30
-and 0.45 us its vtune falls from 1.41 to 0.67 V although the up pulses are longer than the
-down pulses. It is back above 1.2 V only at 0.6 us. The pump's bleed and down side come up
-before its up side, and the ten cycles start at 0.45 us inside that dip. The settling run
-closes its loop at 0.6 us for this reason.
+- the pump's up side must come up with its down side, after power-up and after a gate
+  release; pu settles at 0.63 us at ss, 0.45 us at tt and 0.33 us at ff after power-up, and
+  100 to 180 ns after a gate release
+- the ten cycles must start once it has, and no divider edge may meet a held reference
+  before that, so the pump must stay gated (and then lags as above) or the reference must
+  run from the divider's start
 
-Starting the ten cycles at 0.6 us would add about 0.15 us of the all-transistor run, which
-took 3758 s of ngspice analysis time on a loaded machine. Starting in lock needs an operating
-point of the detector first.
+Starting the present run later costs about 6 s of CPU a nanosecond at ss (57250 time points
+in 0.57 us took 3540 s), so closing the loop at 0.7 us would add about 1500 s there.
