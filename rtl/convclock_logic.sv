@@ -39,7 +39,7 @@ module convclock_logic (
   logic        enable, override_en, restart, clear_loss;
   logic [3:0]  override_band;
   logic [24:0] word, word_div;
-  logic [11:0] bank_wait;
+  logic [15:0] bank_wait;
   logic        lo_ref, hi_ref, outside_ref;
   logic [7:0]  rise_count, fall_count;
   logic        step_faster, step_slower, tracking, loop_closed, mash_run;

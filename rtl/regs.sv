@@ -16,7 +16,7 @@ module regs (
     output logic        override_en,
     output logic [3:0]  override_band,
     output logic [24:0] word,
-    output logic [11:0] bank_wait,
+    output logic [15:0] bank_wait,
     output logic        restart,
     output logic        clear_loss,
 
@@ -43,7 +43,7 @@ module regs (
       override_en   <= 1'b0;
       override_band <= 4'd8;
       word          <= WORD_RESET;
-      bank_wait     <= 12'd600;
+      bank_wait     <= 16'd16384;
       restart       <= 1'b0;
       clear_loss    <= 1'b0;
       read_data     <= '0;
@@ -64,7 +64,7 @@ module regs (
             word    <= new_word;
             restart <= (change >= LARGE_STEP);
           end
-          BANK_WAIT: bank_wait <= write_data[11:0];
+          BANK_WAIT: bank_wait <= write_data[15:0];
           default: ;
         endcase
       end
@@ -72,7 +72,7 @@ module regs (
       case (address)
         CONTROL:   read_data <= {24'd0, override_band, 2'b00, override_en, enable};
         WORD:      read_data <= {7'd0, word};
-        BANK_WAIT: read_data <= {20'd0, bank_wait};
+        BANK_WAIT: read_data <= {16'd0, bank_wait};
         default:   read_data <= {16'd0, status};
       endcase
     end

@@ -13,14 +13,14 @@ module tracker #(
     input  logic        enable,
     input  logic        lo,
     input  logic        hi,
-    input  logic [11:0] bank_wait,
+    input  logic [15:0] bank_wait,
     output logic        step_faster,
     output logic        step_slower,
     output logic        waiting
 );
 
   logic [4:0]  held;
-  logic [12:0] hold_off;
+  logic [16:0] hold_off;
 
   assign waiting = (hold_off != '0);
 
@@ -44,7 +44,7 @@ module tracker #(
         held <= '0;
       end else if (held == 5'(HOLD_CYCLES - 1)) begin
         held        <= '0;
-        hold_off    <= {1'b0, bank_wait} + 13'(SETTLE_CYCLES);
+        hold_off    <= {1'b0, bank_wait} + 17'(SETTLE_CYCLES);
         step_faster <= hi;
         step_slower <= lo;
       end else begin

@@ -304,3 +304,34 @@ def test_search_count_check_catches_the_moving_half(tmp_path):
     patched = text.replace("{q1 ? fall_count : rise_count, q1, q0}", "{rise_count, q1, q0}")
     assert patched != text
     assert run_count(tmp_path, patched)[1] == 4
+
+
+# tracker wait
+
+def run_tracker(tmp_path, name=None, text=None):
+    sources = [ROOT / "rtl" / "regs.sv", ROOT / "rtl" / "tracker.sv"]
+    if name is not None:
+        patched = tmp_path / name
+        patched.write_text(text)
+        sources = [patched if s.name == name else s for s in sources]
+    vvp = tmp_path / "tracker.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "tracker_tb", "-o", str(vvp), *map(str, sources),
+                    str(ROOT / "tests" / "logic" / "tracker_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return {name: int(figures[name]) for name in ("bank_wait_read", "wait_reset_cycles", "wait_longest_cycles")}
+
+
+def test_tracker_waits_the_full_gate_swing(tmp_path):
+    # bank wait plus the tracker's 100 cycles, from reset and at the largest value
+    assert run_tracker(tmp_path) == {"bank_wait_read": 16384, "wait_reset_cycles": 16484,
+                                     "wait_longest_cycles": 65635}
+
+
+def test_tracker_check_catches_a_12_bit_wait(tmp_path):
+    text = (ROOT / "rtl" / "tracker.sv").read_text()
+    patched = text.replace("input  logic [15:0] bank_wait", "input  logic [11:0] bank_wait")
+    assert patched != text
+    figures = run_tracker(tmp_path, "tracker.sv", patched)
+    assert figures["wait_reset_cycles"] == 100
+    assert figures["wait_longest_cycles"] == 4195

@@ -52,8 +52,14 @@ edge on purpose.
 
 While the loop runs, a comparator that has held for 16 cycles steps the band by one toward
 the window (hi to a faster band, lo to a slower one). With slow high the bank slews, so the
-tracker then ignores both comparators for the programmed bank step plus 100 cycles. A step
+tracker then ignores both comparators for the programmed bank wait plus 100 cycles. A step
 past band 0 or 15 is a range error.
+
+The wait must cover the whole gate swing of a slewed bank unit, not only the part where the
+frequency moves, because a falling gate spends most of its swing before the unit turns off.
+The swing is longest at ss and 125 °C, about 154 µs at 0.1 µA into 4 pF (the VCO plan's
+estimate), so the bank wait resets to 16384 cycles (164 µs) and can be set up to 65535.
+tests/logic/tracker_tb.sv checks the wait at both values.
 
 ## Word changes
 
@@ -94,7 +100,7 @@ and its acknowledge is back.
 |---|---|---|---|---|
 | 0 | control | 0 enable, 1 band override, 7:4 override band, 8 restart, 9 clear loss | enable 1, band 8 | bits 8 and 9 act once and read 0 |
 | 1 | word | 24:20 integer, 19:0 fraction | 20.0 | a change above 0.05 restarts the search |
-| 2 | bank wait | 11:0 | 600 | reference cycles the tracker waits after a step |
+| 2 | bank wait | 15:0 | 16384 | reference cycles the tracker waits after a step, on top of its own 100 |
 | 3 | status | 0 lo, 1 hi, 2 locked, 3 loss, 4 range error, 7:5 state, 15:8 last count bits 9:2 | | read only |
 
 With the band override set, the sequencer skips the search and closes the loop in the given
