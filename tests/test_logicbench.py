@@ -335,3 +335,167 @@ def test_tracker_check_catches_a_12_bit_wait(tmp_path):
     figures = run_tracker(tmp_path, "tracker.sv", patched)
     assert figures["wait_reset_cycles"] == 100
     assert figures["wait_longest_cycles"] == 4195
+
+
+# preset settling
+
+PRESET = {"preset_vmid_v": 1.6, "preset_error_mv": -10.0, "preset_settle_50mv_us": 2.0,
+          "preset_settle_30mv_us": 2.0 + 1.5 * math.log(40 / 20)}
+
+
+def test_preset_settling_known_answer():
+    figures = logicbench.preset_settling(PRESET)
+    assert figures["preset_v"] == pytest.approx(1.59)
+    assert figures["preset_tau_us"] == pytest.approx(1.5)
+
+
+def test_preset_ending_above_vmid_settles_slower_per_band():
+    # 60 and 40 mV from the end: the same 1.5 us gives a shorter gap between the points
+    figures = logicbench.preset_settling({**PRESET, "preset_error_mv": 10.0,
+                                          "preset_settle_30mv_us": 2.0 + 1.5 * math.log(60 / 40)})
+    assert figures["preset_tau_us"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("change", [
+    {"preset_error_mv": -35.0},
+    {"preset_settle_30mv_us": 1.5},
+    {"preset_settle_50mv_us": math.nan},
+])
+def test_preset_settling_garbled_fails(change):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.preset_settling({**PRESET, **change})
+
+
+def test_preset_settling_missing_fails():
+    figures = dict(PRESET)
+    del figures["preset_settle_30mv_us"]
+    with pytest.raises(logicbench.LogicBenchError, match="preset_settle_30mv_us"):
+        logicbench.preset_settling(figures)
+
+
+# loop settling
+
+def test_settle_time_of_an_exponential_is_its_time_constant():
+    time = np.linspace(0, 5e-6, 501)
+    assert logicbench.settle_time(time, 1 - np.exp(-time / 0.3e-6)) == pytest.approx(0.3e-6, rel=0.01)
+
+
+def test_settle_time_waits_out_an_overshoot():
+    time = np.linspace(0, 5e-6, 5001)
+    response = 1 - np.exp(-time / 1e-6) * np.cos(2 * np.pi * time / 1e-6)
+    first = float(time[np.argmax(response > 1 - math.exp(-1))])
+    assert logicbench.settle_time(time, response) > 3 * first
+
+
+def test_settle_time_unsettled_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.settle_time(time, time / 1e-5)
+
+
+def test_loop_settling_follows_the_loop_gain():
+    from convclock.filter import example
+
+    network = example(0.8e-12)
+    slow = logicbench.loop_settling_us(513e-6, 81e-6, 15e6, 20.0, network)
+    fast = logicbench.loop_settling_us(513e-6, 81e-6, 30e6, 20.0, network)
+    assert 0.05 < fast < slow < 2.0
+    assert fast < 0.8 * slow
+
+
+# tuning staircase
+
+def test_staircase_deck_replaces_the_vco_bench_staircase():
+    text = (ROOT / "bench" / "vco_tune.sp").read_text()
+    deck = logicbench.staircase_deck([0.8, 1.59, 2.4], text)
+    assert "PWL(0 0.8000\n+ {tfirst+tcount} 0.8000\n+ {tfirst+tcount+0*tseg+1n} 1.5900" in deck
+    assert "{tfirst+tcount+2*tseg} 2.4000)" in deck
+    assert ".param tstop={tfirst+tcount+2*tseg}" in deck
+    assert "let tlast = tstop - tcount" in deck
+    assert "1.2\n+" not in deck
+
+
+def test_staircase_deck_fails_on_a_changed_bench():
+    text = (ROOT / "bench" / "vco_tune.sp").read_text().replace("4*tseg", "5*tseg")
+    with pytest.raises(logicbench.LogicBenchError, match="tlast"):
+        logicbench.staircase_deck([1.6], text)
+
+
+def staircase_rows(levels, mhz, settled=True):
+    start, count, segment = logicbench.TUNE_START_S, logicbench.TUNE_COUNT_S, logicbench.TUNE_SEGMENT_S
+    stop = start + count + segment * (len(levels) - 1)
+    time = np.arange(0, stop + 1e-12, 5e-12)
+    index = np.clip(np.ceil((time - start - count) / segment).astype(int), 0, len(levels) - 1)
+    freq = np.asarray(mhz)[index] * 1e6
+    phase = 2 * np.pi * np.cumsum(freq) * 5e-12
+    vtune = np.asarray(levels)[index] - (0.0 if settled else 0.05)
+    return np.column_stack((time, np.sin(phase), time, vtune)).tolist()
+
+
+def test_staircase_curve_known_answer():
+    levels, freq = logicbench.staircase_curve(staircase_rows([0.8, 1.6, 2.4], [1950.0, 1970.0, 1990.0]),
+                                              [0.8, 1.6, 2.4])
+    assert levels.tolist() == [0.8, 1.6, 2.4]
+    assert freq == pytest.approx([1950.0, 1970.0, 1990.0], abs=0.2)
+
+
+def test_staircase_curve_unsettled_vtune_fails():
+    with pytest.raises(logicbench.LogicBenchError, match="vtune held"):
+        logicbench.staircase_curve(staircase_rows([1.6], [1970.0], settled=False), [1.6])
+
+
+def test_staircase_curve_short_run_fails():
+    rows = staircase_rows([0.8, 1.6], [1950.0, 1970.0])
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.staircase_curve(rows, [0.8, 1.6, 2.4])
+
+
+# point runs and Kvco in the plant
+
+def test_point_serves_the_search_and_the_curve_the_loop():
+    asked = []
+
+    def full(band):
+        asked.append(("full", band))
+        return line_curve(band)
+
+    def point(band):
+        asked.append(("point", band))
+        return 2000.0 - 20.0 * (band - 8) - 0.3
+
+    curves = plant.Curves(full, point=point, point_v=1.59)
+    assert curves.frequency(8, 1.5895) == pytest.approx(1999.7)
+    assert asked == [("point", 8)]
+    assert curves.frequency(8, 1.62) == pytest.approx(2000.6)
+    assert asked == [("point", 8), ("full", 8)]
+    assert curves.frequency(8, 1.59) == pytest.approx(1999.7)
+
+
+def test_kvco_known_answer():
+    def bent(band):
+        return [0.8, 1.6, 2.4], [1940.0, 1960.0, 1976.0]
+
+    curves = plant.Curves(bent)
+    assert curves.kvco(8, 1.0) == pytest.approx(25.0)
+    assert curves.kvco(8, 2.0) == pytest.approx(20.0)
+    assert curves.kvco(8, 0.5) == pytest.approx(25.0)
+    assert curves.kvco(8, 2.7) == pytest.approx(20.0)
+
+
+def test_plant_settles_with_the_given_settling():
+    for tau in (0.2, 0.4):
+        model = new_plant(2006.0, settling=lambda band, vtune, target, tau=tau: tau)
+        model.step(8, False, False, True)
+        steps = int(round(tau * 100))
+        for _ in range(steps):
+            model.step(8, False, True, False)
+        assert model.vtune - 1.6 == pytest.approx(0.2 * (1 - math.exp(-1)), rel=0.02)
+
+
+def test_preset_holds_its_measured_level():
+    model = new_plant(preset_v=1.59, preset_tau_us=1.5)
+    assert model.vtune == 1.59
+    model.vtune = 1.79
+    for _ in range(150):
+        model.step(8, False, False, True)
+    assert model.vtune - 1.59 == pytest.approx(0.2 * math.exp(-1), rel=0.01)

@@ -13,8 +13,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from convclock import spice
+import numpy as np
+
+from convclock import benches, spice
+from convclock import filter as loop_filter
+from convclock import loop as loop_model
 from convclock.measure import pump as pump_measure
+from convclock.measure import vco as vco_measure
 
 ROOT = spice.ROOT
 RTL = ROOT / "rtl"
@@ -25,8 +30,22 @@ CORNERS = ("tt", "ss", "ff")
 WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
 FULL_CORNER = "tt"
 
+PRESET_DECK = "bench/pump_preset.sp"
+PRESET_CELLS = ["bias", "lvshift", "cp", "lf"]
+
+# tuning staircases on the VCO bench's circuit: start-up, then one count window a level
+TUNE_START_S = 14e-9
+TUNE_COUNT_S = 12e-9
+TUNE_SEGMENT_S = 44e-9
+TUNE_MIN_CYCLES = 20
+TUNE_ENDS = (0.8, 2.4)
+
+# loop settling: the model's answer to a small reference frequency step
+SETTLE_STEP_HZ = 1e6
+SETTLE_WARMUP = 1500
+SETTLE_CYCLES = 800
+
 # what the plant takes that no bench at the corner gives yet
-TAU_US = 0.5
 BANK_STEP_US = 5.5
 DRIFT_MHZ = 30.0
 DRIFT_US = 40.0
@@ -128,14 +147,124 @@ def run_reset_test(folder):
     return reset_count(done.stdout)
 
 
+def preset_settling(figures, source=PRESET_DECK):
+    """Level (V) that the preset holds vtune at, and the time constant (us) of its last approach.
+
+    The deck times vtune rising into 50 and 30 mV below vmid, and vtune ends preset_error_mv
+    off vmid, so those two points lie 50 and 30 mV plus that error from the end level.
+    """
+    vmid = finite(figures, "preset_vmid_v", source)
+    error = finite(figures, "preset_error_mv", source) * 1e-3
+    t50 = finite(figures, "preset_settle_50mv_us", source)
+    t30 = finite(figures, "preset_settle_30mv_us", source)
+    far, near = 0.05 + error, 0.03 + error
+    if not near > 0:
+        raise LogicBenchError(f"{source}: vtune ends {error * 1e3:.1f} mV off vmid, past the 30 mV point")
+    if not 0 < t50 < t30:
+        raise LogicBenchError(f"{source}: settling times {t50} and {t30} us out of order")
+    return {"preset_v": vmid + error, "preset_tau_us": (t30 - t50) / math.log(far / near)}
+
+
+def settle_time(time, response, band=math.exp(-1)):
+    """Time after which a unit step response stays within band of 1, interpolated."""
+    time = np.asarray(time, dtype=float)
+    miss = np.abs(1 - np.asarray(response, dtype=float)) - band
+    if time.size < 2 or time.shape != miss.shape or not np.all(np.isfinite(miss)):
+        raise LogicBenchError("settle_time wants equal finite arrays")
+    outside = np.nonzero(miss > 0)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise LogicBenchError("the response does not settle within the record")
+    t0, t1, m0, m1 = time[last], time[last + 1], miss[last], miss[last + 1]
+    return float(t0 + m0 * (t1 - t0) / (m0 - m1))
+
+
+def loop_settling_us(icp, ibleed, kvco_hz, n, network):
+    """Settling time constant (us) of vtune after a small step of the reference frequency.
+
+    The model loop is run from lock, the reference period shortens by SETTLE_STEP_HZ over
+    the VCO frequency, and vtune's move is normalised to its final value. We take the time
+    after which it stays within 1/e of that, which is the time constant of a first-order
+    settling and covers the type-II loop's overshoot.
+    """
+    loop = loop_model.Loop(icp=icp, ibleed=ibleed, kvco=kvco_hz, n=n, lf=network)
+    share = SETTLE_STEP_HZ / loop.f_vco
+    cycle = np.arange(SETTLE_WARMUP + SETTLE_CYCLES)
+    shift = np.where(cycle >= SETTLE_WARMUP, -(cycle - SETTLE_WARMUP) * loop.t_ref * share, 0.0)
+    t_ref, _, vtune, slipped = loop_model.simulate(loop, shift)
+    if slipped or len(t_ref) < cycle.size:
+        raise LogicBenchError("loop settling: the model slipped a cycle")
+    before = float(np.mean(vtune[SETTLE_WARMUP - 100:SETTLE_WARMUP]))
+    response = (vtune[SETTLE_WARMUP:] - before) / (SETTLE_STEP_HZ / kvco_hz)
+    time = t_ref[SETTLE_WARMUP:] - t_ref[SETTLE_WARMUP]
+    return settle_time(time, response) * 1e6
+
+
+def staircase_deck(levels, text):
+    """The VCO tuning deck with its vtune staircase at `levels`.
+
+    Level k is counted over the last tcount before tfirst + tcount + k tseg, so the first
+    level needs only the oscillator's start-up ahead of its count.
+    """
+    if not levels or any(not math.isfinite(level) for level in levels):
+        raise LogicBenchError(f"staircase levels {levels!r}")
+    points = [f"0 {levels[0]:.4f}", f"{{tfirst+tcount}} {levels[0]:.4f}"]
+    for k, level in enumerate(levels[1:], 1):
+        points.append(f"{{tfirst+tcount+{k - 1}*tseg+1n}} {level:.4f}")
+        points.append(f"{{tfirst+tcount+{k}*tseg}} {level:.4f}")
+    source = "Vtune tunesrc 0 PWL(" + "\n+ ".join(points) + ")"
+    changes = (
+        (r"^Vtune tunesrc 0 PWL\([^)]*\)[ \t]*$", source),
+        (r"^\.param tstop=\{tfirst\+5\*tseg\}[ \t]*$",
+         f".param tstop={{tfirst+tcount+{len(levels) - 1}*tseg}}\n.csparam tcount={{tcount}}"),
+        (r"^let tlast = tfirst \+ 4\*tseg[ \t]*$", "let tlast = tstop - tcount"),
+    )
+    for pattern, replacement in changes:
+        text, count = re.subn(pattern, lambda match: replacement, text, flags=re.M)
+        if count != 1:
+            raise LogicBenchError(f"{vco_measure.TUNE_DECK}: '{pattern}' matched {count} times")
+    return text
+
+
+def staircase_params(band):
+    return {"band": band, "tfirst": f"{TUNE_START_S * 1e9:g}n", "tseg": f"{TUNE_SEGMENT_S * 1e9:g}n",
+            "tcount": f"{TUNE_COUNT_S * 1e9:g}n"}
+
+
+def staircase_curve(rows, levels):
+    """Frequency (MHz) at each level of a staircase run from its wrdata rows.
+
+    The rows are time, differential tank voltage, time, vtune. The mean vtune of each count
+    window must sit at its level, which catches a wrong or unsettled staircase.
+    """
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise LogicBenchError(f"tank table must have 4 columns, got shape {table.shape}")
+    time, tank, vtune = table[:, 0], table[:, 1], table[:, 3]
+    ends = TUNE_START_S + TUNE_COUNT_S + TUNE_SEGMENT_S * np.arange(len(levels))
+    if time[-1] < ends[-1] - 1e-12:
+        raise LogicBenchError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before the last level")
+    try:
+        freq = vco_measure.segment_frequencies(time, tank, ends, TUNE_COUNT_S, TUNE_MIN_CYCLES) / 1e6
+    except vco_measure.MeasureError as error:
+        raise LogicBenchError(f"staircase: {error}") from error
+    for end, level in zip(ends, levels):
+        held = float(np.mean(vtune[(time > end - TUNE_COUNT_S) & (time <= end)]))
+        if abs(held - level) > vco_measure.VTUNE_TOLERANCE:
+            raise LogicBenchError(f"vtune held {held:.3f} V, not the level {level} V")
+    return np.asarray(levels, dtype=float), freq
+
+
 def corner_setup(corner, cells):
     entry = spice.corner(corner)
     return spice.Setup(corner, spice.header_text(corner), spice.netlist_text(cells), float(entry["temp"]),
                        float(entry["vdd"]), dict(entry.get("params", {})))
 
 
-def analog_figures(corner, folder, window_ns, jobs):
-    """Comparator thresholds, phase window and bleed offset at the corner."""
+def analog_figures(corner, folder, window_ns):
+    """Comparator thresholds, phase window, bleed offset, preset and model loop at the corner."""
     wincmp = spice.run(WINCMP_DECK, folder / "wincmp", corner_setup(corner, ["wincmp"]))
     figures = {"thresholds": thresholds(wincmp.figures)}
     if window_ns is None:
@@ -144,8 +273,24 @@ def analog_figures(corner, folder, window_ns, jobs):
         figures["window_ns"] = window(lockwin.figures)
     else:
         figures["window_ns"] = window_ns
-    pump = pump_measure.measure(corner, folder / "pump", workers=jobs)
+    # the pump deck alone: the bias deck's figures are not used here
+    pump_measure.check_r1_copy()
+    pump = pump_measure.pump_figures(spice.run(pump_measure.PUMP_DECK, folder / "pump",
+                                               corner_setup(corner, pump_measure.PUMP_CELLS)))
     figures["offset_ns"] = finite(pump, "offset_ns", "pump bench")
+    preset = spice.run(PRESET_DECK, folder / "preset", corner_setup(corner, PRESET_CELLS))
+    figures.update(preset_settling(preset.figures))
+    # the model loop: measured pump currents, the filter cell at the corner and Cvco
+    network = loop_filter.at_corner(corner_setup(corner, None), folder / "lf").network
+    cin = vco_measure.input_capacitance(corner_setup(corner, vco_measure.CELLS), folder / "vco_cin")
+    cin_levels = [0.8, 1.2, 1.6, 2.0, 2.4]
+    figures["loop"] = {
+        "icp_a": finite(pump, "icp_up_ua", "pump bench") * 1e-6,
+        "ibleed_a": finite(pump, "ibleed_ua", "pump bench") * 1e-6,
+        "filter": network.record(),
+        "cvco_levels": cin_levels,
+        "cvco_f": [finite(cin, f"vtune_cap_ff_{round(level * 10)}", "vco_cin") * 1e-15 for level in cin_levels],
+    }
     return figures
 
 
@@ -173,10 +318,11 @@ def run_cases(corner, folder, analog, build):
         "outside_below_word": OUTSIDE_BELOW_WORD.get(corner),
         "drift_mhz": DRIFT_MHZ,
         "drift_us": DRIFT_US,
-        "tau_us": TAU_US,
         "bank_step_us": BANK_STEP_US,
         "tune_folder": str(folder / "vco"),
+        "tune_decks": write_staircases(folder / "decks", analog["preset_v"]),
         "tune_record": str(folder / "bands.jsonl"),
+        "settling_record": str(folder / "settling.jsonl"),
         "results": str(folder / "results.json"),
         **analog,
     }
@@ -197,6 +343,19 @@ def run_cases(corner, folder, analog, build):
     return json.loads(path.read_text())
 
 
+def write_staircases(folder, preset_v):
+    """A point run at the preset's level for the search, and the whole window for a closed loop."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / vco_measure.TUNE_DECK).read_text()
+    decks = {}
+    for kind, levels in (("point", [round(preset_v, 4)]),
+                         ("full", [TUNE_ENDS[0], round(preset_v, 4), TUNE_ENDS[1]])):
+        path = folder / f"vco_{kind}.sp"
+        path.write_text(staircase_deck(levels, text))
+        decks[kind] = {"deck": str(path), "levels": levels}
+    return decks
+
+
 def build_bench(build):
     from cocotb_tools.runner import get_runner
 
@@ -205,15 +364,19 @@ def build_bench(build):
                  build_dir=build, build_args=["-g2012"], always=True, log_file=build / "build.log")
 
 
-def bands_tuned(folder):
-    path = folder / "bands.jsonl"
+def read_records(path):
     if not path.is_file():
         return []
     return [json.loads(line) for line in path.read_text().splitlines() if line.strip()]
 
 
+def bands_tuned(folder):
+    return read_records(folder / "bands.jsonl")
+
+
 def one_corner(corner, folder, window_ns, build):
-    analog = analog_figures(corner, folder / corner, window_ns, jobs=1)
+    """Benches and cases of one corner, one ngspice run at a time."""
+    analog = analog_figures(corner, folder / corner, window_ns)
     return run_cases(corner, folder / corner, analog, build), bands_tuned(folder / corner)
 
 
@@ -229,7 +392,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="convclock logic bench")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--window-ns", help="LOW,HIGH: phase window given, not measured on the lockwin cell")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=benches.workers())
     args = parser.parse_args(argv)
 
     # every corner's header is built here, whatever corner signoff names
@@ -271,8 +434,14 @@ def main(argv=None):
         listed = LISTED_MISSES.get(name)
         print(f"# failed {name}: {reason}" + (f" (listed miss: {listed})" if listed else ""))
     for corner in corners:
-        bands = sorted(entry["band"] for entry in tuned[corner])
-        print(f"# {corner}: bands tuned {bands}")
+        for kind in ("point", "full"):
+            bands = sorted(entry["band"] for entry in tuned[corner] if entry["kind"] == kind)
+            print(f"# {corner}: bands tuned, {kind} {bands}")
+        analog = json.loads((folder / corner / "config.json").read_text())
+        settling = sorted({entry["tau_us"] for entry in read_records(folder / corner / "settling.jsonl")})
+        print(f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us, "
+              f"loop settling {settling[0]:.3f} to {settling[-1]:.3f} us" if settling else
+              f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us")
     (folder / "figures.json").write_text(json.dumps(
         {"results": results, "tuned": tuned, "failures": failures, "cases": cases,
          "reset_unknown_outputs": unknown}, indent=1))

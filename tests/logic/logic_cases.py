@@ -31,8 +31,12 @@ def load_config():
     return json.loads(Path(path).read_text())
 
 
-def curve_source(config):
-    """Measured tuning curves: given in the configuration, or run band by band on demand."""
+def band_curves(config):
+    """Measured tuning curves: given in the configuration, or run band by band on demand.
+
+    A band first needed by a search trial is run at the preset's level alone, and a band that
+    the loop closes in is run over the whole window.
+    """
     given = config.get("curves")
     if given is not None:
         levels = config["levels"]
@@ -41,32 +45,69 @@ def curve_source(config):
             if str(band) not in given:
                 raise plant_model.PlantError(f"no curve for band {band}")
             return levels, given[str(band)]
-        return from_table
+        return plant_model.Curves(from_table)
 
-    from convclock import spice
+    from convclock import logicbench, spice
     from convclock.measure import vco
 
     setup = spice.Setup.from_environment(config["corner"], vco.CELLS)
     folder = Path(config["tune_folder"])
     record = Path(config["tune_record"])
-    params = {"tfirst": f"{vco.FIRST_S * 1e9:g}n", "tseg": f"{vco.SEGMENT_S * 1e9:g}n"}
+    decks = config["tune_decks"]
 
-    def measured(band):
-        result = spice.run(vco.TUNE_DECK, vco.run_folder(folder, setup.temp, band), setup,
-                           dict(params, band=band), setup.temp)
-        levels, freq = vco.tuning_curve(result.table(vco.WAVE_FILE))
+    def measured(kind, band):
+        levels = decks[kind]["levels"]
+        result = spice.run(decks[kind]["deck"], folder / f"{kind}-b{band}", setup,
+                           logicbench.staircase_params(band))
+        levels, freq = logicbench.staircase_curve(result.table(vco.WAVE_FILE), levels)
         with record.open("a") as handle:
-            handle.write(json.dumps({"band": band, "freq_mhz": freq.round(3).tolist(),
+            handle.write(json.dumps({"band": band, "kind": kind, "levels": levels.tolist(),
+                                     "freq_mhz": freq.round(3).tolist(),
                                      "analysis_s": vco.analysis_seconds(result.log)}) + "\n")
         return levels, freq
-    return measured
+
+    return plant_model.Curves(lambda band: measured("full", band),
+                              point=lambda band: measured("point", band)[1][0],
+                              point_v=decks["point"]["levels"][0])
+
+
+def loop_settling(config, curves):
+    """The model loop's settling at the corner, for the band and vtune where the loop settles."""
+    given = config.get("loop")
+    if given is None:
+        return None
+
+    import numpy as np
+
+    from convclock import filter as loop_filter
+    from convclock import logicbench
+
+    network = loop_filter.LoopFilter.from_record(given["filter"])
+    record = Path(config["settling_record"])
+    known = {}
+
+    def settling(band, vtune, target_mhz):
+        vtune = round(float(vtune), 1)
+        n = round(target_mhz / 100.0, 2)
+        key = (band, vtune, n)
+        if key not in known:
+            kvco = curves.kvco(band, vtune) * 1e6
+            cvco = float(np.interp(vtune, given["cvco_levels"], given["cvco_f"]))
+            known[key] = logicbench.loop_settling_us(given["icp_a"], given["ibleed_a"], kvco, n,
+                                                     network.with_vco(cvco))
+            with record.open("a") as handle:
+                handle.write(json.dumps({"band": band, "vtune": vtune, "n": n, "kvco_mhz_per_v": kvco / 1e6,
+                                         "cvco_pf": cvco * 1e12, "tau_us": round(known[key], 4)}) + "\n")
+        return known[key]
+    return settling
 
 
 class Bench:
     def __init__(self, dut, config):
         self.dut = dut
         self.config = config
-        self.curves = plant_model.Curves(curve_source(config))
+        self.curves = band_curves(config)
+        self.settling = loop_settling(config, self.curves)
         self.thresholds = plant_model.Thresholds(**config["thresholds"])
         self.plant = None
         self.cycles = 0
@@ -76,8 +117,9 @@ class Bench:
     def new_plant(self, word):
         self.plant = plant_model.Plant(
             curves=self.curves, thresholds=self.thresholds, window_ns=tuple(self.config["window_ns"]),
-            offset_ns=self.config["offset_ns"], tau_us=self.config["tau_us"],
-            bank_step_us=self.config["bank_step_us"])
+            offset_ns=self.config["offset_ns"], bank_step_us=self.config["bank_step_us"],
+            preset_v=self.config["preset_v"], preset_tau_us=self.config["preset_tau_us"],
+            settling=self.settling)
         self.plant.target_mhz = word * 100.0
 
     async def loop(self):

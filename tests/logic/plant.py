@@ -36,12 +36,20 @@ class Curves:
     """Frequency (MHz) against vtune for each band, band 0 the fastest.
 
     `source` gives one band's (levels, freq_mhz); it is asked once a band, when the logic
-    first selects that band, so a slow measurement runs only for the bands in use.
+    first needs that band away from the preset level, so a slow measurement runs only for the
+    bands in use. `point` gives one band's frequency at `point_v` alone, which is all that a
+    search trial with the preset holding vtune needs.
     """
 
-    def __init__(self, source):
+    def __init__(self, source, point=None, point_v=None, point_tolerance=1e-3):
+        if point is not None and (point_v is None or not math.isfinite(point_v)):
+            raise PlantError("a point source needs its level")
         self.source = source
+        self.point = point
+        self.point_v = point_v
+        self.point_tolerance = point_tolerance
         self.table = {}
+        self.points = {}
         self.failed = {}
 
     def curve(self, band):
@@ -67,10 +75,36 @@ class Curves:
             self.table[band] = (levels, freq)
         return self.table[band]
 
+    def at_point(self, band):
+        if band in self.failed:
+            raise PlantError(f"band {band}: {self.failed[band]}")
+        if band not in self.points:
+            try:
+                mhz = float(self.point(band))
+            except Exception as error:
+                self.failed[band] = f"{type(error).__name__}: {error}"
+                raise PlantError(f"band {band}: {self.failed[band]}") from error
+            if not math.isfinite(mhz) or mhz <= 0:
+                raise PlantError(f"band {band}: point frequency {mhz}")
+            self.points[band] = mhz
+        return self.points[band]
+
     def frequency(self, band, vtune):
         """MHz at vtune, held at the end values beyond the measured levels."""
+        if not 0 <= band <= 15:
+            raise PlantError(f"band {band} outside 0..15")
+        if (band not in self.table and self.point is not None and np.ndim(vtune) == 0
+                and abs(vtune - self.point_v) <= self.point_tolerance):
+            return self.at_point(band)
         levels, freq = self.curve(band)
         return np.interp(vtune, levels, freq)
+
+    def kvco(self, band, vtune):
+        """MHz/V of the measured step at vtune, or of the end step beyond the levels."""
+        levels, freq = self.curve(band)
+        slopes = np.diff(freq) / np.diff(levels)
+        step = int(np.clip(np.searchsorted(levels, vtune) - 1, 0, slopes.size - 1))
+        return float(slopes[step])
 
     def vtune_for(self, band, mhz, low, high):
         """vtune where the band makes mhz, or None when that lies outside low..high."""
@@ -105,6 +139,9 @@ class Plant:
     bank_step_us: float = 5.5
     preset_tau_us: float = 0.1
     rail_margin_v: float = 0.2
+    preset_v: float = VMID
+    # (band, vtune, target_mhz) to the loop's settling in us; tau_us when None
+    settling: object = None
 
     target_mhz: float = 2000.0
     drift_mhz: float = 0.0
@@ -125,9 +162,20 @@ class Plant:
             raise PlantError(f"phase window {self.window_ns} ns is not an interval")
         if not low < self.offset_ns < high:
             raise PlantError(f"bleed offset {self.offset_ns} ns lies outside the window {self.window_ns} ns")
-        if self.tau_us <= 0 or self.bank_step_us <= 0:
+        if self.tau_us <= 0 or self.bank_step_us <= 0 or self.preset_tau_us <= 0:
             raise PlantError("settling and bank step times must be positive")
+        if not 0 < self.preset_v < 3.3:
+            raise PlantError(f"preset level {self.preset_v} V")
         self.phase_ns = self.offset_ns
+        self.vtune = self.preset_v
+
+    def loop_tau_us(self, goal):
+        if self.settling is None:
+            return self.tau_us
+        tau = float(self.settling(self.band_to, goal, self.target_mhz))
+        if not (math.isfinite(tau) and tau > 0):
+            raise PlantError(f"loop settling {tau} us")
+        return tau
 
     @property
     def rails(self):
@@ -159,17 +207,19 @@ class Plant:
         """Advance one reference cycle; returns (vco period in fs, lo, hi, outside)."""
         self.select(band, slow)
         dt_us = T_REF_NS * 1e-3
+        tau_us = self.tau_us
         if preset and not pump_en:
-            self.vtune += (VMID - self.vtune) * (1 - math.exp(-dt_us / self.preset_tau_us))
+            self.vtune += (self.preset_v - self.vtune) * (1 - math.exp(-dt_us / self.preset_tau_us))
             self.slipping = True
             self.phase_ns = self.offset_ns + T_REF_NS / 2
         elif pump_en and not preset:
             goal, reachable = self.locked_vtune()
-            self.vtune += (goal - self.vtune) * (1 - math.exp(-dt_us / self.tau_us))
+            tau_us = self.loop_tau_us(goal)
+            self.vtune += (goal - self.vtune) * (1 - math.exp(-dt_us / tau_us))
             error = (self.target_mhz - float(self.frequency())) / self.target_mhz
             if reachable and abs(goal - self.vtune) < 0.5:
                 self.slipping = False
-                self.phase_ns = self.offset_ns + error * self.tau_us * 1e3
+                self.phase_ns = self.offset_ns + error * tau_us * 1e3
             else:
                 # open loop at a rail: the divider gains error times T every cycle
                 self.slipping = True
@@ -181,7 +231,7 @@ class Plant:
 
         if self.kick_ns:
             self.phase_ns += self.kick_ns
-            self.kick_ns *= math.exp(-dt_us / self.tau_us)
+            self.kick_ns *= math.exp(-dt_us / tau_us)
             if abs(self.kick_ns) < 1e-3:
                 self.kick_ns = 0.0
 
