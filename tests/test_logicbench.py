@@ -499,3 +499,28 @@ def test_preset_holds_its_measured_level():
     for _ in range(150):
         model.step(8, False, False, True)
     assert model.vtune - 1.59 == pytest.approx(0.2 * math.exp(-1), rel=0.01)
+
+
+# pump sweeps without the pulse transient
+
+def test_dc_pump_deck_drops_the_transient_and_narrows_the_sweeps():
+    text = (ROOT / "bench" / "pump.sp").read_text()
+    deck = logicbench.dc_pump_deck(text)
+    assert "\ntran " not in deck and "pulse_up_2ns_ns" not in deck
+    assert deck.count("dc vout 1.5 1.7 0.05") == 3 and "0.55 2.65" not in deck
+    assert "let icp_up_ua = iup[2]" in deck and "[21]" not in deck
+    assert 'echo "offset_ns = $&offset"' in deck and deck.endswith(".endc\n.end\n")
+
+
+def test_dc_pump_deck_off_grid_centre_fails():
+    with pytest.raises(logicbench.LogicBenchError, match="centre"):
+        logicbench.dc_pump_deck((ROOT / "bench" / "pump.sp").read_text(), low=1.52)
+
+
+@pytest.mark.parametrize("old, new", [("\ntran 5p", "\n* tran 5p"), ("iup[21]", "iup[20]"),
+                                      ("dc vout 0.55 2.65 0.05\nalter vupl", "dc vout 0.5 2.65 0.05\nalter vupl")])
+def test_dc_pump_deck_fails_on_a_changed_bench(old, new):
+    text = (ROOT / "bench" / "pump.sp").read_text()
+    assert old in text
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.dc_pump_deck(text.replace(old, new, 1))

@@ -30,6 +30,7 @@ CORNERS = ("tt", "ss", "ff")
 WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
 FULL_CORNER = "tt"
 
+PUMP_SWEEP = (1.5, 1.7)
 PRESET_DECK = "bench/pump_preset.sp"
 PRESET_CELLS = ["bias", "lvshift", "cp", "lf"]
 
@@ -263,6 +264,42 @@ def corner_setup(corner, cells):
                        float(entry["vdd"]), dict(entry.get("params", {})))
 
 
+def dc_pump_deck(text, low=PUMP_SWEEP[0], high=PUMP_SWEEP[1]):
+    """The pump bench's three current sweeps over low..high around the window centre, without
+    its pulse transient. The plant needs the currents at the centre alone, and the full sweeps
+    took 180 s at ss against 27 s for these."""
+    sweep, point = "dc vout 0.55 2.65 0.05", "[21]"
+    found = re.findall(r"^tran .*$", text, re.M)
+    if len(found) != 1 or text.count("\n.endc\n") != 1 or text.count(sweep) != 3 or text.count(point) != 3:
+        raise LogicBenchError(f"{pump_measure.PUMP_DECK}: want three '{sweep}' sweeps read at {point}, "
+                              "and one tran line before one .endc")
+    head, rest = text.split(found[0] + "\n", 1)
+    text = head + rest[rest.index(".endc\n"):]
+    steps = round((pump_measure.CENTRE - low) / 0.05)
+    if not math.isclose(low + steps * 0.05, pump_measure.CENTRE) or high <= pump_measure.CENTRE:
+        raise LogicBenchError(f"pump sweep {low}..{high} V does not hold the centre on its 50 mV grid")
+    return text.replace(sweep, f"dc vout {low:g} {high:g} 0.05").replace(point, f"[{steps}]")
+
+
+def pump_currents(corner, folder):
+    """Up and bleed currents at the window centre and the bleed offset, from the pump's sweeps."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pump_measure.check_r1_copy()
+    deck = folder / "pump_dc.sp"
+    deck.write_text(dc_pump_deck((ROOT / pump_measure.PUMP_DECK).read_text()))
+    result = spice.run(deck, folder / "run", corner_setup(corner, pump_measure.PUMP_CELLS))
+    try:
+        figures = pump_measure.sweep_figures(result.table(pump_measure.SWEEP_FILE), low=PUMP_SWEEP[0],
+                                             high=PUMP_SWEEP[1])
+    except pump_measure.MeasureError as error:
+        raise LogicBenchError(f"pump bench: {error}") from error
+    figures["offset_ns"] = pump_measure.offset_ns(figures["ibleed_ua"], figures["icp_up_ua"])
+    echoed = finite(result.figures, "offset_ns", "pump bench")
+    if not math.isclose(echoed, figures["offset_ns"], rel_tol=1e-4):
+        raise LogicBenchError(f"pump bench: offset {echoed} ns printed, {figures['offset_ns']} ns from its sweep")
+    return figures
+
+
 def analog_figures(corner, folder, window_ns):
     """Comparator thresholds, phase window, bleed offset, preset and model loop at the corner."""
     wincmp = spice.run(WINCMP_DECK, folder / "wincmp", corner_setup(corner, ["wincmp"]))
@@ -273,10 +310,7 @@ def analog_figures(corner, folder, window_ns):
         figures["window_ns"] = window(lockwin.figures)
     else:
         figures["window_ns"] = window_ns
-    # the pump deck alone: the bias deck's figures are not used here
-    pump_measure.check_r1_copy()
-    pump = pump_measure.pump_figures(spice.run(pump_measure.PUMP_DECK, folder / "pump",
-                                               corner_setup(corner, pump_measure.PUMP_CELLS)))
+    pump = pump_currents(corner, folder / "pump")
     figures["offset_ns"] = finite(pump, "offset_ns", "pump bench")
     preset = spice.run(PRESET_DECK, folder / "preset", corner_setup(corner, PRESET_CELLS))
     figures.update(preset_settling(preset.figures))
@@ -344,12 +378,14 @@ def run_cases(corner, folder, analog, build):
 
 
 def write_staircases(folder, preset_v):
-    """A point run at the preset's level for the search, and the whole window for a closed loop."""
+    """A point run at the preset's level for the search, and the whole window for a closed loop,
+    or its two ends alone when the band already has its point."""
     folder.mkdir(parents=True, exist_ok=True)
     text = (ROOT / vco_measure.TUNE_DECK).read_text()
     decks = {}
     for kind, levels in (("point", [round(preset_v, 4)]),
-                         ("full", [TUNE_ENDS[0], round(preset_v, 4), TUNE_ENDS[1]])):
+                         ("full", [TUNE_ENDS[0], round(preset_v, 4), TUNE_ENDS[1]]),
+                         ("ends", list(TUNE_ENDS))):
         path = folder / f"vco_{kind}.sp"
         path.write_text(staircase_deck(levels, text))
         decks[kind] = {"deck": str(path), "levels": levels}
@@ -434,7 +470,7 @@ def main(argv=None):
         listed = LISTED_MISSES.get(name)
         print(f"# failed {name}: {reason}" + (f" (listed miss: {listed})" if listed else ""))
     for corner in corners:
-        for kind in ("point", "full"):
+        for kind in ("point", "ends", "full"):
             bands = sorted(entry["band"] for entry in tuned[corner] if entry["kind"] == kind)
             print(f"# {corner}: bands tuned, {kind} {bands}")
         analog = json.loads((folder / corner / "config.json").read_text())

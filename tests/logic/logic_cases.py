@@ -66,9 +66,19 @@ def band_curves(config):
                                      "analysis_s": vco.analysis_seconds(result.log)}) + "\n")
         return levels, freq
 
-    return plant_model.Curves(lambda band: measured("full", band),
-                              point=lambda band: measured("point", band)[1][0],
-                              point_v=decks["point"]["levels"][0])
+    points = {}
+
+    def point(band):
+        points[band] = float(measured("point", band)[1][0])
+        return points[band]
+
+    def curve(band):
+        if band not in points:
+            return measured("full", band)
+        ends, freq = measured("ends", band)
+        return [ends[0], decks["point"]["levels"][0], ends[1]], [freq[0], points[band], freq[1]]
+
+    return plant_model.Curves(curve, point=point, point_v=decks["point"]["levels"][0])
 
 
 def loop_settling(config, curves):

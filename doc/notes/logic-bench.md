@@ -13,20 +13,57 @@ lo, hi and lockwin.
 
 | part | what the plant does | where its numbers come from |
 |---|---|---|
-| VCO | frequency of the selected band at vtune, interpolated on the tuning curve | bench/vco_tune.sp at the corner's own temperature, run for each band when the logic first selects it |
+| VCO | frequency of the selected band at vtune, interpolated on the tuning curve | the VCO tuning bench's circuit at the corner's own temperature, run for a band when the logic first needs it (below) |
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
-| preset | vtune settles to vmid (1.6 V) with 0.1 µs | given |
-| loop | vtune settles toward the point where the band makes the target, with 0.5 µs | given, near the settling run at tt |
+| preset | vtune settles to the level the preset holds, with the time constant of its last approach | bench/pump_preset.sp at the corner |
+| loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
 | rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
 | bank step | with slow high the frequency moves from the old curve to the new one over 5.5 µs | given, from the VCO note's gate slew |
 | comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
-| phase | up-minus-down width is the bleed offset plus the frequency error times 0.5 µs, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp at the corner |
+| phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp at the corner |
 | lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
 
-The bands are tuned only when the logic selects them, so a search at one corner costs four
-or five tuning runs and the bench never uses a band that it did not simulate. A band that the
-logic never selected has no curve, and the plant fails rather than guess one.
+Every case starts with vtune at the preset's level, as if the bias wait had already brought
+it there from 0 V. That start, the rails and the bank step are the plant's given parts.
+
+### Tuning runs
+
+The bands are tuned only when the logic needs them, and only at the levels it needs. A search
+trial holds vtune at the preset's level, so the first time a band is selected we run it at that
+level alone (a point run). Only when the loop closes in a band, or vtune has left the preset's
+level, does the band get its curve over the window (a full run at 0.8 V, the preset's level
+and 2.4 V). The plant interpolates linearly between those three levels and holds the end values
+beyond them. Against the six-level curves of the last CI run, dropping 1.2 and 2.0 V moves the
+curve by up to 1.3 MHz (3.1 MHz in band 9 at ff), which is 50 mV or less of vtune at the lock
+point and no count in the search, because the search never reads the curve away from the
+preset's level.
+
+Both kinds run the VCO tuning deck with its vtune staircase replaced (convclock.logicbench's
+staircase_deck), so the circuit, loads and bias stay those of the VCO bench. The bench stops
+if the deck's staircase lines change. The oscillator is up 14 ns after the operating point, and
+each level is counted over 12 ns (at least 20 cycles) at the end of its segment. A 0.8 V step
+of vtune through the deck's 5 kΩ still moves the frequency by 1.5 MHz 24 ns later, so a level
+after a step gets 44 ns. A point run thus covers 26 ns and a full run 114 ns, against 260 ns
+for the VCO bench's six levels. A band never selected has no curve, and the plant fails rather
+than guess one.
+
+### Preset and loop settling
+
+bench/pump_preset.sp starts vtune at 0 V and times its rise into 50 and 30 mV below vmid. Its
+last approach is exponential, so the time between those two points, over the log of the two
+distances to where vtune ends, gives the time constant (1.53 µs at tt, from R1 and C1). The
+preset holds vtune at vmid plus the deck's end error (1.590 V at tt).
+
+The loop's settling time comes from the model loop (convclock.loop.simulate) with the pump's
+measured up and bleed currents, the filter cell valued at the corner (convclock.filter's
+at_corner), Cvco from bench/vco_cin.sp at vtune, Kvco from the band's measured step at vtune
+and N from the word. We shorten the reference period by 1 MHz worth after 1500 cycles of lock
+and take the time after which vtune stays within 1/e of its move. For a first-order settling
+that is its time constant, and it also covers the type-II loop's overshoot. At tt it came to
+0.18 to 0.23 µs over the lock points, against the 0.5 µs given before, so the plant's phase
+error after a frequency error is now about 2.5 times smaller. Each band and vtune (to 0.1 V)
+is run once a case set.
 
 ## Cases
 
