@@ -378,17 +378,16 @@ def run_cases(corner, folder, analog, build):
 
 
 def write_staircases(folder, preset_v):
-    """A point run at the preset's level for the search, and the whole window for a closed loop,
-    or its two ends alone when the band already has its point."""
+    """One deck a level: the preset's level for the search, and the window's ends for a band
+    that the loop closes in. Each level starts from the operating point, which is cheaper than
+    a step and leaves no settling tail in the count."""
     folder.mkdir(parents=True, exist_ok=True)
     text = (ROOT / vco_measure.TUNE_DECK).read_text()
     decks = {}
-    for kind, levels in (("point", [round(preset_v, 4)]),
-                         ("full", [TUNE_ENDS[0], round(preset_v, 4), TUNE_ENDS[1]]),
-                         ("ends", list(TUNE_ENDS))):
+    for kind, level in (("low", TUNE_ENDS[0]), ("preset", round(preset_v, 4)), ("high", TUNE_ENDS[1])):
         path = folder / f"vco_{kind}.sp"
-        path.write_text(staircase_deck(levels, text))
-        decks[kind] = {"deck": str(path), "levels": levels}
+        path.write_text(staircase_deck([level], text))
+        decks[kind] = {"deck": str(path), "levels": [level]}
     return decks
 
 
@@ -470,9 +469,9 @@ def main(argv=None):
         listed = LISTED_MISSES.get(name)
         print(f"# failed {name}: {reason}" + (f" (listed miss: {listed})" if listed else ""))
     for corner in corners:
-        for kind in ("point", "ends", "full"):
+        for kind in ("preset", "low", "high"):
             bands = sorted(entry["band"] for entry in tuned[corner] if entry["kind"] == kind)
-            print(f"# {corner}: bands tuned, {kind} {bands}")
+            print(f"# {corner}: bands tuned at the {kind} level {bands}")
         analog = json.loads((folder / corner / "config.json").read_text())
         settling = sorted({entry["tau_us"] for entry in read_records(folder / corner / "settling.jsonl")})
         print(f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us, "

@@ -35,7 +35,7 @@ def band_curves(config):
     """Measured tuning curves: given in the configuration, or run band by band on demand.
 
     A band first needed by a search trial is run at the preset's level alone, and a band that
-    the loop closes in is run over the whole window.
+    the loop closes in gets the window's two ends as well, each level a run of its own.
     """
     given = config.get("curves")
     if given is not None:
@@ -64,21 +64,20 @@ def band_curves(config):
             handle.write(json.dumps({"band": band, "kind": kind, "levels": levels.tolist(),
                                      "freq_mhz": freq.round(3).tolist(),
                                      "analysis_s": vco.analysis_seconds(result.log)}) + "\n")
-        return levels, freq
+        return float(freq[0])
 
     points = {}
 
     def point(band):
-        points[band] = float(measured("point", band)[1][0])
+        if band not in points:
+            points[band] = measured("preset", band)
         return points[band]
 
     def curve(band):
-        if band not in points:
-            return measured("full", band)
-        ends, freq = measured("ends", band)
-        return [ends[0], decks["point"]["levels"][0], ends[1]], [freq[0], points[band], freq[1]]
+        levels = [decks[kind]["levels"][0] for kind in ("low", "preset", "high")]
+        return levels, [measured("low", band), point(band), measured("high", band)]
 
-    return plant_model.Curves(curve, point=point, point_v=decks["point"]["levels"][0])
+    return plant_model.Curves(curve, point=point, point_v=decks["preset"]["levels"][0])
 
 
 def loop_settling(config, curves):
