@@ -43,8 +43,8 @@ TUNE_ENDS = (0.8, 2.4)
 
 # loop settling: the model's answer to a small reference frequency step
 SETTLE_STEP_HZ = 1e6
-SETTLE_WARMUP = 1500
-SETTLE_CYCLES = 800
+SETTLE_WARMUP = 600
+SETTLE_CYCLES = 400
 
 # what the plant takes that no bench at the corner gives yet
 BANK_STEP_US = 5.5

@@ -21,7 +21,7 @@ lo, hi and lockwin.
 | rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
 | bank step | with slow high the frequency moves from the old curve to the new one over 5.5 µs | given, from the VCO note's gate slew |
 | comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
-| phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp at the corner |
+| phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp's current sweeps at the corner, narrowed to 1.5 to 1.7 V |
 | lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
 
 Every case starts with vtune at the preset's level, as if the bias wait had already brought
@@ -31,34 +31,43 @@ it there from 0 V. That start, the rails and the bank step are the plant's given
 
 The bands are tuned only when the logic needs them, and only at the levels it needs. A search
 trial holds vtune at the preset's level, so the first time a band is selected we run it at that
-level alone (a point run). Only when the loop closes in a band, or vtune has left the preset's
-level, does the band get its curve over the window (a full run at 0.8 V, the preset's level
-and 2.4 V). The plant interpolates linearly between those three levels and holds the end values
-beyond them. Against the six-level curves of the last CI run, dropping 1.2 and 2.0 V moves the
-curve by up to 1.3 MHz (3.1 MHz in band 9 at ff), which is 50 mV or less of vtune at the lock
-point and no count in the search, because the search never reads the curve away from the
-preset's level.
+level alone. Only when the loop closes in a band, or vtune has left the preset's level, does
+the band get its two window ends as well (0.8 and 2.4 V). The plant interpolates linearly
+between those three levels and holds the end values beyond them. Against the six-level curves
+of the last CI run, dropping 1.2 and 2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9
+at ff), which is 50 mV or less of vtune at the lock point and no count in the search, because
+the search never reads the curve away from the preset's level.
 
-Both kinds run the VCO tuning deck with its vtune staircase replaced (convclock.logicbench's
-staircase_deck), so the circuit, loads and bias stay those of the VCO bench. The bench stops
-if the deck's staircase lines change. The oscillator is up 14 ns after the operating point, and
-each level is counted over 12 ns (at least 20 cycles) at the end of its segment. A 0.8 V step
-of vtune through the deck's 5 kΩ still moves the frequency by 1.5 MHz 24 ns later, so a level
-after a step gets 44 ns. A point run thus covers 26 ns and a full run 114 ns, against 260 ns
-for the VCO bench's six levels. A band never selected has no curve, and the plant fails rather
-than guess one.
+Each level is a run of its own: the VCO tuning deck with its vtune staircase replaced by one
+level (convclock.logicbench's staircase_deck), so the circuit, loads and bias stay those of the
+VCO bench. The bench stops if the deck's staircase lines change. The run starts from the
+operating point at that level, the oscillator is up after 14 ns, and the frequency is counted
+over the next 12 ns (at least 20 cycles). That is 26 ns a level, against 260 ns for the VCO
+bench's six levels. A step between levels would cost more, because a 0.8 V step of vtune
+through the deck's 5 kΩ still moves the frequency by 1.5 MHz 24 ns later.
+
+At 2.4 V the frequency itself wanders by about ±1 MHz over roughly 100 ns with vtune held
+(band 8 at tt, counted in 8 ns windows over 160 ns), so a 2.4 V level is good to about 1 MHz
+(35 mV of vtune) whichever way it is counted. At the preset's level the run agrees with a
+level reached by a step to 0.06 MHz. A band never selected has no curve, and the plant fails
+rather than guess one.
 
 ### Preset and loop settling
 
 bench/pump_preset.sp starts vtune at 0 V and times its rise into 50 and 30 mV below vmid. Its
 last approach is exponential, so the time between those two points, over the log of the two
-distances to where vtune ends, gives the time constant (1.53 µs at tt, from R1 and C1). The
+distances to where vtune ends, gives the time constant (1.53 µs at tt). The
 preset holds vtune at vmid plus the deck's end error (1.590 V at tt).
+
+The pump's up and bleed currents come from the pump bench's three current sweeps, narrowed to
+1.5 to 1.7 V and without its pulse transient, since the plant needs only the currents at the
+window centre. At ss that takes 27 s against 180 s for the whole sweeps, with the same
+currents to the last printed digit.
 
 The loop's settling time comes from the model loop (convclock.loop.simulate) with the pump's
 measured up and bleed currents, the filter cell valued at the corner (convclock.filter's
 at_corner), Cvco from bench/vco_cin.sp at vtune, Kvco from the band's measured step at vtune
-and N from the word. We shorten the reference period by 1 MHz worth after 1500 cycles of lock
+and N from the word. We shorten the reference period by 1 MHz worth after 600 cycles of lock
 and take the time after which vtune stays within 1/e of its move. For a first-order settling
 that is its time constant, and it also covers the type-II loop's overshoot. At tt it came to
 0.18 to 0.23 µs over the lock points, against the 0.5 µs given before, so the plant's phase
