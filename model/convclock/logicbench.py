@@ -34,7 +34,8 @@ PUMP_SWEEP = (1.5, 1.7)
 PRESET_DECK = "bench/pump_preset.sp"
 PRESET_CELLS = ["bias", "lvshift", "cp", "lf"]
 
-# tuning staircases on the VCO bench's circuit: start-up, then one count window a level
+# tuning staircases on the VCO bench's circuit: start-up, then one count window a level.
+# The bench runs one level a run, so the segment after a step is only used by staircase tests.
 TUNE_START_S = 14e-9
 TUNE_COUNT_S = 12e-9
 TUNE_SEGMENT_S = 44e-9
@@ -46,8 +47,11 @@ SETTLE_STEP_HZ = 1e6
 SETTLE_WARMUP = 600
 SETTLE_CYCLES = 400
 
-# what the plant takes that no bench at the corner gives yet
+# what the plant takes that no bench at the corner gives yet, with its rails and its start
+# at the preset's level (tests/logic/plant.py)
 BANK_STEP_US = 5.5
+
+# case settings
 DRIFT_MHZ = 30.0
 DRIFT_US = 40.0
 OUTSIDE_ABOVE_WORD = 22.5

@@ -94,36 +94,55 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --window-ns=-0.4,3.6` (RTL in Icarus
-against the plant on schematic tuning curves, comparator thresholds and pump offset of each
-corner). The lockwin cell's bench was not there yet, so the window was given as the bleed
-offset ± 2 ns. With that, failures = 0, cases = 24 and reset_unknown_outputs = 0.
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` (RTL in Icarus against the
+plant on schematic tuning levels, comparator thresholds, lock window, pump currents, preset and
+model-loop settling of each corner). It gave failures = 0, cases = 24 and
+reset_unknown_outputs = 0.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| word 19.5: band, vtune at lock | 9, 1.75 V | 4, 1.15 V | 14, 1.62 V |
-| word 19.6 | 8, 1.41 V | 4, 1.50 V | 13, 1.33 V |
-| word 20.0 | 6, 1.43 V | 2, 1.38 V | 11, 1.50 V |
-| word 20.25 | 5, 1.61 V | 1, 1.45 V | 10, 1.76 V |
-| word 20.5 | 4, 1.73 V | 0, 1.49 V | 9, 1.92 V |
-| reset to lock detect, plant's loop (µs) | 9.53 | 9.53 to 11.24 | 9.53 to 9.65 |
+| word 19.5: band, vtune at lock | 9, 1.72 V | 5, 1.95 V | 14, 1.59 V |
+| word 19.6 | 8, 1.40 V | 4, 1.48 V | 13, 1.30 V |
+| word 20.0 | 6, 1.41 V | 2, 1.36 V | 11, 1.48 V |
+| word 20.25 | 5, 1.59 V | 1, 1.44 V | 10, 1.73 V |
+| word 20.5 | 4, 1.70 V | 0, 1.47 V | 8, 1.24 V |
+| reset to lock detect (µs) | 9.53 | 9.53 to 11.24 | 9.53 |
 | outside every band | 22.5: range error in band 0 at 16.6 µs | | 19.0: range error in band 15 at 14.9 µs |
-| end band 0 (word 21.618) | band 0, vtune 2.31 V, no range error | | |
-| end band 15 (word 18.273) | band 15, vtune 0.90 V, no range error | | |
+| end band 0 (word 21.622) | band 0, vtune 2.31 V, no range error | | |
+| end band 15 (word 18.277) | band 15, vtune 0.90 V, no range error | | |
 | word step 0.04 / 0.06 | no restart / restart and relock, band 6 | | |
 | drift 30 MHz over 40 µs | band 6 to 5, lock held | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
 | reset in the first count window | reset values at once, lock at 9.54 µs | | |
 
-Comparator trip points (bench/wincmp.sp): lo at 0.784 and 0.816 V, hi at 2.390 and 2.410 V
-at tt, within 2 mV of that at ss and ff. Pump offset (bench/pump.sp): 1.588, 1.595 and
-1.580 ns at tt, ss and ff.
+| figure at the corner | tt | ss | ff |
+|---|---|---|---|
+| lo set and clear (V) | 0.784, 0.816 | 0.784, 0.816 | 0.784, 0.816 |
+| hi clear and set (V) | 2.390, 2.410 | 2.389, 2.411 | 2.392, 2.408 |
+| lock window (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 |
+| up and bleed current (µA) | 511.5, 81.2 | 454.0, 72.4 | 578.2, 91.4 |
+| bleed offset (ns) | 1.588 | 1.595 | 1.580 |
+| preset level (V), time constant (µs) | 1.590, 1.53 | 1.582, 1.81 | 1.599, 1.23 |
+| loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.25 | 0.19 to 0.21 |
+| bands run at the preset level, and at the window ends | 14, 7 | 8, 5 | 8, 6 |
 
-At ss, word 20.5 lies above band 1 at vmid, so no trial reached the target and band 0 was
-counted in a fifth window. It settled at 1.49 V, which is why its lock came later.
+At ss, word 20.5 lies above band 1 at the preset's level, so no trial reached the target and
+band 0 was counted in a fifth window, which is why its lock came later. Word 19.5 at ss and 20.5
+at ff now pick the other band of their nearest-of-two pair than in the last CI run (5 against
+4, and 8 against 9), because the search now counts each band at the level the preset
+measures (up to 18 mV below 1.6 V) in a run of its own. Both pairs are near ties, with the two bands 3 and 4 counts either side
+of the target (ss band 4 at 628 and band 5 at 621 against 624, ff band 8 at 659 and band 9 at
+653 against 656, from the frequencies of the point runs).
 
-The bench tuned 14 bands at tt, 8 at ss and 8 at ff (2335 s of ngspice analysis). The whole
-command took 2656 s of CPU and 2022 s of wall time with two corners side by side, on a
-machine that was running other simulations at the same time, so each tuning run took 64 to
-109 s against the 50 to 57 s of the VCO note. The other 320 s of CPU went to the pump and
-comparator benches, the reset test and the Icarus cases.
+## CPU
+
+The last CI run of the bench, which ran each selected band over the six levels of the VCO
+tuning bench (30 runs of 260 ns), took 3241 s of CPU and 3029 s of wall time, and 3030 s of it
+was ngspice analysis of those runs. The run above made 66 runs of 26 ns (434 s of analysis:
+175, 121 and 138 s at tt, ss and ff) and took 1104 s of CPU and 713 s of wall time with two
+ngspice processes, on a machine that was running other members' simulations at the same time.
+That is 34 % of the CPU and 24 % of the wall time. An earlier run of the same cases and tuning
+runs, with the model loop run three times longer, took 1089 s and 699 s, so the machine's load
+moves the figure by about 2 %. Most of the rest is bench/lockwin.sp, about 150 s a corner,
+bench/wincmp.sp with about 20 s, the pump sweeps and the preset with about 25 s together, and
+the Icarus cases. tt runs beside ss and then ff, so the wall time is that of ss and ff.
