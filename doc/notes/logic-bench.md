@@ -13,20 +13,66 @@ lo, hi and lockwin.
 
 | part | what the plant does | where its numbers come from |
 |---|---|---|
-| VCO | frequency of the selected band at vtune, interpolated on the tuning curve | bench/vco_tune.sp at the corner's own temperature, run for each band when the logic first selects it |
+| VCO | frequency of the selected band at vtune, interpolated on the tuning curve | the VCO tuning bench's circuit at the corner's own temperature, run for a band when the logic first needs it (below) |
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
-| preset | vtune settles to vmid (1.6 V) with 0.1 µs | given |
-| loop | vtune settles toward the point where the band makes the target, with 0.5 µs | given, near the settling run at tt |
+| preset | vtune settles to the level the preset holds, with the time constant of its last approach | bench/pump_preset.sp at the corner |
+| loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
 | rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
 | bank step | with slow high the frequency moves from the old curve to the new one over 5.5 µs | given, from the VCO note's gate slew |
 | comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
-| phase | up-minus-down width is the bleed offset plus the frequency error times 0.5 µs, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp at the corner |
+| phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp's current sweeps at the corner, narrowed to 1.5 to 1.7 V |
 | lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
 
-The bands are tuned only when the logic selects them, so a search at one corner costs four
-or five tuning runs and the bench never uses a band that it did not simulate. A band that the
-logic never selected has no curve, and the plant fails rather than guess one.
+Every case starts with vtune at the preset's level, as if the bias wait had already brought
+it there from 0 V. That start, the rails and the bank step are the plant's given parts.
+
+### Tuning runs
+
+The bands are tuned only when the logic needs them, and only at the levels it needs. A search
+trial holds vtune at the preset's level, so the first time a band is selected we run it at that
+level alone. Only when the loop closes in a band, or vtune has left the preset's level, does
+the band get its two window ends as well (0.8 and 2.4 V). The plant interpolates linearly
+between those three levels and holds the end values beyond them. Against the six-level curves
+of the last CI run, dropping 1.2 and 2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9
+at ff), which is 50 mV or less of vtune at the lock point and no count in the search, because
+the search never reads the curve away from the preset's level.
+
+Each level is a run of its own: the VCO tuning deck with its vtune staircase replaced by one
+level (convclock.logicbench's staircase_deck), so the circuit, loads and bias stay those of the
+VCO bench. The bench stops if the deck's staircase lines change. The run starts from the
+operating point at that level, the oscillator is up after 14 ns, and the frequency is counted
+over the next 12 ns (at least 20 cycles). That is 26 ns a level, against 260 ns for the VCO
+bench's six levels. A step between levels would cost more, because a 0.8 V step of vtune
+through the deck's 5 kΩ still moves the frequency by 1.5 MHz 24 ns later.
+
+At 2.4 V the frequency itself wanders by about ±1 MHz over roughly 100 ns with vtune held
+(band 8 at tt, counted in 8 ns windows over 160 ns), so a 2.4 V level is good to about 1 MHz
+(35 mV of vtune) whichever way it is counted. At the preset's level the run agrees with a
+level reached by a step to 0.06 MHz. A band never selected has no curve, and the plant fails
+rather than guess one.
+
+### Preset and loop settling
+
+bench/pump_preset.sp starts vtune at 0 V and times its rise into 50 and 30 mV below vmid. Its
+last approach is exponential, so the time between those two points, over the log of the two
+distances to where vtune ends, gives the time constant (1.53 µs at tt). The
+preset holds vtune at vmid plus the deck's end error (1.590 V at tt).
+
+The pump's up and bleed currents come from the pump bench's three current sweeps, narrowed to
+1.5 to 1.7 V and without its pulse transient, since the plant needs only the currents at the
+window centre. At ss that takes 27 s against 180 s for the whole sweeps, with the same
+currents to the last printed digit.
+
+The loop's settling time comes from the model loop (convclock.loop.simulate) with the pump's
+measured up and bleed currents, the filter cell valued at the corner (convclock.filter's
+at_corner), Cvco from bench/vco_cin.sp at vtune, Kvco from the band's measured step at vtune
+and N from the word. We shorten the reference period by 1 MHz worth after 600 cycles of lock
+and take the time after which vtune stays within 1/e of its move. For a first-order settling
+that is its time constant, and it also covers the type-II loop's overshoot. At tt it came to
+0.18 to 0.23 µs over the lock points, against the 0.5 µs given before, so the plant's phase
+error after a frequency error is now about 2.5 times smaller. Each band and vtune (to 0.1 V)
+is run once a case set.
 
 ## Cases
 
@@ -48,36 +94,55 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --window-ns=-0.4,3.6` (RTL in Icarus
-against the plant on schematic tuning curves, comparator thresholds and pump offset of each
-corner). The lockwin cell's bench was not there yet, so the window was given as the bleed
-offset ± 2 ns. With that, failures = 0, cases = 24 and reset_unknown_outputs = 0.
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` (RTL in Icarus against the
+plant on schematic tuning levels, comparator thresholds, lock window, pump currents, preset and
+model-loop settling of each corner). It gave failures = 0, cases = 24 and
+reset_unknown_outputs = 0.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| word 19.5: band, vtune at lock | 9, 1.75 V | 4, 1.15 V | 14, 1.62 V |
-| word 19.6 | 8, 1.41 V | 4, 1.50 V | 13, 1.33 V |
-| word 20.0 | 6, 1.43 V | 2, 1.38 V | 11, 1.50 V |
-| word 20.25 | 5, 1.61 V | 1, 1.45 V | 10, 1.76 V |
-| word 20.5 | 4, 1.73 V | 0, 1.49 V | 9, 1.92 V |
-| reset to lock detect, plant's loop (µs) | 9.53 | 9.53 to 11.24 | 9.53 to 9.65 |
+| word 19.5: band, vtune at lock | 9, 1.72 V | 5, 1.95 V | 14, 1.59 V |
+| word 19.6 | 8, 1.40 V | 4, 1.48 V | 13, 1.30 V |
+| word 20.0 | 6, 1.41 V | 2, 1.36 V | 11, 1.48 V |
+| word 20.25 | 5, 1.59 V | 1, 1.44 V | 10, 1.73 V |
+| word 20.5 | 4, 1.70 V | 0, 1.47 V | 8, 1.24 V |
+| reset to lock detect (µs) | 9.53 | 9.53 to 11.24 | 9.53 |
 | outside every band | 22.5: range error in band 0 at 16.6 µs | | 19.0: range error in band 15 at 14.9 µs |
-| end band 0 (word 21.618) | band 0, vtune 2.31 V, no range error | | |
-| end band 15 (word 18.273) | band 15, vtune 0.90 V, no range error | | |
+| end band 0 (word 21.622) | band 0, vtune 2.31 V, no range error | | |
+| end band 15 (word 18.277) | band 15, vtune 0.90 V, no range error | | |
 | word step 0.04 / 0.06 | no restart / restart and relock, band 6 | | |
 | drift 30 MHz over 40 µs | band 6 to 5, lock held | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
 | reset in the first count window | reset values at once, lock at 9.54 µs | | |
 
-Comparator trip points (bench/wincmp.sp): lo at 0.784 and 0.816 V, hi at 2.390 and 2.410 V
-at tt, within 2 mV of that at ss and ff. Pump offset (bench/pump.sp): 1.588, 1.595 and
-1.580 ns at tt, ss and ff.
+| figure at the corner | tt | ss | ff |
+|---|---|---|---|
+| lo set and clear (V) | 0.784, 0.816 | 0.784, 0.816 | 0.784, 0.816 |
+| hi clear and set (V) | 2.390, 2.410 | 2.389, 2.411 | 2.392, 2.408 |
+| lock window (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 |
+| up and bleed current (µA) | 511.5, 81.2 | 454.0, 72.4 | 578.2, 91.4 |
+| bleed offset (ns) | 1.588 | 1.595 | 1.580 |
+| preset level (V), time constant (µs) | 1.590, 1.53 | 1.582, 1.81 | 1.599, 1.23 |
+| loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.25 | 0.19 to 0.21 |
+| bands run at the preset level, and at the window ends | 14, 7 | 8, 5 | 8, 6 |
 
-At ss, word 20.5 lies above band 1 at vmid, so no trial reached the target and band 0 was
-counted in a fifth window. It settled at 1.49 V, which is why its lock came later.
+At ss, word 20.5 lies above band 1 at the preset's level, so no trial reached the target and
+band 0 was counted in a fifth window, which is why its lock came later. Word 19.5 at ss and 20.5
+at ff now pick the other band of their nearest-of-two pair than in the last CI run (5 against
+4, and 8 against 9), because the search now counts each band at the level the preset
+measures (up to 18 mV below 1.6 V) in a run of its own. Both pairs are near ties, with the two bands 3 and 4 counts either side
+of the target (ss band 4 at 628 and band 5 at 621 against 624, ff band 8 at 659 and band 9 at
+653 against 656, from the frequencies of the point runs).
 
-The bench tuned 14 bands at tt, 8 at ss and 8 at ff (2335 s of ngspice analysis). The whole
-command took 2656 s of CPU and 2022 s of wall time with two corners side by side, on a
-machine that was running other simulations at the same time, so each tuning run took 64 to
-109 s against the 50 to 57 s of the VCO note. The other 320 s of CPU went to the pump and
-comparator benches, the reset test and the Icarus cases.
+## CPU
+
+The last CI run of the bench, which ran each selected band over the six levels of the VCO
+tuning bench (30 runs of 260 ns), took 3241 s of CPU and 3029 s of wall time, and 3030 s of it
+was ngspice analysis of those runs. The run above made 66 runs of 26 ns (434 s of analysis:
+175, 121 and 138 s at tt, ss and ff) and took 1104 s of CPU and 713 s of wall time with two
+ngspice processes, on a machine that was running other members' simulations at the same time.
+That is 34 % of the CPU and 24 % of the wall time. An earlier run of the same cases and tuning
+runs, with the model loop run three times longer, took 1089 s and 699 s, so the machine's load
+moves the figure by about 2 %. Most of the rest is bench/lockwin.sp, about 150 s a corner,
+bench/wincmp.sp with about 20 s, the pump sweeps and the preset with about 25 s together, and
+the Icarus cases. tt runs beside ss and then ff, so the wall time is that of ss and ff.
