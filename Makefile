@@ -6,7 +6,7 @@ WORD ?= 20.0
 RATE ?= 5
 RUN = env PYTHONPATH=model $(PYTHON)
 
-.PHONY: setup test blocks pump loop tuning noise model drift layout logic datasheet signoff clean
+.PHONY: setup test blocks pump loop tuning noise crossings model drift layout logic datasheet signoff clean
 
 setup: build/rtl/mash111.vvp
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -32,6 +32,10 @@ tuning:
 
 noise:
 	$(RUN) -m convclock.noise --corner $(CORNER) --plot doc/noise_$(CORNER).png
+
+# each block's shortest bench at the crossings, outside CI
+crossings:
+	$(RUN) -m convclock.crossings --jobs $(or $(CONVCLOCK_JOBS),2)
 
 # the benches run first; the flow's part stops the target until it exists
 logic:
