@@ -119,3 +119,13 @@ def test_a_derived_row_fails_when_its_source_failed(tmp_path):
     crossings.derive(tmp_path, "ss_cold")
     row = crossings.load(tmp_path, "ss_cold", "lvshift_down")
     assert row["status"] == "fail" and "pfd" in row["error"]
+
+
+def test_an_error_keeps_one_table_line_with_the_simulator_complaint():
+    text = ("SimulationError: bias.sp in /work/build/crossings/ff_hot_low/bias/run: ngspice exit 1\n"
+            "Error: RHS invalid\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 1.3e-06\n")
+    line = crossings.error_text(text)
+    assert "\n" not in line and "/work" not in line
+    assert line.startswith("SimulationError: bias.sp in run: ngspice exit 1")
+    assert line.endswith("Timestep too small; time = 1.3e-06")

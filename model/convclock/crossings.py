@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -204,10 +205,20 @@ def run_vco_cin(bench_setup, folder):
 
 
 def run_vco(bench_setup, folder, band):
-    figures = vco_measure.band_run(bench_setup, folder, band, bench_setup.temp)
+    params = {"tfirst": f"{vco_measure.FIRST_S * 1e9:g}n", "tseg": f"{vco_measure.SEGMENT_S * 1e9:g}n",
+              "band": band}
+    result = spice.run(vco_measure.TUNE_DECK, folder, bench_setup, params)
+    levels, frequency = vco_measure.tuning_curve(result.table(vco_measure.WAVE_FILE))
+    below, above = vco_measure.end_margins(levels, frequency)
+    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "tank_swing_v",
+                                               "buf_swing_v")}
+    figures.update(vco_measure.pair_stress({band: result.figures}))
+    figures.update({"band": band, "levels": list(levels), "freq_mhz": frequency.round(2).tolist(),
+                    "reach_below_low_mhz": below, "reach_above_high_mhz": above,
+                    "analysis_s": vco_measure.analysis_seconds(result.log)})
     if band == 0:
-        return figures, [check("band 0 at 2.4 V above 2050 MHz", figures["reach_above_high_mhz"] >= 0)]
-    return figures, [check(f"band {band} at 0.8 V below 1950 MHz", figures["reach_below_low_mhz"] >= 0)]
+        return figures, [check("band 0 at 2.4 V above 2050 MHz", above >= 0)]
+    return figures, [check(f"band {band} at 0.8 V below 1950 MHz", below >= 0)]
 
 
 RUNNERS = {
@@ -268,6 +279,16 @@ def record(out, name, block, figures=None, checks=(), error=None, seconds=None):
     return row
 
 
+def first_complaint(folder):
+    """The simulator's first complaint in a run's log, which a long tail can push out of the error."""
+    logs = sorted(Path(folder).rglob("ngspice.log")) if Path(folder).is_dir() else []
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            if "Timestep too small" in line:
+                return "\n" + line.strip()
+    return ""
+
+
 def run_block(out, name, block):
     start = time.time()
     folder = Path(out) / name / block / "run"
@@ -275,7 +296,7 @@ def run_block(out, name, block):
         figures, checks = RUNNERS[block](setup(name, CELLS[block]), folder)
     except (spice.SimulationError, loop_filter.FilterError, loop_model.LoopError, ValueError,
             KeyError) as error:
-        return record(out, name, block, error=f"{type(error).__name__}: {error}",
+        return record(out, name, block, error=f"{type(error).__name__}: {error}{first_complaint(folder)}",
                       seconds=time.time() - start)
     return record(out, name, block, figures, checks, seconds=time.time() - start)
 
@@ -310,20 +331,20 @@ KEY_FIGURES = {
     "bias": [("ib_cp_ua", "ib_cp {:.1f} uA"), ("ib_vco_ua", "ib_vco {:.0f} uA"), ("bias_settle_us", "settles {:.2f} us")],
     "lvshift": [("delay_max_ps", "worst {:.0f} ps"), ("pulse_out_ps", "0.3 ns pulse {:.0f} ps")],
     "lvshift_down": [("lvshift_down_rise_ps", "rise {:.0f} ps"), ("lvshift_down_fall_ps", "fall {:.0f} ps")],
-    "searchcnt": [("count_first", "{:.0f}"), ("count_cleared", "{:.0f}"), ("count_second", "{:.0f}"),
+    "searchcnt": [(("count_first", "count_cleared", "count_second"), "counts {:.0f}, {:.0f}, {:.0f}"),
                   ("q0_delay_ps", "q0 {:.0f} ps")],
-    "wincmp": [("lo_set_v", "lo {:.4f}"), ("lo_clear_v", "{:.4f} V"), ("hi_clear_v", "hi {:.4f}"),
-               ("hi_set_v", "{:.4f} V")],
+    "wincmp": [(("lo_set_v", "lo_clear_v"), "lo {:.4f} to {:.4f} V"),
+               (("hi_clear_v", "hi_set_v"), "hi {:.4f} to {:.4f} V")],
     "filter": [("r1_kohm", "R1 {:.2f} k"), ("c1_pf", "C1 {:.1f} pF"), ("rc_over_tt", "R1 C1 {:.3f} of tt")],
     "pfd": [("reset_ps", "reset {:.0f} ps"), ("shift_delay_ps", "shifter {:.0f} ps"),
             ("reset_over_shift", "ratio {:.2f}")],
-    "lockwin": [("window_lo_ns", "{:.2f}"), ("window_hi_ns", "to {:.2f} ns")],
+    "lockwin": [(("window_lo_ns", "window_hi_ns"), "window {:.2f} to {:.2f} ns")],
     "pump": [("icp_up_ua", "up {:.0f}"), ("icp_dn_ua", "dn {:.0f}"), ("ibleed_ua", "bleed {:.1f} uA"),
              ("icp_r1_v", "Icp R1 {:.2f} V"), ("offset_ns", "offset {:.3f} ns"),
              ("one_sided_margin_ps", "margin {:.0f} ps")],
     "divider": [("counts", "counts {}"), ("divider_delay_ps", "delay {:.0f} ps"),
                 ("divider_current_ma", "{:.2f} mA")],
-    "vco_cin": [("vtune_cap_ff_8", "{:.0f}"), ("vtune_cap_ff_16", "{:.0f}"), ("vtune_cap_ff_24", "{:.0f} fF")],
+    "vco_cin": [(("vtune_cap_ff_8", "vtune_cap_ff_16", "vtune_cap_ff_24"), "{:.0f}, {:.0f}, {:.0f} fF")],
     "vco_b0": [("freq_mhz", "{}"), ("reach_above_high_mhz", "reach {:+.1f} MHz"),
                ("vce_peak_max_v", "Vce {:.2f} V"), ("tank_swing_v", "swing {:.2f} V")],
     "vco_b15": [("freq_mhz", "{}"), ("reach_below_low_mhz", "reach {:+.1f} MHz"),
@@ -335,14 +356,22 @@ KEY_FIGURES = {
 
 def key_text(block, figures):
     parts = []
-    for name, form in KEY_FIGURES[block]:
-        value = figures.get(name)
-        if value is None:
+    for names, form in KEY_FIGURES[block]:
+        names = names if isinstance(names, tuple) else (names,)
+        values = [figures.get(name) for name in names]
+        if any(value is None for value in values):
             continue
-        if name == "freq_mhz":
-            value = f"{value[1]:.0f} to {value[-1]:.0f} MHz"
-        parts.append(form.format(value))
+        if names == ("freq_mhz",):
+            values = [f"{values[0][1]:.0f} to {values[0][-1]:.0f} MHz"]
+        parts.append(form.format(*values))
     return ", ".join(parts)
+
+
+def error_text(text):
+    """The error's first line and the simulator's own complaint, on one line, paths cut short."""
+    lines = text.splitlines()
+    chosen = lines[:1] + [line for line in lines[1:] if "Timestep too small" in line][:1]
+    return re.sub(r"(/[^/\s:]+)+/", "", " ".join(line.strip() for line in chosen)).replace("|", "/")
 
 
 def table(out, names, blocks):
@@ -356,7 +385,7 @@ def table(out, names, blocks):
                 failures += 1
                 continue
             if row["error"]:
-                lines.append(f"| {block} | {name} | {row['error'][:120]} | fail | runs |")
+                lines.append(f"| {block} | {name} | {error_text(row['error'])} | fail | runs |")
                 failures += 1
                 continue
             missed = [text for text, ok in row["checks"] if not ok]
