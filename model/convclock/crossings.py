@@ -363,6 +363,8 @@ def key_text(block, figures):
             continue
         if names == ("freq_mhz",):
             values = [f"{values[0][1]:.0f} to {values[0][-1]:.0f} MHz"]
+        elif names == ("counts",):
+            values = [" ".join(str(count) for count in values[0])]
         parts.append(form.format(*values))
     return ", ".join(parts)
 
