@@ -8,8 +8,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from convclock import benches, spice
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
@@ -53,7 +51,7 @@ BIAS_SETTLE_US = 2.0
 RESET_OVER_SHIFT = 2.0
 LVSHIFT_PULSE_PS = 300.0
 LVSHIFT_DOWN_PS = 200.0
-ICP_R1_TT_V = 4.06
+ICP_R1_TT_V = 4.06  # tt, last signoff run
 ICP_R1_SPREAD = 0.08
 RC_SPREAD = (0.8, 1.23)
 DIVIDER_MODULUS = 21
