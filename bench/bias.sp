@@ -36,7 +36,7 @@ xrl vvar_l 0 0 rppd w=0.5u l=116.8u
 xcvvar vvar 0 cap_cmim w=51.6u l=51.6u
 
 .option method=trap
-.tran 2n 8u
+.tran 2n 8u 0 0.5n
 
 .control
 run

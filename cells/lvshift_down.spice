@@ -2,10 +2,10 @@
 .subckt lvshift_down vdd vdd_lv vss in out
 
 * thick-oxide input inverter on the low rail
-* wide, its only gate drive is vdd_lv
-XPin mid in vdd_lv vdd_lv sg13_hv_pmos w=8u l=0.4u ng=4 as=2.04p ad=1.52p ps=12.04u pd=9.52u
-* narrow, full 3.3 V drive
-XNin mid in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* wide, its only gate drive is vdd_lv; 12u keeps the falling output under 200 ps at ss -40 C
+XPin mid in vdd_lv vdd_lv sg13_hv_pmos w=12u l=0.4u ng=6 as=2.8p ad=2.28p ps=14.8u pd=14.28u
+* narrow, full 3.3 V drive; 0.8u holds the rise against the wider pmos
+XNin mid in vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * thin-oxide output inverter
 * low trip point to help the slow rise of mid

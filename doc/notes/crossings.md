@@ -58,7 +58,7 @@ of the same code gave the same table.
 | block | crossing | key figures | result |
 |---|---|---|---|
 | bias | ss_cold | ib_cp 46.3 µA, ib_vco 76 µA, settles 0.34 µs | pass |
-| bias | ff_hot_low | the run stops at 1.32 µs with a time step too small in the bandgap npn xq1 | fail |
+| bias | ff_hot_low | ib_cp 54.4 µA, ib_vco 159 µA, settles 0.57 µs (the first run stopped, see below) | pass |
 | bias | ss_bcs | ib_cp 55.7 µA, ib_vco 170 µA, settles 0.57 µs | pass |
 | bias | ff_wcs | ib_cp 45.8 µA, ib_vco 73 µA, settles 0.25 µs | pass |
 | pfd | ss_cold | reset 1393 ps, shifter 415 ps, ratio 3.36 | pass |
@@ -69,10 +69,10 @@ of the same code gave the same table.
 | lvshift | ff_hot_low | worst edge 331 ps, 0.3 ns pulse comes out 456 ps | pass |
 | lvshift | ss_bcs | worst edge 482 ps, 0.3 ns pulse comes out 512 ps | pass |
 | lvshift | ff_wcs | worst edge 212 ps, 0.3 ns pulse comes out 393 ps | pass |
-| lvshift_down | ss_cold | rise 115 ps, fall 206 ps | fail |
-| lvshift_down | ff_hot_low | rise 116 ps, fall 118 ps | pass |
-| lvshift_down | ss_bcs | rise 148 ps, fall 175 ps | pass |
-| lvshift_down | ff_wcs | rise 81 ps, fall 94 ps | pass |
+| lvshift_down | ss_cold | rise 113 ps, fall 160 ps (206 ps before the fix below) | pass |
+| lvshift_down | ff_hot_low | rise 114 ps, fall 98 ps | pass |
+| lvshift_down | ss_bcs | rise 146 ps, fall 144 ps | pass |
+| lvshift_down | ff_wcs | rise 80 ps, fall 75 ps | pass |
 | cp | ss_cold | up 469, down 474, bleed 75.0 µA, Icp·R1 4.06 V, offset 1.598 ns, one-sided margin 677 ps | pass |
 | cp | ff_hot_low | up 553, down 561, bleed 88.0 µA, Icp·R1 4.03 V, offset 1.593 ns, margin 672 ps | pass |
 | cp | ss_bcs | up 562, down 574, bleed 90.0 µA, Icp·R1 4.10 V, offset 1.600 ns, margin 680 ps | pass |
@@ -130,12 +130,13 @@ maximum step (`.tran 2n 8u 0 0.5n`) it settles in 0.57 µs with ib_cp 54.4 µA, 
 integration or a 0.1 ns step it gives the same currents within 0.01 µA and no overshoot, so
 the circuit does not ring. The trap integrator with the 2 ns maximum step is at fault.
 
-We propose the 0.5 ns maximum step for the deck's owner. Scratch runs of that deck (schematic,
-build/scratch/bias) give the same figures as now at the corners and the other crossings:
+The deck now has the 0.5 ns maximum step, and the bias rows above come from it
+(`make crossings` with `--block bias`). Scratch runs of that deck (schematic) give the same
+figures as the 2 ns step at the corners and the other crossings:
 
 | | tt | ss | ff | ss_cold | ss_bcs | ff_wcs | ff_hot_low |
 |---|---|---|---|---|---|---|---|
-| ib_cp now (µA) | 50.16 | 44.76 | 56.37 | 46.3 | 55.7 | 45.8 | stops |
+| ib_cp, 2 ns step (µA) | 50.16 | 44.76 | 56.37 | 46.3 | 55.7 | 45.8 | stops |
 | ib_cp with 0.5 ns (µA) | 50.15 | 44.75 | 56.34 | 46.26 | 55.73 | 45.85 | 54.39 |
 | settled after en with 0.5 ns (µs) | 0.31 | 0.40 | 0.24 | 0.34 | 0.57 | 0.25 | 0.57 |
 
@@ -160,7 +161,8 @@ with the widths, build/scratch/lsd) give:
 | rise / fall now (ps) | 107 / 130 | 148 / 175 | 81 / 94 | 115 / 206 | 116 / 118 |
 | rise / fall with 12 µm and 0.8 µm (ps) | 105 / 104 | 146 / 143 | 80 / 75 | 113 / 160 | 114 / 98 |
 
-Mending the cell is for its owner. Until then the case is listed.
+The cell now has XPin at 12 µm and XNin at 0.8 µm, and the lvshift_down rows above come
+from it (`make crossings` with `--block pfd --block lvshift_down`, schematic).
 
 ## Not run
 
