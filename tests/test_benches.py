@@ -277,10 +277,3 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     assert table["bias"] == {"settle_s": pytest.approx(0.3e-6), "vmid_v": 1.6}
     assert (figures["drift_phase_error_ns"], figures["lock_time_us"]) == (1.2, 9.0)
     benches.print_figures(figures)
-
-
-def test_blocks_fails_without_the_bank_step(tmp_path, monkeypatch):
-    stand_in_benches(monkeypatch)
-    setup = spice.Setup.from_environment("tt")
-    with pytest.raises(spice.SimulationError, match="bank_step"):
-        benches.blocks(setup, tmp_path, 1)

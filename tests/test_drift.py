@@ -210,11 +210,30 @@ def test_curves_interpolate_between_bench_temperatures():
 
 # missing or garbled input
 
-def test_missing_bank_step_fails():
-    table = case()
+def test_missing_bank_step_fails_where_the_ramp_steps():
+    table = fitted(per_c=-30.0 / 165)
     del table["vco"]["bank_step"]
     with pytest.raises(spice.SimulationError, match="bank_step"):
-        drift.figures(table)
+        drift.figures(table, words=(20.0,))
+
+
+def test_missing_bank_step_stands_where_no_step_is_taken():
+    table = fitted()
+    del table["vco"]["bank_step"]
+    figures, results, lines = drift.figures(table, words=(20.0,))
+    assert figures["drift_bank_steps"] == 0 and figures["drift_cycle_slips"] == 0
+    assert "drift_bank_wait_cycles" not in figures
+    assert any("no bank step" in line for line in lines)
+    with_step = fitted()
+    assert drift.figures(with_step, words=(20.0,))[0]["drift_phase_error_ns"] == \
+        pytest.approx(figures["drift_phase_error_ns"])
+
+
+def test_empty_bank_step_is_garbled_not_missing():
+    table = fitted()
+    table["vco"]["bank_step"] = {}
+    with pytest.raises(spice.SimulationError, match="bank_step"):
+        drift.figures(table, words=(20.0,))
 
 
 @pytest.mark.parametrize("change", [

@@ -210,7 +210,7 @@ class BankStep:
         self.waves, self.swing_us, self.step_mhz, self.rise_us = {}, {}, {}, {}
         for temp in self.ENDS:
             key = benches.temp_key(temp)
-            entry = benches.need(table, key)
+            entry = benches.need(fitted, "vco", "bank_step", key)
             for name, store in (("gate_swing_us", self.swing_us), ("step_mhz", self.step_mhz),
                                 ("rise_10_90_us", self.rise_us)):
                 store[temp] = number(benches.need(entry, name), f"vco/bank_step/{key}/{name}")
@@ -255,6 +255,25 @@ class BankStep:
         return result
 
 
+class UnmeasuredBankStep:
+    """The corner's benches give no bank step. A ramp that takes no step doesn't need one, and
+    one that does stops here."""
+
+    swing_us = {}
+
+    def missing(self, *args):
+        raise DriftError("fitted parameters: no vco/bank_step, and the ramp takes a bank step")
+
+    wait_cycles = duration = fraction = missing
+
+
+def bank_step(fitted):
+    """The measured bank step, or the stand-in when fitted.json has none at all."""
+    if "bank_step" not in benches.need(fitted, "vco"):
+        return UnmeasuredBankStep()
+    return BankStep(fitted)
+
+
 # quasi-static ramp with the tracker
 
 @dataclass
@@ -295,7 +314,6 @@ def ramp(curves, thresholds, tracker, bank, target_mhz, band, wait_cycles,
     or of the two bands blended by the measured fraction while the bank moves."""
     rate = rate_c_per_ms * 1e3
     total = (2 if back else 1) * abs(turn - start) / rate
-    hold_off = tracker.hold_off(wait_cycles) * T_REF
     lo = hi = False
     since = None
     quiet_until = 0.0
@@ -342,7 +360,9 @@ def ramp(curves, thresholds, tracker, bank, target_mhz, band, wait_cycles,
             fire = since + tracker.fire_cycles * T_REF
             if t >= fire - 1e-12:
                 since = None
-                quiet_until = t + hold_off
+                if wait_cycles is None:
+                    wait_cycles = bank.wait_cycles()
+                quiet_until = t + tracker.hold_off(wait_cycles) * T_REF
                 # hi asks for a faster band (one unit out), lo for a slower one
                 direction = "out" if hi else "in"
                 new = band - 1 if hi else band + 1
@@ -484,8 +504,7 @@ class WordResult:
 
 def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c_per_ms):
     target = word * 1e-6 / T_REF
-    wait = bank.wait_cycles()
-    path = ramp(curves, thresholds, tracker, bank, target, start_band, wait,
+    path = ramp(curves, thresholds, tracker, bank, target, start_band, None,
                 rate_c_per_ms=rate_c_per_ms)
     if path.time_s.size == 0:
         raise DriftError(f"word {word}: band {start_band} can't reach the target at {TEMP_LOW:g} C")
@@ -515,7 +534,7 @@ def drift(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
     curves = Curves(fitted)
     thresholds = Thresholds.from_fitted(fitted)
     tracker = Tracker.from_rtl()
-    bank = BankStep(fitted)
+    bank = bank_step(fitted)
     results = [one_word(fitted, curves, thresholds, tracker, bank, word,
                         start_band(fitted, curves, word), rate_c_per_ms) for word in words]
     return results, bank
@@ -538,9 +557,10 @@ def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
         "drift_worst_word": top.word,
         "drift_bank_steps": max(len(r.steps) for r in results),
         "drift_range_errors": max(r.range_errors for r in results),
-        "drift_bank_wait_cycles": bank.wait_cycles(),
         "drift_modulator_ns": max(r.quiet_s for r in results) * 1e9,
     }
+    if bank.swing_us:
+        result["drift_bank_wait_cycles"] = bank.wait_cycles()
     return result, results, comments(results, bank, rate_c_per_ms)
 
 
@@ -550,8 +570,12 @@ def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
              "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the VCO slew "
              "bench (bank step), wincmp (comparator thresholds), pump, filter and VCO input "
              "capacitance benches of this corner, tracker timing from rtl/tracker.sv",
-             f"# drift bank_wait {bank.wait_cycles()} cycles: the longest measured gate swing "
-             f"({max(bank.swing_us.values()):.3g} us) rounded up in reference cycles"]
+             ]
+    if bank.swing_us:
+        lines.append(f"# drift bank_wait {bank.wait_cycles()} cycles: the longest measured gate "
+                     f"swing ({max(bank.swing_us.values()):.3g} us) rounded up in reference cycles")
+    else:
+        lines.append("# drift: this corner's benches give no bank step, and no word's ramp takes one")
     for r in results:
         steps = ", ".join(f"{s.event.band_from}->{s.event.band_to} at {s.event.temp_c:.1f} C "
                           f"({s.step_mhz:+.1f} MHz, {s.deviation_s * 1e9:.2f} ns)" for s in r.steps)
