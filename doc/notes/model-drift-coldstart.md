@@ -48,9 +48,9 @@ phase. A locked flag that is lost later in the 15 µs run does not count.
 
 ## Findings
 
-These come from the CI run's fitted.json files at tt, ss and ff, with comparator thresholds
-and bias figures from the same runs and a bank step made up for the purpose, because no
-measured one existed yet.
+These come from the fitted.json files of a signoff run at tt, ss and ff, with comparator
+thresholds and bias figures from the same runs. The same figures came out with a bank step
+made up for the test and without one, because no ramp takes a step.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -64,10 +64,11 @@ Between -40 and 125 °C the bands' curves move by at most 2.3, 2.5 and 3.8 MHz f
 2.0 V (tt, ss, ff) and by 5 to 6 MHz at 2.4 V, so vtune moves by less than 0.1 V and the
 tracker never steps. The drift figure is then the modulator's swing alone.
 
-The VCO plan puts the full gate swing at about 154 µs at ss and 125 °C, a wait of about 15500
-cycles, but tracker.sv's bank_wait is 12 bits wide (at most 4095). The model stops with an
-error when the wait does not fit the register, so the blocks bench will fail on a measured
-swing of that length until the register is widened.
+The bank in cells/vco_core.spice is still binary, and its step is not measured as frequency
+against time, so fitted.json has no bank step. The model asks for it only when a ramp takes a
+step, and stops with an error then. With no step in any ramp, as above, the figure stands
+without it and the blocks output says so. The register bank_wait is now 16 bits and resets
+to 16384 cycles, and the model also stops when a measured wait doesn't fit it.
 
 For the worst starting phase the linear model takes vtune as low as -0.25 V (ff) and as high
 as 2.76 V while the loop pulls in. The pump can't drive vtune that far and the curves end at 0.6 and
