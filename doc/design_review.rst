@@ -7,11 +7,13 @@ No circuit was simulated in either reading. The first loop on transistors was th
 design review (F1 to F11), and the second-cut VCO and filter plan that answers F2 was read by
 one reviewer with no part in it before its circuit work (V1 and V2, worked with the loop
 model and small-signal runs of one bank unit at tt, ss and ff). Cases L1 and N1 were found
-while building the logic and the noise estimate. Each fault below has a test or run in the project,
+while building the logic and the noise estimate, T1 while planting the faults, C1 and C2 in
+the crossing runs, and P1 and D1 while starting the loop and building the cold start. Each fault below has a test or run in the project,
 or a row in ``signoff/pending`` until that part is built.
 
-Severity is high where the fault stops the loop from locking or breaks a binding row, and
-medium where it eats margin that another row needs.
+Severity is high where the fault stops the loop from locking or breaks a binding row,
+medium where it eats margin that another row needs, and low where it misses a design aim or
+a bench setting and touches no row.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +39,10 @@ medium where it eats margin that another row needs.
      - high
      - Tracker bank changes are slewed by an RC on the switch gates and bypassed during the
        search. The lock detector window is the offset plus or minus 2 ns.
-     - Rows drift_phase_error and drift_cycle_slips, not built yet and listed in pending; a
-       VCO bench through the 0111 to 1000 carry; the logic bench's drift case, in which a
-       30 MHz drift over 40 us steps the band once and lock holds.
+     - Rows drift_phase_error and drift_cycle_slips from the model's ramp at every corner
+       (tests/test_drift.py steps a band both ways with a slewed and an unslewed step); the
+       logic bench's drift case, in which a 30 MHz drift over 40 us steps the band once and
+       lock holds. The gate RC is not a frequency slew (S3).
    * - R3
      - A MOS varactor with its gate on the tank and its channel on vtune has its knee near
        2.4 to 2.5 V, so Kvco is near zero at the window centre.
@@ -70,15 +73,16 @@ medium where it eats margin that another row needs.
      - The search counts VCO/4 edges on a 2-bit hv ripple counter (3.1 MHz a count) and
        compares the two nearest bands.
      - Search counter bench; logic bench search cases at tt, ss and ff; row cold_start, whose
-       model is not built yet.
+       model runs the search of seq.sv on the corner's curves (checked against seq.sv in
+       Icarus by tests/test_drift.py).
    * - R7
      - At ss and word 20.5, band 0 reads one count short at vmid, a range error is flagged
        and the loop never locks although vhi would reach the target.
      - high
      - The loop closes in the end band too. A range error needs the end band's comparator
        to hold after the lock time.
-     - Logic bench end-band and outside-every-band cases. The model's cold start is not built
-       yet.
+     - Logic bench end-band and outside-every-band cases, and row cold_start at words 19.5,
+       20.0 and 20.5.
    * - R8
      - A word write of 0.5 while locked drives vtune into the pump's limit and slips a cycle
        every 130 reference cycles.
@@ -106,10 +110,11 @@ medium where it eats margin that another row needs.
      - high
      - Build the bank from 15 equal thermometer units so that a tracker step moves one
        switch. Simulate the 7 to 8 step both ways on transistors.
-     - bench/vco_slew.sp at tt (schematic) confirms it on transistors: through the carry
+     - bench/vco_slew.sp at tt (schematic) confirmed it on the binary bank: through the carry
        every bit is on at once and the VCO sits 120 to 140 MHz below both codes from 0.6 to
-       4 us after the step, in both directions. The first-cut bank is still binary. Listed in
-       pending.
+       4 us after the step, in both directions. A trial thermometer cell gave the right code
+       at all 16 codes at ss -40 C but simulates three times slower, so the product bank is
+       still binary (pending bank-thermometer, doc/notes/vco-bank-thermometer.md).
    * - S2
      - The lock detector's window of the offset plus or minus 2 ns has no circuit to measure
        it. Sampling on the reference clock cannot tell 3 ns from 6 ns, and gate delays drift
@@ -127,9 +132,10 @@ medium where it eats margin that another row needs.
      - high
      - Specify the slew as VCO frequency against time, measure it on transistors at each
        corner in both directions, and drive the drift model and the tracker wait with it.
-     - bench/vco_slew.sp measures frequency against time. At tt the first 10 to 90 %
-       passage of the 0111 to 1000 step takes 0.16 us, against a 5.5 us gate RC. Other
-       corners and the drift model are not built yet, listed in pending.
+     - On the trial thermometer cell, the gate against time and the frequency per gate level
+       give 10 to 90 % in 8.9 us (ff -40 C) to 20.4 us (ss 125 C), both directions, at
+       every corner (schematic, outside CI). The drift model takes a measured step and stops
+       if a ramp steps without one. Pending bank-slew-frequency.
    * - F1
      - The model built its filter from fixed typical values at every corner but took the
        corner's pump current, so at ss it saw Icp R1 = 3.60 V where the circuit has 4.04 V and
@@ -162,8 +168,10 @@ medium where it eats margin that another row needs.
      - The sign check judges the correction against the pump bench's offset. A start from an
        operating point was tried and did not converge, so the ten cycles still start from
        power-up.
-     - Row transistor_sign at every corner, not met at tt (listed in pending);
-       tests/test_loop_measure.py covers the sign check, the review's case included.
+     - Row transistor_sign at every corner, met at tt and not at ss and ff (pending, with
+       three attempts and the two causes found: the bench's divider runs while the reference
+       is held low, and the pump's up side lags, case P1); tests/test_loop_measure.py covers
+       the sign check, the review's case included.
    * - F4
      - The settling run's 8-cycle mean carried the modulator's divider phase while the model
        ran without the modulator, so settling compared 2.66 us with 0.95 us.
@@ -251,8 +259,11 @@ medium where it eats margin that another row needs.
      - Size the slope current at ff -40 C, derive each corner's slew limit from the drift
        model on the measured frequency against time, and make the tracker wait at least
        15500 cycles (16384).
-     - The plan is updated. The thermometer bank and its slew are not built (pending rows
-       bank-thermometer and bank-slew-frequency).
+     - bank_wait is 16 bits and resets to 16384 cycles; tests/logic/tracker_tb.sv counts
+       16484 cycles of wait after a step from reset and 65635 at 0xffff. On the trial
+       thermometer cell the longest gate swing is 170.7 us at ss -40 C, not ss 125 C, so the
+       wait must reach 17100 cycles or the slope current rise 5 % (pending
+       bank-slew-frequency).
    * - V2
      - Review of the second-cut VCO plan. A cut of 41.9 fF in the fixed capacitor between tp
        and tn is 84 fF a side, not 40 fF, so the ss top margin would end at 20 to 27 MHz.
@@ -275,3 +286,37 @@ medium where it eats margin that another row needs.
      - The pump's noise is windowed by the lock pulses with the measured correlation of the
        two references.
      - Row jitter; tests/test_noise.py checks the cancellation and the window.
+   * - T1
+     - The pump lock deck spanned 1.2 to 2.1 ns of up-minus-down width, so a sample with less
+       than about 0.28 ns of one-sided margin stopped the bench instead of failing its row,
+       and a planted bleed fault was no catch.
+     - medium
+     - div's lag starts at -0.3 ns and grows by 0.6 ns a cycle over the same run.
+     - Faults bleed_ratio and bleed_diode, each caught by row one_sided_mismatch (-414 ps at
+       tt with bleed_ratio, make pump on a patched copy, against 832 ps clean).
+   * - C1
+     - bench/bias.sp stopped at ff 125 C and 3.135 V with a time step too small in the
+       bandgap npn, because the trap integrator stalled with a 2 ns maximum step.
+     - low
+     - The deck's maximum step is 0.5 ns. The currents at tt, ss and ff move by at most
+       0.03 uA.
+     - make crossings, bias rows (settles in 0.57 us there).
+   * - C2
+     - The down shifter's falling edge took 206 ps at ss -40 C against its 200 ps aim.
+     - low
+     - XPin widened to 12 um and XNin to 0.8 um.
+     - make crossings, lvshift_down rows (160 ps at ss -40 C, rise 113 ps).
+   * - P1
+     - The pump's gate pulls pu to vdd, so after a release the 100 uA reference must slew the
+       8 pF on pu back down and the up current reaches 90 % only 98 to 178 ns later, while
+       the down side and the bleed act at once. The same lag follows power-up.
+     - high
+     - Gate the up switch and keep the up reference running (not built).
+     - Pending pump-up-release; a bias, shifter and pump deck with a gate release at tt, ss
+       and ff (doc/notes/loop-ten-op.md).
+   * - D1
+     - The lock detector sets its flag about 1 us after the loop closes in the model, while
+       the phase is still settling inside the window.
+     - medium
+     - Open. The window and the 64 good cycles stand as designed.
+     - Row cold_start (doc/notes/model-drift-coldstart.md).
