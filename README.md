@@ -146,13 +146,16 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 |---|---|
 | `make setup` | Python packages and the modulator's compiled model for d_cosim |
 | `make test` | pytest over tests/ |
-| `make blocks CORNER=ss` | every block bench at the corner, fitted.json, then the model on it (phase margin, bandwidth, one-sided margin, jitter, reference spur) |
+| `make blocks CORNER=ss` | every block bench at the corner, fitted.json, then the model on it (phase margin, bandwidth, one-sided margin, jitter, reference and fractional spurs, drift ramp, cold start) |
 | `make pump CORNER=tt` | the pump in lock, one mismatch sample when SIGNOFF_SEED is set, and its one-sided margin |
 | `make loop CORNER=ff` | the settling run and the ten cycles on transistors at the corner; writes doc/lock_CORNER.png |
 | `make tuning CORNER=tt` | every band's tuning curve at the corner; writes doc/tuning_CORNER.png |
 | `make noise CORNER=tt` | the jitter estimate by source on a few bands; writes doc/noise_CORNER.png |
 | `make logic` | the logic bench at tt, ss and ff and the reset test, then stops with an error because the flow is not built yet |
-| `make model`, `drift`, `layout`, `datasheet` | not built yet; they stop with an error, and signoff/pending lists them |
+| `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from a fitted.json (FITTED=path, default the newest blocks run) |
+| `make drift CORNER=tt RATE=5` | the -40 to 125 C ramp and the cold start through the model from the corner's fitted.json; writes doc/drift_CORNER.png and doc/coldstart_CORNER.png |
+| `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
+| `make layout`, `datasheet` | not built yet; they stop with an error, and signoff/pending lists them |
 
 ## Tools
 
