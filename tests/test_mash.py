@@ -190,6 +190,17 @@ def bench_builds():
     return builds
 
 
+def first_difference(rows, expected):
+    """None when the rows agree, else the first row where they part, kept short because
+    pytest's own diff of two 3000-row lists takes many minutes."""
+    for index, (row, want) in enumerate(zip(rows, expected)):
+        if row != want:
+            return f"row {index}: RTL {row}, reference {want}"
+    if len(rows) != len(expected):
+        return f"{len(rows)} rows from the RTL, {len(expected)} from the reference"
+    return None
+
+
 def run_bench(builds, integer, fraction, cycles, odd_lsb, reset_at=0):
     done = subprocess.run(["vvp", "-n", str(builds[odd_lsb]), f"+word_int={integer}",
                            f"+word_frac={fraction}", f"+cycles={cycles}",
@@ -205,15 +216,25 @@ def run_bench(builds, integer, fraction, cycles, odd_lsb, reset_at=0):
 ])
 def test_rtl_matches_reference(bench_builds, integer, fraction, odd_lsb):
     cycles = 3000
-    assert run_bench(bench_builds, integer, fraction, cycles, odd_lsb) == \
-        expected_rows(integer, fraction, cycles, odd_lsb)
+    rows = run_bench(bench_builds, integer, fraction, cycles, odd_lsb)
+    difference = first_difference(rows, expected_rows(integer, fraction, cycles, odd_lsb))
+    assert difference is None, difference
 
 
 def test_rtl_reset_mid_run(bench_builds):
     cycles, reset_at = 600, 333
     rows = run_bench(bench_builds, 19, 629147, cycles, True, reset_at)
-    assert rows == expected_rows(19, 629147, cycles, True, reset_at)
+    difference = first_difference(rows, expected_rows(19, 629147, cycles, True, reset_at))
+    assert difference is None, difference
     assert ("reset", 4, 0) in rows[reset_at + 1:reset_at + 3]
+
+
+def test_first_difference_names_the_row():
+    rows = [("reset", 4, 0), ("cycle", 5, 1), ("cycle", 3, -1)]
+    assert first_difference(rows, list(rows)) is None
+    assert first_difference(rows, rows[:2] + [("cycle", 3, 0)]) == \
+        "row 2: RTL ('cycle', 3, -1), reference ('cycle', 3, 0)"
+    assert first_difference(rows[:2], rows) == "2 rows from the RTL, 3 from the reference"
 
 
 def test_bench_parser_rejects_garbled_output():
