@@ -53,16 +53,30 @@ met stand in `signoff/pending`.
 | Phase margin, worst band and window step (deg) | 57.3 | 56.1 | 58.3 | >= 50 | model |
 | Loop bandwidth, word 20.0 (MHz) | 1.36 | 1.35 | 1.30 | 1.275 to 1.725 (tt) | model |
 | One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model |
-| One-sided margin, 20 mismatch samples, least (ps) | 800 | | | >= 0 | schematic, pump bench |
+| One-sided margin, 20 mismatch samples, least (ps) | 786 | | | >= 0 | schematic, pump bench |
 | Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 846 | 792 | 951 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
 | of which the modulator (fs) | 722 | 569 | 851 | 900 (design) | model |
 | Reference spur (dBc) | -64.0 | -67.4 | -59.4 | <= -40 | schematic ripple with measured Kvco |
+| Fractional spur, 28 words near integer and half-integer, floor bound (dBc) | -69.7 | -72.1 | -67.9 | <= -45 (stretch) | model on the measured charge curve |
+| Divider phase error through -40 to 125 C and back at 5 C/ms, words 19.5 and 20.5 (ns) | 0.771 | 0.771 | 0.772 | <= 2.5 | model |
+| Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
+| Cold start to lock detect, worst of words 19.5, 20.0 and 20.5 (us) | 9.82 | 11.54 | 9.86 | <= 20 | model on the corner's benches and the RTL's cycles |
+| of which the band search (us) | 6.84 | 8.55 | 6.84 | | model |
 | Pump up current (uA) | 511 | 454 | 578 | | schematic |
 | PFD reset over shifter delay | 3.49 | 3.37 | 3.57 | >= 2 at ss (design) | schematic |
 | Pump charge against up width, deviation from a line over the lock range (ps) | 2.1 | 0.8 | 2.9 | | schematic |
 | Lock window, up minus down width (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 | offset +- 2 ns (design) | schematic |
 | Divider counts exact, N = 16 to 24 (flag) | 1 | 1 | 1 | 1 | schematic |
-| Divider delay (ps) | 988 | 1232 | 877 | | schematic |
+| Divider delay (ps) | 997 | 1245 | 884 | | schematic |
+
+No bank step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move
+by at most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own
+divider phase swing. The bank is still binary, and its step is not measured as frequency
+against time (signoff/pending). The cold start runs the sequencer's search of rtl/seq.sv on
+the corner's tuning curves at the bias cell's vmid, closes the loop from eight starting phases
+and waits for the lock detector of rtl/lockdet.sv (doc/notes/model-drift-coldstart.md). The
+fractional spur is a floor bound: at 65536 cycles a word no line stands 10 dB above the floor,
+and longer runs resolve lines of -78 to -80 dBc at ss only (doc/notes/model-frac-spur.md).
 
 The jitter is an estimate: ngspice's devices are silent in transient, so the VCO's share comes
 from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from
@@ -88,17 +102,17 @@ the corner, and takes a 1 ns reference step at 1.6 us with the modulator running
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | settling run |
-| phase error in lock, div after ref (ns) | 1.63 | 1.63 | 1.64 | | settling run |
-| up / down pulse at lock (ns) | 2.83 / 1.18 | 3.43 / 1.77 | 2.48 / 0.83 | one-sided | settling run |
-| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.82 | 0.84 | 0.82 | > 0 | settling run |
+| phase error in lock, div after ref (ns) | 1.63 | 1.64 | 1.64 | | settling run |
+| up / down pulse at lock (ns) | 2.83 / 1.19 | 3.43 / 1.77 | 2.48 / 0.83 | one-sided | settling run |
+| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.83 | 0.84 | 0.83 | > 0 | settling run |
 | settling time after the step, 8-cycle mean within 0.1 ns (us) | 2.66 | 2.66 | 2.66 | | settling run |
 | peak error after the step, 8-cycle mean (ns) | +1.10 | +1.07 | +1.07 | | settling run |
-| model settling time / peak (us / ns) | 2.66 / +0.98 | 2.66 / +0.98 | 2.66 / +0.97 | | model driven by the run's moduli |
+| model settling time / peak (us / ns) | 2.66 / +0.98 | 2.67 / +0.98 | 2.66 / +0.98 | | model driven by the run's moduli |
 | model against run, settling / peak (%) | 0.0 / 10.9 | 0.0 / 8.1 | 0.0 / 9.0 | 20 | model against the settling run |
 | every divider period holds the modulus that the modulator set | 1 | 1 | 1 | 1 | ten cycles, all transistors |
-| correction of the right sign | 1 | 0 | 0 | 1 | ten cycles, all transistors |
-| power from both supplies (mW) | 39.5 | 36.0 | 42.1 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-| CPU time, settling run / ten cycles (s) | 3485 / 3935 | 3143 / 3540 | 3342 / 4325 | | ngspice's analysis time, all benches running at once |
+| correction of the right sign | 0 | 1 | 0 | 1 | ten cycles, all transistors; ss's 1 is not a correction (signoff/pending) |
+| power from both supplies (mW) | 39.1 | 36.0 | 42.1 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
+| CPU time, settling run / ten cycles (s) | 3356 / 3762 | 2960 / 3379 | 3198 / 4094 | | ngspice's analysis time, all benches running at once |
 
 The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
 the pump works one-sided in lock. The settling times of the run and of the model agree to the
@@ -111,12 +125,26 @@ CORNER=tt` draws the same plot from a run of its own.
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The logic bench (cocotb on Icarus, around the plant of each corner's tuning curves,
-comparators, pump offset and lock window) ran 24 cases at tt, ss and ff with no failure, and
-the Icarus reset test left no unknown output (3029 s of wall time in the same signoff run). Its cases and results are in
-doc/notes/logic-bench.md.
+The drift and cold start plots were drawn by `make drift CORNER=tt` with FITTED set to the tt
+blocks run's fitted.json of that signoff run (model).
 
-That signoff run took 5662 s of wall time in CI, over the 75 minutes that CI should keep to; signoff/pending lists it.
+![drift ramp at tt](doc/drift_tt.png)
+
+![cold start at tt](doc/coldstart_tt.png)
+
+The logic bench (cocotb on Icarus, around a plant built from each corner's tuning levels,
+comparators, lock window, pump currents, preset and model-loop settling) ran 24 cases at tt,
+ss and ff with no failure, and the Icarus reset test left no unknown output (1225 s of CPU and
+1163 s of wall time in the same signoff run). Its cases and results are in
+doc/notes/logic-bench.md. The tracker waits 16384 reference cycles after a bank step.
+
+Three faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
+first carry a cycle early, caught by the RTL comparison against the reference model, and two
+slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
+one_sided_mismatch. The model's one-sided margin moves from +669 to -522 ps at tt with the
+first of them.
+
+That CI run took 6634 s of wall time, over the 75 minutes that CI should keep to. Its spec check took 5330 s, and one fault's test hung for about 19 minutes before it was stopped (mended since); signoff/pending lists the time.
 
 ## Sign-off
 

@@ -30,7 +30,12 @@ On a clean copy the command passes (10 tests in 4 s). On the patched copy 7 fail
 eight words and the reset in mid-run. The two words with a zero fraction still pass, because
 their first carry never fires in the 3000 cycles of the test. `signoff run
 signoff/convclock.toml --only faults` passed the entry in 10 to 21 s (two runs). The logic
-bench was not run with the patch (about 50 minutes).
+bench was not run with the patch.
+
+In the next full signoff run the same command ran for 19 minutes at full CPU and was stopped,
+so signoff failed the entry. pytest was building its own diff of the two 3000-row lists for
+each failing word. The comparison now names the first row where the RTL and the reference
+part, and the patched copy fails in 4 s.
 
 ## Bleed mirror
 
@@ -53,20 +58,21 @@ These are the runs, all schematic at tt with `signoff sim signoff/convclock.toml
 | bleed_ratio, wider lock deck | -424.7 | -399.3 | missed |
 | bleed_diode, wider lock deck | -420.2 | -396.2 | missed |
 
-The lock deck in its present form cannot report a failing sample. div's lag starts at 0.9 ns
-and grows by 0.3 ns a cycle, and the first cycle is left out, so the counted cycles span
+The lock deck as it first stood could not report a failing sample. div's lag started at
+0.9 ns and grew by 0.3 ns a cycle, and the first cycle is left out, so the counted cycles span
 up-minus-dn widths of 1.2 to 2.1 ns. A lock phase below 1.2 ns, which is every margin below
 about 0.28 ns, leaves the net charge positive in every counted cycle, and the bench stops with
 "net charge must rise through zero once along the sweep". With the bleed at 20 uA the net
 charge was +324 fC in the first counted cycle (1.21 ns, sample 1). signoff reports that as not
-measured, so the two bleed faults are not yet entered in signoff/convclock.toml.
+measured, so a crash is no catch.
 
 The wider lock deck above is a trial copy of bench/pump_lock.sp with phase0 = -0.3 ns and step
 = 0.6 ns, the same 52 ns run. Its counted cycles span 0.3 to 2.1 ns, so margins from about
 -0.62 to +1.18 ns can be reported. The coarser step lowers the clean margins by 12 to 14 ps.
 Over all 20 seeds of the row the trial deck gave 786.2 to 898.7 ps, least at sample 14,
-against 800.2 to 909.5 ps in the last CI run, with 23.7 to 29.1 s of CPU a sample. Once the
-deck covers the failing side, the entries are:
+against 800.2 to 909.5 ps with the old deck, with 23.7 to 29.1 s of CPU a sample.
+bench/pump_lock.sp now has the wider span, and the full signoff run after it gave the same
+786.2 ps least margin and caught both bleed faults. The entries are:
 
     [[fault]]
     name = "bleed_ratio"
