@@ -84,18 +84,7 @@ def crossing(name):
 
 
 def header_text(entry):
-    """The kit's libraries, temperature and supplies of one entry, as for a corner."""
-    keys = {"process": entry["process"], "res": entry.get("res", "typ"),
-            "cap": entry.get("cap", "typ"), "hbt": entry.get("hbt", "typ")}
-    models = spice.kit_dir() / "models"
-    lines = [f"* {entry['name']}"]
-    for library, section in spice.KIT_LIBS:
-        lines.append(f".lib {models / library} {section.format(**keys)}")
-    lines.append(f".temp {entry['temp']}")
-    lines.append(f".param vdd={entry['vdd']}")
-    for param, value in entry.get("params", {}).items():
-        lines.append(f".param {param}={value}")
-    return "\n".join(lines) + "\n"
+    return spice.entry_header(entry)
 
 
 def setup(name, cells=None):

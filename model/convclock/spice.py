@@ -68,7 +68,11 @@ def corner(name):
 
 
 def header_text(name):
-    entry = corner(name)
+    return entry_header(corner(name))
+
+
+def entry_header(entry):
+    """The kit's libraries, temperature and supplies of one corner entry."""
     keys = {
         "process": entry["process"],
         "res": entry.get("res", "typ"),
@@ -76,7 +80,7 @@ def header_text(name):
         "hbt": entry.get("hbt", "typ"),
     }
     models = kit_dir() / "models"
-    lines = [f"* {name}"]
+    lines = [f"* {entry['name']}"]
     for library, section in KIT_LIBS:
         lines.append(f".lib {models / library} {section.format(**keys)}")
     lines.append(f".temp {entry['temp']}")
