@@ -18,7 +18,6 @@ rsup_lv vdd_lv_pin vdd_lv 0.1
 ven en_src 0 {vdd_lv}
 ren en_src en 1k
 vgate gate 0 0
-
 vpreset preset 0 0
 vslow slow 0 0
 vclear clear_src 0 {vdd_lv}
@@ -44,7 +43,12 @@ xdut vdd vdd_lv 0 ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear div vtun
 cadcp outp 0 150f
 cadcn outn 0 150f
 
-* the filter starts at the locked tuning voltage; the reference starts at t_on
+* start in lock
+* stimulus.spice clamps the bias lines to their settled values while the loop powers up, holds
+* cpout at the locked tuning voltage, and starts the reference from the loop's own divider
+* edge at the bleed offset, so the run needs no long power-up.
+.func rising(x) {0.5*(1+tanh(x/15p))}
+
 * the kit's capacitors hold their charge on an inner node behind 55 mohm
 .ic v(xdut.xdet.xlf.n1)={vtune0} v(xdut.xdet.xlf.n3)={vtune0} v(xdut.xdet.cpout)={vtune0}
 + v(xdut.xdet.xlf.xc1.1)={vtune0} v(xdut.xdet.xlf.xc2.1)={vtune0} v(xdut.xdet.xlf.xc3.1)={vtune0}
@@ -53,8 +57,9 @@ cadcn outn 0 150f
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
 .csparam tstep={tstep}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .control
-tran $&tstep $&tstop uic
+tran $&tstep $&tstop 0 $&tmax uic
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(div) v(xdut.xdet.up) v(xdut.xdet.dn) v(vtune) v(xdut.tp) v(xdut.tn) v(p0) v(p1) v(p2) v(p3) i(vsup) i(vsup_lv)

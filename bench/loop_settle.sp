@@ -57,6 +57,9 @@ rpre ib_pre 0 8k
 rc2c ib_c2c 0 16k
 rvvar vvar 0 60k
 
+* stimulus.spice clamps the bias lines to their settled values while the loop powers up
+.func rising(x) {0.5*(1+tanh(x/15p))}
+
 * the filter starts at the locked tuning voltage
 * the kit's capacitors hold their charge on an inner node behind 55 mohm
 .ic v(xdet.xlf.n1)={vtune0} v(xdet.xlf.n3)={vtune0} v(xdet.cpout)={vtune0}

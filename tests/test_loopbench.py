@@ -105,12 +105,15 @@ def fit_record():
 PUMP = {"icp_up_ua": 500.0, "ibleed_ua": 80.0}
 
 
-def run_axis(cycles=420):
+def run_axis(cycles=None):
+    if cycles is None:
+        cycles = int((loopbench.SETTLE_STOP - loopbench.T_ON) / loopbench.T_REF) - 2
     return loopbench.T_ON + 1.5 * loopbench.T_REF + np.arange(cycles) * loopbench.T_REF
 
 
 def test_model_step_on_a_held_word_matches_the_plain_step_response():
-    edges = run_axis()
+    # long enough for the example filter's slow tail to settle
+    edges = run_axis(420)
     moduli = np.full(edges.size, loopbench.word_value())
     got = loopbench.model_step(fit_record(), PUMP, edges, moduli)
 
@@ -126,7 +129,9 @@ def test_model_step_on_a_held_word_matches_the_plain_step_response():
     assert got["peak_error_ns"] == pytest.approx(plain["peak"], abs=0.01)
     # the reference moves earlier, so the divider falls behind: a positive peak
     assert got["peak_error_ns"] > 0.5
-    assert got["phase_error_ns"] == pytest.approx(loop.offset * 1e9, abs=0.02)
+    # settled to within 1 % of the step by the end of the run
+    assert got["phase_error_ns"] == pytest.approx(loop.offset * 1e9,
+                                                  abs=0.01 * abs(loopbench.STEP) * 1e9)
 
 
 def test_model_step_follows_the_modulus_sequence():
@@ -224,40 +229,54 @@ def test_finished_run_checks_the_log_as_a_fresh_run(tmp_path, line, fails):
 
 # ten cycles, on waves with a known answer
 
-def ten_cycle_waves(deviation_ns=1.0, vtune_slope=1e5, chirp=2e13, bad_count=None):
-    """Waves of a run whose divider sits deviation_ns beyond a 1.6 ns offset, with vtune
-    rising at vtune_slope (V/s) and the VCO frequency at chirp (Hz/s)."""
+def ten_cycle_waves(vtune_slope=1e5, chirp=2e13, bad_count=None, edges=20):
+    """Waves of a started-in-lock run: a flush pulse, then reference edges 1.6 ns ahead of
+    the divider, shifted by the bench's steps. After each step vtune moves at vtune_slope
+    (V/s) times the sign of the deviation, and the VCO frequency at chirp (Hz/s) likewise."""
     dt = 5e-12
-    time = np.arange(loopbench.TEN_ON - 20e-9, loopbench.TEN_ON + 18 * loopbench.T_REF, dt)
-    start = loopbench.TEN_ON - 15e-9
-    phase = 1.96e9 * (time - start) + chirp * (time - start) ** 2 / 2
-    tank = np.sin(2 * np.pi * phase)
-    cycles = np.arange(1, 400)
-    vco = start + 2 * cycles / (1.96e9 + np.sqrt(1.96e9 ** 2 + 2 * chirp * cycles))
-    vco = vco[vco < time[-1]]
+    start = 100e-9
+    time = np.arange(start - 20e-9, start + (edges + 2) * loopbench.T_REF, dt)
+    shifts = dict(loopbench.TEN_STEPS)
+    first, second = sorted(shifts)
 
-    moduli = np.array([20, 19, 21, 18, 22, 20, 19, 23, 17, 20, 21, 19, 20, 22, 18, 20])
-    counts = 8 + np.concatenate(([0], np.cumsum(moduli)))
-    div_edges = vco[counts] + 0.2e-9
+    # div - ref - offset after each step, and the sign the loop must answer with
+    deviation = np.zeros(edges)
+    deviation[first:] -= shifts[first]
+    deviation[second:] -= shifts[second]
+    div_estimate = start + np.arange(edges + 1) * loopbench.T_REF
+    turns = div_estimate[[first + 1, second + 1]] - 1.6e-9 - 1e-9
+    sense = np.select([time >= turns[1], time >= turns[0]], [-1.0, 1.0], 0.0)
+    ramp = np.cumsum(sense) * dt
+
+    frequency = 1.96e9 + chirp * ramp
+    phase = np.cumsum(frequency) * dt
+    tank = np.sin(2 * np.pi * phase)
+    vco = np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+    moduli = np.resize(np.array([20, 19, 21, 18, 22, 20, 19, 23, 17, 20, 21, 19, 20, 22]),
+                       edges + 1)
+    counts = np.searchsorted(vco, start) + np.concatenate(([0], np.cumsum(moduli)))
+    div_edges = vco[counts[counts < vco.size]] + 0.2e-9
     if bad_count is not None:
         moduli = moduli.copy()
         moduli[bad_count] += 1
-    ref_edges = div_edges - (1.6 + deviation_ns) * 1e-9
+    regular = div_edges[1:edges + 1] - 1.6e-9 - deviation[:div_edges[1:edges + 1].size]
+    flush = div_edges[0] + 2e-9
 
-    def logic(rises, high=1.2):
+    def logic(rises, width=4e-9, high=1.2):
         level = np.zeros(time.size)
         for rise in rises:
             level += np.clip((time - rise) / 40e-12 + 0.5, 0, 1)
-            level -= np.clip((time - rise - 4e-9) / 40e-12 + 0.5, 0, 1)
+            level -= np.clip((time - rise - width) / 40e-12 + 0.5, 0, 1)
         return level * high
 
     # p holds the modulus of period k from 0.2 ns after divider edge k-1
     index = np.clip(np.searchsorted(div_edges + 0.2e-9, time, side="right"), 0, moduli.size - 1)
     code = moduli[index] - 16
     waves = {
-        "ref": logic(ref_edges[ref_edges > loopbench.TEN_ON - 1e-9]),
+        "ref": logic(regular) + logic([flush], width=1.5e-9),
         "div": logic(div_edges),
-        "vtune": 1.4 + vtune_slope * (time - time[0]),
+        "vtune": 1.4 + vtune_slope * ramp,
         "tp": 3.3 + 0.2 * tank,
         "tn": 3.3 - 0.2 * tank,
         "ivdd": np.full(time.size, -10e-3),
@@ -273,20 +292,55 @@ def test_ten_cycle_figures_known_answer():
     figures = loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
     assert figures["count_ok"] and figures["sign_ok"]
     assert figures["power_mw"] == pytest.approx(10 * 3.3 + 2 * 1.2, rel=1e-6)
-    assert figures["ten_step0_deviation_ns"] == pytest.approx(1.0, abs=0.01)
-    # six divider periods of about 10.3 ns at 0.1 mV/ns
-    assert figures["ten_step0_vtune_move_mv"] == pytest.approx(6.2, rel=0.05)
-    assert figures["ten_step0_period_move_fs"] < 0
+    first, second = (shift for _, shift in loopbench.TEN_STEPS)
+    assert figures["ten_step0_deviation_ns"] == pytest.approx(-first * 1e9, abs=0.02)
+    assert figures["ten_step1_deviation_ns"] == pytest.approx(-(first + second) * 1e9, abs=0.02)
+    # six divider periods of about 10 ns at 0.1 mV/ns, up and then down
+    assert figures["ten_step0_vtune_move_mv"] == pytest.approx(6.0, rel=0.1)
+    assert figures["ten_step1_vtune_move_mv"] == pytest.approx(-6.0, rel=0.1)
+    assert figures["ten_step0_period_move_fs"] < 0 < figures["ten_step1_period_move_fs"]
 
 
-@pytest.mark.parametrize("deviation", [-1.0, 1.0])
-def test_ten_cycle_sign_follows_the_offset(deviation):
-    time, waves = ten_cycle_waves(deviation_ns=deviation, vtune_slope=deviation * 1e5,
-                                  chirp=deviation * 2e13)
-    assert loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)["sign_ok"]
-    time, waves = ten_cycle_waves(deviation_ns=deviation, vtune_slope=-deviation * 1e5,
-                                  chirp=deviation * 2e13)
+@pytest.mark.parametrize("wrong", ["vtune", "chirp"])
+def test_ten_cycle_sign_follows_the_offset(wrong):
+    time, waves = ten_cycle_waves(vtune_slope=-1e5 if wrong == "vtune" else 1e5,
+                                  chirp=-2e13 if wrong == "chirp" else 2e13)
     assert not loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)["sign_ok"]
+
+
+def test_ten_cycle_reference_that_never_starts_fails():
+    time, waves = ten_cycle_waves()
+    waves["ref"] = np.where(time < time[0] + 30e-9, waves["ref"], 0.0)
+    with pytest.raises(spice.SimulationError):
+        loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+
+
+def test_reference_edges_follow_the_steps():
+    rises, falls = loopbench.reference_edges(1.6e-9)
+    assert rises[0] == loopbench.TEN_FLUSH[0] and falls[0] == loopbench.TEN_FLUSH[1]
+    assert rises[1] == pytest.approx(loopbench.T_REF - 1.6e-9)
+    gaps = np.diff(rises[1:])
+    shifts = dict(loopbench.TEN_STEPS)
+    for k, gap in enumerate(gaps, start=1):
+        assert gap == pytest.approx(loopbench.T_REF + shifts.get(k, 0.0))
+    assert all(fall - rise == pytest.approx(loopbench.T_REF / 2)
+               for rise, fall in zip(rises[1:], falls[1:]))
+
+
+def test_reference_edges_refuse_an_overlap():
+    with pytest.raises(ValueError):
+        loopbench.reference_edges(1.6e-9, steps=((3, -6e-9),))
+
+
+def test_ten_stimulus_names_every_clamp_and_the_hold():
+    state = {name: 1.0 + k / 10 for k, name in enumerate(loopbench.WARM_NODES)}
+    text = loopbench.ten_stimulus(state, 1.41, 1.6e-9, 3.3, 1.2)
+    for name, node in loopbench.WARM_NODES.items():
+        line = next(line for line in text.splitlines() if line.startswith(f"bclamp_{name} "))
+        assert f"xdut.xdet.{node}" in line
+        assert f"{state[name] / 3.3:.6f}*v(vdd)" in line
+    assert "v(xdut.xdet.cpout)-1.4100" in text
+    assert text.count("rising((time-1u*v(tcap))") == 2 * (loopbench.TEN_EDGES + 1) + 1
 
 
 @pytest.mark.parametrize("bad", [4, 9])

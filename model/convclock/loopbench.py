@@ -18,12 +18,22 @@ from convclock.measure import vco as vco_measure
 
 T_REF = 10e-9
 EDGE = 50e-12
-T_ON = 0.6e-6  # bias settled at every corner (bench/bias.sp gives at most 0.4 us)
-TEN_ON = 0.45e-6
-STEP_AT = 1.6e-6
-STEP = -1e-9  # the reference moves 1 ns earlier
-SETTLE_STOP = 4.8e-6
-TEN_CYCLES = 12  # the first two after the loop closes are not judged
+T_ON = 0.15e-6  # the bias lines are let go at TEN_CLAMP, and settle well before this
+WARM_STOP = 1.2e-6  # pu within 5 mV of its end by 0.78 us at ss (bench/loop_warm.sp)
+WARM_NODES = {"vbp": "xbias.vbp", "vbn": "xbias.vbn", "vg": "xbias.vg", "ib_cp": "ib_cp",
+              "pu": "xcp.pu"}
+TEN_CLAMP = 30e-9  # the bias lines are let go once the supplies and the oscillator are up
+TEN_ARM = 80e-9  # the first divider edge after this starts the reference
+TEN_FLUSH = (2e-9, 4e-9)  # a short reference pulse after the captured edge clears dn
+TEN_HOLD = 6e-9  # cpout is let go after the flush and before the first reference edge
+TEN_EDGES = 18
+TEN_STEPS = ((3, -2.4e-9), (10, 4.8e-9))  # reference edge and its shift: earlier, then later
+STEP_AT = 0.9e-6
+# The reference moves 2.5 ns earlier. The settling band is 10 % of the step, and the
+# modulator's phase averaged over MOVING cycles still swings about 0.12 ns, so a 1 ns step
+# left the band to the modulator instead of the loop.
+STEP = -2.5e-9
+SETTLE_STOP = 2.7e-6
 FIRST_DIV = 6e-9  # first divider edge of the behavioural divider, at 100 MHz from phase 0
 LOCK_OFFSET = 1.7e-9  # divider behind the reference in lock, the bleed offset and some
 WORD = (19, 629146)  # 19.6
@@ -37,6 +47,7 @@ TEN_NAMES = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p
 
 SETTLE_DECK = "bench/loop_settle.sp"
 FULL_DECK = "bench/loop_full.sp"
+WARM_DECK = "bench/loop_warm.sp"
 DIGITAL = ["bench/mash_dcosim.inc", "build/rtl/mash111.vvp"]
 SETTLE_DIGITAL = ["bench/models/mash_direct.inc", "build/rtl/mash111.vvp"]
 
@@ -191,12 +202,13 @@ def fitted_blocks(setup, folder, jobs):
     }
 
 
-def settling_run(setup, folder, fit):
+def settling_run(setup, folder, fit, state):
     vdd_lv = float(setup.params.get("vdd_lv", 1.2))
     div_edge = 60e-12
     first = FIRST_DIV + fit["div_delay_s"] + div_edge / 2 - LOCK_OFFSET - EDGE / 2
     files = {
-        "stimulus.spice": stimulus_text(first, SETTLE_STOP, vdd_lv, STEP_AT, STEP),
+        "stimulus.spice": stimulus_text(first, SETTLE_STOP, vdd_lv, STEP_AT, STEP)
+        + "\n".join(clamp_lines(state, setup.vdd, "xdet")) + "\n",
         "fit.spice": fit_text(fit["levels"], fit["freq_mhz"], fit["div_delay_s"], div_edge,
                               fit["cvco_f"]),
     }
@@ -293,14 +305,84 @@ def model_step(fit, pump_figures, edges, moduli, warmup=1500):
     }
 
 
-def ten_cycles(setup, folder, band, vtune):
-    """All transistors: the filter starts at the locked vtune, the reference starts at TEN_ON
-    once the bias has settled, and the loop runs TEN_CYCLES from there."""
+def warm_state(setup, folder, vtune):
+    """The bias lines and the pump's up reference once settled, from the detector alone."""
+    params = {"tstop": f"{WARM_STOP:.4g}", "vtune0": f"{vtune:.4f}"}
+    result = spice.run(WARM_DECK, folder / "warm", setup, params, timeout=1800)
+    missing = [name for name in WARM_NODES if f"warm_{name}" not in result.figures]
+    if missing:
+        raise spice.SimulationError(f"{result.folder}: no settled value for {', '.join(missing)}")
+    return {name: result.figures[f"warm_{name}"] for name in WARM_NODES}
+
+
+def clamp_lines(state, vdd, prefix):
+    """Bias lines clamped through 100 ohm to their settled values, scaled with the supply as it
+    ramps, and let go at TEN_CLAMP."""
+    lines = ["* bias lines clamped to their settled values until the loop is up"]
+    for name, node in WARM_NODES.items():
+        node = f"{prefix}.{node}"
+        lines.append(f"bclamp_{name} {node} 0 i=(1-rising(time-{TEN_CLAMP:.4g}))"
+                     f"*(v({node})-{state[name] / vdd:.6f}*v(vdd))/100")
+    return lines
+
+
+def reference_edges(lead, steps=TEN_STEPS, edges=TEN_EDGES):
+    """Rising and falling reference edges, in seconds after the captured divider edge."""
+    shifts = dict(steps)
+    rises, falls = [TEN_FLUSH[0]], [TEN_FLUSH[1]]
+    shift = 0.0
+    for k in range(edges):
+        shift += shifts.get(k, 0.0)
+        rise = T_REF - lead + k * T_REF + shift
+        if rise <= falls[-1] + EDGE:
+            raise ValueError(f"reference edge {k} at {rise:.3g} s overlaps the pulse before")
+        rises.append(rise)
+        falls.append(rise + T_REF / 2)
+    return rises, falls
+
+
+def ten_stimulus(state, vtune, lead, vdd, vdd_lv):
+    """The ten-cycle run's start: bias lines clamped while the loop powers up, cpout held at
+    the locked vtune, and a reference that starts from the first divider edge after TEN_ARM."""
+    since = "(time-1u*v(tcap))"
+    rises, falls = reference_edges(lead)
+    terms = [f"rising({since}-{rise:.5e})-rising({since}-{fall:.5e})"
+             for rise, fall in zip(rises, falls)]
+    lines = clamp_lines(state, vdd, "xdut.xdet")
+    lines += [
+        "",
+        "* capture: armed rises once div is low after the arm time, seen at the next rising",
+        "* divider edge, and tcap (in us) follows time until then",
+        "carmed armed 0 1p",
+        f"barmed 0 armed i=1p/30p*rising(time-{TEN_ARM:.4g})"
+        f"*0.5*(1-tanh((v(div)-{vdd_lv / 2:g})/0.05))*(1-v(armed))",
+        "cseen seen 0 1p",
+        f"bseen 0 seen i=1p/30p*v(armed)*0.5*(1+tanh((v(div)-{vdd_lv / 2:g})/0.05))*(1-v(seen))",
+        "ccap tcap 0 1p",
+        "bcap 0 tcap i=1u*(1-v(seen))",
+        "",
+        "* cpout held at the locked tuning voltage until the reference takes over",
+        f"bhold xdut.xdet.cpout 0 i=(1-rising({since}-{TEN_HOLD:.4g}))"
+        f"*(v(xdut.xdet.cpout)-{vtune:.4f})/10",
+        "",
+        "* reference through its source impedance",
+        f"bref ref_src 0 v={vdd_lv:g}*(",
+    ]
+    lines += [f"+ {'+' if k else ' '}{term}" for k, term in enumerate(terms)]
+    lines += ["+ )", "rref ref_src ref 50", ""]
+    return "\n".join(lines)
+
+
+def ten_cycles(setup, folder, band, vtune, lead_ns, state):
+    """All transistors, started in lock: the reference is placed on the loop's own divider
+    edge at the bleed offset, and steps each way after two cycles."""
     vdd_lv = float(setup.params.get("vdd_lv", 1.2))
-    stop = TEN_ON + TEN_CYCLES * T_REF
-    files = {"stimulus.spice": stimulus_text(TEN_ON, stop, vdd_lv)}
-    params = dict(band_bits(band), t_on=f"{TEN_ON:.4g}", tstep="10p", tstop=f"{stop:.4g}",
-                  word_int=WORD[0], word_frac=WORD[1], vtune0=f"{vtune:.4f}")
+    rises, _ = reference_edges(lead_ns * 1e-9)
+    stop = TEN_ARM + T_REF + rises[-1] + T_REF / 2
+    files = {"stimulus.spice": ten_stimulus(state, vtune, lead_ns * 1e-9, setup.vdd, vdd_lv)}
+    params = dict(band_bits(band), t_on=f"{TEN_CLAMP + 20e-9:.4g}", tstep="10p", tmax="10p",
+                  tstop=f"{stop:.4g}", word_int=WORD[0], word_frac=WORD[1],
+                  vtune0=f"{vtune:.4f}")
     result = spice.run(FULL_DECK, folder / "ten", setup, params, files=DIGITAL, generated=files,
                        timeout=4 * 3600)
     return run_waves(result, TEN_NAMES)
@@ -311,17 +393,23 @@ def modulus_at(time, waves, edges, level):
     return 16 + sum(bit_values.astype(int) << i for i, bit_values in enumerate(bits))
 
 
-def ten_cycle_figures(time, waves, vdd, vdd_lv, offset_ns, steps=None, cycles=6):
+def ten_cycle_figures(time, waves, vdd, vdd_lv, offset_ns, steps=TEN_STEPS, cycles=6):
     """Count, correction sign and power of the all-transistor run.
 
-    Each time in `steps` is a reference step, and the loop's answer to it is judged against
-    the bleed offset; the reference start counts as one.
+    The reference's first rising edge is the flush pulse; the regular edges follow. Each
+    step's shifted edge is judged against the bleed offset over the next `cycles` edges.
     """
     level = vdd_lv / 2
     ref_edges = measure.crossings(time, waves["ref"], level)
     div_edges = measure.crossings(time, waves["div"], level)
     vco_edges = measure.crossings(time, waves["tp"] - waves["tn"], 0.0)
-    judged = div_edges[div_edges > TEN_ON + 2 * T_REF]
+    regular = ref_edges[1:]
+    needed = max(k for k, _ in steps) + cycles + 2
+    if regular.size < needed:
+        raise spice.SimulationError(f"{regular.size} reference edges after the flush pulse, "
+                                    f"need {needed}: the reference started late or never")
+    start = regular[0]
+    judged = div_edges[div_edges > start + 2 * T_REF]
     if judged.size < 4:
         raise spice.SimulationError(f"only {judged.size} divider edges after the loop closed")
 
@@ -329,14 +417,15 @@ def ten_cycle_figures(time, waves, vdd, vdd_lv, offset_ns, steps=None, cycles=6)
     moduli = modulus_at(time, waves, judged[:-1] - 0.5e-9, level)
     counts = measure.count_check(vco_edges, judged, moduli)
 
-    edges, error = measure.phase_error(ref_edges[ref_edges > TEN_ON], div_edges)
+    edges, error = measure.phase_error(regular, div_edges)
     vtune_at = measure.sample_at(time, waves["vtune"], edges)
     periods = measure.cycle_periods(vco_edges, edges)
-    checks = [measure.sign_check(edges, error, vtune_at, periods, at, offset_ns, cycles)
-              for at in (steps or [TEN_ON + 2 * T_REF])]
+    checks = [measure.sign_check(edges, error, vtune_at, periods, regular[k] - 1e-9, offset_ns,
+                                 cycles)
+              for k, _ in steps]
 
     power = measure.supply_power_mw(time, {vdd: waves["ivdd"], vdd_lv: waves["ivdd_lv"]},
-                                    start=TEN_ON + 2 * T_REF)
+                                    start=start + 2 * T_REF)
     figures = {
         "count_ok": bool(counts["count_ok"]),
         "sign_ok": all(check["sign_ok"] for check in checks),
@@ -360,9 +449,11 @@ def loop_bench(setup, folder, jobs, plot=None):
     (folder / "fit.json").write_text(json.dumps({"fit": fit, "pump": pump_figures}, indent=1,
                                                 default=float))
 
+    state = warm_state(setup, folder, fit["vtune_lock"])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, setup, folder, fit)
-        ten_job = pool.submit(ten_cycles, setup, folder, fit["band"], fit["vtune_lock"])
+        settle_job = pool.submit(settling_run, setup, folder, fit, state)
+        ten_job = pool.submit(ten_cycles, setup, folder, fit["band"], fit["vtune_lock"],
+                              pump_figures["offset_ns"], state)
         settle = settle_job.result()
         ten = ten_job.result()
     return loop_figures(setup, fit, pump_figures, settle, ten, plot)
