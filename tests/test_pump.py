@@ -382,3 +382,150 @@ def test_lock_sample_without_its_table_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: TableResult(garbled))
     with pytest.raises(pump.MeasureError):
         pump.lock_sample(fake_setup(), tmp_path, "3")
+
+
+# current after a gate release
+
+VDD = 3.3
+BLEED = -80e-6
+UP_ON = 430e-6
+DN_ON = -600e-6
+
+
+def ramp(time, points):
+    """A wave through (time, level) points, 50 ps edges between its levels."""
+    times, levels = [], []
+    for when, level in points:
+        if times:
+            times.append(when - 25e-12)
+            levels.append(levels[-1])
+        times.append(when + 25e-12 if times else when)
+        levels.append(level)
+    return np.interp(time, times, levels)
+
+
+def settling(time, start, delay, tau, before, after):
+    since = np.clip(time - start - delay, 0, None)
+    return np.where(time > start + delay, (after - before) * (1 - np.exp(-since / tau)), 0.0)
+
+
+def gate_run(up_tau=1e-9, dn_tau=4e-9, delay=0.5e-9, up_on=UP_ON, dn_on=DN_ON):
+    """Pin waves and output current of the gate deck, with first-order settling."""
+    time = np.arange(0, 700e-9, 50e-12)
+    gate = ramp(time, [(0, VDD), (100e-9, 0), (500e-9, VDD), (600e-9, 0)])
+    up = ramp(time, [(0, 0), (50e-9, VDD), (450e-9, 0)])
+    dn = ramp(time, [(0, 0), (550e-9, VDD)])
+    current = np.full_like(time, BLEED)
+    up_side = time < 450e-9
+    current += np.where(up_side, settling(time, 100e-9, delay, up_tau, BLEED, up_on), 0)
+    current += settling(time, 600e-9, delay, dn_tau, BLEED, dn_on)
+    return time, gate, up, dn, current
+
+
+def test_release_times_known_answer():
+    figures = pump.release_figures(*gate_run(), VDD / 2, UP_ON, DN_ON)
+    # first order: 10 % at tau ln(10/9), 90 % at tau ln(10), after the delay
+    assert figures["up_release_10_ns"] == pytest.approx(0.5 + np.log(10 / 9), abs=0.01)
+    assert figures["up_release_90_ns"] == pytest.approx(0.5 + np.log(10), abs=0.01)
+    assert figures["dn_release_10_ns"] == pytest.approx(0.5 + 4 * np.log(10 / 9), abs=0.01)
+    assert figures["dn_release_90_ns"] == pytest.approx(0.5 + 4 * np.log(10), abs=0.01)
+    assert figures["up_gated_ua"] == pytest.approx(-80, rel=1e-6)
+    assert figures["dn_gated_ua"] == pytest.approx(-80, rel=1e-6)
+
+
+def test_release_sides_kept_apart_in_both_orders():
+    slow_up = pump.release_figures(*gate_run(up_tau=40e-9, dn_tau=1e-9), VDD / 2, UP_ON, DN_ON)
+    slow_dn = pump.release_figures(*gate_run(up_tau=1e-9, dn_tau=40e-9), VDD / 2, UP_ON, DN_ON)
+    assert slow_up["up_release_90_ns"] == pytest.approx(0.5 + 40 * np.log(10), abs=0.05)
+    assert slow_up["dn_release_90_ns"] == pytest.approx(0.5 + np.log(10), abs=0.01)
+    assert slow_dn["up_release_90_ns"] == pytest.approx(0.5 + np.log(10), abs=0.01)
+    assert slow_dn["dn_release_90_ns"] == pytest.approx(0.5 + 40 * np.log(10), abs=0.05)
+
+
+def test_release_spike_does_not_count():
+    time, gate, up, dn, current = gate_run(up_tau=20e-9)
+    spike = (time > 100.2e-9) & (time < 100.4e-9)
+    current[spike] = UP_ON
+    figures = pump.release_figures(time, gate, up, dn, current, VDD / 2, UP_ON, DN_ON)
+    assert figures["up_release_90_ns"] == pytest.approx(0.5 + 20 * np.log(10), abs=0.02)
+
+
+def test_release_that_never_settles_fails():
+    # 90 % at 0.5 + 160 ln 10 = 369 ns after the release, but up falls 350 ns after it
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(*gate_run(up_tau=160e-9), VDD / 2, UP_ON, DN_ON)
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(*gate_run(), VDD / 2, UP_ON, DN_ON * 3)
+
+
+def test_release_swapped_signs_fail():
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(*gate_run(), VDD / 2, DN_ON, DN_ON)
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(*gate_run(), VDD / 2, UP_ON, UP_ON)
+    time, gate, up, dn, current = gate_run()
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(time, gate, dn, up, current, VDD / 2, UP_ON, DN_ON)
+
+
+def test_release_wrong_pins_fail():
+    time, gate, up, dn, current = gate_run()
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(time, gate, up, up, current, VDD / 2, UP_ON, DN_ON)
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(time, VDD - gate, up, dn, current, VDD / 2, UP_ON, DN_ON)
+    one_release = np.where(time > 400e-9, VDD, gate)
+    with pytest.raises(pump.MeasureError):
+        pump.release_figures(time, one_release, up, dn, current, VDD / 2, UP_ON, DN_ON)
+
+
+def test_gate_table_garbled_fails():
+    rows = np.column_stack(gate_run())
+    assert len(pump.gate_columns(rows)) == 5
+    with pytest.raises(pump.MeasureError):
+        pump.gate_columns(rows[:, :4])
+    broken = rows.copy()
+    broken[100, 4] = np.nan
+    with pytest.raises(pump.MeasureError):
+        pump.gate_columns(broken)
+    with pytest.raises(pump.MeasureError):
+        pump.gate_columns(rows[::-1])
+
+
+class GateResult:
+    def __init__(self, rows, figures, log):
+        self.rows, self.figures, self.log = rows, figures, log
+
+    def table(self, name):
+        assert name == pump.GATE_FILE
+        return self.rows
+
+    def __getitem__(self, name):
+        if name not in self.figures:
+            raise spice.SimulationError(name)
+        return self.figures[name]
+
+
+def test_release_measure_reads_its_run(monkeypatch):
+    rows = np.column_stack(gate_run())
+    figures = {"released_up_ua": UP_ON * 1e6, "released_dn_ua": DN_ON * 1e6}
+    log = "Total analysis time (seconds) = 21.5\n"
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: GateResult(rows, figures, log))
+    result = pump.release_measure(fake_setup(), "unused")
+    assert result["up_release_90_ns"] == pytest.approx(0.5 + np.log(10), abs=0.01)
+    assert result["gate_cpu_s"] == 21.5
+
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: GateResult(rows, figures, ""))
+    with pytest.raises(pump.MeasureError):
+        pump.release_measure(fake_setup(), "unused")
+    partial = {"released_up_ua": UP_ON * 1e6}
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: GateResult(rows, partial, log))
+    with pytest.raises(spice.SimulationError):
+        pump.release_measure(fake_setup(), "unused")
+
+
+def test_gate_deck_writes_the_columns_read():
+    deck = (spice.ROOT / pump.GATE_DECK).read_text()
+    assert "wrdata pump_gate.txt v(gate) v(up) v(dn) i(vout)" in deck
+    for name in ("released_up_ua", "released_dn_ua"):
+        assert f'echo "{name} = ' in deck

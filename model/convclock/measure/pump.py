@@ -485,3 +485,131 @@ def charge_figures(width, charge, words=WORDS, span=CHARGE_SPAN, top=CHARGE_TOP)
         "bend_ns": bend * 1e9,
         "bend_clear_ps": (lock_low - bend) * 1e12,
     }
+
+
+# current after a gate release
+
+GATE_DECK = "bench/pump_gate.sp"
+GATE_CELLS = ["bias", "lvshift", "cp"]
+GATE_FILE = "pump_gate.txt"
+GATE_HOLD = (10e-9, 1e-9)
+RELEASE_FRACTIONS = (0.1, 0.9)
+
+
+def gate_columns(rows):
+    """Time, gate, up and dn at the pump's pins, and the output current, from the gate deck."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 3:
+        raise MeasureError(f"gate table must have 5 columns and 3 or more rows, got {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("non-finite values in the gate table")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError("gate table: time not increasing")
+    return tuple(table[:, k] for k in range(5))
+
+
+def step_times(time, current, start, end, before, after, fractions=RELEASE_FRACTIONS):
+    """Time after start from which the current stays past each fraction of its step until end.
+
+    The step runs from before to after in either direction. A spike at the release that
+    crosses a fraction and falls back does not count. A fraction the current has not passed
+    for good by end is an error.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    step = after - before
+    if not abs(step) > 0:
+        raise MeasureError("the current has no step to follow")
+    if not end > start:
+        raise MeasureError("the window ends before it starts")
+    inside = np.nonzero((time > start) & (time <= end))[0]
+    if inside.size < 2:
+        raise MeasureError("too few points after the release")
+    progress = (current - before) / step
+    times = []
+    for fraction in fractions:
+        short = inside[progress[inside] < fraction]
+        if short.size == 0:
+            times.append(0.0)
+            continue
+        k = short[-1]
+        if k == inside[-1]:
+            raise MeasureError(f"the current has not passed {fraction:.0%} of its step for good "
+                               f"{(end - start) * 1e9:.4g} ns after the release")
+        crossing = np.interp(fraction, progress[k:k + 2], time[k:k + 2])
+        times.append(float(crossing - start))
+    return times
+
+
+def release_figures(time, gate, up, dn, current, level, released_up, released_dn,
+                    hold=GATE_HOLD):
+    """10 % and 90 % times of the up and down current after their gate releases.
+
+    A release is a falling edge of gate at the pump's pin, and the side asserted there names
+    it. The step runs from the mean current over the hold window before the release (the
+    bleed alone) to the settled current of the deck's operating point with that side on, and
+    the window ends where that side falls or the run ends.
+    """
+    releases = pfd_measure.edges(time, gate, level, rising=False)
+    if releases.size != 2:
+        raise MeasureError(f"want two gate releases, found {releases.size}")
+    settled = {"up": released_up, "dn": released_dn}
+    figures, seen = {}, set()
+    for release in releases:
+        up_on = np.interp(release, time, up) >= level
+        dn_on = np.interp(release, time, dn) >= level
+        if up_on == dn_on:
+            raise MeasureError(f"at the release at {release * 1e9:.4g} ns up and dn are both "
+                               f"{'high' if up_on else 'low'}")
+        side = "up" if up_on else "dn"
+        falls = pfd_measure.edges(time, up if up_on else dn, level, rising=False)
+        falls = falls[falls > release]
+        end = float(falls[0]) if falls.size else float(time[-1])
+        if side in seen:
+            raise MeasureError(f"two releases with {side} asserted")
+        seen.add(side)
+
+        window = (time >= release - hold[0]) & (time <= release - hold[1])
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"too few points before the release at {release * 1e9:.4g} ns")
+        before = float(np.mean(current[window]))
+        step = settled[side] - before
+        if (side == "up") != (step > 0):
+            raise MeasureError(f"{side} current step of {step * 1e6:.4g} uA: sign or wiring wrong")
+        ten, ninety = step_times(time, current, release, end, before, settled[side])
+        figures[f"{side}_release_10_ns"] = ten * 1e9
+        figures[f"{side}_release_90_ns"] = ninety * 1e9
+        figures[f"{side}_gated_ua"] = before * 1e6
+    return figures
+
+
+def release_measure(setup, folder):
+    """The pump's up and down current after a gate release, bias and shifters included."""
+    result = spice.run(GATE_DECK, folder, setup)
+    figures = release_figures(*gate_columns(result.table(GATE_FILE)), setup.vdd / 2,
+                              result["released_up_ua"] * 1e-6, result["released_dn_ua"] * 1e-6)
+    figures["released_up_ua"] = result["released_up_ua"]
+    figures["released_dn_ua"] = result["released_dn_ua"]
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.log)
+    if not cpu:
+        raise MeasureError(f"{GATE_DECK}: no analysis time in the log")
+    figures["gate_cpu_s"] = float(cpu[-1])
+    return figures
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Pump current after a gate release at one corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", help="run folder (default build/runs/pump_gate-CORNER)")
+    args = parser.parse_args(argv)
+    setup = spice.Setup.from_environment(args.corner, cells=GATE_CELLS)
+    folder = args.out or spice.ROOT / "build" / "runs" / f"pump_gate-{args.corner}"
+    figures = release_measure(setup, folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run folder: {folder}")
+
+
+if __name__ == "__main__":
+    main()
