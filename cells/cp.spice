@@ -1,12 +1,18 @@
 * charge pump: switched sources, bleed sink, gate and preset
 .subckt cp vdd vss up upb dn dnb gate ib ib_bleed preset vmid out
 
-* logic inverters, one per port so the shifters see equal loads
+* logic gates, one per port so the shifters see equal loads
+* The up switch and its dummy are gated here, not at the up reference, so pu holds its
+* level while gated and the up current returns with the first pulse after a release.
 * dnbl is a load only
-xn1 upd up vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the 24u up switch
+xn1 upd up upn vss sg13_hv_nmos w=3.5u l=0.45u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ drives the 24u up switch, 3.5u to make up for xn27 in series
+xn27 upn gateb vss vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, so little series drop
 xp1 upd up vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xn2 upbd upb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same load on upb as on up
+xp21 upd gateb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 upbd upb upbn vss sg13_hv_nmos w=3.5u l=0.45u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ same load on upb as on up
+xn28 upbn gateb vss vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xp2 upbd upb vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp22 upbd gateb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn3 dnbl dnb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same load on dnb as on dn
 xp3 dnbl dnb vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xn4 dnbd dn vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the dummy and the next stage
@@ -33,14 +39,13 @@ xn10 sdn dnbd sdn vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=1
 * static gate switch, wide so it costs little headroom
 xn11 sgn gateb vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ about 25 mV at 0.5 mA
 
-* up reference, 100 uA into the pmos diode, cut by gate
+* up reference, 100 uA into the pmos diode, never gated
 xn12 pu ib pn1 vss sg13_hv_nmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ x2 of xn7
 xn23 pn1 vdd png vss sg13_hv_nmos w=3.2u l=0.45u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 1/5 of xn9
-xn13 png gateb vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1/5 of xn11
+xn13 png vdd vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1/5 of xn11
 * a fifth of the up switch, always on
 xp7 pu pu pp1 vdd sg13_hv_pmos w=8u l=0.8u m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2x Lmin, 100 uA
 xp16 pp1 vss vdd vdd sg13_hv_pmos w=4.8u l=0.4u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 1/5 of xp10
-xp8 pu gateb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static
 
 * up source, 40 units for 0.5 mA, switch at its source
 xp9 out pu sup vdd sg13_hv_pmos w=8u l=0.8u m=40 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ x5 of xp7, wide for low Vdsat, holds at 2.65 V out at ss
@@ -97,4 +102,6 @@ cw20 fd vss 3f
 cw21 fo vss 4f
 cw22 bc vss 3f
 cw23 bcn vss 3f
+cw24 upn vss 3f
+cw25 upbn vss 3f
 .ends cp
