@@ -4,7 +4,7 @@ pump up and down current after a gate release
 .include cells.spice
 
 .param edge=50p t_up=50n t_rel_up=100n t_up_end=450n t_gate=500n t_dn=550n t_rel_dn=600n
-.param tstop=700n vcentre=1.5
+.param vcentre=1.5
 
 vdd vdd 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
@@ -23,7 +23,7 @@ xdcmp ib_cmp ib_cmp 0 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * 1.2 V logic, 100 ohm and 50 ps edges
 * up is asserted while the pump is gated and held after the release, then the same for dn
 vupl up_lv 0 dc 0 pwl(0 0 {t_up} 0 {t_up+edge} {vdd_lv} {t_up_end} {vdd_lv} {t_up_end+edge} 0)
-vdnl dn_lv 0 dc 0 pwl(0 0 {t_dn} 0 {t_dn+edge} {vdd_lv} {tstop} {vdd_lv})
+vdnl dn_lv 0 dc 0 pwl(0 0 {t_dn} 0 {t_dn+edge} {vdd_lv})
 vgatel gate_lv 0 dc {vdd_lv} pwl(0 {vdd_lv} {t_rel_up} {vdd_lv} {t_rel_up+edge} 0
 + {t_gate} 0 {t_gate+edge} {vdd_lv} {t_rel_dn} {vdd_lv} {t_rel_dn+edge} 0)
 vprel pre_lv 0 0
