@@ -57,6 +57,12 @@ bleed currents, their spread over the output range, the mismatch (-0.865 %) and 
 and +1.5 ps (5 ns), the down pulses by less than 0.1 ps, and the charge of both 0.3 ns
 pulses from -53.3 to -50.8 fC. The gated up and down currents stay at 0.0 uA.
 
+The pump deck alone at ss and ff gives the same picture (320 s and 274 s of CPU). The currents
+are unchanged, the up pulses moved by +1.3 to +5.0 ps and the charge of both 0.3 ns pulses
+by +2.5 fC at each corner. The preset into the filter (bench/pump_preset.sp at tt, 14 s of
+CPU) comes within 50 mV of vmid after 2.405 us and within 30 mV after 3.485 us, both within
+1 ns of the last signoff run.
+
 The 20 mismatch samples of bench/pump_lock.sp at tt, with signoff's sample headers and seeds
 1 to 20, give a least one-sided margin of 793 ps (mean 832 ps, 636 s of CPU for the 20). The
 last signoff run gave 786 ps (mean 839 ps). Each sample draws its mismatch in netlist order,
