@@ -1,14 +1,12 @@
-Multi-modulus divider at the oscillator's top frequency
+Multi-modulus divider at the oscillator's top frequency, stepped through its moduli
 .include header.spice
 .include params.spice
 .include cells.spice
 .include mmd.spice
 
 * parameters from the run: fin, amp (each side, V), vcmdrop (tank common mode below vdd),
-* p, tstop
+* tstop; moduli.spice holds the modulus bits, stepped from one modulus to the next
 .param vcm={vdd-vcmdrop}
-.param b0={vdd*(p-2*floor(p/2))} b1={vdd*(floor(p/2)-2*floor(p/4))}
-.param b2={vdd*(floor(p/4)-2*floor(p/8))} b3={vdd*(floor(p/8)-2*floor(p/16))}
 
 * supplies ramped up from zero, the divider's own so its current is measured alone
 * The run starts from all nodes at zero (uic), so no latch sits at the symmetric
@@ -28,11 +26,7 @@ vckn ckns ckcm sin(0 {-amp} {fin} 0 0 0)
 rckp ckps ckp 50
 rckn ckns ckn 50
 
-* modulus bits through the 1.2 V to 3.3 V shifters' output impedance
-vp0 p0s 0 {b0}
-vp1 p1s 0 {b1}
-vp2 p2s 0 {b2}
-vp3 p3s 0 {b3}
+.include moduli.spice
 rp0 p0s p0 1k
 rp1 p1s p1 1k
 rp2 p2s p2 1k

@@ -15,19 +15,20 @@ def square(time, edges, width):
     return high
 
 
-def bench_table(modulus, periods=5, op_delay=60e-12, cnt_delay=300e-12, div_delay=450e-12,
+def bench_table(sequence, first=4, op_delay=60e-12, cnt_delay=300e-12, div_delay=450e-12,
                 swallow_at=None, wobble=0.0, step=PERIOD / 50):
-    """A divider record with known delays; one period gets an extra cycle if asked."""
-    time = np.arange(0, (periods + 2) * modulus * PERIOD + 2e-9, step)
+    """A divider record with known delays, its periods counting `sequence` after a start period.
+
+    The start period runs from input cycle `first` and counts FIRST_EXTRA more than the first
+    modulus, as the bench does after its supply ramp. One period gets an extra cycle if asked.
+    """
+    counts = [sequence[0] + divider.FIRST_EXTRA] + list(sequence)
+    if swallow_at is not None:
+        counts[swallow_at] += 1
+    starts = (first + np.concatenate(([0], np.cumsum(counts)))) * PERIOD
+    # samples straddle every edge, so a square's crossing falls on the edge itself
+    time = np.arange(0, starts[-1] + 6 * PERIOD, step) + step / 2
     vin = 0.4 * np.sin(2 * np.pi * FIN * time)
-    starts = []
-    count = 0
-    while True:
-        count += modulus + (1 if swallow_at is not None and len(starts) == swallow_at else 0)
-        if count * PERIOD > time[-1] - 2e-9:
-            break
-        starts.append(count * PERIOD)
-    starts = np.array(starts)
     op_edges = starts + op_delay
     cnt_edges = op_edges + cnt_delay
     div_edges = cnt_edges + div_delay + wobble * (-1.0) ** np.arange(len(starts))
@@ -47,8 +48,8 @@ def test_crossings_of_a_sine():
 
 
 def test_counts_and_delay_of_a_clean_divider():
-    table = bench_table(20)
-    result = divider.analyse(table, 20, VDD, periods=4)
+    plan = divider.step_plan([20], FIN, periods=4)
+    [result] = divider.analyse(bench_table(plan["sequence"]), plan, VDD)
     assert result["counts"] == [20, 20, 20, 20]
     assert result["count_ok"]
     # 810 ps spans almost two input cycles: the chain must find the causing edge
@@ -56,16 +57,61 @@ def test_counts_and_delay_of_a_clean_divider():
     assert result["current"] == pytest.approx(4e-3, rel=1e-6)
 
 
-def test_extra_cycle_is_caught():
-    table = bench_table(16, periods=6, swallow_at=4)
-    result = divider.analyse(table, 16, VDD, periods=4)
-    assert 17 in result["counts"]
-    assert not result["count_ok"]
+def test_plan_counts_cycles_and_changes_mid_period():
+    plan = divider.step_plan([16, 17, 24], 2e9, periods=2)
+    assert plan["sequence"] == [16, 16, 17, 17, 24, 24]
+    first = divider.SETTLE + (16 + divider.FIRST_EXTRA) * 0.5e-9
+    # 17 is written in the second 16 period, 24 in the second 17 period
+    assert [(modulus, period) for _, modulus, period in plan["writes"]] == [(17, 3), (24, 5)]
+    assert plan["writes"][0][0] == pytest.approx(first + 24 * 0.5e-9)
+    assert plan["writes"][1][0] == pytest.approx(first + (32 + 17 + 8.5) * 0.5e-9)
+    ends = first + (32 + 34 + 48) * 0.5e-9
+    assert plan["stop"] == pytest.approx(ends + (12 + divider.SPARE_CYCLES) * 0.5e-9)
+    with pytest.raises(divider.MeasureError):
+        divider.step_plan([], 2e9)
+
+
+def test_bit_sources_follow_the_plan():
+    plan = divider.step_plan([16, 23, 24], 2e9, periods=1)
+    text = divider.bit_sources(plan)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vp")}
+    # 16 is 0000, 23 is 0111, 24 is 1000: bit 0 rises then falls, bit 3 rises at the last change
+    assert lines["vp0"].count("{vdd*1}") == 2 and lines["vp0"].endswith("{vdd*0})")
+    assert lines["vp3"].count("{vdd*1}") == 1 and lines["vp3"].endswith("{vdd*1})")
+    assert "pwl(0 {vdd*0}" in lines["vp2"]
+    static = divider.bit_sources({"first": 21, "writes": []})
+    assert "vp0 p0s 0 pwl(0 {vdd*1})" in static and "vp2 p2s 0 pwl(0 {vdd*1})" in static
+    assert "vp1 p1s 0 pwl(0 {vdd*0})" in static
+
+
+def test_stepped_run_gives_each_modulus_its_own_counts():
+    plan = divider.step_plan([16, 23, 24], FIN, periods=2)
+    results = divider.analyse(bench_table(plan["sequence"]), plan, VDD)
+    assert [item["modulus"] for item in results] == [16, 23, 24]
+    assert [item["counts"] for item in results] == [[16, 16], [23, 23], [24, 24]]
+    assert all(item["count_ok"] for item in results)
+
+
+def test_extra_cycle_is_caught_under_its_modulus():
+    plan = divider.step_plan([16, 17], FIN, periods=3)
+    results = divider.analyse(bench_table(plan["sequence"], swallow_at=5), plan, VDD)
+    assert results[0]["count_ok"]
+    assert results[1]["counts"] == [17, 18, 17]
+    assert not results[1]["count_ok"]
+    assert divider.figures(results)["divider_count_ok"] == 0
 
 
 def test_wrong_modulus_is_caught():
-    table = bench_table(18)
-    assert not divider.analyse(table, 19, VDD, periods=4)["count_ok"]
+    plan = divider.step_plan([19], FIN, periods=4)
+    table = bench_table([18] * 4)
+    assert not divider.analyse(table, plan, VDD)[0]["count_ok"]
+
+
+def test_change_outside_its_period_fails():
+    plan = divider.step_plan([16, 20], FIN, periods=2)
+    # the record starts 5 ns late, more than half a period, so the change lands a period early
+    with pytest.raises(divider.MeasureError, match="misses its period"):
+        divider.analyse(bench_table(plan["sequence"], first=14), plan, VDD)
 
 
 def fake(modulus, delay, ok=True, current=4e-3):
@@ -89,17 +135,20 @@ def test_all_good_gives_count_ok():
 
 
 def test_missing_and_garbled_inputs_raise():
-    table = bench_table(16)
+    plan = divider.step_plan([16], FIN, periods=4)
+    table = bench_table(plan["sequence"])
     with pytest.raises(divider.MeasureError):
-        divider.analyse(table[:, :5], 16, VDD, periods=4)
+        divider.analyse(table[:, :5], plan, VDD)
     broken = table.copy()
     broken[100, 4] = np.nan
     with pytest.raises(divider.MeasureError):
-        divider.analyse(broken, 16, VDD, periods=4)
+        divider.analyse(broken, plan, VDD)
     flat = table.copy()
     flat[:, 4] = 0.0
     with pytest.raises(divider.MeasureError):
-        divider.analyse(flat, 16, VDD, periods=4)
+        divider.analyse(flat, plan, VDD)
+    with pytest.raises(divider.MeasureError):
+        divider.analyse(bench_table([16, 16]), plan, VDD)
     with pytest.raises(divider.MeasureError):
         divider.figures([])
     with pytest.raises(divider.MeasureError):
@@ -108,9 +157,10 @@ def test_missing_and_garbled_inputs_raise():
 
 def test_div_edge_next_to_an_input_edge_still_counts_exactly():
     # 1 ns total delay = 2 input cycles; +-10 ps puts div on either side of an input edge
-    table = bench_table(16, op_delay=100e-12, cnt_delay=400e-12, div_delay=500e-12, wobble=10e-12,
-                        step=PERIOD / 1000)
-    result = divider.analyse(table, 16, VDD, periods=4)
+    plan = divider.step_plan([16], FIN, periods=4)
+    table = bench_table(plan["sequence"], op_delay=100e-12, cnt_delay=400e-12, div_delay=500e-12,
+                        wobble=10e-12, step=PERIOD / 1000)
+    [result] = divider.analyse(table, plan, VDD)
     assert result["counts"] == [16, 16, 16, 16]
     assert result["delay_max"] - result["delay_min"] == pytest.approx(20e-12, abs=2e-12)
 

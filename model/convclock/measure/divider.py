@@ -10,9 +10,16 @@ DECK = "bench/divider.sp"
 CHANGE_DECK = "bench/div_pchange.sp"
 CELLS = ["prescaler", "cml2cmos", "cmos_div23", "lvshift_down", "searchcnt"]
 COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
+MODULI_FILE = "moduli.spice"
 MODULI = range(16, 25)
+PERIODS = 2
+# first div edge after the supply ramp, and the extra cycles of the period it starts (N0 + 4 at
+# every corner at 2.3 GHz); a wrong guess only moves the changes inside their periods
 SETTLE = 3e-9
-SPARE_PERIODS = 2
+FIRST_EXTRA = 4
+SPARE_CYCLES = 4
+EARLY = 0.1e-9
+LATE = 0.3e-9
 
 
 class MeasureError(ValueError):
@@ -91,8 +98,48 @@ def average(time, values, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
-def analyse(rows, modulus, vdd, periods):
-    """Counts, delays and current over the last `periods` output periods of one run."""
+def step_plan(moduli, fin, periods=PERIODS):
+    """Moduli of the run's periods, the times at which the bits change, and the stop time.
+
+    Period 0 runs from the first div edge after start-up and is longer than its modulus. Each
+    modulus then holds for `periods` periods, and a change is written in the middle of the
+    period before the one it sets, since the register loads at each div edge.
+    """
+    moduli = [int(modulus) for modulus in moduli]
+    if not moduli or periods < 1:
+        raise MeasureError("no moduli or no periods")
+    sequence = [modulus for modulus in moduli for _ in range(periods)]
+    edges = [SETTLE, SETTLE + (sequence[0] + FIRST_EXTRA) / fin]
+    for modulus in sequence:
+        edges.append(edges[-1] + modulus / fin)
+    writes = []
+    for period in range(2, len(sequence) + 1):
+        if sequence[period - 1] != sequence[period - 2]:
+            writes.append((0.5 * (edges[period - 1] + edges[period]), sequence[period - 1], period))
+    stop = edges[-1] + (0.5 * sequence[-1] + SPARE_CYCLES) / fin
+    return {"fin": fin, "first": sequence[0], "sequence": sequence, "writes": writes, "stop": stop}
+
+
+def bit_sources(plan, edge=50e-12):
+    """PWL sources for the four modulus bits of a plan, in the 3.3 V domain."""
+    lines = ["* modulus bits as the modulator's shifters drive them"]
+    for bit in range(4):
+        level = lambda modulus: f"{{vdd*{((modulus - 16) >> bit) & 1}}}"
+        points = [f"0 {level(plan['first'])}"]
+        previous = plan["first"]
+        for time, modulus, _ in plan["writes"]:
+            points.append(f"{time:.6g} {level(previous)} {time + edge:.6g} {level(modulus)}")
+            previous = modulus
+        lines.append(f"vp{bit} p{bit}s 0 pwl(" + " ".join(points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def analyse(rows, plan, vdd):
+    """Counts, delays and current of every modulus of a stepped run.
+
+    Every change must land inside the period before the one it sets, at least EARLY after
+    its start and LATE before its end, or the run does not test what it claims.
+    """
     table = np.asarray(rows, dtype=float)
     if table.ndim != 2 or table.shape[1] != len(COLUMNS):
         raise MeasureError(f"expected {len(COLUMNS)} columns ({' '.join(COLUMNS)})")
@@ -101,20 +148,31 @@ def analyse(rows, modulus, vdd, periods):
     op_edges = crossings(time, vop, 0.0)
     cnt_edges = crossings(time, cnt, vdd / 2)
     div_edges = crossings(time, div, vdd / 2)
-    if div_edges.size < periods + 1:
-        raise MeasureError(f"{div_edges.size} div edges, {periods + 1} needed")
-    used = div_edges[-(periods + 1):]
-    counts = chain_counts(input_edges, op_edges, cnt_edges, used)
-    delays = edge_delays(input_edges, op_edges, cnt_edges, used)
-    return {
-        "modulus": modulus,
-        "counts": counts,
-        "count_ok": all(count == modulus for count in counts),
-        "delay": float(np.mean(delays)),
-        "delay_min": float(np.min(delays)),
-        "delay_max": float(np.max(delays)),
-        "current": average(time, idd, used[0], used[-1]),
-    }
+    sequence = plan["sequence"]
+    if div_edges.size < len(sequence) + 2:
+        raise MeasureError(f"{div_edges.size} div edges, {len(sequence) + 2} needed")
+    used = div_edges[:len(sequence) + 2]
+    for moment, modulus, period in plan["writes"]:
+        start, end = used[period - 1], used[period]
+        if not start + EARLY <= moment <= end - LATE:
+            raise MeasureError(f"the change to {modulus} at {moment * 1e9:.3f} ns misses its period, "
+                               f"{start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    counts = chain_counts(input_edges, op_edges, cnt_edges, used[1:])
+    delays = edge_delays(input_edges, op_edges, cnt_edges, used[1:])
+    results = []
+    for modulus in dict.fromkeys(sequence):
+        periods = [k for k, value in enumerate(sequence) if value == modulus]
+        mine = [delays[k + 1] for k in periods]
+        results.append({
+            "modulus": modulus,
+            "counts": [counts[k] for k in periods],
+            "count_ok": all(counts[k] == modulus for k in periods),
+            "delay": float(np.mean(mine)),
+            "delay_min": float(np.min(mine)),
+            "delay_max": float(np.max(mine)),
+            "current": average(time, idd, used[periods[0] + 1], used[periods[-1] + 2]),
+        })
+    return results
 
 
 def figures(results):
@@ -132,23 +190,16 @@ def figures(results):
     return out
 
 
-def stop_time(modulus, fin, periods):
-    return SETTLE + (periods + SPARE_PERIODS + 1) * modulus / fin
-
-
-def divider(setup, folder, jobs, fin=2.3e9, amp=0.4, moduli=MODULI, periods=4, temp=None,
+def divider(setup, folder, jobs=1, fin=2.3e9, amp=0.4, moduli=MODULI, periods=PERIODS, temp=None,
             vcmdrop=0.3):
-    """Run the bench once a modulus and return the block figures and the per-modulus results."""
-    batch = []
-    for modulus in moduli:
-        params = {"p": modulus - 16, "fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
-                  "tstop": f"{stop_time(modulus, fin, periods):.6g}"}
-        batch.append((modulus, {"deck": DECK, "folder": f"{folder}/n{modulus}", "setup": setup,
-                                "params": params, "temp": temp}))
-    runs = spice.run_many(batch, workers=jobs)
-    results = []
-    for modulus, run in sorted(runs.items()):
-        results.append(analyse(run.table("divider.txt"), modulus, setup.vdd, periods))
+    """One run through the moduli in turn; the block figures and the per-modulus results.
+
+    jobs is unused, since the moduli share one run.
+    """
+    plan = step_plan(moduli, fin, periods)
+    params = {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop, "tstop": f"{plan['stop']:.6g}"}
+    run = spice.run(DECK, folder, setup, params, temp, generated={MODULI_FILE: bit_sources(plan)})
+    results = analyse(run.table("divider.txt"), plan, setup.vdd)
     return figures(results), results
 
 
@@ -172,8 +223,9 @@ def p_window(setup, folder, fin=2.3e9, amp=0.4, sequence=(16, 23, 24, 17), early
     """Write the modulus at both ends of the stated window and check the periods that follow."""
     first = sequence[0]
     static = spice.run(DECK, f"{folder}/static", setup,
-                       {"p": first - 16, "fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
-                        "tstop": f"{SETTLE + (edge_index + 1.5) * first / fin:.6g}"}, temp)
+                       {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
+                        "tstop": f"{SETTLE + (edge_index + 1.5) * first / fin:.6g}"}, temp,
+                       generated={MODULI_FILE: bit_sources({"first": first, "writes": []})})
     table = np.asarray(static.table("divider.txt"), dtype=float)
     edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
     if edges.size <= edge_index:
@@ -207,8 +259,7 @@ def main(argv=None):
     parser.add_argument("--amp", type=float, default=0.4)
     parser.add_argument("--vcmdrop", type=float, default=0.3)
     parser.add_argument("--moduli", default="16-24", help="first-last or a comma list")
-    parser.add_argument("--periods", type=int, default=4)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--periods", type=int, default=PERIODS)
     parser.add_argument("--window", action="store_true",
                         help="check the modulus write window instead of the sweep")
     parser.add_argument("--out", required=True)
@@ -226,8 +277,8 @@ def main(argv=None):
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
         return
-    found, results = divider(setup, args.out, args.jobs, args.fin, args.amp, moduli,
-                             args.periods, args.temp, args.vcmdrop)
+    found, results = divider(setup, args.out, fin=args.fin, amp=args.amp, moduli=moduli,
+                             periods=args.periods, temp=args.temp, vcmdrop=args.vcmdrop)
     for item in results:
         print(f"n{item['modulus']}: counts {item['counts']} delay {item['delay'] * 1e12:.1f} ps "
               f"current {item['current'] * 1e3:.3f} mA")
