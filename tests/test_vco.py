@@ -228,3 +228,82 @@ def test_pair_stress_with_a_missing_or_garbled_figure_raises(figures):
         vco.pair_stress({(27.0, 8): figures})
     with pytest.raises(vco.MeasureError):
         vco.pair_stress({})
+
+
+def level_rows(freq_mhz, level, start=vco.LEVEL_START_S, count=vco.LEVEL_COUNT_S):
+    time = np.arange(0, start + count + STEP, STEP)
+    tank = 0.5 * np.sin(2 * np.pi * freq_mhz * 1e6 * time + 0.3)
+    return np.column_stack([time, tank, time, np.full_like(time, level)])
+
+
+def test_level_deck_holds_one_level_and_counts_over_tcount():
+    text = (vco.spice.ROOT / vco.TUNE_DECK).read_text()
+    deck = vco.level_deck(text, 1.2)
+    assert "Vtune tunesrc 0 1.2000\n" in deck
+    assert "PWL" not in deck.split("Vtune tunesrc", 1)[1].split("\n", 1)[0]
+    assert ".param tstop={tfirst}\n.csparam tcount={tcount}" in deck
+    assert "let tlast = tfirst - tcount" in deck
+    assert "from=$&tfirst" not in deck
+    assert deck.count("from=$&tlast to=$&tstop") == 8
+
+
+def test_level_deck_of_a_changed_deck_raises():
+    text = (vco.spice.ROOT / vco.TUNE_DECK).read_text()
+    with pytest.raises(vco.MeasureError):
+        vco.level_deck(text.replace("let tlast = tfirst + 4*tseg", "let tlast = tfirst"), 1.2)
+    with pytest.raises(vco.MeasureError):
+        vco.level_deck(text.replace("from=$&tfirst to=$&tstop", "from=0 to=$&tstop", 1), 1.2)
+    with pytest.raises(vco.MeasureError):
+        vco.level_deck(text, float("nan"))
+
+
+@pytest.mark.parametrize("freq", [1950.0, 2049.5])
+def test_level_frequency_of_a_known_tone(freq):
+    assert vco.level_frequency(level_rows(freq, 2.0), 2.0) == pytest.approx(freq, abs=0.05)
+
+
+def test_level_frequency_checks_the_level_and_the_record():
+    rows = level_rows(2000.0, 1.6)
+    with pytest.raises(vco.MeasureError):
+        vco.level_frequency(rows, 1.2)
+    with pytest.raises(vco.MeasureError):
+        vco.level_frequency(rows[: len(rows) // 2], 1.6)
+    with pytest.raises(vco.MeasureError):
+        vco.level_frequency(rows[:, :3], 1.6)
+    with pytest.raises(vco.MeasureError):
+        vco.level_frequency(level_rows(1000.0, 1.6), 1.6)
+
+
+def test_band_result_without_a_level_run_raises(tmp_path):
+    with pytest.raises(vco.MeasureError):
+        vco.band_result(tmp_path, 27.0, 8)
+
+
+def write_level_run(folder, freq_mhz, level, vce, vbc, swing):
+    folder.mkdir(parents=True)
+    np.savetxt(folder / vco.WAVE_FILE, level_rows(freq_mhz, level))
+    folder.joinpath("ngspice.log").write_text(
+        f"vco_current_ma = 3.9\nbuf_current_ma = 3.8\ntank_swing_v = {swing}\nbuf_swing_v = 0.55\n"
+        f"vce_peak_a_v = {vce}\nvce_peak_b_v = {vce - 0.01}\nvbc_peak_a_v = {vbc}\nvbc_peak_b_v = {vbc - 0.02}\n"
+        "Total analysis time (seconds) = 5.5\n")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_band_result_takes_the_curve_and_the_worst_level(tmp_path, reverse):
+    levels = list(vco.LEVELS)
+    freqs = [1950.0 + 30.0 * (level - 0.6) for level in levels]
+    vce = [1.50, 1.52, 1.58, 1.51, 1.50, 1.49]
+    vbc = [-0.2, -0.1, -0.15, -0.05, -0.3, -0.2]
+    if reverse:
+        vce, vbc = vce[::-1], vbc[::-1]
+    for k, level in enumerate(levels):
+        write_level_run(vco.level_folder(tmp_path, 27.0, 8, level), freqs[k], level, vce[k], vbc[k],
+                        0.6 - 0.01 * k)
+    found, freq, figures, seconds = vco.band_result(tmp_path, 27.0, 8)
+    assert np.allclose(found, levels)
+    assert np.allclose(freq, freqs, atol=0.05)
+    assert figures["vce_peak_a_v"] == pytest.approx(1.58)
+    assert figures["vbc_peak_a_v"] == pytest.approx(-0.05)
+    # currents and swing from the top level
+    assert figures["tank_swing_v"] == pytest.approx(0.55)
+    assert seconds == pytest.approx(33.0)

@@ -1,6 +1,7 @@
 """VCO tuning: frequency per tuning step, band figures, and the all-band sweep."""
 
 import json
+import math
 import re
 import resource
 import time
@@ -29,6 +30,13 @@ SEGMENT_S = 42e-9
 COUNT_S = 24e-9
 MIN_CYCLES = 40
 VTUNE_TOLERANCE = 0.03
+
+# One run a level, from the operating point: the oscillator's frequency is within 0.3 MHz of
+# its final value 6 ns after the kick, while a step in vtune leaves an 8 ns tail (the varactor
+# slices settle through their 60 k ladder), so the staircase needed 42 ns a level.
+LEVEL_START_S = 8e-9
+LEVEL_COUNT_S = 12e-9
+LEVEL_MIN_CYCLES = 20
 
 
 class MeasureError(ValueError):
@@ -246,16 +254,96 @@ def analysis_seconds(log):
     return float(found[-1])
 
 
+LEVEL_CHANGES = (
+    (r"^Vtune tunesrc 0 PWL\([^)]*\)[ \t]*$", "Vtune tunesrc 0 LEVEL", 1),
+    (r"^\.param tstop=\{tfirst\+5\*tseg\}[ \t]*$", ".param tstop={tfirst}\n.csparam tcount={tcount}", 1),
+    (r"^let tlast = tfirst \+ 4\*tseg[ \t]*$", "let tlast = tfirst - tcount", 1),
+    (r"from=\$&tfirst to=\$&tstop", "from=$&tlast to=$&tstop", 4),
+)
+
+
+def level_deck(text, level):
+    """The tuning deck held at one vtune level, counted over the last tcount before tfirst.
+
+    Every figure of the deck is then taken over the count alone.
+    """
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r}")
+    for pattern, replacement, want in LEVEL_CHANGES:
+        text, count = re.subn(pattern, lambda match: replacement.replace("LEVEL", f"{level:.4f}"), text,
+                              flags=re.M)
+        if count != want:
+            raise MeasureError(f"{TUNE_DECK}: '{pattern}' matched {count} times, not {want}")
+    return text
+
+
+def level_frequency(rows, level, start=LEVEL_START_S, count=LEVEL_COUNT_S):
+    """Frequency (MHz) of one level's run from its wrdata rows, with vtune checked at the level."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise MeasureError(f"tank table must have 4 columns, got shape {table.shape}")
+    time, tank, vtune = table[:, 0], table[:, 1], table[:, 3]
+    end = start + count
+    if time[-1] < end - 1e-12:
+        raise MeasureError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before {end * 1e9:.1f} ns")
+    freq = segment_frequencies(time, tank, [end], count, LEVEL_MIN_CYCLES)[0] / 1e6
+    held = float(np.mean(vtune[(time > end - count) & (time <= end)]))
+    if abs(held - level) > VTUNE_TOLERANCE:
+        raise MeasureError(f"vtune held {held:.3f} V, not the level {level} V")
+    return freq
+
+
+def write_level_decks(folder, levels=LEVELS):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (spice.ROOT / TUNE_DECK).read_text()
+    decks = {}
+    for level in levels:
+        path = folder / f"vco_level_{round(level * 1000)}.sp"
+        path.write_text(level_deck(text, level))
+        decks[level] = path
+    return decks
+
+
+def level_params(band):
+    return {"band": band, "tfirst": f"{(LEVEL_START_S + LEVEL_COUNT_S) * 1e9:g}n", "tseg": "0",
+            "tcount": f"{LEVEL_COUNT_S * 1e9:g}n"}
+
+
+def level_folder(folder, temp, band, level):
+    return run_folder(folder, temp, band) / f"v{round(level * 1000)}"
+
+
+def band_result(folder, temp, band, levels=LEVELS):
+    """One band's curve and figures at one temperature from its finished level runs.
+
+    Currents and swings come from the top level, where the tank swing is least; the pair's
+    peaks are the highest over the levels.
+    """
+    results = [finished_run(level_folder(folder, temp, band, level)) for level in levels]
+    freq = np.array([level_frequency(result.table(WAVE_FILE), level) for result, level in zip(results, levels)])
+    figures = dict(results[-1].figures)
+    for names in STRESS.values():
+        for name in names:
+            values = [result.figures.get(name) for result in results]
+            if any(value is None or not np.isfinite(value) for value in values):
+                raise MeasureError(f"band {band} at {temp:g} C: no finite {name} at every level")
+            figures[name] = max(values)
+    seconds = sum(analysis_seconds(result.log) for result in results)
+    return np.asarray(levels, dtype=float), freq, figures, seconds
+
+
 def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
-    """All bands at both temperature ends and the corner's own temperature."""
+    """All bands at both temperature ends and the corner's own temperature, one run a level."""
     folder = Path(folder)
     temps = run_temps(setup, temps)
-    params = {"tfirst": f"{FIRST_S * 1e9:g}n", "tseg": f"{SEGMENT_S * 1e9:g}n"}
+    decks = write_level_decks(folder / "decks")
     work = []
     for temp in temps:
         for band in bands:
-            work.append(((temp, band), dict(deck=TUNE_DECK, folder=run_folder(folder, temp, band),
-                                            setup=setup, params=dict(params, band=band), temp=temp)))
+            for level, deck in decks.items():
+                work.append(((temp, band, level), dict(deck=deck, folder=level_folder(folder, temp, band, level),
+                                                       setup=setup, params=level_params(band), temp=temp)))
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
     spice.run_many(work, workers=jobs)
@@ -266,15 +354,17 @@ def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
     return figures
 
 
-def band_run(setup, folder, band, temp):
+def band_run(setup, folder, band, temp, jobs=2):
     """One band at one temperature: its curve, the reach at each end of the window and the pair's stress."""
-    params = {"tfirst": f"{FIRST_S * 1e9:g}n", "tseg": f"{SEGMENT_S * 1e9:g}n", "band": band}
-    result = spice.run(TUNE_DECK, folder, setup, params, temp)
-    levels, freq = tuning_curve(result.table(WAVE_FILE))
+    decks = write_level_decks(Path(folder) / "decks")
+    spice.run_many([(level, dict(deck=deck, folder=level_folder(folder, temp, band, level), setup=setup,
+                                 params=level_params(band), temp=temp))
+                    for level, deck in decks.items()], workers=jobs)
+    levels, freq, result, seconds = band_result(folder, temp, band)
     below, above = end_margins(levels, freq)
-    stress = pair_stress({(temp, band): result.figures})
-    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "pre_current_ma",
-                                               "tank_swing_v", "buf_swing_v")}
+    stress = pair_stress({(temp, band): result})
+    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "tank_swing_v",
+                                               "buf_swing_v")}
     figures.update({
         "corner": setup.corner,
         "temp": temp,
@@ -286,7 +376,7 @@ def band_run(setup, folder, band, temp):
         "kvco_window_mhz_per_v": window_slopes(levels, freq).round(2).tolist(),
         "vce_peak_max_v": stress["vce_peak_max_v"],
         "vbc_peak_max_v": stress["vbc_peak_max_v"],
-        "analysis_s": analysis_seconds(result.log),
+        "analysis_s": seconds,
     })
     return figures
 
@@ -315,19 +405,16 @@ def finished_run(folder):
 def collect(setup, folder, bands=range(BANDS), temps=None):
     """Figures from the tuning runs of one corner, read from their folders."""
     temps = run_temps(setup, temps)
-    results = {(temp, band): finished_run(run_folder(folder, temp, band)) for temp in temps for band in bands}
-    curves, per_temp, seconds = {}, {}, []
+    results = {(temp, band): band_result(folder, temp, band) for temp in temps for band in bands}
+    curves, per_temp = {}, {}
     for temp in temps:
-        curves[temp] = {}
-        for band in bands:
-            result = results[(temp, band)]
-            curves[temp][band] = tuning_curve(result.table(WAVE_FILE))
-            seconds.append(analysis_seconds(result.log))
+        curves[temp] = {band: results[(temp, band)][:2] for band in bands}
         per_temp[temp] = band_figures(curves[temp])
+    seconds = [result[3] for result in results.values()]
     own = float(setup.temp)
-    own_results = [results[(own, band)] for band in bands]
+    own_results = [results[(own, band)][2] for band in bands]
     figures = combine(per_temp)
-    stress = pair_stress({key: result.figures for key, result in results.items()})
+    stress = pair_stress({key: result[2] for key, result in results.items()})
     figures.update({
         "vce_peak_max_v": stress["vce_peak_max_v"],
         "vce_peak_temp": stress["vce_peak_run"][0],
@@ -345,9 +432,9 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
         "levels": list(LEVELS),
         "vco_current_ma": max(r["vco_current_ma"] for r in own_results),
         "buf_current_ma": max(r["buf_current_ma"] for r in own_results),
-        "tank_swing_min_v": min(r["tank_swing_v"] for r in results.values()),
-        "buf_swing_min_v": min(r["buf_swing_v"] for r in results.values()),
-        "runs": len(results),
+        "tank_swing_min_v": min(r[2]["tank_swing_v"] for r in results.values()),
+        "buf_swing_min_v": min(r[2]["buf_swing_v"] for r in results.values()),
+        "runs": len(results) * len(LEVELS),
         "analysis_s_mean": float(np.mean(seconds)),
         "analysis_s_max": float(np.max(seconds)),
         "analysis_s_total": float(np.sum(seconds)),
@@ -472,10 +559,10 @@ def main(argv=None):
     if args.band is not None:
         if args.temp is None:
             parser.error("--band wants --temp")
-        figures = band_run(setup, args.out, args.band, args.temp)
+        figures = band_run(setup, args.out, args.band, args.temp, args.jobs)
         Path(args.out, "band.json").write_text(json.dumps(figures, indent=1))
         for name in ("reach_below_low_mhz", "reach_above_high_mhz", "vce_peak_max_v", "vbc_peak_max_v",
-                     "tank_swing_v", "vco_current_ma", "pre_current_ma", "analysis_s"):
+                     "tank_swing_v", "vco_current_ma", "analysis_s"):
             print(f"{name} = {figures[name]:.4g}")
         print("freq_mhz = " + " ".join(f"{value:.2f}" for value in figures["freq_mhz"]))
         return
