@@ -31,9 +31,9 @@ COUNT_S = 24e-9
 MIN_CYCLES = 40
 VTUNE_TOLERANCE = 0.03
 
-# One run a level, from the operating point: the oscillator's frequency is within 0.3 MHz of
-# its final value 6 ns after the kick, while a step in vtune leaves an 8 ns tail (the varactor
-# slices settle through their 60 k ladder), so the staircase needed 42 ns a level.
+# The sweep runs each level from its operating point, because the frequency settles within
+# 6 ns of the kick there, while after a 0.4 V step in vtune it still creeps up by 0.3 to 0.6 MHz
+# between 42 and 150 ns. The staircase and its timing stay for the loop and noise benches.
 LEVEL_START_S = 8e-9
 LEVEL_COUNT_S = 12e-9
 LEVEL_MIN_CYCLES = 20
@@ -317,8 +317,8 @@ def level_folder(folder, temp, band, level):
 def band_result(folder, temp, band, levels=LEVELS):
     """One band's curve and figures at one temperature from its finished level runs.
 
-    Currents and swings come from the top level, where the tank swing is least; the pair's
-    peaks are the highest over the levels.
+    Currents and swings come from the top level, as the staircase took them from its last
+    level; the pair's peaks are the highest over the levels.
     """
     results = [finished_run(level_folder(folder, temp, band, level)) for level in levels]
     freq = np.array([level_frequency(result.table(WAVE_FILE), level) for result, level in zip(results, levels)])

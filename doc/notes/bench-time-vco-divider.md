@@ -1,0 +1,89 @@
+# Bench time: the VCO sweep and the divider bench
+
+The blocks bench spent about 5900 s of CPU a corner in the last signoff run, and two benches
+took most of it: the VCO sweep (48 runs at tt, 4505 s of analysis time) and the divider bench
+(nine runs, 1946 s at tt). Both now run only as long as their figures need.
+
+## VCO sweep
+
+The staircase deck started the oscillator, held 0.6 V for 50 ns and then each of the other
+five levels for 42 ns, and counted the last 24 ns of every level. From the signoff run's own
+waveforms (all 112 runs) and four longer runs on this machine, we found:
+
+- After the kick the 4 ns counts stay within their own scatter (about 0.5 MHz) from 6 ns on,
+  and the tank swing is within 1 % of its final value at 8 ns.
+- After each 0.4 V step the frequency creeps up for much longer. Over the 42 ns segments of the
+  signoff run, the mean of 4 ns counts rose by 0.5 to 1.6 MHz between 10 and 20 ns after the
+  step. A staircase held 150 ns a level (tt, -40 C, band 0) still rose 0.3 to 0.6 MHz past
+  42 ns at four of its five stepped levels. Taking the filter's 5 k down to 1 k did not shorten
+  the tail, so it lies inside the core. We have not traced it further; the varactor slices
+  take their bias through a 60 k ladder, which would be slow enough.
+- At 2.4 V the frequency jumped up by about 2 MHz, with the tank swing about 1 % lower after
+  the jump, 24 to 56 ns into the level in three runs (tt, 27 C, band 8: two staircases and one
+  run held at 2.4 V from its operating point).
+
+So the sweep now runs each level on its own from the operating point: 8 ns for the start and a
+12 ns count (at least 20 cycles), 20 ns a level and 120 ns a band against 260 ns. The
+measurement writes one deck a level from bench/vco_tune.sp (model/convclock/measure/vco.py,
+level_deck), holding vtune at the level and taking every figure of the deck over the count.
+Currents and swings come from the 2.4 V run, and the pair's peaks are the highest of the six.
+The staircase deck and its timing are unchanged for the loop, noise and crossings benches.
+
+The full sweep at tt (run sweep_tt, 288 runs, two at a time on a quiet machine) took
+1733 s of CPU, 30 to 38 s a band, where a staircase run took about 63 s a band on the same
+machine (55 s for a 226 ns staircase, tt, 27 C, band 8).
+
+The level runs do not reproduce the staircase to 0.2 MHz, and no shorter timing can, because
+the staircase's own counts wander by about 1 MHz at a fixed vtune. At 0.6 V, where neither
+deck steps, the level runs and the staircase of the signoff run differ by -1.2 to +0.9 MHz
+(mean +0.06 MHz over the 48 bands at tt). Within the staircase runs of the signoff run (112
+runs, three corners) a count over 8 to 20 ns differs from the deck's own count over 26 to
+50 ns by up to 1.6 MHz. At the stepped levels the level runs lie 0.4 to 0.8 MHz higher on
+average (-1.3 to +2.5 MHz), which is mostly the tail the staircase leaves. The 150 ns
+staircase still ended 0.1 to 0.9 MHz below the level runs of its band. The figures at tt move as follows (schematic for the bench rows,
+model on the fitted curves with everything else from the signoff run's fitted.json):
+
+| figure, tt | staircase (signoff run) | level runs (sweep_tt) |
+|---|---|---|
+| range margin, both temperature ends (MHz) | 111.0 | 111.8 |
+| band overlap (steps) | 0.932 | 0.920 |
+| Kvco of single window steps (MHz/V) | 13.4 to 35.6 | 14.1 to 36.2 |
+| pair's peak Vce (V) | 1.583 | 1.581 |
+| pair's peak Vbc (V) | 0.005 | 0.010 |
+| core and buffer current (mA) | 3.88, 3.87 | 3.91, 3.88 |
+| phase margin, worst band and step (deg, model) | 57.3 | 56.7 |
+| loop bandwidth, word 20.0 (MHz, model) | 1.36 | 1.44 |
+| Kvco at the window centre of band 6, the word's band (MHz/V) | 27.5 | 28.9 |
+| drift, cold start and one-sided margin (model) | unchanged | unchanged |
+
+The bandwidth follows the centre Kvco of one band, so a 0.5 MHz wander at 1.2 or 2.0 V moves
+it by about 2 %. Eight single bands checked against the staircase (tt at -40 and 125 C,
+bands 0, 8 and 15, and ss at -40 C, bands 0 and 15) gave the same picture: -0.1 to +0.2 MHz
+apart at 0.6 V but for two bands at 125 C (+0.9 and -0.5 MHz), and -0.2 to +1.4 MHz at the
+stepped levels.
+
+## Divider bench
+
+The bench ran once a modulus, each run with a 2 ns supply ramp, a start-up period, two spare
+periods and four counted ones, 575 ns of transient in all for N = 16 to 24. In every run of the
+signoff run every period after the first counted right, and the delay was steady to 10 ps from
+the second edge on.
+
+bench/divider.sp now takes its modulus bits from a generated moduli.spice, and one run steps
+through N = 16 to 24, two periods each, 175 ns at 2.3 GHz. A change is written through the
+shifters' 1 k in the middle of the period before the one it sets (the register loads at each
+div edge), and the analysis fails if a change lands less than 0.1 ns after the start or 0.3 ns
+before the end of that period. The run length is counted in input cycles: the start period
+(N + 4 cycles), two periods a modulus, half a period and four cycles more.
+
+| figure (schematic) | nine runs, tt (signoff run) | stepped run, tt | nine runs, ss (signoff run) | stepped run, ss |
+|---|---|---|---|---|
+| counts exact, N = 16 to 24 | 1 | 1 | 1 | 1 |
+| delay, mean over moduli (ps) | 996.6 | 999.0 | 1245.3 | 1244.7 |
+| current, largest (mA) | 4.03 | 4.03 | 4.03 | 4.04 |
+| CPU (s) | 1946 | 441 | 2126 | 475 |
+
+The signoff run's CPU times were taken with the machine fully loaded. On a quiet machine the
+old deck took 207.5 s at N = 20 against 216.4 s there, so the nine runs come to about 1870 s
+at tt. In the stepped runs every change landed at least 3.1 ns from either end of its period,
+and the last counted edge came 6.5 ns before the stop.
