@@ -89,8 +89,9 @@ before the end of that period. The run length is counted in input cycles: the st
 
 The nine runs are the signoff run's, with the machine fully loaded; the stepped runs ran on
 this machine next to at most one other bench (the ff run next to the ss sweep).
-On the same footing the old deck took 207.5 s at N = 20 against 216.4 s in the signoff run, so the nine runs come to about 1870 s
-at tt. In the stepped runs every change landed at least 3.1 ns from either end of its period,
-and the last counted edge came 6.5 ns before the stop. The loop bench's single run (N = 20 at
-2.0 GHz, tt) gave 995.8 ps in 120 s, and the write-window check (div_pchange.sp, tt) still
-counted 16, 23, 24, 17, 17 with its static run on the new deck.
+On the same footing the old deck took 207.5 s at N = 20 against 216.4 s in the signoff run,
+so the nine runs come to about 1870 s at tt. In the stepped runs every change landed at least
+3.1 ns from either end of its period, and the last counted edge came 6.5 ns before the stop.
+The loop bench's single run (N = 20 at 2.0 GHz, tt) gave 995.8 ps in 120 s, and the
+write-window check (div_pchange.sp, tt) still counted 16, 23, 24, 17, 17 with its static run
+on the new deck.
