@@ -18,6 +18,8 @@ waveforms (all 112 runs) and four longer runs on this machine, we found:
   42 ns at four of its five stepped levels. Taking the filter's 5 k down to 1 k did not shorten
   the tail, so it lies inside the core. We have not traced it further; the varactor slices
   take their bias through a 60 k ladder, which would be slow enough.
+- The slow corner behaves the same way. At ss, -40 C, band 15 the counts were settled 6 ns
+  after the kick, and 2 ns after the step to 2.0 V they stood 1.8 MHz short, 0.2 MHz at 16 ns.
 - At 2.4 V the frequency jumped up by about 2 MHz, with the tank swing about 1 % lower after
   the jump, 24 to 56 ns into the level in three runs (tt, 27 C, band 8: two staircases and one
   run held at 2.4 V from its operating point).
