@@ -13,8 +13,9 @@ COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
 MODULI_FILE = "moduli.spice"
 MODULI = range(16, 25)
 PERIODS = 2
-# first div edge after the supply ramp, and the extra cycles of the period it starts (N0 + 4 at
-# every corner at 2.3 GHz); a wrong guess only moves the changes inside their periods
+# The first div edge comes about 3 ns into the run, and the period it starts counts N0 + 4 at
+# every corner at 2.3 GHz. A wrong guess only moves the changes inside their periods, which
+# the analysis checks.
 SETTLE = 3e-9
 FIRST_EXTRA = 4
 SPARE_CYCLES = 4
@@ -120,15 +121,18 @@ def step_plan(moduli, fin, periods=PERIODS):
     return {"fin": fin, "first": sequence[0], "sequence": sequence, "writes": writes, "stop": stop}
 
 
+def bit_level(modulus, bit):
+    return f"{{vdd*{((modulus - 16) >> bit) & 1}}}"
+
+
 def bit_sources(plan, edge=50e-12):
     """PWL sources for the four modulus bits of a plan, in the 3.3 V domain."""
     lines = ["* modulus bits as the modulator's shifters drive them"]
     for bit in range(4):
-        level = lambda modulus: f"{{vdd*{((modulus - 16) >> bit) & 1}}}"
-        points = [f"0 {level(plan['first'])}"]
+        points = [f"0 {bit_level(plan['first'], bit)}"]
         previous = plan["first"]
         for time, modulus, _ in plan["writes"]:
-            points.append(f"{time:.6g} {level(previous)} {time + edge:.6g} {level(modulus)}")
+            points.append(f"{time:.6g} {bit_level(previous, bit)} {time + edge:.6g} {bit_level(modulus, bit)}")
             previous = modulus
         lines.append(f"vp{bit} p{bit}s 0 pwl(" + " ".join(points) + ")")
     return "\n".join(lines) + "\n"
