@@ -8,7 +8,7 @@ took most of it: the VCO sweep (48 runs at tt, 4505 s of analysis time) and the 
 
 The staircase deck started the oscillator, held 0.6 V for 50 ns and then each of the other five
 levels for 42 ns, and counted the last 24 ns of every level. From the signoff run's own
-waveforms (all 112 runs) and four longer runs on this machine, we found:
+waveforms (all 112 runs) and six longer runs on this machine, we found:
 
 - After the kick the 4 ns counts stay within their own scatter (about 0.5 MHz) from 6 ns on,
   and the tank swing is within 1 % of its final value at 8 ns.
