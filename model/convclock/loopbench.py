@@ -119,18 +119,18 @@ def band_bits(band):
 
 
 def tune_bands(setup, folder, jobs, bands):
-    """Tuning curves (MHz at vco_measure.LEVELS) of the given bands at the corner's temperature."""
-    params = {"tfirst": f"{vco_measure.FIRST_S * 1e9:g}n",
-              "tseg": f"{vco_measure.SEGMENT_S * 1e9:g}n"}
+    """Tuning curves (MHz at vco_measure.LEVELS) of the given bands at the corner's temperature,
+    one run a level from its operating point as the blocks bench takes them."""
     temp = float(setup.temp)
-    work = [(band, dict(deck=vco_measure.TUNE_DECK, setup=setup, temp=temp,
-                        folder=vco_measure.run_folder(folder, temp, band),
-                        params=dict(params, band=band)))
-            for band in bands]
-    results = spice.run_many(work, workers=jobs)
+    decks = vco_measure.write_level_decks(Path(folder) / "decks")
+    work = [((band, level), dict(deck=deck, setup=setup, temp=temp,
+                                 folder=vco_measure.level_folder(folder, temp, band, level),
+                                 params=vco_measure.level_params(band)))
+            for band in bands for level, deck in decks.items()]
+    spice.run_many(work, workers=jobs)
     curves = {}
-    for band, result in results.items():
-        _, freq = vco_measure.tuning_curve(result.table(vco_measure.WAVE_FILE))
+    for band in bands:
+        _, freq, _, _ = vco_measure.band_result(folder, temp, band)
         curves[band] = freq.tolist()
     return curves
 

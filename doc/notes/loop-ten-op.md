@@ -1,13 +1,30 @@
-# Ten cycles: no start in lock yet
+# Ten cycles: starting in lock
 
-The ten reference cycles on transistors alone (bench/loop_full.sp) still start from power-up
-at 10 ps steps and close the loop at 0.45 us (doc/notes/loop-start.md). This note gives the
-cause of the wrong sign at ss and ff, and the ways of starting in lock that we tried and that
-did not work.
+The ten reference cycles on transistors alone (bench/loop_full.sp) start in lock. The whole
+loop still has no operating point in ngspice, so the run starts from power-up at 10 ps steps,
+but three things in the bench's stimulus make that start short and put the loop at its
+locked phase when the reference begins.
 
-## Why the sign is wrong at ss and ff
+| part | what it does | from |
+|---|---|---|
+| bias clamps | vbp, vbn and vg of the bias cell, ib_cp and the pump's pu are pulled through 100 ohm to their settled values, scaled with the supply as it ramps, and let go at 30 ns | bench/loop_warm.sp at the same corner: the detector alone, pump output held at the locked vtune, 1.2 us at up to 0.3 ns steps, about 20 s of CPU |
+| hold | cpout is held at the locked vtune through 10 ohm until 6 ns after the captured divider edge, so the filter stays where the `.ic` put it while the divider runs against a held reference | the fit's vtune_lock |
+| captured reference | the first rising divider edge after 80 ns fixes the reference's phase. A 2 ns flush pulse 2 ns later clears the dn that the divider's earlier edges latched, and the regular edges follow at one period less the bleed offset after the captured edge | the pump bench's offset_ns |
 
-Two things happen before the loop closes at 0.45 us. The divider starts by itself once the
+The reference then steps twice: its fourth regular edge comes 2.4 ns early (the divider is
+late, so vtune must rise and the VCO period shrink), and its eleventh 4.8 ns late (the
+divider is early, so both turn round). `sign_check` in model/convclock/measure/loop.py judges
+each step against the offset over the six cycles after it, and sign_ok needs both. The
+reference is a B source of tanh edges (15 ps) behind the bench's 50 ohm, so it stays an
+independent 100 MHz clock once placed.
+
+Without the clamps the bias takes 0.4 to 0.9 us to settle (vbp within 5 mV by 0.89 us at ss),
+and the old run judged its cycles while vbp was still 20 mV (tt) to 100 mV (ss) away from
+its end. That start also gave power figures 3 to 10 mW too low.
+
+## Why the old start gave the wrong sign
+
+The old run held the reference low until 0.45 us, and two things happened before then. The divider starts by itself once the
 bias is up, while the reference is still held low, so its first edge latches dn high until
 the first reference edge. And the pump's up side comes up well after its bleed and down side.
 
@@ -109,18 +126,6 @@ We split the detector and ran `op` on each part at tt:
 Held idle by `.ic` instead of `.nodeset`, the detector with bias, shifters and pump does
 converge (bench/pump_lock.sp). The whole loop does not.
 
-## Where this leaves the run
+## Results
 
-The run and its sign check are unchanged: `sign_check` in model/convclock/measure/loop.py
-judges the correction against the bleed offset from the pump bench over six cycles after the
-first judged edge. Two changes would let the ten cycles start in lock at every corner:
-
-- the pump's up side must come up with its down side, after power-up and after a gate
-  release; pu settles at 0.63 us at ss, 0.45 us at tt and 0.33 us at ff after power-up, and
-  100 to 180 ns after a gate release
-- the ten cycles must start once it has, and no divider edge may meet a held reference
-  before that, so the pump must stay gated (and then lags as above) or the reference must
-  run from the divider's start
-
-Starting the present run later costs about 6 s of CPU a nanosecond at ss (57250 time points
-in 0.57 us took 3540 s), so closing the loop at 0.7 us would add about 1500 s there.
+RESULTS_TABLE
