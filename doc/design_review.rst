@@ -8,7 +8,8 @@ design review (F1 to F11), and the second-cut VCO and filter plan that answers F
 one reviewer with no part in it before its circuit work (V1 and V2, worked with the loop
 model and small-signal runs of one bank unit at tt, ss and ff). Cases L1 and N1 were found
 while building the logic and the noise estimate, T1 while planting the faults, C1 and C2 in
-the crossing runs, and P1 and D1 while starting the loop and building the cold start. Each fault below has a test or run in the project,
+the crossing runs, P1, P2 and D1 while starting the loop and building the cold start, and
+B1 while shortening the benches. Each fault below has a test or run in the project,
 or a row in ``signoff/pending`` until that part is built.
 
 Severity is high where the fault stops the loop from locking or breaks a binding row,
@@ -165,13 +166,16 @@ a bench setting and touches no row.
        a falling vtune, which the check called wrong. The run also started 0.45 us after
        power-up with vtune still sagging.
      - high
-     - The sign check judges the correction against the pump bench's offset. A start from an
-       operating point was tried and did not converge, so the ten cycles still start from
-       power-up.
-     - Row transistor_sign at every corner, met at tt and not at ss and ff (pending, with
-       three attempts and the two causes found: the bench's divider runs while the reference
-       is held low, and the pump's up side lags, case P1); tests/test_loop_measure.py covers
-       the sign check, the review's case included.
+     - The sign check judges the correction against the pump bench's offset. The whole loop
+       has no operating point in ngspice, so the run starts in lock another way: the bias
+       lines are clamped to values from a short warm-up deck at the corner until 30 ns,
+       cpout is held at the locked vtune, and the reference is placed on the loop's own
+       divider edge at the offset, then steps 2.4 ns early and 4.8 ns late. The run takes
+       about 1900 s of CPU against 3400 to 4100 s.
+     - Row transistor_sign at every corner, with both steps judged
+       (doc/notes/loop-ten-op.md); tests/test_loop_measure.py covers the sign check, the
+       review's case included, and tests/test_loopbench.py the stepped reference and a
+       reference that never starts.
    * - F4
      - The settling run's 8-cycle mean carried the modulator's divider phase while the model
        ran without the modulator, so settling compared 2.66 us with 0.95 us.
@@ -179,7 +183,11 @@ a bench setting and touches no row.
      - The model is driven with the run's own modulus sequence, and one function gives
        settling and peak for both, the peak with its sign.
      - Rows model_settling and model_peak at every corner; tests/test_loopbench.py drives the
-       model with a held word, a bumped word and the modulator's own sequence.
+       model with a held word, a bumped word and the modulator's own sequence. The 10 % band
+       of the old 1 ns step (0.1 ns) lay inside the 8-cycle mean of the modulator's phase,
+       which swings about 0.12 ns, so run and model left it on the same cycle and both gave
+       2.66 us at every corner. The step is now 2.5 ns, and the loop settles in about 0.4 us
+       (doc/notes/loop-settle-band.md).
    * - F5
      - No test reached the code behind count_ok, sign_ok, power_mw, locked, settling, peak,
        phase_margin, loop_bw or one_sided_margin. A swapped supply-current sign gave a
@@ -248,7 +256,9 @@ a bench setting and touches no row.
        make command.
      - .ci/run prints the pending list and the wall time on every exit. The README's least
        up pulse beyond the down pulse is computed by the loop bench from the settling run.
-       Each plot names its make command. CI time is listed in pending as ci-time.
+       Each plot names its make command. The ten cycles start in lock (F3), the settling run
+       is 2.7 us long instead of 4.8 us, the VCO sweep counts each level in a run of its own,
+       and the divider bench steps through every modulus in one run.
    * - V1
      - Review of the second-cut VCO plan. A slew current of 0.1 uA into 4 pF follows 1/R of
        rppd and the capacitor follows cap_cmim, and the unit's turn-on region moves, so the
@@ -311,9 +321,29 @@ a bench setting and touches no row.
        8 pF on pu back down and the up current reaches 90 % only 98 to 178 ns later, while
        the down side and the bleed act at once. The same lag follows power-up.
      - high
-     - Gate the up switch and keep the up reference running (not built).
-     - Pending pump-up-release; a bias, shifter and pump deck with a gate release at tt, ss
-       and ff (doc/notes/loop-ten-op.md).
+     - The up switch's driver and its dummy's are NANDs with gateb, xp8 is gone and xn13 is
+       tied on, so the up reference runs while gated and the mirror ratio holds.
+     - bench/pump_gate.sp at ss, tt and ff, outside CI: the up current is at 90 % 1.18,
+       0.84 and 0.63 ns after a release, against 178.5, 130.6 and 97.0 ns before. The pump
+       bench at tt keeps its currents and offset, and one_sided_mismatch at tt keeps 793 ps
+       (doc/notes/pump-up-release.md). The lag after power-up is taken out of the loop
+       runs by their bias clamps.
+   * - P2
+     - After a gate release the down current reaches 76 to 83 % within 2 ns, but 90 % only
+       21 to 28 ns later, because xn8's gate charge kicks ib, which carries only its 4 pF.
+     - medium
+     - Open.
+     - Pending pump-down-release; bench/pump_gate.sp at ss, tt and ff.
+   * - B1
+     - At a fixed vtune the tuning bench's count wanders by about 1 MHz between 8 and 50 ns,
+       a vtune step leaves a tail of 0.3 to 0.6 MHz past 42 ns, and at 2.4 V the frequency
+       jumps by about 2 MHz. No re-timing of the bench reproduces the old staircase to
+       0.2 MHz.
+     - low
+     - The blocks bench and the loop's fit count each level in a run of its own from the
+       operating point (8 ns start, 12 ns count). The cause in the core is not traced.
+     - Pending vco-tune-wander; doc/notes/bench-time-vco-divider.md compares the level runs
+       with the staircase at tt and ss.
    * - D1
      - The lock detector sets its flag about 1 us after the loop closes in the model, while
        the phase is still settling inside the window.

@@ -6,7 +6,7 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 
 | deck | what it simulates | figures |
 |---|---|---|
-| vco_tune.sp | one band's tuning curve, vtune stepped over 0.6 to 2.4 V, tank loaded by the buffer | frequency per level, currents, swing, the pair's peak Vce and Vbc |
+| vco_tune.sp | one band's tuning curve, vtune stepped over 0.6 to 2.4 V, tank loaded by the buffer; the blocks bench and the loop's fit run it one level a run from the operating point | frequency per level, currents, swing, the pair's peak Vce and Vbc |
 | vco_cin.sp | the VCO's input capacitance at vtune | Cvco at 0.8 to 2.4 V |
 | vco_slew.sp | a slewed bank step through the 0111 to 1000 carry | frequency against time |
 | vco_isf.sp | small charge kicks across the tank at spread phases | phase shift per kick, for the impulse sensitivity |
@@ -14,6 +14,7 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | pump.sp | pump currents over the output range, driven through the level shifters | Icp up and down, bleed, Icp R1, offset |
 | pump_charge.sp | net charge a cycle against up width in 50 ps steps, driven by the detector | lock range, deviation from a line, the bend |
 | pump_lock.sp | the pump in lock around its zero-charge phase, one mismatch sample a run | one-sided margin over the modulator's swing |
+| pump_gate.sp | bias, shifters and pump, gate released with up and then dn asserted | the up and down currents after each release, read for their 10 % and 90 % times |
 | pump_preset.sp | the preset switch into the loop filter with the pump gated | settling to vmid |
 | pump_noise.sp | .noise of bias, shifters, pump and filter at the pump's lock states | noise currents by device group |
 | pump_ripple.sp | the offset's up pulse every period against the bleed, into the filter and Cvco | vtune ripple at 100 MHz |
@@ -22,7 +23,7 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | lockwin.sp | the lock window cell behind the detector, up-minus-down width swept | window_lo_ns, window_hi_ns, power |
 | lf_elements.sp | each element of the loop filter alone at the corner | conductance and capacitance per element |
 | lf_ac.sp | .ac of the whole loop filter | vtune over pump current, 10 kHz to 100 MHz |
-| divider.sp | the multi-modulus divider at the VCO's top frequency, N = 16 to 24 | count per modulus, delay, current |
+| divider.sp | the multi-modulus divider at the VCO's top frequency, stepped through N = 16 to 24 in one run, two periods each, bits from a generated moduli.spice | count per modulus, delay, current |
 | div_cells.sp | the divider's cells on separate supplies | current of each cell |
 | div_pchange.sp | the modulus changed near the div edges | the window in which p may change |
 | lvshift.sp | the 1.2 to 3.3 V level shifter | delay |
@@ -30,8 +31,9 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | wincmp.sp | the window comparators on a slow vtune ramp | thresholds and hysteresis |
 | searchcnt.sp | the search counter on bursts of known length | count, clear |
 | mash_cosim.sp | mash111 in d_cosim on a 100 MHz clk_div | mean modulus over 200 cycles |
-| loop_settle.sp | the closed loop with a fitted oscillator and divider and a 1 ns reference step | lock, settling, peak, pulse widths |
-| loop_full.sp | the closed loop on transistors alone for ten reference cycles | count, correction sign, power |
+| loop_warm.sp | the detector alone from power-up, pump output held at the locked vtune | settled bias lines and the pump's pu, which the loop runs clamp to until 30 ns |
+| loop_settle.sp | the closed loop with a fitted oscillator and divider and a 2.5 ns reference step | lock, settling, peak, pulse widths |
+| loop_full.sp | the closed loop on transistors alone, started in lock on its own divider edge, 18 reference cycles with a step each way | count, correction sign, power |
 
 models/ holds the modulator as the settling run clocks it, from the digital edge of the fitted
 oscillator and divider.

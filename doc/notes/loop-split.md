@@ -10,8 +10,8 @@ So the loop bench makes two runs at each corner, and each figure names its run:
 
 | run | what is behavioural | length | gives |
 |---|---|---|---|
-| settling run, bench/loop_settle.sp | the VCO and the divider, fitted to their benches at the corner | 4.8 us | locked, settling time and peak after a 1 ns reference step, the up and down pulse widths, the model comparison |
-| ten cycles, bench/loop_full.sp | nothing (the modulator is its RTL in d_cosim) | bias start plus 12 reference cycles | count_ok, sign_ok, power_mw |
+| settling run, bench/loop_settle.sp | the VCO and the divider, fitted to their benches at the corner | 2.7 us | locked, settling time and peak after a 2.5 ns reference step, the up and down pulse widths, the model comparison |
+| ten cycles, bench/loop_full.sp | nothing (the modulator is its RTL in d_cosim) | 80 ns of start, then 18 reference cycles with a step each way | count_ok, sign_ok, power_mw |
 
 The settling run keeps every other block on transistors: bias, level shifters, PFD, pump
 with its bleed, filter, window comparators and the down shifter of the divider output. The
@@ -22,11 +22,14 @@ from bench/divider.sp at N = 20, and the VCO's vtune capacitance from bench/vco_
 The fit tunes only the band whose curve meets the target nearest the window centre and the
 bands on either side of it, which gives the same band as a sweep of all sixteen. It starts at
 band 8 and jumps to the band that a line through the tuned centre frequencies points at. That
-took three runs at tt (band 8) and six at ss (band 4) instead of sixteen.
+took three bands at tt (band 8) and six at ss (band 4) instead of sixteen.
 
-The ten-cycle run starts from power-up with the filter at the locked tuning voltage from the
-fit, because the whole loop has no operating point in ngspice yet (doc/notes/loop-ten-op.md).
-The divider comes up wherever power-up leaves it, so the run starts with a phase error
-rather than exactly in lock. The sign check reads that error against the bleed offset from
-the pump bench. A divider later than its offset needs vtune to rise and the VCO period to
-shrink, and the reverse, over the six cycles after the first judged edge.
+Both runs start from power-up, because the whole loop has no operating point in ngspice, but
+neither waits for the bias any more. A short deck of the detector alone (bench/loop_warm.sp,
+about 20 s of CPU) gives the settled bias lines and the pump's pu at the corner, and both runs
+clamp those nodes to them until 30 ns. The settling run closes its loop at 0.15 us. The ten
+cycles hold cpout at the locked tuning voltage and place the reference on the loop's own
+divider edge at the bleed offset, then step it each way (doc/notes/loop-ten-op.md).
+
+The fit tunes its bands one vtune level a run from the operating point, as the blocks bench
+does (doc/notes/bench-time-vco-divider.md).

@@ -22,13 +22,38 @@ Without the clamps the bias takes 0.4 to 0.9 us to settle (vbp within 5 mV by 0.
 and the old run judged its cycles while vbp was still 20 mV (tt) to 100 mV (ss) away from
 its end. That start also gave power figures 3 to 10 mW too low.
 
+## Results
+
+The runs below were made outside CI with the fit and pump figures of the last signoff run
+before this change, one corner at a time (schematic, all transistors; before the up switch was
+gated at its driver, which the run does not use).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| every divider period holds its modulus | 1 | 1 | 1 |
+| first step: deviation (ns), vtune over six cycles (mV), VCO period (fs) | +1.94, +479, -2179 | +1.93, +426, -1310 | +1.90, +496, -1648 |
+| second step: deviation (ns), vtune (mV), VCO period (fs) | -3.55, -973, +5250 | -3.47, -852, +3620 | -3.62, -1081, +6233 |
+| sign_ok | 1 | 1 | 1 |
+| phase error at the first regular edge (ns, offset 1.59) | 1.20 | 1.20 | 1.18 |
+| power from both supplies (mW) | 42.3 | 45.9 | 43.4 |
+| time points, analysis CPU (s) | 27783, 1922 | 27730, 1855 | 28279, 1990 |
+| the old start: CPU (s) | 3762 | 3379 | 4094 |
+
+The vtune moves are large because the proportional path gives Icp R1 times the phase change
+over the period, about 4 V x 2.4 ns / 10 ns, before the later sections of the filter smooth it.
+The run is about half as long as before (276 ns against 570 ns) at the same 10 ps steps.
+
+The old power figures (39.1, 36.0 and 42.1 mW) were read while the bias was still settling, so
+they were low. The up side's lag after a gate release is gone as well, since the up switch is
+gated at its driver (doc/notes/pump-up-release.md), but the ten cycles do not gate the pump.
+
 ## Why the old start gave the wrong sign
 
-The old run held the reference low until 0.45 us, and two things happened before then. The divider starts by itself once the
-bias is up, while the reference is still held low, so its first edge latches dn high until
-the first reference edge. And the pump's up side comes up well after its bleed and down side.
+The old run held the reference low until 0.45 us, and two things happened before then. The
+divider starts by itself once the bias is up, while the reference is still held low, so its
+first edge latches dn high until the first reference edge. And the pump's up side comes up well after its bleed and down side.
 
-In the last CI run at ff the divider's first edge came at 297 ns, so dn was high for 150 ns
+In the signoff run at ff the divider's first edge came at 297 ns, so dn was high for 150 ns
 and vtune fell from 1.33 V to 0.05 V before the loop closed. The VCO then sat at the bottom of
 its tuning curve (its period stayed at 512.8 ps over the ten cycles) and the divider 4.07 ns
 ahead of its offset, and vtune crept up 42 mV instead of falling. At ss dn was high from 385
@@ -125,7 +150,3 @@ We split the detector and ran `op` on each part at tt:
 
 Held idle by `.ic` instead of `.nodeset`, the detector with bias, shifters and pump does
 converge (bench/pump_lock.sp). The whole loop does not.
-
-## Results
-
-RESULTS_TABLE

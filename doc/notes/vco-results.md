@@ -40,12 +40,15 @@ with its own base bias and a tail mirrored from its ib.
 
 bench/vco_tune.sp runs one band at one temperature. The bits come through 1 k from 3.3 V
 levels, ib from a current source through 1 k, and vvar from a 0.894 vdd source through 1 k.
-vtune steps through 0.6, 0.8, 1.2, 1.6, 2.0 and 2.4 V through 5 k, each level held 42 ns
-(50 ns for the first, which includes the start-up kick). The tank drives the buffer, 40 fF a
-side stands for the prescaler input, and each buffer output has 170 fF (ADC clock input and
-wire load). The step is 10 ps with trap. model/convclock/measure/vco.py counts rising zero
-crossings of the differential tank voltage over the last 24 ns of each level (at least 40
-cycles) and checks that vtune holds its level there. `python3 -m convclock.measure.vco
+As written, the deck steps vtune through 0.6, 0.8, 1.2, 1.6, 2.0 and 2.4 V through 5 k, each
+level held 42 ns (50 ns for the first, which includes the start-up kick); the noise and
+crossing benches run it that way. The blocks bench and the loop's fit run it one level a run
+instead, from the operating point, with an 8 ns start and a 12 ns count, because the
+frequency creeps for well over 42 ns after a step (doc/notes/bench-time-vco-divider.md). The
+tank drives the buffer, 40 fF a side stands for the prescaler input, and each buffer output
+has 170 fF (ADC clock input and wire load). The step is 10 ps with trap.
+model/convclock/measure/vco.py counts rising zero crossings of the differential tank voltage
+over the count and checks that vtune holds its level there. `python3 -m convclock.measure.vco
 --corner C --out FOLDER` runs all 16 bands at -40 °C, 125 °C and the corner's own
 temperature, two at a time.
 
