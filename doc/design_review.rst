@@ -258,7 +258,9 @@ a bench setting and touches no row.
        up pulse beyond the down pulse is computed by the loop bench from the settling run.
        Each plot names its make command. The ten cycles start in lock (F3), the settling run
        is 2.7 us long instead of 4.8 us, the VCO sweep counts each level in a run of its own,
-       and the divider bench steps through every modulus in one run.
+       and the divider bench steps through every modulus in one run. The last CI took 3660 s
+       on 8 cores, within 75 minutes and above the specification's aim of 30 (pending
+       ci-time).
    * - V1
      - Review of the second-cut VCO plan. A slew current of 0.1 uA into 4 pF follows 1/R of
        rppd and the capacitor follows cap_cmim, and the unit's turn-on region moves, so the

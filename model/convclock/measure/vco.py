@@ -573,7 +573,7 @@ def main(argv=None):
     record.write_text(json.dumps(figures, indent=1, default=str))
     if args.plot:
         title = (f"VCO tuning, schematic, corner {args.corner} at {setup.temp:g} C, "
-                 f"make tuning CORNER={args.corner}, run {args.out}")
+                 f"make tuning CORNER={args.corner}\nrun {args.out}")
         plot_tuning(figures, args.plot, float(setup.temp), title)
     for name in ("vco_range_margin_mhz", "range_margin_low_mhz", "range_margin_high_mhz", "band_overlap_steps", "kvco_window_min", "kvco_window_max",
                  "vce_peak_max_v", "vbc_peak_max_v", "vco_current_ma", "buf_current_ma", "analysis_s_total"):

@@ -13,7 +13,7 @@ make test
 ```
 
 The first command installs the Python packages, compiles the modulator for ngspice and runs
-the closed loop at the typical corner (about an hour on a machine with 8 cores). The second
+the closed loop at the typical corner (about 40 minutes on a machine with 8 cores). The second
 runs the unit tests of the measurements, the model, the modulator and the logic. Both need
 PDK_ROOT set to the folder that holds ihp-sg13g2 (/opt/pdk on our machines).
 
@@ -47,27 +47,27 @@ met stand in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| VCO range margin, both temperature ends (MHz) | 111 | 22.9 | 35.9 | >= 0 | schematic |
-| Band overlap, both temperature ends (step) | 0.932 | 0.789 | 1.12 | >= 0.5 | schematic |
+| VCO range margin, both temperature ends (MHz) | 112 | 23.3 | 35.6 | >= 0 | schematic |
+| Band overlap, both temperature ends (step) | 0.920 | 0.841 | 1.12 | >= 0.5 | schematic |
 | VCO pair's peak Vce over the sweep (V) | 1.58 | 1.58 | 1.59 | 1.5 (design) | schematic |
-| Phase margin, worst band and window step (deg) | 57.3 | 56.1 | 58.3 | >= 50 | model |
-| Loop bandwidth, word 20.0 (MHz) | 1.36 | 1.35 | 1.30 | 1.275 to 1.725 (tt) | model |
+| Phase margin, worst band and window step (deg) | 56.7 | 55.1 | 57.8 | >= 50 | model |
+| Loop bandwidth, word 20.0 (MHz) | 1.44 | 1.32 | 1.25 | 1.275 to 1.725 (tt) | model |
 | One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model |
-| One-sided margin, 20 mismatch samples, least (ps) | 786 | | | >= 0 | schematic, pump bench |
-| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 846 | 792 | 951 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
-| of which the modulator (fs) | 722 | 569 | 851 | 900 (design) | model |
-| Reference spur (dBc) | -64.0 | -67.4 | -59.4 | <= -40 | schematic ripple with measured Kvco |
-| Fractional spur, 28 words near integer and half-integer, floor bound (dBc) | -69.7 | -72.1 | -67.9 | <= -45 (stretch) | model on the measured charge curve |
+| One-sided margin, 20 mismatch samples, least (ps) | 793 | | | >= 0 | schematic, pump bench |
+| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 903 | 810 | 913 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
+| of which the modulator (fs) | 761 | 558 | 821 | 900 (design) | model |
+| Reference spur (dBc) | -63.8 | -67.5 | -60.1 | <= -40 | schematic ripple with measured Kvco |
+| Fractional spur, 28 words near integer and half-integer, floor bound (dBc) | -69.5 | -72.5 | -68.0 | <= -45 (stretch) | model on the measured charge curve |
 | Divider phase error through -40 to 125 C and back at 5 C/ms, words 19.5 and 20.5 (ns) | 0.771 | 0.771 | 0.772 | <= 2.5 | model |
 | Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
-| Cold start to lock detect, worst of words 19.5, 20.0 and 20.5 (us) | 9.82 | 11.54 | 9.86 | <= 20 | model on the corner's benches and the RTL's cycles |
+| Cold start to lock detect, worst of words 19.5, 20.0 and 20.5 (us) | 9.82 | 11.56 | 9.97 | <= 20 | model on the corner's benches and the RTL's cycles |
 | of which the band search (us) | 6.84 | 8.55 | 6.84 | | model |
 | Pump up current (uA) | 511 | 454 | 578 | | schematic |
 | PFD reset over shifter delay | 3.49 | 3.37 | 3.57 | >= 2 at ss (design) | schematic |
 | Pump charge against up width, deviation from a line over the lock range (ps) | 2.1 | 0.8 | 2.9 | | schematic |
 | Lock window, up minus down width (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 | offset +- 2 ns (design) | schematic |
 | Divider counts exact, N = 16 to 24 (flag) | 1 | 1 | 1 | 1 | schematic |
-| Divider delay (ps) | 997 | 1245 | 884 | | schematic |
+| Divider delay (ps) | 999 | 1245 | 886 | | schematic |
 
 No bank step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move
 by at most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own
@@ -86,8 +86,9 @@ states (doc/notes/noise-estimate.md). The static phase offset (T Ibleed / Icp) i
 
 The phase-noise plot comes from `make noise CORNER=tt` (model on schematic noise, on a few
 bands around word 20.0). That run loads the filter with the VCO's largest input capacitance,
-where the blocks bench takes the one at the window centre, so it integrates to 749 fs against
-the blocks bench's 846 fs. The tuning curves from `make tuning CORNER=tt` read back from the
+where the blocks bench takes the one at the window centre, so it integrated to 749 fs when the
+blocks bench of the signoff run before gave 846 fs (903 fs in the one above, whose level-run
+tuning curves give a steeper Kvco at the word's band). The tuning curves from `make tuning CORNER=tt` read back from the
 blocks bench's tt runs of that signoff run (schematic).
 
 ![phase noise by source at tt](doc/noise_tt.png)
@@ -96,28 +97,38 @@ blocks bench's tt runs of that signoff run (schematic).
 
 The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
 keeps every block on transistors but the VCO and divider, which are fitted to their benches at
-the corner, and takes a 1 ns reference step at 1.6 us with the modulator running at word
-19.6. The ten cycles run every block on transistors, with the modulator's RTL in d_cosim.
+the corner, and takes a 2.5 ns reference step at 0.9 us with the modulator running at word
+19.6. The ten cycles run every block on transistors, with the modulator's RTL in d_cosim. They
+start in lock: the bias lines are clamped to values from a short warm-up deck until 30 ns,
+and the reference is placed on the loop's own divider edge at the bleed offset, then steps
+2.4 ns early and 4.8 ns late (doc/notes/loop-ten-op.md). Both runs take the bias lines from
+that deck, so neither waits 0.4 to 0.9 us for the bias to start.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | settling run |
-| phase error in lock, div after ref (ns) | 1.63 | 1.64 | 1.64 | | settling run |
-| up / down pulse at lock (ns) | 2.83 / 1.19 | 3.43 / 1.77 | 2.48 / 0.83 | one-sided | settling run |
-| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.83 | 0.84 | 0.83 | > 0 | settling run |
-| settling time after the step, 8-cycle mean within 0.1 ns (us) | 2.66 | 2.66 | 2.66 | | settling run |
-| peak error after the step, 8-cycle mean (ns) | +1.10 | +1.07 | +1.07 | | settling run |
-| model settling time / peak (us / ns) | 2.66 / +0.98 | 2.67 / +0.98 | 2.66 / +0.98 | | model driven by the run's moduli |
-| model against run, settling / peak (%) | 0.0 / 10.9 | 0.0 / 8.1 | 0.0 / 9.0 | 20 | model against the settling run |
+| phase error in lock, div after ref (ns) | 1.47 | 1.47 | 1.46 | | settling run |
+| up / down pulse at lock (ns) | 2.67 / 1.18 | 3.26 / 1.77 | 2.30 / 0.83 | one-sided | settling run |
+| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.83 | 0.85 | 0.80 | > 0 | settling run |
+| settling time after the step, 8-cycle mean within 0.25 ns (us) | 0.373 | 0.433 | 0.383 | | settling run |
+| peak error after the step, 8-cycle mean (ns) | +2.53 | +2.61 | +2.53 | | settling run |
+| model settling time / peak (us / ns) | 0.373 / +2.53 | 0.373 / +2.54 | 0.373 / +2.54 | | model driven by the run's moduli |
+| model against run, settling / peak (%) | 0.0 / 0.1 | 13.9 / 2.7 | 2.6 / 0.2 | 20 | model against the settling run |
 | every divider period holds the modulus that the modulator set | 1 | 1 | 1 | 1 | ten cycles, all transistors |
-| correction of the right sign | 0 | 1 | 0 | 1 | ten cycles, all transistors; ss's 1 is not a correction (signoff/pending) |
-| power from both supplies (mW) | 39.1 | 36.0 | 42.1 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-| CPU time, settling run / ten cycles (s) | 3356 / 3762 | 2960 / 3379 | 3198 / 4094 | | ngspice's analysis time, all benches running at once |
+| correction of the right sign, both steps | 1 | 1 | 1 | 1 | ten cycles, all transistors |
+| divider beyond its offset after each step (ns) | +1.95 / -3.53 | +1.94 / -3.44 | +1.90 / -3.59 | | ten cycles, all transistors |
+| vtune over the six cycles after each step (mV) | +481 / -977 | +432 / -844 | +497 / -1073 | | ten cycles, all transistors |
+| power from both supplies (mW) | 42.3 | 45.9 | 43.4 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
+| CPU time, settling run / ten cycles (s) | 1591 / 1861 | 1379 / 1667 | 1546 / 2167 | | ngspice's analysis time, all benches running at once |
 
 The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
-the pump works one-sided in lock. The settling times of the run and of the model agree to the
-reference edge because both carry the same modulus sequence, and the last time the 8-cycle
-mean leaves its band is set by that sequence (doc/notes/loop-model-moduli.md).
+the pump works one-sided in lock. The settling band is 10 % of the step. With the old 1 ns
+step that band lay inside the 8-cycle mean of the modulator's phase, so run and model both
+read 2.66 us at every corner (doc/notes/loop-settle-band.md). The settling run ends at 2.7 us,
+so its phase error in lock is the mean of 64 cycles 1.1 us after the step, while the filter's
+slow tail is still closing the last 0.1 ns. The power figures of earlier runs (39.1, 36.0 and
+42.1 mW) were read while the bias was still settling, and the new ones are higher for that
+reason.
 
 The lock plot was drawn by `python3 -m convclock.loopbench` from the tt loop run of that
 signoff run (schematic with the fitted VCO and divider, and the model beside it). `make loop
@@ -134,8 +145,8 @@ blocks run's fitted.json of that signoff run (model).
 
 The logic bench (cocotb on Icarus, around a plant built from each corner's tuning levels,
 comparators, lock window, pump currents, preset and model-loop settling) ran 24 cases at tt,
-ss and ff with no failure, and the Icarus reset test left no unknown output (1225 s of CPU and
-1163 s of wall time in the same signoff run). Its cases and results are in
+ss and ff with no failure, and the Icarus reset test left no unknown output (1286 s of CPU and
+1184 s of wall time in the same signoff run). Its cases and results are in
 doc/notes/logic-bench.md. The tracker waits 16384 reference cycles after a bank step.
 
 Three faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
@@ -144,7 +155,11 @@ slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
 one_sided_mismatch. The model's one-sided margin moves from +669 to -522 ps at tt with the
 first of them.
 
-That CI run took 6634 s of wall time, over the 75 minutes that CI should keep to. Its spec check took 5330 s, and one fault's test hung for about 19 minutes before it was stopped (mended since); signoff/pending lists the time.
+That CI run, in a clean clone with an empty HOME, took 3660 s of wall time on 8 cores, within
+the 75 minutes that CI should keep to but twice the specification's aim of 30: the spec check
+took 3197 s and the faults 325 s. The blocks bench used 3120 to 3490 s of CPU a corner and the
+loop bench 3280 to 3950 s. The blocks bench counts each VCO tuning level in a run of its own
+and steps the divider through every modulus in one run (doc/notes/bench-time-vco-divider.md).
 
 ## Sign-off
 
