@@ -39,6 +39,10 @@ gated at its driver, which the run does not use).
 | time points, analysis CPU (s) | 27783, 1922 | 27730, 1855 | 28279, 1990 |
 | the old start: CPU (s) | 3762 | 3379 | 4094 |
 
+The signoff run that followed, with the up switch gated at its driver, gave count_ok and
+sign_ok 1 at every corner, deviations of +1.90 to +1.95 ns and -3.44 to -3.59 ns, vtune moves
+of +432 to +497 mV and -844 to -1073 mV, and 1667 to 2167 s of CPU (README).
+
 The vtune moves are large because the proportional path gives Icp R1 times the phase change
 over the period, about 4 V x 2.4 ns / 10 ns, before the later sections of the filter smooth it.
 The run is about half as long as before (276 ns against 570 ns) at the same 10 ps steps.
