@@ -159,16 +159,22 @@ def measure(corner, folder, temp=None, workers=2):
 
 # charge against pulse width
 
+def table_columns(rows, count, name):
+    """The columns of a deck's wrdata table, time first, checked for shape and order."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != count or table.shape[0] < 3:
+        raise MeasureError(f"{name} table must have {count} columns and 3 or more rows, "
+                           f"got {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"non-finite values in the {name} table")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{name} table: time not increasing")
+    return tuple(table[:, k] for k in range(count))
+
+
 def charge_columns(rows):
     """Time, detector up and dn, and the pump output current from the charge deck's wrdata."""
-    table = np.asarray(rows, dtype=float)
-    if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 3:
-        raise MeasureError(f"charge table must have 4 columns and 3 or more rows, got {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError("non-finite values in the charge table")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError("charge table: time not increasing")
-    return table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    return table_columns(rows, 4, "charge")
 
 
 def cycle_charges(time, up, dn, current, level, period, start=CHARGE_START):
@@ -498,14 +504,7 @@ RELEASE_FRACTIONS = (0.1, 0.9)
 
 def gate_columns(rows):
     """Time, gate, up and dn at the pump's pins, and the output current, from the gate deck."""
-    table = np.asarray(rows, dtype=float)
-    if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 3:
-        raise MeasureError(f"gate table must have 5 columns and 3 or more rows, got {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError("non-finite values in the gate table")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError("gate table: time not increasing")
-    return tuple(table[:, k] for k in range(5))
+    return table_columns(rows, 5, "gate")
 
 
 def step_times(time, current, start, end, before, after, fractions=RELEASE_FRACTIONS):
