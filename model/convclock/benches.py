@@ -231,7 +231,7 @@ def blocks(setup, folder, jobs):
     vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
     pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
-    divider_figures, _ = divider_measure.divider(setup, folder / "divider", jobs)
+    divider_figures, _ = divider_measure.divider(setup, folder / "divider")
     cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
     charge_figures, charge_curve = pump_measure.charge_measure(setup, folder / "pump_charge")
     lockwin_figures = lockwin_measure.measure(setup.corner, folder / "lockwin")

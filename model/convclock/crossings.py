@@ -180,7 +180,7 @@ def run_pump(bench_setup, folder):
 
 
 def run_divider(bench_setup, folder):
-    found, results = divider_measure.divider(bench_setup, folder, 1, moduli=[DIVIDER_MODULUS])
+    found, results = divider_measure.divider(bench_setup, folder, moduli=[DIVIDER_MODULUS])
     figures = dict(found)
     figures["counts"] = results[0]["counts"]
     return figures, [check(f"counts N = {DIVIDER_MODULUS} every period", found["divider_count_ok"] == 1)]

@@ -122,12 +122,7 @@ def tune_bands(setup, folder, jobs, bands):
     """Tuning curves (MHz at vco_measure.LEVELS) of the given bands at the corner's temperature,
     one run a level from its operating point as the blocks bench takes them."""
     temp = float(setup.temp)
-    decks = vco_measure.write_level_decks(Path(folder) / "decks")
-    work = [((band, level), dict(deck=deck, setup=setup, temp=temp,
-                                 folder=vco_measure.level_folder(folder, temp, band, level),
-                                 params=vco_measure.level_params(band)))
-            for band in bands for level, deck in decks.items()]
-    spice.run_many(work, workers=jobs)
+    vco_measure.run_levels(setup, folder, [(temp, band) for band in bands], jobs)
     curves = {}
     for band in bands:
         _, freq, _, _ = vco_measure.band_result(folder, temp, band)
@@ -178,7 +173,7 @@ def fitted_blocks(setup, folder, jobs):
     """What the behavioural oscillator and divider take from their benches at this corner."""
     target = word_value() * 100.0
     curves, band, vtune_lock = nearby_bands(setup, folder / "vco", jobs, target)
-    divider, _ = divider_measure.divider(setup, folder / "divider", jobs, fin=target * 1e6,
+    divider, _ = divider_measure.divider(setup, folder / "divider", fin=target * 1e6,
                                          moduli=(20,))
     levels = np.array(vco_measure.LEVELS)
     freq = np.array(curves[band])

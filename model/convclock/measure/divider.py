@@ -194,12 +194,9 @@ def figures(results):
     return out
 
 
-def divider(setup, folder, jobs=1, fin=2.3e9, amp=0.4, moduli=MODULI, periods=PERIODS, temp=None,
+def divider(setup, folder, fin=2.3e9, amp=0.4, moduli=MODULI, periods=PERIODS, temp=None,
             vcmdrop=0.3):
-    """One run through the moduli in turn; the block figures and the per-modulus results.
-
-    jobs is unused, since the moduli share one run.
-    """
+    """One run through the moduli in turn; the block figures and the per-modulus results."""
     plan = step_plan(moduli, fin, periods)
     params = {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop, "tstop": f"{plan['stop']:.6g}"}
     run = spice.run(DECK, folder, setup, params, temp, generated={MODULI_FILE: bit_sources(plan)})

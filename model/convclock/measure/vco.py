@@ -333,20 +333,22 @@ def band_result(folder, temp, band, levels=LEVELS):
     return np.asarray(levels, dtype=float), freq, figures, seconds
 
 
+def run_levels(setup, folder, runs, jobs=2):
+    """Every level of each (temperature, band) in runs, one run a level from its operating point."""
+    decks = write_level_decks(Path(folder) / "decks")
+    work = [((temp, band, level), dict(deck=deck, folder=level_folder(folder, temp, band, level),
+                                       setup=setup, params=level_params(band), temp=temp))
+            for temp, band in runs for level, deck in decks.items()]
+    spice.run_many(work, workers=jobs)
+
+
 def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
     """All bands at both temperature ends and the corner's own temperature, one run a level."""
     folder = Path(folder)
     temps = run_temps(setup, temps)
-    decks = write_level_decks(folder / "decks")
-    work = []
-    for temp in temps:
-        for band in bands:
-            for level, deck in decks.items():
-                work.append(((temp, band, level), dict(deck=deck, folder=level_folder(folder, temp, band, level),
-                                                       setup=setup, params=level_params(band), temp=temp)))
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    spice.run_many(work, workers=jobs)
+    run_levels(setup, folder, [(temp, band) for temp in temps for band in bands], jobs)
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = collect(setup, folder, bands, temps)
     figures["cpu_s"] = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
@@ -356,10 +358,7 @@ def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
 
 def band_run(setup, folder, band, temp, jobs=2):
     """One band at one temperature: its curve, the reach at each end of the window and the pair's stress."""
-    decks = write_level_decks(Path(folder) / "decks")
-    spice.run_many([(level, dict(deck=deck, folder=level_folder(folder, temp, band, level), setup=setup,
-                                 params=level_params(band), temp=temp))
-                    for level, deck in decks.items()], workers=jobs)
+    run_levels(setup, folder, [(temp, band)], jobs)
     levels, freq, result, seconds = band_result(folder, temp, band)
     below, above = end_margins(levels, freq)
     stress = pair_stress({(temp, band): result})
