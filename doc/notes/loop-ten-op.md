@@ -43,6 +43,11 @@ The signoff run that followed, with the up switch gated at its driver, gave coun
 sign_ok 1 at every corner, deviations of +1.90 to +1.95 ns and -3.44 to -3.59 ns, vtune moves
 of +432 to +497 mV and -844 to -1073 mV, and 1667 to 2167 s of CPU (README).
 
+A first version of the capture was level-sensitive: it fired at the arm time whenever div
+was still high from an edge just before it, so at ff the reference was placed 2.1 ns off the
+offset (first phase error -0.5 ns). The capture now arms only once div is low after 80 ns and
+fires on the next rising edge.
+
 The vtune moves are large because the proportional path gives Icp R1 times the phase change
 over the period, about 4 V x 2.4 ns / 10 ns, before the later sections of the filter smooth it.
 The run is about half as long as before (276 ns against 570 ns) at the same 10 ps steps.
