@@ -258,7 +258,7 @@ a bench setting and touches no row.
        up pulse beyond the down pulse is computed by the loop bench from the settling run.
        Each plot names its make command. The ten cycles start in lock (F3), the settling run
        is 2.7 us long instead of 4.8 us, the VCO sweep counts each level in a run of its own,
-       and the divider bench steps through every modulus in one run. The last CI took 3660 s
+       and the divider bench steps through every modulus in one run. The last CI took 3429 s
        on 8 cores, within 75 minutes and above the specification's aim of 30 (pending
        ci-time).
    * - V1

@@ -119,7 +119,7 @@ that deck, so neither waits 0.4 to 0.9 us for the bias to start.
 | divider beyond its offset after each step (ns) | +1.95 / -3.53 | +1.94 / -3.44 | +1.90 / -3.59 | | ten cycles, all transistors |
 | vtune over the six cycles after each step (mV) | +481 / -977 | +432 / -844 | +497 / -1073 | | ten cycles, all transistors |
 | power from both supplies (mW) | 42.3 | 45.9 | 43.4 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-| CPU time, settling run / ten cycles (s) | 1591 / 1861 | 1379 / 1667 | 1546 / 2167 | | ngspice's analysis time, all benches running at once |
+| CPU time, settling run / ten cycles (s) | 1723 / 1877 | 1484 / 1733 | 1627 / 2161 | | ngspice's analysis time, all benches running at once |
 
 The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
 the pump works one-sided in lock. The settling band is 10 % of the step. With the old 1 ns
@@ -145,8 +145,8 @@ blocks run's fitted.json of that signoff run (model).
 
 The logic bench (cocotb on Icarus, around a plant built from each corner's tuning levels,
 comparators, lock window, pump currents, preset and model-loop settling) ran 24 cases at tt,
-ss and ff with no failure, and the Icarus reset test left no unknown output (1286 s of CPU and
-1184 s of wall time in the same signoff run). Its cases and results are in
+ss and ff with no failure, and the Icarus reset test left no unknown output (1141 s of CPU and
+1067 s of wall time in the same signoff run). Its cases and results are in
 doc/notes/logic-bench.md. The tracker waits 16384 reference cycles after a bank step.
 
 Three faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
@@ -155,10 +155,10 @@ slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
 one_sided_mismatch. The model's one-sided margin moves from +669 to -522 ps at tt with the
 first of them.
 
-That CI run, in a clean clone with an empty HOME, took 3660 s of wall time on 8 cores, within
+That CI run, in a clean clone with an empty HOME, took 3429 s of wall time on 8 cores, within
 the 75 minutes that CI should keep to but twice the specification's aim of 30: the spec check
-took 3197 s and the faults 325 s. The blocks bench used 3120 to 3490 s of CPU a corner and the
-loop bench 3280 to 3950 s. The blocks bench counts each VCO tuning level in a run of its own
+took 3013 s and the faults 306 s. The blocks bench used 2930 to 3290 s of CPU a corner and the
+loop bench 3290 to 3870 s. The blocks bench counts each VCO tuning level in a run of its own
 and steps the divider through every modulus in one run (doc/notes/bench-time-vco-divider.md).
 
 ## Sign-off

@@ -41,7 +41,7 @@ gated at its driver, which the run does not use).
 
 The signoff run that followed, with the up switch gated at its driver, gave count_ok and
 sign_ok 1 at every corner, deviations of +1.90 to +1.95 ns and -3.44 to -3.59 ns, vtune moves
-of +432 to +497 mV and -844 to -1073 mV, and 1667 to 2167 s of CPU (README).
+of +432 to +497 mV and -844 to -1073 mV, and 1733 to 2161 s of CPU (README).
 
 A first version of the capture was level-sensitive: it fired at the arm time whenever div
 was still high from an edge just before it, so at ff the reference was placed 2.1 ns off the
