@@ -1,30 +1,39 @@
-Multi-modulus divider at the oscillator's top frequency, stepped through its moduli
+Multi-modulus divider driven as the tank drives it, stepped through its moduli
 .include header.spice
 .include params.spice
 .include cells.spice
 .include mmd.spice
 
-* parameters from the run: fin, amp (each side, V), vcmdrop (tank common mode below vdd),
-* tstop; moduli.spice holds the modulus bits, stepped from one modulus to the next
-.param vcm={vdd-vcmdrop}
+* parameters from the run: fin, amp (each side, V), rtank, tstop; moduli.spice holds
+* the modulus bits, clamps.spice the bias lines' start, vbc.spice a measure a CML transistor
 
-* supplies ramped up from zero, the divider's own so its current is measured alone
+* supplies ramped up from zero
 * The run starts from all nodes at zero (uic), so no latch sits at the symmetric
 * operating point that a CML latch offers the DC solver.
-vdiv vdd 0 pwl(0 0 2n {vdd})
+vsup vdd 0 pwl(0 0 2n {vdd})
 vlv vlv 0 pwl(0 0 2n {vdd_lv})
-vaux vaux 0 pwl(0 0 2n {vdd})
+vmdiv vdd vdd_div 0
 
-* bias currents as the bias block's mirrors deliver them
-ipre vdd ib_pre pwl(0 0 2n 100u)
-ic2c vdd ib_c2c pwl(0 0 2n 50u)
+* bias cell, its lines held at their settled values at first
+.func rising(x) {0.5*(1+tanh(x/15p))}
+xbias vdd 0 vdd ib_cp ib_bleed ib_vco ib_buf ib_pre_s ib_c2c_s ib_cmp vmid vlo vhi vvar bias
+.include clamps.spice
+vmpre ib_pre_s ib_pre 0
+vmc2c ib_c2c_s ib_c2c 0
+rcp ib_cp 0 8k
+rbleed ib_bleed 0 40k
+rvco ib_vco 0 8k
+rbuf ib_buf 0 8k
+rcmp ib_cmp 0 80k
+rvvar vvar 0 60k
 
-* oscillator tank, sine on a common mode that ramps with the supply, 50 ohm each side
-vckcm ckcm 0 pwl(0 0 2n {vcm})
-vckp ckps ckcm sin(0 {amp} {fin} 0 0 0)
-vckn ckns ckcm sin(0 {-amp} {fin} 0 0 0)
-rckp ckps ckp 50
-rckn ckns ckn 50
+* tank: common mode on the coil's centre tap, its loss resistance in series a side
+vckp ckps vdd sin(0 {amp} {fin} 0 0 0)
+vckn ckns vdd sin(0 {-amp} {fin} 0 0 0)
+rckp ckps ckp {rtank}
+rckn ckns ckn {rtank}
+cwckp ckp 0 15f
+cwckn ckn 0 15f
 
 .include moduli.spice
 rp0 p0s p0 1k
@@ -32,14 +41,14 @@ rp1 p1s p1 1k
 rp2 p2s p2 1k
 rp3 p3s p3 1k
 
-xmmd vdd 0 ckp ckn p0 p1 p2 p3 ib_pre ib_c2c div cnt mmd
+xmmd vdd_div 0 ckp ckn p0 p1 p2 p3 ib_pre ib_c2c div cnt mmd
 
-* loads: the detector's level shifter and the search counter, counting, and wire loads
-xdown vaux vlv 0 div div_lv lvshift_down
-xcnt vaux vlv 0 cnt 0 q0 q1 searchcnt
-cdivlv div_lv 0 5f
-cdiv div 0 10f
-ccnt cnt 0 5f
+* next stages: the detector's level shifter and the search counter, counting
+xdown vdd vlv 0 div div_lv lvshift_down
+xcnt vdd vlv 0 cnt 0 q0 q1 searchcnt
+cwdiv div 0 15f
+cwdivlv div_lv 0 15f
+cwcnt cnt 0 10f
 
 .option method=trap
 .tran 8p {tstop} 0 8p uic
@@ -49,8 +58,9 @@ set wr_singlescale
 run
 let vin = v(ckp) - v(ckn)
 let vop = v(xmmd.op) - v(xmmd.on)
-let idd = -i(vdiv)
+let idd = i(vmdiv) + i(vmpre) + i(vmc2c)
 wrdata divider.txt vin vop v(cnt) v(div) idd
 rusage time
 .endc
+.include vbc.spice
 .end

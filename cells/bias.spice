@@ -59,11 +59,13 @@ xp13 ib_cp vg vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=
 xp14 ib_bleed vg vdd vdd sg13_hv_pmos w=6u l=2u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 units, 20 uA
 xp15 vhi vg vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 unit, 10 uA
 
+* CML tails, flat so that I R of their rppd loads holds over corners
+xp18 ib_pre vg vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
+xp19 ib_c2c vg vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 units
+
 * beta outputs
 xp16 ib_vco vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
 xp17 ib_buf vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units
-xp18 ib_pre vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units
-xp19 ib_c2c vbp vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 units
 xp20 ib_cmp vbp vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 unit
 
 * tap string, 10 uA of the flat current

@@ -11,6 +11,7 @@ import numpy as np
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import spice
+from convclock.warm import WARM_NODES, warm_state, clamp_lines
 from convclock.measure import divider as divider_measure
 from convclock.measure import loop as measure
 from convclock.measure import pump as pump_measure
@@ -19,9 +20,6 @@ from convclock.measure import vco as vco_measure
 T_REF = 10e-9
 EDGE = 50e-12
 T_ON = 0.15e-6  # the bias lines are let go at TEN_CLAMP, and settle well before this
-WARM_STOP = 1.2e-6  # pu within 5 mV of its end by 0.78 us at ss (bench/loop_warm.sp)
-WARM_NODES = {"vbp": "xbias.vbp", "vbn": "xbias.vbn", "vg": "xbias.vg", "ib_cp": "ib_cp",
-              "pu": "xcp.pu"}
 TEN_CLAMP = 30e-9  # the bias lines are let go once the supplies and the oscillator are up
 TEN_ARM = 80e-9  # the first divider edge after this starts the reference
 TEN_FLUSH = (2e-9, 4e-9)  # a short reference pulse after the captured edge clears dn
@@ -47,7 +45,6 @@ TEN_NAMES = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p
 
 SETTLE_DECK = "bench/loop_settle.sp"
 FULL_DECK = "bench/loop_full.sp"
-WARM_DECK = "bench/loop_warm.sp"
 DIGITAL = ["bench/mash_dcosim.inc", "build/rtl/mash111.vvp"]
 SETTLE_DIGITAL = ["bench/models/mash_direct.inc", "build/rtl/mash111.vvp"]
 
@@ -203,7 +200,7 @@ def settling_run(setup, folder, fit, state):
     first = FIRST_DIV + fit["div_delay_s"] + div_edge / 2 - LOCK_OFFSET - EDGE / 2
     files = {
         "stimulus.spice": stimulus_text(first, SETTLE_STOP, vdd_lv, STEP_AT, STEP)
-        + "\n".join(clamp_lines(state, setup.vdd, "xdet")) + "\n",
+        + "\n".join(clamp_lines(state, setup.vdd, "xdet", TEN_CLAMP)) + "\n",
         "fit.spice": fit_text(fit["levels"], fit["freq_mhz"], fit["div_delay_s"], div_edge,
                               fit["cvco_f"]),
     }
@@ -300,27 +297,6 @@ def model_step(fit, pump_figures, edges, moduli, warmup=1500):
     }
 
 
-def warm_state(setup, folder, vtune):
-    """The bias lines and the pump's up reference once settled, from the detector alone."""
-    params = {"tstop": f"{WARM_STOP:.4g}", "vtune0": f"{vtune:.4f}"}
-    result = spice.run(WARM_DECK, folder / "warm", setup, params, timeout=1800)
-    missing = [name for name in WARM_NODES if f"warm_{name}" not in result.figures]
-    if missing:
-        raise spice.SimulationError(f"{result.folder}: no settled value for {', '.join(missing)}")
-    return {name: result.figures[f"warm_{name}"] for name in WARM_NODES}
-
-
-def clamp_lines(state, vdd, prefix):
-    """Bias lines clamped through 100 ohm to their settled values, scaled with the supply as it
-    ramps, and let go at TEN_CLAMP."""
-    lines = ["* bias lines clamped to their settled values until the loop is up"]
-    for name, node in WARM_NODES.items():
-        node = f"{prefix}.{node}"
-        lines.append(f"bclamp_{name} {node} 0 i=(1-rising(time-{TEN_CLAMP:.4g}))"
-                     f"*(v({node})-{state[name] / vdd:.6f}*v(vdd))/100")
-    return lines
-
-
 def reference_edges(lead, steps=TEN_STEPS, edges=TEN_EDGES):
     """Rising and falling reference edges, in seconds after the captured divider edge."""
     shifts = dict(steps)
@@ -343,7 +319,7 @@ def ten_stimulus(state, vtune, lead, vdd, vdd_lv):
     rises, falls = reference_edges(lead)
     terms = [f"rising({since}-{rise:.5e})-rising({since}-{fall:.5e})"
              for rise, fall in zip(rises, falls)]
-    lines = clamp_lines(state, vdd, "xdut.xdet")
+    lines = clamp_lines(state, vdd, "xdut.xdet", TEN_CLAMP)
     lines += [
         "",
         "* capture: armed rises once div is low after the arm time, seen at the next rising",

@@ -1,16 +1,29 @@
 """Multi-modulus divider: cycle counts, input-to-div delay and current from bench/divider.sp."""
 
 import math
+import re
 
 import numpy as np
 
 from convclock import spice
+from convclock import warm
 
 DECK = "bench/divider.sp"
 CHANGE_DECK = "bench/div_pchange.sp"
-CELLS = ["prescaler", "cml2cmos", "cmos_div23", "lvshift_down", "searchcnt"]
+CELLS = ["bias", "lvshift", "cp", "prescaler", "cml2cmos", "cmos_div23", "lvshift_down",
+         "searchcnt"]
 COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
 MODULI_FILE = "moduli.spice"
+CLAMPS_FILE = "clamps.spice"
+VBC_FILE = "vbc.spice"
+# The tank's least swing a side (V peak) and its loss resistance a side: Q wL / 2 of the
+# coil's 2 nH at Q = 11 and 2 GHz. The blocks bench passes the swing its own VCO runs measured.
+AMP = 0.195
+RTANK = 138
+CML_CELLS = ("prescaler", "cml2cmos")
+# The bias lines are let go once the supplies are up, and Vbc is read after the release.
+CLAMP = 10e-9
+VMID = 1.6
 MODULI = range(16, 25)
 PERIODS = 2
 # The first div edge comes about 3 ns into the run, and the period it starts counts N0 + 4 at
@@ -194,14 +207,119 @@ def figures(results):
     return out
 
 
-def divider(setup, folder, fin=2.3e9, amp=0.4, moduli=MODULI, periods=PERIODS, temp=None,
-            vcmdrop=0.3):
-    """One run through the moduli in turn; the block figures and the per-modulus results."""
+def subcircuits(text):
+    """Ports and instance lines of every subcircuit in a netlist, by lower-case name."""
+    found, current = {}, None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = {"ports": [w for w in words[2:] if "=" not in w], "devices": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            found[current]["devices"].append([w for w in words if "=" not in w])
+    return found
+
+
+def npn_terminals(text, cell, instance, nets, only=CML_CELLS):
+    """(block, device, collector, base, emitter) of every npn13G2 below `instance` of `cell`,
+    with the node names that ngspice gives them; `nets` are the instance's connections."""
+    table = subcircuits(text)
+    out = []
+
+    def walk(name, path, mapping):
+        if name not in table:
+            raise MeasureError(f"no subcircuit {name}")
+        for words in table[name]["devices"]:
+            kind, nodes = words[-1], words[1:-1]
+            full = [mapping.get(node, f"{path}.{node}") for node in nodes]
+            if kind == "npn13g2":
+                if name in only:
+                    out.append((name, f"{path}.{words[0]}", full[0], full[1], full[2]))
+            elif kind in table:
+                ports = table[kind]["ports"]
+                if len(ports) != len(full):
+                    raise MeasureError(f"{path}.{words[0]}: {len(full)} nodes for {kind}'s {len(ports)} ports")
+                walk(kind, f"{path}.{words[0]}", dict(zip(ports, full)))
+
+    ports = table.get(cell, {}).get("ports")
+    if ports is None or len(ports) != len(nets):
+        raise MeasureError(f"{instance}: {len(nets)} nets for {cell}")
+    walk(cell, instance, {port: net.lower() for port, net in zip(ports, nets)})
+    return out
+
+
+def vbc_lines(terminals, start, stop):
+    """Control lines that measure the largest base-collector voltage of each transistor. They
+    go after the deck's own control block, which runs the transient."""
+    lines = ["* largest Vbc of every CML transistor", ".control"]
+    for number, (block, _, collector, base, _) in enumerate(terminals):
+        lines.append(f"let vbc_{number} = v({base}) - v({collector})")
+        lines.append(f"meas tran vbc_{block}_{number} max vbc_{number} from={start:.4g} to={stop:.4g}")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def in_pair(terminals):
+    """Whether each transistor shares its emitter with another, as a switching pair does;
+    tails, mirrors and followers have an emitter of their own."""
+    emitters = [item[4] for item in terminals]
+    return [emitters.count(emitter) > 1 for emitter in emitters]
+
+
+def worst_vbc(run_figures, terminals):
+    """Largest Vbc of each CML block's switching pairs, and of its other transistors, with the
+    device that has it."""
+    out = {}
+    for number, ((block, device, *_), paired) in enumerate(zip(terminals, in_pair(terminals))):
+        name = f"vbc_{block}_{number}"
+        if name not in run_figures:
+            raise MeasureError(f"no measure {name} for {device}")
+        value = run_figures[name]
+        if not math.isfinite(value):
+            raise MeasureError(f"{device}: Vbc is not finite")
+        key = (block, "pair" if paired else "other")
+        if key not in out or value > out[key][0]:
+            out[key] = (value, device)
+    missing = [block for block in CML_CELLS if (block, "pair") not in out]
+    if missing:
+        raise MeasureError(f"no switching pair found in {', '.join(missing)}")
+    return out
+
+
+MMD_NETS = ["vdd_div", "0", "ckp", "ckn", "p0", "p1", "p2", "p3", "ib_pre", "ib_c2c", "div", "cnt"]
+
+
+def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, temp=None,
+            rtank=RTANK):
+    """One run through the moduli in turn at the tank's drive, with the bias cell's currents;
+    the block figures and the per-modulus results."""
     plan = step_plan(moduli, fin, periods)
-    params = {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop, "tstop": f"{plan['stop']:.6g}"}
-    run = spice.run(DECK, folder, setup, params, temp, generated={MODULI_FILE: bit_sources(plan)})
+    state = warm.warm_state(setup, folder, VMID, temp)
+    text = setup.netlist + "\n" + (spice.ROOT / "cells" / "mmd.spice").read_text()
+    terminals = npn_terminals(text, "mmd", "xmmd", MMD_NETS)
+    generated = {
+        MODULI_FILE: bit_sources(plan),
+        CLAMPS_FILE: "\n".join(warm.clamp_lines(state, setup.vdd, "", CLAMP, warm.BIAS_NODES)) + "\n",
+        VBC_FILE: vbc_lines(terminals, CLAMP, plan["stop"]),
+    }
+    params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tstop": f"{plan['stop']:.6g}"}
+    run = spice.run(DECK, f"{folder}/run", setup, params, temp, generated=generated)
     results = analyse(run.table("divider.txt"), plan, setup.vdd)
-    return figures(results), results
+    found = figures(results)
+    for (block, kind), (value, device) in worst_vbc(run.figures, terminals).items():
+        if kind == "pair":
+            found[f"{block}_vbc_max_v"] = value
+        print(f"{block}: largest Vbc of a {kind} transistor {value:.3f} V at {device}")
+    return found, results
 
 
 def change_plan(edge, fin, sequence, early, late):
@@ -257,8 +375,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--fin", type=float, default=2.3e9)
-    parser.add_argument("--amp", type=float, default=0.4)
-    parser.add_argument("--vcmdrop", type=float, default=0.3)
+    parser.add_argument("--amp", type=float, default=AMP, help="tank swing a side, V peak")
+    parser.add_argument("--rtank", type=float, default=RTANK)
     parser.add_argument("--moduli", default="16-24", help="first-last or a comma list")
     parser.add_argument("--periods", type=int, default=PERIODS)
     parser.add_argument("--window", action="store_true",
@@ -279,7 +397,7 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
         return
     found, results = divider(setup, args.out, fin=args.fin, amp=args.amp, moduli=moduli,
-                             periods=args.periods, temp=args.temp, vcmdrop=args.vcmdrop)
+                             periods=args.periods, temp=args.temp, rtank=args.rtank)
     for item in results:
         print(f"n{item['modulus']}: counts {item['counts']} delay {item['delay'] * 1e12:.1f} ps "
               f"current {item['current'] * 1e3:.3f} mA")
