@@ -4,6 +4,8 @@ Divider cells on separate supplies: current of each block
 .include cells.spice
 
 * parameters from the run: fin, amp (each side, V), tstop (60 ns or more)
+* The bias currents are ideal here, so each block's own current is read alone. The divider
+* bench takes them from the bias cell.
 
 * one supply per block, ramped from zero, each through a 0 V ammeter
 vsup sup 0 pwl(0 0 2n {vdd})
@@ -13,12 +15,11 @@ vcell sup vcell 0
 ipre vpre ib_pre pwl(0 0 2n 100u)
 ic2c vc2c ib_c2c pwl(0 0 2n 50u)
 
-* oscillator tank as in the divider bench
-vckcm ckcm 0 pwl(0 0 2n {vdd-0.3})
-vckp ckps ckcm sin(0 {amp} {fin} 0 0 0)
-vckn ckns ckcm sin(0 {-amp} {fin} 0 0 0)
-rckp ckps ckp 50
-rckn ckns ckn 50
+* tank as in the divider bench
+vckp ckps sup sin(0 {amp} {fin} 0 0 0)
+vckn ckns sup sin(0 {-amp} {fin} 0 0 0)
+rckp ckps ckp 138
+rckn ckns ckn 138
 
 * prescaler dividing by 4 (mi low), converter, and cell 3 dividing by 3 every cycle
 xpre vpre 0 ckp ckn vpre vpre 0 op on mo ib_pre prescaler

@@ -173,3 +173,117 @@ def test_change_plan_times_and_counts():
     assert expected == [16, 23, 24, 17, 17]
     with pytest.raises(divider.MeasureError):
         divider.change_plan(10e-9, 2e9, (16, 23, 24, 17), -0.1e-9, 0.3e-9)
+
+
+NETLIST = """
+.subckt pair vdd vss inp inn outp outn tail
+XQa outn inp tail vss npn13G2 Nx=2
+XQb outp inn tail vss npn13G2 Nx=2
+XR1 vdd outp vss rppd w=1u l=5.6u
+.ends pair
+.subckt prescaler vdd vss ckp ckn op on ib
+xp vdd vss ckp ckn op on t pair
+XQt t ib
++ te vss npn13G2 Nx=2 $ tail
+.ends prescaler
+.subckt cml2cmos vdd vss inp inn out ib
+XQc1 c2n inp tail vss npn13G2
+XQc2 c2p inn tail vss npn13G2
+.ends cml2cmos
+.subckt mmd vdd vss ckp ckn div ib
+xpre vdd vss ckp ckn op on ib prescaler
+xc2c vdd vss op on div ib cml2cmos
+.ends mmd
+"""
+NETS = ["vdd_div", "0", "ckp", "ckn", "div", "ib_pre"]
+
+
+def test_npn_terminals_follow_the_hierarchy():
+    found = divider.npn_terminals(NETLIST, "mmd", "xmmd", NETS)
+    assert ("prescaler", "xmmd.xpre.xp.xqa", "xmmd.on", "ckp", "xmmd.xpre.t") in found
+    assert ("prescaler", "xmmd.xpre.xqt", "xmmd.xpre.t", "ib_pre", "xmmd.xpre.te") in found
+    assert ("cml2cmos", "xmmd.xc2c.xqc2", "xmmd.xc2c.c2p", "xmmd.on", "xmmd.xc2c.tail") in found
+    assert len(found) == 5
+
+
+def test_npn_terminals_refuse_a_wrong_hierarchy():
+    with pytest.raises(divider.MeasureError):
+        divider.npn_terminals(NETLIST, "mmd", "xmmd", NETS[:-1])
+    with pytest.raises(divider.MeasureError):
+        divider.npn_terminals(NETLIST.replace("ckn op on ib prescaler", "ckn op on prescaler"),
+                              "mmd", "xmmd", NETS)
+    with pytest.raises(divider.MeasureError):
+        divider.npn_terminals(NETLIST, "nosuch", "xmmd", NETS)
+
+
+def terminals():
+    return divider.npn_terminals(NETLIST, "mmd", "xmmd", NETS)
+
+
+def test_pairs_are_the_transistors_that_share_an_emitter():
+    paired = dict(zip((item[1] for item in terminals()), divider.in_pair(terminals())))
+    assert paired["xmmd.xpre.xp.xqa"] and paired["xmmd.xc2c.xqc1"]
+    assert not paired["xmmd.xpre.xqt"]
+
+
+def vbc_figures(values):
+    return {f"vbc_{item[0]}_{number}": value for number, (item, value) in enumerate(zip(terminals(), values))}
+
+
+@pytest.mark.parametrize("order", [(0.31, -0.20), (-0.20, 0.31)])
+def test_worst_vbc_picks_the_largest_pair_in_either_order(order):
+    # xqa, xqb, the tail, then the two cml2cmos transistors
+    values = [order[0], order[1], 0.75, -0.4, -0.1]
+    worst = divider.worst_vbc(vbc_figures(values), terminals())
+    device = "xmmd.xpre.xp.xqa" if order[0] > order[1] else "xmmd.xpre.xp.xqb"
+    assert worst[("prescaler", "pair")] == (0.31, device)
+    assert worst[("prescaler", "other")] == (0.75, "xmmd.xpre.xqt")
+    assert worst[("cml2cmos", "pair")] == (-0.1, "xmmd.xc2c.xqc2")
+
+
+def test_worst_vbc_fails_on_a_missing_or_unfinished_measure():
+    figures = vbc_figures([0.1, 0.2, 0.3, 0.4, 0.5])
+    del figures["vbc_cml2cmos_4"]
+    with pytest.raises(divider.MeasureError):
+        divider.worst_vbc(figures, terminals())
+    with pytest.raises(divider.MeasureError):
+        divider.worst_vbc(vbc_figures([0.1, float("nan"), 0.3, 0.4, 0.5]), terminals())
+    only_prescaler = [item for item in terminals() if item[0] == "prescaler"]
+    with pytest.raises(divider.MeasureError):
+        divider.worst_vbc(vbc_figures([0.1, 0.2, 0.3]), only_prescaler)
+
+
+def test_vbc_lines_measure_each_transistor_after_the_run():
+    text = divider.vbc_lines(terminals(), 10e-9, 50e-9)
+    lines = text.splitlines()
+    assert lines[1] == ".control" and lines[-1] == ".endc"
+    assert "let vbc_0 = v(ckp) - v(xmmd.on)" in lines
+    assert "meas tran vbc_cml2cmos_4 max vbc_4 from=1e-08 to=5e-08" in lines
+
+
+def temperature_run(count_ok, delay, vbc):
+    found = {"divider_count_ok": count_ok, "divider_delay_ps": delay, "divider_current_ma": 3.0,
+             "prescaler_vbc_max_v": vbc, "cml2cmos_vbc_max_v": -0.2}
+    return found, []
+
+
+@pytest.mark.parametrize("cold_ok", [0, 1])
+def test_combine_needs_every_temperature_and_keeps_the_own_delay(cold_ok):
+    runs = {-40.0: temperature_run(cold_ok, 900.0, -0.1), 27.0: temperature_run(1, 1000.0, -0.3),
+            125.0: temperature_run(1, 1200.0, 0.05)}
+    found = divider.combine(runs, 27.0)
+    assert found["divider_count_ok"] == cold_ok
+    assert found["divider_delay_ps"] == 1000.0
+    assert found["prescaler_vbc_max_v"] == 0.05
+    assert found["divider_temps_run"] == 3
+    reverse = divider.combine(dict(reversed(list(runs.items()))), 27.0)
+    assert reverse["prescaler_vbc_max_v"] == 0.05 and reverse["divider_count_ok"] == cold_ok
+
+
+def test_combine_fails_without_the_own_temperature_or_a_figure():
+    with pytest.raises(divider.MeasureError):
+        divider.combine({125.0: temperature_run(1, 1200.0, 0.0)}, 27.0)
+    broken = temperature_run(1, 1000.0, 0.0)
+    del broken[0]["cml2cmos_vbc_max_v"]
+    with pytest.raises(divider.MeasureError):
+        divider.combine({27.0: broken, 125.0: temperature_run(1, 1200.0, 0.0)}, 27.0)

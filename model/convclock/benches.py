@@ -231,7 +231,10 @@ def blocks(setup, folder, jobs):
     vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
     pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
-    divider_figures, _ = divider_measure.divider(setup, folder / "divider")
+    # the tank's least swing from this corner's own tuning runs drives the divider
+    divider_figures = divider_measure.over_temperatures(setup, folder / "divider",
+                                                        amp=vco_figures["tank_swing_min_v"] / 2,
+                                                        jobs=jobs)
     cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
     charge_figures, charge_curve = pump_measure.charge_measure(setup, folder / "pump_charge")
     lockwin_figures = lockwin_measure.measure(setup.corner, folder / "lockwin")
@@ -269,6 +272,10 @@ def blocks(setup, folder, jobs):
         "divider_count_ok": divider_figures["divider_count_ok"],
         "divider_delay_ps": divider_figures["divider_delay_ps"],
         "divider_current_ma": divider_figures["divider_current_ma"],
+        "divider_power_mw": divider_figures["divider_current_ma"] * setup.vdd,
+        "divider_drive_amp_v": vco_figures["tank_swing_min_v"] / 2,
+        "prescaler_vbc_max_v": divider_figures["prescaler_vbc_max_v"],
+        "cml2cmos_vbc_max_v": divider_figures["cml2cmos_vbc_max_v"],
     }
     for prefix, table in (("wincmp", wincmp_figures), ("searchcnt", searchcnt_figures),
                           ("pump", charge_figures)):

@@ -9,7 +9,6 @@ from convclock import spice
 from convclock import warm
 
 DECK = "bench/divider.sp"
-CHANGE_DECK = "bench/div_pchange.sp"
 CELLS = ["bias", "lvshift", "cp", "prescaler", "cml2cmos", "cmos_div23", "lvshift_down",
          "searchcnt"]
 COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
@@ -235,25 +234,26 @@ def npn_terminals(text, cell, instance, nets, only=CML_CELLS):
     table = subcircuits(text)
     out = []
 
-    def walk(name, path, mapping):
+    def walk(name, path, mapping, block):
         if name not in table:
             raise MeasureError(f"no subcircuit {name}")
+        block = block or (name if name in only else None)
         for words in table[name]["devices"]:
             kind, nodes = words[-1], words[1:-1]
             full = [mapping.get(node, f"{path}.{node}") for node in nodes]
             if kind == "npn13g2":
-                if name in only:
-                    out.append((name, f"{path}.{words[0]}", full[0], full[1], full[2]))
+                if block:
+                    out.append((block, f"{path}.{words[0]}", full[0], full[1], full[2]))
             elif kind in table:
                 ports = table[kind]["ports"]
                 if len(ports) != len(full):
                     raise MeasureError(f"{path}.{words[0]}: {len(full)} nodes for {kind}'s {len(ports)} ports")
-                walk(kind, f"{path}.{words[0]}", dict(zip(ports, full)))
+                walk(kind, f"{path}.{words[0]}", dict(zip(ports, full)), block)
 
     ports = table.get(cell, {}).get("ports")
     if ports is None or len(ports) != len(nets):
         raise MeasureError(f"{instance}: {len(nets)} nets for {cell}")
-    walk(cell, instance, {port: net.lower() for port, net in zip(ports, nets)})
+    walk(cell, instance, {port: net.lower() for port, net in zip(ports, nets)}, None)
     return out
 
 
@@ -298,21 +298,28 @@ def worst_vbc(run_figures, terminals):
 MMD_NETS = ["vdd_div", "0", "ckp", "ckn", "p0", "p1", "p2", "p3", "ib_pre", "ib_c2c", "div", "cnt"]
 
 
-def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, temp=None,
-            rtank=RTANK):
-    """One run through the moduli in turn at the tank's drive, with the bias cell's currents;
-    the block figures and the per-modulus results."""
-    plan = step_plan(moduli, fin, periods)
-    state = warm.warm_state(setup, folder, VMID, temp)
+def drive_run(setup, folder, fin, amp, rtank, plan, stop, temp=None, state=None):
+    """One run of the divider bench: the tank's drive, the bias cell started on its settled
+    lines, and the modulus bits of `plan`. Returns the run and the CML transistors measured."""
+    if state is None:
+        state = warm.warm_state(setup, folder, VMID, temp)
     text = setup.netlist + "\n" + (spice.ROOT / "cells" / "mmd.spice").read_text()
     terminals = npn_terminals(text, "mmd", "xmmd", MMD_NETS)
     generated = {
         MODULI_FILE: bit_sources(plan),
         CLAMPS_FILE: "\n".join(warm.clamp_lines(state, setup.vdd, "", CLAMP, warm.BIAS_NODES)) + "\n",
-        VBC_FILE: vbc_lines(terminals, CLAMP, plan["stop"]),
+        VBC_FILE: vbc_lines(terminals, CLAMP, stop),
     }
-    params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tstop": f"{plan['stop']:.6g}"}
-    run = spice.run(DECK, f"{folder}/run", setup, params, temp, generated=generated)
+    params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tstop": f"{stop:.6g}"}
+    return spice.run(DECK, folder, setup, params, temp, generated=generated), terminals, state
+
+
+def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, temp=None,
+            rtank=RTANK):
+    """One run through the moduli in turn at the tank's drive, with the bias cell's currents;
+    the block figures and the per-modulus results."""
+    plan = step_plan(moduli, fin, periods)
+    run, terminals, _ = drive_run(setup, f"{folder}/run", fin, amp, rtank, plan, plan["stop"], temp)
     results = analyse(run.table("divider.txt"), plan, setup.vdd)
     found = figures(results)
     for (block, kind), (value, device) in worst_vbc(run.figures, terminals).items():
@@ -320,6 +327,47 @@ def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, t
             found[f"{block}_vbc_max_v"] = value
         print(f"{block}: largest Vbc of a {kind} transistor {value:.3f} V at {device}")
     return found, results
+
+
+def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), jobs=3):
+    """The divider run at the corner's own temperature and at both ends, in parallel.
+
+    The count flag holds only if every run counts exactly. The delay and current are the
+    corner's own, which the model takes; the largest Vbc of each block is over all runs.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    own = float(setup.temp)
+    chosen = sorted(set(float(temp) for temp in temps) | {own})
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
+        futures = {temp: pool.submit(divider, setup, f"{folder}/t{temp:g}", amp=amp,
+                                     temp=None if temp == own else temp)
+                   for temp in chosen}
+        runs = {temp: future.result() for temp, future in futures.items()}
+    return combine(runs, own)
+
+
+def combine(runs, own):
+    """Block figures from divider runs keyed by temperature."""
+    if own not in runs:
+        raise MeasureError("no run at the corner's own temperature")
+    found = dict(runs[own][0])
+    found["divider_count_ok"] = 1 if all(run[0]["divider_count_ok"] == 1 for run in runs.values()) else 0
+    for block in CML_CELLS:
+        name = f"{block}_vbc_max_v"
+        values = [run[0][name] for run in runs.values() if name in run[0]]
+        if len(values) != len(runs):
+            raise MeasureError(f"a run has no {name}")
+        found[name] = max(values)
+    for temp, (figures_at, results) in sorted(runs.items()):
+        for item in results:
+            print(f"divider {temp:g} C n{item['modulus']}: counts {item['counts']} "
+                  f"delay {item['delay'] * 1e12:.1f} ps")
+        print(f"divider {temp:g} C: count_ok {figures_at['divider_count_ok']}, "
+              f"delay {figures_at['divider_delay_ps']:.1f} ps, current {figures_at['divider_current_ma']:.3f} mA, "
+              + ", ".join(f"{block} Vbc {figures_at[f'{block}_vbc_max_v']:.3f} V" for block in CML_CELLS))
+    found["divider_temps_run"] = len(runs)
+    return found
 
 
 def change_plan(edge, fin, sequence, early, late):
@@ -337,25 +385,22 @@ def change_plan(edge, fin, sequence, early, late):
     return times, [a, b, c, d, d]
 
 
-def p_window(setup, folder, fin=2.3e9, amp=0.4, sequence=(16, 23, 24, 17), early=0.1e-9,
-             late=0.3e-9, edge_index=2, temp=None, vcmdrop=0.3):
+def p_window(setup, folder, fin=2.3e9, amp=AMP, sequence=(16, 23, 24, 17), early=0.1e-9,
+             late=0.3e-9, edge_index=2, temp=None, rtank=RTANK):
     """Write the modulus at both ends of the stated window and check the periods that follow."""
     first = sequence[0]
-    static = spice.run(DECK, f"{folder}/static", setup,
-                       {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
-                        "tstop": f"{SETTLE + (edge_index + 1.5) * first / fin:.6g}"}, temp,
-                       generated={MODULI_FILE: bit_sources({"first": first, "writes": []})})
+    still = {"first": first, "writes": []}
+    static, _, state = drive_run(setup, f"{folder}/static", fin, amp, rtank, still,
+                                 SETTLE + (edge_index + 1.5) * first / fin, temp)
     table = np.asarray(static.table("divider.txt"), dtype=float)
     edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
     if edges.size <= edge_index:
         raise MeasureError(f"static run has {edges.size} div edges, edge {edge_index} wanted")
     edge = edges[edge_index]
     times, expected = change_plan(edge, fin, sequence, early, late)
-    params = {"fin": f"{fin:.6g}", "amp": amp, "vcmdrop": vcmdrop,
-              "tstop": f"{edge + (sum(expected) + 1) / fin:.6g}"}
-    params.update({f"p{name}": value - 16 for name, value in zip("abcd", sequence)})
-    params.update({f"t{k + 1}": f"{value:.6g}" for k, value in enumerate(times)})
-    change = spice.run(CHANGE_DECK, f"{folder}/change", setup, params, temp)
+    plan = {"first": first, "writes": [(moment, modulus, None) for moment, modulus in zip(times, sequence[1:])]}
+    change, _, _ = drive_run(setup, f"{folder}/change", fin, amp, rtank, plan,
+                             edge + (sum(expected) + 1) / fin, temp, state)
     table = np.asarray(change.table("divider.txt"), dtype=float)
     time = table[:, 0]
     div = crossings(time, table[:, 4], setup.vdd / 2)
@@ -391,7 +436,7 @@ def main(argv=None):
     setup = spice.Setup.from_environment(args.corner, CELLS)
     if args.window:
         found, counts, expected = p_window(setup, args.out, args.fin, args.amp, temp=args.temp,
-                                            vcmdrop=args.vcmdrop)
+                                            rtank=args.rtank)
         print(f"counts {counts}, expected {expected}")
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
