@@ -9,7 +9,9 @@ one reviewer with no part in it before its circuit work (V1 and V2, worked with 
 model and small-signal runs of one bank unit at tt, ss and ff). Cases L1 and N1 were found
 while building the logic and the noise estimate, T1 while planting the faults, C1 and C2 in
 the crossing runs, P1, P2 and D1 while starting the loop and building the cold start, and
-B1 while shortening the benches. Each fault below has a test or run in the project,
+B1 while shortening the benches. The project after its logic, model and corner work was
+read once more by one reader with no part in it (G1 to G7), with the model run on a tt fitted
+parameter file, one Icarus run of the register block and one clean CI run. Each fault below has a test or run in the project,
 or a row in ``signoff/pending`` until that part is built.
 
 Severity is high where the fault stops the loop from locking or breaks a binding row,
@@ -352,3 +354,60 @@ a bench setting and touches no row.
      - medium
      - Open. The window and the 64 good cycles stand as designed.
      - Row cold_start (doc/notes/model-drift-coldstart.md).
+   * - G1
+     - The register block compares each word write with the previous word, not with the word
+       of the last search. Seven writes of +0.04 from 19.60 cause no restart, and vtune climbs
+       to 2.31 V. Word 19.88 then needs 2.46 V, above hi, so the tracker steps 8 to 7 through
+       the binary carry and about 20 reference cycles slip.
+     - high
+     - Compare every write with the word of the last search and restart the search when they
+       differ by more than 0.05.
+     - Not built yet. Pending word-guard (logic bench case word_walk).
+   * - G2
+     - The drift rows are met by construction. From every word's own search vtune stays
+       within 1.09 to 1.96 V while the tuning curves move 2.3 to 3.8 MHz over temperature, so
+       no ramp reaches a comparator and no bank step is taken. From a lock at the hi clear
+       level the ramp steps 8 to 7 at 99 C and slips.
+     - high
+     - Start each corner's ramp from the worst legal lock, vtune at the clear levels of the
+       band pair with the largest measured step, with the step measured in frequency against
+       time on transistors. A ramp that takes no bank step fails the run.
+     - Not built yet. Pending drift-bank-steps, with bank-thermometer and
+       bank-slew-frequency.
+   * - G3
+     - The divider counted every modulus only on a bench that drove it harder than the tank
+       does (0.4 V a side at vdd - 0.3 V through 50 ohm) with ideal bias currents. At the
+       tank's least swing with the bias cell and wire loads it miscounted N = 21 at ss, and
+       the prescaler's upper-level pairs sat at Vbc +0.37 to +0.44 V at ss 125 C.
+     - high
+     - G3_FIX
+     - G3_COVER
+   * - G4
+     - The one-sided margin is judged on five words only. A sweep in steps of 0.025 at tt
+       gives 616 ps at word 19.55 against 669 ps over the five.
+     - medium
+     - Judge row one_sided over a word sweep in steps of 0.025 or finer, both ends included.
+     - Not built yet. Pending one-sided-word-sweep.
+   * - G5
+     - CI took 3429 s of its 4500 s bound, and every pending fix adds oscillator runs: the
+       loaded VCO costs 1.7 to 2.8 times a tuning run and the trial thermometer bank 3 times.
+     - medium
+     - Keep the bank's decoder and drivers in a cell of their own, driven statically by the
+       tuning benches, tune only the bands and levels that the rows need, and hold CI at or
+       under 75 minutes.
+     - CI prints its wall time at the end of every run. Pending ci-time.
+   * - G6
+     - The pump leads the in-band phase noise at about -110 dBc/Hz from 100 kHz to 1 MHz at
+       tt. The jitter row is met (903 fs, of which the modulator 761 fs).
+     - low
+     - A design aim, not a fault. Lower the flicker of the pump and the bleed where drift and
+       compliance allow.
+     - Jitter by source printed by the blocks bench.
+   * - G7
+     - The cold-start model closes the loop with vtune swinging from -0.08 to 2.67 V at tt and
+       -0.32 to 2.77 V at ff, where the pump has no current, so the cold-start figure assumes
+       currents that the pump cannot deliver.
+     - medium
+     - Give the model the pump's measured current against output voltage at the corner and
+       clip its nodes to the supplies.
+     - Not built yet. Pending coldstart-compliance.

@@ -220,7 +220,7 @@ def stand_in_benches(monkeypatch):
            "range_margin_low_mhz": 50.0, "range_margin_high_mhz": 60.0, "vce_peak_max_v": 1.4,
            "vbc_peak_max_v": 0.1,
            "kvco_window_max": 30.0, "vco_current_ma": 3.9, "buf_current_ma": 3.9,
-           "curves": curves}
+           "tank_swing_min_v": 0.39, "curves": curves}
     pump = {"icp_up_ua": 500.0, "icp_dn_ua": 505.0, "ibleed_ua": 80.0, "icp_r1_v": 4.0,
             "offset_ns": 1.6, "icp_mismatch_pct": -1.0, "bias_settle_us": 0.3, "vmid": 1.6}
     cin = {f"vtune_cap_ff_{tag}": value for tag, value in
@@ -231,8 +231,13 @@ def stand_in_benches(monkeypatch):
     monkeypatch.setattr(benches.pump_measure, "measure", lambda *args, **kwargs: pump)
     monkeypatch.setattr(benches.pfd_measure, "measure",
                         lambda *args, **kwargs: {"reset_ps": 300.0, "reset_over_shift": 2.2})
-    monkeypatch.setattr(benches.divider_measure, "divider", lambda *args, **kwargs: (
-        {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0}, None))
+    def divider_runs(*args, amp, **kwargs):
+        # the tank's least swing of the tuning runs, peak a side
+        assert amp == pytest.approx(0.195)
+        return {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0,
+                "prescaler_vbc_max_v": -0.1, "cml2cmos_vbc_max_v": -0.2}
+
+    monkeypatch.setattr(benches.divider_measure, "over_temperatures", divider_runs)
     monkeypatch.setattr(benches, "run_deck", lambda *args, **kwargs: dict(WINCMP))
     monkeypatch.setattr(benches.pump_measure, "charge_measure", lambda *args, **kwargs: (
         {"charge_line_dev_lock_ps": 2.0}, {"width_s": [1e-9, 2e-9], "charge_c": [-1e-13, 4e-13]}))

@@ -170,8 +170,10 @@ def fitted_blocks(setup, folder, jobs):
     """What the behavioural oscillator and divider take from their benches at this corner."""
     target = word_value() * 100.0
     curves, band, vtune_lock = nearby_bands(setup, folder / "vco", jobs, target)
+    swing = min(vco_measure.band_result(folder / "vco", float(setup.temp), tuned)[2]["tank_swing_v"]
+                for tuned in curves)
     divider, _ = divider_measure.divider(setup, folder / "divider", fin=target * 1e6,
-                                         moduli=(20,))
+                                         moduli=(20,), amp=swing / 2)
     levels = np.array(vco_measure.LEVELS)
     freq = np.array(curves[band])
     kvco = float(np.interp(vtune_lock, levels[1:], np.diff(freq) / np.diff(levels)))
@@ -189,6 +191,7 @@ def fitted_blocks(setup, folder, jobs):
         "levels": levels.tolist(),
         "freq_mhz": freq.tolist(),
         "div_delay_s": divider["divider_delay_ps"] * 1e-12,
+        "div_drive_amp_v": swing / 2,
         "cvco_f": cvco,
         "target_mhz": target,
     }
