@@ -68,4 +68,26 @@ XMmbn mob e vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMmop mo mob vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives mi of the cell before
 XMmon mo mob vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* wire loads, estimated until drawn
+cw_ckb ckb vss 5f
+cw_na na vss 4f
+cw_nae nae vss 3f
+cw_nap nap vss 3f
+cw_nen nen vss 3f
+cw_nes nes vss 3f
+cw_ne ne vss 3f
+cw_fax fax vss 3f
+cw_faxb faxb vss 3f
+cw_faxf faxf vss 3f
+cw_fay fay vss 3f
+cw_fayf fayf vss 3f
+cw_a a vss 5f
+cw_fex fex vss 3f
+cw_fexb fexb vss 3f
+cw_fexf fexf vss 3f
+cw_fey fey vss 3f
+cw_feyf feyf vss 3f
+cw_e e vss 4f
+cw_mob mob vss 3f
+
 .ends cmos_div23

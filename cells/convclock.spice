@@ -17,6 +17,16 @@ xlf cpout vtune vss lf
 * divider return and window
 xlsdiv vdd vdd_lv vss div_hv div lvshift_down
 xcmp vdd vdd_lv vss vtune vlo vhi lo hi ib_cmp wincmp
+
+* wire loads, estimated until drawn
+cw_up up vss 15f
+cw_dn dn vss 15f
+cw_up_hv up_hv vss 15f
+cw_upb_hv upb_hv vss 15f
+cw_dn_hv dn_hv vss 15f
+cw_dnb_hv dnb_hv vss 15f
+cw_div div vss 15f
+cw_cpout cpout vss 10f
 .ends detector
 
 .subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
@@ -41,4 +51,17 @@ xcoil tp tn vdd vss coil
 xbuf vdd vss tp tn outp outn ib_buf cml_buf
 xmmd vdd vss tp tn p0_hv p1_hv p2_hv p3_hv ib_pre ib_c2c div_hv cnt mmd
 xcnt vdd vdd_lv vss cnt clear q0 q1 searchcnt
+
+* wire loads, estimated until drawn
+cw_tp tp vss 15f
+cw_tn tn vss 15f
+cw_div_hv div_hv vss 15f
+cw_p0_hv p0_hv vss 10f
+cw_p1_hv p1_hv vss 10f
+cw_p2_hv p2_hv vss 10f
+cw_p3_hv p3_hv vss 10f
+cw_b0_hv b0_hv vss 10f
+cw_b1_hv b1_hv vss 10f
+cw_b2_hv b2_hv vss 10f
+cw_b3_hv b3_hv vss 10f
 .ends convclock

@@ -95,4 +95,35 @@ XMr3gn r3yf p3r vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u
 XMr3sfn r3yf divn r3y vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr3sfp r3yf div r3y vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* wire loads, estimated until drawn
+cw_cntb cntb vss 4f
+cw_rtx rtx vss 3f
+cw_rtxb rtxb vss 3f
+cw_rtxf rtxf vss 3f
+cw_rty rty vss 3f
+cw_rtyf rtyf vss 3f
+cw_divq divq vss 3f
+cw_divb divb vss 3f
+cw_divn divn vss 5f
+cw_r0x r0x vss 3f
+cw_r0xb r0xb vss 3f
+cw_r0xf r0xf vss 3f
+cw_r0y r0y vss 3f
+cw_r0yf r0yf vss 3f
+cw_r1x r1x vss 3f
+cw_r1xb r1xb vss 3f
+cw_r1xf r1xf vss 3f
+cw_r1y r1y vss 3f
+cw_r1yf r1yf vss 3f
+cw_r2x r2x vss 3f
+cw_r2xb r2xb vss 3f
+cw_r2xf r2xf vss 3f
+cw_r2y r2y vss 3f
+cw_r2yf r2yf vss 3f
+cw_r3x r3x vss 3f
+cw_r3xb r3xb vss 3f
+cw_r3xf r3xf vss 3f
+cw_r3y r3y vss 3f
+cw_r3yf r3yf vss 3f
+
 .ends divsync

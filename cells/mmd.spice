@@ -14,4 +14,17 @@ xd3 vdd vss cnt mo4 p2r mo3 o3 cmos_div23
 xd4 vdd vss o3 vdd p3r mo4 o4 cmos_div23
 xsync vdd vss cnt mo4 p0 p1 p2 p3 p0r p1r p2r p3r div divsync
 
+* wire loads, estimated until drawn
+cw_op op vss 10f
+cw_on on vss 10f
+cw_cnt cnt vss 15f
+cw_o3 o3 vss 10f
+cw_mo3 mo3 vss 10f
+cw_mo4 mo4 vss 10f
+cw_p0r p0r vss 10f
+cw_p1r p1r vss 10f
+cw_p2r p2r vss 10f
+cw_p3r p3r vss 10f
+cw_div div vss 15f
+
 .ends mmd

@@ -64,4 +64,32 @@ XP16 m1 t1 vdd_lv vdd_lv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=
 XN17 m1 t1 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XP17 q1 m1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN18 q1 m1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads, estimated until drawn
+cw_clearb clearb vss 3f
+cw_c1 c1 vss 4f
+cw_c2 c2 vss 3f
+cw_clr clr vss 5f
+cw_clrn clrn vss 4f
+cw_u0 u0 vss 3f
+cw_s01 s01 vss 3f
+cw_a0 a0 vss 3f
+cw_b0 b0 vss 3f
+cw_s02 s02 vss 3f
+cw_r0 r0 vss 3f
+cw_s03 s03 vss 3f
+cw_t0 t0 vss 4f
+cw_s04 s04 vss 3f
+cw_ck1 ck1 vss 4f
+cw_u1 u1 vss 3f
+cw_s11 s11 vss 3f
+cw_a1 a1 vss 3f
+cw_b1 b1 vss 3f
+cw_s12 s12 vss 3f
+cw_r1 r1 vss 3f
+cw_s13 s13 vss 3f
+cw_t1 t1 vss 4f
+cw_s14 s14 vss 3f
+cw_m0 m0 vss 3f
+cw_m1 m1 vss 3f
 .ends searchcnt
