@@ -43,12 +43,12 @@ rp3 p3s p3 1k
 
 xmmd vdd_div 0 ckp ckn p0 p1 p2 p3 ib_pre ib_c2c div cnt mmd
 
-* next stages: the detector's level shifter and the search counter, counting
+* next stages: the detector's level shifter and the search counter, counting, with the
+* top level's wire loads
 xdown vdd vlv 0 div div_lv lvshift_down
 xcnt vdd vlv 0 cnt 0 q0 q1 searchcnt
 cwdiv div 0 15f
 cwdivlv div_lv 0 15f
-cwcnt cnt 0 10f
 
 .option method=trap
 .tran 8p {tstop} 0 8p uic

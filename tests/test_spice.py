@@ -50,16 +50,7 @@ def test_nan_is_read_as_nan():
     assert figures["gain"] != figures["gain"]
 
 
-
 # cells of the levels
-
-def test_a_deck_with_the_divider_level_gets_divsync_once():
-    deck = "divider\n.include cells.spice\n.include mmd.spice\n"
-    text = spice.with_level_cells("* cells\n", deck)
-    assert text.lower().count(".subckt divsync ") == 1
-    assert spice.with_level_cells(text, deck) == text
-    assert spice.with_level_cells("* cells\n", "pump\n.include cells.spice\n") == "* cells\n"
-
 
 def test_every_cell_of_the_divider_level_is_listed():
     listed = {name for name, _ in spice.leaf_cells()}

@@ -14,9 +14,6 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "convclock.limits.toml"
 CONFIG = ROOT / "signoff" / "convclock.toml"
 LEVELS = ["cells/mmd.spice", "cells/convclock.spice"]
-# A level's own leaf cells come with it, so a bench that lists only the blocks it drives
-# still gets the cells that the level instances besides them.
-LEVEL_CELLS = {"mmd.spice": ["divsync"]}
 
 KIT_LIBS = [
     ("cornerMOSlv.lib", "mos_{process}"),
@@ -113,19 +110,6 @@ def netlist_text(only=None):
             raise SimulationError(f"cell {name}: no schematic at {path}")
         parts.append(path.read_text())
     return "\n".join(parts) + "\n"
-
-
-def with_level_cells(netlist, deck_text):
-    """The netlist with the leaf cells of each level that the deck includes, each once."""
-    schematics = dict(leaf_cells())
-    for level, cells in LEVEL_CELLS.items():
-        if not re.search(rf"^\s*\.include\s+{re.escape(level)}\s*$", deck_text, re.I | re.M):
-            continue
-        for name in cells:
-            if re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M):
-                continue
-            netlist += "\n" + schematics[name].read_text()
-    return netlist
 
 
 def spiceinit_text():
@@ -239,7 +223,7 @@ def run(deck, folder, setup, params=None, temp=None, files=(), generated=None, t
 
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "header.spice").write_text(setup.header_at(temp))
-    (folder / "cells.spice").write_text(with_level_cells(setup.netlist, deck.read_text()))
+    (folder / "cells.spice").write_text(setup.netlist)
     lines = [f".param {key}={value}" for key, value in (params or {}).items()]
     (folder / "params.spice").write_text("* bench parameters\n" + "\n".join(lines) + "\n")
     for level in LEVELS:

@@ -9,8 +9,8 @@ from convclock import spice
 from convclock import warm
 
 DECK = "bench/divider.sp"
-CELLS = ["bias", "lvshift", "cp", "prescaler", "cml2cmos", "cmos_div23", "lvshift_down",
-         "searchcnt"]
+CELLS = ["bias", "lvshift", "cp", "prescaler", "cml2cmos", "cmos_div23", "divsync",
+         "lvshift_down", "searchcnt"]
 COLUMNS = ("time", "vin", "vop", "cnt", "div", "idd")
 MODULI_FILE = "moduli.spice"
 CLAMPS_FILE = "clamps.spice"
