@@ -22,12 +22,8 @@ prescaler, cml2cmos, the two cmos_div23 cells and divsync, and its wires.
 | div | out | divider output, to lvshift_down and the register clock |
 
 divsync is a leaf cell in signoff/convclock.toml and is listed in the blocks and loop
-benches. The divider's own measurement lists the cells it needs and was left as it is, so
-the runner now adds a level's leaf cells when a deck includes that level. A deck that
-includes mmd.spice gets divsync in its cells.spice once, whether its cell list names it or
-not. This covers bench/divider.sp and bench/div_pchange.sp from the divider measurement and
-from the crossings, and bench/loop_settle.sp and bench/loop_full.sp, which take every listed
-cell anyway.
+benches and among the divider measurement's cells, so every deck that includes mmd.spice
+gets it.
 
 ## Loads
 
@@ -80,14 +76,12 @@ through cnt and op in the two runs' tables splits it into 18 ps in the prescaler
 | bench/searchcnt.sp | searchcnt-tt-before | searchcnt-tt | reads 1, 0 and 2 in both, q0 delay 355 to 473 ps, current 81 to 115 uA |
 | bench/div_cells.sp, 2.3 GHz, 60 ns | div-cells-tt-before | div-cells-tt | cell 3 divides 575 MHz by 3 in both, cmos_div23 0.106 to 0.155 mA, prescaler and cml2cmos unchanged |
 
-The unit tests pass (583). Two tests were added for the runner, one that a deck including
-mmd.spice gets divsync once, and one that every cell mmd instances is a listed leaf cell.
+The unit tests pass. A test checks that every cell that mmd instances is a listed leaf cell.
 
 ## Not run
 
-No run was made at ss or ff, nor the modulus window check (bench/div_pchange.sp), the
-crossings, the loop benches or signoff. The delay grew by a fifth at tt, and the cells read
-the register a fixed number of input cycles after the retiming edge, so the window check and
-the divider sweep at ss are the runs to make next. N = 21 at ss already miscounted in trial
-runs with the tank's least swing and wire loads inside the divider cells, as the crossings
-note records. The divider delay that the loop model is fitted with will also change.
+These tt runs were made on the old divider bench (0.4 V a side through 50 ohm, ideal bias
+currents) and before the prescaler's redesign. The runs at the tank's drive, every corner and
+both temperature ends are in the note on the CML levels. The delay grew by a fifth at tt, and
+the cells read the register a fixed number of input cycles after the retiming edge, so the
+modulus window check must be run again on the new divider.
