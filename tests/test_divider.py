@@ -71,6 +71,16 @@ def test_plan_counts_cycles_and_changes_mid_period():
         divider.step_plan([], 2e9)
 
 
+def test_plan_starts_from_measured_edges():
+    plan = divider.step_plan([16, 17], 2e9, periods=1, start=(5e-9, 17e-9))
+    # 17 is written in the middle of the first 16 period after the start period
+    assert plan["writes"] == [(pytest.approx(17e-9 + 8 * 0.5e-9), 17, 2)]
+    assert plan["stop"] == pytest.approx(17e-9 + (33 + 8.5 + divider.SPARE_CYCLES) * 0.5e-9)
+    for start in ((17e-9, 5e-9), (0.0, 5e-9)):
+        with pytest.raises(divider.MeasureError):
+            divider.step_plan([16], 2e9, start=start)
+
+
 def test_bit_sources_follow_the_plan():
     plan = divider.step_plan([16, 23, 24], 2e9, periods=1)
     text = divider.bit_sources(plan)

@@ -31,6 +31,7 @@ PERIODS = 2
 SETTLE = 3e-9
 FIRST_EXTRA = 4
 SPARE_CYCLES = 4
+START_SLACK = 5e-9
 EARLY = 0.1e-9
 LATE = 0.3e-9
 
@@ -111,18 +112,24 @@ def average(time, values, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
-def step_plan(moduli, fin, periods=PERIODS):
+def step_plan(moduli, fin, periods=PERIODS, start=None):
     """Moduli of the run's periods, the times at which the bits change, and the stop time.
 
     Period 0 runs from the first div edge after start-up and is longer than its modulus. Each
     modulus then holds for `periods` periods, and a change is written in the middle of the
-    period before the one it sets, since the register loads at each div edge.
+    period before the one it sets, since the register loads at each div edge. `start` gives
+    the first two div edges where a run without changes has measured them.
     """
     moduli = [int(modulus) for modulus in moduli]
     if not moduli or periods < 1:
         raise MeasureError("no moduli or no periods")
     sequence = [modulus for modulus in moduli for _ in range(periods)]
-    edges = [SETTLE, SETTLE + (sequence[0] + FIRST_EXTRA) / fin]
+    if start is None:
+        edges = [SETTLE, SETTLE + (sequence[0] + FIRST_EXTRA) / fin]
+    else:
+        edges = [float(start[0]), float(start[1])]
+        if not 0 < edges[0] < edges[1]:
+            raise MeasureError("the first two div edges must be positive and in order")
     for modulus in sequence:
         edges.append(edges[-1] + modulus / fin)
     writes = []
@@ -314,12 +321,29 @@ def drive_run(setup, folder, fin, amp, rtank, plan, stop, temp=None, state=None)
     return spice.run(DECK, folder, setup, params, temp, generated=generated), terminals, state
 
 
+def first_edges(setup, folder, fin, amp, rtank, first, temp=None, state=None):
+    """The first two div edges of a run that holds the first modulus. The start-up moves them
+    by a few nanoseconds over corners and temperature, and the stepped run places its changes
+    from them."""
+    still = {"first": int(first), "writes": []}
+    stop = SETTLE + (3 * int(first) + FIRST_EXTRA) / fin + START_SLACK
+    run, _, _ = drive_run(setup, f"{folder}/start", fin, amp, rtank, still, stop, temp, state)
+    table = np.asarray(run.table("divider.txt"), dtype=float)
+    edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
+    if edges.size < 2:
+        raise MeasureError(f"{run.folder}: {edges.size} div edges by {stop * 1e9:.1f} ns, the divider did not start")
+    return edges[0], edges[1]
+
+
 def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, temp=None,
             rtank=RTANK):
     """One run through the moduli in turn at the tank's drive, with the bias cell's currents;
     the block figures and the per-modulus results."""
-    plan = step_plan(moduli, fin, periods)
-    run, terminals, _ = drive_run(setup, f"{folder}/run", fin, amp, rtank, plan, plan["stop"], temp)
+    state = warm.warm_state(setup, folder, VMID, temp)
+    start = first_edges(setup, folder, fin, amp, rtank, moduli[0], temp, state)
+    plan = step_plan(moduli, fin, periods, start)
+    run, terminals, _ = drive_run(setup, f"{folder}/run", fin, amp, rtank, plan, plan["stop"], temp,
+                                  state)
     results = analyse(run.table("divider.txt"), plan, setup.vdd)
     found = figures(results)
     for (block, kind), (value, device) in worst_vbc(run.figures, terminals).items():
