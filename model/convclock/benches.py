@@ -6,6 +6,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -229,17 +230,20 @@ def blocks(setup, folder, jobs):
     folder = Path(folder)
     corner_filter = loop_filter.at_corner(setup, folder / "lf")
     vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
-    pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
-    pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
-    # the tank's least swing from this corner's own tuning runs drives the divider
-    divider_figures = divider_measure.over_temperatures(setup, folder / "divider",
-                                                        amp=vco_figures["tank_swing_min_v"] / 2,
-                                                        jobs=jobs)
-    cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
-    charge_figures, charge_curve = pump_measure.charge_measure(setup, folder / "pump_charge")
-    lockwin_figures = lockwin_measure.measure(setup.corner, folder / "lockwin")
-    wincmp_figures = run_deck("bench/wincmp.sp", setup, folder / "wincmp")
-    searchcnt_figures = run_deck("bench/searchcnt.sp", setup, folder / "searchcnt")
+
+    # the tank's least swing from this corner's own tuning runs drives the divider, whose
+    # runs go on beside the shorter benches
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        divider_job = pool.submit(divider_measure.over_temperatures, setup, folder / "divider",
+                                  amp=vco_figures["tank_swing_min_v"] / 2, jobs=jobs)
+        pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
+        pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
+        cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
+        charge_figures, charge_curve = pump_measure.charge_measure(setup, folder / "pump_charge")
+        lockwin_figures = lockwin_measure.measure(setup.corner, folder / "lockwin")
+        wincmp_figures = run_deck("bench/wincmp.sp", setup, folder / "wincmp")
+        searchcnt_figures = run_deck("bench/searchcnt.sp", setup, folder / "searchcnt")
+        divider_figures = divider_job.result()
 
     fitted = fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin,
                                corner_filter)

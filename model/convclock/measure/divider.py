@@ -357,7 +357,8 @@ def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), jobs=3):
     """The divider run at the corner's own temperature and at both ends, in parallel.
 
     The count flag holds only if every run counts exactly. The delay and current are the
-    corner's own, which the model takes; the largest Vbc of each block is over all runs.
+    corner's own, which the model takes; the largest Vbc of each block is over all runs. The
+    ends count one period a modulus, to keep the bench's time down.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -365,6 +366,7 @@ def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), jobs=3):
     chosen = sorted(set(float(temp) for temp in temps) | {own})
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
         futures = {temp: pool.submit(divider, setup, f"{folder}/t{temp:g}", amp=amp,
+                                     periods=PERIODS if temp == own else 1,
                                      temp=None if temp == own else temp)
                    for temp in chosen}
         runs = {temp: future.result() for temp, future in futures.items()}

@@ -23,9 +23,8 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | lockwin.sp | the lock window cell behind the detector, up-minus-down width swept | window_lo_ns, window_hi_ns, power |
 | lf_elements.sp | each element of the loop filter alone at the corner | conductance and capacitance per element |
 | lf_ac.sp | .ac of the whole loop filter | vtune over pump current, 10 kHz to 100 MHz |
-| divider.sp | the multi-modulus divider at the VCO's top frequency, stepped through N = 16 to 24 in one run, two periods each, bits from a generated moduli.spice | count per modulus, delay, current |
-| div_cells.sp | the divider's cells on separate supplies | current of each cell |
-| div_pchange.sp | the modulus changed near the div edges | the window in which p may change |
+| divider.sp | the multi-modulus divider driven at the tank's least swing through the tank's loss resistance, with its bias from the bias cell and its next stages as loads, stepped through N = 16 to 24 in one run, two periods each; a short run holding the first modulus places the changes, and the window check writes the modulus near the div edges on the same deck | count per modulus, delay, current, largest Vbc of every CML transistor |
+| div_cells.sp | the divider's cells on separate supplies, with ideal bias currents so each cell's own current is read | current of each cell |
 | lvshift.sp | the 1.2 to 3.3 V level shifter | delay |
 | bias.sp | the beta multiplier, the flat reference and start-up | currents, taps, start-up time |
 | wincmp.sp | the window comparators on a slow vtune ramp | thresholds and hysteresis |
