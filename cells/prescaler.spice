@@ -4,7 +4,7 @@
 * bias: 100 uA unit, tails scaled by emitter count and degeneration
 XQref ib nb teref vss npn13G2 Nx=1  $ diode side of the mirror, ib sits at 2 Vbe + 0.24 V
 XRref teref vss vss rppd w=0.5u l=4.5u  $ 2.4 k, 0.24 V degeneration for matching
-XQbeta vdd ib nb vss npn13G2 Nx=1  $ beta helper, the line feeds 20 tail bases
+XQbeta vdd ib nb vss npn13G2 Nx=1  $ beta helper, the line feeds 20 tails and 28 shift sinks
 XRbeta nb vss vss rppd w=0.5u l=38u  $ about 50 uA pull-down for the helper
 XCnb nb vss cap_cmim w=15u l=15u  $ quiets the bias line against tail kickback
 
@@ -36,6 +36,8 @@ XMimibp mit mib vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd
 XMimibn mit mib vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cell 1: 200 uA tails, 1.5 k loads, 0.3 V swing at 2.3 GHz
+* Every upper-level base takes a copy of its net shifted 0.4 V down (suffix _s), so an on
+* transistor keeps its base below its own low collector.
 * a flip-flop
 XQma1c1 edma1 c1n tma1 vss npn13G2 Nx=2
 XQma1c2 ehma1 c1p tma1 vss npn13G2 Nx=2
