@@ -89,11 +89,14 @@ At 2.9 GHz and ss 125 C the divider counted 16 and 24 but 27 for 23, in both per
 of cml2cmos is high for 890 ps of its 1.38 ns cycle there (64 %), against 770 ps on the
 previous design with the same op, whose duty stays at 50 %. We take the skew to come from the
 new cml2cmos input shift and tail, and it leaves cell 3 too short a low phase, but this was
-not confirmed. The speed target at 2.9 GHz is therefore not met by this commit.
+not confirmed. The speed target at 2.9 GHz is therefore not met by this commit. A trial with the cml2cmos
+speed-up capacitors at 10 u by 10 u instead of 7 u by 7 u (run x-ss-2g9, not committed)
+counted 16, 23, 23, 24 and 24 exactly, but its first div edge came too late for the bench to
+see the first period of 16, so that run was rejected as well and its duty was still 63 %.
 
 Block currents at tt from the scratch deck above (ideal references included, mi low, p0 and
 p1 high): prescaler 4.79 mA, cml2cmos 0.48 mA.
 
-Not run: tt and ff over moduli 16 to 24 finished after this note was written or not at all
-(see below), the temperature ends at tt and ff, 2.9 GHz at tt and ff, and the full moduli
+Not finished when this note was written: tt 27 C and ff -40 C over moduli 16 to 24 at
+2.3 GHz (f-tt, f-ff). Not run: the temperature ends at tt and ff, 2.9 GHz at tt and ff, and the full moduli
 sweep at ss.
