@@ -81,6 +81,27 @@ def test_plan_starts_from_measured_edges():
             divider.step_plan([16], 2e9, start=start)
 
 
+def test_regular_start_skips_stray_edges():
+    fin = 2e9
+    regular = [12e-9 + k * 8e-9 for k in range(3)]
+    assert divider.regular_start([5e-9] + regular, 16, fin) == 0
+    assert divider.regular_start([1.5e-9, 5e-9] + regular, 16, fin) == 1
+    with pytest.raises(divider.MeasureError):
+        divider.regular_start([1.5e-9, 5e-9, 12e-9, 22e-9], 16, fin)
+
+
+def test_stray_edges_before_the_plan_are_skipped():
+    plan = dict(divider.step_plan([16, 17], FIN, periods=2), skip=1)
+    table = bench_table(plan["sequence"])
+    stray = table.copy()
+    # a stray div pulse during the supply ramp, before the record's first edge
+    stray[(stray[:, 0] > 0.2e-9) & (stray[:, 0] < 0.4e-9), 4] = VDD
+    results = divider.analyse(stray, plan, VDD)
+    assert all(item["count_ok"] for item in results)
+    with pytest.raises(divider.MeasureError):
+        divider.analyse(stray, dict(plan, skip=0), VDD)
+
+
 def test_bit_sources_follow_the_plan():
     plan = divider.step_plan([16, 23, 24], 2e9, periods=1)
     text = divider.bit_sources(plan)

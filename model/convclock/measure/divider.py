@@ -172,9 +172,10 @@ def analyse(rows, plan, vdd):
     cnt_edges = crossings(time, cnt, vdd / 2)
     div_edges = crossings(time, div, vdd / 2)
     sequence = plan["sequence"]
-    if div_edges.size < len(sequence) + 2:
-        raise MeasureError(f"{div_edges.size} div edges, {len(sequence) + 2} needed")
-    used = div_edges[:len(sequence) + 2]
+    skip = plan.get("skip", 0)
+    if div_edges.size < skip + len(sequence) + 2:
+        raise MeasureError(f"{div_edges.size} div edges, {skip + len(sequence) + 2} needed")
+    used = div_edges[skip:skip + len(sequence) + 2]
     for moment, modulus, period in plan["writes"]:
         start, end = used[period - 1], used[period]
         if not start + EARLY <= moment <= end - LATE:
@@ -321,18 +322,28 @@ def drive_run(setup, folder, fin, amp, rtank, plan, stop, temp=None, state=None)
     return spice.run(DECK, folder, setup, params, temp, generated=generated), terminals, state
 
 
+def regular_start(edges, first, fin):
+    """Index k of the div edge that starts the long period before the first regular one: the
+    period after edge k + 1 holds `first` input cycles to within half a cycle. The supply ramp
+    can leave one or two stray edges before it."""
+    edges = np.asarray(edges, dtype=float)
+    for k in range(edges.size - 2):
+        if abs((edges[k + 2] - edges[k + 1]) * fin - first) < 0.5:
+            return k
+    raise MeasureError(f"no regular period of {first} cycles in {edges.size} div edges")
+
+
 def first_edges(setup, folder, fin, amp, rtank, first, temp=None, state=None):
-    """The first two div edges of a run that holds the first modulus. The start-up moves them
-    by a few nanoseconds over corners and temperature, and the stepped run places its changes
-    from them."""
+    """The div edges that start the long period and the first regular one, from a run that
+    holds the first modulus, and how many stray edges come before them. The start-up moves
+    them by a few nanoseconds over corners and temperature."""
     still = {"first": int(first), "writes": []}
-    stop = SETTLE + (3 * int(first) + FIRST_EXTRA) / fin + START_SLACK
+    stop = SETTLE + (4 * int(first) + FIRST_EXTRA) / fin + START_SLACK
     run, _, _ = drive_run(setup, f"{folder}/start", fin, amp, rtank, still, stop, temp, state)
     table = np.asarray(run.table("divider.txt"), dtype=float)
     edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
-    if edges.size < 2:
-        raise MeasureError(f"{run.folder}: {edges.size} div edges by {stop * 1e9:.1f} ns, the divider did not start")
-    return edges[0], edges[1]
+    skip = regular_start(edges, first, fin)
+    return edges[skip], edges[skip + 1], skip
 
 
 def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, temp=None,
@@ -340,8 +351,8 @@ def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, t
     """One run through the moduli in turn at the tank's drive, with the bias cell's currents;
     the block figures and the per-modulus results."""
     state = warm.warm_state(setup, folder, VMID, temp)
-    start = first_edges(setup, folder, fin, amp, rtank, moduli[0], temp, state)
-    plan = step_plan(moduli, fin, periods, start)
+    *start, skip = first_edges(setup, folder, fin, amp, rtank, moduli[0], temp, state)
+    plan = dict(step_plan(moduli, fin, periods, start), skip=skip)
     run, terminals, _ = drive_run(setup, f"{folder}/run", fin, amp, rtank, plan, plan["stop"], temp,
                                   state)
     results = analyse(run.table("divider.txt"), plan, setup.vdd)
