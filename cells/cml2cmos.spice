@@ -35,8 +35,8 @@ XMn1 d1 d1 vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMn2 mid d1 vss vss sg13_hv_nmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2x so the pull-down wins
 
 * output driver
-XMoutp out mid vdd vdd sg13_hv_pmos w=3.0u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ drives two cells, the retiming flop and the counter
-XMoutn out mid vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMoutp out mid vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ drives two cells, the retiming flop and the counter
+XMoutn out mid vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * wire loads, estimated until drawn
 Cwefp efp vss 4f

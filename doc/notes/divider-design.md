@@ -27,12 +27,14 @@ crosses from CMOS back into CML, at least 1.7 ns.
 
 | block | devices | current |
 |---|---|---|
-| prescaler | 8 CML latches and 6 two-level gates, 200 uA tails in cell 1 and 100 uA in cell 2, 1.5 k and 3 k rppd loads for 0.3 V swing; clock followers with a 0.4 V rppd shift bypassed by cap_cmim | ib_pre 100 uA, unit tail 100 uA per emitter |
-| cml2cmos | npn followers with a 0.5 V shift, an npn pair with 7.5 k loads and 1.5 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA, 200 uA pair tail |
+| prescaler | 8 CML latches and 6 two-level gates, 200 uA tails in cell 1 and 100 uA in cell 2, 1.5 k and 3 k rppd loads for 0.3 V swing, a copy 0.4 V lower of every net that drives an upper base, clock followers with a 0.85 V shift | ib_pre 100 uA of the flat current, unit tail 100 uA per emitter |
+| cml2cmos | npn followers with a 0.8 V shift, an npn pair with 7.5 k loads and 1.5 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA of the flat current, 200 uA pair tail |
 | cmos_div23 | two static transmission-gate flip-flops, an AOI21 and a NAND, output inverters | dynamic only |
+| divsync | the div retimer on cnt and the 4-bit modulus register on div | dynamic only |
 
 The prescaler's latches and gates use two-level series gating, with the data at the upper
-level and the clock or second input one Vbe lower. Its outputs op and on are cell 2's a
+level and the clock or second input one Vbe lower. Every upper base takes its net through a
+0.4 V resistive shift, so no switching pair saturates (doc/notes/divider-cml-levels.md). Its outputs op and on are cell 2's a
 inverted, so op rises when a2 falls, and its mo is cell 1's e.
 
 The prescaler's static bits p0 and p1 and the CMOS mi steer their gate's tail through an hv
@@ -56,13 +58,21 @@ sets the period after the next div edge, one cycle later than a divider without 
 
 ## Bench
 
-bench/divider.sp drives the divider with a sine on each side through 50 ohm, at a common
-mode of vdd - 0.3 V and 0.4 V amplitude on each side (0.8 V differential peak). div is
-loaded by lvshift_down and cnt by 10 fF. model/convclock/measure/divider.py counts the input
-cycles between div edges over the last four periods and follows each div edge back through
-cnt and op to the input edge that started it. bench/div_pchange.sp writes the modulus at both
-ends of the window and checks the periods that follow. bench/div_cells.sp gives each block's
-supply current.
+bench/divider.sp drives the divider as the tank does: a sine at the tank's least measured
+swing on each side, on a common mode at vdd (the coil's centre tap), through 138 ohm, the
+tank's loss resistance a side at Q = 11. The blocks bench takes the swing from the same
+corner's tuning runs. The bias currents come from the bias cell, whose lines are clamped to
+their settled values (from bench/loop_warm.sp) until 10 ns, as in the loop runs. div is
+loaded by lvshift_down and cnt by the search counter, with the top level's wire loads. A short
+run that holds the first modulus finds the first regular div period, and the stepped run
+places its modulus changes from it. model/convclock/measure/divider.py follows each div edge
+back through cnt and op to the input edge that started it, counts the input cycles between
+those edges, and reads the largest Vbc of every npn in the prescaler and cml2cmos. A
+transistor that shares its emitter with another counts as a switching pair. The window check
+(`--window`) writes the modulus at both ends of its window on the same deck. The blocks
+bench runs the divider at the corner's own temperature, two periods a modulus, and at -40 and
+125 C, one period a modulus. bench/div_cells.sp gives each block's supply current with
+ideal bias currents.
 
 ## Results
 
