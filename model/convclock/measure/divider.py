@@ -1,7 +1,6 @@
 """Multi-modulus divider: cycle counts, input-to-div delay and current from bench/divider.sp."""
 
 import math
-import re
 
 import numpy as np
 
@@ -25,9 +24,8 @@ CLAMP = 10e-9
 VMID = 1.6
 MODULI = range(16, 25)
 PERIODS = 2
-# The first div edge comes about 3 ns into the run, and the period it starts counts N0 + 4 at
-# every corner at 2.3 GHz. A wrong guess only moves the changes inside their periods, which
-# the analysis checks.
+# A first guess at the first div edge and its long period. The stepped run places its changes
+# from a run that measured them instead, and the analysis checks where every change falls.
 SETTLE = 3e-9
 FIRST_EXTRA = 4
 SPARE_CYCLES = 4
