@@ -116,14 +116,14 @@ XRse1n e1n e1n_s vss rppd w=0.5u l=15.2u
 XCse1n e1n e1n_s cap_cmim w=8u l=8u
 XQke1n e1n_s nb teke1n vss npn13G2 Nx=1
 XRke1n teke1n vss vss rppd w=0.5u l=9u
-* a to the lower level, 0.6 V below the follower for cell 2's clock pairs
+* a to the lower level, 0.7 V below the follower for cell 2's clock pairs
 XQfa1p vdd a1p efa1p vss npn13G2 Nx=2
-XRsf1p efa1p al1p vss rppd w=0.5u l=5.7u
+XRsf1p efa1p al1p vss rppd w=0.5u l=6.73u
 XCsf1p efa1p al1p cap_cmim w=8u l=8u
 XQtfa1p al1p nb tefa1p vss npn13G2 Nx=2
 XRtfa1p tefa1p vss vss rppd w=1.0u l=4.5u
 XQfa1n vdd a1n efa1n vss npn13G2 Nx=2
-XRsf1n efa1n al1n vss rppd w=0.5u l=5.7u
+XRsf1n efa1n al1n vss rppd w=0.5u l=6.73u
 XCsf1n efa1n al1n cap_cmim w=8u l=8u
 XQtfa1n al1n nb tefa1n vss npn13G2 Nx=2
 XRtfa1n tefa1n vss vss rppd w=1.0u l=4.5u
@@ -261,14 +261,14 @@ XRse2n e2n e2n_s vss rppd w=0.5u l=15.2u
 XCse2n e2n e2n_s cap_cmim w=6u l=6u
 XQke2n e2n_s nb teke2n vss npn13G2 Nx=1
 XRke2n teke2n vss vss rppd w=0.5u l=9u
-* a to the lower level, 0.55 V below the follower
+* a to the lower level, 0.65 V below the follower
 XQfa2p vdd on efa2p vss npn13G2 Nx=1
-XRsf2p efa2p al2p vss rppd w=0.5u l=10.5u
+XRsf2p efa2p al2p vss rppd w=0.5u l=12.5u
 XCsf2p efa2p al2p cap_cmim w=6u l=6u
 XQtfa2p al2p nb tefa2p vss npn13G2 Nx=1
 XRtfa2p tefa2p vss vss rppd w=0.5u l=4.5u
 XQfa2n vdd op efa2n vss npn13G2 Nx=1
-XRsf2n efa2n al2n vss rppd w=0.5u l=10.5u
+XRsf2n efa2n al2n vss rppd w=0.5u l=12.5u
 XCsf2n efa2n al2n cap_cmim w=6u l=6u
 XQtfa2n al2n nb tefa2n vss npn13G2 Nx=1
 XRtfa2n tefa2n vss vss rppd w=0.5u l=4.5u
