@@ -54,7 +54,9 @@ LVSHIFT_DOWN_PS = 200.0
 ICP_R1_TT_V = 4.06  # tt, last signoff run
 ICP_R1_SPREAD = 0.08
 RC_SPREAD = (0.8, 1.23)
-DIVIDER_MODULUS = 21
+# 20 and 24 set p2 and p3, whose register bits cell 4 reads last, and 21 miscounted at ss in
+# earlier trials
+DIVIDER_MODULI = (16, 20, 21, 24)
 LOCKWIN_EDGES_NS = (-0.4, 3.6)
 PHASE_MARGIN_DEG = 50.0
 WORD = 20.0
@@ -180,10 +182,11 @@ def run_pump(bench_setup, folder):
 
 
 def run_divider(bench_setup, folder):
-    found, results = divider_measure.divider(bench_setup, folder, moduli=[DIVIDER_MODULUS])
+    found, results = divider_measure.divider(bench_setup, folder, moduli=DIVIDER_MODULI, periods=1)
     figures = dict(found)
-    figures["counts"] = results[0]["counts"]
-    return figures, [check(f"counts N = {DIVIDER_MODULUS} every period", found["divider_count_ok"] == 1)]
+    figures["counts"] = [count for item in results for count in item["counts"]]
+    moduli = ", ".join(str(modulus) for modulus in DIVIDER_MODULI)
+    return figures, [check(f"counts N = {moduli} exactly", found["divider_count_ok"] == 1)]
 
 
 def run_vco_cin(bench_setup, folder):
