@@ -20,8 +20,8 @@ The lower levels follow from the shifted upper emitters.
 | path | shift below its follower | current |
 |---|---|---|
 | clock followers to cell 1's clock pairs | 0.85 V, 4.25 k | 200 uA |
-| a1 followers to cell 2's clock pairs and cell 1's gates | 0.6 V, 3 k | 200 uA |
-| a2 followers to cell 2's next-a gate | 0.55 V, 5.5 k | 100 uA |
+| a1 followers to cell 2's clock pairs and cell 1's gates | 0.7 V, 3.5 k | 200 uA |
+| a2 followers to cell 2's next-a gate | 0.65 V, 6.5 k | 100 uA |
 | cml2cmos followers to its pair | 0.8 V, 16 k | 50 uA |
 
 The sinks draw 1.5 mA more, and their DC current lowers every collector by 80 mV in cell 1
@@ -34,7 +34,8 @@ npn13G2 with 0.1 V of degeneration, as the prescaler's tails are.
 
 Levels of cell 1's a master latch and of cml2cmos, low to high over a cycle, from a short
 transient of the prescaler and cml2cmos alone at 2.3 GHz and the least tank swing, with
-ideal 100 uA and 50 uA references (a scratch deck, not a bench):
+ideal 100 uA and 50 uA references (a scratch deck, not a bench), for attempt c3. Attempt d4
+puts cell 2's lower bases (al1p) 0.1 V lower than listed:
 
 | node | tt, 3.3 V, 27 C | ss, 3.135 V, -40 C |
 |---|---|---|
@@ -62,7 +63,8 @@ in both cells, and 3 fF on the static bit complements, until the layout is drawn
 |---|---|---|---|
 | a1 | prescaler as above with a 0.8 V clock shift; cml2cmos shift 0.75 V, hv NMOS mirror 4x wider (8 u reference, 32 u tail) | 21 counted at ss 125 C (a1-ss), prescaler pairs -0.027 V, cml2cmos pair +0.057 V; at ss -40 C the first div edge came 2 ns late and the run held 3 of the 4 div edges it needs (a1-ssc); at 2.9 GHz ss 125 C the start was late again and 23 counted 27 (a1-ss-2g9) | the cml2cmos shift was 0.1 V short; the late start we put down to the wide NMOS gates charging from the 50 uA reference, which was not checked further |
 | a2 | clock shift 0.85 V; cml2cmos swing cut to 1.3 V with a 0.7 V shift, NMOS mirror 2x wider | at ss -40 C cnt never fell below 1.55 V, no div edge (a2-ssc); at ss 125 C the start was late again (a2-ss) | 1.3 V does not turn the PMOS stage fully at ss -40 C; we went back to 1.5 V |
-| c3 | cml2cmos npn mirror, 1.5 V swing, 0.8 V shift | counts and every pair at or under 0 V, below | |
+| c3 | cml2cmos npn mirror, 1.5 V swing, 0.8 V shift | 21 counted at ss 125 C and -40 C with every pair at or under 0 V on the bench before the wire loads of the levels above (c3-ss, c3-ssc); with the wire loads of the levels above and the divsync cell, cell 2's lower pairs reached +0.02 to +0.04 V at tt, ss and ff (m1) | we did not trace which load moved them and shifted their bases deeper (d4) |
+| d4 | a1 and a2 followers shift 0.1 V deeper (0.7 and 0.65 V) | every modulus counted at every corner and temperature end, every pair at or under 0 V (m3, below) | the tails under those pairs lose the same 0.1 V of Vce at ss -40 C, where the divider still counts |
 
 The previous design was also run at 2.9 GHz at ss 125 C (base-ss-2g9) and counted 16, 23 and
 24 exactly, with pairs at +0.41 V.
