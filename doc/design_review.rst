@@ -207,9 +207,12 @@ a bench setting and touches no row.
      - medium
      - Estimated wire capacitors inside the cells (3 to 5 fF) and between blocks (10 to
        20 fF), removed from a block only when it is drawn and extracted.
-     - Built for the divider side and held back (listed in pending as divider-wire-loads):
-       with it the divider miscounts N = 21 at ss. The pump, PFD and lock window carry
-       their wire estimates (PFD bench at every corner). vco_core has none yet.
+     - Built for the divider side: 3 to 5 fF on every net inside prescaler, cml2cmos,
+       cmos_div23, divsync and searchcnt, 10 to 15 fF between the blocks in mmd and on tp,
+       tn, div, up and dn in the top level. The divider bench counts every modulus with them
+       at every corner and temperature end. The pump, PFD and lock window carry their wire
+       estimates (PFD bench at every corner). vco_core has none yet (pending
+       vco-load-breakdown).
    * - F7
      - The divider bench drove 0.4 V a side at vdd - 0.3 V while the tank gives 0.39 to 0.48 V
        peak to peak a side at vdd. Bias currents were ideal sources, and the VCO was loaded
@@ -217,18 +220,18 @@ a bench setting and touches no row.
      - medium
      - Drive the divider at the tank's least measured swing and common mode, take bias
        currents from the bias cell, and load the VCO with the prescaler cell.
-     - Listed in pending (divider-drive, vco-load-breakdown). A trial bench at the tank's
-       least swing through 140 ohm with the bias cell counts every modulus at tt and ff but
-       not N = 21 at ss.
+     - The divider bench drives the divider at the least tank swing of the same corner's
+       tuning runs, on vdd, through 138 ohm, with its bias from the bias cell (see G3). The
+       VCO's load is still pending (vco-load-breakdown).
    * - F8
      - The CML tails came from the beta multiplier (0.73 to 1.55 times over corners) into rppd
        loads, so the CML-to-CMOS input pair reached Vbc of +0.7 V at ss 125 C.
      - high
      - Feed the CML tails from the flat current so their swings hold over corners, and keep
        Vbc at or under 0 V at ss 125 C.
-     - Listed in pending (cml-saturation). The flat current brings the CML-to-CMOS pair to
-       -0.24 V at ss 125 C on a trial branch. The prescaler's upper-level pairs stay at the
-       swing, +0.37 to +0.44 V, by their topology.
+     - The prescaler and cml2cmos tails take the flat current. The divider bench prints the
+       largest Vbc of every switching pair, at or under 0 V at every corner and temperature
+       end (-0.07 V in the prescaler and -0.21 V in cml2cmos at ss 125 C, schematic).
    * - F9
      - The pump's charge bends by about 0.1 ns below 2 ns of up pulse, inside the 1.4 to
        3.5 ns that the up pulse spans in lock, so the bend folds shaped noise.
@@ -380,8 +383,17 @@ a bench setting and touches no row.
        tank's least swing with the bias cell and wire loads it miscounted N = 21 at ss, and
        the prescaler's upper-level pairs sat at Vbc +0.37 to +0.44 V at ss 125 C.
      - high
-     - G3_FIX
-     - G3_COVER
+     - Every net that drives an upper base in the prescaler takes a resistive shift of 0.4 V
+       with a speed-up capacitor, and the lower levels and the cml2cmos input shift further.
+       The CML tails take the flat current. The retimer and modulus register moved into the
+       leaf cell divsync, and every divider cell carries its wire loads. cmos_div23 and the
+       retimer were widened when the loads made mo4 miss its retiming edge at ss 125 C.
+     - The blocks bench drives the divider from a source at the least tank swing of the
+       corner's own tuning runs, on vdd, through 138 ohm, with the bias cell and the next
+       stages, at the corner's temperature and at -40 and 125 C, and prints every modulus's
+       count, the delay and the largest pair Vbc (doc/notes/divider-cml-levels.md,
+       doc/notes/divider-retime-ss.md). Row prescaler_fmax on the drawn block is not built
+       yet (pending layout).
    * - G4
      - The one-sided margin is judged on five words only. A sweep in steps of 0.025 at tt
        gives 616 ps at word 19.55 against 669 ps over the five.
