@@ -36,14 +36,14 @@ Each block is held to the criterion that its bench or the plan applies at the co
 | vco_core, coil, cml_buf | bench/vco_tune.sp, band 0 and band 15 | band 0 above 2050 MHz at 2.4 V, band 15 below 1950 MHz at 0.8 V |
 | VCO input | bench/vco_cin.sp, band 8 | the operating point is found (feeds the loop row) |
 | loop (model) | crossing's filter, pump currents, input capacitance and the window steps of bands 0 and 15 | phase margin at least 50° at word 20.0 |
-| prescaler, cml2cmos, cmos_div23 | bench/divider.sp at 2.3 GHz, N = 21 | every one of four periods counts 21 |
+| prescaler, cml2cmos, cmos_div23, divsync | bench/divider.sp at 2.3 GHz at the least tank swing, N = 16, 20, 21 and 24, one period each | every period counts its modulus |
 | wincmp | bench/wincmp.sp | outputs right at every level, hysteresis on both thresholds |
 | searchcnt | bench/searchcnt.sp | reads 01, 00 and 10 |
 | lockwin | bench/lockwin.sp | low edge below -0.4 ns, high edge above 3.6 ns |
 
-N = 21 is the divider's weakest modulus. It is the one that miscounted at ss in trial runs
-with the tank's least swing through 140 ohm and the bias cell, and with wire loads added inside
-the divider cells.
+N = 20 and 24 set p2 and p3, whose register bits cell 4 reads last after the retiming edge,
+and they miscounted at ss 125 C before the retimer was widened (doc/notes/divider-retime-ss.md).
+N = 21 miscounted at ss in earlier trials at the tank's least swing.
 Band 0 at its top and band 15 at its bottom bound the tuning range, and together they hold
 the steepest and the flattest window steps.
 
@@ -53,7 +53,10 @@ Schematic, from `make crossings` with two ngspice processes at once (29 minutes 
 3480 s of CPU). The VCO runs use cells/vco_core.spice as it stands on main, which is being
 rebuilt. A VCO band took 59 to 71 s, the divider 158 to 200 s, the pump 192 to 244 s, the
 detector and the lock window 137 to 155 s, and every other bench under 25 s. An earlier pass
-of the same code gave the same table.
+of the same code gave the same table. The divider rows were run again, alone, after the divider
+was redesigned for the tank's drive (`python3 -m convclock.crossings --block divider --jobs 4`, with other runs on the
+machine), on the bench at the tank's
+least swing through 138 ohm with the bias cell and the wire loads.
 
 | block | crossing | key figures | result |
 |---|---|---|---|
@@ -95,10 +98,10 @@ of the same code gave the same table.
 | loop (model) | ff_hot_low | 57.5° (band 0 at 1.0 V, 39.0 MHz/V) | pass |
 | loop (model) | ss_bcs | 58.0° (band 0 at 1.0 V, 38.4 MHz/V) | pass |
 | loop (model) | ff_wcs | 57.2° (band 0 at 1.0 V, 29.3 MHz/V) | pass |
-| divider | ss_cold | counts 21 21 21 21, delay 1080 ps, 3.87 mA | pass |
-| divider | ff_hot_low | counts 21 21 21 21, delay 1029 ps, 4.03 mA | pass |
-| divider | ss_bcs | counts 21 21 21 21, delay 1316 ps, 3.95 mA | pass |
-| divider | ff_wcs | counts 21 21 21 21, delay 800 ps, 4.00 mA | pass |
+| divider | ss_cold | counts 16 20 21 24, delay 1256 ps, 5.50 mA | pass |
+| divider | ff_hot_low | counts 16 20 21 24, delay 1220 ps, 6.45 mA | pass |
+| divider | ss_bcs | counts 16 20 21 24, delay 1472 ps, 6.52 mA | pass |
+| divider | ff_wcs | counts 16 20 21 24, delay 995 ps, 5.64 mA | pass |
 | wincmp | ss_cold | lo 0.7823 to 0.8177 V, hi 2.3918 to 2.4082 V | pass |
 | wincmp | ff_hot_low | lo 0.7867 to 0.8134 V, hi 2.3899 to 2.4101 V | pass |
 | wincmp | ss_bcs | lo 0.7843 to 0.8158 V, hi 2.3888 to 2.4112 V | pass |

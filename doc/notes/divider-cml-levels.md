@@ -72,33 +72,39 @@ The previous design was also run at 2.9 GHz at ss 125 C (base-ss-2g9) and counte
 ## Results
 
 Runs of the whole divider on its bench at the tank's least swing (0.195 V a side through
-138 ohm), bias currents from the bias cell, two periods per modulus. Run folders are under
-build. The current is the divider's supply with both bias inputs.
+138 ohm), bias currents from the bias cell, the wire loads of every cell and of mmd, at
+2.3 GHz, moduli 16 to 24 with one period each (folders build/m3/, design d4 with the widened
+cmos_div23 and retimer of doc/notes/divider-retime-ss.md). The current is the divider's supply
+with both bias inputs. The Vbc figures are the largest over each run of every transistor that
+shares its emitter with another, so they cover the clock, data, hold and gate pairs.
 
-| corner | temperature | input | moduli | counts | delay | prescaler pair Vbc | cml2cmos pair Vbc | current | run |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 125 C | 2.3 GHz | 21 | exact | 1498 ps | -0.025 V | -0.258 V | 5.00 mA | c3-ss |
-| ss | -40 C | 2.3 GHz | 21 | exact | 1201 ps | -0.054 V | -0.368 V | 5.13 mA | c3-ssc |
-| ss | 125 C | 2.9 GHz | 16, 23, 24 | 23 counted 27, run rejected | | | | | c3-ss-2g9 |
+| corner | temperature | counts | delay | prescaler pair Vbc | cml2cmos pair Vbc | current | run |
+|---|---|---|---|---|---|---|---|
+| tt | 27 C | exact | 1182 to 1201 ps | -0.028 V | -0.281 V | 5.82 to 5.99 mA | tt |
+| tt | -40 C | exact | 1080 to 1096 ps | -0.021 V | -0.337 V | 5.88 to 6.05 mA | tt-cold |
+| tt | 125 C | exact | 1322 to 1352 ps | -0.066 V | -0.193 V | 5.87 to 6.04 mA | tt-hot |
+| ss | 125 C | exact | 1469 to 1525 ps | -0.070 V | -0.212 V | 5.23 to 5.38 mA | ss |
+| ss | -40 C | exact | 1234 to 1264 ps | -0.031 V | -0.342 V | 5.34 to 5.50 mA | ss-cold |
+| ff | -40 C | exact | 934 to 945 ps | -0.007 V | -0.330 V | 6.54 to 6.72 mA | ff |
+| ff | 125 C | exact | 1153 to 1163 ps | -0.073 V | -0.218 V | 7.70 to 7.88 mA | ff-hot |
 
-The largest prescaler pair Vbc at ss 125 C is on cell 2's clock pairs (xqe2c2), fed by the a1
-followers, and at ss -40 C on the same device. The largest Vbc of any other transistor is
-+0.80 V at ss 125 C and +0.92 V at ss -40 C on the tail of the next-e gate of cell 2
-(xqtne2). It comes from the moment mi changes and both of that gate's NMOS switches are
-half on, and the previous design showed the same (+0.75 V); we left it alone.
+Block currents at tt from bench/div_cells.sp (2.3 GHz at the least tank swing through 138 ohm,
+ideal bias currents so each block's current is read alone, cell 3 dividing by 3, run
+div-cells-tt): prescaler 4.79 mA, cml2cmos 0.59 mA and one cmos_div23 0.22 mA, bias inputs
+included, against budgets of 6, 1 and 0.5 mA.
 
-At 2.9 GHz and ss 125 C the divider counted 16 and 24 but 27 for 23, in both periods. cnt out
-of cml2cmos is high for 890 ps of its 1.38 ns cycle there (64 %), against 770 ps on the
-previous design with the same op, whose duty stays at 50 %. We take the skew to come from the
-new cml2cmos input shift and tail, and it leaves cell 3 too short a low phase, but this was
-not confirmed. The speed target at 2.9 GHz is therefore not met by this commit. A trial with the cml2cmos
-speed-up capacitors at 10 u by 10 u instead of 7 u by 7 u (run x-ss-2g9, not committed)
-counted 16, 23, 23, 24 and 24 exactly, but its first div edge came too late for the bench to
-see the first period of 16, so that run was rejected as well and its duty was still 63 %.
+The window check at ss 125 C (`--window`, run window-ss) wrote 16, 23, 24 and 17 at 0.1 ns after
+and 0.3 ns before the div edges and counted 16, 23, 24, 17 and 17 as written. The crossings are
+in doc/notes/crossings.md.
 
-Block currents at tt from the scratch deck above (ideal references included, mi low, p0 and
-p1 high): prescaler 4.79 mA, cml2cmos 0.48 mA.
+The largest Vbc of a transistor outside the pairs is on the tails under the hv NMOS switches
+of the s and next-e gates (xqts1, xqtne2), +0.8 to +0.9 V for the moment a static bit or mi
+changes and both switches are half on. The previous design showed the same, and we left it.
 
-Not finished when this note was written: tt 27 C and ff -40 C over moduli 16 to 24 at
-2.3 GHz (f-tt, f-ff). Not run: the temperature ends at tt and ff, 2.9 GHz at tt and ff, and the full moduli
-sweep at ss.
+The prescaler alone with cml2cmos and cell 3 as its load (a scratch deck, bias cell and tank
+drive as on the bench, static p0, p1 and mi) divided its input by 4, 5, 6 and 7 exactly at
+op at 2.9 GHz at ss 125 C, run d4-ss. cml2cmos's output followed at 2.9 GHz only for the
+division by 5. At 2.9 GHz its output runs at 725 MHz, above the 620 MHz the converter is
+designed for, and the VCO tops out near 2.27 GHz. At 2.5 GHz, at ss 125 C, both op and cml2cmos's
+output divided by 4, 5, 6 and 7 exactly (run d4-ss-2g5). The drawn block's row prescaler_fmax needs at least 2.5 GHz
+after extraction, and the divide bench that judges it is not built yet.

@@ -76,7 +76,13 @@ ideal bias currents.
 
 ## Results
 
-All figures are schematic, from transient runs with the 8 ps step. Runs are folders under
+The divider's figures at the tank's drive, at every corner and both temperature ends, are in
+doc/notes/divider-cml-levels.md, and the blocks bench prints them on every signoff run.
+
+The table below is the first cut, before the prescaler's redesign, the wire loads and the
+divsync cell, on the first bench (0.4 V a side at vdd - 0.3 V through 50 ohm, ideal bias
+currents, beta-multiplier tails). It no longer stands for the design. All figures are
+schematic, from transient runs with the 8 ps step. Runs are folders under
 build/runs/div. The delay is from the input's rising zero crossing to div at vdd/2, and its
 spread is the largest minus the smallest over every measured edge of every modulus, so it
 holds the timestep's noise of a few picoseconds as well.
