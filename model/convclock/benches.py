@@ -235,7 +235,7 @@ def blocks(setup, folder, jobs):
     # runs go on beside the shorter benches
     with ThreadPoolExecutor(max_workers=1) as pool:
         divider_job = pool.submit(divider_measure.over_temperatures, setup, folder / "divider",
-                                  amp=vco_figures["tank_swing_min_v"] / 2, jobs=jobs)
+                                  amp=vco_figures["tank_swing_min_v"] / 2)
         pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
         pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
         cin = vco_measure.input_capacitance(setup, folder / "vco_cin")

@@ -173,7 +173,7 @@ def fitted_blocks(setup, folder, jobs):
     swing = min(vco_measure.band_result(folder / "vco", float(setup.temp), tuned)[2]["tank_swing_v"]
                 for tuned in curves)
     divider, _ = divider_measure.divider(setup, folder / "divider", fin=target * 1e6,
-                                         moduli=(20,), amp=swing / 2)
+                                         moduli=(20,), periods=1, amp=swing / 2)
     levels = np.array(vco_measure.LEVELS)
     freq = np.array(curves[band])
     kvco = float(np.interp(vtune_lock, levels[1:], np.diff(freq) / np.diff(levels)))

@@ -362,21 +362,20 @@ def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, t
     return found, results
 
 
-def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), jobs=3):
-    """The divider run at the corner's own temperature and at both ends, in parallel.
+def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), periods=1):
+    """The divider run at the corner's own temperature and at both ends, in parallel, one
+    period a modulus by default to keep the blocks bench's time down.
 
     The count flag holds only if every run counts exactly. The delay and current are the
-    corner's own, which the model takes; the largest Vbc of each block is over all runs. The
-    ends count one period a modulus, to keep the bench's time down.
+    corner's own, which the model takes; the largest Vbc of each block is over all runs.
     """
     from concurrent.futures import ThreadPoolExecutor
 
     own = float(setup.temp)
     chosen = sorted(set(float(temp) for temp in temps) | {own})
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
+    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
         futures = {temp: pool.submit(divider, setup, f"{folder}/t{temp:g}", amp=amp,
-                                     periods=PERIODS if temp == own else 1,
-                                     temp=None if temp == own else temp)
+                                     periods=periods, temp=None if temp == own else temp)
                    for temp in chosen}
         runs = {temp: future.result() for temp, future in futures.items()}
     return combine(runs, own)

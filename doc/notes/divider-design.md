@@ -70,8 +70,8 @@ back through cnt and op to the input edge that started it, counts the input cycl
 those edges, and reads the largest Vbc of every npn in the prescaler and cml2cmos. A
 transistor that shares its emitter with another counts as a switching pair. The window check
 (`--window`) writes the modulus at both ends of its window on the same deck. The blocks
-bench runs the divider at the corner's own temperature, two periods a modulus, and at -40 and
-125 C, one period a modulus. bench/div_cells.sp gives each block's supply current with
+bench runs the divider at the corner's own temperature and at -40 and 125 C, one period a
+modulus, and the loop's fit runs it at the loop's frequency for the delay. bench/div_cells.sp gives each block's supply current with
 ideal bias currents.
 
 ## Results
