@@ -4,7 +4,7 @@ Multi-modulus divider driven as the tank drives it, stepped through its moduli
 .include cells.spice
 .include mmd.spice
 
-* parameters from the run: fin, amp (each side, V), rtank, tstop; moduli.spice holds
+* parameters from the run: fin, amp (each side, V), rtank, tmax, tstop; moduli.spice holds
 * the modulus bits, clamps.spice the bias lines' start, vbc.spice a measure a CML transistor
 
 * supplies ramped up from zero
@@ -51,7 +51,7 @@ cwdiv div 0 15f
 cwdivlv div_lv 0 15f
 
 .option method=trap
-.tran 8p {tstop} 0 8p uic
+.tran {tmax} {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

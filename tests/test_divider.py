@@ -318,3 +318,35 @@ def test_combine_fails_without_the_own_temperature_or_a_figure():
     del broken[0]["cml2cmos_vbc_max_v"]
     with pytest.raises(divider.MeasureError):
         divider.combine({27.0: broken, 125.0: temperature_run(1, 1200.0, 0.0)}, 27.0)
+
+
+def stub_setup():
+    return divider.spice.Setup("tt", "", divider.spice.netlist_text(divider.CELLS), 27.0, 3.3)
+
+
+def test_a_run_stopped_on_a_time_step_is_made_again_finer(monkeypatch):
+    steps = []
+
+    def run(deck, folder, setup, params, temp, generated):
+        steps.append(params["tmax"])
+        if len(steps) == 1:
+            raise divider.spice.SimulationError("divider.sp: 'doAnalyses: TRAN:  Timestep too small'")
+        return "finished"
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    state = {"vbp": 2.3, "vbn": 0.9, "vg": 2.2}
+    plan = {"first": 16, "writes": []}
+    result, terminals, _ = divider.drive_run(stub_setup(), "x", 2.3e9, 0.2, 138, plan, 30e-9, state=state)
+    assert result == "finished" and steps == ["7e-12", "6e-12"]
+    assert {item[0] for item in terminals} == {"prescaler", "cml2cmos"}
+
+
+@pytest.mark.parametrize("message", ["ngspice exit 1: Error: no such model", "Timestep too small"])
+def test_other_failures_and_the_last_step_raise(monkeypatch, message):
+    def run(deck, folder, setup, params, temp, generated):
+        raise divider.spice.SimulationError(message)
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    with pytest.raises(divider.spice.SimulationError):
+        divider.drive_run(stub_setup(), "x", 2.3e9, 0.2, 138, {"first": 16, "writes": []}, 30e-9,
+                          state={"vbp": 2.3, "vbn": 0.9, "vg": 2.2})

@@ -22,6 +22,10 @@ CML_CELLS = ("prescaler", "cml2cmos")
 # The bias lines are let go once the supplies are up, and Vbc is read after the release.
 CLAMP = 10e-9
 VMID = 1.6
+# The bias cell's start-up sense transistor sits in deep saturation, and at some modulus
+# writes the solver cannot find a step for it (ff -40 C at 8 ps). A run that stops so is
+# made once more with the next finer step.
+STEPS = (7e-12, 6e-12)
 MODULI = range(16, 25)
 PERIODS = 2
 # A first guess at the first div edge and its long period. The stepped run places its changes
@@ -316,8 +320,16 @@ def drive_run(setup, folder, fin, amp, rtank, plan, stop, temp=None, state=None)
         CLAMPS_FILE: "\n".join(warm.clamp_lines(state, setup.vdd, "", CLAMP, warm.BIAS_NODES)) + "\n",
         VBC_FILE: vbc_lines(terminals, CLAMP, stop),
     }
-    params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tstop": f"{stop:.6g}"}
-    return spice.run(DECK, folder, setup, params, temp, generated=generated), terminals, state
+    for number, step in enumerate(STEPS):
+        params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tmax": f"{step:.3g}",
+                  "tstop": f"{stop:.6g}"}
+        try:
+            return spice.run(DECK, folder, setup, params, temp, generated=generated), terminals, state
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or number == len(STEPS) - 1:
+                raise
+            print(f"divider: {folder} stopped on a time step at {step * 1e12:.0f} ps, run again at "
+                  f"{STEPS[number + 1] * 1e12:.0f} ps")
 
 
 def regular_start(edges, first, fin):
