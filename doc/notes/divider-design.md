@@ -42,7 +42,8 @@ NMOS pair instead of a lower npn pair, so they need no level shift.
 
 ## div and the modulus register
 
-div is mo of cell 4 sampled by a flip-flop on cnt, the clock of cell 3. mo4 has passed
+The retimer and the modulus register are the leaf cell divsync. div is mo of cell 4 sampled
+by a flip-flop on cnt, the clock of cell 3. mo4 has passed
 through two hv flip-flops, and the resampling takes their delay and its spread out of the div
 edge. div then stays high for two or three cnt cycles (3.5 to 5 ns at 2.3 GHz).
 
