@@ -27,7 +27,8 @@ PDK_ROOT set to the folder that holds ihp-sg13g2 (/opt/pdk on our machines).
    │     lockwin◄┘     preset│vmid      wincmp ◄────┘     band[3:0]        │
    │  ┌─ prescaler: CML 2/3, CML 2/3 ─┬─ cml2cmos ─ cmos_div23 ─ cmos_div23 ◄┘
    │  │                               └─ searchcnt
-   └──┴──── div ──── convclock_logic: MASH 1-1-1, sequencer, lock detector, tracker, registers
+   └──┴─ divsync: retimer, modulus register ─ div ─ convclock_logic: MASH 1-1-1, sequencer,
+                                                    lock detector, tracker, registers
 ```
 
 The word runs from 19.5 to 20.5. The modulator adds -3 to +4, so the divider counts 16 to 24
@@ -66,8 +67,17 @@ met stand in `signoff/pending`.
 | PFD reset over shifter delay | 3.49 | 3.37 | 3.57 | >= 2 at ss (design) | schematic |
 | Pump charge against up width, deviation from a line over the lock range (ps) | 2.1 | 0.8 | 2.9 | | schematic |
 | Lock window, up minus down width (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 | offset +- 2 ns (design) | schematic |
-| Divider counts exact, N = 16 to 24 (flag) | 1 | 1 | 1 | 1 | schematic |
-| Divider delay (ps) | 999 | 1245 | 886 | | schematic |
+| Divider counts exact, N = 16 to 24, at the corner's temperature and at -40 and 125 C (flag) | 1 | 1 | 1 | 1 | schematic, tank's drive |
+| Divider delay (ps) | 1191 | 1499 | 939 | | schematic, tank's drive |
+| Largest Vbc of a CML pair over the three temperatures, prescaler / cml2cmos (V) | -0.022 / -0.193 | -0.031 / -0.212 | -0.005 / -0.218 | <= 0 (design) | schematic, tank's drive |
+| Divider power, bias inputs included (mW) | 19.8 | 16.9 | 23.3 | | schematic, tank's drive |
+
+The divider figures come from the divider driven as the tank drives it: a sine at the least
+tank swing of the same corner's tuning runs (0.210, 0.195 and 0.225 V a side at tt, ss and ff), on
+vdd, through 138 ohm, the tank's loss resistance a side. Its bias currents come from the bias
+cell, div and cnt drive the detector's level shifter and the search counter, and every cell
+and the level above carry estimated wire loads (doc/notes/divider-cml-levels.md). The
+prescaler's upper bases take a 0.4 V resistive shift, so no switching pair saturates.
 
 No bank step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move
 by at most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own
@@ -107,19 +117,19 @@ that deck, so neither waits 0.4 to 0.9 us for the bias to start.
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | settling run |
-| phase error in lock, div after ref (ns) | 1.47 | 1.47 | 1.46 | | settling run |
-| up / down pulse at lock (ns) | 2.67 / 1.18 | 3.26 / 1.77 | 2.30 / 0.83 | one-sided | settling run |
-| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.83 | 0.85 | 0.80 | > 0 | settling run |
-| settling time after the step, 8-cycle mean within 0.25 ns (us) | 0.373 | 0.433 | 0.383 | | settling run |
-| peak error after the step, 8-cycle mean (ns) | +2.53 | +2.61 | +2.53 | | settling run |
+| phase error in lock, div after ref (ns) | 1.46 | 1.44 | 1.46 | | settling run |
+| up / down pulse at lock (ns) | 2.67 / 1.18 | 3.25 / 1.77 | 2.31 / 0.83 | one-sided | settling run |
+| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.84 | 0.84 | 0.81 | > 0 | settling run |
+| settling time after the step, 8-cycle mean within 0.25 ns (us) | 0.373 | 0.433 | 0.403 | | settling run |
+| peak error after the step, 8-cycle mean (ns) | +2.53 | +2.59 | +2.54 | | settling run |
 | model settling time / peak (us / ns) | 0.373 / +2.53 | 0.373 / +2.54 | 0.373 / +2.54 | | model driven by the run's moduli |
-| model against run, settling / peak (%) | 0.0 / 0.1 | 13.9 / 2.7 | 2.6 / 0.2 | 20 | model against the settling run |
+| model against run, settling / peak (%) | 0.0 / 0.1 | 13.8 / 1.8 | 7.4 / 0.2 | 20 | model against the settling run |
 | every divider period holds the modulus that the modulator set | 1 | 1 | 1 | 1 | ten cycles, all transistors |
 | correction of the right sign, both steps | 1 | 1 | 1 | 1 | ten cycles, all transistors |
-| divider beyond its offset after each step (ns) | +1.95 / -3.53 | +1.94 / -3.44 | +1.90 / -3.59 | | ten cycles, all transistors |
-| vtune over the six cycles after each step (mV) | +481 / -977 | +432 / -844 | +497 / -1073 | | ten cycles, all transistors |
-| power from both supplies (mW) | 42.3 | 45.9 | 43.4 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-| CPU time, settling run / ten cycles (s) | 1723 / 1877 | 1484 / 1733 | 1627 / 2161 | | ngspice's analysis time, all benches running at once |
+| divider beyond its offset after each step (ns) | +2.01 / -3.40 | +2.60 / -2.24 | +1.96 / -3.47 | | ten cycles, all transistors |
+| vtune over the six cycles after each step (mV) | +505 / -966 | +488 / -798 | +524 / -1062 | | ten cycles, all transistors |
+| power from both supplies (mW) | 48.1 | 47.8 | 52.3 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
+| CPU time, settling run / ten cycles (s) | 2218 / 2466 | 1902 / 2166 | 2120 / 2841 | | ngspice's analysis time, all benches running at once |
 
 The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
 the pump works one-sided in lock. The settling band is 10 % of the step. With the old 1 ns
@@ -155,11 +165,12 @@ slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
 one_sided_mismatch. The model's one-sided margin moves from +669 to -522 ps at tt with the
 first of them.
 
-That CI run, in a clean clone with an empty HOME, took 3429 s of wall time on 8 cores, within
-the 75 minutes that CI should keep to but twice the specification's aim of 30: the spec check
-took 3013 s and the faults 306 s. The blocks bench used 2930 to 3290 s of CPU a corner and the
-loop bench 3290 to 3870 s. The blocks bench counts each VCO tuning level in a run of its own
-and steps the divider through every modulus in one run (doc/notes/bench-time-vco-divider.md).
+That CI run, in a clean clone with an empty HOME, took 4681 s of wall time on 8 cores, over
+the 75 minutes that CI should keep to and far over the specification's aim of 30: the spec
+check took 4211 s and the faults 339 s. The loop bench at ff is the longest (its fit 774 s of
+wall time, then the ten cycles 2841 s of CPU), and the blocks bench used 3730 to 4760 s of CPU
+a corner, of which the divider at three temperatures is the new part. The prescaler's level
+shifters made the ten cycles about 20 to 30 % longer than before (signoff/pending, ci-time).
 
 ## Sign-off
 
