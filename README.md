@@ -99,7 +99,8 @@ bands around word 20.0). That run loads the filter with the VCO's largest input 
 where the blocks bench takes the one at the window centre, so it integrated to 749 fs when the
 blocks bench of the signoff run before gave 846 fs (903 fs in the one above, whose level-run
 tuning curves give a steeper Kvco at the word's band). The tuning curves from `make tuning CORNER=tt` read back from the
-blocks bench's tt runs of that signoff run (schematic).
+blocks bench's tt runs of the signoff run before this one (schematic). The oscillator has not
+changed since, and its tt figures in the table above are the same to the digits shown.
 
 ![phase noise by source at tt](doc/noise_tt.png)
 
