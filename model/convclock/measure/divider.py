@@ -1,6 +1,7 @@
 """Multi-modulus divider: cycle counts, input-to-div delay and current from bench/divider.sp."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -381,8 +382,6 @@ def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), periods=1):
     The count flag holds only if every run counts exactly. The delay and current are the
     corner's own, which the model takes; the largest Vbc of each block is over all runs.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
     own = float(setup.temp)
     chosen = sorted(set(float(temp) for temp in temps) | {own})
     with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
@@ -432,17 +431,12 @@ def change_plan(edge, fin, sequence, early, late):
 
 
 def p_window(setup, folder, fin=2.3e9, amp=AMP, sequence=(16, 23, 24, 17), early=0.1e-9,
-             late=0.3e-9, edge_index=2, temp=None, rtank=RTANK):
-    """Write the modulus at both ends of the stated window and check the periods that follow."""
+             late=0.3e-9, temp=None, rtank=RTANK):
+    """Write the modulus at both ends of the stated window around the div edge that starts the
+    first regular period, and check the periods that follow."""
     first = sequence[0]
-    still = {"first": first, "writes": []}
-    static, _, state = drive_run(setup, f"{folder}/static", fin, amp, rtank, still,
-                                 SETTLE + (edge_index + 1.5) * first / fin, temp)
-    table = np.asarray(static.table("divider.txt"), dtype=float)
-    edges = crossings(table[:, 0], table[:, 4], setup.vdd / 2)
-    if edges.size <= edge_index:
-        raise MeasureError(f"static run has {edges.size} div edges, edge {edge_index} wanted")
-    edge = edges[edge_index]
+    state = warm.warm_state(setup, folder, VMID, temp)
+    _, edge, _ = first_edges(setup, folder, fin, amp, rtank, first, temp, state)
     times, expected = change_plan(edge, fin, sequence, early, late)
     plan = {"first": first, "writes": [(moment, modulus, None) for moment, modulus in zip(times, sequence[1:])]}
     change, _, _ = drive_run(setup, f"{folder}/change", fin, amp, rtank, plan,

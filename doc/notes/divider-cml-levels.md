@@ -93,8 +93,9 @@ ideal bias currents so each block's current is read alone, cell 3 dividing by 3,
 div-cells-tt): prescaler 4.79 mA, cml2cmos 0.59 mA and one cmos_div23 0.22 mA, bias inputs
 included, against budgets of 6, 1 and 0.5 mA.
 
-The window check at ss 125 C (`--window`, run window-ss) wrote 16, 23, 24 and 17 at 0.1 ns after
-and 0.3 ns before the div edges and counted 16, 23, 24, 17 and 17 as written. The crossings are
+The window check at ss 125 C (`--window`, runs window-ss and, after it took its edge from the
+same start run as the stepped run, window2-ss) wrote 16, 23, 24 and 17 at 0.1 ns after and
+0.3 ns before the div edges and counted 16, 23, 24, 17 and 17 as written. The crossings are
 in doc/notes/crossings.md.
 
 The largest Vbc of a transistor outside the pairs is on the tails under the hv NMOS switches
