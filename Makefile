@@ -6,7 +6,7 @@ WORD ?= 20.0
 RATE ?= 5
 RUN = env PYTHONPATH=model $(PYTHON)
 
-.PHONY: setup test blocks pump loop tuning noise crossings model drift layout logic datasheet signoff clean
+.PHONY: setup test blocks pump loop tuning noise crossings model drift layout layout-plot logic datasheet signoff clean
 
 setup: build/rtl/mash111.vvp
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -51,8 +51,21 @@ drift:
 	$(RUN) -m convclock.drift drift --corner $(CORNER) --rate $(RATE) $(if $(FITTED),--fitted $(FITTED)) \
 		--plot doc/drift_$(CORNER).png --start-plot doc/coldstart_$(CORNER).png
 
+# the prescaler drawn and extracted, then the loop on its extracted netlist
+KLAYOUT = env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/prescaler.gds build/rtl/mash111.vvp
+	signoff extract signoff/convclock.toml prescaler
+	$(RUN) -m convclock.benches loop --corner $(CORNER)
+
+build/layout/prescaler.gds: layout/prescaler.py cells/prescaler.spice
+	$(KLAYOUT) -r layout/prescaler.py -rd out=$@
+
+layout-plot: build/layout/prescaler.gds
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/layout_prescaler.png
+
 # parts listed in signoff/pending as not built yet
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 2
 

@@ -327,80 +327,4 @@ XCsne2n ne2n ne2n_s cap_cmim w=6u l=6u
 XQkne2n ne2n_s nb tekne2n vss npn13G2 Nx=1
 XRkne2n tekne2n vss vss rppd w=0.5u l=9u
 
-* wire loads, estimated until drawn
-Cweip eip vss 4f
-Cwein ein vss 4f
-Cwc1p c1p vss 4f
-Cwc1n c1n vss 4f
-Cwma1p ma1p vss 4f
-Cwma1n ma1n vss 4f
-Cwma1p_s ma1p_s vss 4f
-Cwma1n_s ma1n_s vss 4f
-Cwa1p a1p vss 4f
-Cwa1n a1n vss 4f
-Cwa1p_s a1p_s vss 4f
-Cwa1n_s a1n_s vss 4f
-Cwme1p me1p vss 4f
-Cwme1n me1n vss 4f
-Cwme1p_s me1p_s vss 4f
-Cwme1n_s me1n_s vss 4f
-Cwmo mo vss 4f
-Cwe1n e1n vss 4f
-Cwmo_s mo_s vss 4f
-Cwe1n_s e1n_s vss 4f
-Cws1p s1p vss 4f
-Cws1n s1n vss 4f
-Cws1p_s s1p_s vss 4f
-Cws1n_s s1n_s vss 4f
-Cwna1p na1p vss 4f
-Cwna1n na1n vss 4f
-Cwna1p_s na1p_s vss 4f
-Cwna1n_s na1n_s vss 4f
-Cwne1p ne1p vss 4f
-Cwne1n ne1n vss 4f
-Cwne1p_s ne1p_s vss 4f
-Cwne1n_s ne1n_s vss 4f
-Cwma2p ma2p vss 4f
-Cwma2n ma2n vss 4f
-Cwma2p_s ma2p_s vss 4f
-Cwma2n_s ma2n_s vss 4f
-Cwon on vss 4f
-Cwop op vss 4f
-Cwon_s on_s vss 4f
-Cwop_s op_s vss 4f
-Cwme2p me2p vss 4f
-Cwme2n me2n vss 4f
-Cwme2p_s me2p_s vss 4f
-Cwme2n_s me2n_s vss 4f
-Cwe2p e2p vss 4f
-Cwe2n e2n vss 4f
-Cwe2p_s e2p_s vss 4f
-Cwe2n_s e2n_s vss 4f
-Cws2p s2p vss 4f
-Cws2n s2n vss 4f
-Cws2p_s s2p_s vss 4f
-Cws2n_s s2n_s vss 4f
-Cwna2p na2p vss 4f
-Cwna2n na2n vss 4f
-Cwna2p_s na2p_s vss 4f
-Cwna2n_s na2n_s vss 4f
-Cwne2p ne2p vss 4f
-Cwne2n ne2n vss 4f
-Cwne2p_s ne2p_s vss 4f
-Cwne2n_s ne2n_s vss 4f
-Cwefa1p efa1p vss 4f
-Cwal1p al1p vss 4f
-Cwefa1n efa1n vss 4f
-Cwal1n al1n vss 4f
-Cwefa2p efa2p vss 4f
-Cwal2p al2p vss 4f
-Cwefa2n efa2n vss 4f
-Cwal2n al2n vss 4f
-Cwp0t p0t vss 3f
-Cwp0b p0b vss 3f
-Cwp1t p1t vss 3f
-Cwp1b p1b vss 3f
-Cwmit mit vss 3f
-Cwmib mib vss 3f
-
 .ends prescaler

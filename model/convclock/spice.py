@@ -91,9 +91,16 @@ def entry_header(entry):
 
 
 def leaf_cells():
+    """Each listed cell's netlist: Magic's extraction where the cell is drawn, else its schematic."""
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
-    return [(cell["name"], ROOT / cell["schematic"]) for cell in config.get("cell", [])]
+    chosen = []
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            chosen.append((cell["name"], ROOT / "build" / "extracted" / f"{cell['name']}.spice"))
+        else:
+            chosen.append((cell["name"], ROOT / cell["schematic"]))
+    return chosen
 
 
 def netlist_text(only=None):
@@ -107,7 +114,7 @@ def netlist_text(only=None):
         chosen = [(name, path) for name, path in chosen if name in only]
     for name, path in chosen:
         if not path.is_file():
-            raise SimulationError(f"cell {name}: no schematic at {path}")
+            raise SimulationError(f"cell {name}: no netlist at {path} (make layout extracts a drawn cell)")
         parts.append(path.read_text())
     return "\n".join(parts) + "\n"
 
