@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from convclock.measure import prescaler
+
+FIN = 3.0e9
+VDD = 3.3
+
+
+def record(plan, miscount=None, step=None, delay=80e-12):
+    """A bench record whose op and cnt divide by each setting's modulus; `miscount` adds one
+    cycle to the fifth period of that setting."""
+    step = step or 1 / (FIN * 50)
+    edges, cycle, periods = [], 1, {}
+    while cycle / FIN < plan["stop"]:
+        index = int(np.searchsorted(plan["begins"], cycle / FIN, side="right")) - 1
+        periods[index] = periods.get(index, 0) + 1
+        edges.append(cycle / FIN)
+        cycle += plan["settings"][index][3] + (index == miscount and periods[index] == 5)
+    # samples straddle every edge, so a square's crossing falls on the edge itself
+    time = np.arange(0, plan["stop"] + 2 / FIN, step) + step / 2
+    vin = 0.4 * np.sin(2 * np.pi * FIN * time)
+    op_edges = np.array(edges) + delay
+    vop = np.full_like(time, -0.3)
+    cnt = np.zeros_like(time)
+    for edge in op_edges:
+        vop[(time >= edge) & (time < edge + 1 / FIN)] = 0.3
+        cnt[(time >= edge + 300e-12) & (time < edge + 300e-12 + 1 / FIN)] = VDD
+    idd = np.full_like(time, 4.9e-3)
+    return np.column_stack([time, vin, vop, cnt, idd])
+
+
+def test_period_counts_inside_window():
+    inputs = np.arange(100) * 1e-9 + 0.1e-9
+    outputs = np.arange(0, 100, 5) * 1e-9 + 0.15e-9
+    assert prescaler.period_counts(inputs, outputs, 10e-9, 40e-9) == [5, 5, 5, 5, 5]
+
+
+def test_period_counts_sees_a_swallowed_cycle():
+    inputs = np.arange(60) * 1e-9
+    outputs = np.array([0.2, 5.2, 10.2, 16.2, 21.2]) * 1e-9
+    assert prescaler.period_counts(inputs, outputs, 0, 30e-9) == [5, 5, 6, 5]
+    assert not prescaler.holds([5, 5, 6, 5], 5)
+
+
+def test_period_counts_too_few_periods_fail():
+    inputs = np.arange(60) * 1e-9
+    assert prescaler.period_counts(inputs, np.array([3.2e-9]), 0, 30e-9) == []
+    assert not prescaler.holds([5, 5, 5], 5)
+    assert prescaler.holds([5, 5, 5, 5], 5)
+
+
+def test_period_counts_drop_an_edge_with_no_cause():
+    inputs = np.arange(2, 30) * 1e-9
+    outputs = np.array([1.0, 2.2, 7.2, 12.2, 17.2]) * 1e-9
+    assert prescaler.period_counts(inputs, outputs, 0, 30e-9) == [5, 5, 5]
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.period_counts(inputs, outputs, 5e-9, 5e-9)
+
+
+def test_period_counts_choose_edges_by_their_cause():
+    inputs = np.arange(80) * 1e-9
+    op = np.arange(0.2, 80, 5) * 1e-9
+    cnt = op + 0.5e-9
+    # the window ends between an op edge and its late cnt edge
+    assert prescaler.period_counts(inputs, cnt, 10e-9, 35.3e-9, through=[op]) == [5] * 5
+
+
+def test_period_counts_follow_a_slow_stage_back():
+    inputs = np.arange(80) * 1e-9
+    op = np.arange(0.2, 80, 5) * 1e-9
+    # cnt lags op by 1.8 cycles, 10 ps either side of an input edge in turn
+    cnt = op + 1.8e-9 + np.where(np.arange(op.size) % 2, 10e-12, -10e-12)
+    assert prescaler.period_counts(inputs, cnt, 0, 60e-9) == [6, 4] * 5 + [6]
+    assert prescaler.period_counts(inputs, cnt, 0, 60e-9, through=[op]) == [5] * 11
+
+
+def test_highest_passing_stops_below_a_hole():
+    grid = prescaler.GRID_GHZ
+    passed = {value: True for value in grid}
+    assert prescaler.highest_passing(grid, passed) == grid[-1]
+    passed[2.6] = False
+    assert prescaler.highest_passing(grid, passed) == 2.4
+    passed[2.0] = False
+    assert prescaler.highest_passing(grid, passed) == 0.0
+
+
+def test_highest_passing_rejects_a_missing_frequency():
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.highest_passing([2.0, 2.2], {2.0: True})
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.highest_passing([], {})
+
+
+def test_schedule_windows_follow_their_settings():
+    plan = prescaler.schedule(FIN)
+    assert len(plan["windows"]) == len(prescaler.SETTINGS)
+    for begin, (start, stop), setting in zip(plan["begins"], plan["windows"], plan["settings"]):
+        settle = prescaler.SETTLE_PERIODS * setting[3] / FIN
+        assert start >= begin + settle - 1e-15
+        assert stop - start == pytest.approx((prescaler.COUNT_PERIODS + 1) * setting[3] / FIN)
+    assert plan["windows"][0][0] > prescaler.CLAMP
+    assert plan["stop"] > plan["windows"][-1][1]
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.schedule(0.0)
+
+
+def test_bit_sources_step_at_each_change():
+    plan = prescaler.schedule(FIN)
+    text = prescaler.bit_sources(plan)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    assert set(lines) == {"vp0", "vp1", "vmi"}
+    assert lines["vmi"].count("{vdd*0}") == 1
+    assert lines["vp0"].startswith("vp0 p0s 0 pwl(0 {vdd*0}")
+
+
+def test_analyse_counts_every_setting():
+    plan = prescaler.schedule(FIN)
+    results = prescaler.analyse(record(plan), plan, VDD)
+    assert [item["modulus"] for item in results] == [4, 5, 6, 7, 4]
+    assert all(item["op_ok"] and item["cmos_ok"] for item in results)
+    assert results[0]["current"] == pytest.approx(4.9e-3)
+
+
+def test_analyse_flags_a_miscount():
+    plan = prescaler.schedule(FIN)
+    results = prescaler.analyse(record(plan, miscount=2), plan, VDD)
+    assert [item["op_ok"] for item in results] == [True, True, False, True, True]
+
+
+def test_analyse_rejects_a_short_or_garbled_record():
+    plan = prescaler.schedule(FIN)
+    rows = record(plan)
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.analyse(rows[:, :4], plan, VDD)
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.analyse(rows[: len(rows) // 2], plan, VDD)
