@@ -318,16 +318,13 @@ def gate_rows(devices, gate):
     loads = ["Rl" + gate + "p", "Rl" + gate + "n"]
     rows.append(loads)
     outputs = [devices[name][1][1] for name in loads]
-    shift = {}
-    for name, (model, nodes, _) in devices.items():
-        if name.startswith(("Rs", "Cs")) and nodes[0] in outputs:
-            shift.setdefault(name[:2], {})[nodes[0]] = name
-    rows.append([shift["Rs"][net] for net in outputs])
-    rows.append([shift["Cs"][net] for net in outputs])
-    sinks = [shift["Rs"][net].replace("Rs", "Qk", 1) for net in outputs]
-    rows.append(sinks)
-    rows.append([name.replace("Qk", "Rk", 1) for name in sinks])
-    return rows
+    return rows + shift_rows(outputs)
+
+
+def shift_rows(nets):
+    """The shifted copies of two nets: resistors, speed-up MIMs, sinks and their resistors."""
+    return [["Rs" + nets[0], "Rs" + nets[1]], ["Cs" + nets[0], "Cs" + nets[1]],
+            ["Qk" + nets[0], "Qk" + nets[1]], ["Rk" + nets[0], "Rk" + nets[1]]]
 
 
 def pair_rows(*rows):
@@ -343,7 +340,11 @@ def floorplan(devices):
     }
 
     def rows_of(part):
-        return follower[int(part[-1])] if part.startswith("fa") else gate_rows(devices, part)
+        if part.startswith("fa"):
+            return follower[int(part[-1])]
+        if part == "ne1":
+            return gate_rows(devices, part) + shift_rows(["mi1p", "mi1n"])
+        return gate_rows(devices, part)
 
     stacks = [("fa2", "ma2"), ("a2", "na2"), ("ne2", "s2"), ("me2", "e2"),
               ("fa1", "ne1"), ("a1", "me1"), ("clock",), ("ma1", "e1"), ("na1", "s1"), ("bias",), ("logic",)]
