@@ -5,36 +5,38 @@ CORNER ?= tt
 WORD ?= 20.0
 RATE ?= 5
 RUN = env PYTHONPATH=model $(PYTHON)
+# the drawn prescaler's netlist, which every deck with the divider includes
+EXTRACTED = build/extracted/prescaler.spice
 
 .PHONY: setup test blocks pump loop tuning noise crossings model drift layout layout-plot logic datasheet signoff clean
 
 setup: build/rtl/mash111.vvp
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-test: build/rtl/mash111.vvp
+test: build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m pytest -q tests
 
 build/rtl/mash111.vvp: rtl/mash111.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-blocks: build/rtl/mash111.vvp
+blocks: build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m convclock.benches blocks --corner $(CORNER)
 
 pump:
 	$(RUN) -m convclock.benches pump --corner $(CORNER)
 
-loop: build/rtl/mash111.vvp
+loop: build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m convclock.benches loop --corner $(CORNER) --plot doc/lock_$(CORNER).png
 
-tuning:
+tuning: $(EXTRACTED)
 	$(RUN) -m convclock.measure.vco --corner $(CORNER) --out build/tuning/$(CORNER) --plot doc/tuning_$(CORNER).png
 
-noise:
+noise: $(EXTRACTED)
 	$(RUN) -m convclock.noise --corner $(CORNER) --plot doc/noise_$(CORNER).png
 
 # each block's shortest bench at the crossings, outside CI
-crossings:
+crossings: $(EXTRACTED)
 	$(RUN) -m convclock.crossings --jobs $(or $(CONVCLOCK_JOBS),2)
 
 # the benches run first; the flow's part stops the target until it exists
@@ -54,9 +56,11 @@ drift:
 # the prescaler drawn and extracted, then the loop on its extracted netlist
 KLAYOUT = env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/layout/prescaler.gds build/rtl/mash111.vvp
-	signoff extract signoff/convclock.toml prescaler
+layout: $(EXTRACTED) build/rtl/mash111.vvp
 	$(RUN) -m convclock.benches loop --corner $(CORNER)
+
+$(EXTRACTED): build/layout/prescaler.gds
+	signoff extract signoff/convclock.toml prescaler
 
 build/layout/prescaler.gds: layout/prescaler.py cells/prescaler.spice
 	$(KLAYOUT) -r layout/prescaler.py -rd out=$@

@@ -4,8 +4,8 @@
 * bias: 100 uA unit, tails scaled by emitter count and degeneration
 XQref ib nb teref vss npn13G2 Nx=1  $ diode side of the mirror, ib sits at 2 Vbe + 0.24 V
 XRref teref vss vss rppd w=0.5u l=4.5u  $ 2.4 k, 0.24 V degeneration for matching
-XQbeta vdd ib nb vss npn13G2 Nx=1  $ beta helper, the line feeds 20 tails and 28 shift sinks
-XRbeta nb vss vss rppd w=0.5u l=38u  $ about 50 uA pull-down for the helper
+XQbeta vdd ib nb vss npn13G2 Nx=2  $ beta helper for 14 gate tails at 200 and 400 uA, 8 follower tails and 30 sinks
+XRbeta nb vss vss rppd w=0.5u l=19u  $ about 100 uA pull-down; at 50 uA the line sagged at ff -40 C and mi's edges made cell 1 swallow
 XCnb nb vss cap_cmim w=15u l=15u  $ quiets the bias line against tail kickback
 
 * clock input followers

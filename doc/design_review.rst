@@ -212,7 +212,10 @@ a bench setting and touches no row.
        tn, div, up and dn in the top level. The divider bench counts every modulus with them
        at every corner and temperature end. The pump, PFD and lock window carry their wire
        estimates (PFD bench at every corner). vco_core has none yet (pending
-       vco-load-breakdown).
+       vco-load-breakdown). The prescaler is drawn: its estimates are gone and every bench
+       with the divider simulates its extracted netlist, which carries 15 to 30 fF on a
+       latch's shifted copy rather than the 4 fF estimated, and twice the gate currents
+       (doc/notes/prescaler-layout-speed.md).
    * - F7
      - The divider bench drove 0.4 V a side at vdd - 0.3 V while the tank gives 0.39 to 0.48 V
        peak to peak a side at vdd. Bias currents were ideal sources, and the VCO was loaded
@@ -392,8 +395,9 @@ a bench setting and touches no row.
        corner's own tuning runs, on vdd, through 138 ohm, with the bias cell and the next
        stages, at the corner's temperature and at -40 and 125 C, and prints every modulus's
        count, the delay and the largest pair Vbc (doc/notes/divider-cml-levels.md,
-       doc/notes/divider-retime-ss.md). Row prescaler_fmax on the drawn block is not built
-       yet (pending layout).
+       doc/notes/divider-retime-ss.md). Row prescaler_fmax is judged on the drawn block's
+       extracted netlist by bench divide of its own configuration, at the least swing of the
+       corner's tuning runs, with the bias cell and cml2cmos.
    * - G4
      - The one-sided margin is judged on five words only. A sweep in steps of 0.025 at tt
        gives 616 ps at word 19.55 against 669 ps over the five.

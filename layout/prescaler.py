@@ -346,8 +346,10 @@ def floorplan(devices):
             return gate_rows(devices, part) + shift_rows(["mi1p", "mi1n"])
         return gate_rows(devices, part)
 
-    stacks = [("fa2", "ma2"), ("a2", "na2"), ("ne2", "s2"), ("me2", "e2"),
-              ("fa1", "ne1"), ("a1", "me1"), ("clock",), ("ma1", "e1"), ("na1", "s1"), ("bias",), ("logic",)]
+    # The hv inverters sit beside the gates that they steer (p1 and mi at ne2 and s2, p0 at
+    # s1), because their 3.3 V edges on a long wire coupled into al1p and made cell 2 count wrong.
+    stacks = [("bias",), ("fa2", "ma2"), ("a2", "na2"), ("logic2",), ("ne2", "s2"), ("me2", "e2"),
+              ("fa1", "ne1"), ("a1", "me1"), ("clock",), ("ma1", "e1"), ("na1", "s1"), ("logic1",)]
     columns = []
     for stack in stacks:
         name = "_".join(stack)
@@ -355,9 +357,11 @@ def floorplan(devices):
             rows = pair_rows(("Rtip", "Rtin"), ("Qtip", "Qtin"), ("Qinp", "Qinn"), ("Rshp", "Rshn"), ("Cshp", "Cshn"))
         elif stack == ("bias",):
             rows = pair_rows(("Rref",), ("Qref",), ("Qbeta",), ("Rbeta",), ("Cnb",))
-        elif stack == ("logic",):
-            rows = pair_rows(("Mip0an", "Mip0bn"), ("Mip1an", "Mip1bn"), ("Mimian", "Mimibn"), ("ntap_logic",),
-                             ("Mip0ap", "Mip0bp"), ("Mip1ap", "Mip1bp"), ("Mimiap", "Mimibp"))
+        elif stack == ("logic1",):
+            rows = pair_rows(("Mip0an", "Mip0bn"), ("ntap_logic1",), ("Mip0ap", "Mip0bp"))
+        elif stack == ("logic2",):
+            rows = pair_rows(("Mip1an", "Mip1bn"), ("Mimian", "Mimibn"), ("ntap_logic2",),
+                             ("Mip1ap", "Mip1bp"), ("Mimiap", "Mimibp"))
         else:
             rows = [row for part in stack for row in rows_of(part) + [["ptap_" + part]]]
         columns.append((name, [["ptap_" + name]] + rows))
@@ -405,7 +409,7 @@ def build(layout, top, library, devices):
             else:
                 split.append(row)
         rows = split
-        if column == "logic":
+        if column.startswith("logic"):
             x += 2.0   # PWell between the npn's buried layer and the NWell
         left = grid(x + LANE_GAP + len(sides[-1]) * PITCH)
         lane_x = {-1: {net: left - LANE_GAP - i * PITCH for i, net in enumerate(sides[-1])},
@@ -439,7 +443,7 @@ def build(layout, top, library, devices):
         for side in (-1, 1):
             for net, ys in points[side].items():
                 lanes.setdefault(net, []).append([lane_x[side][net], min(ys), max(ys)])
-        x = left + body + LANE_GAP + len(sides[1]) * PITCH + COLUMN_GAP
+        x = left + body + LANE_GAP + len(sides[1]) * PITCH + COLUMN_GAP + (2.0 if column.startswith("logic") else 0.0)
         print(f"{column}: {left:.1f} body {body:.1f} lanes {len(sides[-1])}+{len(sides[1])} height {y:.1f}")
 
     width, height = x, max_height(columns, placed)

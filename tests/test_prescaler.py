@@ -76,7 +76,7 @@ def test_period_counts_follow_a_slow_stage_back():
 
 
 def test_highest_passing_stops_below_a_hole():
-    grid = prescaler.GRID_GHZ
+    grid = tuple(round(2.0 + 0.2 * k, 1) for k in range(11))
     passed = {value: True for value in grid}
     assert prescaler.highest_passing(grid, passed) == grid[-1]
     passed[2.6] = False
@@ -110,14 +110,22 @@ def test_bit_sources_step_at_each_change():
     text = prescaler.bit_sources(plan)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
     assert set(lines) == {"vp0", "vp1", "vmi"}
-    assert lines["vmi"].count("{vdd*0}") == 1
     assert lines["vp0"].startswith("vp0 p0s 0 pwl(0 {vdd*0}")
+
+    # mi steps once for the setting that holds it low, then toggles through the last one
+    toggle_begin = plan["begins"][-1]
+    times = [float(word) for word in lines["vmi"].split("(")[1].rstrip(")").split()[0::2]]
+    assert sum(1 for moment in times if 0 < moment < toggle_begin) == 2
+    late = [moment for moment in times if moment >= toggle_begin]
+    steps = np.diff(late[0::2])
+    assert len(late) >= 8
+    assert steps == pytest.approx(prescaler.TOGGLE_CYCLES / FIN, rel=1e-3)
 
 
 def test_analyse_counts_every_setting():
     plan = prescaler.schedule(FIN)
     results = prescaler.analyse(record(plan), plan, VDD)
-    assert [item["modulus"] for item in results] == [4, 5, 6, 7, 4]
+    assert [item["modulus"] for item in results] == [4, 5, 6, 7, 4, 4]
     assert all(item["op_ok"] and item["cmos_ok"] for item in results)
     assert results[0]["current"] == pytest.approx(4.9e-3)
 
@@ -125,7 +133,7 @@ def test_analyse_counts_every_setting():
 def test_analyse_flags_a_miscount():
     plan = prescaler.schedule(FIN)
     results = prescaler.analyse(record(plan, miscount=2), plan, VDD)
-    assert [item["op_ok"] for item in results] == [True, True, False, True, True]
+    assert [item["op_ok"] for item in results] == [True, True, False, True, True, True]
 
 
 def test_analyse_rejects_a_short_or_garbled_record():

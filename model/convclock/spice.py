@@ -91,12 +91,13 @@ def entry_header(entry):
 
 
 def leaf_cells():
-    """Each listed cell's netlist: Magic's extraction where the cell is drawn, else its schematic."""
+    """Each listed cell's netlist: Magic's extraction where the cell is drawn, else its schematic.
+    CONVCLOCK_SCHEMATIC=1 takes the schematics throughout, for runs that compare the two."""
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     chosen = []
     for cell in config.get("cell", []):
-        if cell.get("layout"):
+        if cell.get("layout") and not os.environ.get("CONVCLOCK_SCHEMATIC"):
             chosen.append((cell["name"], ROOT / "build" / "extracted" / f"{cell['name']}.spice"))
         else:
             chosen.append((cell["name"], ROOT / cell["schematic"]))

@@ -29,9 +29,16 @@ CLAMPS_FILE = "clamps.spice"
 # because a cell without layout in the bench's cell list would keep the row on the schematic.
 FIXTURES = ["bias", "lvshift", "cp", "cml2cmos", "cmos_div23", "vco_core", "coil", "cml_buf"]
 
-GRID_GHZ = tuple(round(2.0 + 0.2 * k, 1) for k in range(11))
+# One round of runs on four workers; the row asks for 2.5 GHz and the VCO tops out near 2.27 GHz.
+# --grid takes a finer sweep outside CI.
+GRID_GHZ = (2.0, 2.5, 3.0, 3.5)
 # (mi, p1, p0, modulus); mi low must hold the pair at 4 whatever the bits say
-SETTINGS = ((1, 0, 0, 4), (1, 0, 1, 5), (1, 1, 0, 6), (1, 1, 1, 7), (0, 1, 1, 4))
+# In the divider, mi is cell 3's modulus output and moves while the pair counts. The last
+# setting toggles it every TOGGLE_CYCLES input cycles, so its edges fall at every phase of
+# the pair's count, and with p1 p0 = 00 the pair must still divide by 4.
+TOGGLE = "toggle"
+TOGGLE_CYCLES = 5
+SETTINGS = ((1, 0, 0, 4), (1, 0, 1, 5), (1, 1, 0, 6), (1, 1, 1, 7), (0, 1, 1, 4), (TOGGLE, 0, 0, 4))
 SETTLE_PERIODS = 2
 COUNT_PERIODS = 4
 SPARE_CYCLES = 4
@@ -135,12 +142,23 @@ def schedule(fin, settings=SETTINGS, start=CLAMP, settle=SETTLE_PERIODS, count=C
 
 def bit_sources(plan, edge=BIT_EDGE):
     """PWL sources for p0, p1 and mi in the 3.3 V domain."""
-    lines = ["* static bits, one setting after another"]
+    lines = ["* bits, one setting after another"]
+    ends = list(plan["begins"][1:]) + [plan["stop"]]
     for name, column in (("p0", 2), ("p1", 1), ("mi", 0)):
-        levels = [setting[column] for setting in plan["settings"]]
-        points = [f"0 {{vdd*{levels[0]}}}"]
-        for moment, before, after in zip(plan["begins"][1:], levels, levels[1:]):
-            points.append(f"{moment:.6g} {{vdd*{before}}} {moment + edge:.6g} {{vdd*{after}}}")
+        points, level = [], None
+        for begin, end, setting in zip(plan["begins"], ends, plan["settings"]):
+            if setting[column] == TOGGLE:
+                moments = np.arange(begin, end - edge, TOGGLE_CYCLES / plan["fin"])
+                wanted = [(moment, None) for moment in moments]
+            else:
+                wanted = [(begin, setting[column])]
+            for moment, value in wanted:
+                value = (1 - (level or 0)) if value is None else value
+                if level is None:
+                    points.append(f"0 {{vdd*{value}}}")
+                elif value != level:
+                    points.append(f"{moment:.6g} {{vdd*{level}}} {moment + edge:.6g} {{vdd*{value}}}")
+                level = value
         lines.append(f"v{name} {name}s 0 pwl(" + " ".join(points) + ")")
     return "\n".join(lines) + "\n"
 

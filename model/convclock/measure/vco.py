@@ -317,8 +317,9 @@ def level_folder(folder, temp, band, level):
 def band_result(folder, temp, band, levels=LEVELS):
     """One band's curve and figures at one temperature from its finished level runs.
 
-    Currents and swings come from the top level, as the staircase took them from its last
-    level; the pair's peaks are the highest over the levels.
+    Currents come from the top level, as the staircase took them from its last level. The
+    swings are the least over the levels, because the tank swings least at the bottom of the
+    range, and the pair's peaks are the highest.
     """
     results = [finished_run(level_folder(folder, temp, band, level)) for level in levels]
     freq = np.array([level_frequency(result.table(WAVE_FILE), level) for result, level in zip(results, levels)])
@@ -329,6 +330,11 @@ def band_result(folder, temp, band, levels=LEVELS):
             if any(value is None or not np.isfinite(value) for value in values):
                 raise MeasureError(f"band {band} at {temp:g} C: no finite {name} at every level")
             figures[name] = max(values)
+    for name in ("tank_swing_v", "buf_swing_v"):
+        values = [result.figures.get(name) for result in results]
+        if any(value is None or not np.isfinite(value) for value in values):
+            raise MeasureError(f"band {band} at {temp:g} C: no finite {name} at every level")
+        figures[name] = min(values)
     seconds = sum(analysis_seconds(result.log) for result in results)
     return np.asarray(levels, dtype=float), freq, figures, seconds
 

@@ -26,7 +26,7 @@ every period of the last five whose edges fall inside the window is counted, in 
 at op and at the CMOS output. A setting passes when four periods or more are counted and each
 holds exactly its modulus. A frequency passes when every setting passes.
 
-The grid runs from 2.0 to 4.0 GHz in 0.2 GHz steps, one run a frequency, with a fixed trap step
+The grid is 2.0, 2.5, 3.0 and 3.5 GHz (`--grid` takes a finer one), one run a frequency, with a fixed trap step
 of 1/60 of a cycle and at most 7 ps. fmax_ghz is the highest grid frequency that passes with
 every lower one passing too, so a failure below a pass limits it. cmos_fmax_ghz is the same at
 the CMOS output. It is a secondary figure, because cml2cmos is designed for 620 MHz at its
