@@ -177,7 +177,10 @@ shifters made the ten cycles about 20 to 30 % longer than before (signoff/pendin
 
 The machine's `signoff` command is the project's sign-off, and the project needs it:
 `signoff run signoff/convclock.toml` runs every bench at the corners of the locked limits
-file and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
+file and holds each figure to the specification, and `signoff run signoff/prescaler.toml`
+checks the drawn prescaler (DRC, LVS, extraction) and runs its bench divide on the extracted
+netlist. Magic's extraction that signoff makes is the netlist that every bench with the
+divider simulates. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists
 every row not met yet with its reason, and every part of the specification not built yet.
 CI prints that list and its wall time at the end of every run, whatever the outcome.
@@ -187,12 +190,13 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, hand-written SPICE; mmd.spice and convclock.spice are the levels above |
+| layout/ | the prescaler's klayout.db script and the layout plot's script |
 | bench/ | plain ngspice decks, indexed in bench/README.md |
 | bench/models/ | the modulator as the settling run clocks it from the fitted oscillator and divider |
 | rtl/ | synthesisable SystemVerilog: the modulator, sequencer, lock detector, tracker, registers and the top convclock_logic |
 | model/convclock/ | the loop model, the noise model, the bench runners and the measurements |
 | tests/ | unit tests; tests/logic holds the cocotb bench and the Icarus reset test, tests/cases inputs we wrote |
-| signoff/ | the locked limits (copies), the configuration and the pending list |
+| signoff/ | the locked limits (copies), the two configurations (convclock, and the drawn prescaler of kind analog) and the pending list |
 | doc/ | the design review, design notes with the failures met and fixed, plots |
 
 ## Make targets
@@ -210,10 +214,13 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 | `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from a fitted.json (FITTED=path, default the newest blocks run) |
 | `make drift CORNER=tt RATE=5` | the -40 to 125 C ramp and the cold start through the model from the corner's fitted.json; writes doc/drift_CORNER.png and doc/coldstart_CORNER.png |
 | `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
-| `make layout`, `datasheet` | not built yet; they stop with an error, and signoff/pending lists them |
+| `make layout CORNER=tt` | draws the prescaler (build/layout/prescaler.gds), extracts it with `signoff extract`, then runs the loop at the corner on the extracted prescaler |
+| `make layout-plot` | doc/layout_prescaler.png from the GDS, by KLayout in batch |
+| `make datasheet` | not built yet; it stops with an error, and signoff/pending lists it |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim and the logic bench,
+ngspice 45 with the kit's OSDI models, KLayout 0.30 with the kit's PCells for the layout,
+Icarus Verilog 13 for d_cosim and the logic bench,
 Python 3.11 with numpy, scipy, control, matplotlib, pytest and cocotb (installed by
 `make setup`), and the kit under `$PDK_ROOT/ihp-sg13g2`.

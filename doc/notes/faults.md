@@ -4,13 +4,14 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 (patch -p1). Its first lines say that it is a deliberate test bug and what it breaks. A fault
 counts when an item that passes on the clean copy fails on the patched one. A bench that stops
 with an error is no catch. The faults are slips a designer could make in the pump's bleed
-mirror and in the modulator.
+mirror, in the modulator and in the prescaler's layout.
 
 | Fault | Patch | What it plants | Caught by |
 |---|---|---|---|
 | mash_carry | mash_carry.patch | rtl/mash111.sv adds the first carry one cycle early (c1_d[0] for c1_d[1]) | the RTL-against-reference comparison in tests/test_mash.py |
 | bleed_ratio | bleed_ratio.patch | the bleed sink xn15 in cells/cp.spice loses its m=4, so the bleed is 20 uA | row one_sided_mismatch, once the lock deck covers the failing side (see below); moves row one_sided |
 | bleed_diode | bleed_diode.patch | the bleed mirror's diode xn14 gets m=4 as a copy of xn15, so the ratio is 1 and the bleed is 20 uA | as bleed_ratio |
+| layout_tail_via | layout_tail_via.patch | layout/prescaler.py leaves out the Via3 that joins the left lane of the ma1 latch's tail to its track | lvs of signoff/prescaler.toml |
 
 ## Modulator carry
 
@@ -103,3 +104,10 @@ as they should:
 - A shorter detector reset narrows both pulses alike. To first order the lock phase is still
   the bleed charge over the up current, so the margin does not move. This was not run. The
   reset is printed by the blocks bench (reset_over_shift), which has no row.
+
+## Prescaler layout
+
+The layout fault sits in signoff/prescaler.toml. Its build removes the GDS and draws it again
+from the patched script, and the LVS check fails. Run by hand on the patched script, LVS
+reported 173 nets in the layout against 172 in the schematic, with the ma1 tail transistor's
+collector and one clock transistor's emitter on a net of their own.

@@ -50,3 +50,26 @@ twice as wide. Cell 1's mi gate takes its own shifted copy of e2p and e2n (mi1p_
 placed in its column, so the long wire carries cell 2's low-impedance collector nets. With
 both, the extracted layout divides by 5, 6 and 7 at 2.5 GHz at tt and ss on the scratch deck.
 The change adds about 2.1 mA, 7 mW at 3.3 V.
+
+## A second failure: mi's edges at -40 C
+
+With the fix above, the divider bench counted 17 for 16 at ss -40 C and 18 at ff -40 C.
+The prescaler alone, with mi held high or low, counted right, so bench divide did not see it.
+In the divider, mi is cell 3's modulus output and moves while the pair counts. The scratch
+deck with mi toggling every 16 cycles and p1 p0 = 00 at 2.3 GHz and -40 C reproduced it, and
+the schematic with doubled currents failed the same way at ff (3.7 cycles a period for 4).
+
+| Prescaler, mi toggling, p1 p0 = 00, 2.3 GHz, -40 C | ff | ss |
+|---|---|---|
+| schematic before the current doubling | 4.0 | |
+| schematic with doubled currents | 3.7 | |
+| the same, beta helper of Nx=2 and a 100 uA pull-down | 4.0 | |
+| extracted, with that helper | 4.7 | 4.1 |
+| extracted, with the inverters beside their gates as well | 4.0 | 4.0 |
+
+There were two causes. The beta helper that feeds the bias line nb was sized for the old
+tails, and with twice their base current at -40 C the line sagged under mi's edges. It is now
+Nx=2 with a 100 uA pull-down. In the layout, mit ran across the block beside al1p, cell 2's
+clock, with 24 fF of coupling. The inverters now sit beside ne2 and s2 (p1, mi) and s1 (p0),
+and the coupling fell to 4 fF. Bench divide now ends with a setting that toggles mi every five
+input cycles with p1 p0 = 00, so that it sees this case.

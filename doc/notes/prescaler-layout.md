@@ -22,13 +22,16 @@ column's width lie across it, and longer ones stand upright. Two gates share a c
 one feeds the other, and neighbouring columns hold the gates that a shifted copy or a
 follower output drives, as below (lower gate first):
 
-| Column | fa2, ma2 | a2, na2 | ne2, s2 | me2, e2 | fa1, ne1 | a1, me1 | clock | ma1, e1 | na1, s1 | bias | logic |
-|---|---|---|---|---|---|---|---|---|---|---|---|
+| Column | bias | fa2, ma2 | a2, na2 | p1 and mi inverters | ne2, s2 | me2, e2 | fa1, ne1 | a1, me1 | clock | ma1, e1 | na1, s1 | p0 inverters |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
 
 The clock followers sit between the two columns that hold the four latches of cell 1, so
 c1p and c1n reach each latch over one column at most. Cell 2's e reaches cell 1's mi gate
-(ne1) in the next column. The hv inverters for p0, p1 and mi share one NWell and one tap,
-with 2 um more space to keep the PWell between the npn buried layers and the NWell.
+(ne1) in the next column. The hv inverters sit beside the gates that they steer, each group
+with one NWell and one tap, and 2 um more space on both sides keeps the PWell between the
+npn buried layers and the NWell. With all six inverters in one column at the far end, mit ran
+across the block beside al1p with 24 fF of coupling, and its 3.3 V edges made cell 2 count
+wrong at -40 C (doc/notes/prescaler-layout-speed.md).
 
 ## Wiring
 
@@ -43,16 +46,16 @@ long parallel lanes was a third of every node's wiring capacitance. vdd and vss 
 
 ## Results
 
-The figures below are from the drc, lvs and pex checks of `signoff run signoff/prescaler.toml`
-on the layout drawn from the schematic with doubled gate currents.
+The figures below are from the drc and lvs checks of `signoff run` on the prescaler alone and
+from `signoff extract`, on the final layout.
 
 | Item | Value |
 |---|---|
-| Size | 527 by 136 um |
-| Area (prescaler.area_um2) | 71,400 um2, against the stretch aim of 6,000 um2 |
+| Size | 543 by 136 um |
+| Area (prescaler.area_um2) | 73,500 um2, against the stretch aim of 6,000 um2 |
 | Devices | 124 npn13G2, 116 rppd, 37 cmim, 18 hv MOS, 13 substrate and well taps |
 | Wiring capacitance of a shifted copy | 17 to 32 fF, against the 4 fF estimated on the schematic |
-| Wiring capacitance of al1p and al1n | 90 to 130 fF |
+| Wiring capacitance of al1p and al1n | 85 to 90 fF, 30 fF of it between the two |
 
 The area is far over the stretch aim. The lanes and tracks take about half the width, and
 each shifted copy adds an 8 by 8 um MIM and three more devices to every output. A hand-drawn
