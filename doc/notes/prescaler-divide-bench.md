@@ -61,8 +61,10 @@ hold prescaler_fmax to its schematic item even after the prescaler is drawn.
 
 ## Results
 
-Schematic, `signoff sim signoff/prescaler.toml divide --corner CORNER` with CONVCLOCK_JOBS=4,
-at commit 493346a.
+The first runs were on the schematic as it stood before the layout (200 uA gates with 4 fF
+estimated wire loads), `signoff sim signoff/prescaler.toml divide --corner CORNER` with
+CONVCLOCK_JOBS=4, at commit 493346a, on the grid of 2.0 to 4.0 GHz in 0.2 GHz steps and
+without the mi toggling setting.
 
 | figure | tt, 27 C | ss, 125 C |
 |---|---|---|
@@ -80,6 +82,23 @@ toggling first at 6 and 7, where op is low for only two input cycles of each per
 at ss, 3.4 GHz at tt), and at 4 and 5 it followed to higher frequencies. The ff corner has not
 been run.
 
-A clock run takes 200 to 240 s of analysis time, so the bench needs about three rounds of four
-runs. The warm-up of the bias lines (bench/loop_warm.sp, about 22 s) and the four tuning runs
+On the extracted layout with doubled gate currents, `signoff sim ... --out`. The ss run
+predates the move of the inverters and the stronger beta helper, and the ff run is on the
+final layout with the mi toggling setting:
+
+| figure | ss, 125 C | ff, -40 C |
+|---|---|---|
+| grid (GHz) | 2.0 to 4.0 by 0.2 | 2.0, 2.5, 3.0, 3.5 |
+| fmax_ghz | 2.8 | 3.5 (top of the grid) |
+| cmos_fmax_ghz | 2.2 | 3.5 (top of the grid) |
+| drive, a side (V peak) | 0.1756 | 0.2394 |
+| prescaler current, ib included (mA) | 6.39 | 8.12 |
+| wall time (s) | 1400 | 514 |
+
+At ss the pair counted every setting up to 2.8 GHz, and cml2cmos's output followed up to
+2.2 GHz. CI runs the coarse grid, one round of four runs a corner, and its figures are in the
+README.
+
+A clock run takes 200 to 240 s of analysis time on the schematic and 240 to 610 s on the
+extraction with the machine loaded, so the finer grid needed three rounds of four runs. The warm-up of the bias lines (bench/loop_warm.sp, about 22 s) and the four tuning runs
 go in parallel ahead of the sweep.
