@@ -39,9 +39,11 @@ doc/notes/logic-design.md.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/convclock.toml` in a clean clone on
-this machine (all benches at once on 8 cores). Block figures are schematic, from the corner's
-own benches (all bands at -40 and 125 C and at the corner's own temperature). The model rows
+Every figure below comes from one run of .ci/run in a clean clone on this machine, at commit
+ef28de1 (`signoff run signoff/convclock.toml`, all benches at once on 8 cores, then
+`signoff run signoff/prescaler.toml`). Block figures are schematic, from the corner's own
+benches (all bands at -40 and 125 C and at the corner's own temperature), except that every
+bench with the divider simulates the prescaler's extracted layout. The model rows
 come from the model fed with the fitted parameters that the same corner's benches wrote to
 fitted.json, with the loop filter valued from cells/lf.spice at that corner. Rows that are not
 met stand in `signoff/pending`.
@@ -67,17 +69,53 @@ met stand in `signoff/pending`.
 | PFD reset over shifter delay | 3.49 | 3.37 | 3.57 | >= 2 at ss (design) | schematic |
 | Pump charge against up width, deviation from a line over the lock range (ps) | 2.1 | 0.8 | 2.9 | | schematic |
 | Lock window, up minus down width (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 | offset +- 2 ns (design) | schematic |
-| Divider counts exact, N = 16 to 24, at the corner's temperature and at -40 and 125 C (flag) | 1 | 1 | 1 | 1 | schematic, tank's drive |
-| Divider delay (ps) | 1191 | 1499 | 939 | | schematic, tank's drive |
-| Largest Vbc of a CML pair over the three temperatures, prescaler / cml2cmos (V) | -0.022 / -0.193 | -0.031 / -0.212 | -0.005 / -0.218 | <= 0 (design) | schematic, tank's drive |
-| Divider power, bias inputs included (mW) | 19.8 | 16.9 | 23.3 | | schematic, tank's drive |
+| Divider counts exact, N = 16 to 24, at the corner's temperature and at -40 and 125 C (flag) | 0 (125 C) | 1 | 1 | 1 | extracted prescaler, tank's drive |
+| Divider delay (ps) | 1192 | 1480 | 949 | | extracted prescaler, tank's drive |
+| Largest Vbc of a CML pair over the three temperatures, prescaler / cml2cmos (V) | +0.041 / -0.115 | +0.022 / -0.131 | +0.027 / -0.094 | <= 0 (design) | extracted prescaler, tank's drive |
+| Divider power, bias inputs included (mW) | 27.3 | 23.4 | 32.2 | | extracted prescaler, tank's drive |
 
 The divider figures come from the divider driven as the tank drives it: a sine at the least
-tank swing of the same corner's tuning runs (0.210, 0.195 and 0.225 V a side at tt, ss and ff), on
-vdd, through 138 ohm, the tank's loss resistance a side. Its bias currents come from the bias
-cell, div and cnt drive the detector's level shifter and the search counter, and every cell
-and the level above carry estimated wire loads (doc/notes/divider-cml-levels.md). The
-prescaler's upper bases take a 0.4 V resistive shift, so no switching pair saturates.
+tank swing over the levels of the same corner's tuning runs (0.198, 0.174 and 0.214 V a side
+at tt, ss and ff), on vdd, through 138 ohm, the tank's loss resistance a side. Its bias
+currents come from the bias cell, div and cnt drive the detector's level shifter and the
+search counter, and the other cells and the level above carry estimated wire loads
+(doc/notes/divider-cml-levels.md). In that run the divider at tt 125 C lost the swallow of
+every odd modulus (17 counted 16), because the p0 inverters' slow edges on the 8 um switch
+gates came late. The commit after it widens the p0 and p1 inverters, and with it the divider
+bench counted every modulus at tt -40, 27 and 125 C, ss -40 and 125 C and ff -40 and 125 C
+(one run each outside CI, extracted prescaler, doc/notes/prescaler-layout-speed.md). The
+pairs' Vbc reaches +0.04 V at -40 C with the doubled gate currents, far from the npn's
+saturation.
+
+## The drawn prescaler
+
+The prescaler is drawn by layout/prescaler.py from the kit's PCells and signed off in its own
+configuration, signoff/prescaler.toml, which ended SIGNOFF PASS in the run above: DRC and LVS
+clean, extracted, its bench divide met at every corner, and the planted open in the layout
+caught by LVS. Its netlist from signoff's extraction is what the blocks and loop benches
+simulate. The layout is 543 by 136 um, far over the stretch aim (doc/notes/prescaler-layout.md).
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| fmax, every modulus of the pair at op (GHz) | 3.5 (top of the grid) | 3.0 | 3.5 (top of the grid) | >= 2.5 | extracted, bench divide |
+| fmax at cml2cmos's CMOS output (GHz) | 3.0 | 2.0 | 3.5 | | extracted, bench divide |
+| fmax before the layout (GHz) | 4.0 (top of the grid) | 3.6 | | | schematic with 200 uA gates and 4 fF estimates, bench divide at commit 493346a |
+| divider delay (ps) | 1192 | 1480 | 949 | | extracted, blocks bench of the run above |
+| divider delay before the layout (ps) | 1191 | 1499 | 939 | | schematic with 200 uA gates and 4 fF estimates, blocks bench of the signoff run before |
+| drive, least swing a side (V) | 0.210 | 0.176 | 0.239 | | bench divide's own tuning runs |
+| prescaler current, ib included (mA) | 7.22 | 6.50 | 8.12 | | extracted, bench divide |
+| area (um2) | 73,522 | | | <= 6000 (stretch, missed) | extracted layout |
+| wiring capacitance (fF) | 1901 | | | | extracted layout |
+
+The grid of bench divide is 2.0, 2.5, 3.0 and 3.5 GHz, each run stepping through the moduli 4
+to 7 with mi high, 4 with mi low, and 4 with mi toggling every five input cycles. The first
+extracted layouts could not divide by 5 to 7 at 2 GHz: with 15 to 30 fF of wire on each
+shifted copy the 200 uA gates were too slow, so the gate currents were doubled at the same
+swing and cell 1's mi gate takes its own shifted copy of cell 2's e
+(doc/notes/prescaler-layout-speed.md). The DRC and LVS failures met on the way are in
+doc/notes/prescaler-layout-drc-lvs.md.
+
+![prescaler layout, make layout-plot](doc/layout_prescaler.png)
 
 No bank step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move
 by at most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own
@@ -109,7 +147,7 @@ changed since, and its tt figures in the table above are the same to the digits 
 The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
 keeps every block on transistors but the VCO and divider, which are fitted to their benches at
 the corner, and takes a 2.5 ns reference step at 0.9 us with the modulator running at word
-19.6. The ten cycles run every block on transistors, with the modulator's RTL in d_cosim. They
+19.6. The ten cycles run every block on transistors (the prescaler as extracted), with the modulator's RTL in d_cosim. They
 start in lock: the bias lines are clamped to values from a short warm-up deck until 30 ns,
 and the reference is placed on the loop's own divider edge at the bleed offset, then steps
 2.4 ns early and 4.8 ns late (doc/notes/loop-ten-op.md). Both runs take the bias lines from
@@ -127,10 +165,10 @@ that deck, so neither waits 0.4 to 0.9 us for the bias to start.
 | model against run, settling / peak (%) | 0.0 / 0.1 | 13.8 / 1.8 | 7.4 / 0.2 | 20 | model against the settling run |
 | every divider period holds the modulus that the modulator set | 1 | 1 | 1 | 1 | ten cycles, all transistors |
 | correction of the right sign, both steps | 1 | 1 | 1 | 1 | ten cycles, all transistors |
-| divider beyond its offset after each step (ns) | +2.01 / -3.40 | +2.60 / -2.24 | +1.96 / -3.47 | | ten cycles, all transistors |
-| vtune over the six cycles after each step (mV) | +505 / -966 | +488 / -798 | +524 / -1062 | | ten cycles, all transistors |
-| power from both supplies (mW) | 48.1 | 47.8 | 52.3 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-| CPU time, settling run / ten cycles (s) | 2218 / 2466 | 1902 / 2166 | 2120 / 2841 | | ngspice's analysis time, all benches running at once |
+| divider beyond its offset after each step (ns) | +2.01 / -3.39 | +2.61 / -2.22 | +1.96 / -3.47 | | ten cycles, all transistors |
+| vtune over the six cycles after each step (mV) | +506 / -963 | +485 / -800 | +523 / -1061 | | ten cycles, all transistors |
+| power from both supplies (mW) | 55.6 | 54.3 | 61.2 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
+| CPU time, settling run / ten cycles (s) | 2207 / 2558 | 1917 / 2351 | 2156 / 3021 | | ngspice's analysis time, all benches running at once |
 
 The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
 the pump works one-sided in lock. The settling band is 10 % of the step. With the old 1 ns
@@ -141,14 +179,15 @@ slow tail is still closing the last 0.1 ns. The power figures of earlier runs (3
 42.1 mW) were read while the bias was still settling, and the new ones are higher for that
 reason.
 
-The lock plot was drawn by `python3 -m convclock.loopbench` from the tt loop run of that
-signoff run (schematic with the fitted VCO and divider, and the model beside it). `make loop
+The lock plot was drawn by `python3 -m convclock.loopbench` from the tt loop run of the CI
+run above (schematic with the fitted VCO and divider, the divider fitted on the extracted
+prescaler, and the model beside it). `make loop
 CORNER=tt` draws the same plot from a run of its own.
 
 ![lock transient at tt](doc/lock_tt.png)
 
 The drift and cold start plots were drawn by `make drift CORNER=tt` with FITTED set to the tt
-blocks run's fitted.json of that signoff run (model).
+blocks run's fitted.json of the CI run above (model).
 
 ![drift ramp at tt](doc/drift_tt.png)
 
@@ -166,12 +205,13 @@ slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
 one_sided_mismatch. The model's one-sided margin moves from +669 to -522 ps at tt with the
 first of them.
 
-That CI run, in a clean clone with an empty HOME, took 4681 s of wall time on 8 cores, over
-the 75 minutes that CI should keep to and far over the specification's aim of 30: the spec
-check took 4211 s and the faults 339 s. The loop bench at ff is the longest (its fit 774 s of
-wall time, then the ten cycles 2841 s of CPU), and the blocks bench used 3730 to 4760 s of CPU
-a corner, of which the divider at three temperatures is the new part. The prescaler's level
-shifters made the ten cycles about 20 to 30 % longer than before (signoff/pending, ci-time).
+That CI run, in a clean clone with an empty HOME, took 5562 s of wall time on 8 cores, over
+the 75 minutes that CI should keep to and far over the specification's aim of 30:
+signoff/convclock.toml took 4720 s (the spec check 4389 s, the faults 330 s) and
+signoff/prescaler.toml 707 s (bench divide 695 s). The loop bench at ff is the longest (its
+fit 837 s of wall time, then the ten cycles 3021 s of CPU), and the blocks bench used 3860 to
+4980 s of CPU a corner (signoff/pending, ci-time). The ten cycles draw 7 to 9 mW more than
+before, the prescaler's doubled gate currents.
 
 ## Sign-off
 

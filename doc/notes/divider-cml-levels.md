@@ -109,3 +109,12 @@ division by 5. At 2.9 GHz its output runs at 725 MHz, above the 620 MHz the conv
 designed for, and the VCO tops out near 2.27 GHz. At 2.5 GHz, at ss 125 C, both op and cml2cmos's
 output divided by 4, 5, 6 and 7 exactly (run d4-ss-2g5). The drawn block's row prescaler_fmax needs at least 2.5 GHz
 after extraction, and the divide bench that judges it is not built yet.
+
+## With the drawn prescaler
+
+The drawn prescaler runs its gates at twice the current with half the load resistance
+(doc/notes/prescaler-layout-speed.md), so the swing and the shifts are the same. In the CI run
+at commit ef28de1, on the extracted prescaler, the largest pair Vbc over the three
+temperatures was +0.041, +0.022 and +0.027 V at tt, ss and ff, each at -40 C, and at most
+-0.04 V at 125 C. cml2cmos stayed at or under -0.09 V. A forward Vbc of 0.04 V is far from
+the npn's saturation, but the pairs no longer all sit at or under 0 V at the cold end.

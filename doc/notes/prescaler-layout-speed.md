@@ -73,3 +73,25 @@ Nx=2 with a 100 uA pull-down. In the layout, mit ran across the block beside al1
 clock, with 24 fF of coupling. The inverters now sit beside ne2 and s2 (p1, mi) and s1 (p0),
 and the coupling fell to 4 fF. Bench divide now ends with a setting that toggles mi every five
 input cycles with p1 p0 = 00, so that it sees this case.
+
+## A third failure: p0 late at tt 125 C
+
+In the CI run at commit ef28de1 the divider bench at tt 125 C counted 16, 18, 20 and 22 for
+the moduli 17, 19, 21 and 23, and every even modulus right. The swallow of cell 1, set by p0,
+was lost. ss and ff counted every modulus at both temperature ends. The p0 and p1 bits reach
+the switch pairs through two minimum hv inverters, and the doubling made those switches 8 and
+4 um wide, so p0t and p0b swung slowly, and at tt 125 C p0 settled after cell 1 had decided.
+A divider run at tt 125 C outside CI (amplitude 0.19 V a side, one period a modulus)
+reproduced it.
+
+The p0 and p1 inverters are now 2 and 4 times the minimum width (first and second stage).
+With them the divider bench counted every modulus, one run each outside CI on the extracted
+prescaler:
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 1 | 1 | 1 |
+| ss | 1 | | 1 |
+| ff | 1 | | 1 |
+
+The whole CI was not run again after this change. signoff/prescaler.toml was, on its own.
