@@ -83,7 +83,9 @@ search counter, and the other cells and the level above carry estimated wire loa
 every odd modulus (17 counted 16), because the p0 inverters' slow edges on the 8 um switch
 gates came late. The commit after it widens the p0 and p1 inverters, and with it the divider
 bench counted every modulus at tt -40, 27 and 125 C, ss -40 and 125 C and ff -40 and 125 C
-(one run each outside CI, extracted prescaler, doc/notes/prescaler-layout-speed.md). The
+(one run each outside CI, extracted prescaler, doc/notes/prescaler-layout-speed.md), and
+`signoff run signoff/prescaler.toml` on that commit passed again with the same figures. The
+whole CI was not run on it. The
 pairs' Vbc reaches +0.04 V at -40 C with the doubled gate currents, far from the npn's
 saturation.
 

@@ -94,4 +94,5 @@ prescaler:
 | ss | 1 | | 1 |
 | ff | 1 | | 1 |
 
-The whole CI was not run again after this change. signoff/prescaler.toml was, on its own.
+The whole CI was not run again after this change. `signoff run signoff/prescaler.toml` was,
+on its own: SIGNOFF PASS, with fmax 3.5, 3.0 and 3.5 GHz at tt, ss and ff as before.
