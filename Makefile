@@ -56,8 +56,7 @@ drift:
 # the prescaler drawn and extracted, then the loop on its extracted netlist
 KLAYOUT = env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: $(EXTRACTED) build/rtl/mash111.vvp
-	$(RUN) -m convclock.benches loop --corner $(CORNER)
+layout: loop
 
 $(EXTRACTED): build/layout/prescaler.gds
 	signoff extract signoff/convclock.toml prescaler

@@ -79,8 +79,8 @@ def corner_entry(name):
 
 def setup_for(corner_name=None):
     """Models and cells of one corner: signoff's header and netlist when it runs the bench,
-    else the limits file's corner and the prescaler's schematic. The fixtures come from their
-    schematics in both cases."""
+    else the limits file's corner and the prescaler as the other benches take it (extracted,
+    or its schematic with CONVCLOCK_SCHEMATIC=1). The fixtures come from their schematics."""
     fixtures = spice.netlist_text(FIXTURES)
     if os.environ.get("SIGNOFF_HEADER"):
         name = os.environ["SIGNOFF_CORNER"]
@@ -91,7 +91,7 @@ def setup_for(corner_name=None):
     if corner_name is None:
         raise spice.SimulationError("no corner given and no SIGNOFF_HEADER in the environment")
     entry = corner_entry(corner_name)
-    block = (spice.ROOT / "cells" / "prescaler.spice").read_text()
+    block = spice.netlist_text(["prescaler"])
     return spice.Setup(corner_name, spice.entry_header(entry), block + "\n" + fixtures,
                        float(entry["temp"]), float(entry["vdd"]), dict(entry.get("params", {})))
 

@@ -324,17 +324,13 @@ def band_result(folder, temp, band, levels=LEVELS):
     results = [finished_run(level_folder(folder, temp, band, level)) for level in levels]
     freq = np.array([level_frequency(result.table(WAVE_FILE), level) for result, level in zip(results, levels)])
     figures = dict(results[-1].figures)
-    for names in STRESS.values():
-        for name in names:
-            values = [result.figures.get(name) for result in results]
-            if any(value is None or not np.isfinite(value) for value in values):
-                raise MeasureError(f"band {band} at {temp:g} C: no finite {name} at every level")
-            figures[name] = max(values)
-    for name in ("tank_swing_v", "buf_swing_v"):
+    extremes = [(name, max) for names in STRESS.values() for name in names]
+    extremes += [("tank_swing_v", min), ("buf_swing_v", min)]
+    for name, pick in extremes:
         values = [result.figures.get(name) for result in results]
         if any(value is None or not np.isfinite(value) for value in values):
             raise MeasureError(f"band {band} at {temp:g} C: no finite {name} at every level")
-        figures[name] = min(values)
+        figures[name] = pick(values)
     seconds = sum(analysis_seconds(result.log) for result in results)
     return np.asarray(levels, dtype=float), freq, figures, seconds
 

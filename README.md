@@ -256,7 +256,7 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 | `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from a fitted.json (FITTED=path, default the newest blocks run) |
 | `make drift CORNER=tt RATE=5` | the -40 to 125 C ramp and the cold start through the model from the corner's fitted.json; writes doc/drift_CORNER.png and doc/coldstart_CORNER.png |
 | `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
-| `make layout CORNER=tt` | draws the prescaler (build/layout/prescaler.gds), extracts it with `signoff extract`, then runs the loop at the corner on the extracted prescaler |
+| `make layout CORNER=tt` | draws the prescaler (build/layout/prescaler.gds), extracts it with `signoff extract`, then runs the loop at the corner on the extracted prescaler (as `make loop`, with its plot) |
 | `make layout-plot` | doc/layout_prescaler.png from the GDS, by KLayout in batch |
 | `make datasheet` | not built yet; it stops with an error, and signoff/pending lists it |
 

@@ -57,7 +57,10 @@ Only the prescaler reaches the command through $SIGNOFF_NETLIST, as an extracted
 its layout key is set. The bias cell, cml2cmos, cmos_div23 and the oscillator cells are read by
 the driver from the schematics that signoff/convclock.toml lists. A cell that has no layout
 and is listed in the bench's cell list would stay on the schematic, and signoff would then
-hold prescaler_fmax to its schematic item even after the prescaler is drawn.
+hold prescaler_fmax to its schematic item even after the prescaler is drawn. Run on its own
+(`python3 -m convclock.measure.prescaler --corner ss`), the bench takes the prescaler as the
+other benches do, from build/extracted/prescaler.spice, or from its schematic with
+CONVCLOCK_SCHEMATIC=1.
 
 ## Results
 
