@@ -2,13 +2,10 @@ VCO impulse sensitivity: small charge kicks across the tank at spread phases
 .include header.spice
 .include params.spice
 .include cells.spice
+.include bank_hold.inc
 .include kicks.spice
 
 * band code
-.param bit0={band-2*floor(band/2)}
-.param bit1={floor(band/2)-2*floor(band/4)}
-.param bit2={floor(band/4)-2*floor(band/8)}
-.param bit3={floor(band/8)}
 .csparam tstop={tstop}
 .csparam tstep={tstep}
 
@@ -22,17 +19,8 @@ Ribbuf ibbufsrc ibbuf 1k
 Vvar vvarsrc 0 {vdd*2.95/3.3}
 Rvar vvarsrc vvar 1k
 
-* band bits, slow low
-Vb0 b0src 0 {vdd*bit0}
-Vb1 b1src 0 {vdd*bit1}
-Vb2 b2src 0 {vdd*bit2}
-Vb3 b3src 0 {vdd*bit3}
-Rb0 b0src b0 1k
-Rb1 b1src b1 1k
-Rb2 b2src b2 1k
-Rb3 b3src b3 1k
-Vslow slowsrc 0 0
-Rslow slowsrc slow 1k
+* unit gates held as bankdrv holds them for the band
+Xhold 0 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bank_hold band={band} vhigh={vdd}
 
 * vtune held at the window centre through the filter's last resistor and capacitor
 Vtune tunesrc 0 {vtune}
@@ -43,7 +31,8 @@ Ctune vtune 0 0.2p
 .nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)=2.7 v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 .ic v(vtune)={vtune}
-Xcore vddcore 0 tp tn vtune vvar b0 b1 b2 b3 slow ibvco vco_core
+Xcore vddcore 0 tp tn vtune vvar
++ u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ibvco vco_core
 Xcoil tp tn vddcore 0 coil
 Xbuf vddbuf 0 tp tn outp outn ibbuf cml_buf
 

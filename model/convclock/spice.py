@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "convclock.limits.toml"
 CONFIG = ROOT / "signoff" / "convclock.toml"
-LEVELS = ["cells/mmd.spice", "cells/convclock.spice"]
+# the levels above the leaf cells, and the bench fixture that holds the bank units static
+LEVELS = ["cells/mmd.spice", "cells/convclock.spice", "bench/bank_hold.inc"]
 
 KIT_LIBS = [
     ("cornerMOSlv.lib", "mos_{process}"),
