@@ -30,7 +30,8 @@ cck3 ck3 0 20f
 co3 o3 0 10f
 cmo3 mo3 0 10f
 
-.option method=trap
+* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
+.option method=trap klu
 .tran 8p {tstop} 0 8p uic
 
 .meas tran prescaler_a avg i(vpre) from=10n to={tstop}

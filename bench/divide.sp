@@ -54,7 +54,8 @@ cw_o3 o3 0 10f
 cw_mos mos 0 10f
 cw_os os 0 10f
 
-.option method=trap
+* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
+.option method=trap klu
 .tran {tstep} {tstop} 0 {tstep} uic
 
 .control

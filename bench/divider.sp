@@ -50,7 +50,8 @@ xcnt vdd vlv 0 cnt 0 q0 q1 searchcnt
 cwdiv div 0 15f
 cwdivlv div_lv 0 15f
 
-.option method=trap
+* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
+.option method=trap klu
 .tran {tmax} {tstop} 0 {tmax} uic
 
 .control

@@ -66,7 +66,8 @@ rvvar vvar 0 60k
 + v(xdet.xlf.xc1.1)={vtune0} v(xdet.xlf.xc2.1)={vtune0} v(xdet.xlf.xc3.1)={vtune0}
 + v(xdet.xlf.xc4.1)={vtune0} v(vtune)={vtune0}
 
-.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .control

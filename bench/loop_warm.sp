@@ -33,7 +33,8 @@ xlspre vdd vdd_lv 0 preset preset_hv presetb_hv lvshift
 xcp vdd 0 up_hv upb_hv dn_hv dnb_hv gate_hv ib_cp ib_bleed preset_hv vmid out cp
 vout out 0 {vtune0}
 
-.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
 .csparam tstop={tstop}
 .control
 tran 10p $&tstop 0 0.3n uic

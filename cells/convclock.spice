@@ -45,8 +45,9 @@ xlsp1 vdd vdd_lv vss p1 p1_hv p1b_hv lvshift
 xlsp2 vdd vdd_lv vss p2 p2_hv p2b_hv lvshift
 xlsp3 vdd vdd_lv vss p3 p3_hv p3b_hv lvshift
 
-* oscillator, output buffer, divider, search counter
-xvco vdd vss tp tn vtune vvar b0_hv b1_hv b2_hv b3_hv slow_hv ib_vco vco_core
+* bank decoder and slewed unit drivers, oscillator, output buffer, divider, search counter
+xbank vdd vss b0_hv b1_hv b2_hv b3_hv slow_hv u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bankdrv
+xvco vdd vss tp tn vtune vvar u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ib_vco vco_core
 xcoil tp tn vdd vss coil
 xbuf vdd vss tp tn outp outn ib_buf cml_buf
 xmmd vdd vss tp tn p0_hv p1_hv p2_hv p3_hv ib_pre ib_c2c div_hv cnt mmd
