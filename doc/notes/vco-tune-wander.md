@@ -19,12 +19,11 @@ cycles at 2.4 V, and the tail current's ripple moved with it.
 
 The pair answers by settling into states where its two halves conduct unequally (the base
 means differ by up to 5 mV a cycle, and the two transistors' self-heating nodes by up to
-0.9 K), and
-by flipping between those states every few tens of ns. Each flip moves the frequency by
-about 2 MHz for 5 to 15 ns, which is the 2.4 V jump. At 1.2 V the same mechanism gives a
-steady scatter instead of distinct jumps. Self-heating makes the unequal states last longer
-but is not needed for them, and neither the solver's tolerances nor its time step cause
-the wander.
+0.9 K), and by flipping between those states every few tens of ns. Each flip moves the
+frequency by about 2 MHz for 5 to 15 ns, which is the 2.4 V jump. At 1.2 V the same
+mechanism gives a steady scatter instead of distinct jumps. With self-heating off in every
+npn13G2 the 2.4 V run flipped once in 200 ns instead of three times, so the heating helps
+but is not needed, and neither the solver's tolerances nor its time step cause the wander.
 
 ## How it was found
 
