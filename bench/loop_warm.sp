@@ -42,6 +42,7 @@ meas tran warm_vbp find v(xbias.vbp) at=$&tstop
 meas tran warm_vbn find v(xbias.vbn) at=$&tstop
 meas tran warm_vg find v(xbias.vg) at=$&tstop
 meas tran warm_ib_cp find v(ib_cp) at=$&tstop
+meas tran warm_ib_bleed find v(ib_bleed) at=$&tstop
 meas tran warm_pu find v(xcp.pu) at=$&tstop
 meas tran warm_vbp_early find v(xbias.vbp) at=$&tstop*0.9
 meas tran warm_pu_early find v(xcp.pu) at=$&tstop*0.9

@@ -33,7 +33,6 @@ STEP_AT = 0.9e-6
 STEP = -2.5e-9
 SETTLE_STOP = 2.7e-6
 FIRST_DIV = 6e-9  # first divider edge of the behavioural divider, at 100 MHz from phase 0
-LOCK_OFFSET = 1.7e-9  # divider behind the reference in lock, the bleed offset and some
 WORD = (19, 629146)  # 19.6
 SETTLE_BAND = 0.1  # of the step; the averaged modulator phase stays well inside it
 LOCK_WINDOW_NS = 1.5  # the modulator swings the divider phase by about +-1 ns
@@ -197,10 +196,12 @@ def fitted_blocks(setup, folder, jobs):
     }
 
 
-def settling_run(setup, folder, fit, state):
+def settling_run(setup, folder, fit, state, offset_ns):
+    """The settling run, its reference started at the pump bench's bleed offset ahead of the
+    divider, as in lock."""
     vdd_lv = float(setup.params.get("vdd_lv", 1.2))
     div_edge = 60e-12
-    first = FIRST_DIV + fit["div_delay_s"] + div_edge / 2 - LOCK_OFFSET - EDGE / 2
+    first = FIRST_DIV + fit["div_delay_s"] + div_edge / 2 - offset_ns * 1e-9 - EDGE / 2
     files = {
         "stimulus.spice": stimulus_text(first, SETTLE_STOP, vdd_lv, STEP_AT, STEP)
         + "\n".join(clamp_lines(state, setup.vdd, "xdet", TEN_CLAMP)) + "\n",
@@ -425,7 +426,7 @@ def loop_bench(setup, folder, jobs, plot=None):
 
     state = warm_state(setup, folder, fit["vtune_lock"])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, setup, folder, fit, state)
+        settle_job = pool.submit(settling_run, setup, folder, fit, state, pump_figures["offset_ns"])
         ten_job = pool.submit(ten_cycles, setup, folder, fit["band"], fit["vtune_lock"],
                               pump_figures["offset_ns"], state)
         settle = settle_job.result()

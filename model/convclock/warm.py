@@ -5,7 +5,7 @@ from convclock import spice
 WARM_DECK = "bench/loop_warm.sp"
 WARM_STOP = 1.2e-6  # pu within 5 mV of its end by 0.78 us at ss (bench/loop_warm.sp)
 WARM_NODES = {"vbp": "xbias.vbp", "vbn": "xbias.vbn", "vg": "xbias.vg", "ib_cp": "ib_cp",
-              "pu": "xcp.pu"}
+              "ib_bleed": "ib_bleed", "pu": "xcp.pu"}
 BIAS_NODES = ("vbp", "vbn", "vg")
 CLAMP_OHMS = 100
 
