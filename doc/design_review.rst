@@ -11,8 +11,14 @@ while building the logic and the noise estimate, T1 while planting the faults, C
 the crossing runs, P1, P2 and D1 while starting the loop and building the cold start, and
 B1 while shortening the benches. The project after its logic, model and corner work was
 read once more by one reader with no part in it (G1 to G7), with the model run on a tt fitted
-parameter file, one Icarus run of the register block and one clean CI run. Each fault below has a test or run in the project,
-or a row in ``signoff/pending`` until that part is built.
+parameter file, one Icarus run of the register block and one clean CI run. The thermometer
+bank plan was read by one reviewer with no part in it before its circuit work (K1 to K6), with
+transients of one bank unit under a 2 GHz tank swing at ss and ff at -40 and 125 C and at tt,
+DC runs of the unit switch's resistance, operating points of an rppd and diode slope reference
+over process, temperature and vdd, the tuning runs of band 7 at tt, band 0 at ss 125 C and
+band 15 at ff -40 C, band 7's level runs against the binary core, and a parse of the top level.
+Each fault below has a test or run in the project, or a row in ``signoff/pending`` until that
+part is built.
 
 Severity is high where the fault stops the loop from locking or breaks a binding row,
 medium where it eats margin that another row needs, and low where it misses a design aim or
@@ -427,3 +433,85 @@ a bench setting and touches no row.
      - Give the model the pump's measured current against output voltage at the corner and
        clip its nodes to the supplies.
      - Not built yet. Pending coldstart-compliance.
+   * - K1
+     - The sequencer sets the search's final band as it enters CLOSE and raises slow one
+       reference cycle later, so the bypass gets 10 ns where the plan needs about 100 ns. When
+       the nearer band is the faster one, the unit's gate is left near 1.9 to 2.1 V (100 ns
+       taken as five time constants) and falls at 19 to 34 mV/us, so the unit's 18 to 19 MHz
+       reach the tank 33 to 69 us after the loop closes. Until then the loop locks on the
+       slower neighbour, 0.48 to 0.80 V of vtune higher (a unit step over 24 to 38 MHz/V). From
+       a search lock at 2.0 V that is 2.48 to 2.80 V, above hi (2.41 V), so the tracker steps a
+       second unit 16 cycles after CLOSE's 600. At the low gains it is also above the pump's
+       2.65 V, so no lock comes within the 20 us of cold start. The band override goes live
+       the same way, with up to eight units ramping at once.
+     - high
+     - The sequencer holds slow low for its settle count (40 cycles) after the final band or the
+       override is set, and closes the loop and starts the tracker only after it.
+     - Not built yet. A logic bench case whose nearer band is the faster one, and an override
+       case, check that slow stays low for 40 cycles after the last band change, and row
+       cold_start takes the measured bank step.
+   * - K2
+     - The loop's ten-cycle run on transistors carries bankdrv although its band is static. The
+       top level holds 700 MOS devices, 145 npn13G2, 192 rppd and 94 cap_cmim with the new
+       core, and bankdrv adds about 207 MOS devices (the trial cell's 230 less the core's 23)
+       and fifteen 4 pF cap_cmim. That is 30 % more MOS devices in the run that already takes
+       3021 CPU-s at ff, the longest in CI, so about 900 CPU-s more (estimate from the device
+       count, not run).
+     - medium
+     - The ten-cycle run holds the unit gates with bench/bank_hold.inc behind the band's level
+       shifters, as the oscillator runs do. bankdrv's static current comes from its own bench
+       and is added to the power, and one operating point of the top level with bankdrv checks
+       its wiring at one code.
+     - The loop bench prints the ten cycles' CPU time at every corner, and CI its wall time
+       (pending ci-time).
+   * - K3
+     - The committed core has the unit gate ports, but cells/convclock.spice still connects
+       b0_hv to b3_hv and slow_hv to it. ngspice stops on the top level with "too few nodes:
+       xvco" (parse at tt), so bench/loop_full.sp, the ten cycles on transistors, cannot run
+       at any corner, and count_ok, sign_ok and power have no figure. bench/vco_slew.sp, which
+       the slew step of convclock.measure.vco runs, has the same fault.
+     - high
+     - Wire bankdrv into the top level in the same change as the core, or hold the unit gates
+       there with the fixture until bankdrv exists. vco_slew.sp moves to the unit gates or
+       gives way to the bank step bench.
+     - Bench loop at every corner in CI.
+   * - K4
+     - The plan cuts the VCO sweep to three levels at the temperature ends because each
+       oscillator run would cost 1.8 times as much. With the gates held by the fixture it
+       does not: band 7's 20 ns level runs at tt 27 C (0.8, 1.2, 1.6 and 2.4 V, run in pairs
+       on the same load) took 3.10 to 3.66 s of analysis with the 15 units against 2.95 to
+       3.24 s with the binary core of the commit before, 1.01 to 1.13 times. The core grows
+       from 22 to 23 MOS devices, 30 to 48 rppd and 27 to 45 cap_cmim, plus 50 wire loads and
+       the fixture's 45 ideal elements.
+     - low
+     - Keep the six levels at both temperature ends.
+     - convclock.measure.vco prints analysis_s for every band, and CI its wall time.
+   * - K5
+     - By the plan's rule the tracker's wait must cover the longest gate swing plus 10 %. An
+       rppd (0.5 by 115 um) into a diode-connected sg13_hv_nmos (10 by 2 um), 39 uA at tt,
+       gives a slope from 0.754 (ss 125 C, 3.135 V) to 1.341 (ff -40 C, 3.465 V) times the
+       nominal 25 mV/us, with cap_cmim at its corner.
+       The full swing then takes 166.3 us at ss, past the 165.0 us (16384, 100 and 16 cycles)
+       after which the tracker can step again, and the rule would raise the reset value to
+       about 18300 cycles. The frequency is done well before that. In the falling direction
+       the unit's capacitance changes by 99 % once the gate is below 0.39 to 0.59 V at ss,
+       134 to 146 us after the step, and the fastest 10 to 90 % is 8.7 us (ff -40 C, smallest
+       tank swing), above the 6.4 us that the drift model needs.
+     - low
+     - Judge the wait on the falling step's 99 % time plus the loop's settling (0.18 to
+       0.25 us), not on the gate's full swing. The reset value of 16384 then holds with 13 %
+       margin at ss 125 C and 3.135 V.
+     - The bank step bench prints the falling 99 % time at every corner and both temperature
+       ends against the 16500 cycles between two tracker steps.
+   * - K6
+     - The bank step bench measures the frequency per gate level at the window centre, but a
+       tracker step starts with vtune at a clear level. Band 7 at tt 27 C runs at 1954.1,
+       1976.1 and 1998.2 MHz at 0.8, 1.6 and 2.4 V, and the step follows f cubed, so the 8 to
+       7 step at hi is 3.4 % larger than at the centre and the 7 to 8 step at lo 3.3 %
+       smaller. The tank swing moves the unit's 10 to 90 % gate range too, from 0.290 to
+       0.369 V at ff -40 C for 0.18 to 0.30 V a side.
+     - low
+     - Run each direction's staircase with vtune at the clear level it starts from, on the band
+       pair with the largest step (G2).
+     - The bank step bench at every corner and both temperature ends (pending
+       bank-slew-frequency).
