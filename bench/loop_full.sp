@@ -3,6 +3,7 @@ convclock closed loop, all transistors
 .include params.spice
 .include cells.spice
 .include mmd.spice
+.include bank_hold.inc
 .include convclock.spice
 .include mash_dcosim.inc
 .include stimulus.spice
@@ -19,25 +20,20 @@ ven en_src 0 {vdd_lv}
 ren en_src en 1k
 vgate gate 0 0
 vpreset preset 0 0
-vslow slow 0 0
 vclear clear_src 0 {vdd_lv}
 rclear clear_src clear 1k
-vb0 b0_src 0 {vdd_lv*b0}
-vb1 b1_src 0 {vdd_lv*b1}
-vb2 b2_src 0 {vdd_lv*b2}
-vb3 b3_src 0 {vdd_lv*b3}
-rb0 b0_src b0 1k
-rb1 b1_src b1 1k
-rb2 b2_src b2 1k
-rb3 b3_src b3 1k
+
+* unit gates held for the band, as bankdrv holds them with the band static
+xhold 0 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bank_hold band={band} vhigh={vdd}
 
 * modulator in the loop, clocked by the divider
 vrst rst_src 0 pwl(0 {vdd_lv} 0.2n {vdd_lv} 0.25n 0 {t_on} 0 {t_on+0.05n} {vdd_lv})
 rrst rst_src rst_n 1k
 xmash div rst_n p0 p1 p2 p3 mash_dcosim word_int={word_int} word_frac={word_frac}
 
-xdut vdd vdd_lv 0 ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear div vtune lo hi
-+ q0 q1 outp outn convclock
+xdut vdd vdd_lv 0 ref en gate preset p0 p1 p2 p3 clear
++ u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
++ div vtune lo hi q0 q1 outp outn synth
 
 * ADC clock input
 cadcp outp 0 150f

@@ -29,24 +29,19 @@ cw_div div vss 15f
 cw_cpout cpout vss 10f
 .ends detector
 
-.subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
+.subckt synth vdd vdd_lv vss ref en gate preset p0 p1 p2 p3 clear
++ u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
 + div vtune lo hi q0 q1 outp outn
 xdet vdd vdd_lv vss ref div_hv en gate preset vtune div lo hi ib_vco ib_buf ib_pre ib_c2c vvar
 + detector
 
-* band code and modulus into the 3.3 V side
-xlsb0 vdd vdd_lv vss b0 b0_hv b0b_hv lvshift
-xlsb1 vdd vdd_lv vss b1 b1_hv b1b_hv lvshift
-xlsb2 vdd vdd_lv vss b2 b2_hv b2b_hv lvshift
-xlsb3 vdd vdd_lv vss b3 b3_hv b3b_hv lvshift
-xlsslow vdd vdd_lv vss slow slow_hv slowb_hv lvshift
+* modulus into the 3.3 V side
 xlsp0 vdd vdd_lv vss p0 p0_hv p0b_hv lvshift
 xlsp1 vdd vdd_lv vss p1 p1_hv p1b_hv lvshift
 xlsp2 vdd vdd_lv vss p2 p2_hv p2b_hv lvshift
 xlsp3 vdd vdd_lv vss p3 p3_hv p3b_hv lvshift
 
-* bank decoder and slewed unit drivers, oscillator, output buffer, divider, search counter
-xbank vdd vss b0_hv b1_hv b2_hv b3_hv slow_hv u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bankdrv
+* oscillator, output buffer, divider, search counter
 xvco vdd vss tp tn vtune vvar u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ib_vco vco_core
 xcoil tp tn vdd vss coil
 xbuf vdd vss tp tn outp outn ib_buf cml_buf
@@ -61,6 +56,26 @@ cw_p0_hv p0_hv vss 10f
 cw_p1_hv p1_hv vss 10f
 cw_p2_hv p2_hv vss 10f
 cw_p3_hv p3_hv vss 10f
+.ends synth
+
+* The loop's ten-cycle run takes synth with the unit gates held, since the band is static
+* there and bankdrv has a bench of its own.
+.subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
++ div vtune lo hi q0 q1 outp outn
+
+* band code into the 3.3 V side
+xlsb0 vdd vdd_lv vss b0 b0_hv b0b_hv lvshift
+xlsb1 vdd vdd_lv vss b1 b1_hv b1b_hv lvshift
+xlsb2 vdd vdd_lv vss b2 b2_hv b2b_hv lvshift
+xlsb3 vdd vdd_lv vss b3 b3_hv b3b_hv lvshift
+xlsslow vdd vdd_lv vss slow slow_hv slowb_hv lvshift
+
+xbank vdd vss b0_hv b1_hv b2_hv b3_hv slow_hv u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bankdrv
+xsynth vdd vdd_lv vss ref en gate preset p0 p1 p2 p3 clear
++ u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
++ div vtune lo hi q0 q1 outp outn synth
+
+* wire loads, estimated until drawn
 cw_b0_hv b0_hv vss 10f
 cw_b1_hv b1_hv vss 10f
 cw_b2_hv b2_hv vss 10f

@@ -4,8 +4,9 @@
 // pump gated, the preset holding vtune at vmid and the modulator held at N = 20: each trial
 // band gets a settling time, then the searchcnt cell counts VCO/4 edges for 128 reference
 // cycles against the word times 32. The nearer of the last band above and the last band below
-// the target is kept, the loop is closed, and after the lock time an end band that still sees
-// its comparator flags a range error. From then on the drift tracker may step the band.
+// the target is kept and given a settling time, the loop is closed, and after the lock time an
+// end band that still sees its comparator flags a range error. From then on the drift tracker
+// may step the band.
 module seq #(
     parameter int BIAS_CYCLES   = 200,
     parameter int SETTLE_CYCLES = 40,
@@ -222,13 +223,18 @@ module seq #(
           end
         end
 
+        // The last band change reaches its unit through bankdrv's bypass before the loop
+        // closes and slow starts the slewed drivers; closing at once left a unit ramping for
+        // tens of us into the lock.
         CLOSE: begin
-          pump_en  <= 1'b1;
-          preset   <= 1'b0;
-          mash_run <= 1'b1;
-          slow     <= 1'b1;
-          timer    <= timer + 1'b1;
-          if (timer == 10'(LOCK_CYCLES - 1)) begin
+          timer <= timer + 1'b1;
+          if (timer == 10'(SETTLE_CYCLES - 1)) begin
+            pump_en  <= 1'b1;
+            preset   <= 1'b0;
+            mash_run <= 1'b1;
+            slow     <= 1'b1;
+          end
+          if (timer == 10'(SETTLE_CYCLES + LOCK_CYCLES - 1)) begin
             timer <= '0;
             if ((band == 4'd0 && hi) || (band == 4'd15 && lo)) range_error <= 1'b1;
             state <= RUN;
@@ -251,6 +257,6 @@ module seq #(
   end
 
   assign tracking    = (state == RUN);
-  assign loop_closed = (state == CLOSE) || (state == RUN);
+  assign loop_closed = (state == CLOSE && pump_en) || (state == RUN);
 
 endmodule

@@ -413,6 +413,10 @@ def rtl_search(bench, tmp_path, word, bands_mhz):
     trials = [tuple(map(int, m)) for m in re.findall(r"^trial (\d+) (\d+)$", done.stdout, re.M)]
     picked = re.findall(r"^picked (\d+) after (\d+)$", done.stdout, re.M)
     assert len(picked) == 1, done.stdout
+    closed = re.findall(r"^closed (\d+) cycles after the pick, slow 1, preset 0$", done.stdout, re.M)
+    assert len(closed) == 1, done.stdout
+    # the picked band gets the search's settling time through bankdrv's bypass
+    assert int(closed[0]) == coldstart.Sequencer.from_rtl().settle_cycles
     return trials, int(picked[0][0]), int(picked[0][1])
 
 

@@ -172,6 +172,7 @@ class WordStart:
     trials: list
     closed_cycles: int
     runs: list
+    hold_cycles: int = 1
 
     @property
     def locked(self):
@@ -185,8 +186,12 @@ class WordStart:
 
     @property
     def time_s(self):
-        # pump_en and preset change on the cycle after CLOSE is entered
-        return (self.closed_cycles + 1 + self.lock_cycles) * T_REF
+        return (self.closed_cycles + self.hold_cycles + self.lock_cycles) * T_REF
+
+    @property
+    def start_s(self):
+        """pump_en and preset change once CLOSE has held the band for its settling cycles."""
+        return (self.closed_cycles + self.hold_cycles) * T_REF
 
 
 def lock_window(fitted):
@@ -208,7 +213,8 @@ def cold_start(fitted, words=WORDS):
     for word in words:
         band, trials, search_cycles = search_at(fitted, curves, word, temp, sequencer)
         runs = lock_runs(fitted, curves, band, temp, word, window, thresholds, sequencer, vmid)
-        results.append(WordStart(word, band, trials, 1 + sequencer.bias_cycles + search_cycles, runs))
+        results.append(WordStart(word, band, trials, 1 + sequencer.bias_cycles + search_cycles, runs,
+                                  sequencer.settle_cycles))
     return results, sequencer
 
 
@@ -222,7 +228,7 @@ def figures(fitted, words=WORDS):
         "lock_detected": int(all(r.locked for r in results)),
         "lock_worst_word": top.word,
         "lock_search_us": (top.closed_cycles - 1 - sequencer.bias_cycles) * T_REF * 1e6,
-        "lock_loop_us": (top.lock_cycles + 1) * T_REF * 1e6,
+        "lock_loop_us": (top.lock_cycles + top.hold_cycles) * T_REF * 1e6,
         "lock_band": top.band,
         "bias_settle_us": settle * 1e6,
         "bias_wait_margin_us": (wait - settle) * 1e6,
@@ -255,7 +261,7 @@ def plot(results, path, title):
 
     fig, axes = plt.subplots(2, 1, figsize=(7.2, 5.6), dpi=80, sharex=True)
     for r in results:
-        start = (r.closed_cycles + 1) * T_REF
+        start = r.start_s
         worst = max(r.runs, key=lambda run: run.cycles if run.cycles is not None else RUN_CYCLES)
         time = (start + np.arange(len(worst.error_s)) * T_REF) * 1e6
         axes[0].plot(time, worst.error_s * 1e9, linewidth=0.6, label=f"word {r.word:g}, band {r.band}")

@@ -110,10 +110,6 @@ def read_waves(result, names):
     return rows[:, 0], {name: rows[:, i + 1] for i, name in enumerate(names)}
 
 
-def band_bits(band):
-    return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
-
-
 def tune_bands(setup, folder, jobs, bands):
     """Tuning curves (MHz at vco_measure.LEVELS) of the given bands at the corner's temperature,
     one run a level from its operating point as the blocks bench takes them."""
@@ -355,7 +351,7 @@ def ten_cycles(setup, folder, band, vtune, lead_ns, state):
     rises, _ = reference_edges(lead_ns * 1e-9)
     stop = TEN_ARM + T_REF + rises[-1] + T_REF / 2
     files = {"stimulus.spice": ten_stimulus(state, vtune, lead_ns * 1e-9, setup.vdd, vdd_lv)}
-    params = dict(band_bits(band), t_on=f"{TEN_CLAMP + 20e-9:.4g}", tstep="10p", tmax="10p",
+    params = dict(band=band, t_on=f"{TEN_CLAMP + 20e-9:.4g}", tstep="10p", tmax="10p",
                   tstop=f"{stop:.4g}", word_int=WORD[0], word_frac=WORD[1],
                   vtune0=f"{vtune:.4f}")
     result = spice.run(FULL_DECK, folder / "ten", setup, params, files=DIGITAL, generated=files,

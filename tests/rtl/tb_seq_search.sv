@@ -38,12 +38,25 @@ module tb_seq_search;
   assign q0 = count[0];
   assign q1 = count[1];
 
+  int          picked_at = -1;
+  logic [3:0]  picked;
+
+  // after the pick the band must hold with slow low until the loop closes
   always @(posedge clk_ref) begin
     if (rst_n) cycles <= cycles + 1;
     if (state_code == 3'd5) $display("trial %0d %0d", band, sequencer.snap);
-    if (state_code == 3'd6) begin
+    if (state_code == 3'd6 && picked_at < 0) begin
       $display("picked %0d after %0d", band, cycles);
-      $finish;
+      picked_at = cycles;
+      picked = band;
+    end
+    if (picked_at >= 0) begin
+      if (band != picked) $fatal(1, "band moved from %0d to %0d in CLOSE", picked, band);
+      if (slow && !pump_en) $fatal(1, "slow rose before the loop closed");
+      if (pump_en) begin
+        $display("closed %0d cycles after the pick, slow %0d, preset %0d", cycles - picked_at, slow, preset);
+        $finish;
+      end
     end
   end
 
