@@ -8,7 +8,7 @@ RUN = env PYTHONPATH=model $(PYTHON)
 # the drawn prescaler's netlist, which every deck with the divider includes
 EXTRACTED = build/extracted/prescaler.spice
 
-.PHONY: setup test blocks pump loop tuning noise crossings model drift layout layout-plot logic datasheet signoff clean
+.PHONY: setup test blocks pump loop tuning bank-step noise crossings model drift layout layout-plot logic datasheet signoff clean
 
 setup: build/rtl/mash111.vvp
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -31,6 +31,9 @@ loop: build/rtl/mash111.vvp $(EXTRACTED)
 
 tuning: $(EXTRACTED)
 	$(RUN) -m convclock.measure.vco --corner $(CORNER) --out build/tuning/$(CORNER) --plot doc/tuning_$(CORNER).png
+
+bank-step: $(EXTRACTED)
+	$(RUN) -m convclock.measure.bankstep --corner $(CORNER) --out build/bank_step/$(CORNER) --plot doc/bank_step_$(CORNER).png
 
 noise: $(EXTRACTED)
 	$(RUN) -m convclock.noise --corner $(CORNER) --plot doc/noise_$(CORNER).png

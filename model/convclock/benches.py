@@ -14,6 +14,7 @@ import numpy as np
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import loopbench, mash, noise, spice, spur
+from convclock.measure import bankstep
 from convclock.measure import divider as divider_measure
 from convclock.measure import lockwin as lockwin_measure
 from convclock.measure import pfd as pfd_measure
@@ -231,6 +232,13 @@ def blocks(setup, folder, jobs):
     corner_filter = loop_filter.at_corner(setup, folder / "lf")
     vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
 
+    # the bank's codes at -40 C, and unit 7's step, which takes band 7 and 8 from the sweep
+    from convclock.measure import bank
+
+    code_figures = bank.codes(setup, folder / "bank_codes")
+    bank_step, bank_figures, bank_table = bankstep.measure(setup, folder / "bank_step", jobs,
+                                                           tuned=folder / "vco")
+
     # the tank's least swing from this corner's own tuning runs drives the divider, whose
     # runs go on beside the shorter benches
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -251,6 +259,7 @@ def blocks(setup, folder, jobs):
                                       "charge_c": [float(q) for q in charge_curve["charge_c"]]}
     fitted["lockwin"] = {"window_lo_s": lockwin_figures["window_lo_ns"] * 1e-9,
                          "window_hi_s": lockwin_figures["window_hi_ns"] * 1e-9}
+    fitted["vco"]["bank_step"] = bank_step
     folder.mkdir(parents=True, exist_ok=True)
     (folder / FITTED).write_text(json.dumps(fitted, indent=1))
     fitted = json.loads((folder / FITTED).read_text())
@@ -286,6 +295,9 @@ def blocks(setup, folder, jobs):
         for name, value in table.items():
             figures[f"{prefix}_{name}"] = value
     figures.update(lockwin_figures)
+    figures.update(code_figures)
+    figures.update(bank_figures)
+    print("\n".join(bankstep.comments(bank_table, setup.corner)))
     figures["vtune_cap_max_ff"] = max(need(fitted, "vco", "input_capacitance", "farad")) * 1e15
     figures.update(corner_filter.figures())
     figures.update(loop_figures(fitted))

@@ -18,6 +18,7 @@ import numpy as np
 from convclock import benches, spice
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
+from convclock.measure import bankstep
 from convclock.measure import pump as pump_measure
 from convclock.measure import vco as vco_measure
 
@@ -47,9 +48,11 @@ SETTLE_STEP_HZ = 1e6
 SETTLE_WARMUP = 600
 SETTLE_CYCLES = 400
 
-# what the plant takes that no bench at the corner gives yet, with its rails and its start
-# at the preset's level (tests/logic/plant.py)
-BANK_STEP_US = 5.5
+# The plant moves between bands linearly over one time. It takes the time from the code
+# change until unit 7's gate has left the range where the oscillator's frequency moves,
+# which the blocks bench's gate levels put between these two, so the plant's step ends
+# where the measured one does. The ramps alone carry no oscillator, which keeps them cheap.
+BANK_MOVING_V = (bankstep.GATE_LEVELS[0], bankstep.GATE_LEVELS[-1])
 
 # case settings
 DRIFT_MHZ = 30.0
@@ -304,10 +307,48 @@ def pump_currents(corner, folder):
     return figures
 
 
+def plant_step_us(ramps, moving=BANK_MOVING_V):
+    """Longest time (us) after the code change until the gate leaves the moving range for good.
+
+    ramps is {"in": (time_s, gate_v), "out": ...}; the gate must end beyond the range.
+    """
+    low, high = moving
+    times = []
+    for direction in bankstep.DIRECTIONS:
+        if direction not in ramps:
+            raise LogicBenchError(f"no {direction} gate ramp")
+        try:
+            time_s, gate = (np.asarray(part, dtype=float) for part in ramps[direction])
+        except (TypeError, ValueError) as error:
+            raise LogicBenchError(f"{direction} gate ramp: garbled") from error
+        if time_s.ndim != 1 or time_s.shape != gate.shape or time_s.size < 3 or \
+                not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(gate))) or np.any(np.diff(time_s) <= 0):
+            raise LogicBenchError(f"{direction} gate ramp: want equal finite lists, time rising")
+        inside = gate < high if direction == "in" else gate > low
+        started = gate[0] <= low if direction == "in" else gate[0] >= high
+        if not started:
+            raise LogicBenchError(f"{direction} gate ramp starts at {gate[0]:.3f} V, inside the moving range")
+        if inside[-1]:
+            raise LogicBenchError(f"{direction} gate ramp ends at {gate[-1]:.3f} V, inside the moving range")
+        last = np.nonzero(inside)[0]
+        if last.size == 0:
+            raise LogicBenchError(f"{direction} gate ramp never enters the moving range")
+        k = last[-1]
+        edge = high if direction == "in" else low
+        times.append(time_s[k] + (edge - gate[k]) * (time_s[k + 1] - time_s[k]) / (gate[k + 1] - gate[k]))
+    return max(times) * 1e6
+
+
 def analog_figures(corner, folder, window_ns):
     """Comparator thresholds, phase window, bleed offset, preset and model loop at the corner."""
     wincmp = spice.run(WINCMP_DECK, folder / "wincmp", corner_setup(corner, ["wincmp"]))
     figures = {"thresholds": thresholds(wincmp.figures)}
+    from convclock.measure import bank
+
+    setup = corner_setup(corner, None)
+    ramps = bank.gate_ramps(setup, folder / "bank", temps=(setup.temp,), jobs=1)
+    figures["bank_step_us"] = plant_step_us(ramps[setup.temp])
+    figures["corner_temp_c"] = setup.temp
     if window_ns is None:
         # every listed cell, since the deck drives the lockwin cell from the PFD
         lockwin = spice.run(LOCKWIN_DECK, folder / "lockwin", corner_setup(corner, None))
@@ -356,7 +397,6 @@ def run_cases(corner, folder, analog, build):
         "outside_below_word": OUTSIDE_BELOW_WORD.get(corner),
         "drift_mhz": DRIFT_MHZ,
         "drift_us": DRIFT_US,
-        "bank_step_us": BANK_STEP_US,
         "tune_folder": str(folder / "vco"),
         "tune_decks": write_staircases(folder / "decks", analog["preset_v"]),
         "tune_record": str(folder / "bands.jsonl"),
@@ -478,6 +518,8 @@ def main(argv=None):
             print(f"# {corner}: bands tuned at the {kind} level {bands}")
         analog = json.loads((folder / corner / "config.json").read_text())
         settling = sorted({entry["tau_us"] for entry in read_records(folder / corner / "settling.jsonl")})
+        print(f"# {corner}: bank step {analog['bank_step_us']:.1f} us in the plant, from bankdrv's gate ramps "
+              f"at {analog['corner_temp_c']:g} C")
         print(f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us, "
               f"loop settling {settling[0]:.3f} to {settling[-1]:.3f} us" if settling else
               f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us")
