@@ -1,0 +1,96 @@
+# The bank step in frequency
+
+A tracker step from band 7 to band 8 turns on exactly one unit of the thermometer bank (unit
+7), and bankdrv ramps that unit's gate with its starved driver. The oscillator follows the gate
+quasi-statically, because the switch's own time constant is about six orders of magnitude
+shorter than the ramp. So we measure the step as two runs and compose them:
+
+1. bankdrv's own bench gives unit 7's gate against time for the 7 to 8 step (gate rising,
+   "in") and the 8 to 7 step (gate falling, "out"), with time zero at the code change.
+2. The oscillator's frequency at a staircase of unit 7's gate levels, one level run each,
+   with band 7's other units static and vtune held at the window centre (1.6 V). The deck is
+   bench/vco_tune.sp held at one level as the tuning sweep holds it, with the bank fixture's
+   kmove and vmove set, so it follows whatever the tuning fixture carries. Each run is
+   counted like a tuning level (8 ns start, 12 ns count).
+
+Frequency against time is the curve evaluated along the gate ramp. Nothing in either run holds
+both the oscillator and the driver, so the result is the step on transistors composed from two
+runs, not one transient.
+
+## Gate levels
+
+| gate (V) | why |
+|---|---|
+| 0 and vdd | band 7 and band 8 themselves, taken from the tuning sweep's own runs at 1.6 V in the blocks bench |
+| 0.4, 0.5 .. 1.0 in 0.1 V steps | the switch turns on here |
+| 1.2, 1.6 | the hot curve's slow tail |
+
+A sweep of 37 levels from 0.2 to 2.0 V in 50 mV steps at tt (schematic, both temperature
+ends) showed the curve is flat below 0.4 V and above 1.6 V apart from the runs' scatter, and
+the 11 levels above give 10 to 90 % times within 6 % of the fine sweep's.
+
+## Scatter and monotone check
+
+A 12 ns count scatters by up to about 0.3 MHz either way from one level run to the next. At tt
+125 C the fine sweep runs from 1976.06 MHz at 0 V to 1977.16 MHz at 0.25 V and back to
+1976.17 MHz at 0.4 V, and between 1.6 and 2.0 V it wanders over 1958.0 to 1959.0 MHz. A 40 ns
+count of the same levels takes the scatter above 1.6 V down to 0.1 MHz, while the rise near
+0.3 V stays at about 0.6 MHz, so part of that bump may be real. A 1 % settling band on a
+17.5 MHz step is 0.17 MHz, which the raw curve can't resolve, so the composition pools the
+curve to the nearest monotone one (least squares, adjacent violators pooled) and reports the
+largest move against the step that it removed (bank_curve_reversal_mhz). A move over 1 MHz
+fails the bench as a fault of the curve. With the chosen levels the removed move was 0.09 MHz
+at -40 C and 0.10 MHz at 125 C (tt).
+
+Longer counts cost more than they are worth here. Once the tuning fixture carries the
+prescaler and the bias cell a level run takes minutes, and the bank step already needs 18 of
+them a corner.
+
+## Figures
+
+The bench prints per direction and temperature end, as in `bank_out_m40_full_swing_us`:
+
+| figure | meaning |
+|---|---|
+| rise_10_90_us | 10 to 90 % of the frequency change, each at its last crossing |
+| full_swing_us | from the code change until the frequency stays within 1 % of its final change |
+| step_mhz | final minus initial frequency (negative for 7 to 8) |
+
+and over the corner bank_full_swing_max_us, bank_rise_10_90_min_us and
+bank_curve_reversal_mhz. fitted.json takes vco/bank_step at -40 and 125 C with the longer full
+swing of the two directions as gate_swing_us (the tracker must wait it out), the shorter 10 to
+90 % time, the step's size, and each direction's fraction of the step against time.
+
+A falling gate moves the frequency late. With a 25 mV/us ramp the 8 to 7 step starts about
+75 us after the code change and the 7 to 8 step about 22 us after it, so the tracker's wait
+is set by the falling direction.
+
+The logic bench runs on its own, so its plant can't wait for the level runs. It runs bankdrv's
+gate ramps at the corner's own temperature and takes the time until the gate leaves the 0.4
+to 1.6 V range for good, the longer of the two directions, as its linear step. The plant's
+step then ends where the measured step ends.
+
+## Curves measured
+
+Schematic, the level runs alone (the deck and levels of `make bank-step`, run one corner at a
+time outside CI, vtune 1.6 V, tuning fixture of this branch with the prescaler's input as 40 fF
+per side). Frequency in MHz at each gate level:
+
+| corner | temperature | 0 V (band 7) | 0.6 V | 0.8 V | 1.0 V | 1.6 V | vdd (band 8) | step |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 1976.34 | 1973.57 | 1963.70 | 1958.26 | 1957.40 | 1957.26 | 19.08 |
+| tt | 125 C | 1976.06 | 1973.30 | 1965.75 | 1960.82 | 1958.68 | 1958.62 | 17.44 |
+| ss | -40 C | 1894.82 | 1894.15 | 1887.68 | 1878.74 | 1876.40 | 1876.50 | 18.32 |
+| ss | 125 C | 1895.43 | 1893.93 | 1887.40 | 1880.99 | 1877.65 | 1877.08 | 18.35 |
+| ff | -40 C | 2070.08 | 2063.79 | 2053.31 | 2051.67 | 2050.41 | 2050.46 | 19.62 |
+| ff | 125 C | 2068.50 | 2061.26 | 2053.53 | 2050.86 | 2049.57 | 2049.30 | 19.19 |
+
+Every curve passes the monotone check, the largest removed move being 0.11 MHz (ss -40 C,
+0.4 to 0.5 V). The switch turns on earliest at ff (half the step is done by 0.7 V) and
+latest at ss (0.85 V), and hot curves keep a tail up to 1.6 V. The wandering and the 12 %
+overshoot that the trial cell showed at ff -40 C are not there. Each level run took 3.2 to
+8.7 s of analysis with this fixture, so the 18 runs a corner cost about 2 CPU-minutes today.
+
+The gate ramps of cells/bankdrv.spice were not available when these curves were run, so no
+time figure here is measured yet, and the tracker's wait stays at its 16384-cycle reset value
+until the ramps give the longest full swing.
