@@ -26,8 +26,10 @@ runs, not one transient.
 | 1.2, 1.6 | the hot curve's slow tail |
 
 A sweep of 37 levels from 0.2 to 2.0 V in 50 mV steps at tt (schematic, both temperature
-ends) showed the curve is flat below 0.4 V and above 1.6 V apart from the runs' scatter, and
-the 11 levels above give 10 to 90 % times within 6 % of the fine sweep's.
+ends) showed the curve is flat below 0.4 V and above 1.6 V apart from the runs' scatter.
+Through a linear 25 mV/us test ramp at tt -40 C the 11 levels above give a 10 to 90 % time of
+14.6 us against 15.4 us from the fine sweep. The hot fine sweep fails the monotone check
+(below), so it has no such comparison.
 
 ## Scatter and monotone check
 
@@ -39,8 +41,9 @@ count of the same levels takes the scatter above 1.6 V down to 0.1 MHz, while th
 17.5 MHz step is 0.17 MHz, which the raw curve can't resolve, so the composition pools the
 curve to the nearest monotone one (least squares, adjacent violators pooled) and reports the
 largest move against the step that it removed (bank_curve_reversal_mhz). A move over 1 MHz
-fails the bench as a fault of the curve. With the chosen levels the removed move was 0.09 MHz
-at -40 C and 0.10 MHz at 125 C (tt).
+fails the bench as a fault of the curve, which is why the hot fine sweep, with its 1.1 MHz
+bump at 0.25 V, fails. With the chosen levels the removed move was 0.09 MHz at -40 C and
+0.10 MHz at 125 C (tt).
 
 Longer counts cost more than they are worth here. Once the tuning fixture carries the
 prescaler and the bias cell a level run takes minutes, and the bank step already needs 18 of
@@ -61,9 +64,9 @@ bank_curve_reversal_mhz. fitted.json takes vco/bank_step at -40 and 125 C with t
 swing of the two directions as gate_swing_us (the tracker must wait it out), the shorter 10 to
 90 % time, the step's size, and each direction's fraction of the step against time.
 
-A falling gate moves the frequency late. With a 25 mV/us ramp the 8 to 7 step starts about
-75 us after the code change and the 7 to 8 step about 22 us after it, so the tracker's wait
-is set by the falling direction.
+A falling gate moves the frequency late. Through the same linear test ramp at tt -40 C the 8
+to 7 step reaches 10 % about 95 us after the code change and the 7 to 8 step about 22 us after
+it, so the tracker's wait is set by the falling direction.
 
 The logic bench runs on its own, so its plant can't wait for the level runs. It runs bankdrv's
 gate ramps at the corner's own temperature and takes the time until the gate leaves the 0.4
