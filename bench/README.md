@@ -6,9 +6,10 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 
 | deck | what it simulates | figures |
 |---|---|---|
-| vco_tune.sp | one band's tuning curve, vtune stepped over 0.6 to 2.4 V, tank loaded by the buffer; the blocks bench and the loop's fit run it one level a run from the operating point | frequency per level, currents, swing, the pair's peak Vce and Vbc |
+| vco_tune.sp | one band's tuning curve, vtune stepped over 0.6 to 2.4 V, the unit gates held by bank_hold.inc; the blocks bench and the loop's fit run it one level a run from the operating point, and the bank step holds unit 7's gate at a staircase of levels on the same deck | frequency per level, currents, swing, the pair's peak Vce and Vbc |
 | vco_cin.sp | the VCO's input capacitance at vtune | Cvco at 0.8 to 2.4 V |
-| vco_slew.sp | a slewed bank step through the 0111 to 1000 carry | frequency against time |
+| bankdrv.sp | the bank driver through all 16 codes, slow low and then high, each output loaded by one unit switch | wrong outputs, settling with slow low, reference start |
+| bankdrv_ramp.sp | the bank driver's 7 to 8 and 8 to 7 steps with slow high, unit 7's gate against time, no oscillator | slope, 10 to 90 %, full swing, supply current |
 | vco_isf.sp | small charge kicks across the tank at spread phases | phase shift per kick, for the impulse sensitivity |
 | vco_noise.sp | .noise of the core at its operating point | tank noise currents at baseband and near four harmonics |
 | pump.sp | pump currents over the output range, driven through the level shifters | Icp up and down, bleed, Icp R1, offset |
@@ -33,7 +34,10 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | mash_cosim.sp | mash111 in d_cosim on a 100 MHz clk_div | mean modulus over 200 cycles |
 | loop_warm.sp | the detector alone from power-up, pump output held at the locked vtune | settled bias lines and the pump's pu, which the loop runs clamp to until 30 ns |
 | loop_settle.sp | the closed loop with a fitted oscillator and divider and a 2.5 ns reference step | lock, settling, peak, pulse widths |
-| loop_full.sp | the closed loop on transistors alone, started in lock on its own divider edge, 18 reference cycles with a step each way | count, correction sign, power |
+| loop_full.sp | the closed loop on transistors alone (synth, the top level less bankdrv, its unit gates held by bank_hold.inc), started in lock on its own divider edge, 18 reference cycles with a step each way | count, correction sign, power |
 
 models/ holds the modulator as the settling run clocks it, from the digital edge of the fitted
 oscillator and divider.
+
+bank_hold.inc is a bench fixture: it holds vco_core's unit gates at the levels that bankdrv's
+outputs hold in steady state for a band, so no oscillator run carries the driver's devices.
