@@ -447,9 +447,12 @@ a bench setting and touches no row.
      - high
      - The sequencer holds slow low for its settle count (40 cycles) after the final band or the
        override is set, and closes the loop and starts the tracker only after it.
-     - Not built yet. A logic bench case whose nearer band is the faster one, and an override
-       case, check that slow stays low for 40 cycles after the last band change, and row
-       cold_start takes the measured bank step.
+     - rtl/seq.sv holds the picked band with the pump gated, the preset on and slow low for
+       SETTLE_CYCLES (40) after CLOSE is entered, then closes the loop; the override enters
+       CLOSE the same way. tests/rtl/tb_seq_search.sv, run by tests/test_drift.py on five
+       searches, fails if the band moves or slow rises before the pump is enabled and checks
+       that the loop closes exactly 40 cycles after the pick. The cold-start model counts the
+       hold. No logic bench case drives the override through it yet.
    * - K2
      - The loop's ten-cycle run on transistors carries bankdrv although its band is static. The
        top level holds 700 MOS devices, 145 npn13G2, 192 rppd and 94 cap_cmim with the new
@@ -462,8 +465,11 @@ a bench setting and touches no row.
        shifters, as the oscillator runs do. bankdrv's static current comes from its own bench
        and is added to the power, and one operating point of the top level with bankdrv checks
        its wiring at one code.
-     - The loop bench prints the ten cycles' CPU time at every corner, and CI its wall time
-       (pending ci-time).
+     - cells/convclock.spice splits the top level into synth and bankdrv, and
+       bench/loop_full.sp runs synth with its unit gates held by bench/bank_hold.inc. bankdrv's
+       supply current (at most 25.8 uA, bench bankdrv_ramp.sp) is not added to the power row,
+       and no operating point of the whole top level with bankdrv is run. The loop bench prints
+       the ten cycles' CPU time at every corner, and CI its wall time (pending ci-time).
    * - K3
      - The committed core has the unit gate ports, but cells/convclock.spice still connects
        b0_hv to b3_hv and slow_hv to it. ngspice stops on the top level with "too few nodes:
@@ -474,7 +480,8 @@ a bench setting and touches no row.
      - Wire bankdrv into the top level in the same change as the core, or hold the unit gates
        there with the fixture until bankdrv exists. vco_slew.sp moves to the unit gates or
        gives way to the bank step bench.
-     - Bench loop at every corner in CI.
+     - bankdrv was wired into the top level before the loop was run again, and
+       bench/vco_slew.sp gave way to the bank step bench. Bench loop at every corner in CI.
    * - K4
      - The plan cuts the VCO sweep to three levels at the temperature ends because each
        oscillator run would cost 1.8 times as much. With the gates held by the fixture it
@@ -513,5 +520,5 @@ a bench setting and touches no row.
      - low
      - Run each direction's staircase with vtune at the clear level it starts from, on the band
        pair with the largest step (G2).
-     - The bank step bench at every corner and both temperature ends (pending
-       bank-slew-frequency).
+     - Not built: the bank step bench holds vtune at the window centre. Pending
+       drift-bank-steps.
