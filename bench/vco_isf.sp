@@ -9,15 +9,20 @@ VCO impulse sensitivity: small charge kicks across the tank at spread phases
 .csparam tstop={tstop}
 .csparam tstep={tstep}
 
-* supplies and bias, as in the tuning bench
+* supplies, split to measure each block
 Vcore vddcore 0 {vdd}
 Vbuf vddbuf 0 {vdd}
-Iibvco vddcore ibvcosrc 100u
-Ribvco ibvcosrc ibvco 1k
-Iibbuf vddbuf ibbufsrc 100u
-Ribbuf ibbufsrc ibbuf 1k
-Vvar vvarsrc 0 {vdd*2.95/3.3}
-Rvar vvarsrc vvar 1k
+Vpre vddpre 0 {vdd}
+Vbias vddbias 0 {vdd}
+
+* bias cell, enabled; the lines the oscillator side does not use get their loads
+xbias vddbias 0 vddbias ib_cp ib_bleed ib_vco ib_buf ib_pre ib_c2c ib_cmp vmid vlo vhi vvar bias
+Rcp ib_cp 0 8k
+Rbleed ib_bleed 0 40k
+Rcmp ib_cmp 0 80k
+* meters, so the core and buffer currents include their ib
+Vmibvco ib_vco ibvco 0
+Vmibbuf ib_buf ibbuf 0
 
 * unit gates held as bankdrv holds them for the band
 Xhold 0 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bank_hold band={band} vhigh={vdd}
@@ -27,8 +32,13 @@ Vtune tunesrc 0 {vtune}
 Rtune tunesrc vtune 14.4k
 Ctune vtune 0 0.2p
 
+* oscillator, coil, buffer and prescaler, as in the tuning bench
+* The nodesets give the operating point a start near the answer. At 125 C the solver
+* otherwise lost the self-heating nodes of the pairs in gmin stepping. The bias cell's
+* lines are set too, because its beta multiplier also has a solution at zero current.
+.nodeset v(xbias.vbp)={vdd-1.1} v(xbias.vbn)=0.75 v(xbias.vg)={vdd-1.1}
 .nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xbuf.nmirror)=1.2
-.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)=2.7 v(xbuf.vbase)=2.6
+.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.86*vdd} v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 .ic v(vtune)={vtune}
 Xcore vddcore 0 tp tn vtune vvar
@@ -36,9 +46,26 @@ Xcore vddcore 0 tp tn vtune vvar
 Xcoil tp tn vddcore 0 coil
 Xbuf vddbuf 0 tp tn outp outn ibbuf cml_buf
 
-* prescaler input and wire load, ADC clock input and wire load
-Cprep tp 0 40f
-Cpren tn 0 40f
+* prescaler held at divide by 4, its outputs into the CML to CMOS converter as in the divider
+Vp0 p0s 0 0
+Vp1 p1s 0 0
+Vmi mis 0 {vdd}
+Rp0 p0s p0 1k
+Rp1 p1s p1 1k
+Rmi mis mi 1k
+Xpre vddpre 0 tp tn p0 p1 mi op on mo ib_pre prescaler
+Xc2c vddpre 0 op on cnt ib_c2c cml2cmos
+
+* wire loads between the blocks, as the top level and the divider estimate them
+Cw_tp tp 0 15f
+Cw_tn tn 0 15f
+Cw_op op 0 10f
+Cw_on on 0 10f
+Cw_mo mo 0 10f
+Cw_cnt cnt 0 15f
+* clock inputs of cell 3 and the retimer, in place of their cells
+Cnext cnt 0 40f
+* ADC clock input and wire load
 Cadcp outp 0 170f
 Cadcn outn 0 170f
 

@@ -13,14 +13,17 @@ VCO tuning curve of one band
 * supplies, split to measure each block
 Vcore vddcore 0 {vdd}
 Vbuf vddbuf 0 {vdd}
+Vpre vddpre 0 {vdd}
+Vbias vddbias 0 {vdd}
 
-* bias from the bias block: PMOS mirror currents and a resistor tap for vvar
-Iibvco vddcore ibvcosrc 100u
-Ribvco ibvcosrc ibvco 1k
-Iibbuf vddbuf ibbufsrc 100u
-Ribbuf ibbufsrc ibbuf 1k
-Vvar vvarsrc 0 {vdd*2.95/3.3}
-Rvar vvarsrc vvar 1k
+* bias cell, enabled; the lines the oscillator side does not use get their loads
+xbias vddbias 0 vddbias ib_cp ib_bleed ib_vco ib_buf ib_pre ib_c2c ib_cmp vmid vlo vhi vvar bias
+Rcp ib_cp 0 8k
+Rbleed ib_bleed 0 40k
+Rcmp ib_cmp 0 80k
+* meters, so the core and buffer currents include their ib
+Vmibvco ib_vco ibvco 0
+Vmibbuf ib_buf ibbuf 0
 
 * unit gates held as bankdrv holds them for the band
 Xhold 0 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bank_hold band={band} vhigh={vdd}
@@ -32,20 +35,38 @@ Vtune tunesrc 0 PWL(0 0.6 {tfirst} 0.6 {tfirst+1n} 0.8 {tfirst+tseg} 0.8 {tfirst
 * 5 k instead of the filter's 20 k to settle each step in 20 ns
 Rtune tunesrc vtune 5k
 
-* oscillator, coil and buffer
-* The nodesets give the operating point a start near the answer; at 125 C the solver
-* otherwise lost the self-heating nodes of the pairs in gmin stepping.
+* oscillator, coil, buffer and prescaler
+* The nodesets give the operating point a start near the answer. At 125 C the solver
+* otherwise lost the self-heating nodes of the pairs in gmin stepping. The bias cell's
+* lines are set too, because its beta multiplier also has a solution at zero current.
+.nodeset v(xbias.vbp)={vdd-1.1} v(xbias.vbn)=0.75 v(xbias.vg)={vdd-1.1}
 .nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xbuf.nmirror)=1.2
-.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)=2.7 v(xbuf.vbase)=2.6
+.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.86*vdd} v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 Xcore vddcore 0 tp tn vtune vvar
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ibvco vco_core
 Xcoil tp tn vddcore 0 coil
 Xbuf vddbuf 0 tp tn outp outn ibbuf cml_buf
 
-* prescaler input until its cell exists, and tank wire load
-Cprep tp 0 40f
-Cpren tn 0 40f
+* prescaler held at divide by 4, its outputs into the CML to CMOS converter as in the divider
+Vp0 p0s 0 0
+Vp1 p1s 0 0
+Vmi mis 0 {vdd}
+Rp0 p0s p0 1k
+Rp1 p1s p1 1k
+Rmi mis mi 1k
+Xpre vddpre 0 tp tn p0 p1 mi op on mo ib_pre prescaler
+Xc2c vddpre 0 op on cnt ib_c2c cml2cmos
+
+* wire loads between the blocks, as the top level and the divider estimate them
+Cw_tp tp 0 15f
+Cw_tn tn 0 15f
+Cw_op op 0 10f
+Cw_on on 0 10f
+Cw_mo mo 0 10f
+Cw_cnt cnt 0 15f
+* clock inputs of cell 3 and the retimer, in place of their cells
+Cnext cnt 0 40f
 * ADC clock input and wire load
 Cadcp outp 0 170f
 Cadcn outn 0 170f
@@ -55,7 +76,7 @@ Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
 
 .option method=trap
 .control
-save v(tp) v(tn) v(vtune) v(outp) v(outn) i(vcore) i(vbuf)
+save v(tp) v(tn) v(vtune) v(outp) v(outn) v(op) i(vcore) i(vbuf) i(vpre) i(vmibvco) i(vmibbuf)
 save v(xcore.tail) v(xcore.basea) v(xcore.baseb)
 tran 10p $&tstop 0 10p
 rusage time
@@ -64,12 +85,19 @@ meas tran core_current avg i(vcore) from=$&tlast to=$&tstop
 meas tran buf_current avg i(vbuf) from=$&tlast to=$&tstop
 meas tran tank_pp pp v(tp) from=$&tlast to=$&tstop
 meas tran out_pp pp v(outp) from=$&tlast to=$&tstop
-let vco_ma = -1000*core_current
-let buf_ma = -1000*buf_current
+meas tran ibvco_current avg i(vmibvco) from=$&tlast to=$&tstop
+meas tran ibbuf_current avg i(vmibbuf) from=$&tlast to=$&tstop
+meas tran pre_current avg i(vpre) from=$&tlast to=$&tstop
+meas tran pre_pp pp v(op) from=$&tlast to=$&tstop
+let vco_ma = 1000*(ibvco_current - core_current)
+let buf_ma = 1000*(ibbuf_current - buf_current)
+let pre_ma = -1000*pre_current
 echo "vco_current_ma = $&vco_ma"
 echo "buf_current_ma = $&buf_ma"
 echo "tank_swing_v = $&tank_pp"
 echo "buf_swing_v = $&out_pp"
+echo "pre_current_ma = $&pre_ma"
+echo "pre_swing_v = $&pre_pp"
 
 * pair stress over every level after start-up
 let vce_a = v(tp) - v(xcore.tail)

@@ -13,7 +13,8 @@ XQtail tail nmirror etail vss npn13G2 Nx=8 m=5
 XRtail etail vss vss rppd w=5u l=1.94u
 
 * cross-coupled pair
-* Bases are AC-coupled and sit at 0.82 vdd, so the collectors never forward-bias the junction and Vce stays near 1.5 V.
+* Bases are AC-coupled and sit at 0.86 vdd: high enough that the peak Vce stays under 1.5 V
+* at ff -40 C, low enough that the collectors' dip leaves Vbc near zero at ss 125 C.
 XQa tp basea tail vss npn13G2 Nx=4
 XQb tn baseb tail vss npn13G2 Nx=4
 XCa tn basea cap_cmim w=18.3u l=18.3u
@@ -22,12 +23,12 @@ XRa vbase basea vss rppd w=0.5u l=9.6u
 XRb vbase baseb vss rppd w=0.5u l=9.6u
 
 * base bias
-XRtop vdd vbase vss rppd w=1u l=12.7u
-XRbot vbase vss vss rppd w=1u l=57.7u
+XRtop vdd vbase vss rppd w=1u l=9.8u
+XRbot vbase vss vss rppd w=1u l=60.6u
 XCbase vbase vss cap_cmim w=36.5u l=36.5u
 
 * fixed tank capacitance
-XCfix tp tn cap_cmim w=40.1u l=40.1u
+XCfix tp tn cap_cmim w=39.75u l=39.75u
 
 * varactor gate ladder
 * The taps are bypassed and the ladder kept at 60 k: a vtune step pushes charge through the

@@ -244,7 +244,7 @@ def test_level_deck_holds_one_level_and_counts_over_tcount():
     assert ".param tstop={tfirst}\n.csparam tcount={tcount}" in deck
     assert "let tlast = tfirst - tcount" in deck
     assert "from=$&tfirst" not in deck
-    assert deck.count("from=$&tlast to=$&tstop") == 8
+    assert deck.count("from=$&tlast to=$&tstop") == 12
 
 
 def test_level_deck_of_a_changed_deck_raises():
@@ -279,13 +279,14 @@ def test_band_result_without_a_level_run_raises(tmp_path):
         vco.band_result(tmp_path, 27.0, 8)
 
 
-def write_level_run(folder, freq_mhz, level, vce, vbc, swing):
+def write_level_run(folder, freq_mhz, level, vce, vbc, swing, seconds=5.5):
     folder.mkdir(parents=True)
     np.savetxt(folder / vco.WAVE_FILE, level_rows(freq_mhz, level))
     folder.joinpath("ngspice.log").write_text(
         f"vco_current_ma = 3.9\nbuf_current_ma = 3.8\ntank_swing_v = {swing}\nbuf_swing_v = 0.55\n"
+        f"pre_swing_v = {swing / 2}\n"
         f"vce_peak_a_v = {vce}\nvce_peak_b_v = {vce - 0.01}\nvbc_peak_a_v = {vbc}\nvbc_peak_b_v = {vbc - 0.02}\n"
-        "Total analysis time (seconds) = 5.5\n")
+        f"Total analysis time (seconds) = {seconds}\n")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -306,4 +307,39 @@ def test_band_result_takes_the_curve_and_the_worst_level(tmp_path, reverse):
     assert figures["vbc_peak_a_v"] == pytest.approx(-0.05)
     # currents and swing from the top level
     assert figures["tank_swing_v"] == pytest.approx(0.55)
+    assert figures["pre_swing_v"] == pytest.approx(0.275)
     assert seconds == pytest.approx(33.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_level_seconds_per_run(tmp_path, reverse):
+    levels = list(vco.LEVELS)
+    seconds = [40.0, 110.0, 95.5, 101.0, 99.0, 172.0]
+    if reverse:
+        seconds = seconds[::-1]
+    for k, level in enumerate(levels):
+        write_level_run(vco.level_folder(tmp_path, -40.0, 0, level), 2000.0, level, 1.5, -0.1, 0.5,
+                        seconds[k])
+    found = vco.level_seconds(tmp_path, -40.0, 0)
+    assert found == pytest.approx(seconds)
+    assert max(found) == pytest.approx(172.0)
+
+
+def test_level_seconds_without_a_time_or_a_run_raises(tmp_path):
+    for level in vco.LEVELS:
+        write_level_run(vco.level_folder(tmp_path, 27.0, 3, level), 2000.0, level, 1.5, -0.1, 0.5)
+    log = vco.level_folder(tmp_path, 27.0, 3, vco.LEVELS[2]) / "ngspice.log"
+    log.write_text(log.read_text().replace("Total analysis time", "Total time"))
+    with pytest.raises(vco.MeasureError):
+        vco.level_seconds(tmp_path, 27.0, 3)
+    with pytest.raises(vco.MeasureError):
+        vco.level_seconds(tmp_path, 27.0, 4)
+
+
+def test_band_result_without_the_prescaler_swing_raises(tmp_path):
+    for level in vco.LEVELS:
+        write_level_run(vco.level_folder(tmp_path, 27.0, 5, level), 2000.0, level, 1.5, -0.1, 0.5)
+    log = vco.level_folder(tmp_path, 27.0, 5, vco.LEVELS[-1]) / "ngspice.log"
+    log.write_text(log.read_text().replace("pre_swing_v", "pre_swing"))
+    with pytest.raises(vco.MeasureError):
+        vco.band_result(tmp_path, 27.0, 5)

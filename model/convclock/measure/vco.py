@@ -15,7 +15,7 @@ TUNE_DECK = "bench/vco_tune.sp"
 CIN_DECK = "bench/vco_cin.sp"
 SLEW_DECK = "bench/vco_slew.sp"
 SLEW_FILE = "slew.txt"
-CELLS = ["vco_core", "coil", "cml_buf", "prescaler"]
+CELLS = ["vco_core", "coil", "cml_buf", "prescaler", "bias", "cml2cmos"]
 WAVE_FILE = "tank.txt"
 
 LEVELS = (0.6, 0.8, 1.2, 1.6, 2.0, 2.4)
@@ -325,7 +325,7 @@ def band_result(folder, temp, band, levels=LEVELS):
     freq = np.array([level_frequency(result.table(WAVE_FILE), level) for result, level in zip(results, levels)])
     figures = dict(results[-1].figures)
     extremes = [(name, max) for names in STRESS.values() for name in names]
-    extremes += [("tank_swing_v", min), ("buf_swing_v", min)]
+    extremes += [("tank_swing_v", min), ("buf_swing_v", min), ("pre_swing_v", min)]
     for name, pick in extremes:
         values = [result.figures.get(name) for result in results]
         if any(value is None or not np.isfinite(value) for value in values):
@@ -333,6 +333,11 @@ def band_result(folder, temp, band, levels=LEVELS):
         figures[name] = pick(values)
     seconds = sum(analysis_seconds(result.log) for result in results)
     return np.asarray(levels, dtype=float), freq, figures, seconds
+
+
+def level_seconds(folder, temp, band, levels=LEVELS):
+    """Analysis time (s) of each level run of one band."""
+    return [analysis_seconds(finished_run(level_folder(folder, temp, band, level)).log) for level in levels]
 
 
 def run_levels(setup, folder, runs, jobs=2):
@@ -364,8 +369,9 @@ def band_run(setup, folder, band, temp, jobs=2):
     levels, freq, result, seconds = band_result(folder, temp, band)
     below, above = end_margins(levels, freq)
     stress = pair_stress({(temp, band): result})
-    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "tank_swing_v",
-                                               "buf_swing_v")}
+    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "pre_current_ma",
+                                               "tank_swing_v", "buf_swing_v", "pre_swing_v")}
+    per_run = level_seconds(folder, temp, band)
     figures.update({
         "corner": setup.corner,
         "temp": temp,
@@ -378,6 +384,7 @@ def band_run(setup, folder, band, temp, jobs=2):
         "vce_peak_max_v": stress["vce_peak_max_v"],
         "vbc_peak_max_v": stress["vbc_peak_max_v"],
         "analysis_s": seconds,
+        "analysis_s_run_max": max(per_run),
     })
     return figures
 
@@ -412,6 +419,7 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
         curves[temp] = {band: results[(temp, band)][:2] for band in bands}
         per_temp[temp] = band_figures(curves[temp])
     seconds = [result[3] for result in results.values()]
+    per_run = [value for temp, band in results for value in level_seconds(folder, temp, band)]
     own = float(setup.temp)
     own_results = [results[(own, band)][2] for band in bands]
     figures = combine(per_temp)
@@ -439,6 +447,10 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
         "analysis_s_mean": float(np.mean(seconds)),
         "analysis_s_max": float(np.max(seconds)),
         "analysis_s_total": float(np.sum(seconds)),
+        "analysis_s_run_mean": float(np.mean(per_run)),
+        "analysis_s_run_max": float(np.max(per_run)),
+        "pre_swing_min_v": min(r[2]["pre_swing_v"] for r in results.values()),
+        "pre_current_ma": max(r["pre_current_ma"] for r in own_results),
     })
     return figures
 
@@ -563,7 +575,8 @@ def main(argv=None):
         figures = band_run(setup, args.out, args.band, args.temp, args.jobs)
         Path(args.out, "band.json").write_text(json.dumps(figures, indent=1))
         for name in ("reach_below_low_mhz", "reach_above_high_mhz", "vce_peak_max_v", "vbc_peak_max_v",
-                     "tank_swing_v", "vco_current_ma", "analysis_s"):
+                     "tank_swing_v", "pre_swing_v", "vco_current_ma", "pre_current_ma", "analysis_s",
+                     "analysis_s_run_max"):
             print(f"{name} = {figures[name]:.4g}")
         print("freq_mhz = " + " ".join(f"{value:.2f}" for value in figures["freq_mhz"]))
         return
@@ -577,8 +590,11 @@ def main(argv=None):
                  f"make tuning CORNER={args.corner}\nrun {args.out}")
         plot_tuning(figures, args.plot, float(setup.temp), title)
     for name in ("vco_range_margin_mhz", "range_margin_low_mhz", "range_margin_high_mhz", "band_overlap_steps", "kvco_window_min", "kvco_window_max",
-                 "vce_peak_max_v", "vbc_peak_max_v", "vco_current_ma", "buf_current_ma", "analysis_s_total"):
+                 "vce_peak_max_v", "vbc_peak_max_v", "vco_current_ma", "buf_current_ma", "analysis_s_total",
+                 "analysis_s_run_mean", "analysis_s_run_max"):
         print(f"{name} = {figures[name]:.4g}")
+    if "cpu_s" in figures:
+        print(f"cpu_s = {figures['cpu_s']:.4g}")
     for band, kvco in figures["kvco_mhz_per_v"].items():
         print(f"kvco_band{band}_mhz_per_v = {kvco:.4g}")
 
