@@ -34,9 +34,14 @@ Ctune vtune 0 0.2p
 * The nodesets give the operating point a start near the answer. At 125 C the solver
 * otherwise lost the self-heating nodes of the pairs in gmin stepping. The bias cell's
 * lines are set too, because its beta multiplier also has a solution at zero current.
-.nodeset v(xbias.vbp)={vdd-1.1} v(xbias.vbn)=0.75 v(xbias.vg)={vdd-1.1}
+.nodeset v(xbias.vbp)={vdd-1.15} v(xbias.vbn)=1.06 v(xbias.vg)={vdd-1.15} v(xbias.rb)=0.2
+.nodeset v(xbias.a)=0.68 v(xbias.b)=0.68 v(xbias.q2)=0.62 v(xbias.af)={vdd-1.2} v(xbias.bf)={vdd-1.2}
+.nodeset v(xbias.tl)=1.16 v(xbias.dm)={vdd-1.15}
+* 1 G from every node to ground conditions the solve: without it the operating point ended in
+* NaN at ff 125 C and ss -40 C, where the prescaler's latches and the bias cell's loops meet.
+.option rshunt=1e9
 .nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xbuf.nmirror)=1.2
-.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.86*vdd} v(xbuf.vbase)=2.6
+.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.85*vdd} v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 Xcore vddcore 0 tp tn vtune vvar
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ibvco vco_core

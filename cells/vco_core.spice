@@ -13,8 +13,8 @@ XQtail tail nmirror etail vss npn13G2 Nx=8 m=5
 XRtail etail vss vss rppd w=5u l=1.94u
 
 * cross-coupled pair
-* Bases are AC-coupled and sit at 0.86 vdd: high enough that the peak Vce stays under 1.5 V
-* at ff -40 C, low enough that the collectors' dip leaves Vbc near zero at ss 125 C.
+* Bases are AC-coupled at 0.85 vdd: the peak Vce stays near 1.47 V at ff -40 C and the
+* peak Vbc near +0.31 V at ff 125 C, where the bias cell's ib is 1.6 times its tt value.
 XQa tp basea tail vss npn13G2 Nx=4
 XQb tn baseb tail vss npn13G2 Nx=4
 XCa tn basea cap_cmim w=18.3u l=18.3u
@@ -23,8 +23,8 @@ XRa vbase basea vss rppd w=0.5u l=9.6u
 XRb vbase baseb vss rppd w=0.5u l=9.6u
 
 * base bias
-XRtop vdd vbase vss rppd w=1u l=9.8u
-XRbot vbase vss vss rppd w=1u l=60.6u
+XRtop vdd vbase vss rppd w=1u l=10.6u
+XRbot vbase vss vss rppd w=1u l=59.8u
 XCbase vbase vss cap_cmim w=36.5u l=36.5u
 
 * fixed tank capacitance

@@ -343,3 +343,18 @@ def test_band_result_without_the_prescaler_swing_raises(tmp_path):
     log.write_text(log.read_text().replace("pre_swing_v", "pre_swing"))
     with pytest.raises(vco.MeasureError):
         vco.band_result(tmp_path, 27.0, 5)
+
+
+FIXTURE = ("xbias vddbias 0 vddbias", "Xpre vddpre 0 tp tn p0 p1 mi op on mo ib_pre prescaler",
+           "Xc2c vddpre 0 op on cnt ib_c2c cml2cmos", "Cw_tp tp 0 15f", "Cw_tn tn 0 15f",
+           ".option rshunt=1e9")
+
+
+@pytest.mark.parametrize("deck", ["bench/vco_tune.sp", "bench/vco_cin.sp", "bench/vco_noise.sp",
+                                  "bench/vco_isf.sp"])
+def test_oscillator_decks_share_the_real_load(deck):
+    text = (vco.spice.ROOT / deck).read_text()
+    for line in FIXTURE:
+        assert line in text
+    assert "Cprep" not in text and "Iibvco" not in text
+    assert {"prescaler", "bias", "cml2cmos"} <= set(vco.CELLS)

@@ -5,6 +5,10 @@ cells/cml_buf.spice with bench/vco_tune.sp, at the corners of the limits file. T
 folders are under build/runs/vco/. CPU time is the analysis time that ngspice reports, on one
 thread.
 
+These figures were made with the earlier fixture (40 fF for the prescaler, ideal bias currents,
+bases at 0.82 vdd and the binary bank). The benches now load the tank with the prescaler cell,
+the bias cell and the wire estimates, and their figures are in doc/notes/vco-real-load.md.
+
 ## Design
 
 The coil is a 2 nH differential pi model with its centre tap on vdd. Its series loss sets
