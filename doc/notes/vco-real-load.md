@@ -97,8 +97,12 @@ leaves two open points:
   benches. The blocks bench drives the divider at half of it, 0.144 V a side. The prescaler still
   divides in this run (0.296 V at op), but its fmax has not been measured at this drive.
 
-bench/vco_cin.sp with the new fixture at ss 125 C (band 8) gives 1249, 982, 759, 583 and 519 fF
-at vtune 0.8, 1.2, 1.6, 2.0 and 2.4 V, and 1.909 V on both ib ports (run cin-ss-t125).
+bench/vco_cin.sp with the new fixture (band 8, operating point and AC) gives:
+
+| run | vtune 0.8 / 1.2 / 1.6 / 2.0 / 2.4 V (fF) | ib ports (V) |
+|---|---|---|
+| cin-ss-t125, ss 125 C, bases 0.86 vdd, no shunt | 1249 / 982 / 759 / 583 / 519 | 1.909 |
+| cin2-tt-t125, tt 125 C, final deck | 1310 / 1063 / 841 / 673 / 580 | 1.916, 1.918 |
 
 ## Cost
 
@@ -148,7 +152,8 @@ tuning runs, the loop fit's level runs and the divide bench's swing runs carry t
   not help. `.option rshunt=1e9` did: the operating point converged in 23 s at ff 125 C and 3 s
   at ss -40 C (runs op6 and op2), and rshunt=1e12 did not within 3 minutes. A 1 G shunt draws
   at most 3.5 nA, well below every bias current in the fixture. With the old nodesets and no
-  shunt, bench/vco_cin.sp had not found its operating point at tt 125 C after 7 minutes.
+  shunt, bench/vco_cin.sp had not found its operating point at tt 125 C after 7 minutes, and
+  with the final deck it did (run cin2-tt-t125).
 - The peak Vbc at ff 125 C, above, is held near +0.3 V by the base bias only. The least swing at
   ss -40 C is not fixed.
 - The run time grew from 4 to 9 s to 84 to 172 s a level run. This is not fixed. The proposals
