@@ -11,8 +11,8 @@ bench/vco_cin.sp, bench/vco_noise.sp and bench/vco_isf.sp share one fixture:
 | wires | 15 fF on tp and tn between the blocks (as the top level), 10 fF on op, on and mo and 15 fF on cnt (as the divider), on top of vco_core's own estimates |
 | ADC clock | 170 fF on each buffer output, as before |
 
-The decks still start from the operating point. Nodesets on the bias cell's main nodes keep its
-beta multiplier off the zero-current solution, and `.option rshunt=1e9` keeps the solve from
+The decks still start from the operating point. Nodesets on the bias cell's main nodes start
+its beta multiplier near its working point rather than at zero current, and `.option rshunt=1e9` keeps the solve from
 diverging (see the failures below). The prescaler starts from its symmetric point and divides
 once the kick has started the tank. The core and buffer currents still include their ib, which
 now comes from the bias cell through 0 V meters. The tuning deck also prints the prescaler's
@@ -32,7 +32,7 @@ Two sizes in cells/vco_core.spice changed:
 All figures come from level runs of bench/vco_tune.sp (one vtune level a run, 8 ns start and
 12 ns count, as the sweep runs them) with the extracted prescaler and the schematics of every
 other cell. A small script around `vco.level_deck` and `spice.run` made them, in run folders
-c1-ss0, c1-ff15 and q1 to q7 under build/x/ of the work tree. The whole sweep was not run at any
+c1-ss0, c1-ff15 and q1 to q9 under build/x/ of the work tree. The whole sweep was not run at any
 corner (see Cost), so each figure is the least or worst over the runs named, which are the
 bounding bands. The overlap at ss 125 C covers bands 0 to 5, 8 to 11, 14 and 15.
 
