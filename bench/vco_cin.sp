@@ -34,8 +34,9 @@ Vtune vtune 0 dc 1.6 ac 1
 .nodeset v(xbias.tl)=1.16 v(xbias.dm)={vdd-1.15}
 * 1 G from every node to ground conditions the solve: without it the operating point ended in
 * NaN at ff 125 C and ss -40 C, where the prescaler's latches and the bias cell's loops meet.
-.option rshunt=1e9
-.nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xbuf.nmirror)=1.2
+* KLU takes the operating points with the extracted prescaler in seconds instead of minutes
+.option rshunt=1e9 klu
+.nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xcore.tailbase)=1.2 v(xbuf.nmirror)=1.2
 .nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.85*vdd} v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 Xcore vddcore 0 tp tn vtune vvar

@@ -42,7 +42,7 @@ Ctune vtune 0 0.2p
 * 1 G from every node to ground conditions the solve: without it the operating point ended in
 * NaN at ff 125 C and ss -40 C, where the prescaler's latches and the bias cell's loops meet.
 .option rshunt=1e9
-.nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xbuf.nmirror)=1.2
+.nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xcore.tailbase)=1.2 v(xbuf.nmirror)=1.2
 .nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.85*vdd} v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 .ic v(vtune)={vtune}
@@ -79,7 +79,8 @@ Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
 
 * The charge kicks are a differential current from tn into tp (kicks.spice, Iisf).
 
-.option method=trap
+* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
+.option method=trap klu
 .control
 save v(tp) v(tn)
 tran $&tstep $&tstop 0 $&tstep

@@ -63,8 +63,11 @@ xp15 vhi vg vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xp18 ib_pre vg vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
 xp19 ib_c2c vg vdd vdd sg13_hv_pmos w=6u l=2u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 units
 
+* oscillator tail, flat: from the beta multiplier it ran 75 uA at ss -40 C to 160 uA at ff
+* 125 C, so the tank swing fell to 0.29 V at ss cold and the pair's Vbc rose to +0.31 V at ff hot
+xp16 ib_vco vg vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
+
 * beta outputs
-xp16 ib_vco vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units, 100 uA
 xp17 ib_buf vbp vdd vdd sg13_hv_pmos w=6u l=2u m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 10 units
 xp20 ib_cmp vbp vdd vdd sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 unit
 

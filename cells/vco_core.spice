@@ -8,13 +8,18 @@ XQref ib nmirror eref vss npn13G2 Nx=1
 XRref eref vss vss rppd w=0.5u l=7.7u
 XQhelp vdd ib nmirror vss npn13G2 Nx=1
 XRhelp nmirror vss vss rppd w=0.5u l=96u
+* The tail's base is filtered: the tail node swings at twice the tank frequency, and through
+* XQtail's junctions it rippled nmirror by 0.35 V, which the follower rectified; the pair then
+* flipped between unequal states and the frequency wandered by about 2 MHz.
+XRtailf nmirror tailbase vss rppd w=0.5u l=3.9u
+XCtailf tailbase vss cap_cmim w=57.7u l=57.7u
 * 40x the reference in area and current, 0.4 V degeneration for matching and noise
-XQtail tail nmirror etail vss npn13G2 Nx=8 m=5
+XQtail tail tailbase etail vss npn13G2 Nx=8 m=5
 XRtail etail vss vss rppd w=5u l=1.94u
 
 * cross-coupled pair
-* Bases are AC-coupled at 0.85 vdd: the peak Vce stays near 1.47 V at ff -40 C and the
-* peak Vbc near +0.31 V at ff 125 C, where the bias cell's ib is 1.6 times its tt value.
+* Bases are AC-coupled at 0.85 vdd, high enough that the peak Vce stays under 1.5 V at ff
+* -40 C and low enough that the collectors' dip keeps Vbc small at 125 C.
 XQa tp basea tail vss npn13G2 Nx=4
 XQb tn baseb tail vss npn13G2 Nx=4
 XCa tn basea cap_cmim w=18.3u l=18.3u

@@ -358,3 +358,35 @@ def test_oscillator_decks_share_the_real_load(deck):
         assert line in text
     assert "Cprep" not in text and "Iibvco" not in text
     assert {"prescaler", "bias", "cml2cmos"} <= set(vco.CELLS)
+
+
+def test_standin_deck_replaces_the_prescaler_and_its_figures():
+    loaded = vco.deck_text(loaded=True)
+    standin = vco.deck_text()
+    assert "Xpre " in loaded and "pre_swing_v" in loaded
+    assert "Xpre " not in standin and "Xc2c " not in standin and "v(op)" not in standin
+    assert "pre_swing_v" not in standin and "pre_current_ma" not in standin
+    assert "Cpre_p tp 0 5f" in standin and "Cw_tp tp 0 15f" in standin
+    # the rest of the fixture stays as it is
+    assert standin.count("bank_hold") == loaded.count("bank_hold")
+    assert standin.count("xbias ") == loaded.count("xbias ") == 1
+
+
+def test_standin_deck_of_a_changed_fixture_raises():
+    text = vco.deck_text(loaded=True)
+    with pytest.raises(vco.MeasureError):
+        vco.standin_deck(text.replace("* prescaler held at divide by 4", "* prescaler"))
+    with pytest.raises(vco.MeasureError):
+        vco.standin_deck(text.replace("meas tran pre_pp", "meas tran prescaler_pp"))
+
+
+def test_finished_run_takes_a_gmin_step_failure_but_no_other(tmp_path):
+    folder = vco.level_folder(tmp_path, 27.0, 2, 1.6)
+    write_level_run(folder, 2000.0, 1.6, 1.5, -0.1, 0.5)
+    log = folder / "ngspice.log"
+    log.write_text("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+                   + log.read_text())
+    assert vco.finished_run(folder).figures["tank_swing_v"] == pytest.approx(0.5)
+    log.write_text(log.read_text() + " meas tran tank_pp pp v(tp) from=8e-09 to=2e-08 failed!\n")
+    with pytest.raises(vco.MeasureError):
+        vco.finished_run(folder)

@@ -232,6 +232,16 @@ def blocks(setup, folder, jobs):
     corner_filter = loop_filter.at_corner(setup, folder / "lf")
     vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
 
+    # the real load at the bounding points; the row takes the worse of the two ranges, the
+    # pair's worse stress, and the divider the loaded tank's least swing
+    loaded = vco_measure.loaded_check(setup, folder / "vco_loaded", jobs, sweep=folder / "vco")
+    vco_figures["vco_range_margin_standin_mhz"] = vco_figures["vco_range_margin_mhz"]
+    vco_figures["vco_range_margin_mhz"] = min(vco_figures["vco_range_margin_mhz"],
+                                              loaded["loaded_range_margin_mhz"])
+    vco_figures["vce_peak_max_v"] = max(vco_figures["vce_peak_max_v"], loaded["loaded_vce_peak_max_v"])
+    vco_figures["vbc_peak_max_v"] = max(vco_figures["vbc_peak_max_v"], loaded["loaded_vbc_peak_max_v"])
+    vco_figures.update(loaded)
+
     # the bank's codes at -40 C, and unit 7's step, which takes band 7 and 8 from the sweep
     from convclock.measure import bank
 
@@ -239,11 +249,11 @@ def blocks(setup, folder, jobs):
     bank_step, bank_figures, bank_table = bankstep.measure(setup, folder / "bank_step", jobs,
                                                            tuned=folder / "vco")
 
-    # the tank's least swing from this corner's own tuning runs drives the divider, whose
-    # runs go on beside the shorter benches
+    # the loaded tank's least swing drives the divider, whose runs go on beside the shorter
+    # benches
     with ThreadPoolExecutor(max_workers=1) as pool:
         divider_job = pool.submit(divider_measure.over_temperatures, setup, folder / "divider",
-                                  amp=vco_figures["tank_swing_min_v"] / 2)
+                                  amp=loaded["loaded_tank_swing_min_v"] / 2)
         pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
         pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
         cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
@@ -286,7 +296,16 @@ def blocks(setup, folder, jobs):
         "divider_delay_ps": divider_figures["divider_delay_ps"],
         "divider_current_ma": divider_figures["divider_current_ma"],
         "divider_power_mw": divider_figures["divider_current_ma"] * setup.vdd,
-        "divider_drive_amp_v": vco_figures["tank_swing_min_v"] / 2,
+        "divider_drive_amp_v": loaded["loaded_tank_swing_min_v"] / 2,
+        "vco_range_margin_standin_mhz": vco_figures["vco_range_margin_standin_mhz"],
+        "loaded_margin_low_mhz": loaded["loaded_margin_low_mhz"],
+        "loaded_margin_high_mhz": loaded["loaded_margin_high_mhz"],
+        "loaded_vce_peak_max_v": loaded["loaded_vce_peak_max_v"],
+        "loaded_vbc_peak_max_v": loaded["loaded_vbc_peak_max_v"],
+        "loaded_tank_swing_min_v": loaded["loaded_tank_swing_min_v"],
+        "loaded_pre_swing_min_v": loaded["loaded_pre_swing_min_v"],
+        "standin_error_mhz": loaded["standin_error_mhz"],
+        "vco_sweep_cpu_s": vco_figures["cpu_s"],
         "prescaler_vbc_max_v": divider_figures["prescaler_vbc_max_v"],
         "cml2cmos_vbc_max_v": divider_figures["cml2cmos_vbc_max_v"],
     }

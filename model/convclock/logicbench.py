@@ -426,7 +426,7 @@ def write_staircases(folder, preset_v):
     that the loop closes in. Each level starts from the operating point, which is cheaper than
     a step and leaves no settling tail in the count."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / vco_measure.TUNE_DECK).read_text()
+    text = vco_measure.deck_text()
     decks = {}
     for kind, level in (("low", TUNE_ENDS[0]), ("preset", round(preset_v, 4)), ("high", TUNE_ENDS[1])):
         path = folder / f"vco_{kind}.sp"

@@ -80,7 +80,7 @@ def run_levels(setup, folder, temps=TEMPS, jobs=2, tuned=None):
     folder = Path(folder)
     deck = folder / "decks" / "vco_gate.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(gate_deck((spice.ROOT / vco.TUNE_DECK).read_text()))
+    deck.write_text(gate_deck(vco.deck_text()))
     runs, work = {}, []
     for temp in temps:
         for level in levels_for(setup):

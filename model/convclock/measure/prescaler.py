@@ -99,7 +99,7 @@ def setup_for(corner_name=None):
 # drive
 
 def swing_jobs(setup, folder, points=SWING_POINTS):
-    decks = vco.write_level_decks(Path(folder) / "decks", sorted({level for _, level in points}))
+    decks = vco.write_level_decks(Path(folder) / "decks", sorted({level for _, level in points}), loaded=True)
     return [((band, level), dict(deck=decks[level], folder=Path(folder) / f"b{band}-v{round(level * 1000)}",
                                  setup=setup, params=vco.level_params(band)))
             for band, level in points]

@@ -262,6 +262,48 @@ LEVEL_CHANGES = (
 )
 
 
+# The sweep's oscillator runs carry a stand-in for the prescaler and its converter, because
+# with the extracted cell a level run takes 40 to 60 s instead of about 5 s. The loaded runs
+# at the bounding points carry the cell itself and print the stand-in's error there.
+STANDIN = """* stand-in for the prescaler's input, about its load at tt; the loaded runs carry the cell
+Cpre_p tp 0 5f
+Cpre_n tn 0 5f
+Rpre_s ib_pre 0 8k
+Rc2c_s ib_c2c 0 16k
+
+* wire loads between the blocks, as the top level estimates them
+Cw_tp tp 0 15f
+Cw_tn tn 0 15f
+
+"""
+STANDIN_CHANGES = (
+    (r"^\* prescaler held at divide by 4.*?^Cnext cnt 0 40f\n", STANDIN),
+    (r"^meas tran pre_current [^\n]*\n", ""),
+    (r"^meas tran pre_pp [^\n]*\n", ""),
+    (r" v\(op\)(?= )", ""),
+    (r"^let pre_ma [^\n]*\n", ""),
+    (r"^echo \"pre_current_ma = [^\n]*\n", ""),
+    (r"^echo \"pre_swing_v = [^\n]*\n", ""),
+)
+
+# (band, level): the top reach and the largest swing, the bottom reach, the least swing
+LOADED_POINTS = ((0, 2.4), (15, 0.8), (15, 0.6))
+
+
+def standin_deck(text):
+    """The tuning deck with the stand-in in place of the prescaler and its converter."""
+    for pattern, replacement in STANDIN_CHANGES:
+        text, count = re.subn(pattern, lambda match: replacement, text, flags=re.M | re.S)
+        if count != 1:
+            raise MeasureError(f"{TUNE_DECK}: '{pattern}' matched {count} times, not 1")
+    return text
+
+
+def deck_text(loaded=False):
+    text = (spice.ROOT / TUNE_DECK).read_text()
+    return text if loaded else standin_deck(text)
+
+
 def level_deck(text, level):
     """The tuning deck held at one vtune level, counted over the last tcount before tfirst.
 
@@ -293,10 +335,10 @@ def level_frequency(rows, level, start=LEVEL_START_S, count=LEVEL_COUNT_S):
     return freq
 
 
-def write_level_decks(folder, levels=LEVELS):
+def write_level_decks(folder, levels=LEVELS, loaded=False):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    text = (spice.ROOT / TUNE_DECK).read_text()
+    text = deck_text(loaded)
     decks = {}
     for level in levels:
         path = folder / f"vco_level_{round(level * 1000)}.sp"
@@ -325,7 +367,10 @@ def band_result(folder, temp, band, levels=LEVELS):
     freq = np.array([level_frequency(result.table(WAVE_FILE), level) for result, level in zip(results, levels)])
     figures = dict(results[-1].figures)
     extremes = [(name, max) for names in STRESS.values() for name in names]
-    extremes += [("tank_swing_v", min), ("buf_swing_v", min), ("pre_swing_v", min)]
+    extremes += [("tank_swing_v", min), ("buf_swing_v", min)]
+    # the loaded runs print the prescaler's swing, the stand-in's none
+    if any("pre_swing_v" in result.figures for result in results):
+        extremes.append(("pre_swing_v", min))
     for name, pick in extremes:
         values = [result.figures.get(name) for result in results]
         if any(value is None or not np.isfinite(value) for value in values):
@@ -340,9 +385,9 @@ def level_seconds(folder, temp, band, levels=LEVELS):
     return [analysis_seconds(finished_run(level_folder(folder, temp, band, level)).log) for level in levels]
 
 
-def run_levels(setup, folder, runs, jobs=2):
+def run_levels(setup, folder, runs, jobs=2, loaded=False):
     """Every level of each (temperature, band) in runs, one run a level from its operating point."""
-    decks = write_level_decks(Path(folder) / "decks")
+    decks = write_level_decks(Path(folder) / "decks", loaded=loaded)
     work = [((temp, band, level), dict(deck=deck, folder=level_folder(folder, temp, band, level),
                                        setup=setup, params=level_params(band), temp=temp))
             for temp, band in runs for level, deck in decks.items()]
@@ -363,14 +408,15 @@ def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
     return figures
 
 
-def band_run(setup, folder, band, temp, jobs=2):
+def band_run(setup, folder, band, temp, jobs=2, loaded=True):
     """One band at one temperature: its curve, the reach at each end of the window and the pair's stress."""
-    run_levels(setup, folder, [(temp, band)], jobs)
+    run_levels(setup, folder, [(temp, band)], jobs, loaded)
     levels, freq, result, seconds = band_result(folder, temp, band)
     below, above = end_margins(levels, freq)
     stress = pair_stress({(temp, band): result})
-    figures = {name: result[name] for name in ("vco_current_ma", "buf_current_ma", "pre_current_ma",
-                                               "tank_swing_v", "buf_swing_v", "pre_swing_v")}
+    names = ("vco_current_ma", "buf_current_ma", "tank_swing_v", "buf_swing_v")
+    names += ("pre_current_ma", "pre_swing_v") if loaded else ()
+    figures = {name: result[name] for name in names}
     per_run = level_seconds(folder, temp, band)
     figures.update({
         "corner": setup.corner,
@@ -403,10 +449,10 @@ def finished_run(folder):
     if not log_path.is_file():
         raise MeasureError(f"{folder}: no ngspice.log")
     log = log_path.read_text()
-    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses:", "simulation(s) aborted",
-                "failed", "Could not find"):
-        if bad in log:
-            raise MeasureError(f"{folder}: '{bad}' in the log")
+    # as the runner judges a fresh log: a gmin stepping that fails before another converges is no failure
+    for line in log.splitlines():
+        if any(bad in line for bad in spice.BAD) or (spice.FAILED.search(line) and "stepping failed" not in line):
+            raise MeasureError(f"{folder}: '{line.strip()}' in the log")
     return spice.Result(Path(folder), spice.parse_figures(log), log)
 
 
@@ -449,9 +495,45 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
         "analysis_s_total": float(np.sum(seconds)),
         "analysis_s_run_mean": float(np.mean(per_run)),
         "analysis_s_run_max": float(np.max(per_run)),
-        "pre_swing_min_v": min(r[2]["pre_swing_v"] for r in results.values()),
-        "pre_current_ma": max(r["pre_current_ma"] for r in own_results),
     })
+    return figures
+
+
+def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
+    """The tank in its real load at the bounding points at both temperature ends.
+
+    With the sweep's folder, the stand-in's frequency error at the same points comes too.
+    """
+    folder = Path(folder)
+    levels = sorted({level for _, level in LOADED_POINTS})
+    decks = write_level_decks(folder / "decks", levels, loaded=True)
+    work = [((temp, band, level), dict(deck=decks[level], folder=level_folder(folder, temp, band, level),
+                                       setup=setup, params=level_params(band), temp=temp))
+            for temp in temps for band, level in LOADED_POINTS]
+    results = spice.run_many(work, workers=jobs)
+    freq = {key: level_frequency(result.table(WAVE_FILE), key[2]) for key, result in results.items()}
+    top = min(freq[(temp, 0, WINDOW[1])] for temp in temps) - TARGET_MHZ[1]
+    bottom = TARGET_MHZ[0] - max(freq[(temp, 15, WINDOW[0])] for temp in temps)
+    stress = pair_stress({key: result.figures for key, result in results.items()})
+    figures = {
+        "loaded_margin_high_mhz": top,
+        "loaded_margin_low_mhz": bottom,
+        "loaded_range_margin_mhz": min(top, bottom),
+        "loaded_vce_peak_max_v": stress["vce_peak_max_v"],
+        "loaded_vbc_peak_max_v": stress["vbc_peak_max_v"],
+    }
+    for name, key, pick in (("tank_swing_v", "loaded_tank_swing_min_v", min),
+                            ("pre_swing_v", "loaded_pre_swing_min_v", min),
+                            ("pre_current_ma", "loaded_pre_current_ma", max)):
+        values = [result.figures.get(name) for result in results.values()]
+        if any(value is None or not np.isfinite(value) for value in values):
+            raise MeasureError(f"{folder}: no finite {name} in every loaded run")
+        figures[key] = pick(values)
+    figures["loaded_analysis_s_run_max"] = max(analysis_seconds(result.log) for result in results.values())
+    if sweep is not None:
+        errors = [level_frequency(finished_run(level_folder(sweep, *key)).table(WAVE_FILE), key[2]) - value
+                  for key, value in freq.items()]
+        figures["standin_error_mhz"] = max(errors, key=abs)
     return figures
 
 
