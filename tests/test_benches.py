@@ -220,7 +220,11 @@ def stand_in_benches(monkeypatch):
            "range_margin_low_mhz": 50.0, "range_margin_high_mhz": 60.0, "vce_peak_max_v": 1.4,
            "vbc_peak_max_v": 0.1,
            "kvco_window_max": 30.0, "vco_current_ma": 3.9, "buf_current_ma": 3.9,
-           "tank_swing_min_v": 0.39, "curves": curves}
+           "tank_swing_min_v": 0.45, "curves": curves, "cpu_s": 100.0}
+    loaded = {"loaded_margin_low_mhz": 40.0, "loaded_margin_high_mhz": 70.0, "loaded_range_margin_mhz": 40.0,
+              "loaded_vce_peak_max_v": 1.45, "loaded_vbc_peak_max_v": 0.05, "loaded_tank_swing_min_v": 0.39,
+              "loaded_pre_swing_min_v": 0.3, "loaded_pre_current_ma": 8.0, "loaded_analysis_s_run_max": 50.0,
+              "standin_error_mhz": -1.5}
     pump = {"icp_up_ua": 500.0, "icp_dn_ua": 505.0, "ibleed_ua": 80.0, "icp_r1_v": 4.0,
             "offset_ns": 1.6, "icp_mismatch_pct": -1.0, "bias_settle_us": 0.3, "vmid": 1.6}
     cin = {f"vtune_cap_ff_{tag}": value for tag, value in
@@ -228,11 +232,12 @@ def stand_in_benches(monkeypatch):
     cin.update(ib_vco_port_v=1.9, ib_buf_port_v=1.9)
     monkeypatch.setattr(benches.vco_measure, "tune", lambda *args, **kwargs: dict(vco))
     monkeypatch.setattr(benches.vco_measure, "input_capacitance", lambda *args, **kwargs: cin)
+    monkeypatch.setattr(benches.vco_measure, "loaded_check", lambda *args, **kwargs: dict(loaded))
     monkeypatch.setattr(benches.pump_measure, "measure", lambda *args, **kwargs: pump)
     monkeypatch.setattr(benches.pfd_measure, "measure",
                         lambda *args, **kwargs: {"reset_ps": 300.0, "reset_over_shift": 2.2})
     def divider_runs(*args, amp, **kwargs):
-        # the tank's least swing of the tuning runs, peak a side
+        # the loaded tank's least swing, peak a side, not the stand-in's
         assert amp == pytest.approx(0.195)
         return {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0,
                 "prescaler_vbc_max_v": -0.1, "cml2cmos_vbc_max_v": -0.2}
@@ -281,4 +286,7 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     assert table["wincmp"]["hi_set_v"] == 2.41
     assert table["bias"] == {"settle_s": pytest.approx(0.3e-6), "vmid_v": 1.6}
     assert (figures["drift_phase_error_ns"], figures["lock_time_us"]) == (1.2, 9.0)
+    # the range row takes the worse of the stand-in sweep and the loaded runs, and so the stress
+    assert figures["vco_range_margin_mhz"] == 40.0 and figures["vco_range_margin_standin_mhz"] == 50.0
+    assert figures["vce_peak_max_v"] == 1.45 and figures["vbc_peak_max_v"] == 0.1
     benches.print_figures(figures)

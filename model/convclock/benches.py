@@ -314,7 +314,10 @@ def blocks(setup, folder, jobs):
         for name, value in table.items():
             figures[f"{prefix}_{name}"] = value
     figures.update(lockwin_figures)
-    figures.update(code_figures)
+    # the wrong outputs by name go to the log; their count is the figure
+    for code, unit, level in code_figures["wrong"]:
+        print(f"# bank code {code}: unit {unit} at {level}")
+    figures.update({name: value for name, value in code_figures.items() if name != "wrong"})
     figures.update(bank_figures)
     print("\n".join(bankstep.comments(bank_table, setup.corner)))
     figures["vtune_cap_max_ff"] = max(need(fitted, "vco", "input_capacitance", "farad")) * 1e15
