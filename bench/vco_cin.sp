@@ -34,8 +34,7 @@ Vtune vtune 0 dc 1.6 ac 1
 .nodeset v(xbias.tl)=1.16 v(xbias.dm)={vdd-1.15}
 * 1 G from every node to ground conditions the solve: without it the operating point ended in
 * NaN at ff 125 C and ss -40 C, where the prescaler's latches and the bias cell's loops meet.
-* KLU takes the operating points with the extracted prescaler in seconds instead of minutes
-.option rshunt=1e9 klu
+.option rshunt=1e9
 .nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xcore.tailbase)=1.2 v(xbuf.nmirror)=1.2
 .nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.85*vdd} v(xbuf.vbase)=2.6
 .nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
@@ -44,25 +43,16 @@ Xcore vddcore 0 tp tn vtune vvar
 Xcoil tp tn vddcore 0 coil
 Xbuf vddbuf 0 tp tn outp outn ibbuf cml_buf
 
-* prescaler held at divide by 4, its outputs into the CML to CMOS converter as in the divider
-Vp0 p0s 0 0
-Vp1 p1s 0 0
-Vmi mis 0 {vdd}
-Rp0 p0s p0 1k
-Rp1 p1s p1 1k
-Rmi mis mi 1k
-Xpre vddpre 0 tp tn p0 p1 mi op on mo ib_pre prescaler
-Xc2c vddpre 0 op on cnt ib_c2c cml2cmos
+* stand-in for the prescaler's input, about its load at tt; the loaded tuning runs carry the cell
+Cpre_p tp 0 5f
+Cpre_n tn 0 5f
+Rpre_s ib_pre 0 8k
+Rc2c_s ib_c2c 0 16k
 
-* wire loads between the blocks, as the top level and the divider estimate them
+* wire loads between the blocks, as the top level estimates them
 Cw_tp tp 0 15f
 Cw_tn tn 0 15f
-Cw_op op 0 10f
-Cw_on on 0 10f
-Cw_mo mo 0 10f
-Cw_cnt cnt 0 15f
-* clock inputs of cell 3 and the retimer, in place of their cells
-Cnext cnt 0 40f
+
 * ADC clock input and wire load
 Cadcp outp 0 170f
 Cadcn outn 0 170f
