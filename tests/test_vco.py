@@ -350,14 +350,21 @@ FIXTURE = ("xbias vddbias 0 vddbias", "Xpre vddpre 0 tp tn p0 p1 mi op on mo ib_
            ".option rshunt=1e9")
 
 
-@pytest.mark.parametrize("deck", ["bench/vco_tune.sp", "bench/vco_cin.sp", "bench/vco_noise.sp",
-                                  "bench/vco_isf.sp"])
-def test_oscillator_decks_share_the_real_load(deck):
-    text = (vco.spice.ROOT / deck).read_text()
+def test_the_tuning_deck_carries_the_real_load():
+    text = (vco.spice.ROOT / vco.TUNE_DECK).read_text()
     for line in FIXTURE:
         assert line in text
     assert "Cprep" not in text and "Iibvco" not in text
     assert {"prescaler", "bias", "cml2cmos"} <= set(vco.CELLS)
+
+
+@pytest.mark.parametrize("deck", ["bench/vco_cin.sp", "bench/vco_noise.sp", "bench/vco_isf.sp"])
+def test_small_signal_and_isf_decks_take_the_tuning_decks_stand_in(deck):
+    text = (vco.spice.ROOT / deck).read_text()
+    standin = vco.deck_text()
+    for line in FIXTURE[:1] + FIXTURE[3:] + ("Cpre_p tp 0 5f", "Cpre_n tn 0 5f"):
+        assert line in text and line in standin
+    assert "Xpre " not in text and "Iibvco" not in text
 
 
 def test_standin_deck_replaces_the_prescaler_and_its_figures():
