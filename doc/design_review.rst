@@ -122,8 +122,10 @@ a bench setting and touches no row.
      - bench/vco_slew.sp at tt (schematic) confirmed it on the binary bank: through the carry
        every bit is on at once and the VCO sits 120 to 140 MHz below both codes from 0.6 to
        4 us after the step, in both directions. A trial thermometer cell gave the right code
-       at all 16 codes at ss -40 C but simulates three times slower, so the product bank is
-       still binary (pending bank-thermometer, doc/notes/vco-bank-thermometer.md).
+       at all 16 codes at ss -40 C. The product bank is now 15 equal units in vco_core, with
+       the decoder and slewed drivers in bankdrv, whose bench gives the right code at all 16
+       codes at -40 C in the blocks bench at every corner, and the bank step bench moves one
+       unit from 7 to 8 and back (doc/notes/vco-bank-plan.md, doc/notes/bankdrv-design.md).
    * - S2
      - The lock detector's window of the offset plus or minus 2 ns has no circuit to measure
        it. Sampling on the reference clock cannot tell 3 ns from 6 ns, and gate delays drift
@@ -141,10 +143,12 @@ a bench setting and touches no row.
      - high
      - Specify the slew as VCO frequency against time, measure it on transistors at each
        corner in both directions, and drive the drift model and the tracker wait with it.
-     - On the trial thermometer cell, the gate against time and the frequency per gate level
-       give 10 to 90 % in 8.9 us (ff -40 C) to 20.4 us (ss 125 C), both directions, at
-       every corner (schematic, outside CI). The drift model takes a measured step and stops
-       if a ramp steps without one. Pending bank-slew-frequency.
+     - The blocks bench measures unit 7's step as frequency against time at every corner and
+       both temperature ends, both directions, from bankdrv's gate ramp and the oscillator's
+       frequency at a staircase of gate levels (schematic, composed from two runs), prints
+       the 10 to 90 % time and the full swing, and hands it to fitted.json for the drift
+       model (doc/notes/vco-bank-step.md). The logic bench's plant takes its step time from
+       the gate ramps.
    * - F1
      - The model built its filter from fixed typical values at every corner but took the
        corner's pump current, so at ss it saw Icp R1 = 3.60 V where the circuit has 4.04 V and
@@ -217,8 +221,8 @@ a bench setting and touches no row.
        cmos_div23, divsync and searchcnt, 10 to 15 fF between the blocks in mmd and on tp,
        tn, div, up and dn in the top level. The divider bench counts every modulus with them
        at every corner and temperature end. The pump, PFD and lock window carry their wire
-       estimates (PFD bench at every corner). vco_core has none yet (pending
-       vco-load-breakdown). The prescaler is drawn: its estimates are gone and every bench
+       estimates (PFD bench at every corner). vco_core carries 3 to 5 fF on its tank, tail,
+       bases, bank nodes and unit gates. The prescaler is drawn: its estimates are gone and every bench
        with the divider simulates its extracted netlist, which carries 15 to 30 fF on a
        latch's shifted copy rather than the 4 fF estimated, and twice the gate currents
        (doc/notes/prescaler-layout-speed.md).
@@ -231,7 +235,10 @@ a bench setting and touches no row.
        currents from the bias cell, and load the VCO with the prescaler cell.
      - The divider bench drives the divider at the least tank swing of the same corner's
        tuning runs, on vdd, through 138 ohm, with its bias from the bias cell (see G3). The
-       VCO's load is still pending (vco-load-breakdown).
+       tuning deck loads the tank with the extracted prescaler and cml2cmos and takes the
+       bias cell's currents, but only the blocks bench's runs at the bounding points carry
+       that load; the sweep takes a 5 fF stand-in because a loaded run costs 35 to 57 s
+       (pending vco-load-breakdown). The divider is driven at the loaded least swing.
    * - F8
      - The CML tails came from the beta multiplier (0.73 to 1.55 times over corners) into rppd
        loads, so the CML-to-CMOS input pair reached Vbc of +0.7 V at ss 125 C.
@@ -256,10 +263,10 @@ a bench setting and touches no row.
      - high
      - Lower the base bias or its feed resistance so peak Vce stays at or under 1.5 V at ff
        -40 C.
-     - The VCO bench prints the pair's peak Vce over the sweep at both temperature ends
-       (vce_peak_max_v in blocks): 1.58, 1.58 and 1.59 V at tt, ss and ff, listed in pending
-       as vco-load-breakdown. A trial copy with the bases at 0.861 vdd reached 1.441 V at ff
-       -40 C on the bounding bands.
+     - The bases sit at 0.85 vdd and the tail takes the bias cell's flat current. The
+       blocks bench prints the pair's peak Vce over the sweep and the loaded runs at both
+       temperature ends (vce_peak_max_v); the loaded band 0 run at ff -40 C gave 1.471 V and
+       the peak Vbc at ff 125 C +0.117 V (schematic, outside CI).
    * - F11
      - CI took 53 minutes before the jitter, mismatch and fault runs were added, a failing run
        dropped the pending list, a README figure was computed by no code, and the plots did
@@ -287,9 +294,10 @@ a bench setting and touches no row.
        15500 cycles (16384).
      - bank_wait is 16 bits and resets to 16384 cycles; tests/logic/tracker_tb.sv counts
        16484 cycles of wait after a step from reset and 65635 at 0xffff. On the trial
-       thermometer cell the longest gate swing is 170.7 us at ss -40 C, not ss 125 C, so the
-       wait must reach 17100 cycles or the slope current rise 5 % (pending
-       bank-slew-frequency).
+       thermometer cell the longest gate swing was 170.7 us at ss -40 C. The product's
+       bankdrv takes its slope from a local rppd reference; its longest gate swing is
+       158.4 us (ss -40 C), and the wait is judged on the frequency's full swing, which the
+       blocks bench prints (case K5).
    * - V2
      - Review of the second-cut VCO plan. A cut of 41.9 fF in the fixed capacitor between tp
        and tn is 84 fF a side, not 40 fF, so the ss top margin would end at 20 to 27 MHz.
@@ -356,10 +364,11 @@ a bench setting and touches no row.
        jumps by about 2 MHz. No re-timing of the bench reproduces the old staircase to
        0.2 MHz.
      - low
-     - The blocks bench and the loop's fit count each level in a run of its own from the
-       operating point (8 ns start, 12 ns count). The cause in the core is not traced.
-     - Pending vco-tune-wander; doc/notes/bench-time-vco-divider.md compares the level runs
-       with the staircase at tt and ss.
+     - The cause is the tail mirror: the tail node's ripple at twice the tank frequency
+       reached nmirror through XQtail's junctions, the follower rectified it, and the pair
+       flipped between unequal states. XQtail's base is now fed through 2 k and 5 pF, which
+       cut the spread from 0.64 to 0.01 MHz at 2.4 V (tt, schematic, outside CI).
+     - doc/notes/vco-tune-wander.md; every level run of the blocks bench.
    * - D1
      - The lock detector sets its flag about 1 us after the loop closes in the model, while
        the phase is still settling inside the window.
@@ -384,8 +393,8 @@ a bench setting and touches no row.
      - Start each corner's ramp from the worst legal lock, vtune at the clear levels of the
        band pair with the largest measured step, with the step measured in frequency against
        time on transistors. A ramp that takes no bank step fails the run.
-     - Not built yet. Pending drift-bank-steps, with bank-thermometer and
-       bank-slew-frequency.
+     - Not built yet. Pending drift-bank-steps. The thermometer bank and its measured step
+       are built.
    * - G3
      - The divider counted every modulus only on a bench that drove it harder than the tank
        does (0.4 V a side at vdd - 0.3 V through 50 ohm) with ideal bias currents. At the
@@ -417,7 +426,9 @@ a bench setting and touches no row.
      - Keep the bank's decoder and drivers in a cell of their own, driven statically by the
        tuning benches, tune only the bands and levels that the rows need, and hold CI at or
        under 75 minutes.
-     - CI prints its wall time at the end of every run. Pending ci-time.
+     - bankdrv is a cell of its own and the oscillator runs hold the unit gates through a
+       fixture. The decks with the extracted prescaler use KLU (doc/notes/bench-time-klu.md).
+       CI prints its wall time at the end of every run. Pending ci-time.
    * - G6
      - The pump leads the in-band phase noise at about -110 dBc/Hz from 100 kHz to 1 MHz at
        tt. The jitter row is met (903 fs, of which the modulator 761 fs).

@@ -160,43 +160,6 @@ def test_too_few_cycles_raise():
         vco.tuning_curve(rows)
 
 
-def test_frequency_track_of_a_known_tone():
-    time = np.arange(0, 100e-9, STEP)
-    mid, freq = vco.frequency_track(time, np.sin(2 * np.pi * 2.0e9 * time + 0.1), cycles=20)
-    assert np.allclose(freq, 2.0e9, rtol=1e-4)
-    assert np.all(np.diff(mid) > 0)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_transition_of_a_ramp(sign):
-    times = np.linspace(0, 3e-6, 3001)
-    switch = 0.5e-6
-    ramp = np.clip((times - 1.0e-6) / 1.0e-6, 0, 1)
-    freqs = 2.0e9 + sign * 20e6 * ramp
-    step = vco.transition(times, freqs, switch)
-    assert step["t10_s"] == pytest.approx(0.6e-6, abs=2e-9)
-    assert step["t90_s"] == pytest.approx(1.4e-6, abs=2e-9)
-    assert step["rise_s"] == pytest.approx(0.8e-6, abs=4e-9)
-    assert step["overshoot"] == pytest.approx(0.0, abs=1e-9)
-
-
-def test_transition_times_the_final_pass_after_a_wrong_way_dip():
-    times = np.linspace(0, 3e-6, 3001)
-    switch = 0.5e-6
-    dip = np.where((times > 0.8e-6) & (times < 1.6e-6), -8.0, 0.0)
-    ramp = np.clip((times - 1.6e-6) / 0.2e-6, 0, 1)
-    freqs = 2.0e9 + 20e6 * (dip + ramp)
-    step = vco.transition(times, freqs, switch)
-    assert step["overshoot"] == pytest.approx(8.0)
-    assert step["t90_s"] > 1.6e-6 - switch
-
-
-def test_transition_without_change_raises():
-    times = np.linspace(0, 3e-6, 3001)
-    with pytest.raises(vco.MeasureError):
-        vco.transition(times, np.full_like(times, 2.0e9), 0.5e-6)
-
-
 def stress_figures(vce_a, vce_b, vbc_a, vbc_b):
     return {"vce_peak_a_v": vce_a, "vce_peak_b_v": vce_b, "vbc_peak_a_v": vbc_a, "vbc_peak_b_v": vbc_b}
 

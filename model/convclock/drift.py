@@ -567,8 +567,8 @@ def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
 def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
     """'#' lines that name the source of the drift figures."""
     lines = [f"# drift_*: model, ramp {TEMP_LOW:g} to {TEMP_HIGH:g} C and back at {rate_c_per_ms:g} C/ms, "
-             "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the VCO slew "
-             "bench (bank step), wincmp (comparator thresholds), pump, filter and VCO input "
+             "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the bank step "
+             "bench (unit 7's step in frequency), wincmp (comparator thresholds), pump, filter and VCO input "
              "capacitance benches of this corner, tracker timing from rtl/tracker.sv",
              ]
     if bank.swing_us:

@@ -13,8 +13,6 @@ from convclock import spice
 
 TUNE_DECK = "bench/vco_tune.sp"
 CIN_DECK = "bench/vco_cin.sp"
-SLEW_DECK = "bench/vco_slew.sp"
-SLEW_FILE = "slew.txt"
 CELLS = ["vco_core", "coil", "cml_buf", "prescaler", "bias", "cml2cmos"]
 WAVE_FILE = "tank.txt"
 
@@ -544,74 +542,6 @@ def input_capacitance(setup, folder, temp=None):
     if len(values) != 7:
         raise MeasureError(f"{folder}: want five vtune capacitances and two port voltages, got {sorted(values)}")
     return values
-
-
-def frequency_track(time, signal, cycles=20):
-    """Mean frequency (Hz) over successive blocks of `cycles` periods, at each block's middle."""
-    edges = rising_crossings(time, signal)
-    if len(edges) < 2 * cycles + 1:
-        raise MeasureError(f"{len(edges)} edges, want {2 * cycles + 1} or more")
-    starts = edges[:-cycles:cycles]
-    stops = edges[cycles::cycles]
-    count = min(len(starts), len(stops))
-    starts, stops = starts[:count], stops[:count]
-    return 0.5 * (starts + stops), cycles / (stops - starts)
-
-
-def transition(times, freqs, switch, settle=200e-9):
-    """10 and 90 % crossings (s after the switch) of a frequency change and its overshoot.
-
-    The start is the mean over the last `settle` before the switch, the end over the last
-    `settle` of the record. Each crossing is the last one, so a step that first runs the
-    wrong way is timed to where it finally passes.
-    """
-    times = np.asarray(times, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    before = (times > switch - settle) & (times <= switch)
-    after = times > times[-1] - settle
-    if not before.any() or not after.any() or times[-1] - settle <= switch:
-        raise MeasureError("record too short around the switch")
-    start, end = float(np.mean(freqs[before])), float(np.mean(freqs[after]))
-    change = end - start
-    if abs(change) < 1e3:
-        raise MeasureError("no frequency change")
-    fraction = (freqs - start) / change
-    late = times > switch
-    crossings = {}
-    for level in (0.1, 0.9):
-        below = np.nonzero(late & (fraction < level))[0]
-        if below.size == 0 or below[-1] + 1 >= len(times):
-            raise MeasureError(f"no final {level:.0%} crossing")
-        k = below[-1]
-        t0, t1, f0, f1 = times[k], times[k + 1], fraction[k], fraction[k + 1]
-        crossings[level] = t0 + (level - f0) * (t1 - t0) / (f1 - f0) - switch
-    return {
-        "start_hz": start,
-        "end_hz": end,
-        "t10_s": crossings[0.1],
-        "t90_s": crossings[0.9],
-        "rise_s": crossings[0.9] - crossings[0.1],
-        "overshoot": float(max(np.max(fraction[late]) - 1, -np.min(fraction[late]))),
-    }
-
-
-def slew(setup, folder, jobs=2, codes=((7, 8), (8, 7)), switch=100e-9, stop=5.2e-6):
-    """Bank steps with slow high, both directions, at the centre of the window."""
-    folder = Path(folder)
-    work = [((a, b), dict(deck=SLEW_DECK, folder=folder / f"step{a}to{b}", setup=setup,
-                          params={"from": a, "to": b, "tswitch": f"{switch * 1e9:g}n",
-                                  "tstop": f"{stop * 1e9:g}n"}))
-            for a, b in codes]
-    results = spice.run_many(work, workers=jobs)
-    figures = {}
-    for (a, b), result in results.items():
-        table = np.asarray(result.table(SLEW_FILE), dtype=float)
-        mid, freq = frequency_track(table[:, 0], table[:, 1])
-        step = transition(mid, freq, switch)
-        np.savetxt(result.folder / "frequency.txt", np.column_stack([mid, freq]))
-        step["analysis_s"] = analysis_seconds(result.log)
-        figures[f"{a}to{b}"] = step
-    return figures
 
 
 def plot_tuning(figures, path, temp, title):

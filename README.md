@@ -39,6 +39,8 @@ doc/notes/logic-design.md.
 
 ## Results
 
+The bank, the VCO's load and tail current, and the solver changed after the run below (see
+The thermometer bank); the tables of this section and the loop's are from that earlier run.
 Every figure below comes from one run of .ci/run in a clean clone on this machine, at commit
 ef28de1 (`signoff run signoff/convclock.toml`, all benches at once on 8 cores, then
 `signoff run signoff/prescaler.toml`). Block figures are schematic, from the corner's own
@@ -121,8 +123,7 @@ doc/notes/prescaler-layout-drc-lvs.md.
 
 No bank step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move
 by at most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own
-divider phase swing. The bank is still binary, and its step is not measured as frequency
-against time (signoff/pending). The cold start runs the sequencer's search of rtl/seq.sv on
+divider phase swing (signoff/pending, drift-bank-steps). The cold start runs the sequencer's search of rtl/seq.sv on
 the corner's tuning curves at the bias cell's vmid, closes the loop from eight starting phases
 and waits for the lock detector of rtl/lockdet.sv (doc/notes/model-drift-coldstart.md). The
 fractional spur is a floor bound: at 65536 cycles a word no line stands 10 dB above the floor,
@@ -215,6 +216,52 @@ fit 837 s of wall time, then the ten cycles 3021 s of CPU), and the blocks bench
 4980 s of CPU a corner (signoff/pending, ci-time). The ten cycles draw 7 to 9 mW more than
 before, the prescaler's doubled gate currents.
 
+## The thermometer bank
+
+The bank is 15 equal units in vco_core, each a pair of 0.14 pF cap_cmim with an sg13_hv switch
+between them, and a tracker step moves exactly one of them. bankdrv decodes band[3:0] into the
+15 unit gates, unit k high when the band is above k, and slews each gate with a starved
+inverter of about 0.1 uA into 4 pF; with slow low (the search) a bypass moves every gate within
+77 ns. Its slope comes from a local rppd reference, since the cell has no ib port
+(doc/notes/bankdrv-design.md). The oscillator runs hold the unit gates at the levels that
+bankdrv holds (bench/bank_hold.inc), and the loop's ten cycles run the top level less bankdrv
+(synth), so no oscillator run carries the driver's 159 MOS devices. The plan and the review
+of it with numbers are in doc/notes/vco-bank-plan.md and the design review (K1 to K6). The
+search now holds its last band for 40 reference cycles with slow low before it closes the loop,
+so the last unit arrives through the bypass (doc/notes/logic-close-hold.md).
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| wrong unit outputs over 16 codes, -40 C | | 0 | | schematic, bench bankdrv, outside CI |
+| unit 7's gate slope, -40 / 125 C (mV/us) | 26.3 / 26.8 | 20.1 / 20.5 | 35.1 / 35.5 | schematic, bench bankdrv_ramp, outside CI |
+| gate's full swing to 1 %, longest (us) | 127.0 | 158.4 | 100.2 | schematic, bench bankdrv_ramp, outside CI |
+| bankdrv supply current, most (uA) | 21.6 | 18.2 | 25.8 | schematic, bench bankdrv_ramp, outside CI |
+
+The step is measured as frequency against time (`make bank-step CORNER=tt`): the oscillator's
+frequency at a staircase of unit 7's gate levels, band 7's other units static and vtune at 1.6
+V, composed with the gate against time from bench bankdrv_ramp. The switch follows its gate
+six orders of magnitude faster than the ramp, so the two runs compose; it is a transistor
+measurement in two runs, not one transient (doc/notes/vco-bank-step.md). The blocks bench
+runs it at every corner and both temperature ends and hands it to fitted.json for the drift
+model, and the logic bench's plant takes its step time from the gate ramps at each corner.
+The tracker's wait of 16384 cycles covers the frequency's full swing, which ends before the
+gate's, with the margins that the blocks bench prints (bank_full_swing_max_us).
+
+![bank step at tt, make bank-step](doc/bank_step_tt.png)
+
+The tuning runs tune the VCO with the bias cell's currents, the top level's wire loads and
+the extracted prescaler with its converter on the tank. A level run with the extracted cell
+takes 35 to 57 s against about 5 s, so the sweep over every band at three temperatures, the
+input capacitance, noise and ISF decks take a 5 fF stand-in for the prescaler's input, and
+the blocks bench runs the real load at the bounding points (band 0 at 2.4 V, band 15 at 0.8
+and 0.6 V, -40 and 125 C). The range row takes the worse of the two, the pair's stress the
+worse of the two, and the divider the loaded tank's least swing (doc/notes/vco-real-load.md).
+The VCO's tail now takes the bias cell's flat current, which keeps the pair's Vbc at +0.12 V at
+ff 125 C where the beta multiplier's current gave +0.31 V, and the tail's base is filtered,
+which removed the 1 to 2 MHz wander of the tuning count (doc/notes/vco-tune-wander.md). The
+transient decks with the extracted prescaler use KLU, which cut the divider's and the loop's
+runs by a factor of 1.7 to 2.6 (doc/notes/bench-time-klu.md).
+
 ## Sign-off
 
 The machine's `signoff` command is the project's sign-off, and the project needs it:
@@ -251,6 +298,7 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 | `make pump CORNER=tt` | the pump in lock, one mismatch sample when SIGNOFF_SEED is set, and its one-sided margin |
 | `make loop CORNER=ff` | the settling run and the ten cycles on transistors at the corner; writes doc/lock_CORNER.png |
 | `make tuning CORNER=tt` | every band's tuning curve at the corner; writes doc/tuning_CORNER.png |
+| `make bank-step CORNER=tt` | unit 7's step as frequency against time at both temperature ends; writes doc/bank_step_CORNER.png |
 | `make noise CORNER=tt` | the jitter estimate by source on a few bands; writes doc/noise_CORNER.png |
 | `make logic` | the logic bench at tt, ss and ff and the reset test, then stops with an error because the flow is not built yet |
 | `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from a fitted.json (FITTED=path, default the newest blocks run) |

@@ -65,3 +65,9 @@ pulse exceeds its down pulse, but we did not run that.
 
 The runs came from a scratch script under build/ that set the clamp and the offset in the
 loop bench's module before each run. The model and the decks were not changed.
+
+## In the product
+
+WARM_NODES holds ib_bleed, bench/loop_warm.sp measures it, and the settling run starts its
+reference at the pump bench's offset_ns, as the ten cycles do. The tt loop bench after the
+change locked with count and sign right (build/loop/tt, outside CI).

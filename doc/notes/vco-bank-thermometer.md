@@ -55,3 +55,14 @@ replace by the gate levels that its outputs hold in steady state, leaves the 15 
 bleeds in the oscillator runs, still about 1.8 times the binary cell. A merged decoder and
 driver on a shared predecode would cut the logic to about 116 devices (estimate, not run). The
 VCO sweep must also get shorter before the bank fits CI.
+
+## What the product took
+
+The product splits the trial cell as its last section proposed (doc/notes/vco-bank-plan.md).
+vco_core holds the 15 units and their gates are ports. bankdrv (cells/bankdrv.spice) holds the
+decoder and one starved driver a unit, 159 MOS devices, with a local rppd slope reference
+instead of a copy of ib. The oscillator runs hold the unit gates through bench/bank_hold.inc,
+and the loop's ten cycles run the top level without bankdrv (synth). A level run of band 7 at
+tt took 3.1 to 3.7 s with the 15 units against 3.0 to 3.2 s with the binary core (design review,
+case K4), so the units alone cost little. The 1.8 times above was measured with the trial's
+drivers and decoder in the run.

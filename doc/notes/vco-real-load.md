@@ -183,3 +183,33 @@ tuning runs, the loop fit's level runs and the divide bench's swing runs carry t
 The whole sweep at any corner, the overlap at tt and ff, the tuning runs at the temperature
 ends not named above, and the full ISF run. The row vco-load-breakdown stays open until the
 sweep runs.
+
+## What went into the product
+
+Two changes came after these runs. The VCO's tail now takes its reference from the bias cell's
+flat current (xp16 on vg) instead of the beta multiplier, and the tail's base is filtered
+(doc/notes/vco-tune-wander.md). The loaded runs of bench/vco_tune.sp at the bounding bands then
+gave, schematic with the extracted prescaler, outside CI:
+
+| corner, temperature | band | peak Vce (V) | peak Vbc (V) | least tank swing (V) | reach |
+|---|---|---|---|---|---|
+| ff -40 C | 0 | 1.471 | +0.072 | 0.589 | 2273.7 MHz at 2.4 V |
+| ff 125 C | 0 | 1.369 | +0.117 | 0.623 | 2271.7 MHz at 2.4 V |
+| ss 125 C | 0 | 1.366 | -0.107 | 0.387 | 2081.4 MHz at 2.4 V |
+| ss -40 C | 15 | 1.443 | -0.145 | 0.330 | 1756.1 MHz at 0.8 V |
+| ff -40 C | 15 | 1.469 | -0.046 | 0.491 | 1923.4 MHz at 0.8 V |
+
+Each level run still took 35 to 57 s of analysis with KLU, so the whole sweep would take about
+13,000 CPU-s a corner. The sweep (every band at three temperatures), the input capacitance, the
+noise and the ISF decks therefore run with a stand-in of 5 fF a side for the prescaler's input
+(vco.standin_deck), and the blocks bench runs the real load at the bounding points: band 0 at
+2.4 V and band 15 at 0.8 and 0.6 V, at -40 and 125 C. The range row takes the worse of the
+sweep's range and the loaded reach, the pair's stress is the worse of both, and the divider is
+driven at the loaded least swing. The stand-in's frequency error at those points is printed as
+standin_error_mhz. The 5 fF come from one tt run of band 7 at 1.6 V, where the extracted cell
+put the tank 5.8 MHz above 40 fF a side.
+
+The input capacitance deck's operating point did not converge at ss 27 C with the extracted
+cell and KLU, which stopped the blocks and loop benches. The input capacitance is a
+small-signal figure at the operating point, where the prescaler does not switch, so that deck
+takes the stand-in too.

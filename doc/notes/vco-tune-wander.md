@@ -106,3 +106,9 @@ tried. cml_buf has the same mirror, and its tail base ripple has not been looked
 
 With the fix the level runs' 8 to 20 ns count reads 0.13 MHz (1.2 V) and 0.21 MHz (2.4 V)
 above the count over 26 to 50 ns, which is the thermal and chan4p settling after the kick.
+
+## In the product
+
+cells/vco_core.spice now feeds XQtail's base through XRtailf (2 k) and XCtailf (5 pF). The
+tuning decks give the new node a nodeset, because at 125 C the operating point failed without
+it.
