@@ -233,6 +233,13 @@ def stand_in_benches(monkeypatch):
     monkeypatch.setattr(benches.vco_measure, "tune", lambda *args, **kwargs: dict(vco))
     monkeypatch.setattr(benches.vco_measure, "input_capacitance", lambda *args, **kwargs: cin)
     monkeypatch.setattr(benches.vco_measure, "loaded_check", lambda *args, **kwargs: dict(loaded))
+    from convclock.measure import bank
+
+    monkeypatch.setattr(bank, "codes", lambda *args, **kwargs: {
+        "bank_code_errors": 0, "bank_settle_fast_ns": 77.0, "bankdrv_bias_start_ns": 611.0, "wrong": []})
+    monkeypatch.setattr(benches.bankstep, "measure", lambda *args, **kwargs: (
+        {}, {"bank_full_swing_max_us": 110.0, "bank_rise_10_90_min_us": 14.0}, None))
+    monkeypatch.setattr(benches.bankstep, "comments", lambda *args, **kwargs: ["# bank step"])
     monkeypatch.setattr(benches.pump_measure, "measure", lambda *args, **kwargs: pump)
     monkeypatch.setattr(benches.pfd_measure, "measure",
                         lambda *args, **kwargs: {"reset_ps": 300.0, "reset_over_shift": 2.2})
