@@ -94,6 +94,21 @@ latest at ss (0.85 V), and hot curves keep a tail up to 1.6 V. The wandering and
 overshoot that the trial cell showed at ff -40 C are not there. Each level run took 3.2 to
 8.7 s of analysis with this fixture, so the 18 runs a corner cost about 2 CPU-minutes today.
 
-The gate ramps of cells/bankdrv.spice were not available when these curves were run, so no
-time figure here is measured yet, and the tracker's wait stays at its 16384-cycle reset value
-until the ramps give the longest full swing.
+## The step at tt
+
+With bankdrv's ramps, `make bank-step CORNER=tt` (run build/bank_step/tt, schematic, on the
+tuning fixture with the prescaler's 5 fF stand-in, the flat tail current and the filtered tail
+base) gave:
+
+| direction | temperature | 10 to 90 % (us) | full swing (us) | step (MHz) |
+|---|---|---|---|---|
+| 7 to 8 | -40 C | 12.36 | 50.09 | -19.39 |
+| 8 to 7 | -40 C | 12.68 | 109.0 | +19.39 |
+| 7 to 8 | 125 C | 19.17 | 75.01 | -19.33 |
+| 8 to 7 | 125 C | 19.61 | 113.2 | +19.33 |
+
+The curves came out monotone. The run took 298 s of CPU. The longest full swing, 113.2 us,
+is 11320 reference cycles, inside the tracker's 16384. The ss and ff figures come from the
+blocks bench of each corner; bankdrv's slope is about 24 % lower at ss than at tt and the
+gate's full swing 25 % longer (doc/notes/bankdrv-design.md), so the falling step's full swing
+at ss is expected near 140 us, still inside the wait, which stays at its reset value.
