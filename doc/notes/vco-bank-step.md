@@ -111,4 +111,4 @@ The curves came out monotone. The run took 298 s of CPU. The longest full swing,
 is 11320 reference cycles, inside the tracker's 16384. The ss and ff figures come from the
 blocks bench of each corner; bankdrv's slope is about 24 % lower at ss than at tt and the
 gate's full swing 25 % longer (doc/notes/bankdrv-design.md), so the falling step's full swing
-at ss is expected near 140 us, still inside the wait, which stays at its reset value.
+at ss is expected near 150 us, still inside the wait, which stays at its reset value.
