@@ -108,7 +108,7 @@ base) gave:
 | 8 to 7 | 125 C | 19.61 | 113.2 | +19.33 |
 
 The curves came out monotone. The run took 298 s of CPU. The longest full swing, 113.2 us,
-is 11320 reference cycles, inside the tracker's 16384. The ss and ff figures come from the
-blocks bench of each corner; bankdrv's slope is about 24 % lower at ss than at tt and the
-gate's full swing 25 % longer (doc/notes/bankdrv-design.md), so the falling step's full swing
-at ss is expected near 150 us, still inside the wait, which stays at its reset value.
+is 11320 reference cycles, inside the tracker's 16384. The blocks bench at ss (run
+build/blocks/ss, outside CI, schematic) gave 15.9 to 25.4 us from 10 to 90 % and a longest
+full swing of 131.2 us (8 to 7 at 125 C), 13120 cycles, so the wait keeps its reset value
+with 25 % margin there. The ff figures come from the blocks bench of that corner.
