@@ -79,8 +79,8 @@ Cadcn outn 0 170f
 * start-up kick
 Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
 
-* KLU factors the extracted prescaler's matrix about ten times faster than the default solver
-.option method=trap klu
+* no KLU: with it the operating point ran into NaN at 125 C on a singular gmin step
+.option method=trap
 .control
 save v(tp) v(tn) v(vtune) v(outp) v(outn) v(op) i(vcore) i(vbuf) i(vpre) i(vmibvco) i(vmibbuf)
 save v(xcore.tail) v(xcore.basea) v(xcore.baseb)
