@@ -10,7 +10,11 @@ settling run from 1917 to 1134 CPU-s (build/loop/tt, outside CI, which also held
 gates static instead of carrying bankdrv).
 
 The decks that carry the extracted prescaler in a transient (divider, divide, div_cells,
-loop_warm, loop_settle, loop_full and vco_tune) set klu. The .noise decks do not, because KLU
+loop_warm, loop_settle and loop_full) set klu. vco_tune set it too until the CI run at d7da26e:
+there its operating point ran into NaN on a singular gmin step at 125 C (tt band 0 at 2.4 V
+with the prescaler, ff band 0 at 0.6 V with the stand-in), and the blocks bench stopped at tt
+and ff. The same two runs converged without KLU, the loaded one in 57 s of analysis, so the
+tuning deck runs without it. The .noise decks do not, because KLU
 breaks .noise in this ngspice. With the prescaler and KLU the input capacitance deck's
 operating point failed at ss 27 C, so that deck carries the prescaler's stand-in instead
 (doc/notes/vco-real-load.md).
