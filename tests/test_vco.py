@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -360,3 +362,37 @@ def test_finished_run_takes_a_gmin_step_failure_but_no_other(tmp_path):
     log.write_text(log.read_text() + " meas tran tank_pp pp v(tp) from=8e-09 to=2e-08 failed!\n")
     with pytest.raises(vco.MeasureError):
         vco.finished_run(folder)
+
+
+def test_loaded_run_retries_a_failed_operating_point_with_klu(tmp_path, monkeypatch):
+    deck = tmp_path / "vco_level_800.sp"
+    deck.write_text("title\n.option method=trap\n.end\n")
+    folder = tmp_path / "run"
+    calls = []
+
+    def fake_run(path, run_folder, setup, params, temp):
+        calls.append(Path(path))
+        if len(calls) == 1:
+            Path(run_folder).mkdir(parents=True, exist_ok=True)
+            (Path(run_folder) / "ngspice.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise vco.spice.SimulationError("ngspice exit 1")
+        return "second"
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    assert vco.loaded_run(deck, folder, None, {}, 125.0) == "second"
+    assert calls[1].name == "vco_level_800_klu.sp"
+    assert ".option method=trap klu" in calls[1].read_text()
+
+
+def test_loaded_run_passes_other_failures_on(tmp_path, monkeypatch):
+    deck = tmp_path / "vco_level_800.sp"
+    deck.write_text("title\n.option method=trap\n.end\n")
+
+    def fake_run(path, run_folder, setup, params, temp):
+        Path(run_folder).mkdir(parents=True, exist_ok=True)
+        (Path(run_folder) / "ngspice.log").write_text("Error: no such vector\n")
+        raise vco.spice.SimulationError("ngspice exit 1")
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.loaded_run(deck, tmp_path / "run", None, {}, 125.0)

@@ -5,6 +5,7 @@ import math
 import re
 import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -497,6 +498,29 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
     return figures
 
 
+OP_FAILED = ("Transient op failed", "Transient solution failed")
+
+
+def loaded_run(deck, folder, setup, params, temp):
+    """One loaded level run. With the extracted prescaler the operating point sits on a narrow
+    ridge at 125 C, where the default solver and KLU each failed on a case that the other
+    solved (ff band 15 at 0.8 V, tt band 0 at 2.4 V), so a run whose operating point fails is
+    run once more with KLU."""
+    try:
+        return spice.run(deck, folder, setup, params, temp)
+    except spice.SimulationError:
+        log = Path(folder) / "ngspice.log"
+        if not log.is_file() or not any(text in log.read_text() for text in OP_FAILED):
+            raise
+    text, count = re.subn(r"^\.option method=trap$", ".option method=trap klu", Path(deck).read_text(),
+                          flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{deck}: no '.option method=trap' line for the KLU retry")
+    retry = Path(deck).with_name(Path(deck).stem + "_klu.sp")
+    retry.write_text(text)
+    return spice.run(retry, folder, setup, params, temp)
+
+
 def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
     """The tank in its real load at the bounding points at both temperature ends.
 
@@ -508,7 +532,9 @@ def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
     work = [((temp, band, level), dict(deck=decks[level], folder=level_folder(folder, temp, band, level),
                                        setup=setup, params=level_params(band), temp=temp))
             for temp in temps for band, level in LOADED_POINTS]
-    results = spice.run_many(work, workers=jobs)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(loaded_run, **job) for key, job in work}
+        results = {key: future.result() for key, future in futures.items()}
     freq = {key: level_frequency(result.table(WAVE_FILE), key[2]) for key, result in results.items()}
     top = min(freq[(temp, 0, WINDOW[1])] for temp in temps) - TARGET_MHZ[1]
     bottom = TARGET_MHZ[0] - max(freq[(temp, 15, WINDOW[0])] for temp in temps)

@@ -22,3 +22,9 @@ operating point failed at ss 27 C, so that deck carries the prescaler's stand-in
 With KLU, device evaluation leads: a loaded level run at ff spends 34 of its 48 s loading the
 matrix, at 4.7 Newton iterations a time point while the prescaler divides. That is why the
 sweep keeps a stand-in for the prescaler.
+
+After that change the blocks bench at ff stopped on another loaded run (band 15 at 0.8 V,
+125 C), whose operating point failed without KLU and converged with it. The operating point
+with the extracted prescaler at 125 C sits on a narrow ridge where either solver can fail, so
+vco.loaded_run runs a loaded level once more with KLU when its operating point fails. The
+stand-in sweep has not needed it in the runs so far.
