@@ -364,7 +364,7 @@ def test_finished_run_takes_a_gmin_step_failure_but_no_other(tmp_path):
         vco.finished_run(folder)
 
 
-def test_loaded_run_retries_a_failed_operating_point_with_klu(tmp_path, monkeypatch):
+def test_level_run_retries_a_failed_operating_point_with_klu(tmp_path, monkeypatch):
     deck = tmp_path / "vco_level_800.sp"
     deck.write_text("title\n.option method=trap\n.end\n")
     folder = tmp_path / "run"
@@ -379,12 +379,12 @@ def test_loaded_run_retries_a_failed_operating_point_with_klu(tmp_path, monkeypa
         return "second"
 
     monkeypatch.setattr(vco.spice, "run", fake_run)
-    assert vco.loaded_run(deck, folder, None, {}, 125.0) == "second"
+    assert vco.level_run(deck, folder, None, {}, 125.0) == "second"
     assert calls[1].name == "vco_level_800_klu.sp"
     assert ".option method=trap klu" in calls[1].read_text()
 
 
-def test_loaded_run_passes_other_failures_on(tmp_path, monkeypatch):
+def test_level_run_passes_other_failures_on(tmp_path, monkeypatch):
     deck = tmp_path / "vco_level_800.sp"
     deck.write_text("title\n.option method=trap\n.end\n")
 
@@ -395,4 +395,4 @@ def test_loaded_run_passes_other_failures_on(tmp_path, monkeypatch):
 
     monkeypatch.setattr(vco.spice, "run", fake_run)
     with pytest.raises(vco.spice.SimulationError):
-        vco.loaded_run(deck, tmp_path / "run", None, {}, 125.0)
+        vco.level_run(deck, tmp_path / "run", None, {}, 125.0)

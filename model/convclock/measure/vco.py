@@ -390,7 +390,9 @@ def run_levels(setup, folder, runs, jobs=2, loaded=False):
     work = [((temp, band, level), dict(deck=deck, folder=level_folder(folder, temp, band, level),
                                        setup=setup, params=level_params(band), temp=temp))
             for temp, band in runs for level, deck in decks.items()]
-    spice.run_many(work, workers=jobs)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(level_run, **job) for _, job in work]:
+            future.result()
 
 
 def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
@@ -501,10 +503,10 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
 OP_FAILED = ("Transient op failed", "Transient solution failed")
 
 
-def loaded_run(deck, folder, setup, params, temp):
-    """One loaded level run. With the extracted prescaler the operating point sits on a narrow
-    ridge at 125 C, where the default solver and KLU each failed on a case that the other
-    solved (ff band 15 at 0.8 V, tt band 0 at 2.4 V), so a run whose operating point fails is
+def level_run(deck, folder, setup, params, temp):
+    """One level run. The operating point sits on a narrow ridge at 125 C, where the default
+    solver and KLU each failed on a case that the other solved (ff band 15 at 0.8 V with the
+    prescaler, ff band 0 at 0.6 V with its stand-in), so a run whose operating point fails is
     run once more with KLU."""
     try:
         return spice.run(deck, folder, setup, params, temp)
@@ -533,7 +535,7 @@ def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
                                        setup=setup, params=level_params(band), temp=temp))
             for temp in temps for band, level in LOADED_POINTS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(loaded_run, **job) for key, job in work}
+        futures = {key: pool.submit(level_run, **job) for key, job in work}
         results = {key: future.result() for key, future in futures.items()}
     freq = {key: level_frequency(result.table(WAVE_FILE), key[2]) for key, result in results.items()}
     top = min(freq[(temp, 0, WINDOW[1])] for temp in temps) - TARGET_MHZ[1]

@@ -26,5 +26,5 @@ sweep keeps a stand-in for the prescaler.
 After that change the blocks bench at ff stopped on another loaded run (band 15 at 0.8 V,
 125 C), whose operating point failed without KLU and converged with it. The operating point
 with the extracted prescaler at 125 C sits on a narrow ridge where either solver can fail, so
-vco.loaded_run runs a loaded level once more with KLU when its operating point fails. The
-stand-in sweep has not needed it in the runs so far.
+vco.level_run runs a level once more with KLU when its operating point fails, for the sweep
+and the loaded runs alike.
