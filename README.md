@@ -265,8 +265,9 @@ points. The divider counted every modulus at that swing at -40, 27 and 125 C.
 The VCO's tail now takes the bias cell's flat current, which keeps the pair's Vbc at +0.12 V at
 ff 125 C where the beta multiplier's current gave +0.31 V, and the tail's base is filtered,
 which removed the 1 to 2 MHz wander of the tuning count (doc/notes/vco-tune-wander.md). The
-transient decks with the extracted prescaler use KLU, which cut the divider's and the loop's
-runs by a factor of 1.7 to 2.6 (doc/notes/bench-time-klu.md).
+divider's and the loop's decks use KLU, which cut their runs by a factor of 1.7 to 2.6, and a
+tuning level run whose operating point fails is run once more with KLU
+(doc/notes/bench-time-klu.md).
 
 ## Sign-off
 
