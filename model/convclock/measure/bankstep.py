@@ -91,7 +91,7 @@ def run_levels(setup, folder, temps=TEMPS, jobs=2, tuned=None):
             runs[(temp, level)] = level_folder(folder, temp, level)
             work.append(((temp, level), dict(deck=deck, folder=runs[(temp, level)], setup=setup,
                                              params=gate_params(level), temp=temp)))
-    spice.run_many(work, workers=jobs)
+    vco.run_level_jobs(work, jobs)
     return runs
 
 

@@ -271,7 +271,7 @@ def sweep(setup, folder, jobs, grid=GRID_GHZ):
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         state_job = pool.submit(warm.warm_state, setup, folder, divider.VMID)
-        swing_runs = {key: pool.submit(spice.run, **kwargs)
+        swing_runs = {key: pool.submit(vco.level_run, **kwargs)
                       for key, kwargs in swing_jobs(setup, folder / "swing")}
         amp, (band, level) = least_swing({key: job.result() for key, job in swing_runs.items()})
         state = state_job.result()

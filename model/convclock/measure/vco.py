@@ -390,9 +390,7 @@ def run_levels(setup, folder, runs, jobs=2, loaded=False):
     work = [((temp, band, level), dict(deck=deck, folder=level_folder(folder, temp, band, level),
                                        setup=setup, params=level_params(band), temp=temp))
             for temp, band in runs for level, deck in decks.items()]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in [pool.submit(level_run, **job) for _, job in work]:
-            future.result()
+    run_level_jobs(work, jobs)
 
 
 def tune(setup, folder, jobs=2, bands=range(BANDS), temps=None):
@@ -503,7 +501,7 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
 OP_FAILED = ("Transient op failed", "Transient solution failed")
 
 
-def level_run(deck, folder, setup, params, temp):
+def level_run(deck, folder, setup, params, temp=None):
     """One level run. The operating point sits on a narrow ridge at 125 C, where the default
     solver and KLU each failed on a case that the other solved (ff band 15 at 0.8 V with the
     prescaler, ff band 0 at 0.6 V with its stand-in), so a run whose operating point fails is
@@ -523,6 +521,13 @@ def level_run(deck, folder, setup, params, temp):
     return spice.run(retry, folder, setup, params, temp)
 
 
+def run_level_jobs(work, jobs):
+    """[(key, level_run arguments)] run side by side: {key: result}."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(level_run, **job) for key, job in work}
+        return {key: future.result() for key, future in futures.items()}
+
+
 def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
     """The tank in its real load at the bounding points at both temperature ends.
 
@@ -534,9 +539,7 @@ def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
     work = [((temp, band, level), dict(deck=decks[level], folder=level_folder(folder, temp, band, level),
                                        setup=setup, params=level_params(band), temp=temp))
             for temp in temps for band, level in LOADED_POINTS]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(level_run, **job) for key, job in work}
-        results = {key: future.result() for key, future in futures.items()}
+    results = run_level_jobs(work, jobs)
     freq = {key: level_frequency(result.table(WAVE_FILE), key[2]) for key, result in results.items()}
     top = min(freq[(temp, 0, WINDOW[1])] for temp in temps) - TARGET_MHZ[1]
     bottom = TARGET_MHZ[0] - max(freq[(temp, 15, WINDOW[0])] for temp in temps)
