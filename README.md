@@ -245,9 +245,14 @@ measurement in two runs, not one transient (doc/notes/vco-bank-step.md). The blo
 runs it at every corner and both temperature ends and hands it to fitted.json for the drift
 model, and the logic bench's plant takes its step time from the gate ramps at each corner.
 The tracker's wait of 16384 cycles covers the frequency's full swing, which ends before the
-gate's: at tt the step took 12.4 to 19.6 us from 10 to 90 % and at most 113.2 us to its full
-swing (`make bank-step`), at ss 15.9 to 25.4 us and 131.2 us (blocks bench at ss, outside CI),
-both schematic.
+gate's. In the CI run at a3b3870 (blocks bench, schematic with the extracted prescaler) the
+step of about 19 MHz took these times, both directions and both temperature ends:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| step, 10 to 90 % (us) | 12.4 to 19.6 | 15.9 to 25.4 | 9.8 to 14.9 |
+| full swing, longest (us) | 113.2 | 131.2 | 94.9 |
+| step size at 1.6 V (MHz) | 19.3 to 19.4 | 18.9 to 19.0 | 19.8 |
 
 ![bank step at tt, make bank-step](doc/bank_step_tt.png)
 
@@ -258,10 +263,11 @@ input capacitance, noise and ISF decks take a 5 fF stand-in for the prescaler's 
 the blocks bench runs the real load at the bounding points (band 0 at 2.4 V, band 15 at 0.8
 and 0.6 V, -40 and 125 C). The range row takes the worse of the two, the pair's stress the
 worse of the two, and the divider the loaded tank's least swing (doc/notes/vco-real-load.md).
-The blocks bench at ss (outside CI, schematic with the extracted prescaler) gave a range
-margin of 31.4 MHz at the top from the loaded band 0 at 125 C, overlap 0.946 steps, peak Vce
-1.447 V, a loaded least swing of 0.277 V, and a stand-in error of 0.14 MHz at the bounding
-points. The divider counted every modulus at that swing at -40, 27 and 125 C.
+In the same CI run the loaded runs gave a range margin of 115.1, 31.4 and 24.8 MHz at tt, ss
+and ff, overlap of 1.095, 0.946 and 1.259 steps, a peak Vce of 1.456, 1.447 and 1.471 V, a
+loaded least swing of 0.363, 0.277 and 0.487 V, and a stand-in error of -0.06, 0.14 and -0.15
+MHz at the bounding points. The divider counted every modulus at that swing at -40 C, 125 C
+and the corner's own temperature.
 The VCO's tail now takes the bias cell's flat current, which keeps the pair's Vbc at +0.12 V at
 ff 125 C where the beta multiplier's current gave +0.31 V, and the tail's base is filtered,
 which removed the 1 to 2 MHz wander of the tuning count (doc/notes/vco-tune-wander.md). The
