@@ -70,10 +70,9 @@ build/layout/prescaler.gds: layout/prescaler.py cells/prescaler.spice
 layout-plot: build/layout/prescaler.gds
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/layout_prescaler.png
 
-# parts listed in signoff/pending as not built yet
+# RUN_NAME says which run made the reports in build/signoff, since they do not record it
 datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2
-	@exit 2
+	$(RUN) -m convclock.datasheet $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
 signoff:
 	signoff run signoff/convclock.toml
