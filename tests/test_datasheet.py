@@ -173,3 +173,8 @@ def test_number_format():
     assert datasheet.number(-60.5579) == "-60.56"
     assert datasheet.number(73522.2864) == "73,522"
     assert datasheet.number(0.0) == "0"
+
+
+def test_build_without_reports_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="convclock/report.json: missing"):
+        datasheet.build(ROOT, tmp_path)

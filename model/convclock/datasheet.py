@@ -687,7 +687,29 @@ def cpu_seconds(reports, corners):
     return seconds
 
 
-def build(root, reports, run=None):
+@dataclass
+class Sources:
+    root: Path
+    reports: Path
+    corners: list
+    limits: dict
+    main: Report
+    prescaler: Report
+    pending: dict
+    analog: list
+    logic: list
+    codes: dict
+    parameters: dict
+    blocks: Figures
+    loop: Figures
+    divide: Figures
+    logic_bench: dict
+    cpu: dict
+    commit: str
+
+
+def collect(root, reports):
+    """Everything the datasheet reads, each piece checked before anything is written."""
     root, reports = Path(root), Path(reports)
     limits = read_limits(root / "signoff" / "convclock.limits.toml")
     prescaler_limits = read_limits(root / "signoff" / "prescaler.limits.toml")
@@ -724,11 +746,21 @@ def build(root, reports, run=None):
         if not (root / path).is_file():
             raise DatasheetError(f"{path}: missing")
 
-    commit = run_commit(root)
-    prescaler_figures = prescaler.data.get("figures") or {}
     for key in ("prescaler.area_um2", "prescaler.wiring_fF"):
-        if key not in prescaler_figures:
+        if key not in (prescaler.data.get("figures") or {}):
             raise DatasheetError(f"{prescaler.folder / 'report.json'}: no figure {key}")
+
+    return Sources(root, reports, corners, limits, main, prescaler, pending, analog, logic, codes,
+                   parameters, blocks, loop, divide, logic_bench, cpu, run_commit(root))
+
+
+def build(root, reports, run=None):
+    sources = collect(root, reports)
+    root, reports, corners = sources.root, sources.reports, sources.corners
+    main, prescaler, pending = sources.main, sources.prescaler, sources.pending
+    analog, logic, codes, parameters = sources.analog, sources.logic, sources.codes, sources.parameters
+    logic_bench, cpu, commit, limits = sources.logic_bench, sources.cpu, sources.commit, sources.limits
+    prescaler_figures = prescaler.data["figures"]
 
     out = []
     write = out.append
@@ -750,7 +782,7 @@ def build(root, reports, run=None):
     if changed:
         provenance += f" These differ from it: {', '.join(changed)}."
     if absent:
-        provenance += f" These are not in it (build outputs): {', '.join(absent)}."
+        provenance += f" These are not in it: {', '.join(absent)}."
     write(provenance + " Only SIGNOFF PASS is signed off.\n")
 
     write("convclock is a fractional-N clock synthesizer IP for IHP SG13G2. It makes 1.95 to "
@@ -845,7 +877,7 @@ def build(root, reports, run=None):
           "loop bench, and the prescaler's divide bench). The jitter is an estimate, because "
           "ngspice's devices are silent in transient. The VCO's share comes from its impulse "
           "sensitivity and the other shares from .noise at their lock states.\n")
-    for title, rows in block_tables(blocks, loop, divide):
+    for title, rows in block_tables(sources.blocks, sources.loop, sources.divide):
         write(f"### {title}\n")
         write(markdown_table(["figure"] + corners + ["from"],
                              [[label] + cells + [source] for label, cells, source in rows]) + "\n")

@@ -7,16 +7,6 @@ untrimmed bleed current holds the loop at a static phase offset of about 1.6 ns,
 charge pump works one-sided and up/down mismatch cannot fold the modulator's shaped
 quantization noise into the band.
 
-```
-make setup loop CORNER=tt
-make test
-```
-
-The first command installs the Python packages, compiles the modulator for ngspice and runs
-the closed loop at the typical corner (about 40 minutes on a machine with 8 cores). The second
-runs the unit tests of the measurements, the model, the modulator and the logic. Both need
-PDK_ROOT set to the folder that holds ihp-sg13g2 (/opt/pdk on our machines).
-
 ## Block diagram
 
 ```
@@ -35,61 +25,78 @@ The word runs from 19.5 to 20.5. The modulator adds -3 to +4, so the divider cou
 and its output, 81 to 128 MHz, clocks the modulator. The logic (rtl/, top convclock_logic)
 searches the band at start-up with the pump gated, closes the loop, flags lock from the
 lockwin cell and steps the bank when a window comparator trips. Its ports and registers are in
-doc/notes/logic-design.md.
+doc/datasheet.md.
 
 ## Results
 
-The bank, the VCO's load and tail current, and the solver changed after the run below (see
-The thermometer bank); the tables of this section and the loop's are from that earlier run.
-Every figure below comes from one run of .ci/run in a clean clone on this machine, at commit
-ef28de1 (`signoff run signoff/convclock.toml`, all benches at once on 8 cores, then
-`signoff run signoff/prescaler.toml`). Block figures are schematic, from the corner's own
-benches (all bands at -40 and 125 C and at the corner's own temperature), except that every
-bench with the divider simulates the prescaler's extracted layout. The model rows
-come from the model fed with the fitted parameters that the same corner's benches wrote to
-fitted.json, with the loop filter valued from cells/lf.spice at that corner. Rows that are not
-met stand in `signoff/pending`.
+Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
+a3b3870, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
+(every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
+which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
+corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
+extracted layout. doc/datasheet.md, which `make datasheet` builds from the reports of that run,
+gives every row, the block figures and the plots with the run of each.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| VCO range margin, both temperature ends (MHz) | 112 | 23.3 | 35.6 | >= 0 | schematic |
-| Band overlap, both temperature ends (step) | 0.920 | 0.841 | 1.12 | >= 0.5 | schematic |
-| VCO pair's peak Vce over the sweep (V) | 1.58 | 1.58 | 1.59 | 1.5 (design) | schematic |
-| Phase margin, worst band and window step (deg) | 56.7 | 55.1 | 57.8 | >= 50 | model |
-| Loop bandwidth, word 20.0 (MHz) | 1.44 | 1.32 | 1.25 | 1.275 to 1.725 (tt) | model |
+| VCO range margin, both temperature ends (MHz) | 115 | 31.4 | 24.8 | >= 0 | schematic, extracted prescaler at the bounding bands |
+| Band overlap, both temperature ends (step) | 1.10 | 0.946 | 1.26 | >= 0.5 | schematic |
+| Phase margin, worst band and tuning point (deg) | 56.5 | 55.4 | 58.1 | >= 50 | model |
+| Loop bandwidth, word 20.0 (MHz) | 1.42 | 1.35 | 1.28 | 1.275 to 1.725 (tt) | model |
+| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 883 | 799 | 904 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
+| of which the modulator (fs) | 750 | 572 | 813 | | model |
+| Reference spur (dBc) | -63.4 | -66.6 | -60.6 | <= -40 | model on the pump's ripple and the measured Kvco |
+| Fractional spur, floor bound (dBc) | -69.6 | -72.1 | -68.0 | <= -45 (stretch) | model on the measured charge curve |
+| Divider phase error, -40 to 125 C at 5 C/ms (ns) | 0.771 | 0.771 | 0.772 | <= 2.5 | model |
+| Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
+| Cold start to lock detect, worst word (us) | 10.25 | 11.98 | 10.32 | <= 20 | model on the benches and the RTL's cycles |
 | One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model |
 | One-sided margin, 20 mismatch samples, least (ps) | 793 | | | >= 0 | schematic, pump bench |
-| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 903 | 810 | 913 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
-| of which the modulator (fs) | 761 | 558 | 821 | 900 (design) | model |
-| Reference spur (dBc) | -63.8 | -67.5 | -60.1 | <= -40 | schematic ripple with measured Kvco |
-| Fractional spur, 28 words near integer and half-integer, floor bound (dBc) | -69.5 | -72.5 | -68.0 | <= -45 (stretch) | model on the measured charge curve |
-| Divider phase error through -40 to 125 C and back at 5 C/ms, words 19.5 and 20.5 (ns) | 0.771 | 0.771 | 0.772 | <= 2.5 | model |
-| Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
-| Cold start to lock detect, worst of words 19.5, 20.0 and 20.5 (us) | 9.82 | 11.56 | 9.97 | <= 20 | model on the corner's benches and the RTL's cycles |
-| of which the band search (us) | 6.84 | 8.55 | 6.84 | | model |
-| Pump up current (uA) | 511 | 454 | 578 | | schematic |
-| PFD reset over shifter delay | 3.49 | 3.37 | 3.57 | >= 2 at ss (design) | schematic |
-| Pump charge against up width, deviation from a line over the lock range (ps) | 2.1 | 0.8 | 2.9 | | schematic |
-| Lock window, up minus down width (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 | offset +- 2 ns (design) | schematic |
-| Divider counts exact, N = 16 to 24, at the corner's temperature and at -40 and 125 C (flag) | 0 (125 C) | 1 | 1 | 1 | extracted prescaler, tank's drive |
-| Divider delay (ps) | 1192 | 1480 | 949 | | extracted prescaler, tank's drive |
-| Largest Vbc of a CML pair over the three temperatures, prescaler / cml2cmos (V) | +0.041 / -0.115 | +0.022 / -0.131 | +0.027 / -0.094 | <= 0 (design) | extracted prescaler, tank's drive |
-| Divider power, bias inputs included (mW) | 27.3 | 23.4 | 32.2 | | extracted prescaler, tank's drive |
+| Lock from preset codes with a phase error | 1 | 1 | 1 | 1 | schematic, settling run with the VCO and divider fitted |
+| Count and sign of the correction, ten cycles | 1 | 1 | 1 | 1 | schematic with the extracted prescaler |
+| Power from both supplies in lock (mW) | 55.3 | 50.4 | 62.9 | <= 90 (tt) | schematic with the extracted prescaler |
+| Model against the settling run, settling / peak (%) | 9.7 / 2.1 | 19.1 / 3.5 | 9.5 / 2.3 | <= 20 | model against schematic |
+| Divider delay (ps) | 1191 | 1475 | 949 | | schematic with the extracted prescaler |
+| Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.5 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
+| Logic bench, failed cases of 24 | 1 | | | 0 | RTL, unmet (case drift_tt) |
 
-The divider figures come from the divider driven as the tank drives it: a sine at the least
-tank swing over the levels of the same corner's tuning runs (0.198, 0.174 and 0.214 V a side
-at tt, ss and ff), on vdd, through 138 ohm, the tank's loss resistance a side. Its bias
-currents come from the bias cell, div and cnt drive the detector's level shifter and the
-search counter, and the other cells and the level above carry estimated wire loads
-(doc/notes/divider-cml-levels.md). In that run the divider at tt 125 C lost the swallow of
-every odd modulus (17 counted 16), because the p0 inverters' slow edges on the 8 um switch
-gates came late. The commit after it widens the p0 and p1 inverters, and with it the divider
-bench counted every modulus at tt -40, 27 and 125 C, ss -40 and 125 C and ff -40 and 125 C
-(one run each outside CI, extracted prescaler, doc/notes/prescaler-layout-speed.md), and
-`signoff run signoff/prescaler.toml` on that commit passed again with the same figures. The
-whole CI was not run on it. The
-pairs' Vbc reaches +0.04 V at -40 C with the doubled gate currents, far from the npn's
-saturation.
+The routed logic's rows are not met because the OpenROAD flow is not built yet. Those rows,
+the failed logic case and every other open item stand in `signoff/pending`.
+
+```
+make setup loop CORNER=tt
+make test
+```
+
+The first command installs the Python packages, compiles the modulator for ngspice and runs
+the closed loop at the typical corner (about 20 to 25 minutes on a machine with 8 cores: in
+the CI run above, with every bench running at once, the loop benches ended 21 to 26 minutes
+after the start). The second runs the unit tests of the measurements, the model, the
+modulator and the logic. Both need PDK_ROOT set to the folder that holds ihp-sg13g2
+(/opt/pdk on our machines).
+
+The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
+keeps every block on transistors but the VCO and divider, which are fitted to their benches at
+the corner, and takes a 2.5 ns reference step with the modulator running at word 19.6. The ten
+cycles run every block on transistors (the prescaler as extracted) with the modulator's RTL in
+d_cosim, start in lock and then step the reference 2.4 ns early and 4.8 ns late
+(doc/notes/loop-ten-op.md).
+
+The jitter is an estimate. ngspice's devices are silent in transient, so the VCO's share comes
+from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from
+.noise, and the pump, bleed, bias, filter and detector shares from .noise at their lock
+states (doc/notes/noise-estimate.md). The fractional spur is a floor bound, because at 65536
+cycles a word no line stands 10 dB above the floor (doc/notes/model-frac-spur.md). No bank
+step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move by at
+most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own divider
+phase swing (signoff/pending, drift-bank-steps). The cold start runs the sequencer's search of
+rtl/seq.sv on the corner's tuning curves and waits for the lock detector of rtl/lockdet.sv
+(doc/notes/model-drift-coldstart.md).
+
+Three faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
+first carry a cycle early, caught by the RTL comparison against the reference model, and two
+slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
+one_sided_mismatch. The fourth, an open in the prescaler's layout (layout_tail_via), is caught by LVS.
 
 ## The drawn prescaler
 
@@ -101,15 +108,15 @@ simulate. The layout is 543 by 136 um, far over the stretch aim (doc/notes/presc
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| fmax, every modulus of the pair at op (GHz) | 3.5 (top of the grid) | 3.0 | 3.5 (top of the grid) | >= 2.5 | extracted, bench divide |
+| fmax, every modulus of the pair at op (GHz) | 3.5 (top of the grid) | 2.5 | 3.5 (top of the grid) | >= 2.5 | extracted, bench divide |
 | fmax at cml2cmos's CMOS output (GHz) | 3.0 | 2.0 | 3.5 | | extracted, bench divide |
 | fmax before the layout (GHz) | 4.0 (top of the grid) | 3.6 | | | schematic with 200 uA gates and 4 fF estimates, bench divide at commit 493346a |
-| divider delay (ps) | 1192 | 1480 | 949 | | extracted, blocks bench of the run above |
-| divider delay before the layout (ps) | 1191 | 1499 | 939 | | schematic with 200 uA gates and 4 fF estimates, blocks bench of the signoff run before |
-| drive, least swing a side (V) | 0.210 | 0.176 | 0.239 | | bench divide's own tuning runs |
-| prescaler current, ib included (mA) | 7.22 | 6.50 | 8.12 | | extracted, bench divide |
+| divider delay (ps) | 1191 | 1475 | 949 | | extracted, blocks bench of the run above |
+| divider delay before the layout (ps) | 1191 | 1499 | 939 | | schematic with 200 uA gates and 4 fF estimates, blocks bench of an earlier signoff run |
+| drive, least swing a side (V) | 0.193 | 0.139 | 0.248 | | bench divide's own tuning runs |
+| prescaler current, ib included (mA) | 7.22 | 6.50 | 8.11 | | extracted, bench divide |
 | area (um2) | 73,522 | | | <= 6000 (stretch, missed) | extracted layout |
-| wiring capacitance (fF) | 1901 | | | | extracted layout |
+| wiring capacitance (fF) | 1906 | | | | extracted layout |
 
 The grid of bench divide is 2.0, 2.5, 3.0 and 3.5 GHz, each run stepping through the moduli 4
 to 7 with mi high, 4 with mi low, and 4 with mi toggling every five input cycles. The first
@@ -120,101 +127,6 @@ swing and cell 1's mi gate takes its own shifted copy of cell 2's e
 doc/notes/prescaler-layout-drc-lvs.md.
 
 ![prescaler layout, make layout-plot](doc/layout_prescaler.png)
-
-No bank step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move
-by at most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own
-divider phase swing (signoff/pending, drift-bank-steps). The cold start runs the sequencer's search of rtl/seq.sv on
-the corner's tuning curves at the bias cell's vmid, closes the loop from eight starting phases
-and waits for the lock detector of rtl/lockdet.sv (doc/notes/model-drift-coldstart.md). The
-fractional spur is a floor bound: at 65536 cycles a word no line stands 10 dB above the floor,
-and longer runs resolve lines of -78 to -80 dBc at ss only (doc/notes/model-frac-spur.md).
-
-The jitter is an estimate: ngspice's devices are silent in transient, so the VCO's share comes
-from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from
-.noise, and the pump, bleed, bias, filter and detector shares from .noise at their lock
-states (doc/notes/noise-estimate.md). The static phase offset (T Ibleed / Icp) is 1.58 to
-1.59 ns at every corner, and Icp R1 is 4.06 V at tt.
-
-The phase-noise plot comes from `make noise CORNER=tt` (model on schematic noise, on a few
-bands around word 20.0). That run loads the filter with the VCO's largest input capacitance,
-where the blocks bench takes the one at the window centre, so it integrated to 749 fs when the
-blocks bench of the signoff run before gave 846 fs (903 fs in the one above, whose level-run
-tuning curves give a steeper Kvco at the word's band). The tuning curves from `make tuning CORNER=tt` read back from the
-blocks bench's tt runs of the signoff run before this one (schematic). The oscillator has not
-changed since, and its tt figures in the table above are the same to the digits shown.
-
-![phase noise by source at tt](doc/noise_tt.png)
-
-![tuning curves at tt](doc/tuning_tt.png)
-
-The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
-keeps every block on transistors but the VCO and divider, which are fitted to their benches at
-the corner, and takes a 2.5 ns reference step at 0.9 us with the modulator running at word
-19.6. The ten cycles run every block on transistors (the prescaler as extracted), with the modulator's RTL in d_cosim. They
-start in lock: the bias lines are clamped to values from a short warm-up deck until 30 ns,
-and the reference is placed on the loop's own divider edge at the bleed offset, then steps
-2.4 ns early and 4.8 ns late (doc/notes/loop-ten-op.md). Both runs take the bias lines from
-that deck, so neither waits 0.4 to 0.9 us for the bias to start.
-
-| figure | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | settling run |
-| phase error in lock, div after ref (ns) | 1.46 | 1.44 | 1.46 | | settling run |
-| up / down pulse at lock (ns) | 2.67 / 1.18 | 3.25 / 1.77 | 2.31 / 0.83 | one-sided | settling run |
-| least up pulse beyond the down pulse, last 64 cycles (ns) | 0.84 | 0.84 | 0.81 | > 0 | settling run |
-| settling time after the step, 8-cycle mean within 0.25 ns (us) | 0.373 | 0.433 | 0.403 | | settling run |
-| peak error after the step, 8-cycle mean (ns) | +2.53 | +2.59 | +2.54 | | settling run |
-| model settling time / peak (us / ns) | 0.373 / +2.53 | 0.373 / +2.54 | 0.373 / +2.54 | | model driven by the run's moduli |
-| model against run, settling / peak (%) | 0.0 / 0.1 | 13.8 / 1.8 | 7.4 / 0.2 | 20 | model against the settling run |
-| every divider period holds the modulus that the modulator set | 1 | 1 | 1 | 1 | ten cycles, all transistors |
-| correction of the right sign, both steps | 1 | 1 | 1 | 1 | ten cycles, all transistors |
-| divider beyond its offset after each step (ns) | +2.01 / -3.39 | +2.61 / -2.22 | +1.96 / -3.47 | | ten cycles, all transistors |
-| vtune over the six cycles after each step (mV) | +506 / -963 | +485 / -800 | +523 / -1061 | | ten cycles, all transistors |
-| power from both supplies (mW) | 55.6 | 54.3 | 61.2 | 90 (tt) | ten cycles, all transistors (the modulator's RTL draws nothing here) |
-| CPU time, settling run / ten cycles (s) | 2207 / 2558 | 1917 / 2351 | 2156 / 3021 | | ngspice's analysis time, all benches running at once |
-
-The up pulse exceeds the down pulse, which is the PFD's reset width, by the bleed offset, so
-the pump works one-sided in lock. The settling band is 10 % of the step. With the old 1 ns
-step that band lay inside the 8-cycle mean of the modulator's phase, so run and model both
-read 2.66 us at every corner (doc/notes/loop-settle-band.md). The settling run ends at 2.7 us,
-so its phase error in lock is the mean of 64 cycles 1.1 us after the step, while the filter's
-slow tail is still closing the last 0.1 ns. The power figures of earlier runs (39.1, 36.0 and
-42.1 mW) were read while the bias was still settling, and the new ones are higher for that
-reason.
-
-The lock plot was drawn by `python3 -m convclock.loopbench` from the tt loop run of the CI
-run above (schematic with the fitted VCO and divider, the divider fitted on the extracted
-prescaler, and the model beside it). `make loop
-CORNER=tt` draws the same plot from a run of its own.
-
-![lock transient at tt](doc/lock_tt.png)
-
-The drift and cold start plots were drawn by `make drift CORNER=tt` with FITTED set to the tt
-blocks run's fitted.json of the CI run above (model).
-
-![drift ramp at tt](doc/drift_tt.png)
-
-![cold start at tt](doc/coldstart_tt.png)
-
-The logic bench (cocotb on Icarus, around a plant built from each corner's tuning levels,
-comparators, lock window, pump currents, preset and model-loop settling) ran 24 cases at tt,
-ss and ff with no failure, and the Icarus reset test left no unknown output (1141 s of CPU and
-1067 s of wall time in the same signoff run). Its cases and results are in
-doc/notes/logic-bench.md. The tracker waits 16384 reference cycles after a bank step.
-
-Three faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
-first carry a cycle early, caught by the RTL comparison against the reference model, and two
-slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
-one_sided_mismatch. The model's one-sided margin moves from +669 to -522 ps at tt with the
-first of them.
-
-That CI run, in a clean clone with an empty HOME, took 5562 s of wall time on 8 cores, over
-the 75 minutes that CI should keep to and far over the specification's aim of 30:
-signoff/convclock.toml took 4720 s (the spec check 4389 s, the faults 330 s) and
-signoff/prescaler.toml 707 s (bench divide 695 s). The loop bench at ff is the longest (its
-fit 837 s of wall time, then the ten cycles 3021 s of CPU), and the blocks bench used 3860 to
-4980 s of CPU a corner (signoff/pending, ci-time). The ten cycles draw 7 to 9 mW more than
-before, the prescaler's doubled gate currents.
 
 ## The thermometer bank
 
@@ -287,6 +199,12 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 every row not met yet with its reason, and every part of the specification not built yet.
 CI prints that list and its wall time at the end of every run, whatever the outcome.
 
+The CI run at a3b3870 took 2236 s of wall time, over the specification's aim of 30 minutes
+(signoff/pending, ci-time). signoff/convclock.toml took 1983 s, of which the spec check took
+1825 s and the faults 157 s, and signoff/prescaler.toml took 187 s. The blocks benches used
+2256 to 2681 s of CPU a corner and ended last, the loop benches 1352 to 1622 s and the logic
+bench 682 s.
+
 ## Repository
 
 | folder | contents |
@@ -319,11 +237,12 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 | `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
 | `make layout CORNER=tt` | draws the prescaler (build/layout/prescaler.gds), extracts it with `signoff extract`, then runs the loop at the corner on the extracted prescaler (as `make loop`, with its plot) |
 | `make layout-plot` | doc/layout_prescaler.png from the GDS, by KLayout in batch |
-| `make datasheet` | not built yet; it stops with an error, and signoff/pending lists it |
+| `make datasheet` | doc/datasheet.md from the last signoff reports in build/signoff/ (RUN_NAME="..." names their run, which the reports do not record); stops with an error when a report or a section of one is missing |
 
 ## Tools
 
 ngspice 45 with the kit's OSDI models, KLayout 0.30 with the kit's PCells for the layout,
 Icarus Verilog 13 for d_cosim and the logic bench,
 Python 3.11 with numpy, scipy, control, matplotlib, pytest and cocotb (installed by
-`make setup`), and the kit under `$PDK_ROOT/ihp-sg13g2`.
+`make setup`), the kit under `$PDK_ROOT/ihp-sg13g2`, and the machine's `signoff` command for
+sign-off and the prescaler's extraction.
