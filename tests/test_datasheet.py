@@ -43,7 +43,7 @@ def test_values_land_in_their_corner_columns(tmp_path):
 
 def test_unmet_row_shows_its_pending_reason(tmp_path):
     rows = spec_table(datasheet.load_report(made_up_report(tmp_path), limits()))
-    logic = rows["Logic bench, failed cases (one run) (cases)"]
+    logic = rows["Logic bench, failed cases, one run (cases)"]
     assert logic[2:5] == ["2", "", ""]
     assert logic[5] == "**unmet** (two cases fail in the made-up run)"
 

@@ -57,9 +57,9 @@ SPEC_ROWS = {
                        "model against the loop bench's settling run"),
     "model_peak": ("Model against transistors, peak phase error",
                    "model against the loop bench's settling run"),
-    "logic_failures": ("Logic bench, failed cases (one run)", "RTL, logic bench"),
-    "logic_cases": ("Logic bench, cases run (one run)", "RTL, logic bench"),
-    "logic_reset": ("Unknown outputs after reset (one run)", "RTL, Icarus reset test"),
+    "logic_failures": ("Logic bench, failed cases, one run", "RTL, logic bench"),
+    "logic_cases": ("Logic bench, cases run, one run", "RTL, logic bench"),
+    "logic_reset": ("Unknown outputs after reset, one run", "RTL, Icarus reset test"),
     "flow_setup_slack": ("Routed logic, setup slack at the slow corner", FLOW),
     "flow_hold_slack": ("Routed logic, hold slack at the fast corner", FLOW),
     "flow_route": ("Routed logic, route and antenna violations", FLOW),
@@ -530,15 +530,16 @@ def block_tables(blocks, loop, divide):
             ("Kvco over the tuning window, all bands (MHz/V)",
              blocks.span("kvco_window_min_mhz_per_v", "kvco_window_max_mhz_per_v"), from_blocks),
             ("Kvco at word 20.0 (MHz/V)", blocks.one("kvco_word_mhz_per_v", digits=3), from_blocks),
-            ("Phase noise at 1 MHz, estimate (dBc/Hz)", blocks.one("vco_pn_1mhz_dbc"), from_blocks),
+            ("Phase noise at 1 MHz, estimate (dBc/Hz)", blocks.one("vco_pn_1mhz_dbc"),
+             f"{from_blocks}, impulse sensitivity"),
             ("VCO core current (mA)", blocks.one("vco_current_ma", digits=3), from_blocks),
             ("Output buffer current (mA)", blocks.one("buf_current_ma", digits=3), from_blocks),
             ("Pair's peak Vce (V)", blocks.one("vce_peak_max_v", digits=3), loaded),
             ("Least tank swing, a side (V)", blocks.one("loaded_tank_swing_min_v", digits=3), loaded),
-            ("Input capacitance at vtune, most (fF)", blocks.one("vtune_cap_max_ff"), from_blocks),
+            ("VCO input capacitance at vtune, most (fF)", blocks.one("vtune_cap_max_ff"), from_blocks),
         ]),
         ("Detector, pump and filter", [
-            ("Pump up / down current (uA)", blocks.pair("icp_up_ua", "icp_dn_ua"), from_blocks),
+            ("Pump up / down current (uA)", blocks.pair("icp_up_ua", "icp_dn_ua", 3), from_blocks),
             ("Bleed current (uA)", blocks.one("ibleed_ua", digits=3), from_blocks),
             ("Static phase offset, T Ibleed / Icp (ns)", blocks.one("offset_ns", digits=3), from_blocks),
             ("Icp R1 (V)", blocks.one("icp_r1_v", digits=3), from_blocks),
@@ -551,14 +552,20 @@ def block_tables(blocks, loop, divide):
              from_blocks),
             ("Comparator hysteresis, lo / hi (mV)",
              blocks.pair("wincmp_lo_hysteresis_mv", "wincmp_hi_hysteresis_mv", 3), from_blocks),
+            ("Bias settling after enable (us)", blocks.one("bias_settle_us", digits=3), from_blocks),
+            ("Comparator current (uA)", blocks.one("wincmp_current_ua", digits=3), from_blocks),
+            ("Search counter current (uA)", blocks.one("searchcnt_current_ua", digits=3), from_blocks),
+            ("Lock window cell power (uW)", blocks.one("lockwin_power_uw", digits=3), from_blocks),
         ]),
         ("Divider", [
             ("Counts every modulus 16 to 24, -40, 125 C and the corner (flag)",
              blocks.one("divider_count_ok"), divider),
-            ("Delay, tank to div (ps)", blocks.one("divider_delay_ps"), divider),
+            ("Divider delay (ps)", blocks.one("divider_delay_ps"), divider),
             ("Power, bias inputs included (mW)", blocks.one("divider_power_mw", digits=3), divider),
-            ("Prescaler fmax, every modulus (GHz)", divide.one("fmax_ghz", digits=2),
-             f"{EXTRACTED}, prescaler divide bench"),
+            ("fmax at cml2cmos's CMOS output, 2.0 to 3.5 GHz grid (GHz)",
+             divide.one("cmos_fmax_ghz", digits=2), f"{EXTRACTED}, prescaler divide bench"),
+            ("Prescaler drive, least tank swing a side (V)", divide.one("drive_amp_v", digits=3),
+             "schematic with the extracted prescaler, prescaler divide bench's tuning runs"),
             ("Prescaler current (mA)", divide.one("prescaler_current_ma", digits=3),
              f"{EXTRACTED}, prescaler divide bench"),
         ]),
@@ -705,6 +712,7 @@ class Sources:
     divide: Figures
     logic_bench: dict
     cpu: dict
+    logic_cpu: float
     commit: str
 
 
@@ -742,6 +750,10 @@ def collect(root, reports):
         if key not in logic_bench:
             raise DatasheetError(f"logic bench figures.json: no '{key}'")
     cpu = cpu_seconds(reports, corners)
+    logic_cpu = printed_figures(reports / "convclock" / "spec" / "logic" / corners[0] /
+                                "command.log").get("logic_cpu_s")
+    if logic_cpu is None:
+        raise DatasheetError("the logic bench's command.log prints no logic_cpu_s")
     for path, *_ in PLOTS:
         if not (root / path).is_file():
             raise DatasheetError(f"{path}: missing")
@@ -751,7 +763,7 @@ def collect(root, reports):
             raise DatasheetError(f"{prescaler.folder / 'report.json'}: no figure {key}")
 
     return Sources(root, reports, corners, limits, main, prescaler, pending, analog, logic, codes,
-                   parameters, blocks, loop, divide, logic_bench, cpu, run_commit(root))
+                   parameters, blocks, loop, divide, logic_bench, cpu, logic_cpu, run_commit(root))
 
 
 def build(root, reports, run=None):
@@ -760,6 +772,7 @@ def build(root, reports, run=None):
     main, prescaler, pending = sources.main, sources.prescaler, sources.pending
     analog, logic, codes, parameters = sources.analog, sources.logic, sources.codes, sources.parameters
     logic_bench, cpu, commit, limits = sources.logic_bench, sources.cpu, sources.commit, sources.limits
+    logic_cpu = sources.logic_cpu
     prescaler_figures = prescaler.data["figures"]
 
     out = []
@@ -907,6 +920,7 @@ def build(root, reports, run=None):
     write(markdown_table(["bench"] + [f"{corner} (CPU-s)" for corner in corners],
                          [[bench] + [number(value) for value in values]
                           for bench, values in cpu.items()]) + "\n")
+    write(f"The logic bench runs once for every corner and took {number(logic_cpu)} s of CPU.\n")
     parts = [(key, first_clause(text)) for key, text in pending.items() if ":" not in key]
     if parts:
         write("Parts of the specification and the design review that are not built or not met "

@@ -93,10 +93,11 @@ phase swing (signoff/pending, drift-bank-steps). The cold start runs the sequenc
 rtl/seq.sv on the corner's tuning curves and waits for the lock detector of rtl/lockdet.sv
 (doc/notes/model-drift-coldstart.md).
 
-Three faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
-first carry a cycle early, caught by the RTL comparison against the reference model, and two
+Four faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
+first carry a cycle early, caught by the RTL comparison against the reference model, two
 slips in the pump's bleed mirror that leave a fourth of the bleed, caught by row
-one_sided_mismatch. The fourth, an open in the prescaler's layout (layout_tail_via), is caught by LVS.
+one_sided_mismatch, and an open in the prescaler's layout, caught by LVS. All four were
+caught in the run above.
 
 ## The drawn prescaler
 
@@ -217,7 +218,7 @@ bench 682 s.
 | model/convclock/ | the loop model, the noise model, the bench runners and the measurements |
 | tests/ | unit tests; tests/logic holds the cocotb bench and the Icarus reset test, tests/cases inputs we wrote |
 | signoff/ | the locked limits (copies), the two configurations (convclock, and the drawn prescaler of kind analog) and the pending list |
-| doc/ | the design review, design notes with the failures met and fixed, plots |
+| doc/ | the datasheet (made by `make datasheet`), the design review, design notes with the failures met and fixed, plots |
 
 ## Make targets
 
