@@ -178,3 +178,4 @@ def test_number_format():
 def test_build_without_reports_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="convclock/report.json: missing"):
         datasheet.build(ROOT, tmp_path)
+

@@ -16,6 +16,7 @@ COMMAND = "make datasheet"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the [a-z ]+)?( \(stretch\))?$")
+RUN_KEYS = ("commit", "revision", "time", "started", "finished")
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 
@@ -234,9 +235,9 @@ def read_markdown_table(path, header):
     rows = cells[2:]
     if not rows:
         raise DatasheetError(f"{path}: the table has no rows")
-    for number, row in enumerate(rows, start=3):
+    for line_number, row in enumerate(rows, start=3):
         if len(row) != len(header):
-            raise DatasheetError(f"{path}: line {number} has {len(row)} cells, not {len(header)}")
+            raise DatasheetError(f"{path}: line {line_number} has {len(row)} cells, not {len(header)}")
     return [dict(zip(header, row)) for row in rows]
 
 
@@ -249,13 +250,13 @@ def read_values(path):
         if header != VALUES_HEADER:
             raise DatasheetError(f"{path}: header {header} is not {VALUES_HEADER}")
         values = {}
-        for number, line in enumerate(reader, start=2):
+        for line_number, line in enumerate(reader, start=2):
             if len(line) != len(VALUES_HEADER):
-                raise DatasheetError(f"{path}: line {number} has {len(line)} fields")
+                raise DatasheetError(f"{path}: line {line_number} has {len(line)} fields")
             try:
                 values.setdefault(line[0], {})[line[1]] = float(line[2])
             except ValueError as error:
-                raise DatasheetError(f"{path}: line {number}: {error}") from error
+                raise DatasheetError(f"{path}: line {line_number}: {error}") from error
     return values
 
 
@@ -785,9 +786,16 @@ def build(root, reports, run=None):
                   f"{reports.relative_to(root) if reports.is_relative_to(root) else reports}/ "
                   f"(signoff {main.data.get('version', 'of unknown version')}). "
                   f"convclock ended SIGNOFF {main.verdict} and the prescaler SIGNOFF "
-                  f"{prescaler.verdict}. The reports record no commit and no time, so the commit "
-                  f"given here, {commit}, is the tree's HEAD when this file was generated, not "
-                  "necessarily the commit of the run.")
+                  f"{prescaler.verdict}.")
+    recorded = {key: main.data[key] for key in RUN_KEYS if main.data.get(key)}
+    if recorded:
+        provenance += " The convclock report records " + ", ".join(
+            f"{key} {value}" for key, value in recorded.items()) + "."
+    if not any(key in recorded for key in ("commit", "revision")):
+        missing = "no commit" if recorded else "no commit and no time"
+        provenance += (f" The reports record {missing}, so the commit given here, "
+                       f"{commit}, is the tree's HEAD when this file was generated, not "
+                       "necessarily the commit of the run.")
     if run:
         provenance += f" The run, as RUN_NAME gives it, is {run}."
     total, same, changed, absent = input_match(main, root)
