@@ -70,9 +70,19 @@ build/layout/prescaler.gds: layout/prescaler.py cells/prescaler.spice
 layout-plot: build/layout/prescaler.gds
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/layout_prescaler.png
 
-# RUN_NAME says which run made the reports in build/signoff, since they do not record it
-datasheet:
+# RUN_NAME says which run made the reports in build/signoff, since they do not record it.
+# A missing report is made by a whole signoff run (about 40 minutes on 8 cores); a run that
+# ends SIGNOFF FAIL still leaves its report, and the datasheet prints its verdict.
+REPORTS = build/signoff/convclock/report.json build/signoff/prescaler/report.json
+
+datasheet: $(REPORTS)
 	$(RUN) -m convclock.datasheet $(if $(RUN_NAME),--run "$(RUN_NAME)")
+
+build/signoff/convclock/report.json: | build/rtl/mash111.vvp $(EXTRACTED)
+	signoff run signoff/convclock.toml || test -f $@
+
+build/signoff/prescaler/report.json: | $(EXTRACTED)
+	signoff run signoff/prescaler.toml || test -f $@
 
 signoff:
 	signoff run signoff/convclock.toml

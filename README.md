@@ -238,7 +238,7 @@ bench 682 s.
 | `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
 | `make layout CORNER=tt` | draws the prescaler (build/layout/prescaler.gds), extracts it with `signoff extract`, then runs the loop at the corner on the extracted prescaler (as `make loop`, with its plot) |
 | `make layout-plot` | doc/layout_prescaler.png from the GDS, by KLayout in batch |
-| `make datasheet` | doc/datasheet.md from the last signoff reports in build/signoff/ (RUN_NAME="..." names their run, which the reports do not record); stops with an error when a report or a section of one is missing |
+| `make datasheet` | doc/datasheet.md from the last signoff reports in build/signoff/ (RUN_NAME="..." names their run, which the reports do not record); a missing report is made first by a whole `signoff run` of its configuration, and a report that lacks a section stops it with an error |
 
 ## Tools
 
