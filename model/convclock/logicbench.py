@@ -60,6 +60,11 @@ DRIFT_US = 40.0
 OUTSIDE_ABOVE_WORD = 22.5
 # below every band at ff, whose covered range starts highest
 OUTSIDE_BELOW_WORD = {"ff": 19.0}
+# Band 7 makes 2000 MHz at 1.85 V at tt and band 6 at 1.16 V, and the search picks either.
+# We override to band 7 because it is the pick of case lock_20 in the last CI run and its lock
+# point lies nearer the preset's level.
+OVERRIDE_WORD = 20.0
+OVERRIDE_BAND = 7
 
 # cases that fail today, each with its reason; they still count as failures
 LISTED_MISSES = {}
@@ -378,7 +383,7 @@ def case_names(corner, full, words=WORDS):
     if full:
         names += [f"{name}_{corner}" for name in (
             "outside_above", "end_band0", "end_band15", "word_step_small", "word_step_large", "drift",
-            "loss_relock", "reset_in_search")]
+            "loss_relock", "reset_in_search", "band_override")]
     if corner in OUTSIDE_BELOW_WORD:
         names.append(f"outside_below_{corner}")
     return names
@@ -397,6 +402,8 @@ def run_cases(corner, folder, analog, build):
         "outside_below_word": OUTSIDE_BELOW_WORD.get(corner),
         "drift_mhz": DRIFT_MHZ,
         "drift_us": DRIFT_US,
+        "override_word": OVERRIDE_WORD,
+        "override_band": OVERRIDE_BAND,
         "tune_folder": str(folder / "vco"),
         "tune_decks": write_staircases(folder / "decks", analog["preset_v"]),
         "tune_record": str(folder / "bands.jsonl"),

@@ -329,6 +329,76 @@ async def loss_and_relock(bench):
     return result
 
 
+async def band_override(bench, word, band):
+    """Firmware sets the band itself: no search, the override band held through CLOSE's hold."""
+    t = bench.thresholds
+    target = word * 100.0
+    reach = bench.curves.vtune_for(band, target, t.lo_clear_v, t.hi_clear_v)
+    check(reach is not None, f"band {band} does not make {target:.1f} MHz inside the window, "
+                             "so the case's band does not suit this corner")
+
+    await bench.start(word)
+    dut = bench.dut
+    control = 0x3 | (band << 4)
+    await bench.write(CONTROL, control)
+    readback = await bench.read(CONTROL)
+    check(readback == control, f"control reads {readback:#x} after writing {control:#x}")
+
+    # bias wait: reset band, loop open, no count window
+    while int(dut.band.value) != band:
+        await bench.edge()
+        check(bench.cycles - bench.start_cycle < 400, f"band {int(dut.band.value)} 4 us after reset, "
+                                                       f"not the override band {band}")
+        check(int(dut.band.value) in (8, band), f"band {int(dut.band.value)} before the override")
+        check(not int(dut.pump_en.value), "pump enabled before the override band was set")
+        check(int(dut.count_clear.value), "a count window opened, so the search ran")
+    override_cycle = bench.cycles
+
+    # CLOSE's hold: the unit moves through the bypass with the pump gated
+    while not int(dut.pump_en.value):
+        check(int(dut.band.value) == band, f"band moved to {int(dut.band.value)} in the hold")
+        check(not int(dut.slow.value), "slow raised in the hold")
+        check(int(dut.preset.value), "preset released in the hold")
+        check(int(dut.count_clear.value), "a count window opened, so the search ran")
+        await bench.edge()
+        check(bench.cycles - override_cycle <= 100, "pump still gated 1 us after the override")
+    hold = bench.cycles - override_cycle
+    check(hold == 40, f"pump enabled {hold} cycles after the override band, not 40")
+    check(int(dut.slow.value) and not int(dut.preset.value), "slow and the preset did not change with the pump")
+
+    def closed(locked):
+        check(not bench.plant.slipping, f"cycle slip {(bench.cycles - override_cycle - hold) / 100:.2f} us "
+                                        f"after the loop closed, vtune {bench.plant.vtune:.3f} V")
+        check(int(dut.band.value) == band, f"band moved to {int(dut.band.value)} after the loop closed")
+        check(not int(dut.loss.value), "loss flagged")
+        check(not int(dut.range_error.value), f"range error in band {band}, which reaches the target")
+        if locked:
+            check(int(dut.locked.value), "lock dropped")
+
+    # loop closed: lock in the override band
+    lock_us = None
+    while bench.cycles - bench.start_cycle < int(LOCK_LIMIT_US * 100):
+        await bench.edge()
+        closed(False)
+        if int(dut.locked.value):
+            lock_us = (bench.cycles - bench.start_cycle) / 100.0
+            break
+    check(lock_us is not None, f"no lock in {LOCK_LIMIT_US} us, vtune {bench.plant.vtune:.3f} V")
+
+    # held past CLOSE's range check and into the tracker
+    while int(dut.dut.state_code.value) != 7:
+        await bench.edge()
+        closed(True)
+    for _ in range(int(HOLD_US * 100)):
+        await bench.edge()
+        closed(True)
+    check(bench.window_ok(), f"vtune {bench.plant.vtune:.3f} V outside the window")
+    status = await bench.read(STATUS)
+    check(status & 0xfc == 0xe4, f"status {status:#06x}: want locked and tracking, no loss or range error")
+    return {"band": band, "lock_us": lock_us, "hold_cycles": hold, "vtune_v": round(bench.plant.vtune, 4),
+            "curve_vtune_v": round(reach, 4)}
+
+
 RESET_VALUES = {"bias_en": 0, "pump_en": 0, "preset": 1, "count_clear": 1, "band": 8, "slow": 0,
                 "p": 4, "locked": 0, "loss": 0, "range_error": 0}
 
@@ -363,6 +433,7 @@ def case_table(config):
             f"drift_{corner}": (drift, (config["drift_mhz"], config["drift_us"])),
             f"loss_relock_{corner}": (loss_and_relock, ()),
             f"reset_in_search_{corner}": (reset_in_search, ()),
+            f"band_override_{corner}": (band_override, (config["override_word"], config["override_band"])),
         })
     if config.get("outside_below_word"):
         cases[f"outside_below_{corner}"] = (outside_every_band, (config["outside_below_word"],))
