@@ -463,7 +463,10 @@ a bench setting and touches no row.
        CLOSE the same way. tests/rtl/tb_seq_search.sv, run by tests/test_drift.py on five
        searches, fails if the band moves or slow rises before the pump is enabled and checks
        that the loop closes exactly 40 cycles after the pick. The cold-start model counts the
-       hold. No logic bench case drives the override through it yet.
+       hold. Logic bench case band_override (tt) writes the override in the bias wait and fails
+       if a count window opens, the band moves, slow rises or the preset is released before the
+       pump is enabled exactly 40 cycles after the override band is set, or if the loop then
+       slips, loses lock, flags a range error or leaves the band.
    * - K2
      - The loop's ten-cycle run on transistors carries bankdrv although its band is static. The
        top level holds 700 MOS devices, 145 npn13G2, 192 rppd and 94 cap_cmim with the new

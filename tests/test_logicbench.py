@@ -123,6 +123,16 @@ def test_reset_test_catches_an_unreset_flag(tmp_path):
 
 # case tally
 
+def test_cocotb_cases_are_the_ones_counted():
+    import logic_cases
+
+    for corner in logicbench.CORNERS:
+        names = list(logic_cases.case_table(logicbench.case_settings(corner)))
+        assert names == logicbench.case_names(corner, corner == logicbench.FULL_CORNER)
+    assert "band_override_tt" in logicbench.case_names("tt", True)
+    assert "band_override_ss" not in logicbench.case_names("ss", False)
+
+
 def test_tally_counts_failures_and_missing_cases():
     results = {"tt": {"a": {"pass": True}, "b": {"pass": False, "reason": "no lock"}}}
     failures, cases, failed = logicbench.tally(results, {"tt": ["a", "b", "c"], "ss": ["d"]})

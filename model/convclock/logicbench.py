@@ -389,12 +389,8 @@ def case_names(corner, full, words=WORDS):
     return names
 
 
-def run_cases(corner, folder, analog, build):
-    """The cocotb cases at one corner; the VCO bands are tuned as the logic selects them."""
-    from cocotb_tools.runner import get_runner
-
-    folder.mkdir(parents=True, exist_ok=True)
-    config = {
+def case_settings(corner):
+    return {
         "corner": corner,
         "words": list(WORDS),
         "full": corner == FULL_CORNER,
@@ -404,6 +400,16 @@ def run_cases(corner, folder, analog, build):
         "drift_us": DRIFT_US,
         "override_word": OVERRIDE_WORD,
         "override_band": OVERRIDE_BAND,
+    }
+
+
+def run_cases(corner, folder, analog, build):
+    """The cocotb cases at one corner; the VCO bands are tuned as the logic selects them."""
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
+    config = {
+        **case_settings(corner),
         "tune_folder": str(folder / "vco"),
         "tune_decks": write_staircases(folder / "decks", analog["preset_v"]),
         "tune_record": str(folder / "bands.jsonl"),

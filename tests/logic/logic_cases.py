@@ -389,6 +389,7 @@ async def band_override(bench, word, band):
     while int(dut.dut.state_code.value) != 7:
         await bench.edge()
         closed(True)
+        check(bench.cycles - override_cycle <= 700, "no tracking 7 us after the override")
     for _ in range(int(HOLD_US * 100)):
         await bench.edge()
         closed(True)

@@ -19,13 +19,14 @@ lo, hi and lockwin.
 | preset | vtune settles to the level the preset holds, with the time constant of its last approach | bench/pump_preset.sp at the corner |
 | loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
 | rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
-| bank step | with slow high the frequency moves from the old curve to the new one over 5.5 µs | given, from the VCO note's gate slew |
+| bank step | with slow high the frequency moves linearly from the old curve to the new one | the time unit 7's gate takes to leave its 0.4 to 1.6 V range in bankdrv's ramps at the corner's temperature |
 | comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
 | phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp's current sweeps at the corner, narrowed to 1.5 to 1.7 V |
 | lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
 
 Every case starts with vtune at the preset's level, as if the bias wait had already brought
-it there from 0 V. That start, the rails and the bank step are the plant's given parts.
+it there from 0 V. That start, the rails and the bank step's linear shape are the plant's
+given parts.
 
 ### Tuning runs
 
@@ -87,6 +88,18 @@ is run once a case set.
 | drift | tt | VCO slowed by 30 MHz over 40 µs: the tracker steps to a faster band, no loss or range error, vtune back inside the window |
 | loss and relock | tt | an 8 ns phase kick drops lock and sets loss, the loop relocks, loss stays until cleared |
 | reset in the search | tt | reset in the first count window gives the reset values at once and a cold start to lock |
+| band override (word 20.0, band 7) | tt | written in the bias wait, the override sets band 7 with no count window, then the pump stays gated, the preset on and slow low for exactly 40 cycles, after which the three change together; lock within 60 µs with no slip, then band 7, lock and no loss or range error held through CLOSE's range check and 5 µs of tracking, and the status register reads locked and tracking |
+
+The override case checks the path that firmware takes when it sets the band itself. Its band
+must reach the word inside the window on the corner's measured curve, or the case fails before
+it starts. Bands 7 and 6 both make 2000 MHz at tt (at about 1.85 and 1.16 V), and the search
+picks either, so the case takes band 7, the pick of case lock_20 in the last CI run and the one
+whose lock point lies nearer the preset's level. Both bands are tuned by the word 20.0 cases
+anyway, so the case adds no tuning run. A slip is the plant leaving its settling model for the
+open-loop phase ramp, which it does at a rail or more than 0.5 V from its lock point. The plant
+moves the band at once while slow is low, so the case checks the hold on the logic's outputs.
+It does not show the bypass itself, which the bankdrv bench times (every gate within 5 % of
+vdd 77 ns after the worst code change, doc/notes/bankdrv-design.md).
 
 The reset test (tests/logic/reset_tb.sv) runs the clocks and flags from an unknown start,
 asserts reset and counts every output bit that is not 0 or 1 from the first reference edge in
@@ -94,55 +107,57 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` (RTL in Icarus against the
-plant on schematic tuning levels, comparator thresholds, lock window, pump currents, preset and
-model-loop settling of each corner). It gave failures = 0, cases = 24 and
-reset_unknown_outputs = 0.
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 330883b (RTL in
+Icarus against the plant on schematic tuning levels, comparator thresholds, lock window, pump
+currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It gave
+failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('band 6 to
+6: no step toward faster bands'), which signoff/pending lists under logic_failures
+(doc/notes/logic-drift-case.md). Every other case passed.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| word 19.5: band, vtune at lock | 9, 1.72 V | 5, 1.95 V | 14, 1.59 V |
-| word 19.6 | 8, 1.40 V | 4, 1.48 V | 13, 1.30 V |
-| word 20.0 | 6, 1.41 V | 2, 1.36 V | 11, 1.48 V |
-| word 20.25 | 5, 1.59 V | 1, 1.44 V | 10, 1.73 V |
-| word 20.5 | 4, 1.70 V | 0, 1.47 V | 8, 1.24 V |
-| reset to lock detect (µs) | 9.53 | 9.53 to 11.24 | 9.53 |
-| outside every band | 22.5: range error in band 0 at 16.6 µs | | 19.0: range error in band 15 at 14.9 µs |
-| end band 0 (word 21.622) | band 0, vtune 2.31 V, no range error | | |
-| end band 15 (word 18.277) | band 15, vtune 0.90 V, no range error | | |
-| word step 0.04 / 0.06 | no restart / restart and relock, band 6 | | |
-| drift 30 MHz over 40 µs | band 6 to 5, lock held | | |
+| word 19.5: band, vtune at lock | 9, 1.42 V | 5, 1.58 V | 14, 1.23 V |
+| word 19.6 | 9, 1.80 V | 5, 2.03 V | 14, 1.63 V |
+| word 20.0 | 7, 1.85 V | 3, 1.92 V | 12, 1.86 V |
+| word 20.25 | 5, 1.31 V | 1, 1.20 V | 10, 1.45 V |
+| word 20.5 | 4, 1.44 V | 0, 1.26 V | 9, 1.67 V |
+| reset to lock detect (µs) | 9.92 | 9.92 to 11.63 | 9.92 |
+| outside every band | 22.5: range error in band 0 at 16.96 µs | | 19.0: range error in band 15 at 15.25 µs |
+| end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
+| end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
+| word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
+| drift 30 MHz over 40 µs | fails, band 6 held | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
-| reset in the first count window | reset values at once, lock at 9.54 µs | | |
+| reset in the first count window | reset values at once, lock at 9.93 µs | | |
+| band override 7 at word 20.0 | pump enabled 40 cycles after the band, lock at 3.09 µs, vtune 1.85 V, band 7 held | | |
 
 | figure at the corner | tt | ss | ff |
 |---|---|---|---|
 | lo set and clear (V) | 0.784, 0.816 | 0.784, 0.816 | 0.784, 0.816 |
 | hi clear and set (V) | 2.390, 2.410 | 2.389, 2.411 | 2.392, 2.408 |
 | lock window (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 |
-| up and bleed current (µA) | 511.5, 81.2 | 454.0, 72.4 | 578.2, 91.4 |
+| up and bleed current (µA) | 512.0, 81.3 | 454.5, 72.5 | 578.8, 91.4 |
 | bleed offset (ns) | 1.588 | 1.595 | 1.580 |
-| preset level (V), time constant (µs) | 1.590, 1.53 | 1.582, 1.81 | 1.599, 1.23 |
-| loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.25 | 0.19 to 0.21 |
-| bands run at the preset level, and at the window ends | 14, 7 | 8, 5 | 8, 6 |
+| preset level (V), time constant (µs) | 1.592, 1.53 | 1.584, 1.81 | 1.600, 1.23 |
+| loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.24 | 0.19 to 0.20 |
+| bank step in the plant (µs), at the corner's temperature | 110.3 | 134.3 | 88.4 |
+| bands run at the preset level, and at the window ends | 13, 8 | 8, 4 | 7, 5 |
 
-At ss, word 20.5 lies above band 1 at the preset's level, so no trial reached the target and
-band 0 was counted in a fifth window, which is why its lock came later. Word 19.5 at ss and 20.5
-at ff now pick the other band of their nearest-of-two pair than in the last CI run (5 against
-4, and 8 against 9), because the search now counts each band at the level the preset
-measures (up to 18 mV below 1.6 V) in a run of its own. Both pairs are near ties, with the two bands 3 and 4 counts either side
-of the target (ss band 4 at 628 and band 5 at 621 against 624, ff band 8 at 659 and band 9 at
-653 against 656, from the frequencies of the point runs).
+At ss, word 20.5 lies above band 1 at the preset's level (651 counts against 656), so no trial
+reached the target and band 0 was counted in a fifth window, which is why its lock came later.
+Word 20.0 at tt is a near tie, with band 7 at 637 counts and band 6 at 644 against 640 (from
+the point runs). Case lock_20 picked band 7, and the drift case's own search picked band 6.
+The override case locks 6.8 µs sooner than a search, because the sequencer goes from the bias
+wait straight into CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The last CI run of the bench, which ran each selected band over the six levels of the VCO
-tuning bench (30 runs of 260 ns), took 3241 s of CPU and 3029 s of wall time, and 3030 s of it
-was ngspice analysis of those runs. The run above made 66 runs of 26 ns (434 s of analysis:
-175, 121 and 138 s at tt, ss and ff) and took 1104 s of CPU and 713 s of wall time with two
-ngspice processes, on a machine that was running other members' simulations at the same time.
-That is 34 % of the CPU and 24 % of the wall time. An earlier run of the same cases and tuning
-runs, with the model loop run three times longer, took 1089 s and 699 s, so the machine's load
-moves the figure by about 2 %. Most of the rest is bench/lockwin.sp, about 150 s a corner,
-bench/wincmp.sp with about 20 s, the pump sweeps and the preset with about 25 s together, and
-the Icarus cases. tt runs beside ss and then ff, so the wall time is that of ss and ff.
+The run above made 62 tuning runs of 26 ns (311 s of ngspice analysis: 126, 86 and 99 s at tt,
+ss and ff) and took 652 s of CPU and 414 s of wall time with two ngspice processes, while other
+simulations kept the machine's load average at 4 to 7. The rest of the CPU is the corners'
+analog benches (lockwin, wincmp, the pump sweeps, the preset, the filter cell, Cvco and
+bankdrv's gate ramps) and the Icarus cases. tt runs beside ss and then ff, so the wall time is
+that of ss and ff. The override case adds 13.5 µs of the 289.4 µs simulated at tt and no tuning
+run, since lock_20 has already tuned band 7 over the window. An earlier run of the bench with
+66 tuning runs took 1104 s of CPU and 713 s of wall time, and a CI run that tuned each selected
+band over the VCO bench's six levels (30 runs of 260 ns) took 3241 s and 3029 s.

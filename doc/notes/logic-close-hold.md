@@ -15,4 +15,5 @@ enables the pump, releases the preset, starts the modulator and raises slow. The
 counts from there. The band override enters CLOSE the same way. tests/rtl/tb_seq_search.sv
 fails if the band moves or slow rises before the pump is enabled, and tests/test_drift.py checks
 that the loop closes exactly 40 cycles after the pick on five searches. The cold-start model
-adds the same 40 cycles.
+adds the same 40 cycles. Logic bench case band_override drives the override through the same hold
+at tt and checks it against the plant (doc/notes/logic-bench.md).
