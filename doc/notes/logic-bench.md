@@ -107,7 +107,7 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 330883b (RTL in
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit a62cbec (RTL in
 Icarus against the plant on schematic tuning levels, comparator thresholds, lock window, pump
 currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It gave
 failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('band 6 to
@@ -152,12 +152,16 @@ wait straight into CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The run above made 62 tuning runs of 26 ns (311 s of ngspice analysis: 126, 86 and 99 s at tt,
-ss and ff) and took 652 s of CPU and 414 s of wall time with two ngspice processes, while other
-simulations kept the machine's load average at 4 to 7. The rest of the CPU is the corners'
+The run above made 62 tuning runs of 26 ns (344 s of ngspice analysis: 157, 100 and 86 s at tt,
+ss and ff) and took 729 s of CPU and 447 s of wall time with two ngspice processes, while other
+simulations kept the machine's load average at 5 to 7. The rest of the CPU is the corners'
 analog benches (lockwin, wincmp, the pump sweeps, the preset, the filter cell, Cvco and
 bankdrv's gate ramps) and the Icarus cases. tt runs beside ss and then ff, so the wall time is
 that of ss and ff. The override case adds 13.5 µs of the 289.4 µs simulated at tt and no tuning
-run, since lock_20 has already tuned band 7 over the window. An earlier run of the bench with
-66 tuning runs took 1104 s of CPU and 713 s of wall time, and a CI run that tuned each selected
-band over the VCO bench's six levels (30 runs of 260 ns) took 3241 s and 3029 s.
+run, since lock_20 has already tuned band 7 over the window.
+
+A run of the same cases at commit 330883b, whose override case had no bound on CLOSE's length,
+gave the same results in 652 s of CPU and 414 s of wall time, so the machine's load moves these
+figures by about 10 %. An earlier run of the bench with 66 tuning runs took 1104 s of CPU and
+713 s of wall time, and a CI run that tuned each selected band over the VCO bench's six levels
+(30 runs of 260 ns) took 3241 s and 3029 s.
