@@ -67,7 +67,9 @@ OVERRIDE_WORD = 20.0
 OVERRIDE_BAND = 7
 
 # cases that fail today, each with its reason; they still count as failures
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "drift_tt": "its 30 MHz drift is sized for a lock near the window centre; from a search that picks band 6 at 1.16 V it lifts vtune only to about 2.2 V, short of hi",
+}
 
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
