@@ -33,7 +33,7 @@ xmash div rst_n p0 p1 p2 p3 mash_dcosim word_int={word_int} word_frac={word_frac
 
 xdut vdd vdd_lv 0 ref en gate preset p0 p1 p2 p3 clear
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
-+ div vtune lo hi q0 q1 outp outn synth
++ div vtune lo hi q0 q1 outp outn lockwin synth
 
 * ADC clock input
 cadcp outp 0 150f

@@ -28,7 +28,7 @@ rrst rst_src rst_n 1k
 xmash div_d rst_n p0 p1 p2 p3 mash_direct word_int={word_int} word_frac={word_frac}
 
 xdet vdd vdd_lv 0 ref div_hv en gate preset vtune div lo hi ib_vco ib_buf ib_pre ib_c2c vvar
-+ detector
++ lockwin detector
 
 * oscillator and divider, behavioural, fitted to their benches at this corner
 * One oscillator runs at f(vtune)/N and so gives the divider edges directly: its phase
@@ -74,7 +74,7 @@ rvvar vvar 0 60k
 tran $&tstep $&tstop uic
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(div) v(xdet.up) v(xdet.dn) v(vtune) v(p0) v(p1) v(p2) v(p3) i(vsup) i(vsup_lv)
+wrdata loop.txt v(ref) v(div) v(xdet.up) v(xdet.dn) v(vtune) v(p0) v(p1) v(p2) v(p3) i(vsup) i(vsup_lv) v(lockwin)
 print length(time)
 rusage time
 .endc

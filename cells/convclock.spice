@@ -1,7 +1,7 @@
 * convclock top level: detector side and oscillator side
 
 .subckt detector vdd vdd_lv vss ref div_hv en gate preset vtune div lo hi
-+ ib_vco ib_buf ib_pre ib_c2c vvar
++ ib_vco ib_buf ib_pre ib_c2c vvar lockwin
 xlsen vdd vdd_lv vss en en_hv en_hvb lvshift
 xbias vdd vss en_hv ib_cp ib_bleed ib_vco ib_buf ib_pre ib_c2c ib_cmp vmid vlo vhi vvar bias
 
@@ -13,6 +13,9 @@ xlsgate vdd vdd_lv vss gate gate_hv gateb_hv lvshift
 xlspre vdd vdd_lv vss preset preset_hv presetb_hv lvshift
 xcp vdd vss up_hv upb_hv dn_hv dnb_hv gate_hv ib_cp ib_bleed preset_hv vmid cpout cp
 xlf cpout vtune vss lf
+
+* lock window on the detector's own pulses
+xwin vdd_lv vss up dn ref lockwin lockwin
 
 * divider return and window
 xlsdiv vdd vdd_lv vss div_hv div lvshift_down
@@ -27,13 +30,14 @@ cw_dn_hv dn_hv vss 15f
 cw_dnb_hv dnb_hv vss 15f
 cw_div div vss 15f
 cw_cpout cpout vss 10f
+cw_lockwin lockwin vss 15f
 .ends detector
 
 .subckt synth vdd vdd_lv vss ref en gate preset p0 p1 p2 p3 clear
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
-+ div vtune lo hi q0 q1 outp outn
++ div vtune lo hi q0 q1 outp outn lockwin
 xdet vdd vdd_lv vss ref div_hv en gate preset vtune div lo hi ib_vco ib_buf ib_pre ib_c2c vvar
-+ detector
++ lockwin detector
 
 * modulus into the 3.3 V side
 xlsp0 vdd vdd_lv vss p0 p0_hv p0b_hv lvshift
@@ -61,7 +65,7 @@ cw_p3_hv p3_hv vss 10f
 * The loop's ten-cycle run takes synth with the unit gates held, since the band is static
 * there and bankdrv has a bench of its own.
 .subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
-+ div vtune lo hi q0 q1 outp outn
++ div vtune lo hi q0 q1 outp outn lockwin
 
 * band code into the 3.3 V side
 xlsb0 vdd vdd_lv vss b0 b0_hv b0b_hv lvshift
@@ -73,7 +77,7 @@ xlsslow vdd vdd_lv vss slow slow_hv slowb_hv lvshift
 xbank vdd vss b0_hv b1_hv b2_hv b3_hv slow_hv u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bankdrv
 xsynth vdd vdd_lv vss ref en gate preset p0 p1 p2 p3 clear
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
-+ div vtune lo hi q0 q1 outp outn synth
++ div vtune lo hi q0 q1 outp outn lockwin synth
 
 * wire loads, estimated until drawn
 cw_b0_hv b0_hv vss 10f

@@ -394,6 +394,18 @@ def test_power_rejects_missing_or_garbled_input():
 
 # lock
 
+def test_flags_at_reads_the_level_at_each_edge():
+    time = np.linspace(0.0, 100e-9, 1001)
+    flag = np.where((time > 30e-9) & (time < 50e-9), 1.2, 0.0)
+    edges = np.array([10e-9, 40e-9, 45e-9, 70e-9])
+    assert measure.flags_at(time, flag, edges, 0.6).tolist() == [False, True, True, False]
+    assert not measure.flags_at(time, 1.2 - flag, edges, 0.6)[1]
+    with pytest.raises(measure.MeasureError):
+        measure.flags_at(time, flag, np.array([150e-9]), 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.flags_at(time, flag[:-5], edges, 0.6)
+
+
 def test_lock_decision():
     rng = np.random.default_rng(7)
     error = 1.6 + 0.02 * rng.standard_normal(200)

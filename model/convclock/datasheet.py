@@ -102,6 +102,7 @@ ANALOG_PINS = {
     "q1": ("out", "1.2 V", "search counter bit 1, to q1"),
     "outp": ("out", "3.3 V CML", "ADC clock, 1.95 to 2.05 GHz, positive"),
     "outn": ("out", "3.3 V CML", "ADC clock, negative"),
+    "lockwin": ("out", "1.2 V", "high while the up-minus-down width lies outside the lock window, to lockwin"),
 }
 
 LOGIC_PINS = {
@@ -824,8 +825,6 @@ def build(root, reports, run=None):
     write(markdown_table(["port", "direction", "width", "clock", "description"],
                          [[f"`{name}`", direction, bit_width(width), *LOGIC_PINS[name]]
                           for name, direction, width in logic]) + "\n")
-    write("The logic's lockwin input comes from the lockwin cell (cells/lockwin.spice), which "
-          "cells/convclock.spice does not instance yet.\n")
 
     write("## Registers\n")
     write("Writes and reads go through the register port on clk_ref. Read data appears one cycle "

@@ -37,8 +37,11 @@ WORD = (19, 629146)  # 19.6
 SETTLE_BAND = 0.1  # of the step; the averaged modulator phase stays well inside it
 LOCK_WINDOW_NS = 1.5  # the modulator swings the divider phase by about +-1 ns
 MOVING = 8  # cycles, averages the modulator's phase out of the step response
+LOCKWIN_STEP_S = 0.3e-6
+LOCKWIN_END_CYCLES = 40
 
-SETTLE_NAMES = ["ref", "div", "up", "dn", "vtune", "p0", "p1", "p2", "p3", "ivdd", "ivdd_lv"]
+SETTLE_NAMES = ["ref", "div", "up", "dn", "vtune", "p0", "p1", "p2", "p3", "ivdd", "ivdd_lv",
+                "lockwin"]
 TEN_NAMES = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p3", "ivdd",
              "ivdd_lv"]
 
@@ -242,6 +245,10 @@ def settling_figures(time, waves, vdd_lv):
     step = measure.averaged_step(edges, error, STEP_AT, STEP * 1e9, MOVING, SETTLE_BAND)
     vtune_at_edges = measure.sample_at(time, waves["vtune"], edges)
     up_width, dn_width = measure.mean_pulse_widths(time, waves["up"], waves["dn"], level)
+
+    # lockwin as the lock detector samples it: set by the step, clear once settled
+    outside = measure.flags_at(time, waves["lockwin"], edges, level)
+    after_step = (edges >= STEP_AT) & (edges < STEP_AT + LOCKWIN_STEP_S)
     return {
         "edges": edges,
         "error_ns": error,
@@ -255,6 +262,8 @@ def settling_figures(time, waves, vdd_lv):
         "least_up_excess_ns": measure.least_up_excess(time, waves["up"], waves["dn"], level),
         "locked": measure.locked(error, vtune_at_edges, LOCK_WINDOW_NS),
         "vtune_end": float(waves["vtune"][-1]),
+        "lockwin_flags_step": int(np.count_nonzero(outside[after_step])),
+        "lockwin_flags_end": int(np.count_nonzero(outside[-LOCKWIN_END_CYCLES:])),
     }
 
 
@@ -491,6 +500,8 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, plot=None):
         "band": fit["band"],
         "vtune_lock_fit": fit["vtune_lock"],
         "vtune_end": run["vtune_end"],
+        "lockwin_flags_step": run["lockwin_flags_step"],
+        "lockwin_flags_end": run["lockwin_flags_end"],
         "kvco_mhz_per_v": fit["kvco_mhz_per_v"],
         "divider_delay_ps": fit["div_delay_s"] * 1e12,
         "settle_cosim_reversals": waves["reversals"],

@@ -327,6 +327,11 @@ def sample_at(time, signal, edges):
     return np.interp(edges, time, signal)
 
 
+def flags_at(time, flag, edges, level):
+    """Whether a logic flag is above the level at each edge, as a register samples it."""
+    return sample_at(time, flag, edges) > level
+
+
 # lock
 
 def phase_locked(error, window, tail=LOCK_CYCLES):
