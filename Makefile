@@ -8,7 +8,7 @@ RUN = env PYTHONPATH=model $(PYTHON)
 # the drawn prescaler's netlist, which every deck with the divider includes
 EXTRACTED = build/extracted/prescaler.spice
 
-.PHONY: setup test blocks pump loop tuning bank-step noise crossings model drift layout layout-plot logic datasheet signoff clean
+.PHONY: setup test blocks pump loop tuning bank-step noise crossings model drift layout layout-plot logic flow datasheet signoff clean
 
 setup: build/rtl/mash111.vvp
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -42,11 +42,13 @@ noise: $(EXTRACTED)
 crossings: $(EXTRACTED)
 	$(RUN) -m convclock.crossings --jobs $(or $(CONVCLOCK_JOBS),2)
 
-# the benches run first; the flow's part stops the target until it exists
+# the benches, then the logic through the stock OpenROAD flow
 logic:
 	$(RUN) -m convclock.logicbench $(if $(WINDOW_NS),--window-ns $(WINDOW_NS))
-	@echo "make logic: the OpenROAD flow on the logic is not built yet; signoff/pending lists it" >&2
-	@exit 2
+	bash flow/run.sh
+
+flow:
+	bash flow/run.sh
 
 # FITTED names a fitted.json; by default the newest blocks run (make model) or the corner's
 model:

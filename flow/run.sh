@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# convclock_logic through the stock OpenROAD flow, then its figures from the flow's reports.
+# The flow's own `make lvs` fails as installed, so it is not run here.
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PYTHON_EXE=${PYTHON_EXE:-$(command -v python3)}
+threads=${FLOW_THREADS:-3}
+
+# KLayout and OpenROAD keep settings under HOME, which CI leaves empty
+if [ -z "${HOME:-}" ] || [ ! -w "${HOME:-/nonexistent}" ]; then
+    export HOME=$work/home
+fi
+
+rm -rf "$work"
+mkdir -p "$work" "$HOME"
+cd "$work"
+
+start=$(date +%s)
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES="$threads" finish drc > "$work/flow.log" 2>&1 || {
+    tail -n 40 "$work/flow.log" >&2
+    echo "flow: the OpenROAD flow failed; build/flow/flow.log has the whole log" >&2
+    exit 1
+}
+echo "# flow took $(( $(date +%s) - start )) s on $threads threads" >&2
+
+cd "$root"
+design=ihp-sg13g2/convclock_logic/base
+env PYTHONPATH="$root/model" python3 -m convclock.flow "$work/reports/$design" "$work/logs/$design"

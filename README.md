@@ -314,6 +314,7 @@ CI prints that list and its wall time at the end of every run, whatever the outc
 | `make bank-step CORNER=tt` | unit 7's step as frequency against time at both temperature ends; writes doc/bank_step_CORNER.png |
 | `make noise CORNER=tt` | the jitter estimate by source on a few bands; writes doc/noise_CORNER.png |
 | `make logic` | the logic bench at tt, ss and ff and the reset test, then stops with an error because the flow is not built yet |
+| `make flow` | convclock_logic through the stock OpenROAD flow on ihp-sg13g2 (build/flow), then its slack at the slow and fast corners and its route, DRC and DRV violations from the flow's reports (doc/notes/logic-flow.md) |
 | `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from a fitted.json (FITTED=path, default the newest blocks run) |
 | `make drift CORNER=tt RATE=5` | the -40 to 125 C ramp and the cold start through the model from the corner's fitted.json; writes doc/drift_CORNER.png and doc/coldstart_CORNER.png |
 | `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
