@@ -24,7 +24,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# register port and controls
+# Register port and controls. rst_n goes straight to the clk_ref registers, so it is timed
+# as a clk_ref input and its release must come synchronous to clk_ref.
 set ref_inputs [get_ports {rst_n reg_write reg_address[*] reg_write_data[*]}]
 set ref_outputs [get_ports {reg_read_data[*] bias_en pump_en preset count_clear band[*] slow locked loss range_error}]
 set div_outputs [get_ports {p[*]}]
@@ -39,13 +40,15 @@ set div_edge [at_mean_arrival clk_div]
 set_output_delay {*}$div_edge -max 2.0 $div_outputs
 set_output_delay {*}$div_edge -min 0.0 $div_outputs
 
-# Comparator flags and q0 change at any time. They are given an edge only so that the bound
-# below can start from them, and each reaches the first flop of its synchroniser.
+# The comparator flags change at any time. They get an edge only so that the bound can start
+# from them, and each goes to the first flop of its synchroniser.
 set flags [get_ports {lo hi lockwin}]
 set_input_delay 0 -clock clk_ref $flags
 set_max_delay -ignore_clock_latency 2.0 -from $flags
 set_false_path -hold -from $flags
 
+# q0 moves with the searchcnt cell's count, so it is launched by q1 and falls under the q1
+# crossing below.
 set_input_delay 0 -clock q1 [get_ports q0]
 
 # The word crosses by a toggle handshake and every flag through sync2, so the crossings
