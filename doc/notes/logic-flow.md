@@ -91,9 +91,10 @@ synchronous to clk_ref.
 
 ## Results
 
-The last run is `signoff sim signoff/convclock.toml flow` at commit cced6e2, with HOME empty
-and CI=true. It took 6 min 13 s of wall time and 13 min 43 s of CPU on 3 threads. Detailed
-routing took 248 s of that and the KLayout DRC 28 s.
+The last run is `signoff sim signoff/convclock.toml flow` at commit a3f5557, with HOME empty
+and CI=true. It took 6 min 12 s of wall time and 13 min 45 s of CPU on 3 threads. Detailed
+routing took 237 s of that and the KLayout DRC about 30 s. The run before it, at cced6e2
+(the same flow with two SDC comments fewer), gave the same figures.
 
 | figure | value | limit |
 |---|---|---|
