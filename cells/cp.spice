@@ -2,8 +2,9 @@
 .subckt cp vdd vss up upb dn dnb gate ib ib_bleed preset vmid out
 
 * logic gates, one per port so the shifters see equal loads
-* The up switch and its dummy are gated here, not at the up reference, so pu holds its
-* level while gated and the up current returns with the first pulse after a release.
+* Both switches are gated at their drivers, not at the references or the source, so pu and
+* ib hold their levels while gated and each current returns with its first pulse after a
+* release.
 * dnbl is a load only
 xn1 upd up upn vss sg13_hv_nmos w=3.5u l=0.45u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ drives the 24u up switch, 3.5u to make up for xn27 in series
 xn27 upn gateb vss vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, so little series drop
@@ -19,7 +20,14 @@ xn4 dnbd dn vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68
 xp4 dnbd dn vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * down switch driven from dn through two stages, so up and down see the same shifter edges
 xn24 dnd dnbd vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the 16u down switch
-xp17 dnd dnbd vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp17 dnd dnbd dnp vdd sg13_hv_pmos w=7u l=0.4u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7u to make up for xp24 in series
+xp24 dnp gate vdd vdd sg13_hv_pmos w=24u l=0.4u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ wide, so little series drop
+xn29 dnd gate vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the same gated stage again, for xc3 alone, so its load does not slow dnd
+xn30 dnc dnbd vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp25 dnc dnbd dnq vdd sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp26 dnq gate vdd vdd sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xn31 dnc gate vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn5 gateb gate vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
 xp5 gateb gate vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn6 presetb preset vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
@@ -36,8 +44,8 @@ xn8 out ib sdn vss sg13_hv_nmos w=10u l=2u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.
 xn9 sdn dnd sgn vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 60 ohm, 30 mV at 0.5 mA
 * half-size dummy on the opposite phase cancels the switch charge
 xn10 sdn dnbd sdn vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* static gate switch, wide so it costs little headroom
-xn11 sgn gateb vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ about 25 mV at 0.5 mA
+* tied on, it keeps the drop that xn22 copies into the reference
+xn11 sgn vdd vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ about 25 mV at 0.5 mA
 
 * up reference, 100 uA into the pmos diode, never gated
 xn12 pu ib pn1 vss sg13_hv_nmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ x2 of xn7
@@ -54,7 +62,11 @@ xp11 sup upbd sup vdd sg13_hv_pmos w=12u l=0.4u as=4.08p ad=4.08p ps=24.68u pd=2
 
 * bias lines held against the kick of the switched sources
 xc1 ib vss cap_cmim w=52u l=52u $ 4 pF
-xc2 vdd pu cap_cmim w=73u l=73u $ 8 pF
+xc2 vdd pu cap_cmim w=90u l=90u $ 12 pF, 8 pF bowed the charge of short up pulses at ff
+* When the down switch closes, sdn falls and xn8 draws its channel charge from ib. dnc
+* rises with dnd and returns about the same charge through xc3, so the down current does
+* not sag.
+xc3 ib dnc cap_cmim w=7.6u l=7.6u $ 85 fF, with 4 pF alone the current sagged by 20 %
 
 * bleed, 4 x ib_bleed, never gated
 xn14 ib_bleed ib_bleed vss vss sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ long for output resistance, Vdsat 0.3 V
@@ -104,4 +116,7 @@ cw22 bc vss 3f
 cw23 bcn vss 3f
 cw24 upn vss 3f
 cw25 upbn vss 3f
+cw26 dnp vss 3f
+cw27 dnc vss 3f
+cw28 dnq vss 3f
 .ends cp

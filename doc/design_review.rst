@@ -255,8 +255,9 @@ a bench setting and touches no row.
      - Measure charge against width in 50 ps steps from 1.2 to 3.6 ns at each corner, keep
        the lock range clear of the bend and give the model the measured curve.
      - bench/pump_charge.sp in the blocks bench at every corner, which hands the charge curve
-       to fitted.json. The lock range clears the bend at tt and ss, not at ff by 58 ps
-       (listed in pending as pump-charge-bend).
+       to fitted.json. With xc2 at 12 pF, which flattens the up source's bow, and the down
+       current no longer sagging, the lock range clears the bend by 904, 886 and 254 ps at
+       tt, ss and ff (charge_measure run alone, schematic, note Pump charge bend at ff).
    * - F10
      - The VCO pair's peak Vce is 1.54 V at tt and about 1.65 to 1.7 V at ff cold, at the
        npn13G2's open-base breakdown.
@@ -356,8 +357,13 @@ a bench setting and touches no row.
      - After a gate release the down current reaches 76 to 83 % within 2 ns, but 90 % only
        21 to 28 ns later, because xn8's gate charge kicks ib, which carries only its 4 pF.
      - medium
-     - Open.
-     - Pending pump-down-release; bench/pump_gate.sp at ss, tt and ff.
+     - The down switch is gated at its driver as the up switch is, and a second gated stage
+       drives an 85 fF cap from dnc to ib, which hands back the charge that xn8 draws when
+       the switch closes.
+     - bench/pump_gate.sp at ss, tt and ff, outside CI: the down current is at 90 % 0.71,
+       0.51 and 0.40 ns after a release and within 1 % of its settled value from 1.5 ns on.
+       A 12 or 16 pF xc1 and the driver gating alone were tried first (note Pump down
+       current after a gate release).
    * - B1
      - At a fixed vtune the tuning bench's count wanders by about 1 MHz between 8 and 50 ns,
        a vtune step leaves a tail of 0.3 to 0.6 MHz past 42 ns, and at 2.4 V the frequency

@@ -242,6 +242,16 @@ def test_charge_figures_on_a_bent_curve():
     assert figures["charge_line_dev_lock_ps"] > 1
 
 
+def test_charge_figures_with_the_lock_above_the_top():
+    width = np.arange(1.8e-9, 5.2e-9 + 1e-12, 50e-12)
+    bend = 60e-12 * np.maximum(2.4e-9 - width, 0) / 1e-9
+    charge = 500e-6 * (width - bend) - 500e-6 * 3.6e-9
+    figures = pump.charge_figures(width, charge)
+    assert figures["lock_up_ns"] == pytest.approx(3.6, abs=1e-6)
+    assert figures["bend_ns"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["bend_clear_ps"] > 0
+
+
 def test_charge_curve_keeps_cycles_with_up_beyond_dn():
     up = np.array([0.8, 0.8, 0.8, 0.8, 0.8, 0.9, 1.0, 1.1]) * 1e-9
     dn = np.array([1.0, 0.9, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8]) * 1e-9

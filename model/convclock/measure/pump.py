@@ -479,7 +479,9 @@ def charge_figures(width, charge, words=WORDS, span=CHARGE_SPAN, top=CHARGE_TOP)
     # when the reset is longer than the span's own start.
     span_low = max(span[0], float(width[0]))
     span_deviation, _ = line_deviation(width, charge, span_low, span[1])
-    bend = bend_width(width, charge, lock, top)
+    # The upper line runs from the lock point to the top of the lock range, and never ends
+    # below `top`, so a lock point near `top` still leaves points to fit.
+    bend = bend_width(width, charge, lock, max(top, lock_high))
     return {
         "lock_up_ns": lock * 1e9,
         "lock_low_ns": lock_low * 1e9,

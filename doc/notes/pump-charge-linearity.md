@@ -23,7 +23,8 @@ the modulator's divider phase swing to it, which is the running sum of (n - N) V
 about its mean, worst of words 19.5, 19.6, 20.0, 20.25 and 20.5 (-0.92 to +0.92 ns, at
 19.6). Over that range we fit a straight line and take the worst miss as an equivalent
 width. The bend is the widest pulse whose charge misses the line through the upper half of
-the lock range (lock point to 3.6 ns) by more than 10 ps.
+the lock range (lock point to the top of the range, and at least to 3.6 ns) by more than
+10 ps.
 
 `convclock.measure.pump.charge_measure(setup, folder)` runs the deck and returns these
 figures and the curve itself (up width in s, net charge a cycle in C) for the model.
@@ -62,7 +63,8 @@ range lie where the bow has grown past 10 ps against the upper line. The line fi
 the lock range itself still holds every point within 2.9 ps, against the 100 ps that the
 first loop's bench suggested. A wider margin at ff needs either a longer reset at ff, which
 makes ss longer still (the reset spreads 2.1 to 1 over corners), or a smaller source node at
-the up switch; neither was tried.
+the up switch; neither was tried. The bow was later flattened with a larger cap on pu,
+which clears the range at ff as well (note on the pump charge bend at ff).
 
 The longer reset keeps both pump sources on for longer each cycle. At tt the up and down
 pulses now add to 4.0 ns a cycle against 3.2 ns before, so the pump's noise share rises by

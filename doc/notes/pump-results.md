@@ -64,6 +64,37 @@ both 0.3 ns pulses together (127 s CPU for the pump and bias benches). ss and ff
 Icp·R1 spans 4.04 to 4.10 V, within ±0.8 % of its mean. It sits 2.3 % above the 3.97 V of
 the filter values because the mirrors give 511 µA rather than 500 µA at tt.
 
+### After the down-release and charge-bend changes
+
+Both switches are now gated at their drivers, xc3 cancels the down source's kick on ib and
+xc2 is 12 pF. We reran bench/pump.sp at each corner (`measure` of convclock.measure.pump on
+the committed cell, 57, 132 and 111 s of CPU at tt, ss and ff). The DC figures (currents,
+deviation, mismatch, R1, Icp·R1, offset and the gated currents) came out equal to the last
+signoff run to 0.1 µA and 0.001 ns. The pulse figures moved because the down current no
+longer sags during a pulse.
+
+| figure | tt 27 °C | ss 125 °C | ff -40 °C |
+|---|---|---|---|
+| 2 ns up / down pulse | 2.27 / 2.54 ns | 2.40 / 2.62 ns | 2.19 / 2.46 ns |
+| 0.3 ns up / down pulse | 0.65 / 0.80 ns | 0.77 / 0.89 ns | 0.58 / 0.74 ns |
+| 5 ns up pulse | 5.27 ns | 5.36 ns | 5.21 ns |
+| net charge, up and down 0.3 ns together | -84 fC | -64 fC | -96 fC |
+
+The one-sided margin over 20 mismatch samples (`signoff sim signoff/convclock.toml pump`,
+seeds 1 to 20, schematic) is at least 969 ps at tt, 968 ps at ss and 931 ps at ff, against
+793 ps at tt before (295 s of CPU at tt, 601 s for ss and ff together). The pump noise and
+ripple decks of the blocks bench, rerun on the new cell with the loop and widths of the last
+signoff run, give these figures, against 262, 346 and 198 fs and -63.4, -66.6 and
+-60.6 dBc there (model on schematic noise and ripple).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter from the pump (fs) | 260 | 341 | 197 |
+| reference spur (dBc) | -63.6 | -66.4 | -60.9 |
+
+The preset deck at tt settles as before, within 50 mV of vmid after 2.407 us and within
+30 mV after 3.488 us.
+
 ## Preset (bench/pump_preset.sp, pump into the loop filter from 0 V)
 
 | corner | within 50 mV | within 30 mV | error at 9.9 µs | CPU |
