@@ -2,9 +2,8 @@
 .subckt cp vdd vss up upb dn dnb gate ib ib_bleed preset vmid out
 
 * logic gates, one per port so the shifters see equal loads
-* Both switches are gated at their drivers, not at the references or the source, so pu and
-* ib hold their levels while gated and each current returns with its first pulse after a
-* release.
+* Both switches are gated at their drivers, so the references run while gated and each
+* current returns with its first pulse after a release.
 * dnbl is a load only
 xn1 upd up upn vss sg13_hv_nmos w=3.5u l=0.45u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ drives the 24u up switch, 3.5u to make up for xn27 in series
 xn27 upn gateb vss vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, so little series drop
@@ -16,7 +15,7 @@ xp2 upbd upb vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.
 xp22 upbd gateb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn3 dnbl dnb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same load on dnb as on dn
 xp3 dnbl dnb vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xn4 dnbd dn vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the dummy and the next stage
+xn4 dnbd dn vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the dummy and the next two stages
 xp4 dnbd dn vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * down switch driven from dn through two stages, so up and down see the same shifter edges
 xn24 dnd dnbd vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the 16u down switch

@@ -85,6 +85,15 @@ bench/pump_lock.sp now has the wider span, and the full signoff run after it gav
     patch = "tests/faults/bleed_diode.patch"
     fails = "spec:one_sided_mismatch"
 
+After the pump's down release fix the down pulses carry their full current, which lifts the
+lock phase by about 0.17 ns. Both patches were rebased on the new cell, and `signoff run
+signoff/convclock.toml --only faults -j 3` caught both: row one_sided_mismatch gave -255.2 ps
+(bleed_ratio) and -250.7 ps (bleed_diode) at tt, sample 3, against at least +969 ps on the
+clean cell. The clean spec run that the faults check adds was stopped, because at one job it
+reruns every bench of the spec. Note that the clean samples now reach a margin of 1092 ps,
+so the lock deck, which reports margins up to about 1.18 ns, has less than 0.1 ns of room left
+at the top.
+
 The model row one_sided moves too. With the pump and bias benches of blocks rerun on the
 bleed_ratio copy at tt (ibleed 20.3 uA, icp_up 511.5 uA, offset 0.397 ns, 137 s of CPU) and
 everything else from the last CI run's fitted parameters at tt, the model's one-sided margin
