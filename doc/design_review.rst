@@ -257,7 +257,8 @@ a bench setting and touches no row.
      - bench/pump_charge.sp in the blocks bench at every corner, which hands the charge curve
        to fitted.json. With xc2 at 12 pF, which flattens the up source's bow, and the down
        current no longer sagging, the lock range clears the bend by 904, 886 and 254 ps at
-       tt, ss and ff (charge_measure run alone, schematic, note Pump charge bend at ff).
+       tt, ss and ff (charge_measure run alone, schematic), and the blocks bench at ff gives
+       254 ps too (note Pump charge bend at ff).
    * - F10
      - The VCO pair's peak Vce is 1.54 V at tt and about 1.65 to 1.7 V at ff cold, at the
        npn13G2's open-base breakdown.
