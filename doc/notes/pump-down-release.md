@@ -21,8 +21,8 @@ and the down current sat near 520 uA instead of 595 uA. Each pulse therefore car
 
 ## Attempts
 
-All figures are schematic, from bench/pump_gate.sp run with `python -m
-convclock.measure.pump --corner <corner>` on a copy of the cell, 7 to 13 s of CPU a run.
+All figures are schematic, from bench/pump_gate.sp run through `release_measure` of
+convclock.measure.pump on a copy of the cell, 7 to 13 s of CPU a run.
 "At 2 ns" is the down current 2 ns after the release as a fraction of its step.
 
 | attempt | corner | dn 90 % (ns) | at 2 ns |
