@@ -67,8 +67,10 @@ bench/pump_charge.sp through `charge_measure` on the committed cell, schematic.
 The whole blocks bench at ff (`signoff sim signoff/convclock.toml blocks --corner ff -j 3`,
 schematic, 2204 s of CPU) gave the same pump_bend_clear_ps of 254 ps and met every row of
 that corner. Against the last signoff run the reference spur moved from -60.6 to -60.9 dBc,
-the jitter from 904.4 to 904.1 fs and the fractional spur from -68.0 to -69.9 dBc. The
-blocks bench was not rerun at tt and ss.
+the jitter from 904.4 to 904.1 fs and the fractional spur from -68.0 to -69.9 dBc. At tt
+(2702 s of CPU) it gave 904 ps and met every row, with the reference spur at -63.6 dBc
+(-63.4 before), the jitter at 882.7 fs (883.5) and the fractional spur at -70.4 dBc (-69.6).
+The blocks bench was not rerun at ss.
 
 Before the change the up pulse at lock was 2.84, 3.43 and 2.49 ns. Note that the noise
 estimate takes the up pulse from the DC offset and the reset, so it does not see the extra
