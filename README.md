@@ -30,7 +30,7 @@ doc/datasheet.md.
 ## Results
 
 Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
-a3b3870, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
+22c326d, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
 corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
@@ -43,25 +43,28 @@ gives every row, the block figures and the plots with the run of each.
 | Band overlap, both temperature ends (step) | 1.10 | 0.946 | 1.26 | >= 0.5 | schematic |
 | Phase margin, worst band and tuning point (deg) | 56.5 | 55.4 | 58.1 | >= 50 | model |
 | Loop bandwidth, word 20.0 (MHz) | 1.42 | 1.35 | 1.28 | 1.275 to 1.725 (tt) | model |
-| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 883 | 799 | 904 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
-| of which the modulator (fs) | 750 | 572 | 813 | | model |
-| Reference spur (dBc) | -63.4 | -66.6 | -60.6 | <= -40 | model on the pump's ripple and the measured Kvco |
-| Fractional spur, floor bound (dBc) | -69.6 | -72.1 | -68.0 | <= -45 (stretch) | model on the measured charge curve |
+| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 883 | 796 | 904 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
+| of which the modulator (fs) | 750 | 572 | 813 |  | model |
+| Reference spur (dBc) | -63.6 | -66.4 | -60.9 | <= -40 | model on the pump's ripple and the measured Kvco |
+| Fractional spur, floor bound (dBc) | -70.4 | -72.0 | -69.9 | <= -45 (stretch) | model on the measured charge curve |
 | Divider phase error, -40 to 125 C at 5 C/ms (ns) | 0.771 | 0.771 | 0.772 | <= 2.5 | model |
 | Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
 | Cold start to lock detect, worst word (us) | 10.25 | 11.98 | 10.32 | <= 20 | model on the benches and the RTL's cycles |
 | One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model |
-| One-sided margin, 20 mismatch samples, least (ps) | 793 | | | >= 0 | schematic, pump bench |
+| One-sided margin, 20 mismatch samples, least (ps) | 969 |  |  | >= 0 | schematic, pump bench |
 | Lock from preset codes with a phase error | 1 | 1 | 1 | 1 | schematic, settling run with the VCO and divider fitted |
-| Count and sign of the correction, ten cycles | 1 | 1 | 1 | 1 | schematic with the extracted prescaler |
-| Power from both supplies in lock (mW) | 55.3 | 50.4 | 62.9 | <= 90 (tt) | schematic with the extracted prescaler |
-| Model against the settling run, settling / peak (%) | 9.7 / 2.1 | 19.1 / 3.5 | 9.5 / 2.3 | <= 20 | model against schematic |
-| Divider delay (ps) | 1191 | 1475 | 949 | | schematic with the extracted prescaler |
+| Count and sign of the correction, ten cycles | 1 / 1 | 1 / 1 | 1 / 1 | 1 | schematic with the extracted prescaler |
+| Power from both supplies in lock (mW) | 55.4 | 50.6 | 63.1 | <= 90 (tt) | schematic with the extracted prescaler |
+| Model against the settling run, settling / peak (%) | 9.7 / 2.8 | 19.1 / 4.2 | 9.5 / 3.1 | <= 20 | model against schematic |
+| Lock window flagged after the phase step / in lock (cycles) | 9 / 0 | 16 / 0 | 5 / 0 |  | schematic, settling run |
 | Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.5 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
-| Logic bench, failed cases of 24 | 1 | | | 0 | RTL, unmet (case drift_tt) |
+| Divider delay (ps) | 1191 | 1475 | 949 |  | schematic with the extracted prescaler |
+| Pump's charge bend below the lock range (ps) | 904 | 886 | 254 |  | schematic |
+| Logic bench, failed cases of 25 | 1 |  |  | 0 | RTL, unmet (case drift_tt, a listed miss) |
+| Routed logic, setup slack slow / hold slack fast (ns) | 1.710 / 0.115 |  |  | >= 0 | stock OpenROAD flow, 5 % derate |
+| Routed logic, route / DRC / DRV violations | 0 / 0 / 0 |  |  | 0 | stock OpenROAD flow, KLayout DRC |
 
-The routed logic's rows are not met because the OpenROAD flow is not built yet. Those rows,
-the failed logic case and every other open item stand in `signoff/pending`.
+The failed logic case and every other open item stand in `signoff/pending`.
 
 ```
 make setup loop CORNER=tt
@@ -69,9 +72,9 @@ make test
 ```
 
 The first command installs the Python packages, compiles the modulator for ngspice and runs
-the closed loop at the typical corner (about 20 to 25 minutes on a machine with 8 cores: in
-the CI run above, with every bench running at once, the loop benches ended 21 to 26 minutes
-after the start). The second runs the unit tests of the measurements, the model, the
+the closed loop at the typical corner (21 minutes on a machine with 8 cores shared with two
+other simulations; in the CI run above, with every bench running at once, the loop benches
+ended 29 to 32 minutes after the start). The second runs the unit tests of the measurements, the model, the
 modulator and the logic. Both need PDK_ROOT set to the folder that holds ihp-sg13g2
 (/opt/pdk on our machines).
 
@@ -200,11 +203,11 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 every row not met yet with its reason, and every part of the specification not built yet.
 CI prints that list and its wall time at the end of every run, whatever the outcome.
 
-The CI run at a3b3870 took 2236 s of wall time, over the specification's aim of 30 minutes
-(signoff/pending, ci-time). signoff/convclock.toml took 1983 s, of which the spec check took
-1825 s and the faults 157 s, and signoff/prescaler.toml took 187 s. The blocks benches used
-2256 to 2681 s of CPU a corner and ended last, the loop benches 1352 to 1622 s and the logic
-bench 682 s.
+The CI run at 22c326d took 2652 s of wall time, over the specification's aim of 30 minutes
+(signoff/pending, ci-time). signoff/convclock.toml took 2308 s, of which the spec check took
+2116 s and the faults 190 s, and signoff/prescaler.toml took 284 s. The blocks benches used
+2402 to 2890 s of CPU a corner and ended last, the loop benches 1671 to 2084 s, the logic
+bench 737 s, and the OpenROAD flow ran for 13 minutes beside them.
 
 ## Repository
 
