@@ -43,7 +43,7 @@ crossings: $(EXTRACTED)
 	$(RUN) -m convclock.crossings --jobs $(or $(CONVCLOCK_JOBS),2)
 
 # the benches, then the logic through the stock OpenROAD flow
-logic:
+logic: $(EXTRACTED)
 	$(RUN) -m convclock.logicbench $(if $(WINDOW_NS),--window-ns $(WINDOW_NS))
 	bash flow/run.sh
 
