@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from convclock import benches, loop
+from convclock import benches, fitted_loop, loop
 from convclock import filter as loop_filter
 from convclock import spice
 
@@ -79,7 +79,7 @@ def continuous_margin(kvco_hz):
 # phase margin and bandwidth
 
 def test_phase_margin_known_answer():
-    figures = benches.loop_figures(fitted({"0": [30.0] * 4}))
+    figures = fitted_loop.loop_figures(fitted({"0": [30.0] * 4}))
     assert figures["phase_margin_deg"] == pytest.approx(sampled_margin(30e6), abs=0.1)
     margin, bandwidth = continuous_margin(30e6)
     assert figures["phase_margin_continuous_deg"] == pytest.approx(margin, abs=0.1)
@@ -88,7 +88,7 @@ def test_phase_margin_known_answer():
     # without C2 the sampled loop peaks more than the continuous one
     assert figures["loop_bw_mhz"] > 1.02 * figures["loop_bw_continuous_mhz"]
     # a factor of 2 in Kvco moves every figure
-    doubled = benches.loop_figures(fitted({"0": [60.0] * 4}))
+    doubled = fitted_loop.loop_figures(fitted({"0": [60.0] * 4}))
     assert doubled["loop_bw_mhz"] > 1.5 * figures["loop_bw_mhz"]
     assert doubled["phase_margin_deg"] == pytest.approx(sampled_margin(60e6), abs=0.1)
 
@@ -99,7 +99,7 @@ def test_worst_band_either_order():
     expected = sampled_margin(12e6)
     assert expected < sampled_margin(40e6) - 5
     for kvco in ({**low, **high}, {**high, **low}):
-        figures = benches.loop_figures(fitted(kvco))
+        figures = fitted_loop.loop_figures(fitted(kvco))
         assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.1)
         assert figures["phase_margin_band"] == 1
         assert figures["phase_margin_kvco_mhz_per_v"] == pytest.approx(12.0)
@@ -108,7 +108,7 @@ def test_worst_band_either_order():
 
 def test_worst_window_step_either_order():
     for slopes, vtune in (([12.0, 30.0, 30.0, 40.0], 1.0), ([40.0, 30.0, 30.0, 12.0], 2.2)):
-        figures = benches.loop_figures(fitted({"0": slopes}))
+        figures = fitted_loop.loop_figures(fitted({"0": slopes}))
         assert figures["phase_margin_vtune_v"] == pytest.approx(vtune)
         assert figures["phase_margin_deg"] == pytest.approx(sampled_margin(12e6), abs=0.1)
 
@@ -119,7 +119,7 @@ def test_vco_capacitance_at_the_step_either_order():
     network = loop_filter.example(cvco=0.0).record()
     rising = (0.4e-12, 0.4e-12, 0.4e-12, 0.4e-12, 1.4e-12)
     for cvco, vtune in ((rising, 2.2), (rising[::-1], 1.0)):
-        figures = benches.loop_figures(fitted({"0": [30.0] * 4}, network, cvco))
+        figures = fitted_loop.loop_figures(fitted({"0": [30.0] * 4}, network, cvco))
         assert figures["phase_margin_vtune_v"] == pytest.approx(vtune)
         heavy = loop.Loop(icp=ICP, ibleed=0.0, kvco=30e6, n=20.0,
                           lf=loop_filter.example(cvco=0.9e-12))
@@ -135,7 +135,7 @@ def test_missing_parameter_fails(path):
         parent = parent[key]
     del parent[path[-1]]
     with pytest.raises(spice.SimulationError, match="no "):
-        benches.loop_figures(table)
+        fitted_loop.loop_figures(table)
 
 
 @pytest.mark.parametrize("change", ["nan_kvco", "nan_icp", "short_band", "nan_cvco", "no_bands"])
@@ -152,14 +152,14 @@ def test_garbled_parameter_fails(change):
     else:
         table["vco"]["kvco_mhz_per_v"]["27"] = {}
     with pytest.raises((spice.SimulationError, ValueError)):
-        benches.loop_figures(table)
+        fitted_loop.loop_figures(table)
 
 
 def test_swapped_pump_sign_gives_no_margin():
     table = fitted({"0": [30.0] * 4})
     table["pump"]["icp_up_a"] = -ICP
     with pytest.raises((ValueError, loop.LoopError)):
-        benches.loop_figures(table)
+        fitted_loop.loop_figures(table)
 
 
 # one-sided margin
@@ -172,16 +172,16 @@ def test_one_sided_margin_is_the_bleed_offset_without_the_modulator(monkeypatch)
         return np.zeros(cycles, dtype=int), None
 
     with monkeypatch.context() as patch:
-        patch.setattr(benches.mash, "run", steady)
-        quiet = benches.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network, ibleed=80e-6),
+        patch.setattr(fitted_loop.mash, "run", steady)
+        quiet = fitted_loop.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network, ibleed=80e-6),
                                             words=(20.0,))
-        doubled = benches.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network,
+        doubled = fitted_loop.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network,
                                                      ibleed=160e-6), words=(20.0,))
     assert quiet == pytest.approx(offset_ps, abs=2)
     assert doubled == pytest.approx(2 * offset_ps, abs=4)
 
     # the modulator swings the divider phase by one to two VCO periods of 500 ps
-    busy = benches.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network, ibleed=80e-6),
+    busy = fitted_loop.one_sided_margin_ps(fitted({"0": [30.0] * 4}, network, ibleed=80e-6),
                                        words=(19.6,))
     assert offset_ps - 1100 < busy < offset_ps - 400
 
@@ -189,21 +189,21 @@ def test_one_sided_margin_is_the_bleed_offset_without_the_modulator(monkeypatch)
 def test_one_sided_margin_least_word_either_order():
     network = loop_filter.example(cvco=0.0).record()
     table = fitted({"0": [30.0] * 4}, network, ibleed=80e-6)
-    single = {word: benches.one_sided_margin_ps(table, words=(word,)) for word in (20.0, 19.6)}
+    single = {word: fitted_loop.one_sided_margin_ps(table, words=(word,)) for word in (20.0, 19.6)}
     assert single[19.6] < single[20.0]
     for words in ((20.0, 19.6), (19.6, 20.0)):
-        assert benches.one_sided_margin_ps(table, words=words) == pytest.approx(single[19.6])
+        assert fitted_loop.one_sided_margin_ps(table, words=words) == pytest.approx(single[19.6])
 
 
 def test_one_sided_margin_missing_pump_fails():
     table = fitted({"0": [30.0] * 4})
     del table["pump"]["ibleed_a"]
     with pytest.raises(spice.SimulationError):
-        benches.one_sided_margin_ps(table, words=(20.0,))
+        fitted_loop.one_sided_margin_ps(table, words=(20.0,))
     table = copy.deepcopy(fitted({"0": [30.0] * 4}))
     table["pump"]["ibleed_a"] = float("nan")
     with pytest.raises(ValueError):
-        benches.one_sided_margin_ps(table, words=(20.0,))
+        fitted_loop.one_sided_margin_ps(table, words=(20.0,))
 
 
 # the blocks bench, with the block benches stood in for and the filter through ngspice
@@ -287,7 +287,7 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     assert table["filter"]["source"] == "lf at tt, 27 C (ngspice)"
     assert figures["lf_xr1"] == pytest.approx(table["filter"]["elements"]["xr1"]["value"])
     assert figures["phase_margin_deg"] == pytest.approx(
-        benches.loop_figures(table)["phase_margin_deg"])
+        fitted_loop.loop_figures(table)["phase_margin_deg"])
     # equal gain everywhere, so the worst step is where the VCO loads vtune most
     assert figures["phase_margin_vtune_v"] == pytest.approx(1.0)
     assert table["wincmp"]["hi_set_v"] == 2.41

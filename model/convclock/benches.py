@@ -2,18 +2,18 @@
 
 import argparse
 import json
-import math
 import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
-from convclock import loopbench, mash, noise, spice, spur
+from convclock import coldstart, drift, loopbench, noise, spice, spur
+from convclock.fitted_loop import (FITTED, cvco_at, loop_figures, model_loop, need,
+                                   one_sided_margin_ps, print_figures, temp_key, window_steps,
+                                   word_band)
 from convclock.measure import bankstep
 from convclock.measure import divider as divider_measure
 from convclock.measure import lockwin as lockwin_measure
@@ -22,50 +22,11 @@ from convclock.measure import pump as pump_measure
 from convclock.measure import vco as vco_measure
 
 
-FITTED = "fitted.json"
-
-
 def workers():
     count = os.environ.get("CONVCLOCK_JOBS")
     if count:
         return max(1, int(count))
     return max(1, (os.cpu_count() or 2) // 3)
-
-
-def print_figures(figures, stream=sys.stdout):
-    for name, value in figures.items():
-        if isinstance(value, bool):
-            value = int(value)
-        if isinstance(value, (int, float)) and math.isfinite(value):
-            print(f"{name} = {value:.6g}", file=stream)
-        else:
-            raise spice.SimulationError(f"figure {name} has no finite value: {value!r}")
-
-
-WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
-MODEL_CYCLES = 1500
-WORD_TARGET_MHZ = 2000.0
-
-
-# fitted parameters
-
-def temp_key(temp):
-    return f"{float(temp):g}"
-
-
-def need(table, *path):
-    """table[path[0]][path[1]]..., failing on a missing or unmeasured entry."""
-    value = table
-    for key in path:
-        if not isinstance(value, dict) or key not in value or value[key] is None:
-            raise spice.SimulationError(f"fitted parameters: no {'/'.join(map(str, path))}")
-        value = value[key]
-    return value
-
-
-def window_steps(levels, window=vco_measure.WINDOW):
-    return [[float(low), float(high)] for low, high in zip(levels[:-1], levels[1:])
-            if low >= window[0] - 1e-9 and high <= window[1] + 1e-9]
 
 
 def fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin, corner_filter):
@@ -126,99 +87,6 @@ def fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin, co
         "filter": record,
         # filled once the noise benches have run
         "noise": None,
-    }
-
-
-def cvco_at(fitted, vtune):
-    table = need(fitted, "vco", "input_capacitance")
-    levels = np.asarray(need(table, "levels_v"), dtype=float)
-    farad = np.asarray(need(table, "farad"), dtype=float)
-    if levels.size < 2 or levels.shape != farad.shape or not np.all(np.isfinite(farad)):
-        raise spice.SimulationError("fitted parameters: garbled VCO input capacitance")
-    if not levels[0] - 1e-9 <= vtune <= levels[-1] + 1e-9:
-        raise spice.SimulationError(f"no VCO input capacitance at {vtune} V")
-    return float(np.interp(vtune, levels, farad))
-
-
-def model_loop(fitted, kvco_mhz_per_v, cvco, word):
-    network = loop_filter.LoopFilter.from_record(need(fitted, "filter")).with_vco(cvco)
-    return loop_model.Loop(icp=need(fitted, "pump", "icp_up_a"),
-                           ibleed=need(fitted, "pump", "ibleed_a"),
-                           kvco=kvco_mhz_per_v * 1e6, n=word, lf=network)
-
-
-def word_band(fitted, target_mhz=WORD_TARGET_MHZ):
-    """The band the search picks for the target, and its window-centre Kvco (MHz/V)."""
-    own = temp_key(need(fitted, "corner", "temp_c"))
-    curves = {int(b): f for b, f in need(fitted, "vco", "frequency_mhz", own).items()}
-    band, _ = loopbench.pick_band(curves, target_mhz)
-    return band, float(need(fitted, "vco", "kvco_centre_mhz_per_v", own, str(band)))
-
-
-def one_sided_margin_ps(fitted, words=WORDS, cycles=MODEL_CYCLES):
-    """Least divider-minus-reference phase over the modulator's sequence at each word (model).
-
-    In lock the up pulse outlasts the down pulse by exactly this phase, so the pump stays
-    one-sided while it is positive.
-    """
-    _, kvco = word_band(fitted)
-    cvco = cvco_at(fitted, vco_measure.CENTRE)
-    least = np.inf
-    for word in words:
-        integer, fraction = mash.word_code(word)
-        n_mash, _ = mash.run(integer, fraction, cycles)
-        loop = model_loop(fitted, kvco, cvco, float(np.mean(integer + n_mash)))
-        t_ref, t_div, _, slipped = loop_model.simulate(loop, np.zeros(cycles), integer + n_mash)
-        if slipped:
-            raise spice.SimulationError(f"model slipped at word {word}")
-        settle = cycles // 3
-        least = min(least, float(np.min(t_div[settle:] - t_ref[settle:])))
-    if not np.isfinite(least):
-        raise spice.SimulationError("no one-sided margin")
-    return least * 1e12
-
-
-def loop_figures(fitted, word=20.0):
-    """Phase margin at every band and window step of the corner's own temperature, each
-    with its step's Kvco and the VCO input capacitance at the step's middle, and the
-    bandwidth at the band that the word picks (model, sampled and continuous)."""
-    own = temp_key(need(fitted, "corner", "temp_c"))
-    steps = need(fitted, "vco", "window_steps_v")
-    slopes = need(fitted, "vco", "kvco_mhz_per_v", own)
-    if not slopes:
-        raise spice.SimulationError("fitted parameters: no bands")
-    worst, worst_continuous = None, None
-    for band, values in slopes.items():
-        if len(values) != len(steps):
-            raise spice.SimulationError(f"band {band}: {len(values)} window steps, want {len(steps)}")
-        for (low, high), kvco in zip(steps, values):
-            vtune = 0.5 * (low + high)
-            loop = model_loop(fitted, kvco, cvco_at(fitted, vtune), word)
-            _, margin = loop_model.margins(loop)
-            _, continuous, _ = loop_model.continuous_figures(loop)
-            if not (np.isfinite(margin) and np.isfinite(continuous)):
-                raise spice.SimulationError(f"band {band} at {vtune} V: no phase margin")
-            if worst is None or margin < worst[0]:
-                worst = (margin, int(band), vtune, float(kvco))
-            if worst_continuous is None or continuous < worst_continuous:
-                worst_continuous = continuous
-
-    band, kvco = word_band(fitted)
-    centre = model_loop(fitted, kvco, cvco_at(fitted, vco_measure.CENTRE), word)
-    crossover, _ = loop_model.margins(centre)
-    continuous_crossover, _, continuous_bandwidth = loop_model.continuous_figures(centre)
-    return {
-        "phase_margin_deg": float(worst[0]),
-        "phase_margin_band": worst[1],
-        "phase_margin_vtune_v": worst[2],
-        "phase_margin_kvco_mhz_per_v": worst[3],
-        "phase_margin_continuous_deg": float(worst_continuous),
-        "loop_bw_mhz": loop_model.bandwidth(centre) / 1e6,
-        "loop_bw_continuous_mhz": continuous_bandwidth / 1e6,
-        "crossover_mhz": crossover / 1e6,
-        "crossover_continuous_mhz": continuous_crossover / 1e6,
-        "word_band": band,
-        "kvco_word_mhz_per_v": kvco,
     }
 
 
@@ -335,8 +203,6 @@ def blocks(setup, folder, jobs):
                        if name.startswith(("jitter_", "vco_", "edge_", "ripple_"))}
 
     # drift ramp and cold start on the model
-    from convclock import coldstart, drift
-
     fitted["wincmp"] = {name: wincmp_figures[name]
                         for name in ("lo_set_v", "lo_clear_v", "hi_set_v", "hi_clear_v")}
     fitted["bias"] = {"settle_s": pump_figures["bias_settle_us"] * 1e-6,

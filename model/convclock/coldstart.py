@@ -5,9 +5,10 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from convclock import benches, drift, mash
 from convclock import loop as loop_model
-from convclock.drift import DriftError, T_REF, SYNC_CYCLES
+from convclock import mash
+from convclock.fitted_loop import (RTL, SYNC_CYCLES, T_REF, Curves, ModelError, Thresholds,
+                                   loop_at, modulator, need, number, rtl_parameters)
 
 WORDS = (19.5, 20.0, 20.5)
 PHASES = 8  # starting phases of the divider against the reference, over one period
@@ -23,14 +24,14 @@ class Sequencer:
     bad_cycles: int
 
     @classmethod
-    def from_rtl(cls, folder=drift.RTL):
-        seq = drift.rtl_parameters("seq", folder)
-        lockdet = drift.rtl_parameters("lockdet", folder)
+    def from_rtl(cls, folder=RTL):
+        seq = rtl_parameters("seq", folder)
+        lockdet = rtl_parameters("lockdet", folder)
         try:
             return cls(seq["BIAS_CYCLES"], seq["SETTLE_CYCLES"], seq["COUNT_CYCLES"],
                        lockdet["GOOD_CYCLES"], lockdet["BAD_CYCLES"])
         except KeyError as error:
-            raise DriftError(f"RTL: no parameter {error}") from error
+            raise ModelError(f"RTL: no parameter {error}") from error
 
     @property
     def trial_cycles(self):
@@ -82,11 +83,11 @@ def search(count, target):
 
 
 def bias(fitted):
-    table = benches.need(fitted, "bias")
-    settle = drift.number(benches.need(table, "settle_s"), "bias/settle_s")
-    vmid = drift.number(benches.need(table, "vmid_v"), "bias/vmid_v")
+    table = need(fitted, "bias")
+    settle = number(need(table, "settle_s"), "bias/settle_s")
+    vmid = number(need(table, "vmid_v"), "bias/vmid_v")
     if not settle > 0:
-        raise DriftError(f"bias settling time {settle} s must be positive")
+        raise ModelError(f"bias settling time {settle} s must be positive")
     return settle, vmid
 
 
@@ -150,8 +151,8 @@ def lock_runs(fitted, curves, band, temp, word, window, thresholds, sequencer, v
         kvco = (target - start) / (landing - vmid)
     else:
         kvco = curves.slope(row, vmid)
-    moduli = drift.modulator(word, cycles)
-    loop = replace(drift.loop_at(fitted, kvco, vmid, float(np.mean(moduli))), vtune_lock=vmid)
+    moduli = modulator(word, cycles)
+    loop = replace(loop_at(fitted, kvco, vmid, float(np.mean(moduli))), vtune_lock=vmid)
     n_sequence = moduli - (start - target) * 1e6 * T_REF
     runs = []
     for k in range(phases):
@@ -195,20 +196,20 @@ class WordStart:
 
 
 def lock_window(fitted):
-    low = drift.number(benches.need(fitted, "lockwin", "window_lo_s"), "lockwin/window_lo_s")
-    high = drift.number(benches.need(fitted, "lockwin", "window_hi_s"), "lockwin/window_hi_s")
+    low = number(need(fitted, "lockwin", "window_lo_s"), "lockwin/window_lo_s")
+    high = number(need(fitted, "lockwin", "window_hi_s"), "lockwin/window_hi_s")
     if not low < high:
-        raise DriftError(f"lock window {low} to {high} s is empty")
+        raise ModelError(f"lock window {low} to {high} s is empty")
     return low, high
 
 
 def cold_start(fitted, words=WORDS):
-    curves = drift.Curves(fitted)
-    thresholds = drift.Thresholds.from_fitted(fitted)
+    curves = Curves(fitted)
+    thresholds = Thresholds.from_fitted(fitted)
     sequencer = Sequencer.from_rtl()
     _, vmid = bias(fitted)
     window = lock_window(fitted)
-    temp = drift.number(benches.need(fitted, "corner", "temp_c"), "corner/temp_c")
+    temp = number(need(fitted, "corner", "temp_c"), "corner/temp_c")
     results = []
     for word in words:
         band, trials, search_cycles = search_at(fitted, curves, word, temp, sequencer)

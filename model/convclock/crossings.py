@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from convclock import benches, spice
+from convclock import fitted_loop, spice
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock.measure import divider as divider_measure
@@ -242,10 +242,10 @@ def loop_row(rows):
     worst = None
     for block in ("vco_b0", "vco_b15"):
         figures = rows[block]["figures"]
-        for (low, high), kvco in zip(benches.window_steps(figures["levels"]),
+        for (low, high), kvco in zip(fitted_loop.window_steps(figures["levels"]),
                                      vco_measure.window_slopes(figures["levels"], figures["freq_mhz"])):
             vtune = 0.5 * (low + high)
-            model = benches.model_loop(fitted, float(kvco), benches.cvco_at(fitted, vtune), WORD)
+            model = fitted_loop.model_loop(fitted, float(kvco), fitted_loop.cvco_at(fitted, vtune), WORD)
             _, margin = loop_model.margins(model)
             if worst is None or margin < worst[0]:
                 worst = (float(margin), figures["band"], vtune, float(kvco))

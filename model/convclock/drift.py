@@ -1,27 +1,23 @@
 """Temperature ramp through the model: the loop follows the drift, the tracker steps the bank."""
 
 import argparse
-import json
 import math
-import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from convclock import benches, loop as loop_model, mash, spice
+from convclock import coldstart, fitted_loop, noise, spice, spur
 from convclock import filter as loop_filter
+from convclock import loop as loop_model
+from convclock.fitted_loop import (RTL, SYNC_CYCLES, T_REF, TEMP_HIGH, TEMP_LOW, Curves,
+                                   ModelError, Thresholds, load, loop_at, modulator, need,
+                                   newest_fitted, number, rtl_parameters, rtl_width)
 from convclock.measure import vco as vco_measure
 
-RTL = spice.ROOT / "rtl"
-T_REF = 10e-9
-SYNC_CYCLES = 2  # sync2 on lo, hi and lockwin
 WORDS = (19.5, 20.5)
 RATE_C_PER_MS = 5.0
-TEMP_LOW, TEMP_HIGH = vco_measure.TEMPS
 GRID_S = 1e-6
-EXTRAPOLATE_V = 0.05
 
 # cycles of the time-domain runs around a bank step
 WARMUP_CYCLES = 1500
@@ -30,40 +26,7 @@ TAIL_S = 30e-6
 MOVING = 1e-3  # of the step, where the bank's frequency counts as moving
 
 
-class DriftError(spice.SimulationError):
-    pass
-
-
-# parameters from the RTL
-
-def rtl_parameters(module, folder=RTL):
-    """The integer parameters of an RTL module, as convclock_logic instantiates it."""
-    path = folder / f"{module}.sv"
-    if not path.is_file():
-        raise DriftError(f"no RTL source {path}")
-    text = path.read_text()
-    header = re.search(rf"\bmodule\s+{module}\s*#\s*\((.*?)\)\s*\(", text, re.S)
-    if not header:
-        raise DriftError(f"{path.name}: no parameter list in module {module}")
-    values = {name: int(value) for name, value in
-              re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", header.group(1))}
-    if not values:
-        raise DriftError(f"{path.name}: no integer parameters in module {module}")
-    top = folder / "convclock_logic.sv"
-    if not top.is_file():
-        raise DriftError(f"no RTL source {top}")
-    # the model reads the defaults, so an override in the top would go unseen
-    if re.search(rf"^\s*{module}\s*#", top.read_text(), re.M):
-        raise DriftError(f"convclock_logic overrides the parameters of {module}")
-    return values
-
-
-def rtl_width(module, signal, folder=RTL):
-    text = (folder / f"{module}.sv").read_text()
-    found = re.search(rf"logic\s*\[(\d+):0\]\s*{signal}\b", text)
-    if not found:
-        raise DriftError(f"{module}.sv: no declaration of {signal}")
-    return int(found.group(1)) + 1
+DriftError = ModelError
 
 
 @dataclass(frozen=True)
@@ -101,102 +64,6 @@ class Tracker:
 
 # measured parameters
 
-def number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DriftError(f"fitted parameters: {name} = {value!r} is not a finite number")
-    return float(value)
-
-
-@dataclass(frozen=True)
-class Thresholds:
-    lo_set_v: float
-    lo_clear_v: float
-    hi_set_v: float
-    hi_clear_v: float
-
-    @classmethod
-    def from_fitted(cls, fitted):
-        table = benches.need(fitted, "wincmp")
-        values = {name: number(benches.need(table, name), f"wincmp/{name}")
-                  for name in ("lo_set_v", "lo_clear_v", "hi_set_v", "hi_clear_v")}
-        if not values["lo_set_v"] <= values["lo_clear_v"] < values["hi_clear_v"] <= values["hi_set_v"]:
-            raise DriftError(f"window comparator thresholds out of order: {values}")
-        return cls(**values)
-
-
-class Curves:
-    """Tuning curves against band, temperature and vtune, linear between bench temperatures."""
-
-    def __init__(self, fitted):
-        self.levels = np.asarray(benches.need(fitted, "vco", "levels_v"), dtype=float)
-        table = benches.need(fitted, "vco", "frequency_mhz")
-        if self.levels.ndim != 1 or self.levels.size < 2 or np.any(np.diff(self.levels) <= 0):
-            raise DriftError("fitted parameters: VCO levels must rise")
-        try:
-            temps = sorted(table, key=float)
-            self.temps = np.array([float(t) for t in temps])
-        except (TypeError, ValueError) as error:
-            raise DriftError(f"fitted parameters: garbled temperature keys {list(table)}") from error
-        if len(temps) < 2 or self.temps[0] > TEMP_LOW or self.temps[-1] < TEMP_HIGH:
-            raise DriftError(f"tuning curves at {list(temps)} C do not span {TEMP_LOW:g} to {TEMP_HIGH:g} C")
-        bands = sorted(table[temps[0]], key=int)
-        self.bands = [int(b) for b in bands]
-        if self.bands != list(range(len(bands))):
-            raise DriftError(f"fitted parameters: bands {self.bands} are not 0 to {len(bands) - 1}")
-        rows = []
-        for temp in temps:
-            if sorted(table[temp], key=int) != bands:
-                raise DriftError(f"fitted parameters: the bands at {temp} C differ from those at {temps[0]} C")
-            rows.append([table[temp][b] for b in bands])
-        try:
-            self.freq = np.asarray(rows, dtype=float)
-        except (TypeError, ValueError) as error:
-            raise DriftError("fitted parameters: garbled tuning curves") from error
-        if self.freq.shape != (len(temps), len(bands), self.levels.size):
-            raise DriftError(f"fitted parameters: tuning curves of shape {self.freq.shape}")
-        if not np.all(np.isfinite(self.freq)):
-            raise DriftError("fitted parameters: non-finite tuning curve")
-        if np.any(np.diff(self.freq, axis=2) <= 0):
-            raise DriftError("fitted parameters: a tuning curve does not rise with vtune")
-
-    @property
-    def top_band(self):
-        return self.bands[-1]
-
-    def rows(self, temp):
-        """Every band's curve (MHz at each level) at temp."""
-        if not self.temps[0] - 1e-9 <= temp <= self.temps[-1] + 1e-9:
-            raise DriftError(f"no tuning curve at {temp} C")
-        k = int(np.clip(np.searchsorted(self.temps, temp) - 1, 0, len(self.temps) - 2))
-        share = (temp - self.temps[k]) / (self.temps[k + 1] - self.temps[k])
-        return (1 - share) * self.freq[k] + share * self.freq[k + 1]
-
-    def frequency(self, row, vtune):
-        """MHz on one curve; straight on beyond the end levels for up to EXTRAPOLATE_V."""
-        levels = self.levels
-        if not levels[0] - EXTRAPOLATE_V <= vtune <= levels[-1] + EXTRAPOLATE_V:
-            raise DriftError(f"vtune {vtune:.3f} V lies beyond the measured levels")
-        k = int(np.clip(np.searchsorted(levels, vtune) - 1, 0, levels.size - 2))
-        slope = (row[k + 1] - row[k]) / (levels[k + 1] - levels[k])
-        return float(row[k] + slope * (vtune - levels[k]))
-
-    def slope(self, row, vtune):
-        """MHz/V of the curve's segment at vtune."""
-        levels = self.levels
-        k = int(np.clip(np.searchsorted(levels, vtune) - 1, 0, levels.size - 2))
-        return float((row[k + 1] - row[k]) / (levels[k + 1] - levels[k]))
-
-    def vtune_for(self, row, mhz):
-        """vtune where the curve makes mhz, or None beyond its reach."""
-        levels = self.levels
-        low = row[0] - (row[1] - row[0]) / (levels[1] - levels[0]) * EXTRAPOLATE_V
-        high = row[-1] + (row[-1] - row[-2]) / (levels[-1] - levels[-2]) * EXTRAPOLATE_V
-        if not low <= mhz <= high:
-            return None
-        k = int(np.clip(np.searchsorted(row, mhz) - 1, 0, levels.size - 2))
-        return float(levels[k] + (mhz - row[k]) * (levels[k + 1] - levels[k]) / (row[k + 1] - row[k]))
-
-
 class BankStep:
     """The measured bank step: frequency against time for a unit switched in and out."""
 
@@ -204,23 +71,23 @@ class BankStep:
     ENDS = (TEMP_LOW, TEMP_HIGH)
 
     def __init__(self, fitted):
-        table = benches.need(fitted, "vco", "bank_step")
+        table = need(fitted, "vco", "bank_step")
         if not isinstance(table, dict):
             raise DriftError("fitted parameters: garbled vco/bank_step")
         self.waves, self.swing_us, self.step_mhz, self.rise_us = {}, {}, {}, {}
         for temp in self.ENDS:
-            key = benches.temp_key(temp)
-            entry = benches.need(fitted, "vco", "bank_step", key)
+            key = fitted_loop.temp_key(temp)
+            entry = need(fitted, "vco", "bank_step", key)
             for name, store in (("gate_swing_us", self.swing_us), ("step_mhz", self.step_mhz),
                                 ("rise_10_90_us", self.rise_us)):
-                store[temp] = number(benches.need(entry, name), f"vco/bank_step/{key}/{name}")
+                store[temp] = number(need(entry, name), f"vco/bank_step/{key}/{name}")
                 if name != "step_mhz" and not store[temp] > 0:
                     raise DriftError(f"vco/bank_step/{key}/{name} must be positive")
             for direction in self.DIRECTIONS:
-                wave = benches.need(entry, direction)
+                wave = need(entry, direction)
                 try:
-                    time = np.asarray(benches.need(wave, "time_us"), dtype=float) * 1e-6
-                    fraction = np.asarray(benches.need(wave, "fraction"), dtype=float)
+                    time = np.asarray(need(wave, "time_us"), dtype=float) * 1e-6
+                    fraction = np.asarray(need(wave, "fraction"), dtype=float)
                 except (TypeError, ValueError) as error:
                     raise DriftError(f"vco/bank_step/{key}/{direction}: garbled wave") from error
                 where = f"vco/bank_step/{key}/{direction}"
@@ -269,7 +136,7 @@ class UnmeasuredBankStep:
 
 def bank_step(fitted):
     """The measured bank step, or the stand-in when fitted.json has none at all."""
-    if "bank_step" not in benches.need(fitted, "vco"):
+    if "bank_step" not in need(fitted, "vco"):
         return UnmeasuredBankStep()
     return BankStep(fitted)
 
@@ -402,12 +269,6 @@ def ramp_error(ramp, total_capacitance, icp):
 
 # time-domain runs
 
-def modulator(word, cycles):
-    integer, fraction = mash.word_code(word)
-    n_mash, _ = mash.run(integer, fraction, cycles)
-    return (integer + n_mash).astype(float)
-
-
 def locked_run(loop, moduli, offset_hz):
     """simulate() with a VCO frequency disturbance: offset_hz[k] (Hz) during cycle k takes
     offset_hz[k]*T VCO cycles off the divider's count, so the reference edges stay put."""
@@ -426,11 +287,6 @@ class StepResult:
     slipped: bool
     time_s: np.ndarray = field(repr=False, default=None)
     error_s: np.ndarray = field(repr=False, default=None)
-
-
-def loop_at(fitted, kvco_mhz_per_v, vtune, n):
-    cvco = benches.cvco_at(fitted, float(np.clip(vtune, *vco_measure.WINDOW)))
-    return benches.model_loop(fitted, kvco_mhz_per_v, cvco, n)
 
 
 def moving_span(bank, direction, temp):
@@ -510,9 +366,9 @@ def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c
         raise DriftError(f"word {word}: band {start_band} can't reach the target at {TEMP_LOW:g} C")
     quiet, quiet_slip, trace = quiet_run(fitted, curves, path.temp_c[0], start_band,
                                          path.vtune_v[0], word)
-    network = loop_filter.LoopFilter.from_record(benches.need(fitted, "filter"))
-    capacitance = network.with_vco(benches.cvco_at(fitted, vco_measure.WINDOW[0])).total_capacitance()
-    static = ramp_error(path, capacitance, benches.need(fitted, "pump", "icp_up_a"))
+    network = loop_filter.LoopFilter.from_record(need(fitted, "filter"))
+    capacitance = network.with_vco(fitted_loop.cvco_at(fitted, vco_measure.WINDOW[0])).total_capacitance()
+    static = ramp_error(path, capacitance, need(fitted, "pump", "icp_up_a"))
     steps = [step_run(fitted, curves, bank, event, word, target)
              for event in path.events if not event.range_error]
     slips = path.slips + int(quiet_slip) + sum(int(s.slipped) for s in steps)
@@ -524,8 +380,6 @@ def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c
 
 
 def start_band(fitted, curves, word, temp=TEMP_LOW):
-    from convclock import coldstart
-
     band, _, _ = coldstart.search_at(fitted, curves, word, temp)
     return band
 
@@ -633,41 +487,20 @@ def plot(results, path, title):
 
 # make model and make drift
 
-def newest_fitted(corner=None):
-    folder = spice.ROOT / "build" / "blocks"
-    found = sorted(folder.glob(f"{corner or '*'}/{benches.FITTED}"), key=lambda p: p.stat().st_mtime)
-    return found[-1] if found else None
-
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DriftError(f"no fitted parameters at {path}")
-    try:
-        fitted = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DriftError(f"{path}: not JSON ({error})") from error
-    if not isinstance(fitted, dict):
-        raise DriftError(f"{path}: not a table of fitted parameters")
-    return fitted
-
-
 def model_figures(fitted, word):
     """Phase margin, bandwidth, jitter and reference spur at one word (model)."""
-    from convclock import noise
-
-    result = {name: value for name, value in benches.loop_figures(fitted, word).items()
+    result = {name: value for name, value in fitted_loop.loop_figures(fitted, word).items()
               if name in ("phase_margin_deg", "phase_margin_band", "loop_bw_mhz", "crossover_mhz")}
-    band, kvco = benches.word_band(fitted, word * 1e-6 / T_REF)
-    loop = benches.model_loop(fitted, kvco, benches.cvco_at(fitted, vco_measure.CENTRE), word)
+    band, kvco = fitted_loop.word_band(fitted, word * 1e-6 / T_REF)
+    loop = fitted_loop.model_loop(fitted, kvco, fitted_loop.cvco_at(fitted, vco_measure.CENTRE), word)
     f = noise.grid()
     mash_fs = noise.integrated_jitter(f, noise.mash_phase_noise(loop, f), loop.f_vco) * 1e15
-    stored = benches.need(fitted, "noise")
-    devices = {name: number(benches.need(stored, name), f"noise/{name}")
+    stored = need(fitted, "noise")
+    devices = {name: number(need(stored, name), f"noise/{name}")
                for name in ("jitter_pump_fs", "jitter_bleed_fs", "jitter_bias_fs", "jitter_filter_fs",
                             "jitter_vco_fs", "jitter_edges_fs")}
-    ripple = number(benches.need(stored, "ripple_uv"), "noise/ripple_uv") * 1e-6
-    slopes = benches.need(fitted, "vco", "kvco_mhz_per_v")
+    ripple = number(need(stored, "ripple_uv"), "noise/ripple_uv") * 1e-6
+    slopes = need(fitted, "vco", "kvco_mhz_per_v")
     kvco_max = max(max(values) for bands in slopes.values() for values in bands.values())
     result.update({
         "word": word,
@@ -678,9 +511,9 @@ def model_figures(fitted, word):
         "ref_spur_dbc": noise.spur_dbc(kvco_max * 1e6, ripple, 1 / T_REF),
     })
     lines = [f"# model at word {word:g} on the fitted parameters of corner "
-             f"{benches.need(fitted, 'corner', 'name')}: phase margin and bandwidth from the pump, "
+             f"{need(fitted, 'corner', 'name')}: phase margin and bandwidth from the pump, "
              "filter, VCO tuning and input capacitance benches; jitter_mash_fs at this word; the "
-             f"device shares are the blocks bench's, at word {benches.need(stored, 'jitter_word'):g}, "
+             f"device shares are the blocks bench's, at word {need(stored, 'jitter_word'):g}, "
              "from device noise (an estimate); the spur from the pump ripple bench with the largest "
              "window Kvco"]
     return result, lines
@@ -704,20 +537,18 @@ def main(argv=None):
 
     path = args.fitted or newest_fitted(args.corner)
     if path is None:
-        where = f"build/blocks/{args.corner or '*'}/{benches.FITTED}"
+        where = f"build/blocks/{args.corner or '*'}/{fitted_loop.FITTED}"
         print(f"{args.command}: no {where}; run make blocks or give FITTED=path", file=sys.stderr)
         return 2
     try:
         fitted = load(path)
-        corner = benches.need(fitted, "corner", "name")
+        corner = need(fitted, "corner", "name")
         if args.corner and corner != args.corner:
             raise DriftError(f"{path} holds corner {corner}, not {args.corner}")
         print(f"# fitted parameters from {path}")
         if args.command == "model":
             result, lines = model_figures(fitted, args.word)
         else:
-            from convclock import coldstart
-
             if not (args.rate > 0 and math.isfinite(args.rate)):
                 raise DriftError(f"rate {args.rate} C/ms must be positive")
             result, results, lines = figures(fitted, rate_c_per_ms=args.rate)
@@ -735,7 +566,7 @@ def main(argv=None):
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    benches.print_figures(result)
+    fitted_loop.print_figures(result)
     return 0
 
 

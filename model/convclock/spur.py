@@ -10,6 +10,8 @@ from scipy.signal.windows import blackmanharris
 
 from convclock import loop as loop_model
 from convclock import mash
+from convclock.fitted_loop import cvco_at, model_loop, need, word_band
+from convclock.measure import vco as vco_measure
 
 # words 20 +- 2^-p, 19.5 + 2^-p and 20.5 - 2^-p: spurs from 3.1 MHz (p = 5) to 49 kHz (p = 11)
 OFFSET_POWERS = (5, 6, 7, 8, 9, 10, 11)
@@ -96,9 +98,6 @@ class PumpCharge:
 
     @classmethod
     def from_fitted(cls, fitted, t_ref):
-        # benches imports this module, so its helpers come in late
-        from convclock.benches import need
-
         curve = need(fitted, "pump", "charge_curve")
         return cls(need(curve, "width_s"), need(curve, "charge_c"),
                    need(fitted, "pump", "icp_up_a"), need(fitted, "pump", "icp_dn_a"),
@@ -356,16 +355,13 @@ def figures(fitted, words=None, cycles=CYCLES, warmup=WARMUP):
     """The worst fractional spur over the sweep at a corner, from its fitted parameters
     (model). A reading LINE_MARGIN_DB or more over its floor counts as a line. Below that
     the reading is mostly the floor's, and it bounds any line hidden in it."""
-    from convclock import benches
-    from convclock.measure import vco as vco_measure
-
     start = time.process_time()
     words = sweep_words() if words is None else list(words)
-    cvco = benches.cvco_at(fitted, vco_measure.CENTRE)
+    cvco = cvco_at(fitted, vco_measure.CENTRE)
     loops = []
     for word in words:
-        _, kvco = benches.word_band(fitted, word / loop_model.Loop.t_ref * 1e-6)
-        loops.append(benches.model_loop(fitted, kvco, cvco, exact_word(word)))
+        _, kvco = word_band(fitted, word / loop_model.Loop.t_ref * 1e-6)
+        loops.append(model_loop(fitted, kvco, cvco, exact_word(word)))
     pump = PumpCharge.from_fitted(fitted, loops[0].t_ref)
     readings, least_lag = sweep(loops, pump, words, cycles, warmup)
     word, offset, level, _ = worst(readings)
