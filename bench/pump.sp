@@ -121,6 +121,20 @@ let gated_dn = $gdn + dc3.ibleed_ua
 echo "gated_up_ua = $&gated_up"
 echo "gated_dn_ua = $&gated_dn"
 
+* the same three sweeps from rail to rail, for the model's pump
+alter vupl dc = $lvv
+dc vout 0 $vdv 0.05
+alter vupl dc = 0
+alter vdnl dc = $lvv
+dc vout 0 $vdv 0.05
+alter vdnl dc = 0
+dc vout 0 $vdv 0.05
+let c_vout = dc4.v(out)
+let c_up = (dc4.i(vout) - dc6.i(vout))*1e6
+let c_dn = -(dc5.i(vout) - dc6.i(vout))*1e6
+let c_bleed = -dc6.i(vout)*1e6
+wrdata pump_compliance.txt c_vout c_up c_dn c_bleed
+
 tran 5p 242n 0 10p
 let ib = dc3.ibleed_ua*1e-6
 let iu = dc3.icp_up_ua*1e-6

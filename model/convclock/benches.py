@@ -82,6 +82,7 @@ def fitted_parameters(setup, vco_figures, pump_figures, divider_figures, cin, co
             "ibleed_a": pump_figures["ibleed_ua"] * 1e-6,
             "icp_r1_v": pump_figures["icp_r1_v"],
             "offset_s": pump_figures["offset_ns"] * 1e-9,
+            "compliance": pump_figures["compliance"],
         },
         "divider": {"delay_s": divider_figures["divider_delay_ps"] * 1e-12},
         "filter": record,

@@ -12,6 +12,7 @@ BIAS_DECK = "bench/bias.sp"
 PUMP_CELLS = ["bias", "lvshift", "cp"]
 BIAS_CELLS = ["bias"]
 SWEEP_FILE = "pump_dc.txt"
+COMPLIANCE_FILE = "pump_compliance.txt"
 FILTER_CELL = "cells/lf.spice"
 R1_LINE = re.compile(r"^xr1\s+\S+\s+\S+\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)", re.M | re.I)
 
@@ -91,6 +92,16 @@ def sweep_figures(rows, centre=CENTRE, low=LOW, high=HIGH):
     }
 
 
+def compliance_curve(rows, vdd):
+    """Up, down and bleed currents (A) against output voltage from rail to rail."""
+    volts, up, down, bleed = sweep_columns(rows)
+    if volts[0] > 1e-6 or volts[-1] < vdd - 0.05 - 1e-6:
+        raise MeasureError(f"compliance sweep {volts[0]:.3g}..{volts[-1]:.3g} V does not run "
+                           f"from 0 to {vdd:.3g} V")
+    return {"vout_v": [float(v) for v in volts], "up_a": [float(i) * 1e-6 for i in up],
+            "dn_a": [float(i) * 1e-6 for i in down], "bleed_a": [float(i) * 1e-6 for i in bleed]}
+
+
 def offset_ns(ibleed_ua, icp_up_ua, period_ns=PERIOD_NS):
     """Static phase offset: the up pulse that returns one period's bleed charge."""
     if icp_up_ua <= 0 or ibleed_ua <= 0:
@@ -153,6 +164,7 @@ def measure(corner, folder, temp=None, workers=2):
     ]
     results = spice.run_many(jobs, workers=workers)
     figures = pump_figures(results["pump"])
+    figures["compliance"] = compliance_curve(results["pump"].table(COMPLIANCE_FILE), pump_setup.vdd)
     figures.update(bias_figures(results["bias"]))
     return figures
 
