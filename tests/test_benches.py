@@ -193,6 +193,13 @@ def test_one_sided_margin_least_word_either_order():
     assert single[19.6] < single[20.0]
     for words in ((20.0, 19.6), (19.6, 20.0)):
         assert fitted_loop.one_sided_margin_ps(table, words=words) == pytest.approx(single[19.6])
+        assert fitted_loop.one_sided_sweep(table, words=words)[1] == 19.6
+
+
+def test_one_sided_words_cover_the_range_in_fine_steps():
+    words = fitted_loop.ONE_SIDED_WORDS
+    assert words[0] == 19.5 and words[-1] == 20.5
+    assert max(b - a for a, b in zip(words[:-1], words[1:])) <= 0.025 + 1e-9
 
 
 def test_one_sided_margin_missing_pump_fails():
@@ -226,7 +233,9 @@ def stand_in_benches(monkeypatch):
               "loaded_pre_swing_min_v": 0.3, "loaded_pre_current_ma": 8.0, "loaded_analysis_s_run_max": 50.0,
               "standin_error_mhz": -1.5}
     pump = {"icp_up_ua": 500.0, "icp_dn_ua": 505.0, "ibleed_ua": 80.0, "icp_r1_v": 4.0,
-            "offset_ns": 1.6, "icp_mismatch_pct": -1.0, "bias_settle_us": 0.3, "vmid": 1.6}
+            "offset_ns": 1.6, "icp_mismatch_pct": -1.0, "bias_settle_us": 0.3, "vmid": 1.6,
+            "compliance": {"vout_v": [0.0, 1.6, 3.3], "up_a": [500e-6] * 3, "dn_a": [0.0, 505e-6, 505e-6],
+                           "bleed_a": [0.0, 80e-6, 80e-6]}}
     cin = {f"vtune_cap_ff_{tag}": value for tag, value in
            zip((8, 12, 16, 20, 24), (1300.0, 1000.0, 800.0, 600.0, 580.0))}
     cin.update(ib_vco_port_v=1.9, ib_buf_port_v=1.9)

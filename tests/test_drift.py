@@ -220,12 +220,12 @@ def test_missing_bank_step_fails_where_the_ramp_steps():
 def test_missing_bank_step_stands_where_no_step_is_taken():
     table = fitted()
     del table["vco"]["bank_step"]
-    figures, results, lines = drift.figures(table, words=(20.0,))
+    figures, results, lines = drift.figures(table, words=(20.0,), edges=False)
     assert figures["drift_bank_steps"] == 0 and figures["drift_cycle_slips"] == 0
     assert "drift_bank_wait_cycles" not in figures
     assert any("no bank step" in line for line in lines)
     with_step = fitted()
-    assert drift.figures(with_step, words=(20.0,))[0]["drift_phase_error_ns"] == \
+    assert drift.figures(with_step, words=(20.0,), edges=False)[0]["drift_phase_error_ns"] == \
         pytest.approx(figures["drift_phase_error_ns"])
 
 
@@ -444,7 +444,7 @@ def test_search_follows_the_rtl(seq_bench, tmp_path, word, base):
 def test_ramp_with_steps_end_to_end():
     # a band set that loses 30 MHz over the ramp: one step out on the way up, one in on the way back
     table = fitted(per_c=-30.0 / 165)
-    figures, results, lines = drift.figures(table, words=(20.0,))
+    figures, results, lines = drift.figures(table, words=(20.0,), edges=False)
     (word,) = results
     assert [(s.event.direction, s.event.band_from, s.event.band_to) for s in word.steps] == \
         [("out", 4, 3), ("in", 3, 4)]
@@ -463,3 +463,63 @@ def test_step_into_a_band_that_cannot_reach_slips():
     event = drift.Event(0.0, 27.0, 4, 3, table["wincmp"]["hi_set_v"], "out")
     step = drift.step_run(table, curves, drift.BankStep(table), event, 20.0, 2000.0)
     assert step.slipped and step.deviation_s == drift.T_REF
+
+
+# ramps from the comparators' levels
+
+def drifting(per_c_low, per_c_high, base=2100.0):
+    """Curves whose drift is per_c_low at the window's low end and per_c_high at its top."""
+    table = fitted(base=base)
+    for temp, bands in table["vco"]["frequency_mhz"].items():
+        for band, freqs in bands.items():
+            bands[band] = [f + (float(temp) + 40) * (per_c_low + (per_c_high - per_c_low) * (v - 0.6) / 1.8)
+                           for f, v in zip(freqs, LEVELS)]
+    return table
+
+
+def test_edge_starts_pick_the_largest_step_in_range_and_the_leg_toward_the_level():
+    table = drifting(0.01, -0.03)
+    table["vco"]["frequency_mhz"] = {t: {b: [f - 0.5 * int(b) ** 2 for f in row] for b, row in bands.items()}
+                                     for t, bands in table["vco"]["frequency_mhz"].items()}
+    curves = drift.Curves(table)
+    thresholds = drift.Thresholds.from_fitted(table)
+    hi, lo = drift.edge_starts(curves, thresholds)
+    assert hi.vtune_v == pytest.approx(thresholds.hi_set_v - drift.EDGE_INSIDE_V)
+    assert lo.vtune_v == pytest.approx(thresholds.lo_set_v + drift.EDGE_INSIDE_V)
+    for start in (hi, lo):
+        assert 19.5 <= start.word <= 20.5
+        # the frequency at the top falls with temperature, at the bottom it rises
+        assert start.start_c == drift.TEMP_LOW
+    assert hi.neighbour == hi.band - 1 and lo.neighbour == lo.band + 1
+    # with steps that grow with the band, the slowest band in range wins
+    in_range = [b for b in curves.bands if b >= 1 and 19.5 <= curves.frequency(curves.rows(-40.0)[b], hi.vtune_v) / 100 <= 20.5]
+    assert hi.band == max(in_range)
+
+
+def test_edge_start_runs_the_ramp_from_the_end_that_moves_toward_the_level():
+    table = drifting(-0.01, 0.03)
+    hi, lo = drift.edge_starts(drift.Curves(table), drift.Thresholds.from_fitted(table))
+    assert hi.start_c == drift.TEMP_HIGH and lo.start_c == drift.TEMP_HIGH
+
+
+def test_edge_ramps_step_both_ways():
+    table = drifting(0.01, -0.03)
+    figures, results, lines = drift.figures(table, words=(20.0,))
+    assert figures["drift_hi_steps"] >= 1 and figures["drift_lo_steps"] >= 1
+    edges = {r.edge.edge: r for r in results if r.edge is not None}
+    assert edges["hi"].steps[0].event.direction == "out"
+    assert edges["lo"].steps[0].event.direction == "in"
+    assert figures["drift_bank_steps"] == sum(len(r.steps) for r in results)
+    assert figures["drift_phase_error_ns"] == pytest.approx(max(r.phase_error_s for r in results) * 1e9)
+    assert any("from the hi comparator's level" in line for line in lines)
+
+
+def test_an_edge_ramp_that_takes_no_step_fails():
+    with pytest.raises(spice.SimulationError, match="took no bank step|no band makes"):
+        drift.figures(fitted(), words=(20.0,))
+
+
+def test_no_band_in_the_word_range_at_a_level_fails():
+    table = drifting(0.01, -0.03, base=2600.0)
+    with pytest.raises(spice.SimulationError, match="no band makes a word"):
+        drift.edge_starts(drift.Curves(table), drift.Thresholds.from_fitted(table))

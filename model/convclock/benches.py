@@ -11,9 +11,9 @@ from pathlib import Path
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import coldstart, drift, loopbench, noise, spice, spur
-from convclock.fitted_loop import (FITTED, cvco_at, loop_figures, model_loop, need,
-                                   one_sided_margin_ps, print_figures, temp_key, window_steps,
-                                   word_band)
+from convclock.fitted_loop import (FITTED, ONE_SIDED_WORDS, cvco_at, loop_figures, model_loop,
+                                   need, one_sided_sweep, print_figures, temp_key,
+                                   window_steps, word_band)
 from convclock.measure import bankstep
 from convclock.measure import divider as divider_measure
 from convclock.measure import lockwin as lockwin_measure
@@ -192,7 +192,9 @@ def blocks(setup, folder, jobs):
     figures["vtune_cap_max_ff"] = max(need(fitted, "vco", "input_capacitance", "farad")) * 1e15
     figures.update(corner_filter.figures())
     figures.update(loop_figures(fitted))
-    figures["one_sided_margin_ps"] = one_sided_margin_ps(fitted)
+    margin, worst_word = one_sided_sweep(fitted)
+    figures.update(one_sided_margin_ps=margin * 1e12, one_sided_worst_word=worst_word,
+                   one_sided_words=len(ONE_SIDED_WORDS))
 
     # jitter and spur on the loop at word 20.0
     _, kvco = word_band(fitted)

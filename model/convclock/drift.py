@@ -16,6 +16,8 @@ from convclock.fitted_loop import (RTL, SYNC_CYCLES, T_REF, TEMP_HIGH, TEMP_LOW,
 from convclock.measure import vco as vco_measure
 
 WORDS = (19.5, 20.5)
+WORD_RANGE = (19.5, 20.5)
+EDGE_INSIDE_V = 0.002
 RATE_C_PER_MS = 5.0
 GRID_S = 1e-6
 
@@ -356,14 +358,18 @@ class WordResult:
     slips: int
     range_errors: int
     quiet_error_s: np.ndarray = field(repr=False, default=None)
+    edge: "EdgeStart" = None
+    start_c: float = TEMP_LOW
 
 
-def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c_per_ms):
+def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c_per_ms,
+             start=TEMP_LOW, edge=None):
     target = word * 1e-6 / T_REF
-    path = ramp(curves, thresholds, tracker, bank, target, start_band, None,
-                rate_c_per_ms=rate_c_per_ms)
+    turn = TEMP_HIGH if start == TEMP_LOW else TEMP_LOW
+    path = ramp(curves, thresholds, tracker, bank, target, start_band, None, start=start,
+                turn=turn, rate_c_per_ms=rate_c_per_ms)
     if path.time_s.size == 0:
-        raise DriftError(f"word {word}: band {start_band} can't reach the target at {TEMP_LOW:g} C")
+        raise DriftError(f"word {word}: band {start_band} can't reach the target at {start:g} C")
     quiet, quiet_slip, trace = quiet_run(fitted, curves, path.temp_c[0], start_band,
                                          path.vtune_v[0], word)
     network = loop_filter.LoopFilter.from_record(need(fitted, "filter"))
@@ -376,7 +382,7 @@ def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c
     if slips:
         worst = max(worst, T_REF)
     return WordResult(word, path, steps, quiet, static, worst, slips,
-                      sum(int(e.range_error) for e in path.events), trace)
+                      sum(int(e.range_error) for e in path.events), trace, edge, start)
 
 
 def start_band(fitted, curves, word, temp=TEMP_LOW):
@@ -384,13 +390,74 @@ def start_band(fitted, curves, word, temp=TEMP_LOW):
     return band
 
 
-def drift(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
+# the worst legal locks
+
+@dataclass(frozen=True)
+class EdgeStart:
+    edge: str  # "hi": the tracker would step to a faster band, "lo": to a slower one
+    band: int
+    neighbour: int
+    start_c: float
+    vtune_v: float
+    word: float
+    step_mhz: float
+
+
+def edge_starts(curves, thresholds, words=WORD_RANGE, inside_v=EDGE_INSIDE_V):
+    """For each comparator, the lock nearest its trip level that the logic allows, in the band
+    pair with the largest step, and the ramp's end from which the first leg moves vtune toward
+    the trip level.
+
+    A lock reached from inside the window (the band override, or a search held at its band)
+    keeps the comparator's flag clear up to its set level, so the lock sits inside_v short of
+    it. The pair's step is the tuning curves' gap at that level and temperature, and the word
+    must lie in the range that the product takes.
+    """
+    levels = {"hi": thresholds.hi_set_v - inside_v, "lo": thresholds.lo_set_v + inside_v}
+    starts = []
+    for edge, vtune in levels.items():
+        best = None
+        for band in curves.bands:
+            neighbour = band - 1 if edge == "hi" else band + 1
+            if not 0 <= neighbour <= curves.top_band:
+                continue
+            # the leg on which the frequency at this level drifts away from the target
+            # pushes vtune toward the trip level
+            cold = curves.frequency(curves.rows(TEMP_LOW)[band], vtune)
+            hot = curves.frequency(curves.rows(TEMP_HIGH)[band], vtune)
+            rising = hot < cold if edge == "hi" else hot > cold
+            start = TEMP_LOW if rising else TEMP_HIGH
+            rows = curves.rows(start)
+            mhz = curves.frequency(rows[band], vtune)
+            word = mhz * 1e6 * T_REF
+            if not words[0] - 1e-9 <= word <= words[1] + 1e-9 or hot == cold:
+                continue
+            step = abs(curves.frequency(rows[neighbour], vtune) - mhz)
+            if best is None or step > best.step_mhz:
+                best = EdgeStart(edge, band, neighbour, start, vtune, word, step)
+        if best is None:
+            raise DriftError(f"no band makes a word of {words[0]:g} to {words[1]:g} at the {edge} "
+                             f"comparator's level ({vtune:.3f} V)")
+        starts.append(best)
+    return starts
+
+
+def drift(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS, edges=True):
     curves = Curves(fitted)
     thresholds = Thresholds.from_fitted(fitted)
     tracker = Tracker.from_rtl()
     bank = bank_step(fitted)
     results = [one_word(fitted, curves, thresholds, tracker, bank, word,
                         start_band(fitted, curves, word), rate_c_per_ms) for word in words]
+    if edges:
+        for start in edge_starts(curves, thresholds):
+            result = one_word(fitted, curves, thresholds, tracker, bank, start.word, start.band,
+                              rate_c_per_ms, start.start_c, start)
+            if not result.steps:
+                raise DriftError(f"the ramp from the {start.edge} comparator's level "
+                                 f"({start.vtune_v:.3f} V in band {start.band} at {start.start_c:g} C, "
+                                 f"word {start.word:.4f}) took no bank step")
+            results.append(result)
     return results, bank
 
 
@@ -401,18 +468,23 @@ def worst(results):
     return max(results, key=lambda r: (r.slips, r.phase_error_s))
 
 
-def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
+def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS, edges=True):
     """The drift figures, the runs behind them and '#' lines naming their sources."""
-    results, bank = drift(fitted, words, rate_c_per_ms)
+    results, bank = drift(fitted, words, rate_c_per_ms, edges)
     top = worst(results)
     result = {
         "drift_phase_error_ns": max(r.phase_error_s for r in results) * 1e9,
         "drift_cycle_slips": max(r.slips for r in results),
         "drift_worst_word": top.word,
-        "drift_bank_steps": max(len(r.steps) for r in results),
+        "drift_bank_steps": sum(len(r.steps) for r in results),
         "drift_range_errors": max(r.range_errors for r in results),
         "drift_modulator_ns": max(r.quiet_s for r in results) * 1e9,
     }
+    for r in results:
+        if r.edge is not None:
+            result[f"drift_{r.edge.edge}_steps"] = len(r.steps)
+            result[f"drift_{r.edge.edge}_phase_error_ns"] = r.phase_error_s * 1e9
+            result[f"drift_{r.edge.edge}_step_mhz"] = max(abs(s.step_mhz) for s in r.steps)
     if bank.swing_us:
         result["drift_bank_wait_cycles"] = bank.wait_cycles()
     return result, results, comments(results, bank, rate_c_per_ms)
@@ -420,7 +492,7 @@ def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS):
 
 def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
     """'#' lines that name the source of the drift figures."""
-    lines = [f"# drift_*: model, ramp {TEMP_LOW:g} to {TEMP_HIGH:g} C and back at {rate_c_per_ms:g} C/ms, "
+    lines = [f"# drift_*: model, ramps between {TEMP_LOW:g} and {TEMP_HIGH:g} C and back at {rate_c_per_ms:g} C/ms, "
              "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the bank step "
              "bench (unit 7's step in frequency), wincmp (comparator thresholds), pump, filter and VCO input "
              "capacitance benches of this corner, tracker timing from rtl/tracker.sv",
@@ -436,10 +508,23 @@ def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
         lost = ""
         if r.ramp.lost:
             lost = f", target out of reach in band {r.ramp.lost[2]} at {r.ramp.lost[1]:.1f} C"
-        lines.append(f"# drift word {r.word:g}: start band {r.ramp.band[0]}, modulator alone "
-                     f"{r.quiet_s * 1e9:.2f} ns, ramp {r.ramp_error_s * 1e12:.2f} ps, steps: "
+        if r.edge is None:
+            where = f"word {r.word:g}: start band {r.ramp.band[0]} at {r.start_c:g} C"
+        else:
+            e = r.edge
+            where = (f"from the {e.edge} comparator's level: band {e.band} (pair {e.band}/{e.neighbour}, "
+                     f"{e.step_mhz:.1f} MHz apart) at {e.vtune_v:.3f} V and {e.start_c:g} C, "
+                     f"word {r.word:.5f}")
+        lines.append(f"# drift {where}, modulator alone {r.quiet_s * 1e9:.2f} ns, ramp "
+                     f"{r.ramp_error_s * 1e12:.2f} ps, {len(r.steps)} bank steps: "
                      f"{steps or 'none'}{lost}")
     return lines
+
+
+def label(result):
+    if result.edge is None:
+        return f"word {result.word:g}"
+    return f"{result.edge.edge} level, word {result.word:.4f}"
 
 
 def plot(results, path, title):
@@ -451,10 +536,12 @@ def plot(results, path, title):
     fig, axes = plt.subplots(3, 1, figsize=(7.2, 7.0), dpi=80)
     for r in results:
         ms = r.ramp.time_s * 1e3
-        axes[0].plot(ms, r.ramp.vtune_v, linewidth=1, label=f"word {r.word:g}")
-        axes[1].step(ms, r.ramp.band, where="post", linewidth=1, label=f"word {r.word:g}")
+        axes[0].plot(ms, r.ramp.vtune_v, linewidth=1, label=label(r))
+        axes[1].step(ms, r.ramp.band, where="post", linewidth=1, label=label(r))
     twin = axes[0].twinx()
-    twin.plot(results[0].ramp.time_s * 1e3, results[0].ramp.temp_c, color="0.6", linewidth=0.8)
+    for start in sorted({r.start_c for r in results}):
+        r = next(r for r in results if r.start_c == start)
+        twin.plot(r.ramp.time_s * 1e3, r.ramp.temp_c, color="0.6", linewidth=0.8)
     twin.set_ylabel("temperature (C)")
     axes[0].set_ylabel("vtune (V)")
     axes[0].legend(fontsize=7, loc="upper left")
@@ -464,7 +551,7 @@ def plot(results, path, title):
     stepped = [(r, s) for r in results for s in r.steps]
     for r, s in stepped:
         axes[2].plot(s.time_s * 1e6, s.error_s * 1e9, linewidth=0.6,
-                     label=f"word {r.word:g}, band {s.event.band_from} to {s.event.band_to} "
+                     label=f"{label(r)}, band {s.event.band_from} to {s.event.band_to} "
                            f"at {s.event.temp_c:.0f} C")
     if stepped:
         axes[2].set_xlabel("time from the step's first movement (us)")
@@ -473,7 +560,7 @@ def plot(results, path, title):
         for r in results:
             time = np.arange(len(r.quiet_error_s)) * T_REF * 1e6
             axes[2].plot(time, r.quiet_error_s * 1e9, linewidth=0.6,
-                         label=f"word {r.word:g}, no bank step, modulator alone")
+                         label=f"{label(r)}, no bank step, modulator alone")
         axes[2].set_xlabel("time in lock (us)")
     axes[2].legend(fontsize=6)
     axes[2].set_ylabel("phase error from lock (ns)")

@@ -14,6 +14,7 @@ import numpy as np
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import loopbench, mash, spice
+from convclock.measure import pump as pump_measure
 from convclock.measure import vco as vco_measure
 
 FITTED = "fitted.json"
@@ -24,8 +25,7 @@ TEMP_LOW, TEMP_HIGH = vco_measure.TEMPS
 EXTRAPOLATE_V = 0.05
 MODEL_CYCLES = 1500
 WORD_TARGET_MHZ = 2000.0
-# the one-sided margin over the word range, both ends included, in steps of 0.025
-ONE_SIDED_WORDS = tuple(round(19.5 + 0.025 * k, 3) for k in range(41))
+ONE_SIDED_WORDS = pump_measure.FINE_WORDS
 
 
 class ModelError(spice.SimulationError):
@@ -89,15 +89,16 @@ def word_band(fitted, target_mhz=WORD_TARGET_MHZ):
     return band, float(need(fitted, "vco", "kvco_centre_mhz_per_v", own, str(band)))
 
 
-def one_sided_margin_ps(fitted, words=ONE_SIDED_WORDS, cycles=MODEL_CYCLES):
-    """Least divider-minus-reference phase over the modulator's sequence at each word (model).
+def one_sided_sweep(fitted, words=ONE_SIDED_WORDS, cycles=MODEL_CYCLES):
+    """Least divider-minus-reference phase (s) over the modulator's sequence at each word, and
+    the word where it is least (model).
 
     In lock the up pulse outlasts the down pulse by exactly this phase, so the pump stays
     one-sided while it is positive.
     """
     _, kvco = word_band(fitted)
     cvco = cvco_at(fitted, vco_measure.CENTRE)
-    least = np.inf
+    least, worst = np.inf, None
     for word in words:
         integer, fraction = mash.word_code(word)
         n_mash, _ = mash.run(integer, fraction, cycles)
@@ -106,10 +107,16 @@ def one_sided_margin_ps(fitted, words=ONE_SIDED_WORDS, cycles=MODEL_CYCLES):
         if slipped:
             raise spice.SimulationError(f"model slipped at word {word}")
         settle = cycles // 3
-        least = min(least, float(np.min(t_div[settle:] - t_ref[settle:])))
+        margin = float(np.min(t_div[settle:] - t_ref[settle:]))
+        if margin < least:
+            least, worst = margin, word
     if not np.isfinite(least):
         raise spice.SimulationError("no one-sided margin")
-    return least * 1e12
+    return least, worst
+
+
+def one_sided_margin_ps(fitted, words=ONE_SIDED_WORDS, cycles=MODEL_CYCLES):
+    return one_sided_sweep(fitted, words, cycles)[0] * 1e12
 
 
 def loop_figures(fitted, word=20.0):

@@ -33,7 +33,8 @@ CHARGE_TOP = 3.6e-9
 CHARGE_SPAN = (1.2e-9, 3.6e-9)
 BEND_TOLERANCE = 10e-12
 
-WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
+# the word range, both ends included, in steps of 0.025
+FINE_WORDS = tuple(round(19.5 + 0.025 * k, 3) for k in range(41))
 SWING_CYCLES = 4000
 SWING_SETTLE = 200
 
@@ -303,7 +304,7 @@ def divider_phase_swing(word, cycles=SWING_CYCLES, settle=SWING_SETTLE):
     return float(phase.min()), float(phase.max())
 
 
-def lock_swing(words=WORDS, cycles=SWING_CYCLES):
+def lock_swing(words=FINE_WORDS, cycles=SWING_CYCLES):
     """The widest divider phase swing over the words: (lowest, highest) in seconds."""
     if not words:
         raise MeasureError("no words")
@@ -311,7 +312,7 @@ def lock_swing(words=WORDS, cycles=SWING_CYCLES):
     return min(low for low, _ in swings), max(high for _, high in swings)
 
 
-def one_sided_margin(lock_phase, words=WORDS, cycles=SWING_CYCLES):
+def one_sided_margin(lock_phase, words=FINE_WORDS, cycles=SWING_CYCLES):
     """Least up-minus-dn width in lock over the modulator's divider phase swing, in seconds.
 
     lock_phase is the up-minus-dn width at which the pump's net charge a cycle, bleed
@@ -480,7 +481,7 @@ def charge_measure(setup, folder):
     return figures, {"width_s": width, "charge_c": net}
 
 
-def charge_figures(width, charge, words=WORDS, span=CHARGE_SPAN, top=CHARGE_TOP):
+def charge_figures(width, charge, words=FINE_WORDS, span=CHARGE_SPAN, top=CHARGE_TOP):
     """Lock range of the up pulse, the curve's straightness over it, and where it bends."""
     lock = lock_width(width, charge)
     low, high = lock_swing(words)
