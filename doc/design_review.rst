@@ -400,8 +400,16 @@ a bench setting and touches no row.
      - Start each corner's ramp from the worst legal lock, vtune at the clear levels of the
        band pair with the largest measured step, with the step measured in frequency against
        time on transistors. A ramp that takes no bank step fails the run.
-     - Not built yet. Pending drift-bank-steps. The thermometer bank and its measured step
-       are built.
+     - At every corner the blocks bench adds two ramps to those of words 19.5 and 20.5. Each
+       starts 2 mV inside a comparator's set level, in the band pair with the largest step
+       whose lock there is a word of 19.5 to 20.5, and runs from the temperature end whose
+       first leg moves vtune toward that level. A lock reached from inside the window keeps
+       the flag clear up to the set level, which makes it worse than one at the clear level.
+       From the clear level the lo ramp at ss takes no step, because the drift there moves
+       vtune 8 mV against 31 mV of hysteresis. Each step's size comes from the tuning curves
+       at the step's vtune and its course in time from the bank step bench. Each ramp prints
+       its steps, and an edge ramp that takes none fails the run (rows drift_phase_error and
+       drift_cycle_slips, figures drift_hi_steps and drift_lo_steps).
    * - G3
      - The divider counted every modulus only on a bench that drove it harder than the tank
        does (0.4 V a side at vdd - 0.3 V through 50 ohm) with ideal bias currents. At the
@@ -425,7 +433,9 @@ a bench setting and touches no row.
        gives 616 ps at word 19.55 against 669 ps over the five.
      - medium
      - Judge row one_sided over a word sweep in steps of 0.025 or finer, both ends included.
-     - Not built yet. Pending one-sided-word-sweep.
+     - Row one_sided takes the least margin over the 41 words from 19.5 to 20.5 in steps of
+       0.025 and prints the word where it is least (one_sided_worst_word). The pump bench's
+       mismatch samples take their divider phase swing over the same words.
    * - G5
      - CI took 3429 s of its 4500 s bound, and every pending fix adds oscillator runs: the
        loaded VCO costs 1.7 to 2.8 times a tuning run and the trial thermometer bank 3 times.
@@ -541,5 +551,7 @@ a bench setting and touches no row.
      - low
      - Run each direction's staircase with vtune at the clear level it starts from, on the band
        pair with the largest step (G2).
-     - Not built: the bank step bench holds vtune at the window centre. Pending
-       drift-bank-steps.
+     - In part. The drift model takes each step's size from the tuning curves at the step's
+       own vtune, so the difference in size is in the drift rows. The step's course in time
+       still comes from the bank step bench with vtune at the window centre. Pending
+       bank-step-at-level.

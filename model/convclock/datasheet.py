@@ -581,6 +581,10 @@ def block_tables(blocks, loop, divide):
             ("of which the band search (us)", blocks.one("lock_search_us"), on_blocks),
             ("Divider phase error over the ramp (ns)", blocks.one("drift_phase_error_ns", digits=3),
              on_blocks),
+            ("Bank steps of the ramps from the hi / lo levels", blocks.pair("drift_hi_steps", "drift_lo_steps"),
+             on_blocks),
+            ("One-sided margin over 41 words (ps)", blocks.one("one_sided_margin_ps"), on_blocks),
+            ("Cold start node range (V)", blocks.span("lock_node_min_v", "lock_node_max_v"), on_blocks),
         ]),
         ("Jitter by source, 10 kHz to 50 MHz, worst word (estimate)", [
             ("Total (fs)", blocks.one("jitter_fs"), on_blocks),
