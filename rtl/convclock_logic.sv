@@ -36,7 +36,7 @@ module convclock_logic (
     output logic        range_error
 );
 
-  logic        enable, override_en, restart, clear_loss;
+  logic        enable, override_en, restart, clear_loss, search_start;
   logic [3:0]  override_band;
   logic [24:0] word, word_div;
   logic [15:0] bank_wait;
@@ -55,7 +55,7 @@ module convclock_logic (
       .clk_ref, .rst_n,
       .write(reg_write), .address(reg_address), .write_data(reg_write_data),
       .read_data(reg_read_data),
-      .enable, .override_en, .override_band, .word, .bank_wait, .restart, .clear_loss,
+      .enable, .override_en, .override_band, .word, .bank_wait, .restart, .clear_loss, .search_start,
       .status({last_count[9:2], state_code, range_error, loss, locked, hi_ref, lo_ref}));
 
   search_count extension (.q1, .clear(count_clear), .rise_count, .fall_count);
@@ -65,7 +65,7 @@ module convclock_logic (
       .q0, .q1, .rise_count, .fall_count, .count_clear,
       .lo(lo_ref), .hi(hi_ref), .step_faster, .step_slower,
       .bias_en, .pump_en, .preset, .mash_run, .slow, .tracking, .loop_closed,
-      .band, .range_error, .last_count, .state_code);
+      .band, .range_error, .last_count, .state_code, .search_start);
 
   lockdet lock_detector (
       .clk_ref, .rst_n, .enable(loop_closed), .outside(outside_ref), .lo(lo_ref), .hi(hi_ref),

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
-// Register block on clk_ref. A word write that moves the target by more than 0.05 (5 MHz)
-// asks the sequencer to search again and clears lock, since the loop would otherwise slew
-// vtune into the pump's limit and slip. Smaller writes go live through the word handshake.
+// Register block on clk_ref. A word write 0.05 (5 MHz) or more away from the word that the last
+// search was made for (taken at each search_start) asks the sequencer to search again and clears
+// lock, since the loop would otherwise slew vtune into the pump's limit and slip. Comparing with
+// the searched word rather than the last write keeps a walk of small steps from doing the same.
+// Smaller writes go live through the word handshake.
 module regs (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -20,6 +22,7 @@ module regs (
     output logic        restart,
     output logic        clear_loss,
 
+    input  logic        search_start,
     input  logic [15:0] status
 );
 
@@ -32,10 +35,10 @@ module regs (
   localparam logic [1:0] BANK_WAIT = 2'd2;
   localparam logic [1:0] STATUS    = 2'd3;
 
-  logic [24:0] new_word, change;
+  logic [24:0] new_word, searched_word, change;
 
   assign new_word = write_data[24:0];
-  assign change   = (new_word > word) ? new_word - word : word - new_word;
+  assign change   = (new_word > searched_word) ? new_word - searched_word : searched_word - new_word;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -43,6 +46,7 @@ module regs (
       override_en   <= 1'b0;
       override_band <= 4'd8;
       word          <= WORD_RESET;
+      searched_word <= WORD_RESET;
       bank_wait     <= 16'd16384;
       restart       <= 1'b0;
       clear_loss    <= 1'b0;
@@ -50,6 +54,10 @@ module regs (
     end else begin
       restart    <= 1'b0;
       clear_loss <= 1'b0;
+
+      // A word written on the edge that starts a search is the one searched for, because the
+      // sequencer's target follows the word register.
+      if (search_start) searched_word <= (write && address == WORD) ? new_word : word;
 
       if (write) begin
         case (address)

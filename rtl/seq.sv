@@ -6,7 +6,8 @@
 // cycles against the word times 32. The nearer of the last band above and the last band below
 // the target is kept and given a settling time, the loop is closed, and after the lock time an
 // end band that still sees its comparator flags a range error. From then on the drift tracker
-// may step the band.
+// may step the band. search_start is high in the cycle whose edge starts a search, after the
+// bias wait or on restart, so the register block can keep the word that the search was made for.
 module seq #(
     parameter int BIAS_CYCLES   = 200,
     parameter int SETTLE_CYCLES = 40,
@@ -47,7 +48,8 @@ module seq #(
     output logic [3:0]  band,
     output logic        range_error,
     output logic [9:0]  last_count,
-    output logic [2:0]  state_code
+    output logic [2:0]  state_code,
+    output logic        search_start
 );
 
   typedef enum logic [2:0] {
@@ -255,6 +257,10 @@ module seq #(
       endcase
     end
   end
+
+  // the branches above that enter SETTLE from BIAS or on restart
+  assign search_start = enable && ((state == BIAS && timer == 10'(BIAS_CYCLES - 1)) ||
+                                   (restart && state != IDLE && state != BIAS));
 
   assign tracking    = (state == RUN);
   assign loop_closed = (state == CLOSE && pump_en) || (state == RUN);

@@ -19,7 +19,7 @@ module tracker_tb;
 
   regs registers (
       .clk_ref, .rst_n, .write, .address, .write_data, .read_data, .enable, .override_en,
-      .override_band, .word, .bank_wait, .restart, .clear_loss, .status(16'd0));
+      .override_band, .word, .bank_wait, .restart, .clear_loss, .search_start(1'b0), .status(16'd0));
 
   tracker drift_tracker (
       .clk_ref, .rst_n, .enable(1'b1), .lo(1'b0), .hi, .bank_wait, .step_faster, .step_slower,

@@ -21,7 +21,7 @@ module tb_seq_search;
       .override_band(4'd0), .word, .q0, .q1, .rise_count, .fall_count, .count_clear,
       .lo(1'b0), .hi(1'b0), .step_faster(1'b0), .step_slower(1'b0),
       .bias_en, .pump_en, .preset, .mash_run, .slow, .tracking, .loop_closed,
-      .band, .range_error, .last_count, .state_code);
+      .band, .range_error, .last_count, .state_code, .search_start());
 
   search_count extension (.q1, .clear(count_clear), .rise_count, .fall_count);
 
