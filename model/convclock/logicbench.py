@@ -384,8 +384,8 @@ def case_names(corner, full, words=WORDS):
     names = [f"lock_{w:g}_{corner}" for w in words]
     if full:
         names += [f"{name}_{corner}" for name in (
-            "outside_above", "end_band0", "end_band15", "word_step_small", "word_step_large", "drift",
-            "loss_relock", "reset_in_search", "band_override")]
+            "outside_above", "end_band0", "end_band15", "word_step_small", "word_step_large", "word_walk",
+            "drift", "loss_relock", "reset_in_search", "band_override")]
     if corner in OUTSIDE_BELOW_WORD:
         names.append(f"outside_below_{corner}")
     return names

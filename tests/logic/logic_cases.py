@@ -292,6 +292,55 @@ async def word_step(bench, step, restarts):
     return result
 
 
+
+async def word_walk(bench, start, step, writes, gap_us):
+    """Small writes that walk away from the searched word: once the walk is 0.05 from the word
+    the last search was made for, the guard must search again, so the band follows the target."""
+    result = await lock_at(bench, start)
+    dut = bench.dut
+    band_before = int(dut.band.value)
+
+    def closed_loop():
+        if int(dut.pump_en.value) and not int(dut.preset.value):
+            check(not bench.plant.slipping, f"cycle slip in band {int(dut.band.value)}, vtune "
+                                            f"{bench.plant.vtune:.3f} V, word {word:.2f}")
+        check(not int(dut.loss.value), f"loss flagged at word {word:.2f}")
+        check(not int(dut.range_error.value), f"range error at word {word:.2f}")
+
+    # restart is high for the cycle after the write's edge
+    restarts = []
+    for k in range(1, writes + 1):
+        word = round(start + k * step, 6)
+        bench.plant.target_mhz = word * 100.0
+        await bench.write(WORD, plant_model.word_code(word))
+        if int(dut.dut.restart.value):
+            restarts.append(k)
+        closed_loop()
+        if k < writes:
+            for _ in range(int(gap_us * 100)):
+                await bench.edge()
+                closed_loop()
+    check(restarts and restarts[0] <= 2, f"restarts at writes {restarts}: none by the second write")
+
+    last_write = bench.cycles
+    relock_us = None
+    while bench.cycles - last_write < int(LOCK_LIMIT_US * 100):
+        await bench.edge()
+        closed_loop()
+        if int(dut.locked.value):
+            relock_us = (bench.cycles - last_write) / 100.0
+            break
+    check(relock_us is not None, f"no lock {LOCK_LIMIT_US} us after the last write, band {int(dut.band.value)}, "
+                                 f"vtune {bench.plant.vtune:.3f} V")
+    for _ in range(int(HOLD_US * 100)):
+        await bench.edge()
+        closed_loop()
+        check(int(dut.locked.value), f"lock dropped at word {word:.2f}")
+    check(bench.window_ok(), f"vtune {bench.plant.vtune:.3f} V outside the window after the walk")
+    result.update(band_before=band_before, band_after=int(dut.band.value), restart_writes=restarts,
+                  relock_us=relock_us, vtune_after_v=round(bench.plant.vtune, 4))
+    return result
+
 async def drift(bench, total_mhz, over_us):
     """The VCO slows as if warmed: vtune climbs to hi and the tracker must step a faster band."""
     result = await lock_at(bench, 20.0)
@@ -431,6 +480,7 @@ def case_table(config):
             f"end_band15_{corner}": (end_band, (15,)),
             f"word_step_small_{corner}": (word_step, (0.04, False)),
             f"word_step_large_{corner}": (word_step, (0.06, True)),
+            f"word_walk_{corner}": (word_walk, (19.6, 0.04, 7, 5.0)),
             f"drift_{corner}": (drift, (config["drift_mhz"], config["drift_us"])),
             f"loss_relock_{corner}": (loss_and_relock, ()),
             f"reset_in_search_{corner}": (reset_in_search, ()),
