@@ -139,8 +139,8 @@ REGISTERS = [
     ("CONTROL", 0, "7:4", "override_band", "RW", "8", "band taken with override_en set"),
     ("CONTROL", 0, "8", "restart", "W", "0", "searches again, acts once and reads 0"),
     ("CONTROL", 0, "9", "clear_loss", "W", "0", "clears loss, acts once and reads 0"),
-    ("WORD", 1, "24:0", "word", "RW", "20.0", "bits 24:20 integer and 19:0 fraction, a change of 0.05 "
-     "or more restarts the search"),
+    ("WORD", 1, "24:0", "word", "RW", "20.0", "bits 24:20 integer and 19:0 fraction, a write 0.05 or "
+     "more from the word of the last search restarts the search"),
     ("BANK_WAIT", 2, "15:0", "bank_wait", "RW", "16384", "reference cycles the tracker waits after a "
      "step, on top of its own settling count"),
     ("STATUS", 3, "0", "lo", "R", "", "comparator lo, synchronised"),
@@ -856,8 +856,11 @@ def build(root, reports, run=None):
           "the sticky loss flag. In RUN the tracker steps the band by one toward the window "
           f"when a comparator has held for {cycles['TRACKER_HOLD_CYCLES']} cycles, then ignores "
           f"both comparators for bank_wait plus {cycles['TRACKER_SETTLE_CYCLES']} cycles while "
-          "the unit slews. A word write that moves the target by 0.05 or more searches again, "
-          "and a smaller one goes live through a handshake to clk_div. With override_en set the "
+          "the unit slews. A word write 0.05 or more away from the word that the last search was "
+          "made for searches again, whatever started that search (reset, enable, a restart or an "
+          "earlier large write), and a smaller one goes live through a handshake to clk_div. "
+          "Because the comparison is with the searched word and not the last write, a walk of "
+          "small writes searches again once it has moved 0.05 in all. With override_en set the "
           "search is skipped.\n")
     write(markdown_table(["state code", "state", "what happens"],
                          [[codes[name], name, text.format(**cycles)] for name, text in STATES.items()])

@@ -63,10 +63,24 @@ tests/logic/tracker_tb.sv checks the wait at both values.
 
 ## Word changes
 
-A word write that moves the target by more than 0.05 (52429 in units of 2^-20) restarts the
+The register block keeps the word that the last search was made for. The sequencer raises
+search_start on the edge that starts every search (at the end of the bias wait, after reset or
+enable, and on any restart), and the word register is copied then. A word written on that same
+edge is the one copied, because the search's target follows the word register from then on.
+
+A word write 0.05 or more (52429 in units of 2^-20) away from the searched word restarts the
 search and clears lock without setting the loss flag. A smaller write goes live through a
 toggle handshake: the clk_ref side holds the word still until the clk_div side has taken it
 and its acknowledge is back.
+
+We compare with the searched word and not with the previous write, because small writes add
+up. For example, in the logic bench at tt a search at 19.60 picks band 9 with vtune at 1.80 V.
+Writes of +0.04 each would all pass a guard on the previous write, but band 9 can't make 19.76
+inside the pump's range, so vtune runs into the rail and the loop slips. With the searched
+word, 19.68 is 0.08 from 19.60 and searches again at the second write, and the walk then
+searches again at every second write. A write that arrives during a search and stays inside
+0.05 changes the target of the trials still to come. tests/rtl/tb_regs_guard.sv checks the
+rule with the sequencer, and the logic bench's case word_walk runs the walk against the plant.
 
 ## Ports
 
@@ -99,7 +113,7 @@ and its acknowledge is back.
 | address | name | bits | reset | function |
 |---|---|---|---|---|
 | 0 | control | 0 enable, 1 band override, 7:4 override band, 8 restart, 9 clear loss | enable 1, band 8 | bits 8 and 9 act once and read 0 |
-| 1 | word | 24:20 integer, 19:0 fraction | 20.0 | a change above 0.05 restarts the search |
+| 1 | word | 24:20 integer, 19:0 fraction | 20.0 | a write 0.05 or more from the word of the last search restarts the search |
 | 2 | bank wait | 15:0 | 16384 | reference cycles the tracker waits after a step, on top of its own 100 |
 | 3 | status | 0 lo, 1 hi, 2 locked, 3 loss, 4 range error, 7:5 state, 15:8 last count bits 9:2 | | read only |
 
