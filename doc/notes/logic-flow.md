@@ -110,6 +110,19 @@ corner the slow corner's hold slack is 0.347 ns, and the fast corner's setup sla
 The block is 332.6 um square and holds 3036 cells (341 flip-flops) in 46,648 um2, plus 6134
 decaps and fillers.
 
+The word guard keeps the searched word in 25 more flip-flops. `FLOW_THREADS=2 bash flow/run.sh`
+at commit 9d7f6b1, which has the guard, against the same command at 552df6f before it:
+
+| figure | 552df6f | 9d7f6b1 |
+|---|---|---|
+| setup_slack_ns (slow) | 1.710 | 1.703 |
+| hold_slack_ns (fast) | 0.115 | 0.102 |
+| route, DRC and DRV violations | 0, 0, 0 | 0, 0, 0 |
+| cells (flip-flops) | 3036 (341) | 3101 (366) |
+| cell area (um2) | 46,648 | 48,196 |
+| die area (um2) | 110,639 | 114,379 |
+| flow time on 2 threads (s) | 419 | 429 |
+
 ## DRC and density
 
 The platform's minimal deck checks the kit's global density of Activ (35 to 55 %), Metal1 to
