@@ -85,6 +85,7 @@ is run once a case set.
 | end band 0, end band 15 | tt | a target that the end band makes 80 mV inside its window edge locks in that band with no range error |
 | word step 0.04 | tt | no restart, the clk_div side takes the new word, lock held 5 µs |
 | word step 0.06 | tt | restart, lock cleared at once, relock, no loss flag |
+| word walk (19.60, seven writes of +0.04 each 5 µs apart) | tt | a restart by the second write, lock within 60 µs of the last write and held 5 µs with vtune inside the window, and no slip, loss or range error while the loop is closed |
 | drift | tt | VCO slowed by 30 MHz over 40 µs: the tracker steps to a faster band, no loss or range error, vtune back inside the window |
 | loss and relock | tt | an 8 ns phase kick drops lock and sets loss, the loop relocks, loss stays until cleared |
 | reset in the search | tt | reset in the first count window gives the reset values at once and a cold start to lock |
@@ -101,18 +102,25 @@ moves the band at once while slow is low, so the case checks the hold on the log
 It does not show the bypass itself, which the bankdrv bench times (every gate within 5 % of
 vdd 77 ns after the worst code change, doc/notes/bankdrv-design.md).
 
+The walk case's steps would each pass a guard on the previous write (see the word guard note).
+Its restarts are read on the logic's own restart pulse, because a write during a search leaves
+the preset on either way. A slip is checked whenever the pump runs with the preset off, as in
+the override case.
+
 The reset test (tests/logic/reset_tb.sv) runs the clocks and flags from an unknown start,
 asserts reset and counts every output bit that is not 0 or 1 from the first reference edge in
 reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit a62cbec (RTL in
-Icarus against the plant on schematic tuning levels, comparator thresholds, lock window, pump
-currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It gave
-failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('band 6 to
-6: no step toward faster bands'), which signoff/pending lists under logic_failures
-(doc/notes/logic-drift-case.md). Every other case passed.
+Run build/logic of `PYTHONPATH=model python3 -m convclock.logicbench --jobs 2` at commit
+99ea854 (RTL in Icarus against the plant on schematic tuning levels, comparator thresholds, lock
+window, pump currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It
+gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The failed case is drift_tt, which
+signoff/pending lists under logic_failures (doc/notes/logic-drift-case.md). It now fails with
+'loss of lock at -17.9 MHz drift' rather than with no step to a faster band, and the case alone
+at commit 552df6f, before the word guard, fails the same way. Every other case passed, and
+every figure that the run at a62cbec also gave is unchanged.
 
 | case | tt | ss | ff |
 |---|---|---|---|
@@ -126,7 +134,8 @@ failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift
 | end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
 | end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
 | word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
-| drift 30 MHz over 40 µs | fails, band 6 held | | |
+| word walk from 19.60 | restarts at writes 2, 4 and 6, band 9 to 7, lock 2.92 µs after the last write at vtune 1.42 V | | |
+| drift 30 MHz over 40 µs | fails, loss of lock at 17.9 MHz of drift | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
 | reset in the first count window | reset values at once, lock at 9.93 µs | | |
 | band override 7 at word 20.0 | pump enabled 40 cycles after the band, lock at 3.09 µs, vtune 1.85 V, band 7 held | | |
@@ -141,7 +150,7 @@ failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift
 | preset level (V), time constant (µs) | 1.592, 1.53 | 1.584, 1.81 | 1.600, 1.23 |
 | loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.24 | 0.19 to 0.20 |
 | bank step in the plant (µs), at the corner's temperature | 110.3 | 134.3 | 88.4 |
-| bands run at the preset level, and at the window ends | 13, 8 | 8, 4 | 7, 5 |
+| bands run at the preset level, and at the window ends | 13, 10 | 8, 4 | 7, 5 |
 
 At ss, word 20.5 lies above band 1 at the preset's level (651 counts against 656), so no trial
 reached the target and band 0 was counted in a fifth window, which is why its lock came later.
@@ -152,14 +161,17 @@ wait straight into CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The run above made 62 tuning runs of 26 ns (344 s of ngspice analysis: 157, 100 and 86 s at tt,
-ss and ff) and took 729 s of CPU and 447 s of wall time with two ngspice processes, while other
-simulations kept the machine's load average at 5 to 7. The rest of the CPU is the corners'
+The run above made 66 tuning runs of 26 ns (294 s of ngspice analysis: 132, 77 and 85 s at tt,
+ss and ff) and took 838 s of CPU and 541 s of wall time with two ngspice processes. The rest of the CPU is the corners'
 analog benches (lockwin, wincmp, the pump sweeps, the preset, the filter cell, Cvco and
 bankdrv's gate ramps) and the Icarus cases. tt runs beside ss and then ff, so the wall time is
-that of ss and ff. The override case adds 13.5 µs of the 289.4 µs simulated at tt and no tuning
-run, since lock_20 has already tuned band 7 over the window.
+that of ss and ff. The override case adds 13.5 µs of the 311.2 µs simulated at tt and no tuning
+run, since lock_20 has already tuned band 7 over the window. The walk case adds 21.8 µs and four
+tuning runs, the window ends of bands 10 and 12, which its searches select while vtune is still
+on its way back to the preset's level.
 
+The run at a62cbec, without the walk case, made 62 tuning runs (344 s of analysis) in 729 s of
+CPU and 447 s of wall time, while other simulations kept the machine's load average at 5 to 7.
 A run of the same cases at commit 330883b, whose override case had no bound on CLOSE's length,
 gave the same results in 652 s of CPU and 414 s of wall time, so the machine's load moves these
 figures by about 10 %. An earlier run of the bench with 66 tuning runs took 1104 s of CPU and
