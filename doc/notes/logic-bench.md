@@ -114,7 +114,7 @@ reset until 40 cycles after its release.
 ## Results
 
 Run build/logic of `PYTHONPATH=model python3 -m convclock.logicbench --jobs 2` at commit
-99ea854 (RTL in Icarus against the plant on schematic tuning levels, comparator thresholds, lock
+f43171b (RTL in Icarus against the plant on schematic tuning levels, comparator thresholds, lock
 window, pump currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It
 gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The failed case is drift_tt, which
 signoff/pending lists under logic_failures (doc/notes/logic-drift-case.md). It now fails with
