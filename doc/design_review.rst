@@ -96,8 +96,10 @@ a bench setting and touches no row.
      - A word write of 0.5 while locked drives vtune into the pump's limit and slips a cycle
        every 130 reference cycles.
      - medium
-     - A write that moves the target by more than 0.05 restarts the search.
-     - Logic bench word steps of 0.04 and 0.06. The model's word step is not built yet.
+     - A write that lies 0.05 or more from the word of the last search restarts the search
+       (G1).
+     - Logic bench word steps of 0.04 and 0.06, and case word_walk. The model's word step is
+       not built yet.
    * - R9
      - The first filter values give 1.40 MHz at 30 MHz/V and 1.19 MHz at 26 MHz/V, below the
        bandwidth limit.
@@ -390,7 +392,12 @@ a bench setting and touches no row.
      - high
      - Compare every write with the word of the last search and restart the search when they
        differ by more than 0.05.
-     - Not built yet. Pending word-guard (logic bench case word_walk).
+     - The register block takes the word at the edge that starts every search (the end of
+       the bias wait and every restart) and restarts when a write lies 0.05 or more from it
+       (doc/notes/logic-word-guard.md). tests/test_regs_guard.py runs the register block and
+       the sequencer in Icarus, and the logic bench's case word_walk at tt writes
+       seven steps of +0.04 from a lock at 19.60 and passes on a restart at the second write,
+       a relock and no slip.
    * - G2
      - The drift rows are met by construction. From every word's own search vtune stays
        within 1.09 to 1.96 V while the tuning curves move 2.3 to 3.8 MHz over temperature, so

@@ -46,6 +46,7 @@ def test_guard_compares_with_the_searched_word(tmp_path):
 
 
 def test_guard_check_catches_the_previous_word_rule(tmp_path):
+    # deliberate test bug, applied to a copy: the guard compares with the previous write
     text = (ROOT / "rtl" / "regs.sv").read_text()
     patched = text.replace("(new_word > searched_word) ? new_word - searched_word : searched_word - new_word",
                            "(new_word > word) ? new_word - word : word - new_word")
@@ -56,6 +57,8 @@ def test_guard_check_catches_the_previous_word_rule(tmp_path):
 
 
 def test_guard_check_catches_a_restart_that_keeps_the_old_word(tmp_path):
+    # deliberate test bug, applied to a copy: search_start is not raised on a restart, so
+    # the guard keeps the word of the search before it
     text = (ROOT / "rtl" / "seq.sv").read_text()
     patched = text.replace("(restart && state != IDLE && state != BIAS));", "1'b0);")
     assert patched != text
