@@ -15,8 +15,21 @@ LEVELS = [0.6, 0.8, 1.2, 1.6, 2.0, 2.4]
 TRACKER = drift.Tracker(hold_cycles=16, settle_cycles=100, wait_bits=16, hold_off_bits=17)
 
 
+def compliance(table, vdd=3.3):
+    """A made-up rail-to-rail sweep shaped like the pump bench's: flat from 0.3 to 2.8 V,
+    down and bleed falling to nothing at 0 V and up at vdd."""
+    pump = table["pump"]
+    volts = np.linspace(0.0, vdd, 67)
+    return {"vout_v": list(volts),
+            "up_a": list(pump["icp_up_a"] * np.clip((vdd - volts) / 0.5, 0, 1)),
+            "dn_a": list(pump["icp_dn_a"] * np.clip(volts / 0.3, 0, 1)),
+            "bleed_a": list(pump["ibleed_a"] * np.clip(volts / 0.2, 0, 1))}
+
+
 def case():
-    return json.loads(CASE.read_text())
+    table = json.loads(CASE.read_text())
+    table["pump"]["compliance"] = compliance(table)
+    return table
 
 
 def curves_table(base, step=24.0, kvco=30.0, per_c=0.0, temps=(-40, 27, 125)):

@@ -1,7 +1,7 @@
 """Cold start through the model: bias, the sequencer's band search, loop lock and lock detect."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -108,6 +108,7 @@ class LockRun:
     error_s: np.ndarray
     vtune_v: np.ndarray
     slipped: bool
+    nodes_v: dict = field(default_factory=dict)  # filter node: (lowest, highest) V
 
 
 def detect(error, vtune, window, thresholds, good_cycles, bad_cycles):
@@ -152,17 +153,18 @@ def lock_runs(fitted, curves, band, temp, word, window, thresholds, sequencer, v
     else:
         kvco = curves.slope(row, vmid)
     moduli = modulator(word, cycles)
-    loop = replace(loop_at(fitted, kvco, vmid, float(np.mean(moduli))), vtune_lock=vmid)
+    loop = loop_at(fitted, kvco, vmid, float(np.mean(moduli)))
     n_sequence = moduli - (start - target) * 1e6 * T_REF
     runs = []
     for k in range(phases):
         shift = -(k - phases // 2) * T_REF / phases
-        t_ref, t_div, vtune, slipped = loop_model.simulate(loop, np.full(cycles, shift), n_sequence)
+        t_ref, t_div, vtune, slipped, nodes = loop_model.simulate(
+            loop, np.full(cycles, shift), n_sequence, node_range=True)
         error = t_div - t_ref
         found = detect(error, vtune, window, thresholds, sequencer.good_cycles,
                        sequencer.bad_cycles)
         runs.append(LockRun(-shift, None if found is None else found + 1 + SYNC_CYCLES,
-                            error, vtune, slipped))
+                            error, vtune, slipped, nodes))
     return runs
 
 
@@ -184,6 +186,13 @@ class WordStart:
         if not self.locked:
             return RUN_CYCLES
         return max(r.cycles for r in self.runs)
+
+    @property
+    def node_range_v(self):
+        """Lowest and highest voltage of any filter node over every starting phase."""
+        low = min(low for run in self.runs for low, _ in run.nodes_v.values())
+        high = max(high for run in self.runs for _, high in run.nodes_v.values())
+        return low, high
 
     @property
     def time_s(self):
@@ -235,6 +244,8 @@ def figures(fitted, words=WORDS):
         "bias_wait_margin_us": (wait - settle) * 1e6,
         "lock_vtune_min_v": min(float(np.min(run.vtune_v)) for r in results for run in r.runs),
         "lock_vtune_max_v": max(float(np.max(run.vtune_v)) for r in results for run in r.runs),
+        "lock_node_min_v": min(r.node_range_v[0] for r in results if r.runs),
+        "lock_node_max_v": max(r.node_range_v[1] for r in results if r.runs),
     }
     return result, results, comments(results)
 
@@ -243,11 +254,18 @@ def comments(results):
     lines = ["# lock_*: model, cold start at the corner's own temperature, fed by the bias bench "
              "(settling and vmid), the VCO tuning bench (search counts at vmid), lockwin and "
              "wincmp (lock detector's window and comparators), pump, filter and VCO input "
-             "capacitance benches of this corner, sequencer and lock detector cycles from "
-             "rtl/seq.sv and rtl/lockdet.sv"]
+             "capacitance benches of this corner, the pump's currents against its output "
+             "voltage (compliance sweep), sequencer and lock detector cycles from rtl/seq.sv "
+             "and rtl/lockdet.sv; lock_node_*: every filter node over the closing runs"]
     for r in results:
         trials = " ".join(f"{band}:{count}" for band, count in r.trials)
         state = "" if r.locked else f", no lock detect within {RUN_CYCLES * T_REF * 1e6:g} us"
+        if r.runs:
+            low, high = r.node_range_v
+            vtune_low = min(float(np.min(run.vtune_v)) for run in r.runs)
+            vtune_high = max(float(np.max(run.vtune_v)) for run in r.runs)
+            state += (f", filter nodes {low:.3f} to {high:.3f} V, vtune {vtune_low:.3f} to "
+                      f"{vtune_high:.3f} V")
         lines.append(f"# lock word {r.word:g}: trials (band:count) {trials}, band {r.band}, "
                      f"closed at {r.closed_cycles * T_REF * 1e6:.2f} us, locked flag "
                      f"{r.lock_cycles} cycles later, worst of {len(r.runs)} starting phases{state}")

@@ -319,7 +319,8 @@ def step_run(fitted, curves, bank, event, word, target_mhz):
     lead = WARMUP_CYCLES + LOCKED_CYCLES
     cycles = lead + int(math.ceil((last - first + TAIL_S) / T_REF))
     moduli = modulator(word, cycles)
-    loop = loop_at(fitted, kvco, 0.5 * (event.vtune_v + landing), float(np.mean(moduli)))
+    loop = loop_at(fitted, kvco, 0.5 * (event.vtune_v + landing), float(np.mean(moduli)),
+                   event.vtune_v)
     since = (np.arange(cycles) - lead) * T_REF + first + loop.offset + T_REF / 2
     fraction = bank.fraction(event.direction, event.temp_c, np.maximum(since, 0.0))
     offset_hz = size * 1e6 * np.where(since >= 0, fraction, 0.0)

@@ -74,11 +74,39 @@ def cvco_at(fitted, vtune):
     return float(np.interp(vtune, levels, farad))
 
 
-def model_loop(fitted, kvco_mhz_per_v, cvco, word):
+def measured_pump(fitted):
+    """The pump's currents against its output voltage, from the pump bench's rail-to-rail
+    sweep."""
+    pump = need(fitted, "pump")
+    if not isinstance(pump, dict) or not isinstance(pump.get("compliance"), dict):
+        raise ModelError("fitted parameters: no pump/compliance, the pump currents from rail "
+                         "to rail; this fitted.json predates the pump bench's compliance sweep, "
+                         "so run the blocks bench again")
+    curve = pump["compliance"]
+    missing = [name for name in ("vout_v", "up_a", "dn_a", "bleed_a") if curve.get(name) is None]
+    if missing:
+        raise ModelError(f"fitted parameters: pump/compliance has no {', '.join(missing)}")
+    vdd = number(need(fitted, "corner", "vdd"), "corner/vdd")
+    try:
+        result = loop_model.MeasuredPump(curve["vout_v"], curve["up_a"], curve["dn_a"],
+                                         curve["bleed_a"], vdd, "pump/compliance")
+    except ValueError as error:
+        raise ModelError(f"fitted parameters: pump/compliance: {error}") from error
+    if result.vout[0] > 1e-6 or result.vout[-1] < vdd - 0.05 - 1e-6:
+        raise ModelError(f"fitted parameters: pump/compliance runs {result.vout[0]:.3g} to "
+                         f"{result.vout[-1]:.3g} V, not 0 to {vdd:.3g} V")
+    return result
+
+
+def model_loop(fitted, kvco_mhz_per_v, cvco, word, pump=None, vtune=None):
+    """The loop at one Kvco, VCO input capacitance and mean modulus. `pump` (a MeasuredPump)
+    replaces the constant pump currents in the time-domain runs, and `vtune` is where those
+    runs start, with every filter node at that voltage."""
     network = loop_filter.LoopFilter.from_record(need(fitted, "filter")).with_vco(cvco)
+    extra = {} if vtune is None else {"vtune_lock": float(vtune)}
     return loop_model.Loop(icp=need(fitted, "pump", "icp_up_a"),
                            ibleed=need(fitted, "pump", "ibleed_a"),
-                           kvco=kvco_mhz_per_v * 1e6, n=word, lf=network)
+                           kvco=kvco_mhz_per_v * 1e6, n=word, lf=network, pump=pump, **extra)
 
 
 def word_band(fitted, target_mhz=WORD_TARGET_MHZ):
@@ -299,9 +327,12 @@ def modulator(word, cycles):
     return (integer + n_mash).astype(float)
 
 
-def loop_at(fitted, kvco_mhz_per_v, vtune, n):
+def loop_at(fitted, kvco_mhz_per_v, vtune, n, start=None):
+    """The loop on the measured pump with the VCO input capacitance at vtune, starting at
+    `start` (default vtune)."""
     cvco = cvco_at(fitted, float(np.clip(vtune, *vco_measure.WINDOW)))
-    return model_loop(fitted, kvco_mhz_per_v, cvco, n)
+    return model_loop(fitted, kvco_mhz_per_v, cvco, n, measured_pump(fitted),
+                      vtune if start is None else start)
 
 
 def newest_fitted(corner=None):

@@ -6,6 +6,7 @@ and the VCO's phase integration ("A Modeling Approach for Sigma-Delta Fractional
 Synthesizers Allowing Straightforward Noise Analysis", Sections III-A, III-D and V).
 """
 
+from bisect import bisect_right
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 
@@ -21,6 +22,78 @@ class LoopError(RuntimeError):
     pass
 
 
+# the measured pump steps in pieces of SUB_STEP where its current moves by more than
+# CURRENT_TOLERANCE of the largest up current over one piece
+SUB_STEP = 0.25e-9
+CURRENT_TOLERANCE = 0.005
+
+
+@dataclass(frozen=True, eq=False)
+class MeasuredPump:
+    """Up, down and bleed currents (A, as the bench gives them, positive) against the pump's
+    output voltage, linear between the points and held beyond the ends.
+
+    The up and down currents are the switches' own, the bleed left out. The filter's nodes
+    are held between 0 and vdd, which stands in for the pump's devices and the ESD diodes.
+    """
+
+    vout: tuple
+    up: tuple
+    dn: tuple
+    bleed: tuple
+    vdd: float
+    source: str = ""
+
+    def __post_init__(self):
+        try:
+            columns = [np.asarray(values, dtype=float)
+                       for values in (self.vout, self.up, self.dn, self.bleed)]
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"measured pump: garbled curve ({error})") from error
+        if any(c.ndim != 1 or c.shape != columns[0].shape for c in columns) or columns[0].size < 2:
+            raise ValueError("measured pump: vout, up, dn and bleed must be equal lists of 2 or more")
+        if not all(np.all(np.isfinite(c)) for c in columns):
+            raise ValueError("measured pump: non-finite entry")
+        if np.any(np.diff(columns[0]) <= 0):
+            raise ValueError("measured pump: vout must rise")
+        if not (isinstance(self.vdd, (int, float, np.floating)) and np.isfinite(self.vdd)
+                and self.vdd > 0):
+            raise ValueError(f"measured pump: vdd {self.vdd!r} must be a positive number")
+        for name, values in zip(("vout", "up", "dn", "bleed"), columns):
+            object.__setattr__(self, name, tuple(float(v) for v in values))
+        object.__setattr__(self, "vdd", float(self.vdd))
+        volts = columns[0]
+        slopes = [np.append(np.diff(c) / np.diff(volts), 0.0) for c in columns[1:]]
+        object.__setattr__(self, "_slopes", tuple(tuple(float(v) for v in s) for s in slopes))
+        object.__setattr__(self, "tolerance",
+                           CURRENT_TOLERANCE * float(np.max(np.abs(columns[1]))))
+
+    @classmethod
+    def constant(cls, icp, ibleed, vdd, icp_dn=None):
+        """A pump that holds its currents at every voltage."""
+        dn = icp if icp_dn is None else icp_dn
+        return cls((0.0, vdd), (icp, icp), (dn, dn), (ibleed, ibleed), vdd, "constant")
+
+    def scaled(self, factor):
+        """The same pump with every current times factor."""
+        return replace(self, up=tuple(i * factor for i in self.up),
+                       dn=tuple(i * factor for i in self.dn),
+                       bleed=tuple(i * factor for i in self.bleed))
+
+    def currents(self, v):
+        """(up, dn, bleed) in A at output voltage v."""
+        volts = self.vout
+        if v <= volts[0]:
+            return self.up[0], self.dn[0], self.bleed[0]
+        if v >= volts[-1]:
+            return self.up[-1], self.dn[-1], self.bleed[-1]
+        k = bisect_right(volts, v) - 1
+        d = v - volts[k]
+        up_slope, dn_slope, bleed_slope = self._slopes
+        return (self.up[k] + up_slope[k] * d, self.dn[k] + dn_slope[k] * d,
+                self.bleed[k] + bleed_slope[k] * d)
+
+
 @dataclass(frozen=True)
 class Loop:
     icp: float = 0.5e-3
@@ -33,6 +106,8 @@ class Loop:
     # +1 when an up pulse raises vtune and a higher vtune speeds the VCO up
     polarity: float = 1.0
     vtune_lock: float = 1.6
+    # None drives the constant icp and ibleed at any voltage
+    pump: MeasuredPump = None
 
     def __post_init__(self):
         for name in ("icp", "ibleed", "kvco", "n", "t_ref", "vtune_lock"):
@@ -50,6 +125,8 @@ class Loop:
             raise ValueError(f"loop: polarity {self.polarity!r} must be +1 or -1")
         if self.offset >= self.t_ref / 2:
             raise ValueError("loop: the bleed offset must stay below half a reference period")
+        if self.pump is not None and not isinstance(self.pump, MeasuredPump):
+            raise ValueError("loop: pump must be a MeasuredPump or None")
 
     @property
     def f_vco(self):
@@ -64,9 +141,10 @@ class Loop:
         """The loop at a gain factor and an RC spread. Pump and bleed currents follow 1/R of
         rppd, so Icp*R1 stays put. `gain` carries the rest (Kvco, the +-8 % of Icp*R1) and is
         applied to Kvco, which leaves the static offset alone."""
+        pump = None if self.pump is None else self.pump.scaled(1 / resistance)
         return replace(self, kvco=self.kvco * gain, icp=self.icp / resistance,
                        ibleed=self.ibleed / resistance,
-                       lf=self.lf.spread(resistance, capacitance))
+                       lf=self.lf.spread(resistance, capacitance), pump=pump)
 
 
 # frequency domain
@@ -265,12 +343,14 @@ class StepResponse:
         return self.t_div - self.t_ref
 
 
-def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
+def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None, node_range=False):
     """Run the loop edge by edge from lock.
 
     ref_shift[k] (s) is the reference edge k's shift from k*T; n_sequence[k] the modulus the
     divider counts before its edge k+1 (default loop.n). Returns arrays of reference and
-    divider edge times and vtune, stopping early at a cycle slip.
+    divider edge times and vtune, stopping early at a cycle slip. With node_range, a fifth
+    item maps every filter node to its lowest and highest voltage, read at the pulses' ends
+    and, where the measured pump steps finely, at every step.
     """
     ref_shift = np.asarray(ref_shift, dtype=float)
     cycles = len(ref_shift)
@@ -283,6 +363,9 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
         raise ValueError("simulate: n_sequence and ref_shift differ in length")
     if pulse not in ("rect", "impulse"):
         raise ValueError(f"simulate: pulse '{pulse}' is neither 'rect' nor 'impulse'")
+    measured = loop.pump
+    if measured is not None and pulse != "rect":
+        raise ValueError("simulate: the measured pump drives rectangular pulses only")
     if slip_limit is None:
         slip_limit = 0.9 * loop.t_ref
 
@@ -318,47 +401,169 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None):
             raise LoopError("divider edge did not converge")
         return h, segments.step(x_start, current, h)
 
+    # node voltages are kept relative to vtune_lock, where the loop starts
+    lowest = np.zeros(size)
+    highest = np.zeros(size)
+
+    def seen(x_state):
+        if node_range:
+            np.minimum(lowest, x_state[:size], out=lowest)
+            np.maximum(highest, x_state[:size], out=highest)
+
     t_div = np.full(cycles, np.nan)
     vtune = np.full(cycles, np.nan)
     t_now = min(t_ref[0], count_time[0]) - loop.t_ref / 2
     slipped = False
-    for k in range(cycles):
-        target = count_time[k]
-        if t_ref[k] < t_now:
-            slipped = True
-            break
+    if measured is None:
+        for k in range(cycles):
+            target = count_time[k]
+            if t_ref[k] < t_now:
+                slipped = True
+                break
 
-        # bleed alone up to the reference edge
-        x_at_ref = segments.step(x, -ibleed, t_ref[k] - t_now)
-        if lag(x_at_ref, t_ref[k]) >= target:
-            # divider first: down pulse from its edge to the reference edge
-            h, x = solve_edge(x, t_now, -ibleed, target)
-            t_div[k] = t_now + h
-            vtune[k] = segments.vtune(x)
-            width = t_ref[k] - t_div[k]
-            if pulse == "rect":
-                x = segments.step(x, -icp - ibleed, width)
+            # bleed alone up to the reference edge
+            x_at_ref = segments.step(x, -ibleed, t_ref[k] - t_now)
+            if lag(x_at_ref, t_ref[k]) >= target:
+                # divider first: down pulse from its edge to the reference edge
+                h, x = solve_edge(x, t_now, -ibleed, target)
+                seen(x)
+                t_div[k] = t_now + h
+                vtune[k] = segments.vtune(x)
+                width = t_ref[k] - t_div[k]
+                if pulse == "rect":
+                    x = segments.step(x, -icp - ibleed, width)
+                else:
+                    x = segments.step(x, -ibleed, width)
+                    x[:size] += segments.b * (-icp * width)
+                t_now = t_ref[k]
             else:
-                x = segments.step(x, -ibleed, width)
-                x[:size] += segments.b * (-icp * width)
-            t_now = t_ref[k]
-        else:
-            # reference first: up pulse until the divider edge
-            if pulse == "rect":
-                h, x = solve_edge(x_at_ref, t_ref[k], icp - ibleed, target)
-            else:
-                h, x = solve_edge(x_at_ref, t_ref[k], -ibleed, target)
-                x[:size] += segments.b * (icp * h)
-            t_div[k] = t_ref[k] + h
-            vtune[k] = segments.vtune(x)
-            t_now = t_div[k]
+                # reference first: up pulse until the divider edge
+                seen(x_at_ref)
+                if pulse == "rect":
+                    h, x = solve_edge(x_at_ref, t_ref[k], icp - ibleed, target)
+                else:
+                    h, x = solve_edge(x_at_ref, t_ref[k], -ibleed, target)
+                    x[:size] += segments.b * (icp * h)
+                t_div[k] = t_ref[k] + h
+                vtune[k] = segments.vtune(x)
+                t_now = t_div[k]
+            seen(x)
 
-        if abs(t_div[k] - t_ref[k]) > slip_limit:
-            slipped = True
-            break
+            if abs(t_div[k] - t_ref[k]) > slip_limit:
+                slipped = True
+                break
+    else:
+        drive = _MeasuredDrive(loop, segments, lag, solve_edge, seen, slip_limit)
+        for k in range(cycles):
+            target = count_time[k]
+            if t_ref[k] < t_now:
+                slipped = True
+                break
+
+            h, x, edge = drive.run(x, t_now, "bleed", t_ref[k] - t_now, target)
+            if edge:
+                # divider first: down pulse from its edge to the reference edge
+                t_div[k] = t_now + h
+                vtune[k] = segments.vtune(x)
+                seen(x)
+                _, x, _ = drive.run(x, t_div[k], "dn", t_ref[k] - t_div[k])
+                t_now = t_ref[k]
+            else:
+                # reference first: up pulse until the divider edge
+                seen(x)
+                h, x, _ = drive.run(x, t_ref[k], "up", None, target)
+                t_div[k] = t_ref[k] + h
+                vtune[k] = segments.vtune(x)
+                t_now = t_div[k]
+            seen(x)
+
+            if abs(t_div[k] - t_ref[k]) > slip_limit:
+                slipped = True
+                break
 
     done = np.isfinite(t_div)
-    return t_ref[done], t_div[done], vtune[done] + loop.vtune_lock, slipped
+    result = (t_ref[done], t_div[done], vtune[done] + loop.vtune_lock, slipped)
+    if node_range:
+        result += ({node: (float(low) + loop.vtune_lock, float(high) + loop.vtune_lock)
+                    for node, low, high in zip(loop.lf.nodes, lowest, highest)},)
+    return result
+
+
+class _MeasuredDrive:
+    """Pump segments whose current follows the voltage of the node that the pump drives.
+
+    A segment first runs whole at the current of its start. When the current at its end
+    differs by more than the pump's tolerance, or the node leaves the supplies, it runs again
+    in pieces of SUB_STEP, each at the mean of the currents at its two ends. The filter's
+    nodes are clipped to the supplies after every segment and piece.
+    """
+
+    def __init__(self, loop, segments, lag, solve_edge, seen, slip_limit):
+        self.pump = loop.pump
+        self.segments = segments
+        self.lag = lag
+        self.solve_edge = solve_edge
+        self.seen = seen
+        self.slip_limit = slip_limit
+        self.polarity = loop.polarity
+        self.base = loop.vtune_lock
+        self.size = segments.size
+        self.node = loop.lf.nodes.index(loop.lf.input)
+        self.low = -self.base
+        self.high = self.pump.vdd - self.base
+
+    def current(self, side, x):
+        up, dn, bleed = self.pump.currents(float(x[self.node]) + self.base)
+        if side == "up":
+            return self.polarity * up - bleed
+        if side == "dn":
+            return -self.polarity * dn - bleed
+        return -bleed
+
+    def clip(self, x):
+        nodes = x[:self.size]
+        if nodes.min() < self.low or nodes.max() > self.high:
+            np.clip(nodes, self.low, self.high, out=nodes)
+        return x
+
+    def steady(self, side, current, x_end):
+        v = x_end[self.node]
+        return (self.low <= v <= self.high
+                and abs(self.current(side, x_end) - current) <= self.pump.tolerance)
+
+    def run(self, x, t_start, side, duration, target=None):
+        """Drive for `duration` (None: until the divider edge), stopping at the divider edge
+        when `target` is given. Returns the time taken, the state and whether the edge came."""
+        step = self.segments.step
+        current = self.current(side, x)
+        if duration is None:
+            h, x_end = self.solve_edge(x, t_start, current, target)
+            if h <= self.slip_limit and self.steady(side, current, x_end):
+                return h, self.clip(x_end), True
+        else:
+            x_end = step(x, current, duration)
+            if self.steady(side, current, x_end):
+                if target is None or self.lag(x_end, t_start + duration) < target:
+                    return duration, self.clip(x_end), False
+                h, x_end = self.solve_edge(x, t_start, current, target)
+                return h, self.clip(x_end), True
+
+        # an up pulse that outlasts the slip limit ends there as a slip
+        end = self.slip_limit + SUB_STEP if duration is None else duration
+        elapsed = 0.0
+        while elapsed < end:
+            piece = min(SUB_STEP, end - elapsed)
+            first = self.current(side, x)
+            trial = self.clip(step(x, first, piece))
+            current = 0.5 * (first + self.current(side, trial))
+            x_end = step(x, current, piece)
+            if target is not None and self.lag(x_end, t_start + elapsed + piece) >= target:
+                h, x_end = self.solve_edge(x, t_start + elapsed, current, target)
+                return elapsed + h, self.clip(x_end), True
+            x = self.clip(x_end)
+            elapsed += piece
+            self.seen(x)
+        return elapsed, x, False
 
 
 def step_response(loop, step=1e-9, cycles=1200, step_cycle=16, pulse="rect",
