@@ -576,7 +576,7 @@ def plot(results, path, title):
 # make model and make drift
 
 def model_figures(fitted, word):
-    """Phase margin, bandwidth, jitter and reference spur at one word (model)."""
+    """Phase margin, bandwidth, jitter, reference and fractional spur at one word (model)."""
     result = {name: value for name, value in fitted_loop.loop_figures(fitted, word).items()
               if name in ("phase_margin_deg", "phase_margin_band", "loop_bw_mhz", "crossover_mhz")}
     band, kvco = fitted_loop.word_band(fitted, word * 1e-6 / T_REF)
@@ -604,7 +604,28 @@ def model_figures(fitted, word):
              f"device shares are the blocks bench's, at word {need(stored, 'jitter_word'):g}, "
              "from device noise (an estimate); the spur from the pump ripple bench with the largest "
              "window Kvco"]
+    lines += fractional_spur(fitted, word, result)
     return result, lines
+
+
+def fractional_spur(fitted, word, result):
+    """The spur sweep's figures at this word alone, added to result, and their '#' lines."""
+    offsets = spur.spur_offsets(word, 1 / T_REF)
+    step = 1 / (spur.CYCLES * T_REF)
+    top = spur.CYCLES // 2 - spur.LOBE
+    readable = [f for f in offsets if spur.LOBE < round(f / step) < top]
+    if not offsets.size:
+        return [f"# frac_spur_*: none read, word {word:g} puts every fractional spur below "
+                f"{spur.F_LOW / 1e3:g} kHz"]
+    if not readable:
+        where = ", ".join(f"{f / 1e3:.3f}" for f in offsets)
+        return [f"# frac_spur_*: none read, the spurs of word {word:g} ({where} kHz) lie within "
+                f"{spur.LOBE} bins of half the reference, where the spur sweep has no spectrum"]
+    result.update(spur.figures(fitted, [word]))
+    return [f"# frac_spur_*: model, the spur sweep's run at word {word:g} alone "
+            f"({spur.CYCLES} cycles after {spur.WARMUP}), on the pump's charge curve and the "
+            "filter, VCO tuning and input capacitance benches; a reading "
+            f"{spur.LINE_MARGIN_DB:g} dB or more over its floor counts as a line"]
 
 
 def command(corner, rate, fitted=None):
