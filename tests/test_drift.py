@@ -536,3 +536,63 @@ def test_no_band_in_the_word_range_at_a_level_fails():
     table = drifting(0.01, -0.03, base=2600.0)
     with pytest.raises(spice.SimulationError, match="no band makes a word"):
         drift.edge_starts(drift.Curves(table), drift.Thresholds.from_fitted(table))
+
+
+# the measured pump from the fitted parameters
+
+def test_measured_pump_from_the_fitted_parameters():
+    table = case()
+    pump = drift.fitted_loop.measured_pump(table)
+    assert pump.vdd == table["corner"]["vdd"]
+    assert pump.currents(1.6) == pytest.approx((table["pump"]["icp_up_a"], table["pump"]["icp_dn_a"],
+                                                table["pump"]["ibleed_a"]))
+    loop = drift.loop_at(table, 30.0, 2.2, 20.0)
+    assert loop.pump is not None and loop.vtune_lock == 2.2
+    assert drift.loop_at(table, 30.0, 2.2, 20.0, start=2.0).vtune_lock == 2.0
+
+
+def test_missing_compliance_is_a_clear_error():
+    table = case()
+    del table["pump"]["compliance"]
+    with pytest.raises(drift.ModelError, match="no pump/compliance.*run the blocks bench"):
+        drift.loop_at(table, 30.0, 1.6, 20.0)
+    with pytest.raises(drift.ModelError, match="no pump/compliance"):
+        coldstart.cold_start(table, (20.0,))
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda c: c.pop("dn_a"), "no dn_a"),
+    (lambda c: c.update(vout_v=c["vout_v"][::-1]), "vout must rise"),
+    (lambda c: c.update(vout_v=[v * 0.5 for v in c["vout_v"]]), "not 0 to 3.3 V"),
+])
+def test_garbled_compliance_fails(change, match):
+    table = case()
+    change(table["pump"]["compliance"])
+    with pytest.raises(drift.ModelError, match=match):
+        drift.fitted_loop.measured_pump(table)
+
+
+def test_cold_start_keeps_the_nodes_within_the_supplies():
+    figures, results, lines = coldstart.figures(fitted(), (20.0,))
+    assert 0.0 <= figures["lock_node_min_v"] <= figures["lock_vtune_min_v"]
+    assert figures["lock_vtune_max_v"] <= figures["lock_node_max_v"] <= 3.3
+    (start,) = results
+    assert start.node_range_v == (figures["lock_node_min_v"], figures["lock_node_max_v"])
+    assert any("word 20: " in line and "filter nodes" in line for line in lines)
+
+
+def test_model_command_reads_the_fractional_spur_at_its_word(monkeypatch):
+    asked = []
+
+    def stand_in(fitted, words, **kwargs):
+        asked.append(list(words))
+        return {"frac_spur_dbc": -70.0}
+
+    monkeypatch.setattr(drift.spur, "figures", stand_in)
+    monkeypatch.setattr(drift.fitted_loop, "loop_figures", lambda *args: {})
+    table = case()
+    result, lines = drift.model_figures(table, 20.03125)
+    assert asked == [[20.03125]] and result["frac_spur_dbc"] == -70.0
+    result, lines = drift.model_figures(table, 20.0)
+    assert asked == [[20.03125]] and "frac_spur_dbc" not in result
+    assert "every fractional spur below 20 kHz" in lines[-1]

@@ -329,3 +329,113 @@ def test_mash_sequence_holds_lock_one_sided():
     assert 0.3e-9 < np.min(error) < model.offset
     assert np.max(error) - np.min(error) < 4 / model.f_vco
     assert np.all((vtune > 0.8) & (vtune < 2.4))
+
+
+# the measured pump
+
+VDD = 3.3
+
+
+def bent_pump(icp=ICP, ibleed=80e-6, vdd=VDD, up_slope=0.0, dn_slope=0.0):
+    """Flat from 0.3 to 2.8 V but for the slopes (per V, about 1.6 V); down and bleed fall
+    to nothing at 0 V, up at vdd."""
+    volts = np.linspace(0.0, vdd, 67)
+    return loop.MeasuredPump(volts, icp * (1 + up_slope * (volts - 1.6)) * np.clip((vdd - volts) / 0.5, 0, 1),
+                             icp * (1 + dn_slope * (volts - 1.6)) * np.clip(volts / 0.3, 0, 1),
+                             ibleed * np.clip(volts / 0.2, 0, 1), vdd)
+
+
+def mash_run(word=19.525, cycles=1500):
+    from convclock import mash
+
+    integer, fraction = mash.word_code(word)
+    n_mash, _ = mash.run(integer, fraction, cycles)
+    return replace(Loop(), n=integer + (fraction | 1) / mash.MODULUS), (integer + n_mash).astype(float)
+
+
+def test_measured_pump_interpolates_and_holds_its_ends():
+    pump = loop.MeasuredPump((0.0, 1.0, 3.3), (1e-3, 2e-3, 2e-3), (0.0, 1e-3, 1e-3),
+                             (0.0, 1e-4, 2e-4), VDD)
+    assert pump.currents(0.5) == pytest.approx((1.5e-3, 0.5e-3, 0.5e-4))
+    assert pump.currents(-1.0) == (1e-3, 0.0, 0.0)
+    assert pump.currents(5.0) == (2e-3, 1e-3, 2e-4)
+
+
+@pytest.mark.parametrize("columns", [
+    ((0.0, 3.3), (1e-3,), (1e-3, 1e-3), (1e-4, 1e-4)),
+    ((0.0, 0.0), (1e-3, 1e-3), (1e-3, 1e-3), (1e-4, 1e-4)),
+    ((0.0, 3.3), (1e-3, float("nan")), (1e-3, 1e-3), (1e-4, 1e-4)),
+    ((0.0, 3.3), (1e-3, "x"), (1e-3, 1e-3), (1e-4, 1e-4)),
+])
+def test_garbled_measured_pump_raises(columns):
+    with pytest.raises(ValueError, match="measured pump"):
+        loop.MeasuredPump(*columns, VDD)
+
+
+def test_flat_curve_reproduces_the_constant_path():
+    model, moduli = mash_run()
+    shift = np.where(np.arange(len(moduli)) >= 700, 2e-9, 0.0)
+    volts = np.linspace(0.0, VDD, 67)
+    flat = loop.MeasuredPump(volts, np.full(67, model.icp), np.full(67, model.icp),
+                             np.full(67, model.ibleed), VDD)
+    constant = loop.simulate(model, shift, moduli)
+    measured = loop.simulate(replace(model, pump=flat), shift, moduli)
+    assert not constant[3] and not measured[3]
+    for a, b in zip(constant[:3], measured[:3]):
+        assert np.array_equal(a, b)
+
+
+def test_fine_steps_agree_with_the_whole_segments(monkeypatch):
+    # every segment stepped finely against the shortcut that runs a flat stretch whole
+    # the slopes are those of the pump at tt, the step brings down pulses
+    model, moduli = mash_run(cycles=800)
+    shift = np.where(np.arange(len(moduli)) >= 300, 3e-9, 0.0)
+    coarse = loop.simulate(replace(model, pump=bent_pump(up_slope=-0.006, dn_slope=0.025)),
+                           shift, moduli)
+    monkeypatch.setattr(loop, "CURRENT_TOLERANCE", 0.0)
+    fine = loop.simulate(replace(model, pump=bent_pump(up_slope=-0.006, dn_slope=0.025)),
+                         shift, moduli)
+    assert len(coarse[0]) == len(fine[0]) == len(moduli)
+    assert np.max(np.abs(coarse[1] - fine[1])) < 5e-12
+    assert np.max(np.abs(coarse[2] - fine[2])) < 2e-3
+
+
+def pulled(start, offset, pump=None, cycles=3000):
+    """The loop from `start` V asked for `offset` more counts a cycle than it makes there."""
+    model = replace(Loop(), vtune_lock=start, pump=pump)
+    moduli = np.full(cycles, model.n)
+    moduli[100:] += offset
+    return loop.simulate(model, np.zeros(cycles), moduli, node_range=True)
+
+
+@pytest.mark.parametrize("start, offset, rail", [(3.0, 0.15, VDD), (0.3, -0.15, 0.0)])
+def test_nodes_driven_toward_a_rail_stop_at_the_supply(start, offset, rail):
+    sign = 1 if rail > 1 else -1
+    _, _, vtune, slipped, nodes = pulled(start, offset)
+    assert not slipped and sign * (vtune[-1] - rail) > 0.15  # the constant pump locks beyond it
+
+    flat = loop.MeasuredPump.constant(ICP, 80e-6, VDD)
+    _, _, vtune, slipped, nodes = pulled(start, offset, flat)
+    assert slipped
+    assert (max if sign > 0 else min)(vtune) == pytest.approx(rail, abs=1e-12)
+    for low, high in nodes.values():
+        assert -1e-12 <= low and high <= VDD + 1e-12
+    assert nodes["in"][1 if sign > 0 else 0] == pytest.approx(rail, abs=1e-12)
+
+
+def test_collapsing_up_current_stops_the_pump_node_below_the_supply():
+    # up falls to the bleed's 80 uA at 3.22 V, where the node can rise no further
+    _, _, vtune, slipped, nodes = pulled(3.0, 0.15, bent_pump())
+    assert slipped
+    assert 3.1 < nodes["in"][1] < 3.23
+    assert max(vtune) < nodes["in"][1]
+
+
+def test_measured_pump_needs_rectangular_pulses():
+    with pytest.raises(ValueError, match="rectangular"):
+        loop.simulate(replace(Loop(), pump=bent_pump()), np.zeros(10), pulse="impulse")
+
+
+def test_scaled_loop_scales_the_measured_pump():
+    scaled = replace(Loop(), pump=bent_pump()).scaled(resistance=1.25)
+    assert scaled.pump.currents(1.6) == pytest.approx(tuple(i / 1.25 for i in bent_pump().currents(1.6)))

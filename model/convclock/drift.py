@@ -621,7 +621,7 @@ def fractional_spur(fitted, word, result):
         where = ", ".join(f"{f / 1e3:.3f}" for f in offsets)
         return [f"# frac_spur_*: none read, the spurs of word {word:g} ({where} kHz) lie within "
                 f"{spur.LOBE} bins of half the reference, where the spur sweep has no spectrum"]
-    result.update(spur.figures(fitted, [word]))
+    result.update(spur.figures(fitted, [word], cycles=spur.CYCLES, warmup=spur.WARMUP))
     return [f"# frac_spur_*: model, the spur sweep's run at word {word:g} alone "
             f"({spur.CYCLES} cycles after {spur.WARMUP}), on the pump's charge curve and the "
             "filter, VCO tuning and input capacitance benches; a reading "
