@@ -495,8 +495,9 @@ def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
     """'#' lines that name the source of the drift figures."""
     lines = [f"# drift_*: model, ramps between {TEMP_LOW:g} and {TEMP_HIGH:g} C and back at {rate_c_per_ms:g} C/ms, "
              "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the bank step "
-             "bench (unit 7's step in frequency), wincmp (comparator thresholds), pump, filter and VCO input "
-             "capacitance benches of this corner, tracker timing from rtl/tracker.sv",
+             "bench (unit 7's step in frequency), wincmp (comparator thresholds), pump (its currents against "
+             "its output voltage too), filter and VCO input capacitance benches of this corner, tracker "
+             "timing from rtl/tracker.sv",
              ]
     if bank.swing_us:
         lines.append(f"# drift bank_wait {bank.wait_cycles()} cycles: the longest measured gate "

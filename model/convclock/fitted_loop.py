@@ -79,9 +79,8 @@ def measured_pump(fitted):
     sweep."""
     pump = need(fitted, "pump")
     if not isinstance(pump, dict) or not isinstance(pump.get("compliance"), dict):
-        raise ModelError("fitted parameters: no pump/compliance, the pump currents from rail "
-                         "to rail; this fitted.json predates the pump bench's compliance sweep, "
-                         "so run the blocks bench again")
+        raise ModelError("fitted parameters: no pump/compliance, the pump's currents from rail "
+                         "to rail that the blocks bench stores; run the blocks bench again")
     curve = pump["compliance"]
     missing = [name for name in ("vout_v", "up_a", "dn_a", "bleed_a") if curve.get(name) is None]
     if missing:
