@@ -74,3 +74,6 @@ For the worst starting phase the linear model takes vtune as low as -0.25 V (ff)
 as 2.76 V while the loop pulls in. The pump can't drive vtune that far and the curves end at 0.6 and
 2.4 V, so the first microsecond after the loop closes is an estimate. The locked flag comes
 about 1 µs after the loop closes, while the phase is still settling inside the window.
+
+The model now reads the pump's measured currents at its output voltage and keeps the filter
+nodes within the supplies (see the note "The pump's compliance in the model").
