@@ -22,8 +22,8 @@ class LoopError(RuntimeError):
     pass
 
 
-# the measured pump steps in pieces of SUB_STEP where its current moves by more than
-# CURRENT_TOLERANCE of the largest up current over one piece
+# a measured pump segment whose current moves by more than CURRENT_TOLERANCE of the
+# largest up current from its start to its end runs again in pieces of SUB_STEP
 SUB_STEP = 0.25e-9
 CURRENT_TOLERANCE = 0.005
 
