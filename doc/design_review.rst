@@ -467,7 +467,11 @@ a bench setting and touches no row.
      - medium
      - Give the model the pump's measured current against output voltage at the corner and
        clip its nodes to the supplies.
-     - Not built yet. Pending coldstart-compliance.
+     - The pump bench sweeps the up, down and bleed currents from 0 V to vdd, and the cold
+       start and the drift ramps run the loop on that sweep at the corner, with every filter
+       node held within the supplies (doc/notes/model-pump-compliance.md). Row cold_start at
+       every corner, which prints the nodes' range (lock_node_min_v, lock_node_max_v) and
+       each word's range in its comment lines.
    * - K1
      - The sequencer sets the search's final band as it enters CLOSE and raises slow one
        reference cycle later, so the bypass gets 10 ns where the plan needs about 100 ns. When
