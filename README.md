@@ -89,12 +89,20 @@ The jitter is an estimate. ngspice's devices are silent in transient, so the VCO
 from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from
 .noise, and the pump, bleed, bias, filter and detector shares from .noise at their lock
 states (doc/notes/noise-estimate.md). The fractional spur is a floor bound, because at 65536
-cycles a word no line stands 10 dB above the floor (doc/notes/model-frac-spur.md). No bank
-step is taken in the drift ramp at words 19.5 and 20.5, because the tuning curves move by at
-most 2.3 to 3.8 MHz between -40 and 125 C, so the drift figure is the modulator's own divider
-phase swing (signoff/pending, drift-bank-steps). The cold start runs the sequencer's search of
-rtl/seq.sv on the corner's tuning curves and waits for the lock detector of rtl/lockdet.sv
-(doc/notes/model-drift-coldstart.md).
+cycles a word no line stands 10 dB above the floor (doc/notes/model-frac-spur.md).
+
+The drift rows are judged on four ramps at each corner, -40 to 125 C and back at 5 C/ms. Two
+start from the search's own lock at words 19.5 and 20.5 and take no bank step, because the
+tuning curves move by only 2.3 to 3.8 MHz over temperature. The other two start from the worst
+lock that the logic allows, 2 mV inside the hi and the lo comparator's set level, in the band
+pair with the largest measured step whose lock there is a word of 19.5 to 20.5. In the run
+above each of these took exactly one bank step at tt, ss and ff, one toward each comparator,
+and a ramp from a level that takes none fails the run. The step's size comes from the tuning
+curves at the step's own vtune and its course in time from the bank step bench
+(doc/notes/model-drift-coldstart.md). The cold start runs the sequencer's search of
+rtl/seq.sv on the corner's tuning curves and waits for the lock detector of rtl/lockdet.sv.
+It and the drift ramps give the pump its measured current against output voltage and hold
+the filter's nodes within the supplies (doc/notes/model-pump-compliance.md).
 
 Four faults are planted by patches in tests/faults/ (doc/notes/faults.md): the modulator's
 first carry a cycle early, caught by the RTL comparison against the reference model, two

@@ -8,6 +8,13 @@ counts are read from the RTL sources, so a change there reaches the model.
 
 ## Drift ramp
 
+Each corner runs four ramps. Two start from the search's own lock at words 19.5 and 20.5.
+The other two start from the worst lock that the logic allows. A lock reached from inside the
+window keeps the flag clear up to the set level, so we lock 2 mV inside the hi and the lo set
+level, in the band pair with the largest measured step whose lock there is a word of 19.5 to
+20.5. Each of these ramps starts from the temperature end whose first leg moves vtune toward
+its level. A ramp from a level that takes no bank step stops the run with an error.
+
 A ramp from -40 to 125 °C and back at 5 °C/ms takes 66 ms, which is 6.6 million reference
 cycles, too many for the edge-by-edge model. We split it in two.
 
@@ -48,32 +55,23 @@ phase. A locked flag that is lost later in the 15 µs run does not count.
 
 ## Findings
 
-These come from the fitted.json files of a signoff run at tt, ss and ff, with comparator
-thresholds and bias figures from the same runs. The same figures came out with a bank step
-made up for the test and without one, because no ramp takes a step.
+`make blocks` at commit 552df6f at tt, ss and ff (model on schematic blocks, before the pump's
+compliance came into the model) gave these figures. Each ramp from a comparator's level took
+one bank step, and the ramps from the words' own locks took none.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| drift phase error, worst of 19.5 and 20.5 (ns) | 0.771 | 0.771 | 0.772 |
+| drift phase error, worst ramp (ns) | 1.228 | 1.096 | 1.549 |
+| modulator alone, worst ramp start (ns) | 0.936 | 0.928 | 0.945 |
+| ramp from hi: steps, phase error (ns), step (MHz) | 1, 1.077, 21.3 | 1, 1.096, 23.7 | 1, 1.026, 18.8 |
+| ramp from lo: steps, phase error (ns), step (MHz) | 1, 1.228, 20.5 | 1, 1.090, 22.8 | 1, 1.549, 18.6 |
 | cycle slips | 0 | 0 | 0 |
-| bank steps in the ramp | 0 | 0 | 0 |
-| lock time, worst of 19.5, 20.0 and 20.5 (µs) | 9.82 | 11.54 | 9.86 |
-| of which the search (µs) | 6.84 | 8.55 | 6.84 |
+| tracker wait, measured gate swing rounded up (cycles) | 11325 | 13120 | 9488 |
+| lock time, worst word (µs) | 10.25 | 11.98 | 10.32 |
 
-Between -40 and 125 °C the bands' curves move by at most 2.3, 2.5 and 3.8 MHz from 0.8 to
-2.0 V (tt, ss, ff) and by 5 to 6 MHz at 2.4 V, so vtune moves by less than 0.1 V and the
-tracker never steps. The drift figure is then the modulator's swing alone.
-
-The bank in cells/vco_core.spice is still binary, and its step is not measured as frequency
-against time, so fitted.json has no bank step. The model asks for it only when a ramp takes a
-step, and stops with an error then. With no step in any ramp, as above, the figure stands
-without it and the blocks output says so. The register bank_wait is now 16 bits and resets
-to 16384 cycles, and the model also stops when a measured wait doesn't fit it.
-
-For the worst starting phase the linear model takes vtune as low as -0.25 V (ff) and as high
-as 2.76 V while the loop pulls in. The pump can't drive vtune that far and the curves end at 0.6 and
-2.4 V, so the first microsecond after the loop closes is an estimate. The locked flag comes
-about 1 µs after the loop closes, while the phase is still settling inside the window.
+Between -40 and 125 °C the bands' curves move by 2.3 to 3.8 MHz from 0.8 to 2.0 V, so from a
+word's own lock vtune moves by less than 0.1 V and the tracker never steps. From a lock at a
+level the same move carries vtune through the set level, and the tracker steps once.
 
 The model now reads the pump's measured currents at its output voltage and keeps the filter
 nodes within the supplies (see the note "The pump's compliance in the model").
