@@ -32,6 +32,28 @@ WORDS = (19.5, 19.6, 20.0, 20.25, 20.5)
 FULL_CORNER = "tt"
 
 PUMP_SWEEP = (1.5, 1.7)
+
+# The plant's rails lie where the pump's net pull toward a rail has fallen to half its value
+# at the window centre. Past that knee the pull fades within about 0.1 V, so vtune all but
+# stops there whatever the detector's duty.
+REACH_SHARE = 0.5
+REACH_SPANS = (1.0, 2.2)
+REACH_FILES = ("pump_reach_up.txt", "pump_reach_down.txt")
+REACH_CUT = r"^\* gate high must leave only the bleed.*?^wrdata pump_compliance\.txt [^\n]*\n"
+REACH_SWEEPS = f"""* net pull toward each rail, the bleed included
+let vd = v(vdd)[0]
+set vdv = $&vd
+alter vupl dc = $lvv
+dc vout {REACH_SPANS[1]:g} $vdv 0.05
+alter vupl dc = 0
+let reach_up = i(vout)*1e6
+wrdata {REACH_FILES[0]} v(out) reach_up
+alter vdnl dc = $lvv
+dc vout 0 {REACH_SPANS[0]:g} 0.05
+alter vdnl dc = 0
+let reach_down = -i(vout)*1e6
+wrdata {REACH_FILES[1]} v(out) reach_down
+"""
 PRESET_DECK = "bench/pump_preset.sp"
 PRESET_CELLS = ["bias", "lvshift", "cp", "lf"]
 
@@ -279,9 +301,13 @@ def corner_setup(corner, cells):
 
 
 def dc_pump_deck(text, low=PUMP_SWEEP[0], high=PUMP_SWEEP[1]):
-    """The pump bench's three current sweeps over low..high around the window centre, without
-    its pulse transient. The plant needs the currents at the centre alone, and the full sweeps
-    took 180 s at ss against 27 s for these."""
+    """The pump bench's three current sweeps over low..high around the window centre, and its
+    pull toward each rail, without the gate checks and the pulse transient.
+
+    The plant needs the currents at the centre and the pump's reach. The rail-to-rail sweeps
+    of all three currents took 90 s at ss, so we sweep only up near the top and down near the
+    bottom, where the deck's total output current is the net pull (the bleed included).
+    """
     sweep, point = "dc vout 0.55 2.65 0.05", "[21]"
     found = re.findall(r"^tran .*$", text, re.M)
     if len(found) != 1 or text.count("\n.endc\n") != 1 or text.count(sweep) != 3 or text.count(point) != 3:
@@ -289,14 +315,62 @@ def dc_pump_deck(text, low=PUMP_SWEEP[0], high=PUMP_SWEEP[1]):
                               "and one tran line before one .endc")
     head, rest = text.split(found[0] + "\n", 1)
     text = head + rest[rest.index(".endc\n"):]
+    text, count = re.subn(REACH_CUT, lambda match: REACH_SWEEPS, text, flags=re.M | re.S)
+    if count != 1:
+        raise LogicBenchError(f"{pump_measure.PUMP_DECK}: the gate checks and the rail-to-rail sweeps "
+                              f"matched {count} times, not once")
     steps = round((pump_measure.CENTRE - low) / 0.05)
     if not math.isclose(low + steps * 0.05, pump_measure.CENTRE) or high <= pump_measure.CENTRE:
         raise LogicBenchError(f"pump sweep {low}..{high} V does not hold the centre on its 50 mV grid")
     return text.replace(sweep, f"dc vout {low:g} {high:g} 0.05").replace(point, f"[{steps}]")
 
 
+def reach_rail(volts, pull, reference, toward):
+    """Output voltage where the pump's net pull toward a rail falls to REACH_SHARE of its value
+    at the window centre, interpolated from the side nearer the centre.
+
+    toward is "top" for the pull-up sweep and "bottom" for the pull-down sweep.
+    """
+    try:
+        volts, pull = (np.asarray(part, dtype=float) for part in (volts, pull))
+    except (TypeError, ValueError) as error:
+        raise LogicBenchError(f"pump reach toward the {toward}: garbled sweep") from error
+    if volts.ndim != 1 or volts.shape != pull.shape or volts.size < 3 or \
+            not (np.all(np.isfinite(volts)) and np.all(np.isfinite(pull))) or np.any(np.diff(volts) <= 0):
+        raise LogicBenchError(f"pump reach toward the {toward}: want equal finite lists, voltage rising")
+    if not (math.isfinite(reference) and reference > 0):
+        raise LogicBenchError(f"pump reach toward the {toward}: pull of {reference} at the centre")
+    if toward == "bottom":
+        volts, pull = volts[::-1], pull[::-1]
+    elif toward != "top":
+        raise LogicBenchError(f"pump reach toward '{toward}'")
+    level = REACH_SHARE * reference
+    if pull[0] < level:
+        raise LogicBenchError(f"pump reach toward the {toward}: the pull is under {REACH_SHARE:.0%} of its "
+                              f"centre value already at {volts[0]:.2f} V")
+    weak = np.nonzero(pull < level)[0]
+    if weak.size == 0:
+        raise LogicBenchError(f"pump reach toward the {toward}: the pull stays over {REACH_SHARE:.0%} of its "
+                              f"centre value to {volts[-1]:.2f} V")
+    k = weak[0]
+    return float(volts[k - 1] + (level - pull[k - 1]) * (volts[k] - volts[k - 1]) / (pull[k] - pull[k - 1]))
+
+
+def pump_rails(up_rows, down_rows, figures):
+    """The plant's rails (V) from the pull sweeps and the centre currents."""
+    rails = []
+    for rows, toward, reference in (
+            (down_rows, "bottom", figures["icp_dn_ua"] + figures["ibleed_ua"]),
+            (up_rows, "top", figures["icp_up_ua"] - figures["ibleed_ua"])):
+        table = np.asarray(rows, dtype=float)
+        if table.ndim != 2 or table.shape[1] != 3:
+            raise LogicBenchError(f"pump reach toward the {toward}: want 3 columns, got shape {table.shape}")
+        rails.append(reach_rail(table[:, 1], table[:, 2], reference, toward))
+    return rails
+
+
 def pump_currents(corner, folder):
-    """Up and bleed currents at the window centre and the bleed offset, from the pump's sweeps."""
+    """Up and bleed currents at the window centre, the bleed offset and the pump's rails."""
     folder.mkdir(parents=True, exist_ok=True)
     pump_measure.check_r1_copy()
     deck = folder / "pump_dc.sp"
@@ -311,6 +385,7 @@ def pump_currents(corner, folder):
     echoed = finite(result.figures, "offset_ns", "pump bench")
     if not math.isclose(echoed, figures["offset_ns"], rel_tol=1e-4):
         raise LogicBenchError(f"pump bench: offset {echoed} ns printed, {figures['offset_ns']} ns from its sweep")
+    figures["rails_v"] = pump_rails(result.table(REACH_FILES[0]), result.table(REACH_FILES[1]), figures)
     return figures
 
 
