@@ -23,12 +23,23 @@ def line_curve(band):
     return LEVELS, [2000.0 - 20.0 * (band - 8) + 30.0 * (v - 1.6) for v in LEVELS]
 
 
-def new_plant(target_mhz=2000.0, **changes):
+# preset paths: the bias start delays the rise by 0.5 us, and the fall comes from 3.2 V
+PATHS = {"power_on": [[0.0, 0.5, 1.5, 3.0], [0.0, 0.0, 1.5, 1.6]],
+         "rise": [[0.0, 1.0, 2.5], [0.0, 1.5, 1.6]],
+         "fall": [[0.0, 1.0, 2.5], [3.2, 1.7, 1.6]]}
+# a unit turning on moves the frequency at once, one turning off from 1 us on
+STEPS = {"in": [[0.0, 1.0], [0.0, 1.0]], "out": [[0.0, 1.0, 2.0], [0.0, 0.0, 1.0]]}
+
+
+def new_plant(target_mhz=2000.0, vtune=1.6, **changes):
+    """A plant already at the preset's level unless vtune says otherwise."""
     settings = dict(curves=plant.Curves(line_curve), thresholds=THRESHOLDS, window_ns=(-0.4, 3.6),
-                    offset_ns=1.6)
+                    offset_ns=1.6, rails_v=(0.59, 2.61), preset_paths=PATHS, bank_steps=STEPS, preset_v=1.6)
     settings.update(changes)
     model = plant.Plant(**settings)
     model.target_mhz = target_mhz
+    model.vtune = vtune
+    model.powered = vtune != 0
     return model
 
 
@@ -235,15 +246,34 @@ def test_vco_period_known_answer():
     assert period == 500000
 
 
-def test_slewed_band_step_takes_the_bank_step_time():
-    model = new_plant(bank_step_us=1.0)
+def test_band_step_follows_each_direction():
+    model = new_plant()
     model.step(8, True, False, True)
-    model.step(7, True, False, True)
+    model.step(9, True, False, True)
     assert model.share == pytest.approx(0.01)
+    for _ in range(49):
+        model.step(9, True, False, True)
+    assert model.share == pytest.approx(0.5)
+    for _ in range(50):
+        model.step(9, True, False, True)
+    assert model.share == 1.0
+    assert float(model.frequency(1.6)) == pytest.approx(1980.0)
+    model.step(8, True, False, True)
     for _ in range(99):
-        model.step(7, True, False, True)
-    assert model.share == pytest.approx(1.0)
-    assert float(model.frequency(1.6)) == pytest.approx(2020.0)
+        model.step(8, True, False, True)
+    assert model.share == pytest.approx(0.0)
+    for _ in range(50):
+        model.step(8, True, False, True)
+    assert model.share == pytest.approx(0.5)
+    assert float(model.frequency(1.6)) == pytest.approx(1990.0)
+
+
+def test_band_step_restarts_from_the_band_it_was_heading_for():
+    model = new_plant()
+    model.step(9, True, False, True)
+    model.step(10, True, False, True)
+    assert (model.band_from, model.band_to) == (9, 10)
+    assert model.share == pytest.approx(0.01)
 
 
 def test_bypassed_band_step_is_immediate():
@@ -481,6 +511,23 @@ def test_point_serves_the_search_and_the_curve_the_loop():
     assert curves.frequency(8, 1.59) == pytest.approx(1999.7)
 
 
+def test_a_trial_off_the_point_runs_only_its_own_side():
+    asked = []
+
+    def side(band, kind):
+        asked.append((kind, band))
+        return (0.8, 1970.0) if kind == "low" else (2.4, 2030.0)
+
+    curves = plant.Curves(line_curve, point=lambda band: 1999.7, point_v=1.59, side=side)
+    assert curves.frequency(8, 1.195) == pytest.approx((1970.0 + 1999.7) / 2)
+    assert curves.frequency(8, 0.5) == pytest.approx(1970.0)
+    assert asked == [("low", 8)]
+    assert curves.frequency(8, 1.995) == pytest.approx((1999.7 + 2030.0) / 2)
+    assert asked == [("low", 8), ("high", 8)]
+    with pytest.raises(plant.PlantError):
+        plant.Curves(line_curve, side=side)
+
+
 def test_kvco_known_answer():
     def bent(band):
         return [0.8, 1.6, 2.4], [1940.0, 1960.0, 1976.0]
@@ -502,13 +549,166 @@ def test_plant_settles_with_the_given_settling():
         assert model.vtune - 1.6 == pytest.approx(0.2 * (1 - math.exp(-1)), rel=0.02)
 
 
-def test_preset_holds_its_measured_level():
-    model = new_plant(preset_v=1.59, preset_tau_us=1.5)
-    assert model.vtune == 1.59
-    model.vtune = 1.79
-    for _ in range(150):
+def test_cold_start_holds_vtune_until_the_bias_is_on():
+    model = new_plant(vtune=0.0)
+    for _ in range(5):
+        model.step(8, False, False, True, bias_en=False)
+    assert model.vtune == 0.0
+    for _ in range(100):
         model.step(8, False, False, True)
-    assert model.vtune - 1.59 == pytest.approx(0.2 * math.exp(-1), rel=0.01)
+    assert model.preset_path == "power_on"
+    assert model.vtune == pytest.approx(0.75)
+    for _ in range(200):
+        model.step(8, False, False, True)
+    assert model.vtune == pytest.approx(1.6)
+
+
+def test_preset_joins_its_path_where_vtune_stands():
+    model = new_plant(vtune=0.75)
+    model.step(8, False, False, True)
+    assert model.preset_path == "rise"
+    assert model.vtune == pytest.approx(0.75 + 0.015)
+    model = new_plant(vtune=2.45)
+    model.step(8, False, False, True)
+    assert model.preset_path == "fall"
+    assert model.vtune == pytest.approx(2.45 - 0.015)
+
+
+def test_restart_after_the_loop_takes_a_new_path():
+    model = new_plant(2006.0)
+    model.step(8, False, True, False)
+    assert model.preset_path is None
+    model.vtune = 2.45
+    model.step(8, False, False, True)
+    assert model.preset_path == "fall"
+
+
+def test_preset_past_its_path_closes_on_its_level():
+    paths = {**PATHS, "fall": [[0.0, 1.0], [3.2, 1.7]]}
+    model = new_plant(vtune=1.7, preset_paths=paths, preset_tau_us=1.5)
+    for _ in range(151):
+        model.step(8, False, False, True)
+    assert model.vtune - 1.6 == pytest.approx(0.1 * math.exp(-1), rel=0.01)
+
+
+def test_pump_with_the_bias_off_fails():
+    model = new_plant()
+    with pytest.raises(plant.PlantError, match="bias off"):
+        model.step(8, False, True, False, bias_en=False)
+
+
+@pytest.mark.parametrize("change", [
+    {"rails_v": (1.7, 2.6)},
+    {"rails_v": (0.6, 1.5)},
+    {"rails_v": (0.6, math.nan)},
+    {"preset_paths": {"rise": PATHS["rise"], "fall": PATHS["fall"]}},
+    {"preset_paths": {**PATHS, "rise": [[0.1, 1.0], [0.0, 1.6]]}},
+    {"preset_paths": {**PATHS, "rise": [[0.0, 1.0], [0.0]]}},
+    {"bank_steps": {"in": STEPS["in"]}},
+    {"bank_steps": {**STEPS, "out": [[0.0, 1.0], [0.0, 0.8]]}},
+    {"bank_steps": {**STEPS, "in": [[0.0, 0.0], [0.0, 1.0]]}},
+])
+def test_garbled_plant_parts_fail(change):
+    with pytest.raises(plant.PlantError):
+        new_plant(**change)
+
+
+# pump rails
+
+def test_reach_rail_known_answer():
+    volts = [2.4, 2.6, 2.8, 3.0]
+    assert logicbench.reach_rail(volts, [400.0, 390.0, 300.0, 100.0], 400.0, "top") == pytest.approx(2.9)
+    volts = [0.0, 0.2, 0.4, 0.6]
+    assert logicbench.reach_rail(volts, [0.0, 100.0, 500.0, 590.0], 600.0, "bottom") == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("pull, reference", [
+    ([400.0, 390.0, 380.0, 370.0], 400.0),
+    ([100.0, 50.0, 30.0, 10.0], 400.0),
+    ([400.0, math.nan, 300.0, 100.0], 400.0),
+    ([400.0, 390.0, 300.0, 100.0], -1.0),
+])
+def test_reach_rail_garbled_fails(pull, reference):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.reach_rail([2.4, 2.6, 2.8, 3.0], pull, reference, "top")
+
+
+def test_pump_rails_take_the_net_pull_at_the_centre():
+    figures = {"icp_up_ua": 500.0, "icp_dn_ua": 520.0, "ibleed_ua": 80.0}
+    up = [[2.4, 2.4, 420.0], [2.8, 2.8, 420.0], [3.0, 3.0, 0.0]]
+    down = [[0.0, 0.0, 0.0], [0.2, 0.2, 600.0], [1.0, 1.0, 600.0]]
+    assert logicbench.pump_rails(up, down, figures) == pytest.approx([0.1, 2.9])
+
+
+def test_dc_pump_deck_sweeps_the_pull_toward_each_rail():
+    deck = logicbench.dc_pump_deck((ROOT / "bench" / "pump.sp").read_text())
+    assert "pump_compliance.txt" not in deck and "gated_up_ua" not in deck
+    assert "dc vout 2.2 $vdv 0.05" in deck and "dc vout 0 1 0.05" in deck
+    for name in logicbench.REACH_FILES:
+        assert f"wrdata {name} v(out)" in deck
+
+
+def test_dc_pump_deck_without_the_rail_sweeps_fails():
+    text = (ROOT / "bench" / "pump.sp").read_text()
+    changed = text.replace("wrdata pump_compliance.txt", "wrdata pump_reach.txt")
+    assert changed != text
+    with pytest.raises(logicbench.LogicBenchError, match="rail-to-rail"):
+        logicbench.dc_pump_deck(changed)
+
+
+# preset paths
+
+def test_power_on_deck_holds_the_filter_at_zero():
+    text = (ROOT / "bench" / "pump_preset.sp").read_text()
+    deck = logicbench.power_on_deck(text)
+    assert deck.index(logicbench.POWER_ON_IC) < deck.index("\n.tran ")
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.power_on_deck(text.replace(".tran", "* .tran"))
+
+
+def test_preset_path_known_answer():
+    rows = [[0.0, 0.0], [0.2e-6, 0.0], [0.25e-6, 0.5], [0.4e-6, 0.8]]
+    time_us, vtune = logicbench.preset_path(rows)
+    assert time_us == pytest.approx([0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1,
+                                     0.11, 0.12, 0.13, 0.14, 0.15, 0.16, 0.17, 0.18, 0.19, 0.2])
+    assert vtune[:6] == pytest.approx([0.0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    assert vtune[-1] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("rows", [
+    [[0.0, 0.0], [0.1e-6, 0.0], [0.15e-6, 0.5]],
+    [[0.0, 0.0], [0.2e-6, math.nan], [0.4e-6, 0.5]],
+    [[0.0, 0.0], [0.3e-6, 0.0], [0.2e-6, 0.5]],
+    [[0.0, 0.0, 1.0], [0.3e-6, 0.0, 1.0], [0.4e-6, 0.5, 1.0]],
+])
+def test_preset_path_garbled_fails(rows):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.preset_path(rows)
+
+
+# bank steps
+
+def test_bank_steps_known_answer():
+    record = {"in": {"time_us": [0.0, 1.0, 2.0], "fraction": [0.0, 0.6, 1.0]},
+              "out": {"time_us": [0.0, 4.0, 5.0, 6.0], "fraction": [0.0, 0.0, 0.5, 1.0]}}
+    steps = logicbench.bank_steps(record)
+    assert steps["out"] == [[0.0, 4.0, 5.0, 6.0], [0.0, 0.0, 0.5, 1.0]]
+    assert logicbench.step_time_us(steps["in"], 0.3) == pytest.approx(0.5)
+    assert logicbench.step_time_us(steps["out"], 0.1) == pytest.approx(4.2)
+
+
+@pytest.mark.parametrize("record", [
+    {"in": {"time_us": [0.0, 1.0, 2.0], "fraction": [0.0, 0.6, 1.0]}},
+    {"in": {"time_us": [0.0, 1.0, 2.0], "fraction": [0.0, 0.6, 0.9]},
+     "out": {"time_us": [0.0, 1.0, 2.0], "fraction": [0.0, 0.6, 1.0]}},
+    {"in": {"time_us": [0.5, 1.0, 2.0], "fraction": [0.0, 0.6, 1.0]},
+     "out": {"time_us": [0.0, 1.0, 2.0], "fraction": [0.0, 0.6, 1.0]}},
+    {"in": {"time_us": [0.0, 1.0], "fraction": [0.0, 1.0]},
+     "out": {"time_us": [0.0, 1.0, 2.0], "fraction": [0.0, 0.6, 1.0]}},
+])
+def test_bank_steps_garbled_fail(record):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.bank_steps(record)
 
 
 # pump sweeps without the pulse transient

@@ -56,6 +56,19 @@ wrdata {REACH_FILES[1]} v(out) reach_down
 """
 PRESET_DECK = "bench/pump_preset.sp"
 PRESET_CELLS = ["bias", "lvshift", "cp", "lf"]
+PRESET_FILE = "pump_preset.txt"
+# The preset's runs: from 0 V and from the pump's top with the bias up from the operating
+# point, and from 0 V with the bias enabled at ton as the sequencer does it.
+PRESET_RUNS = {
+    "rise": {"en0": "{vdd}", "ton": "0.1u", "pre0": 0, "tpre": "0.2u", "vtop": 0},
+    "fall": {"en0": "{vdd}", "ton": "0.1u", "pre0": 0, "tpre": "0.2u", "vtop": "{vdd}"},
+    "power_on": {"en0": 0, "ton": "0.2u", "pre0": "{vdd}", "tpre": "0.1u", "vtop": 0},
+}
+PRESET_START_S = 0.2e-6
+# With the bias off at the operating point the filter floats, and the solver leaves it at
+# about 1.1 V. We hold its nodes at 0 V for the operating point, as after a power-down.
+POWER_ON_IC = ".ic v(out)=0 v(vtune)=0 v(xlf.n1)=0 v(xlf.n3)=0\n"
+PATH_STEP_US = 0.01
 
 # tuning staircases on the VCO bench's circuit: start-up, then one count window a level.
 # The bench runs one level a run, so the segment after a step is only used by staircase tests.
@@ -69,12 +82,6 @@ TUNE_ENDS = (0.8, 2.4)
 SETTLE_STEP_HZ = 1e6
 SETTLE_WARMUP = 600
 SETTLE_CYCLES = 400
-
-# The plant moves between bands linearly over one time. It takes the time from the code
-# change until unit 7's gate has left the range where the oscillator's frequency moves,
-# which the blocks bench's gate levels put between these two, so the plant's step ends
-# where the measured one does. The ramps alone carry no oscillator, which keeps them cheap.
-BANK_MOVING_V = (bankstep.GATE_LEVELS[0], bankstep.GATE_LEVELS[-1])
 
 # case settings
 DRIFT_MHZ = 30.0
@@ -200,6 +207,53 @@ def preset_settling(figures, source=PRESET_DECK):
     if not 0 < t50 < t30:
         raise LogicBenchError(f"{source}: settling times {t50} and {t30} us out of order")
     return {"preset_v": vmid + error, "preset_tau_us": (t30 - t50) / math.log(far / near)}
+
+
+def power_on_deck(text):
+    """The preset deck with the loop filter at 0 V for its operating point."""
+    found = re.findall(r"^\.tran .*$", text, re.M)
+    if len(found) != 1:
+        raise LogicBenchError(f"{PRESET_DECK}: want one .tran line, found {len(found)}")
+    return text.replace(found[0] + "\n", POWER_ON_IC + found[0] + "\n")
+
+
+def preset_path(rows, start_s=PRESET_START_S, step_us=PATH_STEP_US):
+    """vtune (V) on an even grid from the drive's start, from the preset deck's wrdata rows."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 3:
+        raise LogicBenchError(f"{PRESET_FILE}: want 2 columns and 3 or more rows, got shape {table.shape}")
+    time_s, vtune = table[:, 0], table[:, 1]
+    if not (np.all(np.isfinite(table)) and np.all(np.diff(time_s) > 0)):
+        raise LogicBenchError(f"{PRESET_FILE}: non-finite values or time not rising")
+    if not time_s[0] <= start_s < time_s[-1]:
+        raise LogicBenchError(f"{PRESET_FILE}: the run does not hold the drive's start at {start_s * 1e6:g} us")
+    grid = np.arange(0.0, (time_s[-1] - start_s) * 1e6 + 1e-9, step_us)
+    return [[round(float(value), 4) for value in grid],
+            [round(float(value), 5) for value in np.interp(start_s + grid * 1e-6, time_s, vtune)]]
+
+
+def preset_runs(corner, folder):
+    """The preset's level and time constant from its rise, and its three paths."""
+    setup = corner_setup(corner, PRESET_CELLS)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / PRESET_DECK).read_text()
+    power_on = folder / "pump_preset_power_on.sp"
+    power_on.write_text(power_on_deck(text))
+    figures, paths = {}, {}
+    for name, params in PRESET_RUNS.items():
+        deck = power_on if name == "power_on" else PRESET_DECK
+        result = spice.run(deck, folder / name, setup, params)
+        if name == "rise":
+            figures.update(preset_settling(result.figures))
+        paths[name] = preset_path(result.table(PRESET_FILE))
+    ends = {name: path[1][-1] for name, path in paths.items()}
+    if max(ends.values()) - min(ends.values()) > 0.005:
+        raise LogicBenchError(f"{PRESET_DECK}: the preset's runs end apart {ends}")
+    if paths["fall"][1][0] <= figures["preset_v"] or max(paths["rise"][1][0], paths["power_on"][1][0]) > 0.05:
+        raise LogicBenchError(f"{PRESET_DECK}: the runs start at {paths['rise'][1][0]}, "
+                              f"{paths['power_on'][1][0]} and {paths['fall'][1][0]} V")
+    figures["preset_paths"] = paths
+    return figures
 
 
 def settle_time(time, response, band=math.exp(-1)):
@@ -389,47 +443,47 @@ def pump_currents(corner, folder):
     return figures
 
 
-def plant_step_us(ramps, moving=BANK_MOVING_V):
-    """Longest time (us) after the code change until the gate leaves the moving range for good.
-
-    ramps is {"in": (time_s, gate_v), "out": ...}; the gate must end beyond the range.
-    """
-    low, high = moving
-    times = []
+def bank_steps(record):
+    """Each direction's fraction of the step against time (us) from the bank-step bench's entry."""
+    steps = {}
     for direction in bankstep.DIRECTIONS:
-        if direction not in ramps:
-            raise LogicBenchError(f"no {direction} gate ramp")
-        try:
-            time_s, gate = (np.asarray(part, dtype=float) for part in ramps[direction])
-        except (TypeError, ValueError) as error:
-            raise LogicBenchError(f"{direction} gate ramp: garbled") from error
-        if time_s.ndim != 1 or time_s.shape != gate.shape or time_s.size < 3 or \
-                not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(gate))) or np.any(np.diff(time_s) <= 0):
-            raise LogicBenchError(f"{direction} gate ramp: want equal finite lists, time rising")
-        inside = gate < high if direction == "in" else gate > low
-        started = gate[0] <= low if direction == "in" else gate[0] >= high
-        if not started:
-            raise LogicBenchError(f"{direction} gate ramp starts at {gate[0]:.3f} V, inside the moving range")
-        if inside[-1]:
-            raise LogicBenchError(f"{direction} gate ramp ends at {gate[-1]:.3f} V, inside the moving range")
-        last = np.nonzero(inside)[0]
-        if last.size == 0:
-            raise LogicBenchError(f"{direction} gate ramp never enters the moving range")
-        k = last[-1]
-        edge = high if direction == "in" else low
-        times.append(time_s[k] + (edge - gate[k]) * (time_s[k + 1] - time_s[k]) / (gate[k + 1] - gate[k]))
-    return max(times) * 1e6
+        wave = record.get(direction) if isinstance(record, dict) else None
+        if not isinstance(wave, dict) or "time_us" not in wave or "fraction" not in wave:
+            raise LogicBenchError(f"bank step: no {direction} wave")
+        time_us, fraction = (np.asarray(wave[key], dtype=float) for key in ("time_us", "fraction"))
+        if time_us.ndim != 1 or time_us.shape != fraction.shape or time_us.size < 3 or \
+                not (np.all(np.isfinite(time_us)) and np.all(np.isfinite(fraction))) or \
+                time_us[0] != 0 or np.any(np.diff(time_us) <= 0):
+            raise LogicBenchError(f"bank step {direction}: want equal finite lists, time rising from 0")
+        if abs(fraction[0]) > bankstep.SETTLED or abs(fraction[-1] - 1) > 2 * bankstep.SETTLED:
+            raise LogicBenchError(f"bank step {direction}: runs from {fraction[0]:.3f} to {fraction[-1]:.3f}")
+        steps[direction] = [time_us.tolist(), fraction.tolist()]
+    return steps
+
+
+def step_time_us(step, share):
+    """First time (us) at which a bank step's fraction reaches share, interpolated."""
+    time_us, fraction = (np.asarray(part, dtype=float) for part in step)
+    reached = np.nonzero(fraction >= share)[0]
+    if reached.size == 0:
+        raise LogicBenchError(f"bank step never reaches {share:.0%}")
+    k = reached[0]
+    if k == 0:
+        return float(time_us[0])
+    return float(np.interp(share, fraction[k - 1:k + 1], time_us[k - 1:k + 1]))
 
 
 def analog_figures(corner, folder, window_ns):
     """Comparator thresholds, phase window, bleed offset, preset and model loop at the corner."""
     wincmp = spice.run(WINCMP_DECK, folder / "wincmp", corner_setup(corner, ["wincmp"]))
     figures = {"thresholds": thresholds(wincmp.figures)}
-    from convclock.measure import bank
-
     setup = corner_setup(corner, None)
-    ramps = bank.gate_ramps(setup, folder / "bank", temps=(setup.temp,), jobs=1)
-    figures["bank_step_us"] = plant_step_us(ramps[setup.temp])
+    try:
+        fitted, bank_figures, _ = bankstep.measure(setup, folder / "bank", jobs=1, temps=(setup.temp,))
+    except ValueError as error:
+        raise LogicBenchError(f"bank step: {error}") from error
+    figures["bank_steps"] = bank_steps(fitted[f"{setup.temp:g}"])
+    figures["bank_figures"] = bank_figures
     figures["corner_temp_c"] = setup.temp
     if window_ns is None:
         # every listed cell, since the deck drives the lockwin cell from the PFD
@@ -439,8 +493,8 @@ def analog_figures(corner, folder, window_ns):
         figures["window_ns"] = window_ns
     pump = pump_currents(corner, folder / "pump")
     figures["offset_ns"] = finite(pump, "offset_ns", "pump bench")
-    preset = spice.run(PRESET_DECK, folder / "preset", corner_setup(corner, PRESET_CELLS))
-    figures.update(preset_settling(preset.figures))
+    figures["rails_v"] = pump["rails_v"]
+    figures.update(preset_runs(corner, folder / "preset"))
     # the model loop: measured pump currents, the filter cell at the corner and Cvco
     network = loop_filter.at_corner(corner_setup(corner, None), folder / "lf").network
     cin = vco_measure.input_capacitance(corner_setup(corner, vco_measure.CELLS), folder / "vco_cin")
@@ -608,8 +662,15 @@ def main(argv=None):
             print(f"# {corner}: bands tuned at the {kind} level {bands}")
         analog = json.loads((folder / corner / "config.json").read_text())
         settling = sorted({entry["tau_us"] for entry in read_records(folder / corner / "settling.jsonl")})
-        print(f"# {corner}: bank step {analog['bank_step_us']:.1f} us in the plant, from bankdrv's gate ramps "
-              f"at {analog['corner_temp_c']:g} C")
+        steps = analog["bank_steps"]
+        print(f"# {corner}: bank step at {analog['corner_temp_c']:g} C, 10 and 90 % at "
+              + ", ".join(f"{step_time_us(steps[d], 0.1):.1f} and {step_time_us(steps[d], 0.9):.1f} us {d}"
+                          for d in bankstep.DIRECTIONS))
+        print(f"# {corner}: rails {analog['rails_v'][0]:.3f} and {analog['rails_v'][1]:.3f} V; preset paths end "
+              + ", ".join(f"{path[1][-1]:.4f} V {name}" for name, path in analog["preset_paths"].items())
+              + f"; 50 mV below the level at "
+              + ", ".join(f"{step_time_us([path[0], path[1]], analog['preset_v'] - 0.05):.2f} us {name}"
+                          for name, path in analog["preset_paths"].items() if name != "fall"))
         print(f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us, "
               f"loop settling {settling[0]:.3f} to {settling[-1]:.3f} us" if settling else
               f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us")

@@ -34,8 +34,9 @@ def load_config():
 def band_curves(config):
     """Measured tuning curves: given in the configuration, or run band by band on demand.
 
-    A band first needed by a search trial is run at the preset's level alone, and a band that
-    the loop closes in gets the window's two ends as well, each level a run of its own.
+    A band first needed by a search trial is run at the preset's level alone, a trial while
+    vtune is still on its way to that level adds the window's end on that side, and a band
+    that the loop closes in gets both ends. Each level is a run of its own.
     """
     given = config.get("curves")
     if given is not None:
@@ -55,7 +56,11 @@ def band_curves(config):
     record = Path(config["tune_record"])
     decks = config["tune_decks"]
 
+    runs = {}
+
     def measured(kind, band):
+        if (kind, band) in runs:
+            return runs[(kind, band)]
         levels = decks[kind]["levels"]
         result = spice.run(decks[kind]["deck"], folder / f"{kind}-b{band}", setup,
                            logicbench.staircase_params(band))
@@ -64,20 +69,20 @@ def band_curves(config):
             handle.write(json.dumps({"band": band, "kind": kind, "levels": levels.tolist(),
                                      "freq_mhz": freq.round(3).tolist(),
                                      "analysis_s": vco.analysis_seconds(result.log)}) + "\n")
-        return float(freq[0])
-
-    points = {}
+        runs[(kind, band)] = float(freq[0])
+        return runs[(kind, band)]
 
     def point(band):
-        if band not in points:
-            points[band] = measured("preset", band)
-        return points[band]
+        return measured("preset", band)
+
+    def side(band, kind):
+        return decks[kind]["levels"][0], measured(kind, band)
 
     def curve(band):
         levels = [decks[kind]["levels"][0] for kind in ("low", "preset", "high")]
         return levels, [measured("low", band), point(band), measured("high", band)]
 
-    return plant_model.Curves(curve, point=point, point_v=decks["preset"]["levels"][0])
+    return plant_model.Curves(curve, point=point, point_v=decks["preset"]["levels"][0], side=side)
 
 
 def loop_settling(config, curves):
@@ -126,7 +131,8 @@ class Bench:
     def new_plant(self, word):
         self.plant = plant_model.Plant(
             curves=self.curves, thresholds=self.thresholds, window_ns=tuple(self.config["window_ns"]),
-            offset_ns=self.config["offset_ns"], bank_step_us=self.config["bank_step_us"],
+            offset_ns=self.config["offset_ns"], rails_v=tuple(self.config["rails_v"]),
+            preset_paths=self.config["preset_paths"], bank_steps=self.config["bank_steps"],
             preset_v=self.config["preset_v"], preset_tau_us=self.config["preset_tau_us"],
             settling=self.settling)
         self.plant.target_mhz = word * 100.0
@@ -141,7 +147,7 @@ class Bench:
             try:
                 period, lo, hi, outside = self.plant.step(
                     int(dut.band.value), bool(dut.slow.value), bool(dut.pump_en.value),
-                    bool(dut.preset.value))
+                    bool(dut.preset.value), bool(dut.bias_en.value))
             except Exception as error:
                 self.error = f"plant: {type(error).__name__}: {error}"
                 self.running = False

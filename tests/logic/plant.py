@@ -38,18 +38,24 @@ class Curves:
     `source` gives one band's (levels, freq_mhz); it is asked once a band, when the logic
     first needs that band away from the preset level, so a slow measurement runs only for the
     bands in use. `point` gives one band's frequency at `point_v` alone, which is all that a
-    search trial with the preset holding vtune needs.
+    search trial with the preset holding vtune needs. `side` gives (level, freq_mhz) of the
+    band's "low" or "high" end, which a search trial below or above the preset level needs
+    with the point.
     """
 
-    def __init__(self, source, point=None, point_v=None, point_tolerance=1e-3):
+    def __init__(self, source, point=None, point_v=None, point_tolerance=1e-3, side=None):
         if point is not None and (point_v is None or not math.isfinite(point_v)):
             raise PlantError("a point source needs its level")
+        if side is not None and point is None:
+            raise PlantError("a side source needs a point source")
         self.source = source
         self.point = point
         self.point_v = point_v
         self.point_tolerance = point_tolerance
+        self.side = side
         self.table = {}
         self.points = {}
+        self.sides = {}
         self.failed = {}
 
     def curve(self, band):
@@ -89,13 +95,33 @@ class Curves:
             self.points[band] = mhz
         return self.points[band]
 
+    def at_side(self, band, kind):
+        if band in self.failed:
+            raise PlantError(f"band {band}: {self.failed[band]}")
+        if (band, kind) not in self.sides:
+            try:
+                level, mhz = (float(value) for value in self.side(band, kind))
+            except Exception as error:
+                self.failed[band] = f"{type(error).__name__}: {error}"
+                raise PlantError(f"band {band}: {self.failed[band]}") from error
+            beyond = level < self.point_v if kind == "low" else level > self.point_v
+            if not (math.isfinite(level) and math.isfinite(mhz) and mhz > 0 and beyond):
+                raise PlantError(f"band {band}: {kind} end {mhz} MHz at {level} V")
+            self.sides[(band, kind)] = (level, mhz)
+        return self.sides[(band, kind)]
+
     def frequency(self, band, vtune):
         """MHz at vtune, held at the end values beyond the measured levels."""
         if not 0 <= band <= 15:
             raise PlantError(f"band {band} outside 0..15")
-        if (band not in self.table and self.point is not None and np.ndim(vtune) == 0
-                and abs(vtune - self.point_v) <= self.point_tolerance):
-            return self.at_point(band)
+        if band not in self.table and self.point is not None and np.ndim(vtune) == 0:
+            if abs(vtune - self.point_v) <= self.point_tolerance:
+                return self.at_point(band)
+            if self.side is not None:
+                kind = "low" if vtune < self.point_v else "high"
+                level, mhz = self.at_side(band, kind)
+                ends = sorted([(level, mhz), (self.point_v, self.at_point(band))])
+                return np.interp(vtune, [ends[0][0], ends[1][0]], [ends[0][1], ends[1][1]])
         levels, freq = self.curve(band)
         return np.interp(vtune, levels, freq)
 
@@ -115,6 +141,21 @@ class Curves:
         return vtune if low <= vtune <= high else None
 
 
+def checked_path(name, path, rising=None):
+    """(time_us, value) arrays of a measured path, time rising from zero."""
+    try:
+        time_us, value = (np.asarray(part, dtype=float) for part in path)
+    except (TypeError, ValueError) as error:
+        raise PlantError(f"{name}: garbled path") from error
+    if time_us.ndim != 1 or time_us.shape != value.shape or time_us.size < 2:
+        raise PlantError(f"{name}: want equal lists of 2 or more")
+    if not (np.all(np.isfinite(time_us)) and np.all(np.isfinite(value))):
+        raise PlantError(f"{name}: non-finite path")
+    if time_us[0] != 0 or np.any(np.diff(time_us) <= 0):
+        raise PlantError(f"{name}: time must rise from zero")
+    return time_us, value
+
+
 def blend(curves, old, new, share, vtune):
     if share >= 1.0 or old == new:
         return curves.frequency(new, vtune)
@@ -128,24 +169,33 @@ class Plant:
     With the loop closed, vtune settles toward the point where the selected band makes the
     target, with time constant tau_us. The phase between divider and reference then sits
     at the bleed offset plus the frequency error times tau. A target that the band can't
-    reach drives vtune into the pump's limit beyond the comparators and the phase slips.
+    reach drives vtune to the pump's rail and the phase slips.
+
+    vtune starts at 0 V and holds while the bias is off. The preset moves it along its
+    measured paths: "power_on" from 0 V with the bias starting, "rise" from 0 V and "fall"
+    from the pump's top with the bias up. A drive that starts from another level joins the
+    path where it first passes that level, and past a path's end vtune closes on preset_v
+    with preset_tau_us. A slewed band step blends the old and the new curve by the measured
+    fraction of the step against time, "in" for a unit turning on (a slower band) and "out"
+    for one turning off.
     """
 
     curves: Curves
     thresholds: Thresholds
     window_ns: tuple
     offset_ns: float
+    rails_v: tuple
+    preset_paths: dict
+    bank_steps: dict
     tau_us: float = 0.5
-    bank_step_us: float = 5.5
     preset_tau_us: float = 0.1
-    rail_margin_v: float = 0.2
     preset_v: float = VMID
     # (band, vtune, target_mhz) to the loop's settling in us; tau_us when None
     settling: object = None
 
     target_mhz: float = 2000.0
     drift_mhz: float = 0.0
-    vtune: float = VMID
+    vtune: float = 0.0
     lo: bool = False
     hi: bool = False
     phase_ns: float = 0.0
@@ -153,7 +203,11 @@ class Plant:
     band_from: int = 8
     band_to: int = 8
     share: float = 1.0
+    step_us: float = 0.0
     kick_ns: float = 0.0
+    powered: bool = False
+    preset_path: object = None
+    preset_us: float = 0.0
     history: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -162,12 +216,29 @@ class Plant:
             raise PlantError(f"phase window {self.window_ns} ns is not an interval")
         if not low < self.offset_ns < high:
             raise PlantError(f"bleed offset {self.offset_ns} ns lies outside the window {self.window_ns} ns")
-        if self.tau_us <= 0 or self.bank_step_us <= 0 or self.preset_tau_us <= 0:
-            raise PlantError("settling and bank step times must be positive")
+        if self.tau_us <= 0 or self.preset_tau_us <= 0:
+            raise PlantError("settling times must be positive")
         if not 0 < self.preset_v < 3.3:
             raise PlantError(f"preset level {self.preset_v} V")
+        bottom, top = self.rails_v
+        if not (math.isfinite(bottom) and math.isfinite(top) and 0 <= bottom < self.preset_v < top):
+            raise PlantError(f"rails {self.rails_v} V do not hold the preset level {self.preset_v} V")
+        paths = {}
+        for name in ("power_on", "rise", "fall"):
+            if name not in self.preset_paths:
+                raise PlantError(f"no preset path '{name}'")
+            paths[name] = checked_path(f"preset path {name}", self.preset_paths[name])
+        self.preset_paths = paths
+        steps = {}
+        for name in ("in", "out"):
+            if name not in self.bank_steps:
+                raise PlantError(f"no bank step '{name}'")
+            time_us, fraction = checked_path(f"bank step {name}", self.bank_steps[name])
+            if abs(fraction[0]) > 0.05 or abs(fraction[-1] - 1) > 0.05:
+                raise PlantError(f"bank step {name} runs from {fraction[0]:.3f} to {fraction[-1]:.3f}, not 0 to 1")
+            steps[name] = (time_us, fraction)
+        self.bank_steps = steps
         self.phase_ns = self.offset_ns
-        self.vtune = self.preset_v
 
     def loop_tau_us(self, goal):
         if self.settling is None:
@@ -179,7 +250,7 @@ class Plant:
 
     @property
     def rails(self):
-        return (self.thresholds.lo_set_v - self.rail_margin_v, self.thresholds.hi_set_v + self.rail_margin_v)
+        return tuple(self.rails_v)
 
     def frequency(self, vtune=None):
         vtune = self.vtune if vtune is None else vtune
@@ -200,16 +271,54 @@ class Plant:
         if band != self.band_to:
             self.band_from, self.band_to = self.band_to, band
             self.share = 0.0 if slow else 1.0
+            self.step_us = 0.0
         if self.share < 1.0:
-            self.share = min(1.0, self.share + T_REF_NS * 1e-3 / self.bank_step_us)
+            self.step_us += T_REF_NS * 1e-3
+            time_us, fraction = self.bank_steps["in" if self.band_to > self.band_from else "out"]
+            self.share = 1.0 if self.step_us >= time_us[-1] else float(np.interp(self.step_us, time_us, fraction))
 
-    def step(self, band, slow, pump_en, preset):
+    def preset_start(self):
+        """The path and the time on it from which the preset drive moves vtune."""
+        name = "fall" if self.vtune > self.preset_v else "rise" if self.powered else "power_on"
+        time_us, vtune = self.preset_paths[name]
+        passed = np.nonzero(vtune <= self.vtune)[0] if name == "fall" else np.nonzero(vtune >= self.vtune)[0]
+        if passed.size == 0:
+            return name, float(time_us[-1])
+        k = passed[0]
+        if k == 0:
+            return name, 0.0
+        share = (self.vtune - vtune[k - 1]) / (vtune[k] - vtune[k - 1])
+        return name, float(time_us[k - 1] + share * (time_us[k] - time_us[k - 1]))
+
+    def preset_drive(self, dt_us):
+        if self.preset_path is None:
+            self.preset_path, self.preset_us = self.preset_start()
+            self.powered = True
+        self.preset_us += dt_us
+        time_us, vtune = self.preset_paths[self.preset_path]
+        if self.preset_us <= time_us[-1]:
+            self.vtune = float(np.interp(self.preset_us, time_us, vtune))
+        else:
+            left = (vtune[-1] - self.preset_v) * math.exp(-(self.preset_us - time_us[-1]) / self.preset_tau_us)
+            self.vtune = self.preset_v + left
+
+    def step(self, band, slow, pump_en, preset, bias_en=True):
         """Advance one reference cycle; returns (vco period in fs, lo, hi, outside)."""
         self.select(band, slow)
         dt_us = T_REF_NS * 1e-3
         tau_us = self.tau_us
-        if preset and not pump_en:
-            self.vtune += (self.preset_v - self.vtune) * (1 - math.exp(-dt_us / self.preset_tau_us))
+        if not (preset and not pump_en):
+            self.preset_path = None
+        if not bias_en:
+            # without the bias the pump and the preset are off and the filter holds vtune
+            if pump_en:
+                raise PlantError("pump_en with the bias off")
+            self.powered = False
+            self.preset_path = None
+            self.slipping = True
+            self.phase_ns = self.offset_ns + T_REF_NS / 2
+        elif preset and not pump_en:
+            self.preset_drive(dt_us)
             self.slipping = True
             self.phase_ns = self.offset_ns + T_REF_NS / 2
         elif pump_en and not preset:
