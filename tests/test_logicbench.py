@@ -675,6 +675,14 @@ def test_preset_path_known_answer():
     assert vtune[-1] == pytest.approx(0.8)
 
 
+def test_path_settled_known_answer():
+    path = [[0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.7, 1.5, 1.58, 1.6]]
+    assert logicbench.path_settled_us(path, 1.6, 0.05) == pytest.approx(2.625)
+    assert logicbench.path_settled_us([[0.0, 1.0, 2.0], [3.2, 1.7, 1.6]], 1.6, 0.05) == pytest.approx(1.5)
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.path_settled_us([[0.0, 1.0], [0.0, 1.0]], 1.6, 0.05)
+
+
 @pytest.mark.parametrize("rows", [
     [[0.0, 0.0], [0.1e-6, 0.0], [0.15e-6, 0.5]],
     [[0.0, 0.0], [0.2e-6, math.nan], [0.4e-6, 0.5]],

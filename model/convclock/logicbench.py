@@ -97,7 +97,10 @@ OVERRIDE_BAND = 7
 
 # cases that fail today, each with its reason; they still count as failures
 LISTED_MISSES = {
-    "drift_tt": "its 30 MHz drift is sized for a lock near the window centre; from a search that picks band 6 at 1.16 V it lifts vtune only to about 2.2 V, short of hi",
+    "drift_tt": "its search picks band 7 (a near tie with band 6), the drift lifts vtune past hi at -14.6 MHz "
+                "and the tracker steps to band 6, but a unit turning off moves the frequency only from 89 us "
+                "after the code change while the drift goes on at 0.75 MHz/us, so vtune runs to the pump's rail "
+                "and the phase leaves the window at -17.5 MHz",
 }
 
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
@@ -461,6 +464,19 @@ def bank_steps(record):
     return steps
 
 
+def path_settled_us(path, level, band):
+    """Time (us) from which a preset path stays within band of level, interpolated."""
+    time_us, vtune = (np.asarray(part, dtype=float) for part in path)
+    outside = np.nonzero(np.abs(vtune - level) > band)[0]
+    if outside.size == 0:
+        return float(time_us[0])
+    k = outside[-1]
+    if k == time_us.size - 1:
+        raise LogicBenchError(f"preset path not within {band * 1e3:g} mV of {level:.4f} V when it ends")
+    edge = level + band if vtune[k] > level else level - band
+    return float(time_us[k] + (edge - vtune[k]) / (vtune[k + 1] - vtune[k]) * (time_us[k + 1] - time_us[k]))
+
+
 def step_time_us(step, share):
     """First time (us) at which a bank step's fraction reaches share, interpolated."""
     time_us, fraction = (np.asarray(part, dtype=float) for part in step)
@@ -668,9 +684,9 @@ def main(argv=None):
                           for d in bankstep.DIRECTIONS))
         print(f"# {corner}: rails {analog['rails_v'][0]:.3f} and {analog['rails_v'][1]:.3f} V; preset paths end "
               + ", ".join(f"{path[1][-1]:.4f} V {name}" for name, path in analog["preset_paths"].items())
-              + f"; 50 mV below the level at "
-              + ", ".join(f"{step_time_us([path[0], path[1]], analog['preset_v'] - 0.05):.2f} us {name}"
-                          for name, path in analog["preset_paths"].items() if name != "fall"))
+              + "; within 50 mV of the level from "
+              + ", ".join(f"{path_settled_us(path, analog['preset_v'], 0.05):.2f} us {name}"
+                          for name, path in analog["preset_paths"].items()))
         print(f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us, "
               f"loop settling {settling[0]:.3f} to {settling[-1]:.3f} us" if settling else
               f"# {corner}: preset to {analog['preset_v']:.4f} V with {analog['preset_tau_us']:.3f} us")
