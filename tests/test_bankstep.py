@@ -222,22 +222,26 @@ def test_gate_deck_without_the_hold_fails():
 
 # the logic bench's plant
 
-def test_plant_step_ends_where_the_gate_leaves_the_moving_range():
+def test_plant_takes_each_direction_from_the_entry():
     from convclock import logicbench
 
-    assert logicbench.plant_step_us(ramps()) == pytest.approx((VDD - 0.4) / 0.025, abs=0.01)
-    slow_in = {"in": ramp("in", 0.0125, stop_us=400.0), "out": ramp("out")}
-    assert logicbench.plant_step_us(slow_in) == pytest.approx(1.6 / 0.0125, abs=0.01)
+    record, _ = bankstep.entry(*switch_curve(), ramps())
+    steps = logicbench.bank_steps(record)
+    # rising, 10 % lies near 0.52 V of gate; falling, near 1.48 V, give or take the curve's rounded ends
+    assert logicbench.step_time_us(steps["in"], 0.1) == pytest.approx((0.4 + 0.12) / 0.025, abs=3.0)
+    assert logicbench.step_time_us(steps["out"], 0.1) == pytest.approx((VDD - 1.6 + 0.12) / 0.025, abs=3.0)
+    assert steps["in"][1][-1] == pytest.approx(1.0, abs=bankstep.SETTLED)
 
 
 @pytest.mark.parametrize("change", [
     lambda r: {"in": r["in"]},
-    lambda r: {"in": r["out"], "out": r["in"]},
-    lambda r: {**r, "out": (r["out"][0][:1000], r["out"][1][:1000])},
-    lambda r: {**r, "in": (r["in"][0], np.full(r["in"][0].size, np.nan))},
+    lambda r: {**r, "out": {"time_us": r["out"]["time_us"][:2], "fraction": r["out"]["fraction"][:2]}},
+    lambda r: {**r, "out": {**r["out"], "fraction": [0.0] * len(r["out"]["fraction"])}},
+    lambda r: {**r, "in": {**r["in"], "fraction": [float("nan")] * len(r["in"]["fraction"])}},
 ])
-def test_plant_step_fails_on_a_wrong_ramp(change):
+def test_plant_step_fails_on_a_wrong_wave(change):
     from convclock import logicbench
 
+    record, _ = bankstep.entry(*switch_curve(), ramps())
     with pytest.raises(logicbench.LogicBenchError):
-        logicbench.plant_step_us(change(ramps()))
+        logicbench.bank_steps(change(record))

@@ -8,33 +8,36 @@ reset test, `reset_unknown_outputs`.
 
 ## Plant
 
-Every reference cycle the plant reads band, slow, pump_en and preset and sets the VCO period,
-lo, hi and lockwin.
+Every reference cycle the plant reads band, slow, pump_en, preset and bias_en and sets the VCO
+period, lo, hi and lockwin.
 
 | part | what the plant does | where its numbers come from |
 |---|---|---|
 | VCO | frequency of the selected band at vtune, interpolated on the tuning curve | the VCO tuning bench's circuit at the corner's own temperature, run for a band when the logic first needs it (below) |
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
-| preset | vtune settles to the level the preset holds, with the time constant of its last approach | bench/pump_preset.sp at the corner |
+| start | vtune starts at 0 V and holds while bias_en is low | a filter discharged by a power-down |
+| preset | vtune follows the preset's measured path from where it stands: from 0 V with the bias starting, from below or from the pump's top with the bias up | three runs of bench/pump_preset.sp at the corner (below) |
 | loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
-| rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
-| bank step | with slow high the frequency moves linearly from the old curve to the new one | the time unit 7's gate takes to leave its 0.4 to 1.6 V range in bankdrv's ramps at the corner's temperature |
+| rails | an unreachable target drives vtune to the rail where the pump's net pull has fallen to half | bench/pump.sp's up and down sweeps toward each rail at the corner (below) |
+| bank step | with slow high the frequency moves from the old curve to the new one by the measured fraction of the step, one for a unit turning on (a slower band) and one for a unit turning off | the bank-step bench at the corner's temperature: bankdrv's gate ramps through the oscillator's frequency at unit 7's gate levels |
 | comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
 | phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp's current sweeps at the corner, narrowed to 1.5 to 1.7 V |
 | lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
 
-Every case starts with vtune at the preset's level, as if the bias wait had already brought
-it there from 0 V. That start, the rails and the bank step's linear shape are the plant's
-given parts.
+Every case starts from power-on. The sequencer holds bias_en low in reset, so vtune stays at
+0 V until the bias wait begins and then follows the preset's power-on path. The search's first
+trials therefore count with vtune still on its way to the preset's level (about 50 mV short at
+the first count at tt), and the plant reads those counts off the tuning curve.
 
 ### Tuning runs
 
 The bands are tuned only when the logic needs them, and only at the levels it needs. A search
-trial holds vtune at the preset's level, so the first time a band is selected we run it at that
-level alone. Only when the loop closes in a band, or vtune has left the preset's level, does
-the band get its two window ends as well (0.8 and 2.4 V). The plant interpolates linearly
-between those three levels and holds the end values beyond them. Against the six-level curves
+trial with vtune within 1 mV of the preset's level needs the band at that level alone. A trial
+while vtune is still rising adds the window's low end (0.8 V), one after a fall from above adds
+the high end (2.4 V), and a band that the loop closes in gets both. The plant interpolates
+linearly between those three levels and holds the end values beyond them, down to the bottom
+rail and up to the top one. Against the six-level curves
 of the last CI run, dropping 1.2 and 2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9
 at ff), which is 50 mV or less of vtune at the lock point and no count in the search, because
 the search never reads the curve away from the preset's level.
@@ -53,17 +56,62 @@ At 2.4 V the frequency itself wanders by about ±1 MHz over roughly 100 ns with 
 level reached by a step to 0.06 MHz. A band never selected has no curve, and the plant fails
 rather than guess one.
 
-### Preset and loop settling
+### Preset
 
-bench/pump_preset.sp starts vtune at 0 V and times its rise into 50 and 30 mV below vmid. Its
-last approach is exponential, so the time between those two points, over the log of the two
-distances to where vtune ends, gives the time constant (1.53 µs at tt). The
-preset holds vtune at vmid plus the deck's end error (1.590 V at tt).
+bench/pump_preset.sp runs the pump with its gate and preset high into the loop filter for
+10 µs and writes vtune. The logic bench runs it three times a corner:
 
-The pump's up and bleed currents come from the pump bench's three current sweeps, narrowed to
-1.5 to 1.7 V and without its pulse transient, since the plant needs only the currents at the
-window centre. At ss that takes 27 s against 180 s for the whole sweeps, with the same
-currents to the last printed digit.
+| run | start | time zero |
+|---|---|---|
+| rise | bias up from the operating point, vtune at 0 V (the bleed pulls it there) | preset and gate rising |
+| fall | bias up, up held on until time zero, so vtune starts at the pump's top (3.27 V at tt) | preset and gate rising, up falling |
+| power on | bias off with the preset and gate high, as in reset, and the filter held at 0 V for the operating point | en rising |
+
+The power-on run needs the `.ic` line, because with the bias off the operating point leaves
+the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). A drive that starts elsewhere
+joins the rise or the fall where that path first passes the present vtune. This is exact
+for vtune's own path, but the filter's large capacitor, behind R1, may lag or lead differently
+on the path than after a lock, so a restart from lock can settle somewhat faster or slower
+than the plant shows. Past the 10 µs of a run, vtune closes on the preset's level with the
+time constant of the rise's last approach, which is exponential. We take that constant from
+the times at which the rise stays within 50 and 30 mV of vmid, over the log of the two
+distances to where vtune ends (1.53 µs at tt). The preset's level is vmid plus the rise's end
+error (1.592 V at tt). The bias start-up delays the power-on path by 0.19 to 0.35 µs against
+the rise.
+
+### Rails
+
+A target that the band can't reach sends vtune toward a rail. The pump's net pull toward the
+top (up minus the bleed) and toward the bottom (down plus the bleed) stays near its centre
+value until the current source runs out of headroom and then fades within about 0.1 V. The
+plant's rail is where that pull has fallen to half its value at 1.6 V. Where vtune finally
+stops depends on the detector's duty while it slips, which the plant does not model, but past
+that knee the pull is too weak to move vtune much further. At tt the pull-up falls from
+430.9 µA at 1.6 V to half at 3.18 V, and the pull-down from 593 µA to half at 0.09 V.
+
+The pump's currents come from the pump bench's three current sweeps, narrowed to 1.5 to 1.7 V
+and without its pulse transient, since the plant needs only the currents at the window centre.
+The rails come from two more sweeps of the same deck, up on from 2.2 V to vdd and down on from
+0 to 1 V, where the deck's output current is the net pull itself. The gate checks and the
+bench's rail-to-rail sweeps of all three currents are left out. At ss this deck takes 31 s,
+against 119 s with the rail-to-rail sweeps, with the same centre currents.
+
+### Bank step
+
+The bank step is the bank-step bench's composition (doc/notes/vco-bank-step.md) at the
+corner's own temperature: bankdrv's gate ramps for unit 7 through the oscillator's frequency
+at 11 levels of that gate, as a fraction of the step against time for each direction. A unit
+turning on moves the frequency early, a unit turning off late:
+
+| corner | 10 and 90 %, unit on (µs) | 10 and 90 %, unit off (µs) |
+|---|---|---|
+| tt, 27 °C | 21.7, 36.2 | 88.6, 103.4 |
+| ss, 125 °C | 30.9, 55.8 | 97.0, 122.4 |
+| ff, -40 °C | 14.0, 23.9 | 75.4, 85.6 |
+
+The plant applies unit 7's step, at vtune 1.6 V, to every slewed band step.
+
+### Loop settling
 
 The loop's settling time comes from the model loop (convclock.loop.simulate) with the pump's
 measured up and bleed currents, the filter cell valued at the corner (convclock.filter's
