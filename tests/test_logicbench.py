@@ -574,6 +574,16 @@ def test_preset_joins_its_path_where_vtune_stands():
     assert model.vtune == pytest.approx(2.45 - 0.015)
 
 
+def test_preset_joins_an_overshooting_path_after_its_overshoot():
+    paths = {**PATHS, "rise": [[0.0, 0.5, 1.0, 3.0], [0.0, 1.7, 1.4, 1.6]]}
+    model = new_plant(vtune=1.5, preset_paths=paths)
+    model.step(8, False, False, True)
+    assert model.preset_us == pytest.approx(2.0 + 0.01)
+    model = new_plant(vtune=1.0, preset_paths=paths)
+    model.step(8, False, False, True)
+    assert model.preset_us == pytest.approx(1.0 / 1.7 * 0.5 + 0.01)
+
+
 def test_restart_after_the_loop_takes_a_new_path():
     model = new_plant(2006.0)
     model.step(8, False, True, False)

@@ -174,7 +174,7 @@ class Plant:
     vtune starts at 0 V and holds while the bias is off. The preset moves it along its
     measured paths: "power_on" from 0 V with the bias starting, "rise" from 0 V and "fall"
     from the pump's top with the bias up. A drive that starts from another level joins the
-    path where it first passes that level, and past a path's end vtune closes on preset_v
+    path where it last passes that level, and past a path's end vtune closes on preset_v
     with preset_tau_us. A slewed band step blends the old and the new curve by the measured
     fraction of the step against time, "in" for a unit turning on (a slower band) and "out"
     for one turning off.
@@ -278,17 +278,21 @@ class Plant:
             self.share = 1.0 if self.step_us >= time_us[-1] else float(np.interp(self.step_us, time_us, fraction))
 
     def preset_start(self):
-        """The path and the time on it from which the preset drive moves vtune."""
+        """The path and the time on it from which the preset drive moves vtune.
+
+        A path can overshoot early, while the filter's large capacitor still lags, so we join
+        it where it passes vtune for the last time.
+        """
         name = "fall" if self.vtune > self.preset_v else "rise" if self.powered else "power_on"
         time_us, vtune = self.preset_paths[name]
-        passed = np.nonzero(vtune <= self.vtune)[0] if name == "fall" else np.nonzero(vtune >= self.vtune)[0]
-        if passed.size == 0:
-            return name, float(time_us[-1])
-        k = passed[0]
-        if k == 0:
+        short = np.nonzero(vtune > self.vtune)[0] if name == "fall" else np.nonzero(vtune < self.vtune)[0]
+        if short.size == 0:
             return name, 0.0
-        share = (self.vtune - vtune[k - 1]) / (vtune[k] - vtune[k - 1])
-        return name, float(time_us[k - 1] + share * (time_us[k] - time_us[k - 1]))
+        k = short[-1]
+        if k == time_us.size - 1:
+            return name, float(time_us[-1])
+        share = (self.vtune - vtune[k]) / (vtune[k + 1] - vtune[k])
+        return name, float(time_us[k] + share * (time_us[k + 1] - time_us[k]))
 
     def preset_drive(self, dt_us):
         if self.preset_path is None:

@@ -69,7 +69,8 @@ bench/pump_preset.sp runs the pump with its gate and preset high into the loop f
 
 The power-on run needs the `.ic` line, because with the bias off the operating point leaves
 the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). A drive that starts elsewhere
-joins the rise or the fall where that path first passes the present vtune. This is exact
+joins the rise or the fall where that path last passes the present vtune, after any early
+overshoot of the path. This is exact
 for vtune's own path, but the filter's large capacitor, behind R1, may lag or lead differently
 on the path than after a lock, so a restart from lock can settle somewhat faster or slower
 than the plant shows. Past the 10 µs of a run, vtune closes on the preset's level with the
