@@ -69,16 +69,17 @@ bench/pump_preset.sp runs the pump with its gate and preset high into the loop f
 
 The power-on run needs the `.ic` line, because with the bias off the operating point leaves
 the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). A drive that starts elsewhere
-joins the rise or the fall where that path last passes the present vtune, after any early
-overshoot of the path. This is exact
-for vtune's own path, but the filter's large capacitor, behind R1, may lag or lead differently
-on the path than after a lock, so a restart from lock can settle somewhat faster or slower
-than the plant shows. Past the 10 µs of a run, vtune closes on the preset's level with the
-time constant of the rise's last approach, which is exponential. We take that constant from
-the times at which the rise stays within 50 and 30 mV of vmid, over the log of the two
-distances to where vtune ends (1.53 µs at tt). The preset's level is vmid plus the rise's end
-error (1.592 V at tt). The bias start-up delays the power-on path by 0.19 to 0.35 µs against
-the rise.
+joins the rise or the fall where that path last passes the present vtune. The last pass
+matters because the power-on path overshoots early at tt and ff (to 1.646 V at 0.30 µs at ff),
+while the follower drives the small capacitors and C1 still lags behind R1. Joining a path
+this way matches vtune but not C1, which after a lock sits at vtune while on the path it lags,
+so a restart from lock can settle somewhat faster or slower than the plant shows.
+
+Past the 10 µs of a run, vtune closes on the preset's level with the time constant of the
+rise's last approach, which is exponential. We take that constant from the times at which the
+rise stays within 50 and 30 mV of vmid, over the log of the two distances to where vtune ends
+(1.53 µs at tt). The preset's level is vmid plus the rise's end error (1.592 V at tt). The
+bias start-up delays the power-on path by 0.18 to 0.35 µs against the rise (see Results).
 
 ### Rails
 
@@ -156,26 +157,26 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit a62cbec (RTL in
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 2d0a2f6 (RTL in
 Icarus against the plant on schematic tuning levels, comparator thresholds, lock window, pump
-currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It gave
-failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('band 6 to
-6: no step toward faster bands'), which signoff/pending lists under logic_failures
+currents and rails, preset paths, bank step and model-loop settling of each corner). It gave
+failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('loss of
+lock at -17.5 MHz drift'), which signoff/pending lists under logic_failures
 (doc/notes/logic-drift-case.md). Every other case passed.
 
 | case | tt | ss | ff |
 |---|---|---|---|
 | word 19.5: band, vtune at lock | 9, 1.42 V | 5, 1.58 V | 14, 1.23 V |
-| word 19.6 | 9, 1.80 V | 5, 2.03 V | 14, 1.63 V |
-| word 20.0 | 7, 1.85 V | 3, 1.92 V | 12, 1.86 V |
+| word 19.6 | 9, 1.80 V | 4, 1.21 V | 14, 1.63 V |
+| word 20.0 | 6, 1.16 V | 3, 1.92 V | 11, 1.19 V |
 | word 20.25 | 5, 1.31 V | 1, 1.20 V | 10, 1.45 V |
 | word 20.5 | 4, 1.44 V | 0, 1.26 V | 9, 1.67 V |
 | reset to lock detect (µs) | 9.92 | 9.92 to 11.63 | 9.92 |
 | outside every band | 22.5: range error in band 0 at 16.96 µs | | 19.0: range error in band 15 at 15.25 µs |
 | end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
 | end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
-| word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
-| drift 30 MHz over 40 µs | fails, band 6 held | | |
+| word step 0.04 / 0.06 | no restart, band 6 / restart and relock, band 6 to 6 | | |
+| drift 30 MHz over 40 µs | fails, loss of lock at -17.5 MHz | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
 | reset in the first count window | reset values at once, lock at 9.93 µs | | |
 | band override 7 at word 20.0 | pump enabled 40 cycles after the band, lock at 3.09 µs, vtune 1.85 V, band 7 held | | |
@@ -187,30 +188,38 @@ failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift
 | lock window (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 |
 | up and bleed current (µA) | 512.0, 81.3 | 454.5, 72.5 | 578.8, 91.4 |
 | bleed offset (ns) | 1.588 | 1.595 | 1.580 |
+| rails (V) | 0.093, 3.181 | 0.111, 2.989 | 0.084, 3.362 |
 | preset level (V), time constant (µs) | 1.592, 1.53 | 1.584, 1.81 | 1.600, 1.23 |
+| vtune within 50 mV of the preset level (µs): rise, fall, power-on | 2.04, 2.13, 2.29 | 2.74, 2.73, 3.09 | 1.57, 1.73, 1.75 |
+| vtune at the first count window's start, 2.4 µs after bias_en (V) | 1.545 | 1.512 | 1.571 |
 | loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.24 | 0.19 to 0.20 |
-| bank step in the plant (µs), at the corner's temperature | 110.3 | 134.3 | 88.4 |
-| bands run at the preset level, and at the window ends | 13, 8 | 8, 4 | 7, 5 |
+| bands run at the preset level, the low end and the high end | 13, 13, 7 | 8, 8, 5 | 7, 7, 6 |
 
-At ss, word 20.5 lies above band 1 at the preset's level (651 counts against 656), so no trial
-reached the target and band 0 was counted in a fifth window, which is why its lock came later.
-Word 20.0 at tt is a near tie, with band 7 at 637 counts and band 6 at 644 against 640 (from
-the point runs). Case lock_20 picked band 7, and the drift case's own search picked band 6.
-The override case locks 6.8 µs sooner than a search, because the sequencer goes from the bias
-wait straight into CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
+The search now starts with vtune short of the preset's level, so its first trials count a
+band slower than it is at that level. The lock points moved only where two bands are a near
+tie. Word 20.0 at tt picked band 6 at 1.16 V (band 7 at 1.85 V before), word 19.6 at ss band 4
+at 1.21 V (band 5 at 2.03 V) and word 20.0 at ff band 11 at 1.19 V (band 12 at 1.86 V). Word
+20.0 at tt stays a near tie, with band 7 at 637 counts and band 6 at 644 against 640, and the
+cases that lock it pick either. In this run lock_20 and both word steps took band 6, and the
+drift, kick and reset cases band 7.
+At ss, word 20.5 lies above band 1 at the preset's level, so no trial reached the target and
+band 0 was counted in a fifth window, which is why its lock came later. The override case
+locks 6.8 µs sooner than a search, because the sequencer goes from the bias wait straight into
+CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The run above made 62 tuning runs of 26 ns (344 s of ngspice analysis: 157, 100 and 86 s at tt,
-ss and ff) and took 729 s of CPU and 447 s of wall time with two ngspice processes, while other
-simulations kept the machine's load average at 5 to 7. The rest of the CPU is the corners'
-analog benches (lockwin, wincmp, the pump sweeps, the preset, the filter cell, Cvco and
-bankdrv's gate ramps) and the Icarus cases. tt runs beside ss and then ff, so the wall time is
-that of ss and ff. The override case adds 13.5 µs of the 289.4 µs simulated at tt and no tuning
-run, since lock_20 has already tuned band 7 over the window.
+The run above made 74 tuning runs of 26 ns (350 s of ngspice analysis: 145, 111 and 94 s at tt,
+ss and ff) and took 916 s of CPU and 598 s of wall time with two ngspice processes, while
+other helpers' simulations shared the machine. Against the run at a62cbec (62 tuning runs,
+729 s and 447 s) the additions are the low-end tuning runs of the search's bands, the three
+preset runs of about 5 s each, and the bank step's 11 gate-level oscillator runs (about 50 s a
+corner at tt), less the rail-to-rail current sweeps that the pump deck no longer runs. The
+rest of the CPU is the corners' other analog benches (lockwin, wincmp, the filter cell and
+Cvco) and the Icarus cases. tt runs beside ss and then ff, so the wall time is that of ss and
+ff. The override case adds 13.5 µs of the simulated time at tt and no tuning run, since the
+drift and kick cases have already tuned band 7 over the window.
 
-A run of the same cases at commit 330883b, whose override case had no bound on CLOSE's length,
-gave the same results in 652 s of CPU and 414 s of wall time, so the machine's load moves these
-figures by about 10 %. An earlier run of the bench with 66 tuning runs took 1104 s of CPU and
-713 s of wall time, and a CI run that tuned each selected band over the VCO bench's six levels
-(30 runs of 260 ns) took 3241 s and 3029 s.
+An earlier run of the bench with 66 tuning runs took 1104 s of CPU and 713 s of wall time, and
+a CI run that tuned each selected band over the VCO bench's six levels (30 runs of 260 ns) took
+3241 s and 3029 s.

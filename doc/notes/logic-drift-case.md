@@ -12,3 +12,20 @@ The case's drift was sized for a lock near the window centre. The fix is to size
 from the lock point, so that vtune passes hi with margin whichever band the search picks.
 That change has not been made, and the case stays in as a listed miss (signoff/pending, row
 logic_failures).
+
+## On the measured plant
+
+Once the plant's rails, start and bank step were measured, the case failed in another way
+(`python3 -m convclock.logicbench --jobs 2` at 21d0a0e, and the case alone with a temporary
+trace in a scratch copy of the cases, not committed). Its own search now picks band 7 (vtune
+1.854 V), the other side of the near tie. The drift lifts vtune past hi at -14.6 MHz and the
+tracker steps to band 6 with slow high. A unit turning off moves the frequency late, though:
+the bank step reaches 10 % only 88.6 µs after the code change at tt. The drift goes on at
+0.75 MHz/µs meanwhile. Above 2.4 V the plant holds band 7's curve at its 2.4 V value, so the
+loop can't follow, vtune runs to the pump's top rail (3.18 V) within 1 µs, and the phase slips
+out of the lock window at -17.5 MHz, 3.4 µs after the step began.
+
+The falling unit's delay alone rules the case out, whatever the curve does above 2.4 V. To
+pass, the loop would have to absorb 66 MHz of drift (88.6 µs at 0.75 MHz/µs) past hi before
+the step moves anything. So the case's drift rate, and not only its size, would have to be
+matched to the bank step. The case stays in as a listed miss with this reason.
