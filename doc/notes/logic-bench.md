@@ -209,9 +209,10 @@ CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The run above made 74 tuning runs of 26 ns (350 s of ngspice analysis: 145, 111 and 94 s at tt,
-ss and ff) and took 916 s of CPU and 598 s of wall time with two ngspice processes, while
-other helpers' simulations shared the machine. Against the run at a62cbec (62 tuning runs,
+The run above made 74 tuning runs of 26 ns (325 s of ngspice analysis: 127, 95 and 103 s at tt,
+ss and ff) and took 849 s of CPU and 570 s of wall time with two ngspice processes, while
+other simulations shared the machine (load average 1 to 3). The same code without the last
+change to the preset's joining (commit 21d0a0e) gave the same results in 916 s and 598 s. Against the run at a62cbec (62 tuning runs,
 729 s and 447 s) the additions are the low-end tuning runs of the search's bands, the three
 preset runs of about 5 s each, and the bank step's 11 gate-level oscillator runs (about 50 s a
 corner at tt), less the rail-to-rail current sweeps that the pump deck no longer runs. The
