@@ -197,8 +197,9 @@ def run_reset_test(folder):
 def preset_settling(figures, source=PRESET_DECK):
     """Level (V) that the preset holds vtune at, and the time constant (us) of its last approach.
 
-    The deck times vtune rising into 50 and 30 mV below vmid, and vtune ends preset_error_mv
-    off vmid, so those two points lie 50 and 30 mV plus that error from the end level.
+    The deck times when vtune stays within 50 and 30 mV of vmid, which for the rise is 50 and
+    30 mV below it, and vtune ends preset_error_mv off vmid, so those two points lie 50 and
+    30 mV plus that error from the end level.
     """
     vmid = finite(figures, "preset_vmid_v", source)
     error = finite(figures, "preset_error_mv", source) * 1e-3
@@ -361,9 +362,10 @@ def dc_pump_deck(text, low=PUMP_SWEEP[0], high=PUMP_SWEEP[1]):
     """The pump bench's three current sweeps over low..high around the window centre, and its
     pull toward each rail, without the gate checks and the pulse transient.
 
-    The plant needs the currents at the centre and the pump's reach. The rail-to-rail sweeps
-    of all three currents took 90 s at ss, so we sweep only up near the top and down near the
-    bottom, where the deck's total output current is the net pull (the bleed included).
+    The plant needs the currents at the centre and the pump's reach. With the rail-to-rail
+    sweeps of all three currents the deck took 119 s at ss against 31 s for these, so we sweep
+    only up near the top and down near the bottom, where the deck's output current is the net
+    pull (the bleed included).
     """
     sweep, point = "dc vout 0.55 2.65 0.05", "[21]"
     found = re.findall(r"^tran .*$", text, re.M)
@@ -499,7 +501,8 @@ def analog_figures(corner, folder, window_ns):
     except ValueError as error:
         raise LogicBenchError(f"bank step: {error}") from error
     figures["bank_steps"] = bank_steps(fitted[f"{setup.temp:g}"])
-    figures["bank_figures"] = bank_figures
+    # its CPU figure counts the other corner's runs too when corners run side by side
+    figures["bank_figures"] = {name: value for name, value in bank_figures.items() if name != "bank_cpu_s"}
     figures["corner_temp_c"] = setup.temp
     if window_ns is None:
         # every listed cell, since the deck drives the lockwin cell from the PFD
