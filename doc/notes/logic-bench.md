@@ -37,10 +37,12 @@ trial with vtune within 1 mV of the preset's level needs the band at that level 
 while vtune is still rising adds the window's low end (0.8 V), one after a fall from above adds
 the high end (2.4 V), and a band that the loop closes in gets both. The plant interpolates
 linearly between those three levels and holds the end values beyond them, down to the bottom
-rail and up to the top one. Against the six-level curves
-of the last CI run, dropping 1.2 and 2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9
-at ff), which is 50 mV or less of vtune at the lock point and no count in the search, because
-the search never reads the curve away from the preset's level.
+rail and up to the top one. Against the six-level curves of the last CI run, dropping 1.2 and
+2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9 at ff), which is 50 mV or less of
+vtune at the lock point. A search trial reads the curve at most 72 mV below the preset's level
+(ss, first trial), close to the measured point. There the straight line to 0.8 V strays from
+the curve by the difference in slope times that distance, which we estimate at 0.5 MHz for a
+7 MHz/V difference, a sixth of a count.
 
 Each level is a run of its own: the VCO tuning deck with its vtune staircase replaced by one
 level (convclock.logicbench's staircase_deck), so the circuit, loads and bias stay those of the
