@@ -8,36 +8,41 @@ reset test, `reset_unknown_outputs`.
 
 ## Plant
 
-Every reference cycle the plant reads band, slow, pump_en and preset and sets the VCO period,
-lo, hi and lockwin.
+Every reference cycle the plant reads band, slow, pump_en, preset and bias_en and sets the VCO
+period, lo, hi and lockwin.
 
 | part | what the plant does | where its numbers come from |
 |---|---|---|
 | VCO | frequency of the selected band at vtune, interpolated on the tuning curve | the VCO tuning bench's circuit at the corner's own temperature, run for a band when the logic first needs it (below) |
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
-| preset | vtune settles to the level the preset holds, with the time constant of its last approach | bench/pump_preset.sp at the corner |
+| start | vtune starts at 0 V and holds while bias_en is low | a filter discharged by a power-down |
+| preset | vtune follows the preset's measured path from where it stands: from 0 V with the bias starting, from below or from the pump's top with the bias up | three runs of bench/pump_preset.sp at the corner (below) |
 | loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
-| rails | an unreachable target drives vtune 0.2 V past the comparator's trip point | given |
-| bank step | with slow high the frequency moves linearly from the old curve to the new one | the time unit 7's gate takes to leave its 0.4 to 1.6 V range in bankdrv's ramps at the corner's temperature |
+| rails | an unreachable target drives vtune to the rail where the pump's net pull has fallen to half | bench/pump.sp's up and down sweeps toward each rail at the corner (below) |
+| bank step | with slow high the frequency moves from the old curve to the new one by the measured fraction of the step, one for a unit turning on (a slower band) and one for a unit turning off | the bank-step bench at the corner's temperature: bankdrv's gate ramps through the oscillator's frequency at unit 7's gate levels |
 | comparators | lo and hi with the set and clear points of each | bench/wincmp.sp at the corner |
 | phase | up-minus-down width is the bleed offset plus the frequency error times the loop's settling time, and it slips by the frequency error times T every cycle while vtune sits at a rail | offset from bench/pump.sp's current sweeps at the corner, narrowed to 1.5 to 1.7 V |
 | lockwin | high when that width lies outside the window | bench/lockwin.sp at the corner, or `--window-ns` |
 
-Every case starts with vtune at the preset's level, as if the bias wait had already brought
-it there from 0 V. That start, the rails and the bank step's linear shape are the plant's
-given parts.
+Every case starts from power-on. The sequencer holds bias_en low in reset, so vtune stays at
+0 V until the bias wait begins and then follows the preset's power-on path. The search's first
+trials therefore count with vtune still on its way to the preset's level (about 50 mV short at
+the first count at tt), and the plant reads those counts off the tuning curve.
 
 ### Tuning runs
 
 The bands are tuned only when the logic needs them, and only at the levels it needs. A search
-trial holds vtune at the preset's level, so the first time a band is selected we run it at that
-level alone. Only when the loop closes in a band, or vtune has left the preset's level, does
-the band get its two window ends as well (0.8 and 2.4 V). The plant interpolates linearly
-between those three levels and holds the end values beyond them. Against the six-level curves
-of the last CI run, dropping 1.2 and 2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9
-at ff), which is 50 mV or less of vtune at the lock point and no count in the search, because
-the search never reads the curve away from the preset's level.
+trial with vtune within 1 mV of the preset's level needs the band at that level alone. A trial
+while vtune is still rising adds the window's low end (0.8 V), one after a fall from above adds
+the high end (2.4 V), and a band that the loop closes in gets both. The plant interpolates
+linearly between those three levels and holds the end values beyond them, down to the bottom
+rail and up to the top one. Against the six-level curves of the last CI run, dropping 1.2 and
+2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9 at ff), which is 50 mV or less of
+vtune at the lock point. A search trial reads the curve at most 72 mV below the preset's level
+(ss, first trial), close to the measured point. There the straight line to 0.8 V strays from
+the curve by the difference in slope times that distance, which we estimate at 0.5 MHz for a
+7 MHz/V difference, a sixth of a count.
 
 Each level is a run of its own: the VCO tuning deck with its vtune staircase replaced by one
 level (convclock.logicbench's staircase_deck), so the circuit, loads and bias stay those of the
@@ -53,17 +58,64 @@ At 2.4 V the frequency itself wanders by about ±1 MHz over roughly 100 ns with 
 level reached by a step to 0.06 MHz. A band never selected has no curve, and the plant fails
 rather than guess one.
 
-### Preset and loop settling
+### Preset
 
-bench/pump_preset.sp starts vtune at 0 V and times its rise into 50 and 30 mV below vmid. Its
-last approach is exponential, so the time between those two points, over the log of the two
-distances to where vtune ends, gives the time constant (1.53 µs at tt). The
-preset holds vtune at vmid plus the deck's end error (1.590 V at tt).
+bench/pump_preset.sp runs the pump with its gate and preset high into the loop filter for
+10 µs and writes vtune. The logic bench runs it three times a corner:
 
-The pump's up and bleed currents come from the pump bench's three current sweeps, narrowed to
-1.5 to 1.7 V and without its pulse transient, since the plant needs only the currents at the
-window centre. At ss that takes 27 s against 180 s for the whole sweeps, with the same
-currents to the last printed digit.
+| run | start | time zero |
+|---|---|---|
+| rise | bias up from the operating point, vtune at 0 V (the bleed pulls it there) | preset and gate rising |
+| fall | bias up, up held on until time zero, so vtune starts at the pump's top (3.27 V at tt) | preset and gate rising, up falling |
+| power on | bias off with the preset and gate high, as in reset, and the filter held at 0 V for the operating point | en rising |
+
+The power-on run needs the `.ic` line, because with the bias off the operating point leaves
+the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). A drive that starts elsewhere
+joins the rise or the fall where that path last passes the present vtune. The last pass
+matters because the power-on path overshoots early at tt and ff (to 1.646 V at 0.30 µs at ff),
+while the follower drives the small capacitors and C1 still lags behind R1. Joining a path
+this way matches vtune but not C1, which after a lock sits at vtune while on the path it lags,
+so a restart from lock can settle somewhat faster or slower than the plant shows.
+
+Past the 10 µs of a run, vtune closes on the preset's level with the time constant of the
+rise's last approach, which is exponential. We take that constant from the times at which the
+rise stays within 50 and 30 mV of vmid, over the log of the two distances to where vtune ends
+(1.53 µs at tt). The preset's level is vmid plus the rise's end error (1.592 V at tt). The
+bias start-up delays the power-on path by 0.18 to 0.35 µs against the rise (see Results).
+
+### Rails
+
+A target that the band can't reach sends vtune toward a rail. The pump's net pull toward the
+top (up minus the bleed) and toward the bottom (down plus the bleed) stays near its centre
+value until the current source runs out of headroom and then fades within about 0.1 V. The
+plant's rail is where that pull has fallen to half its value at 1.6 V. Where vtune finally
+stops depends on the detector's duty while it slips, which the plant does not model, but past
+that knee the pull is too weak to move vtune much further. At tt the pull-up falls from
+430.9 µA at 1.6 V to half at 3.18 V, and the pull-down from 593 µA to half at 0.09 V.
+
+The pump's currents come from the pump bench's three current sweeps, narrowed to 1.5 to 1.7 V
+and without its pulse transient, since the plant needs only the currents at the window centre.
+The rails come from two more sweeps of the same deck, up on from 2.2 V to vdd and down on from
+0 to 1 V, where the deck's output current is the net pull itself. The gate checks and the
+bench's rail-to-rail sweeps of all three currents are left out. At ss this deck takes 31 s,
+against 119 s with the rail-to-rail sweeps, with the same centre currents.
+
+### Bank step
+
+The bank step is the bank-step bench's composition (doc/notes/vco-bank-step.md) at the
+corner's own temperature: bankdrv's gate ramps for unit 7 through the oscillator's frequency
+at 11 levels of that gate, as a fraction of the step against time for each direction. A unit
+turning on moves the frequency early, a unit turning off late:
+
+| corner | 10 and 90 %, unit on (µs) | 10 and 90 %, unit off (µs) |
+|---|---|---|
+| tt, 27 °C | 21.7, 36.2 | 88.6, 103.4 |
+| ss, 125 °C | 30.9, 55.8 | 97.0, 122.4 |
+| ff, -40 °C | 14.0, 23.9 | 75.4, 85.6 |
+
+The plant applies unit 7's step, at vtune 1.6 V, to every slewed band step.
+
+### Loop settling
 
 The loop's settling time comes from the model loop (convclock.loop.simulate) with the pump's
 measured up and bleed currents, the filter cell valued at the corner (convclock.filter's
@@ -113,29 +165,27 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `PYTHONPATH=model python3 -m convclock.logicbench --jobs 2` at commit
-f43171b (RTL in Icarus against the plant on schematic tuning levels, comparator thresholds, lock
-window, pump currents, preset, bankdrv's gate ramps and model-loop settling of each corner). It
-gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The failed case is drift_tt, which
-signoff/pending lists under logic_failures (doc/notes/logic-drift-case.md). It now fails with
-'loss of lock at -17.9 MHz drift' rather than with no step to a faster band, and the case alone
-at commit 552df6f, before the word guard, fails the same way. Every other case passed, and
-every figure that the run at a62cbec also gave is unchanged.
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 2d0a2f6 (RTL in
+Icarus against the plant on schematic tuning levels, comparator thresholds, lock window, pump
+currents and rails, preset paths, bank step and model-loop settling of each corner). It gave
+failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('loss of
+lock at -17.5 MHz drift'), which signoff/pending lists under logic_failures
+(doc/notes/logic-drift-case.md). Every other case passed.
 
 | case | tt | ss | ff |
 |---|---|---|---|
 | word 19.5: band, vtune at lock | 9, 1.42 V | 5, 1.58 V | 14, 1.23 V |
-| word 19.6 | 9, 1.80 V | 5, 2.03 V | 14, 1.63 V |
-| word 20.0 | 7, 1.85 V | 3, 1.92 V | 12, 1.86 V |
+| word 19.6 | 9, 1.80 V | 4, 1.21 V | 14, 1.63 V |
+| word 20.0 | 6, 1.16 V | 3, 1.92 V | 11, 1.19 V |
 | word 20.25 | 5, 1.31 V | 1, 1.20 V | 10, 1.45 V |
 | word 20.5 | 4, 1.44 V | 0, 1.26 V | 9, 1.67 V |
 | reset to lock detect (µs) | 9.92 | 9.92 to 11.63 | 9.92 |
 | outside every band | 22.5: range error in band 0 at 16.96 µs | | 19.0: range error in band 15 at 15.25 µs |
 | end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
 | end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
-| word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
+| word step 0.04 / 0.06 | no restart, band 6 / restart and relock, band 6 to 6 | | |
 | word walk from 19.60 | restarts at writes 2, 4 and 6, band 9 to 7, lock 2.92 µs after the last write at vtune 1.42 V | | |
-| drift 30 MHz over 40 µs | fails, loss of lock at 17.9 MHz of drift | | |
+| drift 30 MHz over 40 µs | fails, loss of lock at -17.5 MHz | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
 | reset in the first count window | reset values at once, lock at 9.93 µs | | |
 | band override 7 at word 20.0 | pump enabled 40 cycles after the band, lock at 3.09 µs, vtune 1.85 V, band 7 held | | |
@@ -147,33 +197,39 @@ every figure that the run at a62cbec also gave is unchanged.
 | lock window (ns) | -0.59 to 4.08 | -0.83 to 3.70 | -0.47 to 4.30 |
 | up and bleed current (µA) | 512.0, 81.3 | 454.5, 72.5 | 578.8, 91.4 |
 | bleed offset (ns) | 1.588 | 1.595 | 1.580 |
+| rails (V) | 0.093, 3.181 | 0.111, 2.989 | 0.084, 3.362 |
 | preset level (V), time constant (µs) | 1.592, 1.53 | 1.584, 1.81 | 1.600, 1.23 |
+| vtune within 50 mV of the preset level (µs): rise, fall, power-on | 2.04, 2.13, 2.29 | 2.74, 2.73, 3.09 | 1.57, 1.73, 1.75 |
+| vtune at the first count window's start, 2.4 µs after bias_en (V) | 1.545 | 1.512 | 1.571 |
 | loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.24 | 0.19 to 0.20 |
-| bank step in the plant (µs), at the corner's temperature | 110.3 | 134.3 | 88.4 |
-| bands run at the preset level, and at the window ends | 13, 10 | 8, 4 | 7, 5 |
+| bands run at the preset level, the low end and the high end | 13, 13, 7 | 8, 8, 5 | 7, 7, 6 |
 
-At ss, word 20.5 lies above band 1 at the preset's level (651 counts against 656), so no trial
-reached the target and band 0 was counted in a fifth window, which is why its lock came later.
-Word 20.0 at tt is a near tie, with band 7 at 637 counts and band 6 at 644 against 640 (from
-the point runs). Case lock_20 picked band 7, and the drift case's own search picked band 6.
-The override case locks 6.8 µs sooner than a search, because the sequencer goes from the bias
-wait straight into CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
+The search now starts with vtune short of the preset's level, so its first trials count a
+band slower than it is at that level. The lock points moved only where two bands are a near
+tie. Word 20.0 at tt picked band 6 at 1.16 V (band 7 at 1.85 V before), word 19.6 at ss band 4
+at 1.21 V (band 5 at 2.03 V) and word 20.0 at ff band 11 at 1.19 V (band 12 at 1.86 V). Word
+20.0 at tt stays a near tie, with band 7 at 637 counts and band 6 at 644 against 640, and the
+cases that lock it pick either. In this run lock_20 and both word steps took band 6, and the
+drift, kick and reset cases band 7.
+At ss, word 20.5 lies above band 1 at the preset's level, so no trial reached the target and
+band 0 was counted in a fifth window, which is why its lock came later. The override case
+locks 6.8 µs sooner than a search, because the sequencer goes from the bias wait straight into
+CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The run above made 66 tuning runs of 26 ns (294 s of ngspice analysis: 132, 77 and 85 s at tt,
-ss and ff) and took 838 s of CPU and 541 s of wall time with two ngspice processes. The rest of the CPU is the corners'
-analog benches (lockwin, wincmp, the pump sweeps, the preset, the filter cell, Cvco and
-bankdrv's gate ramps) and the Icarus cases. tt runs beside ss and then ff, so the wall time is
-that of ss and ff. The override case adds 13.5 µs of the 311.2 µs simulated at tt and no tuning
-run, since lock_20 has already tuned band 7 over the window. The walk case adds 21.8 µs and four
-tuning runs, the window ends of bands 10 and 12, which its searches select while vtune is still
-on its way back to the preset's level.
+The run above made 74 tuning runs of 26 ns (325 s of ngspice analysis: 127, 95 and 103 s at tt,
+ss and ff) and took 849 s of CPU and 570 s of wall time with two ngspice processes, while
+other simulations shared the machine (load average 1 to 3). The same code without the last
+change to the preset's joining (commit 21d0a0e) gave the same results in 916 s and 598 s. Against the run at a62cbec (62 tuning runs,
+729 s and 447 s) the additions are the low-end tuning runs of the search's bands, the three
+preset runs of about 5 s each, and the bank step's 11 gate-level oscillator runs (about 50 s a
+corner at tt), less the rail-to-rail current sweeps that the pump deck no longer runs. The
+rest of the CPU is the corners' other analog benches (lockwin, wincmp, the filter cell and
+Cvco) and the Icarus cases. tt runs beside ss and then ff, so the wall time is that of ss and
+ff. The override case adds 13.5 µs of the simulated time at tt and no tuning run, since the
+drift and kick cases have already tuned band 7 over the window.
 
-The run at a62cbec, without the walk case, made 62 tuning runs (344 s of analysis) in 729 s of
-CPU and 447 s of wall time, while other simulations kept the machine's load average at 5 to 7.
-A run of the same cases at commit 330883b, whose override case had no bound on CLOSE's length,
-gave the same results in 652 s of CPU and 414 s of wall time, so the machine's load moves these
-figures by about 10 %. An earlier run of the bench with 66 tuning runs took 1104 s of CPU and
-713 s of wall time, and a CI run that tuned each selected band over the VCO bench's six levels
-(30 runs of 260 ns) took 3241 s and 3029 s.
+An earlier run of the bench with 66 tuning runs took 1104 s of CPU and 713 s of wall time, and
+a CI run that tuned each selected band over the VCO bench's six levels (30 runs of 260 ns) took
+3241 s and 3029 s.
