@@ -539,6 +539,138 @@ def test_kvco_known_answer():
     assert curves.kvco(8, 2.7) == pytest.approx(20.0)
 
 
+# rail levels beyond the window
+
+WINDOW = [0.8, 1.6, 2.4]
+
+
+def window_curve(band):
+    """line_curve at the window's ends and the preset's level alone."""
+    return WINDOW, [2000.0 - 20.0 * (band - 8) + 30.0 * (v - 1.6) for v in WINDOW]
+
+
+def rail_source(asked, bottom=(0.1, 1970.0), top=(3.2, 2040.0), step=-20.0):
+    def rail(band, kind):
+        asked.append((kind, band))
+        level, mhz = bottom if kind == "bottom" else top
+        return level, mhz + step * (band - 8)
+    return rail
+
+
+def test_vtune_beyond_a_window_end_runs_that_rail_once():
+    asked = []
+    curves = plant.Curves(window_curve, rail=rail_source(asked))
+    assert curves.frequency(8, 2.0) == pytest.approx(2012.0)
+    assert curves.frequency(8, 0.8) == pytest.approx(1976.0)
+    assert asked == []
+    assert curves.frequency(8, 2.8) == pytest.approx(2024.0 + 16.0 * 0.4 / 0.8)
+    assert curves.frequency(8, 3.0) == pytest.approx(2024.0 + 16.0 * 0.6 / 0.8)
+    assert asked == [("top", 8)]
+    assert curves.frequency(8, 3.25) == pytest.approx(2040.0)
+    assert curves.frequency(8, 0.45) == pytest.approx(1970.0 + 6.0 * 0.35 / 0.7)
+    assert asked == [("top", 8), ("bottom", 8)]
+    assert curves.curve(8)[0].tolist() == [0.1, 0.8, 1.6, 2.4, 3.2]
+    assert curves.kvco(8, 2.9) == pytest.approx(20.0)
+    assert curves.frequency(9, 3.0) == pytest.approx(2004.0 + 16.0 * 0.6 / 0.8)
+    assert asked[-1] == ("top", 9)
+
+
+def test_without_a_rail_source_the_curve_holds_its_ends():
+    curves = plant.Curves(window_curve)
+    assert curves.frequency(8, 3.0) == pytest.approx(2024.0)
+    assert curves.frequency(8, 0.2) == pytest.approx(1976.0)
+
+
+def test_a_search_trial_below_the_low_end_runs_its_side_then_the_rail():
+    asked = []
+
+    def side(band, kind):
+        asked.append((kind, band))
+        return (0.8, 1976.0) if kind == "low" else (2.4, 2024.0)
+
+    curves = plant.Curves(window_curve, point=lambda band: 2000.0, point_v=1.6, side=side,
+                          rail=rail_source(asked))
+    assert curves.frequency(8, 0.45) == pytest.approx(1970.0 + 6.0 * 0.35 / 0.7)
+    assert asked == [("low", 8), ("bottom", 8)]
+    assert curves.frequency(8, 1.2) == pytest.approx(1988.0)
+    assert asked == [("low", 8), ("bottom", 8)]
+
+
+def test_loop_toward_a_rail_runs_the_rail_first():
+    asked = []
+    curves = plant.Curves(window_curve, rail=rail_source(asked))
+    model = new_plant(2032.0, curves=curves, rails_v=(0.1, 3.2))
+    assert model.locked_vtune() == (pytest.approx(2.8), True)
+    assert asked == [("top", 8)]
+
+    model.target_mhz = 2050.0
+    assert model.locked_vtune() == (pytest.approx(3.2), False)
+    model.target_mhz = 2006.0
+    assert model.locked_vtune() == (pytest.approx(1.8), True)
+    assert asked == [("top", 8)]
+
+
+def test_loop_inside_the_window_runs_no_rail():
+    asked = []
+    model = new_plant(2006.0, curves=plant.Curves(window_curve, rail=rail_source(asked)), rails_v=(0.1, 3.2))
+    for _ in range(300):
+        model.step(8, False, True, False)
+    assert model.vtune == pytest.approx(1.8, abs=1e-3)
+    assert asked == []
+
+
+def test_drive_to_the_top_rail_reads_the_rail_level():
+    asked = []
+    model = new_plant(2100.0, curves=plant.Curves(window_curve, rail=rail_source(asked)), rails_v=(0.1, 3.2))
+    for _ in range(500):
+        period, _, hi, _ = model.step(8, False, True, False)
+    assert hi and model.vtune == pytest.approx(3.2, abs=1e-3)
+    assert period == round(1e9 / 2040.0)
+    assert asked == [("top", 8)]
+
+
+def test_a_blend_toward_a_rail_runs_both_bands_rails():
+    asked = []
+    curves = plant.Curves(window_curve, rail=rail_source(asked))
+    model = new_plant(2030.0, curves=curves, rails_v=(0.1, 3.2))
+    model.step(8, False, True, False)
+    model.step(7, True, True, False)
+    assert 0.0 <= model.share < 1.0
+    assert sorted(asked) == [("top", 7), ("top", 8)]
+
+
+@pytest.mark.parametrize("rail, match", [
+    ((2.2, 2040.0), "not beyond"),
+    ((3.2, 2020.0), "does not rise"),
+    ((3.2, math.nan), "rail"),
+])
+def test_garbled_rail_fails(rail, match):
+    curves = plant.Curves(window_curve, rail=lambda band, kind: rail)
+    with pytest.raises(plant.PlantError, match=match):
+        curves.frequency(8, 2.8)
+
+
+def test_a_rail_run_that_fails_fails_the_band():
+    def broken(band, kind):
+        raise RuntimeError("no oscillation")
+
+    curves = plant.Curves(window_curve, rail=broken)
+    assert curves.frequency(8, 2.0) == pytest.approx(2012.0)
+    with pytest.raises(plant.PlantError, match="no oscillation"):
+        curves.frequency(8, 2.8)
+    with pytest.raises(plant.PlantError, match="no oscillation"):
+        curves.frequency(8, 2.0)
+
+
+def test_staircases_add_the_rails(tmp_path):
+    decks = logicbench.write_staircases(tmp_path, 1.5921, (0.0931, 3.1812))
+    assert {kind: entry["levels"] for kind, entry in decks.items()} == {
+        "bottom": [0.0931], "low": [0.8], "preset": [1.5921], "high": [2.4], "top": [3.1812]}
+    assert "PWL(0 3.1812\n" in Path(decks["top"]["deck"]).read_text()
+    with pytest.raises(logicbench.LogicBenchError, match="enclose"):
+        logicbench.write_staircases(tmp_path, 1.5921, (0.0931, 2.3))
+
+
 def test_plant_settles_with_the_given_settling():
     for tau in (0.2, 0.4):
         model = new_plant(2006.0, settling=lambda band, vtune, target, tau=tau: tau)

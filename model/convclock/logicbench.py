@@ -561,7 +561,7 @@ def run_cases(corner, folder, analog, build):
     config = {
         **case_settings(corner),
         "tune_folder": str(folder / "vco"),
-        "tune_decks": write_staircases(folder / "decks", analog["preset_v"]),
+        "tune_decks": write_staircases(folder / "decks", analog["preset_v"], analog["rails_v"]),
         "tune_record": str(folder / "bands.jsonl"),
         "settling_record": str(folder / "settling.jsonl"),
         "results": str(folder / "results.json"),
@@ -584,14 +584,20 @@ def run_cases(corner, folder, analog, build):
     return json.loads(path.read_text())
 
 
-def write_staircases(folder, preset_v):
-    """One deck a level: the preset's level for the search, and the window's ends for a band
-    that the loop closes in. Each level starts from the operating point, which is cheaper than
-    a step and leaves no settling tail in the count."""
+def write_staircases(folder, preset_v, rails_v):
+    """One deck a level: the preset's level for the search, the window's ends for a band that
+    the loop closes in, and the pump's rails for a band whose vtune goes beyond the window.
+    Each level starts from the operating point, which is cheaper than a step and leaves no
+    settling tail in the count."""
+    bottom, top = (round(rail, 4) for rail in rails_v)
+    if not bottom < TUNE_ENDS[0] < preset_v < TUNE_ENDS[1] < top:
+        raise LogicBenchError(f"rails {bottom} and {top} V and preset {preset_v:.4f} V do not enclose "
+                              f"the tuning levels {TUNE_ENDS}")
     folder.mkdir(parents=True, exist_ok=True)
     text = vco_measure.deck_text()
     decks = {}
-    for kind, level in (("low", TUNE_ENDS[0]), ("preset", round(preset_v, 4)), ("high", TUNE_ENDS[1])):
+    for kind, level in (("bottom", bottom), ("low", TUNE_ENDS[0]), ("preset", round(preset_v, 4)),
+                        ("high", TUNE_ENDS[1]), ("top", top)):
         path = folder / f"vco_{kind}.sp"
         path.write_text(staircase_deck([level], text))
         decks[kind] = {"deck": str(path), "levels": [level]}
@@ -676,9 +682,13 @@ def main(argv=None):
         listed = LISTED_MISSES.get(name)
         print(f"# failed {name}: {reason}" + (f" (listed miss: {listed})" if listed else ""))
     for corner in corners:
-        for kind in ("preset", "low", "high"):
+        for kind in ("preset", "low", "high", "bottom", "top"):
             bands = sorted(entry["band"] for entry in tuned[corner] if entry["kind"] == kind)
             print(f"# {corner}: bands tuned at the {kind} level {bands}")
+        for entry in sorted(tuned[corner], key=lambda entry: (entry["kind"], entry["band"])):
+            if entry["kind"] in ("bottom", "top"):
+                print(f"# {corner}: band {entry['band']} at the {entry['kind']} rail {entry['levels'][0]:.3f} V: "
+                      f"{entry['freq_mhz'][0]:.3f} MHz")
         analog = json.loads((folder / corner / "config.json").read_text())
         settling = sorted({entry["tau_us"] for entry in read_records(folder / corner / "settling.jsonl")})
         steps = analog["bank_steps"]

@@ -36,7 +36,9 @@ def band_curves(config):
 
     A band first needed by a search trial is run at the preset's level alone, a trial while
     vtune is still on its way to that level adds the window's end on that side, and a band
-    that the loop closes in gets both ends. Each level is a run of its own.
+    that the loop closes in gets both ends. A band whose vtune passes beyond a window end, or
+    whose loop runs toward a rail, adds the pump's rail on that side. Each level is a run of
+    its own.
     """
     given = config.get("curves")
     if given is not None:
@@ -82,7 +84,7 @@ def band_curves(config):
         levels = [decks[kind]["levels"][0] for kind in ("low", "preset", "high")]
         return levels, [measured("low", band), point(band), measured("high", band)]
 
-    return plant_model.Curves(curve, point=point, point_v=decks["preset"]["levels"][0], side=side)
+    return plant_model.Curves(curve, point=point, point_v=decks["preset"]["levels"][0], side=side, rail=side)
 
 
 def loop_settling(config, curves):

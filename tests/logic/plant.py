@@ -40,10 +40,13 @@ class Curves:
     bands in use. `point` gives one band's frequency at `point_v` alone, which is all that a
     search trial with the preset holding vtune needs. `side` gives (level, freq_mhz) of the
     band's "low" or "high" end, which a search trial below or above the preset level needs
-    with the point.
+    with the point. `rail` gives (level, freq_mhz) of the band at the pump's "bottom" or "top"
+    rail. It is asked when vtune in the band passes beyond the outermost measured level on
+    that side, or when the loop runs toward that rail (see `reach`), and the curve then
+    interpolates out to the rail. Without a rail source the curve holds its end values.
     """
 
-    def __init__(self, source, point=None, point_v=None, point_tolerance=1e-3, side=None):
+    def __init__(self, source, point=None, point_v=None, point_tolerance=1e-3, side=None, rail=None):
         if point is not None and (point_v is None or not math.isfinite(point_v)):
             raise PlantError("a point source needs its level")
         if side is not None and point is None:
@@ -53,9 +56,11 @@ class Curves:
         self.point_v = point_v
         self.point_tolerance = point_tolerance
         self.side = side
+        self.rail = rail
         self.table = {}
         self.points = {}
         self.sides = {}
+        self.rails = {}
         self.failed = {}
 
     def curve(self, band):
@@ -79,7 +84,60 @@ class Curves:
             if np.any(np.diff(freq) <= 0):
                 raise PlantError(f"band {band}: frequency does not rise with vtune")
             self.table[band] = (levels, freq)
-        return self.table[band]
+        return self.with_rails(band, *self.table[band])
+
+    def with_rails(self, band, levels, freq):
+        """The measured levels with the band's rail points added outside them."""
+        bottom, top = self.rails.get((band, "bottom")), self.rails.get((band, "top"))
+        if bottom is not None:
+            levels, freq = np.insert(levels, 0, bottom[0]), np.insert(freq, 0, bottom[1])
+        if top is not None:
+            levels, freq = np.append(levels, top[0]), np.append(freq, top[1])
+        return levels, freq
+
+    def measured(self, band):
+        """Every level run for the band so far, with its frequency, rising in vtune."""
+        if band in self.table:
+            return self.curve(band)
+        known = {self.point_v: self.points[band]} if band in self.points else {}
+        for kind in ("low", "high"):
+            if (band, kind) in self.sides:
+                level, mhz = self.sides[(band, kind)]
+                known[level] = mhz
+        levels = np.array(sorted(known), dtype=float)
+        return self.with_rails(band, levels, np.array([known[level] for level in levels], dtype=float))
+
+    def at_rail(self, band, kind):
+        """The band's frequency at the "bottom" or "top" rail, run once and kept."""
+        if band in self.failed:
+            raise PlantError(f"band {band}: {self.failed[band]}")
+        if (band, kind) not in self.rails:
+            inner, _ = self.measured(band)
+            try:
+                level, mhz = (float(value) for value in self.rail(band, kind))
+            except Exception as error:
+                self.failed[band] = f"{type(error).__name__}: {error}"
+                raise PlantError(f"band {band}: {self.failed[band]}") from error
+            beyond = inner.size > 0 and (level < inner[0] if kind == "bottom" else level > inner[-1])
+            if not (math.isfinite(level) and math.isfinite(mhz) and mhz > 0 and beyond):
+                raise PlantError(f"band {band}: {kind} rail {mhz} MHz at {level} V, not beyond "
+                                 f"the measured levels {inner.tolist()}")
+            self.rails[(band, kind)] = (level, mhz)
+            levels, freq = self.measured(band)
+            if np.any(np.diff(freq) <= 0):
+                raise PlantError(f"band {band}: frequency does not rise with vtune out to the {kind} rail, "
+                                 f"{freq.round(3).tolist()} MHz at {levels.tolist()} V")
+        return self.rails[(band, kind)]
+
+    def reach(self, band, vtune):
+        """Run the band's rail on the side where vtune lies beyond every measured level."""
+        if self.rail is None:
+            return
+        levels, _ = self.measured(band)
+        if vtune < levels[0] and (band, "bottom") not in self.rails:
+            self.at_rail(band, "bottom")
+        elif vtune > levels[-1] and (band, "top") not in self.rails:
+            self.at_rail(band, "top")
 
     def at_point(self, band):
         if band in self.failed:
@@ -111,22 +169,31 @@ class Curves:
         return self.sides[(band, kind)]
 
     def frequency(self, band, vtune):
-        """MHz at vtune, held at the end values beyond the measured levels."""
+        """MHz at vtune, interpolated on the levels run so far.
+
+        A single vtune beyond them runs the rail on its side first. Beyond the rail itself,
+        which only the preset's start from 0 V reaches, the rail's value holds.
+        """
         if not 0 <= band <= 15:
             raise PlantError(f"band {band} outside 0..15")
-        if band not in self.table and self.point is not None and np.ndim(vtune) == 0:
+        scalar = np.ndim(vtune) == 0
+        if band not in self.table and self.point is not None and scalar:
             if abs(vtune - self.point_v) <= self.point_tolerance:
                 return self.at_point(band)
-            if self.side is not None:
-                kind = "low" if vtune < self.point_v else "high"
-                level, mhz = self.at_side(band, kind)
-                ends = sorted([(level, mhz), (self.point_v, self.at_point(band))])
-                return np.interp(vtune, [ends[0][0], ends[1][0]], [ends[0][1], ends[1][1]])
-        levels, freq = self.curve(band)
+            if self.side is None:
+                self.curve(band)
+            else:
+                self.at_side(band, "low" if vtune < self.point_v else "high")
+                self.at_point(band)
+        else:
+            self.curve(band)
+        if scalar:
+            self.reach(band, vtune)
+        levels, freq = self.measured(band)
         return np.interp(vtune, levels, freq)
 
     def kvco(self, band, vtune):
-        """MHz/V of the measured step at vtune, or of the end step beyond the levels."""
+        """MHz/V of the measured step at vtune, or of the end step beyond the levels run."""
         levels, freq = self.curve(band)
         slopes = np.diff(freq) / np.diff(levels)
         step = int(np.clip(np.searchsorted(levels, vtune) - 1, 0, slopes.size - 1))
@@ -257,8 +324,22 @@ class Plant:
         return blend(self.curves, self.band_from, self.band_to, self.share, vtune) + self.drift_mhz
 
     def locked_vtune(self):
-        """Where the loop settles: the blended curve's crossing of the target, or a rail."""
+        """Where the loop settles: the blended curve's crossing of the target, or a rail.
+
+        A target beyond the curve's end on one side sends the loop toward that rail, so the
+        bands in the blend get their rail level first.
+        """
         low, high = self.rails
+        bands = {self.band_to} if self.share >= 1.0 or self.band_from == self.band_to else \
+            {self.band_from, self.band_to}
+        spans = [self.curves.curve(band)[0] for band in sorted(bands)]
+        bottom, top = max(levels[0] for levels in spans), min(levels[-1] for levels in spans)
+        if self.target_mhz < float(self.frequency(bottom)):
+            for band in sorted(bands):
+                self.curves.reach(band, low)
+        elif self.target_mhz > float(self.frequency(top)):
+            for band in sorted(bands):
+                self.curves.reach(band, high)
         levels = np.linspace(low, high, 201)
         freq = self.frequency(levels)
         if self.target_mhz < freq[0]:
