@@ -13,7 +13,7 @@ period, lo, hi and lockwin.
 
 | part | what the plant does | where its numbers come from |
 |---|---|---|
-| VCO | frequency of the selected band at vtune, interpolated on the tuning curve | the VCO tuning bench's circuit at the corner's own temperature, run for a band when the logic first needs it (below) |
+| VCO | frequency of the selected band at vtune, interpolated on the tuning curve out to the pump's rails | the VCO tuning bench's circuit at the corner's own temperature, run for a band and level when the logic first needs it (below) |
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
 | start | vtune starts at 0 V and holds while bias_en is low | a filter discharged by a power-down |
@@ -36,8 +36,19 @@ The bands are tuned only when the logic needs them, and only at the levels it ne
 trial with vtune within 1 mV of the preset's level needs the band at that level alone. A trial
 while vtune is still rising adds the window's low end (0.8 V), one after a fall from above adds
 the high end (2.4 V), and a band that the loop closes in gets both. The plant interpolates
-linearly between those three levels and holds the end values beyond them, down to the bottom
-rail and up to the top one. Against the six-level curves of the last CI run, dropping 1.2 and
+linearly between the levels run.
+
+Beyond the window the band is run at the pump's rail on that side (see Rails), so the curve
+goes on straight out to the rail instead of holding its 0.8 or 2.4 V value. This run is made
+when vtune in the band passes a window end, or when the loop heads for a rail because the
+target lies beyond the band's frequency at that end (both bands of a slewed step then get the
+rail). Every band and level is run once a corner, and a failed rail run fails the band like
+any other level. Below the bottom rail, which only the preset's start from 0 V reaches, the
+curve keeps its bottom-rail value. That stretch sets only the divider's clock during the bias
+wait, where no count window is open. The tuning deck runs at every corner's rails, up to
+3.36 V at ff, so no rail level had to be lowered.
+
+Within the window, against the six-level curves of the last CI run, dropping 1.2 and
 2.0 V moves the curve by up to 1.3 MHz (3.1 MHz in band 9 at ff), which is 50 mV or less of
 vtune at the lock point. A search trial reads the curve at most 72 mV below the preset's level
 (ss, first trial), close to the measured point. There the straight line to 0.8 V strays from

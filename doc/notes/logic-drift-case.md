@@ -29,3 +29,19 @@ The falling unit's delay alone rules the case out, whatever the curve does above
 pass, the loop would have to absorb 66 MHz of drift (88.6 µs at 0.75 MHz/µs) past hi before
 the step moves anything. So the case's drift rate, and not only its size, would have to be
 matched to the bank step. The case stays in as a listed miss with this reason.
+
+## With the curve out to the rail
+
+Once the plant ran band 7 at the pump's top rail (3.181 V, 2027.4 MHz at tt against 2014.7 MHz
+at 2.4 V), the case failed later and in a third way (`python3 -m convclock.logicbench
+--corners tt --jobs 2` at 0548d57, and the case alone with a temporary trace in a scratch copy
+of the cases, not committed). The search again picks band 7 and vtune passes hi at about
+-14.6 MHz, after which the tracker steps to band 6. The falling unit has still not moved the
+frequency by the end of the case (0.7 % of the step 60 µs later). This time the loop follows
+band 7's curve above 2.4 V, at about 16 MHz/V, and keeps lock until vtune reaches the rail at
+-27.4 MHz. From there the phase slips. The drift stops at -30 MHz, and lock drops 0.8 µs later,
+in the hold after the drift, which the case reports as 'lock dropped after the drift'.
+
+Band 7 gains only 12.6 MHz from 2.4 V to the rail, far less than the 66 MHz the loop would
+have to absorb while the step waits, so the conclusion above stands. The case stays in as a
+listed miss with the new reason.
