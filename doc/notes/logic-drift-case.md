@@ -36,8 +36,8 @@ Once the plant ran band 7 at the pump's top rail (3.181 V, 2027.4 MHz at tt agai
 at 2.4 V), the case failed later and in a third way (`python3 -m convclock.logicbench
 --corners tt --jobs 2` at 0548d57, and the case alone with a temporary trace in a scratch copy
 of the cases, not committed). The search again picks band 7 and vtune passes hi at about
--14.6 MHz, after which the tracker steps to band 6. The falling unit has still not moved the
-frequency by the end of the case (0.7 % of the step 60 µs later). This time the loop follows
+-14.6 MHz, after which the tracker steps to band 6. When lock drops, about 20 µs after that
+code change, the falling unit has moved the frequency by less than 0.1 % of the step. This time the loop follows
 band 7's curve above 2.4 V, at about 16 MHz/V, and keeps lock until vtune reaches the rail at
 -27.4 MHz. From there the phase slips. The drift stops at -30 MHz, and lock drops 0.8 µs later,
 in the hold after the drift, which the case reports as 'lock dropped after the drift'.
