@@ -176,30 +176,48 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 2d0a2f6 (RTL in
-Icarus against the plant on schematic tuning levels, comparator thresholds, lock window, pump
-currents and rails, preset paths, bank step and model-loop settling of each corner). It gave
-failures = 1, cases = 25 and reset_unknown_outputs = 0. The failed case is drift_tt ('loss of
-lock at -17.5 MHz drift'), which signoff/pending lists under logic_failures
-(doc/notes/logic-drift-case.md). Every other case passed.
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 4cf9fb2 (RTL in
+Icarus against the plant on schematic tuning levels out to the pump's rails, comparator
+thresholds, lock window, pump currents and rails, preset paths, bank step and model-loop
+settling of each corner). It gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The
+failed case is drift_tt ('lock dropped after the drift'), which signoff/pending lists under
+logic_failures (doc/notes/logic-drift-case.md). Every other case passed.
 
 | case | tt | ss | ff |
 |---|---|---|---|
 | word 19.5: band, vtune at lock | 9, 1.42 V | 5, 1.58 V | 14, 1.23 V |
 | word 19.6 | 9, 1.80 V | 4, 1.21 V | 14, 1.63 V |
-| word 20.0 | 6, 1.16 V | 3, 1.92 V | 11, 1.19 V |
+| word 20.0 | 7, 1.85 V | 3, 1.92 V | 12, 1.86 V |
 | word 20.25 | 5, 1.31 V | 1, 1.20 V | 10, 1.45 V |
 | word 20.5 | 4, 1.44 V | 0, 1.26 V | 9, 1.67 V |
 | reset to lock detect (µs) | 9.92 | 9.92 to 11.63 | 9.92 |
 | outside every band | 22.5: range error in band 0 at 16.96 µs | | 19.0: range error in band 15 at 15.25 µs |
 | end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
 | end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
-| word step 0.04 / 0.06 | no restart, band 6 / restart and relock, band 6 to 6 | | |
+| word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
 | word walk from 19.60 | restarts at writes 2, 4 and 6, band 9 to 7, lock 2.92 µs after the last write at vtune 1.42 V | | |
-| drift 30 MHz over 40 µs | fails, loss of lock at -17.5 MHz | | |
+| drift 30 MHz over 40 µs | fails, lock dropped 0.8 µs after the drift | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
-| reset in the first count window | reset values at once, lock at 9.93 µs | | |
+| reset in the first count window | reset values at once, lock at 9.93 µs in band 6 | | |
 | band override 7 at word 20.0 | pump enabled 40 cycles after the band, lock at 3.09 µs, vtune 1.85 V, band 7 held | | |
+
+The rail runs of this run, with each band's value at the nearer window end:
+
+| corner | band | rail (V) | at the rail (MHz) | at the window end (MHz) | slope beyond the window (MHz/V) | needed by |
+|---|---|---|---|---|---|---|
+| tt | 8 | 0.093 | 1946.95 | 1951.39 at 0.8 V | 6.3 | the preset's start from 0 V |
+| tt | 0 | 3.181 | 2188.63 | 2173.64 at 2.4 V | 19.2 | outside above, loop toward the top rail |
+| tt | 6 | 3.181 | 2048.26 | 2035.32 at 2.4 V | 16.6 | drift, the slewed step from band 7 |
+| tt | 7 | 3.181 | 2027.38 | 2014.73 at 2.4 V | 16.2 | drift, vtune past 2.4 V |
+| ss | 8 | 0.111 | 1865.48 | 1871.88 at 0.8 V | 9.3 | the preset's start from 0 V |
+| ff | 8 | 0.084 | 2041.02 | 2043.80 at 0.8 V | 3.9 | the preset's start from 0 V |
+| ff | 15 | 0.084 | 1921.10 | 1923.25 at 0.8 V | 3.0 | outside below, loop toward the bottom rail |
+
+The flat hold was off by up to 15 MHz at the top rail and 6.4 MHz at the bottom one. Above
+2.4 V the curves keep about 60 % of their slope in the upper window, and below 0.8 V they
+flatten to 3 to 9 MHz/V. The tuning deck ran at the other rails too (single-level runs of
+the same deck by hand: band 0 at 3.362 V at ff, 2299.8 MHz, and at 2.989 V at ss, 2090.0 MHz,
+band 15 at 0.111 V at ss, 1752.2 MHz, and at 3.362 V at ff, 1980.1 MHz).
 
 | figure at the corner | tt | ss | ff |
 |---|---|---|---|
@@ -212,16 +230,18 @@ lock at -17.5 MHz drift'), which signoff/pending lists under logic_failures
 | preset level (V), time constant (µs) | 1.592, 1.53 | 1.584, 1.81 | 1.600, 1.23 |
 | vtune within 50 mV of the preset level (µs): rise, fall, power-on | 2.04, 2.13, 2.29 | 2.74, 2.73, 3.09 | 1.57, 1.73, 1.75 |
 | vtune at the first count window's start, 2.4 µs after bias_en (V) | 1.545 | 1.512 | 1.571 |
-| loop settling over the cases (µs) | 0.18 to 0.22 | 0.19 to 0.24 | 0.19 to 0.20 |
-| bands run at the preset level, the low end and the high end | 13, 13, 7 | 8, 8, 5 | 7, 7, 6 |
+| loop settling over the cases (µs) | 0.18 to 0.29 | 0.19 to 0.24 | 0.19 to 0.20, 3.66 at the bottom rail |
+| bands run at the preset level, the low end, the high end, the bottom and the top rail | 13, 13, 10, 1, 3 | 8, 8, 5, 1, 0 | 7, 6, 6, 2, 0 |
 
-The search now starts with vtune short of the preset's level, so its first trials count a
-band slower than it is at that level. The lock points moved only where two bands are a near
-tie. Word 20.0 at tt picked band 6 at 1.16 V (band 7 at 1.85 V before), word 19.6 at ss band 4
-at 1.21 V (band 5 at 2.03 V) and word 20.0 at ff band 11 at 1.19 V (band 12 at 1.86 V). Word
-20.0 at tt stays a near tie, with band 7 at 637 counts and band 6 at 644 against 640, and the
-cases that lock it pick either. In this run lock_20 and both word steps took band 6, and the
-drift, kick and reset cases band 7.
+The search starts with vtune short of the preset's level, so its first trials count a band
+slower than it is at that level. Word 20.0 is a near tie at tt (bands 7 and 6 at 637 and 644
+counts against 640) and at ff (bands 12 and 11), and the cases that lock it pick either. The
+rail runs changed the picks, against a run of the same command at tt on f19d1e0, the commit
+before them. There lock_20, both word steps and the drift case took band 6 and the kick and
+reset cases band 7. Here lock_20, the word steps, the drift and the kick take band 7 and the
+reset case band 6. Word 20.0 at ff took band 12, where the run at 2d0a2f6 took band 11. The search's trials all lie inside the
+window, so the only change before them is band 8's frequency below 0.8 V while vtune rises
+from 0 V, which moves the VCO's edges against the count windows.
 At ss, word 20.5 lies above band 1 at the preset's level, so no trial reached the target and
 band 0 was counted in a fifth window, which is why its lock came later. The override case
 locks 6.8 µs sooner than a search, because the sequencer goes from the bias wait straight into
@@ -229,18 +249,16 @@ CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
 ## CPU
 
-The run above made 74 tuning runs of 26 ns (325 s of ngspice analysis: 127, 95 and 103 s at tt,
-ss and ff) and took 849 s of CPU and 570 s of wall time with two ngspice processes, while
-other simulations shared the machine (load average 1 to 3). The same code without the last
-change to the preset's joining (commit 21d0a0e) gave the same results in 916 s and 598 s. Against the run at a62cbec (62 tuning runs,
-729 s and 447 s) the additions are the low-end tuning runs of the search's bands, the three
-preset runs of about 5 s each, and the bank step's 11 gate-level oscillator runs (about 50 s a
-corner at tt), less the rail-to-rail current sweeps that the pump deck no longer runs. The
-rest of the CPU is the corners' other analog benches (lockwin, wincmp, the filter cell and
-Cvco) and the Icarus cases. tt runs beside ss and then ff, so the wall time is that of ss and
-ff. The override case adds 13.5 µs of the simulated time at tt and no tuning run, since the
-drift and kick cases have already tuned band 7 over the window.
+The run above made 83 tuning runs of 26 ns (409 s of ngspice analysis: 190, 110 and 109 s at tt,
+ss and ff), 7 of them at a rail (31 s), and took 1008 s of CPU and 626 s of wall time with two
+ngspice processes on an otherwise quiet machine (load average under 1 before and after). At tt
+alone, 0548d57 made 40 tuning runs (190 s of analysis) in 366 s of CPU. f19d1e0, before the
+rail runs, made 36 (185 s) in 410 s, while the test suite ran beside it. The rest of the CPU is
+the corners' other analog benches (lockwin, wincmp, the pump deck, the three preset runs, the
+bank step's 11 gate-level oscillator runs, the filter cell and Cvco) and the Icarus cases. tt
+runs beside ss and then ff, so the wall time is that of ss and ff.
 
-An earlier run of the bench with 66 tuning runs took 1104 s of CPU and 713 s of wall time, and
-a CI run that tuned each selected band over the VCO bench's six levels (30 runs of 260 ns) took
-3241 s and 3029 s.
+The run at 2d0a2f6 made 74 tuning runs (325 s of analysis) and took 849 s of CPU and 570 s of
+wall time, and the one at a62cbec 62 runs, 729 s and 447 s. An earlier run with 66 tuning runs
+took 1104 s and 713 s, and a CI run that tuned each selected band over the VCO bench's six
+levels (30 runs of 260 ns) took 3241 s and 3029 s.

@@ -45,3 +45,8 @@ in the hold after the drift, which the case reports as 'lock dropped after the d
 Band 7 gains only 12.6 MHz from 2.4 V to the rail, far less than the 66 MHz the loop would
 have to absorb while the step waits, so the conclusion above stands. The case stays in as a
 listed miss with the new reason.
+
+Which band the case locks in is still a near tie that small plant changes flip. The same
+command at tt on f19d1e0, the commit before the rail runs, picked band 6 for this case and
+failed it as in the first section ('band 6 to 6: no step toward faster bands'). Its listed
+reason there was the one from 21d0a0e.
