@@ -44,8 +44,9 @@ when vtune in the band passes a window end, or when the loop heads for a rail be
 target lies beyond the band's frequency at that end (both bands of a slewed step then get the
 rail). Every band and level is run once a corner, and a failed rail run fails the band like
 any other level. Below the bottom rail, which only the preset's start from 0 V reaches, the
-curve keeps its bottom-rail value. That stretch sets only the divider's clock during the bias
-wait, where no count window is open. The tuning deck runs at every corner's rails, up to
+curve keeps its bottom-rail value. That stretch clocks the divider and the search counter
+only during the bias wait, where no count window is open, but it sets where their edges fall
+when the search starts, which can flip a near tie (see Results). The tuning deck runs at every corner's rails, up to
 3.36 V at ff, so no rail level had to be lowered.
 
 Within the window, against the six-level curves of the last CI run, dropping 1.2 and
