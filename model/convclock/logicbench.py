@@ -100,7 +100,9 @@ LISTED_MISSES = {
     "drift_tt": "its search picks band 7 (a near tie with band 6), the drift lifts vtune past hi at -14.6 MHz "
                 "and the tracker steps to band 6, but a unit turning off moves the frequency only from 89 us "
                 "after the code change, so vtune follows band 7 out to the pump's top rail (3.18 V, 2027.4 MHz), "
-                "the phase slips from -27.4 MHz on, and lock drops 0.8 us after the drift ends at -30 MHz",
+                "the phase slips from -27.4 MHz on, and lock drops 0.8 us after the drift ends at -30 MHz; "
+                "where the search picks band 6, the drift lifts vtune only to about 2.2 V, short of hi, and "
+                "the case fails with no step toward faster bands",
 }
 
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
