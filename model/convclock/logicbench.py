@@ -69,6 +69,14 @@ PRESET_START_S = 0.2e-6
 # about 1.1 V. We hold its nodes at 0 V for the operating point, as after a power-down.
 POWER_ON_IC = ".ic v(out)=0 v(vtune)=0 v(xlf.n1)=0 v(xlf.n3)=0\n"
 PATH_STEP_US = 0.01
+# A restart from lock: the bias up, the gate and the preset high from the operating point, and
+# the filter held at the level for it, so the drive starts at time zero from a filter at rest.
+PRESET_LOCK_RUN = {"en0": "{vdd}", "ton": "0.1u", "pre0": "{vdd}", "tpre": "0.1u", "vtop": 0}
+PRESET_LOCK_LEVELS = (0.0, 3.3)
+# a start within 50 mV of vmid never crosses the settling points, so those lines go
+PRESET_SETTLE_LINES = (r"^meas tran t_50 .*\n", r"^meas tran t_30 .*\n", r"^let settle50 .*\n",
+                       r"^let settle30 .*\n", r"^echo \"preset_settle_50mv_us .*\n",
+                       r"^echo \"preset_settle_30mv_us .*\n")
 
 # tuning staircases on the VCO bench's circuit: start-up, then one count window a level.
 # The bench runs one level a run, so the segment after a step is only used by staircase tests.
@@ -221,6 +229,32 @@ def power_on_deck(text):
     if len(found) != 1:
         raise LogicBenchError(f"{PRESET_DECK}: want one .tran line, found {len(found)}")
     return text.replace(found[0] + "\n", POWER_ON_IC + found[0] + "\n")
+
+
+def lock_start_deck(text, level):
+    """The preset deck for a restart from lock: every filter node at level for the operating
+    point, and no settling measures."""
+    if not PRESET_LOCK_LEVELS[0] <= level <= PRESET_LOCK_LEVELS[1]:
+        raise LogicBenchError(f"a restart from {level} V lies outside {PRESET_LOCK_LEVELS} V")
+    for pattern in PRESET_SETTLE_LINES:
+        text, count = re.subn(pattern, "", text, flags=re.M)
+        if count != 1:
+            raise LogicBenchError(f"{PRESET_DECK}: want one line matching {pattern!r}, found {count}")
+    start = POWER_ON_IC.replace("=0", f"={level:.2f}")
+    return power_on_deck(text).replace(POWER_ON_IC, start)
+
+
+def lock_start_path(setup, folder, level):
+    """vtune's path from a filter at rest at level (V), run once a level in its own folder."""
+    key = f"{level:.2f}"
+    deck = folder / "decks" / f"pump_preset_lock_{key}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(lock_start_deck((ROOT / PRESET_DECK).read_text(), level))
+    result = spice.run(deck, folder / f"lock_{key}", setup, PRESET_LOCK_RUN)
+    path = preset_path(result.table(PRESET_FILE), start_s=0.0)
+    if abs(path[1][0] - level) > 0.005:
+        raise LogicBenchError(f"{deck.name}: vtune starts at {path[1][0]} V, not {key} V")
+    return path, result
 
 
 def preset_path(rows, start_s=PRESET_START_S, step_us=PATH_STEP_US):
@@ -565,6 +599,8 @@ def run_cases(corner, folder, analog, build):
         "tune_folder": str(folder / "vco"),
         "tune_decks": write_staircases(folder / "decks", analog["preset_v"], analog["rails_v"]),
         "tune_record": str(folder / "bands.jsonl"),
+        "lock_folder": str(folder / "preset_lock"),
+        "lock_record": str(folder / "preset_lock.jsonl"),
         "settling_record": str(folder / "settling.jsonl"),
         "results": str(folder / "results.json"),
         **analog,
@@ -691,6 +727,12 @@ def main(argv=None):
             if entry["kind"] in ("bottom", "top"):
                 print(f"# {corner}: band {entry['band']} at the {entry['kind']} rail {entry['levels'][0]:.3f} V: "
                       f"{entry['freq_mhz'][0]:.3f} MHz")
+        for entry in read_records(folder / corner / "preset_lock.jsonl"):
+            print(f"# {corner}: preset from lock at {entry['level_v']:.2f} V ends at {entry['end_v']:.4f} V, "
+                  f"within 50 mV of the level from {entry['within_50mv_us']:.2f} us")
+        for name, result in sorted(results[corner].items()):
+            for path, level in result.get("joins", []):
+                print(f"# {corner}: {name} joined the preset's {path} path at {level:.4f} V")
         analog = json.loads((folder / corner / "config.json").read_text())
         settling = sorted({entry["tau_us"] for entry in read_records(folder / corner / "settling.jsonl")})
         steps = analog["bank_steps"]

@@ -118,17 +118,47 @@ def loop_settling(config, curves):
     return settling
 
 
+def lock_paths(config):
+    """The preset's path after a restart from lock, run once a 10 mV level at the corner."""
+    if "lock_folder" not in config:
+        return None
+
+    from convclock import logicbench
+    from convclock.measure import vco
+
+    setup = logicbench.corner_setup(config["corner"], logicbench.PRESET_CELLS)
+    folder = Path(config["lock_folder"])
+    record = Path(config["lock_record"])
+    known = {}
+
+    def path(level):
+        key = f"{level:.2f}"
+        if key not in known:
+            known[key], result = logicbench.lock_start_path(setup, folder, level)
+            with record.open("a") as handle:
+                handle.write(json.dumps({"level_v": level, "end_v": known[key][1][-1],
+                                         "within_50mv_us": round(logicbench.path_settled_us(
+                                             known[key], config["preset_v"], 0.05), 3),
+                                         "analysis_s": vco.analysis_seconds(result.log)}) + "\n")
+        return known[key]
+    return path
+
+
 class Bench:
     def __init__(self, dut, config):
         self.dut = dut
         self.config = config
         self.curves = band_curves(config)
         self.settling = loop_settling(config, self.curves)
+        self.lock_path = lock_paths(config)
         self.thresholds = plant_model.Thresholds(**config["thresholds"])
         self.plant = None
         self.cycles = 0
         self.running = False
         self.error = None
+        self.count_starts = []
+        self.clear_before = 1
+        self.case_cycle = 0
 
     def new_plant(self, word):
         self.plant = plant_model.Plant(
@@ -136,7 +166,7 @@ class Bench:
             offset_ns=self.config["offset_ns"], rails_v=tuple(self.config["rails_v"]),
             preset_paths=self.config["preset_paths"], bank_steps=self.config["bank_steps"],
             preset_v=self.config["preset_v"], preset_tau_us=self.config["preset_tau_us"],
-            settling=self.settling)
+            settling=self.settling, lock_path=self.lock_path)
         self.plant.target_mhz = word * 100.0
 
     async def loop(self):
@@ -154,6 +184,11 @@ class Bench:
                 self.error = f"plant: {type(error).__name__}: {error}"
                 self.running = False
                 continue
+            clear = int(dut.count_clear.value)
+            if self.clear_before and not clear:
+                self.count_starts.append([round((self.cycles - self.case_cycle) / 100.0, 2),
+                                          round(self.plant.vtune, 4), self.plant.preset_path])
+            self.clear_before = clear
             dut.vco_period_fs.value = period
             dut.lo.value = int(lo)
             dut.hi.value = int(hi)
@@ -189,6 +224,9 @@ class Bench:
         """Reset, then the word written while the bias settles, as firmware would."""
         dut = self.dut
         self.new_plant(word)
+        self.count_starts = []
+        self.clear_before = 1
+        self.case_cycle = self.cycles
         self.error = None
         self.running = True
         dut.rst_n.value = 0
@@ -500,6 +538,15 @@ def case_table(config):
     return {name: entry for name, entry in cases.items() if not chosen or name in chosen}
 
 
+def preset_starts(bench):
+    """The restarts from lock and the joins of a measured path in the case's last plant."""
+    model = bench.plant
+    if model is None:
+        return {}
+    return {"lock_starts_v": list(model.lock_starts), "joins": [list(join) for join in model.joins],
+            "count_starts": bench.count_starts}
+
+
 @cocotb.test()
 async def cases(dut):
     config = load_config()
@@ -509,12 +556,12 @@ async def cases(dut):
     for name, (function, args) in case_table(config).items():
         try:
             figures = await function(bench, *args)
-            results[name] = {"pass": True, **figures}
+            results[name] = {"pass": True, **figures, **preset_starts(bench)}
         except CaseFailure as error:
-            results[name] = {"pass": False, "reason": str(error)}
+            results[name] = {"pass": False, "reason": str(error), **preset_starts(bench)}
         except Exception as error:
             results[name] = {"pass": False, "reason": f"{type(error).__name__}: {error}",
-                             "trace": traceback.format_exc(limit=4)}
+                             "trace": traceback.format_exc(limit=4), **preset_starts(bench)}
         bench.running = False
         dut._log.info("%s: %s", name, results[name])
         Path(config["results"]).write_text(json.dumps(results, indent=1))

@@ -240,9 +240,11 @@ class Plant:
 
     vtune starts at 0 V and holds while the bias is off. The preset moves it along its
     measured paths: "power_on" from 0 V with the bias starting, "rise" from 0 V and "fall"
-    from the pump's top with the bias up. A drive that starts from another level joins the
-    path where it last passes that level, and past a path's end vtune closes on preset_v
-    with preset_tau_us. A slewed band step blends the old and the new curve by the measured
+    from the pump's top with the bias up. A restart with the bias up leaves the filter at rest
+    at vtune, so `lock_path` gives the path from that state for vtune rounded to 10 mV. Where
+    no such path applies (a start with the bias just on, or a plant without `lock_path`), the
+    drive joins the fitting path where it last passes vtune, and `joins` records it. Past a
+    path's end vtune closes on preset_v with preset_tau_us. A slewed band step blends the old and the new curve by the measured
     fraction of the step against time, "in" for a unit turning on (a slower band) and "out"
     for one turning off.
     """
@@ -259,6 +261,8 @@ class Plant:
     preset_v: float = VMID
     # (band, vtune, target_mhz) to the loop's settling in us; tau_us when None
     settling: object = None
+    # level (V, to 10 mV) to the preset's path from a filter at rest at that level
+    lock_path: object = None
 
     target_mhz: float = 2000.0
     drift_mhz: float = 0.0
@@ -276,6 +280,8 @@ class Plant:
     preset_path: object = None
     preset_us: float = 0.0
     history: list = field(default_factory=list)
+    joins: list = field(default_factory=list)
+    lock_starts: list = field(default_factory=list)
 
     def __post_init__(self):
         low, high = self.window_ns
@@ -361,11 +367,24 @@ class Plant:
     def preset_start(self):
         """The path and the time on it from which the preset drive moves vtune.
 
-        A path can overshoot early, while the filter's large capacitor still lags, so we join
-        it where it passes vtune for the last time.
+        With the bias up the drive starts from the filter at rest at vtune, on that level's own
+        path. Otherwise a path can overshoot early, while the filter's large capacitor still
+        lags, so we join it where it passes vtune for the last time.
         """
+        if self.powered and self.lock_path is not None:
+            level = round(self.vtune, 2)
+            name = f"lock {level:.2f}"
+            if name not in self.preset_paths:
+                time_us, vtune = checked_path(f"preset path {name}", self.lock_path(level))
+                if abs(vtune[0] - level) > 0.005:
+                    raise PlantError(f"preset path {name} starts at {vtune[0]:.4f} V")
+                self.preset_paths[name] = (time_us, vtune)
+            self.lock_starts.append(level)
+            return name, 0.0
         name = "fall" if self.vtune > self.preset_v else "rise" if self.powered else "power_on"
         time_us, vtune = self.preset_paths[name]
+        if abs(self.vtune - vtune[0]) > 0.005:
+            self.joins.append((name, round(self.vtune, 4)))
         short = np.nonzero(vtune > self.vtune)[0] if name == "fall" else np.nonzero(vtune < self.vtune)[0]
         if short.size == 0:
             return name, 0.0
