@@ -725,6 +725,86 @@ def test_restart_after_the_loop_takes_a_new_path():
     assert model.preset_path == "fall"
 
 
+class LockPaths:
+    """A filter at rest at the level: vtune reaches 1.6 V in 0.5 us."""
+
+    def __init__(self):
+        self.asked = []
+
+    def __call__(self, level):
+        self.asked.append(level)
+        return [[0.0, 0.5, 1.0], [level, 1.6, 1.6]]
+
+
+def test_restart_from_lock_takes_the_path_from_its_own_level():
+    paths = LockPaths()
+    model = new_plant(2006.0, vtune=1.423, lock_path=paths)
+    model.step(8, False, False, True)
+    assert paths.asked == [1.42]
+    assert model.preset_path == "lock 1.42"
+    assert model.vtune == pytest.approx(1.42 + 0.18 * 0.01 / 0.5)
+    assert model.joins == []
+    assert model.lock_starts == [1.42]
+
+
+def test_restart_from_lock_above_the_preset_level_takes_its_own_path_too():
+    paths = LockPaths()
+    model = new_plant(vtune=2.45, lock_path=paths)
+    model.step(8, False, False, True)
+    assert model.preset_path == "lock 2.45"
+    assert model.vtune == pytest.approx(2.45 - 0.85 * 0.01 / 0.5)
+
+
+def test_restart_from_lock_runs_a_level_once():
+    paths = LockPaths()
+    model = new_plant(2006.0, vtune=1.418, lock_path=paths)
+    for vtune in (1.418, 1.423):
+        model.step(8, False, True, False)
+        model.vtune = vtune
+        model.step(8, False, False, True)
+    assert paths.asked == [1.42]
+    assert model.lock_starts == [1.42, 1.42]
+
+
+def test_start_with_the_bias_just_on_keeps_the_power_on_path():
+    paths = LockPaths()
+    model = new_plant(vtune=0.0, lock_path=paths)
+    model.step(8, False, False, True, bias_en=False)
+    model.step(8, False, False, True)
+    assert model.preset_path == "power_on"
+    assert paths.asked == []
+    assert model.joins == []
+
+
+def test_start_after_a_reset_from_lock_joins_the_power_on_path_and_says_so():
+    paths = LockPaths()
+    model = new_plant(vtune=1.5, lock_path=paths)
+    model.step(8, False, False, True, bias_en=False)
+    model.step(8, False, False, True)
+    assert model.preset_path == "power_on"
+    assert paths.asked == []
+    assert model.joins == [("power_on", 1.5)]
+
+
+def test_restart_without_lock_paths_joins_and_says_so():
+    model = new_plant(vtune=0.75)
+    model.step(8, False, False, True)
+    assert model.preset_path == "rise"
+    assert model.joins == [("rise", 0.75)]
+
+
+def test_lock_path_starting_off_its_level_fails():
+    model = new_plant(vtune=1.42, lock_path=lambda level: [[0.0, 1.0], [level + 0.02, 1.6]])
+    with pytest.raises(plant.PlantError, match="starts at"):
+        model.step(8, False, False, True)
+
+
+def test_garbled_lock_path_fails():
+    model = new_plant(vtune=1.42, lock_path=lambda level: [[0.1, 1.0], [level, 1.6]])
+    with pytest.raises(plant.PlantError, match="lock 1.42"):
+        model.step(8, False, False, True)
+
+
 def test_preset_past_its_path_closes_on_its_level():
     paths = {**PATHS, "fall": [[0.0, 1.0], [3.2, 1.7]]}
     model = new_plant(vtune=1.7, preset_paths=paths, preset_tau_us=1.5)
@@ -806,6 +886,36 @@ def test_power_on_deck_holds_the_filter_at_zero():
     assert deck.index(logicbench.POWER_ON_IC) < deck.index("\n.tran ")
     with pytest.raises(logicbench.LogicBenchError):
         logicbench.power_on_deck(text.replace(".tran", "* .tran"))
+
+
+def test_lock_start_deck_holds_every_filter_node_at_the_level():
+    text = (ROOT / "bench" / "pump_preset.sp").read_text()
+    deck = logicbench.lock_start_deck(text, 1.42)
+    start = ".ic v(out)=1.42 v(vtune)=1.42 v(xlf.n1)=1.42 v(xlf.n3)=1.42\n"
+    assert deck.index(start) < deck.index("\n.tran ")
+    assert "t_50" not in deck and "settle30" not in deck and "preset_settle" not in deck
+    assert "preset_vmid_v" in deck and "wrdata pump_preset.txt" in deck
+
+
+@pytest.mark.parametrize("level", [-0.1, 3.4])
+def test_lock_start_deck_outside_the_supply_fails(level):
+    text = (ROOT / "bench" / "pump_preset.sp").read_text()
+    with pytest.raises(logicbench.LogicBenchError, match="outside"):
+        logicbench.lock_start_deck(text, level)
+
+
+def test_lock_start_deck_with_changed_measures_fails():
+    text = (ROOT / "bench" / "pump_preset.sp").read_text().replace("meas tran t_30", "meas tran t_35")
+    with pytest.raises(logicbench.LogicBenchError, match="t_30"):
+        logicbench.lock_start_deck(text, 1.42)
+
+
+def test_lock_start_path_reads_from_time_zero():
+    rows = [[0.0, 1.42], [0.05e-6, 1.58], [0.1e-6, 1.6]]
+    time_us, vtune = logicbench.preset_path(rows, start_s=0.0)
+    assert time_us[:2] == pytest.approx([0.0, 0.01])
+    assert vtune[0] == pytest.approx(1.42)
+    assert vtune[-1] == pytest.approx(1.6)
 
 
 def test_preset_path_known_answer():
