@@ -319,6 +319,7 @@ async def word_step(bench, step, restarts):
     new = base + step
     bench.plant.target_mhz = new * 100.0
     await bench.write(WORD, plant_model.word_code(new))
+    bench.start_cycle = bench.cycles
     await bench.cycles_of(3)
     searching = int(dut.preset.value) == 1
     check(searching == restarts,
@@ -328,6 +329,7 @@ async def word_step(bench, step, restarts):
         time_us = await bench.wait_for("locked", 1, LOCK_LIMIT_US)
         check(time_us is not None, "no relock after the restart")
         check(not int(dut.loss.value), "a restart flagged loss of lock")
+        result.update(relock_us=time_us, vtune_relock_v=round(bench.plant.vtune, 4))
     else:
         await bench.cycles_of(20)
         word_div = int(dut.dut.word_handshake.word_div.value)
