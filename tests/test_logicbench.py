@@ -894,7 +894,7 @@ def test_lock_start_deck_holds_every_filter_node_at_the_level():
     start = ".ic v(out)=1.42 v(vtune)=1.42 v(xlf.n1)=1.42 v(xlf.n3)=1.42\n"
     assert deck.index(start) < deck.index("\n.tran ")
     assert "t_50" not in deck and "settle30" not in deck and "preset_settle" not in deck
-    assert "preset_vmid_v" in deck and "wrdata pump_preset.txt" in deck
+    assert "preset_vmid_v" in deck and "wrdata pump_preset.txt v(vtune)\nrusage time\n" in deck
 
 
 @pytest.mark.parametrize("level", [-0.1, 3.4])

@@ -240,6 +240,9 @@ def lock_start_deck(text, level):
         text, count = re.subn(pattern, "", text, flags=re.M)
         if count != 1:
             raise LogicBenchError(f"{PRESET_DECK}: want one line matching {pattern!r}, found {count}")
+    text, count = re.subn(r"^(wrdata pump_preset\.txt .*\n)", r"\1rusage time\n", text, flags=re.M)
+    if count != 1:
+        raise LogicBenchError(f"{PRESET_DECK}: want one wrdata line for {PRESET_FILE}, found {count}")
     start = POWER_ON_IC.replace("=0", f"={level:.2f}")
     return power_on_deck(text).replace(POWER_ON_IC, start)
 
