@@ -73,21 +73,40 @@ rather than guess one.
 ### Preset
 
 bench/pump_preset.sp runs the pump with its gate and preset high into the loop filter for
-10 µs and writes vtune. The logic bench runs it three times a corner:
+10 µs and writes vtune. The logic bench runs it three times a corner, and once more for
+every level that a restart from lock starts at:
 
 | run | start | time zero |
 |---|---|---|
 | rise | bias up from the operating point, vtune at 0 V (the bleed pulls it there) | preset and gate rising |
 | fall | bias up, up held on until time zero, so vtune starts at the pump's top (3.27 V at tt) | preset and gate rising, up falling |
 | power on | bias off with the preset and gate high, as in reset, and the filter held at 0 V for the operating point | en rising |
+| from lock | bias up, the preset and gate high, and every filter node held at the restart's vtune for the operating point | the operating point |
 
 The power-on run needs the `.ic` line, because with the bias off the operating point leaves
-the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). A drive that starts elsewhere
-joins the rise or the fall where that path last passes the present vtune. The last pass
-matters because the power-on path overshoots early at tt and ff (to 1.646 V at 0.30 µs at ff),
-while the follower drives the small capacitors and C1 still lags behind R1. Joining a path
-this way matches vtune but not C1, which after a lock sits at vtune while on the path it lags,
-so a restart from lock can settle somewhat faster or slower than the plant shows.
+the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). The power-on path overshoots
+early at tt and ff (to 1.646 V at 0.30 µs at ff), while the follower drives the small
+capacitors and C1 still lags behind R1.
+
+A restart with the bias up comes after the loop has been closed, so C1 sits at vtune. The
+plant then takes the path of a run from that state. The run's `.ic` holds out, vtune and the
+nodes of C1 and C3 at vtune rounded to 10 mV, and its settling measures are cut because a
+start near vmid never crosses them. It is made when a case at the corner first restarts from
+that level, is recorded with the other runs (preset_lock.jsonl in the corner's folder, and a
+line of the bench's output), and serves every later restart from the same level. The drive
+starts at time zero on that path, so vtune can step by up to 5 mV at the restart.
+
+From lock the follower has only C1's small difference to carry through R1 (about 21 µA for
+0.17 V), so vtune comes within 50 mV of the preset's level in 20 to 30 ns and C1 closes the
+last 10 mV over the following microseconds. The fall from the pump's top is much slower,
+because there the follower has to sink about 210 µA into R1.
+
+The old rule, joining the rise, fall or power-on path where it last passes the present vtune,
+is kept in two places only. A drive with the bias just on after a reset that left the filter
+charged (case reset in the search) joins the power-on path, and a plant built without the
+lock runs (the unit tests) joins the rise or the fall. Every join is listed in the case's
+results and printed by the bench. A restart from lock also assumes that the loop had settled
+before it, which every restart in the cases does by several microseconds.
 
 Past the 10 µs of a run, vtune closes on the preset's level with the time constant of the
 rise's last approach, which is exponential. We take that constant from the times at which the
