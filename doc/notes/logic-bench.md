@@ -97,9 +97,10 @@ line of the bench's output), and serves every later restart from the same level.
 starts at time zero on that path, so vtune can step by up to 5 mV at the restart.
 
 From lock the follower has only C1's small difference to carry through R1 (about 21 µA for
-0.17 V), so vtune comes within 50 mV of the preset's level in 20 to 30 ns and C1 closes the
-last 10 mV over the following microseconds. The fall from the pump's top is much slower,
-because there the follower has to sink about 210 µA into R1.
+0.17 V), so vtune comes within 50 mV of the preset's level in 20 to 30 ns. C1's charge then
+pulls it back part of the way (from 1.97 V at tt to 1.631 V at 0.1 µs), and that difference
+fades over the following microseconds (1.601 V at 2.4 µs). The fall from the pump's top is
+much slower, because there the follower has to sink about 210 µA into R1.
 
 The old rule, joining the rise, fall or power-on path where it last passes the present vtune,
 is kept in two places only. A drive with the bias just on after a reset that left the filter
