@@ -197,10 +197,10 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 4cf9fb2 (RTL in
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 71fb081 (RTL in
 Icarus against the plant on schematic tuning levels out to the pump's rails, comparator
-thresholds, lock window, pump currents and rails, preset paths, bank step and model-loop
-settling of each corner). It gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The
+thresholds, lock window, pump currents and rails, preset paths including those from lock, bank
+step and model-loop settling of each corner). It gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The
 failed case is drift_tt ('lock dropped after the drift'), which signoff/pending lists under
 logic_failures (doc/notes/logic-drift-case.md). Every other case passed.
 
@@ -215,7 +215,7 @@ logic_failures (doc/notes/logic-drift-case.md). Every other case passed.
 | outside every band | 22.5: range error in band 0 at 16.96 µs | | 19.0: range error in band 15 at 15.25 µs |
 | end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
 | end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
-| word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
+| word step 0.04 / 0.06 | no restart, band 7 / restart and relock 7.93 µs after the write at vtune 1.37 V, band 7 to 6 | | |
 | word walk from 19.60 | restarts at writes 2, 4 and 6, band 9 to 7, lock 2.92 µs after the last write at vtune 1.42 V | | |
 | drift 30 MHz over 40 µs | fails, lock dropped 0.8 µs after the drift | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
@@ -268,14 +268,39 @@ band 0 was counted in a fifth window, which is why its lock came later. The over
 locks 6.8 µs sooner than a search, because the sequencer goes from the bias wait straight into
 CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
+### Restart from lock
+
+The restarts all lie at tt, in the 0.06 word step and the walk. To compare the preset's path
+from lock with the old joining, the two cases were run again on this run's tt figures with the
+lock runs left out of the case configuration (cocotb on the same Icarus build, logic_cases at
+66c2992), so that the plant joined the rise or the fall. The first count window after each
+restart opened with vtune at:
+
+| restart | from (V) | joining the rise or fall (V) | from lock (V) |
+|---|---|---|---|
+| word step 0.06 | 1.875 | 1.739, fall | 1.617 |
+| walk, write 2 | 1.970 | 1.740, fall | 1.625 |
+| walk, write 4 | 1.550 | 1.560, rise | 1.588 |
+| walk, write 6 | 1.852 | 1.739, fall | 1.614 |
+
+Against the preset's level (1.592 V), the first count now sits 4 to 33 mV off instead of 32
+to 148 mV, and the fourth count within 2 mV instead of 5 mV. The picks did not change. The step
+still goes from band 7 to 6 and relocks 7.93 µs after the write at 1.37 V, and the walk still
+restarts at writes 2, 4 and 6, goes from band 9 to 7, and locks 2.92 µs after the last write at
+1.42 V. The relock time is set by the search's four count windows and the lock detector's count,
+which do not depend on vtune, so only a pick that the changed counts flip would move it. The
+reset case still joins the power-on path, at 1.561 V.
+
 ## CPU
 
-The run above made 83 tuning runs of 26 ns (409 s of ngspice analysis: 190, 110 and 109 s at tt,
-ss and ff), 7 of them at a rail (31 s), and took 1008 s of CPU and 626 s of wall time with two
-ngspice processes on an otherwise quiet machine (load average under 1 before and after). At tt
-alone, 0548d57 made 40 tuning runs (190 s of analysis) in 366 s of CPU. f19d1e0, before the
+The run above made 83 tuning runs of 26 ns (417 s of ngspice analysis: 182, 117 and 117 s at tt,
+ss and ff) and four preset runs from lock at tt (24 s), and took 1073 s of CPU and 663 s of
+wall time with two ngspice processes. At tt alone, 7267569 took 423 s of CPU and 422 s of wall
+time, against 386 s and 385 s for the same command on c6b9db5, before the runs from lock. The
+run at 4cf9fb2 made 83 tuning runs (409 s of analysis) in 1008 s of CPU and 626 s of wall time,
+and at tt alone 0548d57 made 40 tuning runs (190 s of analysis) in 366 s of CPU. f19d1e0, before the
 rail runs, made 36 (185 s) in 410 s, while the test suite ran beside it. The rest of the CPU is
-the corners' other analog benches (lockwin, wincmp, the pump deck, the three preset runs, the
+the corners' other analog benches (lockwin, wincmp, the pump deck, the preset runs, the
 bank step's 11 gate-level oscillator runs, the filter cell and Cvco) and the Icarus cases. tt
 runs beside ss and then ff, so the wall time is that of ss and ff.
 
