@@ -271,9 +271,10 @@ CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 ### Restart from lock
 
 The restarts all lie at tt, in the 0.06 word step and the walk. To compare the preset's path
-from lock with the old joining, the two cases were run again on this run's tt figures with the
-lock runs left out of the case configuration (cocotb on the same Icarus build, logic_cases at
-66c2992), so that the plant joined the rise or the fall. The first count window after each
+from lock with the old joining, the two cases were run again with logic_cases at 66c2992 and
+the lock runs left out of the case configuration, so that the plant joined the rise or the
+fall. That rerun took its tt figures from a run of the same command on c6b9db5, whose analog
+results equal this run's. The first count window after each
 restart opened with vtune at:
 
 | restart | from (V) | joining the rise or fall (V) | from lock (V) |
@@ -284,7 +285,7 @@ restart opened with vtune at:
 | walk, write 6 | 1.852 | 1.739, fall | 1.614 |
 
 Against the preset's level (1.592 V), the first count now sits 4 to 33 mV off instead of 32
-to 148 mV, and the fourth count within 2 mV instead of 5 mV. The picks did not change. The step
+to 148 mV, and the fourth count within 2 mV instead of 6 mV. The picks did not change. The step
 still goes from band 7 to 6 and relocks 7.93 µs after the write at 1.37 V, and the walk still
 restarts at writes 2, 4 and 6, goes from band 9 to 7, and locks 2.92 µs after the last write at
 1.42 V. The relock time is set by the search's four count windows and the lock detector's count,
