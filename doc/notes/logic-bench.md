@@ -17,7 +17,7 @@ period, lo, hi and lockwin.
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
 | start | vtune starts at 0 V and holds while bias_en is low | a filter discharged by a power-down |
-| preset | vtune follows the preset's measured path from where it stands: from 0 V with the bias starting, from below or from the pump's top with the bias up | three runs of bench/pump_preset.sp at the corner (below) |
+| preset | vtune follows the preset's measured path: from 0 V with the bias starting, and from the filter at rest at vtune after a restart with the bias up | runs of bench/pump_preset.sp at the corner, one a restart level (below) |
 | loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
 | rails | an unreachable target drives vtune to the rail where the pump's net pull has fallen to half | bench/pump.sp's up and down sweeps toward each rail at the corner (below) |
 | bank step | with slow high the frequency moves from the old curve to the new one by the measured fraction of the step, one for a unit turning on (a slower band) and one for a unit turning off | the bank-step bench at the corner's temperature: bankdrv's gate ramps through the oscillator's frequency at unit 7's gate levels |
