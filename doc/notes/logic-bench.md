@@ -17,7 +17,7 @@ period, lo, hi and lockwin.
 | searchcnt | 2-bit ripple count of VCO/4 edges, cleared by count_clear, q0 and q1 0.3 and 0.5 ns late | behaviour in tests/logic/logic_tb.sv |
 | divider | clk_div every 16 + p VCO periods | behaviour in tests/logic/logic_tb.sv |
 | start | vtune starts at 0 V and holds while bias_en is low | a filter discharged by a power-down |
-| preset | vtune follows the preset's measured path from where it stands: from 0 V with the bias starting, from below or from the pump's top with the bias up | three runs of bench/pump_preset.sp at the corner (below) |
+| preset | vtune follows the preset's measured path: from 0 V with the bias starting, and from the filter at rest at vtune after a restart with the bias up | runs of bench/pump_preset.sp at the corner, one a restart level (below) |
 | loop | vtune settles toward the point where the band makes the target, with the model loop's settling time there | convclock.loop with the corner's pump currents, filter and Cvco (below) |
 | rails | an unreachable target drives vtune to the rail where the pump's net pull has fallen to half | bench/pump.sp's up and down sweeps toward each rail at the corner (below) |
 | bank step | with slow high the frequency moves from the old curve to the new one by the measured fraction of the step, one for a unit turning on (a slower band) and one for a unit turning off | the bank-step bench at the corner's temperature: bankdrv's gate ramps through the oscillator's frequency at unit 7's gate levels |
@@ -73,21 +73,41 @@ rather than guess one.
 ### Preset
 
 bench/pump_preset.sp runs the pump with its gate and preset high into the loop filter for
-10 µs and writes vtune. The logic bench runs it three times a corner:
+10 µs and writes vtune. The logic bench runs it three times a corner, and once more for
+every level that a restart from lock starts at:
 
 | run | start | time zero |
 |---|---|---|
 | rise | bias up from the operating point, vtune at 0 V (the bleed pulls it there) | preset and gate rising |
 | fall | bias up, up held on until time zero, so vtune starts at the pump's top (3.27 V at tt) | preset and gate rising, up falling |
 | power on | bias off with the preset and gate high, as in reset, and the filter held at 0 V for the operating point | en rising |
+| from lock | bias up, the preset and gate high, and every filter node held at the restart's vtune for the operating point | the operating point |
 
 The power-on run needs the `.ic` line, because with the bias off the operating point leaves
-the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). A drive that starts elsewhere
-joins the rise or the fall where that path last passes the present vtune. The last pass
-matters because the power-on path overshoots early at tt and ff (to 1.646 V at 0.30 µs at ff),
-while the follower drives the small capacitors and C1 still lags behind R1. Joining a path
-this way matches vtune but not C1, which after a lock sits at vtune while on the path it lags,
-so a restart from lock can settle somewhat faster or slower than the plant shows.
+the filter at about 1.1 V (doc/notes/logic-power-on-preset.md). The power-on path overshoots
+early at tt and ff (to 1.646 V at 0.30 µs at ff), while the follower drives the small
+capacitors and C1 still lags behind R1.
+
+A restart with the bias up comes after the loop has been closed, so C1 sits at vtune. The
+plant then takes the path of a run from that state. The run's `.ic` holds out, vtune and the
+nodes of C1 and C3 at vtune rounded to 10 mV, and its settling measures are cut because a
+start near vmid never crosses them. It is made when a case at the corner first restarts from
+that level, is recorded with the other runs (preset_lock.jsonl in the corner's folder, and a
+line of the bench's output), and serves every later restart from the same level. The drive
+starts at time zero on that path, so vtune can step by up to 5 mV at the restart.
+
+From lock the follower has only C1's small difference to carry through R1 (about 21 µA for
+0.17 V), so vtune comes within 50 mV of the preset's level in 20 to 30 ns. C1's charge then
+pulls it back part of the way (from 1.97 V at tt to 1.631 V at 0.1 µs), and that difference
+fades over the following microseconds (1.601 V at 2.4 µs). The fall from the pump's top is
+much slower, because there the follower has to sink about 210 µA into R1.
+
+The old rule, joining the rise, fall or power-on path where it last passes the present vtune,
+is kept in two places only. A drive with the bias just on after a reset that left the filter
+charged (case reset in the search) joins the power-on path, and a plant built without the
+lock runs (the unit tests) joins the rise or the fall. Every join is listed in the case's
+results and printed by the bench. A restart from lock also assumes that the loop had settled
+before it, which every restart in the cases does by several microseconds.
 
 Past the 10 µs of a run, vtune closes on the preset's level with the time constant of the
 rise's last approach, which is exponential. We take that constant from the times at which the
@@ -177,10 +197,10 @@ reset until 40 cycles after its release.
 
 ## Results
 
-Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 4cf9fb2 (RTL in
+Run build/logic of `python3 -m convclock.logicbench --jobs 2` at commit 71fb081 (RTL in
 Icarus against the plant on schematic tuning levels out to the pump's rails, comparator
-thresholds, lock window, pump currents and rails, preset paths, bank step and model-loop
-settling of each corner). It gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The
+thresholds, lock window, pump currents and rails, preset paths including those from lock, bank
+step and model-loop settling of each corner). It gave failures = 1, cases = 26 and reset_unknown_outputs = 0. The
 failed case is drift_tt ('lock dropped after the drift'), which signoff/pending lists under
 logic_failures (doc/notes/logic-drift-case.md). Every other case passed.
 
@@ -195,7 +215,7 @@ logic_failures (doc/notes/logic-drift-case.md). Every other case passed.
 | outside every band | 22.5: range error in band 0 at 16.96 µs | | 19.0: range error in band 15 at 15.25 µs |
 | end band 0 (word 21.707) | band 0, vtune 2.31 V, no range error | | |
 | end band 15 (word 18.360) | band 15, vtune 0.90 V, no range error | | |
-| word step 0.04 / 0.06 | no restart, band 7 / restart and relock, band 7 to 6 | | |
+| word step 0.04 / 0.06 | no restart, band 7 / restart and relock 7.93 µs after the write at vtune 1.37 V, band 7 to 6 | | |
 | word walk from 19.60 | restarts at writes 2, 4 and 6, band 9 to 7, lock 2.92 µs after the last write at vtune 1.42 V | | |
 | drift 30 MHz over 40 µs | fails, lock dropped 0.8 µs after the drift | | |
 | 8 ns phase kick | loss flagged, relocked, flag held until cleared | | |
@@ -248,14 +268,40 @@ band 0 was counted in a fifth window, which is why its lock came later. The over
 locks 6.8 µs sooner than a search, because the sequencer goes from the bias wait straight into
 CLOSE's 40-cycle hold and the lock detector's 64 good cycles.
 
+### Restart from lock
+
+The restarts all lie at tt, in the 0.06 word step and the walk. To compare the preset's path
+from lock with the old joining, the two cases were run again with logic_cases at 66c2992 and
+the lock runs left out of the case configuration, so that the plant joined the rise or the
+fall. That rerun took its tt figures from a run of the same command on c6b9db5, whose analog
+results equal this run's. The first count window after each
+restart opened with vtune at:
+
+| restart | from (V) | joining the rise or fall (V) | from lock (V) |
+|---|---|---|---|
+| word step 0.06 | 1.875 | 1.739, fall | 1.617 |
+| walk, write 2 | 1.970 | 1.740, fall | 1.625 |
+| walk, write 4 | 1.550 | 1.560, rise | 1.588 |
+| walk, write 6 | 1.852 | 1.739, fall | 1.614 |
+
+Against the preset's level (1.592 V), the first count now sits 4 to 33 mV off instead of 32
+to 148 mV, and the fourth count within 2 mV instead of 6 mV. The picks did not change. The step
+still goes from band 7 to 6 and relocks 7.93 µs after the write at 1.37 V, and the walk still
+restarts at writes 2, 4 and 6, goes from band 9 to 7, and locks 2.92 µs after the last write at
+1.42 V. The relock time is set by the search's four count windows and the lock detector's count,
+which do not depend on vtune, so only a pick that the changed counts flip would move it. The
+reset case still joins the power-on path, at 1.561 V.
+
 ## CPU
 
-The run above made 83 tuning runs of 26 ns (409 s of ngspice analysis: 190, 110 and 109 s at tt,
-ss and ff), 7 of them at a rail (31 s), and took 1008 s of CPU and 626 s of wall time with two
-ngspice processes on an otherwise quiet machine (load average under 1 before and after). At tt
-alone, 0548d57 made 40 tuning runs (190 s of analysis) in 366 s of CPU. f19d1e0, before the
+The run above made 83 tuning runs of 26 ns (417 s of ngspice analysis: 182, 117 and 117 s at tt,
+ss and ff) and four preset runs from lock at tt (24 s), and took 1073 s of CPU and 663 s of
+wall time with two ngspice processes. At tt alone, 7267569 took 423 s of CPU and 422 s of wall
+time, against 386 s and 385 s for the same command on c6b9db5, before the runs from lock. The
+run at 4cf9fb2 made 83 tuning runs (409 s of analysis) in 1008 s of CPU and 626 s of wall time,
+and at tt alone 0548d57 made 40 tuning runs (190 s of analysis) in 366 s of CPU. f19d1e0, before the
 rail runs, made 36 (185 s) in 410 s, while the test suite ran beside it. The rest of the CPU is
-the corners' other analog benches (lockwin, wincmp, the pump deck, the three preset runs, the
+the corners' other analog benches (lockwin, wincmp, the pump deck, the preset runs, the
 bank step's 11 gate-level oscillator runs, the filter cell and Cvco) and the Icarus cases. tt
 runs beside ss and then ff, so the wall time is that of ss and ff.
 
