@@ -2,8 +2,8 @@
 
 The logic bench runs rtl/convclock_logic.sv in Icarus under cocotb and closes its loops
 around a plant in Python (tests/logic/plant.py). `python3 -m convclock.logicbench` runs it
-at tt, ss and ff, and `make logic` runs it and then stops, because the OpenROAD flow on the
-logic is not built yet. The command prints `failures`, `cases` and, from a separate Icarus
+at tt, ss and ff, and `make logic` runs it and then the stock OpenROAD flow on the logic
+(doc/notes/logic-flow.md). The command prints `failures`, `cases` and, from a separate Icarus
 reset test, `reset_unknown_outputs`.
 
 ## Plant
