@@ -30,7 +30,7 @@ doc/datasheet.md.
 ## Results
 
 Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
-22c326d, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
+cfd62c0, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
 corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
@@ -47,11 +47,13 @@ gives every row, the block figures and the plots with the run of each.
 | of which the modulator (fs) | 750 | 572 | 813 |  | model |
 | Reference spur (dBc) | -63.6 | -66.4 | -60.9 | <= -40 | model on the pump's ripple and the measured Kvco |
 | Fractional spur, floor bound (dBc) | -70.4 | -72.0 | -69.9 | <= -45 (stretch) | model on the measured charge curve |
-| Divider phase error, -40 to 125 C at 5 C/ms (ns) | 0.771 | 0.771 | 0.772 | <= 2.5 | model |
+| Divider phase error, -40 to 125 C at 5 C/ms, four ramps (ns) | 1.26 | 1.11 | 1.62 | <= 2.5 | model |
+| Bank steps, ramp from hi / from lo | 1 / 1 | 1 / 1 | 1 / 1 | >= 1 each | model |
 | Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
-| Cold start to lock detect, worst word (us) | 10.25 | 11.98 | 10.32 | <= 20 | model on the benches and the RTL's cycles |
-| One-sided margin over words (ps) | 669 | 676 | 661 | >= 0 | model |
-| One-sided margin, 20 mismatch samples, least (ps) | 969 |  |  | >= 0 | schematic, pump bench |
+| Cold start to lock detect, worst word (us) | 10.28 | 12.02 | 10.39 | <= 20 | model on the benches and the RTL's cycles |
+| Cold start, filter nodes' range (V) | 0.08 to 2.97 | 0.11 to 2.89 | 0.06 to 2.89 | 0 to vdd | model on the pump's measured currents |
+| One-sided margin, 41 words in steps of 0.025 (ps) | 624 | 630 | 616 | >= 0 | model |
+| One-sided margin, 20 mismatch samples, least (ps) | 918 |  |  | >= 0 | schematic, pump bench |
 | Lock from preset codes with a phase error | 1 | 1 | 1 | 1 | schematic, settling run with the VCO and divider fitted |
 | Count and sign of the correction, ten cycles | 1 / 1 | 1 / 1 | 1 / 1 | 1 | schematic with the extracted prescaler |
 | Power from both supplies in lock (mW) | 55.4 | 50.6 | 63.1 | <= 90 (tt) | schematic with the extracted prescaler |
@@ -60,8 +62,8 @@ gives every row, the block figures and the plots with the run of each.
 | Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.5 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
 | Divider delay (ps) | 1191 | 1475 | 949 |  | schematic with the extracted prescaler |
 | Pump's charge bend below the lock range (ps) | 904 | 886 | 254 |  | schematic |
-| Logic bench, failed cases of 25 | 1 |  |  | 0 | RTL, unmet (case drift_tt, a listed miss) |
-| Routed logic, setup slack slow / hold slack fast (ns) | 1.710 / 0.115 |  |  | >= 0 | stock OpenROAD flow, 5 % derate |
+| Logic bench, failed cases of 26 | 1 |  |  | 0 | RTL, unmet (case drift_tt, a listed miss) |
+| Routed logic, setup slack slow / hold slack fast (ns) | 1.703 / 0.102 |  |  | >= 0 | stock OpenROAD flow, 5 % derate |
 | Routed logic, route / DRC / DRV violations | 0 / 0 / 0 |  |  | 0 | stock OpenROAD flow, KLayout DRC |
 
 The failed logic case and every other open item stand in `signoff/pending`.
@@ -211,11 +213,11 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 every row not met yet with its reason, and every part of the specification not built yet.
 CI prints that list and its wall time at the end of every run, whatever the outcome.
 
-The CI run at 22c326d took 2652 s of wall time, over the specification's aim of 30 minutes
-(signoff/pending, ci-time). signoff/convclock.toml took 2308 s, of which the spec check took
-2116 s and the faults 190 s, and signoff/prescaler.toml took 284 s. The blocks benches used
-2402 to 2890 s of CPU a corner and ended last, the loop benches 1671 to 2084 s, the logic
-bench 737 s, and the OpenROAD flow ran for 13 minutes beside them.
+The CI run at cfd62c0 took 2770 s of wall time, over the specification's aim of 30 minutes
+(signoff/pending, ci-time). signoff/convclock.toml took 2511 s, of which the spec check took
+2375 s and the faults 135 s, and signoff/prescaler.toml took 178 s. The blocks benches used
+2734 to 3130 s of CPU a corner, the loop benches 1889 to 2340 s and the logic bench 1182 s,
+with the OpenROAD flow beside them.
 
 ## Repository
 
