@@ -596,3 +596,114 @@ def test_model_command_reads_the_fractional_spur_at_its_word(monkeypatch):
     result, lines = drift.model_figures(table, 20.0)
     assert asked == [[20.03125]] and "frac_spur_dbc" not in result
     assert "every fractional spur below 20 kHz" in lines[-1]
+
+
+# the drift plot
+
+@pytest.fixture(scope="module")
+def drifted():
+    table = case()
+    results, bank = drift.drift(table)
+    return results, bank, drift.Thresholds.from_fitted(table)
+
+
+def panel(figure, name):
+    (axis,) = [a for a in figure.axes if a.get_label() == name]
+    return axis
+
+
+def flat_levels(axis):
+    return {round(float(line.get_ydata()[0]), 6) for line in axis.get_lines()
+            if len(set(line.get_ydata())) == 1}
+
+
+def test_plot_draws_the_bank_steps_of_the_ramps_from_the_levels(drifted):
+    results, bank, thresholds = drifted
+    figure = drift.drift_figure(results, "title", thresholds, bank)
+    levels = {round(v, 6) for v in (thresholds.hi_set_v, thresholds.hi_clear_v,
+                                    thresholds.lo_clear_v, thresholds.lo_set_v)}
+    # on the made-up curves the hi ramp steps to the faster band 4, the lo ramp to the slower 5
+    expected = {"hi": (5, 4), "lo": (4, 5)}
+    edges = {r.edge.edge: r for r in results if r.edge is not None}
+    assert set(edges) == set(expected)
+    for edge, (old, new) in expected.items():
+        (step,) = edges[edge].steps
+        assert (step.event.band_from, step.event.band_to) == (old, new)
+
+        overview = panel(figure, f"{edge} ramp")
+        assert levels <= flat_levels(overview)
+        assert any(np.allclose(line.get_xdata(), step.event.time_s * 1e3)
+                   for line in overview.get_lines())
+
+        band = panel(figure, f"{edge} band")
+        (code,) = [line for line in band.get_lines() if line.get_label().startswith("code")]
+        assert list(code.get_ydata()[:2]) == [old, new] and code.get_xdata()[1] == 0.0
+        (moved,) = [line for line in band.get_lines() if line.get_label() == "frequency, in bands"]
+        first, _ = drift.moving_span(bank, step.event.direction, step.event.temp_c)
+        time, share = moved.get_xdata(), moved.get_ydata()
+        assert np.all(share[time < 0] == old) and share[-1] == pytest.approx(new)
+        assert np.allclose(share[time < first * 1e6], old, atol=drift.MOVING)
+
+        assert levels <= flat_levels(panel(figure, f"{edge} vtune"))
+
+        phase = panel(figure, f"{edge} phase")
+        (raw,) = [line for line in phase.get_lines() if len(line.get_ydata()) == len(step.error_s)]
+        assert np.max(np.abs(raw.get_ydata())) == pytest.approx(step.deviation_s * 1e9)
+        assert raw.get_xdata()[0] == pytest.approx((step.time_s[0] + first) * 1e6)
+        assert any(f"peak {step.deviation_s * 1e9:.2f} ns" in line.get_label()
+                   for line in phase.get_lines())
+
+    searched = panel(figure, "searched")
+    assert sorted(line.get_label().split(",")[0] for line in searched.get_lines()) == \
+        ["word 19.5", "word 20.5"]
+    assert figure.texts[0].get_text() == "title"
+
+
+def test_plot_writes_a_small_png(drifted, tmp_path):
+    results, bank, thresholds = drifted
+    path = tmp_path / "drift.png"
+    drift.plot(results, path, "title", thresholds, bank)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 20_000 < path.stat().st_size < 400_000
+
+
+def test_plot_without_a_ramp_from_a_level_fails(drifted, tmp_path):
+    results, bank, thresholds = drifted
+    searched = [r for r in results if r.edge is None]
+    with pytest.raises(drift.DriftError, match="no ramp from a comparator's level"):
+        drift.plot(searched, tmp_path / "drift.png", "title", thresholds, bank)
+    assert not (tmp_path / "drift.png").exists()
+
+
+def test_title_names_the_fitted_file_in_the_project(tmp_path, monkeypatch):
+    outside = tmp_path / "run" / "fitted.json"
+    assert drift.command("tt", 5.0, outside) == "make drift CORNER=tt RATE=5 FITTED=.../fitted.json"
+
+    clone = tmp_path / "ci" / "main"
+    (clone / "model" / "convclock").mkdir(parents=True)
+    (clone / "Makefile").write_text("")
+    run = clone / "build" / "signoff" / "convclock" / "spec" / "blocks" / "tt" / "runs" / "fitted.json"
+    assert drift.command("ss", 2.5, run) == \
+        "make drift CORNER=ss RATE=2.5 FITTED=build/signoff/convclock/spec/blocks/tt/runs/fitted.json"
+
+    project = CASE.resolve().parents[2]
+    own = "FITTED=tests/cases/fitted_tt_madeup_bank_step.json"
+    assert drift.command("tt", 5.0, CASE.resolve()).endswith(own)
+    monkeypatch.chdir(project / "tests")
+    assert drift.command("tt", 5.0, "cases/fitted_tt_madeup_bank_step.json").endswith(own)
+
+
+def test_plot_titles_carry_no_temporary_path(tmp_path, monkeypatch):
+    path = tmp_path / "fitted.json"
+    path.write_text(json.dumps(case()))
+    titles = {}
+    monkeypatch.setattr(drift, "figures", lambda fitted, rate_c_per_ms: ({}, [], []))
+    monkeypatch.setattr(drift.coldstart, "figures", lambda fitted: ({}, [], []))
+    monkeypatch.setattr(drift, "plot", lambda results, out, title, *args: titles.update(drift=title))
+    monkeypatch.setattr(drift.coldstart, "plot", lambda results, out, title: titles.update(start=title))
+    assert drift.main(["drift", "--corner", "tt", "--fitted", str(path), "--plot",
+                       str(tmp_path / "drift.png"), "--start-plot", str(tmp_path / "start.png")]) == 0
+    assert titles == {
+        "drift": "make drift CORNER=tt RATE=5 FITTED=.../fitted.json: drift ramp (model)",
+        "start": "make drift CORNER=tt RATE=5 FITTED=.../fitted.json: cold start (model)"}
+    assert all("/tmp" not in title and str(tmp_path) not in title for title in titles.values())

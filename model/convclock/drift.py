@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -525,53 +526,170 @@ def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
 
 def label(result):
     if result.edge is None:
-        return f"word {result.word:g}"
-    return f"{result.edge.edge} level, word {result.word:.4f}"
+        steps = f", {len(result.steps)} bank steps" if result.steps else ", no bank step"
+        return f"word {result.word:g}, band {result.ramp.band[0]}{steps}"
+    e = result.edge
+    return (f"from the {e.edge} level: band {e.band} at {e.vtune_v:.3f} V and {e.start_c:g} C, "
+            f"word {result.word:.4f}")
 
 
-def plot(results, path, title):
+def step_label(step):
+    e = step.event
+    return f"band {e.band_from} to {e.band_to} at {e.temp_c:.1f} C ({step.step_mhz:+.1f} MHz)"
+
+
+# cycles of the running mean drawn over the phase error
+SMOOTH_CYCLES = 32
+BEFORE_STEP_S = 5e-6
+
+
+def levels(axis, thresholds):
+    for name, value, style in (("hi set", thresholds.hi_set_v, "--"),
+                               ("hi clear", thresholds.hi_clear_v, ":"),
+                               ("lo clear", thresholds.lo_clear_v, ":"),
+                               ("lo set", thresholds.lo_set_v, "--")):
+        axis.axhline(value, color="0.35", linestyle=style, linewidth=0.8, label=name)
+
+
+def running_mean(time, values, cycles=SMOOTH_CYCLES):
+    if len(values) < cycles:
+        return time, values
+    kernel = np.ones(cycles) / cycles
+    return time[cycles - 1:] - (cycles - 1) * T_REF / 2, np.convolve(values, kernel, mode="valid")
+
+
+def edge_column(fig, spec, r, thresholds, bank):
+    """One ramp from a comparator's level: the whole ramp, then band, vtune and phase error
+    across each of its bank steps, in time from the band code's change."""
+    overview = fig.add_subplot(spec[0], label=f"{r.edge.edge} ramp")
+    band = fig.add_subplot(spec[1], label=f"{r.edge.edge} band")
+    vtune = fig.add_subplot(spec[2], label=f"{r.edge.edge} vtune", sharex=band)
+    phase = fig.add_subplot(spec[3], label=f"{r.edge.edge} phase", sharex=band)
+
+    # whole ramp
+    path = r.ramp
+    overview.plot(path.time_s * 1e3, path.vtune_v, color="k", linewidth=1, label="vtune")
+    levels(overview, thresholds)
+    heat = overview.twinx()
+    heat.plot(path.time_s * 1e3, path.temp_c, color="tab:red", linewidth=0.8, alpha=0.6)
+    heat.set_ylabel("temperature (C)", color="tab:red", fontsize=8)
+    overview.set_title(label(r), fontsize=8)
+    overview.set_xlabel("time in the ramp (ms)", fontsize=8)
+    overview.set_ylabel("vtune (V)", fontsize=8)
+
+    # across each step
+    end = BEFORE_STEP_S
+    for k, s in enumerate(r.steps):
+        colour = f"C{k}"
+        e = s.event
+        overview.axvline(e.time_s * 1e3, color=colour, linewidth=1)
+        overview.annotate(f"{e.band_from}→{e.band_to}", (e.time_s * 1e3, thresholds.lo_set_v),
+                          xytext=(3, 3), textcoords="offset points", color=colour, fontsize=8)
+
+        first, last = moving_span(bank, e.direction, e.temp_c)
+        span = last + TAIL_S if s.time_s is None else s.time_s[-1] + first
+        end = max(end, span)
+        probe = np.arange(-BEFORE_STEP_S, span, T_REF)
+        moved = e.band_from + (e.band_to - e.band_from) * np.where(
+            probe >= 0, bank.fraction(e.direction, e.temp_c, np.maximum(probe, 0.0)), 0.0)
+        band.step([-BEFORE_STEP_S * 1e6, 0.0, span * 1e6], [e.band_from, e.band_to, e.band_to],
+                  where="post", color=colour, linewidth=1.2, label=f"code, {step_label(s)}")
+        band.plot(probe * 1e6, moved, color=colour, linewidth=0.8, linestyle="--",
+                  label="frequency, in bands")
+        for axis in (band, vtune, phase):
+            axis.axvspan(first * 1e6, last * 1e6, color=colour, alpha=0.08)
+
+        near = (path.time_s >= e.time_s - BEFORE_STEP_S) & (path.time_s <= e.time_s + span)
+        vtune.plot((path.time_s[near] - e.time_s) * 1e6, path.vtune_v[near], color=colour,
+                   linewidth=1)
+
+        if s.time_s is None:
+            phase.text(0.02, 0.9 - 0.1 * k, f"{step_label(s)}: the new band can't reach the "
+                       "target, the loop slips", transform=phase.transAxes, color=colour, fontsize=7)
+            continue
+        time = s.time_s + first
+        phase.plot(time * 1e6, s.error_s * 1e9, color=colour, linewidth=0.4, alpha=0.35)
+        smooth_t, smooth = running_mean(time, s.error_s)
+        phase.plot(smooth_t * 1e6, smooth * 1e9, color=colour, linewidth=1.2,
+                   label=f"{step_label(s)}, peak {s.deviation_s * 1e9:.2f} ns"
+                         f"{', slipped' if s.slipped else ''}")
+    if not r.steps:
+        band.text(0.02, 0.5, "no bank step", transform=band.transAxes, fontsize=8)
+    for sign in (1, -1):
+        phase.axhline(sign * r.quiet_s * 1e9, color="0.35", linestyle=":", linewidth=0.8,
+                      label=f"modulator alone, {r.quiet_s * 1e9:.2f} ns" if sign > 0 else None)
+    levels(vtune, thresholds)
+
+    band.set_ylabel("band", fontsize=8)
+    band.invert_yaxis()
+    band.yaxis.get_major_locator().set_params(integer=True)
+    if r.steps:
+        band.legend(fontsize=6, loc="best")
+    vtune.set_ylabel("vtune (V)", fontsize=8)
+    phase.set_ylabel("divider phase error (ns)", fontsize=8)
+    phase.set_xlabel("time from the band code's change (us); shaded: the bank moves", fontsize=8)
+    phase.legend(fontsize=6, loc="lower right", title_fontsize=6,
+                 title=f"light: each cycle, dark: {SMOOTH_CYCLES}-cycle mean")
+    band.set_xlim(-BEFORE_STEP_S * 1e6, end * 1e6)
+    for axis in (band, vtune):
+        axis.tick_params(labelbottom=False)
+    return overview, band, vtune, phase
+
+
+def drift_figure(results, title, thresholds, bank):
+    """The ramps from the comparators' levels in columns over a smaller panel of the ramps
+    from the search's own lock."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, axes = plt.subplots(3, 1, figsize=(7.2, 7.0), dpi=80)
-    for r in results:
-        ms = r.ramp.time_s * 1e3
-        axes[0].plot(ms, r.ramp.vtune_v, linewidth=1, label=label(r))
-        axes[1].step(ms, r.ramp.band, where="post", linewidth=1, label=label(r))
-    twin = axes[0].twinx()
-    for start in sorted({r.start_c for r in results}):
-        r = next(r for r in results if r.start_c == start)
-        twin.plot(r.ramp.time_s * 1e3, r.ramp.temp_c, color="0.6", linewidth=0.8)
-    twin.set_ylabel("temperature (C)")
-    axes[0].set_ylabel("vtune (V)")
-    axes[0].legend(fontsize=7, loc="upper left")
-    axes[1].set_ylabel("band")
-    axes[1].set_xlabel("time (ms)")
-    axes[1].invert_yaxis()
-    stepped = [(r, s) for r in results for s in r.steps]
-    for r, s in stepped:
-        axes[2].plot(s.time_s * 1e6, s.error_s * 1e9, linewidth=0.6,
-                     label=f"{label(r)}, band {s.event.band_from} to {s.event.band_to} "
-                           f"at {s.event.temp_c:.0f} C")
-    if stepped:
-        axes[2].set_xlabel("time from the step's first movement (us)")
-    else:
-        # no step: the modulator's swing about the locked value at the ramp's start
-        for r in results:
-            time = np.arange(len(r.quiet_error_s)) * T_REF * 1e6
-            axes[2].plot(time, r.quiet_error_s * 1e9, linewidth=0.6,
-                         label=f"{label(r)}, no bank step, modulator alone")
-        axes[2].set_xlabel("time in lock (us)")
-    axes[2].legend(fontsize=6)
-    axes[2].set_ylabel("phase error from lock (ns)")
-    axes[0].set_title(title, fontsize=8)
+    edges = [r for r in results if r.edge is not None]
+    if not edges:
+        raise DriftError("drift plot: no ramp from a comparator's level among the results, "
+                         "so the plot would show no bank step")
+    searched = [r for r in results if r.edge is None]
+
+    fig = plt.figure(figsize=(11.0, 10.5), dpi=90)
+    grid = fig.add_gridspec(7, len(edges), height_ratios=(1.2, 0.3, 0.6, 0.8, 1.1, 0.3, 0.8),
+                            hspace=0.1)
+    axes = []
+    for column, r in enumerate(edges):
+        spec = [grid[0, column], grid[2, column], grid[3, column], grid[4, column]]
+        axes += edge_column(fig, spec, r, thresholds, bank)
+    lock = fig.add_subplot(grid[6, :], label="searched")
+    for r in searched:
+        lock.plot(r.ramp.time_s * 1e3, r.ramp.vtune_v, linewidth=1, label=label(r))
+    lock.set_title("ramps from the search's own lock", fontsize=8)
+    lock.set_xlabel("time in the ramp (ms)", fontsize=8)
+    lock.set_ylabel("vtune (V)", fontsize=8)
+    if searched:
+        lock.legend(fontsize=7)
+    axes.append(lock)
     for axis in axes:
         axis.grid(alpha=0.3)
-    fig.tight_layout()
+        axis.tick_params(labelsize=7)
+    axes[0].legend(fontsize=6, loc="upper right")
+    fig.suptitle(title, fontsize=9)
+    fig.subplots_adjust(left=0.07, right=0.94, top=0.94, bottom=0.05, wspace=0.3)
+    return fig
+
+
+def plot(results, path, title, thresholds, bank):
+    fig = drift_figure(results, title, thresholds, bank)
+    import matplotlib.pyplot as plt
+
     fig.savefig(path)
     plt.close(fig)
+
+
+def project_path(path):
+    """path as it stands in the project clone that holds it, else its name alone."""
+    resolved = Path(path).resolve()
+    for folder in resolved.parents:
+        if (folder / "Makefile").is_file() and (folder / "model" / "convclock").is_dir():
+            return resolved.relative_to(folder).as_posix()
+    return f".../{resolved.name}"
 
 
 # make model and make drift
@@ -629,9 +747,9 @@ def fractional_spur(fitted, word, result):
             f"{spur.LINE_MARGIN_DB:g} dB or more over its floor counts as a line"]
 
 
-def command(corner, rate, fitted=None):
-    text = f"make drift CORNER={corner} RATE={rate:g}"
-    return f"{text} FITTED={fitted}" if fitted else text
+def command(corner, rate, fitted):
+    """The make command that draws the plots again, with the fitted file named in the project."""
+    return f"make drift CORNER={corner} RATE={rate:g} FITTED={project_path(fitted)}"
 
 
 def main(argv=None):
@@ -666,11 +784,12 @@ def main(argv=None):
             result.update(start)
             lines += start_lines
             if args.plot:
-                plot(results, args.plot, f"{command(corner, args.rate, args.fitted)} (model)")
+                plot(results, args.plot, f"{command(corner, args.rate, path)}: drift ramp (model)",
+                     Thresholds.from_fitted(fitted), bank_step(fitted))
                 lines.append(f"# plot in {args.plot}")
             if args.start_plot:
                 coldstart.plot(start_results, args.start_plot,
-                               f"{command(corner, args.rate, args.fitted)}: cold start (model)")
+                               f"{command(corner, args.rate, path)}: cold start (model)")
                 lines.append(f"# plot in {args.start_plot}")
     except (spice.SimulationError, loop_model.LoopError, loop_filter.FilterError, ValueError) as error:
         print(f"{args.command}: {error}", file=sys.stderr)
