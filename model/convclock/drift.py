@@ -684,7 +684,7 @@ def plot(results, path, title, thresholds, bank):
 
 
 def project_path(path):
-    """path as it stands in the project clone that holds it, else its name alone."""
+    """path as it stands in the project clone that holds it, else .../ and its name."""
     resolved = Path(path).resolve()
     for folder in resolved.parents:
         if (folder / "Makefile").is_file() and (folder / "model" / "convclock").is_dir():
