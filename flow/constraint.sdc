@@ -24,9 +24,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# Register port and controls. rst_n goes straight to the clk_ref registers, so it is timed
-# as a clk_ref input and its release must come synchronous to clk_ref.
-set ref_inputs [get_ports {rst_n reg_write reg_address[*] reg_write_data[*]}]
+# register port and controls
+set ref_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set ref_outputs [get_ports {reg_read_data[*] bias_en pump_en preset count_clear band[*] slow locked loss range_error}]
 set div_outputs [get_ports {p[*]}]
 
@@ -46,6 +45,13 @@ set flags [get_ports {lo hi lockwin}]
 set_input_delay 0 -clock clk_ref $flags
 set_max_delay -ignore_clock_latency 2.0 -from $flags
 set_false_path -hold -from $flags
+
+# rst_n is asynchronous and reaches only the reset synchronisers of clk_ref and clk_div and the
+# modulator's reset gate. Its edge only starts the bound, like the flags above. Recovery and
+# removal are timed from each synchroniser's output to every flop that it resets.
+set_input_delay 0 -clock clk_ref [get_ports rst_n]
+set_max_delay -ignore_clock_latency 2.0 -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
 
 # q0 moves with the searchcnt cell's count, so it is launched by q1 and falls under the q1
 # crossing below.

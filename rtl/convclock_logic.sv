@@ -3,6 +3,8 @@
 // convclock's logic at 1.2 V: the modulator on clk_div and, on clk_ref, the start-up
 // sequencer, lock detector, drift tracker and register block. The analog side's flags
 // (lo, hi, lockwin) are synchronised here, and the searchcnt cell's q1 clocks the count extension.
+// rst_n asserts at once everywhere and is released through a synchroniser on each clock, so
+// every flop of a domain leaves reset on the same edge.
 module convclock_logic (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -45,14 +47,17 @@ module convclock_logic (
   logic        step_faster, step_slower, tracking, loop_closed, mash_run;
   logic [9:0]  last_count;
   logic [2:0]  state_code;
-  logic        rst_div_n, mash_rst_n;
+  logic        rst_ref_n, rst_div_n, mash_rst_n;
   logic signed [3:0] n_mash;
 
+  // clk_ref side
+  reset_sync ref_reset (.clk(clk_ref), .rst_n, .rst_sync_n(rst_ref_n));
+
   sync2 #(.WIDTH(3)) flag_sync (
-      .clk(clk_ref), .rst_n(rst_n), .d({lo, hi, lockwin}), .q({lo_ref, hi_ref, outside_ref}));
+      .clk(clk_ref), .rst_n(rst_ref_n), .d({lo, hi, lockwin}), .q({lo_ref, hi_ref, outside_ref}));
 
   regs registers (
-      .clk_ref, .rst_n,
+      .clk_ref, .rst_n(rst_ref_n),
       .write(reg_write), .address(reg_address), .write_data(reg_write_data),
       .read_data(reg_read_data),
       .enable, .override_en, .override_band, .word, .bank_wait, .restart, .clear_loss, .search_start,
@@ -61,18 +66,18 @@ module convclock_logic (
   search_count extension (.q1, .clear(count_clear), .rise_count, .fall_count);
 
   seq sequencer (
-      .clk_ref, .rst_n, .enable, .restart, .override_en, .override_band, .word,
+      .clk_ref, .rst_n(rst_ref_n), .enable, .restart, .override_en, .override_band, .word,
       .q0, .q1, .rise_count, .fall_count, .count_clear,
       .lo(lo_ref), .hi(hi_ref), .step_faster, .step_slower,
       .bias_en, .pump_en, .preset, .mash_run, .slow, .tracking, .loop_closed,
       .band, .range_error, .last_count, .state_code, .search_start);
 
   lockdet lock_detector (
-      .clk_ref, .rst_n, .enable(loop_closed), .outside(outside_ref), .lo(lo_ref), .hi(hi_ref),
+      .clk_ref, .rst_n(rst_ref_n), .enable(loop_closed), .outside(outside_ref), .lo(lo_ref), .hi(hi_ref),
       .clear_loss, .locked, .loss);
 
   tracker drift_tracker (
-      .clk_ref, .rst_n, .enable(tracking), .lo(lo_ref), .hi(hi_ref), .bank_wait,
+      .clk_ref, .rst_n(rst_ref_n), .enable(tracking), .lo(lo_ref), .hi(hi_ref), .bank_wait,
       .step_faster, .step_slower, .waiting());
 
   // clk_div side
@@ -80,7 +85,7 @@ module convclock_logic (
   reset_sync mash_reset (.clk(clk_div), .rst_n(rst_n & mash_run), .rst_sync_n(mash_rst_n));
 
   word_sync word_handshake (
-      .clk_ref, .rst_ref_n(rst_n), .word, .clk_div, .rst_div_n, .word_div);
+      .clk_ref, .rst_ref_n, .word, .clk_div, .rst_div_n, .word_div);
 
   mash111 modulator (
       .clk_div, .rst_n(mash_rst_n), .word_int(word_div[24:20]), .word_frac(word_div[19:0]),

@@ -4,7 +4,10 @@
 // search was made for (taken at each search_start) asks the sequencer to search again and clears
 // lock, since the loop would otherwise slew vtune into the pump's limit and slip. Comparing with
 // the searched word rather than the last write keeps a walk of small steps from doing the same.
-// Smaller writes go live through the word handshake.
+// Smaller writes go live through the word handshake. A word whose integer part lies outside 19
+// to 27 is refused, because the modulator's swing of -3 to +4 would then take the modulus out of
+// the divider's 16 to 31 and wrap it: the word register keeps its value and word_refused is set
+// until a control write clears it.
 module regs (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -30,15 +33,21 @@ module regs (
   // 0.05 of the word in units of 2^-20, rounded up
   localparam logic [24:0] LARGE_STEP = 25'd52429;
 
+  // integer parts whose moduli stay within 16 to 31
+  localparam logic [4:0] WORD_INT_LOW  = 5'd19;
+  localparam logic [4:0] WORD_INT_HIGH = 5'd27;
+
   localparam logic [1:0] CONTROL   = 2'd0;
   localparam logic [1:0] WORD      = 2'd1;
   localparam logic [1:0] BANK_WAIT = 2'd2;
   localparam logic [1:0] STATUS    = 2'd3;
 
   logic [24:0] new_word, searched_word, change;
+  logic        word_legal, word_refused;
 
-  assign new_word = write_data[24:0];
-  assign change   = (new_word > searched_word) ? new_word - searched_word : searched_word - new_word;
+  assign new_word   = write_data[24:0];
+  assign word_legal = new_word[24:20] >= WORD_INT_LOW && new_word[24:20] <= WORD_INT_HIGH;
+  assign change     = (new_word > searched_word) ? new_word - searched_word : searched_word - new_word;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -50,6 +59,7 @@ module regs (
       bank_wait     <= 16'd16384;
       restart       <= 1'b0;
       clear_loss    <= 1'b0;
+      word_refused  <= 1'b0;
       read_data     <= '0;
     end else begin
       restart    <= 1'b0;
@@ -57,7 +67,7 @@ module regs (
 
       // A word written on the edge that starts a search is the one searched for, because the
       // sequencer's target follows the word register.
-      if (search_start) searched_word <= (write && address == WORD) ? new_word : word;
+      if (search_start) searched_word <= (write && address == WORD && word_legal) ? new_word : word;
 
       if (write) begin
         case (address)
@@ -67,10 +77,15 @@ module regs (
             override_band <= write_data[7:4];
             restart       <= write_data[8];
             clear_loss    <= write_data[9];
+            if (write_data[10]) word_refused <= 1'b0;
           end
           WORD: begin
-            word    <= new_word;
-            restart <= (change >= LARGE_STEP);
+            if (word_legal) begin
+              word    <= new_word;
+              restart <= (change >= LARGE_STEP);
+            end else begin
+              word_refused <= 1'b1;
+            end
           end
           BANK_WAIT: bank_wait <= write_data[15:0];
           default: ;
@@ -81,7 +96,7 @@ module regs (
         CONTROL:   read_data <= {24'd0, override_band, 2'b00, override_en, enable};
         WORD:      read_data <= {7'd0, word};
         BANK_WAIT: read_data <= {16'd0, bank_wait};
-        default:   read_data <= {16'd0, status};
+        default:   read_data <= {15'd0, word_refused, status};
       endcase
     end
   end

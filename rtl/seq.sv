@@ -117,6 +117,7 @@ module seq #(
       slow        <= 1'b0;
     end else if (restart && state != IDLE && state != BIAS) begin
       // a large word change searches again, the bias is already up
+      bias_en     <= 1'b1;
       state       <= SETTLE;
       timer       <= '0;
       bit_index   <= 2'd3;
@@ -132,11 +133,14 @@ module seq #(
       slow        <= 1'b0;
       range_error <= 1'b0;
     end else begin
+      // The bias is asked for on every enabled edge and not only on leaving IDLE, so a
+      // bias_en flop that leaves reset an edge after the state flops still comes up.
+      bias_en <= 1'b1;
+
       case (state)
         IDLE: begin
-          bias_en <= 1'b1;
-          timer   <= '0;
-          state   <= BIAS;
+          timer <= '0;
+          state <= BIAS;
         end
 
         BIAS: begin

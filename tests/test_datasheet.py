@@ -150,6 +150,22 @@ def test_registers_agree_with_the_rtl(tmp_path):
         datasheet.check_registers(path)
 
 
+@pytest.mark.parametrize("bound", ["WORD_INT_LOW  = 5'd19", "WORD_INT_HIGH = 5'd27"])
+def test_word_range_agrees_with_the_rtl(tmp_path, bound):
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    changed = text.replace(bound, bound[:-2] + str(int(bound[-2:]) + 1))
+    assert changed != text
+    path = tmp_path / "regs.sv"
+    path.write_text(changed)
+    with pytest.raises(datasheet.DatasheetError, match="integer parts"):
+        datasheet.check_registers(path)
+
+
+def test_register_table_names_the_word_range():
+    text = next(entry[-1] for entry in datasheet.REGISTERS if entry[3] == "word")
+    assert "Words from 19.0 up to 28.0 less one LSB are taken" in text
+
+
 def test_printed_figures():
     figures = datasheet.printed_figures(CASES / "divide.log")
     assert figures == {"fmax_ghz": 3.0, "prescaler_current_ma": 7.25}

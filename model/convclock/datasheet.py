@@ -130,7 +130,10 @@ LOGIC_PINS = {
     "range_error": ("clk_ref", "no band reaches the target"),
 }
 
-# ---- registers: checked against regs.sv's addresses and reset values ----
+# ---- registers: checked against regs.sv's addresses, reset values and word range ----
+
+# least and greatest integer part of a word that the register block takes
+WORD_INTEGERS = (19, 27)
 
 REGISTERS = [
     # address name, address, bits, field, access, reset, description
@@ -139,8 +142,12 @@ REGISTERS = [
     ("CONTROL", 0, "7:4", "override_band", "RW", "8", "band taken with override_en set"),
     ("CONTROL", 0, "8", "restart", "W", "0", "searches again, acts once and reads 0"),
     ("CONTROL", 0, "9", "clear_loss", "W", "0", "clears loss, acts once and reads 0"),
-    ("WORD", 1, "24:0", "word", "RW", "20.0", "bits 24:20 integer and 19:0 fraction, a write 0.05 or "
-     "more from the word of the last search restarts the search"),
+    ("CONTROL", 0, "10", "clear_refused", "W", "0", "clears word_refused, acts once and reads 0"),
+    ("WORD", 1, "24:0", "word", "RW", "20.0", "bits 24:20 integer and 19:0 fraction. Words from "
+     f"{WORD_INTEGERS[0]}.0 up to {WORD_INTEGERS[1] + 1}.0 less one LSB are taken. Any other word "
+     "would let the modulator's -3 to +4 take the modulus out of 16 to 31, so its write is "
+     "refused, the word keeps its value and word_refused is set. A write taken 0.05 or more from "
+     "the word of the last search restarts the search"),
     ("BANK_WAIT", 2, "15:0", "bank_wait", "RW", "16384", "reference cycles the tracker waits after a "
      "step, on top of its own settling count"),
     ("STATUS", 3, "0", "lo", "R", "", "comparator lo, synchronised"),
@@ -150,9 +157,10 @@ REGISTERS = [
     ("STATUS", 3, "4", "range_error", "R", "", "no band reaches the target"),
     ("STATUS", 3, "7:5", "state", "R", "", "sequencer state (table below)"),
     ("STATUS", 3, "15:8", "last_count", "R", "", "bits 9:2 of the last search count"),
+    ("STATUS", 3, "16", "word_refused", "R", "", "a word write was refused, set until clear_refused"),
 ]
 REGISTER_RESETS = {"enable": "1'b1", "override_en": "1'b0", "override_band": "4'd8",
-                   "word": "WORD_RESET", "bank_wait": "16'd16384"}
+                   "word": "WORD_RESET", "bank_wait": "16'd16384", "word_refused": "1'b0"}
 
 STATES = {
     "IDLE": "after reset or with enable low, bias off, pump gated, preset on",
@@ -432,6 +440,10 @@ def check_registers(path):
             raise DatasheetError(f"{path}: {name} resets to {resets.get(name)}, not {value}")
     if "{5'd20, 20'd0}" not in text:
         raise DatasheetError(f"{path}: the word no longer resets to 20.0")
+    bounds = dict(re.findall(r"localparam\s+logic\s+\[4:0\]\s+(WORD_INT_LOW|WORD_INT_HIGH)\s*=\s*5'd(\d+);", text))
+    if (bounds.get("WORD_INT_LOW"), bounds.get("WORD_INT_HIGH")) != tuple(map(str, WORD_INTEGERS)):
+        raise DatasheetError(f"{path}: words with integer parts {bounds} are taken, not "
+                             f"{WORD_INTEGERS[0]} to {WORD_INTEGERS[1]}")
 
 
 def check_states(path):

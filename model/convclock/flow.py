@@ -8,8 +8,9 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-SETUP_CORNER = "slow"
-HOLD_CORNER = "fast"
+# every check is judged at both corners: setup can fail fast and hold slow
+CORNERS = ("slow", "fast")
+SIDES = ("setup", "hold", "recovery", "removal")
 
 # reports under reports/PLATFORM/DESIGN/VARIANT, metrics under logs/ beside it
 CORNER_REPORT = "6_corners.rpt"
@@ -20,7 +21,10 @@ FINAL_METRICS = "6_report.json"
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 DRV_KEYS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap", "finish__timing__drv__max_fanout")
 
-CORNER_LINE = re.compile(r"^corner (\S+) (setup|hold)_slack_ns (\S+)$")
+SLACK_NAMES = [f"{side}_slack_ns" for side in SIDES] + \
+    [f"{side}_slack_{corner}_ns" for side in SIDES for corner in CORNERS]
+
+CORNER_LINE = re.compile(r"^corner (\S+) (setup|hold|recovery|removal)_slack_ns (\S+)$")
 
 
 class FlowReportError(Exception):
@@ -35,7 +39,7 @@ def read_text(path):
 
 
 def corner_slacks(text):
-    """{(corner, 'setup' or 'hold'): ns} from the corner report; any other line is an error."""
+    """{(corner, side): ns} from the corner report; any other line is an error."""
     slacks = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -51,6 +55,8 @@ def corner_slacks(text):
         if not math.isfinite(slack):
             # OpenSTA gives an infinite slack when nothing is timed at the corner
             raise FlowReportError(f"corner report, line {number}: no path is timed ({value})")
+        if (corner, side) in slacks:
+            raise FlowReportError(f"corner report, line {number}: a second {side} slack at the {corner} corner")
         slacks[(corner, side)] = slack
     return slacks
 
@@ -59,6 +65,16 @@ def slack(slacks, corner, side):
     if (corner, side) not in slacks:
         raise FlowReportError(f"corner report has no {side} slack at the {corner} corner")
     return slacks[(corner, side)]
+
+
+def slack_figures(slacks):
+    """The worst of each side over both corners, and each corner's own figure beside it."""
+    found = {}
+    for side in SIDES:
+        each = {corner: slack(slacks, corner, side) for corner in CORNERS}
+        found[f"{side}_slack_ns"] = min(each.values())
+        found.update({f"{side}_slack_{corner}_ns": value for corner, value in each.items()})
+    return found
 
 
 def metric_sum(text, keys, name):
@@ -102,8 +118,7 @@ def drc_count(text):
 def figures(reports, logs):
     slacks = corner_slacks(read_text(Path(reports) / CORNER_REPORT))
     return {
-        "setup_slack_ns": slack(slacks, SETUP_CORNER, "setup"),
-        "hold_slack_ns": slack(slacks, HOLD_CORNER, "hold"),
+        **slack_figures(slacks),
         "route_violations": metric_sum(read_text(Path(logs) / ROUTE_METRICS), ROUTE_KEYS, ROUTE_METRICS),
         "drc_violations": drc_count(read_text(Path(reports) / DRC_REPORT)),
         "drv_violations": metric_sum(read_text(Path(logs) / FINAL_METRICS), DRV_KEYS, FINAL_METRICS),
@@ -120,7 +135,7 @@ def main(argv=None):
     except FlowReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    for name in ("setup_slack_ns", "hold_slack_ns"):
+    for name in SLACK_NAMES:
         print(f"{name} = {found[name]:.4f}")
     for name in ("route_violations", "drc_violations", "drv_violations"):
         print(f"{name} = {found[name]}")

@@ -572,7 +572,7 @@ def case_names(corner, full, words=WORDS):
     if full:
         names += [f"{name}_{corner}" for name in (
             "outside_above", "end_band0", "end_band15", "word_step_small", "word_step_large", "word_walk",
-            "drift", "loss_relock", "reset_in_search", "band_override")]
+            "word_refused", "drift", "loss_relock", "reset_in_search", "band_override")]
     if corner in OUTSIDE_BELOW_WORD:
         names.append(f"outside_below_{corner}")
     return names

@@ -341,6 +341,36 @@ async def word_step(bench, step, restarts):
 
 
 
+async def word_refused(bench, word):
+    """A word whose modulus could leave 16 to 31 is refused: the loop holds lock on the old word
+    with the refused flag set, and the flag stays until its control bit clears it."""
+    base = 20.0
+    result = await lock_at(bench, base)
+    dut = bench.dut
+    band_before = int(dut.band.value)
+    await bench.write(WORD, plant_model.word_code(word))
+    check(not int(dut.dut.restart.value), f"the write of {word} restarted the search")
+    await bench.cycles_of(20)
+    check(not int(dut.preset.value), f"the write of {word} opened the loop")
+    word_div = int(dut.dut.word_handshake.word_div.value)
+    check(word_div == plant_model.word_code(base), f"clk_div side holds {word_div:#x}, not the old word")
+    readback = await bench.read(WORD)
+    check(readback == plant_model.word_code(base), f"word reads {readback:#x} after the refused write")
+    status = await bench.read(STATUS)
+    check(status >> 16 & 1, f"status {status:#07x}: refused flag not set")
+    trouble = await bench.hold(HOLD_US)
+    check(trouble is None, f"{trouble} after the refused write")
+    check(int(dut.band.value) == band_before, f"band {band_before} to {int(dut.band.value)}")
+    check(bench.window_ok(), f"vtune {bench.plant.vtune:.3f} V outside the window")
+    status = await bench.read(STATUS)
+    check(status >> 16 & 1, f"status {status:#07x}: refused flag did not stay set")
+    await bench.write(CONTROL, 0x401)
+    status = await bench.read(STATUS)
+    check(not status >> 16 & 1, f"status {status:#07x}: refused flag not cleared by its control bit")
+    check(int(dut.locked.value), "clearing the refused flag dropped lock")
+    result.update(band_after=int(dut.band.value), vtune_after_v=round(bench.plant.vtune, 4))
+    return result
+
 async def word_walk(bench, start, step, writes, gap_us):
     """Small writes that walk away from the searched word: once the walk is 0.05 from the word
     the last search was made for, the guard must search again, so the band follows the target."""
@@ -529,6 +559,7 @@ def case_table(config):
             f"word_step_small_{corner}": (word_step, (0.04, False)),
             f"word_step_large_{corner}": (word_step, (0.06, True)),
             f"word_walk_{corner}": (word_walk, (19.6, 0.04, 7, 5.0)),
+            f"word_refused_{corner}": (word_refused, (18.9,)),
             f"drift_{corner}": (drift, (config["drift_mhz"], config["drift_us"])),
             f"loss_relock_{corner}": (loss_and_relock, ()),
             f"reset_in_search_{corner}": (reset_in_search, ()),
