@@ -844,7 +844,8 @@ def build(root, reports, run=None):
 
     write("## Registers\n")
     write("Writes and reads go through the register port on clk_ref. Read data appears one cycle "
-          "after the address.\n")
+          "after the address. The logic leaves reset on the second clk_ref edge after rst_n rises, "
+          "so a write must come on the third edge or later.\n")
     write(markdown_table(["address", "bits", "name", "access", "reset", "description"],
                          [[address, bits, f"`{name}`", access, reset, text]
                           for _, address, bits, name, access, reset, text in REGISTERS]) + "\n")

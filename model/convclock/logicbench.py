@@ -111,6 +111,9 @@ LISTED_MISSES = {
                 "the phase slips from -27.4 MHz on, and lock drops 0.8 us after the drift ends at -30 MHz; "
                 "where the search picks band 6, the drift lifts vtune only to about 2.2 V, short of hi, and "
                 "the case fails with no step toward faster bands",
+    "end_band15_tt": "its word 18.360 (band 15 at tt 80 mV above lo's clear point) lies below 19.0, which the "
+                     "register block refuses because the modulator's n = -3 would wrap the modulus; the search "
+                     "then runs for the reset word 20.0 while the plant aims at 1836 MHz, and the loop never locks",
 }
 
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")

@@ -232,6 +232,8 @@ class Bench:
         dut.rst_n.value = 0
         await self.cycles_of(5)
         dut.rst_n.value = 1
+        # the logic leaves reset on the second edge after the release, and a write before it is lost
+        await self.cycles_of(2)
         await self.write(WORD, plant_model.word_code(word))
         self.start_cycle = self.cycles
 

@@ -28,7 +28,9 @@ period, lo, hi and lockwin.
 Every case starts from power-on. The sequencer holds bias_en low in reset, so vtune stays at
 0 V until the bias wait begins and then follows the preset's power-on path. The search's first
 trials therefore count with vtune still on its way to the preset's level (about 50 mV short at
-the first count at tt), and the plant reads those counts off the tuning curve.
+the first count at tt), and the plant reads those counts off the tuning curve. Each case
+writes its word on the third reference edge after rst_n rises, the first that the logic takes
+now that its reset is released through a synchroniser (doc/notes/logic-reset.md).
 
 ### Tuning runs
 
@@ -170,6 +172,7 @@ is run once a case set.
 | word step 0.04 | tt | no restart, the clk_div side takes the new word, lock held 5 µs |
 | word step 0.06 | tt | restart, lock cleared at once, relock, no loss flag |
 | word walk (19.60, seven writes of +0.04 each 5 µs apart) | tt | a restart by the second write, lock within 60 µs of the last write and held 5 µs with vtune inside the window, and no slip, loss or range error while the loop is closed |
+| word refused (18.9 from lock at 20.0) | tt | no restart, the word and the clk_div side keep 20.0, word_refused set, lock held 5 µs in the same band with vtune inside the window, and clear_refused clears the flag with lock held |
 | drift | tt | VCO slowed by 30 MHz over 40 µs: the tracker steps to a faster band, no loss or range error, vtune back inside the window |
 | loss and relock | tt | an 8 ns phase kick drops lock and sets loss, the loop relocks, loss stays until cleared |
 | reset in the search | tt | reset in the first count window gives the reset values at once and a cold start to lock |

@@ -88,7 +88,7 @@ rule with the sequencer, and the logic bench's case word_walk runs the walk agai
 |---|---|---|---|---|
 | clk_ref | in | 1 | | 100 MHz reference |
 | clk_div | in | 1 | | divider output, 81 to 128 MHz |
-| rst_n | in | 1 | async | reset, active low |
+| rst_n | in | 1 | async | reset, active low, released on each clock through a synchroniser |
 | reg_write | in | 1 | clk_ref | register write strobe |
 | reg_address | in | 2 | clk_ref | register address |
 | reg_write_data | in | 32 | clk_ref | write data |
@@ -112,10 +112,11 @@ rule with the sequencer, and the logic bench's case word_walk runs the walk agai
 
 | address | name | bits | reset | function |
 |---|---|---|---|---|
-| 0 | control | 0 enable, 1 band override, 7:4 override band, 8 restart, 9 clear loss | enable 1, band 8 | bits 8 and 9 act once and read 0 |
-| 1 | word | 24:20 integer, 19:0 fraction | 20.0 | a write 0.05 or more from the word of the last search restarts the search |
+| 0 | control | 0 enable, 1 band override, 7:4 override band, 8 restart, 9 clear loss, 10 clear refused | enable 1, band 8 | bits 8 to 10 act once and read 0 |
+| 1 | word | 24:20 integer, 19:0 fraction | 20.0 | 19.0 up to 28.0 less one LSB are taken, any other write is refused; a write 0.05 or more from the word of the last search restarts the search |
 | 2 | bank wait | 15:0 | 16384 | reference cycles the tracker waits after a step, on top of its own 100 |
-| 3 | status | 0 lo, 1 hi, 2 locked, 3 loss, 4 range error, 7:5 state, 15:8 last count bits 9:2 | | read only |
+| 3 | status | 0 lo, 1 hi, 2 locked, 3 loss, 4 range error, 7:5 state, 15:8 last count bits 9:2, 16 word refused | | read only |
 
 With the band override set, the sequencer skips the search and closes the loop in the given
-band.
+band. A refused word write leaves the word as it was and sets word refused until a control
+write with clear refused (doc/notes/logic-word-range.md).

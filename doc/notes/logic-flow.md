@@ -4,7 +4,7 @@ The logic (top module convclock_logic, rtl/*.sv) goes through the stock OpenROAD
 installed at /opt/orfs/flow, on the ihp-sg13g2 platform with sg13g2_stdcell at 1.2 V.
 `bash flow/run.sh` (also `make flow`, and the second half of `make logic`) empties build/flow,
 runs the flow's `make finish drc` there with flow/config.mk as its design configuration, and
-then reads five figures from the flow's own reports with model/convclock/flow.py. The script
+then reads the figures below from the flow's own reports with model/convclock/flow.py. The script
 is the command bench `flow` of signoff/convclock.toml. A failed flow step, or a report that is
 missing or can't be read, ends the script with a non-zero exit.
 
@@ -17,15 +17,21 @@ build/flow/home. The flow uses 3 threads (FLOW_THREADS changes that). The flow's
 
 | figure | read from | meaning |
 |---|---|---|
-| setup_slack_ns | reports/.../6_corners.rpt | worst setup slack at the slow corner, 5 % derate |
-| hold_slack_ns | reports/.../6_corners.rpt | worst hold slack at the fast corner, 5 % derate |
+| setup_slack_ns | reports/.../6_corners.rpt | worst setup slack over the slow and fast corners, 5 % derate |
+| hold_slack_ns | reports/.../6_corners.rpt | worst hold slack over the slow and fast corners, 5 % derate |
+| recovery_slack_ns, removal_slack_ns | reports/.../6_corners.rpt | worst recovery and removal slack over both corners |
+| SIDE_slack_slow_ns, SIDE_slack_fast_ns | reports/.../6_corners.rpt | each of the four at each corner |
 | route_violations | logs/.../5_2_route.json | detailed-route violations plus nets with antenna violations |
 | drc_violations | reports/.../6_drc.lyrdb | markers of the platform's KLayout deck (sg13g2_minimal) on 6_final.gds |
 | drv_violations | logs/.../6_report.json | max slew, capacitance and fanout violations at both corners |
 
 6_corners.rpt is written by flow/corner_report.tcl at the end of the final report, after the
 flow has extracted the routed block with its RC rules. It takes the worst slack of each corner
-(OpenROAD 26Q2 calls them scenes), over every path group, asynchronous checks included.
+(OpenROAD 26Q2 calls them scenes), over every path group, asynchronous checks included, and
+then the worst recovery and removal slack of the asynchronous path group alone. A corner
+without a recovery or removal check writes inf, which the figure script refuses, as it refuses
+a missing or repeated line. Setup can be worst at the fast corner and hold at the slow one
+(q1 is fastest where the logic is fastest), so every figure takes the worse of the two.
 
 ## Settings
 
@@ -68,10 +74,10 @@ early and 1.05 late on every cell and net. Inputs are driven by sg13g2_buf_4 and
 
 | ports | clock | delay (min, max) |
 |---|---|---|
-| rst_n, reg_write, reg_address, reg_write_data | clk_ref | 0.2, 2.0 ns in |
+| reg_write, reg_address, reg_write_data | clk_ref | 0.2, 2.0 ns in |
 | reg_read_data, bias_en, pump_en, preset, count_clear, band, slow, locked, loss, range_error | clk_ref | 0.0, 2.0 ns out |
 | p | clk_div | 0.0, 2.0 ns out |
-| lo, hi, lockwin | clk_ref at 0 ns | held to 2 ns by set_max_delay, no hold check |
+| lo, hi, lockwin, rst_n | clk_ref at 0 ns | held to 2 ns by set_max_delay, no hold check |
 | q0 | q1 at 0 ns | in the q1 crossing below |
 
 The domains are asynchronous, and each crossing keeps a bound (set_max_delay
@@ -85,9 +91,9 @@ The domains are asynchronous, and each crossing keeps a bound (set_max_delay
 - clk_ref to q1, 3 ns. count_clear also clears the extension, and its release must reach the
   extension before the first q1 rise, two VCO/4 periods after the cell's own release.
 
-Note that rst_n is timed as a clk_ref input, with recovery and removal checks at the clk_ref
-registers. Those registers take it without a synchroniser, so its release must come
-synchronous to clk_ref.
+rst_n reaches only the reset synchronisers (ref_reset on clk_ref, div_reset and mash_reset on
+clk_div), so it is bounded like the flags. Recovery and removal are timed from each
+synchroniser's output to every flop it resets, as clocked checks of its own domain.
 
 ## Results
 
