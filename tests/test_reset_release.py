@@ -39,11 +39,17 @@ def run_release(tmp_path, name=None, text=None):
             found[(phase, group)] = dict(zip(("asserted", "idle_exit", "bias_rise", "search", "bias_drops"),
                                              map(int, values)))
     assert sorted(found) == sorted(RUNS), done.stdout + done.stderr
+    writes = re.findall(r"^write on edge (\d): taken ([01])$", done.stdout, re.M)
+    assert [edge for edge, _ in writes] == ["1", "2", "3", "4"], done.stdout
+    found["writes"] = [int(taken) for _, taken in writes]
     return found
 
 
 def test_release_at_every_phase_starts_the_bias_and_the_search(tmp_path):
-    for (phase, group), figures in run_release(tmp_path).items():
+    found = run_release(tmp_path)
+    # the register block leaves reset with the rest, so the first write taken is on the third edge
+    assert found.pop("writes") == [0, 0, 1, 1]
+    for (phase, group), figures in found.items():
         where = f"phase {phase} ns, {group} late"
         assert figures["asserted"] == 1, where
         # two synchroniser edges, then IDLE to BIAS; a late state group adds one
@@ -70,4 +76,4 @@ def test_release_check_catches_a_sequencer_without_the_synchroniser(tmp_path):
     patched = text.replace(".clk_ref, .rst_n(rst_ref_n), .enable, .restart", ".clk_ref, .rst_n, .enable, .restart")
     assert patched != text
     found = run_release(tmp_path, "convclock_logic.sv", patched)
-    assert {figures["idle_exit"] for (_, group), figures in found.items() if group == "none"} == {1}
+    assert {figures["idle_exit"] for key, figures in found.items() if key != "writes" and key[1] == "none"} == {1}

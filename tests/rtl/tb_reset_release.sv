@@ -96,6 +96,23 @@ module tb_reset_release;
              since(bias_rise, release_cycle), since(search, release_cycle), bias_drops);
   endtask
 
+  // a word written on the given edge after the release, and whether the register took it
+  task automatic write_after_release(input int edge_number);
+    @(posedge clk_ref);
+    #3 rst_n = 1'b0;
+    repeat (4) @(posedge clk_ref);
+    #5 rst_n = 1'b1;
+    repeat (edge_number - 1) @(posedge clk_ref);
+    #5;
+    reg_address    = 2'd1;
+    reg_write_data = 32'(19 << 20) + 32'h80000;
+    reg_write      = 1'b1;
+    @(posedge clk_ref);
+    #5 reg_write = 1'b0;
+    reg_address = 2'd3;
+    $display("write on edge %0d: taken %0d", edge_number, dut.registers.word == reg_write_data[24:0]);
+  endtask
+
   real phases [7] = '{-0.15, -0.05, 0.05, 0.15, 2.5, 5.0, 7.5};
 
   initial begin
@@ -104,6 +121,7 @@ module tb_reset_release;
     foreach (phases[k]) run(phases[k], "bias");
     run(-0.15, "state");
     run(0.15, "state");
+    for (int k = 1; k <= 4; k++) write_after_release(k);
     $display("done");
     $finish;
   end

@@ -207,6 +207,17 @@ step and model-loop settling of each corner). It gave failures = 1, cases = 26 a
 failed case is drift_tt ('lock dropped after the drift'), which signoff/pending lists under
 logic_failures (doc/notes/logic-drift-case.md). Every other case passed.
 
+The same command on the RTL with the reset synchroniser and the word range (commit 81a8dde,
+whose RTL, cases and plant equal the run's tree) gave failures = 2, cases = 27 and
+reset_unknown_outputs = 0, in 514 s of wall time and 820 s of CPU. drift_tt fails as before.
+end_band15_tt now fails and is listed: its word 18.360 is refused (doc/notes/logic-word-range.md),
+so the search runs for the reset word 20.0 while the plant aims at 1836 MHz, and no lock
+follows. The new case word_refused_tt passed, holding lock in band 6 at 1.157 V with the flag
+set. Every figure in the table below came out the same, lock times included, because the cases
+now write two edges later and the synchroniser releases the logic two edges later. A first run
+of that RTL, with the cases still writing on the first edge after rst_n rose, gave failures =
+16: the write fell inside the synchronised reset, was lost, and the cases searched for 20.0.
+
 | case | tt | ss | ff |
 |---|---|---|---|
 | word 19.5: band, vtune at lock | 9, 1.42 V | 5, 1.58 V | 14, 1.23 V |

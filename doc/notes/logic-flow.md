@@ -129,6 +129,28 @@ at commit 9d7f6b1, which has the guard, against the same command at 552df6f befo
 | die area (um2) | 110,639 | 114,379 |
 | flow time on 2 threads (s) | 419 | 429 |
 
+The reset synchroniser on clk_ref and the word range guard add three flip-flops, a buffer tree
+on the synchronised reset (synthesis maps 61 buf_4 and buf_8 against 17) and the word
+register's refusal. Both columns are `FLOW_THREADS=2 bash flow/run.sh`, at b322e68 and with the
+change (commit c69ef41); the b322e68 run read its figures with that commit's script, which
+kept only slow setup and fast hold, so its other two slacks are read from its corner report.
+
+| figure | b322e68 | c69ef41 |
+|---|---|---|
+| setup slack, slow and fast (ns) | 1.703, 1.882 | 1.325, 1.736 |
+| hold slack, slow and fast (ns) | 0.322, 0.102 | 0.345, 0.111 |
+| recovery slack, slow and fast (ns) | not reported | 5.985, 6.967 |
+| removal slack, slow and fast (ns) | not reported | 0.528, 0.176 |
+| route, DRC and DRV violations | 0, 0, 0 | 0, 0, 0 |
+| cells (flip-flops) | 3101 (366) | 3240 (369) |
+| cell area (um2) | 48,196 | 50,105 |
+| die area (um2) | 114,379 | 119,526 |
+| flow time on 2 threads, wall and CPU (s) | 373, 656 | 365, 636 |
+
+The worst setup path is now rst_n into mash_reset against its 2 ns bound (1.325 ns at the slow
+corner), and the comparator flags come next. The worst removal is ref_reset to the tracker's
+hold-off counter and div_reset to the word handshake's receiver, 0.18 ns at the fast corner.
+
 ## DRC and density
 
 The platform's minimal deck checks the kit's global density of Activ (35 to 55 %), Metal1 to

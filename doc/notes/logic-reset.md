@@ -37,7 +37,8 @@ edge, so the flop keeps its reset value until its next assignment. tests/test_re
 expects the outputs reset within 1 ns of the assertion, the sequencer out of IDLE exactly 3
 edges after the release (4 with the state late), bias_en high at most 2 edges after that, the
 first count window 240 cycles after leaving IDLE (the bias wait and one settling time), and
-bias_en never low again. It also runs two planted faults on copies: bias_en set only in IDLE,
+bias_en never low again. A word written on the first or second edge after a release is lost
+and one on the third or fourth is taken. It also runs two planted faults on copies: bias_en set only in IDLE,
 where bias_en stays low in all seven late-bias runs, and a sequencer on the raw rst_n, which
 leaves IDLE one edge after the release.
 
@@ -50,6 +51,16 @@ The bench cannot show metastability. At a release near the edge the first flop o
 may resolve either way, which only moves the release by one edge for the whole domain.
 
 The logic bench's reset test (tests/logic/reset_tb.sv) still counts no unknown output bit.
+
+## Writes after reset
+
+The register block now leaves reset on the second clk_ref edge after rst_n rises, so a write
+on either of those edges is lost, and the datasheet asks for the first write on the third edge
+or later. The first logic bench run with the synchroniser (`python3 -m convclock.logicbench
+--jobs 2` at c69ef41) gave failures = 16 of 27 because every case wrote its word on the first
+edge after the release and then searched for the reset word 20.0. The cases now wait two edges
+before that write, and the rerun at 81a8dde gave failures = 2 (drift_tt and end_band15_tt,
+both listed, doc/notes/logic-bench.md).
 
 ## Flow
 
