@@ -4,7 +4,7 @@ The logic (top module convclock_logic, rtl/*.sv) goes through the stock OpenROAD
 installed at /opt/orfs/flow, on the ihp-sg13g2 platform with sg13g2_stdcell at 1.2 V.
 `bash flow/run.sh` (also `make flow`, and the second half of `make logic`) empties build/flow,
 runs the flow's `make finish drc` there with flow/config.mk as its design configuration, and
-then reads five figures from the flow's own reports with model/convclock/flow.py. The script
+then reads the figures below from the flow's own reports with model/convclock/flow.py. The script
 is the command bench `flow` of signoff/convclock.toml. A failed flow step, or a report that is
 missing or can't be read, ends the script with a non-zero exit.
 
@@ -17,15 +17,21 @@ build/flow/home. The flow uses 3 threads (FLOW_THREADS changes that). The flow's
 
 | figure | read from | meaning |
 |---|---|---|
-| setup_slack_ns | reports/.../6_corners.rpt | worst setup slack at the slow corner, 5 % derate |
-| hold_slack_ns | reports/.../6_corners.rpt | worst hold slack at the fast corner, 5 % derate |
+| setup_slack_ns | reports/.../6_corners.rpt | worst setup slack over the slow and fast corners, 5 % derate |
+| hold_slack_ns | reports/.../6_corners.rpt | worst hold slack over the slow and fast corners, 5 % derate |
+| recovery_slack_ns, removal_slack_ns | reports/.../6_corners.rpt | worst recovery and removal slack over both corners |
+| SIDE_slack_slow_ns, SIDE_slack_fast_ns | reports/.../6_corners.rpt | each of the four at each corner |
 | route_violations | logs/.../5_2_route.json | detailed-route violations plus nets with antenna violations |
 | drc_violations | reports/.../6_drc.lyrdb | markers of the platform's KLayout deck (sg13g2_minimal) on 6_final.gds |
 | drv_violations | logs/.../6_report.json | max slew, capacitance and fanout violations at both corners |
 
 6_corners.rpt is written by flow/corner_report.tcl at the end of the final report, after the
 flow has extracted the routed block with its RC rules. It takes the worst slack of each corner
-(OpenROAD 26Q2 calls them scenes), over every path group, asynchronous checks included.
+(OpenROAD 26Q2 calls them scenes), over every path group, asynchronous checks included, and
+then the worst recovery and removal slack of the asynchronous path group alone. A corner
+without a recovery or removal check writes inf, which the figure script refuses, as it refuses
+a missing or repeated line. Setup can be worst at the fast corner and hold at the slow one
+(q1 is fastest where the logic is fastest), so every figure takes the worse of the two.
 
 ## Settings
 
@@ -68,10 +74,10 @@ early and 1.05 late on every cell and net. Inputs are driven by sg13g2_buf_4 and
 
 | ports | clock | delay (min, max) |
 |---|---|---|
-| rst_n, reg_write, reg_address, reg_write_data | clk_ref | 0.2, 2.0 ns in |
+| reg_write, reg_address, reg_write_data | clk_ref | 0.2, 2.0 ns in |
 | reg_read_data, bias_en, pump_en, preset, count_clear, band, slow, locked, loss, range_error | clk_ref | 0.0, 2.0 ns out |
 | p | clk_div | 0.0, 2.0 ns out |
-| lo, hi, lockwin | clk_ref at 0 ns | held to 2 ns by set_max_delay, no hold check |
+| lo, hi, lockwin, rst_n | clk_ref at 0 ns | held to 2 ns by set_max_delay, no hold check |
 | q0 | q1 at 0 ns | in the q1 crossing below |
 
 The domains are asynchronous, and each crossing keeps a bound (set_max_delay
@@ -85,9 +91,9 @@ The domains are asynchronous, and each crossing keeps a bound (set_max_delay
 - clk_ref to q1, 3 ns. count_clear also clears the extension, and its release must reach the
   extension before the first q1 rise, two VCO/4 periods after the cell's own release.
 
-Note that rst_n is timed as a clk_ref input, with recovery and removal checks at the clk_ref
-registers. Those registers take it without a synchroniser, so its release must come
-synchronous to clk_ref.
+rst_n reaches only the reset synchronisers (ref_reset on clk_ref, div_reset and mash_reset on
+clk_div), so it is bounded like the flags. Recovery and removal are timed from each
+synchroniser's output to every flop it resets, as clocked checks of its own domain.
 
 ## Results
 
@@ -122,6 +128,28 @@ at commit 9d7f6b1, which has the guard, against the same command at 552df6f befo
 | cell area (um2) | 46,648 | 48,196 |
 | die area (um2) | 110,639 | 114,379 |
 | flow time on 2 threads (s) | 419 | 429 |
+
+The reset synchroniser on clk_ref and the word range guard add three flip-flops, a buffer tree
+on the synchronised reset (synthesis maps 61 buf_4 and buf_8 against 17) and the word
+register's refusal. Both columns are `FLOW_THREADS=2 bash flow/run.sh`, at b322e68 and with the
+change (commit c69ef41); the b322e68 run read its figures with that commit's script, which
+kept only slow setup and fast hold, so its other two slacks are read from its corner report.
+
+| figure | b322e68 | c69ef41 |
+|---|---|---|
+| setup slack, slow and fast (ns) | 1.703, 1.882 | 1.325, 1.736 |
+| hold slack, slow and fast (ns) | 0.322, 0.102 | 0.345, 0.111 |
+| recovery slack, slow and fast (ns) | not reported | 5.985, 6.967 |
+| removal slack, slow and fast (ns) | not reported | 0.528, 0.176 |
+| route, DRC and DRV violations | 0, 0, 0 | 0, 0, 0 |
+| cells (flip-flops) | 3101 (366) | 3240 (369) |
+| cell area (um2) | 48,196 | 50,105 |
+| die area (um2) | 114,379 | 119,526 |
+| flow time on 2 threads, wall and CPU (s) | 373, 656 | 365, 636 |
+
+The worst setup path is now rst_n into mash_reset against its 2 ns bound (1.325 ns at the slow
+corner), and the comparator flags come next. The worst removal is ref_reset to the tracker's
+hold-off counter and div_reset to the word handshake's receiver, 0.18 ns at the fast corner.
 
 ## DRC and density
 
