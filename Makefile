@@ -1,60 +1,70 @@
 # convclock make targets; CORNER names a corner of signoff/convclock.limits.toml
 
-PYTHON ?= python3
 CORNER ?= tt
 WORD ?= 20.0
 RATE ?= 5
+
+# the project's own Python environment, made from the python3 on PATH (BASE_PYTHON), because
+# a managed system Python refuses a pip install outside one (PEP 668)
+BASE_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
 RUN = env PYTHONPATH=model $(PYTHON)
 # the drawn prescaler's netlist, which every deck with the divider includes
 EXTRACTED = build/extracted/prescaler.spice
 
 .PHONY: setup test blocks pump loop tuning bank-step noise crossings model drift layout layout-plot logic flow datasheet signoff clean
 
-setup: build/rtl/mash111.vvp
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+setup: $(INSTALLED) build/rtl/mash111.vvp
 
-test: build/rtl/mash111.vvp $(EXTRACTED)
+$(INSTALLED): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+test: $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m pytest -q tests
 
 build/rtl/mash111.vvp: rtl/mash111.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-blocks: build/rtl/mash111.vvp $(EXTRACTED)
+blocks: $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m convclock.benches blocks --corner $(CORNER)
 
-pump:
+pump: $(INSTALLED)
 	$(RUN) -m convclock.benches pump --corner $(CORNER)
 
-loop: build/rtl/mash111.vvp $(EXTRACTED)
+loop: $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m convclock.benches loop --corner $(CORNER) --plot doc/lock_$(CORNER).png
 
-tuning: $(EXTRACTED)
+tuning: $(INSTALLED) $(EXTRACTED)
 	$(RUN) -m convclock.measure.vco --corner $(CORNER) --out build/tuning/$(CORNER) --plot doc/tuning_$(CORNER).png
 
-bank-step: $(EXTRACTED)
+bank-step: $(INSTALLED) $(EXTRACTED)
 	$(RUN) -m convclock.measure.bankstep --corner $(CORNER) --out build/bank_step/$(CORNER) --plot doc/bank_step_$(CORNER).png
 
-noise: $(EXTRACTED)
+noise: $(INSTALLED) $(EXTRACTED)
 	$(RUN) -m convclock.noise --corner $(CORNER) --plot doc/noise_$(CORNER).png
 
 # each block's shortest bench at the crossings, outside CI
-crossings: $(EXTRACTED)
+crossings: $(INSTALLED) $(EXTRACTED)
 	$(RUN) -m convclock.crossings --jobs $(or $(CONVCLOCK_JOBS),2)
 
 # the benches, then the logic through the stock OpenROAD flow
-logic: $(EXTRACTED)
+logic: $(INSTALLED) $(EXTRACTED)
 	$(RUN) -m convclock.logicbench $(if $(WINDOW_NS),--window-ns $(WINDOW_NS))
 	bash flow/run.sh
 
-flow:
+flow: $(INSTALLED)
 	bash flow/run.sh
 
 # FITTED names a fitted.json; by default the newest blocks run (make model) or the corner's
-model:
+model: $(INSTALLED)
 	$(RUN) -m convclock.drift model --word $(WORD) $(if $(FITTED),--fitted $(FITTED))
 
-drift:
+drift: $(INSTALLED)
 	$(RUN) -m convclock.drift drift --corner $(CORNER) --rate $(RATE) $(if $(FITTED),--fitted $(FITTED)) \
 		--plot doc/drift_$(CORNER).png --start-plot doc/coldstart_$(CORNER).png
 
@@ -77,16 +87,16 @@ layout-plot: build/layout/prescaler.gds
 # ends SIGNOFF FAIL still leaves its report, and the datasheet prints its verdict.
 REPORTS = build/signoff/convclock/report.json build/signoff/prescaler/report.json
 
-datasheet: $(REPORTS)
+datasheet: $(INSTALLED) $(REPORTS)
 	$(RUN) -m convclock.datasheet $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
-build/signoff/convclock/report.json: | build/rtl/mash111.vvp $(EXTRACTED)
+build/signoff/convclock/report.json: | $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
 	signoff run signoff/convclock.toml || test -f $@
 
-build/signoff/prescaler/report.json: | $(EXTRACTED)
+build/signoff/prescaler/report.json: | $(INSTALLED) $(EXTRACTED)
 	signoff run signoff/prescaler.toml || test -f $@
 
-signoff:
+signoff: $(INSTALLED)
 	signoff run signoff/convclock.toml
 
 clean:

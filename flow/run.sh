@@ -31,4 +31,4 @@ echo "# flow took $(( $(date +%s) - start )) s on $threads threads" >&2
 
 cd "$root"
 design=ihp-sg13g2/convclock_logic/base
-env PYTHONPATH="$root/model" python3 -m convclock.flow "$work/reports/$design" "$work/logs/$design"
+env PYTHONPATH="$root/model" "$root/.venv/bin/python" -m convclock.flow "$work/reports/$design" "$work/logs/$design"

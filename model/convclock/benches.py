@@ -5,6 +5,7 @@ import json
 import os
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -98,12 +99,19 @@ def run_deck(deck, setup, folder):
 def blocks(setup, folder, jobs):
     """Every leaf block's bench at this corner, the fitted parameters, then the model."""
     folder = Path(folder)
-    corner_filter = loop_filter.at_corner(setup, folder / "lf")
-    vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
+
+    def step(name):
+        return spice.Stage(f"blocks {setup.corner}: {name}")
+
+    with step("filter"):
+        corner_filter = loop_filter.at_corner(setup, folder / "lf")
+    with step("vco tuning"):
+        vco_figures = vco_measure.tune(setup, folder / "vco", jobs)
 
     # the real load at the bounding points; the row takes the worse of the two ranges, the
     # pair's worse stress, and the divider the loaded tank's least swing
-    loaded = vco_measure.loaded_check(setup, folder / "vco_loaded", jobs, sweep=folder / "vco")
+    with step("vco with the real load"):
+        loaded = vco_measure.loaded_check(setup, folder / "vco_loaded", jobs, sweep=folder / "vco")
     vco_figures["vco_range_margin_standin_mhz"] = vco_figures["vco_range_margin_mhz"]
     vco_figures["vco_range_margin_mhz"] = min(vco_figures["vco_range_margin_mhz"],
                                               loaded["loaded_range_margin_mhz"])
@@ -114,13 +122,14 @@ def blocks(setup, folder, jobs):
     # the bank's codes at -40 C, and unit 7's step, which takes band 7 and 8 from the sweep
     from convclock.measure import bank
 
-    code_figures = bank.codes(setup, folder / "bank_codes")
-    bank_step, bank_figures, bank_table = bankstep.measure(setup, folder / "bank_step", jobs,
-                                                           tuned=folder / "vco")
+    with step("bank codes and step"):
+        code_figures = bank.codes(setup, folder / "bank_codes")
+        bank_step, bank_figures, bank_table = bankstep.measure(setup, folder / "bank_step", jobs,
+                                                               tuned=folder / "vco")
 
     # the loaded tank's least swing drives the divider, whose runs go on beside the shorter
     # benches
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with step("divider, pump, pfd and lock window"), ThreadPoolExecutor(max_workers=1) as pool:
         divider_job = pool.submit(divider_measure.over_temperatures, setup, folder / "divider",
                                   amp=loaded["loaded_tank_swing_min_v"] / 2)
         pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
@@ -199,8 +208,9 @@ def blocks(setup, folder, jobs):
     # jitter and spur on the loop at word 20.0
     _, kvco = word_band(fitted)
     centre = model_loop(fitted, kvco, cvco_at(fitted, vco_measure.CENTRE), 20.0)
-    noise_figures, _ = noise.figures(setup, folder / "noise", jobs, centre, vco_figures,
-                                     pump_figures, pfd_figures)
+    with step("noise"):
+        noise_figures, _ = noise.figures(setup, folder / "noise", jobs, centre, vco_figures,
+                                         pump_figures, pfd_figures)
     figures.update(noise_figures)
     fitted["noise"] = {name: value for name, value in noise_figures.items()
                        if name.startswith(("jitter_", "vco_", "edge_", "ripple_"))}
@@ -251,12 +261,14 @@ def main(argv=None):
         folder = spice.ROOT / "build" / args.command / args.corner
     setup = spice.Setup.from_environment(args.corner)
     jobs = args.jobs or workers()
+    start = time.monotonic()
 
     try:
-        if args.command == "loop":
-            figures = loop(setup, folder, jobs, args.plot)
-        else:
-            figures = COMMANDS[args.command](setup, folder, jobs)
+        with spice.Stage(f"{args.command} {setup.corner}"):
+            if args.command == "loop":
+                figures = loop(setup, folder, jobs, args.plot)
+            else:
+                figures = COMMANDS[args.command](setup, folder, jobs)
     except (spice.SimulationError, loop_filter.FilterError, loop_model.LoopError) as error:
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1
@@ -265,6 +277,7 @@ def main(argv=None):
     print_figures(figures)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{args.command}_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"{args.command}_wall_s = {time.monotonic() - start:.1f}")
     print(f"{args.command} at {setup.corner}: figures in {folder / 'figures.json'}")
     return 0
 

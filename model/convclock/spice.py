@@ -5,6 +5,9 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -43,6 +46,46 @@ REVERSAL = "in Icarus Shim VPI"
 
 class SimulationError(RuntimeError):
     pass
+
+
+# progress lines
+_PRINTING = threading.Lock()
+
+
+def progress(text):
+    """One progress line on stdout, whole, whichever thread prints it. signoff reads every
+    "name = number" line of a bench's output as a figure, so a progress line must hold none."""
+    if FIGURE.match(text) or "\n" in text:
+        raise ValueError(f"a progress line must not read as a figure: {text!r}")
+    with _PRINTING:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()
+
+
+def run_label(folder):
+    """A run folder as the progress lines name it, relative to signoff's folder or the project."""
+    folder = Path(folder).resolve()
+    for base in (os.environ.get("SIGNOFF_DIR"), ROOT / "build", ROOT):
+        if base and folder.is_relative_to(Path(base).resolve()):
+            return str(folder.relative_to(Path(base).resolve()))
+    return str(folder)
+
+
+class Stage:
+    """Progress lines at the start and end of a run or a group of runs, with the wall time."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        self.start = time.monotonic()
+        progress(f"{self.name}: started")
+        return self
+
+    def __exit__(self, kind, *_):
+        seconds = time.monotonic() - self.start
+        progress(f"{self.name}: {'done in' if kind is None else 'stopped after'} {seconds:.0f} s")
+        return False
 
 
 def kit_dir():
@@ -245,8 +288,9 @@ def run(deck, folder, setup, params=None, temp=None, files=(), generated=None, t
     shutil.copy(deck, folder / deck.name)
 
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
+        with Stage(f"run {deck.stem} {setup.corner} in {run_label(folder)}"):
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                  text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{deck.name} in {folder}: no end after {timeout} s") from error
     log = done.stdout + done.stderr
