@@ -73,12 +73,20 @@ make setup loop CORNER=tt
 make test
 ```
 
-The first command installs the Python packages, compiles the modulator for ngspice and runs
-the closed loop at the typical corner (21 minutes on a machine with 8 cores shared with two
-other simulations; in the CI run above, with every bench running at once, the loop benches
-ended 29 to 32 minutes after the start). The second runs the unit tests of the measurements, the model, the
-modulator and the logic. Both need PDK_ROOT set to the folder that holds ihp-sg13g2
-(/opt/pdk on our machines).
+The first command makes the project's own Python environment in .venv from the python3 on
+PATH and installs requirements.txt into it, compiles the modulator for ngspice and runs the
+closed loop at the typical corner (21 minutes on a machine with 8 cores shared with two other
+simulations; in the CI run above, with every bench running at once, the loop benches ended 29
+to 32 minutes after the start). It prints a line as each simulation run starts and ends, with
+its wall time. The second runs the unit tests of the measurements, the model, the modulator
+and the logic. Both need PDK_ROOT set to the folder that holds ihp-sg13g2 (/opt/pdk on our
+machines).
+
+Every make target, CI step and signoff bench runs its Python from .venv, so a system Python
+that refuses a pip install of its own (PEP 668, as Debian's does) serves as well as any other.
+On Debian, making the environment needs the python3-venv package. In a fresh clone of 9d35662
+with Debian's own Python 3.13 first on PATH, an empty HOME and two cores, `make setup` took 16 s
+and `make test` 60 s (it draws and extracts the prescaler first; 836 tests passed).
 
 The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
 keeps every block on transistors but the VCO and divider, which are fitted to their benches at
@@ -237,7 +245,7 @@ with the OpenROAD flow beside them.
 
 | target | what it does |
 |---|---|
-| `make setup` | Python packages and the modulator's compiled model for d_cosim |
+| `make setup` | the project's Python environment in .venv (from the python3 on PATH, or BASE_PYTHON=path) with requirements.txt, and the modulator's compiled model for d_cosim |
 | `make test` | pytest over tests/ |
 | `make blocks CORNER=ss` | every block bench at the corner, fitted.json, then the model on it (phase margin, bandwidth, one-sided margin, jitter, reference and fractional spurs, drift ramp, cold start) |
 | `make pump CORNER=tt` | the pump in lock, one mismatch sample when SIGNOFF_SEED is set, and its one-sided margin |
@@ -258,6 +266,6 @@ with the OpenROAD flow beside them.
 
 ngspice 45 with the kit's OSDI models, KLayout 0.30 with the kit's PCells for the layout,
 Icarus Verilog 13 for d_cosim and the logic bench,
-Python 3.11 with numpy, scipy, control, matplotlib, pytest and cocotb (installed by
-`make setup`), the kit under `$PDK_ROOT/ihp-sg13g2`, and the machine's `signoff` command for
+Python 3.11 or newer with numpy, scipy, control, matplotlib, pytest and cocotb (pinned in
+requirements.txt and installed into .venv by `make setup`), the kit under `$PDK_ROOT/ihp-sg13g2`, and the machine's `signoff` command for
 sign-off and the prescaler's extraction.
