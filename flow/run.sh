@@ -21,6 +21,7 @@ mkdir -p "$work" "$HOME"
 cd "$work"
 
 start=$(date +%s)
+echo "flow: started on $threads threads" >&2
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES="$threads" finish drc > "$work/flow.log" 2>&1 || {
     tail -n 40 "$work/flow.log" >&2
