@@ -73,7 +73,7 @@ done in 11 s`). signoff reads every "name = number" line of a bench's output as 
 these lines never hold one, and spice.progress refuses a line that would read as a figure. The
 last lines of blocks, pump and loop give `BENCH_cpu_s` and `BENCH_wall_s`. The flow prints a
 line as it starts and its time as OpenROAD ends. As an example, `make setup loop CORNER=tt` at
-47aacb9 on two cores (.venv from Debian's Python 3.13) took 776 s and printed 70 progress lines.
+9d35662 on two cores (.venv from Debian's Python 3.13) took 776 s and printed 70 progress lines.
 Its longest quiet stretch was 9.5 min, while the settling run (570 s) and the ten cycles (396 s)
 ran side by side. Its figures equal the tt column of the README's results (settling and peak
 against the model 9.68 and 2.82 %, locked, count and sign right).
