@@ -668,8 +668,12 @@ def bands_tuned(folder):
 
 def one_corner(corner, folder, window_ns, build):
     """Benches and cases of one corner, one ngspice run at a time."""
-    analog = analog_figures(corner, folder / corner, window_ns)
-    return run_cases(corner, folder / corner, analog, build), bands_tuned(folder / corner)
+    with spice.Stage(f"logic {corner}: benches"):
+        analog = analog_figures(corner, folder / corner, window_ns)
+    # the cases write their own progress only to the corner's cocotb.log
+    with spice.Stage(f"logic {corner}: cases"):
+        results = run_cases(corner, folder / corner, analog, build)
+    return results, bands_tuned(folder / corner)
 
 
 def run_corners(corners, folder, window_ns, jobs, build):
