@@ -101,13 +101,17 @@ berr err 0 v = v(strobe)*(
 + e(12, v(u12)) + e(13, v(u13)) + e(14, v(u14)))
 
 .control
+* Edges with every unit's sense and follower switching take sub-picosecond steps, which the
+* default digits print as equal times.
+set numdgt=12
 * the slow-low codes again on a fine step, for the settling times
 tran 1n 17u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata bankdrv_fast.txt v(b0) v(b1) v(b2) v(b3) v(slow) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11) v(u12) v(u13) v(u14) v(vdd_drv) v(xdrv.nbias) v(xdrv.pbias)
 
-tran 10n 4020u 0 1u
+* a 1 us step ran into a time step too small at ff -40 C, where code 2 to 11 starts nine fast rises
+tran 10n 4020u 0 0.2u
 meas tran q_err integ v(err) from=0 to=4020u
 meas tran q_strobe integ v(strobe) from=0 to=4020u
 let errors = q_err/20n

@@ -116,6 +116,30 @@ def test_ramp_figures_known_slope(rising):
     assert figures["turn_on_us"] == pytest.approx(0.7 / 25e3 * 1e6, rel=1e-3)
     # within 1 % of the swing: 99 % of it for a rise, and 99 % for a fall too
     assert figures["swing_us"] == pytest.approx(0.99 * VDD / 25e3 * 1e6, rel=2e-3)
+    # into the turn-on region: up to 0.5 V, or down from vdd to 1.2 V
+    reach = 0.5 if rising else VDD - 1.2
+    assert figures["reach_us"] == pytest.approx(reach / 25e3 * 1e6, rel=2e-3)
+
+
+def two_slope_ramp(rising, knee, fast_us=1.0, slope=25e3, length=300e-6, step=0.05e-6, vdd=VDD):
+    """Linear to the knee in fast_us, then at the slow slope to the rail."""
+    time = np.arange(0, length, step)
+    travel = knee if rising else vdd - knee
+    moved = np.where(time < fast_us * 1e-6, travel * time / (fast_us * 1e-6),
+                     travel + slope * (time - fast_us * 1e-6))
+    moved = np.clip(moved, 0, vdd)
+    return time, (moved if rising else vdd - moved)
+
+
+@pytest.mark.parametrize("rising, knee", [(True, 0.4), (False, 1.1)])
+def test_ramp_figures_two_slopes(rising, knee):
+    figures = bank.ramp_figures(*two_slope_ramp(rising, knee), rising, VDD)
+    # the slope is the slow one, whatever the fast path did before
+    assert figures["slope_mv_per_us"] == pytest.approx(25.0, rel=2e-3)
+    # rising: 0.1 V after the knee at 0.4 V; falling: the fast path passes 1.2 V within its 1 us
+    reach = 1.0 + 0.1 / 25e3 * 1e6 if rising else (VDD - 1.2) / (VDD - knee) * 1.0
+    assert figures["reach_us"] == pytest.approx(reach, abs=0.01)
+    assert figures["turn_on_us"] < 0.7 / 25e3 * 1e6
 
 
 def test_ramp_figures_twice_the_slope_halves_the_times():
@@ -175,10 +199,10 @@ def test_summary_picks_fastest_and_longest(order):
     figures = {
         -40.0: {"gate_in_10_90_us": 120.0, "gate_out_10_90_us": 118.0, "gate_in_swing_us": 150.0,
                 "gate_out_swing_us": 158.0, "gate_in_turn_on_us": 34.0, "gate_out_turn_on_us": 35.0,
-                "bankdrv_supply_ua": 18.0},
+                "gate_in_reach_us": 0.6, "gate_out_reach_us": 1.7, "bankdrv_supply_ua": 18.0},
         125.0: {"gate_in_10_90_us": 80.0, "gate_out_10_90_us": 79.0, "gate_in_swing_us": 101.0,
                 "gate_out_swing_us": 100.0, "gate_in_turn_on_us": 20.0, "gate_out_turn_on_us": 19.5,
-                "bankdrv_supply_ua": 26.0},
+                "gate_in_reach_us": 2.4, "gate_out_reach_us": 0.9, "bankdrv_supply_ua": 26.0},
     }
     ramps = {temp: {"figures": figures[temp]} for temp in order}
     result = bank.summary(ramps)
@@ -187,6 +211,7 @@ def test_summary_picks_fastest_and_longest(order):
     assert result["gate_swing_max_us"] == 158.0
     assert result["gate_swing_max_cycles"] == 15800
     assert result["bankdrv_supply_max_ua"] == 26.0
+    assert result["gate_reach_max_us"] == 2.4
 
 
 def test_read_table_round_trip_and_garbled(tmp_path):

@@ -31,6 +31,16 @@ def ramps(**kwargs):
     return {d: ramp(d, **kwargs) for d in bankstep.DIRECTIONS}
 
 
+def two_slope(direction, knee, fast_us=1.0, slope_v_per_us=0.025, stop_us=200.0, step_us=0.05):
+    """The gate goes to the knee in fast_us and on at the slow slope."""
+    time_us = np.arange(0.0, stop_us + step_us / 2, step_us)
+    travel = knee if direction == "in" else VDD - knee
+    moved = np.where(time_us < fast_us, travel * time_us / fast_us,
+                     travel + slope_v_per_us * (time_us - fast_us))
+    moved = np.clip(moved, 0, VDD)
+    return time_us * 1e-6, (moved if direction == "in" else VDD - moved)
+
+
 # composition
 
 @pytest.mark.parametrize("direction", bankstep.DIRECTIONS)
@@ -63,6 +73,24 @@ def test_falling_gate_moves_the_frequency_late():
     assert into["full_swing_us"] == pytest.approx(1.59 / 0.025, abs=2.0)
     assert out["full_swing_us"] == pytest.approx((VDD - 0.41) / 0.025, abs=2.0)
     assert out["full_swing_us"] > 1.5 * into["full_swing_us"]
+
+
+@pytest.mark.parametrize("direction, knee", [("in", 0.4), ("out", 1.6)])
+def test_two_slope_gate_starts_early(direction, knee):
+    step = bankstep.compose(*switch_curve(), two_slope(direction, knee), direction)
+    linear = bankstep.compose(*switch_curve(), ramp(direction), direction)
+    # past the knee both ramps are the same, so the fast part saves the slow ramp's way there
+    assert step["rise_10_90_us"] == pytest.approx(linear["rise_10_90_us"], rel=1e-3)
+    saved = (knee if direction == "in" else VDD - knee) / 0.025 - 1.0
+    assert linear["t10_us"] - step["t10_us"] == pytest.approx(saved, abs=0.01)
+
+
+@pytest.mark.parametrize("direction", bankstep.DIRECTIONS)
+def test_two_slope_start_known_answer(direction):
+    # 0.2 V in 1 us, then 10 % of the evenly falling curve is 0.13 V on at 25 mV/us
+    knee = 0.2 if direction == "in" else VDD - 0.2
+    step = bankstep.compose(*linear_curve(), two_slope(direction, knee), direction)
+    assert step["t10_us"] == pytest.approx(1.0 + 0.13 / 0.025, abs=0.01)
 
 
 def test_slower_ramp_takes_twice_as_long():
@@ -176,6 +204,61 @@ def test_figures_take_the_worst_temperature_in_both_orders():
         assert result["bank_rise_10_90_min_us"] == min(rises)
         assert result["bank_out_m40_full_swing_us"] == table[-40.0][1]["out"]["full_swing_us"]
         assert result["bank_in_125_step_mhz"] == pytest.approx(BAND8 - BAND7)
+        assert result["bank_out_125_start_10_us"] == table[125.0][1]["out"]["t10_us"]
+        starts = [steps[d]["t10_us"] for _, steps in table.values() for d in bankstep.DIRECTIONS]
+        assert result["bank_start_10_max_us"] == max(starts)
+        assert result["bank_start_10_max_us"] > min(starts)
+
+
+def test_start_figures_pick_the_late_direction_in_both_orders():
+    levels, freq = switch_curve()
+    for late in bankstep.DIRECTIONS:
+        given = {d: (ramp(d) if d == late else two_slope(d, 0.4 if d == "in" else 1.6))
+                 for d in bankstep.DIRECTIONS}
+        record, steps = bankstep.entry(levels, freq, given)
+        result = bankstep.figures({27.0: (record, steps)})
+        assert result["bank_start_10_max_us"] == steps[late]["t10_us"]
+        early = "out" if late == "in" else "in"
+        assert result["bank_start_10_max_us"] > 2 * result[f"bank_{early}_27_start_10_us"]
+        assert record[late]["start_10_us"] == steps[late]["t10_us"]
+
+
+# the tracker's reset wait
+
+def test_wait_figures_known_answer():
+    result = bankstep.wait_figures(87.04, 16384)
+    assert result["bank_full_swing_max_cycles"] == 8704
+    assert result["bank_wait_reset_cycles"] == 16384
+    assert result["bank_wait_margin"] == pytest.approx(16384 / 8704)
+
+
+@pytest.mark.parametrize("swing_us", [137.0, 163.8, 200.0])
+def test_wait_shorter_than_the_swing_with_margin_fails(swing_us):
+    with pytest.raises(bankstep.MeasureError, match="reset wait"):
+        bankstep.wait_figures(swing_us, 16384)
+
+
+@pytest.mark.parametrize("swing_us, wait", [
+    (float("nan"), 16384), (-5.0, 16384), (0.0, 16384), (87.0, 16384.0), (87.0, "16384"), (87.0, 0),
+])
+def test_wait_figures_garbled_fail(swing_us, wait):
+    with pytest.raises(bankstep.MeasureError):
+        bankstep.wait_figures(swing_us, wait)
+
+
+def test_reset_wait_read_from_the_register_file(tmp_path):
+    assert bankstep.reset_wait() == 16384
+    path = tmp_path / "regs.sv"
+    path.write_text("      bank_wait     <= 16'd4096;\n          BANK_WAIT: bank_wait <= write_data[15:0];\n")
+    assert bankstep.reset_wait(path) == 4096
+    path.write_text("      bank_wait     <= 16'd4096;\n      bank_wait     <= 16'd8192;\n")
+    with pytest.raises(bankstep.MeasureError, match="2 reset values"):
+        bankstep.reset_wait(path)
+    path.write_text("      bank_wait     <= 16'hFFFF;\n")
+    with pytest.raises(bankstep.MeasureError, match="0 reset values"):
+        bankstep.reset_wait(path)
+    with pytest.raises(bankstep.MeasureError, match="no register file"):
+        bankstep.reset_wait(tmp_path / "missing.sv")
 
 
 def test_entry_reads_back_in_the_drift_model():
@@ -231,6 +314,22 @@ def test_plant_takes_each_direction_from_the_entry():
     assert logicbench.step_time_us(steps["in"], 0.1) == pytest.approx((0.4 + 0.12) / 0.025, abs=3.0)
     assert logicbench.step_time_us(steps["out"], 0.1) == pytest.approx((VDD - 1.6 + 0.12) / 0.025, abs=3.0)
     assert steps["in"][1][-1] == pytest.approx(1.0, abs=bankstep.SETTLED)
+
+
+def test_plant_and_drift_take_the_early_start():
+    from convclock import logicbench
+
+    given = {d: two_slope(d, 0.2 if d == "in" else VDD - 0.2, stop_us=400.0) for d in bankstep.DIRECTIONS}
+    record, steps = bankstep.entry(*linear_curve(), given)
+    plant = logicbench.bank_steps(record)
+    fitted = {"vco": {"bank_step": {"-40": record, "125": record}}}
+    bank = drift.BankStep(fitted)
+    for direction in bankstep.DIRECTIONS:
+        # 10 % at 6.2 us, where the linear 25 mV/us ramp takes 13.2 us
+        assert logicbench.step_time_us(plant[direction], 0.1) == pytest.approx(6.2, abs=0.1)
+        assert bank.fraction(direction, 27.0, 6.2e-6) == pytest.approx(0.1, abs=0.01)
+        first, _ = drift.moving_span(bank, direction, 27.0)
+        assert first < 1.1e-6
 
 
 @pytest.mark.parametrize("change", [

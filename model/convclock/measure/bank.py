@@ -28,6 +28,9 @@ SWING_BAND = 0.01
 SAMPLE_BEFORE = 10e-9
 # the switch's turn-on region with its bank nodes at vss
 TURN_ON = (0.5, 1.2)
+# The fast paths hand over to the slow slope below 0.6 V rising and above 1.0 V falling at
+# every corner, so the slope is read between these levels.
+SLOPE_RANGE = (0.7, 0.9)
 
 
 class MeasureError(ValueError):
@@ -212,9 +215,11 @@ def split_ramp(time, traces, vdd):
 
 
 def ramp_figures(time, gate, rising, vdd):
-    """10 to 90 %, full swing to within 1 %, slope and the turn-on passage of one gate step.
+    """10 to 90 %, full swing to within 1 %, slow slope, turn-on passage and reach of one gate step.
 
-    time starts at the code change. The step must go the given way by most of vdd and be
+    time starts at the code change. The reach is the time until the gate enters the turn-on
+    region (0.5 V rising, 1.2 V falling), which the fast paths shorten. The slope is the slow
+    one, read inside the turn-on region. The step must go the given way by most of vdd and be
     settled at the end of the record.
     """
     start, final = float(gate[0]), float(np.mean(gate[-5:]))
@@ -230,11 +235,14 @@ def ramp_figures(time, gate, rising, vdd):
     low, high = TURN_ON
     t_low = crossing(time, gate, low, rising)
     t_high = crossing(time, gate, high, rising)
+    slope_low, slope_high = SLOPE_RANGE
+    slope_time = abs(crossing(time, gate, slope_high, rising) - crossing(time, gate, slope_low, rising))
     return {
         "10_90_us": (t90 - t10) * 1e6,
         "swing_us": settle_time(time, gate, final, SWING_BAND * abs(swing)) * 1e6,
-        "slope_mv_per_us": 0.8 * abs(swing) / (t90 - t10) * 1e-3,
+        "slope_mv_per_us": (slope_high - slope_low) / slope_time * 1e-3,
         "turn_on_us": abs(t_high - t_low) * 1e6,
+        "reach_us": (t_low if rising else t_high) * 1e6,
     }
 
 
@@ -291,7 +299,7 @@ def gate_ramps(setup, folder, temps=(-40.0, 125.0), jobs=2):
 
     Returns {temp: {"in": (time_s, gate_v), "out": (time_s, gate_v), "figures": {...}}}, time
     zero at the code change. The figures hold each direction's 10 to 90 % time, full swing to
-    within 1 %, slope and turn-on passage, and the cell's static supply current.
+    within 1 %, slope, turn-on passage and reach, and the cell's static supply current.
     """
     run_setup = prepared(setup)
     jobs_list = [(temp, {"deck": RAMP_DECK, "folder": Path(folder) / f"ramp_{temp_tag(temp)}",
@@ -318,10 +326,11 @@ def gate_ramps(setup, folder, temps=(-40.0, 125.0), jobs=2):
 
 
 def summary(ramps):
-    """The fastest 10 to 90 % and turn-on passage and the longest swing over temperatures and ways."""
+    """The fastest 10 to 90 % and turn-on passage, the longest swing and reach over temperatures and ways."""
     every = [entry["figures"] for entry in ramps.values()]
     longest = max(max(f["gate_in_swing_us"], f["gate_out_swing_us"]) for f in every)
     return {
+        "gate_reach_max_us": max(max(f["gate_in_reach_us"], f["gate_out_reach_us"]) for f in every),
         "gate_10_90_min_us": min(min(f["gate_in_10_90_us"], f["gate_out_10_90_us"]) for f in every),
         "gate_turn_on_min_us": min(min(f["gate_in_turn_on_us"], f["gate_out_turn_on_us"])
                                    for f in every),

@@ -18,9 +18,10 @@ BAND = 7
 DIRECTIONS = ("in", "out")
 TEMPS = vco.TEMPS
 
-# Unit 7's switch turns on between about 0.4 and 1.6 V of gate, and the curve is flat
-# outside. The ends (0 V and vdd) are band 7 and band 8 themselves.
-GATE_LEVELS = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.6)
+# Unit 7's switch turns on between about 0.3 and 1.6 V of gate, and the curve is flat
+# outside. The ends (0 V and vdd) are band 7 and band 8 themselves. A rising gate slows down
+# between 0.3 and 0.4 V when hot, where ff's curve has started to move.
+GATE_LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.6)
 
 SETTLED = 0.01
 # A level run counts 12 ns, and its frequency scatters by up to about 0.3 MHz either way
@@ -30,6 +31,13 @@ REVERSAL_MHZ = 1.0
 MIN_STEP_MHZ = 1.0
 RAIL_TOLERANCE_V = 0.1
 WAVE_STEP_US = 0.25
+
+# The tracker's reset wait must outlast the longest full swing by this factor, because the
+# swing is measured at vtune 1.6 V and a tracker step starts at a comparator's level.
+WAIT_MARGIN = 1.2
+REGS = "rtl/regs.sv"
+RESET_WAIT = re.compile(r"^\s*bank_wait\s*<=\s*16'd(\d+)\s*;", re.M)
+REFERENCE_PERIOD_US = 0.01
 
 HOLD_LINE = re.compile(r"^(Xhold .*bank_hold band=\{band\} vhigh=\{vdd\})[ \t]*$", re.M)
 
@@ -251,7 +259,8 @@ def entry(levels, freq, ramps):
     }
     for direction, s in steps.items():
         record[direction] = wave(s)
-        record[direction].update(rise_10_90_us=s["rise_10_90_us"], full_swing_us=s["full_swing_us"])
+        record[direction].update(start_10_us=s["t10_us"], rise_10_90_us=s["rise_10_90_us"],
+                                 full_swing_us=s["full_swing_us"])
     return record, steps
 
 
@@ -262,9 +271,10 @@ def temp_name(temp):
 def figures(table):
     """Figures of {temp: (record, steps)}: the step on transistors, composed from two runs.
 
-    Per direction and temperature end: the 10 to 90 % time, the full swing (to within 1 % of
-    the final change) and the step (signed, MHz). The frequency comes from one oscillator run
-    a gate level and the time from bankdrv's gate ramp; no run holds both.
+    Per direction and temperature end: the time from the code change to 10 % of the step, the
+    10 to 90 % time, the full swing (to within 1 % of the final change) and the step (signed,
+    MHz). The frequency comes from one oscillator run a gate level and the time from bankdrv's
+    gate ramp; no run holds both.
     """
     if not table:
         raise MeasureError("no temperatures")
@@ -273,13 +283,45 @@ def figures(table):
         record, steps = table[temp]
         for direction in DIRECTIONS:
             name = f"bank_{direction}_{temp_name(temp)}"
+            result[f"{name}_start_10_us"] = steps[direction]["t10_us"]
             result[f"{name}_rise_10_90_us"] = steps[direction]["rise_10_90_us"]
             result[f"{name}_full_swing_us"] = steps[direction]["full_swing_us"]
             result[f"{name}_step_mhz"] = steps[direction]["step_mhz"]
+    result["bank_start_10_max_us"] = max(steps[d]["t10_us"] for _, steps in table.values()
+                                         for d in DIRECTIONS)
     result["bank_full_swing_max_us"] = max(r["gate_swing_us"] for r, _ in table.values())
     result["bank_rise_10_90_min_us"] = min(r["rise_10_90_us"] for r, _ in table.values())
     result["bank_curve_reversal_mhz"] = max(r["curve_reversal_mhz"] for r, _ in table.values())
     return result
+
+
+def reset_wait(path=None):
+    """bank_wait's reset value in reference cycles, from the register file."""
+    path = Path(path) if path is not None else spice.ROOT / REGS
+    if not path.is_file():
+        raise MeasureError(f"no register file at {path}")
+    found = RESET_WAIT.findall(path.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{path.name}: {len(found)} reset values of bank_wait, want 1")
+    return int(found[0])
+
+
+def wait_figures(swing_us, wait_cycles, margin=WAIT_MARGIN):
+    """The longest full swing in reference cycles against the tracker's reset wait.
+
+    A wait shorter than margin times the swing fails: the tracker would look at the
+    comparators again while the bank still moves.
+    """
+    if not (math.isfinite(swing_us) and swing_us > 0):
+        raise MeasureError(f"full swing {swing_us} us")
+    if not (isinstance(wait_cycles, int) and wait_cycles > 0):
+        raise MeasureError(f"reset wait {wait_cycles!r} cycles")
+    swing_cycles = math.ceil(swing_us / REFERENCE_PERIOD_US - 1e-9)
+    if wait_cycles < margin * swing_cycles:
+        raise MeasureError(f"the tracker's reset wait of {wait_cycles} cycles is shorter than "
+                           f"{margin:g} times the longest full swing ({swing_cycles} cycles)")
+    return {"bank_full_swing_max_cycles": swing_cycles, "bank_wait_reset_cycles": wait_cycles,
+            "bank_wait_margin": wait_cycles / swing_cycles}
 
 
 def comments(table, corner):
@@ -314,6 +356,7 @@ def measure(setup, folder, jobs=2, temps=TEMPS, tuned=None, ramps=None):
         except MeasureError as error:
             raise MeasureError(f"{setup.corner} {temp:g} C: {error}") from error
     result = figures(table)
+    result.update(wait_figures(result["bank_full_swing_max_us"], reset_wait()))
     result["bank_cpu_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     fitted = {f"{float(temp):g}": record for temp, (record, _) in table.items()}
     return fitted, result, table

@@ -3,9 +3,15 @@
 bankdrv turns the 4-bit band into the 15 thermometer gates of vco_core's bank. Unit k is on
 when the band is greater than k, so band 0 has every unit off and band 15 every unit on. Each
 gate sits on a 4 pF cap_cmim and is driven by the last gate of the decoder, starved to about
-0.1 uA each way. A tracker step changes one output, and that gate ramps at about 25 mV/us
-while the others stay at their rails. With slow low (during the search) bypass devices short
-the starving sources, and every gate follows the band within 100 ns.
+0.1 uA each way. A tracker step changes one output. That gate first moves within a few
+microseconds to the edge of the switch's active range, and then ramps at about 25 mV/us
+across it while the others stay at their rails. With slow low (during the search) bypass
+devices short the starving sources, and every gate follows the band within 100 ns.
+
+The switch only acts between about 0.3 and 1.6 V of gate. With one slope all the way, a
+falling gate (unit turning off) took about 89 us from vdd before the frequency reached 10 % of
+its step, and a rising one about 22 us. The slip budget is set by the 10 to 90 % time alone,
+so the time before the switch's range is spent fast.
 
 ## Circuit
 
@@ -25,7 +31,7 @@ slow) and an NMOS across the sink (gate on slowb) are the bypass. We merged the 
 gate with the driver rather than putting a transmission gate from a separate decoder output
 onto the gate. The merged form does the same job with 8 devices a unit instead of 12, because
 a transmission gate needs the code in both polarities at every unit. The cell holds 159 MOS
-devices, one rppd and 15 cap_cmim, against 230 MOS in the trial cell of the thermometer bank.
+devices for the decoder and the slope, 64 more for the fast paths, one rppd and 15 cap_cmim.
 
 The reference is a 250 k rppd from vdd into a diode-connected sg13_hv_nmos of 100 units of
 1 um / 10 um, about 10 uA. A second copy of 100 units feeds a PMOS diode of 100 units, and
@@ -36,11 +42,44 @@ and vdd, and hardly moves with temperature (under 3 % from -40 to 125 C at every
 A glitch between b3b and tb<k> while slow is high lets a starved gate move for a nanosecond or
 so, which is about 25 uV on 4 pF.
 
+### Fast paths
+
+Each unit has one fast path for each direction, and the decoder's own pull-up and pull-down
+keep it to its direction: the fast rise feeds the pull-up node p<k>, which reaches the gate only
+while the logic asks for high, and the fast fall drains the pull-down node n<k>.
+
+| device | size | what it does |
+|---|---|---|
+| XMsa | 40 um / 0.45 um nmos, gate on u<k> | senses the gate. Below its trip it is off and 0.1 uA from XMsp holds r<k> high. The fast rise hands over at 0.30 V (ff 125 C) to 0.60 V (ss -40 C), following the switch's threshold over process |
+| XMsp | 1 um / 10 um pmos on pbias | the 0.1 uA that the sense device trips against |
+| XMfu | 1 um / 10 um nmos follower, vdd to p<k>, gate r<k> | a few uA into the gate while r<k> is high. Once the gate passes the trip, XMsa pulls r<k> down and XMfu turns off |
+| XMfd | 2 um / 1 um pmos follower, n<k> to vss, gate vgb, well at n<k> | drains the gate down to about fl, where it carries 0.1 uA, and fades out below |
+
+The level fl is shared. XMlf feeds 0.5 uA into XMld, a 1 um / 20 um nmos diode that runs
+near its zero-temperature-coefficient point, so fl sits at 1.03 to 1.08 V at every corner and
+temperature. XMlr, a copy of XMfd with 0.1 uA from XMls, hangs vgb one pmos Vgs below fl.
+The falling gate's hand-over (1.01 to 1.08 V) lies just above the switch's 10 % point
+(0.84 V at ff -40 C to 1.15 V at ss 125 C).
+
+The rising trip is a Vgs, so it falls about 1.2 mV/K, while the switch's 10 % point falls
+only about 0.35 mV/K (0.50 to 0.44 V at ff, 0.69 to 0.64 V at ss). The sense device is wide
+enough that at ff -40 C the fast rise ends at 0.49 V, below the 10 % point at 0.50 V, so the
+10 to 90 % time there stays at 10.1 us. At ss 125 C the same device hands over at about
+0.40 V, 0.24 V short of the 10 % point, which takes about 12 us at 20 mV/us.
+
+XMfu is long because a strong follower outruns the sense. With 2 um / 1 um it overshot the
+trip by 0.1 to 0.15 V and cut the 10 to 90 % time at ff -40 C to 7.2 us (see the rising gate
+overshoot note).
+
+The fast paths draw nothing at the rails. Each unit whose gate is high draws 0.1 uA through
+XMsa, and the level chain 0.5 uA, so the cell takes 1.1 to 1.6 uA more than before at band 7
+and about 0.8 uA more again at band 15.
+
 | port | direction | level | function |
 |---|---|---|---|
-| vdd, vss | supply | 3.3 V | about 21 uA at tt, all of it in the reference |
+| vdd, vss | supply | 3.3 V | about 22.5 uA at tt with band 7, nearly all of it in the reference |
 | b3 b2 b1 b0 | in | 3.3 V | band, b0 the LSB |
-| slow | in | 3.3 V | low: gates follow the band within 100 ns; high: gates ramp at about 25 mV/us |
+| slow | in | 3.3 V | low: gates follow the band within 100 ns; high: a changed gate moves fast to the switch's active range and ramps across it at about 25 mV/us |
 | u0 .. u14 | out | 3.3 V | unit gates of vco_core, each on its own 4 pF |
 
 ## Testbenches
@@ -65,36 +104,56 @@ from these ramps and the oscillator's frequency at a staircase of gate levels.
 
 ## Results
 
-Schematic, one run folder each, from `python3 -m convclock.measure.bank` as above.
+Schematic, one run folder each, from `python3 -m convclock.measure.bank --corner CORNER --out
+build/bank-CORNER --no-ramps` (codes) and `--no-codes --out build/bank-CORNER-ramps` (ramps),
+on the cell with its fast paths.
 
-Codes at ss -40 C: bank_code_errors = 0 over all 16 codes with slow low and with slow high.
-With slow low the worst code change settles every gate within 5 % of vdd in 77 ns. After power-up
-both bias lines are within 5 % of their final levels in 611 ns from the start of the supply ramp.
+| corner | code errors (-40 C) | slow-low settling (ns) | bias start (ns) |
+|---|---|---|---|
+| tt | 0 | 54 | 570 |
+| ss | 0 | 79 | 656 |
+| ff | 0 | 38 | 496 |
 
-Unit 7's gate, both directions. The 10 to 90 % time is of the gate's own swing, the full swing
-is to within 1 % of its final value, and the turn-on passage is the time between 0.5 and 1.2 V.
+Code errors count all 16 codes with slow low and with slow high. Settling is the worst code
+change with slow low, every gate within 5 % of vdd, and the bias start is the time from the
+supply ramp's start until both bias lines are within 5 % of their final levels.
 
-| corner | temperature | slope in / out (mV/us) | 10 to 90 % in / out (us) | 0.5 to 1.2 V in / out (us) | full swing in / out (us) | supply (uA) |
+Unit 7's gate, both directions. The reach is the time from the code change until the gate
+enters the turn-on region (0.5 V rising, 1.2 V falling), the slope is the slow one read
+between 0.7 and 0.9 V, the turn-on passage is the time between 0.5 and 1.2 V, and the full
+swing is to within 1 % of the gate's final value.
+
+| corner | temperature | reach in / out (us) | slope in / out (mV/us) | 0.5 to 1.2 V in / out (us) | full swing in / out (us) | supply (uA) |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 26.3 / 26.1 | 100.2 / 101.3 | 26.5 / 27.1 | 126.2 / 127.0 | 21.2 |
-| tt | 125 C | 26.8 / 26.5 | 98.5 / 99.5 | 26.0 / 26.6 | 126.0 / 125.8 | 21.6 |
-| ss | -40 C | 20.1 / 19.9 | 125.0 / 126.2 | 34.8 / 35.5 | 157.4 / 158.4 | 17.7 |
-| ss | 125 C | 20.5 / 20.4 | 122.1 / 123.2 | 33.9 / 34.6 | 156.1 / 155.7 | 18.2 |
-| ff | -40 C | 35.1 / 34.7 | 79.0 / 79.9 | 19.9 / 20.4 | 99.6 / 100.2 | 25.4 |
-| ff | 125 C | 35.5 / 35.0 | 78.0 / 79.1 | 19.6 / 20.1 | 99.8 / 100.0 | 25.8 |
+| tt | -40 C | 0.51 / 0.68 | 25.9 / 25.2 | 25.3 / 22.8 | 108.7 / 43.6 | 22.5 |
+| tt | 125 C | 6.01 / 1.07 | 26.4 / 26.6 | 26.5 / 20.6 | 116.0 / 42.7 | 22.9 |
+| ss | -40 C | 0.91 / 0.96 | 19.8 / 19.4 | 31.0 / 30.9 | 131.9 / 58.0 | 18.8 |
+| ss | 125 C | 6.00 / 1.47 | 20.3 / 20.4 | 34.5 / 27.2 | 140.6 / 55.9 | 19.3 |
+| ff | -40 C | 0.75 / 0.49 | 34.3 / 33.4 | 20.4 / 16.5 | 88.5 / 32.3 | 27.0 |
+| ff | 125 C | 6.09 / 0.83 | 34.8 / 35.1 | 20.1 / 15.4 | 94.4 / 32.3 | 27.3 |
 
-The fastest passage through the switch's turn-on region is 19.6 us at ff 125 C. The unit's
-10 to 90 % frequency change is a part of that passage. The trial cell's curve put it at about
-0.26 V of gate at ff -40 C, which at 35 mV/us would be about 7.4 us against the 6.4 us needed
-(estimate, not run). The frequency step itself comes from the oscillator's runs.
+Hot, the fast rise ends near 0.3 to 0.4 V, so the gate takes about 6 us at the slow slope to
+reach 0.5 V. The falling passage is shorter than the rising one because the fast fall ends at
+about 1.05 V, inside the 0.5 to 1.2 V window. Before the fast paths the reach was about 19 us
+rising and 80 us falling at tt -40 C, and the supply current was 17.7 to 25.8 uA, so the fast
+paths add 1.1 to 1.6 uA at band 7 (0.1 uA for each unit that is on, and 0.5 uA for fl). The
+most is 27.3 uA at ff 125 C with band 7, and about 28 uA with band 15.
 
-The longest full swing is 158.4 us at ss -40 C, the falling step, or 15,836 reference cycles.
-That is inside the tracker's 16384-cycle wait, but with 10 % margin the wait must be at least
-17,420 cycles. A faster slope would shorten the swing, but the slope's spread over corners is
-1.8 to 1 (rppd and cap_cmim at their limits and vdd from 3.135 to 3.465 V), and raising it by
-the 5 % that the wait needs would bring the ff corner closer to the 6.4 us limit.
+What the tracker waits for is the frequency, not the gate. The gate's rising full swing is
+long (up to 140.6 us) because it goes on to vdd at the slow slope, but the frequency has
+settled once the gate passes about 1.6 V. The frequency step figures, with the full swing of
+the frequency, are in the bank step note.
 
 ## Failures met on the way
+
+- The fast paths took three tries. Followers held by bias levels alone did not act on the
+  gate (bankdrv fast level followers note), a strong follower overshot its sense (bankdrv rise
+  overshoot note), and the rising trip still drifts more with temperature than the switch does
+  (bankdrv rise trip drift note).
+- The codes bench on the cell with its fast paths hit a time step too small at ff -40 C, where
+  code 2 to 11 starts nine fast rises together, and at tt it wrote equal times near the edges,
+  which the wave reader refuses. The deck now limits the slow-high run to 0.2 us steps and
+  prints 12 digits (runs build/bank-tt and build/bank-ff).
 
 - vco_core as the load made the ramp bench crawl at ss -40 C: 10 us of the run took 177 s and
   25,000 time points, against 1.5 s and 88 points for the driver alone. Something in the

@@ -22,6 +22,7 @@ runs, not one transient.
 | gate (V) | why |
 |---|---|
 | 0 and vdd | band 7 and band 8 themselves, taken from the tuning sweep's own runs at 1.6 V in the blocks bench |
+| 0.3 | a hot rising gate hands over from bankdrv's fast path near here, and ff's curve has already moved 7 % by 0.4 V |
 | 0.4, 0.5 .. 1.0 in 0.1 V steps | the switch turns on here |
 | 1.2, 1.6 | the hot curve's slow tail |
 
@@ -46,7 +47,7 @@ bump at 0.25 V, fails. With the chosen levels the removed move was 0.09 MHz at -
 0.10 MHz at 125 C (tt).
 
 Longer counts cost more than they are worth here. Once the tuning fixture carries the
-prescaler and the bias cell a level run takes minutes, and the bank step already needs 18 of
+prescaler and the bias cell a level run takes minutes, and the bank step already needs 20 of
 them a corner.
 
 ## Figures
@@ -55,23 +56,32 @@ The bench prints per direction and temperature end, as in `bank_out_m40_full_swi
 
 | figure | meaning |
 |---|---|
+| start_10_us | from the code change to 10 % of the frequency change, at its last crossing |
 | rise_10_90_us | 10 to 90 % of the frequency change, each at its last crossing |
 | full_swing_us | from the code change until the frequency stays within 1 % of its final change |
 | step_mhz | final minus initial frequency (negative for 7 to 8) |
 
-and over the corner bank_full_swing_max_us, bank_rise_10_90_min_us and
+and over the corner bank_start_10_max_us, bank_full_swing_max_us, bank_rise_10_90_min_us and
 bank_curve_reversal_mhz. fitted.json takes vco/bank_step at -40 and 125 C with the longer full
 swing of the two directions as gate_swing_us (the tracker must wait it out), the shorter 10 to
-90 % time, the step's size, and each direction's fraction of the step against time.
+90 % time, the step's size, and each direction's fraction of the step against time from the
+code change on a 0.25 us grid (each direction also records its start_10_us).
 
-A falling gate moves the frequency late. Through the same linear test ramp at tt -40 C the 8
-to 7 step reaches 10 % about 95 us after the code change and the 7 to 8 step about 22 us after
-it, so the tracker's wait is set by the falling direction.
+The bench also reads bank_wait's reset value from the register file and fails when it is
+shorter than 1.2 times the longest full swing in reference cycles. The margin is there
+because the swing is measured at vtune 1.6 V, while a tracker step starts at a comparator's
+level. It prints bank_full_swing_max_cycles, bank_wait_reset_cycles and their ratio
+bank_wait_margin.
 
-The logic bench runs on its own, so its plant can't wait for the level runs. It runs bankdrv's
-gate ramps at the corner's own temperature and takes the time until the gate leaves the 0.4
-to 1.6 V range for good, the longer of the two directions, as its linear step. The plant's
-step then ends where the measured step ends.
+Every user takes the step's course from these fractions, so the start is where the measured
+step starts and not a fitted delay. The drift model blends the two bands' curves by the
+fraction from the code change, and its step runs begin where the fraction first moves. The
+logic bench's plant runs bankstep at the corner's own temperature and blends its bands by the
+same fraction, one reference cycle at a time.
+
+Before bankdrv had its fast paths, a falling gate moved the frequency late. At tt -40 C the 8
+to 7 step reached 10 % about 89 us after the code change and the 7 to 8 step about 22 us after
+it (run build/base, below), and the step's own 10 to 90 % time was a small part of the wait.
 
 ## Curves measured
 
@@ -94,21 +104,44 @@ latest at ss (0.85 V), and hot curves keep a tail up to 1.6 V. The wandering and
 overshoot that the trial cell showed at ff -40 C are not there. Each level run took 3.2 to
 8.7 s of analysis with this fixture, so the 18 runs a corner cost about 2 CPU-minutes today.
 
-## The step at tt
+## The step with the fast paths
 
-With bankdrv's ramps, `make bank-step CORNER=tt` (run build/bank_step/tt, schematic, on the
-tuning fixture with the prescaler's 5 fF stand-in, the flat tail current and the filtered tail
-base) gave:
+Schematic, `make bank-step CORNER=tt` (run build/bank_step/tt) and `python3 -m
+convclock.measure.bankstep --corner ss|ff --out build/bank_step/CORNER --jobs 2` on the cell
+with its fast paths and the 12 gate levels above, tuning fixture with the prescaler's 5 fF
+stand-in. Times in us from the code change.
 
-| direction | temperature | 10 to 90 % (us) | full swing (us) | step (MHz) |
+| corner | temperature | direction | to 10 % | 10 to 90 % | full swing | step (MHz) |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 7 to 8 | 2.54 | 12.61 | 30.7 | -19.39 |
+| tt | -40 C | 8 to 7 | 6.45 | 12.93 | 25.4 | +19.39 |
+| tt | 125 C | 7 to 8 | 7.56 | 19.57 | 63.8 | -19.33 |
+| tt | 125 C | 8 to 7 | 2.34 | 17.76 | 27.5 | +19.33 |
+| ss | -40 C | 7 to 8 | 6.18 | 16.20 | 43.4 | -18.99 |
+| ss | -40 C | 8 to 7 | 5.09 | 16.35 | 28.7 | +18.99 |
+| ss | 125 C | 7 to 8 | 12.78 | 25.43 | 87.0 | -18.87 |
+| ss | 125 C | 8 to 7 | 1.82 | 19.89 | 30.7 | +18.87 |
+| ff | -40 C | 7 to 8 | 0.60 | 10.07 | 21.6 | -19.82 |
+| ff | -40 C | 8 to 7 | 6.72 | 10.38 | 21.9 | +19.82 |
+| ff | 125 C | 7 to 8 | 4.12 | 14.94 | 43.8 | -19.79 |
+| ff | 125 C | 8 to 7 | 3.41 | 14.90 | 25.9 | +19.79 |
+
+Every step reaches 10 % within 10 us except the rising gate at ss 125 C (12.8 us), whose fast
+path hands over about 0.24 V short of the switch's 10 % point (bankdrv design note). The
+shortest 10 to 90 % time is 10.07 us at ff -40 C, against 9.85 us before. The longest full
+swing is 87.0 us (ss 125 C, rising), 8698 reference cycles, so the reset wait of 16384 has a
+margin of 1.88. Each corner took 111 to 114 s of CPU, 24 level runs and two ramp runs. The
+0.3 V level adds two level runs a corner, about 8 s of CPU, and one a temperature end in the
+blocks bench, which takes the ends from its tuning sweep.
+
+The same steps before the fast paths (run build/base, one slope, 11 levels without 0.3 V,
+composed again from that run's ramps and curves for the time to 10 %):
+
+| corner | temperature | to 10 % in / out | 10 to 90 % in / out | full swing in / out |
 |---|---|---|---|---|
-| 7 to 8 | -40 C | 12.36 | 50.09 | -19.39 |
-| 8 to 7 | -40 C | 12.68 | 109.0 | +19.39 |
-| 7 to 8 | 125 C | 19.17 | 75.01 | -19.33 |
-| 8 to 7 | 125 C | 19.61 | 113.2 | +19.33 |
-
-The curves came out monotone. The run took 298 s of CPU. The longest full swing, 113.2 us,
-is 11320 reference cycles, inside the tracker's 16384. The blocks bench at ss (run
-build/blocks/ss, outside CI, schematic) gave 15.9 to 25.4 us from 10 to 90 % and a longest
-full swing of 131.2 us (8 to 7 at 125 C), 13120 cycles, so the wait keeps its reset value
-with 25 % margin there. The ff figures come from the blocks bench of that corner.
+| tt | -40 C | 22.5 / 90.8 | 12.36 / 12.68 | 50.1 / 109.0 |
+| tt | 125 C | 20.0 / 84.3 | 19.17 / 19.61 | 75.0 / 113.2 |
+| ss | -40 C | 34.3 / 106.4 | 15.91 / 16.25 | 70.8 / 129.5 |
+| ss | 125 C | 30.9 / 97.0 | 24.96 / 25.41 | 103.6 / 131.2 |
+| ff | -40 C | 14.0 / 75.4 | 9.85 / 10.15 | 34.5 / 92.1 |
+| ff | 125 C | 12.1 / 71.5 | 14.48 / 14.93 | 50.6 / 94.9 |
