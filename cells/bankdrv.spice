@@ -9,7 +9,7 @@ XMr1 nbias nbias vss vss sg13_hv_nmos w=1u l=10u m=100 as=0.34p ad=0.34p ps=2.68
 XMr2 pbias nbias vss vss sg13_hv_nmos w=1u l=10u m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr3 pbias pbias vdd vdd sg13_hv_pmos w=1u l=10u m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 unit sources
 
-* fast-fall level fl, about 1.05 V with little drift in temperature
+* fast-fall level fl, 1.02 to 1.08 V over corners and temperature
 * The diode runs near its zero-temperature-coefficient current. The switch's 10 % point of a
 * falling step lies between 0.84 and 1.15 V over the corners, so the fast fall ends just above it.
 XMlf fl pbias vdd vdd sg13_hv_pmos w=1u l=10u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA

@@ -56,7 +56,7 @@ while the logic asks for high, and the fast fall drains the pull-down node n<k>.
 | XMfd | 2 um / 1 um pmos follower, n<k> to vss, gate vgb, well at n<k> | drains the gate down to about fl, where it carries 0.1 uA, and fades out below |
 
 The level fl is shared. XMlf feeds 0.5 uA into XMld, a 1 um / 20 um nmos diode that runs
-near its zero-temperature-coefficient point, so fl sits at 1.03 to 1.08 V at every corner and
+near its zero-temperature-coefficient point, so fl sits at 1.02 to 1.08 V at every corner and
 temperature. XMlr, a copy of XMfd with 0.1 uA from XMls, hangs vgb one pmos Vgs below fl.
 The falling gate's hand-over (1.01 to 1.08 V) lies just above the switch's 10 % point
 (0.84 V at ff -40 C to 1.15 V at ss 125 C).
@@ -68,8 +68,8 @@ enough that at ff -40 C the fast rise ends at 0.49 V, below the 10 % point at 0.
 0.40 V, 0.24 V short of the 10 % point, which takes about 12 us at 20 mV/us.
 
 XMfu is long because a strong follower outruns the sense. With 2 um / 1 um it overshot the
-trip by 0.1 to 0.15 V and cut the 10 to 90 % time at ff -40 C to 7.2 us (see the rising gate
-overshoot note).
+trip by 0.1 to 0.15 V and cut the 10 to 90 % time at ff -40 C to 7.2 us (see bankdrv: the fast rise
+overshoots its sense).
 
 The fast paths draw nothing at the rails. Each unit whose gate is high draws 0.1 uA through
 XMsa, and the level chain 0.5 uA, so the cell takes 1.1 to 1.6 uA more than before at band 7
@@ -142,14 +142,14 @@ most is 27.3 uA at ff 125 C with band 7, and about 28 uA with band 15.
 What the tracker waits for is the frequency, not the gate. The gate's rising full swing is
 long (up to 140.6 us) because it goes on to vdd at the slow slope, but the frequency has
 settled once the gate passes about 1.6 V. The frequency step figures, with the full swing of
-the frequency, are in the bank step note.
+the frequency, are in The bank step in frequency.
 
 ## Failures met on the way
 
 - The fast paths took three tries. Followers held by bias levels alone did not act on the
-  gate (bankdrv fast level followers note), a strong follower overshot its sense (bankdrv rise
-  overshoot note), and the rising trip still drifts more with temperature than the switch does
-  (bankdrv rise trip drift note).
+  gate (bankdrv: fast paths held by bias levels alone), a strong follower overshot its sense
+  (bankdrv: the fast rise overshoots its sense), and the rising trip still drifts more with
+  temperature than the switch does (bankdrv: the rising step at ss 125 C starts after 12.8 us).
 - The codes bench on the cell with its fast paths hit a time step too small at ff -40 C, where
   code 2 to 11 starts nine fast rises together, and at tt it wrote equal times near the edges,
   which the wave reader refuses. The deck now limits the slow-high run to 0.2 us steps and

@@ -21,4 +21,4 @@ build/scratch/runs/t1):
 The fix: the rise is now switched by a sense device on the gate itself (an nmos whose 0.1 uA
 trip ends the fast rise), and the follower into p<k> only supplies the current. The falling
 follower and its replica sit in wells tied to their own sources, so vgb follows fl and the
-fast fall hands over at 1.0 to 1.08 V (bankdrv design note).
+fast fall hands over at 1.01 to 1.08 V (Bank driver, section Fast paths).

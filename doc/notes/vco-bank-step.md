@@ -127,7 +127,7 @@ stand-in. Times in us from the code change.
 | ff | 125 C | 8 to 7 | 3.41 | 14.90 | 25.9 | +19.79 |
 
 Every step reaches 10 % within 10 us except the rising gate at ss 125 C (12.8 us), whose fast
-path hands over about 0.24 V short of the switch's 10 % point (bankdrv design note). The
+path hands over about 0.24 V short of the switch's 10 % point (Bank driver, section Fast paths). The
 shortest 10 to 90 % time is 10.07 us at ff -40 C, against 9.85 us before. The longest full
 swing is 87.0 us (ss 125 C, rising), 8698 reference cycles, so the reset wait of 16384 has a
 margin of 1.88. Each corner took 111 to 114 s of CPU, 24 level runs and two ramp runs. The
@@ -145,3 +145,28 @@ composed again from that run's ramps and curves for the time to 10 %):
 | ss | 125 C | 30.9 / 97.0 | 24.96 / 25.41 | 103.6 / 131.2 |
 | ff | -40 C | 14.0 / 75.4 | 9.85 / 10.15 | 34.5 / 92.1 |
 | ff | 125 C | 12.1 / 71.5 | 14.48 / 14.93 | 50.6 / 94.9 |
+
+## In the logic bench
+
+The logic bench's plant takes the step at each corner's own temperature from the same bench
+(`python3 -m convclock.logicbench --jobs 3` at 1255e96, run build/logic, schematic). At tt
+27 C the step reaches 10 % 4.7 us after the code change in (7 to 8) and 4.5 us out (8 to 7),
+with 10 to 90 % times of 14.75 and 14.85 us and a longest full swing of 40.7 us. ss runs at
+125 C (12.8 and 1.8 us to 10 %) and ff at -40 C (0.6 and 6.7 us).
+
+All 26 cases pass at the three corners, case drift_tt among them. Its search locks band 7
+at vtune 1.854 V, the drift lifts vtune past hi, the tracker steps to band 6 and the loop
+keeps lock through the drift and the hold after it. With the single-slope driver the same
+case lost lock because the falling unit moved the frequency only from about 89 us after the
+code change (see Logic bench: the drift case no longer reaches hi).
+
+## In the drift model
+
+The blocks bench at tt (`make blocks CORNER=tt` with CONVCLOCK_JOBS=4 at 1255e96, run
+build/blocks/tt, schematic, 2223 s of CPU) prints the same step figures as above and feeds the
+step into fitted.json. Its drift ramps take one step from each comparator's level: band 6 to
+5 from hi (+21.3 MHz) with a phase error of 1.06 ns, and band 4 to 5 from lo (-20.5 MHz) with
+1.15 ns, no slips, and a programmed wait of 6381 cycles. The same fitted.json with the step of
+run build/base put in its place gives 1.09 and 1.26 ns and a wait of 11325 cycles
+(`python3 -m convclock.drift drift --corner tt --fitted` on a scratch copy, model).
+
