@@ -105,12 +105,6 @@ OVERRIDE_BAND = 7
 
 # cases that fail today, each with its reason; they still count as failures
 LISTED_MISSES = {
-    "drift_tt": "its search picks band 7 (a near tie with band 6), the drift lifts vtune past hi at -14.6 MHz "
-                "and the tracker steps to band 6, but a unit turning off moves the frequency only from 89 us "
-                "after the code change, so vtune follows band 7 out to the pump's top rail (3.18 V, 2027.4 MHz), "
-                "the phase slips from -27.4 MHz on, and lock drops 0.8 us after the drift ends at -30 MHz; "
-                "where the search picks band 6, the drift lifts vtune only to about 2.2 V, short of hi, and "
-                "the case fails with no step toward faster bands",
     "end_band15_tt": "its word 18.360 (band 15 at tt 80 mV above lo's clear point) lies below 19.0, which the "
                      "register block refuses because the modulator's n = -3 would wrap the modulus; the search "
                      "then runs for the reset word 20.0 while the plant aims at 1836 MHz, and the loop never locks",

@@ -50,3 +50,18 @@ Which band the case locks in is still a near tie that small plant changes flip. 
 command at tt on f19d1e0, the commit before the rail runs, picked band 6 for this case and
 failed it as in the first section ('band 6 to 6: no step toward faster bands'). Its listed
 reason there was the one from 21d0a0e.
+
+## With the two-slope bank driver
+
+bankdrv now takes each unit's gate quickly to the edge of the switch's range and slews slowly
+only across it (Bank driver, section Fast paths). In the logic bench's plant at tt 27 C the
+step reaches 10 % 4.5 µs after the code change when a unit turns off, against 88.6 µs before,
+with a 10 to 90 % time of 14.85 µs. The case passed in the logic bench run at 1255e96
+(`python3 -m convclock.logicbench --jobs 3`, schematic plant, all 26 cases at tt, ss and ff):
+the search locks band 7 at 1.854 V, the drift lifts vtune past hi, the tracker steps to band
+6, and lock holds through the drift and the hold after it. The case itself was not changed,
+and its listed reason was removed.
+
+Which band the search picks at word 20.0 is still a near tie. Where it picks band 6 the drift
+lifts vtune only to about 2.2 V, short of hi, and the case would fail with no step toward
+faster bands, as in the first section.
