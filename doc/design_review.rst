@@ -17,6 +17,9 @@ transients of one bank unit under a 2 GHz tank swing at ss and ff at -40 and 125
 DC runs of the unit switch's resistance, operating points of an rppd and diode slope reference
 over process, temperature and vdd, the tuning runs of band 7 at tt, band 0 at ss 125 C and
 band 15 at ff -40 C, band 7's level runs against the binary core, and a parse of the top level.
+The project after its flow, datasheet and drift work was read by one reader with no part in it
+(J1 to J7), with Icarus runs of the logic and the modulator, the flow's figure script on a
+made-up corner report, the loop model on a tt parameter file and one clean CI run.
 Each fault below has a test or run in the project, or a row in ``signoff/pending`` until that
 part is built.
 
@@ -566,3 +569,82 @@ a bench setting and touches no row.
        own vtune, so the difference in size is in the drift rows. The step's course in time
        still comes from the bank step bench with vtune at the window centre. Pending
        bank-step-at-level.
+   * - J1
+     - rst_n reached the clk_ref flops with no synchroniser, and the sequencer set bias_en only
+       in IDLE. A release that frees the state flops one edge before the bias_en flop takes
+       the sequencer from IDLE to BIAS with bias_en still low, and nothing sets it again
+       (Icarus, the bias_en flop held in reset one edge longer: bias_en low after 2250 cycles
+       with the pump on). The loop never locks and no flag is raised.
+     - high
+     - A reset synchroniser on clk_ref (asserted at once, released on clk_ref) drives every
+       clk_ref flop, and rst_n reaches only the three synchronisers. The sequencer sets
+       bias_en on every enabled edge, so it is high in every state but IDLE. The SDC treats
+       rst_n as asynchronous and times recovery and removal from the synchronisers.
+     - tests/test_reset_release.py releases the reset at seven phases against clk_ref (0.05
+       and 0.15 ns either side of an edge among them), each once more with the bias_en flop
+       held an edge late, and expects bias_en within two edges of leaving IDLE and the search
+       to start. It fails on the old logic. The flow prints recovery and removal slack at
+       both corners (doc/notes/logic-reset.md).
+   * - J2
+     - The flow's script kept the slow corner's setup and the fast corner's hold only. A
+       corner report with fast setup at -0.35 ns and slow hold at -0.12 ns passed.
+     - medium
+     - setup_slack_ns and hold_slack_ns are the worst over both corners, and each corner's
+       figure is printed beside them.
+     - tests/test_flow.py, known-answer cases with the fast setup and the slow hold the worst,
+       in both orders.
+   * - J3
+     - Any 25-bit word was taken. At word 18.9 the modulator's n = -3 makes p = 15, so the
+       divider counts 31 instead of 15 about every 10,240 cycles. Band 15 reaches down to
+       1823 MHz at tt, so the search finds a band for 1890 MHz, the loop locks and then slips
+       about every 100 us with no flag. Words of 28 and above wrap the same way.
+     - high
+     - A word write whose integer part lies outside 19 to 27 is refused. The word keeps its
+       value, no search starts, and STATUS bit 16 (word_refused) is set until a CONTROL
+       write with bit 10 clears it. Words the divider can count but no band reaches still
+       go to the search and its range error.
+     - tests/test_word_range.py writes 18.9, 18.999, 19.0, 27.0, the top legal word
+       (28.0 less one LSB) and 28.0. Logic bench case word_refused_tt writes 18.9 in lock and
+       holds lock on the old word with the flag set. Case end_band15_tt, whose word at tt is
+       18.360, now fails and is listed (signoff/pending, logic_failures).
+   * - J4
+     - make setup ran pip into the first python3 on PATH, and a managed system Python
+       refuses that (PEP 668), so the README's first command failed for a new user.
+     - medium
+     - make setup makes the project's own environment (.venv) from the python3 on PATH, and
+       every make target, CI step, bench and fault command runs its Python from it.
+     - make setup and make test in a fresh clone with Debian's own Python 3.13 first on PATH
+       and an empty HOME (doc/notes/ci-time.md), and .ci/run on every landing.
+   * - J5
+     - A bank unit's gate slewed from its rail at about 25 mV/us, and the switch acts only
+       between about 0.4 and 1.6 V, so a unit turning off moved the frequency only about 89 us
+       after its code change (22 us turning on). Case drift_tt lost lock while vtune ran to
+       the pump's rail.
+     - high
+     - bankdrv takes each gate quickly to the edge of the switch's range (a sensed fast rise,
+       and a fast fall to a shared level of about 1.05 V) and slews slowly only across it.
+     - The bank step bench prints the time to 10 % beside the 10 to 90 % time at every corner
+       and both temperature ends, and checks the tracker's reset wait against the longest full
+       swing. BANK_J5_RESULT
+   * - J6
+     - The committed drift plot drew only the two ramps from the search's own lock, which take
+       no bank step, and its title carried a temporary folder's path.
+     - low
+     - The plot draws the ramps from the hi and lo comparators' levels with the band code, the
+       bank's movement, vtune and the divider phase error across each bank step, and the ramps
+       from the search's own lock in a smaller panel. Titles give the make command with the
+       fitted file relative to the project.
+     - tests/test_drift.py (panels, titles without a temporary path, a result list without an
+       edge ramp refused) and doc/drift_tt.png, made from the fitted file of the CI run that
+       the README names.
+   * - J7
+     - The flow bench had not finished after its 20 minutes in a slower CI run (4230 s), where
+       it ran beside the simulations at the same priority and detailed routing alone took 13
+       minutes. signoff ended FAIL on five flow rows that the flow meets in 359 s alone.
+     - high
+     - The simulation benches run at nice 10, so the flow, which signoff starts last, keeps its
+       cores. Every command bench's time-out is at least twice its longest run in a loaded CI
+       (doc/notes/ci-time.md).
+     - .ci/run prints each bench's wall time and the run's CPU seconds. Beside three busy
+       loops the flow took 435 s with the loops niced against 1044 s at equal priority (389 s
+       alone). pending ci-time gives the CPU total.

@@ -9,7 +9,7 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | vco_tune.sp | one band's tuning curve, vtune stepped over 0.6 to 2.4 V, the unit gates held by bank_hold.inc; the blocks bench and the loop's fit run it one level a run from the operating point, and the bank step holds unit 7's gate at a staircase of levels on the same deck | frequency per level, currents, swing, the pair's peak Vce and Vbc |
 | vco_cin.sp | the VCO's input capacitance at vtune | Cvco at 0.8 to 2.4 V |
 | bankdrv.sp | the bank driver through all 16 codes, slow low and then high, each output loaded by one unit switch | wrong outputs, settling with slow low, reference start |
-| bankdrv_ramp.sp | the bank driver's 7 to 8 and 8 to 7 steps with slow high, unit 7's gate against time, no oscillator | slope, 10 to 90 %, full swing, supply current |
+| bankdrv_ramp.sp | the bank driver's 7 to 8 and 8 to 7 steps with slow high, unit 7's gate against time, no oscillator | time to the switch's range, slope, 10 to 90 %, full swing, supply current |
 | vco_isf.sp | small charge kicks across the tank at spread phases | phase shift per kick, for the impulse sensitivity |
 | vco_noise.sp | .noise of the core at its operating point | tank noise currents at baseband and near four harmonics |
 | pump.sp | pump currents over the output range, driven through the level shifters | Icp up and down, bleed, Icp R1, offset |
