@@ -17,6 +17,18 @@ XMld fl fl vss vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $
 XMlr vgb vgb fl fl sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of every unit's XMfd
 XMls vgb nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.1 uA
 
+* rising trip level vt, 0.29 to 0.57 V over corners and temperature
+* Every unit's sense device is a copy of XMtr and trips when it carries XMtr's current, so the
+* fast rise hands over just above vt. A dense short diode shifted down by a resistor drop falls
+* about 0.65 mV/K, half the drift of a sparse Vgs and closer to the switch's 10 % point.
+XMta ta pbias vdd vdd sg13_hv_pmos w=1u l=10u m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.1 uA, 0.5 uA of it through XRt
+XMtd ta ta vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short like the switch, so it follows its process
+XRt ta vt vss rppd w=0.5u l=1000u $ 0.24 to 0.29 V down; a resistor ratio times the reference's drop, so little drift
+XMts vt nbias vss vss sg13_hv_nmos w=1u l=10u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtr pt vt vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of every unit's XMsa
+XMtp pt pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCt pt vdd cap_cmim w=10u l=10u $ holds pt when nine senses switch together; without it ff -40 C stopped on a time step too small
+
 * slow and the band's top bit
 XMsl1 slowb slow vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsl2 slowb slow vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,7 +82,7 @@ XMt66 t6y b0 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.6
 * With slow low the bypass devices short the starving sources and the gate follows the band
 * within 100 ns. A glitch between b3b and tb<k> while slow is high moves a gate by microvolts.
 * Each unit has two fast paths that act only outside the switch's active range. XMfu feeds the
-* pull-up node while the sense device XMsa on the gate is off (gate below about 0.3 to 0.6 V),
+* pull-up node while the sense device XMsa on the gate is off (gate below about vt),
 * and XMfd drains the pull-down node while the gate is above fl plus its own Vgs. The logic's
 * pull-up and pull-down keep each path to its own direction of travel.
 
@@ -83,11 +95,11 @@ XM0ps p0 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM0pb p0 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM0ns n0 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/100 of the reference
 XM0nb n0 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM0sa r0 u0 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, so the fast rise ends below the switch's 10 % point at ff -40 C
-XM0sp r0 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.1 uA against the sense device
+XM0sa r0 u0 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMtr
+XM0sp r0 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ XMtr's current, 7 to 90 nA
 XM0fu vdd r0 p0 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a few uA: slow enough for the sense to stop it near its trip
 XM0fd vss vgb n0 n0 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMlr, 0.1 uA when the gate is at fl; own well at its source
-XC0 u0 vss cap_cmim w=51.6u l=51.6u $ 4 pF, 25 mV/us at 0.1 uA
+XC0 u0 vss cap_cmim w=52.1u l=52.1u $ 4 pF with the sense device's gate, 25 mV/us at 0.1 uA
 
 * unit 1
 XM1a u1 b3b p1 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -98,11 +110,11 @@ XM1ps p1 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM1pb p1 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM1ns n1 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1nb n1 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1sa r1 u1 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM1sp r1 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1sa r1 u1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1sp r1 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1fu vdd r1 p1 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1fd vss vgb n1 n1 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC1 u1 vss cap_cmim w=51.6u l=51.6u
+XC1 u1 vss cap_cmim w=52.1u l=52.1u
 
 * unit 2
 XM2a u2 b3b p2 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -113,11 +125,11 @@ XM2ps p2 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM2pb p2 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2ns n2 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2nb n2 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2sa r2 u2 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM2sp r2 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2sa r2 u2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2sp r2 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2fu vdd r2 p2 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2fd vss vgb n2 n2 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC2 u2 vss cap_cmim w=51.6u l=51.6u
+XC2 u2 vss cap_cmim w=52.1u l=52.1u
 
 * unit 3
 XM3a u3 b3b p3 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -128,11 +140,11 @@ XM3ps p3 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM3pb p3 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM3ns n3 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3nb n3 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM3sa r3 u3 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM3sp r3 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3sa r3 u3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3sp r3 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3fu vdd r3 p3 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3fd vss vgb n3 n3 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC3 u3 vss cap_cmim w=51.6u l=51.6u
+XC3 u3 vss cap_cmim w=52.1u l=52.1u
 
 * unit 4
 XM4a u4 b3b p4 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -143,11 +155,11 @@ XM4ps p4 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM4pb p4 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4ns n4 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4nb n4 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4sa r4 u4 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM4sp r4 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4sa r4 u4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4sp r4 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4fu vdd r4 p4 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4fd vss vgb n4 n4 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC4 u4 vss cap_cmim w=51.6u l=51.6u
+XC4 u4 vss cap_cmim w=52.1u l=52.1u
 
 * unit 5
 XM5a u5 b3b p5 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -158,11 +170,11 @@ XM5ps p5 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM5pb p5 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5ns n5 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5nb n5 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5sa r5 u5 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM5sp r5 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5sa r5 u5 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5sp r5 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5fu vdd r5 p5 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5fd vss vgb n5 n5 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC5 u5 vss cap_cmim w=51.6u l=51.6u
+XC5 u5 vss cap_cmim w=52.1u l=52.1u
 
 * unit 6
 XM6a u6 b3b p6 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -173,11 +185,11 @@ XM6ps p6 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM6pb p6 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM6ns n6 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6nb n6 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6sa r6 u6 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM6sp r6 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6sa r6 u6 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6sp r6 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6fu vdd r6 p6 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6fd vss vgb n6 n6 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC6 u6 vss cap_cmim w=51.6u l=51.6u
+XC6 u6 vss cap_cmim w=52.1u l=52.1u
 
 * unit 7
 XM7a u7 b3b p7 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -186,11 +198,11 @@ XM7ps p7 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM7pb p7 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM7ns n7 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM7nb n7 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM7sa r7 u7 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM7sp r7 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7sa r7 u7 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7sp r7 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM7fu vdd r7 p7 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM7fd vss vgb n7 n7 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC7 u7 vss cap_cmim w=51.6u l=51.6u
+XC7 u7 vss cap_cmim w=52.1u l=52.1u
 
 * unit 8
 XM8a m8 b3b p8 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ three in series with the bypass
@@ -201,11 +213,11 @@ XM8ps p8 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM8pb p8 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM8ns n8 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/100 of the reference
 XM8nb n8 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8sa r8 u8 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM8sp r8 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM8sa r8 u8 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM8sp r8 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM8fu vdd r8 p8 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM8fd vss vgb n8 n8 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC8 u8 vss cap_cmim w=51.6u l=51.6u $ 4 pF, 25 mV/us at 0.1 uA
+XC8 u8 vss cap_cmim w=52.1u l=52.1u $ 4 pF with the sense device's gate, 25 mV/us at 0.1 uA
 
 * unit 9
 XM9a m9 b3b p9 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -216,11 +228,11 @@ XM9ps p9 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM9pb p9 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM9ns n9 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9nb n9 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM9sa r9 u9 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM9sp r9 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM9sa r9 u9 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM9sp r9 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9fu vdd r9 p9 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9fd vss vgb n9 n9 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC9 u9 vss cap_cmim w=51.6u l=51.6u
+XC9 u9 vss cap_cmim w=52.1u l=52.1u
 
 * unit 10
 XM10a m10 b3b p10 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -231,11 +243,11 @@ XM10ps p10 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2
 XM10pb p10 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM10ns n10 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10nb n10 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM10sa r10 u10 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM10sp r10 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM10sa r10 u10 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM10sp r10 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10fu vdd r10 p10 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10fd vss vgb n10 n10 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC10 u10 vss cap_cmim w=51.6u l=51.6u
+XC10 u10 vss cap_cmim w=52.1u l=52.1u
 
 * unit 11
 XM11a m11 b3b p11 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -246,11 +258,11 @@ XM11ps p11 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2
 XM11pb p11 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM11ns n11 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM11nb n11 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM11sa r11 u11 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM11sp r11 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM11sa r11 u11 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM11sp r11 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM11fu vdd r11 p11 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM11fd vss vgb n11 n11 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC11 u11 vss cap_cmim w=51.6u l=51.6u
+XC11 u11 vss cap_cmim w=52.1u l=52.1u
 
 * unit 12
 XM12a m12 b3b p12 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -261,11 +273,11 @@ XM12ps p12 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2
 XM12pb p12 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM12ns n12 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM12nb n12 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM12sa r12 u12 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM12sp r12 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM12sa r12 u12 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM12sp r12 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM12fu vdd r12 p12 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM12fd vss vgb n12 n12 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC12 u12 vss cap_cmim w=51.6u l=51.6u
+XC12 u12 vss cap_cmim w=52.1u l=52.1u
 
 * unit 13
 XM13a m13 b3b p13 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -276,11 +288,11 @@ XM13ps p13 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2
 XM13pb p13 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM13ns n13 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13nb n13 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM13sa r13 u13 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM13sp r13 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM13sa r13 u13 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM13sp r13 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13fu vdd r13 p13 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13fd vss vgb n13 n13 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC13 u13 vss cap_cmim w=51.6u l=51.6u
+XC13 u13 vss cap_cmim w=52.1u l=52.1u
 
 * unit 14
 XM14a m14 b3b p14 vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -291,9 +303,9 @@ XM14ps p14 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2
 XM14pb p14 slow vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM14ns n14 nbias vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM14nb n14 slowb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM14sa r14 u14 vss vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM14sp r14 pbias vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM14sa r14 u14 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM14sp r14 pt vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM14fu vdd r14 p14 vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM14fd vss vgb n14 n14 sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC14 u14 vss cap_cmim w=51.6u l=51.6u
+XC14 u14 vss cap_cmim w=52.1u l=52.1u
 .ends bankdrv

@@ -31,7 +31,7 @@ slow) and an NMOS across the sink (gate on slowb) are the bypass. We merged the 
 gate with the driver rather than putting a transmission gate from a separate decoder output
 onto the gate. The merged form does the same job with 8 devices a unit instead of 12, because
 a transmission gate needs the code in both polarities at every unit. The cell holds 159 MOS
-devices for the decoder and the slope, 64 more for the fast paths, one rppd and 15 cap_cmim.
+devices for the decoder and the slope, 69 more for the fast paths, two rppd and 16 cap_cmim.
 
 The reference is a 250 k rppd from vdd into a diode-connected sg13_hv_nmos of 100 units of
 1 um / 10 um, about 10 uA. A second copy of 100 units feeds a PMOS diode of 100 units, and
@@ -50,10 +50,37 @@ while the logic asks for high, and the fast fall drains the pull-down node n<k>.
 
 | device | size | what it does |
 |---|---|---|
-| XMsa | 40 um / 0.45 um nmos, gate on u<k> | senses the gate. Below its trip it is off and 0.1 uA from XMsp holds r<k> high. The fast rise hands over at 0.30 V (ff 125 C) to 0.60 V (ss -40 C), following the switch's threshold over process |
-| XMsp | 1 um / 10 um pmos on pbias | the 0.1 uA that the sense device trips against |
+| XMsa | 2 um / 0.45 um nmos, gate on u<k> | senses the gate. Below its trip it is off and XMsp holds r<k> high. It is a copy of XMtr, so it trips as the gate passes about vt |
+| XMsp | 1 um / 10 um pmos on pt | XMtr's current (7 to 90 nA), which the sense device trips against |
 | XMfu | 1 um / 10 um nmos follower, vdd to p<k>, gate r<k> | a few uA into the gate while r<k> is high. Once the gate passes the trip, XMsa pulls r<k> down and XMfu turns off |
 | XMfd | 2 um / 1 um pmos follower, n<k> to vss, gate vgb, well at n<k> | drains the gate down to about fl, where it carries 0.1 uA, and fades out below |
+
+The rising trip is set by a shared level vt. XMta feeds 1.1 uA into XMtd, a 0.3 um / 0.45 um
+nmos diode, and 0.5 uA of it runs on through XRt (1000 um of rppd) into the sink XMts, so vt
+sits 0.24 to 0.29 V below the diode. XMtr, a copy of the sense device, takes its current at vt
+into the pmos diode XMtp, and pt hands that current to every unit's XMsp. The sense device then
+trips where its gate equals vt. The fast rise ends 0.06 to 0.11 V higher, because r<k>
+takes a while to fall on a few tens of nA. The
+diode is dense, so its Vgs falls only 0.55 to 0.6 mV/K, and short like the switch, so it spreads
+over process as the switch does. The drop across XRt is a ratio of two rppd times the
+reference's own drop and hardly moves with temperature. XCt (0.15 pF) holds pt while several
+senses switch at once (see Failures met on the way).
+
+| corner | vt at -40 / 125 C (V) | fast rise ends at -40 / 125 C (V) | switch's 10 % point at -40 / 125 C (V) |
+|---|---|---|---|
+| tt | 0.48 / 0.37 | 0.57 / 0.46 | not read |
+| ss | 0.57 / 0.46 | 0.63 / 0.52 | 0.69 / 0.64 |
+| ff | 0.39 / 0.29 | 0.49 / 0.40 | 0.50 / 0.44 |
+
+vt is a DC operating point of the same devices in a scratch deck, and the hand-over is read from
+the ramp runs below where the gate's slope falls under three times the slow slope. The hand-over falls
+0.55 to 0.70 mV/K, against 1.2 mV/K with the earlier sense (a 40 um device on 0.1 uA from
+pbias), and ends 0.04 V (ff) to 0.12 V (ss) short of the 10 % point when hot. At ff -40 C it ends
+at 0.49 V, as before, which keeps the shortest 10 to 90 % time at 10.05 us.
+
+The sense device was 40 um wide before and its gate added about 2 % to the 4 pF. The unit
+capacitors are 52.1 um square now instead of 51.6 um, so the slow slope and both directions'
+10 to 90 % times are as they were.
 
 The level fl is shared. XMlf feeds 0.5 uA into XMld, a 1 um / 20 um nmos diode that runs
 near its zero-temperature-coefficient point, so fl sits at 1.02 to 1.08 V at every corner and
@@ -61,23 +88,18 @@ temperature. XMlr, a copy of XMfd with 0.1 uA from XMls, hangs vgb one pmos Vgs 
 The falling gate's hand-over (1.01 to 1.08 V) lies just above the switch's 10 % point
 (0.84 V at ff -40 C to 1.15 V at ss 125 C).
 
-The rising trip is a Vgs, so it falls about 1.2 mV/K, while the switch's 10 % point falls
-only about 0.35 mV/K (0.50 to 0.44 V at ff, 0.69 to 0.64 V at ss). The sense device is wide
-enough that at ff -40 C the fast rise ends at 0.49 V, below the 10 % point at 0.50 V, so the
-10 to 90 % time there stays at 10.1 us. At ss 125 C the same device hands over at about
-0.40 V, 0.24 V short of the 10 % point, which takes about 12 us at 20 mV/us.
-
 XMfu is long because a strong follower outruns the sense. With 2 um / 1 um it overshot the
 trip by 0.1 to 0.15 V and cut the 10 to 90 % time at ff -40 C to 7.2 us (see bankdrv: the fast rise
 overshoots its sense).
 
-The fast paths draw nothing at the rails. Each unit whose gate is high draws 0.1 uA through
-XMsa, and the level chain 0.5 uA, so the cell takes 1.1 to 1.6 uA more than before at band 7
-and about 0.8 uA more again at band 15.
+The fast paths draw nothing at the rails. Each unit whose gate is high draws XMtr's current
+(7 to 90 nA) through XMsa, the fl chain 0.5 uA and the vt chain 1.1 uA plus XMtr's current, so
+the cell takes 0.5 (ss -40 C) to 1.1 uA (ff 125 C) more at band 7 than with the earlier sense,
+and up to about 0.7 uA more again at band 15.
 
 | port | direction | level | function |
 |---|---|---|---|
-| vdd, vss | supply | 3.3 V | about 22.5 uA at tt with band 7, nearly all of it in the reference |
+| vdd, vss | supply | 3.3 V | about 23 uA at tt with band 7, nearly all of it in the reference |
 | b3 b2 b1 b0 | in | 3.3 V | band, b0 the LSB |
 | slow | in | 3.3 V | low: gates follow the band within 100 ns; high: a changed gate moves fast to the switch's active range and ramps across it at about 25 mV/us |
 | u0 .. u14 | out | 3.3 V | unit gates of vco_core, each on its own 4 pF |
@@ -105,13 +127,13 @@ from these ramps and the oscillator's frequency at a staircase of gate levels.
 ## Results
 
 Schematic, one run folder each, from `python3 -m convclock.measure.bank --corner CORNER --out
-build/bank-CORNER --no-ramps` (codes) and `--no-codes --out build/bank-CORNER-ramps` (ramps),
-on the cell with its fast paths.
+build/bank-CORNER` (codes at -40 C, ramps at -40 and 125 C) on the cell with its fast paths and
+the vt trip.
 
 | corner | code errors (-40 C) | slow-low settling (ns) | bias start (ns) |
 |---|---|---|---|
-| tt | 0 | 54 | 570 |
-| ss | 0 | 79 | 656 |
+| tt | 0 | 54 | 569 |
+| ss | 0 | 79 | 655 |
 | ff | 0 | 38 | 496 |
 
 Code errors count all 16 codes with slow low and with slow high. Settling is the worst code
@@ -125,22 +147,22 @@ swing is to within 1 % of the gate's final value.
 
 | corner | temperature | reach in / out (us) | slope in / out (mV/us) | 0.5 to 1.2 V in / out (us) | full swing in / out (us) | supply (uA) |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 0.51 / 0.68 | 25.9 / 25.2 | 25.3 / 22.8 | 108.7 / 43.6 | 22.5 |
-| tt | 125 C | 6.01 / 1.07 | 26.4 / 26.6 | 26.5 / 20.6 | 116.0 / 42.7 | 22.9 |
-| ss | -40 C | 0.91 / 0.96 | 19.8 / 19.4 | 31.0 / 30.9 | 131.9 / 58.0 | 18.8 |
-| ss | 125 C | 6.00 / 1.47 | 20.3 / 20.4 | 34.5 / 27.2 | 140.6 / 55.9 | 19.3 |
-| ff | -40 C | 0.75 / 0.49 | 34.3 / 33.4 | 20.4 / 16.5 | 88.5 / 32.3 | 27.0 |
-| ff | 125 C | 6.09 / 0.83 | 34.8 / 35.1 | 20.1 / 15.4 | 94.4 / 32.3 | 27.3 |
+| tt | -40 C | 1.27 / 0.68 | 25.9 / 25.3 | 24.7 / 22.6 | 108.5 / 43.4 | 23.0 |
+| tt | 125 C | 2.33 / 1.06 | 26.4 / 26.6 | 26.5 / 20.6 | 112.0 / 42.4 | 23.9 |
+| ss | -40 C | 1.28 / 0.96 | 19.7 / 19.3 | 29.2 / 30.5 | 130.3 / 57.9 | 19.3 |
+| ss | 125 C | 1.08 / 1.46 | 20.2 / 20.3 | 34.0 / 27.3 | 135.1 / 55.7 | 20.3 |
+| ff | -40 C | 1.68 / 0.48 | 34.5 / 33.6 | 20.3 / 16.4 | 88.8 / 32.0 | 27.5 |
+| ff | 125 C | 3.51 / 0.83 | 35.0 / 35.3 | 20.0 / 15.4 | 91.2 / 31.9 | 28.4 |
 
-Hot, the fast rise ends near 0.3 to 0.4 V, so the gate takes about 6 us at the slow slope to
-reach 0.5 V. The falling passage is shorter than the rising one because the fast fall ends at
-about 1.05 V, inside the 0.5 to 1.2 V window. Before the fast paths the reach was about 19 us
-rising and 80 us falling at tt -40 C, and the supply current was 17.7 to 25.8 uA, so the fast
-paths add 1.1 to 1.6 uA at band 7 (0.1 uA for each unit that is on, and 0.5 uA for fl). The
-most is 27.3 uA at ff 125 C with band 7, and about 28 uA with band 15.
+The rising reach is now set by how far below 0.5 V the fast rise ends (1.1 to 3.5 us). With the
+earlier sense it ended near 0.3 to 0.4 V when hot and the reach was about 6 us at 125 C. The
+falling passage is shorter than the rising one because the fast fall ends at about 1.05 V,
+inside the 0.5 to 1.2 V window. Before the fast paths the reach was about 19 us rising and
+80 us falling at tt -40 C, and the supply current was 17.7 to 25.8 uA. The most is now 28.4 uA
+at ff 125 C with band 7, 1.1 uA more than with the earlier sense.
 
 What the tracker waits for is the frequency, not the gate. The gate's rising full swing is
-long (up to 140.6 us) because it goes on to vdd at the slow slope, but the frequency has
+long (up to 135 us) because it goes on to vdd at the slow slope, but the frequency has
 settled once the gate passes about 1.6 V. The frequency step figures, with the full swing of
 the frequency, are in The bank step in frequency.
 
@@ -148,8 +170,14 @@ the frequency, are in The bank step in frequency.
 
 - The fast paths took three tries. Followers held by bias levels alone did not act on the
   gate (bankdrv: fast paths held by bias levels alone), a strong follower overshot its sense
-  (bankdrv: the fast rise overshoots its sense), and the rising trip still drifts more with
-  temperature than the switch does (bankdrv: the rising step at ss 125 C starts after 12.8 us).
+  (bankdrv: the fast rise overshoots its sense), and the first rising trip drifted more with
+  temperature than the switch does (bankdrv: the rising step at ss 125 C starts after 12.8 us),
+  which the vt trip fixed.
+- With the vt trip, the codes bench at ff -40 C stopped on a time step too small (trouble with
+  node nbias) at code 3 to 12, where nine units hand over together and their sense drains all
+  fall against pt. A 0.15 pF cap_cmim from pt to vdd (XCt) lets the run finish with 0 code
+  errors; a 0.1 us step limit in the deck did as well, and we kept the capacitor because it
+  holds the shared line in the circuit rather than in one bench (run build/bank-ff).
 - The codes bench on the cell with its fast paths hit a time step too small at ff -40 C, where
   code 2 to 11 starts nine fast rises together, and at tt it wrote equal times near the edges,
   which the wave reader refuses. The deck now limits the slow-high run to 0.2 us steps and

@@ -13,3 +13,9 @@ A 1 um / 10 um follower slowed the fast rise to about 0.5 us and left 8.1 us at 
 follower the rise hands over at 0.49 V at ff -40 C and the 10 to 90 % time is 10.07 us (runs
 tA and final). The wide sense device adds about 40 fF to each gate, which lowers the slow
 slope by about 1 %.
+
+The sense device is now 2 um / 0.45 um on 7 to 90 nA and trips against the shared level vt
+(see bankdrv: the rising step at ss 125 C starts after 12.8 us). It overshoots vt by 0.06 to
+0.11 V, and vt is set so that the rise still hands over at 0.49 V at ff -40 C (10.05 us, run
+build/bank_step/ff). The unit capacitors grew to 52.1 um square for the gate capacitance the
+narrower device no longer adds.

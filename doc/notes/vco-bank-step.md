@@ -106,33 +106,34 @@ overshoot that the trial cell showed at ff -40 C are not there. Each level run t
 
 ## The step with the fast paths
 
-Schematic, `make bank-step CORNER=tt` (run build/bank_step/tt) and `python3 -m
-convclock.measure.bankstep --corner ss|ff --out build/bank_step/CORNER --jobs 2` on the cell
-with its fast paths and the 12 gate levels above, tuning fixture with the prescaler's 5 fF
+Schematic, `python3 -m convclock.measure.bankstep --corner CORNER --out build/bank_step/CORNER
+--jobs 2` at tt, ss and ff on the cell with its fast paths and the vt trip (Bank driver,
+section Fast paths), the 12 gate levels above, tuning fixture with the prescaler's 5 fF
 stand-in. Times in us from the code change.
 
 | corner | temperature | direction | to 10 % | 10 to 90 % | full swing | step (MHz) |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 7 to 8 | 2.54 | 12.61 | 30.7 | -19.39 |
-| tt | -40 C | 8 to 7 | 6.45 | 12.93 | 25.4 | +19.39 |
-| tt | 125 C | 7 to 8 | 7.56 | 19.57 | 63.8 | -19.33 |
-| tt | 125 C | 8 to 7 | 2.34 | 17.76 | 27.5 | +19.33 |
-| ss | -40 C | 7 to 8 | 6.18 | 16.20 | 43.4 | -18.99 |
-| ss | -40 C | 8 to 7 | 5.09 | 16.35 | 28.7 | +18.99 |
-| ss | 125 C | 7 to 8 | 12.78 | 25.43 | 87.0 | -18.87 |
-| ss | 125 C | 8 to 7 | 1.82 | 19.89 | 30.7 | +18.87 |
-| ff | -40 C | 7 to 8 | 0.60 | 10.07 | 21.6 | -19.82 |
-| ff | -40 C | 8 to 7 | 6.72 | 10.38 | 21.9 | +19.82 |
-| ff | 125 C | 7 to 8 | 4.12 | 14.94 | 43.8 | -19.79 |
-| ff | 125 C | 8 to 7 | 3.41 | 14.90 | 25.9 | +19.79 |
+| tt | -40 C | 7 to 8 | 2.77 | 12.61 | 30.9 | -19.39 |
+| tt | -40 C | 8 to 7 | 6.43 | 12.93 | 25.0 | +19.39 |
+| tt | 125 C | 7 to 8 | 3.89 | 19.56 | 60.0 | -19.33 |
+| tt | 125 C | 8 to 7 | 2.33 | 17.76 | 27.5 | +19.33 |
+| ss | -40 C | 7 to 8 | 4.78 | 16.23 | 42.0 | -18.99 |
+| ss | -40 C | 8 to 7 | 5.09 | 16.38 | 28.5 | +18.99 |
+| ss | 125 C | 7 to 8 | 7.35 | 25.46 | 81.5 | -18.87 |
+| ss | 125 C | 8 to 7 | 1.82 | 19.91 | 30.8 | +18.87 |
+| ff | -40 C | 7 to 8 | 1.54 | 10.05 | 22.5 | -19.82 |
+| ff | -40 C | 8 to 7 | 6.67 | 10.36 | 21.4 | +19.82 |
+| ff | 125 C | 7 to 8 | 1.54 | 14.90 | 41.0 | -19.79 |
+| ff | 125 C | 8 to 7 | 3.39 | 14.85 | 25.6 | +19.79 |
 
-Every step reaches 10 % within 10 us except the rising gate at ss 125 C (12.8 us), whose fast
-path hands over about 0.24 V short of the switch's 10 % point (Bank driver, section Fast paths). The
-shortest 10 to 90 % time is 10.07 us at ff -40 C, against 9.85 us before. The longest full
-swing is 87.0 us (ss 125 C, rising), 8698 reference cycles, so the reset wait of 16384 has a
-margin of 1.88. Each corner took 111 to 114 s of CPU, 24 level runs and two ramp runs. The
-0.3 V level adds two level runs a corner, about 8 s of CPU, and one a temperature end in the
-blocks bench, which takes the ends from its tuning sweep.
+Every step reaches 10 % within 10 us, the latest being the rising gate at ss 125 C (7.35 us).
+With the first rising trip that case took 12.78 us, because the fast path handed over about
+0.24 V short of the switch's 10 % point (see bankdrv: the rising step at ss 125 C starts after
+12.8 us). The shortest 10 to 90 % time is 10.05 us at ff -40 C, against 9.85 us before the
+fast paths. The longest full swing is 81.5 us (ss 125 C, rising), 8153 reference cycles, so
+the reset wait of 16384 has a margin of 2.01. Each corner took 109 to 117 s of CPU, 24 level
+runs and two ramp runs. The 0.3 V level adds two level runs a corner, about 8 s of CPU, and
+one a temperature end in the blocks bench, which takes the ends from its tuning sweep.
 
 The same steps before the fast paths (run build/base, one slope, 11 levels without 0.3 V,
 composed again from that run's ramps and curves for the time to 10 %):
@@ -149,13 +150,14 @@ composed again from that run's ramps and curves for the time to 10 %):
 ## In the logic bench
 
 The logic bench's plant takes the step at each corner's own temperature from the same bench
-(`python3 -m convclock.logicbench --jobs 3` at 1255e96, run build/logic, schematic). At tt
-27 C the step reaches 10 % 4.7 us after the code change in (7 to 8) and 4.5 us out (8 to 7),
-with 10 to 90 % times of 14.75 and 14.85 us and a longest full swing of 40.7 us. ss runs at
-125 C (12.8 and 1.8 us to 10 %) and ff at -40 C (0.6 and 6.7 us).
+(`python3 -m convclock.logicbench --jobs 3` on the cell with the vt trip, run build/logic,
+schematic). At tt 27 C the step reaches 10 % 2.3 us after the code change in (7 to 8) and
+4.5 us out (8 to 7), with 10 to 90 % times of 14.8 us both ways. ss runs at 125 C (7.4 and
+1.8 us to 10 %) and ff at -40 C (1.5 and 6.7 us).
 
-All 26 cases pass at the three corners, case drift_tt among them. Its search locks band 7
-at vtune 1.854 V, the drift lifts vtune past hi, the tracker steps to band 6 and the loop
+Of the 27 cases at the three corners one fails, end_band15_tt, a listed miss from the register
+block's word-range guard that has nothing to do with the bank. Case drift_tt passes. Its search
+locks band 7 at vtune 1.854 V, the drift lifts vtune past hi, the tracker steps to band 6 and the loop
 keeps lock through the drift and the hold after it. With the single-slope driver the same
 case lost lock because the falling unit moved the frequency only from about 89 us after the
 code change (see Logic bench: the drift case no longer reaches hi).
@@ -169,4 +171,7 @@ step into fitted.json. Its drift ramps take one step from each comparator's leve
 1.15 ns, no slips, and a programmed wait of 6381 cycles. The same fitted.json with the step of
 run build/base put in its place gives 1.09 and 1.26 ns and a wait of 11325 cycles
 (`python3 -m convclock.drift drift --corner tt --fitted` on a scratch copy, model).
+These figures come from the cell with the first rising trip. The blocks bench has not been
+run on the cell with the vt trip, whose rising step at tt reaches 10 % after 2.8 and 3.9 us
+(2.5 and 7.6 us before) at -40 and 125 C, with the same 10 to 90 % times.
 
