@@ -621,11 +621,15 @@ a bench setting and touches no row.
        after its code change (22 us turning on). Case drift_tt lost lock while vtune ran to
        the pump's rail.
      - high
-     - bankdrv takes each gate quickly to the edge of the switch's range (a sensed fast rise,
-       and a fast fall to a shared level of about 1.05 V) and slews slowly only across it.
+     - bankdrv takes each gate quickly to the edge of the switch's range and slews slowly only
+       across it. The fast rise stops where a sense device trips against a shared level that
+       drifts like the switch, and the fast fall stops at a shared level of about 1.05 V.
      - The bank step bench prints the time to 10 % beside the 10 to 90 % time at every corner
        and both temperature ends, and checks the tracker's reset wait against the longest full
-       swing. BANK_J5_RESULT
+       swing. In the bank step runs outside CI (schematic) the step reached 10 % within 1.5 to
+       7.4 us at every corner and both temperature ends, both ways, and the 10 to 90 % time was
+       10.05 us or more. The blocks bench of every CI run prints the same figures. Case drift_tt
+       passes in the logic bench (doc/notes/vco-bank-step.md).
    * - J6
      - The committed drift plot drew only the two ramps from the search's own lock, which take
        no bank step, and its title carried a temporary folder's path.
