@@ -155,8 +155,12 @@ doc/notes/prescaler-layout-drc-lvs.md.
 The bank is 15 equal units in vco_core, each a pair of 0.14 pF cap_cmim with an sg13_hv switch
 between them, and a tracker step moves exactly one of them. bankdrv decodes band[3:0] into the
 15 unit gates, unit k high when the band is above k, and slews each gate with a starved
-inverter of about 0.1 uA into 4 pF; with slow low (the search) a bypass moves every gate within
-77 ns. Its slope comes from a local rppd reference, since the cell has no ib port
+inverter of about 0.1 uA into 4 pF. The switch acts only between about 0.4 and 1.6 V of gate,
+so each unit also has two fast paths that take its gate quickly to the edge of that range and
+leave only the passage across it to the slow slope. The fast rise stops where a sense device
+trips against a shared level that drifts with temperature like the switch, and the fast fall
+stops at a shared level of about 1.05 V. With slow low (the search) a bypass moves every gate
+within 79 ns. The slope comes from a local rppd reference, since the cell has no ib port
 (doc/notes/bankdrv-design.md). The oscillator runs hold the unit gates at the levels that
 bankdrv holds (bench/bank_hold.inc), and the loop's ten cycles run the top level less bankdrv
 (synth), so no oscillator run carries the driver's 159 MOS devices. The plan and the review
@@ -166,10 +170,15 @@ so the last unit arrives through the bypass (doc/notes/logic-close-hold.md).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| wrong unit outputs over 16 codes, -40 C | | 0 | | schematic, bench bankdrv, outside CI |
-| unit 7's gate slope, -40 / 125 C (mV/us) | 26.3 / 26.8 | 20.1 / 20.5 | 35.1 / 35.5 | schematic, bench bankdrv_ramp, outside CI |
-| gate's full swing to 1 %, longest (us) | 127.0 | 158.4 | 100.2 | schematic, bench bankdrv_ramp, outside CI |
-| bankdrv supply current, most (uA) | 21.6 | 18.2 | 25.8 | schematic, bench bankdrv_ramp, outside CI |
+| wrong unit outputs over 16 codes, -40 C | 0 | 0 | 0 | schematic, bench bankdrv, outside CI |
+| unit 7's gate slope, -40 / 125 C, rising (mV/us) | 25.9 / 26.4 | 19.7 / 20.2 | 34.5 / 35.0 | schematic, bench bankdrv_ramp, outside CI |
+| code change to the switch's range, longest, in / out (us) | 2.33 / 1.06 | 1.28 / 1.46 | 3.51 / 0.83 | schematic, bench bankdrv_ramp, outside CI |
+| gate's full swing to 1 %, longest (us) | 112.0 | 135.1 | 91.2 | schematic, bench bankdrv_ramp, outside CI |
+| bankdrv supply current with band 7, most (uA) | 23.9 | 20.3 | 28.4 | schematic, bench bankdrv_ramp, outside CI |
+
+These come from `python3 -m convclock.measure.bank` at each corner on the cell at d61bb3d. The
+range is entered at 0.5 V rising and 1.2 V falling. Before the fast paths a unit turning off
+entered it about 80 us after its code change.
 
 The step is measured as frequency against time (`make bank-step CORNER=tt`): the oscillator's
 frequency at a staircase of unit 7's gate levels, band 7's other units static and vtune at 1.6
