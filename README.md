@@ -30,7 +30,7 @@ doc/datasheet.md.
 ## Results
 
 Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
-cfd62c0, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
+aac7d57, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
 corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
@@ -47,7 +47,7 @@ gives every row, the block figures and the plots with the run of each.
 | of which the modulator (fs) | 750 | 572 | 813 |  | model |
 | Reference spur (dBc) | -63.6 | -66.4 | -60.9 | <= -40 | model on the pump's ripple and the measured Kvco |
 | Fractional spur, floor bound (dBc) | -70.4 | -72.0 | -69.9 | <= -45 (stretch) | model on the measured charge curve |
-| Divider phase error, -40 to 125 C at 5 C/ms, four ramps (ns) | 1.26 | 1.11 | 1.62 | <= 2.5 | model |
+| Divider phase error, -40 to 125 C at 5 C/ms, four ramps (ns) | 1.16 | 1.09 | 1.48 | <= 2.5 | model |
 | Bank steps, ramp from hi / from lo | 1 / 1 | 1 / 1 | 1 / 1 | >= 1 each | model |
 | Cycle slips through the same ramp | 0 | 0 | 0 | 0 | model |
 | Cold start to lock detect, worst word (us) | 10.28 | 12.02 | 10.39 | <= 20 | model on the benches and the RTL's cycles |
@@ -62,8 +62,9 @@ gives every row, the block figures and the plots with the run of each.
 | Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.5 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
 | Divider delay (ps) | 1191 | 1475 | 949 |  | schematic with the extracted prescaler |
 | Pump's charge bend below the lock range (ps) | 904 | 886 | 254 |  | schematic |
-| Logic bench, failed cases of 26 | 1 |  |  | 0 | RTL, unmet (case drift_tt, a listed miss) |
-| Routed logic, setup slack slow / hold slack fast (ns) | 1.703 / 0.102 |  |  | >= 0 | stock OpenROAD flow, 5 % derate |
+| Logic bench, failed cases of 27 | 1 |  |  | 0 | RTL, unmet (case end_band15_tt, a listed miss) |
+| Routed logic, worst setup / worst hold slack over both corners (ns) | 1.325 / 0.111 |  |  | >= 0 | stock OpenROAD flow, 5 % derate |
+| Routed logic, worst recovery / removal slack over both corners (ns) | 5.985 / 0.176 |  |  |  | stock OpenROAD flow, 5 % derate |
 | Routed logic, route / DRC / DRV violations | 0 / 0 / 0 |  |  | 0 | stock OpenROAD flow, KLayout DRC |
 
 The failed logic case and every other open item stand in `signoff/pending`.
@@ -188,14 +189,20 @@ measurement in two runs, not one transient (doc/notes/vco-bank-step.md). The blo
 runs it at every corner and both temperature ends and hands it to fitted.json for the drift
 model, and the logic bench's plant takes its step time from the gate ramps at each corner.
 The tracker's wait of 16384 cycles covers the frequency's full swing, which ends before the
-gate's. In the CI run at a3b3870 (blocks bench, schematic with the extracted prescaler) the
-step of about 19 MHz took these times, both directions and both temperature ends:
+gate's, and the bench fails where the wait is less than 1.2 times the longest swing. In the CI
+run at aac7d57 (blocks bench, schematic with the extracted prescaler) the step of about 19 MHz
+took these times, both directions and both temperature ends:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| step, 10 to 90 % (us) | 12.4 to 19.6 | 15.9 to 25.4 | 9.8 to 14.9 |
-| full swing, longest (us) | 113.2 | 131.2 | 94.9 |
+| code change to 10 % of the step (us) | 2.3 to 6.4 | 1.8 to 7.4 | 1.5 to 6.7 |
+| step, 10 to 90 % (us) | 12.6 to 19.6 | 16.2 to 25.5 | 10.1 to 14.9 |
+| full swing, longest (us) | 60.0 | 81.5 | 41.0 |
 | step size at 1.6 V (MHz) | 19.3 to 19.4 | 18.9 to 19.0 | 19.8 |
+
+Before the fast paths a unit turning off reached 10 % of its step 72 to 106 us after the code
+change, and the logic bench's case drift_tt lost lock while it waited
+(doc/notes/logic-drift-case.md).
 
 ![bank step at tt, make bank-step](doc/bank_step_tt.png)
 
