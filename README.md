@@ -77,8 +77,8 @@ make test
 The first command makes the project's own Python environment in .venv from the python3 on
 PATH and installs requirements.txt into it, compiles the modulator for ngspice and runs the
 closed loop at the typical corner (21 minutes on a machine with 8 cores shared with two other
-simulations; in the CI run above, with every bench running at once, the loop benches ended 29
-to 32 minutes after the start). It prints a line as each simulation run starts and ends, with
+simulations; in the CI run above, with every bench running at once, the loop benches took 23
+to 26 minutes). It prints a line as each simulation run starts and ends, with
 its wall time. The second runs the unit tests of the measurements, the model, the modulator
 and the logic. Both need PDK_ROOT set to the folder that holds ihp-sg13g2 (/opt/pdk on our
 machines).
@@ -235,13 +235,17 @@ netlist. Magic's extraction that signoff makes is the netlist that every bench w
 divider simulates. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists
 every row not met yet with its reason, and every part of the specification not built yet.
-CI prints that list and its wall time at the end of every run, whatever the outcome.
+CI prints that list, its wall time and its CPU seconds at the end of every run, whatever the
+outcome, and each bench run's wall time after each configuration.
 
-The CI run at cfd62c0 took 2770 s of wall time, over the specification's aim of 30 minutes
-(signoff/pending, ci-time). signoff/convclock.toml took 2511 s, of which the spec check took
-2375 s and the faults 135 s, and signoff/prescaler.toml took 178 s. The blocks benches used
-2734 to 3130 s of CPU a corner, the loop benches 1889 to 2340 s and the logic bench 1182 s,
-with the OpenROAD flow beside them.
+The CI run at 9a55025 (clean clone, 8 cores, nothing else running) took 2183 s of wall time and
+15,006 s of CPU, over the specification's aim of 30 minutes (signoff/pending, ci-time). Every
+figure of its reports equals that of the run at aac7d57 that the results above come from.
+signoff/convclock.toml took 1934 s, of which the spec check took 1803 s and the faults 130 s,
+and signoff/prescaler.toml took 168 s. The blocks benches took 1718 to 1801 s of wall time and
+2107 to 2394 s of CPU a corner, the loop benches 1418 to 1578 s and 1422 to 1722 s, and the
+logic bench 862 s and 880 s. The simulations run at nice 10, so the OpenROAD flow, which
+signoff starts last, keeps its cores and took 287 s beside them (doc/notes/ci-time.md).
 
 ## Repository
 
