@@ -90,3 +90,11 @@ reaped can be missing from the sum.
 
 On a machine with 2 cores CI takes over two hours whatever the time-outs, because blocks, loop
 and logic alone used at least 15,000 CPU-s at cfd62c0.
+
+## Failure met on the way
+
+The first clean-clone CI run with these changes (aac7d57) printed "CI CPU time: 0 s". The
+trap called `times` inside a command substitution, and there it counts only the subshell,
+which has reaped no child. The trap now runs `times` in the script's own shell and sums the
+file it writes. The next clean-clone run (9a55025) printed 15006 s of CPU for 2183 s of wall
+time.
