@@ -14,6 +14,9 @@ RUN = env PYTHONPATH=model $(PYTHON)
 # the drawn prescaler's netlist, which every deck with the divider includes
 EXTRACTED = build/extracted/prescaler.spice
 
+# a recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
+
 .PHONY: setup test blocks pump loop tuning bank-step noise crossings model drift layout layout-plot logic flow datasheet signoff clean
 
 setup: $(INSTALLED) build/rtl/mash111.vvp
@@ -60,12 +63,18 @@ logic: $(INSTALLED) $(EXTRACTED)
 flow: $(INSTALLED)
 	bash flow/run.sh
 
-# FITTED names a fitted.json; by default the newest blocks run (make model) or the corner's
-model: $(INSTALLED)
-	$(RUN) -m convclock.drift model --word $(WORD) $(if $(FITTED),--fitted $(FITTED))
+# FITTED names a fitted.json; by default the corner's, which the blocks bench writes when it
+# is missing. It is built only when missing, because the blocks bench takes about half an hour.
+FITTED ?= build/blocks/$(CORNER)/fitted.json
 
-drift: $(INSTALLED)
-	$(RUN) -m convclock.drift drift --corner $(CORNER) --rate $(RATE) $(if $(FITTED),--fitted $(FITTED)) \
+build/blocks/%/fitted.json: | $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
+	$(RUN) -m convclock.benches blocks --corner $*
+
+model: $(FITTED) | $(INSTALLED)
+	$(RUN) -m convclock.drift model --word $(WORD) --fitted $(FITTED)
+
+drift: $(FITTED) | $(INSTALLED)
+	$(RUN) -m convclock.drift drift --corner $(CORNER) --rate $(RATE) --fitted $(FITTED) \
 		--plot doc/drift_$(CORNER).png --start-plot doc/coldstart_$(CORNER).png
 
 # the prescaler drawn and extracted, then the loop on its extracted netlist
