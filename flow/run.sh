@@ -33,3 +33,9 @@ echo "# flow took $(( $(date +%s) - start )) s on $threads threads" >&2
 cd "$root"
 design=ihp-sg13g2/convclock_logic/base
 env PYTHONPATH="$root/model" "$root/.venv/bin/python" -m convclock.flow "$work/reports/$design" "$work/logs/$design"
+
+# CPU of this shell and every child it reaped, the flow's tools included. times must run in
+# this shell, because in a pipe it reports only the subshell.
+times > "$work/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } }
+    END { printf "flow_cpu_s = %.1f\n", total }' "$work/times.txt"

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import tomllib
@@ -133,3 +134,24 @@ def test_ci_sums_the_times_of_shell_and_children(tmp_path, text, seconds):
     done = subprocess.run(["bash", "-c", f'{function[0]}\nsum_times "$1"', "bash", str(tmp_path / "times")],
                           capture_output=True, text=True, check=True)
     assert done.stdout.strip() == str(seconds)
+
+
+# CI's line for each bench run
+
+def test_ci_prints_each_benchs_wall_time_and_its_own_cpu_figure(tmp_path):
+    script = (ROOT / ".ci" / "run").read_text()
+    function = re.search(r"(?ms)^bench_times\(\) \{.*?^\}", script)
+    assert function
+    logs = {"blocks/tt": "vco_sweep_cpu_s = 735.9\nblocks_cpu_s = 2107.3\nblocks_wall_s = 1718.0\n",
+            "flow/tt": "flow took 280 s\n"}
+    for point, text in logs.items():
+        folder = tmp_path / "build" / "signoff" / "demo" / "spec" / point
+        folder.mkdir(parents=True)
+        (folder / "command.log.cmd").write_text("command\n")
+        (folder / "command.log").write_text(text)
+        os.utime(folder / "command.log.cmd", (1000, 1000))
+        os.utime(folder / "command.log", (1075, 1075))
+    done = subprocess.run(["bash", "-c", f"{function[0]}\nbench_times demo"], cwd=tmp_path,
+                          capture_output=True, text=True, check=True)
+    assert done.stdout.splitlines() == ["CI: bench blocks at tt took 75 s, 2107.3 CPU-s",
+                                        "CI: bench flow at tt took 75 s, no CPU figure printed"]
