@@ -242,6 +242,9 @@ def stand_in_benches(monkeypatch):
     monkeypatch.setattr(benches.vco_measure, "tune", lambda *args, **kwargs: dict(vco))
     monkeypatch.setattr(benches.vco_measure, "input_capacitance", lambda *args, **kwargs: cin)
     monkeypatch.setattr(benches.vco_measure, "loaded_check", lambda *args, **kwargs: dict(loaded))
+    monkeypatch.setattr(benches.vco_measure, "tank_check", lambda *args, **kwargs: {
+        "tank_rp_ohm_b0": 214.0, "tank_q_b0": 7.9, "tank_f0_mhz_b0": 2118.0,
+        "tank_rp_ohm_b15": 171.0, "tank_q_b15": 7.3, "tank_f0_mhz_b15": 1836.0})
     from convclock.measure import bank
 
     monkeypatch.setattr(bank, "codes", lambda *args, **kwargs: {
@@ -305,4 +308,5 @@ def test_blocks_writes_fitted_parameters_and_judges_from_them(tmp_path, monkeypa
     # the range row takes the worse of the stand-in sweep and the loaded runs, and so the stress
     assert figures["vco_range_margin_mhz"] == 40.0 and figures["vco_range_margin_standin_mhz"] == 50.0
     assert figures["vce_peak_max_v"] == 1.45 and figures["vbc_peak_max_v"] == 0.1
+    assert (figures["tank_rp_ohm_b0"], figures["tank_q_b15"]) == (214.0, 7.3)
     benches.print_figures(figures)

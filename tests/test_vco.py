@@ -396,3 +396,120 @@ def test_level_run_passes_other_failures_on(tmp_path, monkeypatch):
     monkeypatch.setattr(vco.spice, "run", fake_run)
     with pytest.raises(vco.spice.SimulationError):
         vco.level_run(deck, tmp_path / "run", None, {}, 125.0)
+
+
+# the tank's AC bench
+
+def parallel_tank(resistance, inductance, f0, coil_resistance, freq=None):
+    """Wrdata rows of an ideal parallel RLC and a lone series L-R coil."""
+    freq = np.linspace(*vco.TANK_SWEEP_HZ, vco.TANK_POINTS) if freq is None else freq
+    omega = 2 * np.pi * freq
+    capacitance = 1 / ((2 * np.pi * f0) ** 2 * inductance)
+    tank = 1 / (1 / resistance + 1 / (1j * omega * inductance) + 1j * omega * capacitance)
+    coil = coil_resistance + 1j * omega * inductance
+    return np.column_stack([freq, tank.real, tank.imag, coil.real, coil.imag])
+
+
+@pytest.mark.parametrize("resistance, inductance, f0", [(200.0, 2e-9, 2.0e9), (90.0, 1.5e-9, 1.7e9)])
+def test_tank_figures_of_an_ideal_parallel_tank(resistance, inductance, f0):
+    figures = vco.tank_figures(*vco.tank_impedance(parallel_tank(resistance, inductance, f0, 2.5)))
+    q = resistance / (2 * np.pi * f0 * inductance)
+    assert figures["rp_ohm"] == pytest.approx(resistance, rel=1e-3)
+    assert figures["f0_mhz"] == pytest.approx(f0 / 1e6, abs=0.2)
+    assert figures["q"] == pytest.approx(q, rel=5e-3)
+    assert figures["rp_over_wl"] == pytest.approx(q, rel=1e-3)
+    coil_reactance = 2 * np.pi * f0 * inductance
+    assert figures["coil_q"] == pytest.approx(coil_reactance / 2.5, rel=1e-3)
+    assert figures["coil_rp_ohm"] == pytest.approx((2.5 ** 2 + coil_reactance ** 2) / 2.5, rel=1e-3)
+    assert figures["coil_l_nh"] == pytest.approx(inductance * 1e9, rel=1e-3)
+
+
+def test_tank_bench_in_ngspice_reads_an_ideal_tank(tmp_path):
+    capacitance = 1 / ((2 * np.pi * 2.0e9) ** 2 * 2e-9)
+    deck = tmp_path / "ideal_tank.sp"
+    deck.write_text("Ideal parallel tank and a lone coil\nRt tp tn 200\nLt tp tn 2n\n"
+                    f"Ct tp tn {capacitance:.6e}\nVg tn 0 0\nLc cp mc 2n\nRc mc cn 2.5\nVc cn 0 0\n"
+                    + vco.TANK_SOURCES + vco.TANK_CONTROL + ".end\n")
+    setup = vco.spice.Setup("tt", "* no models\n", "* no cells\n", 27.0, 3.3)
+    result = vco.spice.run(deck, tmp_path / "run", setup)
+    figures = vco.tank_figures(*vco.tank_impedance(result.table(vco.TANK_WAVE)))
+    assert figures["rp_ohm"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["f0_mhz"] == pytest.approx(2000.0, abs=0.2)
+    assert figures["q"] == pytest.approx(200.0 / (8 * np.pi), rel=5e-3)
+    assert figures["coil_q"] == pytest.approx(8 * np.pi / 2.5, rel=1e-3)
+
+
+def test_tank_tables_that_are_garbled_raise():
+    rows = parallel_tank(200.0, 2e-9, 2.0e9, 2.5)
+    with pytest.raises(vco.MeasureError):
+        vco.tank_impedance(rows[:, :4])
+    with pytest.raises(vco.MeasureError):
+        vco.tank_impedance(rows[:3])
+    broken = rows.copy()
+    broken[100, 1] = np.nan
+    with pytest.raises(vco.MeasureError):
+        vco.tank_impedance(broken)
+    with pytest.raises(vco.MeasureError):
+        vco.tank_impedance(rows[::-1])
+
+
+@pytest.mark.parametrize("span", [(1.0e9, 1.95e9), (2.05e9, 3.0e9), (1.0e9, 2.08e9), (1.93e9, 3.0e9)])
+def test_tank_peak_or_half_power_point_outside_the_sweep_raises(span):
+    rows = parallel_tank(200.0, 2e-9, 2.0e9, 2.5, np.linspace(*span, 500))
+    with pytest.raises(vco.MeasureError):
+        vco.tank_figures(*vco.tank_impedance(rows))
+
+
+def test_tank_with_a_coil_that_is_not_inductive_raises():
+    rows = parallel_tank(200.0, 2e-9, 2.0e9, 2.5)
+    rows[:, 4] *= -1
+    with pytest.raises(vco.MeasureError):
+        vco.tank_figures(*vco.tank_impedance(rows))
+
+
+def test_tank_deck_turns_the_tail_off_and_injects_across_the_tank():
+    text = vco.tank_deck(vco.deck_text(loaded=True))
+    assert "Vtailoff ibvco 0 0" in text and "Vmibvco" not in text
+    assert "Rvco ib_vco 0 8k" in text and "Vmibbuf ib_buf ibbuf 0" in text
+    assert "Ikick" not in text and "PWL" not in text and "tran " not in text
+    assert "Vtune tunesrc 0 {vtune}" in text
+    assert "Iinj tn tp dc 0 ac 1" in text and "Xlone cp cn vddcore 0 coil" in text
+    assert "Xpre vddpre 0 tp tn" in text and "v(xcore.tail)" not in text
+    assert text.count(".control") == 1 and text.count(".endc") == 1
+
+
+def test_tank_deck_of_a_changed_deck_raises():
+    text = vco.deck_text(loaded=True)
+    with pytest.raises(vco.MeasureError):
+        vco.tank_deck(text.replace("Vmibvco ib_vco ibvco 0", "Vmibvco ib_vco ibvco 0.1"))
+    with pytest.raises(vco.MeasureError):
+        vco.tank_deck(text.replace("* start-up kick", "* kick"))
+
+
+def test_tank_check_names_each_band_by_its_own_run(tmp_path, monkeypatch):
+    tanks = {0: (210.0, 2.1e9), 15: (170.0, 1.85e9)}
+
+    def fake_run(deck, folder, setup, params, temp):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        resistance, f0 = tanks[params["band"]]
+        np.savetxt(folder / vco.TANK_WAVE, parallel_tank(resistance, 2e-9, f0, 2.5))
+        return vco.spice.Result(folder, {}, "")
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    figures = vco.tank_check(None, tmp_path, jobs=1)
+    assert figures["tank_rp_ohm_b0"] == pytest.approx(210.0, rel=1e-3)
+    assert figures["tank_rp_ohm_b15"] == pytest.approx(170.0, rel=1e-3)
+    assert figures["tank_f0_mhz_b0"] == pytest.approx(2100.0, abs=0.2)
+    assert figures["tank_f0_mhz_b15"] == pytest.approx(1850.0, abs=0.2)
+    assert figures["coil_q_b15"] < figures["coil_q_b0"]
+
+
+def test_tank_check_without_its_table_raises(tmp_path, monkeypatch):
+    def fake_run(deck, folder, setup, params, temp):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return vco.spice.Result(Path(folder), {}, "")
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.tank_check(None, tmp_path, jobs=1)

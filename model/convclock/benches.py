@@ -119,6 +119,10 @@ def blocks(setup, folder, jobs):
     vco_figures["vbc_peak_max_v"] = max(vco_figures["vbc_peak_max_v"], loaded["loaded_vbc_peak_max_v"])
     vco_figures.update(loaded)
 
+    # the loaded tank's impedance with the pair's tail off, beside its coil alone
+    with step("vco tank with the pair off"):
+        tank_figures = vco_measure.tank_check(setup, folder / "vco_tank", jobs)
+
     # the bank's codes at -40 C, and unit 7's step, which takes band 7 and 8 from the sweep
     from convclock.measure import bank
 
@@ -183,6 +187,7 @@ def blocks(setup, folder, jobs):
         "loaded_tank_swing_min_v": loaded["loaded_tank_swing_min_v"],
         "loaded_pre_swing_min_v": loaded["loaded_pre_swing_min_v"],
         "standin_error_mhz": loaded["standin_error_mhz"],
+        **tank_figures,
         "vco_sweep_cpu_s": vco_figures["cpu_s"],
         "prescaler_vbc_max_v": divider_figures["prescaler_vbc_max_v"],
         "cml2cmos_vbc_max_v": divider_figures["cml2cmos_vbc_max_v"],

@@ -566,6 +566,134 @@ def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
     return figures
 
 
+# The tank's impedance with the pair's tail off: the loaded tuning deck held at one vtune, the
+# core's reference input grounded, and a differential AC current into the tank. A second coil
+# on its own nodes, fed the same way, gives the coil's loss at the same frequencies.
+TANK_WAVE = "tank_ac.txt"
+TANK_BANDS = (0, 15)
+TANK_LEVEL = WINDOW[0]
+TANK_SWEEP_HZ = (1.0e9, 3.5e9)
+TANK_POINTS = 2501
+
+TANK_SOURCES = """* differential test currents, 1 A into tp and into the lone coil's cp
+Iinj tn tp dc 0 ac 1
+Icoil cn cp dc 0 ac 1
+"""
+TANK_CONTROL = f""".control
+op
+ac lin {TANK_POINTS} {TANK_SWEEP_HZ[0]:g} {TANK_SWEEP_HZ[1]:g}
+let ztank = v(tp) - v(tn)
+let zcoil = v(cp) - v(cn)
+set wr_singlescale
+wrdata {TANK_WAVE} ztank zcoil
+.endc
+"""
+TAIL_OFF = """
+* the pair's tail off: the core's reference input at ground, the bias line into a load
+Rvco ib_vco 0 8k
+Vtailoff ibvco 0 0
+"""
+TANK_CHANGES = (
+    (r"\A[^\n]*\n", "VCO tank impedance with the pair's tail off\n", 1),
+    (r"^\* timing\n(?:\.(?:param|csparam) t[a-z]+=\{[^}\n]*\}\n)+\n?", "", 1),
+    (r"^Vtune tunesrc 0 PWL\([^)]*\)[ \t]*\n", "Vtune tunesrc 0 {vtune}\n", 1),
+    (r"^Vmibvco ib_vco ibvco 0[ \t]*\n(Vmibbuf [^\n]*\n)", r"\1" + TAIL_OFF, 1),
+    (r" v\((?:ibvco|xcore\.nmirror|xcore\.tailbase|xcore\.tail)\)=[^ \n]+", "", 4),
+    (r"^\* start-up kick\nIkick [^\n]*\n", "", 1),
+    (r"^Xcoil tp tn vddcore 0 coil[ \t]*\n",
+     "Xcoil tp tn vddcore 0 coil\n* the coil alone, on nodes of its own\nXlone cp cn vddcore 0 coil\n", 1),
+    (r"^\.control\n.*?^\.endc\n", TANK_SOURCES + "\n" + TANK_CONTROL, 1),
+)
+
+
+def tank_deck(text):
+    """The loaded tuning deck turned into the tank's AC bench, vtune and band as parameters."""
+    for pattern, replacement, want in TANK_CHANGES:
+        text, count = re.subn(pattern, lambda match: match.expand(replacement), text, flags=re.M | re.S)
+        if count != want:
+            raise MeasureError(f"{TUNE_DECK}: '{pattern[:40]}' matched {count} times, not {want}")
+    return text
+
+
+def tank_impedance(rows):
+    """Frequency (Hz) and the complex impedances of the tank and the lone coil from the wrdata rows."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 5:
+        raise MeasureError(f"tank AC table must have 5 columns and 5 or more rows, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("non-finite values in the tank AC table")
+    freq = table[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    return freq, table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+
+
+def half_power_crossing(freq, magnitude, peak, level, step):
+    """Frequency where the magnitude falls through level, walking from the peak by step (+1 or -1)."""
+    index = peak
+    while 0 <= index + step < len(freq):
+        if magnitude[index + step] < level:
+            a, b = magnitude[index], magnitude[index + step]
+            return float(freq[index] + (a - level) / (a - b) * (freq[index + step] - freq[index]))
+        index += step
+    side = "below" if step < 0 else "above"
+    raise MeasureError(f"no -3 dB point {side} the peak inside the sweep")
+
+
+def tank_figures(freq, tank, coil):
+    """The tank's parallel resistance, frequency and Q at its impedance peak, and the coil's own
+    parallel resistance and Q at the same frequency.
+
+    Q is f0 over the -3 dB bandwidth. Rp over w0 L, with L the lone coil's at f0, comes too.
+    """
+    magnitude = np.abs(tank)
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(freq) - 1:
+        raise MeasureError(f"the tank's peak lies at the sweep's edge, {freq[peak] / 1e6:.1f} MHz")
+    # parabola through the peak and its neighbours
+    below, top, above = magnitude[peak - 1:peak + 2]
+    if not below - 2 * top + above < 0:
+        raise MeasureError(f"the tank's impedance is flat at its peak, {freq[peak] / 1e6:.1f} MHz")
+    shift = 0.5 * (below - above) / (below - 2 * top + above)
+    f0 = float(freq[peak] + shift * (freq[peak + 1] - freq[peak]))
+    rp = float(top - 0.25 * (below - above) * shift)
+    low = half_power_crossing(freq, magnitude, peak, rp / math.sqrt(2), -1)
+    high = half_power_crossing(freq, magnitude, peak, rp / math.sqrt(2), 1)
+    coil_at = complex(np.interp(f0, freq, coil.real), np.interp(f0, freq, coil.imag))
+    if coil_at.real <= 0 or coil_at.imag <= 0:
+        raise MeasureError(f"the lone coil reads {coil_at:.3g} ohm at {f0 / 1e6:.1f} MHz, not lossy and inductive")
+    inductance = coil_at.imag / (2 * math.pi * f0)
+    return {
+        "rp_ohm": rp,
+        "f0_mhz": f0 / 1e6,
+        "q": f0 / (high - low),
+        "rp_over_wl": rp / (2 * math.pi * f0 * inductance),
+        "coil_rp_ohm": abs(coil_at) ** 2 / coil_at.real,
+        "coil_q": coil_at.imag / coil_at.real,
+        "coil_l_nh": inductance * 1e9,
+    }
+
+
+def tank_check(setup, folder, jobs=2, temp=None, bands=TANK_BANDS, level=TANK_LEVEL):
+    """The loaded tank with the pair's tail off at each band, figures named by band."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "vco_tank.sp"
+    deck.write_text(tank_deck(deck_text(loaded=True)))
+    work = [(band, dict(deck=deck, folder=folder / f"b{band}", setup=setup,
+                        params={"band": band, "vtune": f"{level:.4f}"}, temp=temp))
+            for band in bands]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {band: pool.submit(spice.run, **job) for band, job in work}
+        results = {band: future.result() for band, future in futures.items()}
+    figures = {}
+    for band, result in results.items():
+        for name, value in tank_figures(*tank_impedance(result.table(TANK_WAVE))).items():
+            prefix = "" if name.startswith("coil") else "tank_"
+            figures[f"{prefix}{name}_b{band}"] = value
+    return figures
+
+
 def input_capacitance(setup, folder, temp=None):
     """Small-signal vtune capacitance (fF) over the window and the ib port voltages, at the operating point."""
     result = spice.run(CIN_DECK, folder, setup, {"band": 8}, temp)
@@ -609,9 +737,17 @@ def main(argv=None):
     parser.add_argument("--collect", action="store_true", help="read the finished runs in --out, run nothing")
     parser.add_argument("--band", type=int, help="run this band alone, at --temp")
     parser.add_argument("--temp", type=float, help="temperature of the --band run")
+    parser.add_argument("--tank", action="store_true",
+                        help="the loaded tank's AC run with the pair's tail off, bands 0 and 15 alone")
     args = parser.parse_args(argv)
 
     setup = spice.Setup.from_environment(args.corner, CELLS)
+    if args.tank:
+        figures = tank_check(setup, args.out, args.jobs, args.temp)
+        Path(args.out, "tank.json").write_text(json.dumps(figures, indent=1))
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        return
     if args.band is not None:
         if args.temp is None:
             parser.error("--band wants --temp")
