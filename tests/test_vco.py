@@ -513,3 +513,51 @@ def test_tank_check_without_its_table_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(vco.spice, "run", fake_run)
     with pytest.raises(vco.spice.SimulationError):
         vco.tank_check(None, tmp_path, jobs=1)
+
+
+NETLIST = """* leaf cells
+.subckt coil tp tn ct vss
+XMv1p a b a vss sg13_hv_nmos
+.ends coil
+.subckt vco_core vdd vss tp tn
+XMv1p vtune gate1p vtune vss sg13_hv_nmos w=10u l=2u
+XMv1n vtune gate1n vtune vss sg13_hv_nmos w=10u l=2u
+XCv1p tp gate1p cap_cmim w=20u l=20u
+.ends vco_core
+"""
+
+
+def test_cut_lines_cuts_inside_the_named_cell_alone():
+    text = vco.cut_lines(NETLIST, vco.TANK_GROUPS["varactor_devices"][1], "vco_core")
+    assert text.count("* cut XMv") == 2
+    assert "\nXMv1p a b a vss" in text and "\nXCv1p tp" in text
+    assert vco.cut_lines(NETLIST, r"^XMv1p ").count("* cut ") == 2
+
+
+def test_cut_lines_without_a_match_raises():
+    with pytest.raises(vco.MeasureError):
+        vco.cut_lines(NETLIST, r"^XMs\d+ ", "vco_core")
+    with pytest.raises(vco.MeasureError):
+        vco.cut_lines(NETLIST, r"^XCv1p ", "coil")
+
+
+def test_tank_split_takes_each_group_out_where_it_lives(tmp_path, monkeypatch):
+    def fake_check(setup, folder, jobs, temp, text=None):
+        rp = 250.0 if "* cut XMv1p" in setup.netlist else 200.0
+        if text is not None and "* cut Xbuf " in text:
+            rp = 210.0
+        figures = {}
+        for band in vco.TANK_BANDS:
+            figures.update({f"tank_rp_ohm_b{band}": rp - band, f"tank_f0_mhz_b{band}": 2000.0,
+                            f"tank_q_b{band}": 8.0, f"coil_rp_ohm_b{band}": 300.0})
+        return figures
+
+    monkeypatch.setattr(vco, "tank_check", fake_check)
+    setup = vco.spice.Setup("tt", "* no models\n", NETLIST, 27.0, 3.3)
+    groups = {name: vco.TANK_GROUPS[name] for name in ("varactor_devices", "buffer")}
+    table = vco.tank_split(setup, tmp_path, 1, groups=groups)
+    assert table[("all", 0)]["share_ms"] == 0.0
+    assert table[("all", 0)]["load_ms"] == pytest.approx(1e3 / 200 - 1e3 / 300)
+    assert table[("varactor_devices", 0)]["share_ms"] == pytest.approx(1e3 / 200 - 1e3 / 250)
+    assert table[("varactor_devices", 15)]["share_ms"] == pytest.approx(1e3 / 185 - 1e3 / 235)
+    assert table[("buffer", 0)]["share_ms"] == pytest.approx(1e3 / 200 - 1e3 / 210)

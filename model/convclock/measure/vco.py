@@ -1,5 +1,6 @@
 """VCO tuning: frequency per tuning step, band figures, and the all-band sweep."""
 
+import dataclasses
 import json
 import math
 import re
@@ -674,12 +675,15 @@ def tank_figures(freq, tank, coil):
     }
 
 
-def tank_check(setup, folder, jobs=2, temp=None, bands=TANK_BANDS, level=TANK_LEVEL):
-    """The loaded tank with the pair's tail off at each band, figures named by band."""
+def tank_check(setup, folder, jobs=2, temp=None, bands=TANK_BANDS, level=TANK_LEVEL, text=None):
+    """The loaded tank with the pair's tail off at each band, figures named by band.
+
+    text is the loaded tuning deck, or a changed copy of it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "vco_tank.sp"
-    deck.write_text(tank_deck(deck_text(loaded=True)))
+    deck.write_text(tank_deck(deck_text(loaded=True) if text is None else text))
     work = [(band, dict(deck=deck, folder=folder / f"b{band}", setup=setup,
                         params={"band": band, "vtune": f"{level:.4f}"}, temp=temp))
             for band in bands]
@@ -693,6 +697,64 @@ def tank_check(setup, folder, jobs=2, temp=None, bands=TANK_BANDS, level=TANK_LE
             figures[f"{prefix}{name}_b{band}"] = value
     return figures
 
+
+# Groups taken out of the tank one at a time for its loss split: the cell whose lines are cut
+# (None for the deck's own lines) and the instance lines.
+TANK_GROUPS = {
+    "varactor_devices": ("vco_core", r"^XMv\d[pn] "),
+    "varactor_slices": ("vco_core", r"^X(?:Mv|Cv|Rg)\d[pn] "),
+    "bank_units": ("vco_core", r"^X(?:Cu\d+[pn]|Ms\d+|Rd\d+[pn]) "),
+    "bank_bleeds": ("vco_core", r"^XRd\d+[pn] "),
+    "base_networks": ("vco_core", r"^X[RC][ab] "),
+    "pair": ("vco_core", r"^XQ[ab] "),
+    "buffer": (None, r"^Xbuf "),
+    "prescaler": (None, r"^X(?:pre|c2c) "),
+}
+
+
+def cut_lines(text, pattern, cell=None):
+    """The netlist with the matching instance lines commented out, inside one subcircuit or anywhere."""
+    lines, inside, count = [], cell is None, 0
+    for line in text.splitlines():
+        if cell is not None and re.match(rf"^\.subckt\s+{cell}\s", line, re.I):
+            inside = True
+        elif cell is not None and inside and re.match(r"^\.ends\b", line, re.I):
+            inside = False
+        if inside and re.match(pattern, line):
+            line, count = "* cut " + line, count + 1
+        lines.append(line)
+    if count == 0:
+        raise MeasureError(f"'{pattern}' matches no line{f' of {cell}' if cell else ''}")
+    return "\n".join(lines) + "\n"
+
+
+def tank_split(setup, folder, jobs=2, temp=None, groups=TANK_GROUPS):
+    """The tank's figures with each group taken out, and what the group adds to the conductance
+    beside the coil's (mS), which is 1/Rp less the coil's own 1/Rp at the tank's frequency."""
+    folder = Path(folder)
+    results = {"all": tank_check(setup, folder / "all", jobs, temp)}
+    deck = deck_text(loaded=True)
+    for name, (cell, pattern) in groups.items():
+        if cell is None:
+            other, text = setup, cut_lines(deck, pattern)
+        else:
+            other, text = dataclasses.replace(setup, netlist=cut_lines(setup.netlist, pattern, cell)), deck
+        results[name] = tank_check(other, folder / name, jobs, temp, text=text)
+
+    def load_ms(figures, band):
+        return 1e3 / figures[f"tank_rp_ohm_b{band}"] - 1e3 / figures[f"coil_rp_ohm_b{band}"]
+
+    table = {}
+    for name, figures in results.items():
+        for band in TANK_BANDS:
+            table[(name, band)] = {
+                "rp_ohm": figures[f"tank_rp_ohm_b{band}"],
+                "f0_mhz": figures[f"tank_f0_mhz_b{band}"],
+                "q": figures[f"tank_q_b{band}"],
+                "load_ms": load_ms(figures, band),
+                "share_ms": load_ms(results["all"], band) - load_ms(figures, band),
+            }
+    return table
 
 def input_capacitance(setup, folder, temp=None):
     """Small-signal vtune capacitance (fF) over the window and the ib port voltages, at the operating point."""
@@ -739,9 +801,20 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="temperature of the --band run")
     parser.add_argument("--tank", action="store_true",
                         help="the loaded tank's AC run with the pair's tail off, bands 0 and 15 alone")
+    parser.add_argument("--split", action="store_true",
+                        help="the tank's AC run again without each group of its load in turn")
     args = parser.parse_args(argv)
 
     setup = spice.Setup.from_environment(args.corner, CELLS)
+    if args.split:
+        table = tank_split(setup, args.out, args.jobs, args.temp)
+        Path(args.out, "split.json").write_text(json.dumps({f"{name} b{band}": row for (name, band), row in table.items()},
+                                                           indent=1))
+        print(f"{'without':18s} {'band':>4s} {'Rp ohm':>7s} {'f0 MHz':>7s} {'Q':>5s} {'load mS':>7s} {'share mS':>8s}")
+        for (name, band), row in table.items():
+            print(f"{name:18s} {band:4d} {row['rp_ohm']:7.1f} {row['f0_mhz']:7.1f} {row['q']:5.2f} "
+                  f"{row['load_ms']:7.3f} {row['share_ms']:8.3f}")
+        return
     if args.tank:
         figures = tank_check(setup, args.out, args.jobs, args.temp)
         Path(args.out, "tank.json").write_text(json.dumps(figures, indent=1))
