@@ -756,6 +756,7 @@ def tank_split(setup, folder, jobs=2, temp=None, groups=TANK_GROUPS):
             }
     return table
 
+
 def input_capacitance(setup, folder, temp=None):
     """Small-signal vtune capacitance (fF) over the window and the ib port voltages, at the operating point."""
     result = spice.run(CIN_DECK, folder, setup, {"band": 8}, temp)
