@@ -275,8 +275,8 @@ signoff starts last, keeps its cores and took 287 s beside them (doc/notes/ci-ti
 | `make noise CORNER=tt` | the jitter estimate by source on a few bands; writes doc/noise_CORNER.png |
 | `make logic` | the logic bench at tt, ss and ff and the reset test, then the OpenROAD flow on the logic (as `make flow`) |
 | `make flow` | convclock_logic through the stock OpenROAD flow on ihp-sg13g2 (build/flow), then its slack at the slow and fast corners and its route, DRC and DRV violations from the flow's reports (doc/notes/logic-flow.md) |
-| `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from a fitted.json (FITTED=path, default the newest blocks run) |
-| `make drift CORNER=tt RATE=5` | the -40 to 125 C ramp and the cold start through the model from the corner's fitted.json; writes doc/drift_CORNER.png and doc/coldstart_CORNER.png |
+| `make model WORD=19.6` | phase margin, bandwidth, jitter and reference spur at one word from the corner's fitted.json (FITTED=path, default build/blocks/CORNER/fitted.json, which the blocks bench writes first when it is missing) |
+| `make drift CORNER=tt RATE=5` | the -40 to 125 C ramp and the cold start through the model from the corner's fitted.json, built as for make model; writes doc/drift_CORNER.png and doc/coldstart_CORNER.png |
 | `make crossings` | each block's shortest bench at ss cold, ff hot at low supply and with the passives swapped, outside CI (doc/notes/crossings.md) |
 | `make layout CORNER=tt` | draws the prescaler (build/layout/prescaler.gds), extracts it with `signoff extract`, then runs the loop at the corner on the extracted prescaler (as `make loop`, with its plot) |
 | `make layout-plot` | doc/layout_prescaler.png from the GDS, by KLayout in batch |
