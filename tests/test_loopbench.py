@@ -1,8 +1,14 @@
+import math
+import re
+import tomllib
+
 import numpy as np
 import pytest
 
 from convclock import filter as loop_filter
-from convclock import loopbench, mash, spice
+from convclock import loopbench, mash, spice, warm
+
+ROOT = spice.ROOT
 
 
 def edges_of(pwl, level=0.6):
@@ -332,15 +338,194 @@ def test_reference_edges_refuse_an_overlap():
         loopbench.reference_edges(1.6e-9, steps=((3, -6e-9),))
 
 
+def bank_levels(band=9, vdd=3.3):
+    levels = {f"u{unit}": vdd if band > unit else 0.0 for unit in range(loopbench.UNITS)}
+    levels.update({name: 0.5 + k / 10 for k, name in enumerate(loopbench.BANK_NODES)
+                   if name not in levels})
+    return levels
+
+
 def test_ten_stimulus_names_every_clamp_and_the_hold():
     state = {name: 1.0 + k / 10 for k, name in enumerate(loopbench.WARM_NODES)}
-    text = loopbench.ten_stimulus(state, 1.41, 1.6e-9, 3.3, 1.2)
-    for name, node in loopbench.WARM_NODES.items():
-        line = next(line for line in text.splitlines() if line.startswith(f"bclamp_{name} "))
-        assert f"xdut.xdet.{node}" in line
-        assert f"{state[name] / 3.3:.6f}*v(vdd)" in line
-    assert "v(xdut.xdet.cpout)-1.4100" in text
+    bank = bank_levels()
+    text = loopbench.ten_stimulus(state, bank, 1.41, 1.6e-9, 3.3, 1.2)
+    lines = text.splitlines()
+    for nodes, prefix, levels in ((loopbench.WARM_NODES, "xdut.xsynth.xdet", state),
+                                  (loopbench.BANK_NODES, "xdut", bank)):
+        for name, node in nodes.items():
+            line = next(line for line in lines if line.startswith(f"bclamp_{name} "))
+            assert f" {prefix}.{node} " in line
+            assert f"{levels[name] / 3.3:.6f}*v(vdd)" in line
+    assert sum(line.startswith("bclamp_") for line in lines) == 6 + 15 + 7 + 15
+    assert "bclamp_u9 xdut.u9 0" in text and "-0.000000*v(vdd)" in text
+    assert "bclamp_pt xdut.xbank.pt 0" in text
+    assert "v(xdut.xsynth.xdet.cpout)-1.4100" in text
     assert text.count("rising((time-1u*v(tcap))") == 2 * (loopbench.TEN_EDGES + 1) + 1
+
+
+# the ten-cycle deck: the whole top level, its band bits and its columns
+
+def deck_text():
+    return (ROOT / loopbench.FULL_DECK).read_text()
+
+
+def test_ten_cycle_deck_runs_the_top_level_with_no_held_gates():
+    text = deck_text()
+    dut = re.search(r"(?m)^xdut .*(?:\n\+.*)*", text)[0].split()
+    assert dut[-1] == "convclock"
+    assert not [word for word in dut if re.fullmatch(r"u\d+", word)]
+    assert "bank_hold" not in text
+    assert not re.search(r"(?mi)^\s*[vbr]\S*\s+\S*\bu\d+\b", text)
+    assert "xdut.xdet" not in text
+
+
+def bit_sources(text, pattern):
+    """Each band bit's source value as a function of band, from the deck's expressions."""
+    sources = {}
+    for bit in range(4):
+        found = re.search(rf"(?m)^{pattern.format(bit=bit)}\s+0\s+\{{(.+)\}}\s*$", text)
+        assert found, f"no source for bit {bit}"
+        expression = found[1].replace("floor", "math.floor")
+        sources[bit] = expression
+    return sources
+
+
+@pytest.mark.parametrize("deck, pattern, rail", [
+    (loopbench.FULL_DECK, r"vb{bit} b{bit}_src", "vdd_lv"),
+    (warm.BANK_DECK, r"vb{bit} b{bit}", "vdd"),
+])
+def test_band_bits_of_every_band(deck, pattern, rail):
+    sources = bit_sources((ROOT / deck).read_text(), pattern)
+    for band in range(16):
+        for bit, expression in sources.items():
+            value = eval(expression, {"math": math, "band": band, rail: 1.5})
+            assert value == pytest.approx(1.5 * ((band >> bit) & 1)), (band, bit)
+
+
+def test_ten_cycle_columns_match_the_names():
+    line = next(line for line in deck_text().splitlines() if line.startswith("wrdata loop.txt"))
+    columns = line.split()[2:]
+    assert len(columns) == len(loopbench.TEN_NAMES)
+    assert columns[-loopbench.UNITS:] == [f"v(xdut.u{unit})" for unit in range(loopbench.UNITS)]
+    assert columns[11:13] == ["i(vsup)", "i(vsup_lv)"]
+
+
+def test_the_loop_bench_lists_every_leaf_of_the_top_level():
+    levels = "\n".join((ROOT / level).read_text() for level in spice.LEVELS)
+    defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", levels))
+    used = set()
+    for block in re.findall(r"(?msi)^\.subckt\s+.*?^\.ends", levels):
+        for line in re.sub(r"\n\+", " ", block).splitlines():
+            if re.match(r"(?i)x", line) and "=" not in line.split()[-1]:
+                used.add(line.split()[-1])
+    with open(spice.CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "loop")
+    assert "bankdrv" in cells
+    assert sorted(used - defined - set(cells)) == []
+
+
+# unit gates through the run
+
+def gate_waves(band=9, vdd=3.3, moves=None, samples=200):
+    time = np.linspace(0.0, 300e-9, samples)
+    waves = {}
+    for unit in range(loopbench.UNITS):
+        level = np.full(samples, vdd if band > unit else 0.0)
+        level[: samples // 20] = 1.0  # before the clamps let go at 30 ns
+        for moved, (at, by) in (moves or {}).items():
+            if moved == unit:
+                level[at] += by
+        waves[f"u{unit}"] = level
+    return time, waves
+
+
+def test_gate_figures_known_answer():
+    time, waves = gate_waves(moves={4: (100, -0.03)})
+    figures, ends = loopbench.gate_figures(time, waves, 9, 3.3)
+    assert figures["ten_gate_move_mv"] == pytest.approx(30.0)
+    assert figures["ten_gate_move_unit"] == 4
+    assert figures["ten_gate_off_rail_mv"] == pytest.approx(0.0)
+    assert ends == [3.3] * 9 + [0.0] * 6
+
+
+@pytest.mark.parametrize("first, second", [((2, 0.02), (11, 0.05)), ((2, -0.05), (11, 0.02))])
+def test_gate_figures_pick_the_largest_move_in_either_order(first, second):
+    moves = {2: (80, first[1]), 11: (120, second[1])}
+    time, waves = gate_waves(moves=moves)
+    figures, _ = loopbench.gate_figures(time, waves, 9, 3.3)
+    unit = 2 if abs(first[1]) > abs(second[1]) else 11
+    assert figures["ten_gate_move_unit"] == unit
+    assert figures["ten_gate_move_mv"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("unit, end, fails", [(9, 3.3, True), (8, 0.0, True), (12, 0.40, True),
+                                               (12, 0.30, False), (3, 2.90, True), (3, 3.0, False)])
+def test_gate_figures_fail_off_the_rail(unit, end, fails):
+    time, waves = gate_waves()
+    waves[f"u{unit}"][-1] = end
+    if fails:
+        with pytest.raises(spice.SimulationError, match=f"unit {unit}'s gate"):
+            loopbench.gate_figures(time, waves, 9, 3.3)
+    else:
+        figures, _ = loopbench.gate_figures(time, waves, 9, 3.3)
+        assert figures["ten_gate_off_rail_mv"] == pytest.approx(abs(end - (3.3 if unit < 9 else 0)) * 1e3)
+
+
+def test_gate_figures_ignore_the_clamped_start_and_refuse_missing_waves():
+    time, waves = gate_waves()
+    figures, _ = loopbench.gate_figures(time, waves, 9, 3.3)
+    assert figures["ten_gate_move_mv"] == pytest.approx(0.0)
+    figures, _ = loopbench.gate_figures(time, waves, 9, 3.3, since=0.0)
+    assert figures["ten_gate_move_mv"] == pytest.approx(2300.0)
+    assert figures["ten_gate_move_unit"] == 0
+    del waves["u14"]
+    with pytest.raises(KeyError):
+        loopbench.gate_figures(time, waves, 9, 3.3)
+    time, waves = gate_waves()
+    waves["u3"] = waves["u3"][:-1]
+    with pytest.raises(spice.SimulationError):
+        loopbench.gate_figures(time, waves, 9, 3.3)
+    waves["u3"] = np.full(time.size, np.nan)
+    with pytest.raises(spice.SimulationError):
+        loopbench.gate_figures(time, waves, 9, 3.3)
+
+
+# bankdrv's operating point
+
+def bank_result(tmp_path, band=9, vdd=3.3, supply=23.4, drop=None, **levels):
+    figures = {f"bank_{name}": value for name, value in bank_levels(band, vdd).items()}
+    figures.update({f"bank_{name}": value for name, value in levels.items()})
+    figures["bank_supply_ua"] = supply
+    if drop:
+        del figures[drop]
+    return spice.Result(tmp_path, figures, "")
+
+
+def test_bank_figures_known_answer(tmp_path):
+    state, supply = warm.bank_figures(bank_result(tmp_path), 9, 3.3)
+    assert supply == 23.4
+    assert state["u8"] == 3.3 and state["u9"] == 0.0
+    assert set(state) == set(warm.BANK_NODES)
+
+
+@pytest.mark.parametrize("band, change", [(9, {"u9": 3.3}), (9, {"u8": 0.0}), (10, {}),
+                                          (8, {}), (9, {"u0": 2.9})])
+def test_bank_figures_refuse_a_gate_off_its_rail(tmp_path, band, change):
+    with pytest.raises(spice.SimulationError, match="unit"):
+        warm.bank_figures(bank_result(tmp_path, **change), band, 3.3)
+
+
+@pytest.mark.parametrize("drop", ["bank_u14", "bank_pt", "bank_r0", "bank_supply_ua"])
+def test_bank_figures_refuse_a_missing_level(tmp_path, drop):
+    with pytest.raises(spice.SimulationError, match=drop):
+        warm.bank_figures(bank_result(tmp_path, drop=drop), 9, 3.3)
+
+
+@pytest.mark.parametrize("supply", [0.0, -23.4])
+def test_bank_figures_refuse_a_supply_that_draws_nothing(tmp_path, supply):
+    with pytest.raises(spice.SimulationError, match="draws"):
+        warm.bank_figures(bank_result(tmp_path, supply=supply), 9, 3.3)
 
 
 @pytest.mark.parametrize("bad", [4, 9])
@@ -354,6 +539,32 @@ def test_ten_cycle_power_fails_on_a_swapped_sign(supply):
     time, waves = ten_cycle_waves()
     waves[supply] = -waves[supply]
     with pytest.raises(loopbench.measure.MeasureError):
+        loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+
+
+def test_ten_cycle_count_ends_at_the_last_vco_edge():
+    time, waves = ten_cycle_waves()
+    level = 0.6
+    vco = loopbench.measure.crossings(time, waves["tp"] - waves["tn"], 0.0)
+    div = loopbench.measure.crossings(time, waves["div"], level)
+    # end the run 0.1 ns after a late divider edge, which comes 0.2 ns after its VCO edge
+    end = div[-2] + 0.1e-9
+    keep = time <= end
+    cut = {name: wave[keep] for name, wave in waves.items()}
+    assert loopbench.measure.crossings(time[keep], cut["tp"] - cut["tn"], 0.0)[-1] < div[-2]
+    figures = loopbench.ten_cycle_figures(time[keep], cut, 3.3, 1.2, 1.6)
+    assert figures["count_ok"] and figures["sign_ok"]
+    full = loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+    assert figures["ten_cycles_judged"] == full["ten_cycles_judged"] - 2
+    assert vco.size > 0
+
+
+def test_ten_cycle_vco_that_stops_early_fails():
+    time, waves = ten_cycle_waves()
+    stopped = time > time[-1] - 3e-9
+    waves["tp"] = np.where(stopped, 3.3, waves["tp"])
+    waves["tn"] = np.where(stopped, 3.3, waves["tn"])
+    with pytest.raises(spice.SimulationError, match="VCO stops"):
         loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
 
 

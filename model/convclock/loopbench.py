@@ -11,7 +11,8 @@ import numpy as np
 from convclock import filter as loop_filter
 from convclock import loop as loop_model
 from convclock import spice
-from convclock.warm import WARM_NODES, warm_state, clamp_lines
+from convclock.warm import (BANK_NODES, UNITS, WARM_NODES, bank_figures, bank_state, clamp_lines,
+                            warm_state)
 from convclock.measure import divider as divider_measure
 from convclock.measure import loop as measure
 from convclock.measure import pump as pump_measure
@@ -26,6 +27,9 @@ TEN_FLUSH = (2e-9, 4e-9)  # a short reference pulse after the captured edge clea
 TEN_HOLD = 6e-9  # cpout is let go after the flush and before the first reference edge
 TEN_EDGES = 18
 TEN_STEPS = ((3, -2.4e-9), (10, 4.8e-9))  # reference edge and its shift: earlier, then later
+SYNTH = "xdut.xsynth"  # synth below the top level in the ten-cycle deck
+GATE_SLACK = 0.1  # of vdd: a unit gate further from its rail is off the band
+VCO_TAIL = 1e-9  # the last VCO edge must come this close to the run's end
 STEP_AT = 0.9e-6
 # The reference moves 2.5 ns earlier. The settling band is 10 % of the step, and the
 # modulator's phase averaged over MOVING cycles still swings about 0.12 ns, so a 1 ns step
@@ -43,7 +47,7 @@ LOCKWIN_END_CYCLES = 40
 SETTLE_NAMES = ["ref", "div", "up", "dn", "vtune", "p0", "p1", "p2", "p3", "ivdd", "ivdd_lv",
                 "lockwin"]
 TEN_NAMES = ["ref", "div", "up", "dn", "vtune", "tp", "tn", "p0", "p1", "p2", "p3", "ivdd",
-             "ivdd_lv"]
+             "ivdd_lv"] + [f"u{unit}" for unit in range(UNITS)]
 
 SETTLE_DECK = "bench/loop_settle.sp"
 FULL_DECK = "bench/loop_full.sp"
@@ -321,14 +325,17 @@ def reference_edges(lead, steps=TEN_STEPS, edges=TEN_EDGES):
     return rises, falls
 
 
-def ten_stimulus(state, vtune, lead, vdd, vdd_lv):
-    """The ten-cycle run's start: bias lines clamped while the loop powers up, cpout held at
-    the locked vtune, and a reference that starts from the first divider edge after TEN_ARM."""
+def ten_stimulus(state, bank, vtune, lead, vdd, vdd_lv):
+    """The ten-cycle run's start: bias lines and bankdrv's nodes clamped while the loop powers
+    up, cpout held at the locked vtune, and a reference that starts from the first divider
+    edge after TEN_ARM."""
     since = "(time-1u*v(tcap))"
     rises, falls = reference_edges(lead)
     terms = [f"rising({since}-{rise:.5e})-rising({since}-{fall:.5e})"
              for rise, fall in zip(rises, falls)]
-    lines = clamp_lines(state, vdd, "xdut.xdet", TEN_CLAMP)
+    lines = clamp_lines(state, vdd, f"{SYNTH}.xdet", TEN_CLAMP)
+    lines += [""] + clamp_lines(bank, vdd, "xdut", TEN_CLAMP, nodes=BANK_NODES,
+                                title="bankdrv's gates, reference, levels and senses")
     lines += [
         "",
         "* capture: armed rises once div is low after the arm time, seen at the next rising",
@@ -342,8 +349,8 @@ def ten_stimulus(state, vtune, lead, vdd, vdd_lv):
         "bcap 0 tcap i=1u*(1-v(seen))",
         "",
         "* cpout held at the locked tuning voltage until the reference takes over",
-        f"bhold xdut.xdet.cpout 0 i=(1-rising({since}-{TEN_HOLD:.4g}))"
-        f"*(v(xdut.xdet.cpout)-{vtune:.4f})/10",
+        f"bhold {SYNTH}.xdet.cpout 0 i=(1-rising({since}-{TEN_HOLD:.4g}))"
+        f"*(v({SYNTH}.xdet.cpout)-{vtune:.4f})/10",
         "",
         "* reference through its source impedance",
         f"bref ref_src 0 v={vdd_lv:g}*(",
@@ -353,13 +360,15 @@ def ten_stimulus(state, vtune, lead, vdd, vdd_lv):
     return "\n".join(lines)
 
 
-def ten_cycles(setup, folder, band, vtune, lead_ns, state):
-    """All transistors, started in lock: the reference is placed on the loop's own divider
-    edge at the bleed offset, and steps each way after two cycles."""
+def ten_cycles(setup, folder, band, vtune, lead_ns, state, bank):
+    """All transistors, the whole top level with the band static, started in lock: the
+    reference is placed on the loop's own divider edge at the bleed offset, and steps each
+    way after two cycles."""
     vdd_lv = float(setup.params.get("vdd_lv", 1.2))
     rises, _ = reference_edges(lead_ns * 1e-9)
     stop = TEN_ARM + T_REF + rises[-1] + T_REF / 2
-    files = {"stimulus.spice": ten_stimulus(state, vtune, lead_ns * 1e-9, setup.vdd, vdd_lv)}
+    files = {"stimulus.spice": ten_stimulus(state, bank, vtune, lead_ns * 1e-9, setup.vdd,
+                                            vdd_lv)}
     params = dict(band=band, t_on=f"{TEN_CLAMP + 20e-9:.4g}", tstep="10p", tmax="10p",
                   tstop=f"{stop:.4g}", word_int=WORD[0], word_frac=WORD[1],
                   vtune0=f"{vtune:.4f}")
@@ -389,7 +398,12 @@ def ten_cycle_figures(time, waves, vdd, vdd_lv, offset_ns, steps=TEN_STEPS, cycl
         raise spice.SimulationError(f"{regular.size} reference edges after the flush pulse, "
                                     f"need {needed}: the reference started late or never")
     start = regular[0]
-    judged = div_edges[div_edges > start + 2 * T_REF]
+
+    # A divider edge in the run's last VCO period has no VCO edge after it, so the count
+    # stops at the last VCO edge. The oscillator must run to the end for that to hold.
+    if vco_edges.size == 0 or vco_edges[-1] < time[-1] - VCO_TAIL:
+        raise spice.SimulationError("the VCO stops before the run ends")
+    judged = div_edges[(div_edges > start + 2 * T_REF) & (div_edges <= vco_edges[-1])]
     if judged.size < 4:
         raise spice.SimulationError(f"only {judged.size} divider edges after the loop closed")
 
@@ -419,6 +433,33 @@ def ten_cycle_figures(time, waves, vdd, vdd_lv, offset_ns, steps=TEN_STEPS, cycl
     return figures
 
 
+def gate_figures(time, waves, band, vdd, since=TEN_CLAMP):
+    """How far bankdrv's unit gates move after the clamps let go, and how far each ends from
+    the rail that the band asks for (unit k high when band > k). A gate that ends more than
+    GATE_SLACK of vdd off its rail fails the run."""
+    time = np.asarray(time, dtype=float)
+    held = time >= since
+    if np.count_nonzero(held) < 2:
+        raise spice.SimulationError("unit gates: fewer than two samples after the clamps")
+    moves, ends, off = [], [], []
+    for unit in range(UNITS):
+        level = np.asarray(waves[f"u{unit}"], dtype=float)
+        if level.size != time.size or not np.all(np.isfinite(level)):
+            raise spice.SimulationError(f"unit {unit}: its gate wave is missing or garbled")
+        moves.append(float(np.max(np.abs(level[held] - level[held][0]))))
+        ends.append(float(level[-1]))
+        off.append(abs(ends[-1] - (vdd if band > unit else 0.0)))
+    worst = int(np.argmax(off))
+    if off[worst] > GATE_SLACK * vdd:
+        raise spice.SimulationError(f"unit {worst}'s gate ends at {ends[worst]:.3f} V, off the rail "
+                                    f"that band {band} asks for")
+    return {
+        "ten_gate_move_mv": max(moves) * 1e3,
+        "ten_gate_move_unit": int(np.argmax(moves)),
+        "ten_gate_off_rail_mv": off[worst] * 1e3,
+    }, ends
+
+
 def loop_bench(setup, folder, jobs, plot=None):
     folder = Path(folder)
     start_wall, start_cpu = perf_counter(), children_cpu()
@@ -430,13 +471,14 @@ def loop_bench(setup, folder, jobs, plot=None):
                                                 default=float))
 
     state = warm_state(setup, folder, fit["vtune_lock"])
+    bank = bank_state(setup, folder, fit["band"])
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, setup, folder, fit, state, pump_figures["offset_ns"])
         ten_job = pool.submit(ten_cycles, setup, folder, fit["band"], fit["vtune_lock"],
-                              pump_figures["offset_ns"], state)
+                              pump_figures["offset_ns"], state, bank[0])
         settle = settle_job.result()
         ten = ten_job.result()
-    return loop_figures(setup, fit, pump_figures, settle, ten, plot)
+    return loop_figures(setup, fit, pump_figures, settle, ten, bank, plot)
 
 
 def finished_run(folder):
@@ -467,10 +509,13 @@ def collect(setup, folder, plot=None):
     stored = json.loads(record.read_text())
     settle = run_waves(finished_run(folder / "settle"), SETTLE_NAMES)
     ten = run_waves(finished_run(folder / "ten"), TEN_NAMES)
-    return loop_figures(setup, stored["fit"], stored["pump"], settle, ten, plot)
+    bank = bank_figures(finished_run(folder / "bank"), stored["fit"]["band"], setup.vdd)
+    return loop_figures(setup, stored["fit"], stored["pump"], settle, ten, bank, plot)
 
 
-def loop_figures(setup, fit, pump_figures, settle, ten_run, plot=None):
+def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None):
+    """The loop bench's figures. bank is bankdrv's operating point and supply (uA) at the
+    run's band, from bank_state."""
     vdd_lv = float(setup.params.get("vdd_lv", 1.2))
     time, waves = settle
     ten_time, ten_waves = ten_run
@@ -481,6 +526,10 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, plot=None):
     agreement = measure.agreement(model["settle_time_us"], model["peak_error_ns"],
                                   run["settle_time_us"], run["peak_error_ns"])
     ten = ten_cycle_figures(ten_time, ten_waves, setup.vdd, vdd_lv, pump_figures["offset_ns"])
+    _, bank_supply = bank
+    gates, ends = gate_figures(ten_time, ten_waves, fit["band"], setup.vdd)
+    print(f"# ten cycles' end, unit gates u0 to u{UNITS - 1} (V): "
+          + " ".join(f"{level:.3f}" for level in ends))
     figures = {
         "locked": int(run["locked"]),
         "count_ok": int(ten["count_ok"]),
@@ -511,8 +560,11 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, plot=None):
         "fit_bands_tuned": len(fit["bands_tuned"]),
         "settle_cpu_s": waves["cpu_s"],
         "ten_cpu_s": ten_waves["cpu_s"],
+        "bankdrv_static_ua": bank_supply,
+        "bankdrv_static_mw": bank_supply * 1e-3 * setup.vdd,
     }
     figures.update({name: value for name, value in ten.items() if name.startswith("ten_")})
+    figures.update(gates)
     return figures
 
 

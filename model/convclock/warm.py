@@ -1,4 +1,5 @@
-"""Settled bias lines from the detector alone, and the clamps that start a run on them."""
+"""Settled bias lines from the detector alone, bankdrv's operating point, and the clamps that
+start a run on them."""
 
 from convclock import spice
 
@@ -8,6 +9,15 @@ WARM_NODES = {"vbp": "xbias.vbp", "vbn": "xbias.vbn", "vg": "xbias.vg", "ib_cp":
               "ib_bleed": "ib_bleed", "pu": "xcp.pu"}
 BIAS_NODES = ("vbp", "vbn", "vg")
 CLAMP_OHMS = 100
+
+# bankdrv at the loop's band with slow high: its unit gates, slope reference, levels and
+# sense nodes, named as they sit below the top level
+BANK_DECK = "bench/loop_bank.sp"
+UNITS = 15
+BANK_NODES = {f"u{k}": f"u{k}" for k in range(UNITS)}
+BANK_NODES.update({name: f"xbank.{name}"
+                   for name in ("nbias", "pbias", "fl", "vgb", "ta", "vt", "pt")})
+BANK_NODES.update({f"r{k}": f"xbank.r{k}" for k in range(UNITS)})
 
 
 def warm_state(setup, folder, vtune, temp=None):
@@ -20,12 +30,37 @@ def warm_state(setup, folder, vtune, temp=None):
     return {name: result.figures[f"warm_{name}"] for name in WARM_NODES}
 
 
-def clamp_lines(state, vdd, prefix, until, names=None):
+def bank_figures(result, band, vdd):
+    """bankdrv's node levels and supply from its operating point. Every unit gate must sit
+    within 10 % of vdd of the rail that the band asks for (unit k high when band > k)."""
+    names = [f"bank_{name}" for name in BANK_NODES] + ["bank_supply_ua"]
+    missing = [name for name in names if name not in result.figures]
+    if missing:
+        raise spice.SimulationError(f"{result.folder}: no {', '.join(missing)}")
+    state = {name: result.figures[f"bank_{name}"] for name in BANK_NODES}
+    for unit in range(UNITS):
+        want = vdd if band > unit else 0.0
+        if abs(state[f"u{unit}"] - want) > 0.1 * vdd:
+            raise spice.SimulationError(f"{result.folder}: unit {unit} at {state[f'u{unit}']:.3f} V, "
+                                        f"band {band} asks for {want:g} V")
+    supply = result.figures["bank_supply_ua"]
+    if not supply > 0:
+        raise spice.SimulationError(f"{result.folder}: bankdrv draws {supply:g} uA")
+    return state, supply
+
+
+def bank_state(setup, folder, band):
+    """bankdrv's operating point at the band with slow high, as the logic holds it in lock."""
+    result = spice.run(BANK_DECK, f"{folder}/bank", setup, {"band": band}, timeout=600)
+    return bank_figures(result, band, setup.vdd)
+
+
+def clamp_lines(state, vdd, prefix, until, names=None, nodes=WARM_NODES, title="bias lines"):
     """Lines clamped through CLAMP_OHMS to their settled values, scaled with the supply as it
     ramps, and let go at `until`. A prefix of "" leaves the node names as they are."""
-    lines = ["* bias lines clamped to their settled values until the run is up"]
-    for name in names or WARM_NODES:
-        node = f"{prefix}.{WARM_NODES[name]}" if prefix else WARM_NODES[name]
+    lines = [f"* {title} clamped to their settled values until the run is up"]
+    for name in names or nodes:
+        node = f"{prefix}.{nodes[name]}" if prefix else nodes[name]
         lines.append(f"bclamp_{name} {node} 0 i=(1-rising(time-{until:.4g}))"
                      f"*(v({node})-{state[name] / vdd:.6f}*v(vdd))/{CLAMP_OHMS}")
     return lines
