@@ -469,7 +469,8 @@ def test_gate_figures_fail_off_the_rail(unit, end, fails):
             loopbench.gate_figures(time, waves, 9, 3.3)
     else:
         figures, _ = loopbench.gate_figures(time, waves, 9, 3.3)
-        assert figures["ten_gate_off_rail_mv"] == pytest.approx(abs(end - (3.3 if unit < 9 else 0)) * 1e3)
+        rail = 3.3 if unit < 9 else 0.0
+        assert figures["ten_gate_off_rail_mv"] == pytest.approx(abs(end - rail) * 1e3)
 
 
 def test_gate_figures_ignore_the_clamped_start_and_refuse_missing_waves():

@@ -451,8 +451,8 @@ def gate_figures(time, waves, band, vdd, since=TEN_CLAMP):
         off.append(abs(ends[-1] - (vdd if band > unit else 0.0)))
     worst = int(np.argmax(off))
     if off[worst] > GATE_SLACK * vdd:
-        raise spice.SimulationError(f"unit {worst}'s gate ends at {ends[worst]:.3f} V, off the rail "
-                                    f"that band {band} asks for")
+        raise spice.SimulationError(f"unit {worst}'s gate ends at {ends[worst]:.3f} V, off the "
+                                    f"rail that band {band} asks for")
     return {
         "ten_gate_move_mv": max(moves) * 1e3,
         "ten_gate_move_unit": int(np.argmax(moves)),

@@ -40,8 +40,9 @@ def bank_figures(result, band, vdd):
     state = {name: result.figures[f"bank_{name}"] for name in BANK_NODES}
     for unit in range(UNITS):
         want = vdd if band > unit else 0.0
-        if abs(state[f"u{unit}"] - want) > 0.1 * vdd:
-            raise spice.SimulationError(f"{result.folder}: unit {unit} at {state[f'u{unit}']:.3f} V, "
+        level = state[f"u{unit}"]
+        if abs(level - want) > 0.1 * vdd:
+            raise spice.SimulationError(f"{result.folder}: unit {unit} at {level:.3f} V, "
                                         f"band {band} asks for {want:g} V")
     supply = result.figures["bank_supply_ua"]
     if not supply > 0:
