@@ -55,10 +55,19 @@ carries neither bank_hold.inc nor bankdrv, so it is the CI run's figure at every
 | largest gate move after 30 ns (mV) | | 0.13 | | 0.12 | | 0.14 |
 | ten-cycle CPU (s), old deck rerun here / new deck | 429 | 581 | 453 | 577 | 600 | 846 |
 
+The whole loop bench then ran at tt through signoff, with bankdrv in its cell list
+(`signoff sim signoff/convclock.toml loop --corner tt`). It gave the same figures as the
+ten-cycle run above with lock, count, sign and power met, 627 s of CPU for the ten cycles and
+1466 s for the bench.
+
 Every high gate ends at the supply less the 0.1 ohm package drop, and every low gate within
 0.1 mV of ground. The power rose by 0.062, 0.053 and 0.079 mW against bankdrv's 0.077, 0.063
-and 0.096 mW at its operating point. The rest of the difference is the run's own scatter: the
-two decks differ in their start, so the step figures move by up to 13 fs of VCO period.
+and 0.096 mW at its operating point. To see where bankdrv's current goes, we ran a scratch copy
+of the tt deck for 160 ns with a zero-volt source in series with bankdrv's vdd (not kept). It
+read 23.7 uA from 60 ns on, against 23.4 uA at the operating point, so bankdrv draws its static
+current in the run and the current reaches i(vsup). The rest of the loop drew about 5 uA less
+than with the held gates, which we did not trace. The step figures moved by up to 13 fs of VCO
+period, because the two decks start differently.
 
 The ten cycles cost 27 to 41 % more CPU. The old deck rerun beside the new one on this machine
 took 429 to 600 s, where the CI run at 9a55025 took 727 to 893 s with every core busy. Scaled
