@@ -50,7 +50,7 @@ cadcn outn 0 150f
 * stimulus.spice clamps the bias lines and bankdrv's gates, reference and levels to their
 * settled values while the loop powers up, holds cpout at the locked tuning voltage, and starts
 * the reference from the loop's own divider edge at the bleed offset, so the run needs no long
-* power-up. bankdrv's starved gates would take up to 80 us to get there on their own.
+* power-up. bankdrv's gates, starved to 0.1 uA, would take tens of microseconds on their own.
 .func rising(x) {0.5*(1+tanh(x/15p))}
 
 * the kit's capacitors hold their charge on an inner node behind 55 mohm
