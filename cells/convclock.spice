@@ -62,8 +62,6 @@ cw_p2_hv p2_hv vss 10f
 cw_p3_hv p3_hv vss 10f
 .ends synth
 
-* The loop's ten-cycle run takes synth with the unit gates held, since the band is static
-* there and bankdrv has a bench of its own.
 .subckt convclock vdd vdd_lv vss ref en gate preset slow b0 b1 b2 b3 p0 p1 p2 p3 clear
 + div vtune lo hi q0 q1 outp outn lockwin
 

@@ -34,10 +34,12 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | mash_cosim.sp | mash111 in d_cosim on a 100 MHz clk_div | mean modulus over 200 cycles |
 | loop_warm.sp | the detector alone from power-up, pump output held at the locked vtune | settled bias lines and the pump's pu, which the loop runs clamp to until 30 ns |
 | loop_settle.sp | the closed loop with a fitted oscillator and divider and a 2.5 ns reference step | lock, settling, peak, pulse widths |
-| loop_full.sp | the closed loop on transistors alone (synth, the top level less bankdrv, its unit gates held by bank_hold.inc), started in lock on its own divider edge, 18 reference cycles with a step each way | count, correction sign, power |
+| loop_full.sp | the closed loop on transistors alone, the whole top level with the band bits static and slow high, bankdrv's nodes clamped to its operating point until 30 ns, started in lock on its own divider edge, 18 reference cycles with a step each way | count, correction sign, power, unit gate levels |
+| loop_bank.sp | bankdrv alone at the loop's band with slow high, operating point | the gate, reference, level and sense nodes that the ten cycles start from, and bankdrv's supply |
 
 models/ holds the modulator as the settling run clocks it, from the digital edge of the fitted
 oscillator and divider.
 
 bank_hold.inc is a bench fixture: it holds vco_core's unit gates at the levels that bankdrv's
-outputs hold in steady state for a band, so no oscillator run carries the driver's devices.
+outputs hold in steady state for a band, so no oscillator bench carries the driver's devices.
+The loop's ten cycles carry bankdrv itself.
