@@ -7,32 +7,41 @@
 XQref ib ib teref vss npn13G2 Nx=1
 XRref teref vss vss rppd w=0.5u l=3.7u  $ 2 k, 0.1 V degeneration
 
-* followers with a 0.8 V shift so the pair below stays out of saturation
-* The pair swings 1.5 V, so its bases must sit that far below vdd less a hot Vbe.
+* followers with a 0.85 V shift so the pair below stays out of saturation
+* The pair swings 1.7 V, so its bases must sit that far below vdd less a hot Vbe. A deeper
+* shift would take Vce from the tail, which keeps only about 0.3 V at ss -40 C.
 XQfp vdd inp efp vss npn13G2 Nx=1
-XRsp efp esp vss rppd w=0.5u l=30.4u  $ 16 k at 50 uA
+XRsp efp esp vss rppd w=0.5u l=32.3u  $ 17 k at 50 uA
 XCsp efp esp cap_cmim w=7u l=7u  $ speed-up
 XQtp esp ib tetp vss npn13G2 Nx=1
 XRtp tetp vss vss rppd w=0.5u l=3.7u
 XQfn vdd inn efn vss npn13G2 Nx=1
-XRsn efn esn vss rppd w=0.5u l=30.4u  $ 16 k at 50 uA
+XRsn efn esn vss rppd w=0.5u l=32.3u  $ 17 k at 50 uA
 XCsn efn esn cap_cmim w=7u l=7u  $ speed-up
 XQtn esn ib tetn vss npn13G2 Nx=1
 XRtn tetn vss vss rppd w=0.5u l=3.7u
 
-* pair with 1.5 V swing, enough to turn the PMOS stage fully on and off
+* pair with 1.7 V swing
+* The PMOS stage's current, and so the speed of mid, rises steeply with this swing. With
+* 1.5 V, mid could not follow the two-cycle low phase of op at /6 and /7 at 2.5 GHz at ss.
+* A 300 or 400 uA tail into smaller loads was faster still, but the loaded tuning deck then
+* lost its operating point at tt 125 C, so the tail stays at 200 uA.
 XQp c2n esp tail vss npn13G2 Nx=2
 XQn c2p esn tail vss npn13G2 Nx=2
-XRp vdd c2p vss rppd w=0.5u l=14.3u  $ 7.5 k
-XRn vdd c2n vss rppd w=0.5u l=14.3u  $ 7.5 k
+XRp vdd c2p vss rppd w=0.5u l=16.1u  $ 8.5 k
+XRn vdd c2n vss rppd w=0.5u l=16.1u  $ 8.5 k
 XQtail tail ib tetail vss npn13G2 Nx=4  $ 4x the reference, 200 uA
 XRtail tetail vss vss rppd w=2u l=3.7u
 
 * PMOS pair into an NMOS mirror, rail-to-rail at mid
-XMp1 d1 c2n vdd vdd sg13_hv_pmos w=6.0u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide, only 1.5 V of gate drive
-XMp2 mid c2p vdd vdd sg13_hv_pmos w=6.0u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* mid rises only as d1 decays through the diode, so the rise is the slow edge. The mirror is
+* 1:1 and the pull-up wider: with Mn2 at twice Mn1, d1 had to fall to half its current before
+* mid could start to rise. The stage must not balance exactly, because the loaded tuning
+* deck's operating point, with op equal to on, then failed at tt 125 C.
+XMp1 d1 c2n vdd vdd sg13_hv_pmos w=6.0u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide, only 1.7 V of gate drive
+XMp2 mid c2p vdd vdd sg13_hv_pmos w=8.0u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ so the pull-up wins
 XMn1 d1 d1 vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn2 mid d1 vss vss sg13_hv_nmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2x so the pull-down wins
+XMn2 mid d1 vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output driver
 XMoutp out mid vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ drives two cells, the retiming flop and the counter

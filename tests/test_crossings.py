@@ -129,3 +129,32 @@ def test_an_error_keeps_one_table_line_with_the_simulator_complaint():
     assert "\n" not in line and "/work" not in line
     assert line.startswith("SimulationError: bias.sp in run: ngspice exit 1")
     assert line.endswith("Timestep too small; time = 1.3e-06")
+
+
+# divider
+
+def test_the_divider_runs_every_modulus():
+    assert crossings.DIVIDER_MODULI == tuple(range(16, 25))
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "ff_hot_low"])
+def test_the_divider_drive_is_the_least_swing_at_the_crossing_temperature(kit, monkeypatch, tmp_path, name):
+    temp = EXPECTED[name][4]
+    runs = []
+    monkeypatch.setattr(crossings.spice, "netlist_text", lambda cells=None: "")
+    monkeypatch.setattr(crossings.vco_measure, "level_run", lambda **job: runs.append(job) or job)
+    points = crossings.prescaler_measure.SWING_POINTS
+    swings = {(temp, band, level): 0.45 - 0.01 * number for number, (band, level) in enumerate(points)}
+    swings[(temp, 0, 0.6)] = 0.28
+    monkeypatch.setattr(crossings.prescaler_measure, "least_swing",
+                        lambda results: crossings.prescaler_measure.least_of({key: swings[key] for key in results}))
+    amp, where = crossings.divider_drive(name, tmp_path)
+    assert amp == pytest.approx(0.14) and where == (temp, 0, 0.6)
+    assert len(runs) == len(points)
+    assert all(job["temp"] == temp and job["setup"].temp == temp for job in runs)
+
+
+def test_the_divider_key_text_names_the_drive():
+    text = crossings.key_text("divider", {"counts": list(range(16, 25)), "drive_amp_v": 0.1395,
+                                          "divider_delay_ps": 1250.0, "divider_current_ma": 5.5})
+    assert text.startswith("counts 16 17 18 19 20 21 22 23 24, drive 0.1395 V a side")

@@ -143,3 +143,60 @@ def test_analyse_rejects_a_short_or_garbled_record():
         prescaler.analyse(rows[:, :4], plan, VDD)
     with pytest.raises(prescaler.MeasureError):
         prescaler.analyse(rows[: len(rows) // 2], plan, VDD)
+
+
+def test_least_swing_is_found_at_either_temperature_end():
+    cold = {(-40.0, 15, 0.6): 0.262, (125.0, 15, 0.6): 0.279, (125.0, 0, 2.4): 0.41}
+    assert prescaler.least_of(cold) == (pytest.approx(0.131), (-40.0, 15, 0.6))
+    hot = {(-40.0, 15, 0.6): 0.279, (125.0, 15, 0.6): 0.262, (-40.0, 0, 0.6): 0.30}
+    assert prescaler.least_of(hot) == (pytest.approx(0.131), (125.0, 15, 0.6))
+
+
+def test_least_swing_refuses_a_missing_or_dead_run():
+    with pytest.raises(prescaler.MeasureError):
+        prescaler.least_of({})
+    for bad in (0.0, float("nan"), -0.2):
+        with pytest.raises(prescaler.MeasureError):
+            prescaler.least_of({(-40.0, 15, 0.6): 0.3, (125.0, 15, 0.6): bad})
+
+
+def test_swing_runs_cover_both_temperature_ends(tmp_path):
+    jobs = prescaler.swing_jobs(None, tmp_path)
+    keys = [key for key, _ in jobs]
+    assert sorted({temp for temp, _, _ in keys}) == [-40.0, 125.0]
+    assert len(keys) == 2 * len(prescaler.SWING_POINTS) == len(set(keys))
+    for (temp, _, _), job in jobs:
+        assert job["temp"] == temp
+    assert len({job["folder"] for _, job in jobs}) == len(jobs)
+
+
+def test_grid_steps_a_quarter_gigahertz_from_two():
+    grid = prescaler.GRID_GHZ
+    assert grid[0] == 2.0 and grid[-1] >= 3.0
+    assert np.diff(grid) == pytest.approx([0.25] * (len(grid) - 1))
+
+
+def run_flags(op, cmos):
+    """A sweep's runs whose prescaler counts up to `op` GHz and its CMOS output up to `cmos`."""
+    runs = {}
+    for value in prescaler.GRID_GHZ:
+        results = [{"op_ok": value <= op, "cmos_ok": value <= cmos, "current": 6.4e-3 + value * 1e-5}
+                   for _ in prescaler.SETTINGS]
+        runs[value] = {"results": results}
+    return runs
+
+
+def test_figures_give_both_fmax_and_where_the_swing_was():
+    found = prescaler.figures(run_flags(2.75, 2.0), 0.1395, (125.0, 15, 0.6))
+    assert found["fmax_ghz"] == 2.75 and found["cmos_fmax_ghz"] == 2.0
+    assert (found["drive_temp_c"], found["drive_band"], found["drive_vtune_v"]) == (125.0, 15, 0.6)
+    assert found["count_ok_2250mhz"] == 1 and found["cmos_count_ok_2250mhz"] == 0
+    found = prescaler.figures(run_flags(2.0, 2.75), 0.1395, (-40.0, 0, 2.4))
+    assert found["fmax_ghz"] == 2.0 and found["cmos_fmax_ghz"] == 2.75
+    assert found["drive_temp_c"] == -40.0
+
+
+def test_swing_runs_keep_their_decks_apart(tmp_path):
+    decks = [job["deck"] for _, job in prescaler.swing_jobs(None, tmp_path)]
+    assert len(set(decks)) == len(decks)
+    assert all(deck.is_file() for deck in decks)

@@ -14,6 +14,7 @@ from convclock import loop as loop_model
 from convclock.measure import divider as divider_measure
 from convclock.measure import lockwin as lockwin_measure
 from convclock.measure import pfd as pfd_measure
+from convclock.measure import prescaler as prescaler_measure
 from convclock.measure import pump as pump_measure
 from convclock.measure import vco as vco_measure
 
@@ -54,9 +55,9 @@ LVSHIFT_DOWN_PS = 200.0
 ICP_R1_TT_V = 4.06  # tt, last signoff run
 ICP_R1_SPREAD = 0.08
 RC_SPREAD = (0.8, 1.23)
-# 20 and 24 set p2 and p3, whose register bits cell 4 reads last, and 21 miscounted at ss in
-# earlier trials
-DIVIDER_MODULI = (16, 20, 21, 24)
+# every modulus, so the prescaler divides by 4, 5, 6 and 7; 22 and 23 hold op low for only
+# two input cycles, the shortest pulse cml2cmos must follow
+DIVIDER_MODULI = tuple(range(16, 25))
 LOCKWIN_EDGES_NS = (-0.4, 3.6)
 PHASE_MARGIN_DEG = 50.0
 WORD = 20.0
@@ -181,10 +182,22 @@ def run_pump(bench_setup, folder):
                      check(f"Icp R1 within {ICP_R1_SPREAD:.0%} of tt", spread <= ICP_R1_SPREAD)]
 
 
+def divider_drive(name, folder):
+    """The least loaded tank swing a side at the crossing's own temperature, and where it is,
+    from the tuning runs that the prescaler's divide bench makes."""
+    swing_setup = setup(name, vco_measure.CELLS)
+    results = {key: vco_measure.level_run(**job)
+               for key, job in prescaler_measure.swing_jobs(swing_setup, folder, temps=(swing_setup.temp,))}
+    return prescaler_measure.least_swing(results)
+
+
 def run_divider(bench_setup, folder):
-    found, results = divider_measure.divider(bench_setup, folder, moduli=DIVIDER_MODULI, periods=1)
+    folder = Path(folder)
+    amp, (temp, band, level) = divider_drive(bench_setup.corner, folder / "swing")
+    found, results = divider_measure.divider(bench_setup, folder, amp=amp, moduli=DIVIDER_MODULI, periods=1)
     figures = dict(found)
     figures["counts"] = [count for item in results for count in item["counts"]]
+    figures.update({"drive_amp_v": amp, "drive_band": band, "drive_vtune_v": level, "drive_temp_c": temp})
     moduli = ", ".join(str(modulus) for modulus in DIVIDER_MODULI)
     return figures, [check(f"counts N = {moduli} exactly", found["divider_count_ok"] == 1)]
 
@@ -332,8 +345,8 @@ KEY_FIGURES = {
     "pump": [("icp_up_ua", "up {:.0f}"), ("icp_dn_ua", "dn {:.0f}"), ("ibleed_ua", "bleed {:.1f} uA"),
              ("icp_r1_v", "Icp R1 {:.2f} V"), ("offset_ns", "offset {:.3f} ns"),
              ("one_sided_margin_ps", "margin {:.0f} ps")],
-    "divider": [("counts", "counts {}"), ("divider_delay_ps", "delay {:.0f} ps"),
-                ("divider_current_ma", "{:.2f} mA")],
+    "divider": [("counts", "counts {}"), ("drive_amp_v", "drive {:.4f} V a side"),
+                ("divider_delay_ps", "delay {:.0f} ps"), ("divider_current_ma", "{:.2f} mA")],
     "vco_cin": [(("vtune_cap_ff_8", "vtune_cap_ff_16", "vtune_cap_ff_24"), "{:.0f}, {:.0f}, {:.0f} fF")],
     "vco_b0": [("freq_mhz", "{}"), ("reach_above_high_mhz", "reach {:+.1f} MHz"),
                ("vce_peak_max_v", "Vce {:.2f} V"), ("tank_swing_v", "swing {:.2f} V")],

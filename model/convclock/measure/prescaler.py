@@ -29,9 +29,9 @@ CLAMPS_FILE = "clamps.spice"
 # because a cell without layout in the bench's cell list would keep the row on the schematic.
 FIXTURES = ["bias", "lvshift", "cp", "cml2cmos", "cmos_div23", "vco_core", "coil", "cml_buf"]
 
-# One round of runs on four workers; the row asks for 2.5 GHz and the VCO tops out near 2.27 GHz.
-# --grid takes a finer sweep outside CI.
-GRID_GHZ = (2.0, 2.5, 3.0, 3.5)
+# The row asks for 2.5 GHz and the VCO tops out near 2.27 GHz, so the grid steps by 0.25 GHz
+# to show the margin. Seven runs of about a minute each make two rounds on four workers.
+GRID_GHZ = (2.0, 2.25, 2.5, 2.75, 3.0, 3.25, 3.5)
 # (mi, p1, p0, modulus); mi low must hold the pair at 4 whatever the bits say
 # In the divider, mi is cell 3's modulus output and moves while the pair counts. The last
 # setting toggles it every TOGGLE_CYCLES input cycles, so its edges fall at every phase of
@@ -43,9 +43,13 @@ SETTLE_PERIODS = 2
 COUNT_PERIODS = 4
 SPARE_CYCLES = 4
 BIT_EDGE = 50e-12
-# The swing falls with the band's capacitance and rises with vtune, so the slowest band at the
-# bottom of the tuning range gives the least; the fastest band and the top of the range bound it.
-SWING_POINTS = ((0, 0.6), (0, 2.4), (15, 0.6), (15, 2.4))
+# The swing falls with the band's capacitance, so the slowest band gives the least. Within band
+# 15 it is flat to about 1 % from 0.6 to 1.2 V and least near the window's low edge, 0.8 V
+# (0.2771 V at ss 125 C, 0.2790 V at 0.6 V). The fastest band and the top of the range bound it.
+SWING_POINTS = ((0, 0.6), (0, 2.4), (15, 0.6), (15, 0.8), (15, 2.4))
+# The swing is taken at both temperature ends at the corner's process and supply, while the
+# divider runs stay at the corner's own temperature.
+SWING_TEMPS = vco.TEMPS
 
 # Bias lines are let go once the supply is up, and the first modulus is held until then.
 CLAMP = 6e-9
@@ -98,26 +102,43 @@ def setup_for(corner_name=None):
 
 # drive
 
-def swing_jobs(setup, folder, points=SWING_POINTS):
-    decks = vco.write_level_decks(Path(folder) / "decks", sorted({level for _, level in points}), loaded=True)
-    return [((band, level), dict(deck=decks[level], folder=Path(folder) / f"b{band}-v{round(level * 1000)}",
-                                 setup=setup, params=vco.level_params(band)))
-            for band, level in points]
+def swing_jobs(setup, folder, points=SWING_POINTS, temps=SWING_TEMPS):
+    """One tuning run a (temp, band, vtune). Each run gets a deck of its own, because a run
+    whose operating point fails writes its KLU retry beside its deck, and two runs at the same
+    level would write the same file at once."""
+    jobs = []
+    for temp in temps:
+        for band, level in points:
+            name = f"t{temp:g}-b{band}-v{round(level * 1000)}"
+            deck = vco.write_level_decks(Path(folder) / "decks" / name, [level], loaded=True)[level]
+            jobs.append(((temp, band, level), dict(deck=deck, folder=Path(folder) / name, setup=setup,
+                                                   params=vco.level_params(band), temp=temp)))
+    return jobs
+
+
+def least_of(swings):
+    """The least of {(temp, band, vtune): tank swing}, as (swing a side in V peak, its key)."""
+    if not swings:
+        raise MeasureError("no tuning runs")
+    for key, swing in swings.items():
+        if not (math.isfinite(swing) and swing > 0):
+            raise MeasureError(f"no swing at {key}: {swing!r}")
+    point = min(swings, key=swings.get)
+    return swings[point] / 2, point
 
 
 def least_swing(results):
-    """The least tank swing a side (V peak) over {(band, vtune): run}, and where it is."""
+    """The least tank swing a side (V peak) over {(temp, band, vtune): run}, and where it is."""
     if not results:
         raise MeasureError("no tuning runs")
     swings = {}
-    for (band, level), result in results.items():
+    for (temp, band, level), result in results.items():
         frequency = vco.level_frequency(result.table(vco.WAVE_FILE), level)
         swing = result["tank_swing_v"]
         if not (math.isfinite(swing) and swing > 0 and frequency > 0):
-            raise MeasureError(f"band {band} at {level} V: no oscillation to measure")
-        swings[(band, level)] = swing
-    point = min(swings, key=swings.get)
-    return swings[point] / 2, point
+            raise MeasureError(f"band {band} at {level} V, {temp:g} C: no oscillation to measure")
+        swings[(temp, band, level)] = swing
+    return least_of(swings)
 
 
 # stimulus
@@ -253,7 +274,7 @@ def frequency_run(setup, folder, fin, amp, state, rtank=divider.RTANK):
     step = min(STEP_MAX, 1 / (STEPS_PER_CYCLE * fin))
     for attempt in range(2):
         params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tstep": f"{step:.3g}",
-                  "tstop": f"{plan['stop']:.6g}"}
+                  "tstop": f"{plan['stop']:.9g}"}
         try:
             result = spice.run(DECK, folder, setup, params, generated=generated)
             break
@@ -273,17 +294,20 @@ def sweep(setup, folder, jobs, grid=GRID_GHZ):
         state_job = pool.submit(warm.warm_state, setup, folder, divider.VMID)
         swing_runs = {key: pool.submit(vco.level_run, **kwargs)
                       for key, kwargs in swing_jobs(setup, folder / "swing")}
-        amp, (band, level) = least_swing({key: job.result() for key, job in swing_runs.items()})
+        amp, where = least_swing({key: job.result() for key, job in swing_runs.items()})
         state = state_job.result()
-        print(f"divide: least tank swing {2 * amp:.4f} V peak to peak a side, band {band} at {level} V")
+        temp, band, level = where
+        print(f"divide: least tank swing {2 * amp:.4f} V peak to peak a side, band {band} at {level} V, "
+              f"{temp:g} C")
         runs = {value: pool.submit(frequency_run, setup, folder / f"f{round(value * 1000)}", value * 1e9,
                                    amp, state)
                 for value in grid}
         runs = {value: job.result() for value, job in runs.items()}
-    return figures(runs, amp, band, level), runs
+    return figures(runs, amp, where), runs
 
 
-def figures(runs, amp, band, level):
+def figures(runs, amp, where):
+    temp, band, level = where
     op_pass = {value: all(item["op_ok"] for item in run["results"]) for value, run in runs.items()}
     cmos_pass = {value: all(item["cmos_ok"] for item in run["results"]) for value, run in runs.items()}
     currents = [item["current"] for run in runs.values() for item in run["results"]]
@@ -295,6 +319,7 @@ def figures(runs, amp, band, level):
         "drive_amp_v": amp,
         "drive_band": band,
         "drive_vtune_v": level,
+        "drive_temp_c": temp,
         "prescaler_current_ma": max(currents) * 1e3,
     }
     for value in sorted(runs):
@@ -307,9 +332,9 @@ def report(runs):
     for value, run in sorted(runs.items()):
         for item in run["results"]:
             mi, p1, p0 = item["setting"]
-            print(f"divide {value:.1f} GHz mi {mi} p {p1}{p0} n{item['modulus']}: op {item['op']} "
+            print(f"divide {value:.2f} GHz mi {mi} p {p1}{p0} n{item['modulus']}: op {item['op']} "
                   f"cmos {item['cmos']} current {item['current'] * 1e3:.3f} mA")
-        print(f"divide {value:.1f} GHz: step {run['step'] * 1e12:.2f} ps, analysis {run['seconds']:.0f} s")
+        print(f"divide {value:.2f} GHz: step {run['step'] * 1e12:.2f} ps, analysis {run['seconds']:.0f} s")
 
 
 def main(argv=None):
@@ -332,6 +357,8 @@ def main(argv=None):
         setup = setup_for(args.corner)
         found, runs = sweep(setup, folder, args.jobs or workers(), grid)
         report(runs)
+        print(f"divide: prescaler counts to {found['fmax_ghz']:g} GHz, its CMOS output to "
+              f"{found['cmos_fmax_ghz']:g} GHz")
         for name, value in found.items():
             if not math.isfinite(value):
                 raise MeasureError(f"figure {name} is not finite")
