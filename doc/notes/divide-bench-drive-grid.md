@@ -1,0 +1,47 @@
+# Divide bench: drive over both temperature ends, 0.25 GHz grid
+
+The divide bench (bench/divide.sp, model/convclock/measure/prescaler.py) judges the drawn
+prescaler's row prescaler_fmax at the tank's least swing. It used to take that swing at the
+corner's own temperature alone and stepped the clock by 0.5 GHz, so one grid step or a
+slightly lower swing could turn a met row into a failed one. It now takes the least swing over
+both temperature ends, steps by 0.25 GHz and prints the CMOS output's fmax beside the
+prescaler's.
+
+## Drive
+
+The tuning runs (bench/vco_tune.sp held at one vtune level, with the extracted prescaler and
+cml2cmos as the tank's load) are made at -40 °C and at 125 °C, at the corner's process and
+supply, for band 0 at 0.6 and 2.4 V and band 15 at 0.6, 0.8 and 2.4 V. The least swing of the
+ten runs drives every clock run, and the bench prints its band, vtune and temperature
+(drive_band, drive_vtune_v, drive_temp_c). The divider runs themselves stay at the corner's
+own temperature.
+
+Band 15 at 0.8 V was added because the swing there is lower than at 0.6 V. A scan of band 15
+at ss (scratch runs of the same level decks, build/scratch/scan/ss) gave:
+
+| vtune (V) | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.2 | 1.6 |
+|---|---|---|---|---|---|---|---|
+| -40 °C, V peak to peak a side | 0.3322 | 0.3304 | 0.3302 | 0.3325 | 0.3338 | 0.3325 | 0.3348 |
+| 125 °C, V peak to peak a side | 0.2790 | 0.2777 | 0.2771 | 0.2776 | 0.2794 | 0.2802 | 0.2844 |
+
+The swing is flat to about 1 % over the bottom half of the range, so the choice of level moves
+the drive little. At tt the least swing is at 125 °C as well, not at the corner's own 27 °C.
+
+## Grid
+
+The grid is 2.0 to 3.5 GHz in 0.25 GHz steps, seven clock runs. fmax_ghz and cmos_fmax_ghz are
+each the highest grid frequency that passes with every lower one passing too. With four
+workers the ten tuning runs take three rounds of about 15 s and the clock runs two rounds of
+about 60 s of analysis.
+
+## Faults found on the way
+
+The stop time went into the deck with six significant digits. At 2.25, 2.75 and 3.25 GHz that
+rounded it below the schedule's stop, and the analysis refused a record that ended at
+101.11 ns before 101.11 ns (ss, build/scratch/new_ss). The deck now gets nine digits.
+
+A tuning run whose operating point fails is run again with KLU from a deck that
+vco.level_run writes beside the first one. With two temperatures, two runs at the same level
+can do that at once and one may copy the other's half-written file, so every tuning run of
+this bench now has a deck of its own. The VCO bench's own sweep and loaded runs share their
+level decks in the same way.
