@@ -145,11 +145,11 @@ def test_the_divider_drive_is_the_least_swing_at_the_crossing_temperature(kit, m
     monkeypatch.setattr(crossings.vco_measure, "level_run", lambda **job: runs.append(job) or job)
     points = crossings.prescaler_measure.SWING_POINTS
     swings = {(temp, band, level): 0.45 - 0.01 * number for number, (band, level) in enumerate(points)}
-    swings[(temp, 0, 0.6)] = 0.28
+    swings[(temp, 15, 2.4)] = 0.28
     monkeypatch.setattr(crossings.prescaler_measure, "least_swing",
                         lambda results: crossings.prescaler_measure.least_of({key: swings[key] for key in results}))
     amp, where = crossings.divider_drive(name, tmp_path)
-    assert amp == pytest.approx(0.14) and where == (temp, 0, 0.6)
+    assert amp == pytest.approx(0.14) and where == (temp, 15, 2.4)
     assert len(runs) == len(points)
     assert all(job["temp"] == temp and job["setup"].temp == temp for job in runs)
 

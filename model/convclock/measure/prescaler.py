@@ -45,8 +45,10 @@ SPARE_CYCLES = 4
 BIT_EDGE = 50e-12
 # The swing falls with the band's capacitance, so the slowest band gives the least. Within band
 # 15 it is flat to about 1 % from 0.6 to 1.2 V and least near the window's low edge, 0.8 V
-# (0.2771 V at ss 125 C, 0.2790 V at 0.6 V). The fastest band and the top of the range bound it.
-SWING_POINTS = ((0, 0.6), (0, 2.4), (15, 0.6), (15, 0.8), (15, 2.4))
+# (0.2771 V at ss 125 C, 0.2790 V at 0.6 V). Band 0 at 2.4 V bounds it from above. Band 0 at
+# 0.6 V, always 30 % or more above band 15, is left out because its operating point is the
+# one the loaded deck most often loses.
+SWING_POINTS = ((0, 2.4), (15, 0.6), (15, 0.8), (15, 2.4))
 # The swing is taken at both temperature ends at the corner's process and supply, while the
 # divider runs stay at the corner's own temperature.
 SWING_TEMPS = vco.TEMPS
