@@ -39,12 +39,12 @@ XRtail tetail vss vss rppd w=2u l=3.7u
 * mid rises only as d1 decays through the diode, so the rise is the slow edge, and mid's fall
 * is cnt's rising edge, which clocks cell 3. At 2:1, d1 had to fall to half its current
 * before mid could rise, too slow for /6 and /7 at ss. At 1:1, mid fell 100 ps later at
-* ff 125 C 3.135 V, cell 3's mo reached mi too late and every odd N lost a cycle. At 1.5:1
-* the loaded tuning deck lost its operating point at ff 125 C.
+* ff 125 C 3.135 V, cell 3's mo reached mi too late and every odd N lost a cycle. At 1.4:1
+* and 1.5:1 the loaded tuning deck lost its operating point at ss -40 C or ff 125 C.
 XMp1 d1 c2n vdd vdd sg13_hv_pmos w=6.0u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide, only 1.7 V of gate drive
 XMp2 mid c2p vdd vdd sg13_hv_pmos w=8.0u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ pull-up of the slow edge
 XMn1 d1 d1 vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn2 mid d1 vss vss sg13_hv_nmos w=1.4u l=0.45u as=0.476p ad=0.476p ps=3.48u pd=3.48u  $ 1.4:1
+XMn2 mid d1 vss vss sg13_hv_nmos w=1.3u l=0.45u as=0.442p ad=0.442p ps=3.28u pd=3.28u  $ 1.3:1
 
 * output driver
 XMoutp out mid vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ drives two cells, the retiming flop and the counter

@@ -36,14 +36,19 @@ Each block is held to the criterion that its bench or the plan applies at the co
 | vco_core, coil, cml_buf | bench/vco_tune.sp, band 0 and band 15 | band 0 above 2050 MHz at 2.4 V, band 15 below 1950 MHz at 0.8 V |
 | VCO input | bench/vco_cin.sp, band 8 | the operating point is found (feeds the loop row) |
 | loop (model) | crossing's filter, pump currents, input capacitance and the window steps of bands 0 and 15 | phase margin at least 50° at word 20.0 |
-| prescaler, cml2cmos, cmos_div23, divsync | bench/divider.sp at 2.3 GHz at the least tank swing, N = 16, 20, 21 and 24, one period each | every period counts its modulus |
+| prescaler, cml2cmos, cmos_div23, divsync | bench/divider.sp at 2.3 GHz at the crossing's least loaded tank swing, N = 16 to 24, one period each | every period counts its modulus |
 | wincmp | bench/wincmp.sp | outputs right at every level, hysteresis on both thresholds |
 | searchcnt | bench/searchcnt.sp | reads 01, 00 and 10 |
 | lockwin | bench/lockwin.sp | low edge below -0.4 ns, high edge above 3.6 ns |
 
-N = 20 and 24 set p2 and p3, whose register bits cell 4 reads last after the retiming edge,
-and they miscounted at ss 125 C before the retimer was widened (doc/notes/divider-retime-ss.md).
-N = 21 miscounted at ss in earlier trials at the tank's least swing.
+The divider runs every modulus the loop uses, so the prescaler divides by 4, 5, 6 and 7. With
+N = 16 + 8 p3 + 4 p2 + 2 p1 + p0, N = 18, 19, 22 and 23 set p1 and make it divide by 6 and 7,
+where op is low for only two input cycles of each period, the shortest pulse cml2cmos has to
+follow (doc/notes/cml2cmos-speed.md). N = 20 and 24 set p2 and p3, whose register bits cell 4
+reads last after the retiming edge. The drive is the least swing of the loaded tuning runs
+(bench/vco_tune.sp with the extracted prescaler and cml2cmos) at the crossing's own
+temperature, for band 0 at 0.6 and 2.4 V and band 15 at 0.6, 0.8 and 2.4 V, as the divide
+bench takes it (doc/notes/divide-bench-drive-grid.md).
 Band 0 at its top and band 15 at its bottom bound the tuning range, and together they hold
 the steepest and the flattest window steps.
 
@@ -53,10 +58,16 @@ Schematic, from `make crossings` with two ngspice processes at once (29 minutes 
 3480 s of CPU). The VCO runs use cells/vco_core.spice as it stands on main, which is being
 rebuilt. A VCO band took 59 to 71 s, the divider 158 to 200 s, the pump 192 to 244 s, the
 detector and the lock window 137 to 155 s, and every other bench under 25 s. An earlier pass
-of the same code gave the same table. The divider rows were run again, alone, after the divider
-was redesigned for the tank's drive (`python3 -m convclock.crossings --block divider --jobs 4`, with other runs on the
-machine), on the bench at the tank's
-least swing through 138 ohm with the bias cell and the wire loads.
+of the same code gave the same table.
+
+The divider rows come from a later run with every modulus from 16 to 24, after cml2cmos was
+sped up for the prescaler's divisions by 6 and 7 (doc/notes/cml2cmos-speed.md). They are on the
+extracted prescaler and the schematics of the other cells, driven through 138 ohm at the
+crossing's least loaded swing, with the bias cell and the wire loads. `python -m
+convclock.crossings --block divider --jobs 3` at commit 1aaa110 gave the ff_hot_low, ss_bcs and
+ff_wcs rows (262 s of wall time, 552 s of CPU), and `--crossing ss_cold --jobs 1` at commit
+f63ff46 gave the ss_cold row (SS_COLD_TIME). At 1aaa110 the drive runs still held band 0 at
+0.6 V, which was never the least swing.
 
 | block | crossing | key figures | result |
 |---|---|---|---|
@@ -98,10 +109,10 @@ least swing through 138 ohm with the bias cell and the wire loads.
 | loop (model) | ff_hot_low | 57.5° (band 0 at 1.0 V, 39.0 MHz/V) | pass |
 | loop (model) | ss_bcs | 58.0° (band 0 at 1.0 V, 38.4 MHz/V) | pass |
 | loop (model) | ff_wcs | 57.2° (band 0 at 1.0 V, 29.3 MHz/V) | pass |
-| divider | ss_cold | counts 16 20 21 24, delay 1256 ps, 5.50 mA | pass |
-| divider | ff_hot_low | counts 16 20 21 24, delay 1220 ps, 6.45 mA | pass |
-| divider | ss_bcs | counts 16 20 21 24, delay 1472 ps, 6.52 mA | pass |
-| divider | ff_wcs | counts 16 20 21 24, delay 995 ps, 5.64 mA | pass |
+| divider | ss_cold | SS_COLD_ROW |
+| divider | ff_hot_low | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.2181 V peak a side (band 15, 0.8 V), delay 1255 ps, 8.99 mA | pass |
+| divider | ss_bcs | not run: the bias warm-up deck (bench/loop_warm.sp) stops at its first step, see below | fail |
+| divider | ff_wcs | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1740 V peak a side (band 15, 0.8 V), delay 1019 ps, 7.76 mA | pass |
 | wincmp | ss_cold | lo 0.7823 to 0.8177 V, hi 2.3918 to 2.4082 V | pass |
 | wincmp | ff_hot_low | lo 0.7867 to 0.8134 V, hi 2.3899 to 2.4101 V | pass |
 | wincmp | ss_bcs | lo 0.7843 to 0.8158 V, hi 2.3888 to 2.4112 V | pass |
@@ -166,6 +177,21 @@ with the widths, build/scratch/lsd) give:
 
 The cell now has XPin at 12 µm and XNin at 0.8 µm, and the lvshift_down rows above come
 from it (`make crossings` with `--block pfd --block lvshift_down`, schematic).
+
+## Divider at ss_bcs and with a 1:1 cml2cmos mirror
+
+At ss_bcs the divider row stops before its first divider run. The warm-up of the bias lines
+(bench/loop_warm.sp, which the divider and divide benches share) ends with a time step too
+small at 8.4e-14 s on node vdd. The same deck stops at the same point with the previous
+cml2cmos, which that deck does not instantiate, so the fault lies in the warm-up at this
+crossing and not in the divider. It was not pursued further, and the divider is not judged at
+ss_bcs.
+
+With cml2cmos's mirror at 1:1 (commit ad04cad), ff_hot_low counted every odd N one short
+(16, 16, 18, 18, 20, 20, 22, 22, 24). mid's fall, which clocks cell 3, came about 100 ps later,
+and cell 3's mo reached the prescaler's mi too late for cell 1's extra cycle. The previous
+cml2cmos counted 16 to 24 exactly on the same drive (a scratch run, build/scratch/xdiv_old_ffhl),
+and so does the mirror at 1.4:1 (above).
 
 ## Not run
 

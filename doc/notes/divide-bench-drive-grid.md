@@ -25,14 +25,17 @@ at ss (scratch runs of the same level decks, build/scratch/scan/ss) gave:
 | 125 °C, V peak to peak a side | 0.2790 | 0.2777 | 0.2771 | 0.2776 | 0.2794 | 0.2802 | 0.2844 |
 
 The swing is flat to about 1 % over the bottom half of the range, so the choice of level moves
-the drive little. At tt the least swing is at 125 °C as well, not at the corner's own 27 °C.
+the drive little. At tt and ff too the least swing is band 15 at 0.8 V and 125 °C (0.3632 and
+0.4870 V), not at the corner's own temperature.
 
 ## Grid
 
 The grid is 2.0 to 3.5 GHz in 0.25 GHz steps, seven clock runs. fmax_ghz and cmos_fmax_ghz are
-each the highest grid frequency that passes with every lower one passing too. With four
-workers the ten tuning runs take three rounds of about 15 s and the clock runs two rounds of
-about 60 s of analysis.
+each the highest grid frequency that passes with every lower one passing too. A clock run
+takes 55 to 77 s of analysis and a tuning run 10 to 18 s. With three workers a corner took 242
+to 298 s of wall time and 597 to 739 s of CPU (tt, ss and ff at commit ad04cad, figures in
+doc/notes/cml2cmos-speed.md). With four, as signoff runs it, the ten tuning runs make three
+rounds and the seven clock runs two.
 
 ## Faults found on the way
 
