@@ -38,17 +38,22 @@ about 45 µA at ss (its ib_cp, from the same mirror, is 44.8 µA).
 | XRp, XRn | 7.5 k | 8.45 k | 1.7 V swing with the same 200 µA tail, for Mp2's drive |
 | XRsp, XRsn | 16 k, 0.8 V shift | 16.9 k, 0.85 V shift | keeps the pair out of saturation at the larger swing |
 | XMp2 | 6 µm | 8 µm | the rising edge of mid is the slow one |
-| XMn2 | 2 µm | 1.4 µm | mid starts to rise once d1 has fallen to 70 % of its current, not 50 % |
+| XMn2 | 2 µm | 1.3 µm | mid starts to rise once d1 has fallen to about 77 % of its current, not 50 % |
 
-The tail current, the followers, the output inverter and the wire loads are unchanged.
+The tail current, the followers, the output inverter and the wire loads are unchanged. The
+converter's supply, ib included, rises from 0.578 to 0.619 mA at tt (50 µA ib) and from 0.475
+to 0.523 mA at ss (44.8 µA ib), scratch deck alone at 2.3 GHz over the /6 and /7 settings,
+because the larger swing drives Mp1 harder, and its current flows through the mirror while
+mid is low. At tt that is 0.14 mW more.
 
 mid's falling edge is cnt's rising edge, which clocks cell 3, and cell 3's mo must reach the
 prescaler's mi in time. The mirror ratio trades that edge against the rising one. In the
 scratch deck alone at ff_hot_low (ff, 125 °C, 3.135 V, 54.4 µA ib, 2.3 GHz), op's rise to cnt's
-rise took 521 ps before, 621 ps with a 1:1 mirror, 499 ps at 2:1 with Mp2 at 8 µm and 552 ps
-at 1.4:1. With 1:1 the divider at the ff_hot_low crossing counted every odd N one short (16,
+rise took 521 ps before, 621 ps with a 1:1 mirror, 499 ps at 2:1 with Mp2 at 8 µm, 552 ps at
+1.4:1 and 565 ps at 1.3:1. With 1:1 the divider at the ff_hot_low crossing counted every odd N one short (16,
 16, 18, 18, 20, 20, 22, 22, 24, build/crossings at commit ad04cad), where the old cell counted
-16 to 24 exactly on the same drive (build/scratch/xdiv_old_ffhl).
+16 to 24 exactly on the same drive (build/scratch/xdiv_old_ffhl), and so did the mirror at
+1.4:1 (commit 1aaa110).
 
 ## Attempts that failed
 
@@ -72,7 +77,9 @@ retried with KLU when it fails. The VCO, blocks and divide benches all make thes
 | 200 µA, 8.45 k, 16.9 k shift, Mp1 6 µm, Mp2 8 µm, 1:1 | follows to 2.75 GHz | pass, but odd N miscount at ff_hot_low (above) |
 | the same at 1.5:1 | follows to 2.75 GHz | fail at ff, bands 0 and 15 at 0.6 V and band 15 at 0.8 V |
 | the same at 2:1 | follows to 2.5 GHz | fail at ff |
-| the same at 1.4:1 (chosen) | follows to 2.75 GHz | pass |
+| the same at 1.45:1 | not run | fail at ff |
+| the same at 1.4:1 | follows to 2.75 GHz | fail at ss -40 °C, band 15 at 0.6 V |
+| the same at 1.3:1 (chosen) | follows to 2.75 GHz | pass |
 
 The failures are in the operating point, not in the converter's operation. ngspice reports
 that the temperature limiting function received NaN (a self-heating node) and then fails
@@ -81,15 +88,16 @@ neither did nodesets on cnt, mid, op, on or the pair's collectors. Single change
 cell showed how narrow the ridge is at ff, band 15 at 0.8 V: the 8.5 k loads alone or the
 17 k shifts alone lost the operating point, while Mp2 at 8 µm alone or Mn2 at 1 µm alone kept
 it, and loads of 8.45 k with shifts of 16.9 k kept it where 8.5 k and 17 k did not. A mirror
-of 1.4:1 kept it where 1.5:1 did not. The chosen cell passed the six hardest points (ss and
-ff, bands 0 and 15 at 0.6 V, band 15 at 0.8 V) and then every tuning run of the divide bench
-and of the crossings' divider rows (below). The deck itself needs a sturdier start at 125 °C, for example from zero with a
+of 1.3:1 kept it where 1.35, 1.4, 1.45 and 1.5:1 each lost one point or more. The chosen cell
+passed the five hardest points (ss -40 °C band 15 at 0.6 V, ff 125 °C band 0 at 2.4 V and
+band 15 at 0.6 and 0.8 V, ss 125 °C band 15 at 0.8 V) and then the tuning runs of the divide
+bench and of the crossings' divider rows (below). The deck itself needs a sturdier start at 125 °C, for example from zero with a
 supply ramp as the divide and divider benches do, before this cell is changed again.
 
 ## Results
 
 The divide bench on the extracted prescaler with this cml2cmos (schematic), `python -m
-convclock.measure.prescaler --corner CORNER --jobs 3` at commit ad04cad, on the grid of 2.0 to
+convclock.measure.prescaler --corner CORNER --jobs 3` at commit f0be989, on the grid of 2.0 to
 3.5 GHz in 0.25 GHz steps at the least swing over both temperature ends
 (doc/notes/divide-bench-drive-grid.md):
 
@@ -100,13 +108,21 @@ convclock.measure.prescaler --corner CORNER --jobs 3` at commit ad04cad, on the 
 | least swing, V peak to peak a side | 0.3632 | 0.2771 | 0.4870 |
 | where | band 15, 0.8 V, 125 °C | band 15, 0.8 V, 125 °C | band 15, 0.8 V, 125 °C |
 | prescaler current, ib included (mA) | 7.22 | 6.50 | 8.11 |
-| wall time, three workers (s) | 242 | 251 | 298 |
-| CPU time (s) | 597 | 624 | 739 |
+| wall time, three workers (s) | 228 | 228 | 291 |
+| CPU time (s) | 563 | 570 | 713 |
 
 At ss the output now follows op wherever op counts. At 3.0 GHz the prescaler itself counted 6
-in one /7 period, and cnt counted the same. At 3.25 GHz the output stopped for /5, /6 and /7.
+in one /7 period, and cnt counted the same. At 3.25 GHz the output stopped for /6 and /7 and
+still followed /4 and /5.
 Before the change, on the same bench and drive point at 0.279 V, op counted every setting to
 2.75 GHz and cnt gave no edge for /6 and /7 at 2.5 and 2.75 GHz (build/scratch/base_ss).
 
 The prescaler's own fmax at ss is 2.75 GHz, the aim, with 3.0 GHz failing on one /7 period.
 Which path of the drawn cell limits it there was not traced, and the layout was left as drawn.
+
+The blocks bench's divider part (divider.over_temperatures, bench/divider.sp at 2.3 GHz, N = 16
+to 24 one period each, at ss and both temperature ends, drive 0.1386 V peak a side, run from a
+scratch script at commit f0be989, build/scratch/blocks_div_ss, 152 s of wall time, 280 s of CPU)
+counted every modulus at -40 °C and at 125 °C, with delays of 1304 and 1613 ps and the largest
+pair Vbc +0.018 V in the prescaler and -0.006 V in cml2cmos. The crossings' divider rows are in
+doc/notes/crossings.md.

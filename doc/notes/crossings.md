@@ -47,8 +47,8 @@ where op is low for only two input cycles of each period, the shortest pulse cml
 follow (doc/notes/cml2cmos-speed.md). N = 20 and 24 set p2 and p3, whose register bits cell 4
 reads last after the retiming edge. The drive is the least swing of the loaded tuning runs
 (bench/vco_tune.sp with the extracted prescaler and cml2cmos) at the crossing's own
-temperature, for band 0 at 0.6 and 2.4 V and band 15 at 0.6, 0.8 and 2.4 V, as the divide
-bench takes it (doc/notes/divide-bench-drive-grid.md).
+temperature, for band 0 at 2.4 V and band 15 at 0.6, 0.8 and 2.4 V, as the divide bench
+takes it (doc/notes/divide-bench-drive-grid.md).
 Band 0 at its top and band 15 at its bottom bound the tuning range, and together they hold
 the steepest and the flattest window steps.
 
@@ -64,10 +64,10 @@ The divider rows come from a later run with every modulus from 16 to 24, after c
 sped up for the prescaler's divisions by 6 and 7 (doc/notes/cml2cmos-speed.md). They are on the
 extracted prescaler and the schematics of the other cells, driven through 138 ohm at the
 crossing's least loaded swing, with the bias cell and the wire loads. `python -m
-convclock.crossings --block divider --jobs 3` at commit 1aaa110 gave the ff_hot_low, ss_bcs and
-ff_wcs rows (262 s of wall time, 552 s of CPU), and `--crossing ss_cold --jobs 1` at commit
-f63ff46 gave the ss_cold row (SS_COLD_TIME). At 1aaa110 the drive runs still held band 0 at
-0.6 V, which was never the least swing.
+convclock.crossings --block divider --crossing ss_cold --crossing ff_hot_low --crossing ff_wcs
+--jobs 3` at commit f0be989 gave three rows (239 s of wall time, 661 s of CPU, a row 187 to
+238 s). The ss_bcs row comes from `--block divider --jobs 3` over all four crossings at commit
+1aaa110, whose cml2cmos differs only in its mirror and which does not reach the divider there.
 
 | block | crossing | key figures | result |
 |---|---|---|---|
@@ -109,10 +109,10 @@ f63ff46 gave the ss_cold row (SS_COLD_TIME). At 1aaa110 the drive runs still hel
 | loop (model) | ff_hot_low | 57.5° (band 0 at 1.0 V, 39.0 MHz/V) | pass |
 | loop (model) | ss_bcs | 58.0° (band 0 at 1.0 V, 38.4 MHz/V) | pass |
 | loop (model) | ff_wcs | 57.2° (band 0 at 1.0 V, 29.3 MHz/V) | pass |
-| divider | ss_cold | SS_COLD_ROW |
-| divider | ff_hot_low | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.2181 V peak a side (band 15, 0.8 V), delay 1255 ps, 8.99 mA | pass |
+| divider | ss_cold | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1651 V peak a side (band 15, 0.8 V), delay 1304 ps, 7.62 mA | pass |
+| divider | ff_hot_low | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.2181 V peak a side (band 15, 0.8 V), delay 1266 ps, 8.99 mA | pass |
 | divider | ss_bcs | not run: the bias warm-up deck (bench/loop_warm.sp) stops at its first step, see below | fail |
-| divider | ff_wcs | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1740 V peak a side (band 15, 0.8 V), delay 1019 ps, 7.76 mA | pass |
+| divider | ff_wcs | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1740 V peak a side (band 15, 0.8 V), delay 1031 ps, 7.76 mA | pass |
 | wincmp | ss_cold | lo 0.7823 to 0.8177 V, hi 2.3918 to 2.4082 V | pass |
 | wincmp | ff_hot_low | lo 0.7867 to 0.8134 V, hi 2.3899 to 2.4101 V | pass |
 | wincmp | ss_bcs | lo 0.7843 to 0.8158 V, hi 2.3888 to 2.4112 V | pass |
@@ -191,7 +191,8 @@ With cml2cmos's mirror at 1:1 (commit ad04cad), ff_hot_low counted every odd N o
 (16, 16, 18, 18, 20, 20, 22, 22, 24). mid's fall, which clocks cell 3, came about 100 ps later,
 and cell 3's mo reached the prescaler's mi too late for cell 1's extra cycle. The previous
 cml2cmos counted 16 to 24 exactly on the same drive (a scratch run, build/scratch/xdiv_old_ffhl),
-and so does the mirror at 1.4:1 (above).
+and so does the mirror at 1.3:1 (above). The largest pair Vbc in the three divider rows was
++0.038 V in cml2cmos (ff_hot_low) and +0.025 V in the prescaler (ff_wcs).
 
 ## Not run
 

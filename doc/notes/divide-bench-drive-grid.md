@@ -11,10 +11,16 @@ prescaler's.
 
 The tuning runs (bench/vco_tune.sp held at one vtune level, with the extracted prescaler and
 cml2cmos as the tank's load) are made at -40 °C and at 125 °C, at the corner's process and
-supply, for band 0 at 0.6 and 2.4 V and band 15 at 0.6, 0.8 and 2.4 V. The least swing of the
-ten runs drives every clock run, and the bench prints its band, vtune and temperature
+supply, for band 0 at 2.4 V and band 15 at 0.6, 0.8 and 2.4 V. The least swing of the eight
+runs drives every clock run, and the bench prints its band, vtune and temperature
 (drive_band, drive_vtune_v, drive_temp_c). The divider runs themselves stay at the corner's
 own temperature.
+
+Band 0 at 0.6 V was run too at first. Its swing was 30 % or more above band 15's at every
+corner and temperature (0.389 against 0.277 V at ss 125 °C), and its operating point was the
+one that the loaded deck lost most often while cml2cmos was being changed
+(doc/notes/cml2cmos-speed.md), so it was dropped. Band 0 at 2.4 V still bounds the swing from
+above.
 
 Band 15 at 0.8 V was added because the swing there is lower than at 0.6 V. A scan of band 15
 at ss (scratch runs of the same level decks, build/scratch/scan/ss) gave:
@@ -32,9 +38,9 @@ the drive little. At tt and ff too the least swing is band 15 at 0.8 V and 125 �
 
 The grid is 2.0 to 3.5 GHz in 0.25 GHz steps, seven clock runs. fmax_ghz and cmos_fmax_ghz are
 each the highest grid frequency that passes with every lower one passing too. A clock run
-takes 55 to 77 s of analysis and a tuning run 10 to 18 s. With three workers a corner took 242
-to 298 s of wall time and 597 to 739 s of CPU (tt, ss and ff at commit ad04cad, figures in
-doc/notes/cml2cmos-speed.md). With four, as signoff runs it, the ten tuning runs make three
+takes 55 to 77 s of analysis and a tuning run 10 to 18 s. With three workers a corner took 228
+to 291 s of wall time and 563 to 713 s of CPU (tt, ss and ff at commit f0be989, figures in
+doc/notes/cml2cmos-speed.md). With four, as signoff runs it, the eight tuning runs make two
 rounds and the seven clock runs two.
 
 ## Faults found on the way
