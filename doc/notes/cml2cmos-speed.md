@@ -38,7 +38,7 @@ about 45 µA at ss (its ib_cp, from the same mirror, is 44.8 µA).
 | XRp, XRn | 7.5 k | 8.45 k | 1.7 V swing with the same 200 µA tail, for Mp2's drive |
 | XRsp, XRsn | 16 k, 0.8 V shift | 16.9 k, 0.85 V shift | keeps the pair out of saturation at the larger swing |
 | XMp2 | 6 µm | 8 µm | the rising edge of mid is the slow one |
-| XMn2 | 2 µm | 1.3 µm | mid starts to rise once d1 has fallen to about 77 % of its current, not 50 % |
+| XMn2 | 2 µm | 1.3 µm | with Mp2 at 8 µm, mid starts to rise as soon as d1 begins to fall, where it had to fall to half its current |
 
 The tail current, the followers, the output inverter and the wire loads are unchanged. The
 converter's supply, ib included, rises from 0.578 to 0.619 mA at tt (50 µA ib) and from 0.475
@@ -50,10 +50,10 @@ mid's falling edge is cnt's rising edge, which clocks cell 3, and cell 3's mo mu
 prescaler's mi in time. The mirror ratio trades that edge against the rising one. In the
 scratch deck alone at ff_hot_low (ff, 125 °C, 3.135 V, 54.4 µA ib, 2.3 GHz), op's rise to cnt's
 rise took 521 ps before, 621 ps with a 1:1 mirror, 499 ps at 2:1 with Mp2 at 8 µm, 552 ps at
-1.4:1 and 565 ps at 1.3:1. With 1:1 the divider at the ff_hot_low crossing counted every odd N one short (16,
-16, 18, 18, 20, 20, 22, 22, 24, build/crossings at commit ad04cad), where the old cell counted
-16 to 24 exactly on the same drive (build/scratch/xdiv_old_ffhl), and so did the mirror at
-1.4:1 (commit 1aaa110).
+1.4:1 and 565 ps at 1.3:1. With 1:1 the divider at the ff_hot_low crossing counted every odd
+N one short (16, 16, 18, 18, 20, 20, 22, 22, 24, build/crossings at commit ad04cad), where the
+old cell counted 16 to 24 exactly on the same drive (build/scratch/xdiv_old_ffhl), and so did
+the mirror at 1.4:1 (commit 1aaa110) and at 1.3:1 (doc/notes/crossings.md).
 
 ## Attempts that failed
 
