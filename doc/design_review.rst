@@ -19,7 +19,11 @@ over process, temperature and vdd, the tuning runs of band 7 at tt, band 0 at ss
 band 15 at ff -40 C, band 7's level runs against the binary core, and a parse of the top level.
 The project after its flow, datasheet and drift work was read by one reader with no part in it
 (J1 to J7), with Icarus runs of the logic and the modulator, the flow's figure script on a
-made-up corner report, the loop model on a tt parameter file and one clean CI run.
+made-up corner report, the loop model on a tt parameter file and one clean CI run. The
+project with the thermometer bank was read once more by one reader with no part in it (H1 to
+H10), with two runs of the bank driver's ramp bench, one VCO run of the tuning path's step
+response, AC runs of the loaded tank, the noise functions on a published worked example and
+one clean CI run.
 Each fault below has a test or run in the project, or a row in ``signoff/pending`` until that
 part is built.
 
@@ -510,11 +514,10 @@ a bench setting and touches no row.
        shifters, as the oscillator runs do. bankdrv's static current comes from its own bench
        and is added to the power, and one operating point of the top level with bankdrv checks
        its wiring at one code.
-     - cells/convclock.spice splits the top level into synth and bankdrv, and
-       bench/loop_full.sp runs synth with its unit gates held by bench/bank_hold.inc. bankdrv's
-       supply current (at most 25.8 uA, bench bankdrv_ramp.sp) is not added to the power row,
-       and no operating point of the whole top level with bankdrv is run. The loop bench prints
-       the ten cycles' CPU time at every corner, and CI its wall time (pending ci-time).
+     - Superseded by H3. The ten cycles carry bankdrv, and its current reaches the power row
+       through the loop's own supply. The ten cycles took 27 to 41 % more CPU in runs outside
+       CI (doc/notes/loop-ten-bankdrv.md). The loop bench prints the ten cycles' CPU time at
+       every corner, and CI its wall time (pending ci-time).
    * - K3
      - The committed core has the unit gate ports, but cells/convclock.spice still connects
        b0_hv to b3_hv and slow_hv to it. ngspice stops on the top level with "too few nodes:
@@ -649,6 +652,121 @@ a bench setting and touches no row.
      - The simulation benches run at nice 10, so the flow, which signoff starts last, keeps its
        cores. Every command bench's time-out is at least twice its longest run in a loaded CI
        (doc/notes/ci-time.md).
-     - .ci/run prints each bench's wall time and the run's CPU seconds. Beside three busy
+     - .ci/run prints each bench's wall time and CPU and the run's CPU seconds. Beside three busy
        loops the flow took 435 s with the loops niced against 1044 s at equal priority (389 s
        alone). pending ci-time gives the CPU total.
+   * - H1
+     - The drawn prescaler's row had no margin at the real drive. Bench divide at ss drove the
+       least loaded swing (0.279 V peak to peak a side, band 15 at 0.6 V, 125 C) and found
+       fmax 2.5 GHz on a 0.5 GHz grid against the limit of 2.5 GHz, and cml2cmos's CMOS output
+       followed only to 2.0 GHz. For /6 and /7 the prescaler's output is low for only two
+       input cycles, and the converter's mid node rose too slowly to cross its inverter's
+       threshold in that time.
+     - medium
+     - Bench divide takes the least loaded swing over both temperature ends, steps its grid by
+       0.25 GHz from 2.0 to 3.5 GHz and prints the CMOS output's fmax beside the prescaler's.
+       cml2cmos swings 1.7 V into 8.45 k with a 0.85 V shift, a wider pull-up and a 1.3:1
+       mirror, for about 0.04 mA more at tt. The drawn prescaler is unchanged.
+     - Row prescaler_fmax on the extracted layout, and cmos_fmax_ghz printed at every corner.
+       Outside CI (extracted prescaler, schematic cml2cmos, least swing band 15 at 0.8 V and
+       125 C at every corner): fmax and cmos_fmax 3.5 GHz (top of the grid) at tt and ff and
+       2.75 GHz at ss, where 3.0 GHz miscounts one /7 period in the prescaler itself
+       (doc/notes/cml2cmos-speed.md, doc/notes/divide-bench-drive-grid.md).
+   * - H2
+     - The divider's crossing runs counted N = 16, 20, 21 and 24 only, so the prescaler never
+       divided by 6 or 7 at the crossings.
+     - medium
+     - The crossing runs count every N from 16 to 24, one period each, at the crossing's own
+       least loaded swing.
+     - doc/notes/crossings.md. N = 16 to 24, N = 22 and 23 among them, count exactly at
+       ss_cold, ff_hot_low and ff_wcs. At ss_bcs the bias warm-up deck stops on a time step
+       too small before the first divider run, so the divider is not judged there. Pending
+       crossings-every-modulus.
+   * - H3
+     - bench/loop_full.sp held the 15 unit gates with bench/bank_hold.inc, ideal sources
+       through 5 kohm between analog blocks, so count, sign and power on transistors were
+       judged on a netlist that the specification does not allow, and bankdrv's supply was
+       outside the power row.
+     - medium
+     - The ten cycles run the whole top level with the band bits static at the fit's band and
+       slow high, each from a 1.2 V source through 1 kohm. bankdrv's gate, reference, level
+       and sense nodes start clamped to its operating point at the band (bench/loop_bank.sp)
+       until 30 ns. bank_hold.inc stays a fixture of the oscillator benches only.
+     - Rows lock, transistor_count, transistor_sign and power at every corner. The loop bench
+       prints the unit gate levels at the end and their largest move, and fails a gate that
+       ends more than 10 % of vdd off its rail. Outside CI at tt, ss and ff the gates moved at
+       most 0.14 mV and bankdrv drew 0.063 to 0.096 mW of the power
+       (doc/notes/loop-ten-bankdrv.md).
+   * - H4
+     - The model settles 10 reference cycles ahead of the settling run at ss (model_settling
+       19.1 % against its 20 %, 4 cycles at tt and ff). The model takes one linear Kvco
+       (23.9 MHz/V at 1.99 V) while the 2.5 ns step swings vtune by about 0.8 V across a curve
+       whose single-step gains span 16 to 34 MHz/V at ss.
+     - medium
+     - Trace the difference on both trajectories and give the model the band's fitted tuning
+       curve, which the settling run's oscillator already uses. The step and its band stay.
+     - Not built yet. Rows model_settling and model_peak at every corner. Pending
+       model-settling-margin.
+   * - H5
+     - The drift model programs the tracker's wait as the longest measured gate swing rounded
+       up (13120 cycles at ss, 9488 at ff), while the register block resets bank_wait to 16384
+       and neither the sequencer nor a bench writes it, so the drift rows are judged with a
+       wait that the IP does not use.
+     - medium
+     - Judge the drift rows with the reset value, and print the measured swing beside the wait
+       with its margin.
+     - Not built yet. Rows drift_phase_error and drift_cycle_slips. Pending drift-bank-wait.
+   * - H6
+     - A 0.1 V vtune step at tt (band 7, 27 C, 100 ohm source) reaches 87 % of its 1.53 MHz
+       in 8 ns, 95 % in 24 ns and the last 4.5 % with a time constant of 100 to 150 ns, set by
+       the varactor taps' ladder. At a fixed vtune the frequency holds within 5 kHz over
+       800 ns.
+     - low
+     - None. The slow part costs about 1 to 1.5 degrees of phase near crossover, and the
+       model's static gain is about 4.5 % high there.
+     - The phase_margin row at every corner (worst 55.4 degrees in the clean CI run at
+       9a55025, limit 50). The project ran no step run of its own for this case.
+   * - H7
+     - Case drift_tt sizes its 30 MHz drift for a lock near the window centre. With the
+       thermometer bank's curves the search at word 20.0 picks band 6 (vtune 1.16 V) or band 7
+       (1.85 V), and from band 6 the drift lifts vtune only to 2.20 V, short of hi (2.41 V),
+       so the tracker is never asked to step.
+     - medium
+     - Keep drift_tt, and add a case whose drift is sized from its own lock point so that
+       vtune passes hi by at least 0.2 V whichever band the search picks, at tt, ss and ff.
+     - Not built yet. Case drift_tt passes since the bank driver's fast paths (J5). Pending
+       drift-case-from-lock.
+   * - H8
+     - The loaded tank runs well below its coil's Q (tt, 27 C, vtune 0.8 V, the tuning deck
+       with the extracted prescaler, tail off): Q 7.9 at band 0 and 7.3 at band 15 against
+       the coil's 11.4 and 10.0. The small swing at band 15 sets H1's margin.
+     - low
+     - A design aim. The blocks bench prints the tank's and the coil's figures at bands 0 and
+       15 at every corner, so a change to the tank shows its effect.
+     - Blocks bench: an AC run of the loaded tank with the tail off prints tank_rp_ohm,
+       tank_f0_mhz and tank_q (f0 over the -3 dB bandwidth) beside coil_rp_ohm and coil_q.
+       Outside CI at tt (schematic, extracted prescaler): 213.6 ohm and Q 7.94 at 2117.9 MHz
+       (band 0), 171.1 ohm and Q 7.34 at 1836.4 MHz (band 15). The coil is 68 to 73 % of the
+       tank's conductance, the varactor slices most of the rest (doc/notes/vco-tank-q.md).
+   * - H9
+     - The VCO's noise is taken from .noise at the pair's balanced operating point and treated
+       as stationary over the whole cycle. The pair is that noisy only near its zero
+       crossings, so the estimate overstates the pair's share: -115.6 dBc/Hz at 1 MHz at tt,
+       about 11.5 dB above Leeson's figure for this tank.
+     - medium
+     - Take .noise at 8 to 16 phases of the cycle, form the noise-modulating function and
+       integrate it against the ISF. Print the VCO's noise by device group beside Leeson's
+       figure.
+     - Not built yet. The jitter row's VCO share. Pending vco-noise-cycle.
+   * - H10
+     - The output's noise is shaped by the sampled closed loop G(z), which folds the
+       continuous output's high-offset noise below fref/2. On the worked example of Perrott's
+       "Fractional-N Frequency Synthesizer Design Using The PLL Design Assistant and CppSim
+       Programs" (Noise Analysis, part A) the project's functions give 324.0 fs where the
+       tutorial's tool gives 244.4 fs.
+     - medium
+     - Shape the output's noise with the continuous forward path over the sampled loop gain,
+       keep G(z) for the divider's phase at the edges, and test the jitter against the
+       tutorial's published example.
+     - Not built yet. The jitter row, and a known-answer test in pytest. Pending
+       noise-sampled-loop.
