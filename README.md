@@ -92,9 +92,10 @@ and `make test` 60 s (it draws and extracts the prescaler first; 836 tests passe
 The closed loop runs in two parts at each corner (doc/notes/loop-split.md). The settling run
 keeps every block on transistors but the VCO and divider, which are fitted to their benches at
 the corner, and takes a 2.5 ns reference step with the modulator running at word 19.6. The ten
-cycles run every block on transistors (the prescaler as extracted) with the modulator's RTL in
-d_cosim, start in lock and then step the reference 2.4 ns early and 4.8 ns late
-(doc/notes/loop-ten-op.md).
+cycles run the whole top level on transistors (the prescaler as extracted), bankdrv with the
+band static included, with the modulator's RTL in d_cosim, start in lock and then step the
+reference 2.4 ns early and 4.8 ns late (doc/notes/loop-ten-op.md,
+doc/notes/loop-ten-bankdrv.md).
 
 The jitter is an estimate. ngspice's devices are silent in transient, so the VCO's share comes
 from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from

@@ -5,6 +5,10 @@ side), the extracted prescaler counted every modulus to 2.75 GHz, but cml2cmos's
 no edge at all for /6 and /7 from 2.5 GHz on, and its CMOS fmax was 2.0 GHz on the 0.5 GHz
 grid. The converter, not the prescaler, limited the chain.
 
+We found a faster cell that followed every modulus to 2.75 GHz at ss, but the divider with it
+miscounted at tt 125 °C, so cells/cml2cmos.spice is back at the earlier cell and the CMOS
+output's fmax at ss stays short of 2.5 GHz (see the last section).
+
 ## Cause
 
 We reran the 2.5 GHz run of that bench with cml2cmos's inner nodes written (a scratch copy of
@@ -31,7 +35,7 @@ The bias current matters as much. The scratch deck of cml2cmos alone (below) fol
 2.5 GHz with an ideal 50 µA ib and at no frequency with 40 µA. The bias cell gives ib_c2c
 about 45 µA at ss (its ib_cp, from the same mirror, is 44.8 µA).
 
-## Fix
+## A faster cell
 
 | device | before | after | reason |
 |---|---|---|---|
@@ -126,3 +130,25 @@ scratch script at commit f0be989, build/scratch/blocks_div_ss, 152 s of wall tim
 counted every modulus at -40 °C and at 125 °C, with delays of 1304 and 1613 ps and the largest
 pair Vbc +0.018 V in the prescaler and -0.006 V in cml2cmos. The crossings' divider rows are in
 doc/notes/crossings.md.
+
+## The faster cell taken back
+
+The clean-clone CI run at 120fba4 carried the faster cell (1.3:1 mirror). Every row but the
+logic bench's listed miss was met, and bench divide gave fmax and cmos_fmax of 3.5, 2.75 and
+3.5 GHz at tt, ss and ff. But the blocks bench's divider at tt 125 °C (2.3 GHz, 0.1816 V peak a
+side, one period each) counted 16 for N = 17, 18 and 19, and divider_count_ok was 0 there. The
+failing moduli are those with p2 and p3 low and p0 or p1 set, so cell 3's mo reached the
+prescaler's mi outside the window in which cell 1 or 2 takes the extra cycle, as with the 1:1
+mirror at ff_hot_low. The divider bench alone at tt 125 °C, two periods each
+(`python -m convclock.measure.divider --corner tt --temp 125 --amp 0.181596`, outside CI),
+stopped on a period that missed its modulus with the faster cell and counted 16 to 24 exactly
+with the earlier one (delay 1335 ps).
+
+Two sizings failed the divider's timing (the 1:1 mirror at ff_hot_low, the 1.3:1 mirror at tt
+125 °C), and the other faster sizings in the table above failed the loaded tuning deck's
+operating point. The 1.4:1 mirror was not run at tt 125 °C. The converter's slow rising edge and cell 3's mo timing pull against each
+other through the mirror ratio, so a faster converter needs the modulus path retimed too (mo
+taken from an earlier edge, or mi retimed in the prescaler's clock domain), which is a change to
+the divider's timing and not to this cell alone. The earlier cell is kept, and pending
+divider-margin gives its figure on the 0.25 GHz grid.
+

@@ -60,14 +60,14 @@ rebuilt. A VCO band took 59 to 71 s, the divider 158 to 200 s, the pump 192 to 2
 detector and the lock window 137 to 155 s, and every other bench under 25 s. An earlier pass
 of the same code gave the same table.
 
-The divider rows come from a later run with every modulus from 16 to 24, after cml2cmos was
-sped up for the prescaler's divisions by 6 and 7 (doc/notes/cml2cmos-speed.md). They are on the
+The divider rows come from a later run with every modulus from 16 to 24. They are on the
 extracted prescaler and the schematics of the other cells, driven through 138 ohm at the
 crossing's least loaded swing, with the bias cell and the wire loads. `python -m
 convclock.crossings --block divider --crossing ss_cold --crossing ff_hot_low --crossing ff_wcs
---jobs 3` at commit f0be989 gave three rows (239 s of wall time, 661 s of CPU, a row 187 to
-238 s). The ss_bcs row comes from `--block divider --jobs 3` over all four crossings at commit
-1aaa110, whose cml2cmos differs only in its mirror and which does not reach the divider there.
+--jobs 3` on cells/cml2cmos.spice as it stands (the cell of 97baba1, after a faster one was
+taken back, doc/notes/cml2cmos-speed.md) gave the three rows, with three other runs on the
+machine. The ss_bcs row comes from `--block divider --jobs 3` over all four crossings with a
+trial cml2cmos, and does not reach the divider there.
 
 | block | crossing | key figures | result |
 |---|---|---|---|
@@ -109,10 +109,10 @@ convclock.crossings --block divider --crossing ss_cold --crossing ff_hot_low --c
 | loop (model) | ff_hot_low | 57.5° (band 0 at 1.0 V, 39.0 MHz/V) | pass |
 | loop (model) | ss_bcs | 58.0° (band 0 at 1.0 V, 38.4 MHz/V) | pass |
 | loop (model) | ff_wcs | 57.2° (band 0 at 1.0 V, 29.3 MHz/V) | pass |
-| divider | ss_cold | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1651 V peak a side (band 15, 0.8 V), delay 1304 ps, 7.62 mA | pass |
-| divider | ff_hot_low | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.2181 V peak a side (band 15, 0.8 V), delay 1266 ps, 8.99 mA | pass |
+| divider | ss_cold | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1651 V peak a side (band 15, 0.8 V), delay 1250 ps, 7.59 mA | pass |
+| divider | ff_hot_low | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.2181 V peak a side (band 15, 0.8 V), delay 1226 ps, 8.97 mA | pass |
 | divider | ss_bcs | not run: the bias warm-up deck (bench/loop_warm.sp) stops at its first step, see below | fail |
-| divider | ff_wcs | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1740 V peak a side (band 15, 0.8 V), delay 1031 ps, 7.76 mA | pass |
+| divider | ff_wcs | counts 16 to 24 exactly (N = 22 counts 22, N = 23 counts 23), drive 0.1740 V peak a side (band 15, 0.8 V), delay 1002 ps, 7.75 mA | pass |
 | wincmp | ss_cold | lo 0.7823 to 0.8177 V, hi 2.3918 to 2.4082 V | pass |
 | wincmp | ff_hot_low | lo 0.7867 to 0.8134 V, hi 2.3899 to 2.4101 V | pass |
 | wincmp | ss_bcs | lo 0.7843 to 0.8158 V, hi 2.3888 to 2.4112 V | pass |
@@ -178,11 +178,11 @@ with the widths, build/scratch/lsd) give:
 The cell now has XPin at 12 µm and XNin at 0.8 µm, and the lvshift_down rows above come
 from it (`make crossings` with `--block pfd --block lvshift_down`, schematic).
 
-## Divider at ss_bcs and with a 1:1 cml2cmos mirror
+## Divider at ss_bcs and with trial cml2cmos cells
 
 At ss_bcs the divider row stops before its first divider run. The warm-up of the bias lines
 (bench/loop_warm.sp, which the divider and divide benches share) ends with a time step too
-small at 8.4e-14 s on node vdd. The same deck stops at the same point with the previous
+small at 8.4e-14 s on node vdd. The same deck stops at the same point with the earlier
 cml2cmos, which that deck does not instantiate, so the fault lies in the warm-up at this
 crossing and not in the divider. It was not pursued further, and the divider is not judged at
 ss_bcs.
@@ -191,8 +191,8 @@ With cml2cmos's mirror at 1:1 (commit ad04cad), ff_hot_low counted every odd N o
 (16, 16, 18, 18, 20, 20, 22, 22, 24). mid's fall, which clocks cell 3, came about 100 ps later,
 and cell 3's mo reached the prescaler's mi too late for cell 1's extra cycle. The previous
 cml2cmos counted 16 to 24 exactly on the same drive (a scratch run, build/scratch/xdiv_old_ffhl),
-and so does the mirror at 1.3:1 (above). The largest pair Vbc in the three divider rows was
-+0.038 V in cml2cmos (ff_hot_low) and +0.025 V in the prescaler (ff_wcs).
+and so did a trial with the mirror at 1.3:1, which then miscounted N = 17 to 19 at tt 125 °C
+in the blocks bench (doc/notes/cml2cmos-speed.md).
 
 ## Not run
 

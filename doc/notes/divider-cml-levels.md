@@ -22,14 +22,13 @@ The lower levels follow from the shifted upper emitters.
 | clock followers to cell 1's clock pairs | 0.85 V, 4.25 k | 200 uA |
 | a1 followers to cell 2's clock pairs and cell 1's gates | 0.7 V, 3.5 k | 200 uA |
 | a2 followers to cell 2's next-a gate | 0.65 V, 6.5 k | 100 uA |
-| cml2cmos followers to its pair | 0.8 V, 16 k (now 0.85 V, 16.9 k, doc/notes/cml2cmos-speed.md) | 50 uA |
+| cml2cmos followers to its pair | 0.8 V, 16 k | 50 uA |
 
 The sinks draw 1.5 mA more, and their DC current lowers every collector by 80 mV in cell 1
 and 160 mV in cell 2. Cell 2's clock pairs see that extra drop, which is why the a1 followers
 shift more than cell 1's own gates need.
 
-The cml2cmos pair swung 1.5 V into 7.5 k when these levels were set (1.7 V into 8.45 k since
-the converter was sped up), so its bases must sit that far below vdd less a
+The cml2cmos pair swings 1.5 V into 7.5 k, so its bases must sit that far below vdd less a
 hot Vbe. Its hv NMOS tail did not fit under that at ss -40 C, and we changed its mirror to
 npn13G2 with 0.1 V of degeneration, as the prescaler's tails are.
 

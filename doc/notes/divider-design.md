@@ -28,7 +28,7 @@ crosses from CMOS back into CML, at least 1.7 ns.
 | block | devices | current |
 |---|---|---|
 | prescaler | 8 CML latches and 6 two-level gates, 200 uA tails in cell 1 and 100 uA in cell 2, 1.5 k and 3 k rppd loads for 0.3 V swing, a copy 0.4 V lower of every net that drives an upper base, clock followers with a 0.85 V shift | ib_pre 100 uA of the flat current, unit tail 100 uA per emitter |
-| cml2cmos | npn followers with a 0.85 V shift, an npn pair with 8.45 k loads and 1.7 V swing, a PMOS pair into a 1.3:1 NMOS mirror, one inverter (sped up for /6 and /7, doc/notes/cml2cmos-speed.md) | ib_c2c 50 uA of the flat current, 200 uA pair tail |
+| cml2cmos | npn followers with a 0.8 V shift, an npn pair with 7.5 k loads and 1.5 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA of the flat current, 200 uA pair tail |
 | cmos_div23 | two static transmission-gate flip-flops, an AOI21 and a NAND, output inverters | dynamic only |
 | divsync | the div retimer on cnt and the 4-bit modulus register on div | dynamic only |
 

@@ -30,9 +30,8 @@ The grid is 2.0 to 3.5 GHz in 0.25 GHz steps (`--grid` takes another), one run a
 with a fixed trap step of 1/60 of a cycle and at most 7 ps. fmax_ghz is the highest grid
 frequency that passes with every lower one passing too, so a failure below a pass limits it.
 cmos_fmax_ghz is the same at the CMOS output, which must follow every modulus to 2.5 GHz or
-more at every corner. The grid, the drive over both temperature ends and the figures since
-cml2cmos was sped up are in doc/notes/divide-bench-drive-grid.md and
-doc/notes/cml2cmos-speed.md. The runs below used the earlier 0.5 GHz grid and the drive at the
+more at every corner. The grid, the drive over both temperature ends and the trials of a
+faster cml2cmos are in doc/notes/divide-bench-drive-grid.md and doc/notes/cml2cmos-speed.md. The runs below used the earlier 0.5 GHz grid and the drive at the
 corner's own temperature.
 
 Each output edge is counted from the input edge that started it. A cnt edge is followed back to
