@@ -665,13 +665,14 @@ a bench setting and touches no row.
      - medium
      - Bench divide takes the least loaded swing over both temperature ends, steps its grid by
        0.25 GHz from 2.0 to 3.5 GHz and prints the CMOS output's fmax beside the prescaler's.
-       cml2cmos swings 1.7 V into 8.45 k with a 0.85 V shift, a wider pull-up and a 1.3:1
-       mirror, for about 0.04 mA more at tt. The drawn prescaler is unchanged.
+       A faster cml2cmos (1.7 V pair swing, wider pull-up, 1.3:1 mirror) followed every
+       modulus to 2.75 GHz at ss, but the divider with it counted 16 for N = 17 to 19 at tt
+       125 C, so the earlier cell is kept. A faster converter needs the modulus path retimed
+       with it. The drawn prescaler is unchanged.
      - Row prescaler_fmax on the extracted layout, and cmos_fmax_ghz printed at every corner.
-       Outside CI (extracted prescaler, schematic cml2cmos, least swing band 15 at 0.8 V and
-       125 C at every corner): fmax and cmos_fmax 3.5 GHz (top of the grid) at tt and ff and
-       2.75 GHz at ss, where 3.0 GHz miscounts one /7 period in the prescaler itself
-       (doc/notes/cml2cmos-speed.md, doc/notes/divide-bench-drive-grid.md).
+       The prescaler reaches 2.75 GHz at ss, its aim, and the CMOS output 2.25 GHz there
+       (doc/notes/cml2cmos-speed.md, doc/notes/divide-bench-drive-grid.md). Pending
+       divider-margin.
    * - H2
      - The divider's crossing runs counted N = 16, 20, 21 and 24 only, so the prescaler never
        divided by 6 or 7 at the crossings.
@@ -679,8 +680,9 @@ a bench setting and touches no row.
      - The crossing runs count every N from 16 to 24, one period each, at the crossing's own
        least loaded swing.
      - doc/notes/crossings.md. N = 16 to 24, N = 22 and 23 among them, count exactly at
-       ss_cold, ff_hot_low and ff_wcs. At ss_bcs the bias warm-up deck stops on a time step
-       too small before the first divider run, so the divider is not judged there. Pending
+       ss_cold, ff_hot_low and ff_wcs with the kept cml2cmos (schematic, extracted prescaler,
+       outside CI). At ss_bcs the bias warm-up deck stops on a time step too small before the
+       first divider run, so the divider is not judged there. Pending
        crossings-every-modulus.
    * - H3
      - bench/loop_full.sp held the 15 unit gates with bench/bank_hold.inc, ideal sources
