@@ -579,7 +579,7 @@ def block_tables(blocks, loop, divide):
             ("Divider delay (ps)", blocks.one("divider_delay_ps"), divider),
             ("Power, bias inputs included (mW)", blocks.one("divider_power_mw", digits=3), divider),
             ("fmax at cml2cmos's CMOS output, 2.0 to 3.5 GHz grid (GHz)",
-             divide.one("cmos_fmax_ghz", digits=2), f"{EXTRACTED}, prescaler divide bench"),
+             divide.one("cmos_fmax_ghz", digits=3), f"{EXTRACTED}, prescaler divide bench"),
             ("Prescaler drive, least tank swing a side (V)", divide.one("drive_amp_v", digits=3),
              "schematic with the extracted prescaler, prescaler divide bench's tuning runs"),
             ("Prescaler current (mA)", divide.one("prescaler_current_ma", digits=3),

@@ -30,7 +30,7 @@ doc/datasheet.md.
 ## Results
 
 Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
-aac7d57, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
+64da989, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
 corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
@@ -56,10 +56,11 @@ gives every row, the block figures and the plots with the run of each.
 | One-sided margin, 20 mismatch samples, least (ps) | 918 |  |  | >= 0 | schematic, pump bench |
 | Lock from preset codes with a phase error | 1 | 1 | 1 | 1 | schematic, settling run with the VCO and divider fitted |
 | Count and sign of the correction, ten cycles | 1 / 1 | 1 / 1 | 1 / 1 | 1 | schematic with the extracted prescaler |
-| Power from both supplies in lock (mW) | 55.4 | 50.6 | 63.1 | <= 90 (tt) | schematic with the extracted prescaler |
+| Power from both supplies in lock (mW) | 55.5 | 50.6 | 63.1 | <= 90 (tt) | schematic with the extracted prescaler |
 | Model against the settling run, settling / peak (%) | 9.7 / 2.8 | 19.1 / 4.2 | 9.5 / 3.1 | <= 20 | model against schematic |
 | Lock window flagged after the phase step / in lock (cycles) | 9 / 0 | 16 / 0 | 5 / 0 |  | schematic, settling run |
-| Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.5 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
+| Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.75 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
+| cml2cmos's CMOS output fmax, every modulus (GHz) | 3.25 | 2.25 | 3.5 (top of the grid) |  | extracted prescaler, schematic cml2cmos, unmet aim of 2.5 (signoff/pending, divider-margin) |
 | Divider delay (ps) | 1191 | 1475 | 949 |  | schematic with the extracted prescaler |
 | Pump's charge bend below the lock range (ps) | 904 | 886 | 254 |  | schematic |
 | Logic bench, failed cases of 27 | 1 |  |  | 0 | RTL, unmet (case end_band15_tt, a listed miss) |
@@ -191,7 +192,7 @@ runs it at every corner and both temperature ends and hands it to fitted.json fo
 model, and the logic bench's plant takes its step time from the gate ramps at each corner.
 The tracker's wait of 16384 cycles covers the frequency's full swing, which ends before the
 gate's, and the bench fails where the wait is less than 1.2 times the longest swing. In the CI
-run at aac7d57 (blocks bench, schematic with the extracted prescaler) the step of about 19 MHz
+run at 64da989 (blocks bench, schematic with the extracted prescaler) the step of about 19 MHz
 took these times, both directions and both temperature ends:
 
 | figure | tt | ss | ff |
@@ -239,14 +240,15 @@ every row not met yet with its reason, and every part of the specification not b
 CI prints that list, its wall time and its CPU seconds at the end of every run, whatever the
 outcome, and each bench run's wall time after each configuration.
 
-The CI run at 9a55025 (clean clone, 8 cores, nothing else running) took 2183 s of wall time and
-15,006 s of CPU, over the specification's aim of 30 minutes (signoff/pending, ci-time). Every
-figure of its reports equals that of the run at aac7d57 that the results above come from.
-signoff/convclock.toml took 1934 s, of which the spec check took 1803 s and the faults 130 s,
-and signoff/prescaler.toml took 168 s. The blocks benches took 1718 to 1801 s of wall time and
-2107 to 2394 s of CPU a corner, the loop benches 1418 to 1578 s and 1422 to 1722 s, and the
-logic bench 862 s and 880 s. The simulations run at nice 10, so the OpenROAD flow, which
-signoff starts last, keeps its cores and took 287 s beside them (doc/notes/ci-time.md).
+The CI run at 64da989 (clean clone, 8 cores, nothing else running) took 3385 s of wall time and
+23,481 s of CPU, over the plan's bound of 50 minutes and the specification's aim of 30
+(signoff/pending, ci-time). This machine takes about 1.45 times the CPU seconds of the one
+before for the same benches. signoff/convclock.toml took 2881 s, of which the spec check took
+2714 s and the faults 166 s, and signoff/prescaler.toml took 379 s. The blocks benches took
+2563 to 2641 s of wall time and 3068 to 3441 s of CPU a corner, the loop benches 2127 to 2609 s
+and 2322 to 2812 s, and the logic bench 1353 s and 1402 s. The simulations run at nice 10, so
+the OpenROAD flow, which signoff starts last, keeps its cores and took 428 s beside them
+(doc/notes/ci-time.md).
 
 ## Repository
 
