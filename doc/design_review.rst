@@ -670,7 +670,7 @@ a bench setting and touches no row.
        125 C, so the earlier cell is kept. A faster converter needs the modulus path retimed
        with it. The drawn prescaler is unchanged.
      - Row prescaler_fmax on the extracted layout, and cmos_fmax_ghz printed at every corner.
-       The prescaler reaches 2.75 GHz at ss, its aim, and the CMOS output 2.25 GHz there
+       In the CI run at 64da989 the prescaler reaches 2.75 GHz at ss, its aim, and the CMOS output 2.25 GHz there
        (doc/notes/cml2cmos-speed.md, doc/notes/divide-bench-drive-grid.md). Pending
        divider-margin.
    * - H2

@@ -98,3 +98,12 @@ trap called `times` inside a command substitution, and there it counts only the 
 which has reaped no child. The trap now runs `times` in the script's own shell and sums the
 file it writes. The next clean-clone run (9a55025) printed 15006 s of CPU for 2183 s of wall
 time.
+
+## A slower machine
+
+The clean-clone run at 64da989, on the machine the project has now, took 3385 s of wall time
+and 23,481 s of CPU. Its code is that of the run at 120fba4 (2319 s, 16,194 CPU-s) but for the
+divider's converter, which went back to the earlier cell, and every bench took about 1.45 times
+the CPU seconds it took before (blocks 3068 to 3441 CPU-s a corner against 2049 to 2390). The
+run is over the plan's bound of 50 minutes here. The blocks and loop benches of the three
+corners run at once, so their 2127 to 2641 s of wall time set the spec check's 2714 s.
