@@ -12,7 +12,7 @@ from convclock.measure import noise as measure
 @pytest.fixture
 def flat_gain(monkeypatch):
     """G(f) = 1 everywhere, so the closed forms below hold without a loop."""
-    monkeypatch.setattr(noise, "closed_loop", lambda loop, f: np.ones_like(np.asarray(f, float)))
+    monkeypatch.setattr(noise, "output_transfer", lambda loop, f: np.ones_like(np.asarray(f, float)))
 
 
 # integration
@@ -486,3 +486,57 @@ def test_operating_point_from_tuning_curves():
     band, vtune = noise.operating_point({"curves": curves}, 27.0)
     assert band == 6
     assert vtune == pytest.approx(1.6 + 5 / 30, rel=1e-9)
+
+
+# known answer: the worked example of Perrott's tutorial
+
+def tutorial_loop():
+    """The second-order type-2 loop of the tutorial's basic noise analysis (Perrott, "Fractional-N
+    Frequency Synthesizer Design Using The PLL Design Assistant and CppSim Programs", Noise
+    Analysis, step A): K = 3.827e10, fp = 156.6 kHz, fz = 12.5 kHz, fref = 26 MHz, fout = 900 MHz.
+
+    The open loop K (1 + s/wz) / (s^2 (1 + s/wp)) is built from R1, C1 and C2 with vtune at the
+    pump, so K = Icp Kvco / (N (C1 + C2)). Icp and the total capacitance are free choices.
+    """
+    from convclock.filter import GROUND, LoopFilter, capacitor, resistor
+
+    k, fp, fz, f_ref, f_out = 3.827e10, 156.6e3, 12.5e3, 26e6, 900e6
+    icp, total = 1e-3, 1e-9
+    n = f_out / f_ref
+    c2 = total * fz / fp
+    c1 = total - c2
+    r1 = 1 / (2 * math.pi * fz * c1)
+    lf = LoopFilter((resistor("r1", "vtune", "n1", r1), capacitor("c1", "n1", GROUND, c1),
+                     capacitor("c2", "vtune", GROUND, c2)), input="vtune", source="tutorial")
+    return loop_model.Loop(icp=icp, ibleed=0.0, kvco=k * n * total / icp, n=n, t_ref=1 / f_ref,
+                           lf=lf)
+
+
+def test_tutorial_loop_has_the_tutorial_open_loop():
+    loop = tutorial_loop()
+    f = np.array([1e4, 1e5, 1e6])
+    s = 2j * np.pi * f
+    expected = 3.827e10 * (1 + s / (2 * np.pi * 12.5e3)) / (s ** 2 * (1 + s / (2 * np.pi * 156.6e3)))
+    assert np.allclose(loop_model.continuous_open_loop(loop, f), expected, rtol=1e-9)
+
+
+def test_tutorial_jitter_from_10_khz_to_20_mhz():
+    # third-order MASH and a VCO of -165 dBc/Hz at 20 MHz falling 20 dB a decade; the
+    # tutorial's tool prints 244.372 fs rms for this band
+    loop = tutorial_loop()
+    band = (10e3, 20e6)
+    f = noise.grid(band, 4000)
+    vco = 2 * 10 ** (-165 / 10) * (20e6 / f) ** 2
+    total = noise.mash_phase_noise(loop, f, order=3) + noise.vco_phase_noise(loop, f, vco)
+    jitter = noise.integrated_jitter(f, total, loop.f_vco, band)
+    assert jitter * 1e15 == pytest.approx(244.372, rel=0.02)
+
+
+def test_output_transfer_is_g_where_the_loop_is_narrow():
+    loop = tutorial_loop()
+    f = np.array([1e4, 1e5, 1e6])
+    assert np.allclose(noise.output_transfer(loop, f), loop_model.closed_loop(loop, f, sampled=False),
+                       rtol=0.01)
+    # near fref/2 the sampled G(z) keeps its aliases, the output's transfer rolls off
+    high = np.array([12e6])
+    assert abs(noise.output_transfer(loop, high)[0]) < 0.5 * abs(loop_model.closed_loop(loop, high)[0])

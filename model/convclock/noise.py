@@ -1,4 +1,4 @@
-"""Phase noise and jitter by source through the loop's G(f), and the reference spur."""
+"""Phase noise and jitter by source through the loop, and the reference spur."""
 
 import math
 import resource
@@ -70,39 +70,47 @@ def integrated_jitter(f, phase_noise, f_vco, band=BAND):
 
 # transfers to the output phase
 
-def closed_loop(loop, f):
-    return loop_model.closed_loop(loop, f)
+def output_transfer(loop, f):
+    """F(f) / (1 + L(z)), the closed loop as the output's phase sees it.
+
+    The loop corrects at the reference edges, so its sampled gain L(z) sets the feedback, but
+    the filter and the VCO answer a pump pulse in continuous time, so the forward path is the
+    continuous L(f). The sampled G(z) would fold the output's noise above fref/2 back into the
+    band. Where the loop is narrow against fref both forms equal G(f).
+    """
+    forward = loop_model.continuous_open_loop(loop, f)
+    return forward / (1 + loop_model.sampled_open_loop(loop, f))
 
 
 def pump_phase_noise(loop, f, current_noise):
     """Output S_phi from a one-sided noise current (A^2/Hz) at the pump output."""
-    gain = np.abs(closed_loop(loop, f)) ** 2
+    gain = np.abs(output_transfer(loop, f)) ** 2
     return (2 * math.pi * loop.n / loop.icp) ** 2 * gain * current_noise
 
 
 def edge_phase_noise(loop, f, time_noise):
     """Output S_phi from a one-sided timing noise (s^2/Hz) at the detector's inputs."""
-    gain = np.abs(closed_loop(loop, f)) ** 2
+    gain = np.abs(output_transfer(loop, f)) ** 2
     return (2 * math.pi * loop.f_vco) ** 2 * gain * time_noise
 
 
 def vco_phase_noise(loop, f, free_running):
-    """Output S_phi from the free-running VCO's S_phi, high-passed by 1 - G."""
-    return np.abs(1 - closed_loop(loop, f)) ** 2 * free_running
+    """Output S_phi from the free-running VCO's S_phi, high-passed by 1 - F / (1 + L(z))."""
+    return np.abs(1 - output_transfer(loop, f)) ** 2 * free_running
 
 
 def mash_phase_noise(loop, f, order=MASH_ORDER):
     """Output S_phi (one-sided) of the modulator's quantization noise.
 
     The modulus error has the two-sided PSD (T/12)(2 sin pi f T)^(2m) in VCO cycles squared
-    per Hz; the divider sums it, which takes one power of the shaping off, and G carries the
-    divider's phase to the output (Perrott, Trott and Sodini, Section VI-D).
+    per Hz; the divider sums it, which takes one power of the shaping off, and the closed loop carries
+    the divider's phase to the output (Perrott, Trott and Sodini, Section VI-D).
     """
     if order < 1:
         raise NoiseError(f"order {order!r} must be 1 or more")
     t = loop.t_ref
     shaped = (t / 12) * (2 * np.sin(np.pi * np.asarray(f) * t)) ** (2 * (order - 1))
-    gain = np.abs(closed_loop(loop, f)) ** 2
+    gain = np.abs(output_transfer(loop, f)) ** 2
     return 2 * (2 * math.pi) ** 2 * shaped * gain
 
 
