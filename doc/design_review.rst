@@ -770,5 +770,7 @@ a bench setting and touches no row.
      - Shape the output's noise with the continuous forward path over the sampled loop gain,
        keep G(z) for the divider's phase at the edges, and test the jitter against the
        tutorial's published example.
-     - Not built yet. The jitter row, and a known-answer test in pytest. Pending
-       noise-sampled-loop.
+     - tests/test_noise.py builds the tutorial's loop from R1, C1 and C2 and holds its jitter
+       from 10 kHz to 20 MHz to 244.372 fs within 2 %. The new transfer gives 244.35 fs. On the
+       fitted parameters of the CI run at 64da989 at tt the model's jitter at word 20.0 rises
+       from 850.8 to 860.6 fs (doc/notes/noise-output-transfer.md). The jitter row.
