@@ -268,3 +268,15 @@ def test_loops_that_differ_fail(base):
         spur.simulate([base], pump, sequences)
     with pytest.raises(spur.SpurError):
         spur.simulate([replace(base, ibleed=0.0)], pump, sequences[:1])
+
+
+def test_offset_at_half_the_reference_fails_unless_left_out():
+    # word 20.25 puts its second harmonic at fref/2, where the spectrum ends
+    word = 20.25
+    loop = loop_model.Loop(n=word)
+    pump = spur.PumpCharge.linear(loop.icp, loop.ibleed, T)
+    with pytest.raises(spur.SpurError, match="too close to the ends"):
+        spur.sweep([loop], pump, [word], CYCLES, WARMUP)
+    readings, _ = spur.sweep([loop], pump, [word], CYCLES, WARMUP, skip_top=True)
+    offsets = [offset for _, offset, _, _ in readings]
+    assert offsets and all(abs(offset - 25e6) < 10e3 for offset in offsets)

@@ -740,8 +740,15 @@ def fractional_spur(fitted, word, result):
         where = ", ".join(f"{f / 1e3:.3f}" for f in offsets)
         return [f"# frac_spur_*: none read, the spurs of word {word:g} ({where} kHz) lie within "
                 f"{spur.LOBE} bins of half the reference, where the spur sweep has no spectrum"]
-    result.update(spur.figures(fitted, [word], cycles=spur.CYCLES, warmup=spur.WARMUP))
-    return [f"# frac_spur_*: model, the spur sweep's run at word {word:g} alone "
+    result.update(spur.figures(fitted, [word], cycles=spur.CYCLES, warmup=spur.WARMUP, skip_top=True))
+    lines = []
+    unread = [f for f in offsets if f not in readable]
+    if unread:
+        where = ", ".join(f"{f / 1e3:.3f}" for f in unread)
+        lines.append(f"# frac_spur_*: the spurs of word {word:g} at {where} kHz lie within "
+                     f"{spur.LOBE} bins of half the reference, where the spur sweep has no "
+                     "spectrum, and are not read")
+    return lines + [f"# frac_spur_*: model, the spur sweep's run at word {word:g} alone "
             f"({spur.CYCLES} cycles after {spur.WARMUP}), on the pump's charge curve and the "
             "filter, VCO tuning and input capacitance benches; a reading "
             f"{spur.LINE_MARGIN_DB:g} dB or more over its floor counts as a line"]

@@ -331,9 +331,10 @@ def modulus_sequences(words, cycles):
     return np.array(sequences)
 
 
-def sweep(loops, pump, words, cycles=CYCLES, warmup=WARMUP, harmonics=HARMONICS):
+def sweep(loops, pump, words, cycles=CYCLES, warmup=WARMUP, harmonics=HARMONICS, skip_top=False):
     """Readings (word, offset Hz, dBc, floor dBc) at every spur offset of every word, and
-    the least lag seen (s)."""
+    the least lag seen (s). With skip_top, offsets whose lobe runs past half the reference
+    are left out instead of failing; the caller must say so."""
     words = list(words)
     if len(words) != len(loops):
         raise SpurError("one loop a word")
@@ -345,13 +346,15 @@ def sweep(loops, pump, words, cycles=CYCLES, warmup=WARMUP, harmonics=HARMONICS)
     for word, theta in zip(words, run.theta):
         f, level = spectrum(theta[warmup:], period)
         for offset in spur_offsets(word, 1 / period, harmonics, max(F_LOW, 2 * LOBE * f[1])):
+            if skip_top and round(offset / f[1]) + LOBE >= f.size:
+                continue
             result.append((word, float(offset)) + reading(f, level, offset))
     if not result:
         raise SpurError("no spur offset of the sweep lies inside the spectrum")
     return result, float(np.min(run.lag[:, warmup:]))
 
 
-def figures(fitted, words=None, cycles=CYCLES, warmup=WARMUP):
+def figures(fitted, words=None, cycles=CYCLES, warmup=WARMUP, skip_top=False):
     """The worst fractional spur over the sweep at a corner, from its fitted parameters
     (model). A reading LINE_MARGIN_DB or more over its floor counts as a line. Below that
     the reading is mostly the floor's, and it bounds any line hidden in it."""
@@ -363,7 +366,7 @@ def figures(fitted, words=None, cycles=CYCLES, warmup=WARMUP):
         _, kvco = word_band(fitted, word / loop_model.Loop.t_ref * 1e-6)
         loops.append(model_loop(fitted, kvco, cvco, exact_word(word)))
     pump = PumpCharge.from_fitted(fitted, loops[0].t_ref)
-    readings, least_lag = sweep(loops, pump, words, cycles, warmup)
+    readings, least_lag = sweep(loops, pump, words, cycles, warmup, skip_top=skip_top)
     word, offset, level, _ = worst(readings)
     lines = sum(1 for item in readings if item[2] >= item[3] + LINE_MARGIN_DB)
     return {"frac_spur_dbc": level, "frac_spur_word": word,
