@@ -103,9 +103,15 @@ def test_nearby_bands_out_of_range_raises(monkeypatch):
 
 # model against the run
 
+LEVELS = [0.6, 0.8, 1.2, 1.6, 2.0, 2.4]
+
+
 def fit_record():
+    # a straight tuning curve at the fit's Kvco through the locked point
+    target = loopbench.word_value() * 100.0
     return {"cvco_f": 0.9e-12, "kvco_mhz_per_v": 30.0, "vtune_lock": 1.6,
-            "filter": loop_filter.example(cvco=0.0).record()}
+            "filter": loop_filter.example(cvco=0.0).record(), "levels": LEVELS,
+            "freq_mhz": [target + 30.0 * (v - 1.6) for v in LEVELS]}
 
 
 PUMP = {"icp_up_ua": 500.0, "ibleed_ua": 80.0}
@@ -163,6 +169,55 @@ def test_model_step_rejects_unequal_or_short_inputs():
         loopbench.model_step(fit_record(), PUMP, edges, np.full(edges.size - 1, 19.6))
     with pytest.raises(spice.SimulationError):
         loopbench.model_step(fit_record(), PUMP, edges[:10], np.full(10, 19.6))
+
+
+def test_model_curve_takes_the_points_of_the_oscillator():
+    fit = fit_record()
+    fit["freq_mhz"] = [f + 0.000037 for f in fit["freq_mhz"]]
+    curve = loopbench.model_curve(fit)
+    text = loopbench.fit_text(fit["levels"], fit["freq_mhz"], 1e-9, 60e-12, 1e-12)
+    pairs = re.search(r"pwl\(x, ([^)]*)\)", text).group(1).split(", ")
+    assert curve.levels == tuple(float(v) for v in pairs[0::2])
+    assert curve.freq == pytest.approx([float(f) * 1e6 for f in pairs[1::2]], rel=1e-15)
+
+
+@pytest.mark.parametrize("change", [{"levels": None}, {"freq_mhz": None},
+                                    {"levels": [0.6, 0.6, 1.2, 1.6, 2.0, 2.4]},
+                                    {"freq_mhz": [1950.0, math.nan, 1960.0, 1962.0, 1964.0,
+                                                  1966.0]}])
+def test_model_step_refuses_a_missing_or_bad_curve(change):
+    fit = fit_record()
+    for key, value in change.items():
+        if value is None:
+            del fit[key]
+        else:
+            fit[key] = value
+    edges = run_axis()
+    with pytest.raises(spice.SimulationError):
+        loopbench.model_step(fit, PUMP, edges, np.full(edges.size, 19.6))
+
+
+def test_model_step_follows_the_band_curve():
+    edges = run_axis()
+    moduli = np.full(edges.size, 19.6)
+    straight = loopbench.model_step(fit_record(), PUMP, edges, moduli)
+    fit = fit_record()
+    target = loopbench.word_value() * 100.0
+    fit["freq_mhz"] = [target + 30.0 * (min(v, 1.8) - 1.6) + 12.0 * max(v - 1.8, 0.0)
+                       for v in LEVELS]
+    flatter = loopbench.model_step(fit, PUMP, edges, moduli)
+    # the 8-cycle mean peaks higher on the flatter top, and leaves the band at another time
+    assert flatter["peak_error_ns"] > straight["peak_error_ns"] + 0.1
+    assert abs(flatter["settle_time_us"] - straight["settle_time_us"]) > 5 * loopbench.T_REF * 1e6
+
+
+def test_agreement_limits_come_from_the_limits_file():
+    rows = tomllib.loads(spice.LIMITS.read_text())["spec"]
+    for name in ("settle_error_pct", "peak_error_pct"):
+        row = next(r for r in rows if r["figure"] == f"loop.{name}")
+        assert loopbench.agreement_limit(name) == row["max"]
+    with pytest.raises(spice.SimulationError):
+        loopbench.agreement_limit("nokit_error_pct")
 
 
 def test_settling_moduli_read_after_the_divider_edge():

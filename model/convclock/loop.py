@@ -94,6 +94,53 @@ class MeasuredPump:
                 self.bleed[k] + bleed_slope[k] * d)
 
 
+# a curve whose residual from the linear gain stays within RESIDUAL_ROUNDING of the
+# frequency at every level is a straight line, and runs the linear path
+RESIDUAL_ROUNDING = 1e-12
+
+
+@dataclass(frozen=True, eq=False)
+class TuningCurve:
+    """VCO frequency (Hz) against vtune (V), linear between the levels and along the end
+    segments beyond them, as ngspice's pwl() extends it in the settling run's oscillator."""
+
+    levels: tuple
+    freq: tuple
+    source: str = ""
+
+    def __post_init__(self):
+        try:
+            levels = np.asarray(self.levels, dtype=float)
+            freq = np.asarray(self.freq, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"tuning curve: garbled curve ({error})") from error
+        if levels.ndim != 1 or freq.shape != levels.shape or levels.size < 2:
+            raise ValueError("tuning curve: levels and freq must be equal lists of 2 or more")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freq))):
+            raise ValueError("tuning curve: non-finite entry")
+        if np.any(np.diff(levels) <= 0):
+            raise ValueError("tuning curve: levels must rise")
+        if np.any(freq <= 0):
+            raise ValueError("tuning curve: frequencies must be positive")
+        object.__setattr__(self, "levels", tuple(float(v) for v in levels))
+        object.__setattr__(self, "freq", tuple(float(f) for f in freq))
+
+    def piece(self, v):
+        """Index of the segment that holds v, the end segments reaching out beyond the ends."""
+        return min(max(bisect_right(self.levels, v) - 1, 0), len(self.levels) - 2)
+
+    def frequency(self, v):
+        k = self.piece(v)
+        levels, freq = self.levels, self.freq
+        slope = (freq[k + 1] - freq[k]) / (levels[k + 1] - levels[k])
+        return freq[k] + slope * (v - levels[k])
+
+    def scaled(self, gain, v_lock):
+        """The curve with its slope times gain, turned about its frequency at v_lock."""
+        f_lock = self.frequency(v_lock)
+        return replace(self, freq=tuple(f_lock + gain * (f - f_lock) for f in self.freq))
+
+
 @dataclass(frozen=True)
 class Loop:
     icp: float = 0.5e-3
@@ -108,6 +155,8 @@ class Loop:
     vtune_lock: float = 1.6
     # None drives the constant icp and ibleed at any voltage
     pump: MeasuredPump = None
+    # None tunes the VCO at kvco about f_vco at vtune_lock; only simulate() reads the curve
+    curve: TuningCurve = None
 
     def __post_init__(self):
         for name in ("icp", "ibleed", "kvco", "n", "t_ref", "vtune_lock"):
@@ -127,6 +176,8 @@ class Loop:
             raise ValueError("loop: the bleed offset must stay below half a reference period")
         if self.pump is not None and not isinstance(self.pump, MeasuredPump):
             raise ValueError("loop: pump must be a MeasuredPump or None")
+        if self.curve is not None and not isinstance(self.curve, TuningCurve):
+            raise ValueError("loop: curve must be a TuningCurve or None")
 
     @property
     def f_vco(self):
@@ -142,9 +193,10 @@ class Loop:
         rppd, so Icp*R1 stays put. `gain` carries the rest (Kvco, the +-8 % of Icp*R1) and is
         applied to Kvco, which leaves the static offset alone."""
         pump = None if self.pump is None else self.pump.scaled(1 / resistance)
+        curve = None if self.curve is None else self.curve.scaled(gain, self.vtune_lock)
         return replace(self, kvco=self.kvco * gain, icp=self.icp / resistance,
                        ibleed=self.ibleed / resistance,
-                       lf=self.lf.spread(resistance, capacitance), pump=pump)
+                       lf=self.lf.spread(resistance, capacitance), pump=pump, curve=curve)
 
 
 # frequency domain
@@ -327,6 +379,53 @@ class _Segments:
         return float(self.c @ x[:self.size])
 
 
+class _CurvedSegments(_Segments):
+    """_Segments that also carry E, the integral of the curve's residual from the linear gain.
+
+    The residual r(v) = f(v) - f_vco - kvco*v (v from vtune_lock) is linear in v on each
+    segment of the curve, so E follows exactly from X over any stretch where vtune stays on
+    one segment. We find the times where vtune crosses a level within a step and add up the
+    stretches between them. The divider's phase is then f_vco*t + kvco*X + E.
+    """
+
+    def __init__(self, loop, levels, residuals):
+        super().__init__(loop)
+        self.levels = tuple(float(v) for v in levels)
+        gains = np.diff(residuals) / np.diff(levels)
+        self.gains = tuple(float(g) for g in gains)
+        self.offsets = tuple(float(r - g * v) for r, g, v in zip(residuals, gains, levels))
+
+    def piece(self, v):
+        return min(max(bisect_right(self.levels, v) - 1, 0), len(self.levels) - 2)
+
+    def residual(self, v):
+        k = self.piece(v)
+        return self.offsets[k] + self.gains[k] * v
+
+    def step(self, x, current, duration):
+        linear = super().step
+        size = self.size
+        end = linear(x, current, duration)
+        first = self.piece(self.vtune(x))
+        last = self.piece(self.vtune(end))
+        times, integrals = [0.0], [x[size]]
+        direction = 1 if last >= first else -1
+        for k in range(first, last, direction):
+            level = self.levels[k + 1] if direction > 0 else self.levels[k]
+            crossing = brentq(lambda h: self.vtune(linear(x, current, h)) - level,
+                              times[-1], duration, xtol=1e-16)
+            times.append(crossing)
+            integrals.append(linear(x, current, crossing)[size])
+        times.append(duration)
+        integrals.append(end[size])
+
+        e = x[size + 1]
+        for i, k in enumerate(range(first, last + direction, direction)):
+            e += (self.offsets[k] * (times[i + 1] - times[i])
+                  + self.gains[k] * (integrals[i + 1] - integrals[i]))
+        return np.append(end, e)
+
+
 @dataclass
 class StepResponse:
     t_ref: np.ndarray  # reference edge times (s)
@@ -343,6 +442,18 @@ class StepResponse:
         return self.t_div - self.t_ref
 
 
+def curve_residuals(loop):
+    """(levels from vtune_lock, residual Hz at each) of the loop's tuning curve against its
+    linear gain, or None where the curve is that straight line to rounding."""
+    curve = loop.curve
+    levels = np.array(curve.levels) - loop.vtune_lock
+    residuals = np.array(curve.freq) - loop.f_vco - loop.kvco * levels
+    residuals[np.abs(residuals) <= RESIDUAL_ROUNDING * np.array(curve.freq)] = 0.0
+    if not np.any(residuals):
+        return None
+    return levels, residuals
+
+
 def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None, node_range=False):
     """Run the loop edge by edge from lock.
 
@@ -350,7 +461,8 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None, no
     divider counts before its edge k+1 (default loop.n). Returns arrays of reference and
     divider edge times and vtune, stopping early at a cycle slip. With node_range, a fifth
     item maps every filter node to its lowest and highest voltage, read at the pulses' ends
-    and, where the measured pump steps finely, at every step.
+    and, where the measured pump steps finely, at every step. A loop with a tuning curve
+    counts the divider's phase as the integral of the curve's f(vtune) instead of kvco's line.
     """
     ref_shift = np.asarray(ref_shift, dtype=float)
     cycles = len(ref_shift)
@@ -369,21 +481,37 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None, no
     if slip_limit is None:
         slip_limit = 0.9 * loop.t_ref
 
-    segments = _Segments(loop)
-    size = segments.size
     icp = loop.polarity * loop.icp
     ibleed = loop.ibleed
     kvco = loop.kvco
     f_centre = loop.f_vco  # free-running frequency at vtune_lock
-    x = np.zeros(size + 1)
+    residuals = None if loop.curve is None else curve_residuals(loop)
+    if residuals is None:
+        segments = _Segments(loop)
+        size = segments.size
+        x = np.zeros(size + 1)
 
-    # divider edge k where f_centre*t + kvco*X(t) reaches the count so far
+        def lag(x_state, t):
+            return t + kvco * x_state[size] / f_centre
+
+        def speed(x_state):
+            return 1 + kvco * segments.vtune(x_state) / f_centre
+    else:
+        segments = _CurvedSegments(loop, *residuals)
+        size = segments.size
+        x = np.zeros(size + 2)
+
+        def lag(x_state, t):
+            return t + (kvco * x_state[size] + x_state[size + 1]) / f_centre
+
+        def speed(x_state):
+            v = segments.vtune(x_state)
+            return 1 + (kvco * v + segments.residual(v)) / f_centre
+
+    # divider edge k where f_centre*t + kvco*X(t) (+ E with a curve) reaches the count so far
     t_ref = np.arange(cycles) * loop.t_ref + ref_shift
     count_time = np.concatenate(([0.0], np.cumsum(n_sequence[:-1]))) / f_centre
     count_time += t_ref[0] - ref_shift[0] + loop.offset
-
-    def lag(x_state, t):
-        return t + kvco * x_state[size] / f_centre
 
     def solve_edge(x_start, t_start, current, target):
         """Divider edge within a segment of constant current that starts at t_start."""
@@ -391,7 +519,7 @@ def simulate(loop, ref_shift, n_sequence=None, pulse="rect", slip_limit=None, no
         for _ in range(30):
             x_end = segments.step(x_start, current, h)
             g = lag(x_end, t_start + h) - target
-            slope = 1 + kvco * segments.vtune(x_end) / f_centre
+            slope = speed(x_end)
             h_next = h - g / slope
             if abs(h_next - h) < 1e-17:
                 h = h_next

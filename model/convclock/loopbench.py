@@ -2,6 +2,7 @@
 
 import json
 import resource
+import tomllib
 from time import perf_counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -104,8 +105,14 @@ def pick_band(curves, target_mhz, centre=vco_measure.CENTRE):
     return best
 
 
+def oscillator_points(levels, freq_mhz):
+    """The tuning curve's (V, MHz) points, rounded as fit.spice gives them to the settling
+    run's oscillator."""
+    return [(float(f"{v:g}"), float(f"{f:.4f}")) for v, f in zip(levels, freq_mhz)]
+
+
 def fit_text(levels, freq_mhz, div_delay, div_edge, cvco):
-    pairs = ", ".join(f"{v:g}, {f:.4f}" for v, f in zip(levels, freq_mhz))
+    pairs = ", ".join(f"{v:g}, {f:.4f}" for v, f in oscillator_points(levels, freq_mhz))
     return (f".func fvco_mhz(x) = {{pwl(x, {pairs})}}\n"
             f".param div_delay={div_delay:.4g} div_edge={div_edge:.4g} cvco={cvco:.4g}\n")
 
@@ -276,12 +283,26 @@ def model_filter(fit):
     return loop_filter.LoopFilter.from_record(fit["filter"]).with_vco(fit["cvco_f"])
 
 
+def model_curve(fit):
+    """The band's tuning curve in Hz, at the points the settling run's oscillator takes."""
+    if "levels" not in fit or "freq_mhz" not in fit:
+        raise spice.SimulationError("model step: fit.json has no tuning curve")
+    try:
+        points = oscillator_points(fit["levels"], fit["freq_mhz"])
+        return loop_model.TuningCurve([v for v, _ in points], [f * 1e6 for _, f in points],
+                                      f"band {fit.get('band')}")
+    except (TypeError, ValueError) as error:
+        raise spice.SimulationError(f"model step: {error}") from error
+
+
 def model_step(fit, pump_figures, edges, moduli, warmup=1500):
     """The model's answer to the run's reference step, driven by the run's own moduli.
 
     The model first holds the word for `warmup` cycles from its ideal lock, then counts the
-    run's modulus sequence edge for edge, with the step on the same reference edge. Its edges
-    are placed on the run's time axis and measured by the same function.
+    run's modulus sequence edge for edge, with the step on the same reference edge. Its VCO
+    follows the band's tuning curve, as the run's does, because the step swings vtune over
+    most of a volt. Its edges are placed on the run's time axis and measured by the same
+    function.
     """
     edges = np.asarray(edges, dtype=float)
     moduli = np.asarray(moduli, dtype=float)
@@ -290,7 +311,7 @@ def model_step(fit, pump_figures, edges, moduli, warmup=1500):
     loop = loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
                            kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(), lf=model_filter(fit),
-                           vtune_lock=fit["vtune_lock"])
+                           vtune_lock=fit["vtune_lock"], curve=model_curve(fit))
     stepped = edges >= STEP_AT
     shift = np.concatenate((np.zeros(warmup), np.where(stepped, STEP, 0.0)))
     sequence = np.concatenate((np.full(warmup, word_value()), moduli))
@@ -546,6 +567,9 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None):
         "model_peak_error_ns": model["peak_error_ns"],
         "settle_error_pct": agreement["settle_error_pct"],
         "peak_error_pct": agreement["peak_error_pct"],
+        "settle_error_margin_pct": agreement_limit("settle_error_pct")
+        - agreement["settle_error_pct"],
+        "peak_error_margin_pct": agreement_limit("peak_error_pct") - agreement["peak_error_pct"],
         "band": fit["band"],
         "vtune_lock_fit": fit["vtune_lock"],
         "vtune_end": run["vtune_end"],
@@ -566,6 +590,16 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None):
     figures.update({name: value for name, value in ten.items() if name.startswith("ten_")})
     figures.update(gates)
     return figures
+
+
+def agreement_limit(figure):
+    """The limits file's most for a loop figure that holds at every corner."""
+    with open(spice.LIMITS, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = [row for row in rows if row.get("figure") == f"loop.{figure}"]
+    if len(found) != 1 or "max" not in found[0] or "corners" in found[0]:
+        raise spice.SimulationError(f"limits: no single row with a max for loop.{figure}")
+    return float(found[0]["max"])
 
 
 def lock_title(corner, band):
