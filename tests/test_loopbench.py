@@ -211,6 +211,26 @@ def test_model_step_follows_the_band_curve():
     assert abs(flatter["settle_time_us"] - straight["settle_time_us"]) > 5 * loopbench.T_REF * 1e6
 
 
+def test_model_step_on_a_flat_measured_pump_matches_the_constant_pump():
+    edges = run_axis()
+    moduli = np.full(edges.size, 19.6)
+    constant = loopbench.model_step(fit_record(), PUMP, edges, moduli)
+    flat = {"compliance": {"vout_v": [0.0, 3.3], "up_a": [500e-6] * 2, "dn_a": [500e-6] * 2,
+                           "bleed_a": [80e-6] * 2}}
+    measured = loopbench.model_step(fit_record(), PUMP, edges, moduli,
+                                    pump=loopbench.measured_pump(flat, 3.3))
+    assert measured["settle_time_us"] == pytest.approx(constant["settle_time_us"], abs=0.011)
+    assert measured["peak_error_ns"] == pytest.approx(constant["peak_error_ns"], abs=1e-3)
+
+
+@pytest.mark.parametrize("figures", [{}, {"compliance": {"vout_v": [0.0, 3.3]}},
+                                     {"compliance": {"vout_v": [0.0, 0.0], "up_a": [1e-4] * 2,
+                                                     "dn_a": [1e-4] * 2, "bleed_a": [0.0] * 2}}])
+def test_measured_pump_refuses_a_missing_or_bad_curve(figures):
+    with pytest.raises(spice.SimulationError):
+        loopbench.measured_pump(figures, 3.3)
+
+
 def test_agreement_limits_come_from_the_limits_file():
     rows = tomllib.loads(spice.LIMITS.read_text())["spec"]
     for name in ("settle_error_pct", "peak_error_pct"):

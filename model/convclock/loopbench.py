@@ -295,14 +295,26 @@ def model_curve(fit):
         raise spice.SimulationError(f"model step: {error}") from error
 
 
-def model_step(fit, pump_figures, edges, moduli, warmup=1500):
+def measured_pump(pump_figures, vdd):
+    """The pump bench's currents from rail to rail, for the model's cross-check."""
+    curve = pump_figures.get("compliance")
+    names = ("vout_v", "up_a", "dn_a", "bleed_a")
+    if not isinstance(curve, dict) or any(curve.get(name) is None for name in names):
+        raise spice.SimulationError("model step: the pump figures have no compliance curve")
+    try:
+        return loop_model.MeasuredPump(*(curve[name] for name in names), vdd, "pump compliance")
+    except ValueError as error:
+        raise spice.SimulationError(f"model step: {error}") from error
+
+
+def model_step(fit, pump_figures, edges, moduli, warmup=1500, pump=None):
     """The model's answer to the run's reference step, driven by the run's own moduli.
 
     The model first holds the word for `warmup` cycles from its ideal lock, then counts the
     run's modulus sequence edge for edge, with the step on the same reference edge. Its VCO
     follows the band's tuning curve, as the run's does, because the step swings vtune over
     most of a volt. Its edges are placed on the run's time axis and measured by the same
-    function.
+    function. `pump` (a MeasuredPump) replaces the constant pump currents.
     """
     edges = np.asarray(edges, dtype=float)
     moduli = np.asarray(moduli, dtype=float)
@@ -311,7 +323,7 @@ def model_step(fit, pump_figures, edges, moduli, warmup=1500):
     loop = loop_model.Loop(icp=pump_figures["icp_up_ua"] * 1e-6,
                            ibleed=pump_figures["ibleed_ua"] * 1e-6,
                            kvco=fit["kvco_mhz_per_v"] * 1e6, n=word_value(), lf=model_filter(fit),
-                           vtune_lock=fit["vtune_lock"], curve=model_curve(fit))
+                           vtune_lock=fit["vtune_lock"], curve=model_curve(fit), pump=pump)
     stepped = edges >= STEP_AT
     shift = np.concatenate((np.zeros(warmup), np.where(stepped, STEP, 0.0)))
     sequence = np.concatenate((np.full(warmup, word_value()), moduli))
@@ -521,7 +533,7 @@ def finished_run(folder):
     return spice.Result(Path(folder), figures, log)
 
 
-def collect(setup, folder, plot=None):
+def collect(setup, folder, plot=None, pump_check=False):
     """The loop bench's figures from the finished runs in `folder`, run nothing."""
     folder = Path(folder)
     record = folder / "fit.json"
@@ -531,12 +543,14 @@ def collect(setup, folder, plot=None):
     settle = run_waves(finished_run(folder / "settle"), SETTLE_NAMES)
     ten = run_waves(finished_run(folder / "ten"), TEN_NAMES)
     bank = bank_figures(finished_run(folder / "bank"), stored["fit"]["band"], setup.vdd)
-    return loop_figures(setup, stored["fit"], stored["pump"], settle, ten, bank, plot)
+    return loop_figures(setup, stored["fit"], stored["pump"], settle, ten, bank, plot,
+                        pump_check)
 
 
-def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None):
+def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None, pump_check=False):
     """The loop bench's figures. bank is bankdrv's operating point and supply (uA) at the
-    run's band, from bank_state."""
+    run's band, from bank_state. pump_check adds the model's agreement with the pump bench's
+    currents from rail to rail in place of the constant ones, as pump_check_* figures."""
     vdd_lv = float(setup.params.get("vdd_lv", 1.2))
     time, waves = settle
     ten_time, ten_waves = ten_run
@@ -589,6 +603,17 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None):
     }
     figures.update({name: value for name, value in ten.items() if name.startswith("ten_")})
     figures.update(gates)
+    if pump_check:
+        checked = model_step(fit, pump_figures, run["edges"], run["moduli"],
+                             pump=measured_pump(pump_figures, setup.vdd))
+        check = measure.agreement(checked["settle_time_us"], checked["peak_error_ns"],
+                                  run["settle_time_us"], run["peak_error_ns"])
+        figures.update({
+            "pump_check_settle_time_us": checked["settle_time_us"],
+            "pump_check_peak_error_ns": checked["peak_error_ns"],
+            "pump_check_settle_error_pct": check["settle_error_pct"],
+            "pump_check_peak_error_pct": check["peak_error_pct"],
+        })
     return figures
 
 
@@ -642,8 +667,11 @@ def main(argv=None):
     parser.add_argument("folder", help="run folder of the loop bench, with fit.json")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--pump-check", action="store_true",
+                        help="also run the model on the pump bench's measured currents")
     args = parser.parse_args(argv)
-    figures = collect(spice.Setup.from_environment(args.corner), args.folder, args.plot)
+    figures = collect(spice.Setup.from_environment(args.corner), args.folder, args.plot,
+                      args.pump_check)
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 
