@@ -386,6 +386,10 @@ class _CurvedSegments(_Segments):
     segment of the curve, so E follows exactly from X over any stretch where vtune stays on
     one segment. We find the times where vtune crosses a level within a step and add up the
     stretches between them. The divider's phase is then f_vco*t + kvco*X + E.
+
+    A step whose two ends lie on one segment is taken as staying on it. The ripple that can
+    cross a level and come back within one step is a few mV, and a slope change of a few
+    MHz/V over it moves the edge by well under a femtosecond.
     """
 
     def __init__(self, loop, levels, residuals):
