@@ -387,9 +387,9 @@ class _CurvedSegments(_Segments):
     one segment. We find the times where vtune crosses a level within a step and add up the
     stretches between them. The divider's phase is then f_vco*t + kvco*X + E.
 
-    A step whose two ends lie on one segment is taken as staying on it. The ripple that can
-    cross a level and come back within one step is a few mV, and a slope change of a few
-    MHz/V over it moves the edge by well under a femtosecond.
+    A step whose two ends lie on one segment is taken as staying on it, though the ripple can
+    cross a level and come back within it. On the ss settling model, which locks 7 mV below a
+    level, cutting every step into 16 moves the 8-cycle mean phase by 7 fs at most.
     """
 
     def __init__(self, loop, levels, residuals):
