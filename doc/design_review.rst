@@ -707,8 +707,11 @@ a bench setting and touches no row.
      - medium
      - Trace the difference on both trajectories and give the model the band's fitted tuning
        curve, which the settling run's oscillator already uses. The step and its band stay.
-     - Not built yet. Rows model_settling and model_peak at every corner. Pending
-       model-settling-margin.
+     - Rows model_settling and model_peak at every corner, with their margins printed. The
+       model's VCO follows the band's fitted tuning curve. Recomputed from the CI run at
+       64da989's settling runs: model_settling 7.3 / 5.7 / 2.4 % at tt / ss / ff, model_peak
+       2.2 / 2.2 / 2.5 %. The three cycles left at ss come from the pump's up current falling
+       near vdd, which the gated model takes as constant (doc/notes/model-tuning-curve.md).
    * - H5
      - The drift model programs the tracker's wait as the longest measured gate swing rounded
        up (13120 cycles at ss, 9488 at ff), while the register block resets bank_wait to 16384
