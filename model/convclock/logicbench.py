@@ -94,6 +94,9 @@ SETTLE_CYCLES = 400
 # case settings
 DRIFT_MHZ = 30.0
 DRIFT_US = 40.0
+# the drift from the case's own lock takes vtune this far past hi on the picked band's curve,
+# at the drift case's rate
+DRIFT_PAST_HI_V = 0.2
 OUTSIDE_ABOVE_WORD = 22.5
 # below every band at ff, whose covered range starts highest
 OUTSIDE_BELOW_WORD = {"ff": 19.0}
@@ -570,6 +573,7 @@ def case_names(corner, full, words=WORDS):
         names += [f"{name}_{corner}" for name in (
             "outside_above", "end_band0", "end_band15", "word_step_small", "word_step_large", "word_walk",
             "word_refused", "drift", "loss_relock", "reset_in_search", "band_override")]
+    names.append(f"drift_from_lock_{corner}")
     if corner in OUTSIDE_BELOW_WORD:
         names.append(f"outside_below_{corner}")
     return names
@@ -584,6 +588,7 @@ def case_settings(corner):
         "outside_below_word": OUTSIDE_BELOW_WORD.get(corner),
         "drift_mhz": DRIFT_MHZ,
         "drift_us": DRIFT_US,
+        "drift_past_hi_v": DRIFT_PAST_HI_V,
         "override_word": OVERRIDE_WORD,
         "override_band": OVERRIDE_BAND,
     }

@@ -1,6 +1,7 @@
 """Self-checking cases of convclock_logic, run by cocotb with the plant closing the loop."""
 
 import json
+import math
 import os
 import traceback
 from pathlib import Path
@@ -245,11 +246,14 @@ class Bench:
                 return (self.cycles - self.start_cycle) / 100.0
         return None
 
-    async def hold(self, us):
-        """Cycles with lock held; returns the first trouble seen."""
+    async def hold(self, us, watch=None):
+        """Cycles with lock held; returns the first trouble seen. watch, if given, is called
+        every cycle."""
         dut = self.dut
         for _ in range(int(us * 100)):
             await self.edge()
+            if watch is not None:
+                watch()
             if not int(dut.locked.value):
                 return "lock dropped"
             if int(dut.loss.value):
@@ -441,6 +445,52 @@ async def drift(bench, total_mhz, over_us):
     return result
 
 
+async def drift_from_lock(bench, word, past_hi_v, rate_mhz_per_us):
+    """The drift case sized from the search's own lock: the VCO slows by as much as would take
+    vtune past hi by past_hi_v on the curve of the band that the search picked."""
+    result = await lock_at(bench, word)
+    dut = bench.dut
+    check("range_error" not in result, f"range error at word {word} in band {result['band']}")
+    band_before = int(dut.band.value)
+    vtune_lock = bench.plant.vtune
+    level = bench.thresholds.hi_set_v + past_hi_v
+    total_mhz = plant_model.drift_to_level(bench.curves, band_before, bench.plant.target_mhz, level,
+                                           bench.config["rails_v"][1])
+    result.update(vtune_lock_v=round(vtune_lock, 4), level_v=round(level, 4), drift_mhz=round(total_mhz, 3),
+                  drift_us=round(total_mhz / rate_mhz_per_us, 2))
+
+    peak = {"vtune_v": vtune_lock, "hi_us": None, "step_us": None}
+    start = bench.cycles
+
+    def sized(message):
+        return (f"{message} (lock in band {band_before} at {vtune_lock:.3f} V, drift {total_mhz:.1f} MHz, "
+                f"peak vtune {peak['vtune_v']:.3f} V)")
+
+    def watch():
+        peak["vtune_v"] = max(peak["vtune_v"], bench.plant.vtune)
+        if peak["hi_us"] is None and bench.plant.hi:
+            peak["hi_us"] = (bench.cycles - start) / 100.0
+        if peak["step_us"] is None and int(dut.band.value) != band_before:
+            peak["step_us"] = (bench.cycles - start) / 100.0
+
+    steps = int(math.ceil(total_mhz / rate_mhz_per_us * 100))
+    for k in range(steps):
+        bench.plant.drift_mhz = -total_mhz * (k + 1) / steps
+        await bench.edge()
+        watch()
+        check(not int(dut.loss.value), sized(f"loss of lock at {bench.plant.drift_mhz:.1f} MHz drift, "
+                                             f"vtune {bench.plant.vtune:.3f} V"))
+        check(not int(dut.range_error.value), sized("range error during the drift"))
+    trouble = await bench.hold(3 * HOLD_US, watch)
+    result.update(peak_vtune_v=round(peak["vtune_v"], 4), hi_us=peak["hi_us"], step_us=peak["step_us"])
+    check(trouble is None, sized(f"{trouble} after the drift"))
+    band_after = int(dut.band.value)
+    check(band_after < band_before, sized(f"band {band_before} to {band_after}: no step toward faster bands"))
+    check(bench.window_ok(), sized(f"vtune {bench.plant.vtune:.3f} V outside the window after the drift"))
+    result.update(band_before=band_before, band_after=band_after, vtune_after_v=round(bench.plant.vtune, 4))
+    return result
+
+
 async def loss_and_relock(bench):
     result = await lock_at(bench, 20.0)
     dut = bench.dut
@@ -567,6 +617,8 @@ def case_table(config):
             f"reset_in_search_{corner}": (reset_in_search, ()),
             f"band_override_{corner}": (band_override, (config["override_word"], config["override_band"])),
         })
+    cases[f"drift_from_lock_{corner}"] = (drift_from_lock, (20.0, config["drift_past_hi_v"],
+                                                             config["drift_mhz"] / config["drift_us"]))
     if config.get("outside_below_word"):
         cases[f"outside_below_{corner}"] = (outside_every_band, (config["outside_below_word"],))
     chosen = config.get("only")

@@ -479,6 +479,19 @@ def range_error_justified(curves, band, target_mhz, thresholds):
     return False
 
 
+def drift_to_level(curves, band, target_mhz, level_v, top_v):
+    """Drift (MHz the VCO slows by) that moves the band's lock on target_mhz up to level_v, on
+    the band's curve out to the pump's top rail at top_v."""
+    if not (math.isfinite(level_v) and math.isfinite(top_v) and level_v < top_v):
+        raise PlantError(f"level {level_v} V lies at or beyond the top rail {top_v} V, where the loop "
+                         "can't hold lock")
+    size = float(curves.frequency(band, level_v)) - target_mhz
+    if not (math.isfinite(size) and size > 0):
+        raise PlantError(f"band {band} makes {target_mhz + size:.3f} MHz at {level_v:.3f} V, not above "
+                         f"the target {target_mhz:.3f} MHz, so no slowing drift takes vtune there")
+    return size
+
+
 def word_code(word):
     """Register value of a word: integer in bits 24..20, fraction in 19..0."""
     if not 16 <= word < 32:
