@@ -268,7 +268,7 @@ def test_entry_reads_back_in_the_drift_model():
     fitted = {"vco": {"bank_step": {f"{t:g}": record for t, (record, _) in table.items()}}}
     bank = drift.BankStep(fitted)
     assert bank.swing_us[-40.0] == pytest.approx((VDD - 0.41) / 0.02, abs=2.5)
-    assert bank.wait_cycles() == pytest.approx(table[-40.0][0]["gate_swing_us"] * 100, abs=1)
+    assert bank.swing_cycles() == pytest.approx(table[-40.0][0]["gate_swing_us"] * 100, abs=1)
     for temp, (record, steps) in table.items():
         for direction in bankstep.DIRECTIONS:
             half = steps[direction]["t10_us"] + 0.5 * steps[direction]["rise_10_90_us"]

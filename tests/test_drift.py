@@ -12,7 +12,8 @@ from convclock import coldstart, drift, mash, spice
 
 CASE = Path(__file__).parent / "cases" / "fitted_tt_madeup_bank_step.json"
 LEVELS = [0.6, 0.8, 1.2, 1.6, 2.0, 2.4]
-TRACKER = drift.Tracker(hold_cycles=16, settle_cycles=100, wait_bits=16, hold_off_bits=17)
+TRACKER = drift.Tracker(hold_cycles=16, settle_cycles=100, wait_bits=16, hold_off_bits=17,
+                        reset_wait_cycles=16384)
 
 
 def compliance(table, vdd=3.3):
@@ -56,13 +57,13 @@ def fitted(base=2100.0, per_c=0.0, step=24.0, rise_us=8.0):
     return table
 
 
-def run_ramp(table, word, band=None, back=True):
+def run_ramp(table, word, band=None, back=True, wait=TRACKER.reset_wait_cycles):
     curves = drift.Curves(table)
     bank = drift.BankStep(table)
     if band is None:
         band = drift.start_band(table, curves, word)
     return drift.ramp(curves, drift.Thresholds.from_fitted(table), TRACKER, bank,
-                      word * 100.0, band, bank.wait_cycles(), back=back)
+                      word * 100.0, band, wait, back=back)
 
 
 # tracker on the quasi-static ramp
@@ -130,7 +131,18 @@ def test_tracker_waits_out_the_hold_off():
     path = run_ramp(table, 20.0, back=False)
     assert [e.band_to for e in path.events] == [3, 2]
     gap = path.events[1].time_s - path.events[0].time_s
-    assert gap >= TRACKER.hold_off(drift.BankStep(table).wait_cycles()) * drift.T_REF
+    assert gap >= TRACKER.hold_off(16384) * drift.T_REF
+
+
+@pytest.mark.parametrize("wait", [16384, 4000])
+def test_tracker_looks_again_once_the_wait_is_over(wait):
+    # equal bands, so hi stays set after each step and the steps come one hold-off apart
+    table = fitted(base=2000.0, step=0.0, per_c=-30.0 / 165)
+    path = run_ramp(table, 20.0, band=8, back=False, wait=wait)
+    assert [e.band_from for e in path.events[:3]] == [8, 7, 6]
+    gaps = np.diff([e.time_s for e in path.events])
+    expected = (TRACKER.hold_off(wait) + TRACKER.fire_cycles) * drift.T_REF
+    assert gaps == pytest.approx(np.full(gaps.size, expected), abs=drift.GRID_S)
 
 
 # the loop through a step
@@ -190,16 +202,16 @@ def test_worst_word_either_order():
     assert drift.worst([a, c]) is c and drift.worst([c, a]) is c
 
 
-def test_wait_rounds_up_to_reference_cycles():
+def test_swing_rounds_up_to_reference_cycles():
     table = fitted()
     table["vco"]["bank_step"]["125"]["gate_swing_us"] = 154.0
-    assert drift.BankStep(table).wait_cycles() == 15400
+    assert drift.BankStep(table).swing_cycles() == 15400
     table["vco"]["bank_step"]["125"]["gate_swing_us"] = 154.001
-    assert drift.BankStep(table).wait_cycles() == 15401
+    assert drift.BankStep(table).swing_cycles() == 15401
 
 
 def test_wait_must_fit_the_register():
-    narrow = drift.Tracker(16, 100, wait_bits=12, hold_off_bits=13)
+    narrow = drift.Tracker(16, 100, wait_bits=12, hold_off_bits=13, reset_wait_cycles=4000)
     assert narrow.hold_off(4000) == 4100
     with pytest.raises(drift.DriftError, match="12-bit bank_wait"):
         narrow.hold_off(15400)
@@ -235,7 +247,7 @@ def test_missing_bank_step_stands_where_no_step_is_taken():
     del table["vco"]["bank_step"]
     figures, results, lines = drift.figures(table, words=(20.0,), edges=False)
     assert figures["drift_bank_steps"] == 0 and figures["drift_cycle_slips"] == 0
-    assert "drift_bank_wait_cycles" not in figures
+    assert figures["drift_bank_wait_cycles"] == 16384 and "drift_wait_margin" not in figures
     assert any("no bank step" in line for line in lines)
     with_step = fitted()
     assert drift.figures(with_step, words=(20.0,), edges=False)[0]["drift_phase_error_ns"] == \
@@ -306,29 +318,101 @@ endmodule
 """
 
 
+REGS_TEXT = """  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      bank_wait     <= 16'd4096;
+    end else begin
+      case (address)
+        BANK_WAIT: bank_wait <= write_data[15:0];
+      endcase
+    end
+  end
+"""
+
+
+def rtl_folder(folder, tracker=TRACKER_TEXT, top="  tracker drift_tracker (.clk_ref);\n", regs=REGS_TEXT):
+    (folder / "tracker.sv").write_text(tracker)
+    (folder / "convclock_logic.sv").write_text(top)
+    if regs is not None:
+        (folder / "regs.sv").write_text(regs)
+    return folder
+
+
 def test_tracker_timing_from_the_rtl(tmp_path):
-    (tmp_path / "tracker.sv").write_text(TRACKER_TEXT)
-    (tmp_path / "convclock_logic.sv").write_text("  tracker drift_tracker (.clk_ref);\n")
-    assert drift.Tracker.from_rtl(tmp_path) == drift.Tracker(7, 30, 14, 15)
+    assert drift.Tracker.from_rtl(rtl_folder(tmp_path)) == drift.Tracker(7, 30, 14, 15, 4096)
 
 
 def test_tracker_timing_from_the_project_rtl():
     tracker = drift.Tracker.from_rtl()
     assert tracker.hold_cycles > 0 and tracker.settle_cycles > 0 and tracker.wait_bits >= 12
+    assert tracker.reset_wait_cycles == 16384
+    assert tracker.hold_off(tracker.reset_wait_cycles) == 16384 + tracker.settle_cycles
+
+
+@pytest.mark.parametrize("regs, match", [
+    (None, "can't read bank_wait's reset value: no register file"),
+    (REGS_TEXT.replace("16'd4096", "16'h1000"), "can't read bank_wait's reset value: regs.sv: 0 reset values"),
+    (REGS_TEXT.replace("16'd4096", "4096"), "0 reset values of bank_wait, want 1; want exactly one"),
+    (REGS_TEXT.replace("      bank_wait     <= 16'd4096;\n", ""), "0 reset values"),
+    (REGS_TEXT + "      bank_wait <= 16'd0;\n", "2 reset values"),
+    (REGS_TEXT.replace("16'd4096", "16'd16384"), "resets bank_wait to 16384: .* the tracker's 14-bit bank_wait"),
+    (REGS_TEXT.replace("16'd4096", "16'd0"), "resets bank_wait to 0: a bank wait of 0 cycles"),
+])
+def test_unreadable_reset_wait_fails(tmp_path, regs, match):
+    folder = rtl_folder(tmp_path, regs=regs)
+    with pytest.raises(drift.DriftError, match=match):
+        drift.Tracker.from_rtl(folder)
+
+
+def test_unreadable_reset_wait_stops_the_drift_command(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "fitted.json"
+    path.write_text(json.dumps(fitted()))
+
+    def unreadable(path):
+        raise drift.bankstep_measure.MeasureError("regs.sv: 0 reset values of bank_wait, want 1")
+
+    monkeypatch.setattr(drift.bankstep_measure, "reset_wait", unreadable)
+    assert drift.main(["drift", "--corner", "tt", "--fitted", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "drift: can't read bank_wait's reset value" in captured.err
+    assert "drift_phase_error_ns" not in captured.out
 
 
 def test_overridden_parameters_fail(tmp_path):
-    (tmp_path / "tracker.sv").write_text(TRACKER_TEXT)
-    (tmp_path / "convclock_logic.sv").write_text("  tracker #(.HOLD_CYCLES(4)) drift_tracker (.clk_ref);\n")
+    folder = rtl_folder(tmp_path, top="  tracker #(.HOLD_CYCLES(4)) drift_tracker (.clk_ref);\n")
     with pytest.raises(drift.DriftError, match="overrides"):
-        drift.Tracker.from_rtl(tmp_path)
+        drift.Tracker.from_rtl(folder)
 
 
 def test_missing_rtl_parameter_fails(tmp_path):
-    (tmp_path / "tracker.sv").write_text(TRACKER_TEXT.replace("HOLD_CYCLES", "HOLD"))
-    (tmp_path / "convclock_logic.sv").write_text("")
+    folder = rtl_folder(tmp_path, tracker=TRACKER_TEXT.replace("HOLD_CYCLES", "HOLD"), top="")
     with pytest.raises(drift.DriftError, match="HOLD_CYCLES"):
-        drift.Tracker.from_rtl(tmp_path)
+        drift.Tracker.from_rtl(folder)
+
+
+def test_figures_take_the_reset_wait_and_print_it_beside_the_swing(monkeypatch):
+    # swing 40 us at both ends, so 4000 cycles against 16384 + 100
+    table = fitted(per_c=-30.0 / 165)
+    waits = []
+    ramp = drift.ramp
+
+    def watched(*args, **kwargs):
+        waits.append(args[6])
+        return ramp(*args, **kwargs)
+
+    monkeypatch.setattr(drift, "ramp", watched)
+    figures, results, lines = drift.figures(table, words=(20.0,), edges=False)
+    assert waits == [16384]
+    assert figures["drift_bank_wait_cycles"] == 16384
+    assert figures["drift_hold_off_cycles"] == 16484
+    assert figures["drift_bank_swing_cycles"] == 4000
+    assert figures["drift_wait_margin_cycles"] == 12484
+    assert figures["drift_wait_margin"] == pytest.approx(12484 / 4000)
+    assert len(results) == 1 and results[0].steps
+    (line,) = [line for line in lines if line.startswith("# drift bank_wait")]
+    assert "16384 cycles, its reset value in rtl/regs.sv" in line
+    assert "100 settle cycles: a hold-off of 16484 cycles" in line
+    assert "gate swing of 4000 cycles (40 us), a margin of 12484 cycles (3.12 of the swing)" in line
 
 
 # cold start

@@ -14,6 +14,7 @@ from convclock import loop as loop_model
 from convclock.fitted_loop import (RTL, SYNC_CYCLES, T_REF, TEMP_HIGH, TEMP_LOW, Curves,
                                    ModelError, Thresholds, load, loop_at, modulator, need,
                                    newest_fitted, number, rtl_parameters, rtl_width)
+from convclock.measure import bankstep as bankstep_measure
 from convclock.measure import vco as vco_measure
 
 WORDS = (19.5, 20.5)
@@ -32,12 +33,23 @@ MOVING = 1e-3  # of the step, where the bank's frequency counts as moving
 DriftError = ModelError
 
 
+def reset_wait(folder=RTL):
+    """bank_wait's value out of reset, from the register block."""
+    path = Path(folder) / "regs.sv"
+    try:
+        return bankstep_measure.reset_wait(path)
+    except bankstep_measure.MeasureError as error:
+        raise DriftError(f"can't read bank_wait's reset value: {error}; want exactly one reset line "
+                         "'bank_wait <= 16'dN;' in regs.sv") from error
+
+
 @dataclass(frozen=True)
 class Tracker:
     hold_cycles: int
     settle_cycles: int
     wait_bits: int
     hold_off_bits: int
+    reset_wait_cycles: int
 
     @classmethod
     def from_rtl(cls, folder=RTL):
@@ -45,11 +57,17 @@ class Tracker:
         for name in ("HOLD_CYCLES", "SETTLE_CYCLES"):
             if name not in values:
                 raise DriftError(f"tracker.sv: no parameter {name}")
-        return cls(values["HOLD_CYCLES"], values["SETTLE_CYCLES"],
-                   rtl_width("tracker", "bank_wait", folder), rtl_width("tracker", "hold_off", folder))
+        tracker = cls(values["HOLD_CYCLES"], values["SETTLE_CYCLES"],
+                      rtl_width("tracker", "bank_wait", folder), rtl_width("tracker", "hold_off", folder),
+                      reset_wait(folder))
+        try:
+            tracker.hold_off(tracker.reset_wait_cycles)
+        except DriftError as error:
+            raise DriftError(f"regs.sv resets bank_wait to {tracker.reset_wait_cycles}: {error}") from error
+        return tracker
 
     def hold_off(self, wait_cycles):
-        """Reference cycles from a step to the tracker's next look, as the register holds them."""
+        """Reference cycles from a step to the tracker's next look, with bank_wait at wait_cycles."""
         if not 0 < wait_cycles < 2 ** self.wait_bits:
             raise DriftError(f"a bank wait of {wait_cycles} cycles does not fit the tracker's "
                              f"{self.wait_bits}-bit bank_wait")
@@ -105,8 +123,8 @@ class BankStep:
                                      "not 0 to 1")
                 self.waves[(temp, direction)] = (time, fraction)
 
-    def wait_cycles(self):
-        """bank_wait as we would program it: the longest measured gate swing, rounded up."""
+    def swing_cycles(self):
+        """The longest measured gate swing, rounded up in reference cycles."""
         return math.ceil(max(self.swing_us.values()) * 1e-6 / T_REF - 1e-9)
 
     def share(self, temp):
@@ -134,7 +152,7 @@ class UnmeasuredBankStep:
     def missing(self, *args):
         raise DriftError("fitted parameters: no vco/bank_step, and the ramp takes a bank step")
 
-    wait_cycles = duration = fraction = missing
+    swing_cycles = duration = fraction = missing
 
 
 def bank_step(fitted):
@@ -181,7 +199,9 @@ def temperature(time, start, turn, rate):
 def ramp(curves, thresholds, tracker, bank, target_mhz, band, wait_cycles,
          start=TEMP_LOW, turn=TEMP_HIGH, rate_c_per_ms=RATE_C_PER_MS, grid=GRID_S, back=True):
     """Follow the target through the ramp quasi-statically: vtune from the curve of the band,
-    or of the two bands blended by the measured fraction while the bank moves."""
+    or of the two bands blended by the measured fraction while the bank moves. wait_cycles is
+    bank_wait as the register holds it."""
+    hold_off = tracker.hold_off(wait_cycles)
     rate = rate_c_per_ms * 1e3
     total = (2 if back else 1) * abs(turn - start) / rate
     lo = hi = False
@@ -230,9 +250,7 @@ def ramp(curves, thresholds, tracker, bank, target_mhz, band, wait_cycles,
             fire = since + tracker.fire_cycles * T_REF
             if t >= fire - 1e-12:
                 since = None
-                if wait_cycles is None:
-                    wait_cycles = bank.wait_cycles()
-                quiet_until = t + tracker.hold_off(wait_cycles) * T_REF
+                quiet_until = t + hold_off * T_REF
                 # hi asks for a faster band (one unit out), lo for a slower one
                 direction = "out" if hi else "in"
                 new = band - 1 if hi else band + 1
@@ -368,8 +386,8 @@ def one_word(fitted, curves, thresholds, tracker, bank, word, start_band, rate_c
              start=TEMP_LOW, edge=None):
     target = word * 1e-6 / T_REF
     turn = TEMP_HIGH if start == TEMP_LOW else TEMP_LOW
-    path = ramp(curves, thresholds, tracker, bank, target, start_band, None, start=start,
-                turn=turn, rate_c_per_ms=rate_c_per_ms)
+    path = ramp(curves, thresholds, tracker, bank, target, start_band, tracker.reset_wait_cycles,
+                start=start, turn=turn, rate_c_per_ms=rate_c_per_ms)
     if path.time_s.size == 0:
         raise DriftError(f"word {word}: band {start_band} can't reach the target at {start:g} C")
     quiet, quiet_slip, trace = quiet_run(fitted, curves, path.temp_c[0], start_band,
@@ -444,10 +462,12 @@ def edge_starts(curves, thresholds, words=WORD_RANGE, inside_v=EDGE_INSIDE_V):
     return starts
 
 
-def drift(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS, edges=True):
+def drift(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS, edges=True, tracker=None):
+    """The ramps with the tracker as it leaves reset, since nothing writes bank_wait."""
     curves = Curves(fitted)
     thresholds = Thresholds.from_fitted(fitted)
-    tracker = Tracker.from_rtl()
+    if tracker is None:
+        tracker = Tracker.from_rtl()
     bank = bank_step(fitted)
     results = [one_word(fitted, curves, thresholds, tracker, bank, word,
                         start_band(fitted, curves, word), rate_c_per_ms) for word in words]
@@ -472,7 +492,8 @@ def worst(results):
 
 def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS, edges=True):
     """The drift figures, the runs behind them and '#' lines naming their sources."""
-    results, bank = drift(fitted, words, rate_c_per_ms, edges)
+    tracker = Tracker.from_rtl()
+    results, bank = drift(fitted, words, rate_c_per_ms, edges, tracker)
     top = worst(results)
     result = {
         "drift_phase_error_ns": max(r.phase_error_s for r in results) * 1e9,
@@ -487,24 +508,40 @@ def figures(fitted, words=WORDS, rate_c_per_ms=RATE_C_PER_MS, edges=True):
             result[f"drift_{r.edge.edge}_steps"] = len(r.steps)
             result[f"drift_{r.edge.edge}_phase_error_ns"] = r.phase_error_s * 1e9
             result[f"drift_{r.edge.edge}_step_mhz"] = max(abs(s.step_mhz) for s in r.steps)
+    result["drift_bank_wait_cycles"] = tracker.reset_wait_cycles
+    result["drift_hold_off_cycles"] = tracker.hold_off(tracker.reset_wait_cycles)
     if bank.swing_us:
-        result["drift_bank_wait_cycles"] = bank.wait_cycles()
-    return result, results, comments(results, bank, rate_c_per_ms)
+        result.update(wait_margin(tracker, bank))
+    return result, results, comments(results, bank, tracker, rate_c_per_ms)
 
 
-def comments(results, bank, rate_c_per_ms=RATE_C_PER_MS):
+def wait_margin(tracker, bank):
+    """The tracker's hold-off out of reset against the longest measured gate swing."""
+    hold_off = tracker.hold_off(tracker.reset_wait_cycles)
+    swing = bank.swing_cycles()
+    return {"drift_bank_swing_cycles": swing, "drift_wait_margin_cycles": hold_off - swing,
+            "drift_wait_margin": (hold_off - swing) / swing}
+
+
+def comments(results, bank, tracker, rate_c_per_ms=RATE_C_PER_MS):
     """'#' lines that name the source of the drift figures."""
     lines = [f"# drift_*: model, ramps between {TEMP_LOW:g} and {TEMP_HIGH:g} C and back at {rate_c_per_ms:g} C/ms, "
              "fed by the VCO tuning bench (curves at -40 C, the corner and 125 C), the bank step "
              "bench (unit 7's step in frequency), wincmp (comparator thresholds), pump (its currents against "
              "its output voltage too), filter and VCO input capacitance benches of this corner, tracker "
-             "timing from rtl/tracker.sv",
+             "timing from rtl/tracker.sv and bank_wait's reset value from rtl/regs.sv",
              ]
+    hold_off = tracker.hold_off(tracker.reset_wait_cycles)
+    wait = (f"# drift bank_wait {tracker.reset_wait_cycles} cycles, its reset value in rtl/regs.sv (neither "
+            f"the sequencer nor a bench writes it), plus the tracker's {tracker.settle_cycles} settle "
+            f"cycles: a hold-off of {hold_off} cycles")
     if bank.swing_us:
-        lines.append(f"# drift bank_wait {bank.wait_cycles()} cycles: the longest measured gate "
-                     f"swing ({max(bank.swing_us.values()):.3g} us) rounded up in reference cycles")
+        margin = wait_margin(tracker, bank)
+        lines.append(f"{wait} against the longest measured gate swing of {margin['drift_bank_swing_cycles']} "
+                     f"cycles ({max(bank.swing_us.values()):.3g} us), a margin of "
+                     f"{margin['drift_wait_margin_cycles']} cycles ({margin['drift_wait_margin']:.2f} of the swing)")
     else:
-        lines.append("# drift: this corner's benches give no bank step, and no word's ramp takes one")
+        lines.append(f"{wait}; this corner's benches give no bank step, and no word's ramp takes one")
     for r in results:
         steps = ", ".join(f"{s.event.band_from}->{s.event.band_to} at {s.event.temp_c:.1f} C "
                           f"({s.step_mhz:+.1f} MHz, {s.deviation_s * 1e9:.2f} ns)" for s in r.steps)

@@ -31,9 +31,11 @@ cycles, too many for the edge-by-edge model. We split it in two.
 
 The figure is the largest distance of the divider phase from its mean in lock before the step,
 modulator swing included, plus the phase that the pump's mean current needs to slew the filter
-with the drift (below 0.1 ps here). A slip counts one reference period. bank_wait is the
-longest measured gate swing of the two temperature ends, rounded up in reference cycles, as we
-would program the register.
+with the drift (below 0.1 ps here). A slip counts one reference period. bank_wait is its reset
+value, read from rtl/regs.sv, because neither the sequencer nor a bench writes the register, so
+the tracker holds off for that value plus its own settle cycles after each step. The run prints
+beside it the longest measured gate swing of the two temperature ends, rounded up in reference
+cycles, and the margin between the two. A reset value that can't be read stops the run.
 
 A bank step of 25 MHz at Kvco 30 MHz/V on the tt filter gives 2.59 ns unslewed, 1.83 ns for a
 2 µs frequency ramp and 1.26 ns for 8 µs (tests/test_drift.py).
