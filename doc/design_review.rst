@@ -720,7 +720,12 @@ a bench setting and touches no row.
      - medium
      - Judge the drift rows with the reset value, and print the measured swing beside the wait
        with its margin.
-     - Not built yet. Rows drift_phase_error and drift_cycle_slips. Pending drift-bank-wait.
+     - Rows drift_phase_error and drift_cycle_slips. The ramps hold off for bank_wait's reset
+       value of 16384 read from the register block plus the tracker's 100 settle cycles, and
+       print the longest measured swing beside it with the margin. On the fitted parameters of
+       the CI run at 64da989 (model): 8331 cycles of margin at ss, 1.02 times its swing of 8153
+       cycles. The rows did not move (1.160, 1.089 and 1.482 ns, no slip), because no ramp
+       takes a second step (doc/notes/drift-wait-and-case.md).
    * - H6
      - A 0.1 V vtune step at tt (band 7, 27 C, 100 ohm source) reaches 87 % of its 1.53 MHz
        in 8 ns, 95 % in 24 ns and the last 4.5 % with a time constant of 100 to 150 ns, set by
@@ -739,8 +744,11 @@ a bench setting and touches no row.
      - medium
      - Keep drift_tt, and add a case whose drift is sized from its own lock point so that
        vtune passes hi by at least 0.2 V whichever band the search picks, at tt, ss and ff.
-     - Not built yet. Case drift_tt passes since the bank driver's fast paths (J5). Pending
-       drift-case-from-lock.
+     - Logic bench case drift_from_lock at tt, ss and ff sizes its drift from the band and
+       vtune its search picked so that vtune reaches hi plus 0.2 V. Outside CI (RTL, logic
+       bench at 3a054ff) it passed at every corner from bands 7, 3 and 12, and with the other
+       band of each tie forced by the override from bands 6, 2 and 11. Case drift_tt is kept
+       and passes since the bank driver's fast paths (J5) (doc/notes/drift-wait-and-case.md).
    * - H8
      - The loaded tank runs well below its coil's Q (tt, 27 C, vtune 0.8 V, the tuning deck
        with the extracted prescaler, tail off): Q 7.9 at band 0 and 7.3 at band 15 against
