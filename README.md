@@ -191,7 +191,8 @@ measurement in two runs, not one transient (doc/notes/vco-bank-step.md). The blo
 runs it at every corner and both temperature ends and hands it to fitted.json for the drift
 model, and the logic bench's plant takes its step time from the gate ramps at each corner.
 The tracker's wait of 16384 cycles covers the frequency's full swing, which ends before the
-gate's, and the bench fails where the wait is less than 1.2 times the longest swing. In the CI
+gate's, and the bench fails where the wait is less than 1.2 times the longest swing. The drift
+ramps hold off for the same reset value plus the tracker's 100 settle cycles. In the CI
 run at 64da989 (blocks bench, schematic with the extracted prescaler) the step of about 19 MHz
 took these times, both directions and both temperature ends:
 
