@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from convclock import runstore
+
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "convclock.limits.toml"
 CONFIG = ROOT / "signoff" / "convclock.toml"
@@ -86,6 +88,12 @@ class Stage:
         seconds = time.monotonic() - self.start
         progress(f"{self.name}: {'done in' if kind is None else 'stopped after'} {seconds:.0f} s")
         return False
+
+
+def project_label(folder):
+    """A run folder relative to the project's root, which names it for every bench."""
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
 
 
 def kit_dir():
@@ -287,12 +295,30 @@ def run(deck, folder, setup, params=None, temp=None, files=(), generated=None, t
         (folder / name).write_text(text)
     shutil.copy(deck, folder / deck.name)
 
-    try:
-        with Stage(f"run {deck.stem} {setup.corner} in {run_label(folder)}"):
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                  text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck.name} in {folder}: no end after {timeout} s") from error
+    inputs = {path.name for path in folder.iterdir()}
+    with runstore.claim(folder, deck.name) as entry:
+        if entry is not None and entry.found:
+            stored = entry.restore(folder)
+            progress(f"run {deck.stem} {setup.corner} in {run_label(folder)}: taken from the "
+                     f"same run in {stored['made_in']}")
+            done = subprocess.CompletedProcess(["ngspice", "-b", deck.name], stored["returncode"],
+                                               stored["stdout"], stored["stderr"])
+            return checked(deck, folder, done)
+        try:
+            with Stage(f"run {deck.stem} {setup.corner} in {run_label(folder)}"):
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                      capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{deck.name} in {folder}: no end after {timeout} s") from error
+        result = checked(deck, folder, done)
+        if entry is not None:
+            entry.publish(folder, inputs, done.stdout, done.stderr, done.returncode,
+                          project_label(folder))
+        return result
+
+
+def checked(deck, folder, done):
+    """The figures of a finished ngspice run, its log kept in the folder and judged."""
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     if not done.stdout.strip():
