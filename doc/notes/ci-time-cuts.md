@@ -86,10 +86,12 @@ four runs of one key side by side run once).
   of its time points are rejected either way (4133 and 4175 of about 16,700), and device loading
   takes 86 % of the time.
 - The ten-cycle run has 10,063 equations, and device loading takes 77 % of its time (tt).
-- The pump deck spends 184 of its 221 CPU-s at ss in its operating points. Each of its 334 DC
-  points fails 500 Newton iterations (itl2) and then converges by dynamic gmin stepping, 1157
-  iterations a point. The bench needs itl2 for some ff points, so this was left alone. It is the
-  largest single item left that does not touch the loop's two long runs.
+- The pump deck spends 184 of its 221 CPU-s at ss in its operating points. Every one of its 334
+  solves (the DC sweeps' points and the op lines) gives up on plain Newton and converges by
+  dynamic gmin stepping, 1157 iterations a solve at ss against about 200 at tt (the first op and
+  one sweep alone), and ngspice reports once that the temperature limiting function received
+  NaN. The deck's comment says its sweeps need itl2 at some ff points, so this was left alone.
+  It is the largest item left outside the loop's two long runs.
 - The logic bench builds its own corner headers, which lack signoff's bondpad library and seed
   line, so its bank step and lock window runs never meet the blocks bench's. With equal headers
   about 250 s of analysis at ss and ff would be shared.
