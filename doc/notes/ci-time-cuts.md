@@ -69,6 +69,7 @@ ngspice run at a time at nice 10:
 | band 8 at 27 C, loop's netlist, then the blocks bench's | 19.0 | 0.0 | six levels taken, curve equal to the CI run's to every digit |
 | band 15 at 0.8 V, 125 C, loaded: blocks, then divide | 16.5 | 0.0 | taken, tank.txt equal to the CI run's, swing 0.363192 V |
 | pump and bias: loop, then blocks | 78.4 | 0.0 | both taken, figures equal to the CI run's fit.json |
+| blocks' six loaded runs and divider warm-up, then the divide bench (one job) | 104 | 439 | six swing runs and the warm-up taken, two swing runs and the seven divide runs run, all seven divide figures equal to the CI run's |
 
 The pytest file tests/test_runstore.py covers the key (comments, case, order and unused cells
 leave it, any change to a used cell, a newly used cell or another deck file moves it) and the
