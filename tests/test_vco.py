@@ -323,7 +323,8 @@ def test_the_tuning_deck_carries_the_real_load():
     assert {"prescaler", "bias", "cml2cmos"} <= set(vco.CELLS)
 
 
-@pytest.mark.parametrize("deck", ["bench/vco_cin.sp", "bench/vco_noise.sp", "bench/vco_isf.sp"])
+@pytest.mark.parametrize("deck", ["bench/vco_cin.sp", "bench/vco_noise.sp", "bench/vco_isf.sp",
+                                  "bench/vco_cycle.sp", "bench/vco_phase_noise.sp"])
 def test_small_signal_and_isf_decks_take_the_tuning_decks_stand_in(deck):
     text = (vco.spice.ROOT / deck).read_text()
     standin = vco.deck_text()

@@ -9,6 +9,7 @@ import numpy as np
 
 from convclock import loop as loop_model
 from convclock import spice
+from convclock import vco_noise
 from convclock.measure import noise as measure
 
 BAND = (10e3, 50e6)
@@ -338,24 +339,28 @@ def pump_sources(frequency, runs, duty, currents, f, f_ref):
 
 
 def vco_jobs(setup, folder, band, vtune, f_estimate):
-    """The kick transient and the tank's noise currents, both at the band and vtune that the
-    loop locks on; the noise runs around the estimated harmonics so both can run at once."""
+    """The kick transient, the tank's noise currents and the free-running cycle, all at the
+    band and vtune that the loop locks on; the noise runs around the estimated harmonics and
+    the cycle ends where the first kick lands, so all three can run at once."""
     period = 1 / f_estimate
     kicks = measure.kick_times(KICK_FIRST, KICKS, KICK_SPACING, period)
     stop = kicks[-1] + (KICK_SPACING + 2) * period
+    tstep = period / STEPS_PER_CYCLE
     params = {"band": band, "vtune": f"{vtune:.4f}", "tstop": f"{stop * 1e9:.4f}n",
-              "tstep": f"{period / STEPS_PER_CYCLE * 1e12:.4f}p"}
+              "tstep": f"{tstep * 1e12:.4f}p"}
     charges = measure.kick_charges(KICKS, KICK_CHARGE)
     kick_text = f"* charge kicks\nIisf tn tp PWL({measure.kick_pwl(kicks, charges, KICK_WIDTH)})\n"
     isf = dict(deck=ISF_DECK, folder=Path(folder) / "isf", setup=setup, params=params,
                generated={"kicks.spice": kick_text})
     tank = dict(deck=VCO_NOISE_DECK, folder=Path(folder) / "tank", setup=setup,
                 params={"band": band, "vtune": f"{vtune:.4f}", "f0": f"{f_estimate:.6e}"})
-    return kicks, isf, tank
+    cycle = vco_noise.cycle_job(setup, folder, band, vtune, period, KICK_FIRST - KICK_WIDTH, tstep)
+    return kicks, isf, tank, cycle
 
 
 def vco_spectrum(isf_result, tank_folder, kicks, f):
-    """Free-running S_phi on f from the kicks and the tank's noise, and the figures behind it."""
+    """Free-running S_phi on f from the kicks and the tank's noise at the balanced operating
+    point, taken as stationary over the cycle, and the figures behind it."""
     table = np.asarray(isf_result.table("isf.txt"), dtype=float)
     if table.ndim != 2 or table.shape[1] != 2:
         raise NoiseError(f"isf.txt has shape {table.shape}, want time and tank voltage")
@@ -380,7 +385,8 @@ def vco_spectrum(isf_result, tank_folder, kicks, f):
     baseband = on_grid(base_f, base, f)
     free = vco_free_running(f, c0, cn, baseband, near)
     details = {"f0_hz": f0, "isf_c0": c0, "isf_rms": math.sqrt(c0 ** 2 + np.sum(cn ** 2) / 2),
-               "tank_noise_a2_hz": near[0]}
+               "tank_noise_a2_hz": near[0], "isf_phases": phases, "isf_shifts": shifts,
+               "isf_harmonics": cn}
     return free, details
 
 
@@ -464,8 +470,8 @@ def figures(setup, folder, jobs, loop, vco_figures, pump_figures, pfd_figures):
         raise NoiseError(f"corner {setup.corner} sets no vdd_lv")
     vdd_lv = float(setup.params["vdd_lv"])
 
-    kicks, isf, tank = vco_jobs(setup, folder, band, vtune, 2000e6)
-    work = [("isf", isf), ("tank", tank),
+    kicks, isf, tank, cycle = vco_jobs(setup, folder, band, vtune, 2000e6)
+    work = [("isf", isf), ("cycle", cycle), ("tank", tank),
             ("pump", dict(deck=PUMP_NOISE_DECK, folder=folder / "pump_noise", setup=setup,
                           params={"cvco": f"{loop.lf.cvco * 1e15:.2f}f"})),
             ("ripple", ripple_job(setup, folder, offset, reset, loop.lf.cvco)),
@@ -480,7 +486,13 @@ def figures(setup, folder, jobs, loop, vco_figures, pump_figures, pfd_figures):
                 "port_bleed": results["pump"]["port_bleed_ua"] * 1e-6}
     sources = pump_sources(frequency, runs, lock_duty(offset, reset, loop.t_ref), currents, f,
                            1 / loop.t_ref)
-    free, vco_details = vco_spectrum(results["isf"], results["tank"].folder, kicks, f)
+    stationary, vco_details = vco_spectrum(results["isf"], results["tank"].folder, kicks, f)
+    isf_figures = {"phases": vco_details["isf_phases"], "shifts": vco_details["isf_shifts"],
+                   "harmonics": vco_details["isf_harmonics"]}
+    vco_groups, cycle_details = vco_noise.cycle_spectrum(setup, folder / "vco_cycle", jobs, band,
+                                                         vtune, results["cycle"], isf_figures, f)
+    vco_noise.write_table(folder / "vco_cycle" / "nmf.txt", cycle_details)
+    free = sum(vco_groups.values())
     sources["vco"] = ("vco", free)
     sigma = edge_sigma(results["edges"], vdd_lv, setup.vdd)
     sources["edges"] = ("time", np.full_like(f, white_edge_noise(sigma, loop.t_ref)))
@@ -495,8 +507,18 @@ def figures(setup, folder, jobs, loop, vco_figures, pump_figures, pfd_figures):
         if name != "total":
             result[f"jitter_{name}_fs"] = value
     result["jitter_mash_share_pct"] = 100 * (per_word[worst]["mash"] / per_word[worst]["total"]) ** 2
+    def at_1mhz(free_running):
+        return 10 * math.log10(float(on_grid(f, free_running, [1e6])[0]) / 2)
+
     result.update({
-        "vco_pn_1mhz_dbc": 10 * math.log10(float(on_grid(f, free, [1e6])[0]) / 2),
+        "vco_pn_1mhz_dbc": at_1mhz(free),
+        **{f"vco_pn_1mhz_{name}_dbc": at_1mhz(s_phi) for name, s_phi in vco_groups.items()},
+        "vco_pn_1mhz_stationary_dbc": at_1mhz(stationary),
+        "vco_leeson_1mhz_dbc": cycle_details["leeson_1mhz_dbc"],
+        "vco_leeson_swing_v": cycle_details["swing_v"],
+        "vco_leeson_rp_ohm": cycle_details["tank_rp_ohm"],
+        "vco_leeson_q": cycle_details["tank_q"],
+        "vco_leeson_signal_mw": cycle_details["signal_mw"],
         "vco_isf_rms": vco_details["isf_rms"],
         "vco_isf_c0": vco_details["isf_c0"],
         "vco_f0_mhz": vco_details["f0_hz"] / 1e6,
@@ -591,8 +613,8 @@ def main(argv=None):
                                lf=corner_filter.with_vco(cvco))
         result, spectra = figures(setup, folder, args.jobs, loop, vco_figures, pump_figures,
                                   pfd_figures)
-    except (spice.SimulationError, NoiseError, measure.MeasureError,
-            loop_filter.FilterError, loop_model.LoopError) as error:
+    except (spice.SimulationError, NoiseError, measure.MeasureError, vco_noise.VcoNoiseError,
+            vco_measure.MeasureError, loop_filter.FilterError, loop_model.LoopError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,0 +1,98 @@
+VCO free-running cycle at the noise benches' operating point, the coupled nodes saved
+.include header.spice
+.include params.spice
+.include cells.spice
+.include bank_hold.inc
+
+* timing
+.csparam tstop={tstop}
+.csparam tstep={tstep}
+.csparam tsave={tsave}
+
+* supplies, split to measure each block
+Vcore vddcore 0 {vdd}
+Vbuf vddbuf 0 {vdd}
+Vpre vddpre 0 {vdd}
+Vbias vddbias 0 {vdd}
+
+* bias cell, enabled; the lines the oscillator side does not use get their loads
+xbias vddbias 0 vddbias ib_cp ib_bleed ib_vco ib_buf ib_pre ib_c2c ib_cmp vmid vlo vhi vvar bias
+Rcp ib_cp 0 8k
+Rbleed ib_bleed 0 40k
+Rcmp ib_cmp 0 80k
+* meters, so the core and buffer currents include their ib
+Vmibvco ib_vco ibvco 0
+Vmibbuf ib_buf ibbuf 0
+
+* unit gates held as bankdrv holds them for the band
+Xhold 0 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 bank_hold band={band} vhigh={vdd}
+
+* vtune held at the window centre through the filter's last resistor and capacitor
+Vtune tunesrc 0 {vtune}
+Rtune tunesrc vtune 14.4k
+Ctune vtune 0 0.2p
+
+* oscillator, coil, buffer and prescaler, as in the tuning bench
+* The nodesets give the operating point a start near the answer. At 125 C the solver
+* otherwise lost the self-heating nodes of the pairs in gmin stepping. The bias cell's
+* lines are set too, because its beta multiplier also has a solution at zero current.
+.nodeset v(xbias.vbp)={vdd-1.15} v(xbias.vbn)=1.06 v(xbias.vg)={vdd-1.15} v(xbias.rb)=0.2
+.nodeset v(xbias.a)=0.68 v(xbias.b)=0.68 v(xbias.q2)=0.62 v(xbias.af)={vdd-1.2} v(xbias.bf)={vdd-1.2}
+.nodeset v(xbias.tl)=1.16 v(xbias.dm)={vdd-1.15}
+* 1 G from every node to ground conditions the solve: without it the operating point ended in
+* NaN at ff 125 C and ss -40 C, where the prescaler's latches and the bias cell's loops meet.
+.option rshunt=1e9
+.nodeset v(ibvco)=1.95 v(ibbuf)=1.95 v(xcore.nmirror)=1.2 v(xcore.tailbase)=1.2 v(xbuf.nmirror)=1.2
+.nodeset v(xcore.tail)=1.8 v(xbuf.tail)=1.7 v(xcore.vbase)={0.85*vdd} v(xbuf.vbase)=2.6
+.nodeset v(tp)={vdd} v(tn)={vdd} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
+.ic v(vtune)={vtune}
+Xcore vddcore 0 tp tn vtune vvar
++ u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ibvco vco_core
+Xcoil tp tn vddcore 0 coil
+Xbuf vddbuf 0 tp tn outp outn ibbuf cml_buf
+
+* stand-in for the prescaler's input, about its load at tt; the loaded tuning runs carry the cell
+Cpre_p tp 0 5f
+Cpre_n tn 0 5f
+Rpre_s ib_pre 0 8k
+Rc2c_s ib_c2c 0 16k
+
+* wire loads between the blocks, as the top level estimates them
+Cw_tp tp 0 15f
+Cw_tn tn 0 15f
+
+* ADC clock input and wire load
+Cadcp outp 0 170f
+Cadcn outn 0 170f
+
+* start-up kick
+Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
+
+* The tank and every node that reaches it through a capacitor are written for the last cycles
+* before tstop, where the kick bench's first kick lands.
+.option method=trap
+.control
+save v(tp) v(tn) v(xcore.basea) v(xcore.baseb) v(xcore.gate1p) v(xcore.gate1n) v(xcore.gate2p)
++ v(xcore.gate2n) v(xcore.gate3p) v(xcore.gate3n) v(xcore.chan4p) v(xcore.chan4n)
++ v(xcore.bank0p) v(xcore.bank0n) v(xcore.bank1p) v(xcore.bank1n) v(xcore.bank2p)
++ v(xcore.bank2n) v(xcore.bank3p) v(xcore.bank3n) v(xcore.bank4p) v(xcore.bank4n)
++ v(xcore.bank5p) v(xcore.bank5n) v(xcore.bank6p) v(xcore.bank6n) v(xcore.bank7p)
++ v(xcore.bank7n) v(xcore.bank8p) v(xcore.bank8n) v(xcore.bank9p) v(xcore.bank9n)
++ v(xcore.bank10p) v(xcore.bank10n) v(xcore.bank11p) v(xcore.bank11n) v(xcore.bank12p)
++ v(xcore.bank12n) v(xcore.bank13p) v(xcore.bank13n) v(xcore.bank14p) v(xcore.bank14n)
++ v(xbuf.basep) v(xbuf.basen)
+tran $&tstep $&tstop $&tsave $&tstep
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata cycle.txt v(tp) v(tn) v(xcore.basea) v(xcore.baseb) v(xcore.gate1p) v(xcore.gate1n)
++ v(xcore.gate2p) v(xcore.gate2n) v(xcore.gate3p) v(xcore.gate3n) v(xcore.chan4p)
++ v(xcore.chan4n) v(xcore.bank0p) v(xcore.bank0n) v(xcore.bank1p) v(xcore.bank1n)
++ v(xcore.bank2p) v(xcore.bank2n) v(xcore.bank3p) v(xcore.bank3n) v(xcore.bank4p)
++ v(xcore.bank4n) v(xcore.bank5p) v(xcore.bank5n) v(xcore.bank6p) v(xcore.bank6n)
++ v(xcore.bank7p) v(xcore.bank7n) v(xcore.bank8p) v(xcore.bank8n) v(xcore.bank9p)
++ v(xcore.bank9n) v(xcore.bank10p) v(xcore.bank10n) v(xcore.bank11p) v(xcore.bank11n)
++ v(xcore.bank12p) v(xcore.bank12n) v(xcore.bank13p) v(xcore.bank13n) v(xcore.bank14p)
++ v(xcore.bank14n) v(xbuf.basep) v(xbuf.basen)
+.endc
+.end
