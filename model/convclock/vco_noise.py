@@ -337,8 +337,8 @@ def cycle_noise(results, phases, weights, isf, f, f0, harmonic_weights):
     results are the phase runs in phase order; harmonic_weights weigh the white level near
     n f0, n = 1, 2, ..., to one level a source, as the ISF's harmonics weigh it.
     """
-    phases = [read_phase(result) for result in results]
-    frequency, _, paths, _, _ = phases[0]
+    runs = [read_phase(result) for result in results]
+    frequency, _, paths, _, _ = runs[0]
     harmonic_weights = np.asarray(harmonic_weights, dtype=float)
     harmonic_weights = harmonic_weights / harmonic_weights.sum()
     near = f0 * np.arange(1, harmonic_weights.size + 1)
@@ -347,7 +347,7 @@ def cycle_noise(results, phases, weights, isf, f, f0, harmonic_weights):
                             f"not {f[0]:.3g} to {max(f[-1], near[-1]):.3g} Hz")
     baseband, white, signs, bench = [], [], [], []
     groups = source_groups(paths)
-    for (freq, total, other_paths, columns, transfers), result in zip(phases, results):
+    for (freq, total, other_paths, columns, transfers), result in zip(runs, results):
         if other_paths != paths or not np.allclose(freq, frequency):
             raise VcoNoiseError(f"{result.folder}: the sources or frequencies differ from phase 0")
         logs = np.log(columns + columns.max() * 1e-30 + 1e-300)
