@@ -234,3 +234,62 @@ def test_leeson_figure():
     assert figure == pytest.approx(10 * math.log10(4 * kt / 0.4e-3 * 125 ** 2), abs=1e-9)
     with pytest.raises(vco_noise.VcoNoiseError):
         vco_noise.leeson_dbc(2e9, 0.0, 0.4, 200.0, 27.0)
+
+
+# the phase runs end to end
+
+DEVICES = {"q.xcore.xqa.qnpn13g2": "pair", "q.xcore.xqtail.qnpn13g2": "tail",
+           "n.xbias.xn0.nsg13_hv_nmos": "bias", "n.xcore.xmv1p.nsg13_hv_nmos": "varactor",
+           "q.xbuf.xqp.qnpn13g2": "buffer", "r.xcoil.rp": "coil", "rtune": "bench"}
+LEVELS = {"pair": 4e-22, "tail": 3e-23, "bias": 2e-24, "varactor": 2e-23, "buffer": 1e-24,
+          "coil": 6e-23, "bench": 1e-27}
+
+
+def write_raw(path, frequency, columns):
+    names = ["frequency", "inoise_spectrum"] + [f"onoise_{n}" for n in columns] + ["onoise_spectrum"]
+    total = np.sum(list(columns.values()), axis=0)
+    rows = [frequency, total] + list(columns.values()) + [total]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {frequency.size}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage^2-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(frequency.size):
+        lines.append(f" {point}\t{rows[0][point]:.9e}")
+        lines += [f"\t{row[point]:.9e}" for row in rows[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def phase_results(folder, count, levels=LEVELS):
+    frequency = np.geomspace(1e3, 1e10, 57)
+    results = []
+    for k in range(count):
+        run = folder / f"phase{k:02d}"
+        run.mkdir(parents=True)
+        columns = {device: np.full(frequency.size, levels[group]) for device, group in DEVICES.items()}
+        write_raw(run / vco_noise.PHASE_RAW, frequency, columns)
+        transfers = {f"transfer_{node}": 1.0 for node, _ in vco_noise.SHARED}
+        results.append(spice.Result(run, transfers, ""))
+    return results
+
+
+def test_stationary_phase_runs_give_the_stationary_estimate(tmp_path):
+    phases, weights = vco_noise.cycle_phases()
+    c0, c1, c3 = 1e9, 7e11, 3e10
+    isf = c0 + c1 * np.cos(phases) + c3 * np.sin(3 * phases)
+    f = noise.grid()
+    groups, white = vco_noise.cycle_noise(phase_results(tmp_path, 16), phases, weights, isf, f,
+                                          2e9, [c1 ** 2, 0, c3 ** 2])
+    assert set(groups) == set(vco_noise.GROUP_NAMES)
+    assert white["pair"] == pytest.approx(np.full(16, 4e-22), rel=1e-6)
+    level = sum(v for g, v in LEVELS.items() if g != "bench")
+    expected = noise.vco_free_running(f, c0, [c1, 0, c3], np.full(f.size, level), [level] * 3)
+    # the crowded phases carry the third harmonic to about 1e-3
+    assert sum(groups.values()) == pytest.approx(expected, rel=3e-3)
+
+
+def test_a_loud_bench_fails(tmp_path):
+    phases, weights = vco_noise.cycle_phases()
+    loud = dict(LEVELS, bench=1e-22)
+    with pytest.raises(vco_noise.VcoNoiseError, match="bench"):
+        vco_noise.cycle_noise(phase_results(tmp_path, 16, loud), phases, weights, np.ones(16),
+                              noise.grid(), 2e9, [1.0])

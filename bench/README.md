@@ -12,6 +12,8 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | bankdrv_ramp.sp | the bank driver's 7 to 8 and 8 to 7 steps with slow high, unit 7's gate against time, no oscillator | time to the switch's range, slope, 10 to 90 %, full swing, supply current |
 | vco_isf.sp | small charge kicks across the tank at spread phases | phase shift per kick, for the impulse sensitivity |
 | vco_noise.sp | .noise of the core at its operating point | tank noise currents at baseband and near four harmonics |
+| vco_cycle.sp | the free-running oscillator at the kick bench's band and vtune, up to its first kick | the last cycles of the tank and of every node coupled to it through a capacitor |
+| vco_phase_noise.sp | .noise with the tank and its coupled nodes held at one phase of the cycle, one run a phase | noise current into the tank per device, the sign of the tail's, base bias's, ladder's and vtune's paths |
 | pump.sp | pump currents over the output range, driven through the level shifters | Icp up and down, bleed, Icp R1, offset |
 | pump_charge.sp | net charge a cycle against up width in 50 ps steps, driven by the detector | lock range, deviation from a line, the bend |
 | pump_lock.sp | the pump in lock around its zero-charge phase, one mismatch sample a run | one-sided margin over the modulator's swing |
