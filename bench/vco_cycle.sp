@@ -1,4 +1,4 @@
-VCO free-running cycle at the noise benches' operating point, the coupled nodes saved
+VCO free-running cycle at the noise benches' operating point, every node saved
 .include header.spice
 .include params.spice
 .include cells.spice
@@ -68,31 +68,13 @@ Cadcn outn 0 170f
 * start-up kick
 Ikick 0 tp PULSE(0 1m 0.1n 50p 50p 0.2n 1)
 
-* The tank and every node that reaches it through a capacitor are written for the last cycles
-* before tstop, where the kick bench's first kick lands.
+* Every node is written for the last cycles before tstop, where the kick bench's first kick
+* lands: the tank and its coupled nodes to be held, the others as nodesets for the phase runs.
 .option method=trap
 .control
-save v(tp) v(tn) v(xcore.basea) v(xcore.baseb) v(xcore.gate1p) v(xcore.gate1n) v(xcore.gate2p)
-+ v(xcore.gate2n) v(xcore.gate3p) v(xcore.gate3n) v(xcore.chan4p) v(xcore.chan4n)
-+ v(xcore.bank0p) v(xcore.bank0n) v(xcore.bank1p) v(xcore.bank1n) v(xcore.bank2p)
-+ v(xcore.bank2n) v(xcore.bank3p) v(xcore.bank3n) v(xcore.bank4p) v(xcore.bank4n)
-+ v(xcore.bank5p) v(xcore.bank5n) v(xcore.bank6p) v(xcore.bank6n) v(xcore.bank7p)
-+ v(xcore.bank7n) v(xcore.bank8p) v(xcore.bank8n) v(xcore.bank9p) v(xcore.bank9n)
-+ v(xcore.bank10p) v(xcore.bank10n) v(xcore.bank11p) v(xcore.bank11n) v(xcore.bank12p)
-+ v(xcore.bank12n) v(xcore.bank13p) v(xcore.bank13n) v(xcore.bank14p) v(xcore.bank14n)
-+ v(xbuf.basep) v(xbuf.basen)
 tran $&tstep $&tstop $&tsave $&tstep
 rusage time
-set wr_singlescale
-set wr_vecnames
-wrdata cycle.txt v(tp) v(tn) v(xcore.basea) v(xcore.baseb) v(xcore.gate1p) v(xcore.gate1n)
-+ v(xcore.gate2p) v(xcore.gate2n) v(xcore.gate3p) v(xcore.gate3n) v(xcore.chan4p)
-+ v(xcore.chan4n) v(xcore.bank0p) v(xcore.bank0n) v(xcore.bank1p) v(xcore.bank1n)
-+ v(xcore.bank2p) v(xcore.bank2n) v(xcore.bank3p) v(xcore.bank3n) v(xcore.bank4p)
-+ v(xcore.bank4n) v(xcore.bank5p) v(xcore.bank5n) v(xcore.bank6p) v(xcore.bank6n)
-+ v(xcore.bank7p) v(xcore.bank7n) v(xcore.bank8p) v(xcore.bank8n) v(xcore.bank9p)
-+ v(xcore.bank9n) v(xcore.bank10p) v(xcore.bank10n) v(xcore.bank11p) v(xcore.bank11n)
-+ v(xcore.bank12p) v(xcore.bank12n) v(xcore.bank13p) v(xcore.bank13n) v(xcore.bank14p)
-+ v(xcore.bank14n) v(xbuf.basep) v(xbuf.basen)
+set filetype=ascii
+write cycle.raw
 .endc
 .end

@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy as np
 import pytest
@@ -211,18 +210,30 @@ def test_parts_that_miss_their_device_fail():
         vco_noise.source_columns(names, values)
 
 
-def test_cycle_deck_writes_the_coupled_nodes_in_order():
-    text = (spice.ROOT / vco_noise.CYCLE_DECK).read_text()
-    command = re.search(r"^wrdata cycle\.txt(.*?)\n(?!\+)", text, re.M | re.S).group(1)
-    written = re.findall(r"v\(([^)]+)\)", command)
-    assert written == ["tp", "tn"] + vco_noise.COUPLED
+def test_cycle_run_must_hold_every_coupled_node(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    columns = {f"v({node})": np.ones(5) for node in ["tp", "tn"] + vco_noise.COUPLED}
+    columns["v(xcore.tail)"] = np.full(5, 1.8)
+    columns["i(vcore)"] = np.zeros(5)
+    write_raw(tmp_path / vco_noise.CYCLE_RAW, time, columns, scale="time")
+    result = spice.Result(tmp_path, {}, "")
+    read_time, nodes = vco_noise.read_cycle(result)
+    assert read_time == pytest.approx(time)
+    assert nodes["xcore.tail"] == pytest.approx(np.full(5, 1.8))
+    assert "vcore" not in nodes and "inoise_spectrum" not in nodes
+    del columns["v(xcore.bank3n)"]
+    write_raw(tmp_path / vco_noise.CYCLE_RAW, time, columns, scale="time")
+    with pytest.raises(vco_noise.VcoNoiseError, match="bank3n"):
+        vco_noise.read_cycle(result)
 
 
-def test_held_text_holds_the_tank_and_feeds_every_coupled_node():
+def test_held_text_holds_the_tank_feeds_the_coupled_nodes_and_starts_the_rest():
     state = {name: 1.0 for name in ["tp", "tn"] + vco_noise.COUPLED}
+    state["xcore.tail"] = 1.85
     text = vco_noise.held_text(state, 0.5)
     assert "Vhp tp 0 1.000000" in text and "Vhn tn 0 1.000000" in text
     assert text.count("Lfeed") == len(vco_noise.COUPLED)
+    assert text.count(".nodeset") == 1 and ".nodeset v(xcore.tail)=1.850000" in text
 
 
 # Leeson
@@ -245,10 +256,15 @@ LEVELS = {"pair": 4e-22, "tail": 3e-23, "bias": 2e-24, "varactor": 2e-23, "buffe
           "coil": 6e-23, "bench": 1e-27}
 
 
-def write_raw(path, frequency, columns):
-    names = ["frequency", "inoise_spectrum"] + [f"onoise_{n}" for n in columns] + ["onoise_spectrum"]
-    total = np.sum(list(columns.values()), axis=0)
-    rows = [frequency, total] + list(columns.values()) + [total]
+def write_raw(path, frequency, columns, scale="frequency"):
+    """An ASCII raw file, a noise plot unless the scale is time."""
+    if scale == "time":
+        names, rows = ["time"] + list(columns), [frequency] + list(columns.values())
+    else:
+        names = (["frequency", "inoise_spectrum"] + [f"onoise_{n}" for n in columns]
+                 + ["onoise_spectrum"])
+        total = np.sum(list(columns.values()), axis=0)
+        rows = [frequency, total] + list(columns.values()) + [total]
     lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {frequency.size}", "Variables:"]
     lines += [f"\t{k}\t{name}\tvoltage^2-density" for k, name in enumerate(names)]

@@ -11,10 +11,10 @@ from convclock.measure import vco as vco_measure
 
 CYCLE_DECK = "bench/vco_cycle.sp"
 PHASE_DECK = "bench/vco_phase_noise.sp"
-CYCLE_FILE = "cycle.txt"
+CYCLE_RAW = "cycle.raw"
 PHASE_RAW = "phase_noise.raw"
 
-# every node that reaches the tank through a capacitor, in the cycle deck's column order
+# every node that reaches the tank through a capacitor
 COUPLED = (["xcore.basea", "xcore.baseb"]
            + [f"xcore.gate{k}{side}" for k in (1, 2, 3) for side in "pn"]
            + ["xcore.chan4p", "xcore.chan4n"]
@@ -28,7 +28,7 @@ PHASES = 16
 CROWDING = 0.9
 MIN_PHASES = 8
 MAX_GAP = math.pi / 2
-SAVED_CYCLES = 4
+SAVED_CYCLES = 2.5
 
 GROUPS = [
     ("pair", ("xcore.xqa", "xcore.xqb", "xcore.xca", "xcore.xcb", "xcore.xra", "xcore.xrb",
@@ -190,18 +190,20 @@ def cycle_job(setup, folder, band, vtune, period, tstop, tstep):
 
 
 def read_cycle(result):
-    """Time and the voltages of tp, tn and the coupled nodes over the saved cycles."""
-    path = Path(result.folder) / CYCLE_FILE
-    if not path.is_file():
-        raise VcoNoiseError(f"no {CYCLE_FILE} in {result.folder}")
-    header = path.read_text().split("\n", 1)[0].split()
-    want = ["time", "v(tp)", "v(tn)"] + [f"v({node})" for node in COUPLED]
-    if header != want:
-        raise VcoNoiseError(f"{CYCLE_FILE} columns {header[:4]}... are not the coupled nodes")
-    table = np.asarray(result.table(CYCLE_FILE), dtype=float)
-    if table.ndim != 2 or table.shape[1] != len(want):
-        raise VcoNoiseError(f"{CYCLE_FILE} has shape {table.shape}, want {len(want)} columns")
-    return table[:, 0], {name[2:-1]: table[:, k] for k, name in enumerate(want[1:], 1)}
+    """Time and every node's voltage over the saved cycles, tp, tn and the coupled nodes
+    among them."""
+    try:
+        names, values = measure.read_raw(Path(result.folder) / CYCLE_RAW)
+    except measure.MeasureError as error:
+        raise VcoNoiseError(f"cycle run: {error}") from error
+    if names[0] != "time":
+        raise VcoNoiseError(f"{CYCLE_RAW} starts with {names[0]}, not time")
+    nodes = {name[2:-1]: values[k] for k, name in enumerate(names)
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    missing = [node for node in ["tp", "tn"] + COUPLED if node not in nodes]
+    if missing:
+        raise VcoNoiseError(f"{CYCLE_RAW} lacks {', '.join(missing)}")
+    return values[0], nodes
 
 
 def cycle_states(time, nodes, count=PHASES, crowding=CROWDING):
@@ -230,10 +232,20 @@ def cycle_states(time, nodes, count=PHASES, crowding=CROWDING):
 
 
 def held_text(state, phase):
+    """Sources for the tank, feeds for the coupled nodes, and every other node's voltage at
+    the phase as a nodeset.
+
+    Without the nodesets the operating point failed at 5 of the 16 phases at ss (125 C),
+    gmin and source stepping included; see the note on the VCO's noise over its cycle.
+    """
     lines = [f"* tank and coupled nodes at {phase:.4f} rad",
              f"Vhp tp 0 {state['tp']:.6f}", f"Vhn tn 0 {state['tn']:.6f}"]
     for k, node in enumerate(COUPLED):
         lines += [f"Lfeed{k} {node} feed{k} {FEED_HENRY:g}", f"Vfeed{k} feed{k} 0 {state[node]:.6f}"]
+    held = {"tp", "tn", *COUPLED}
+    lines.append("* the rest from the cycle run")
+    lines += [f".nodeset v({node})={value:.6f}" for node, value in sorted(state.items())
+              if node not in held]
     return "\n".join(lines) + "\n"
 
 

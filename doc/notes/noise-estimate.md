@@ -18,7 +18,7 @@ tt, 0 to 4 at ss and 9 to 13 at ff).
 
 | source | bench | how it reaches the output |
 |---|---|---|
-| VCO | bench/vco_isf.sp, bench/vco_noise.sp | ISF from charge kicks, tank noise currents from .noise, through 1 - G |
+| VCO | bench/vco_isf.sp, bench/vco_cycle.sp, bench/vco_phase_noise.sp | ISF from charge kicks, tank noise currents from .noise at 16 phases of the cycle, through 1 - G |
 | pump | bench/pump_noise.sp, up and reset states | windowed by the pulses, 2 pi N / Icp times G |
 | bleed | bench/pump_noise.sp, every state | always on, 2 pi N / Icp times G |
 | bias | bench/pump_noise.sp, reference runs | both references with their correlation, 2 pi N / Icp times G |
@@ -36,6 +36,10 @@ tp and tn, at baseband and around the first four harmonics. The free-running pha
 then (c0^2 S_i(f) + sum cn^2/2 S_i(n f0)) / (2 pi f)^2 (Hajimiri and Lee, "A General Theory
 of Phase Noise in Electrical Oscillators", Sections III and IV). The pair at its balanced
 operating point is the pair at the zero crossing, where the ISF peaks.
+
+That stationary figure is still printed (vco_pn_1mhz_stationary_dbc), but the jitter and the
+plot now take the noise over the cycle: .noise at 16 phases with the tank held, each device's
+noise weighted by the ISF at its phase (see the note on the VCO's noise over its cycle).
 
 **Pump, bleed and bias.** The pump bench holds the output at 1.6 V and reads its
 short-circuit noise current in three states: off (bleed alone), up, and up with down (the
@@ -108,8 +112,4 @@ The CPU times were taken on a shared machine with about twice as many runs as co
 - The reference input's own noise, which is outside the IP.
 - The divider's CML and CMOS 2/3 cells and the CML-to-CMOS converter. Their edges have no
   rest state in a short bench that we could run within the CI budget.
-- The tail's noise in the VCO. At the balanced operating point it is common-mode and gives no
-  differential current. In oscillation it mixes in at 2 f0 and at baseband.
-- The VCO bias current from the bias cell. The VCO benches feed ib from a source through 1 k,
-  so the tail's reference carries no beta-multiplier noise.
 - Noise on the varactor gate feeds, which moves the tank capacitance directly.
