@@ -507,6 +507,7 @@ def figures(setup, folder, jobs, loop, vco_figures, pump_figures, pfd_figures):
         if name != "total":
             result[f"jitter_{name}_fs"] = value
     result["jitter_mash_share_pct"] = 100 * (per_word[worst]["mash"] / per_word[worst]["total"]) ** 2
+
     def at_1mhz(free_running):
         return 10 * math.log10(float(on_grid(f, free_running, [1e6])[0]) / 2)
 

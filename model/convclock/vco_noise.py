@@ -236,7 +236,7 @@ def held_text(state, phase):
     the phase as a nodeset.
 
     Without the nodesets the operating point failed at 5 of the 16 phases at ss (125 C),
-    gmin and source stepping included; see the note on the VCO's noise over its cycle.
+    gmin and source stepping included (see the note on the operating point at a phase).
     """
     lines = [f"* tank and coupled nodes at {phase:.4f} rad",
              f"Vhp tp 0 {state['tp']:.6f}", f"Vhn tn 0 {state['tn']:.6f}"]
