@@ -79,7 +79,6 @@ Isig_bufvbase 0 xbuf.vbase dc 0 ac 0
 .control
 set sqrnoise
 set filetype=ascii
-op
 noise v(sense) iinj dec 20 1k 10g 1
 setplot noise1
 write phase_noise.raw
