@@ -63,20 +63,25 @@ subset and the filter at its design values), so its jitter differs from the bloc
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, f0 (MHz) | 7, 2002.8 | | |
-| VCO phase noise at 1 MHz, over the cycle (dBc/Hz) | -116.8 | | |
-| the same, stationary at the balance (dBc/Hz) | -115.6 | | |
-| pair (dBc/Hz) | -123.2 | | |
-| tail (dBc/Hz) | -130.2 | | |
-| bias cell's line (dBc/Hz) | -119.1 | | |
-| varactors and bank (dBc/Hz) | -130.8 | | |
-| buffer (dBc/Hz) | -142.4 | | |
-| coil (dBc/Hz) | -126.9 | | |
-| Leeson, F = 2 (dBc/Hz) | -122.5 | | |
-| swing A (V), Rp (ohm), Q, Ps (mW) | 0.441, 195.3, 7.68, 0.498 | | |
-| VCO jitter (fs) | 284 | | |
-| total jitter, worst word (fs) | 778 | | |
-| CPU of the noise and spur decks (s) | 228 | | |
+| band, f0 (MHz) | 7, 2002.8 | 3, 2003.4 | 12, 2002.4 |
+| VCO phase noise at 1 MHz, over the cycle (dBc/Hz) | -116.8 | -114.6 | -118.4 |
+| the same, stationary at the balance (dBc/Hz) | -115.6 | -114.9 | -116.4 |
+| pair (dBc/Hz) | -123.2 | -121.2 | -125.0 |
+| tail (dBc/Hz) | -130.2 | -128.8 | -131.9 |
+| bias cell's line (dBc/Hz) | -119.1 | -116.8 | -120.4 |
+| varactors and bank (dBc/Hz) | -130.8 | -128.4 | -133.9 |
+| buffer (dBc/Hz) | -142.4 | -139.2 | -144.8 |
+| coil (dBc/Hz) | -126.9 | -124.5 | -129.3 |
+| Leeson, F = 2 (dBc/Hz) | -122.5 | -120.1 | -125.0 |
+| swing A (V), Rp (ohm), Q, Ps (mW) | 0.441, 195.3, 7.68, 0.498 | 0.384, 198.2, 7.79, 0.372 | 0.512, 199.7, 7.87, 0.655 |
+| VCO jitter (fs) | 284 | 415 | 232 |
+| total jitter, worst word (fs) | 778 | 777 | 799 |
+| CPU of the noise and spur decks (s) | 228 | 471 | 325 |
+
+The tt run used the phase deck before its nodesets were added. Rerunning its cycle and phase
+decks with the nodesets gave every group's figure to 0.001 dB. At ss the phase runs take 8 to
+22 s each against 0.3 s at tt, because each of their seven operating points needs gmin
+stepping at 125 C, so the VCO's cycle adds about 260 s of CPU at ss and 45 s at tt.
 
 The stationary figure at tt is close to the new total, but its make-up is not. At the balance
 the pair carries 7.2e-22 A^2/Hz into the tank, and once it has switched only 4.4e-24 A^2/Hz,
@@ -91,14 +96,18 @@ term (7e9 rad/C) moves the bias share by +1.9 and -2.4 dB and the total by 1.2 d
 share falls at 27 to 38 dB a decade (-92.2 dBc/Hz at 100 kHz, -156.7 at 10 MHz), so it counts
 in the jitter mostly where the loop still suppresses the VCO.
 
+![phase noise by source at tt, the VCO over its cycle](../vco_noise_cycle_tt.png)
+
 ## The gap to Leeson's figure
 
-At tt the estimate lies 5.7 dB above Leeson's -122.5 dBc/Hz. The tank's own losses (coil,
+The estimate lies 5.7, 5.5 and 6.6 dB above Leeson's figure at tt, ss and ff. At tt it lies
+5.7 dB above Leeson's -122.5 dBc/Hz. The tank's own losses (coil,
 varactors and bank, buffer) give -125.3 dBc/Hz, which is Leeson's figure for F = 1
 (-125.5 dBc/Hz), so that part agrees. The pair and the tail add 1.9 times the tank's noise,
 an effective F of 2.9 (4.7 dB) where Leeson's formula assumes 2, which brings the total to
 -120.6 dBc/Hz. The remaining 3.9 dB is the bias cell's flicker, which Leeson's formula has no
-term for. The design review's premise of a Leeson figure near -127 dBc/Hz could not be
+term for. At ss and ff the tank's part lies within 0.25 dB of Leeson's F = 1 figure too, and
+the pair and tail give an effective F of 4.3 and 5.3 dB. The design review's premise of a Leeson figure near -127 dBc/Hz could not be
 reproduced: with 0.385 mW, Q 7.34 and f0 2.0 GHz the formula gives -121.0 dBc/Hz.
 
 ## Not in the estimate

@@ -20,5 +20,6 @@ another. We did not find a setting that converged at every phase.
 
 The cycle deck now writes every node's voltage over its last 2.5 cycles (cycle.raw, about
 15 MB), and each phase run takes the voltages at its phase as nodesets for every node that it
-does not hold. All five failing phases then converged at ss. The held sources are unchanged,
-so a phase that converged before gives the same operating point.
+does not hold. Every phase then converged at ss and ff (runs build/noise/ss and ff). The
+held sources are unchanged, and rerunning the tt phases with the nodesets gave the same
+figures to 0.001 dB.
