@@ -770,7 +770,14 @@ a bench setting and touches no row.
      - Take .noise at 8 to 16 phases of the cycle, form the noise-modulating function and
        integrate it against the ISF. Print the VCO's noise by device group beside Leeson's
        figure.
-     - Not built yet. The jitter row's VCO share. Pending vco-noise-cycle.
+     - The jitter row's VCO share and the phase-noise plot take .noise at 16 phases of the
+       cycle, with the tank and its coupled nodes held, each noise part weighted by the
+       measured ISF. Standalone runs (schematic, model, `python -m convclock.noise`):
+       -116.8 / -114.6 / -118.4 dBc/Hz at 1 MHz at tt / ss / ff against -115.6 / -114.9 /
+       -116.4 stationary, Leeson's figure with F = 2 -122.5 / -120.1 / -125.0. The remaining
+       5.5 to 6.6 dB is the pair and tail (an effective F of 4.3 to 5.3 dB) and the bias
+       cell's flicker through the tail, -119.1 dBc/Hz at tt. With the review's own inputs
+       Leeson's formula gives -121.0 dBc/Hz, not -127 (doc/notes/vco-noise-cycle.md).
    * - H10
      - The output's noise is shaped by the sampled closed loop G(z), which folds the
        continuous output's high-offset noise below fref/2. On the worked example of Perrott's

@@ -99,9 +99,12 @@ reference 2.4 ns early and 4.8 ns late (doc/notes/loop-ten-op.md,
 doc/notes/loop-ten-bankdrv.md).
 
 The jitter is an estimate. ngspice's devices are silent in transient, so the VCO's share comes
-from its impulse sensitivity (32 charge kicks in one transient) and the tank's noise from
-.noise, and the pump, bleed, bias, filter and detector shares from .noise at their lock
-states (doc/notes/noise-estimate.md). The fractional spur is a floor bound, because at 65536
+from its impulse sensitivity (32 charge kicks in one transient) and from .noise at 16 phases of
+its cycle with the tank held, each device weighted by the ISF at its phase
+(doc/notes/vco-noise-cycle.md). The pump, bleed, bias, filter and detector shares come from
+.noise at their lock states (doc/notes/noise-estimate.md). Every share reaches the output
+through the continuous forward path over the sampled loop gain, which a test holds to the
+worked example of Perrott's tutorial (doc/notes/noise-output-transfer.md). The fractional spur is a floor bound, because at 65536
 cycles a word no line stands 10 dB above the floor (doc/notes/model-frac-spur.md).
 
 The drift rows are judged on four ramps at each corner, -40 to 125 C and back at 5 C/ms. Two

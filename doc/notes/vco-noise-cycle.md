@@ -59,7 +59,7 @@ Runs build/noise/tt, build/noise/ss and build/noise/ff of
 `env PYTHONPATH=model .venv/bin/python -m convclock.noise --corner C --jobs J --plot
 /tmp/pn_C.png`, with --bands 1,2,3,4,5 at ss and 10,11,12,13,14 at ff so that the band
 matches the CI run's. Model on schematic noise. The loop is the standalone run's own (tuning
-subset and the filter at its design values), so its jitter differs from the blocks bench's.
+subset of bands and its own filter and pump runs at the corner), so its jitter differs from the blocks bench's.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
