@@ -30,7 +30,9 @@ doc/datasheet.md.
 ## Results
 
 Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
-64da989, with 8 cores and nothing else running. It ran `signoff run signoff/convclock.toml`
+64da989, with 8 cores and nothing else running, except the jitter and model rows, which the
+datasheet gives from the later run at 5d8c468 (the VCO's noise over its cycle, the model on the
+tuning curve). It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
 corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
@@ -57,7 +59,7 @@ gives every row, the block figures and the plots with the run of each.
 | Lock from preset codes with a phase error | 1 | 1 | 1 | 1 | schematic, settling run with the VCO and divider fitted |
 | Count and sign of the correction, ten cycles | 1 / 1 | 1 / 1 | 1 / 1 | 1 | schematic with the extracted prescaler |
 | Power from both supplies in lock (mW) | 55.5 | 50.6 | 63.1 | <= 90 (tt) | schematic with the extracted prescaler |
-| Model against the settling run, settling / peak (%) | 9.7 / 2.8 | 19.1 / 4.2 | 9.5 / 3.1 | <= 20 | model against schematic |
+| Model against the settling run, settling / peak (%), run at 5d8c468 | 7.3 / 2.2 | 5.7 / 2.2 | 2.4 / 2.5 | <= 20 | model against schematic |
 | Lock window flagged after the phase step / in lock (cycles) | 9 / 0 | 16 / 0 | 5 / 0 |  | schematic, settling run |
 | Prescaler fmax, every modulus (GHz) | 3.5 (top of the grid) | 2.75 | 3.5 (top of the grid) | >= 2.5 | extracted layout |
 | cml2cmos's CMOS output fmax, every modulus (GHz) | 3.25 | 2.25 | 3.5 (top of the grid) |  | extracted prescaler, schematic cml2cmos, unmet aim of 2.5 (signoff/pending, divider-margin) |
