@@ -30,8 +30,8 @@ doc/datasheet.md.
 ## Results
 
 Every figure below comes from one run of .ci/run in a clean clone on this machine at commit
-64da989, with 8 cores and nothing else running, except the jitter and model rows, which the
-datasheet gives from the later run at 5d8c468 (the VCO's noise over its cycle, the model on the
+64da989, with 8 cores and nothing else running, except the rows marked with the later clean-clone CI run at 5d8c468,
+which doc/datasheet.md gives whole (the VCO's noise over its cycle, the model on the
 tuning curve). It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
@@ -45,8 +45,8 @@ gives every row, the block figures and the plots with the run of each.
 | Band overlap, both temperature ends (step) | 1.10 | 0.946 | 1.26 | >= 0.5 | schematic |
 | Phase margin, worst band and tuning point (deg) | 56.5 | 55.4 | 58.1 | >= 50 | model |
 | Loop bandwidth, word 20.0 (MHz) | 1.42 | 1.35 | 1.28 | 1.275 to 1.725 (tt) | model |
-| Integrated jitter, 10 kHz to 50 MHz, worst word (fs) | 883 | 796 | 904 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
-| of which the modulator (fs) | 750 | 572 | 813 |  | model |
+| Integrated jitter, 10 kHz to 50 MHz, worst word (fs), run at 5d8c468 | 885 | 827 | 905 | <= 1500 (tt), 1200 stretch | model on device noise, an estimate |
+| of which the modulator (fs), run at 5d8c468 | 762 | 578 | 830 |  | model |
 | Reference spur (dBc) | -63.6 | -66.4 | -60.9 | <= -40 | model on the pump's ripple and the measured Kvco |
 | Fractional spur, floor bound (dBc) | -70.4 | -72.0 | -69.9 | <= -45 (stretch) | model on the measured charge curve |
 | Divider phase error, -40 to 125 C at 5 C/ms, four ramps (ns) | 1.16 | 1.09 | 1.48 | <= 2.5 | model |
