@@ -224,8 +224,8 @@ worse of the two, and the divider the loaded tank's least swing (doc/notes/vco-r
 In the same CI run the loaded runs gave a range margin of 115.1, 31.4 and 24.8 MHz at tt, ss
 and ff, overlap of 1.095, 0.946 and 1.259 steps, a peak Vce of 1.456, 1.447 and 1.471 V, a
 loaded least swing of 0.363, 0.277 and 0.487 V, and a stand-in error of -0.06, 0.14 and -0.15
-MHz at the bounding points. The divider counted every modulus at that swing at -40 C, 125 C
-and the corner's own temperature.
+MHz at the bounding points. The divider counted every modulus at that swing at 2.3 GHz, at -40 C,
+125 C and the corner's own temperature.
 The VCO's tail now takes the bias cell's flat current, which keeps the pair's Vbc at +0.12 V at
 ff 125 C where the beta multiplier's current gave +0.31 V, and the tail's base is filtered,
 which removed the 1 to 2 MHz wander of the tuning count (doc/notes/vco-tune-wander.md). The

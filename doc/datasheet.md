@@ -28,7 +28,7 @@ Analog macro, `.subckt convclock`:
 | `vdd` | supply | 3.3 V | bipolar, pump, divider and buffer supply |
 | `vdd_lv` | supply | 1.2 V | PFD, the level shifters' low side, comparator and counter outputs |
 | `vss` | ground |  | common ground |
-| `ref` | in | 1.2 V | 100 MHz reference |
+| `ref` | in | 1.2 V | 100 MHz reference, 50 % duty cycle. The lock window's upper edge moves with its high time one for one. |
 | `en` | in | 1.2 V | bias enable, from bias_en |
 | `gate` | in | 1.2 V | pump gated while high, so it takes pump_en inverted |
 | `preset` | in | 1.2 V | preset switch holds vtune at vmid while high, from preset |
@@ -204,7 +204,7 @@ These come from the same run's benches (figures.json of each corner's blocks and
 | Static phase offset, T Ibleed / Icp (ns) | 1.59 | 1.59 | 1.58 | schematic, blocks bench |
 | Icp R1 (V) | 4.06 | 4.05 | 4.1 | schematic, blocks bench |
 | PFD reset width (ps) | 1183 | 1766 | 830.2 | schematic, blocks bench |
-| Lock window, up minus down width (ns) | -0.592 to 4.08 | -0.833 to 3.7 | -0.472 to 4.3 | schematic, blocks bench |
+| Lock window, up minus down width, at 50 % reference duty (ns) | -0.592 to 4.08 | -0.833 to 3.7 | -0.472 to 4.3 | schematic, blocks bench |
 | Pump charge off a line over the lock range (ps) | 1.5 | 0.69 | 2.2 | schematic, blocks bench |
 | Comparator trip, lo / hi (V) | 0.784 / 2.41 | 0.784 / 2.41 | 0.784 / 2.41 | schematic, blocks bench |
 | Comparator hysteresis, lo / hi (mV) | 32.9 / 19.2 | 31.5 / 22.5 | 32.6 / 16.3 | schematic, blocks bench |
@@ -217,7 +217,7 @@ These come from the same run's benches (figures.json of each corner's blocks and
 
 | figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| Counts every modulus 16 to 24, -40, 125 C and the corner (flag) | 1 | 1 | 1 | schematic with the extracted prescaler, blocks bench |
+| Counts every modulus 16 to 24 at 2.3 GHz, -40, 125 C and the corner (flag) | 1 | 1 | 1 | schematic with the extracted prescaler, blocks bench |
 | Divider delay (ps) | 1191 | 1475 | 948.5 | schematic with the extracted prescaler, blocks bench |
 | Power, bias inputs included (mW) | 27.3 | 23.4 | 32.2 | schematic with the extracted prescaler, blocks bench |
 | fmax at cml2cmos's CMOS output, 2.0 to 3.5 GHz grid (GHz) | 3.25 | 2.25 | 3.5 | extracted layout, prescaler divide bench |
