@@ -309,6 +309,11 @@ def worst_vbc(run_figures, terminals):
 MMD_NETS = ["vdd_div", "0", "ckp", "ckn", "p0", "p1", "p2", "p3", "ib_pre", "ib_c2c", "div", "cnt"]
 
 
+def clamps_text(state, vdd):
+    """The bias cell's lines clamped to their settled values until CLAMP."""
+    return "\n".join(warm.clamp_lines(state, vdd, "", CLAMP, warm.BIAS_NODES)) + "\n"
+
+
 def drive_run(setup, folder, fin, amp, rtank, plan, stop, temp=None, state=None):
     """One run of the divider bench: the tank's drive, the bias cell started on its settled
     lines, and the modulus bits of `plan`. Returns the run and the CML transistors measured."""
@@ -318,19 +323,25 @@ def drive_run(setup, folder, fin, amp, rtank, plan, stop, temp=None, state=None)
     terminals = npn_terminals(text, "mmd", "xmmd", MMD_NETS)
     generated = {
         MODULI_FILE: bit_sources(plan),
-        CLAMPS_FILE: "\n".join(warm.clamp_lines(state, setup.vdd, "", CLAMP, warm.BIAS_NODES)) + "\n",
+        CLAMPS_FILE: clamps_text(state, setup.vdd),
         VBC_FILE: vbc_lines(terminals, CLAMP, stop),
     }
-    for number, step in enumerate(STEPS):
-        params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tmax": f"{step:.3g}",
-                  "tstop": f"{stop:.6g}"}
+    params = {"fin": f"{fin:.6g}", "amp": f"{amp:.4g}", "rtank": rtank, "tstop": f"{stop:.6g}"}
+    return stepped_run(DECK, folder, setup, params, temp, generated), terminals, state
+
+
+def stepped_run(deck, folder, setup, params, temp=None, generated=None, steps=STEPS):
+    """One run at the first time step of `steps` (parameter tmax), made again at the next
+    finer one when ngspice stops on a time step too small."""
+    for number, step in enumerate(steps):
         try:
-            return spice.run(DECK, folder, setup, params, temp, generated=generated), terminals, state
+            return spice.run(deck, folder, setup, {**params, "tmax": f"{step:.3g}"}, temp,
+                             generated=generated)
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or number == len(STEPS) - 1:
+            if "Timestep too small" not in str(error) or number == len(steps) - 1:
                 raise
             print(f"divider: {folder} stopped on a time step at {step * 1e12:.0f} ps, run again at "
-                  f"{STEPS[number + 1] * 1e12:.0f} ps")
+                  f"{steps[number + 1] * 1e12:.0f} ps")
 
 
 def regular_start(edges, first, fin):
