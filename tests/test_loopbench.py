@@ -653,3 +653,40 @@ def test_ten_cycle_missing_wave_fails():
     waves["div"] = np.zeros(time.size)
     with pytest.raises((spice.SimulationError, loopbench.measure.MeasureError)):
         loopbench.ten_cycle_figures(time, waves, 3.3, 1.2, 1.6)
+
+
+def test_ten_word_is_near_the_top_at_ss_alone():
+    assert 20.4 <= loopbench.word_value(loopbench.ten_word("ss")) <= 20.5
+    for corner in ("tt", "ff"):
+        assert loopbench.ten_word(corner) == loopbench.WORD
+
+
+def test_ten_point_takes_the_settling_band_at_its_word(monkeypatch):
+    def no_tuning(*args):
+        raise AssertionError("no band search for the settling run's own word")
+
+    monkeypatch.setattr(loopbench, "nearby_bands", no_tuning)
+    setup = spice.Setup("tt", "", "", 27.0, 3.3, {"vdd_lv": 1.2})
+    point = loopbench.ten_point(setup, ROOT, 2, {"band": 7, "vtune_lock": 1.52})
+    assert point == {"word": list(loopbench.WORD), "band": 7, "vtune": 1.52}
+
+
+def test_ten_point_searches_the_band_of_its_own_word(monkeypatch):
+    asked = []
+
+    def bands(setup, folder, jobs, target):
+        asked.append(target)
+        return {}, 3, 1.21
+
+    monkeypatch.setattr(loopbench, "nearby_bands", bands)
+    setup = spice.Setup("ss", "", "", 125.0, 3.135, {"vdd_lv": 1.14})
+    point = loopbench.ten_point(setup, ROOT, 2, {"band": 7, "vtune_lock": 1.52})
+    assert asked == [pytest.approx(2045.0, abs=0.01)]
+    assert point == {"word": list(loopbench.ten_word("ss")), "band": 3, "vtune": 1.21}
+
+
+def test_ten_of_an_older_fit_is_the_settling_point():
+    fit = {"band": 9, "vtune_lock": 1.4}
+    assert loopbench.ten_of(fit) == {"word": list(loopbench.WORD), "band": 9, "vtune": 1.4}
+    fit["ten"] = {"word": [20, 471859], "band": 4, "vtune": 1.1}
+    assert loopbench.ten_of(fit)["band"] == 4

@@ -39,6 +39,9 @@ STEP = -2.5e-9
 SETTLE_STOP = 2.7e-6
 FIRST_DIV = 6e-9  # first divider edge of the behavioural divider, at 100 MHz from phase 0
 WORD = (19, 629146)  # 19.6
+# At ss the ten cycles run near the top of the word range, where the moduli 17 to 19 meet the
+# divider's least mode-control margin. The settling run stays at WORD.
+TEN_WORDS = {"ss": (20, 471859)}  # 20.45
 SETTLE_BAND = 0.1  # of the step; the averaged modulator phase stays well inside it
 LOCK_WINDOW_NS = 1.5  # the modulator swings the divider phase by about +-1 ns
 MOVING = 8  # cycles, averages the modulator's phase out of the step response
@@ -87,6 +90,20 @@ def stimulus_text(first, stop, vdd_lv, step_at=None, step=0.0):
     pwl = reference_pwl(first, stop, step_at, step, high=vdd_lv)
     return ("* reference through its source impedance\n"
             f"vref ref_src 0 pwl({pwl})\nrref ref_src ref 50\n")
+
+
+def ten_word(corner):
+    return TEN_WORDS.get(corner, WORD)
+
+
+def ten_point(setup, folder, jobs, fit):
+    """Word, band and locked vtune of the ten cycles. A word of its own gets its band from the
+    bands tuned around it, as the settling run's does."""
+    word = ten_word(setup.corner)
+    if word == WORD:
+        return {"word": list(word), "band": fit["band"], "vtune": fit["vtune_lock"]}
+    _, band, vtune = nearby_bands(setup, folder / "vco_ten", jobs, word_value(word) * 100.0)
+    return {"word": list(word), "band": band, "vtune": vtune}
 
 
 def pick_band(curves, target_mhz, centre=vco_measure.CENTRE):
@@ -393,7 +410,7 @@ def ten_stimulus(state, bank, vtune, lead, vdd, vdd_lv):
     return "\n".join(lines)
 
 
-def ten_cycles(setup, folder, band, vtune, lead_ns, state, bank):
+def ten_cycles(setup, folder, band, vtune, lead_ns, state, bank, word=WORD):
     """All transistors, the whole top level with the band static, started in lock: the
     reference is placed on the loop's own divider edge at the bleed offset, and steps each
     way after two cycles."""
@@ -403,7 +420,7 @@ def ten_cycles(setup, folder, band, vtune, lead_ns, state, bank):
     files = {"stimulus.spice": ten_stimulus(state, bank, vtune, lead_ns * 1e-9, setup.vdd,
                                             vdd_lv)}
     params = dict(band=band, t_on=f"{TEN_CLAMP + 20e-9:.4g}", tstep="10p", tmax="10p",
-                  tstop=f"{stop:.4g}", word_int=WORD[0], word_frac=WORD[1],
+                  tstop=f"{stop:.4g}", word_int=word[0], word_frac=word[1],
                   vtune0=f"{vtune:.4f}")
     result = spice.run(FULL_DECK, folder / "ten", setup, params, files=DIGITAL, generated=files,
                        timeout=4 * 3600)
@@ -500,15 +517,19 @@ def loop_bench(setup, folder, jobs, plot=None):
     fit_wall, fit_cpu = perf_counter() - start_wall, children_cpu() - start_cpu
     pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
     fit.update(fit_wall_s=fit_wall, fit_cpu_s=fit_cpu)
+    ten = fit["ten"] = ten_point(setup, folder, jobs, fit)
     (folder / "fit.json").write_text(json.dumps({"fit": fit, "pump": pump_figures}, indent=1,
                                                 default=float))
 
     state = warm_state(setup, folder, fit["vtune_lock"])
-    bank = bank_state(setup, folder, fit["band"])
+    ten_state = state
+    if ten["vtune"] != fit["vtune_lock"]:
+        ten_state = warm_state(setup, folder / "ten_start", ten["vtune"])
+    bank = bank_state(setup, folder, ten["band"])
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, setup, folder, fit, state, pump_figures["offset_ns"])
-        ten_job = pool.submit(ten_cycles, setup, folder, fit["band"], fit["vtune_lock"],
-                              pump_figures["offset_ns"], state, bank[0])
+        ten_job = pool.submit(ten_cycles, setup, folder, ten["band"], ten["vtune"],
+                              pump_figures["offset_ns"], ten_state, bank[0], tuple(ten["word"]))
         settle = settle_job.result()
         ten = ten_job.result()
     return loop_figures(setup, fit, pump_figures, settle, ten, bank, plot)
@@ -542,9 +563,15 @@ def collect(setup, folder, plot=None, pump_check=False):
     stored = json.loads(record.read_text())
     settle = run_waves(finished_run(folder / "settle"), SETTLE_NAMES)
     ten = run_waves(finished_run(folder / "ten"), TEN_NAMES)
-    bank = bank_figures(finished_run(folder / "bank"), stored["fit"]["band"], setup.vdd)
+    bank = bank_figures(finished_run(folder / "bank"), ten_of(stored["fit"])["band"], setup.vdd)
     return loop_figures(setup, stored["fit"], stored["pump"], settle, ten, bank, plot,
                         pump_check)
+
+
+def ten_of(fit):
+    """The ten cycles' word, band and vtune; a fit.json from before they had their own holds
+    the settling run's."""
+    return fit.get("ten") or {"word": list(WORD), "band": fit["band"], "vtune": fit["vtune_lock"]}
 
 
 def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None, pump_check=False):
@@ -562,7 +589,8 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None, pum
                                   run["settle_time_us"], run["peak_error_ns"])
     ten = ten_cycle_figures(ten_time, ten_waves, setup.vdd, vdd_lv, pump_figures["offset_ns"])
     _, bank_supply = bank
-    gates, ends = gate_figures(ten_time, ten_waves, fit["band"], setup.vdd)
+    ten_at = ten_of(fit)
+    gates, ends = gate_figures(ten_time, ten_waves, ten_at["band"], setup.vdd)
     print(f"# ten cycles' end, unit gates u0 to u{UNITS - 1} (V): "
           + " ".join(f"{level:.3f}" for level in ends))
     figures = {
@@ -586,6 +614,9 @@ def loop_figures(setup, fit, pump_figures, settle, ten_run, bank, plot=None, pum
         "peak_error_margin_pct": agreement_limit("peak_error_pct") - agreement["peak_error_pct"],
         "band": fit["band"],
         "vtune_lock_fit": fit["vtune_lock"],
+        "ten_word": word_value(tuple(ten_at["word"])),
+        "ten_band": ten_at["band"],
+        "ten_vtune_lock": ten_at["vtune"],
         "vtune_end": run["vtune_end"],
         "lockwin_flags_step": run["lockwin_flags_step"],
         "lockwin_flags_end": run["lockwin_flags_end"],
