@@ -17,7 +17,7 @@ EXTRACTED = build/extracted/prescaler.spice
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
-.PHONY: setup test blocks pump loop tuning bank-step noise crossings model drift layout layout-plot logic flow datasheet signoff clean
+.PHONY: setup test blocks divider pump loop tuning bank-step noise crossings model drift layout layout-plot logic flow datasheet signoff clean
 
 setup: $(INSTALLED) build/rtl/mash111.vvp
 
@@ -35,6 +35,10 @@ build/rtl/mash111.vvp: rtl/mash111.sv
 
 blocks: $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
 	$(RUN) -m convclock.benches blocks --corner $(CORNER)
+
+# the divider's counts with its input stepped 1.95 to 2.10 GHz, at both temperature ends
+divider: $(INSTALLED) build/rtl/mash111.vvp $(EXTRACTED)
+	$(RUN) -m convclock.measure.divider_sweep --corner $(CORNER) --out build/divider/$(CORNER)
 
 pump: $(INSTALLED)
 	$(RUN) -m convclock.benches pump --corner $(CORNER)

@@ -103,7 +103,7 @@ def test_the_flow_figures_run_on_the_projects_python():
 
 
 def test_every_make_target_takes_python_from_the_environment():
-    targets = ["setup", "test", "blocks", "pump", "loop", "tuning", "bank-step", "noise",
+    targets = ["setup", "test", "blocks", "divider", "pump", "loop", "tuning", "bank-step", "noise",
                "crossings", "model", "drift", "logic", "flow", "datasheet", "layout-plot"]
     done = subprocess.run(["make", "-n", "-B", "PDK_ROOT=/nokit", *targets], cwd=ROOT,
                           capture_output=True, text=True, check=True)
