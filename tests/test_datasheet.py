@@ -195,3 +195,91 @@ def test_build_without_reports_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="convclock/report.json: missing"):
         datasheet.build(ROOT, tmp_path)
 
+
+
+# the divider bench's sweep, a row of the configuration beside the locked limits
+
+def sweep_spec():
+    [spec] = [spec for spec in datasheet.own_specs(ROOT / "signoff" / "convclock.toml")
+              if spec["name"] == "divider_sweep"]
+    return spec
+
+
+def report_with_sweep(folder):
+    report = made_up_report(folder)
+    with (report / "spec" / "table.md").open("a") as table:
+        table.write(f"| {sweep_spec()['about']} | at most 0 | 3 | periods | ss | 0 | 3 | missed |\n")
+    with (report / "spec" / "values.csv").open("a") as values:
+        values.write("divider_sweep,tt,0,periods,configured\ndivider_sweep,ss,3,periods,configured\n"
+                     "divider_sweep,ff,0,periods,configured\n")
+    return report
+
+
+def test_sweep_row_of_the_configuration_lands_in_its_corner_columns(tmp_path):
+    report = report_with_sweep(tmp_path)
+    with_own = dict(limits(), spec=limits()["spec"] + [sweep_spec()])
+    pending = {**datasheet.read_pending(CASES / "pending"),
+               "convclock:spec:divider_sweep": "unmet: three periods missed in the made-up run"}
+    rows = {row[0]: row for row in datasheet.spec_rows(datasheet.load_report(report, with_own),
+                                                       CORNERS, pending)}
+    row = rows["Divider counts every modulus 16 to 24, input stepped 1.95 to 2.10 GHz, -40 and 125 C "
+               "(periods)"]
+    assert row[1] == "at most 0"
+    assert row[2:5] == ["0", "3", "0"]
+    assert row[5] == "**unmet** (three periods missed in the made-up run)"
+    assert row[6] == "schematic with the extracted prescaler, divider bench"
+
+
+def test_sweep_row_without_the_configurations_specs_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="is in no \\[\\[spec\\]\\]"):
+        datasheet.load_report(report_with_sweep(tmp_path), limits())
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="convclock.toml: missing"):
+        datasheet.own_specs(tmp_path / "convclock.toml")
+
+
+class Anything(dict):
+    """A bench's figures where every figure is 1."""
+
+    def __contains__(self, key):
+        return True
+
+    def __getitem__(self, key):
+        return 1.0
+
+
+def divider_table(sweep):
+    anything = datasheet.Figures("bench", {corner: Anything() for corner in CORNERS})
+    tables = dict(datasheet.block_tables(anything, anything, anything, sweep))
+    return {label: (cells, source) for label, cells, source in tables["Divider"]}
+
+
+def test_divider_table_takes_the_sweeps_missed_periods():
+    sweep = datasheet.Figures("divider bench", {"tt": {"sweep_miss_periods": 0.0},
+                                                "ss": {"sweep_miss_periods": 3.0},
+                                                "ff": {"sweep_miss_periods": 0.0}})
+    cells, source = divider_table(sweep)["Counts every modulus 16 to 24 at 1.95 to 2.10 GHz in 10 MHz "
+                                         "steps, -40 and 125 C (periods missed)"]
+    assert cells == ["0", "3", "0"]
+    assert source == "schematic with the extracted prescaler, divider bench"
+
+
+def test_divider_table_without_the_sweeps_figure_fails():
+    sweep = datasheet.Figures("divider bench", {"tt": {"sweep_miss_periods": 0.0}, "ss": {},
+                                                "ff": {"sweep_miss_periods": 0.0}})
+    with pytest.raises(datasheet.DatasheetError, match="divider bench at ss: no figure sweep_miss_periods"):
+        divider_table(sweep)
+
+
+def test_divider_bench_figures_come_from_each_corners_run(tmp_path):
+    for corner, missed in zip(CORNERS, (0, 3, 0)):
+        folder = tmp_path / "convclock" / "spec" / "divider" / corner / "runs"
+        folder.mkdir(parents=True)
+        (folder / "figures.json").write_text(json.dumps({"sweep_miss_periods": missed}))
+    figures = datasheet.bench_figures(tmp_path, "divider", CORNERS)
+    assert [figures[corner]["sweep_miss_periods"] for corner in CORNERS] == [0, 3, 0]
+    (tmp_path / "convclock" / "spec" / "divider" / "ff" / "runs" / "figures.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="figures.json: missing"):
+        datasheet.bench_figures(tmp_path, "divider", CORNERS)

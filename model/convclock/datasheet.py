@@ -72,6 +72,8 @@ SPEC_ROWS = {
     "prescaler_fmax": ("Prescaler fmax on a 2.0 to 3.5 GHz grid, every modulus at the least tank "
                        "swing", "extracted layout, prescaler divide bench"),
     "prescaler_area": ("Prescaler area", "extracted layout, prescaler report"),
+    "divider_sweep": ("Divider counts every modulus 16 to 24, input stepped 1.95 to 2.10 GHz, -40 and "
+                      "125 C", "schematic with the extracted prescaler, divider bench"),
 }
 
 # ---- pins: direction, domain, what drives or reads them ----
@@ -281,6 +283,17 @@ def read_limits(path):
     if not limits.get("spec") or not limits.get("corner"):
         raise DatasheetError(f"{path}: no [[spec]] or [[corner]] entries")
     return limits
+
+
+def own_specs(path):
+    """The [[spec]] rows of a configuration, which the project adds beside the locked limits."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from error
+    return config.get("spec", [])
 
 
 def load_report(folder, limits):
@@ -531,7 +544,7 @@ class Figures:
         return [number(max(self.get(c, key) for key in keys), digits) for c in self.by_corner]
 
 
-def block_tables(blocks, loop, divide):
+def block_tables(blocks, loop, divide, sweep):
     from_blocks = f"{SCHEMATIC}, blocks bench"
     loaded = f"{SCHEMATIC}, blocks bench, extracted prescaler on the tank"
     divider = f"{SCHEMATIC} with the extracted prescaler, blocks bench"
@@ -576,6 +589,9 @@ def block_tables(blocks, loop, divide):
         ("Divider", [
             ("Counts every modulus 16 to 24 at 2.3 GHz, -40, 125 C and the corner (flag)",
              blocks.one("divider_count_ok"), divider),
+            ("Counts every modulus 16 to 24 at 1.95 to 2.10 GHz in 10 MHz steps, -40 and 125 C "
+             "(periods missed)", sweep.one("sweep_miss_periods"),
+             f"{SCHEMATIC} with the extracted prescaler, divider bench"),
             ("Divider delay (ps)", blocks.one("divider_delay_ps"), divider),
             ("Power, bias inputs included (mW)", blocks.one("divider_power_mw", digits=3), divider),
             ("fmax at cml2cmos's CMOS output, 2.0 to 3.5 GHz grid (GHz)",
@@ -732,6 +748,7 @@ class Sources:
     blocks: Figures
     loop: Figures
     divide: Figures
+    divider: Figures
     logic_bench: dict
     cpu: dict
     logic_cpu: float
@@ -744,7 +761,8 @@ def collect(root, reports):
     limits = read_limits(root / "signoff" / "convclock.limits.toml")
     prescaler_limits = read_limits(root / "signoff" / "prescaler.limits.toml")
     corners = [corner["name"] for corner in limits["corner"]]
-    main = load_report(reports / "convclock", limits)
+    main = load_report(reports / "convclock",
+                       {**limits, "spec": limits["spec"] + own_specs(root / "signoff" / "convclock.toml")})
     prescaler = load_report(reports / "prescaler", prescaler_limits)
     pending = read_pending(root / "signoff" / "pending")
 
@@ -763,6 +781,7 @@ def collect(root, reports):
 
     blocks = Figures("blocks bench", bench_figures(reports, "blocks", corners))
     loop = Figures("loop bench", bench_figures(reports, "loop", corners))
+    divider = Figures("divider bench", bench_figures(reports, "divider", corners))
     divide = Figures("prescaler divide bench", {
         corner: printed_figures(reports / "prescaler" / "spec" / "divide" / corner / "command.log")
         for corner in corners})
@@ -785,7 +804,8 @@ def collect(root, reports):
             raise DatasheetError(f"{prescaler.folder / 'report.json'}: no figure {key}")
 
     return Sources(root, reports, corners, limits, main, prescaler, pending, analog, logic, codes,
-                   parameters, blocks, loop, divide, logic_bench, cpu, logic_cpu, run_commit(root))
+                   parameters, blocks, loop, divide, divider, logic_bench, cpu, logic_cpu,
+                   run_commit(root))
 
 
 def build(root, reports, run=None):
@@ -917,11 +937,12 @@ def build(root, reports, run=None):
           f"{number(logic_bench['reset_unknown_outputs'])} unknown outputs.\n")
 
     write("## Block figures\n")
-    write("These come from the same run's benches (figures.json of each corner's blocks and "
-          "loop bench, and the prescaler's divide bench). The jitter is an estimate, because "
+    write("These come from the same run's benches (figures.json of each corner's blocks, divider "
+          "and loop bench, and the prescaler's divide bench). The jitter is an estimate, because "
           "ngspice's devices are silent in transient. The VCO's share comes from its impulse "
           "sensitivity and the other shares from .noise at their lock states.\n")
-    for title, rows in block_tables(sources.blocks, sources.loop, sources.divide):
+    for title, rows in block_tables(sources.blocks, sources.loop, sources.divide,
+                                     sources.divider):
         write(f"### {title}\n")
         write(markdown_table(["figure"] + corners + ["from"],
                              [[label] + cells + [source] for label, cells, source in rows]) + "\n")
