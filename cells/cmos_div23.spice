@@ -5,7 +5,9 @@
 * rising edge of ck. o rises when a falls and clocks the next cell, mo = e.
 
 * Widths are twice the minimum, so mo4 reaches the retimer before its cnt edge at ss 125 C
-* with the wire loads.
+* with the wire loads. mo is taken from the e flip-flop's slave node through one inverter, and
+* that slave is twice as wide, because cell 3's mo closes the prescaler's mode-control loop
+* within one period of cnt.
 
 * local clock complement
 XMckp ckb ck vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -48,14 +50,14 @@ XMfasfp fayf ck fay vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd
 * e flip-flop
 XMfemn ne ckb fex vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfemp ne ck fex vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfexp fexb fex vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfexn fexb fex vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfexp fexb fex vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives the wide slave
+XMfexn fexb fex vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMfefp fexf fexb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak keeper
 XMfefn fexf fexb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMfemfn fexf ck fex vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMfemfp fexf ckb fex vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfesn fexb ck fey vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfesp fexb ckb fey vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfesn fexb ck fey vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2x the a flip-flop's, fey carries mo's driver
+XMfesp fexb ckb fey vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMfeyp e fey vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMfeyn e fey vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfegp feyf e vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak keeper
@@ -66,10 +68,8 @@ XMfesfp feyf ck fey vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd
 * outputs
 XMop o a vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives the next cell's clock
 XMon o a vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMmbp mob e vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMmbn mob e vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMmop mo mob vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives mi of the cell before
-XMmon mo mob vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmop mo fey vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives mi of the cell before, one stage after the slave
+XMmon mo fey vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads, estimated until drawn
 cw_ckb ckb vss 5f
@@ -91,6 +91,5 @@ cw_fexf fexf vss 3f
 cw_fey fey vss 3f
 cw_feyf feyf vss 3f
 cw_e e vss 4f
-cw_mob mob vss 3f
 
 .ends cmos_div23

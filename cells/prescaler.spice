@@ -21,7 +21,7 @@ XCshn ein c1n cap_cmim w=8u l=8u  $ speed-up, about 100 fF
 XQtin c1n nb tein vss npn13G2 Nx=2
 XRtin tein vss vss rppd w=1.0u l=4.5u
 
-* modulus bits and mi to CMOS complements, minimum hv inverters for slow signals
+* modulus bits and mi to CMOS complements
 XMip0ap p0b p0 vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMip0an p0b p0 vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMip0bp p0t p0b vdd vdd sg13_hv_pmos w=4.0u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -30,10 +30,10 @@ XMip1ap p1b p1 vdd vdd sg13_hv_pmos w=2.0u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=
 XMip1an p1b p1 vss vss sg13_hv_nmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMip1bp p1t p1b vdd vdd sg13_hv_pmos w=4.0u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMip1bn p1t p1b vss vss sg13_hv_nmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMimiap mib mi vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMimian mib mi vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMimibp mit mib vdd vdd sg13_hv_pmos w=1.0u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMimibn mit mib vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMimiap mib mi vdd vdd sg13_hv_pmos w=4.0u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4x minimum, mi closes the mode-control loop through cell 3
+XMimian mib mi vss vss sg13_hv_nmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMimibp mit mib vdd vdd sg13_hv_pmos w=4.0u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMimibn mit mib vss vss sg13_hv_nmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cell 1: 400 uA tails, 730 ohm loads, 0.3 V swing; the drawn wires load every node
 * with 15 to 30 fF, which 200 uA into 1.5 k could not drive at 2.5 GHz

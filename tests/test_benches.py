@@ -229,6 +229,7 @@ def stand_in_benches(monkeypatch):
            "kvco_window_max": 30.0, "vco_current_ma": 3.9, "buf_current_ma": 3.9,
            "tank_swing_min_v": 0.45, "curves": curves, "cpu_s": 100.0}
     loaded = {"loaded_margin_low_mhz": 40.0, "loaded_margin_high_mhz": 70.0, "loaded_range_margin_mhz": 40.0,
+              "loaded_top_mhz": 2171.3, "loaded_runs_selfheat_off": 0,
               "loaded_vce_peak_max_v": 1.45, "loaded_vbc_peak_max_v": 0.05, "loaded_tank_swing_min_v": 0.39,
               "loaded_pre_swing_min_v": 0.3, "loaded_pre_current_ma": 8.0, "loaded_analysis_s_run_max": 50.0,
               "standin_error_mhz": -1.5}
@@ -255,9 +256,10 @@ def stand_in_benches(monkeypatch):
     monkeypatch.setattr(benches.pump_measure, "measure", lambda *args, **kwargs: pump)
     monkeypatch.setattr(benches.pfd_measure, "measure",
                         lambda *args, **kwargs: {"reset_ps": 300.0, "reset_over_shift": 2.2})
-    def divider_runs(*args, amp, **kwargs):
-        # the loaded tank's least swing, peak a side, not the stand-in's
+    def divider_runs(*args, amp, fin, **kwargs):
+        # the loaded tank's least swing, peak a side, not the stand-in's, at the VCO's top
         assert amp == pytest.approx(0.195)
+        assert fin == pytest.approx(2.18e9)
         return {"divider_count_ok": 1, "divider_delay_ps": 250.0, "divider_current_ma": 4.0,
                 "prescaler_vbc_max_v": -0.1, "cml2cmos_vbc_max_v": -0.2}
 

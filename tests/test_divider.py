@@ -350,3 +350,15 @@ def test_other_failures_and_the_last_step_raise(monkeypatch, message):
     with pytest.raises(divider.spice.SimulationError):
         divider.drive_run(stub_setup(), "x", 2.3e9, 0.2, 138, {"first": 16, "writes": []}, 30e-9,
                           state={"vbp": 2.3, "vbn": 0.9, "vg": 2.2})
+
+
+@pytest.mark.parametrize("top_mhz, fin", [(2171.3, 2.18e9), (2080.0, 2.08e9), (2080.01, 2.09e9),
+                                          (2279.9, 2.28e9)])
+def test_top_frequency_rounds_the_vco_top_up_to_the_grid(top_mhz, fin):
+    assert divider.top_frequency(top_mhz) == pytest.approx(fin)
+
+
+@pytest.mark.parametrize("top_mhz", [float("nan"), 0.0, -2000.0, float("inf")])
+def test_top_frequency_refuses_a_missing_top(top_mhz):
+    with pytest.raises(divider.MeasureError):
+        divider.top_frequency(top_mhz)

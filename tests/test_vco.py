@@ -562,3 +562,98 @@ def test_tank_split_takes_each_group_out_where_it_lives(tmp_path, monkeypatch):
     assert table[("varactor_devices", 0)]["share_ms"] == pytest.approx(1e3 / 200 - 1e3 / 250)
     assert table[("varactor_devices", 15)]["share_ms"] == pytest.approx(1e3 / 185 - 1e3 / 235)
     assert table[("buffer", 0)]["share_ms"] == pytest.approx(1e3 / 200 - 1e3 / 210)
+
+
+def failing_op(run_folder):
+    Path(run_folder).mkdir(parents=True, exist_ok=True)
+    (Path(run_folder) / "ngspice.log").write_text("Error: Transient op failed, timestep too small\n")
+    raise vco.spice.SimulationError("ngspice exit 1")
+
+
+COOL_RAW_TEXT = """Title: vco tuning curve of one band
+Plotname: Operating Point
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(tp)\tvoltage
+\t1\tv(xcore.xqa.t)\tvoltage
+\t2\ti(vcore)\tcurrent
+\t3\tv(xbias.vbp)\tvoltage
+Values:
+ 0\t3.3
+\t0.004
+\t-0.0039
+\t2.15
+"""
+
+LADDER_DECK = ("title\n.include cells.spice\n.option method=trap\n.control\ntran 10p 20n\n"
+               "echo \"tank_swing_v = 0.3\"\n.endc\n.end\n")
+
+
+def test_level_run_seeds_a_third_run_from_the_cool_operating_point(tmp_path, monkeypatch):
+    deck = tmp_path / "vco_level_800.sp"
+    deck.write_text(LADDER_DECK)
+    folder = tmp_path / "run"
+    calls = []
+
+    def fake_run(path, run_folder, setup, params, temp, generated=None):
+        calls.append((Path(path), Path(run_folder), generated))
+        if len(calls) <= 2:
+            failing_op(run_folder)
+        if len(calls) == 3:
+            Path(run_folder).mkdir(parents=True, exist_ok=True)
+            (Path(run_folder) / vco.COOL_RAW).write_text(COOL_RAW_TEXT)
+            return "cool op"
+        return "seeded"
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    setup = vco.spice.Setup("ss", "", "XQa c b e s npn13G2 Nx=2  $ pair\nXM1 d g s b sg13_hv_nmos\n",
+                            125.0, 3.135, {})
+    assert vco.level_run(deck, folder, setup, {}, 125.0) == "seeded"
+    op_deck, op_folder, cool = calls[2]
+    assert op_folder != folder
+    assert ".include cells_cool.spice" in op_deck.read_text() and "\nop\n" in op_deck.read_text()
+    assert "selft=0" in cool[vco.COOL_CELLS].splitlines()[0]
+    assert "selft=0" not in cool[vco.COOL_CELLS].splitlines()[1]
+    seeded, seeded_folder, sets = calls[3]
+    assert seeded_folder == folder
+    assert ".include cells.spice" in seeded.read_text() and ".option method=trap klu" in seeded.read_text()
+    assert sets[vco.COOL_SETS] == ".nodeset v(tp)=3.3\n.nodeset v(xbias.vbp)=2.15\n"
+
+
+def test_level_run_runs_cool_as_the_last_resort_and_says_so(tmp_path, monkeypatch):
+    deck = tmp_path / "vco_level_800.sp"
+    deck.write_text(LADDER_DECK)
+    calls = []
+
+    def fake_run(path, run_folder, setup, params, temp, generated=None):
+        calls.append((Path(path), generated))
+        if len(calls) == 3:
+            Path(run_folder).mkdir(parents=True, exist_ok=True)
+            (Path(run_folder) / vco.COOL_RAW).write_text(COOL_RAW_TEXT)
+            return "cool op"
+        if len(calls) < 5:
+            failing_op(run_folder)
+        return "cool"
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    setup = vco.spice.Setup("ff", "", "XQa c b e s npn13G2 Nx=2\n", 125.0, 3.465, {})
+    assert vco.level_run(deck, tmp_path / "run", setup, {}, 125.0) == "cool"
+    last, generated = calls[4]
+    assert vco.COOL_MARK in last.read_text() and ".include cells_cool.spice" in last.read_text()
+    assert "selft=0" in generated[vco.COOL_CELLS]
+
+
+def test_without_selfheat_keeps_comments_and_other_devices():
+    text = "XQt tail ib te vss npn13G2 Nx=4  $ 4x the reference\nXR1 a b vss rppd w=1u l=2u\n"
+    lines = vco.without_selfheat(text).splitlines()
+    assert lines[0].split("$")[0].split()[-1] == "selft=0"
+    assert lines[0].endswith("$ 4x the reference")
+    assert lines[1] == "XR1 a b vss rppd w=1u l=2u"
+
+
+@pytest.mark.parametrize("text", ["", "No. Variables: 2\nVariables:\n\t0\tv(a)\tvoltage\n",
+                                  COOL_RAW_TEXT.replace("2.15", "two")])
+def test_op_nodesets_refuse_a_garbled_raw_file(text):
+    with pytest.raises(vco.MeasureError):
+        vco.op_nodesets(text)

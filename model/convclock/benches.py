@@ -131,11 +131,13 @@ def blocks(setup, folder, jobs):
         bank_step, bank_figures, bank_table = bankstep.measure(setup, folder / "bank_step", jobs,
                                                                tuned=folder / "vco")
 
-    # the loaded tank's least swing drives the divider, whose runs go on beside the shorter
-    # benches
+    # The loaded tank's least swing drives the divider at the VCO's top, band 0 at the window's
+    # upper edge, so the count is checked as high as the loop's oscillator reaches at this
+    # corner. Its runs go on beside the shorter benches.
+    divider_fin = divider_measure.top_frequency(loaded["loaded_top_mhz"])
     with step("divider, pump, pfd and lock window"), ThreadPoolExecutor(max_workers=1) as pool:
         divider_job = pool.submit(divider_measure.over_temperatures, setup, folder / "divider",
-                                  amp=loaded["loaded_tank_swing_min_v"] / 2)
+                                  amp=loaded["loaded_tank_swing_min_v"] / 2, fin=divider_fin)
         pump_figures = pump_measure.measure(setup.corner, folder / "pump", workers=min(jobs, 2))
         pfd_figures = pfd_measure.measure(setup.corner, folder / "pfd")
         cin = vco_measure.input_capacitance(setup, folder / "vco_cin")
@@ -179,6 +181,9 @@ def blocks(setup, folder, jobs):
         "divider_current_ma": divider_figures["divider_current_ma"],
         "divider_power_mw": divider_figures["divider_current_ma"] * setup.vdd,
         "divider_drive_amp_v": loaded["loaded_tank_swing_min_v"] / 2,
+        "divider_fin_ghz": divider_fin / 1e9,
+        "loaded_top_mhz": loaded["loaded_top_mhz"],
+        "loaded_runs_selfheat_off": loaded["loaded_runs_selfheat_off"],
         "vco_range_margin_standin_mhz": vco_figures["vco_range_margin_standin_mhz"],
         "loaded_margin_low_mhz": loaded["loaded_margin_low_mhz"],
         "loaded_margin_high_mhz": loaded["loaded_margin_high_mhz"],

@@ -587,7 +587,9 @@ def block_tables(blocks, loop, divide, sweep):
             ("Lock window cell power (uW)", blocks.one("lockwin_power_uw", digits=3), from_blocks),
         ]),
         ("Divider", [
-            ("Counts every modulus 16 to 24 at 2.3 GHz, -40, 125 C and the corner (flag)",
+            ("Divider count check at the VCO's top, band 0 at 2.4 V (GHz)",
+             blocks.one("divider_fin_ghz", digits=3), divider),
+            ("Counts every modulus 16 to 24 at the VCO's top, -40, 125 C and the corner (flag)",
              blocks.one("divider_count_ok"), divider),
             ("Counts every modulus 16 to 24 at 1.95 to 2.10 GHz in 10 MHz steps, -40 and 125 C "
              "(periods missed)", sweep.one("sweep_miss_periods"),

@@ -386,7 +386,14 @@ def divider(setup, folder, fin=2.3e9, amp=AMP, moduli=MODULI, periods=PERIODS, t
     return found, results
 
 
-def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), periods=1):
+def top_frequency(top_mhz, grid_mhz=10.0):
+    """The divider's check frequency: the VCO's top, rounded up to the grid."""
+    if not (math.isfinite(top_mhz) and top_mhz > 0):
+        raise MeasureError(f"no VCO top frequency: {top_mhz!r}")
+    return math.ceil(top_mhz / grid_mhz - 1e-9) * grid_mhz * 1e6
+
+
+def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), periods=1, fin=2.3e9):
     """The divider run at the corner's own temperature and at both ends, in parallel, one
     period a modulus by default to keep the blocks bench's time down.
 
@@ -396,7 +403,7 @@ def over_temperatures(setup, folder, amp=AMP, temps=(-40.0, 125.0), periods=1):
     own = float(setup.temp)
     chosen = sorted(set(float(temp) for temp in temps) | {own})
     with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
-        futures = {temp: pool.submit(divider, setup, f"{folder}/t{temp:g}", amp=amp,
+        futures = {temp: pool.submit(divider, setup, f"{folder}/t{temp:g}", fin=fin, amp=amp,
                                      periods=periods, temp=None if temp == own else temp)
                    for temp in chosen}
         runs = {temp: future.result() for temp, future in futures.items()}

@@ -500,18 +500,63 @@ def collect(setup, folder, bands=range(BANDS), temps=None):
 
 
 OP_FAILED = ("Transient op failed", "Transient solution failed")
+COOL_CELLS = "cells_cool.spice"
+COOL_SETS = "cool_nodesets.spice"
+COOL_RAW = "cool_op.raw"
+COOL_MARK = "level_selfheat_off = 1"
+
+
+def op_failed(folder):
+    log = Path(folder) / "ngspice.log"
+    return log.is_file() and any(text in log.read_text() for text in OP_FAILED)
+
+
+def without_selfheat(netlist):
+    """The netlist with every npn13G2's self-heating switched off (selft=0)."""
+    lines = []
+    for line in netlist.splitlines():
+        body, mark, comment = line.partition("$")
+        words = body.split()
+        if words and words[0][:1] in "Xx" and "npn13g2" in (word.lower() for word in words):
+            body = body.rstrip() + " selft=0 "
+        lines.append(body + mark + comment)
+    return "\n".join(lines) + "\n"
+
+
+def op_nodesets(text):
+    """Nodesets from an ascii raw file of one operating point: every plain node voltage, less the
+    transistors' thermal nodes, whose rise the cool run does not have."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1:3] for k in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(lines[start].split()[1])] + [float(lines[start + k]) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError("operating point raw file: not one ascii point") from error
+    sets = [f".nodeset {name}={value:.6g}" for (name, kind), value in zip(names, values)
+            if kind == "voltage" and "#" not in name and not name.endswith(".t)")]
+    if not sets:
+        raise MeasureError("operating point raw file: no node voltage")
+    return "\n".join(sets) + "\n"
 
 
 def level_run(deck, folder, setup, params, temp=None):
     """One level run. The operating point sits on a narrow ridge at 125 C, where the default
     solver and KLU each failed on a case that the other solved (ff band 15 at 0.8 V with the
     prescaler, ff band 0 at 0.6 V with its stand-in), so a run whose operating point fails is
-    run once more with KLU."""
+    run once more with KLU.
+
+    Where KLU fails too, the operating point with every transistor's self-heating off, which
+    converges, gives the nodesets of a third run. The extracted prescaler's device order alone
+    decides whether the first three converge at ss and ff 125 C. As a last resort the run is
+    made with self-heating off, which put the frequency 0.07 to 0.10 MHz higher and the swing
+    0.05 % larger where both converged, and its log says so."""
     try:
         return spice.run(deck, folder, setup, params, temp)
     except spice.SimulationError:
-        log = Path(folder) / "ngspice.log"
-        if not log.is_file() or not any(text in log.read_text() for text in OP_FAILED):
+        if not op_failed(folder):
             raise
     text, count = re.subn(r"^\.option method=trap$", ".option method=trap klu", Path(deck).read_text(),
                           flags=re.M)
@@ -519,7 +564,43 @@ def level_run(deck, folder, setup, params, temp=None):
         raise MeasureError(f"{deck}: no '.option method=trap' line for the KLU retry")
     retry = Path(deck).with_name(Path(deck).stem + "_klu.sp")
     retry.write_text(text)
-    return spice.run(retry, folder, setup, params, temp)
+    try:
+        return spice.run(retry, folder, setup, params, temp)
+    except spice.SimulationError:
+        if not op_failed(folder):
+            raise
+
+    # the cool operating point, then the run from its nodesets
+    cool_text = text.replace(".include cells.spice", f".include {COOL_CELLS}", 1)
+    if cool_text == text:
+        raise MeasureError(f"{deck}: no '.include cells.spice' line for the cool retry")
+    cool_netlist = {COOL_CELLS: without_selfheat(setup.netlist)}
+    op_text, count = re.subn(r"^\.control$.*?^\.endc$",
+                             f".control\nop\nset filetype=ascii\nwrite {COOL_RAW}\n.endc",
+                             cool_text, count=1, flags=re.M | re.S)
+    if count != 1:
+        raise MeasureError(f"{deck}: no control block for the cool operating point")
+    op_deck = Path(deck).with_name(Path(deck).stem + "_cool_op.sp")
+    op_deck.write_text(op_text)
+    op_folder = Path(folder).with_name(Path(folder).name + "_cool_op")
+    spice.run(op_deck, op_folder, setup, params, temp, generated=cool_netlist)
+    sets = op_nodesets((op_folder / COOL_RAW).read_text())
+    seeded = Path(deck).with_name(Path(deck).stem + "_seeded.sp")
+    seeded.write_text(text.replace(".option method=trap klu", f".option method=trap klu\n.include {COOL_SETS}", 1))
+    try:
+        return spice.run(seeded, folder, setup, params, temp, generated={COOL_SETS: sets})
+    except spice.SimulationError:
+        if not op_failed(folder):
+            raise
+
+    # last resort, the run itself without self-heating
+    last, count = re.subn(r"^\.endc$", f"echo \"{COOL_MARK}\"\n.endc", cool_text, count=1, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{deck}: no control block for the cool run")
+    cool = Path(deck).with_name(Path(deck).stem + "_cool.sp")
+    cool.write_text(last)
+    spice.progress(f"vco: {folder}: operating point failed with self-heating, run without it")
+    return spice.run(cool, folder, setup, params, temp, generated=cool_netlist)
 
 
 def run_level_jobs(work, jobs):
@@ -549,6 +630,7 @@ def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
         "loaded_margin_high_mhz": top,
         "loaded_margin_low_mhz": bottom,
         "loaded_range_margin_mhz": min(top, bottom),
+        "loaded_top_mhz": max(freq[(temp, 0, WINDOW[1])] for temp in temps),
         "loaded_vce_peak_max_v": stress["vce_peak_max_v"],
         "loaded_vbc_peak_max_v": stress["vbc_peak_max_v"],
     }
@@ -560,6 +642,8 @@ def loaded_check(setup, folder, jobs=2, sweep=None, temps=TEMPS):
             raise MeasureError(f"{folder}: no finite {name} in every loaded run")
         figures[key] = pick(values)
     figures["loaded_analysis_s_run_max"] = max(analysis_seconds(result.log) for result in results.values())
+    figures["loaded_runs_selfheat_off"] = sum(1 for result in results.values()
+                                              if result.figures.get("level_selfheat_off") == 1)
     if sweep is not None:
         errors = [level_frequency(finished_run(level_folder(sweep, *key)).table(WAVE_FILE), key[2]) - value
                   for key, value in freq.items()]

@@ -217,7 +217,8 @@ These come from the same run's benches (figures.json of each corner's blocks and
 
 | figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| Counts every modulus 16 to 24 at 2.3 GHz, -40, 125 C and the corner (flag) | 1 | 1 | 1 | schematic with the extracted prescaler, blocks bench |
+| Divider count check at the VCO's top, band 0 at 2.4 V (GHz) |  |  |  | schematic with the extracted prescaler, blocks bench |
+| Counts every modulus 16 to 24 at the VCO's top, -40, 125 C and the corner (flag) |  |  |  | schematic with the extracted prescaler, blocks bench |
 | Counts every modulus 16 to 24 at 1.95 to 2.10 GHz in 10 MHz steps, -40 and 125 C (periods missed) |  |  |  | schematic with the extracted prescaler, divider bench |
 | Divider delay (ps) | 1191 | 1475 | 948.5 | schematic with the extracted prescaler, blocks bench |
 | Power, bias inputs included (mW) | 27.3 | 23.4 | 32.2 | schematic with the extracted prescaler, blocks bench |
