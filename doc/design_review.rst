@@ -23,7 +23,7 @@ made-up corner report, the loop model on a tt parameter file and one clean CI ru
 project with the thermometer bank was read once more by one reader with no part in it (H1 to
 H10), with two runs of the bank driver's ramp bench, one VCO run of the tuning path's step
 response, AC runs of the loaded tank, the noise functions on a published worked example and
-one clean CI run.
+one clean CI run. Case H11 was found at ss near the top of the word range.
 Each fault below has a test or run in the project, or a row in ``signoff/pending`` until that
 part is built.
 
@@ -792,3 +792,9 @@ a bench setting and touches no row.
        from 10 kHz to 20 MHz to 244.372 fs within 2 %. The new transfer gives 244.35 fs. On the
        fitted parameters of the CI run at 64da989 at tt the model's jitter at word 20.0 rises
        from 850.8 to 860.6 fs (doc/notes/noise-output-transfer.md). The jitter row.
+   * - H11
+     - At ss 125 C, N = 17 to 19 lost swallows at 1.95 to 2.07 GHz, with cell 3's mo late at
+       the prescaler.
+     - high
+     - Wider mi inverters, mo one stage after cell 3's slave.
+     - Row divider_sweep (doc/notes/divider-mode-control.md).

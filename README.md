@@ -277,6 +277,7 @@ the OpenROAD flow, which signoff starts last, keeps its cores and took 428 s bes
 | `make setup` | the project's Python environment in .venv (from the python3 on PATH, or BASE_PYTHON=path) with requirements.txt, and the modulator's compiled model for d_cosim |
 | `make test` | pytest over tests/ |
 | `make blocks CORNER=ss` | every block bench at the corner, fitted.json, then the model on it (phase margin, bandwidth, one-sided margin, jitter, reference and fractional spurs, drift ramp, cold start) |
+| `make divider CORNER=ss` | the divider at every modulus 16 to 24 with its input stepped from 1.95 to 2.10 GHz in 10 MHz steps, at -40 and 125 C (build/divider/CORNER; doc/notes/divider-mode-control.md) |
 | `make pump CORNER=tt` | the pump in lock, one mismatch sample when SIGNOFF_SEED is set, and its one-sided margin |
 | `make loop CORNER=ff` | the settling run and the ten cycles on transistors at the corner; writes doc/lock_CORNER.png |
 | `make tuning CORNER=tt` | every band's tuning curve at the corner; writes doc/tuning_CORNER.png |

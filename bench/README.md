@@ -26,7 +26,7 @@ figures that the deck prints as `name = value`. Each run uses one ngspice thread
 | lockwin.sp | the lock window cell behind the detector, up-minus-down width swept | window_lo_ns, window_hi_ns, power |
 | lf_elements.sp | each element of the loop filter alone at the corner | conductance and capacitance per element |
 | lf_ac.sp | .ac of the whole loop filter | vtune over pump current, 10 kHz to 100 MHz |
-| divider.sp | the multi-modulus divider driven at the tank's least swing through the tank's loss resistance, with its bias from the bias cell and its next stages as loads, stepped through N = 16 to 24 in one run, one period each in the blocks bench; a short run holding the first modulus places the changes, and the window check writes the modulus near the div edges on the same deck | count per modulus, delay, current, largest Vbc of every CML transistor |
+| divider.sp | the multi-modulus divider driven at the tank's least swing through the tank's loss resistance, with its bias from the bias cell and its next stages as loads, stepped through N = 16 to 24 in one run, one period each in the blocks bench at the corner's VCO top (band 0 at 2.4 V); a short run holding the first modulus places the changes, and the window check writes the modulus near the div edges on the same deck | count per modulus, delay, current, largest Vbc of every CML transistor |
 | divider_sweep.sp | the same divider, bias and loads as divider.sp at one static modulus, driven at the loaded tank's least swing with its frequency stepped from 1.95 to 2.10 GHz in 10 MHz steps and its phase kept continuous, each frequency held for one expected divider period after a settle of about 15 ns; one run a modulus at -40 and at 125 C (bench divider) | count of every period at the step where its midpoint falls, periods missed |
 | divide.sp | the prescaler alone, driven through the tank's loss resistance at the least swing of the corner's own tuning runs, biased by the bias cell and loaded by cml2cmos and two cmos_div23 clock inputs, held at p1 p0 = 00 to 11 with mi high, at 11 with mi low, and at 00 with mi toggling every five input cycles in one run; one run a clock frequency at 2.0, 2.5, 3.0 and 3.5 GHz (signoff/prescaler.toml, bench divide, on the extracted prescaler) | fmax at op and at the CMOS output, counts per modulus, current, the drive used |
 | div_cells.sp | the divider's cells on separate supplies, with ideal bias currents so each cell's own current is read | current of each cell |

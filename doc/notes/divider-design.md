@@ -22,14 +22,17 @@ by 2, and with mi low e never rises.
 
 The next cell is clocked by the falling edge of a, and it samples its own mi only at the clock
 edge where its a falls. So a cell's mo changes just after the cell before it has sampled, and
-it has a whole output cycle of that cell to settle. At 2.3 GHz this gives cell 2's mi, which
-crosses from CMOS back into CML, at least 1.7 ns.
+it must settle within one output cycle of that cell, less the setup of that cell's e master.
+Cell 2's mi is the tightest case, because cell 3's mo comes back from CMOS to CML through
+cml2cmos, cell 3 and the prescaler's two mi inverters within four input cycles. At ss 125 C it
+arrives 1.1 ns after op rises, and it must arrive about 0.55 ns before the next op edge or
+cell 1 loses its swallow (doc/notes/divider-mode-control.md).
 
 | block | devices | current |
 |---|---|---|
 | prescaler | 8 CML latches and 6 two-level gates, 200 uA tails in cell 1 and 100 uA in cell 2, 1.5 k and 3 k rppd loads for 0.3 V swing, a copy 0.4 V lower of every net that drives an upper base, clock followers with a 0.85 V shift | ib_pre 100 uA of the flat current, unit tail 100 uA per emitter |
 | cml2cmos | npn followers with a 0.8 V shift, an npn pair with 7.5 k loads and 1.5 V swing, a PMOS pair into an NMOS mirror, one inverter | ib_c2c 50 uA of the flat current, 200 uA pair tail |
-| cmos_div23 | two static transmission-gate flip-flops, an AOI21 and a NAND, output inverters | dynamic only |
+| cmos_div23 | two static transmission-gate flip-flops, an AOI21 and a NAND, output inverters, mo one inverter after the e flip-flop's slave | dynamic only |
 | divsync | the div retimer on cnt and the 4-bit modulus register on div | dynamic only |
 
 The prescaler's latches and gates use two-level series gating, with the data at the upper

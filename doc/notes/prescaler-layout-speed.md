@@ -85,6 +85,8 @@ A divider run at tt 125 C outside CI (amplitude 0.19 V a side, one period a modu
 reproduced it.
 
 The p0 and p1 inverters are now 2 and 4 times the minimum width (first and second stage).
+The mi inverters are 4 times the minimum in both stages since the mode-control loop through
+cell 3 was shortened (doc/notes/divider-mode-control.md).
 With them the divider bench counted every modulus, one run each outside CI on the extracted
 prescaler:
 
