@@ -98,7 +98,9 @@ the corner, and takes a 2.5 ns reference step with the modulator running at word
 cycles run the whole top level on transistors (the prescaler as extracted), bankdrv with the
 band static included, with the modulator's RTL in d_cosim, start in lock and then step the
 reference 2.4 ns early and 4.8 ns late (doc/notes/loop-ten-op.md,
-doc/notes/loop-ten-bankdrv.md).
+doc/notes/loop-ten-bankdrv.md). They run at word 19.6 at tt and ff and at 20.45 at ss, near
+the top of the range, where moduli 17 to 19 once lost their swallows
+(doc/notes/divider-mode-control.md).
 
 The jitter is an estimate. ngspice's devices are silent in transient, so the VCO's share comes
 from its impulse sensitivity (32 charge kicks in one transient) and from .noise at 16 phases of

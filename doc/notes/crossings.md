@@ -67,7 +67,11 @@ convclock.crossings --block divider --crossing ss_cold --crossing ff_hot_low --c
 --jobs 3` on cells/cml2cmos.spice as it stands (the cell of 97baba1, after a faster one was
 taken back, doc/notes/cml2cmos-speed.md) gave the three rows, with three other runs on the
 machine. The ss_bcs row comes from `--block divider --jobs 3` over all four crossings with a
-trial cml2cmos, and does not reach the divider there.
+trial cml2cmos, and does not reach the divider there. Since the mode-control loop through
+cell 3 was shortened (wider mi inverters in the redrawn prescaler, mo one stage after cell 3's
+slave, doc/notes/divider-mode-control.md) the same command gave the three rows below again,
+with the same drives, delays within 2 ps of the figures in the table and currents within
+0.03 mA (build/crossings_fix, with five other runs on the machine).
 
 | block | crossing | key figures | result |
 |---|---|---|---|

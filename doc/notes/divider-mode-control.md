@@ -57,7 +57,9 @@ With the fix mi arrives 1.11 ns after op rises at ss 125 C, 0.8 ns before the ne
 so did ss -40 C with the x4 variant without the wider slave. The blocks bench's own divider
 check moved from 2.3 GHz to the corner's VCO top.
 
-Attempts on the way, scratch runs at ss 125 C:
+Attempts on the way, scratch runs at ss 125 C with the devices widened in the old extraction's
+netlist, so with the old layout's wiring. The chosen cells were then drawn and extracted, and
+the sweeps below run on that extraction.
 
 | variant | mo3 to mit | cnt to mo3 | first miss above 2.10 GHz |
 |---|---|---|---|
@@ -79,3 +81,19 @@ The divider bench (bench/divider_sweep.sp, `make divider CORNER=ss`) now holds e
 from 16 to 24 and steps the input from 1.95 to 2.10 GHz in 10 MHz steps, one period a step, at
 the loaded tank's least swing, at -40 and 125 C. Row divider_sweep of signoff/convclock.toml
 fails on any period that misses its modulus.
+
+Outside CI, `python -m convclock.measure.divider_sweep` with the corner's loaded least swing
+from the CI run at 64da989 (0.1816, 0.1386 and 0.2435 V a side) counted every one of the 288
+periods at each corner exactly:
+
+| corner | periods missed, -40 and 125 C | CPU | wall, workers |
+|---|---|---|---|
+| tt | 0 | 3202 s | 1689 s, 2 |
+| ss | 0 | 3822 s | 920 s, 5 |
+| ff | 0 | 3291 s | 1732 s, 2 |
+
+The loop bench's ten cycles at ss, which now run at word 20.45 (band 1, vtune 1.879 V, a
+scratch script calling the loop bench's own functions, outside CI), counted every one of the
+17 judged periods, moduli 18 to 23 among them, and corrected both reference steps with the
+right sign at 50.7 mW.
+
