@@ -36,8 +36,9 @@ tuning curve). It ran `signoff run signoff/convclock.toml`
 (every bench at once), which ended SIGNOFF OPEN, then `signoff run signoff/prescaler.toml`,
 which ended SIGNOFF PASS. Model rows come from the model fed with the parameters that the same
 corner's benches of that run fitted. Every bench with the divider simulates the prescaler's
-extracted layout. doc/datasheet.md, which `make datasheet` builds from the reports of that run,
-gives every row, the block figures and the plots with the run of each.
+extracted layout. doc/datasheet.md, which `make datasheet` builds, now comes from the reports of
+the later clean-clone CI run at 67ec12f, with the redrawn prescaler and the shortened divider
+mode-control loop, and gives every row, the block figures and the plots with the run of each.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -57,7 +58,8 @@ gives every row, the block figures and the plots with the run of each.
 | One-sided margin, 41 words in steps of 0.025 (ps) | 624 | 630 | 616 | >= 0 | model |
 | One-sided margin, 20 mismatch samples, least (ps) | 918 |  |  | >= 0 | schematic, pump bench |
 | Lock from preset codes with a phase error | 1 | 1 | 1 | 1 | schematic, settling run with the VCO and divider fitted |
-| Count and sign of the correction, ten cycles | 1 / 1 | 1 / 1 | 1 / 1 | 1 | schematic with the extracted prescaler |
+| Count and sign of the correction, ten cycles (word 20.45 at ss), run at 67ec12f | 1 / 1 | 1 / 1 | 1 / 1 | 1 | schematic with the extracted prescaler |
+| Divider periods that miss their modulus, 16 to 24, 1.95 to 2.10 GHz in 10 MHz steps, -40 and 125 C, run at 67ec12f | 0 | 0 | 0 | 0 (the project's own row) | schematic with the extracted prescaler |
 | Power from both supplies in lock (mW) | 55.5 | 50.6 | 63.1 | <= 90 (tt) | schematic with the extracted prescaler |
 | Model against the settling run, settling / peak (%), run at 5d8c468 | 7.3 / 2.2 | 5.7 / 2.2 | 2.4 / 2.5 | <= 20 | model against schematic |
 | Lock window flagged after the phase step / in lock (cycles) | 9 / 0 | 16 / 0 | 5 / 0 |  | schematic, settling run |
@@ -226,8 +228,13 @@ worse of the two, and the divider the loaded tank's least swing (doc/notes/vco-r
 In the same CI run the loaded runs gave a range margin of 115.1, 31.4 and 24.8 MHz at tt, ss
 and ff, overlap of 1.095, 0.946 and 1.259 steps, a peak Vce of 1.456, 1.447 and 1.471 V, a
 loaded least swing of 0.363, 0.277 and 0.487 V, and a stand-in error of -0.06, 0.14 and -0.15
-MHz at the bounding points. The divider counted every modulus at that swing at 2.3 GHz, at -40 C,
-125 C and the corner's own temperature.
+MHz at the bounding points. In the clean-clone CI run at 67ec12f the divider counted every
+modulus at that swing at the corner's VCO top (band 0 at 2.4 V: 2.18, 2.09 and 2.28 GHz at tt,
+ss and ff), at -40 C, 125 C and the corner's own temperature, and the divider bench counted all
+288 periods of every modulus exactly from 1.95 to 2.10 GHz in 10 MHz steps at -40 and 125 C at
+each corner (doc/notes/divider-mode-control.md). In that run the three loaded runs at ff 125 C
+were made without self-heating, because their operating point failed with it
+(doc/notes/vco-loaded-op.md).
 The VCO's tail now takes the bias cell's flat current, which keeps the pair's Vbc at +0.12 V at
 ff 125 C where the beta multiplier's current gave +0.31 V, and the tail's base is filtered,
 which removed the 1 to 2 MHz wander of the tuning count (doc/notes/vco-tune-wander.md). The
@@ -248,15 +255,15 @@ every row not met yet with its reason, and every part of the specification not b
 CI prints that list, its wall time and its CPU seconds at the end of every run, whatever the
 outcome, and each bench run's wall time after each configuration.
 
-The CI run at 64da989 (clean clone, 8 cores, nothing else running) took 3385 s of wall time and
-23,481 s of CPU, over the plan's bound of 50 minutes and the specification's aim of 30
-(signoff/pending, ci-time). This machine takes about 1.45 times the CPU seconds of the one
-before for the same benches. signoff/convclock.toml took 2881 s, of which the spec check took
-2714 s and the faults 166 s, and signoff/prescaler.toml took 379 s. The blocks benches took
-2563 to 2641 s of wall time and 3068 to 3441 s of CPU a corner, the loop benches 2127 to 2609 s
-and 2322 to 2812 s, and the logic bench 1353 s and 1402 s. The simulations run at nice 10, so
-the OpenROAD flow, which signoff starts last, keeps its cores and took 428 s beside them
-(doc/notes/ci-time.md).
+The CI run at 67ec12f (clean clone, 8 cores, nothing else running) took 4753 s of wall time and
+29,347 s of CPU, over the plan's bound of 50 minutes and the specification's aim of 30
+(signoff/pending, ci-time). signoff/convclock.toml took 4275 s and signoff/prescaler.toml 341 s.
+The blocks benches took 2591 to 2646 s of wall time and 2460 to 2661 s of CPU a corner, the
+loop benches 2062 to 2685 s and 1856 to 2360 s, the divider benches 1960 to 2707 s and 3019 to
+3438 s, and the logic bench 1395 s and 1201 s. The divider bench, which steps every modulus
+across 1.95 to 2.10 GHz at both temperature ends, added about 9,800 CPU-s and ended last. The
+simulations run at nice 10, so the OpenROAD flow, which signoff starts last, keeps its cores
+and took 417 s beside them (doc/notes/ci-time.md).
 
 ## Repository
 
