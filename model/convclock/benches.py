@@ -255,6 +255,18 @@ def loop(setup, folder, jobs, plot=None):
 COMMANDS = {"blocks": blocks, "pump": pump, "loop": loop}
 
 
+def finish(name, corner, folder, figures, start):
+    """A command bench's figures.json and printed figures, its children's CPU and its wall time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
+    print_figures(figures)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{name}_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"{name}_wall_s = {time.monotonic() - start:.1f}")
+    print(f"{name} at {corner}: figures in {folder / 'figures.json'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="convclock command benches")
     parser.add_argument("command", choices=sorted(COMMANDS))
@@ -282,13 +294,7 @@ def main(argv=None):
     except (spice.SimulationError, loop_filter.FilterError, loop_model.LoopError) as error:
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
-    print_figures(figures)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{args.command}_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
-    print(f"{args.command}_wall_s = {time.monotonic() - start:.1f}")
-    print(f"{args.command} at {setup.corner}: figures in {folder / 'figures.json'}")
+    finish(args.command, setup.corner, folder, figures, start)
     return 0
 
 

@@ -1,10 +1,8 @@
 """The divider's counts with its input stepped across the VCO's reach, from bench/divider_sweep.sp."""
 
 import argparse
-import json
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -266,14 +264,7 @@ def main(argv=None):
 
     for (temp, modulus), steps in sorted(runs.items()):
         print(run_line(temp, modulus, steps))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "figures.json").write_text(json.dumps(found, indent=1, sort_keys=True))
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"divider_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
-    print(f"divider_wall_s = {time.monotonic() - start:.1f}")
-    print(f"divider at {setup.corner}: figures in {folder / 'figures.json'}")
+    benches.finish("divider", setup.corner, folder, found, start)
     return 0
 
 
